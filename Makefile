@@ -1,0 +1,48 @@
+SHELL := /bin/bash
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG := signoff/hue_strobe.toml
+CORNER ?= tt
+SIM := build/signoff/hue_strobe.sim
+
+.PHONY: setup lane blocks rtl unit test plots clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# the lane at one corner, printing its figures
+lane: setup
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+blocks: setup
+	for bench in ser mux dline slicer driver channel; do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+rtl:
+	bash tests/test_rtl.sh
+
+unit: setup
+	python -m pytest -q tests
+
+test: setup
+	@start=$$(date +%s); $(MAKE) --no-print-directory rtl || exit 1; echo "stage rtl: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory unit || exit 1; echo "stage unit: $$(( $$(date +%s) - start )) s"
+	@mkdir -p build; start=$$(date +%s); signoff run $(CONFIG) | tee build/signoff_run.log; status=$${PIPESTATUS[0]}; \
+		echo "stage signoff: $$(( $$(date +%s) - start )) s"; tail -n 1 build/signoff_run.log; exit $$status
+
+# the committed pictures, from runs at tt
+plots: setup
+	signoff sim $(CONFIG) lane --corner tt
+	signoff sim $(CONFIG) channel --corner tt
+	mkdir -p docs/img
+	cp $(SIM).lane/spec/lane/tt/eye_write.png docs/img/eye_write_tt.png
+	cp $(SIM).lane/spec/lane/tt/eye_read.png docs/img/eye_read_tt.png
+	cp $(SIM).channel/spec/channel/tt/channel_loss.png docs/img/channel_loss.png
+
+clean:
+	rm -rf build
