@@ -38,11 +38,10 @@ test: setup
 # the committed pictures, from runs at tt
 plots: setup
 	signoff sim $(CONFIG) lane --corner tt
-	signoff sim $(CONFIG) channel --corner tt
 	mkdir -p docs/img
+	python3 benches/channel.py --plot docs/img/channel_loss.png
 	cp $(SIM).lane/spec/lane/tt/eye_write.png docs/img/eye_write_tt.png
 	cp $(SIM).lane/spec/lane/tt/eye_read.png docs/img/eye_read_tt.png
-	cp $(SIM).channel/spec/channel/tt/channel_loss.png docs/img/channel_loss.png
 
 clean:
 	rm -rf build

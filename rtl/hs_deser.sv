@@ -1,0 +1,66 @@
+// Four slicer streams retimed onto rck0 and assembled into 16-bit words with a bit slip.
+module hs_deser (
+  input  logic        rck0,
+  input  logic        rck90,
+  input  logic        rck180,
+  input  logic        rck270,
+  input  logic        rst_n,
+  input  logic [3:0]  q,
+  input  logic [3:0]  slip,    // static while rck runs
+  output logic [15:0] word,
+  output logic        word_valid,
+  output logic        wclk
+);
+
+  // Sample n is the one taken at the n-th rck rise after reset release,
+  // counting rck0, rck90, rck180, rck270, rck0, ... from n = 0. Word k holds
+  // samples 16k + slip to 16k + slip + 15, word[0] the earliest, and is
+  // loaded at rck0 rise 10 + 4k (the first rise after release is rise 0).
+
+  // RETIME ON THE OPPOSITE PHASE
+  logic capture0, capture1, capture2, capture3;
+
+  always_ff @(posedge rck180 or negedge rst_n)
+    if (!rst_n) capture0 <= 1'b0;
+    else        capture0 <= q[0];
+
+  always_ff @(posedge rck270 or negedge rst_n)
+    if (!rst_n) capture1 <= 1'b0;
+    else        capture1 <= q[1];
+
+  always_ff @(posedge rck0 or negedge rst_n)
+    if (!rst_n) capture2 <= 1'b0;
+    else        capture2 <= q[2];
+
+  always_ff @(posedge rck90 or negedge rst_n)
+    if (!rst_n) capture3 <= 1'b0;
+    else        capture3 <= q[3];
+
+  // RCK0 DOMAIN
+  // Samples 0 and 1 of a cycle wait one rck0 period so that all four of a
+  // cycle enter the history together, two rck0 rises after that cycle began.
+  logic        early0, early1;
+  logic [31:0] history;        // history[0] the oldest sample
+  logic [3:0]  rise;           // rck0 rises since release, wraps 11 to 8
+
+  always_ff @(posedge rck0 or negedge rst_n)
+    if (!rst_n) begin
+      early0     <= 1'b0;
+      early1     <= 1'b0;
+      history    <= '0;
+      rise       <= '0;
+      word       <= '0;
+      word_valid <= 1'b0;
+      wclk       <= 1'b0;
+    end else begin
+      early0     <= capture0;
+      early1     <= capture1;
+      history    <= {capture3, capture2, early1, early0, history[31:4]};
+      rise       <= (rise == 4'd11) ? 4'd8 : rise + 4'd1;
+      word_valid <= (rise == 4'd10);
+      if (rise == 4'd10)
+        word <= history[{1'b0, slip} +: 16];
+      wclk       <= !rise[1];
+    end
+
+endmodule

@@ -1,0 +1,140 @@
+#!/usr/bin/env bash
+set -u
+cd "$(dirname "$0")/.."
+
+out=${RTL_TEST_DIR:-build/dev/rtl/test}
+mkdir -p "$out"
+passed=0
+failed=0
+
+result() {
+  if [ "$1" -eq 0 ]; then
+    echo "PASS $2"
+    passed=$((passed + 1))
+  else
+    echo "FAIL $2"
+    failed=$((failed + 1))
+  fi
+}
+
+# pass when the command exits zero and its log holds the text
+expect_pass() {
+  local name=$1 log=$2 text=$3
+  shift 3
+  "$@" > "$log" 2>&1 && grep -q -- "$text" "$log"
+  result $? "$name"
+}
+
+# pass when the command exits non-zero and says why
+expect_fail() {
+  local name=$1 log=$2 text=$3
+  shift 3
+  if "$@" > "$log" 2>&1; then
+    result 1 "$name (exited zero)"
+  else
+    grep -q -- "$text" "$log"
+    result $? "$name"
+  fi
+}
+
+# LINT
+for module in hs_prbs7_gen hs_prbs7_chk hs_deser; do
+  verilator --lint-only -Wall "rtl/$module.sv" > "$out/lint_$module.log" 2>&1
+  result $? "lint $module"
+done
+
+# ICARUS
+icarus() {
+  local top=$1
+  shift
+  iverilog -g2012 -Wall -Wno-timescale -o "$out/$top.vvp" -s "$top" "$@" > "$out/$top.build.log" 2>&1 \
+    && ! grep -q . "$out/$top.build.log"
+}
+
+icarus tb_prbs7 tb/tb_prbs7.sv rtl/hs_prbs7_gen.sv rtl/hs_prbs7_chk.sv
+result $? "icarus build tb_prbs7"
+expect_pass "icarus tb_prbs7" "$out/tb_prbs7.icarus.log" "PASS tb_prbs7" vvp -n "$out/tb_prbs7.vvp"
+
+icarus tb_deser tb/tb_deser.sv rtl/hs_deser.sv
+result $? "icarus build tb_deser"
+expect_pass "icarus tb_deser" "$out/tb_deser.icarus.log" "PASS tb_deser" vvp -n "$out/tb_deser.vvp"
+
+# VERILATOR
+verilated() {
+  local top=$1
+  shift
+  verilator --binary --timing --no-sched-zero-delay --build-jobs 2 --top-module "$top" \
+    -Mdir "$out/verilator_$top" -o "$top" "$@" > "$out/$top.verilator.build.log" 2>&1
+}
+
+verilated tb_prbs7 tb/tb_prbs7.sv rtl/hs_prbs7_gen.sv rtl/hs_prbs7_chk.sv
+result $? "verilator build tb_prbs7"
+expect_pass "verilator tb_prbs7" "$out/tb_prbs7.verilator.log" "PASS tb_prbs7" "$out/verilator_tb_prbs7/tb_prbs7"
+
+verilated tb_deser tb/tb_deser.sv rtl/hs_deser.sv
+result $? "verilator build tb_deser"
+expect_pass "verilator tb_deser" "$out/tb_deser.verilator.log" "PASS tb_deser" "$out/verilator_tb_deser/tb_deser"
+
+# TRANSMIT WORDS
+icarus gen_words tb/gen_words.sv rtl/hs_prbs7_gen.sv
+result $? "icarus build gen_words"
+vvp -n "$out/gen_words.vvp" +seed=7f +words=128 +out="$out/words_7f.txt" > "$out/gen_words.log" 2>&1
+result $? "gen_words runs"
+[ "$(wc -l < "$out/words_7f.txt")" -eq 128 ] && [ "$(sed -n 1p "$out/words_7f.txt")" = 207f ] \
+  && [ "$(sed -n 128p "$out/words_7f.txt")" = 207f ] && [ "$(sed -n 127p "$out/words_7f.txt")" != 207f ]
+result $? "gen_words count, first word 207f, period 127 words"
+python3 tests/cases/replay_events.py words 7f 128 | cmp -s - "$out/words_7f.txt"
+result $? "gen_words equals the bit-serial reference, seed 7f"
+vvp -n "$out/gen_words.vvp" +seed=5a +words=300 +out="$out/words_5a.txt" > "$out/gen_words_5a.log" 2>&1 \
+  && python3 tests/cases/replay_events.py words 5a 300 | cmp -s - "$out/words_5a.txt"
+result $? "gen_words equals the bit-serial reference, seed 5a"
+expect_fail "gen_words without +out" "$out/gen_words_no_out.log" "+out=<file> missing" \
+  vvp -n "$out/gen_words.vvp" +seed=7f +words=4
+expect_fail "gen_words with seed 0" "$out/gen_words_zero.log" "is not 1..7f" \
+  vvp -n "$out/gen_words.vvp" +seed=0 +words=4 +out="$out/words_0.txt"
+
+# READ REPLAY
+events=tests/cases/replay_events.txt
+python3 tests/cases/replay_events.py events | cmp -s - "$events"
+result $? "replay events file matches its generator"
+python3 tests/cases/replay_events.py expected > "$out/replay_expected.txt"
+
+icarus replay_read tb/replay_read.sv rtl/hs_deser.sv rtl/hs_prbs7_chk.sv
+result $? "icarus build replay_read"
+replay() {
+  vvp -n "$out/replay_read.vvp" "$@"
+}
+
+replay +events="$events" +slip=7 +first=0 +words=7 +seed=5a > "$out/replay.log" 2>&1 \
+  && grep -E '^(word|rd_)' "$out/replay.log" | cmp -s - "$out/replay_expected.txt"
+result $? "replay words and three injected errors in 224 bits"
+
+verilated replay_read tb/replay_read.sv rtl/hs_deser.sv rtl/hs_prbs7_chk.sv \
+  && "$out/verilator_replay_read/replay_read" +events="$events" +slip=7 +first=0 +words=7 +seed=5a \
+    > "$out/replay.verilator.log" 2>&1 \
+  && grep -E '^(word|rd_)' "$out/replay.verilator.log" | cmp -s - "$out/replay_expected.txt"
+result $? "verilator replay matches"
+
+replay +events="$events" +slip=8 +first=0 +words=7 +seed=5a > "$out/replay_slip8.log" 2>&1 \
+  && errors=$(sed -n 's/^rd_errors = //p' "$out/replay_slip8.log") && [ "$errors" -gt 50 ]
+result $? "replay at the wrong slip fails the seeded check"
+
+expect_fail "replay without an events file" "$out/replay_missing.log" "cannot open" \
+  replay +events="$out/absent.txt" +slip=7 +first=0 +words=7 +seed=5a
+sed '40s/.*/12x4000 0101 0011 1/' "$events" > "$out/garbled.txt"
+expect_fail "replay on a garbled line" "$out/replay_garbled.log" "cannot be parsed" \
+  replay +events="$out/garbled.txt" +slip=7 +first=0 +words=7 +seed=5a
+sed '40s/ [01]$//' "$events" > "$out/short_line.txt"
+expect_fail "replay on a line with three fields" "$out/replay_short_line.log" "cannot be parsed" \
+  replay +events="$out/short_line.txt" +slip=7 +first=0 +words=7 +seed=5a
+sed '40s/^[0-9]*/1000000/' "$events" > "$out/backwards.txt"
+expect_fail "replay on times that do not increase" "$out/replay_backwards.log" "does not increase" \
+  replay +events="$out/backwards.txt" +slip=7 +first=0 +words=7 +seed=5a
+head -n 200 "$events" > "$out/truncated.txt"
+expect_fail "replay on a truncated burst" "$out/replay_truncated.log" "needed" \
+  replay +events="$out/truncated.txt" +slip=7 +first=0 +words=7 +seed=5a
+expect_fail "replay asking for more words than a burst holds" "$out/replay_long.log" "needed" \
+  replay +events="$events" +slip=7 +first=0 +words=8 +seed=5a
+
+echo "rtl: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
