@@ -23,6 +23,7 @@ DRAM_EDGE = 5e-12         # dram_io shapes its own 30 ps edges from a fast data 
 BURST_WORDS = 9           # 144 bits: a PRBS7 period plus the 17 bits that the rate needs
 STROBE_PRE = 4            # write and read toggling preamble, strobe cycles
 READ_POST = 16            # read postamble, strobe cycles: two rck/4 words to move the last word
+TMAX = 5e-12              # largest time step: 0.8 ps from a 1 ps run on the pad crossings
 APERTURE = 5e-12          # StrongARM sampling point after its clock's 50 % crossing
 WRITE_SEEDS = (0x35, 0x5A)     # ten transitions each in the first 17 bits, for the rate
 READ_SEEDS = (0x7F, 0x11)
@@ -39,7 +40,7 @@ PREAMBLE_WORD = 0x5500    # four strobe cycles in the second half
 STROBE_WORD = 0x5555
 POSTAMBLE_WORD = 0x0055   # four strobe cycles in the first half
 
-CELL_PARENTS = ["cells/tx/ser16to4.spice", "cells/rx/dline.spice", "cells/lane/lane_tx.spice", "cells/lane/lane_rx.spice"]
+CELL_PARENTS = ["cells/tx/ser16to4.spice", "cells/tx/ser_strobe.spice", "cells/rx/dline.spice", "cells/lane/lane_tx.spice", "cells/lane/lane_rx.spice"]
 CHANNEL = ["channel/interposer.spice", "channel/dram_io.spice"]
 
 
@@ -195,13 +196,13 @@ def read_plan(tx_delay, start=1.0e-9):
 
 # DECKS
 
-def word_sources(prefix, words, slots, vdd):
-    """Word-clock data on 16 pins, changing 1.25 ns ahead of each load edge."""
+def word_sources(prefix, words, slots, vdd, bits=range(16), stride=1):
+    """Word-clock data on the pins, changing 1.25 ns ahead of each load edge; pin n carries bit n*stride."""
     text = []
-    for bit in range(16):
+    for bit in bits:
         wave = Source(f"{prefix}{bit}")
         for slot in range(slots):
-            wave.step(load_time(slot) - 1.25e-9, (words.get(slot, 0) >> bit) & 1, 30e-12)
+            wave.step(load_time(slot) - 1.25e-9, (words.get(slot, 0) >> (bit * stride)) & 1, 30e-12)
         text.append(wave.spice(f"{prefix}{bit}", 200, vdd))
     return "".join(text)
 
@@ -210,9 +211,10 @@ def clock_sources():
     text = []
     for index in range(4):
         delay = PHASE0 + index * UI - CLOCK_EDGE / 2
-        text.append(f"vck{index} ck{index}_src 0 pulse(0 {{vdd}} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:g}p "
+        name = f"ck{index * 90}"
+        text.append(f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:g}p "
                     f"{CLOCK_EDGE * 1e12:g}p {(QUARTER / 2 - CLOCK_EDGE) * 1e12:g}p {QUARTER * 1e12:g}p)\n"
-                    f"rck{index} ck{index}_src ck{index} 100\n")
+                    f"r{name} {name}_src {name} 100\n")
     return "".join(text)
 
 
@@ -221,10 +223,10 @@ def tx_block(plan, standin, vdd):
     if not standin:
         sync = Source("sync")
         sync.step(SYNC_TIME, 1, 25e-12)
-        return (clock_sources() + word_sources("d", plan.dq_words, slots, vdd) + word_sources("w", plan.strobe_words, slots, vdd)
+        return (clock_sources() + word_sources("d", plan.dq_words, slots, vdd) + word_sources("e", plan.strobe_words, slots, vdd, range(4), 4)
                 + sync.spice("ld_sync_n", 200, vdd)
                 + "vpd pd 0 0\n"
-                + "xtx " + " ".join(f"d{bit}" for bit in range(16)) + " " + " ".join(f"w{bit}" for bit in range(16))
+                + "xtx " + " ".join(f"d{bit}" for bit in range(16)) + " e0 e1 e2 e3"
                 + " ld_sync_n ck0 ck90 ck180 ck270 pd oe dq_h wt_h wc_h vdd_dq vdd_st 0 lane_tx\n")
     # Behavioural stand-in: the serial streams that the transmitter should send, from ideal drivers.
     dq, strobe = Source("sdq"), Source("swt")
@@ -235,6 +237,15 @@ def tx_block(plan, standin, vdd):
     complement.points = [(time, 1 - level) for time, level in strobe.points]
     return (dq.spice("sdq", 1, vdd) + strobe.spice("swt", 1, vdd) + complement.spice("swc", 1, vdd)
             + "xsdq sdq oe dq_h vdd_dq dram_io\nxswt swt oe wt_h vdd_st dram_io\nxswc swc oe wc_h vdd_st dram_io\n")
+
+
+def rx_loads(codes):
+    """The receiver as the write deck needs it: the slicers' inputs on the host pad with their clocks
+    held low, and the Vref DAC. The strobe path sits in reset during writes and is left out."""
+    text = "".join(f"vv{bit} v{bit} 0 {{{(codes['vref'] >> bit) & 1}*vdd}}\n" for bit in range(6))
+    text += "xvref v0 v1 v2 v3 v4 v5 pd vref vdd_rx 0 vref_dac\n"
+    text += "".join(f"xsa{k} dq_h vref 0 sp{k} sn{k} vdd_rx 0 strongarm\n" for k in range(4))
+    return text
 
 
 def rx_block(codes, standin):
@@ -257,7 +268,9 @@ def lane_deck(env, plan, codes, standin, title, with_tx=True, with_rx=True, cont
     parts.append("vdq vdd_dq 0 {vdd}\nvst vdd_st 0 {vdd}\nvrs vdd_rs 0 {vdd}\nvrx vdd_rx 0 {vdd}\nvbench vddb 0 {vdd}\n")
     if with_tx:
         parts.append(tx_block(plan, standin, env["vdd"]))
-    if with_rx:
+    if with_rx == "loads" and not standin:
+        parts.append(rx_loads(codes))
+    elif with_rx:
         parts.append(rx_block(codes, standin))
     waves = plan.wave
     for name in ("oe", "ren", "rst"):
@@ -274,15 +287,25 @@ def lane_deck(env, plan, codes, standin, title, with_tx=True, with_rx=True, cont
         "vwt_d_b wt_d_b 0 0\nvwc_d_b wc_d_b 0 {vdd}\n")
     saves = ["v(dq_h)", "v(dq_d)", "v(wt_d)", "v(wc_d)", "v(wt_h)", "v(wc_h)", "v(rt_h)", "v(rc_h)", "v(rst)", "v(oe)",
              "i(vdq)", "i(vst)", "i(vrs)", "i(vrx)"]
-    if with_rx:
+    if with_rx is True:
         saves += [*(f"v(q{k})" for k in range(4)), *(f"v(rck{k * 90})" for k in range(4))]
     control = control or ["run", "write lane.raw"]
-    parts.append(f".tran 1p {plan.end * 1e12:.0f}p 0 1p\n.save {' '.join(saves)}\n"
+    # The dynamic TSPC nodes give no operating point, so the run starts from zero and settles
+    # (supplies, bias, Vref and ld_sync_n) well before the first compared bit.
+    parts.append(f".tran 1p {plan.end * 1e12:.0f}p 0 {TMAX * 1e12:g}p uic\n.save {' '.join(saves)}\n"
                  ".control\nset filetype=binary\n" + "\n".join(control) + "\n.endc\n.end\n")
     return "".join(parts)
 
 
 # CHARACTERISATION AT THE CORNER
+
+def finished(path, end):
+    """ngspice can stop a transient early and still exit 0: hold the raw file to the planned end."""
+    wave = read_raw(path)
+    if wave["time"][-1] < end - 1e-12:
+        raise BenchError(f"{path} ends at {wave['time'][-1] * 1e9:.3f} ns, short of {end * 1e9:.3f} ns")
+    return wave
+
 
 def tx_characterise(env, folder, standin):
     """The transmitter's delay from the nominal mux slot to the host pad's 50 % crossing."""
@@ -298,11 +321,11 @@ def tx_characterise(env, folder, standin):
     deck = lane_deck(env, plan, {}, False, "lane transmitter delay", with_rx=False)
     (folder / "deck.sp").write_text(deck)
     run(folder / "deck.sp", folder / "run.log")
-    wave = read_raw(folder / "lane.raw")
+    wave = finished(folder / "lane.raw", plan.end)
     found = crossings(wave["time"], wave["v(dq_h)"], env["vdd"] / 2, 0, plan.pad_time(1) - 0.2e-9, plan.pad_time(3) - 0.2e-9)
-    expected = plan.pad_time(1) + UI * np.arange(1, 32)
+    expected = plan.pad_time(1) + UI * np.arange(32)
     if len(found) < 24:
-        raise BenchError(f"transmitter delay run: {len(found)} pad crossings where 31 were sent")
+        raise BenchError(f"transmitter delay run: {len(found)} pad crossings where 32 were sent")
     offsets = np.array([found[np.argmin(np.abs(found - when))] - when for when in expected])
     if np.ptp(offsets) > UI / 2:
         raise BenchError(f"transmitter delay run: crossings off the slot grid (spread {np.ptp(offsets) * 1e12:.1f} ps)")
@@ -329,7 +352,7 @@ def rx_characterise(env, folder, standin):
     run(folder / "deck.sp", folder / "run.log")
     table = []
     for code in STROBE_GRID:
-        wave = read_raw(folder / f"code{code}.raw")
+        wave = finished(folder / f"code{code}.raw", plan.end)
         time, strobe = wave["time"], wave["v(rt_h)"] - wave["v(rc_h)"]
         edges = crossings(time, strobe, 0.0, 0, plan.reads[0]["release"])
         clocks = np.sort(np.concatenate([crossings(time, wave[f"v(rck{k * 90})"], env["vdd"] / 2, +1, plan.reads[0]["release"])
@@ -557,14 +580,16 @@ def main():
     plans = {"write": write_plan(tx_delay), "read": read_plan(tx_delay)}
     for name, plan in plans.items():
         (work / name).mkdir(parents=True, exist_ok=True)
-        (work / name / "deck.sp").write_text(lane_deck(env, plan, codes, standin, f"lane {name} at {env['corner']}"))
+        receiver = "loads" if name == "write" else True
+        (work / name / "deck.sp").write_text(lane_deck(env, plan, codes, standin, f"lane {name} at {env['corner']}", with_rx=receiver))
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         jobs = {name: pool.submit(run, work / name / "deck.sp", work / name / "run.log") for name in plans}
         for job in jobs.values():
             job.result()
 
     # WRITE
-    plan, wave = plans["write"], read_raw(work / "write" / "lane.raw")
+    plan = plans["write"]
+    wave = finished(work / "write" / "lane.raw", plan.end)
     time = wave["time"]
     strobe = wave["v(wt_d)"] - wave["v(wc_d)"]
     wr_errors = wr_bits = extra_edges = 0
@@ -596,7 +621,8 @@ def main():
     figure("rate_gbps", round(127 / np.mean(spans) / 1e9, 3))
 
     # READ
-    plan, wave = plans["read"], read_raw(work / "read" / "lane.raw")
+    plan = plans["read"]
+    wave = finished(work / "read" / "lane.raw", plan.end)
     time = wave["time"]
     rd_errors = rd_bits = 0
     eyes, joules = [], []

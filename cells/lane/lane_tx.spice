@@ -1,5 +1,5 @@
 .subckt lane_tx d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
++ e0 e1 e2 e3
 + ld_sync_n ck0 ck90 ck180 ck270 pd oe dq_h wt_h wc_h vdd_dq vdd_st vss
 
 * DQ PATH
@@ -11,10 +11,9 @@ xc2cd mdp mdn cdq vdd_dq vss cml2cmos
 xdrvd cdq oe dq_h vdd_dq vss tx_driver
 
 * WDQS PATH
-xserw w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 ld_sync_n ck0 ck90 ck180 ck270
-+ sw0 sw1 sw2 sw3 ldw vdd_st vss ser16to4
+xserw e0 e1 e2 e3 ldd ck0 ck90 ck180 ck270 sw0 sw2 vdd_st vss ser_strobe
 xbiasw pd nbw vdd_st vss cml_bias
-xmuxw sw0 sw1 sw2 sw3 ck0 ck90 ck180 ck270 nbw mwp mwn vdd_st vss cml_mux4
+xmuxw sw0 vss sw2 vss ck0 ck90 ck180 ck270 nbw mwp mwn vdd_st vss cml_mux4
 xc2ct mwp mwn cwt vdd_st vss cml2cmos
 xc2cc mwn mwp cwc vdd_st vss cml2cmos
 xdrvt cwt oe wt_h vdd_st vss tx_driver
