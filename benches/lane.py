@@ -365,25 +365,10 @@ def rx_characterise(env, folder, standin):
 
 
 def vref_characterise(env, folder):
-    """Vref DAC output at every code, DC."""
+    """Vref DAC output at every code, from the slicer bench's code sweep."""
+    import slicer
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [preamble("lane vref dac", env)]
-    lines += [f"vv{bit} v{bit} 0 0\n" for bit in range(6)]
-    lines.append("vrx vdd_rx 0 {vdd}\nvpd pd 0 0\nxvref v0 v1 v2 v3 v4 v5 pd vref vdd_rx 0 vref_dac\n.control\n")
-    for code in range(64):
-        lines += [f"alter vv{bit} dc = {((code >> bit) & 1) * env['vdd']}\n" for bit in range(6)]
-        lines.append(f"op\necho vref{code} $&v(vref)\ndestroy all\n")
-    lines.append(".endc\n.end\n")
-    (folder / "deck.sp").write_text("".join(lines))
-    text = run(folder / "deck.sp", folder / "run.log")
-    values = {}
-    for line in text.splitlines():
-        if line.startswith("vref") and len(line.split()) == 2:
-            name, value = line.split()
-            values[int(name[4:])] = float(value)
-    if sorted(values) != list(range(64)):
-        raise BenchError("vref dac run: not every code gave a value")
-    return [values[code] for code in range(64)]
+    return list(slicer.code_sweep({**env, "dir": folder}))
 
 
 def choose_delay(table):
@@ -559,12 +544,13 @@ def main():
     env = corner()
     work, vdd, standin = env["dir"], env["vdd"], args.standin
 
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         tx_job = pool.submit(tx_characterise, env, work / "tx_delay", standin)
         rx_job = pool.submit(rx_characterise, env, work / "strobe_delay", standin)
+        vref_job = None if standin else pool.submit(vref_characterise, env, work / "vref")
         tx_delay, table = tx_job.result(), rx_job.result()
+        vref_levels = [0.2 + code_ * 0.3 / 63 for code_ in range(64)] if standin else vref_job.result()
     code, cycles, target = choose_delay(table)
-    vref_levels = [0.2 + code_ * 0.3 / 63 for code_ in range(64)] if standin else vref_characterise(env, work / "vref")
     vref_code = int(np.argmin(np.abs(np.array(vref_levels) - vdd / 2)))
     slip, first = deser_alignment(cycles)
     figure("tx_delay_ps", tx_delay * 1e12)

@@ -7,3 +7,26 @@ Each entry: what failed, its cause, and the fix.
 - **A replay that passed was reported as failed.** The check for a failed Icarus run matched "error" inside `rd_errors = 0`. It now looks for lines that start with error or fatal, or that contain `error:`.
 - **Dotted figure names were not read.** signoff adds the bench's name itself and skips a line such as `lane.wr_errors = 0`, so the benches print bare names.
 - **Three of the four transmit streams never moved.** The lane deck named its phase nets ck0, ck1, ck2 and ck3, so only ck0 reached ser16to4 and the other phase inputs floated. The pad sat at 0.09 V. The phase sources now drive ck0, ck90, ck180 and ck270.
+
+## Slicer, Vref DAC and pad driver
+- **Slicer too slow at ss (75 ps with all-rvt devices).** The q-fall path takes two NAND delays behind a slow StrongARM output, and the tail turned on late. An lvt tail, lvt regeneration and latch devices, a 24-fin tail, a 12-fin pair and skewed NAND sizes bring it to 52 ps.
+- **Vref DAC operating point went to NaN with slvt pass gates (tt).** lvt pass gates of 10 and 20 fins converge.
+- **Vref DAC operating point failed at ff (-10 C).** NAND3 stack nodes of the decoders float between two off devices. A 10 Mohm resistor from each stack node to vss (under 1 uA in all) lets the solver converge; a decoder without floating stack nodes would be cleaner.
+- **Repeated operating points with alter hung for some DAC codes.** The DAC is characterised in one transient, 6 ns a code.
+
+## CML stage
+- **No operating point in the mux bench.** The flops' dynamic nodes float at DC. The benches use rshunt (0.7 nA a node); the lane decks start from zero (uic) instead.
+- **Alternate UIs skewed by 2.1 ps.** The pair's complement gate came from a 2-fin inverter and dipped at turn-on while the true gate was held by the flop. Both pair gates now come from equal 4+4 drivers (0.04 ps).
+- **Crossings moved 5.4 ps with the data at ss.** With the turn-on switch at the bottom of the stack the tail first discharged both branch nodes. The turn-on switch is now on top (3.4 ps).
+- **Swing 0.304 V at ss with a 38 ps rise.** An rvt 40-fin pair and 60-fin switches carried too much branch charge. An slvt 24-fin pair and 40-fin switches keep the drop at 61 mV or less.
+- **cml2cmos duty error of 1.5 ps at ss.** The output rose faster than it fell into its load. A 5-fin output nmos gives 0.1 ps at every corner.
+
+## Channel bench
+- **Pulse check 6 % off at the peak.** A trapezoid pulse with 10 ps edges cut at 40 GHz rang in the IFFT. Raised-cosine edges with their exact spectrum give 0.43 %.
+- **Line delay read 18.9 ps.** Between 50 ohm ports each end's 50 % level shifts on a 48 ohm line. Measured from the source's midpoint it is 21.3 ps, equal to the S21 group delay.
+
+## Logic tests
+- **A testbench passed on unknown outputs.** rst_n was initialised low where it was declared, so the flops never saw a falling edge. Checks now require `=== 1`, and rst_n is driven from the initial block.
+- **Verilator shifted the slicer samples.** A delayed non-blocking assignment stalled the whole process; each slicer is now its own process.
+- **Icarus 13 crashed** on a queue passed as a task argument and on a string array built by concatenation. Fixed-count task arguments and hand-counted fields avoid both.
+- **The replay's burst check raced the reset** at the falling edge of rst_n; it now runs in the event loop before the reset is applied.
