@@ -73,8 +73,8 @@ class Source:
 class Plan:
     """Everything that the bench drives, in time order, and what it compares."""
 
-    def __init__(self, tx_delay):
-        self.tx_delay = tx_delay
+    def __init__(self, tx_delay, aggressors=True):
+        self.tx_delay, self.aggressors = tx_delay, aggressors
         self.dq_words, self.strobe_words = {}, {}
         self.wave = {name: Source(name) for name in (
             "oe", "ren", "rst", "dq_d", "den", "rt_d", "rc_d", "ag_h", "agen_h", "ag_d", "agen_d")}
@@ -105,8 +105,9 @@ class Plan:
         self.strobe_words[post] = POSTAMBLE_WORD
         start = self.pad_time(slot + 1)
         self.wave["agen_h"].step(start - 4 * UI, 1, 20e-12)
-        self.wave["ag_h"].bits(start, aggressor(data), 1, DRAM_EDGE)
-        self.wave["ag_h"].step(start + len(data) * UI, 0, DRAM_EDGE)
+        if self.aggressors:
+            self.wave["ag_h"].bits(start, aggressor(data), 1, DRAM_EDGE)
+            self.wave["ag_h"].step(start + len(data) * UI, 0, DRAM_EDGE)
         oe_off = self.pad_time(post) + 8 * UI + 2 * UI
         self.wave["oe"].step(oe_off, 0, 20e-12)
         self.wave["agen_h"].step(oe_off, 0, 20e-12)
@@ -159,8 +160,9 @@ class Plan:
         self.strobe(first - 2 * STROBE_PRE * UI, 2 * STROBE_PRE + len(data) + 2 * READ_POST)
         self.wave["dq_d"].bits(first, data, 1, DRAM_EDGE)
         self.wave["dq_d"].step(first + len(data) * UI, 0, DRAM_EDGE)
-        self.wave["ag_d"].bits(first, aggressor(data), 1, DRAM_EDGE)
-        self.wave["ag_d"].step(first + len(data) * UI, 0, DRAM_EDGE)
+        if self.aggressors:
+            self.wave["ag_d"].bits(first, aggressor(data), 1, DRAM_EDGE)
+            self.wave["ag_d"].step(first + len(data) * UI, 0, DRAM_EDGE)
         parked = first + (len(data) + 2 * READ_POST) * UI
         self.wave["rst"].step(parked + 0.25e-9, 1, 20e-12)
         self.wave["ren"].step(parked + 0.25e-9, 0, 20e-12)
@@ -174,8 +176,8 @@ class Plan:
         return max([*self.dq_words, *self.strobe_words], default=0) + 2
 
 
-def write_plan(tx_delay, start=1.0e-9):
-    plan = Plan(tx_delay)
+def write_plan(tx_delay, start=1.0e-9, aggressors=True):
+    plan = Plan(tx_delay, aggressors)
     time = plan.dram_traffic(start)
     time = plan.host_write(time, WRITE_SEEDS[0], BURST_WORDS, True)
     time = plan.dram_traffic(time)
@@ -509,6 +511,26 @@ def rate(time, wave, level, origin, count):
     return spans
 
 
+def strobe_scan(time, pad, level, edges, bits, shifts):
+    """Write errors against extra WDQS delay at the DRAM: the sample of each data edge moves by each shift."""
+    return np.array([int(np.sum((np.interp(edges + UI / 2 + shift, time, pad) > level).astype(int) != bits))
+                     for shift in shifts])
+
+
+def scan_margins(shifts, errors):
+    """The largest extra delay, early and late, that keeps the samples error-free around no shift."""
+    centre = int(np.argmin(np.abs(shifts)))
+    if errors[centre]:
+        return 0.0, 0.0
+    late = centre
+    while late + 1 < len(shifts) and errors[late + 1] == 0:
+        late += 1
+    early = centre
+    while early > 0 and errors[early - 1] == 0:
+        early -= 1
+    return -shifts[early], shifts[late]
+
+
 def energy(time, current, vdd, start, stop):
     keep = (time >= start) & (time <= stop)
     return -vdd * np.trapezoid(current[keep], time[keep])
@@ -529,6 +551,20 @@ def eye_plot(path, time, wave, origin, count, title, vdd):
     axes.set_xlim(-UI / 2 * 1e12, 1.5 * UI * 1e12)
     axes.set_xlabel("time in UI window (ps)")
     axes.set_ylabel("V")
+    axes.set_title(title, fontsize=8)
+    figure_.tight_layout()
+    figure_.savefig(path)
+    plt.close(figure_)
+
+
+def scan_plot(path, shifts, errors, bits, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure_, axes = plt.subplots(figsize=(4.2, 3.0), dpi=110)
+    axes.semilogy(shifts, np.maximum(errors, 0.5) / bits, color="tab:red", marker=".", linewidth=0.8)
+    axes.set_xlabel("extra WDQS delay at the DRAM (UI)")
+    axes.set_ylabel(f"error ratio over {bits} bits (0 drawn at 0.5 bit)")
     axes.set_title(title, fontsize=8)
     figure_.tight_layout()
     figure_.savefig(path)
@@ -564,11 +600,14 @@ def main():
         transmit_words(logic, seed, BURST_WORDS)
     codes = {"dly": code, "vref": vref_code, "standin_delay": target}
     plans = {"write": write_plan(tx_delay), "read": read_plan(tx_delay)}
+    if env["corner"] == "ss":
+        # the write eye with quiet neighbours, beside the one with aggressors (plan review R11)
+        plans["quiet"] = write_plan(tx_delay, aggressors=False)
     for name, plan in plans.items():
         (work / name).mkdir(parents=True, exist_ok=True)
-        receiver = "loads" if name == "write" else True
+        receiver = True if name == "read" else "loads"
         (work / name / "deck.sp").write_text(lane_deck(env, plan, codes, standin, f"lane {name} at {env['corner']}", with_rx=receiver))
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(len(plans)) as pool:
         jobs = {name: pool.submit(run, work / name / "deck.sp", work / name / "run.log") for name in plans}
         for job in jobs.values():
             job.result()
@@ -580,6 +619,8 @@ def main():
     strobe = wave["v(wt_d)"] - wave["v(wc_d)"]
     wr_errors = wr_bits = extra_edges = 0
     eyes, spans, joules = [], [], []
+    shifts = np.arange(-40, 41) * UI / 64
+    scan = np.zeros(len(shifts), dtype=int)
     for index, burst in enumerate(plan.writes):
         low, high = burst["oe"]
         edges = strobe_edges(time, strobe, low, high + 1.2e-9, 0.1 * vdd)
@@ -589,6 +630,10 @@ def main():
         sent = burst["bits"]
         wr_errors += int(np.sum(sampled != sent[:len(sampled)])) + len(sent) - len(sampled)
         wr_bits += len(sent)
+        if len(data_edges) == len(sent):
+            scan += strobe_scan(time, wave["v(dq_d)"], vdd / 2, data_edges, sent, shifts)
+        else:
+            scan += len(sent)
         width, origin = eye_width(time, wave["v(dq_d)"], vdd / 2, burst["start"], sent)
         eyes.append(width)
         spans += rate(time, wave["v(dq_d)"], vdd / 2, origin, len(sent))
@@ -604,7 +649,20 @@ def main():
     figure("wr_errors", wr_errors)
     figure("wr_strobe_edge_errors", extra_edges)
     figure("wr_eye_ui", min(eyes) / UI)
+    early, late = scan_margins(shifts, scan)
+    figure("wr_strobe_early_ui", early / UI)
+    figure("wr_strobe_late_ui", late / UI)
+    figure("wr_errors_strobe_quarter_late", int(scan[np.argmin(np.abs(shifts - UI / 4))]))
+    figure("wr_errors_strobe_half_late", int(scan[np.argmin(np.abs(shifts - UI / 2))]))
+    scan_plot(work / "write_strobe_scan.png", shifts / UI, scan, wr_bits,
+              f"write: errors against extra WDQS delay, {env['corner']}, schematic, {wr_bits} bits")
     figure("rate_gbps", round(127 / np.mean(spans) / 1e9, 3))
+
+    if "quiet" in plans:
+        plan = plans["quiet"]
+        wave = finished(work / "quiet" / "lane.raw", plan.end)
+        figure("wr_eye_quiet_ui", min(eye_width(wave["time"], wave["v(dq_d)"], vdd / 2, burst["start"], burst["bits"])[0]
+                                      for burst in plan.writes) / UI)
 
     # READ
     plan = plans["read"]

@@ -150,3 +150,24 @@ def test_read_raw_rejects_garbage(tmp_path):
     path.write_bytes(b"Title: x\nNo. Variables: 2\n")
     with pytest.raises((BenchError, ValueError)):
         read_raw(path)
+
+
+def test_strobe_scan_finds_both_margins():
+    bits = prbs7(0x35, 64)
+    time, wave = nrz(bits, 1e-9, 10e-12)
+    edges = 1e-9 + UI * np.arange(len(bits))
+    shifts = np.arange(-40, 41) * UI / 64
+    errors = lane.strobe_scan(time, wave, 0.35, edges, bits, shifts)
+    early, late = lane.scan_margins(shifts, errors)
+    assert errors[40] == 0
+    assert late == pytest.approx(UI / 2, abs=UI / 64 + 1e-15)
+    assert early == pytest.approx(UI / 2, abs=UI / 64 + 1e-15)
+    skewed = lane.strobe_scan(time, wave, 0.35, edges + 20e-12, bits, shifts)
+    early2, late2 = lane.scan_margins(shifts, skewed)
+    assert late2 < early2
+    assert early2 - late2 == pytest.approx(40e-12, abs=2 * UI / 64)
+
+
+def test_scan_margins_zero_when_centre_fails():
+    shifts = np.array([-1.0, 0.0, 1.0])
+    assert lane.scan_margins(shifts, np.array([0, 3, 0])) == (0.0, 0.0)

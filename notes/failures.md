@@ -30,3 +30,9 @@ Each entry: what failed, its cause, and the fix.
 - **Verilator shifted the slicer samples.** A delayed non-blocking assignment stalled the whole process; each slicer is now its own process.
 - **Icarus 13 crashed** on a queue passed as a task argument and on a string array built by concatenation. Fixed-count task arguments and hand-counted fields avoid both.
 - **The replay's burst check raced the reset** at the falling edge of rst_n; it now runs in the event loop before the reset is applied.
+
+## TSPC serializer
+- **tspc_dff had no DC solution at ff.** qb floats while ck is low. A clocked keeper on qb (pull-up while ck is low, pull-down gated by the first stage) makes it static without fighting stage 3.
+- **The serializer deck's DC solve still failed at ff** with several flops on shared nets; rshunt of 1e10 was fragile and 1e9 passes every case. The lane decks skip the operating point (uic) and start from zero.
+- **Clock-to-q of 44 ps at ss with all-rvt devices.** With 25 ps edges through 100 ohm the rvt feet were barely on at the 50 % point. lvt clocked feet give 33 ps; they conduct only while ck is high.
+- **Stream 3 one cycle ahead.** Retimed straight onto ck90 it would take the register's next value; a ck180 flop ahead of it keeps all four streams on one register cycle.
