@@ -324,11 +324,12 @@ def tx_characterise(env, folder, standin):
     (folder / "deck.sp").write_text(deck)
     run(folder / "deck.sp", folder / "run.log")
     wave = finished(folder / "lane.raw", plan.end)
-    found = crossings(wave["time"], wave["v(dq_h)"], env["vdd"] / 2, 0, plan.pad_time(1) - 0.2e-9, plan.pad_time(3) - 0.2e-9)
+    found = crossings(wave["time"], wave["v(dq_h)"], env["vdd"] / 2, 0, plan.pad_time(1) - 0.2e-9, plan.pad_time(3) + 0.2e-9)
     expected = plan.pad_time(1) + UI * np.arange(32)
-    if len(found) < 24:
-        raise BenchError(f"transmitter delay run: {len(found)} pad crossings where 32 were sent")
-    offsets = np.array([found[np.argmin(np.abs(found - when))] - when for when in expected])
+    if len(found) != len(expected):
+        raise BenchError(f"transmitter delay run: {len(found)} pad crossings where {len(expected)} were sent")
+    # the delay is close to a UI, so crossings pair with bits in order, not by nearness
+    offsets = found - expected
     if np.ptp(offsets) > UI / 2:
         raise BenchError(f"transmitter delay run: crossings off the slot grid (spread {np.ptp(offsets) * 1e12:.1f} ps)")
     return float(np.mean(offsets))
@@ -564,7 +565,7 @@ def scan_plot(path, shifts, errors, bits, title):
     figure_, axes = plt.subplots(figsize=(4.2, 3.0), dpi=110)
     axes.semilogy(shifts, np.maximum(errors, 0.5) / bits, color="tab:red", marker=".", linewidth=0.8)
     axes.set_xlabel("extra WDQS delay at the DRAM (UI)")
-    axes.set_ylabel(f"error ratio over {bits} bits (0 drawn at 0.5 bit)")
+    axes.set_ylabel("error ratio (none: drawn at 0.5 bit)", fontsize=8)
     axes.set_title(title, fontsize=8)
     figure_.tight_layout()
     figure_.savefig(path)
