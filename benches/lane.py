@@ -335,7 +335,7 @@ def tx_characterise(env, folder, standin):
     return float(np.mean(offsets))
 
 
-STROBE_GRID = list(range(0, 192, 24)) + [191]
+STROBE_GRID = [0, 48, 96, 144, 191]
 
 
 def rx_characterise(env, folder, standin):
