@@ -42,6 +42,7 @@ plots: setup
 	python3 benches/channel.py --plot docs/img/channel_loss.png
 	cp $(SIM).lane/spec/lane/tt/eye_write.png docs/img/eye_write_tt.png
 	cp $(SIM).lane/spec/lane/tt/eye_read.png docs/img/eye_read_tt.png
+	cp $(SIM).lane/spec/lane/tt/write_strobe_scan.png docs/img/write_strobe_scan_tt.png
 
 clean:
 	rm -rf build

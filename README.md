@@ -24,7 +24,54 @@ comparators against a Vref. The 4:16 deserialiser, PRBS7 generator and checker a
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistor level, pre-layout, ngspice 45) with
+junction areas and estimated wire loads, from `signoff sim signoff/hue_strobe.toml lane --corner C`
+runs of this revision's lane bench. The lane bench characterises the strobe path, the Vref DAC and
+the transmitter at the corner, then runs the write deck and the read deck. Each deck carries two
+bursts of 144 bits (9 words of PRBS7 from a fixed seed) after at least 16 UI of the opposite
+direction's traffic, the turnaround and the preamble; every bit is compared. Aggressors switch with
+patterns derived from the victim's. A transistor run proves no low error rate: it gives the count
+of bits simulated. The codes come from a stand-in computed from the corner's own runs (see below),
+not yet from the training logic on the model.
+
+| figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
+|---|---|---|---|---|
+| write errors / bits (DRAM latches on its WDQS edges + 0.5 UI) | 0 / 288 | 0 / 288 | 0 / 288 | 0, >= 254 bits |
+| read errors / bits (through hs_deser and hs_prbs7_chk at a fixed latency) | 0 / 288 | 0 / 288 | 0 / 288 | 0, >= 254 bits |
+| rate from DRAM-side pad transitions, Gb/s | 8.000 | 8.000 | 8.000 | >= 8 |
+| write eye at the DRAM-side pad, UI | 0.844 | 0.760 | 0.880 | >= 0.65 at ss |
+| write eye with quiet neighbours, UI | | 0.784 | | |
+| read eye at the host-side pad, UI | 0.982 | 0.980 | 0.980 | |
+| WDQS edges outside the frame | 0 | 0 | 0 | 0 (project row) |
+| extra WDQS delay tolerated early / late, UI | 0.42 / 0.41 | 0.39 / 0.36 | 0.44 / 0.42 | |
+| energy, data path + 1/8 strobe path, pJ/bit | 0.259 | 0.215 | 0.305 | <= 1.5 at tt (stretch) |
+| strobe delay code / Vref code / bit slip (stand-in) | 42 / 31 / 6 | 40 / 33 / 5 | 9 / 31 / 7 | |
+
+Block benches (schematic, `signoff sim signoff/hue_strobe.toml BENCH --corner C`):
+
+| figure | value | limit |
+|---|---|---|
+| mux UI spread, mean + 3 sigma over 30 mismatch seeds, ss | 0.94 ps (nominal 0.03 ps) | <= 5 ps |
+| serializer stream distance from its mux window, ss / ff | 151.6 / 140.4 ps | >= 90 ps (project row) |
+| StrongARM + latch resolving 25 mV, ss | 52.1 ps | <= 60 ps |
+| pad driver pull-up / pull-down at tt | 32.7 / 33.5 ohm | 40 ohm +- 20 % (project rows) |
+| pad driver 20-80 % edge at the DRAM-side pad, ss | 33.5 ps | <= 35 ps (project row) |
+| interposer insertion loss at 4 GHz (bench model) | 2.000 dB | 2.0 dB |
+| DLINE_ROW
+
+The write eye's energy counts the transmit DQ path and one eighth of the WDQS path; the read
+energy counts the slicers, latches and Vref DAC and one eighth of the strobe amplifier, delay line
+and divider (the transmit serializer keeps clocking during reads and is not counted there). The
+phase clocks come from the bench and their drivers are not counted.
+
+### Codes in the lane
+
+Until the training logic runs on the model, the lane takes its strobe delay code, Vref code and
+bit slip from a stand-in. It measures the strobe path delay (host pads to rck edges) at five codes
+and picks the code that puts the sampling point half a UI after the strobe edge, a whole number of
+UIs later (a 5 ps StrongARM aperture assumed). The Vref code is the one nearest VDD/2 from a sweep
+of the DAC. The bit slip follows from the whole UIs of strobe delay. The read comparison is made at
+that fixed latency with no search.
 
 ## Sign-off
 
