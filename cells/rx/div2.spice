@@ -1,0 +1,77 @@
+.subckt div2 ck ckb rst rck0 rck90 rck180 rck270 vdd vss
+
+* Four set-reset latches: a clocked pull-down pair writes, a weak cross-coupled pair holds.
+* Every rck rises when a latch node is pulled down, so the four rising edges match.
+
+* FLOP A ON ck: rck0 rises on the first ck rise after reset
+* master, open while ck is low
+Nmat ma_tail ckb vss vss nmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u
+Nmad ma_qb sb_qb ma_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+Nmadb ma_q sb_q ma_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+Nmapq ma_q ma_qb vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nmanq ma_q ma_qb vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nmapqb ma_qb ma_q vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nmanqb ma_qb ma_q vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+* slave, open while ck is high
+Nsat sa_tail ck vss vss nmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u $ clock switch
+Nsad sa_qb ma_q sa_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u $ beats the 1-fin keeper
+Nsadb sa_q ma_qb sa_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u $ beats the 1-fin keeper
+Nsapq sa_q sa_qb vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u $ keeper
+Nsanq sa_q sa_qb vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u $ keeper
+Nsapqb sa_qb sa_q vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u $ keeper
+Nsanqb sa_qb sa_q vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u $ keeper
+Nsar sa_q rst vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u $ reset wins over a clocked write
+Nsard sa_qb vss vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u $ dummy: q and qb alike
+
+* FLOP B ON ckb: takes flop A's state half a strobe cycle later
+* master, open while ck is high
+Nmbt mb_tail ck vss vss nmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u
+Nmbd mb_qb sa_q mb_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+Nmbdb mb_q sa_qb mb_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+Nmbpq mb_q mb_qb vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nmbnq mb_q mb_qb vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nmbpqb mb_qb mb_q vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nmbnqb mb_qb mb_q vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nmbr mb_q rst vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+Nmbrd mb_qb vss vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+* slave, open while ck is low
+Nsbt sb_tail ckb vss vss nmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u
+Nsbd sb_qb mb_q sb_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+Nsbdb sb_q mb_qb sb_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+Nsbpq sb_q sb_qb vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nsbnq sb_q sb_qb vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nsbpqb sb_qb sb_q vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nsbnqb sb_qb sb_q vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
+Nsbr sb_q rst vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+Nsbrd sb_qb vss vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+
+* OUTPUT INVERTERS
+Nprck0 rck0 sa_qb vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
+Nnrck0 rck0 sa_qb vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
+Nprck180 rck180 sa_q vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
+Nnrck180 rck180 sa_q vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
+Nprck90 rck90 sb_qb vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
+Nnrck90 rck90 sb_qb vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
+Nprck270 rck270 sb_q vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
+Nnrck270 rck270 sb_q vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
+
+* WIRE LOAD
+Cw_ck ck vss {0.3f*2*kcap*kwire}
+Cw_ckb ckb vss {0.3f*2*kcap*kwire}
+Cw_ma_tail ma_tail vss {0.15f*kcap*kwire}
+Cw_ma_q ma_q vss {0.15f*kcap*kwire}
+Cw_ma_qb ma_qb vss {0.15f*kcap*kwire}
+Cw_sa_tail sa_tail vss {0.15f*kcap*kwire}
+Cw_sa_q sa_q vss {0.15f*kcap*kwire}
+Cw_sa_qb sa_qb vss {0.15f*kcap*kwire}
+Cw_mb_tail mb_tail vss {0.15f*kcap*kwire}
+Cw_mb_q mb_q vss {0.15f*kcap*kwire}
+Cw_mb_qb mb_qb vss {0.15f*kcap*kwire}
+Cw_sb_tail sb_tail vss {0.15f*kcap*kwire}
+Cw_sb_q sb_q vss {0.15f*kcap*kwire}
+Cw_sb_qb sb_qb vss {0.15f*kcap*kwire}
+Cw_rck0 rck0 vss {0.15f*kcap*kwire}
+Cw_rck90 rck90 vss {0.15f*kcap*kwire}
+Cw_rck180 rck180 vss {0.15f*kcap*kwire}
+Cw_rck270 rck270 vss {0.15f*kcap*kwire}
+.ends div2
