@@ -36,3 +36,12 @@ Each entry: what failed, its cause, and the fix.
 - **The serializer deck's DC solve still failed at ff** with several flops on shared nets; rshunt of 1e10 was fragile and 1e9 passes every case. The lane decks skip the operating point (uic) and start from zero.
 - **Clock-to-q of 44 ps at ss with all-rvt devices.** With 25 ps edges through 100 ohm the rvt feet were barely on at the 50 % point. lvt clocked feet give 33 ps; they conduct only while ck is high.
 - **Stream 3 one cycle ahead.** Retimed straight onto ck90 it would take the register's next value; a ck180 flop ahead of it keeps all four streams on one register cycle.
+
+## Lane bench, transistor bring-up
+- **The lane's operating point failed** once the transmitter was transistors (gmin and source stepping both failed on the dynamic TSPC nodes). The lane decks start from zero (uic); supplies, bias, Vref and ld_sync_n settle well before the first compared bit.
+- **KLU runs stopped at 5 ns of a 9.5 ns transient and exited 0** with no message. The decks use the default sparse solver, and every raw file is held to its planned end time.
+- **The transmitter delay came out 21 ps short.** Its delay is close to a whole UI, so pairing each pad crossing with the nearest nominal slot picked the wrong bit. Crossings are now paired with bits in order, and the count must equal the bits sent.
+- **A full WDQS serializer doubled the transmitter's device count.** WDQS only ever sends 1010 or 0000 in a 2 GHz cycle, so ser_strobe keeps one 4-bit register of cycle enables with the same retiming flops, buffer and phase loads.
+
+## Open
+- **Delay line steps at ss.** The dline bench at ss gives a largest step of 7.9 ps and a smallest of -7.2 ps (3.6 and 0.46 ps at tt). Cause not yet found; the rows stand on the pending list.
