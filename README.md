@@ -57,8 +57,8 @@ Block benches (schematic, `signoff sim signoff/hue_strobe.toml BENCH --corner C`
 | pad driver pull-up / pull-down at tt | 32.7 / 33.5 ohm | 40 ohm +- 20 % (project rows) |
 | pad driver 20-80 % edge at the DRAM-side pad, ss | 33.5 ps | <= 35 ps (project row) |
 | interposer insertion loss at 4 GHz (bench model) | 2.000 dB | 2.0 dB |
-| strobe delay line step, largest / smallest, tt | 3.6 / 0.46 ps | <= 4 ps, >= 0 (misses at ss: 7.9 / -7.2 ps, pending) |
-| strobe delay line range, tt / ss | 319 / 450 ps | >= 140 ps |
+| strobe delay line step, largest / smallest, tt / ss / ff | 2.28 / 0.85, 3.61 / -4.96, 2.16 / 0.42 ps | <= 4 ps, >= 0 (smallest misses at ss, pending) |
+| strobe delay line range, tt / ss / ff | 317 / 451 / 233 ps | >= 140 ps |
 
 The write eye's energy counts the transmit DQ path and one eighth of the WDQS path; the read
 energy counts the slicers, latches and Vref DAC and one eighth of the strobe amplifier, delay line

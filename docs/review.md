@@ -14,7 +14,7 @@ beside them.
 | R6 | div2 phase lost at restarts | lane read deck releases div2 inside each burst's static preamble, twice; the idle case needs the model | lane part as R5; idle part not yet: the model bench builds it |
 | R7 | turnaround and burst starts never compared | lane write and read decks: 16 UI or more of the opposite direction's traffic, turnaround and preamble before each burst | 0 errors both ways at tt, ss and ff (lane runs) |
 | R8 | WDQS unused by the DRAM bench | lane write analysis latches dq_d on the received WDQS edges + 0.5 UI, counting edges; the same run scans extra WDQS delay | 0 errors with a quarter UI extra, 74 of 288 with half a UI at tt, ss and ff; error-free from -0.42 to +0.41 UI at tt, -0.39 to +0.36 UI at ss (lane runs) |
-| R9 | delay line short at ff, no step headroom at ss | dline bench at every corner | range 319 ps at tt and 450 ps at ss; largest step 3.6 ps at tt but 7.9 ps at ss, with a step of -7.2 ps (dline bench): open, on the pending list |
+| R9 | delay line short at ff, no step headroom at ss | dline bench at every corner | range 317 / 451 / 233 ps at tt / ss / ff; largest step 2.28 / 3.61 / 2.16 ps; smallest step +0.85 ps at tt and +0.42 ps at ff but -4.96 ps at ss (dline bench, clean-clone signoff run): the step backwards at ss is open, on the pending list |
 | R10 | margin ignores the trained point | not yet: the model bench and the budget build it | not yet |
 | R11 | aggressors never at their worst | lane: aggressors derived from the victim (both push each edge late or both early); at ss the write eye is also run with quiet neighbours | write eye at ss 0.760 UI with aggressors, 0.784 UI with quiet neighbours (lane run at ss) |
 | R12 | rate row fails at random | lane `rate_gbps` from each DRAM-side transition and its copy 127 UI later, every corner | 8.000 Gb/s at tt, ss and ff (lane runs) |

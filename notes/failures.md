@@ -44,4 +44,4 @@ Each entry: what failed, its cause, and the fix.
 - **A full WDQS serializer doubled the transmitter's device count.** WDQS only ever sends 1010 or 0000 in a 2 GHz cycle, so ser_strobe keeps one 4-bit register of cycle enables with the same retiming flops, buffer and phase loads.
 
 ## Open
-- **Delay line steps at ss.** The dline bench at ss gives a largest step of 7.9 ps and a smallest of -7.2 ps (3.6 and 0.46 ps at tt). Cause not yet found; the rows stand on the pending list.
+- **Delay line step backwards at ss.** The dline bench at ss gives a smallest step of -4.96 ps (largest 3.61 ps); tt and ff are monotonic. Cause not yet found; the monotonic row stands on the pending list.
