@@ -1,0 +1,132 @@
+// Register file with range checks and shadow copies of the receive codes.
+module hs_regs #(
+  parameter int NDQ = 16
+) (
+  input  logic                 clk,
+  input  logic                 rst_n,
+
+  // REGISTER PORT
+  input  logic                 reg_we,
+  input  logic [3:0]           reg_addr,
+  input  logic [15:0]          reg_wdata,
+
+  // STATE THAT DECIDES A REFUSAL
+  input  logic                 training,
+  input  logic                 asleep,        // idle requested or entered
+  input  logic                 idle,          // asleep or waking
+  input  logic                 cmd_pending,
+
+  // COMMANDS
+  output logic                 cmd_write,     // one clock, accepted CMD write
+  output logic                 cmd_dir,
+  output logic [7:0]           cmd_length,
+  output logic                 train_start,
+  output logic                 idle_enter,
+  output logic                 idle_leave,
+  output logic                 refused,       // status[5]
+
+  // SETTINGS
+  output logic [7:0]           timeout,
+
+  // CODES
+  input  logic                 apply,         // rck domain held in reset, no burst in flight
+  input  logic                 use_trial,     // training owns the codes
+  input  logic [7:0]           trial_dly,
+  input  logic [5:0]           trial_vref,
+  input  logic [NDQ-1:0][3:0]  trial_slip,
+  input  logic                 load_trained,  // trial codes are the training's result
+  output logic [5:0]           vref_shadow,
+  output logic [7:0]           dly_code,
+  output logic [5:0]           vref_code,
+  output logic [NDQ-1:0][3:0]  slip_code
+);
+
+  localparam logic [3:0] ADDR_CMD     = 4'd0;
+  localparam logic [3:0] ADDR_TRAIN   = 4'd1;
+  localparam logic [3:0] ADDR_IDLE    = 4'd2;
+  localparam logic [3:0] ADDR_DLY     = 4'd3;
+  localparam logic [3:0] ADDR_VREF    = 4'd4;
+  localparam logic [3:0] ADDR_TIMEOUT = 4'd5;
+  localparam logic [3:0] ADDR_SLIP0   = 4'd8;
+
+  localparam logic [7:0] DLY_LAST    = 8'd191;
+
+  logic [7:0]          dly_shadow;
+  logic [NDQ-1:0][3:0] slip_shadow;
+  localparam logic [7:0] TIMEOUT_MIN = 8'd16;
+
+  // ACCEPTANCE
+  // Code writes are refused during training and idle as well, so that a failed training
+  // restores exactly the codes it found and idle never moves a code.
+  logic slip_addr;
+  logic accept;
+
+  assign slip_addr = reg_addr[3:2] == ADDR_SLIP0[3:2] && 32'(reg_addr[1:0]) * 4 < NDQ;
+
+  always_comb begin
+    accept = 1'b0;
+    case (reg_addr)
+      ADDR_CMD:     accept = reg_wdata[15:9] == '0 && reg_wdata[8:1] != '0
+                             && !training && !asleep && !cmd_pending;
+      ADDR_TRAIN:   accept = reg_wdata[15:1] == '0
+                             && (!reg_wdata[0] || (!training && !idle && !cmd_pending));
+      ADDR_IDLE:    accept = reg_wdata[15:1] == '0 && !training;
+      ADDR_DLY:     accept = reg_wdata[15:8] == '0 && reg_wdata[7:0] <= DLY_LAST && !training && !idle;
+      ADDR_VREF:    accept = reg_wdata[15:6] == '0 && !training && !idle;
+      ADDR_TIMEOUT: accept = reg_wdata[15:8] == '0 && reg_wdata[7:0] >= TIMEOUT_MIN && !training;
+      default:      accept = slip_addr && !training && !idle;
+    endcase
+  end
+
+  assign cmd_write   = reg_we && accept && reg_addr == ADDR_CMD;
+  assign cmd_dir     = reg_wdata[0];
+  assign cmd_length  = reg_wdata[8:1];
+  assign train_start = reg_we && accept && reg_addr == ADDR_TRAIN && reg_wdata[0];
+  assign idle_enter  = reg_we && accept && reg_addr == ADDR_IDLE && reg_wdata[0];
+  assign idle_leave  = reg_we && accept && reg_addr == ADDR_IDLE && !reg_wdata[0];
+
+  // REGISTERS
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      refused     <= 1'b0;
+      timeout     <= 8'd32;
+      dly_shadow  <= 8'd96;
+      vref_shadow <= 6'd32;
+      slip_shadow <= '0;
+    end else begin
+      if (reg_we)
+        refused <= !accept;
+
+      if (reg_we && accept)
+        case (reg_addr)
+          ADDR_DLY:     dly_shadow  <= reg_wdata[7:0];
+          ADDR_VREF:    vref_shadow <= reg_wdata[5:0];
+          ADDR_TIMEOUT: timeout     <= reg_wdata[7:0];
+          default:
+            if (slip_addr)
+              for (int j = 0; j < 4; j++)
+                if (32'(reg_addr[1:0]) * 4 + j < NDQ)
+                  slip_shadow[32'(reg_addr[1:0]) * 4 + j] <= reg_wdata[4 * j +: 4];
+        endcase
+
+      if (load_trained) begin
+        dly_shadow  <= trial_dly;
+        vref_shadow <= trial_vref;
+        slip_shadow <= trial_slip;
+      end
+    end
+
+  // APPLIED CODES
+  // A failed training leaves the shadows alone, so the next apply restores the codes from before.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      dly_code  <= 8'd96;
+      vref_code <= 6'd32;
+      slip_code <= '0;
+    end else if (apply) begin
+      dly_code  <= use_trial ? trial_dly : dly_shadow;
+      vref_code <= use_trial ? trial_vref : vref_shadow;
+      slip_code <= use_trial ? trial_slip : slip_shadow;
+    end
+
+endmodule
