@@ -234,7 +234,10 @@ module hs_ctrl #(
       case (state)
         FREE:
           if (start_command) begin
-            state  <= start_dir ? READ : WRITE;
+            if (start_dir)
+              state <= READ;
+            else
+              state <= WRITE;
             age    <= 10'd1;
             length <= start_length;
             popped <= '0;
@@ -312,6 +315,8 @@ module hs_ctrl #(
   assign rx_valid = read_valid && !read_train;
 
   // STATUS
+  // Busy covers the clock after training on which the codes return to the registers' values.
+  logic       training_last;
   logic       trained;
   logic       train_failed;
   logic [1:0] failed_step;
@@ -332,6 +337,10 @@ module hs_ctrl #(
     end
 
   assign status = {window, missing, idle, refused, failed_step, train_failed, trained,
-                   state != FREE || cmd_pending || training || hold};
+                   state != FREE || cmd_pending || training || training_last || hold};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) training_last <= 1'b0;
+    else        training_last <= training;
 
 endmodule

@@ -60,23 +60,30 @@ module hs_regs #(
   // restores exactly the codes it found and idle never moves a code.
   logic slip_addr;
   logic accept;
+  logic field_clear;            // no bit set above the register's field
+  logic range_ok;
+  logic state_ok;
 
   assign slip_addr = reg_addr[3:2] == ADDR_SLIP0[3:2] && 32'(reg_addr[1:0]) * 4 < NDQ;
 
-  always_comb begin
-    accept = 1'b0;
-    case (reg_addr)
-      ADDR_CMD:     accept = reg_wdata[15:9] == '0 && reg_wdata[8:1] != '0
-                             && !training && !asleep && !cmd_pending;
-      ADDR_TRAIN:   accept = reg_wdata[15:1] == '0
-                             && (!reg_wdata[0] || (!training && !idle && !cmd_pending));
-      ADDR_IDLE:    accept = reg_wdata[15:1] == '0 && !training;
-      ADDR_DLY:     accept = reg_wdata[15:8] == '0 && reg_wdata[7:0] <= DLY_LAST && !training && !idle;
-      ADDR_VREF:    accept = reg_wdata[15:6] == '0 && !training && !idle;
-      ADDR_TIMEOUT: accept = reg_wdata[15:8] == '0 && reg_wdata[7:0] >= TIMEOUT_MIN && !training;
-      default:      accept = slip_addr && !training && !idle;
-    endcase
-  end
+  assign field_clear = reg_addr == ADDR_CMD                                  ? reg_wdata[15:9] == '0
+                     : reg_addr == ADDR_TRAIN || reg_addr == ADDR_IDLE      ? reg_wdata[15:1] == '0
+                     : reg_addr == ADDR_VREF                                 ? reg_wdata[15:6] == '0
+                     : reg_addr == ADDR_DLY || reg_addr == ADDR_TIMEOUT     ? reg_wdata[15:8] == '0
+                     : 1'b1;
+
+  assign range_ok = reg_addr == ADDR_CMD     ? reg_wdata[8:1] != '0
+                  : reg_addr == ADDR_DLY     ? reg_wdata[7:0] <= DLY_LAST
+                  : reg_addr == ADDR_TIMEOUT ? reg_wdata[7:0] >= TIMEOUT_MIN
+                  : reg_addr == ADDR_TRAIN || reg_addr == ADDR_IDLE || reg_addr == ADDR_VREF || slip_addr;
+
+  assign state_ok = reg_addr == ADDR_CMD     ? !training && !asleep && !cmd_pending
+                  : reg_addr == ADDR_TRAIN   ? !reg_wdata[0] || (!training && !idle && !cmd_pending)
+                  : reg_addr == ADDR_IDLE    ? !training
+                  : reg_addr == ADDR_TIMEOUT ? !training
+                  : !training && !idle;
+
+  assign accept = field_clear && range_ok && state_ok;
 
   assign cmd_write   = reg_we && accept && reg_addr == ADDR_CMD;
   assign cmd_dir     = reg_wdata[0];

@@ -32,7 +32,7 @@ module hs_train #(
 
   localparam logic [7:0] DLY_LAST   = 8'd191;
   localparam logic [7:0] WINDOW_MIN = 8'd8;
-  localparam logic [3:0] SWEEP_SLIP = 4'd8;      // word 0 holds data bits at every first-bit position up to 8
+  localparam logic [3:0] SWEEP_SLIP = 4'd15;     // words 0 to 2 hold data bits at every first-bit position
 
   typedef enum logic [1:0] {STOPPED, REQUEST, WAITING} state_t;
 
@@ -63,12 +63,10 @@ module hs_train #(
       .err_bits(err_bits[i]), .bits(bits[i]), .locked(locked[i])
     );
 
-    always_comb
-      case (step)
-        2'd1:    dq_pass[i] = locked[i] && bits[i] == 32'd32 && err_bits[i] == '0;
-        2'd2:    dq_pass[i] = bits[i] == 32'd16 && err_bits[i] == '0;
-        default: dq_pass[i] = bits[i] == 32'd64 && err_bits[i] == '0;
-      endcase
+    assign dq_pass[i] = err_bits[i] == '0
+                        && (step == 2'd1 ? locked[i] && bits[i] == 32'd32
+                          : step == 2'd2 ? bits[i] == 32'd16
+                          :                bits[i] == 32'd64);
   end
 
   logic all_pass;
