@@ -38,10 +38,20 @@ expect_fail() {
 }
 
 # LINT
-for module in hs_prbs7_gen hs_prbs7_chk hs_deser; do
+for module in hs_prbs7_gen hs_prbs7_chk hs_deser hs_regs hs_idle hs_rx_fifo; do
   verilator --lint-only -Wall "rtl/$module.sv" > "$out/lint_$module.log" 2>&1
   result $? "lint $module"
 done
+verilator --lint-only -Wall --top-module hs_train rtl/hs_train.sv rtl/hs_prbs7_chk.sv > "$out/lint_hs_train.log" 2>&1
+result $? "lint hs_train"
+ctrl_sources=(rtl/hs_ctrl.sv rtl/hs_regs.sv rtl/hs_idle.sv rtl/hs_train.sv rtl/hs_rx_fifo.sv rtl/hs_deser.sv rtl/hs_prbs7_chk.sv)
+verilator --lint-only -Wall --top-module hs_ctrl "${ctrl_sources[@]}" > "$out/lint_hs_ctrl.log" 2>&1
+result $? "lint hs_ctrl"
+
+# SYNTHESIS
+yosys -p "read_slang ${ctrl_sources[*]}; hierarchy -top hs_ctrl; synth -top hs_ctrl" > "$out/yosys_hs_ctrl.log" 2>&1 \
+  && ! grep -q "^ERROR" "$out/yosys_hs_ctrl.log"
+result $? "yosys read_slang and synth of hs_ctrl"
 
 # ICARUS
 icarus() {
@@ -59,11 +69,42 @@ icarus tb_deser tb/tb_deser.sv rtl/hs_deser.sv
 result $? "icarus build tb_deser"
 expect_pass "icarus tb_deser" "$out/tb_deser.icarus.log" "PASS tb_deser" vvp -n "$out/tb_deser.vvp"
 
+icarus tb_regs tb/tb_regs.sv rtl/hs_regs.sv
+result $? "icarus build tb_regs"
+expect_pass "icarus tb_regs" "$out/tb_regs.icarus.log" "PASS tb_regs" vvp -n "$out/tb_regs.vvp"
+
+icarus tb_fifo tb/tb_fifo.sv rtl/hs_deser.sv rtl/hs_rx_fifo.sv
+result $? "icarus build tb_fifo"
+expect_pass "icarus tb_fifo" "$out/tb_fifo.icarus.log" "PASS tb_fifo" vvp -n "$out/tb_fifo.vvp"
+
+icarus tb_write tb/tb_write.sv tb/slice_stub.sv "${ctrl_sources[@]}"
+result $? "icarus build tb_write"
+expect_pass "icarus tb_write" "$out/tb_write.icarus.log" "PASS tb_write" vvp -n "$out/tb_write.vvp"
+
+icarus tb_ctrl tb/tb_ctrl.sv tb/slice_stub.sv "${ctrl_sources[@]}"
+result $? "icarus build tb_ctrl"
+expect_pass "icarus tb_ctrl" "$out/tb_ctrl.icarus.log" "PASS tb_ctrl" vvp -n "$out/tb_ctrl.vvp"
+
+# RESET
+icarus tb_reset tb/tb_reset.sv "${ctrl_sources[@]}"
+result $? "icarus build tb_reset"
+expect_pass "icarus tb_reset" "$out/tb_reset.icarus.log" "reset_unknowns = 0" vvp -n "$out/tb_reset.vvp"
+mkdir -p "$out/reset_fault"
+sed 's/^      tx_d           <= .0;$//' rtl/hs_ctrl.sv > "$out/reset_fault/hs_ctrl.sv"
+! cmp -s rtl/hs_ctrl.sv "$out/reset_fault/hs_ctrl.sv"
+result $? "reset test copy without tx_d's reset differs from hs_ctrl"
+iverilog -g2012 -Wno-timescale -o "$out/tb_reset_fault.vvp" -s tb_reset tb/tb_reset.sv \
+  "$out/reset_fault/hs_ctrl.sv" "${ctrl_sources[@]:1}" > "$out/tb_reset_fault.build.log" 2>&1
+result $? "icarus build tb_reset on the copy"
+vvp -n "$out/tb_reset_fault.vvp" > "$out/tb_reset_fault.log" 2>&1
+[ $? -ne 0 ] && grep -q "reset_unknowns = 1" "$out/tb_reset_fault.log" && grep -q "unknown output tx_d" "$out/tb_reset_fault.log"
+result $? "reset test finds tx_d unknown when its reset is left out"
+
 # VERILATOR
 verilated() {
   local top=$1
   shift
-  verilator --binary --timing --no-sched-zero-delay --build-jobs 2 --top-module "$top" \
+  verilator --binary --timing --no-sched-zero-delay --build-jobs "${RTL_BUILD_JOBS:-2}" --top-module "$top" \
     -Mdir "$out/verilator_$top" -o "$top" "$@" > "$out/$top.verilator.build.log" 2>&1
 }
 
@@ -74,6 +115,23 @@ expect_pass "verilator tb_prbs7" "$out/tb_prbs7.verilator.log" "PASS tb_prbs7" "
 verilated tb_deser tb/tb_deser.sv rtl/hs_deser.sv
 result $? "verilator build tb_deser"
 expect_pass "verilator tb_deser" "$out/tb_deser.verilator.log" "PASS tb_deser" "$out/verilator_tb_deser/tb_deser"
+
+for top in tb_regs tb_fifo; do
+  case $top in
+    tb_regs) sources=(tb/tb_regs.sv rtl/hs_regs.sv) ;;
+    tb_fifo) sources=(tb/tb_fifo.sv rtl/hs_deser.sv rtl/hs_rx_fifo.sv) ;;
+  esac
+  verilated "$top" "${sources[@]}"
+  result $? "verilator build $top"
+  expect_pass "verilator $top" "$out/$top.verilator.log" "PASS $top" "$out/verilator_$top/$top"
+done
+for top in tb_write tb_ctrl; do
+  verilated "$top" "tb/$top.sv" tb/slice_stub.sv "${ctrl_sources[@]}"
+  result $? "verilator build $top"
+  expect_pass "verilator $top" "$out/$top.verilator.log" "PASS $top" "$out/verilator_$top/$top"
+done
+expect_pass "verilator tb_ctrl with bit offsets per DQ" "$out/tb_ctrl_offsets.verilator.log" "PASS tb_ctrl" \
+  "$out/verilator_tb_ctrl/tb_ctrl" +offset_seed=3
 
 # TRANSMIT WORDS
 icarus gen_words tb/gen_words.sv rtl/hs_prbs7_gen.sv
