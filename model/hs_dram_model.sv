@@ -30,6 +30,7 @@ module hs_dram_model #(
   int  write_frame_errors = 0;                  // frames whose edge count is not 8 + 16 n + 8
   int  write_edges = 0;                         // edges of the frame in progress
   int  read_bursts = 0;
+  int  log = 0;                                 // a bench's margin file, 0 for none
 
   real rdqs_delay, sample_delay, vdd;
   real last_edge = -1.0e9;
@@ -76,6 +77,7 @@ module hs_dram_model #(
       end
       for (int j = 0; j < edges; j++)
         strobe_edge(start + j * UI + rdqs_delay, (j % 2) == 0);
+      if (log != 0) $fdisplay(log, "burst %.3f %02x %0d", start + PREAMBLE * UI, read_seed, read_words);
       read_bursts++;
     end
   end

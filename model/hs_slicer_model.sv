@@ -20,6 +20,7 @@ module hs_slicer_model #(
   real aperture, resolve;
   real rck_skew [NDQ];
   real offset [NDQ][4];
+  int  log = 0;                                 // a bench's margin file, 0 for none
 
   initial begin
     aperture = ps("slicer_aperture");
@@ -36,11 +37,26 @@ module hs_slicer_model #(
     return hs_channel::pad(hs_channel::READ, i, at) > vref + offset[i][k];
   endfunction
 
+  // distance from a sampling instant to the nearest instant, earlier or later, that decides otherwise
+  localparam real SCAN = 0.25;                  // ps
+
+  function automatic real reach(int i, int k, real at, real direction);
+    bit first;
+    first = decide(i, k, at);
+    for (real distance = SCAN; distance <= UI; distance += SCAN)
+      if (decide(i, k, at + direction * distance) != first) return distance;
+    return UI;
+  endfunction
+
   task automatic slice(int k);
     real now;
     logic [NDQ-1:0] decision;
     now = $realtime;
     for (int i = 0; i < NDQ; i++) decision[i] = decide(i, k, now + rck_skew[i] + aperture);
+    if (log != 0)
+      for (int i = 0; i < NDQ; i++)
+        $fdisplay(log, "sample %0d %0d %.3f %0d %.2f %.2f", i, k, now + rck_skew[i] + aperture, decision[i],
+                  reach(i, k, now + rck_skew[i] + aperture, -1.0), reach(i, k, now + rck_skew[i] + aperture, 1.0));
     fork
       begin
         #(resolve);

@@ -25,6 +25,8 @@ SOURCE_OHMS = 100
 Q_BER = 7.03
 TX_SKEW_SIGMA = 1.0e-12       # per-DQ transmit skew, s (see docs/model.md)
 SUPPLY_RJ = 0.3e-12           # random jitter from supply noise, s (see docs/model.md)
+TX_RJ_ASSUMED = 0.5e-12       # used only while no .noise run gives the figure
+STROBE_RJ_ASSUMED = 0.7e-12
 
 sys.path.insert(0, str(BENCHES))
 
@@ -327,6 +329,8 @@ def slicer_characterise(env, folder, rck_rise_2080, vref):
     aperture = float(np.mean([(APERTURE_OFFSETS[i] + APERTURE_OFFSETS[i + 1]) / 2 for i in flips]))
     resolve = []
     for cycle in range(len(APERTURE_OFFSETS), cycles):
+        if decided[cycle - 1] == wanted[cycle]:
+            continue
         direction = +1 if wanted[cycle] else -1
         found = crossings(time, wave["v(q)"], vdd / 2, direction, edges[cycle], edges[cycle] + PERIOD / 2)
         if len(found) != 1:
@@ -426,7 +430,7 @@ def characterise(env, folder, threads=2):
         "slicer_offset": spread["offsets"], "slicer_offset_sigma": spread["slicer_offset_sigma"],
         "slicer_pair_fins": spread["slicer_pair_fins"],
         "vref_level": vref_levels, "vref_settle": results["vref"]["settle"],
-        "supply_rj": SUPPLY_RJ,
+        "supply_rj": SUPPLY_RJ, "tx_rj": TX_RJ_ASSUMED, "strobe_rj": STROBE_RJ_ASSUMED, "rj_from_noise": 0,
     }
     for k in range(4):
         for m, entry in enumerate(strobe):
@@ -434,3 +438,80 @@ def characterise(env, folder, threads=2):
     command = f"corner {env['corner']}, vdd {vdd:g} V, temp {env['temp']} C, kres {env['kres']}, kcap {env['kcap']}"
     values["params_file"] = str(write_params(folder, values, command))
     return values
+
+
+# LOGIC ON THE MODEL
+
+MODEL_SOURCES = ["model/hs_model_pkg.sv", "model/hs_channel.sv", "model/hs_tx_model.sv", "model/hs_dram_model.sv",
+                 "model/hs_strobe_model.sv", "model/hs_vref_model.sv", "model/hs_slicer_model.sv", "model/hs_slice_model.sv"]
+VERILATOR = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-ZERODLY", "-Wno-WIDTHEXPAND",
+             "-Wno-WIDTHTRUNC", "-Wno-UNUSEDSIGNAL", "-Wno-UNOPTFLAT"]
+
+
+def build(folder, top, sources, jobs):
+    """Verilates the top once in its own folder."""
+    binary = folder / f"V{top}"
+    if binary.exists():
+        return binary
+    folder.mkdir(parents=True, exist_ok=True)
+    command = VERILATOR + ["-j", str(jobs), "--Mdir", str(folder), "--top-module", top,
+                           *[str(ROOT / path) for path in sources]]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "build.log").write_text(done.stdout + done.stderr)
+    if done.returncode or not binary.exists():
+        raise BenchError(f"verilator failed on {top}: see {folder / 'build.log'}")
+    return binary
+
+
+def simulate_logic(binary, folder, plusargs, name):
+    done = subprocess.run([str(binary), *plusargs], capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or re.search(r"%Error|%Fatal|\$fatal|Assertion failed", log):
+        raise BenchError(f"{name} on the model failed: see {folder / (name + '.log')}")
+    return log
+
+
+def printed(log, name, cast=int):
+    found = re.findall(rf"^{name} = (\S+)$", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the model run printed {name} {len(found)} times")
+    return cast(found[0])
+
+
+def run(env, folder, params, lane_bursts=None, threads=2):
+    folder = Path(folder)
+    sys.path.insert(0, str(ROOT / "model"))
+    import budget as timing
+    rtl = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
+    work = folder / "logic"
+    binary = build(work / "obj", "tb_hs_slice", MODEL_SOURCES + rtl + ["model/tb_hs_slice.sv"], threads)
+    params_file = Path(params["params_file"])
+    log = simulate_logic(binary, work, [f"+params={params_file}", f"+margin={work / 'margin.txt'}", "+read_seed=5a"], "slice")
+    if printed(log, "trained") != 1:
+        raise BenchError("training on the model did not pass: see " + str(work / "slice.log"))
+    result = timing.budget(work / "margin.txt", timing.read_params(params_file))
+    (work / "budget.txt").write_text(timing.report(result) + "\n")
+    print(timing.report(result), flush=True)
+    figures = {
+        "margin_ui": result["margin_ui"],
+        "margin_left_ps": result["margin_left"] * 1e12,
+        "margin_right_ps": result["margin_right"] * 1e12,
+        "sigma_rj_ps": result["sigma_rj"] * 1e12,
+        "margin_wrong_decisions": result["errors"],
+        "dly_code": printed(log, "dly_code"),
+        "vref_code": printed(log, "vref_code"),
+        "window_codes": printed(log, "window_codes"),
+        "idle_return_cycles": printed(log, "idle_return_cycles"),
+        "idle_code_changes": printed(log, "idle_code_changes"),
+        "idle_retrains": printed(log, "idle_retrains"),
+        "train_clocks": printed(log, "train_clocks"),
+        "mission_word_errors": printed(log, "mission_word_errors"),
+    }
+    codes = {"dly": figures["dly_code"], "vref": figures["vref_code"],
+             "slip": [printed(log, f"slip_{index}") for index in range(NDQ)]}
+    output = {"figures": figures, "codes": codes}
+    if lane_bursts is not None:
+        output.update(lane_waves(folder, params, codes, lane_bursts, threads))
+        output["figures"].update(output.pop("slack"))
+    return output

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+from pathlib import Path
+
+
+Q = 7.03                      # a side, BER 1e-12
+UI = 125e-12
+RJ_TERMS = ("tx_rj", "strobe_rj", "supply_rj")
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def read_params(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise BudgetError(f"{path}:{number}: unparsed line: {line}")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            values[fields[0]] = fields[1]
+    return values
+
+
+def read_margin(path):
+    """Bursts (start of the first data bit at the DRAM, seed, words) and samples (dq, slicer, time,
+    decision, left, right), times in ps as the model writes them."""
+    bursts, samples = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if fields[0] == "burst" and len(fields) == 4:
+                bursts.append((float(fields[1]) * 1e-12, int(fields[2], 16), int(fields[3])))
+            elif fields[0] == "sample" and len(fields) == 7:
+                samples.append((int(fields[1]), int(fields[2]), float(fields[3]) * 1e-12, int(fields[4]),
+                                float(fields[5]) * 1e-12, float(fields[6]) * 1e-12))
+            else:
+                raise ValueError(line)
+        except ValueError:
+            raise BudgetError(f"{path}:{number}: unparsed line: {line}") from None
+    if len(bursts) != 1:
+        raise BudgetError(f"{path}: {len(bursts)} bursts where one was expected")
+    if not samples:
+        raise BudgetError(f"{path}: no samples")
+    return bursts[0], samples
+
+
+def prbs7(seed, count):
+    state, bits = seed & 0x7F, []
+    if state == 0:
+        raise BudgetError("a PRBS7 seed of 0 locks up")
+    for _ in range(count):
+        bits.append((state >> 6) & 1)
+        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
+    return bits
+
+
+def deterministic(burst, samples, channel_delay):
+    """The smallest distance, over every data bit sampled, from the sampling instant back and forward
+    to the nearest instant that decides otherwise. A sample that decides wrong counts as an error."""
+    start, seed, words = burst
+    left, right, errors, compared = [], [], 0, 0
+    bits = {}
+    for dq, slicer, time, decision, early, late in samples:
+        index = math.floor((time - start - channel_delay) / UI)
+        if not 0 <= index < 16 * words:
+            continue
+        if dq not in bits:
+            bits[dq] = prbs7(seed ^ dq, 16 * words)
+        compared += 1
+        if decision != bits[dq][index]:
+            errors += 1
+            continue
+        left.append((early, dq, slicer, index))
+        right.append((late, dq, slicer, index))
+    if compared == 0:
+        raise BudgetError("no sample fell on a data bit of the burst")
+    if errors:
+        return {"left": 0.0, "right": 0.0, "errors": errors, "compared": compared, "left_at": None, "right_at": None}
+    worst_left, worst_right = min(left), min(right)
+    return {"left": worst_left[0], "right": worst_right[0], "errors": 0, "compared": compared,
+            "left_at": worst_left[1:], "right_at": worst_right[1:]}
+
+
+def random_jitter(params):
+    missing = [name for name in RJ_TERMS if name not in params]
+    if missing:
+        raise BudgetError("random jitter terms missing from the parameters: " + ", ".join(missing))
+    parts = {name: float(params[name]) for name in RJ_TERMS}
+    return math.sqrt(sum(value ** 2 for value in parts.values())), parts
+
+
+def budget(margin_path, params):
+    burst, samples = read_margin(margin_path)
+    if "channel_read_delay" not in params:
+        raise BudgetError("channel_read_delay missing from the parameters")
+    found = deterministic(burst, samples, float(params["channel_read_delay"]))
+    sigma, parts = random_jitter(params)
+    left = found["left"] - Q * sigma
+    right = found["right"] - Q * sigma
+    return {"left_deterministic": found["left"], "right_deterministic": found["right"],
+            "left_at": found["left_at"], "right_at": found["right_at"],
+            "errors": found["errors"], "compared": found["compared"],
+            "sigma_rj": sigma, "rj_parts": parts, "q": Q,
+            "margin_left": left, "margin_right": right, "margin_ui": 2 * min(left, right) / UI}
+
+
+def report(result):
+    lines = [f"samples compared: {result['compared']}, wrong decisions: {result['errors']}",
+             f"left, deterministic: {result['left_deterministic'] * 1e12:.2f} ps (dq, slicer, bit: {result['left_at']})",
+             f"right, deterministic: {result['right_deterministic'] * 1e12:.2f} ps (dq, slicer, bit: {result['right_at']})"]
+    lines += [f"{name}: {value * 1e12:.3f} ps" for name, value in result["rj_parts"].items()]
+    lines += [f"sigma_rj: {result['sigma_rj'] * 1e12:.3f} ps, Q {result['q']:.2f}, Q x sigma_rj {result['q'] * result['sigma_rj'] * 1e12:.2f} ps",
+              f"left: {result['margin_left'] * 1e12:.2f} ps, right: {result['margin_right'] * 1e12:.2f} ps",
+              f"margin: {result['margin_ui']:.3f} UI"]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("margin", help="the model's margin file")
+    parser.add_argument("params", help="the parameter file of the same run")
+    args = parser.parse_args()
+    try:
+        print(report(budget(args.margin, read_params(args.params))))
+    except (BudgetError, OSError) as error:
+        sys.stderr.write(f"budget: {error}\n")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,220 @@
+// Training, read margin and idle return of hs_ctrl on the slice's real-number model.
+`timescale 1ps/1fs
+module tb_hs_slice;
+
+  import hs_model_pkg::*;
+
+  localparam int NDQ = 16;
+  localparam int MISSION_WORDS = 16;            // two PRBS7 periods a burst
+  localparam int IDLE_BURSTS = 8;
+  localparam int GOOD_WORDS = 64;
+  localparam int TRAIN_LIMIT = 40000;           // clocks
+  localparam int BURST_LIMIT = 400;             // clocks
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic reg_we = 1'b0;
+  logic [3:0] reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic [15:0] status;
+  logic [NDQ-1:0][15:0] tx_word = '0;
+  logic tx_ready;
+  logic [NDQ-1:0][15:0] rx_word;
+  logic rx_valid;
+  logic [NDQ-1:0][15:0] tx_d;
+  logic ld_sync_n, oe, pd, rx_en, div_rst, rd_cmd;
+  logic [3:0] wdqs_e;
+  logic [7:0] dly_code;
+  logic [5:0] vref_code;
+  logic [NDQ-1:0][3:0] q;
+  logic rck0, rck90, rck180, rck270;
+
+  always #(WORD / 2.0) clk = !clk;
+
+  hs_ctrl #(.NDQ(NDQ)) u_ctrl (.*);
+  hs_slice_model #(.NDQ(NDQ)) u_model (.*);
+
+  // CLOCKS AND MONITORS
+  int cycle = 0;
+  int rd_cmds = 0;
+  int trainings = 0;
+  logic training_before = 1'b0;
+
+  always @(posedge clk) begin
+    cycle <= cycle + 1;
+    if (rd_cmd) rd_cmds <= rd_cmds + 1;
+    training_before <= u_ctrl.training;
+    if (u_ctrl.training && !training_before) trainings <= trainings + 1;
+  end
+
+  // REGISTER PORT
+  task automatic write_register(logic [3:0] address, logic [15:0] data, output int edge_cycle);
+    @(negedge clk);
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    @(posedge clk);
+    edge_cycle = cycle;
+    @(negedge clk);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic write_only(logic [3:0] address, logic [15:0] data);
+    int ignored;
+    write_register(address, data, ignored);
+  endtask
+
+  // EXPECTED WORDS
+  function automatic logic [15:0] expected(logic [6:0] seed, int dq, int index);
+    bit bits [$];
+    prbs7(seed ^ 7'(dq), 16 * (index + 1), bits);
+    for (int b = 0; b < 16; b++) expected[b] = bits[16 * index + b];
+  endfunction
+
+  logic [NDQ-1:0][15:0] mission [MISSION_WORDS];
+
+  // RECEIVED WORDS
+  // Each rx_word is held against the mission seed's word at its place in the burst.
+  int received = 0;
+  int burst_base = 0;
+  int word_errors = 0;
+  int word_cycle [$];
+  bit word_good [$];
+
+  always @(posedge clk)
+    if (rx_valid) begin
+      logic good;
+      good = received - burst_base < MISSION_WORDS && rx_word == mission[received - burst_base];
+      if (!good) word_errors++;
+      word_cycle.push_back(cycle);
+      word_good.push_back(good);
+      received++;
+    end
+
+  task automatic read_burst();
+    burst_base = received;
+    u_model.u_dram.read_words = MISSION_WORDS;
+    write_only(4'd0, 16'((MISSION_WORDS << 1) | 1));
+    if (status[5]) $fatal(1, "tb: the read command was refused");
+  endtask
+
+  task automatic wait_free();
+    int limit;
+    limit = cycle + BURST_LIMIT;
+    @(posedge clk);
+    while (status[0] || u_ctrl.cmd_pending) begin
+      @(posedge clk);
+      if (cycle > limit) $fatal(1, "tb: a burst did not finish within %0d clocks", BURST_LIMIT);
+    end
+  endtask
+
+  // IDLE RETURN
+  // From the edge that writes IDLE=0 to the first of GOOD_WORDS error-free words with no later error.
+  task automatic idle_return(bit park_state, output int cycles, output int code_changes, output int retrains);
+    logic [7:0] dly_before;
+    logic [5:0] vref_before;
+    logic [NDQ-1:0][3:0] slip_before;
+    int leave, first_word, trainings_before, rd_before, commands, first_good;
+
+    u_model.u_strobe.park_state = park_state;
+    read_burst();
+    repeat (6) @(posedge clk);
+    write_only(4'd2, 16'd1);
+    dly_before = dly_code;
+    vref_before = vref_code;
+    slip_before = u_ctrl.slip_code;
+    wait (status[6]);
+    repeat (200) @(posedge clk);
+
+    trainings_before = trainings;
+    rd_before = rd_cmds;
+    first_word = received;
+    write_register(4'd2, 16'd0, leave);
+    commands = 0;
+    for (int burst = 0; burst < IDLE_BURSTS; burst++) begin
+      read_burst();
+      commands++;
+      wait_free();
+    end
+    repeat (40) @(posedge clk);
+
+    code_changes = (dly_code != dly_before) + (vref_code != vref_before);
+    for (int i = 0; i < NDQ; i++) code_changes += (u_ctrl.slip_code[i] != slip_before[i]);
+    retrains = trainings - trainings_before;
+    if (rd_cmds - rd_before != commands && retrains == 0) retrains = 1;
+
+    first_good = -1;
+    for (int w = word_good.size() - 1; w >= first_word; w--) begin
+      if (!word_good[w]) break;
+      first_good = w;
+    end
+    if (first_good < 0 || word_good.size() - first_good < GOOD_WORDS)
+      cycles = 1000000;
+    else
+      cycles = word_cycle[first_good] - leave;
+    $display("idle_park_state_%0d: return %0d clocks, words %0d of which %0d good from word %0d, codes changed %0d, retrains %0d",
+             park_state, cycles, word_good.size() - first_word, first_good < 0 ? 0 : word_good.size() - first_good,
+             first_good - first_word, code_changes, retrains);
+  endtask
+
+  // SEQUENCE
+  initial begin
+    int train_start, train_clocks, seed, return_cycles [2], changes [2], retrains [2];
+    int margin_log;
+    string margin_path;
+
+    seed = 'h5a;
+    if ($value$plusargs("read_seed=%h", seed)) seed = seed & 'h7f;
+    foreach (mission[w])
+      for (int i = 0; i < NDQ; i++) mission[w][i] = expected(7'(seed), i, w);
+
+    repeat (4) @(posedge clk);
+    rst_n = 1'b1;
+    repeat (4) @(posedge clk);
+
+    // TRAINING
+    u_model.u_dram.read_seed = 7'h7f;
+    u_model.u_dram.read_words = 4;
+    write_register(4'd1, 16'd1, train_start);
+    wait (u_ctrl.training);
+    wait (!u_ctrl.training || cycle > train_start + TRAIN_LIMIT);
+    train_clocks = cycle - train_start;
+    wait_free();
+    $display("train_clocks = %0d", train_clocks);
+    $display("trained = %0d", status[1]);
+    $display("train_failed = %0d", status[2]);
+    $display("train_failed_step = %0d", status[4:3]);
+    $display("window_codes = %0d", status[15:8]);
+    $display("dly_code = %0d", dly_code);
+    $display("vref_code = %0d", vref_code);
+    for (int i = 0; i < NDQ; i++) $display("slip_%0d = %0d", i, u_ctrl.slip_code[i]);
+    if (!status[1]) $fatal(1, "tb: training did not pass");
+
+    // MARGIN BURST
+    // Every sample of one mission burst is logged with its distance to the decision's edges.
+    u_model.u_dram.read_seed = 7'(seed);
+    if (!$value$plusargs("margin=%s", margin_path)) margin_path = "margin.txt";
+    margin_log = $fopen(margin_path, "w");
+    if (margin_log == 0) $fatal(1, "tb: cannot write %s", margin_path);
+    $fdisplay(margin_log, "# dq slicer time_ps decision left_ps right_ps");
+    u_model.u_slicer.log = margin_log;
+    u_model.u_dram.log = margin_log;
+    read_burst();
+    wait_free();
+    u_model.u_slicer.log = 0;
+    u_model.u_dram.log = 0;
+    $fclose(margin_log);
+    $display("mission_word_errors = %0d", word_errors);
+    $display("mission_words = %0d", received);
+
+    // IDLE
+    for (int state = 0; state < 2; state++)
+      idle_return(state[0], return_cycles[state], changes[state], retrains[state]);
+    $display("idle_return_cycles = %0d", return_cycles[0] > return_cycles[1] ? return_cycles[0] : return_cycles[1]);
+    $display("idle_code_changes = %0d", changes[0] + changes[1]);
+    $display("idle_retrains = %0d", retrains[0] + retrains[1]);
+    $display("total_word_errors = %0d", word_errors);
+    $finish;
+  end
+
+endmodule
