@@ -40,9 +40,14 @@ module hs_tx_model #(
     wdqs_d = 1'b0;
   end
 
+  // driver input crossing of bit b from the word's start, before the DQ's own skew
+  function automatic real edge_time(int b, bit value, bit single, real start);
+    return start + b * UI + position[b % 4] + (value ? rise : fall) + (single ? short_run : 0.0);
+  endfunction
+
   function automatic real crossing(int line, int b, bit value, real start);
     real at;
-    at = start + b * UI + position[b % 4] + (value ? rise : fall) + (run[line] == 1 ? short_run : 0.0);
+    at = edge_time(b, value, run[line] == 1, start);
     return line < NDQ ? at + skew[line] : at;
   endfunction
 

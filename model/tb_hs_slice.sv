@@ -40,8 +40,15 @@ module tb_hs_slice;
   int trainings = 0;
   logic training_before = 1'b0;
 
+  bit verbose = $test$plusargs("verbose");
+  localparam int RUN_LIMIT = 200000;            // clocks
+
+  always @(posedge clk)
+    if (cycle > RUN_LIMIT) $fatal(1, "tb: no end after %0d clocks", RUN_LIMIT);
+
   always @(posedge clk) begin
     cycle <= cycle + 1;
+    if (verbose && rd_cmd) $display("rd_cmd %0d at clock %0d, dly %0d vref %0d", rd_cmds, cycle, dly_code, vref_code);
     if (rd_cmd) rd_cmds <= rd_cmds + 1;
     training_before <= u_ctrl.training;
     if (u_ctrl.training && !training_before) trainings <= trainings + 1;
@@ -157,11 +164,89 @@ module tb_hs_slice;
              first_good - first_word, code_changes, retrains);
   endtask
 
+  // LANE WAVEFORMS
+  // DQ 0 of the lane is line 1 here, with lines 0 and 2 as its aggressors; hs_ctrl stays in reset.
+  localparam int VICTIM = 1;
+  localparam int PREAMBLE = 8;                  // RDQS edges ahead of the first read bit
+
+  // one direction's burst: victim bits from start, aggressor bits offset from them
+  function automatic void send(int d, real start, real offset, string bits, string aggressor);
+    bit last [3];
+    int run [3];
+    real at;
+    last = '{1'b0, 1'b0, 1'b0};
+    run = '{16, 16, 16};
+    for (int b = 0; b <= bits.len(); b++)
+      for (int line = 0; line < 3; line++) begin
+        bit value;
+        string pattern;
+        pattern = line == VICTIM ? bits : aggressor;
+        value = b < pattern.len() ? (pattern[b] == "1") : 1'b0;
+        if (value != last[line]) begin
+          if (d == hs_channel::WRITE)
+            at = u_model.u_tx.edge_time(b, value, run[line] == 1, start);
+          else
+            at = start + b * UI;
+          hs_channel::drive(d, line, line == VICTIM ? at : at + offset, value);
+          run[line] = 0;
+        end
+        last[line] = value;
+        run[line]++;
+      end
+  endfunction
+
+  task automatic lane_waves(string path);
+    string out_path, kind, bits, aggressor;
+    int handle, out, code, d;
+    real start, offset;
+    real span [2][2];
+
+    if (!$value$plusargs("out=%s", out_path)) $fatal(1, "tb: no +out=FILE");
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "tb: cannot open %s", path);
+    out = $fopen(out_path, "w");
+    if (out == 0) $fatal(1, "tb: cannot write %s", out_path);
+
+    code = -1;
+    for (int entry = 0; entry < 3; entry++) begin
+      if ($fscanf(handle, "%s", kind) != 1) $fatal(1, "tb: %s ends early", path);
+      if (kind == "code") begin
+        if ($fscanf(handle, "%d", code) != 1) $fatal(1, "tb: unparsed code line in %s", path);
+      end else if (kind == "write" || kind == "read") begin
+        if ($fscanf(handle, "%f %f %s %s", start, offset, bits, aggressor) != 4)
+          $fatal(1, "tb: unparsed %s line in %s", kind, path);
+        d = kind == "write" ? hs_channel::WRITE : hs_channel::READ;
+        if (code < 0) $fatal(1, "tb: the code line must come first in %s", path);
+        send(d, start, offset, bits, aggressor);
+        span[d][0] = start - 4 * UI;
+        span[d][1] = start + (bits.len() + 8) * UI;
+        if (d == hs_channel::READ)
+          for (int j = 0; j < PREAMBLE + bits.len(); j++)
+            $fdisplay(out, "sample %.3f %0d", start + (j - PREAMBLE) * UI + ps("rdqs_channel_delay")
+                      + u_model.u_strobe.path_delay(j % 4, code) + ps("slicer_aperture"), j % 4);
+      end else
+        $fatal(1, "tb: unknown entry %s in %s", kind, path);
+    end
+    if (code < 0) $fatal(1, "tb: no code line in %s", path);
+
+    for (int d = 0; d < 2; d++)
+      for (real t = span[d][0]; t <= span[d][1]; t += 1.0)
+        $fdisplay(out, "%s %.1f %.6f", d == hs_channel::WRITE ? "write" : "read", t, hs_channel::pad(d, VICTIM, t));
+    $fclose(out);
+    $fclose(handle);
+  endtask
+
   // SEQUENCE
   initial begin
     int train_start, train_clocks, seed, return_cycles [2], changes [2], retrains [2];
     int margin_log;
     string margin_path;
+
+    if ($value$plusargs("lane=%s", margin_path)) begin
+      #1;
+      lane_waves(margin_path);
+      $finish;
+    end
 
     seed = 'h5a;
     if ($value$plusargs("read_seed=%h", seed)) seed = seed & 'h7f;
@@ -173,9 +258,12 @@ module tb_hs_slice;
     repeat (4) @(posedge clk);
 
     // TRAINING
+    // The slice wakes after reset as after idle, and refuses training until it is awake.
+    wait (!status[6]);
     u_model.u_dram.read_seed = 7'h7f;
     u_model.u_dram.read_words = 4;
     write_register(4'd1, 16'd1, train_start);
+    if (status[5]) $fatal(1, "tb: the training command was refused");
     wait (u_ctrl.training);
     wait (!u_ctrl.training || cycle > train_start + TRAIN_LIMIT);
     train_clocks = cycle - train_start;

@@ -445,7 +445,9 @@ def characterise(env, folder, threads=2):
 MODEL_SOURCES = ["model/hs_model_pkg.sv", "model/hs_channel.sv", "model/hs_tx_model.sv", "model/hs_dram_model.sv",
                  "model/hs_strobe_model.sv", "model/hs_vref_model.sv", "model/hs_slicer_model.sv", "model/hs_slice_model.sv"]
 VERILATOR = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-ZERODLY", "-Wno-WIDTHEXPAND",
-             "-Wno-WIDTHTRUNC", "-Wno-UNUSEDSIGNAL", "-Wno-UNOPTFLAT"]
+             "-Wno-WIDTHTRUNC", "-Wno-UNUSEDSIGNAL", "-Wno-UNOPTFLAT",
+             # the model's run is seconds long, so the C++ is built for compile time
+             "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
 
 
 def build(folder, top, sources, jobs):
@@ -515,3 +517,69 @@ def run(env, folder, params, lane_bursts=None, threads=2):
         output.update(lane_waves(folder, params, codes, lane_bursts, threads))
         output["figures"].update(output.pop("slack"))
     return output
+
+
+def bit_text(bits):
+    text = "".join("1" if int(bit) else "0" for bit in bits)
+    if not text:
+        raise BenchError("a lane burst has no bits")
+    return text
+
+
+def lane_waves(folder, params, codes, lane_bursts, threads=2):
+    """The model's pad waveforms for the lane's own bursts, and the read slack at the trained codes:
+    for every sampled read bit, from the vref crossing that starts it to the sampling instant, and from
+    there to the crossing that ends it. Write bits start at the driver input, read bits at the DRAM."""
+    work = folder / "logic"
+    binary = build(work / "obj", "tb_hs_slice", MODEL_SOURCES + sorted(
+        str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv")) + ["model/tb_hs_slice.sv"], threads)
+    lines = [f"code {codes['dly']}"]
+    for kind in ("write", "read"):
+        burst = lane_bursts[kind]
+        if len(burst["aggressor_bits"]) != len(burst["bits"]):
+            raise BenchError(f"lane {kind} burst: {len(burst['aggressor_bits'])} aggressor bits for {len(burst['bits'])} bits")
+        lines.append(f"{kind} {burst['start_s'] * 1e12:.3f} {burst['aggressor_offset_s'] * 1e12:.3f} "
+                     f"{bit_text(burst['bits'])} {bit_text(burst['aggressor_bits'])}")
+    (work / "lane.txt").write_text("\n".join(lines) + "\n")
+    simulate_logic(binary, work, [f"+params={params['params_file']}", f"+lane={work / 'lane.txt'}",
+                                  f"+out={work / 'lane_waves.txt'}"], "lane")
+    waves, samples = {"write": [], "read": []}, []
+    for line in (work / "lane_waves.txt").read_text().splitlines():
+        fields = line.split()
+        if fields[0] in waves and len(fields) == 3:
+            waves[fields[0]].append((float(fields[1]) * 1e-12, float(fields[2])))
+        elif fields[0] == "sample" and len(fields) == 3:
+            samples.append(float(fields[1]) * 1e-12)
+        else:
+            raise BenchError(f"unparsed line in the model's lane waves: {line}")
+    arrays = {}
+    for kind, points in waves.items():
+        if not points:
+            raise BenchError(f"the model wrote no {kind} wave")
+        data = np.array(points)
+        arrays[kind] = (data[:, 0], data[:, 1])
+    vref = float(params["vref_level"][codes["vref"]])
+    left, right = read_slack(arrays["read"], np.array(samples), vref, lane_bursts["read"]["start_s"],
+                             len(lane_bursts["read"]["bits"]), float(params["channel_read_delay"]))
+    return {"waves": arrays, "slack": {"rd_slack_left_ps_model": left * 1e12, "rd_slack_right_ps_model": right * 1e12}}
+
+
+def read_slack(wave, samples, vref, start, count, delay):
+    """Smallest distance over the sampled data bits from the vref crossing before each sampling instant
+    to it, and from it to the crossing after."""
+    time, pad = wave
+    found = crossings(time, pad, vref)
+    first, last = start + delay, start + delay + count * UI
+    chosen = samples[(samples >= first) & (samples < last)]
+    if len(chosen) == 0 or len(found) < 2:
+        raise BenchError("read slack: no sampling instant inside the burst or no crossing of vref")
+    left, right = [], []
+    for instant in chosen:
+        before, after = found[found < instant], found[found > instant]
+        if len(before) == 0 or len(after) == 0:
+            continue
+        left.append(instant - before[-1])
+        right.append(after[0] - instant)
+    if not left:
+        raise BenchError("read slack: no sampling instant between two crossings")
+    return float(min(left)), float(min(right))
