@@ -185,25 +185,36 @@ def tx_characterise(env, folder):
     offsets = found - (start + edges * UI)
     if np.ptp(offsets) > UI / 2:
         raise BenchError(f"transmitter run: crossings off the slot grid (spread {np.ptp(offsets) * 1e12:.1f} ps)")
-    run_before = np.diff(np.concatenate([[edges[0] - 16], edges]))
-    rows = [np.ones(len(edges))]
-    rows += [(edges % 4 == p).astype(float) - (edges % 4 == 3).astype(float) for p in range(3)]
-    rows += [np.where(sent[edges + 1] == 1, 1.0, -1.0), (run_before == 1).astype(float)]
-    design = np.array(rows).T
-    fit, *_ = np.linalg.lstsq(design, offsets, rcond=None)
-    residual = offsets - design @ fit
-    positions = list(fit[1:4]) + [-float(np.sum(fit[1:4]))]
+    fit = fit_transmit(edges, sent[edges + 1], offsets)
 
     # WDQS: the strobe's crossings at its driver inputs against the same slots
     strobe = wave["v(xtx.cwt)"] - wave["v(xtx.cwc)"]
     found_strobe = crossings(time, strobe, 0.0, 0, start - UI / 2, start + (len(bits) + 0.5) * UI)
     if len(found_strobe) < len(bits) - 2:
         raise BenchError(f"transmitter run: {len(found_strobe)} WDQS crossings in {len(bits)} UI")
-    nearest = np.round((found_strobe - start - fit[0]) / UI)
+    nearest = np.round((found_strobe - start - fit["tx_delay"]) / UI)
     strobe_offset = float(np.mean(found_strobe - (start + nearest * UI)))
-    return {"tx_delay": float(fit[0]), "tx_position": positions, "tx_rise": float(fit[4]), "tx_fall": -float(fit[4]),
-            "tx_short_run": float(fit[5]), "tx_fit_rms": float(np.sqrt(np.mean(residual ** 2))),
-            "wdqs_tx_offset": strobe_offset - float(fit[0]), "tx_edges": len(edges)}
+    return {**fit, "wdqs_tx_offset": strobe_offset - fit["tx_delay"], "tx_edges": len(edges)}
+
+
+def fit_transmit(edges, levels, offsets):
+    """Least squares: offset = delay + position[edge mod 4] + (rise or fall) + short_run after a single-UI bit,
+    the positions summing to zero and rise = -fall."""
+    edges, levels, offsets = np.asarray(edges), np.asarray(levels), np.asarray(offsets, dtype=float)
+    if len(edges) < 12 or len(edges) != len(offsets) or len(levels) != len(edges):
+        raise BenchError(f"transmit fit: {len(edges)} edges, {len(offsets)} offsets")
+    run_before = np.diff(np.concatenate([[edges[0] - 16], edges]))
+    rows = [np.ones(len(edges))]
+    rows += [(edges % 4 == p).astype(float) - (edges % 4 == 3).astype(float) for p in range(3)]
+    rows += [np.where(levels == 1, 1.0, -1.0), (run_before == 1).astype(float)]
+    design = np.array(rows).T
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise BenchError("transmit fit: the edges do not tell every term apart")
+    fit, *_ = np.linalg.lstsq(design, offsets, rcond=None)
+    residual = offsets - design @ fit
+    return {"tx_delay": float(fit[0]), "tx_position": [float(value) for value in fit[1:4]] + [-float(np.sum(fit[1:4]))],
+            "tx_rise": float(fit[4]), "tx_fall": -float(fit[4]), "tx_short_run": float(fit[5]),
+            "tx_fit_rms": float(np.sqrt(np.mean(residual ** 2)))}
 
 
 # STROBE PATH
@@ -226,6 +237,23 @@ def strobe_schedule(codes):
                          "first": first, "park": first + STROBE_EDGES * UI + drain})
         time = schedule[-1]["park"]
     return schedule, time + 0.1e-9
+
+
+def phase_delays(host, rises, code):
+    """rck_k rises on strobe edges k, k + 4, ...: its delay is the mean from the third pairing on, and
+    the first edge's penalty is rck0's first delay less that mean."""
+    delays = []
+    for k in range(4):
+        expected = len(range(k, len(host), 4))
+        if len(rises[k]) != expected:
+            raise BenchError(f"strobe path run, code {code}: rck{k * 90} rose {len(rises[k])} times for {expected} strobe edges")
+        if expected < 3:
+            raise BenchError(f"strobe path run, code {code}: too few strobe edges")
+        paired = np.asarray(rises[k]) - np.asarray(host[k::4])
+        delays.append(float(np.mean(paired[2:])))
+        if k == 0:
+            first = float(paired[0] - delays[0])
+    return delays, first
 
 
 def strobe_characterise(env, folder, codes):
@@ -265,20 +293,11 @@ def strobe_characterise(env, folder, codes):
         host = crossings(time, strobe, 0.0, 0, low, high)
         if len(host) != STROBE_EDGES:
             raise BenchError(f"strobe path run, code {code}: {len(host)} RDQS crossings at the host for {STROBE_EDGES} edges")
-        delays, first, rise_times = [], None, []
-        for k in range(4):
-            rises = crossings(time, wave[f"v(rck{k * 90})"], vdd / 2, +1, low + 50e-12, high)
-            expected = len(range(k, STROBE_EDGES, 4))
-            if len(rises) != expected:
-                raise BenchError(f"strobe path run, code {code}: rck{k * 90} rose {len(rises)} times for {expected} strobe edges")
-            paired = rises - host[k::4]
-            delays.append(float(np.mean(paired[2:])))
-            if k == 0:
-                first = float(paired[0] - np.mean(paired[2:]))
-                low20 = crossings(time, wave["v(rck0)"], 0.2 * vdd, +1, low + 50e-12, high)
-                high80 = crossings(time, wave["v(rck0)"], 0.8 * vdd, +1, low + 50e-12, high)
-                if len(low20) == len(high80) == len(rises):
-                    rise_times = list(high80[2:] - low20[2:])
+        rises = [crossings(time, wave[f"v(rck{k * 90})"], vdd / 2, +1, low + 50e-12, high) for k in range(4)]
+        delays, first = phase_delays(host, rises, code)
+        low20 = crossings(time, wave["v(rck0)"], 0.2 * vdd, +1, low + 50e-12, high)
+        high80 = crossings(time, wave["v(rck0)"], 0.8 * vdd, +1, low + 50e-12, high)
+        rise_times = list(high80[2:] - low20[2:]) if len(low20) == len(high80) == len(rises[0]) else []
         if not rise_times:
             raise BenchError(f"strobe path run, code {code}: rck0's 20-80 % edge could not be measured")
         results.append({"code": code, "delay": delays, "first_edge": first, "rck_rise_2080": float(np.mean(rise_times))})
@@ -321,12 +340,7 @@ def slicer_characterise(env, folder, rck_rise_2080, vref):
     decided = np.array([np.interp(edge + PERIOD / 2 - 20e-12, time, wave["v(q)"]) > vdd / 2 for edge in edges])
     wanted = np.array([value for _, value in data], dtype=bool)
     new = decided == wanted          # the decision took the level after the input's step
-    sweep = new[:len(APERTURE_OFFSETS)]
-    if not sweep[0] or sweep[-1]:
-        raise BenchError("slicer run: the sweep does not bracket the sampling instant")
-    flips = np.nonzero(sweep[:-1] != sweep[1:])[0]
-    # the sampling instant is where the decisions turn from the new level to the old one
-    aperture = float(np.mean([(APERTURE_OFFSETS[i] + APERTURE_OFFSETS[i + 1]) / 2 for i in flips]))
+    aperture = sampling_instant(APERTURE_OFFSETS, new[:len(APERTURE_OFFSETS)])
     resolve = []
     for cycle in range(len(APERTURE_OFFSETS), cycles):
         if decided[cycle - 1] == wanted[cycle]:
@@ -336,7 +350,21 @@ def slicer_characterise(env, folder, rck_rise_2080, vref):
         if len(found) != 1:
             raise BenchError(f"slicer run, cycle {cycle}: q did not settle once")
         resolve.append(found[0] - edges[cycle])
-    return {"aperture": aperture, "resolve": float(max(resolve)), "aperture_flips": len(flips)}
+    if not resolve:
+        raise BenchError("slicer run: no settled cycle changed the latch")
+    return {"aperture": aperture, "resolve": float(max(resolve))}
+
+
+def sampling_instant(offsets, new):
+    """Where the decisions turn from the level after the input's step (step early) to the level before
+    it (step late): the mean of the midpoints of every turn, which noise can make more than one."""
+    offsets, new = np.asarray(offsets, dtype=float), np.asarray(new, dtype=bool)
+    if len(offsets) != len(new) or len(new) < 2:
+        raise BenchError("slicer sweep: offsets and decisions differ in length")
+    if not new[0] or new[-1]:
+        raise BenchError("slicer sweep: the offsets do not bracket the sampling instant")
+    flips = np.nonzero(new[:-1] != new[1:])[0]
+    return float(np.mean((offsets[flips] + offsets[flips + 1]) / 2))
 
 
 # VREF DAC

@@ -1,0 +1,147 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from lib import model  # noqa: E402
+from lib.spice import BenchError  # noqa: E402
+
+UI = 125e-12
+
+
+def transmit_case():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0])
+    sent = np.concatenate([[0], bits, [0]])
+    edges = np.nonzero(sent[1:] != sent[:-1])[0]
+    levels = sent[edges + 1]
+    single = np.diff(np.concatenate([[edges[0] - 16], edges])) == 1
+    position = np.array([1.0, -0.5, 2.0, -2.5]) * 1e-12
+    offsets = 50e-12 + position[edges % 4] + np.where(levels == 1, 0.8e-12, -0.8e-12) + np.where(single, -2e-12, 0.0)
+    return edges, levels, offsets, position
+
+
+def test_transmit_fit_recovers_every_term():
+    edges, levels, offsets, position = transmit_case()
+    fit = model.fit_transmit(edges, levels, offsets)
+    assert fit["tx_delay"] == pytest.approx(50e-12, abs=1e-15)
+    assert np.allclose(fit["tx_position"], position, atol=1e-15)
+    assert fit["tx_rise"] == pytest.approx(0.8e-12, abs=1e-15)
+    assert fit["tx_fall"] == pytest.approx(-0.8e-12, abs=1e-15)
+    assert fit["tx_short_run"] == pytest.approx(-2e-12, abs=1e-15)
+    assert fit["tx_fit_rms"] < 1e-15
+
+
+def test_transmit_fit_keeps_the_sign_of_rise_and_fall():
+    edges, levels, offsets, _ = transmit_case()
+    swapped = offsets - 2 * np.where(levels == 1, 0.8e-12, -0.8e-12)
+    assert model.fit_transmit(edges, levels, swapped)["tx_rise"] == pytest.approx(-0.8e-12, abs=1e-15)
+
+
+def test_transmit_fit_refuses_too_few_edges():
+    edges, levels, offsets, _ = transmit_case()
+    with pytest.raises(BenchError):
+        model.fit_transmit(edges[:5], levels[:5], offsets[:5])
+    with pytest.raises(BenchError):
+        model.fit_transmit(edges, levels, offsets[:-1])
+
+
+def test_sampling_instant_between_the_turning_offsets():
+    offsets = np.arange(-10e-12, 11e-12, 2e-12)
+    new = offsets < 5e-12            # steps up to 4 ps after the edge are still seen
+    assert model.sampling_instant(offsets, new) == pytest.approx(5e-12)
+
+
+def test_sampling_instant_averages_a_noisy_turn():
+    offsets = np.array([-4, -2, 0, 2, 4, 6]) * 1e-12
+    new = np.array([True, True, False, True, False, False])
+    assert model.sampling_instant(offsets, new) == pytest.approx(1e-12)
+
+
+def test_sampling_instant_needs_a_bracket():
+    offsets = np.arange(0, 10e-12, 2e-12)
+    with pytest.raises(BenchError):
+        model.sampling_instant(offsets, np.ones(len(offsets), dtype=bool))
+    with pytest.raises(BenchError):
+        model.sampling_instant(offsets, np.zeros(len(offsets), dtype=bool))
+
+
+def test_phase_delays_and_first_edge():
+    host = 1e-9 + UI * np.arange(16)
+    delay = np.array([200.0, 203.0, 201.0, 204.0]) * 1e-12
+    rises = [host[k::4] + delay[k] for k in range(4)]
+    rises[0] = rises[0].copy()
+    rises[0][0] += 6e-12
+    delays, first = model.phase_delays(host, rises, 96)
+    assert np.allclose(delays, delay)
+    assert first == pytest.approx(6e-12)
+
+
+def test_phase_delays_count_missing_rises():
+    host = 1e-9 + UI * np.arange(16)
+    rises = [host[k::4] + 200e-12 for k in range(4)]
+    rises[2] = rises[2][:-1]
+    with pytest.raises(BenchError):
+        model.phase_delays(host, rises, 0)
+
+
+def test_response_starts_at_zero_and_reads_the_step():
+    time = np.arange(0, 3e-9, 1e-12)
+    wave = 0.2 + 0.5 * np.clip((time - 1.1e-9) / 50e-12, 0, 1)
+    values = model.response(time, wave, 1.0e-9)
+    assert values[0] == 0.0
+    assert len(values) == round(model.HORIZON / model.STEP) + 1
+    assert values[100] == pytest.approx(0.0)
+    assert values[125] == pytest.approx(0.25)
+    assert values[-1] == pytest.approx(0.5)
+
+
+def square(transitions, level_after, end):
+    time = np.arange(0, end, 0.5e-12)
+    wave = np.zeros(len(time))
+    for when, level in zip(transitions, level_after):
+        wave = np.where(time >= when, level, wave)
+    # 10 ps ramps, so that crossings fall midway
+    kernel = np.ones(20) / 20
+    return time, np.convolve(wave, kernel, mode="same")
+
+
+def test_read_slack_smallest_each_side():
+    time, pad = square([1000e-12, 1125e-12, 1375e-12], [0.7, 0.0, 0.7], 2e-9)
+    samples = np.array([1070e-12, 1180e-12])
+    left, right = model.read_slack((time, pad), samples, 0.35, 1000e-12, 3, 0.0)
+    assert left == pytest.approx(55e-12, abs=1e-12)     # second sample, 55 ps after 1125
+    assert right == pytest.approx(55e-12, abs=1e-12)    # first sample, 55 ps before 1125
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_read_slack_in_both_orders(order):
+    time, pad = square([1000e-12, 1125e-12, 1250e-12, 1375e-12], [0.7, 0.0, 0.7, 0.0], 2e-9)
+    samples = np.array([1040e-12, 1200e-12])
+    if order:
+        samples = samples[::-1]
+    left, right = model.read_slack((time, pad), samples, 0.35, 1000e-12, 3, 0.0)
+    assert left == pytest.approx(40e-12, abs=1e-12)
+    assert right == pytest.approx(50e-12, abs=1e-12)
+
+
+def test_read_slack_without_samples_fails():
+    time, pad = square([1000e-12, 1125e-12], [0.7, 0.0], 2e-9)
+    with pytest.raises(BenchError):
+        model.read_slack((time, pad), np.array([5e-9]), 0.35, 1000e-12, 2, 0.0)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+    import budget
+    table = np.linspace(0, 0.7, 5)
+    values = {"channel": {direction: {kind: table for kind in ("rise", "fall", "coupled")} for direction in ("read", "write")},
+              "vdd": 0.7, "tx_position": [1e-12, -1e-12, 0.0, 0.0], "slicer_offset": np.ones((2, 4)) * 1e-3}
+    path = model.write_params(tmp_path, values, "test")
+    read = budget.read_params(path)
+    assert read["vdd"] == 0.7
+    assert read["tx_position_1"] == -1e-12
+    assert read["slicer_offset_1_3"] == 1e-3
+    assert read["channel_write_fall"] == "channel_write_fall.txt"
+    assert (tmp_path / "channel_write_fall.txt").read_text().splitlines()[1:] == [f"{value:.6e}" for value in table]
