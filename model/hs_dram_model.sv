@@ -6,7 +6,7 @@ module hs_dram_model #(
   input  logic clk,
   input  logic rd_cmd,
   input  logic wdqs_d,                          // WDQS at the DRAM pads, t above c
-  output logic rdqs_h                           // RDQS at the host pads, t above c
+  output logic rdqs_h = 1'b0                    // RDQS at the host pads, t above c
 );
 
   import hs_model_pkg::*;
@@ -41,7 +41,6 @@ module hs_dram_model #(
     rdqs_delay = ps("rdqs_channel_delay");
     sample_delay = UI / 2.0;
     vdd = get("vdd");
-    rdqs_h = 1'b0;
     if ($value$plusargs("read_words=%d", words)) read_words = words;
     if ($value$plusargs("read_seed=%h", seed)) mission_seed = seed[6:0];
     if ($test$plusargs("dram_mute")) begin
@@ -57,6 +56,7 @@ module hs_dram_model #(
   task automatic strobe_edge(real at, bit value);
     fork
       begin
+        if (at < $realtime) $fatal(1, "%m: an edge scheduled %.3f ps in the past", $realtime - at);
         #(at - $realtime);
         rdqs_h = value;
       end

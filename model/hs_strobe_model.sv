@@ -66,6 +66,7 @@ module hs_strobe_model (
   task automatic rck_edge(int k, real at, int issued);
     fork
       begin
+        if (at < $realtime) $fatal(1, "%m: an edge scheduled %.3f ps in the past", $realtime - at);
         #(at - $realtime);
         if (issued == generation && !div_rst)
           case (k)

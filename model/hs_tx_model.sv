@@ -9,15 +9,15 @@ module hs_tx_model #(
   input  logic                 oe,
   input  logic [3:0]           wdqs_e,
   input  logic                 pd,
-  output logic                 wdqs_d         // WDQS at the DRAM pads, t above c
+  output logic                 wdqs_d = 1'b0  // WDQS at the DRAM pads, t above c
 );
 
   import hs_model_pkg::*;
 
   // The word that hs_ctrl holds on tx_d before clk rise m crosses the driver input of bit b at
-  //   T(m) - LOAD_LEAD + tx_delay + b UI + position[b mod 4] + (rise or fall) + short_run + skew[i]
+  //   T(m) + SLOT_DELAY + tx_delay + b UI + position[b mod 4] + (rise or fall) + short_run + skew[i]
   // where short_run applies to an edge that ends a single-UI bit.
-  localparam real LOAD_LEAD = 250.0;            // mux slot of bit 0 ahead of the word's next clk rise
+  localparam real SLOT_DELAY = 1750.0;          // mux slot of bit 0 after the clk rise that takes the word
 
   real tx_delay, rise, fall, short_run, wdqs_delay;
   real position [4];
@@ -37,7 +37,6 @@ module hs_tx_model #(
       last[i] = 1'b0;
       run[i] = 16;
     end
-    wdqs_d = 1'b0;
   end
 
   // driver input crossing of bit b from the word's start, before the DQ's own skew
@@ -54,6 +53,7 @@ module hs_tx_model #(
   task automatic strobe_edge(real at, bit value);
     fork
       begin
+        if (at < $realtime) $fatal(1, "%m: an edge scheduled %.3f ps in the past", $realtime - at);
         #(at - $realtime);
         wdqs_d = value;
       end
@@ -63,7 +63,7 @@ module hs_tx_model #(
   always @(posedge clk) begin
     real start;
     bit  value;
-    start = $realtime - LOAD_LEAD + tx_delay;
+    start = $realtime + SLOT_DELAY + tx_delay;
     if (oe && !pd && ld_sync_n)
       for (int b = 0; b < 16; b++) begin
         for (int i = 0; i < NDQ; i++) begin

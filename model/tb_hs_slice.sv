@@ -295,6 +295,32 @@ module tb_hs_slice;
     $display("mission_word_errors = %0d", word_errors);
     $display("mission_words = %0d", received);
 
+    // WRITE
+    // One burst of the mission words, as the DRAM end latched them on its WDQS.
+    begin
+      int written, errors, start;
+      start = u_model.u_dram.write_count;
+      write_only(4'd0, 16'(MISSION_WORDS << 1));
+      if (status[5]) $fatal(1, "tb: the write command was refused");
+      written = 0;
+      while (written < MISSION_WORDS) begin
+        @(posedge clk);
+        #1;
+        if (tx_ready) begin
+          tx_word = mission[written];
+          written++;
+        end
+      end
+      wait_free();
+      repeat (20) @(posedge clk);
+      errors = 0;
+      for (int w = 0; w < MISSION_WORDS; w++)
+        if (start + w >= u_model.u_dram.write_count || u_model.u_dram.write_words[start + w] != mission[w]) errors++;
+      $display("write_words = %0d", u_model.u_dram.write_count - start);
+      $display("write_word_errors = %0d", errors);
+      $display("write_frame_errors = %0d", u_model.u_dram.write_frame_errors);
+    end
+
     // IDLE
     for (int state = 0; state < 2; state++)
       idle_return(state[0], return_cycles[state], changes[state], retrains[state]);
