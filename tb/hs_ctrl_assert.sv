@@ -56,11 +56,12 @@ module hs_ctrl_assert #(
     end
 
   // A FAILED TRAINING RESTORES THE CODES
-  // The codes return to the registers on the third edge after the result.
+  // The codes return to the registers on the third edge after the result, and the property
+  // samples them on the fourth.
   logic [7:0]          dly_before;
   logic [5:0]          vref_before;
   logic [NDQ-1:0][3:0] slip_before;
-  logic [3:0]          failed_ago;
+  logic [2:0]          failed_ago;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -74,11 +75,11 @@ module hs_ctrl_assert #(
         vref_before <= vref_shadow;
         slip_before <= slip_shadow;
       end
-      failed_ago <= {failed_ago[2:0], train_done && !train_passed};
+      failed_ago <= {failed_ago[1:0], train_done && !train_passed};
     end
 
   assert property (@(posedge clk) disable iff (!rst_n)
-      failed_ago[3] |-> dly_code == dly_before && vref_code == vref_before && slip_code == slip_before
+      failed_ago[2] |-> dly_code == dly_before && vref_code == vref_before && slip_code == slip_before
                         && dly_shadow == dly_before && vref_shadow == vref_before && slip_shadow == slip_before)
     else begin
       failures++;

@@ -483,6 +483,8 @@ module logic_bench;
       case_training_cannot_pass("Vref at the top");
     end
 
+    // the assertions look a few clocks behind the last case
+    repeat (10) @(negedge clk);
     report();
     $finish;
   end
