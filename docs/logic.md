@@ -1,43 +1,191 @@
 # Logic
 
-The logic is synthesisable SystemVerilog in `rtl/`, one module a file. The modules built so far sit
-on the data path of the lane bench: `hs_prbs7_gen` makes the transmit words, and `hs_deser` with
-`hs_prbs7_chk` turns the four slicer decisions back into words and checks them.
-
-## Built
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, on the 500 MHz word clock
+`clk` unless stated. The slice is 16 DQs wide (parameter NDQ). One RDQS, one strobe delay code and
+one Vref code serve every DQ, and the bit slip is kept per DQ.
 
 | module | does |
 |---|---|
-| hs_prbs7_gen | PRBS7 (x^7 + x^6 + 1), 16 bits a word, word[0] sent first; a seed sends its bits 6 down to 0 first |
-| hs_prbs7_chk | seeded mode (word alignment, lane and idle checks) and self-locking mode (strobe delay sweep) |
-| hs_deser | q_k captured on rck_(k+2), moved to rck0, 4:16 with a bit slip 0..15; word k holds samples 16k + slip on, counted from the first rck rise after reset release |
+| hs_ctrl | top: register port, burst sequencing and turnaround, 16 deserialisers, the FIFO |
+| hs_regs | register file with range checks, shadows of DLY, VREF and SLIP, the applied codes |
+| hs_train | delay sweep, slip step and Vref sweep on 4-word training reads, 16 checkers |
+| hs_idle | idle entry after the burst in flight, the wake time before the next command |
+| hs_deser | q_k captured on rck_(k+2), moved to rck0, 4:16 with the bit slip; wclk = rck0/4 |
+| hs_rx_fifo | wclk to clk, 8 words of 16 x 16 bits, Gray pointers, two-flop synchroniser |
+| hs_prbs7_gen, hs_prbs7_chk | PRBS7 (x^7 + x^6 + 1), 16 bits a word, word[0] sent first; seeded or self-locking checker |
 
-The transistor lane runs `hs_prbs7_gen` in Icarus to make the words that the deck's transmit
-sources carry, and replays the slicer decisions that ngspice produced (digitised at VDD/2, in
-femtoseconds) into `hs_deser` and `hs_prbs7_chk` in Icarus (`tb/replay_read.sv`). Read errors are
-the checker's count at a fixed latency: word 0 after reset release, with the slip that follows from
-the strobe delay. No search over latency or slip is made.
+## Registers
 
-## Burst commands (hs_ctrl, not built yet)
+A write takes effect on the clk edge that samples `reg_we`. A refused write changes nothing and sets
+status[5], which the next accepted write clears. Writes to addresses 6, 7 and 12 to 15, and values
+with bits set above a register's field, are refused.
 
-A mission burst is started by one register write, so that the host never has to guess when its
-first word is taken. The rules below hold for hs_ctrl when it is built.
+| addr | register | bits | reset | refused when |
+|---|---|---|---|---|
+| 0 | CMD | [0] dir (0 write, 1 read), [8:1] length in words | 0 | length 0, training, idle entered or requested, a command already waiting |
+| 1 | TRAIN | [0] start | 0 | start during training, idle or wake, or with a command waiting |
+| 2 | IDLE | [0] 1 enters idle after the burst in flight, 0 leaves it | 0 | training |
+| 3 | DLY | [7:0] strobe delay code | 96 | 192 to 255, training, idle or wake |
+| 4 | VREF | [5:0] Vref code | 32 | training, idle or wake |
+| 5 | TIMEOUT | [7:0] clocks a training burst may take from rd_cmd | 32 | below 16, training |
+| 8 to 11 | SLIP0 to SLIP3 | [4j+3:4j] bit slip of DQ 4n+j | 0 | training, idle or wake |
 
-| field | bits | meaning |
+DLY, VREF and SLIP are written into shadows. The shadows reach `dly_code`, `vref_code` and the
+deserialisers only on clocks with no burst in flight and the rck domain in reset, so a write during
+a read lands after that read. Code writes are refused during training, so a failed training can
+restore exactly the codes it started from, and during idle and the wake, so idle never moves a code.
+
+## Status
+
+| bit | meaning |
+|---|---|
+| 0 | busy: a burst in flight, a command waiting, training, the clock after training, or the wake |
+| 1 | trained: the last training passed |
+| 2 | the last training failed |
+| 4:3 | step that failed: 1 delay, 2 slip, 3 Vref |
+| 5 | the last write was refused |
+| 6 | idle: requested, entered or waking (also the wake after reset) |
+| 7 | a read word was missing at its fixed latency, or the FIFO overflowed (sticky until reset) |
+| 15:8 | width in codes of the delay window that the last passing training centred on |
+
+## Write burst
+
+A CMD write with dir 0 is accepted on the edge that samples it (edge A) when the slice is free.
+Edges are counted from A, and each row gives the outputs after that edge.
+
+| edge | oe | wdqs_e | tx_d | tx_ready |
+|---|---|---|---|---|
+| A + 1 | 1 | 1100 (static half, four preamble cycles) | 0 | 1 |
+| A + 1 + j, j = 1..L | 1 | 1111 (one strobe cycle a bit pair) | word j - 1 | 1 until edge A + L + 1 |
+| A + L + 2 | 1 | 0011 (four postamble cycles) | 0 | 0 |
+| A + L + 3 | 1 | 0000 | 0 | 0 |
+| A + L + 4 | 0 | 0000 | 0 | 0 |
+
+`tx_word` is taken on edges A + 2 to A + L + 1, exactly the L clocks on which `tx_ready` is high.
+Bit j of wdqs_e enables the two strobe cycles of 2 GHz cycle j of the word. The DRAM counts
+8 + 16 L + 8 WDQS edges a burst. `ld_sync_n` rises on the first clk edge after reset and stays
+high, which fixes the serialiser's load phase.
+
+## Read burst
+
+The DRAM bench samples rd_cmd on clk edge n and answers after RL = 4 word clocks. The first toggling
+preamble rise of RDQS leaves it at T(n+4). RDQS is parked (rdqs_t low) before that, and the word
+clock from T(n+3) to T(n+4) is the static preamble. After 8 UI of toggling preamble, bit b of the
+burst leaves at T(n+4) + (8 + b) UI, edge-aligned with RDQS, then 32 UI of postamble, then parked.
+DQ i sends PRBS7 from seed SEED ^ i, seeded at the burst's first bit. Training reads use
+SEED = 7'h7F (TRAIN_SEED of hs_train) and 4 words.
+
+| edge | hs_ctrl |
+|---|---|
+| n - 1 | rd_cmd rises for one clock |
+| n + 3 | rx_en rises, div_rst and the rck-domain and FIFO resets are released (inside the static preamble) |
+| n + 12 + k | rx_word holds word k and rx_valid is high for one clock (mission reads) |
+| n + 12 + L | rx_en falls, div_rst and the rck-domain and FIFO resets are asserted again |
+
+The read latency is therefore 12 clocks from the edge that samples rd_cmd to the edge that presents
+word 0. It holds for a strobe path delay (pads to rck0) below about 2 ns. A word still missing from
+the FIFO at its edge leaves rx_valid low and sets status[7]. The resets are asserted only after clk
+has read the last word, and at least 9 + L clocks after edge n, when the postamble has reached rck
+for any strobe delay below 3 ns.
+
+A command written while a burst is in flight, or during the wake, waits and is accepted on the edge
+on which its burst starts, so bursts never overlap. A read after a write starts at the earliest on
+the edge after oe falls, and the DRAM drives DQ from T(n+3), five clocks after oe falls. A write after a read
+starts after the read's resets, when the postamble has passed.
+
+## Receive path
+
+hs_deser counts rck rises from the release of its reset: sample e is taken on rise e, counting rck0,
+rck90, rck180, rck270 in turn. The first data bit is sample 8 - floor(d / UI), where d is the strobe
+path delay, so it lies between samples 3 and 7 across the corners. With slip s, word k holds samples
+16k + s to 16k + s + 15 and is loaded at rck0 rise 10 + 4k at every slip.
+
+wclk rises at rck0 rises 0, 4, 8 and so on. hs_rx_fifo skips the first three wclk rises and takes
+word k on the wclk rise at rck0 rise 12 + 4k, with no register stage between the deserialiser and
+the FIFO. A burst of L words gives 4L + 10 rck0 rises, so the last word is taken on rise 4L + 8,
+rise 24 of 26 for a training burst. 25 postamble edges would still deliver it and 24 would not
+(tb_fifo). The write pointer crosses to clk through two flops in Gray code.
+
+## Training
+
+Training starts with a write of TRAIN = 1 and uses only 4-word reads. Every code change happens on a
+clock with the rck domain in reset, between bursts.
+
+1. Delay: codes 0 to 191, one burst each, every DQ at slip 15 with a self-locking checker. Words 0
+   to 2 then hold data bits for every first-bit position, and word 3 may hold postamble bits, so
+   the checker locks on word 0, compares words 1 and 2, and word 3 must only arrive. A code passes
+   when every DQ locks with no error. The widest run of passing codes with a failing code on each
+   side is kept (the lowest of equal runs), and DLY is its centre, start + (width - 1) / 2. If no
+   such run is 8 codes or wider, step 1 fails.
+2. Slip: at DLY, slips 0 to 15, one burst each with seeded checkers. Each DQ keeps the first slip
+   whose word 0 equals its seeded word. The step ends as soon as every DQ has a slip. A DQ with none
+   fails step 2.
+3. Vref: codes 0 to 63, one seeded burst each, all four words compared. VREF is the centre of the
+   widest run that passes on every DQ, and the DAC's ends may bound it. No passing code fails step 3.
+
+A burst fails its code when its last word has not been read TIMEOUT clocks after the edge that
+raised rd_cmd. A burst takes at most TIMEOUT + 2 clocks from one rd_cmd to the next (the end of the
+burst, one clock in which hs_train takes the result and sets the next codes, then the next rd_cmd).
+We state the overhead as G = 4 clocks, which leaves room for the steps' changeovers, so training
+ends, passed or failed, within (192 + 16 + 64) x (TIMEOUT + G) clocks, 9,792 at the reset TIMEOUT.
+With the DRAM mute every delay burst times out and step 1 ends after 192 x (TIMEOUT + 2) + 2 clocks.
+When the bursts arrive, one takes about 17 clocks.
+
+A passing training writes DLY, VREF and every SLIP into both the shadows and the applied codes and
+sets status[15:8]. A failing one sets status[2] and status[4:3], leaves the shadows as they were,
+and the applied codes return to them on the third edge after the result.
+
+## Idle
+
+IDLE = 1 is taken at once, refuses further commands, and lets the burst in flight (and a command that
+was already waiting) finish. With the slice free, pd rises. rx_en is low and div_rst and the rck
+resets are asserted, as between any two bursts. The codes stay in hs_regs, and idle never starts a
+training.
+
+IDLE = 0 lowers pd on the edge that writes it (edge W). A command written in the wake waits, and
+the first one is accepted on edge W + WAKE. WAKE = 8 word clocks (16 ns) covers the budgets of
+architecture section 2 for cml_bias (awake within 10 ns of pd falling) and vref_dac (settled within
+10 ns), rounded up with margin. The slice also runs the wake after reset. Every read starts with the
+release of div_rst inside its static preamble, so the first rdqs_t rise starts rck0 whatever state
+div2 held when the strobe stopped. A read written right after IDLE = 0 presents its first word on
+edge W + 8 + 1 + 12 = W + 21.
+
+## Assertions
+
+tb/hs_ctrl_assert.sv is bound into hs_ctrl by the logic bench and counts every failure.
+
+| property | checked |
+|---|---|
+| dly_code, vref_code and every slip change only when div_rst was asserted on this and the previous edge | every clock |
+| training ends within (192 + 16 + 64) x (TIMEOUT + G) clocks | every clock of training |
+| after a failed training, codes and shadows equal their values at TRAIN = 1 | the fourth edge after the result |
+| DLY, VREF and SLIP hold from the accepted IDLE = 1 to the first read after the wake, and that read starts with them applied | every clock of that span |
+
+## Verification
+
+| test | run by | shows |
 |---|---|---|
-| dir | 1 | 0 write, 1 read |
-| length | 8 | burst length in words, 1 to 255 (0 is refused with a status flag) |
+| tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes |
+| tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges |
+| tb_write | tests/test_rtl.sh, Icarus and Verilator | write framing for 1, 3 and 255 words, a write waiting for a read, commands refused in idle, the wake |
+| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass; again with per-DQ bit offsets |
+| tb_reset | tests/test_rtl.sh and the logic bench, Icarus | no output of hs_ctrl is x or z during reset or for 40 clocks after it, with every data input unknown; a copy without tx_d's reset is caught |
+| lint, synthesis | tests/test_rtl.sh | `verilator --lint-only -Wall` of every module and of hs_ctrl, and `yosys` read_slang, hierarchy and synth of hs_ctrl |
+| logic bench | `signoff sim signoff/hue_strobe.toml logic` | the cases below, around the real-number model |
 
-- A write command is accepted on the word clock after `reg_we`. The first `tx_word` is taken
-  exactly 2 word clocks after the accepting edge, and one word each clock after that, `length`
-  words in all. `tx_ready` is high on exactly those clocks.
-- For a write, oe rises with the preamble word, WDQS carries a static word, a four-cycle
-  preamble, one strobe cycle a bit pair for `length` words, and a four-cycle postamble, and oe
-  falls one word after the postamble. The DRAM counts WDQS edges, so no edge is sent outside
-  that frame.
-- For a read, rx_en rises and div_rst and the rck-domain resets are released inside the static
-  preamble. Read data appear on `rx_word` with `rx_valid` at a fixed latency from the command,
-  stated with the FIFO. The rck and FIFO resets are asserted again only after the word clock has
-  read the last word.
-- A read command while oe is high, or a write command while a read is in flight, waits for the
-  turnaround gap rather than overlapping the bursts.
+The logic bench (benches/logic.py) builds tb/logic_bench.sv with the model in Verilator and runs it
+twice: with the DRAM answering, and mute (+dram_mute=1). It reads the model's parameters from
+tests/cases/model_params_tt/params.txt, a copy of a parameter file that the model bench wrote at tt,
+and fails when that file is missing. It prints `failures` (failed checks and assertion failures of
+both runs), `cases` and `reset_unknowns` (from tb_reset in Icarus).
+
+| case | checks |
+|---|---|
+| training from reset | passed, window of 8 codes or more, within the bound, 64 words error-free at the fixed latency |
+| TIMEOUT below 16 | 0 and 15 refused with the old value kept, 16 accepted |
+| DLY written during a read | delay code held while the strobe runs, 128 words error-free, the new code applied after the burst |
+| last word at slips 1 and 15 | all four words at the fixed latency and equal to the burst shifted by the slip error, then at delay codes 0 and 191 all four words arrive |
+| random bit offset | every DQ set 1 to 15 bits off its trained slip fails the seeded compare, retraining finds slips that read error-free |
+| idle, div2 parked in either state | IDLE = 1 during a read, the read finishes error-free, pd high in idle, codes kept, 64 error-free words within 32 clocks of IDLE = 0, no retraining |
+| write burst | the DRAM model receives the 16 words, its WDQS frame counted right |
+| training that cannot pass | Vref at the top code, and the DRAM mute: step 1 fails by its time-outs, every code unchanged |
