@@ -422,20 +422,46 @@ module logic_bench;
     check(errors == 0, $sformatf("%0d bit errors in 256 bits a DQ", errors));
   endtask
 
-  task automatic case_training_cannot_pass(input string reason);
+  // A training that cannot pass, from codes that differ from the reset values: the DRAM mute
+  // (every burst times out), slicer offsets beyond the Vref range (every burst arrives, no code
+  // passes, no bounded window) or the DRAM answering from another seed (the slip step finds none).
+  typedef enum {MUTE, OFFSETS, SEED} impossible_t;
+
+  task automatic case_training_cannot_pass(input impossible_t reason);
     logic [7:0]          dly;
     logic [5:0]          vref;
     logic [NDQ-1:0][3:0] slips;
-    begin_case({"training that cannot pass: ", reason});
+    real                 offsets [NDQ][4];
+    logic [1:0]          step;
+    int                  limit;
+    case (reason)
+      MUTE:    begin_case("training that cannot pass: the DRAM never answers");
+      OFFSETS: begin_case("training that cannot pass: slicer offsets beyond the Vref range");
+      default: begin_case("training that cannot pass: the DRAM answers from another seed");
+    endcase
     dly  = 8'd77;
-    vref = reason == "Vref at the top" ? 6'd63 : 6'd29;
+    vref = 6'd29;
     for (int i = 0; i < NDQ; i++) slips[i] = 4'(i);
     write_codes(dly, vref, slips);
+    if (reason == OFFSETS)
+      for (int i = 0; i < NDQ; i++)
+        for (int k = 0; k < 4; k++) begin
+          offsets[i][k] = model.u_slicer.offset[i][k];
+          model.u_slicer.offset[i][k] = 10.0;
+        end
+    if (reason == SEED) model.u_dram.read_seed = 7'h15;
     train(clocks, result);
+    if (reason == OFFSETS)
+      for (int i = 0; i < NDQ; i++)
+        for (int k = 0; k < 4; k++) model.u_slicer.offset[i][k] = offsets[i][k];
+    model.u_dram.read_seed = dut.train.TRAIN_SEED;
     $display("  %0d clocks, status %04h", clocks, result);
-    check(!result[1] && result[2] && result[4:3] == 2'd1, "training failed in the delay step");
-    check(clocks <= 192 * (int'(dut.timeout) + G), $sformatf("%0d clocks, ended by its time-outs", clocks));
+    step  = (reason == SEED) ? 2'd2 : 2'd1;
+    limit = (reason == MUTE) ? 192 * (int'(dut.timeout) + G) : bound;
+    check(!result[1] && result[2] && result[4:3] == step, $sformatf("training failed in step %0d", step));
+    check(clocks <= limit, $sformatf("%0d clocks, within %0d", clocks, limit));
     check(codes_are(dly, vref, slips), "every code unchanged");
+    write_codes(trained_dly, trained_vref, trained_slip);
   endtask
 
   // RUN
@@ -469,7 +495,7 @@ module logic_bench;
     wait_free(100, clocks);
 
     if (mute)
-      case_training_cannot_pass("the DRAM never answers");
+      case_training_cannot_pass(MUTE);
     else begin
       case_training_from_reset();
       case_timeout_refused();
@@ -480,7 +506,8 @@ module logic_bench;
       case_idle(1'b0);
       case_idle(1'b1);
       case_write();
-      case_training_cannot_pass("Vref at the top");
+      case_training_cannot_pass(OFFSETS);
+      case_training_cannot_pass(SEED);
     end
 
     // the assertions look a few clocks behind the last case

@@ -188,4 +188,4 @@ both runs), `cases` and `reset_unknowns` (from tb_reset in Icarus).
 | random bit offset | every DQ set 1 to 15 bits off its trained slip fails the seeded compare, retraining finds slips that read error-free |
 | idle, div2 parked in either state | IDLE = 1 during a read, the read finishes error-free, pd high in idle, codes kept, 64 error-free words within 32 clocks of IDLE = 0, no retraining |
 | write burst | the DRAM model receives the 16 words, its WDQS frame counted right |
-| training that cannot pass | Vref at the top code, and the DRAM mute: step 1 fails by its time-outs, every code unchanged |
+| training that cannot pass | from codes other than the reset values: the DRAM mute (step 1 fails by its time-outs), slicer offsets beyond the Vref range (every burst arrives, no bounded window, step 1 fails), the DRAM answering from another seed (step 2 fails); every code unchanged |
