@@ -108,6 +108,7 @@ module hs_ctrl #(
 
   assign div_rst = !rck_run;
 
+  // word_valid stays open because the FIFO counts wclk rises to find word 0.
   for (genvar i = 0; i < NDQ; i++) begin : dq
     /* verilator lint_off PINCONNECTEMPTY */
     hs_deser deser (
