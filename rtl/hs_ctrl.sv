@@ -197,11 +197,8 @@ module hs_ctrl #(
     end
   end
 
-  always_comb
-    if (read_train)
-      read_end = (popped == length && age >= 10'(PARK_CLOCKS + 4)) || age >= 10'(timeout);
-    else
-      read_end = popped == length && age >= 10'(PARK_CLOCKS) + 10'(length);
+  assign read_end = (popped == length && age >= 10'(PARK_CLOCKS) + 10'(length))
+                    || (read_train && age >= 10'(timeout));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
