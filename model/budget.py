@@ -7,7 +7,7 @@ from pathlib import Path
 
 Q = 7.03                      # a side, BER 1e-12
 UI = 125e-12
-RJ_TERMS = ("tx_rj", "strobe_rj", "supply_rj")
+RJ_TERMS = ("tx_rj", "strobe_rj", "other_rj", "supply_rj")
 
 
 class BudgetError(ValueError):

@@ -9,7 +9,7 @@ import budget  # noqa: E402
 UI = 125e-12
 START_PS = 1000.0
 DELAY = 40e-12
-PARAMS = {"channel_read_delay": DELAY, "tx_rj": 0.6e-12, "strobe_rj": 0.8e-12, "supply_rj": 0.0}
+PARAMS = {"channel_read_delay": DELAY, "tx_rj": 0.6e-12, "strobe_rj": 0.8e-12, "other_rj": 0.0, "supply_rj": 0.0}
 
 
 def sample_line(dq, index, decision, left_ps, right_ps, slicer=0):

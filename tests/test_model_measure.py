@@ -145,3 +145,16 @@ def test_parameter_file_round_trip(tmp_path):
     assert read["slicer_offset_1_3"] == 1e-3
     assert read["channel_write_fall"] == "channel_write_fall.txt"
     assert (tmp_path / "channel_write_fall.txt").read_text().splitlines()[1:] == [f"{value:.6e}" for value in table]
+
+
+def test_edge_slope_reads_rising_and_falling_ramps():
+    time = np.arange(0, 1e-9, 1e-12)
+    wave = np.interp(time, [0, 100e-12, 120e-12, 500e-12, 540e-12, 1e-9], [0, 0, 0.7, 0.7, 0, 0])
+    # 0.7 V in 20 ps rising, in 40 ps falling
+    assert model.edge_slope(time, wave, 0.35, 0, 1e-9) == pytest.approx((35e9 + 17.5e9) / 2, rel=1e-6)
+
+
+def test_edge_slope_without_a_crossing_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(BenchError):
+        model.edge_slope(time, np.zeros(len(time)), 0.35, 0, 1e-9)

@@ -25,8 +25,7 @@ SOURCE_OHMS = 100
 Q_BER = 7.03
 TX_SKEW_SIGMA = 1.0e-12       # per-DQ transmit skew, s (see docs/model.md)
 SUPPLY_RJ = 0.3e-12           # random jitter from supply noise, s (see docs/model.md)
-TX_RJ_ASSUMED = 0.5e-12       # used only while no .noise run gives the figure
-STROBE_RJ_ASSUMED = 0.7e-12
+OTHER_RJ = 0.5e-12            # stages that .noise cannot hold at a switching point (see docs/model.md)
 
 sys.path.insert(0, str(BENCHES))
 
@@ -194,7 +193,20 @@ def tx_characterise(env, folder):
         raise BenchError(f"transmitter run: {len(found_strobe)} WDQS crossings in {len(bits)} UI")
     nearest = np.round((found_strobe - start - fit["tx_delay"]) / UI)
     strobe_offset = float(np.mean(found_strobe - (start + nearest * UI)))
-    return {**fit, "wdqs_tx_offset": strobe_offset - fit["tx_delay"], "tx_edges": len(edges)}
+    return {**fit, "wdqs_tx_offset": strobe_offset - fit["tx_delay"], "tx_edges": len(edges),
+            "driver_input_slope": edge_slope(time, wave["v(xtx.cdq)"], vdd / 2, start, start + len(bits) * UI)}
+
+
+def edge_slope(time, wave, level, start, stop):
+    """Mean magnitude of the slope at the crossings of level, from the neighbouring time points."""
+    found = crossings(time, wave, level, 0, start, stop)
+    if len(found) == 0:
+        raise BenchError("slope: no crossing")
+    slopes = []
+    for when in found:
+        index = int(np.searchsorted(time, when))
+        slopes.append(abs(wave[index] - wave[index - 1]) / (time[index] - time[index - 1]))
+    return float(np.mean(slopes))
 
 
 def fit_transmit(edges, levels, offsets):
@@ -367,6 +379,70 @@ def sampling_instant(offsets, new):
     return float(np.mean((offsets[flips] + offsets[flips + 1]) / 2))
 
 
+# RANDOM JITTER
+# A stage is held at its switching point by a source found with a .dc sweep, and .noise gives its
+# input-referred noise over NOISE_BAND; sigma_t is that noise over the slope of the stage's input
+# edge in the circuit. Stages with cross-coupled keepers (cml2cmos, strobe_amp) have no such point
+# and are left to OTHER_RJ. .noise runs with ngspice's sparse solver, because KLU breaks it.
+NOISE_BAND = (1e6, 20e9)      # Hz, about 0.35 over the fastest 20-80 % edge
+DLINE_STAGES = 25             # the longest path: every coarse tap and the stage ahead of the first
+
+
+def input_noise(env, folder, name, body, output, sweep):
+    """Input-referred noise (V rms over NOISE_BAND) of a stage driven by source vin at its switching point."""
+    vdd = env["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    head = (preamble(f"model characterisation: {name} noise at {env['corner']}", env)
+            + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS) + "vdd vdd 0 {vdd}\n")
+
+    # a coarse sweep finds the switching point, a fine one places it
+    low, high, step = sweep
+    for _ in range(2):
+        deck = (head + "vin in 0 dc 0\n" + body + f".dc vin {low:.9g} {high:.9g} {step:.9g}\n.save v({output})\n"
+                + f".control\nset filetype=binary\nrun\nwrite {name}_dc.raw\n.endc\n.end\n")
+        (folder / f"{name}_dc.sp").write_text(deck)
+        ngspice(folder / f"{name}_dc.sp", folder / f"{name}_dc.log")
+        wave = read_raw(folder / f"{name}_dc.raw")
+        values = np.real(wave[next(key for key in wave if key != f"v({output})")])
+        found = crossings(values, np.real(wave[f"v({output})"]), vdd / 2)
+        if len(found) != 1:
+            raise BenchError(f"{name}: {len(found)} switching points in the .dc sweep")
+        bias = float(found[0])
+        low, high, step = bias - 5 * step, bias + 5 * step, step / 100
+
+    deck = (head + f"vin in 0 dc {bias:.9g} ac 1\n" + body + ".options sparse\n"
+            + f".noise v({output}) vin dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}\n"
+            + ".control\nrun\nsetplot noise2\nprint inoise_total\n.endc\n.end\n")
+    (folder / f"{name}_noise.sp").write_text(deck)
+    text = ngspice(folder / f"{name}_noise.sp", folder / f"{name}_noise.log")
+    total = re.search(r"^inoise_total\s*=\s*(\S+)", text, re.M)
+    if not total:
+        raise BenchError(f"{name}: .noise printed no inoise_total")
+    return float(total.group(1))
+
+
+def tx_noise(env, folder):
+    """tx_driver into the host pad and the line."""
+    body = ("xch dq_h ag1_h ag2_h wt_h wc_h rt_h rc_h dq_d ag1_d ag2_d wt_d wc_d rt_d rc_d interposer\n"
+            "xdram 0 0 dq_d vdd dram_io\nxag1d 0 0 ag1_d vdd dram_io\nxag2d 0 0 ag2_d vdd dram_io\n"
+            "rag1 ag1_h 0 40\nrag2 ag2_h 0 40\nrwt wt_h 0 40\nrwc wc_h 0 40\nrrt rt_h 0 40\nrrc rc_h 0 40\n"
+            "xwtd 0 0 wt_d vdd dram_io\nxwcd 0 0 wc_d vdd dram_io\nxrtd 0 0 rt_d vdd dram_io\nxrcd 0 0 rc_d vdd dram_io\n"
+            "xdrv in vdd dq_h vdd 0 tx_driver\n")
+    return {"noise": input_noise(env, folder, "tx_driver", body, "dq_h", (0.1, 0.6, 0.0005))}
+
+
+def dline_noise(env, folder):
+    """One delay-line stage loaded by the next; a ramp through two stages gives the slope that a
+    stage's input sees from the stage ahead of it."""
+    vdd = env["vdd"]
+    chain = "xb1 in s1 t1 vdd 0 dl_buf\nxb2 s1 s2 t2 vdd 0 dl_buf\nxb3 s2 s3 t3 vdd 0 dl_buf\n"
+    noise = input_noise(env, folder, "dl_buf", chain, "s1", (0.1, 0.6, 0.0005))
+    ramp = f"vin in_src 0 pwl(0 0 1n 0 1.03n {vdd:.4f} 2n {vdd:.4f} 2.03n 0)\nrin in_src in 100\n" + chain
+    wave = simulate(env, folder, "dl_buf_ramp", ramp, 3e-9, ["v(s1)"])
+    slope = edge_slope(wave["time"], wave["v(s1)"], vdd / 2, 0.5e-9, 3e-9)
+    return {"noise": noise, "slope": slope}
+
+
 # VREF DAC
 
 def vref_characterise(env, folder):
@@ -429,7 +505,9 @@ def characterise(env, folder, threads=2):
         jobs = {"read": pool.submit(read_channel, env, folder / "channel"),
                 "write": pool.submit(write_channel, env, folder / "channel"),
                 "tx": pool.submit(tx_characterise, env, folder / "tx"),
-                "vref": pool.submit(vref_characterise, env, folder / "vref")}
+                "vref": pool.submit(vref_characterise, env, folder / "vref"),
+                "tx_noise": pool.submit(tx_noise, env, folder / "noise"),
+                "dline_noise": pool.submit(dline_noise, env, folder / "noise")}
         groups = [STROBE_CODES[index::max(1, threads)] for index in range(max(1, threads))]
         strobe_jobs = [pool.submit(strobe_characterise, env, folder / "strobe", group) for group in groups if group]
         results = {name: job.result() for name, job in jobs.items()}
@@ -458,7 +536,12 @@ def characterise(env, folder, threads=2):
         "slicer_offset": spread["offsets"], "slicer_offset_sigma": spread["slicer_offset_sigma"],
         "slicer_pair_fins": spread["slicer_pair_fins"],
         "vref_level": vref_levels, "vref_settle": results["vref"]["settle"],
-        "supply_rj": SUPPLY_RJ, "tx_rj": TX_RJ_ASSUMED, "strobe_rj": STROBE_RJ_ASSUMED, "rj_from_noise": 0,
+        "supply_rj": SUPPLY_RJ, "other_rj": OTHER_RJ,
+        "tx_rj": results["tx_noise"]["noise"] / tx["driver_input_slope"],
+        "strobe_rj": math.sqrt(DLINE_STAGES) * results["dline_noise"]["noise"] / results["dline_noise"]["slope"],
+        "noise_band_low": NOISE_BAND[0], "noise_band_high": NOISE_BAND[1],
+        "tx_driver_input_noise": results["tx_noise"]["noise"], "tx_driver_input_slope": tx["driver_input_slope"],
+        "dl_buf_input_noise": results["dline_noise"]["noise"], "dl_buf_input_slope": results["dline_noise"]["slope"],
     }
     for k in range(4):
         for m, entry in enumerate(strobe):
