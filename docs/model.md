@@ -71,10 +71,17 @@ offsets and Vref included). Over the data bits, left and right are the smallest 
 distances, each less Q x sigma_RJ with Q = 7.03 for BER 1e-12, and margin_ui = 2 x min(left,
 right) / UI. A wrong decision leaves no margin.
 
-sigma_RJ is the root sum of squares of the transmit and strobe-path random jitter and the supply
-term. No .noise run is made yet: the model assumes 0.5 ps for the transmit path, 0.7 ps for the
-strobe path and 0.3 ps for supply noise (`rj_from_noise 0` in the parameter file), so the margin
-is an estimate with that assumed jitter.
+sigma_RJ is the root sum of squares of four terms:
+
+| term | source |
+|---|---|
+| tx_rj | tx_driver held at its switching point by a .dc sweep, input-referred noise from .noise over 1 MHz to 20 GHz, divided by the slope of its input edge (cml2cmos's output in the transmitter run) |
+| strobe_rj | one delay-line stage in the same way, its input slope from a ramp through two stages, times the square root of 25 stages (the longest path) |
+| other_rj | 0.5 ps, assumed: cml2cmos, the CML mux and serializer, strobe_amp, the selector, interpolator and div2 have no .noise figure, because the weak cross-coupled pairs in cml2cmos and strobe_amp leave no DC switching point to hold |
+| supply_rj | 0.3 ps, assumed for supply noise |
+
+The band's upper end is about 0.35 over the fastest 20-80 % edge. The margin is therefore an
+estimate with that jitter, most of which (other_rj and supply_rj) is assumed rather than measured.
 
 ## Idle test
 
