@@ -55,10 +55,10 @@ def inverter(name, out, gate, fins):
             f"N{name}n {out} {gate} 0 0 nmos_rvt l=20n nfin={fins} {junctions}\n")
 
 
-def simulate(env, folder, name, body, end, saves, tmax=STEP):
+def simulate(env, folder, name, body, end, saves, tmax=STEP, includes=()):
     folder.mkdir(parents=True, exist_ok=True)
     deck = (preamble(f"model characterisation: {name} at {env['corner']}", env)
-            + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS) + "vdd vdd 0 {vdd}\n" + body
+            + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS + list(includes)) + "vdd vdd 0 {vdd}\n" + body
             + f".tran 1p {end * 1e12:.0f}p 0 {tmax * 1e12:g}p\n.save {' '.join(saves)}\n"
             + f".control\nset filetype=binary\nrun\nwrite {name}.raw\n.endc\n.end\n")
     (folder / f"{name}.sp").write_text(deck)
@@ -240,6 +240,20 @@ PARK_TO_RELEASE = 0.4e-9
 PARK_TO_FIRST = 0.9e-9
 
 
+RCK_BUFFER = "cells/rx/rck_buf.spice"
+RCK_DUMMIES = "benches/spice/rck_dummies.spice"
+
+
+def clock_tree():
+    """div2 onto the rck nets, through rck_buf and the other 15 DQs' slicer clocks where the lane has them."""
+    if not (ROOT / RCK_BUFFER).exists():
+        return "xdiv dlo dlob rst rck0 rck90 rck180 rck270 vdd 0 div2\n"
+    text = "xdiv dlo dlob rst dv0 dv90 dv180 dv270 vdd 0 div2\n"
+    for phase in (0, 90, 180, 270):
+        text += f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf\nxdum{phase} rck{phase} vdd 0 rck_dummies\n"
+    return text
+
+
 def strobe_schedule(codes):
     schedule, time = [], STROBE_SETTLE
     for code in codes:
@@ -289,14 +303,15 @@ def strobe_characterise(env, folder, codes):
              "rdqh dq_h 0 40\nrdqd dq_d 0 40\nrag1h ag1_h 0 40\nrag2h ag2_h 0 40\nrag1d ag1_d 0 40\nrag2d ag2_d 0 40\n"
              "xamp rt_h rc_h en sa sab vdd 0 strobe_amp\n"
              "xdl sa " + " ".join(f"c{bit}" for bit in range(8)) + " dlo dlob vdd 0 dline\n"
-             "xdiv dlo dlob rst rck0 rck90 rck180 rck270 vdd 0 div2\n"
+             + clock_tree() +
              # the slicers are rck's loads; their inputs sit at mid-supply from a bench divider
              "rvt vdd vin 10k\nrvb vin 0 10k\n"
              + "".join(f"xsa{k} vin vin rck{k * 90} sp{k} sn{k} vdd 0 strongarm\nxsr{k} sn{k} sp{k} q{k} qb{k} vdd 0 sr_latch\n"
                        for k in range(4)))
     saves = ["v(rt_h)", "v(rc_h)"] + [f"v(rck{k * 90})" for k in range(4)]
     name = "strobe_" + "_".join(map(str, codes))
-    wave = simulate(env, folder, name, body, end, saves, tmax=3e-12)
+    includes = [RCK_DUMMIES] if (ROOT / RCK_BUFFER).exists() else []
+    wave = simulate(env, folder, name, body, end, saves, tmax=3e-12, includes=includes)
     time = wave["time"]
     strobe = wave["v(rt_h)"] - wave["v(rc_h)"]
     results = []
