@@ -175,8 +175,9 @@ tb/hs_ctrl_assert.sv is bound into hs_ctrl by the logic bench and counts every f
 
 The logic bench (benches/logic.py) builds tb/logic_bench.sv with the model in Verilator and runs it
 twice: with the DRAM answering, and mute (+dram_mute=1). It reads the model's parameters from
-tests/cases/model_params_tt/params.txt, a copy of a parameter file that the model bench wrote at tt,
-and fails when that file is missing. It prints `failures` (failed checks and assertion failures of
+tests/cases/model_params_tt/params.txt, a committed copy of a parameter file that the model's
+characterisation wrote at tt (its first line names the command that made it), and fails when that
+file is missing. It prints `failures` (failed checks and assertion failures of
 both runs), `cases` and `reset_unknowns` (from tb_reset in Icarus).
 
 | case | checks |
@@ -189,3 +190,20 @@ both runs), `cases` and `reset_unknowns` (from tb_reset in Icarus).
 | idle, div2 parked in either state | IDLE = 1 during a read, the read finishes error-free, pd high in idle, codes kept, 64 error-free words within 32 clocks of IDLE = 0, no retraining |
 | write burst | the DRAM model receives the 16 words, its WDQS frame counted right |
 | training that cannot pass | from codes other than the reset values: the DRAM mute (step 1 fails by its time-outs), slicer offsets beyond the Vref range (every burst arrives, no bounded window, step 1 fails), the DRAM answering from another seed (step 2 fails); every code unchanged |
+
+## Results
+
+From `signoff sim signoff/hue_strobe.toml logic` on the committed tt parameter file. Every figure
+comes from RTL simulation around the real-number model, except reset_unknowns, which comes from the
+RTL alone in Icarus.
+
+| figure | value |
+|---|---|
+| failures (checks and assertions, both runs) | 0 |
+| cases | 12 |
+| reset_unknowns | 0 |
+| training from reset | passed in 4,473 clocks (bound 9,792): delay code 44, Vref code 31, every slip 6, window 71 codes |
+| 64-word read at the trained codes | 0 errors in 16,384 bits, every word at the fixed latency |
+| idle return, both div2 park states | first of 64 error-free words 21 clocks after the edge that wrote IDLE = 0 |
+| training with the DRAM mute | failed in step 1 after 6,530 clocks, every code unchanged |
+| CPU | 54.6 s (Verilator build at -O0, two runs, Icarus reset test) |
