@@ -23,7 +23,6 @@ module slice_stub #(
   localparam realtime WORD   = 2000.0;
   localparam realtime D0     = 100.5;  // strobe path delay at code 0, eye edges fall between codes
   localparam realtime STEP   = 2.0;    // a delay code
-  localparam realtime BLUR   = 20.0;   // a sample this close to a bit edge is wrong
   localparam realtime LATCH  = 60.0;   // slicer decision after its rck rise
   localparam int      PRE    = 8;      // toggling preamble edges
   localparam int      POST   = 32;     // postamble edges
@@ -36,6 +35,7 @@ module slice_stub #(
   realtime    skew [NDQ];              // data skew a DQ
   int         vref_low [NDQ];
   int         vref_high [NDQ];
+  realtime    blur = 20.0;             // a sample this close to a bit edge is wrong
   int         bursts = 0;
   int         dropped_edges = 0;       // strobe edges that met div2 in reset or the receiver off
 
@@ -86,7 +86,7 @@ module slice_stub #(
     fraction = (position - real'(b)) * UI;
     if (b < 0 || b >= bit_count)
       return 1'b0;
-    if (fraction < BLUR || fraction > UI - BLUR)
+    if (fraction < blur || fraction > UI - blur)
       return !data[i][b];
     return data[i][b];
   endfunction

@@ -198,6 +198,18 @@ module tb_ctrl;
     check(clocks <= 192 * (32 + 4), "mute training ends by its time-outs");
     slice.mute = 1'b0;
 
+    // windows of 5 codes are bounded but narrower than 8
+    slice.blur = 50.0;
+    write_reg(4'd1, 16'd1);
+    wait_free(272 * (32 + 4) + 10, clocks);
+    $display("narrow windows: %0d clocks, status %04h", clocks, status);
+    check(!status[1] && status[2] && status[4:3] == 2'd1, "windows under 8 codes fail step 1");
+    check(dut.train.best_length >= 8'd4 && dut.train.best_length <= 8'd7,
+          $sformatf("widest bounded window %0d codes, 4 to 7 expected", dut.train.best_length));
+    check(dly_code == dly_before && vref_code == vref_before && dut.slip_code == slip_before,
+          "codes unchanged after the narrow windows");
+    slice.blur = 20.0;
+
     check(code_moves_running == 0, $sformatf("%0d code moves outside rck reset", code_moves_running));
     check(slice.dropped_edges == 0, $sformatf("%0d strobe edges met div2 in reset", slice.dropped_edges));
 

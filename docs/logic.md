@@ -168,7 +168,7 @@ tb/hs_ctrl_assert.sv is bound into hs_ctrl by the logic bench and counts every f
 | tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes |
 | tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges |
 | tb_write | tests/test_rtl.sh, Icarus and Verilator | write framing for 1, 3 and 255 words, a write waiting for a read, commands refused in idle, the wake |
-| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass; again with per-DQ bit offsets |
+| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1; again with per-DQ bit offsets |
 | tb_reset | tests/test_rtl.sh and the logic bench, Icarus | no output of hs_ctrl is x or z during reset or for 40 clocks after it, with every data input unknown; a copy without tx_d's reset is caught |
 | lint, synthesis | tests/test_rtl.sh | `verilator --lint-only -Wall` of every module and of hs_ctrl, and `yosys` read_slang, hierarchy and synth of hs_ctrl |
 | logic bench | `signoff sim signoff/hue_strobe.toml logic` | the cases below, around the real-number model |
