@@ -378,11 +378,15 @@ module logic_bench;
     write_reg(4'd2, 16'd0, leave);
     start_read(7'h5a, ERROR_FREE_WORDS);
     collect_read(7'h5a, ERROR_FREE_WORDS, no_shift);
-    $display("  first of %0d error-free words %0d clocks after the edge that wrote IDLE = 0",
-             ERROR_FREE_WORDS, error_free_from - leave);
+    if (error_free_from < 0)
+      $display("  no error-free word after IDLE = 0");
+    else
+      $display("  first of %0d error-free words %0d clocks after the edge that wrote IDLE = 0",
+               ERROR_FREE_WORDS, error_free_from - leave);
     check(read_words == ERROR_FREE_WORDS && read_errors == 0, $sformatf("%0d errors after idle", read_errors));
     check(error_free_from >= 0 && error_free_from - leave <= IDLE_RETURN_LIMIT,
-          $sformatf("error-free %0d clocks after IDLE = 0", error_free_from - leave));
+          error_free_from < 0 ? "no error-free word after IDLE = 0"
+                              : $sformatf("error-free %0d clocks after IDLE = 0", error_free_from - leave));
     check(dut.assertions.trainings == trainings && status[1], "no retraining");
     check(codes_are(trained_dly, trained_vref, trained_slip), "codes unchanged");
   endtask
