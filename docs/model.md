@@ -10,8 +10,9 @@ the DRAM samples it, as the superposition of measured edge responses. Training (
 The parameters come from block decks run at the corner by `characterise()` in
 `benches/lib/model.py`, through signoff's header and netlist, and are written to `params.txt`
 in the bench's own run folder with the channel tables beside it. `run()` builds the testbench
-`model/tb_hs_slice.sv` (hs_ctrl and hs_slice_model) with Verilator in the same folder, runs it,
-and hands the margin file to `model/budget.py`.
+`model/tb_hs_slice.sv` (hs_ctrl and hs_slice_model) with Verilator in the same folder (C++ at -O0,
+because the build costs more than the run), runs it, and hands the margin file to `model/budget.py`.
+The model runs in Verilator only: Icarus does not take its packages.
 
 ## Blocks
 
@@ -55,12 +56,12 @@ hold either state.
 | channel_read_delay, channel_write_delay | 50 % crossing of the victim's rising response |
 | rdqs_channel_delay, wdqs_channel_delay | the strobe pairs in the same decks, differential crossing |
 | tx_delay, tx_position_p, tx_rise, tx_fall, tx_short_run | lane_tx with 3 words of PRBS7 (seed 0x35): driver input crossings against the mux slots, least-squares fit |
-| strobe_code_m, strobe_delay_k_m, strobe_first_edge | strobe_amp, dline and div2 behind the RDQS pair, four slicers as rck's load, codes 0, 48, 96, 144 and 191, each on a toggling strobe after a park; other codes are interpolated |
+| strobe_code_m, strobe_delay_k_m, strobe_first_edge | strobe_amp, dline and div2 behind the RDQS pair (and rck_buf with the other 15 DQs' slicer clocks where the tree has them), four slicers as rck's load, codes 0, 48, 96, 144 and 191 in one deck, each after a park with div2 reset and released, delay from the third cycle on; other codes are interpolated |
 | slicer_aperture, slicer_resolve | strongarm and sr_latch clocked by a ramp as slow as rck0's 20-80 % edge, input 25 mV each side of vref |
 | vref_level_c, vref_settle | the slicer bench's code sweep and enable run of vref_dac |
 | slicer_offset_i_k | seeded draw (seed 0x5EED02) of sigma sqrt(2) x 20 mV / sqrt(12), the strongarm input pair's 12 fins: 8.2 mV |
 | tx_skew_i | seeded draw (seed 0x5EED01) of sigma 1 ps, an assumed figure: no mismatch run of the transmit path is made for the model |
-| rck_skew_i | zero: rck_buf and its 16-slicer load are not in the model's strobe deck |
+| rck_skew_i | zero: the other 15 DQs' slicer clocks are one lumped load, so no skew across DQs is measured |
 
 ## Timing budget
 
