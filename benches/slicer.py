@@ -29,7 +29,10 @@ SLICE_STOP = FIRST_EDGE + (CYCLES - 1) * PERIOD + 3 * UI + PERIOD / 2
 
 
 def preamble(title, env):
-    return [title, ".param kwire=1", f".include {env['header']}", f".include {env['netlist']}", "vdd vdd 0 {vdd}"]
+    # The DAC decoder's stack nodes between two off devices turn to NaN in BSIM-CMG at ff -10 C and
+    # the operating point fails: 10 Gohm from every node to ground settles them, and draws 70 pA a node.
+    return [title, ".param kwire=1", f".include {env['header']}", f".include {env['netlist']}",
+            ".option rshunt=1e10", "vdd vdd 0 {vdd}"]
 
 
 def code_sources(code, vdd):

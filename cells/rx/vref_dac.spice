@@ -2,71 +2,71 @@
 
 * STRING
 Nphead top pd vdd vdd pmos_rvt l=20n nfin=48 ASEJ=44.16e-15 ADEJ=44.16e-15 PSEJ=5.856u PDEJ=5.856u  $ about 0.18 kohm of the top leg at tt
-Rtop top t63 {620*kres}  $ 0.8 kohm with the header, 0.5 V at code 63
-R63 t63 t62 {19.05*kres}  $ 4.76 mV a step at 0.7 V
-R62 t62 t61 {19.05*kres}
-R61 t61 t60 {19.05*kres}
-R60 t60 t59 {19.05*kres}
-R59 t59 t58 {19.05*kres}
-R58 t58 t57 {19.05*kres}
-R57 t57 t56 {19.05*kres}
-R56 t56 t55 {19.05*kres}
-R55 t55 t54 {19.05*kres}
-R54 t54 t53 {19.05*kres}
-R53 t53 t52 {19.05*kres}
-R52 t52 t51 {19.05*kres}
-R51 t51 t50 {19.05*kres}
-R50 t50 t49 {19.05*kres}
-R49 t49 t48 {19.05*kres}
-R48 t48 t47 {19.05*kres}
-R47 t47 t46 {19.05*kres}
-R46 t46 t45 {19.05*kres}
-R45 t45 t44 {19.05*kres}
-R44 t44 t43 {19.05*kres}
-R43 t43 t42 {19.05*kres}
-R42 t42 t41 {19.05*kres}
-R41 t41 t40 {19.05*kres}
-R40 t40 t39 {19.05*kres}
-R39 t39 t38 {19.05*kres}
-R38 t38 t37 {19.05*kres}
-R37 t37 t36 {19.05*kres}
-R36 t36 t35 {19.05*kres}
-R35 t35 t34 {19.05*kres}
-R34 t34 t33 {19.05*kres}
-R33 t33 t32 {19.05*kres}
-R32 t32 t31 {19.05*kres}
-R31 t31 t30 {19.05*kres}
-R30 t30 t29 {19.05*kres}
-R29 t29 t28 {19.05*kres}
-R28 t28 t27 {19.05*kres}
-R27 t27 t26 {19.05*kres}
-R26 t26 t25 {19.05*kres}
-R25 t25 t24 {19.05*kres}
-R24 t24 t23 {19.05*kres}
-R23 t23 t22 {19.05*kres}
-R22 t22 t21 {19.05*kres}
-R21 t21 t20 {19.05*kres}
-R20 t20 t19 {19.05*kres}
-R19 t19 t18 {19.05*kres}
-R18 t18 t17 {19.05*kres}
-R17 t17 t16 {19.05*kres}
-R16 t16 t15 {19.05*kres}
-R15 t15 t14 {19.05*kres}
-R14 t14 t13 {19.05*kres}
-R13 t13 t12 {19.05*kres}
-R12 t12 t11 {19.05*kres}
-R11 t11 t10 {19.05*kres}
-R10 t10 t9 {19.05*kres}
-R9 t9 t8 {19.05*kres}
-R8 t8 t7 {19.05*kres}
-R7 t7 t6 {19.05*kres}
-R6 t6 t5 {19.05*kres}
-R5 t5 t4 {19.05*kres}
-R4 t4 t3 {19.05*kres}
-R3 t3 t2 {19.05*kres}
-R2 t2 t1 {19.05*kres}
-R1 t1 t0 {19.05*kres}
-Rbot t0 vss {800*kres}  $ 0.2 V at code 0
+Rtop top t63 {634*kres}  $ 0.81 kohm with the header, 0.497 V at code 63
+R63 t63 t62 {18.6*kres}  $ 4.65 mV a step at 0.7 V, under 5 mV at ff 0.735 V
+R62 t62 t61 {18.6*kres}
+R61 t61 t60 {18.6*kres}
+R60 t60 t59 {18.6*kres}
+R59 t59 t58 {18.6*kres}
+R58 t58 t57 {18.6*kres}
+R57 t57 t56 {18.6*kres}
+R56 t56 t55 {18.6*kres}
+R55 t55 t54 {18.6*kres}
+R54 t54 t53 {18.6*kres}
+R53 t53 t52 {18.6*kres}
+R52 t52 t51 {18.6*kres}
+R51 t51 t50 {18.6*kres}
+R50 t50 t49 {18.6*kres}
+R49 t49 t48 {18.6*kres}
+R48 t48 t47 {18.6*kres}
+R47 t47 t46 {18.6*kres}
+R46 t46 t45 {18.6*kres}
+R45 t45 t44 {18.6*kres}
+R44 t44 t43 {18.6*kres}
+R43 t43 t42 {18.6*kres}
+R42 t42 t41 {18.6*kres}
+R41 t41 t40 {18.6*kres}
+R40 t40 t39 {18.6*kres}
+R39 t39 t38 {18.6*kres}
+R38 t38 t37 {18.6*kres}
+R37 t37 t36 {18.6*kres}
+R36 t36 t35 {18.6*kres}
+R35 t35 t34 {18.6*kres}
+R34 t34 t33 {18.6*kres}
+R33 t33 t32 {18.6*kres}
+R32 t32 t31 {18.6*kres}
+R31 t31 t30 {18.6*kres}
+R30 t30 t29 {18.6*kres}
+R29 t29 t28 {18.6*kres}
+R28 t28 t27 {18.6*kres}
+R27 t27 t26 {18.6*kres}
+R26 t26 t25 {18.6*kres}
+R25 t25 t24 {18.6*kres}
+R24 t24 t23 {18.6*kres}
+R23 t23 t22 {18.6*kres}
+R22 t22 t21 {18.6*kres}
+R21 t21 t20 {18.6*kres}
+R20 t20 t19 {18.6*kres}
+R19 t19 t18 {18.6*kres}
+R18 t18 t17 {18.6*kres}
+R17 t17 t16 {18.6*kres}
+R16 t16 t15 {18.6*kres}
+R15 t15 t14 {18.6*kres}
+R14 t14 t13 {18.6*kres}
+R13 t13 t12 {18.6*kres}
+R12 t12 t11 {18.6*kres}
+R11 t11 t10 {18.6*kres}
+R10 t10 t9 {18.6*kres}
+R9 t9 t8 {18.6*kres}
+R8 t8 t7 {18.6*kres}
+R7 t7 t6 {18.6*kres}
+R6 t6 t5 {18.6*kres}
+R5 t5 t4 {18.6*kres}
+R4 t4 t3 {18.6*kres}
+R3 t3 t2 {18.6*kres}
+R2 t2 t1 {18.6*kres}
+R1 t1 t0 {18.6*kres}
+Rbot t0 vss {814*kres}  $ 0.203 V at code 0
 
 * CODE COMPLEMENTS
 Npc0 codeb0 code0 vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
@@ -526,40 +526,4 @@ Cwg5 g5 vss {0.15f*kcap*kwire}
 Cwg6 g6 vss {0.15f*kcap*kwire}
 Cwg7 g7 vss {0.15f*kcap*kwire}
 Cwvref vref vss {0.15f*kcap*kwire}
-
-* DECODER STACK BLEED
-* Stack nodes between two off devices float at ff -10 C and the operating point then fails
-* to converge; 10 Mohm to vss settles them and draws under 1 uA in all.
-Rbcolumn0m1 column0m1 vss {10meg*kres}
-Rbcolumn0m0 column0m0 vss {10meg*kres}
-Rbcolumn1m1 column1m1 vss {10meg*kres}
-Rbcolumn1m0 column1m0 vss {10meg*kres}
-Rbcolumn2m1 column2m1 vss {10meg*kres}
-Rbcolumn2m0 column2m0 vss {10meg*kres}
-Rbcolumn3m1 column3m1 vss {10meg*kres}
-Rbcolumn3m0 column3m0 vss {10meg*kres}
-Rbcolumn4m1 column4m1 vss {10meg*kres}
-Rbcolumn4m0 column4m0 vss {10meg*kres}
-Rbcolumn5m1 column5m1 vss {10meg*kres}
-Rbcolumn5m0 column5m0 vss {10meg*kres}
-Rbcolumn6m1 column6m1 vss {10meg*kres}
-Rbcolumn6m0 column6m0 vss {10meg*kres}
-Rbcolumn7m1 column7m1 vss {10meg*kres}
-Rbcolumn7m0 column7m0 vss {10meg*kres}
-Rbrow0m1 row0m1 vss {10meg*kres}
-Rbrow0m0 row0m0 vss {10meg*kres}
-Rbrow1m1 row1m1 vss {10meg*kres}
-Rbrow1m0 row1m0 vss {10meg*kres}
-Rbrow2m1 row2m1 vss {10meg*kres}
-Rbrow2m0 row2m0 vss {10meg*kres}
-Rbrow3m1 row3m1 vss {10meg*kres}
-Rbrow3m0 row3m0 vss {10meg*kres}
-Rbrow4m1 row4m1 vss {10meg*kres}
-Rbrow4m0 row4m0 vss {10meg*kres}
-Rbrow5m1 row5m1 vss {10meg*kres}
-Rbrow5m0 row5m0 vss {10meg*kres}
-Rbrow6m1 row6m1 vss {10meg*kres}
-Rbrow6m0 row6m0 vss {10meg*kres}
-Rbrow7m1 row7m1 vss {10meg*kres}
-Rbrow7m0 row7m0 vss {10meg*kres}
 .ends vref_dac
