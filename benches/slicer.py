@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -6,14 +7,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lib.spice import BenchError, corner, crossings, fail, figure, read_raw, run  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
 UI = 125e-12
-PERIOD = 4 * UI
-EDGE = 25e-12             # phase and data source edges, 0-100 %
+PERIOD = 4 * UI           # rck, 2 GHz
+EDGE = 25e-12             # bench source edges, 0-100 %
+DATA_EDGE = 30e-12        # the DRAM driver's edge, for the aperture sweep
 CLOCK_OHMS = 100
 DATA_OHMS = 50
 CODE_OHMS = 100
 OVERDRIVE = 25e-3
-TARGET_VREF = 0.35
+STEP = 1e-12
+
 # code sweep: every code held long enough to settle to well under 0.1 mV
 HOLD = 6e-9
 # enable: pd falls, vref settles, then a 10 uA step gives the output resistance
@@ -21,12 +25,123 @@ PD_FALL = 0.5e-9
 PROBE_STEP = 12e-9
 PROBE_AMPS = 10e-6
 ENABLE_STOP = 20e-9
-# slicers: ck_k rises at FIRST_EDGE + k * UI; the pad alternates every 4 UI so that every
-# slicer sees +25 mV and -25 mV on alternate cycles and its latch toggles each time
-FIRST_EDGE = 400e-12
-CYCLES = 6
-SLICE_STOP = FIRST_EDGE + (CYCLES - 1) * PERIOD + 3 * UI + PERIOD / 2
 
+# clocking: div2 is held in reset with the strobe parked, then its first ck rise starts rck0
+RESET_RELEASE = 100e-12
+FIRST_CK = 300e-12
+DIV2_GUESS = 45e-12       # ck rise to rck0 rise, only to place the stimulus; offsets are measured
+SAMPLE_AFTER = PERIOD / 2  # q is read this long after its own rck rise
+RESOLVE_CYCLES = 3        # cycle 0 starts the latches, 1 and 2 take -25 mV and +25 mV
+COARSE = np.arange(-25e-12, 42e-12, 6e-12)  # aperture sweep, data edge against rck 50 %
+FINE_POINTS = 6
+SIGMA_ONE_FIN = 20e-3     # the specification's threshold mismatch for a one-fin device
+
+
+# MEASUREMENT
+
+def slower_polarity(rises, falls):
+    """Worst time of each q polarity and the slower of the two."""
+    if len(rises) == 0 or len(falls) == 0:
+        raise BenchError("resolve times of both q polarities are needed")
+    rise, fall = float(np.max(rises)), float(np.max(falls))
+    return rise, fall, max(rise, fall)
+
+
+def resolve_times(time, clock, q, wants, vdd, window=SAMPLE_AFTER):
+    """clock: rck rise times; wants: +1 where q must rise after that edge, -1 where it must fall."""
+    rises, falls = [], []
+    for edge, want in zip(clock, wants):
+        found = crossings(time, q, vdd / 2, want, edge, edge + window)
+        if len(found) != 1:
+            raise BenchError(f"q did not go {'high' if want > 0 else 'low'} exactly once after the rck edge at {edge * 1e12:.1f} ps")
+        (rises if want > 0 else falls).append(found[0] - edge)
+    return slower_polarity(rises, falls)
+
+
+def edge_time(time, wave, low, high, start=None, stop=None):
+    """10-90 % time of the first rising edge of wave between start and stop."""
+    span = high - low
+    up = crossings(time, wave, low + 0.9 * span, +1, start, stop)
+    down = crossings(time, wave, low + 0.1 * span, +1, start, stop)
+    if len(up) == 0 or len(down) == 0 or up[0] < down[0]:
+        raise BenchError("no whole rising edge to time")
+    return float(up[0] - down[0])
+
+
+def decision(level, vdd):
+    """+1 or -1 from a latched q level; a level near the middle is undecided and fails."""
+    if abs(level - vdd / 2) < vdd / 4:
+        raise BenchError(f"q undecided at {level:.3f} V")
+    return 1 if level > vdd / 2 else -1
+
+
+def flip_point(offsets, took_new):
+    """Data edge offset where the decision turns from the new level (edge early) to the old
+    (edge late): returns the bracket (latest offset that took the new level, earliest that kept
+    the old one). A sweep that never flips or flips more than once fails."""
+    offsets = np.asarray(offsets, dtype=float)
+    took_new = np.asarray(took_new, dtype=bool)
+    if offsets.size != took_new.size or offsets.size < 2:
+        raise BenchError("aperture sweep needs two or more points")
+    order = np.argsort(offsets)
+    offsets, took_new = offsets[order], took_new[order]
+    if took_new.all() or not took_new.any():
+        raise BenchError("the aperture sweep never crossed the sampling instant")
+    last_new = int(np.nonzero(took_new)[0][-1])
+    first_old = int(np.nonzero(~took_new)[0][0])
+    if first_old != last_new + 1:
+        raise BenchError("decisions along the aperture sweep flip more than once")
+    return float(offsets[last_new]), float(offsets[first_old])
+
+
+def fine_grid(bracket, count):
+    low, high = bracket
+    if not high > low:
+        raise BenchError("aperture bracket is empty")
+    return low + (high - low) * np.arange(1, count + 1) / (count + 1)
+
+
+def offset_sigma(fins_p, fins_n, one_fin=SIGMA_ONE_FIN):
+    """Input-referred offset sigma of a differential pair from each side's threshold sigma."""
+    if fins_p < 1 or fins_n < 1:
+        raise BenchError("an input device needs one fin or more")
+    return float(np.hypot(one_fin / np.sqrt(fins_p), one_fin / np.sqrt(fins_n)))
+
+
+def input_pair_fins(text):
+    """nfin of the StrongARM's input devices (on inp and inn) from its subcircuit."""
+    fins = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Nn" and words[2] in ("inp", "inn"):
+            found = re.search(r"\bnfin=(\d+)", line)
+            if not found:
+                raise BenchError(f"input device without nfin: {line.strip()}")
+            fins[words[2]] = int(found.group(1))
+    if set(fins) != {"inp", "inn"}:
+        raise BenchError("the StrongARM's input pair was not found")
+    return fins["inp"], fins["inn"]
+
+
+def dac_steps(levels):
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != 64 or not np.all(np.isfinite(levels)):
+        raise BenchError("a level at each of the 64 codes is needed")
+    steps = np.diff(levels)
+    return float(steps.max()), float(steps.min())
+
+
+def settle_time(time, wave, start, stop, band):
+    """From start until wave stays within band of its level at stop."""
+    final = np.interp(stop, time, wave)
+    window = (time >= start) & (time <= stop)
+    outside = np.nonzero(window & (np.abs(wave - final) > band))[0]
+    if len(outside) == 0:
+        raise BenchError("the wave never left its final level")
+    return float(time[outside[-1] + 1] - start), float(final)
+
+
+# DECKS
 
 def preamble(title, env):
     # The DAC decoder's stack nodes between two off devices turn to NaN in BSIM-CMG at ff -10 C and
@@ -40,6 +155,10 @@ def code_sources(code, vdd):
         f"vc{bit} cs{bit} 0 {vdd * ((code >> bit) & 1):.4g}", f"rc{bit} cs{bit} c{bit} {CODE_OHMS}")]
 
 
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.5g}" for t, v in points)
+
+
 def sweep_deck(env):
     vdd = env["vdd"]
     lines = preamble("vref_dac code sweep", env) + ["vpd pd 0 0"]
@@ -50,8 +169,7 @@ def sweep_deck(env):
             if new != level:
                 points += [(code * HOLD, level), (code * HOLD + EDGE, new)]
                 level = new
-        text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
-        lines += [f"vc{bit} cs{bit} 0 PWL({text})", f"rc{bit} cs{bit} c{bit} {CODE_OHMS}"]
+        lines += [f"vc{bit} cs{bit} 0 PWL({pwl(points)})", f"rc{bit} cs{bit} c{bit} {CODE_OHMS}"]
     lines += ["x1 c0 c1 c2 c3 c4 c5 pd vref vdd 0 vref_dac",
               f".tran 10p {64 * HOLD:.6g} 0 200p", ".save v(vref)",
               ".control", "run", "write sweep.raw", ".endc", ".end"]
@@ -69,40 +187,73 @@ def enable_deck(env, code):
     return lines
 
 
-def pad_level(time_index):
-    """+1 or -1 for UI number time_index counted from ck0's first rise."""
-    return 1 if (time_index // 4) % 2 == 0 else -1
-
-
-def slice_deck(env, code, vref):
-    vdd = env["vdd"]
-    lines = preamble("strongarm and sr_latch, four phases on one vref", env) + code_sources(code, vdd)
-    lines += ["vpd pd 0 0", "x0 c0 c1 c2 c3 c4 c5 pd vref vdd 0 vref_dac", "* PHASES"]
-    for k in range(4):
-        delay = FIRST_EDGE + k * UI - EDGE / 2
-        lines += [f"vck{k} cks{k} 0 PULSE(0 {{vdd}} {delay:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
-                  f"rck{k} cks{k} ck{k} {CLOCK_OHMS}"]
-    # the pad changes halfway between sampling edges
-    points, level = [(0.0, vref + OVERDRIVE * pad_level(0))], pad_level(0)
-    for index in range(1, 4 * CYCLES + 1):
-        new = pad_level(index)
-        if new != level:
-            change = FIRST_EDGE + index * UI - UI / 2 - EDGE / 2
-            points += [(change, vref + OVERDRIVE * level), (change + EDGE, vref + OVERDRIVE * new)]
-            level = new
-    text = " ".join(f"{t:.6g} {v:.5g}" for t, v in points)
-    lines += ["* HOST PAD", f"vdq dqs 0 PWL({text})", f"rdq dqs dq {DATA_OHMS}", "* SLICERS"]
-    for k in range(4):
-        lines += [f"xa{k} dq vref ck{k} sp{k} sn{k} vdd 0 strongarm",
-                  f"xl{k} sn{k} sp{k} q{k} qb{k} vdd 0 sr_latch",
-                  f"cq{k} q{k} 0 1f"]
-    saves = " ".join(["v(vref)", "v(dq)"] + [f"v(ck{k}) v(q{k})" for k in range(4)])
-    lines += [f".tran 1p {SLICE_STOP:.6g} 0 1p", f".save {saves}",
-              ".control", "run", "write slice.raw", ".endc", ".end"]
+def clock_stage():
+    """The strobe after the delay line: complementary ck and ckb from 3-fin inverters (the delay
+    line's output stage) into div2, whose outputs clock the slicers as in the lane."""
+    lines = ["* STROBE INTO div2, parked with ck low",
+             f"vsk sks 0 PULSE({{vdd}} 0 {FIRST_CK - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 4 - EDGE:.6g} {PERIOD / 2:.6g})",
+             f"rsk sks skin {CLOCK_OHMS}",
+             f"vskb skbs 0 PULSE(0 {{vdd}} {FIRST_CK - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 4 - EDGE:.6g} {PERIOD / 2:.6g})",
+             f"rskb skbs skbin {CLOCK_OHMS}"]
+    for name, node in (("ck", "skin"), ("ckb", "skbin")):
+        lines += [f"Nps{name} {name} {node} vdd vdd pmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u",
+                  f"Nns{name} {name} {node} 0 0 nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u",
+                  f"cw{name} {name} 0 {{0.15f*kcap*kwire}}"]
+    lines += [f"vrst rsts 0 PWL(0 {{vdd}} {RESET_RELEASE:.6g} {{vdd}} {RESET_RELEASE + EDGE:.6g} 0)",
+              f"rrst rsts rst {CODE_OHMS}",
+              "xdiv ck ckb rst rck0 rck90 rck180 rck270 vdd 0 div2",
+              "* capture flops of the logic on each phase",
+              *(f"crl{k} rck{90 * k} 0 {{1f*kcap}}" for k in range(4))]
     return lines
 
 
-def simulate(env, name, lines):
+def nominal_rck(k, cycle):
+    return FIRST_CK + DIV2_GUESS + k * UI + cycle * PERIOD
+
+
+def data_points(k, vref, vdd, resolve, offsets, starts_high, rck):
+    """Slicer k's input: resolve cycles at vref -+25 mV changing half a period from its samples,
+    then one full-swing edge a cycle at rck + offset, alternating in direction."""
+    signs = [1 if cycle % 2 == 0 else -1 for cycle in range(resolve)]
+    level = vref + OVERDRIVE * signs[0] if resolve else (vdd if starts_high else 0.0)
+    points = [(0.0, level)]
+
+    def move(at, new, ramp):
+        nonlocal level
+        points.extend([(at - ramp / 2, level), (at + ramp / 2, new)])
+        level = new
+
+    for cycle in range(1, resolve):
+        move(rck(k, cycle) - PERIOD / 2, vref + OVERDRIVE * signs[cycle], EDGE)
+    high = starts_high
+    if resolve and offsets:
+        move(rck(k, resolve) - PERIOD / 2, vdd if high else 0.0, EDGE)
+    for index, offset in enumerate(offsets):
+        high = not high
+        move(rck(k, resolve + index) + offset, vdd if high else 0.0, DATA_EDGE)
+    return points
+
+
+def slice_deck(env, code, vref, title, resolve, offsets, rck, stop):
+    """offsets[k]: slicer k's data edge offsets, one a cycle after the resolve cycles."""
+    vdd = env["vdd"]
+    lines = preamble(title, env) + code_sources(code, vdd)
+    lines += ["vpd pd 0 0", "x0 c0 c1 c2 c3 c4 c5 pd vref vdd 0 vref_dac"]
+    lines += clock_stage()
+    lines.append("* SLICERS, each from its own source; slicers 1 and 3 start the sweep high")
+    for k in range(4):
+        points = data_points(k, vref, vdd, resolve, list(offsets[k]), k % 2 == 1, rck)
+        lines += [f"vdq{k} dqs{k} 0 PWL({pwl(points)})", f"rdq{k} dqs{k} dq{k} {DATA_OHMS}",
+                  f"xa{k} dq{k} vref rck{90 * k} sp{k} sn{k} vdd 0 strongarm",
+                  f"xl{k} sn{k} sp{k} q{k} qb{k} vdd 0 sr_latch",
+                  f"cq{k} q{k} 0 {{1f*kcap}}"]
+    saves = ["v(vref)"] + [f"v(dq{k}) v(rck{90 * k}) v(q{k})" for k in range(4)]
+    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}", f".save {' '.join(saves)}",
+              ".control", "run", f"write {title.split()[0]}.raw", ".endc", ".end"]
+    return lines
+
+
+def simulate(env, name, lines, stop):
     deck = env["dir"] / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run(deck, env["dir"] / f"{name}.log")
@@ -110,75 +261,126 @@ def simulate(env, name, lines):
     if not raw.exists():
         raise BenchError(f"{name}: no raw file")
     data = read_raw(raw)
+    if data["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name} stopped at {data['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     return data["time"], data
 
 
+# RUNS
+
 def code_sweep(env):
-    time, data = simulate(env, "sweep", sweep_deck(env))
-    if time[-1] < 64 * HOLD * 0.999:
-        raise BenchError("code sweep stopped early")
-    levels = np.array([np.interp((code + 1) * HOLD - 0.1e-9, time, data["v(vref)"]) for code in range(64)])
-    return levels
+    """Vref at every code 0..63."""
+    time, data = simulate(env, "sweep", sweep_deck(env), 64 * HOLD)
+    return np.array([np.interp((code + 1) * HOLD - 0.1e-9, time, data["v(vref)"]) for code in range(64)])
 
 
 def enable(env, code, step):
-    time, data = simulate(env, "enable", enable_deck(env, code))
-    if time[-1] < ENABLE_STOP * 0.999:
-        raise BenchError("enable deck stopped early")
+    time, data = simulate(env, "enable", enable_deck(env, code), ENABLE_STOP)
     vref = data["v(vref)"]
-    final = np.interp(PROBE_STEP - 0.1e-9, time, vref)
     # settled: within half a step of the final level from then on
-    window = (time >= PD_FALL) & (time < PROBE_STEP)
-    outside = np.nonzero(window & (np.abs(vref - final) > step / 2))[0]
-    if len(outside) == 0 or np.abs(vref[window][0] - final) <= step / 2:
-        raise BenchError("vref never left its final level after pd fell")
-    settle = time[outside[-1] + 1] - (PD_FALL + EDGE / 2)
+    settle, final = settle_time(time, vref, PD_FALL + EDGE / 2, PROBE_STEP - 0.1e-9, step / 2)
     loaded = np.interp(ENABLE_STOP - 0.1e-9, time, vref)
     return final, settle, (loaded - final) / PROBE_AMPS
 
 
-def resolve_times(env, time, data):
-    vdd = env["vdd"]
-    rises, falls = [], []
+def rck_rises(env, time, data, k, count):
+    edges = crossings(time, data[f"v(rck{90 * k})"], env["vdd"] / 2, +1, FIRST_CK)
+    if len(edges) < count:
+        raise BenchError(f"rck{90 * k}: {len(edges)} rising edges, {count} expected")
+    return edges[:count]
+
+
+def sweep_decisions(env, time, data, first_cycle, offsets):
+    """Per data edge direction, the measured offsets and whether q took the new level."""
+    vdd, found = env["vdd"], {+1: ([], []), -1: ([], [])}
     for k in range(4):
-        last = FIRST_EDGE + (CYCLES - 1) * PERIOD + k * UI + UI / 2
-        edges = crossings(time, data[f"v(ck{k})"], vdd / 2, +1, stop=last)
-        if len(edges) != CYCLES:
-            raise BenchError(f"ck{k}: {len(edges)} rising edges, {CYCLES} expected")
-        for cycle, edge in enumerate(edges):
-            if cycle == 0:
-                continue  # the latch's start state is not known
-            want = pad_level(4 * cycle + k)
-            q = crossings(time, data[f"v(q{k})"], vdd / 2, want, edge, edge + PERIOD / 2)
-            if len(q) != 1:
-                raise BenchError(f"slicer {k}, cycle {cycle}: q did not go {'high' if want > 0 else 'low'} once")
-            (rises if want > 0 else falls).append(q[0] - edge)
-    return max(rises), max(falls)
+        clock = rck_rises(env, time, data, k, first_cycle + len(offsets[k]))
+        dq = data[f"v(dq{k})"]
+        for index in range(len(offsets[k])):
+            edge = clock[first_cycle + index]
+            crossing = crossings(time, dq, data["v(vref)"][0], 0, edge - PERIOD / 4, edge + PERIOD / 4)
+            if len(crossing) != 1:
+                raise BenchError(f"slicer {k}: data edge {index} crosses vref {len(crossing)} times")
+            direction = 1 if np.interp(crossing[0] + DATA_EDGE, time, dq) > data["v(vref)"][0] else -1
+            taken = decision(np.interp(edge + SAMPLE_AFTER, time, data[f"v(q{k})"]), vdd)
+            found[direction][0].append(crossing[0] - edge)
+            found[direction][1].append(taken == direction)
+    return found
+
+
+def schedule(rising, falling):
+    """Offsets a slicer a cycle: slicers 0 and 2 see rising edges on even cycles, 1 and 3 on odd ones,
+    and each direction's offsets are dealt out in order."""
+    rising, falling = list(rising), list(falling)
+    if len(rising) != len(falling) or len(rising) % 2:
+        raise BenchError("each edge direction needs the same, even number of offsets")
+    offsets = [[], [], [], []]
+    for cycle in range(len(rising) // 2):
+        for k in range(4):
+            pool = rising if (k % 2 == 0) == (cycle % 2 == 0) else falling
+            offsets[k].append(pool.pop(0))
+    return offsets
 
 
 def main():
     env = corner()
+    vdd = env["vdd"]
     levels = code_sweep(env)
-    steps = np.diff(levels)
-    code = int(np.argmin(np.abs(levels - TARGET_VREF)))
-    final, settle, resistance = enable(env, code, float(np.mean(steps)))
+    step_max, step_min = dac_steps(levels)
+    code = int(np.argmin(np.abs(levels - vdd / 2)))
+    vref, settle, resistance = enable(env, code, float(np.mean(np.diff(levels))))
 
-    time, data = simulate(env, "slice", slice_deck(env, code, final))
-    if time[-1] < SLICE_STOP * 0.999:
-        raise BenchError("slicer deck stopped early")
-    rise, fall = resolve_times(env, time, data)
-    vref = data["v(vref)"]
-    quiet = np.mean(vref[time < FIRST_EDGE - 100e-12])
-    kick = np.max(np.abs(vref[time >= FIRST_EDGE - EDGE] - quiet))
+    # resolve cycles, then the coarse aperture sweep
+    coarse = schedule(COARSE, COARSE)
+    cycles = RESOLVE_CYCLES + len(coarse[0])
+    stop = nominal_rck(3, cycles - 1) + SAMPLE_AFTER + 100e-12
+    time, data = simulate(env, "slice", slice_deck(env, code, vref, "slice resolve and coarse aperture",
+                                                   RESOLVE_CYCLES, coarse, nominal_rck, stop), stop)
+    rises, falls, clocks = [], [], {}
+    for k in range(4):
+        clocks[k] = rck_rises(env, time, data, k, cycles)
+        # cycle 1 takes -25 mV and cycle 2 +25 mV
+        rise, fall, _ = resolve_times(time, clocks[k][1:RESOLVE_CYCLES], data[f"v(q{k})"], [-1, +1], vdd)
+        rises.append(rise)
+        falls.append(fall)
+    rise, fall, resolve = slower_polarity(rises, falls)
+    rck_edge = max(edge_time(time, data[f"v(rck{90 * k})"], 0.0, vdd, clocks[k][1] - PERIOD / 4, clocks[k][1] + PERIOD / 4)
+                   for k in range(4))
+    before = np.mean(data["v(vref)"][time < FIRST_CK])
+    kick = np.max(np.abs(data["v(vref)"][time < clocks[3][RESOLVE_CYCLES - 1] + PERIOD / 4] - before))
+    found = sweep_decisions(env, time, data, RESOLVE_CYCLES, coarse)
+    brackets = {direction: flip_point(*found[direction]) for direction in (+1, -1)}
 
-    figure("t_resolve_ps", max(rise, fall) * 1e12)
+    # fine sweep in a second deck with the same clocks, its edges placed from the first deck's rck
+    period = float(np.mean(np.diff(clocks[0][1:])))
+    steady = {k: clocks[k][1] - period for k in range(4)}
+
+    def rck(k, cycle):
+        return steady[k] + cycle * period
+
+    fine = schedule(fine_grid(brackets[+1], FINE_POINTS), fine_grid(brackets[-1], FINE_POINTS))
+    stop = rck(3, len(fine[0])) + SAMPLE_AFTER + 100e-12
+    time, data = simulate(env, "aperture", slice_deck(env, code, vref, "aperture fine sweep", 1, fine, rck, stop), stop)
+    again = sweep_decisions(env, time, data, 1, fine)
+    apertures = {}
+    for direction in (+1, -1):
+        bracket = flip_point(found[direction][0] + again[direction][0], found[direction][1] + again[direction][1])
+        apertures[direction] = float(np.mean(bracket))
+
+    fins = input_pair_fins((ROOT / "cells" / "rx" / "strongarm.spice").read_text())
+    figure("t_resolve_ps", resolve * 1e12)
     figure("t_resolve_rise_ps", rise * 1e12)
     figure("t_resolve_fall_ps", fall * 1e12)
+    figure("aperture_ps", (apertures[+1] + apertures[-1]) / 2 * 1e12)
+    figure("aperture_rise_ps", apertures[+1] * 1e12)
+    figure("aperture_fall_ps", apertures[-1] * 1e12)
+    figure("rck_edge_ps", rck_edge * 1e12)
+    figure("slicer_offset_sigma_mv", offset_sigma(*fins) * 1e3)
     figure("kickback_mv", kick * 1e3)
     figure("vref_min_v", float(levels.min()))
     figure("vref_max_v", float(levels.max()))
-    figure("vref_step_max_mv", float(steps.max()) * 1e3)
-    figure("vref_step_min_mv", float(steps.min()) * 1e3)
+    figure("vref_step_max_mv", step_max * 1e3)
+    figure("vref_step_min_mv", step_min * 1e3)
     figure("vref_code", code)
     figure("vref_settle_ns", settle * 1e9)
     figure("vref_rout_ohm", resistance)
