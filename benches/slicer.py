@@ -7,7 +7,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lib.spice import BenchError, corner, crossings, fail, figure, read_raw, run  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 UI = 125e-12
 PERIOD = 4 * UI           # rck, 2 GHz
 EDGE = 25e-12             # bench source edges, 0-100 %
@@ -94,6 +93,17 @@ def flip_point(offsets, took_new):
     return float(offsets[last_new]), float(offsets[first_old])
 
 
+def apertures(*sweeps):
+    """Sampling instant after rck's 50 % point for rising and falling data edges, each the middle
+    of its final bracket over all sweeps, and their mean."""
+    middles = []
+    for direction in (+1, -1):
+        offsets = [value for sweep in sweeps for value in sweep[direction][0]]
+        took_new = [value for sweep in sweeps for value in sweep[direction][1]]
+        middles.append(float(np.mean(flip_point(offsets, took_new))))
+    return middles[0], middles[1], (middles[0] + middles[1]) / 2
+
+
 def fine_grid(bracket, count):
     low, high = bracket
     if not high > low:
@@ -106,6 +116,14 @@ def offset_sigma(fins_p, fins_n, one_fin=SIGMA_ONE_FIN):
     if fins_p < 1 or fins_n < 1:
         raise BenchError("an input device needs one fin or more")
     return float(np.hypot(one_fin / np.sqrt(fins_p), one_fin / np.sqrt(fins_n)))
+
+
+def subcircuit(text, name):
+    """The lines of one subcircuit of a netlist."""
+    found = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"subcircuit {name} not in the netlist")
+    return found.group(0)
 
 
 def input_pair_fins(text):
@@ -362,18 +380,15 @@ def main():
     stop = rck(3, len(fine[0])) + SAMPLE_AFTER + 100e-12
     time, data = simulate(env, "aperture", slice_deck(env, code, vref, "aperture fine sweep", 1, fine, rck, stop), stop)
     again = sweep_decisions(env, time, data, 1, fine)
-    apertures = {}
-    for direction in (+1, -1):
-        bracket = flip_point(found[direction][0] + again[direction][0], found[direction][1] + again[direction][1])
-        apertures[direction] = float(np.mean(bracket))
+    rising, falling, aperture = apertures(found, again)
 
-    fins = input_pair_fins((ROOT / "cells" / "rx" / "strongarm.spice").read_text())
+    fins = input_pair_fins(subcircuit(Path(env["netlist"]).read_text(), "strongarm"))
     figure("t_resolve_ps", resolve * 1e12)
     figure("t_resolve_rise_ps", rise * 1e12)
     figure("t_resolve_fall_ps", fall * 1e12)
-    figure("aperture_ps", (apertures[+1] + apertures[-1]) / 2 * 1e12)
-    figure("aperture_rise_ps", apertures[+1] * 1e12)
-    figure("aperture_fall_ps", apertures[-1] * 1e12)
+    figure("aperture_ps", aperture * 1e12)
+    figure("aperture_rise_ps", rising * 1e12)
+    figure("aperture_fall_ps", falling * 1e12)
     figure("rck_edge_ps", rck_edge * 1e12)
     figure("slicer_offset_sigma_mv", offset_sigma(*fins) * 1e3)
     figure("kickback_mv", kick * 1e3)
