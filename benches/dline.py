@@ -1,300 +1,389 @@
-import os
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-ROOT = os.getcwd()
-RUN = os.path.abspath(os.environ["SIGNOFF_DIR"])
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
-DLINE = os.path.join(ROOT, "cells", "rx", "dline.spice")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lib.spice import BenchError, corner, crossings, fail, figure, preamble, read_raw, run  # noqa: E402
 
 PS = 1e-12
 HALF = 125 * PS          # strobe half period, 4 GHz
 SWING = 0.45             # each leg, peak to peak, the low end of the channel's range
 EDGE = 30 * PS           # 0-100 % ramp of each leg
-RSRC = 40                # DRAM driver
-TSTEP = 1 * PS
+STROBE_OHMS = 40         # DRAM driver
+CONTROL_OHMS = 100
+TMAX = 3 * PS
 CODES = 192
+TAPS = 25                # taps 0..24 reach the selectors
+ROOT = Path(__file__).resolve().parents[1]
+PARENTS = [ROOT / "cells" / "rx" / "dline.spice", ROOT / "benches" / "spice" / "rck_dummies.spice"]
+SLICER_INPUTS = (0.36, 0.34)   # static dq and vref, so each slicer resolves on every rck edge
 
 # sweep schedule margins
-AFTER_RCK90 = 20 * PS    # rck90 settled before reset
-RESET_WIDTH = 50 * PS
-CODE_SETTLE = 60 * PS    # code lines and selects settled before the next rise
-RESET_CLEAR = 80 * PS    # reset released before the next edge reaches div2
+TREE_SETTLE = 40 * PS    # selector nodes follow their taps
+PI_CLEAR = 20 * PS       # a measured fall has left the interpolator
+CODE_SETTLE = 60 * PS    # code lines, selects and weights settled before an edge reaches them
+LEAD_IN = 300 * PS       # reset released, then one cycle at code 0 before the first code
+
+PHASES = (0, 90, 180, 270)
+# each code: two strobe cycles after a park; the first cycle is the preamble, the second's
+# rise and fall make the measured rck0 and rck90 edges
+CODE_ORDER = (180, 270, 0, 90)
 
 
-def fail(message):
-    sys.stderr.write("dline bench: " + message + "\n")
-    sys.exit(1)
+# ---------------- DELAY LINE CODE MAP
+
+def coarse(code):
+    return code >> 3
 
 
-def read_raw(path):
-    with open(path, "rb") as f:
-        data = f.read()
-    head_end = data.find(b"Binary:\n")
-    if head_end < 0:
-        fail("no binary data in " + path)
-    head = data[:head_end].decode("latin-1").splitlines()
-    nvar = npts = None
-    names = []
-    for i, line in enumerate(head):
-        if line.startswith("No. Variables:"):
-            nvar = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            npts = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            for row in head[i + 1:i + 1 + nvar]:
-                names.append(row.split()[1].lower())
-    values = np.frombuffer(data[head_end + 8:], dtype=np.float64)
-    if nvar is None or npts is None or values.size < nvar * npts:
-        fail("short raw file " + path)
-    values = values[:nvar * npts].reshape(npts, nvar)
-    return {n: values[:, i] for i, n in enumerate(names)}
+def tree_taps(code):
+    """The taps that selector trees a and b pass at this code."""
+    c = coarse(code)
+    return c, c + 1
 
 
-def crossings(t, v, level, rising):
-    s = v - level
-    if rising:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
+def tree_index(code):
+    """Each tree's select index at this code (5 bits, levels 1-5 from bit 0)."""
+    c = coarse(code)
+    return c, c
 
 
-def first_after(times, t0, t1=None):
-    sel = times[times > t0]
-    if t1 is not None:
-        sel = sel[sel < t1]
-    if sel.size == 0:
+def leaf_tap(tree, index):
+    """Tap on a tree's leaf, None for a leaf tied to the parked level."""
+    if index > 23:
         return None
-    return sel[0]
+    return index if tree == 0 else index + 1
 
 
-def leg_pwl(edges, tstop, positive):
-    """edges: list of (time of crossing, rising) for rdqs_t."""
-    low, high = VDD / 2 - SWING / 2, VDD / 2 + SWING / 2
+TREE_LEVELS = 5
+TREE_BITS = (3, 4, 5, 6, 7)
+WEIGHT_INPUTS = ("a", "b")       # the trees' outputs into the interpolator
+WEIGHT_INPUTS_INVERT = False
+WEIGHT_BITS = (0, 1, 2)
+
+
+def reconnected_taps(old_code, new_code):
+    """Every tap that a node on the new paths was connected to before the change, the new taps
+    included. Each must be at the parked level when the selects move, or the trees glitch."""
+    taps = []
+    for tree in (0, 1):
+        old, new = tree_index(old_code)[tree], tree_index(new_code)[tree]
+        for level in range(TREE_LEVELS + 1):
+            mask = (1 << level) - 1
+            tap = leaf_tap(tree, (new & ~mask) | (old & mask))
+            if tap is not None:
+                taps.append(tap)
+    return taps
+
+
+# ---------------- MEASUREMENT
+
+def strobe_edges(time, wave_p, wave_n):
+    """Rising and falling zero crossings of the differential strobe."""
+    difference = wave_p - wave_n
+    return crossings(time, difference, 0.0, +1), crossings(time, difference, 0.0, -1)
+
+
+def phase_sequence(rises):
+    """rises: {phase: array of rise times}. Returns (times, phases) sorted by time."""
+    pairs = sorted((float(t), phase) for phase, times in rises.items() for t in times)
+    return np.array([t for t, _ in pairs]), [p for _, p in pairs]
+
+
+def code_delays(rises, edges, lead_in, codes, start, stop):
+    """Delay from each code's measured strobe edge to its rck0 and rck90 rise.
+
+    rises: {phase: rise times}; edges: {'rise': times, 'fall': times} of the strobe.
+    Between start and stop the rck rises must run lead_in then CODE_ORDER once a code, each
+    rise made by the next strobe edge in turn; anything else (a lost or extra edge, a divider
+    that slipped) is an error. Returns {0: delays, 90: delays} in seconds."""
+    times, phases = phase_sequence({p: r[(r > start) & (r < stop)] for p, r in rises.items()})
+    expected = list(lead_in) + list(CODE_ORDER) * codes
+    if phases != expected:
+        raise BenchError(f"rck rises out of order: {len(phases)} rises, expected {len(expected)}")
+    strobe = np.sort(np.concatenate([edges["rise"], edges["fall"]]))
+    strobe = strobe[strobe > start]
+    if strobe.size < len(expected):
+        raise BenchError(f"{strobe.size} strobe edges for {len(expected)} rck rises")
+    strobe = strobe[:len(expected)]
+    delays = times - strobe
+    if np.any(delays <= 0):
+        raise BenchError("an rck rise before its strobe edge")
+    body = delays[len(lead_in):].reshape(codes, len(CODE_ORDER))
+    return {0: body[:, CODE_ORDER.index(0)], 90: body[:, CODE_ORDER.index(90)]}
+
+
+def step_extremes(delays):
+    """Signed largest and smallest step between adjacent codes over every phase given."""
+    if not delays:
+        raise BenchError("no delays")
+    lengths = {len(d) for d in delays.values()}
+    if len(lengths) != 1 or lengths.pop() < 2:
+        raise BenchError("phases measured over different or too few codes")
+    steps = np.concatenate([np.diff(np.asarray(d, dtype=float)) for d in delays.values()])
+    if not np.all(np.isfinite(steps)):
+        raise BenchError("a delay is not a number")
+    return float(np.max(steps)), float(np.min(steps))
+
+
+def worst_step(delays):
+    """(phase, code, step) of the largest and of the smallest step, for the log."""
+    found = []
+    for pick in (np.argmax, np.argmin):
+        best = None
+        for phase, d in delays.items():
+            steps = np.diff(d)
+            k = int(pick(steps))
+            if best is None or pick([best[2], steps[k]]) == 1:
+                best = (phase, k, float(steps[k]))
+        found.append(best)
+    return found
+
+
+def code_range(delays):
+    """Smallest first-to-last delay over the phases."""
+    spans = [float(d[-1] - d[0]) for d in delays.values()]
+    if not spans or not np.all(np.isfinite(spans)):
+        raise BenchError("no range")
+    return min(spans)
+
+
+def high_time_error(rises, falls, half):
+    """Largest |mean high time - half| of a clock, from its rises and the falls after them."""
+    highs = []
+    for t in rises:
+        later = falls[falls > t]
+        if later.size:
+            highs.append(later[0] - t)
+    if len(highs) < 2:
+        raise BenchError("too few whole pulses for a duty figure")
+    return abs(float(np.mean(highs)) - half)
+
+
+def phase_error(times, phases, half):
+    """Largest gap error between successive rck rises that follow 0, 90, 180, 270 in turn."""
+    if len(times) < 5:
+        raise BenchError("too few rck rises for a phase figure")
+    for a, b in zip(phases, phases[1:]):
+        if (a + 90) % 360 != b:
+            raise BenchError("rck phases out of order")
+    return float(np.max(np.abs(np.diff(times) - half)))
+
+
+# ---------------- DECKS
+
+def leg_pwl(edges, tstop, positive, vdd):
+    """edges: (time of the crossing, rising) for rdqs_t."""
+    low, high = vdd / 2 - SWING / 2, vdd / 2 + SWING / 2
     if not positive:
         low, high = high, low
     points = [(0.0, low)]
-    for tc, rising in edges:
+    for t, rising in edges:
         a, b = (low, high) if rising else (high, low)
-        points += [(tc - EDGE / 2, a), (tc + EDGE / 2, b)]
+        points += [(t - EDGE / 2, a), (t + EDGE / 2, b)]
     points.append((tstop, points[-1][1]))
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
 def level_pwl(changes, start, tstop, ramp=20 * PS):
-    points = [(0.0, start)]
-    level = start
-    for tc, new in changes:
+    points, level = [(0.0, start)], start
+    for t, new in changes:
         if new != level:
-            points += [(tc, level), (tc + ramp, new)]
+            points += [(t, level), (t + ramp, new)]
             level = new
     points.append((tstop, level))
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def deck(name, edges, codes, resets, tstop, save_taps):
-    """codes: list of (time, code) after code 0 at t=0; resets: list of (time, level)."""
-    lines = [f"dline bench, {name}", ".param kwire=1", f".include {HEADER}",
-             f".include {NETLIST}", f".include {DLINE}", "",
-             "* SUPPLY, ramped so that the run starts from rest",
-             "vdd vdd 0 pwl(0 0 20p {vdd})", "",
-             "* STROBE, differential through the DRAM's 40 ohm, parked t low and c high",
-             f"vrt srct 0 pwl({leg_pwl(edges, tstop, True)})",
-             f"rrt srct inp {RSRC}",
-             f"vrc srcc 0 pwl({leg_pwl(edges, tstop, False)})",
-             f"rrc srcc inn {RSRC}", "",
-             "* CONTROLS, static CMOS levels through 100 ohm",
-             "ven srcen 0 {vdd}", "ren srcen en 100",
-             f"vrst srcrst 0 pwl({level_pwl(resets, VDD, tstop)})", "rrst srcrst rst 100"]
+def deck(env, name, edges, codes, resets, tstop, probes=(), first_code=0):
+    """codes: (time, code, bits) after first_code at t=0, each moving only the bits named;
+    resets: (time, level) after rst high at t=0."""
+    vdd = env["vdd"]
+    lines = [preamble(f"dline bench, {name}", env).rstrip()]
+    lines += [f".include {p}" for p in PARENTS]
+    lines += ["", "* SUPPLY, ramped so that the run starts from rest",
+              "vdd vdd 0 pwl(0 0 20p {vdd})", "",
+              "* STROBE, through the DRAM's 40 ohm, parked t low and c high",
+              f"vrt srct 0 pwl({leg_pwl(edges, tstop, True, vdd)})", f"rrt srct inp {STROBE_OHMS}",
+              f"vrc srcc 0 pwl({leg_pwl(edges, tstop, False, vdd)})", f"rrc srcc inn {STROBE_OHMS}", "",
+              "* CONTROLS, static CMOS levels",
+              f"ven srcen 0 {vdd:.4g}", f"ren srcen en {CONTROL_OHMS}",
+              f"vrst srcrst 0 pwl({level_pwl(resets, vdd, tstop)})", f"rrst srcrst rst {CONTROL_OHMS}"]
     for bit in range(8):
-        changes = [(t, VDD * ((c >> bit) & 1)) for t, c in codes]
-        lines += [f"vcode{bit} srccode{bit} 0 pwl({level_pwl(changes, 0.0, tstop)})",
-                  f"rcode{bit} srccode{bit} code{bit} 100"]
-    lines += ["", "* STROBE PATH",
+        changes = sorted((t, vdd * ((c >> bit) & 1)) for t, c, bits in codes if bit in bits)
+        lines += [f"vcode{bit} srccode{bit} 0 pwl({level_pwl(changes, vdd * ((first_code >> bit) & 1), tstop)})",
+                  f"rcode{bit} srccode{bit} code{bit} {CONTROL_OHMS}"]
+    lines += ["", "* STROBE PATH, outb open as in the lane",
               "xamp inp inn en sout soutb vdd 0 strobe_amp",
               "xdl sout code0 code1 code2 code3 code4 code5 code6 code7 dout doutb vdd 0 dline",
-              "* outb's load: dline's input stage",
-              "xtwin soutb twin_out twin_tap vdd 0 dl_buf",
-              "xdiv dout doutb rst rck0 rck90 rck180 rck270 vdd 0 div2", "",
-              "* SLICER CLOCK LOADS: StrongARM clock gate 3 fF, capture flop 1 fF",
-              "crck0 rck0 0 4f", "crck90 rck90 0 4f", "crck180 rck180 0 4f", "crck270 rck270 0 4f", ""]
-    save = ["v(inp)", "v(inn)", "v(sout)", "v(soutb)", "v(dout)", "v(doutb)",
-            "v(rck0)", "v(rck90)", "v(rck180)", "v(rck270)"]
-    if save_taps:
-        save += [f"v(xdl.s{k})" for k in range(25)]
-    lines += [".save " + " ".join(save), f".tran {TSTEP:.6g} {tstop:.6g} uic", ".end"]
-    path = os.path.join(RUN, name + ".sp")
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    raw = os.path.join(RUN, name + ".raw")
-    log = os.path.join(RUN, name + ".log")
-    for p in (raw, log):
-        if os.path.exists(p):
-            os.remove(p)
-    proc = subprocess.run(["ngspice", "-b", path, "-r", raw, "-o", log],
-                          cwd=RUN, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    text = open(log, errors="replace").read() if os.path.exists(log) else ""
-    if proc.returncode != 0 or "aborted" in text or not os.path.exists(raw):
-        fail(f"{name}: ngspice failed, see {log}")
-    w = read_raw(raw)
-    if w["time"][-1] < tstop * 0.999:
-        fail(f"{name}: stopped at {w['time'][-1]:.4g} s of {tstop:.4g} s")
-    return w
+              "xdiv dout doutb rst dv0 dv90 dv180 dv270 vdd 0 div2", "",
+              "* SLICER CLOCKS, each phase's own slicer and the other 15 DQs' dummies",
+              f"vdq dq 0 {SLICER_INPUTS[0]}", f"vvref vref 0 {SLICER_INPUTS[1]}"]
+    for phase in PHASES:
+        lines += [f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf",
+                  f"xsa{phase} dq vref rck{phase} sp{phase} sn{phase} vdd 0 strongarm",
+                  f"xdum{phase} rck{phase} vdd 0 rck_dummies"]
+    save = ["v(inp)", "v(inn)", "v(sout)", "v(dout)", "v(doutb)"] + [f"v(rck{p})" for p in PHASES]
+    save += list(probes)
+    lines += ["", ".save " + " ".join(save), f".tran {TMAX:.6g} {tstop:.6g} 0 {TMAX:.6g}",
+              ".control", "run", f"write {name}.raw", ".endc", ".end"]
+    path = env["dir"] / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    log = run(path, env["dir"] / f"{name}.log")
+    if "simulation(s) aborted" in log:
+        raise BenchError(f"{name}: simulation aborted")
+    wave = read_raw(env["dir"] / f"{name}.raw")
+    if wave["time"][-1] < tstop * (1 - 1e-6):
+        raise BenchError(f"{name}: stopped at {wave['time'][-1]:.4g} s of {tstop:.4g} s")
+    return wave
 
 
-def strobe_in(w):
-    t = w["time"]
-    d = w["v(inp)"] - w["v(inn)"]
-    return crossings(t, d, 0.0, True), crossings(t, d, 0.0, False)
+def rck_rises(env, wave):
+    return {p: crossings(wave["time"], wave[f"v(rck{p})"], env["vdd"] / 2, +1) for p in PHASES}
 
 
-def rises(w, net):
-    return crossings(w["time"], w[f"v({net})"], VDD / 2, True)
+def calibrate(env):
+    """Code 0 then code 191, each a long toggling run after a park: steady-state delays, the
+    first edge after a park, duty and quadrature, and the tap times for the sweep's schedule."""
+    cycles = 6
+    t0, park = 400 * PS, 900 * PS
+    edges, resets, codes, parts = [], [(250 * PS, 0.0)], [], []
+    start = t0
+    for code in (0, CODES - 1):
+        parts.append((start, code))
+        edges += [(start + i * HALF, i % 2 == 0) for i in range(2 * cycles)]
+        end = start + 2 * cycles * HALF + park
+        if code == 0:
+            resets += [(end - 400 * PS, env["vdd"]), (end - 300 * PS, 0.0)]
+            codes.append((end - 350 * PS, CODES - 1, range(8)))
+        start = end
+    tstop = start
+    probes = [f"v(xdl.s{k})" for k in range(TAPS)] + [f"v(xdl.{net})" for net in WEIGHT_INPUTS]
+    wave = deck(env, "calibrate", edges, codes, resets, tstop, probes)
+    time = wave["time"]
+    rise_in, fall_in = strobe_edges(time, wave["v(inp)"], wave["v(inn)"])
+    if rise_in.size != 2 * cycles or fall_in.size != 2 * cycles:
+        raise BenchError("calibrate: strobe crossings missing")
+    rises = rck_rises(env, wave)
+    result = {"first_edge": [], "phase": 0.0, "steady": {}}
+    for part, (begin, code) in enumerate(parts):
+        r = rise_in[part * cycles:(part + 1) * cycles]
+        f = fall_in[part * cycles:(part + 1) * cycles]
+        window = {p: x[(x > begin) & (x < begin + 2 * cycles * HALF + park)] for p, x in rises.items()}
+        if any(window[p].size != cycles // 2 for p in PHASES):
+            raise BenchError(f"calibrate: rck rise count wrong at code {code}")
+        # rck0 rises on rises 1, 3, 5; rck90 on falls 1, 3, 5
+        first = window[0][0] - r[0]
+        steady = {0: window[0][-1] - r[-2], 90: window[90][-1] - f[-2]}
+        result["steady"][code] = steady
+        result["first_edge"].append(first - steady[0])
+        times, phases = phase_sequence(window)
+        result["phase"] = max(result["phase"], phase_error(times[2:], phases[2:], HALF))
+    out = wave["v(sout)"]
+    half = env["vdd"] / 2
+    highs = crossings(time, out, half, +1, start=rise_in[1], stop=parts[1][0])
+    lows = crossings(time, out, half, -1, start=rise_in[1], stop=parts[1][0])
+    result["duty"] = high_time_error(highs, lows, HALF)
+    # tap and output times after the last rise at code 0, in steady toggling
+    ref = rise_in[cycles - 1]
+    taps, after = [], ref
+    for k in range(TAPS):
+        # the line holds more than one cycle: each tap's rise is the first after the last tap's
+        hit = crossings(time, wave[f"v(xdl.s{k})"], half, +1, start=after)
+        if hit.size == 0:
+            raise BenchError(f"calibrate: tap {k} missing")
+        taps.append(hit[0] - ref)
+        after = hit[0]
+    dout = crossings(time, wave["v(dout)"], half, +1, start=ref + taps[0])
+    if dout.size == 0:
+        raise BenchError("calibrate: delay line output missing")
+    # code 0 passes tap 0 on the first tree
+    first = crossings(time, wave[f"v(xdl.{WEIGHT_INPUTS[0]})"], half, -1 if WEIGHT_INPUTS_INVERT else +1,
+                      start=ref + taps[0])
+    if first.size == 0:
+        raise BenchError("calibrate: interpolator input missing")
+    result["to_weights"] = first[0] - ref - taps[0]
+    result["taps"] = np.array(taps)
+    result["to_out"] = dout[0] - ref - taps[0]
+    return result
 
 
-# ---------------- CALIBRATION: code 0 then code 191, eight strobe cycles each
-CYCLES = 8
-T0 = 300 * PS
-edges, codes, resets = [], [], [(200 * PS, 0.0)]
-for i in range(CYCLES):
-    edges += [(T0 + 2 * i * HALF, True), (T0 + (2 * i + 1) * HALF, False)]
-PARK = T0 + 2 * CYCLES * HALF + 900 * PS
-resets += [(PARK, VDD), (PARK + RESET_WIDTH + 20 * PS, 0.0)]
-codes += [(PARK + 10 * PS, CODES - 1)]
-T1 = PARK + 200 * PS
-for i in range(CYCLES):
-    edges += [(T1 + 2 * i * HALF, True), (T1 + (2 * i + 1) * HALF, False)]
-TSTOP = T1 + 2 * CYCLES * HALF + 900 * PS
-w = deck("calibrate", edges, codes, resets, TSTOP, True)
+def schedule(taps, to_out, to_weights, codes):
+    """Park between codes, and when the tree selects and the weights move in it, measured from
+    the last fall.
 
-in_r, in_f = strobe_in(w)
-if in_r.size != 2 * CYCLES or in_f.size != 2 * CYCLES:
-    fail("calibrate: strobe input crossings missing")
-rck = {k: rises(w, f"rck{k}") for k in (0, 90, 180, 270)}
-out_r = crossings(w["time"], w["v(sout)"], VDD / 2, True)
-out_f = crossings(w["time"], w["v(sout)"], VDD / 2, False)
+    The selects may move once the last fall has passed every tap that the new paths reconnect,
+    and must have settled before the next rise reaches the lowest such tap. The weights may move
+    once the fall has left the interpolator, and must have settled before the next rise reaches
+    it. One park length serves every code, so each code sees the same park and preamble."""
+    step = float(np.max(np.diff(taps)))
+    gap, changes = HALF, []
+    for old, new in zip(codes, codes[1:]):
+        involved = reconnected_taps(old, new)
+        select = taps[max(involved)] + TREE_SETTLE
+        weight = taps[max(tree_taps(old))] + to_out + PI_CLEAR
+        changes.append((select, weight))
+        gap = max(gap, select + CODE_SETTLE - taps[min(involved)] + step,
+                  weight + CODE_SETTLE - taps[min(tree_taps(new))] - to_weights + step)
+    return gap, changes
 
-figures = {}
-phase_err = 0.0
-duty_err = 0.0
-first_edge = 0.0
-for part in (0, 1):
-    r = in_r[part * CYCLES:(part + 1) * CYCLES]
-    f = in_f[part * CYCLES:(part + 1) * CYCLES]
-    # first cycle: each rck against the strobe edge that starts it
-    firsts = {}
-    for k, edge in ((0, r[0]), (90, f[0]), (180, r[1]), (270, f[1])):
-        t = first_after(rck[k], edge, edge + 1500 * PS)
-        if t is None:
-            fail(f"calibrate: rck{k} missing after strobe edge at {edge:.4g}")
-        firsts[k] = t - edge
-    if part == 0:
-        figures["delay0_ps"] = firsts[0] / PS
-        for k in (90, 180, 270):
-            figures[f"delay0_rck{k}_ps"] = firsts[k] / PS
-    # steady state from the second cycle on: rck rises in order 0, 90, 180, 270, 125 ps apart
-    seq = []
-    for k in (0, 90, 180, 270):
-        for t in rck[k][(rck[k] > r[0]) & (rck[k] < r[-1] + 1500 * PS)]:
-            seq.append((t, k))
-    seq.sort()
-    order = [k for _, k in seq]
-    times = np.array([t for t, _ in seq])
-    if len(seq) != 2 * CYCLES or order != [0, 90, 180, 270] * (CYCLES // 2):
-        fail(f"calibrate: rck order or count wrong in part {part}")
-    gaps = np.diff(times[4:]) - HALF
-    phase_err = max(phase_err, float(np.max(np.abs(gaps))) / PS)
-    # strobe_amp duty: high time against half the period, steady cycles
-    highs = []
-    for tr in r[2:]:
-        a = first_after(out_r, tr, tr + HALF)
-        b = first_after(out_f, tr + HALF, tr + 2 * HALF)
-        if a is None or b is None:
-            fail("calibrate: strobe_amp output crossing missing")
-        highs.append(b - a)
-    duty_err = max(duty_err, abs(float(np.mean(highs)) - HALF) / PS)
-    d_first = first_after(out_r, r[0], r[0] + HALF) - r[0]
-    d_later = np.mean([first_after(out_r, x, x + HALF) - x for x in r[2:]])
-    first_edge = max(first_edge, abs(d_first - d_later) / PS)
 
-# tap arrival after the first rise of part 0, for the sweep's schedule
-taps = []
-for k in range(25):
-    t = first_after(crossings(w["time"], w[f"v(xdl.s{k})"], VDD / 2, True), in_r[0], in_r[0] + 1500 * PS)
-    if t is None:
-        fail(f"calibrate: tap {k} missing")
-    taps.append(t - in_r[0])
-taps = np.array(taps)
-path = figures["delay0_ps"] * PS - taps[0]   # tap 0 to rck0 through selector, interpolator, div2
-dout = first_after(crossings(w["time"], w["v(dout)"], VDD / 2, True), in_r[0], in_r[0] + 1500 * PS)
-if dout is None:
-    fail("calibrate: dline output missing")
-to_out = dout - in_r[0] - taps[0]              # tap 0 to dline's output
-tap_step = float(np.max(np.diff(taps)))
+def sweep(env, taps, to_out, to_weights, codes):
+    gap, offsets = schedule(taps, to_out, to_weights, codes)
+    start = 400 * PS
+    edges = [(start, True), (start + HALF, False)]
+    changes = []
+    last_fall = start + HALF
+    for index, code in enumerate(codes):
+        if index:
+            select, weight = offsets[index - 1]
+            changes += [(last_fall + select, code, TREE_BITS), (last_fall + weight, code, WEIGHT_BITS)]
+        begin = last_fall + gap
+        edges += [(begin + i * HALF, i % 2 == 0) for i in range(4)]
+        last_fall = begin + 3 * HALF
+    tstop = last_fall + taps[-1] + to_out + 400 * PS
+    wave = deck(env, "sweep", edges, changes, [(start - LEAD_IN + 100 * PS, 0.0)], tstop,
+                first_code=codes[0])
+    rise_in, fall_in = strobe_edges(wave["time"], wave["v(inp)"], wave["v(inn)"])
+    delays = code_delays(rck_rises(env, wave), {"rise": rise_in, "fall": fall_in}, (0, 90),
+                         len(codes), start - HALF, tstop)
+    return delays, gap
 
-# ---------------- SWEEP: every code, one strobe cycle each
-# The code changes once the last fall has passed every tap that the selectors' new paths
-# looked at, so each node they reconnect is low or falling. div2 is reset after the fall's
-# rck90. Both are placed at fixed distances before the next rise reaches the line's tap and
-# div2, so every code sees the same conditions, and each code's rise starts rck0 as after a
-# park. Edges overlap in the line: a code's rck0 may come after the next code's rise entered.
-edges, codes, resets = [], [], [(200 * PS, 0.0)]
-s = 300 * PS
-windows = [(200 * PS, None)]
-for k in range(CODES):
-    c = k >> 3
-    edges += [(s, True), (s + HALF, False)]
-    if k == CODES - 1:
-        break
-    n = (k + 1) >> 3
-    quiet = s + HALF + taps[min((n | 7) + 1, 24)] + 2 * tap_step
-    rck90 = s + HALF + taps[min(c + 1, 24)] + path + tap_step
-    s = max(s + 2 * HALF,
-            quiet + CODE_SETTLE - taps[max(n - 1, 0)],
-            rck90 + AFTER_RCK90 + RESET_WIDTH + RESET_CLEAR - taps[n] - to_out)
-    change = s + taps[max(n - 1, 0)] - CODE_SETTLE
-    release = s + taps[n] + to_out - RESET_CLEAR
-    codes.append((change, k + 1))
-    resets += [(release - RESET_WIDTH, VDD), (release, 0.0)]
-    windows[-1] = (windows[-1][0], release - RESET_WIDTH)
-    windows.append((release, None))
-TSTOP = s + 2 * HALF + taps[24] + path + 300 * PS
-w = deck("sweep", edges, codes, resets, TSTOP, False)
 
-in_r, in_f = strobe_in(w)
-if in_r.size != CODES or in_f.size != CODES:
-    fail(f"sweep: {in_r.size} strobe rises for {CODES} codes")
-r0 = rises(w, "rck0")
-delay = np.zeros(CODES)
-for k in range(CODES):
-    start, end = windows[k]
-    end = w["time"][-1] if end is None else end
-    hits = r0[(r0 > start) & (r0 < end)]
-    if hits.size != 1:
-        fail(f"sweep: {hits.size} rck0 rises for code {k}")
-    delay[k] = (hits[0] - in_r[k]) / PS
+def main():
+    env = corner()
+    cal = calibrate(env)
+    delays, gap = sweep(env, cal["taps"], cal["to_out"], cal["to_weights"], list(range(CODES)))
+    with open(env["dir"] / "dline_delay.csv", "w") as table:
+        table.write("code,rck0_ps,rck90_ps\n")
+        for code in range(CODES):
+            table.write(f"{code},{delays[0][code] / PS:.3f},{delays[90][code] / PS:.3f}\n")
 
-with open(os.path.join(RUN, "dline_delay.csv"), "w") as f:
-    f.write("code,delay_ps\n")
-    for k in range(CODES):
-        f.write(f"{k},{delay[k]:.3f}\n")
+    largest, smallest = step_extremes(delays)
+    for label, (phase, code, step) in zip(("largest", "smallest"), worst_step(delays)):
+        print(f"# {label} step: rck{phase} code {code} to {code + 1}, {step / PS:.3f} ps")
+    span = code_range(delays)
+    settle = max(abs(delays[p][k] - cal["steady"][code][p])
+                 for p in (0, 90) for k, code in ((0, 0), (CODES - 1, CODES - 1)))
+    figure("max_step_ps", largest / PS)
+    figure("min_step_ps", smallest / PS)
+    figure("range_ps", span / PS)
+    figure("mean_step_ps", span / (CODES - 1) / PS)
+    figure("range_rck0_ps", float(delays[0][-1] - delays[0][0]) / PS)
+    figure("range_rck90_ps", float(delays[90][-1] - delays[90][0]) / PS)
+    figure("delay0_ps", cal["steady"][0][0] / PS)
+    figure("delay0_rck90_ps", cal["steady"][0][90] / PS)
+    figure("first_edge_ps", max(cal["first_edge"], key=abs) / PS)
+    figure("sweep_settle_ps", settle / PS)
+    figure("div2_phase_err_ps", cal["phase"] / PS)
+    figure("duty_err_ps", cal["duty"] / PS)
+    figure("park_ps", gap / PS)
+    figure("tap_ps", float(np.mean(np.diff(cal["taps"]))) / PS)
 
-steps = np.diff(delay)
-figures["max_step_ps"] = float(np.max(steps))
-figures["min_step_ps"] = float(np.min(steps))
-figures["range_ps"] = float(delay[-1] - delay[0])
-figures["mean_step_ps"] = figures["range_ps"] / (CODES - 1)
-figures["div2_phase_err_ps"] = phase_err
-figures["duty_err_ps"] = duty_err
-figures["amp_first_edge_ps"] = first_edge
-figures["sweep_delay0_ps"] = float(delay[0])
 
-for name in ("max_step_ps", "min_step_ps", "range_ps", "mean_step_ps", "delay0_ps",
-             "div2_phase_err_ps", "duty_err_ps", "delay0_rck90_ps", "delay0_rck180_ps",
-             "delay0_rck270_ps", "amp_first_edge_ps", "sweep_delay0_ps"):
-    print(f"{name} = {figures[name]:.3f}")
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError, OSError) as error:
+        fail(error)
