@@ -1,0 +1,161 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import dline  # noqa: E402
+from lib.spice import BenchError  # noqa: E402
+
+PS = 1e-12
+HALF = dline.HALF
+
+
+def ramp(count, step):
+    return np.arange(count) * step
+
+
+# STEP EXTREMES
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_steps_plus_three_and_minus_five_over_both_phases(swap):
+    rising = np.cumsum([300, 1, 3, 1, 1, 1]) * PS
+    falling = np.cumsum([300, 1, 1, 1, -5, 1]) * PS
+    delays = {0: falling, 90: rising} if swap else {0: rising, 90: falling}
+    largest, smallest = dline.step_extremes(delays)
+    assert largest == pytest.approx(3 * PS)
+    assert smallest == pytest.approx(-5 * PS)
+
+
+@pytest.mark.parametrize("order", [(3, -5), (-5, 3)])
+def test_steps_in_both_orders_along_the_codes(order):
+    steps = [1, order[0], 1, order[1], 1]
+    delays = {0: np.cumsum([300] + steps) * PS, 90: np.cumsum([300] + [1] * 5) * PS}
+    largest, smallest = dline.step_extremes(delays)
+    assert largest == pytest.approx(3 * PS)
+    assert smallest == pytest.approx(-5 * PS)
+
+
+def test_largest_step_on_rck90_alone_is_found():
+    delays = {0: np.array([300, 301, 302]) * PS, 90: np.array([300, 301, 306]) * PS}
+    largest, smallest = dline.step_extremes(delays)
+    assert largest == pytest.approx(5 * PS)
+    assert smallest == pytest.approx(1 * PS)
+    (phase_hi, code_hi, _), (phase_lo, _, _) = dline.worst_step(delays)
+    assert (phase_hi, code_hi) == (90, 1)
+
+
+def test_garbled_delays_fail():
+    with pytest.raises(BenchError):
+        dline.step_extremes({0: np.array([300, np.nan, 302]) * PS, 90: np.array([1, 2, 3]) * PS})
+    with pytest.raises(BenchError):
+        dline.step_extremes({0: np.array([300, 301]) * PS, 90: np.array([300, 301, 302]) * PS})
+    with pytest.raises(BenchError):
+        dline.step_extremes({})
+    with pytest.raises(BenchError):
+        dline.code_range({0: np.array([1.0, np.inf])})
+
+
+def test_range_is_the_smaller_phase_span():
+    delays = {0: np.array([300, 450]) * PS, 90: np.array([302, 440]) * PS}
+    assert dline.code_range(delays) == pytest.approx(138 * PS)
+
+
+# EDGE PAIRING
+
+def synthetic_sweep(codes, rck0, rck90, lead=(330 * PS, 328 * PS)):
+    """Strobe edges of the sweep's shape (a lead-in cycle, then two cycles a code after a park)
+    and the rck rises they make."""
+    gap = 160 * PS
+    edges = [(400 * PS, True), (400 * PS + HALF, False)]
+    last_fall = edges[-1][0]
+    for _ in range(codes):
+        begin = last_fall + gap
+        edges += [(begin + i * HALF, i % 2 == 0) for i in range(4)]
+        last_fall = begin + 3 * HALF
+    rise = np.array([t for t, r in edges if r])
+    fall = np.array([t for t, r in edges if not r])
+    rises = {p: [] for p in dline.PHASES}
+    rises[0].append(rise[0] + lead[0])
+    rises[90].append(fall[0] + lead[1])
+    for k in range(codes):
+        r1, r2 = rise[1 + 2 * k], rise[2 + 2 * k]
+        f1, f2 = fall[1 + 2 * k], fall[2 + 2 * k]
+        rises[180].append(r1 + rck0[k] + 0.4 * PS)
+        rises[270].append(f1 + rck90[k] + 0.4 * PS)
+        rises[0].append(r2 + rck0[k])
+        rises[90].append(f2 + rck90[k])
+    return {"rise": rise, "fall": fall}, {p: np.array(v) for p, v in rises.items()}
+
+
+def test_code_delays_known_answer():
+    rck0 = np.array([330, 333, 335, 341]) * PS
+    rck90 = np.array([328, 330, 336, 337]) * PS
+    edges, rises = synthetic_sweep(4, rck0, rck90)
+    delays = dline.code_delays(rises, edges, (0, 90), 4, 0.0, 1e-6)
+    assert np.allclose(delays[0], rck0, atol=1e-15)
+    assert np.allclose(delays[90], rck90, atol=1e-15)
+
+
+def test_code_delays_with_delays_beyond_a_code_period():
+    rck0 = np.array([560, 562, 565]) * PS
+    rck90 = np.array([559, 561, 566]) * PS
+    edges, rises = synthetic_sweep(3, rck0, rck90, lead=(560 * PS, 559 * PS))
+    delays = dline.code_delays(rises, edges, (0, 90), 3, 0.0, 1e-6)
+    assert np.allclose(delays[0], rck0, atol=1e-15)
+    assert np.allclose(delays[90], rck90, atol=1e-15)
+
+
+def test_code_delays_missing_or_extra_rise_fails():
+    rck = np.array([330, 332, 334]) * PS
+    edges, rises = synthetic_sweep(3, rck, rck)
+    short = dict(rises)
+    short[0] = rises[0][:-1]
+    with pytest.raises(BenchError):
+        dline.code_delays(short, edges, (0, 90), 3, 0.0, 1e-6)
+    extra = dict(rises)
+    extra[180] = np.sort(np.append(rises[180], rises[180][-1] + HALF / 2))
+    with pytest.raises(BenchError):
+        dline.code_delays(extra, edges, (0, 90), 3, 0.0, 1e-6)
+
+
+def test_code_delays_slipped_divider_fails():
+    rck = np.array([330, 332, 334]) * PS
+    edges, rises = synthetic_sweep(3, rck, rck)
+    swapped = dict(rises)
+    swapped[0], swapped[180] = rises[180], rises[0]
+    with pytest.raises(BenchError):
+        dline.code_delays(swapped, edges, (0, 90), 3, 0.0, 1e-6)
+
+
+# DUTY AND QUADRATURE
+
+def test_high_time_error_known_answer():
+    rises = ramp(6, 250 * PS)
+    falls = rises + 130 * PS
+    assert dline.high_time_error(rises, falls, HALF) == pytest.approx(5 * PS)
+    assert dline.high_time_error(rises, rises + 115 * PS, HALF) == pytest.approx(10 * PS)
+
+
+def test_high_time_error_needs_pulses():
+    with pytest.raises(BenchError):
+        dline.high_time_error(np.array([0.0]), np.array([]), HALF)
+
+
+def test_phase_error_known_answer_and_order():
+    times = ramp(8, HALF)
+    times[5:] += 3 * PS
+    phases = [0, 90, 180, 270] * 2
+    assert dline.phase_error(times, phases, HALF) == pytest.approx(3 * PS)
+    with pytest.raises(BenchError):
+        dline.phase_error(times, [0, 180, 90, 270] * 2, HALF)
+
+
+# SCHEDULE
+
+def test_reconnected_taps_cover_the_new_paths():
+    taps = dline.reconnected_taps(7, 8)
+    assert min(taps) == 0 and max(taps) == 2
+    taps = dline.reconnected_taps(15 * 8 + 7, 16 * 8)
+    assert min(taps) == 15 and max(taps) == 24
