@@ -22,45 +22,51 @@ SLICER_INPUTS = (0.36, 0.34)   # static dq and vref, so each slicer resolves on 
 # sweep schedule margins
 TREE_SETTLE = 40 * PS    # selector nodes follow their taps
 PI_CLEAR = 20 * PS       # a measured fall has left the interpolator
-CODE_SETTLE = 60 * PS    # code lines, selects and weights settled before an edge reaches them
-LEAD_IN = 300 * PS       # reset released, then one cycle at code 0 before the first code
+CODE_SETTLE = 80 * PS    # code lines, decode, selects and weights settled before an edge reaches them
+AFTER_RCK = 30 * PS      # a code's last rck rise complete before div2 is reset
+RESET_WIDTH = 40 * PS
+RESET_CLEAR = 50 * PS    # reset released before the next rise reaches div2
 
 PHASES = (0, 90, 180, 270)
-# each code: two strobe cycles after a park; the first cycle is the preamble, the second's
-# rise and fall make the measured rck0 and rck90 edges
-CODE_ORDER = (180, 270, 0, 90)
+# Each code, as in a read burst: div2 reset in the park, then three strobe cycles. The first
+# edges after a park come late (about 9 ps at ss) and the second still about 2 ps, so the third
+# cycle's rise and fall make the measured rck0 and rck90 edges.
+CODE_ORDER = (0, 90, 180, 270, 0, 90)
+MEASURED = {0: 4, 90: 5}
+RESET_RISES = (180, 270)   # div2's reset raises rck180 and rck270 in the park
 
 
 # ---------------- DELAY LINE CODE MAP
+# Taps 0..24 reach two selector trees, the even taps one and the odd taps the other; the
+# interpolator passes from tap coarse to tap coarse + 1, and code3 turns its weights over.
 
 def coarse(code):
     return code >> 3
 
 
 def tree_taps(code):
-    """The taps that selector trees a and b pass at this code."""
+    """The taps on the even and the odd tree at this code."""
     c = coarse(code)
-    return c, c + 1
+    return (c, c + 1) if c % 2 == 0 else (c + 1, c)
 
 
 def tree_index(code):
-    """Each tree's select index at this code (5 bits, levels 1-5 from bit 0)."""
+    """Each tree's select index (levels 1-4 from bit 0)."""
     c = coarse(code)
-    return c, c
+    return (c + 1) >> 1, c >> 1
 
 
 def leaf_tap(tree, index):
     """Tap on a tree's leaf, None for a leaf tied to the parked level."""
-    if index > 23:
-        return None
-    return index if tree == 0 else index + 1
+    if tree == 0:
+        return 2 * index if index <= 12 else None
+    return 2 * index + 1 if index <= 11 else None
 
 
-TREE_LEVELS = 5
+TREE_LEVELS = 4
 TREE_BITS = (3, 4, 5, 6, 7)
+WEIGHT_BITS = (0, 1, 2, 3)
 WEIGHT_INPUTS = ("a", "b")       # the trees' outputs into the interpolator
-WEIGHT_INPUTS_INVERT = False
-WEIGHT_BITS = (0, 1, 2)
 
 
 def reconnected_taps(old_code, new_code):
@@ -91,27 +97,32 @@ def phase_sequence(rises):
     return np.array([t for t, _ in pairs]), [p for _, p in pairs]
 
 
-def code_delays(rises, edges, lead_in, codes, start, stop):
-    """Delay from each code's measured strobe edge to its rck0 and rck90 rise.
+def code_delays(rises, edges, codes, start, stop):
+    """Delay from each code's measured strobe edges to its rck0 and rck90 rises.
 
-    rises: {phase: rise times}; edges: {'rise': times, 'fall': times} of the strobe.
-    Between start and stop the rck rises must run lead_in then CODE_ORDER once a code, each
-    rise made by the next strobe edge in turn; anything else (a lost or extra edge, a divider
-    that slipped) is an error. Returns {0: delays, 90: delays} in seconds."""
+    rises: {phase: rise times}; edges: {'rise': times, 'fall': times} of the strobe. Between
+    start and stop the rck rises must run CODE_ORDER, each made by the next strobe edge in
+    turn, then the two rises of div2's reset, once a code; anything else (a lost or extra edge,
+    a divider that slipped) is an error. Returns {0: delays, 90: delays} in seconds."""
     times, phases = phase_sequence({p: r[(r > start) & (r < stop)] for p, r in rises.items()})
-    expected = list(lead_in) + list(CODE_ORDER) * codes
-    if phases != expected:
-        raise BenchError(f"rck rises out of order: {len(phases)} rises, expected {len(expected)}")
+    block = len(CODE_ORDER) + len(RESET_RISES)
+    if len(phases) != codes * block:
+        raise BenchError(f"{len(phases)} rck rises for {codes} codes, expected {codes * block}")
     strobe = np.sort(np.concatenate([edges["rise"], edges["fall"]]))
     strobe = strobe[strobe > start]
-    if strobe.size < len(expected):
-        raise BenchError(f"{strobe.size} strobe edges for {len(expected)} rck rises")
-    strobe = strobe[:len(expected)]
-    delays = times - strobe
-    if np.any(delays <= 0):
-        raise BenchError("an rck rise before its strobe edge")
-    body = delays[len(lead_in):].reshape(codes, len(CODE_ORDER))
-    return {0: body[:, CODE_ORDER.index(0)], 90: body[:, CODE_ORDER.index(90)]}
+    if strobe.size != codes * len(CODE_ORDER):
+        raise BenchError(f"{strobe.size} strobe edges for {codes} codes")
+    delays = {0: np.zeros(codes), 90: np.zeros(codes)}
+    for k in range(codes):
+        run = phases[k * block:(k + 1) * block]
+        if tuple(run[:len(CODE_ORDER)]) != CODE_ORDER or sorted(run[len(CODE_ORDER):]) != sorted(RESET_RISES):
+            raise BenchError(f"rck rises out of order at code {k} of the sweep")
+        made = times[k * block:k * block + len(CODE_ORDER)] - strobe[k * len(CODE_ORDER):(k + 1) * len(CODE_ORDER)]
+        if np.any(made <= 0):
+            raise BenchError("an rck rise before its strobe edge")
+        for phase, index in MEASURED.items():
+            delays[phase][k] = made[index]
+    return delays
 
 
 def step_extremes(delays):
@@ -299,62 +310,72 @@ def calibrate(env):
     if dout.size == 0:
         raise BenchError("calibrate: delay line output missing")
     # code 0 passes tap 0 on the first tree
-    first = crossings(time, wave[f"v(xdl.{WEIGHT_INPUTS[0]})"], half, -1 if WEIGHT_INPUTS_INVERT else +1,
-                      start=ref + taps[0])
+    first = crossings(time, wave[f"v(xdl.{WEIGHT_INPUTS[0]})"], half, +1, start=ref + taps[0])
     if first.size == 0:
         raise BenchError("calibrate: interpolator input missing")
     result["to_weights"] = first[0] - ref - taps[0]
     result["taps"] = np.array(taps)
+    result["path"] = result["steady"][0][0] - taps[0]     # tap 0 to rck0 at code 0
     result["to_out"] = dout[0] - ref - taps[0]
     return result
 
 
-def schedule(taps, to_out, to_weights, codes):
-    """Park between codes, and when the tree selects and the weights move in it, measured from
-    the last fall.
+def schedule(taps, to_out, to_weights, path, codes):
+    """Park between codes, and when each code bit and div2's reset move in it, measured from the
+    last fall.
 
-    The selects may move once the last fall has passed every tap that the new paths reconnect,
-    and must have settled before the next rise reaches the lowest such tap. The weights may move
-    once the fall has left the interpolator, and must have settled before the next rise reaches
-    it. One park length serves every code, so each code sees the same park and preamble."""
+    Tree selects may move once the last fall has passed every tap that the new paths reconnect,
+    and must have settled before the next rise reaches the lowest such tap. Weights may move once
+    the fall has left the interpolator, and must have settled before the next rise reaches it. A
+    bit that feeds both waits for both. div2 is reset once the last rck rise is complete and
+    released before the next rise reaches it. One park length serves every code, so each code
+    sees the same park and preamble."""
     step = float(np.max(np.diff(taps)))
-    gap, changes = HALF, []
-    for old, new in zip(codes, codes[1:]):
+    gap, plan = HALF, []
+    pairs = list(zip(codes, codes[1:])) + [(codes[-1], codes[-1])]
+    for old, new in pairs:
         involved = reconnected_taps(old, new)
-        select = taps[max(involved)] + TREE_SETTLE
-        weight = taps[max(tree_taps(old))] + to_out + PI_CLEAR
-        changes.append((select, weight))
-        gap = max(gap, select + CODE_SETTLE - taps[min(involved)] + step,
-                  weight + CODE_SETTLE - taps[min(tree_taps(new))] - to_weights + step)
-    return gap, changes
+        ready = {"tree": taps[max(involved)] + TREE_SETTLE,
+                 "weights": taps[max(tree_taps(old))] + to_out + PI_CLEAR}
+        deadline = {"tree": taps[min(involved)] - step,
+                    "weights": taps[min(tree_taps(new))] + to_weights - step}
+        times = {}
+        for bit in range(8):
+            blocks = [block for block, bits in (("tree", TREE_BITS), ("weights", WEIGHT_BITS)) if bit in bits]
+            times[bit] = max(ready[block] for block in blocks)
+            gap = max(gap, times[bit] + CODE_SETTLE - min(deadline[block] for block in blocks))
+        reset = taps[max(tree_taps(old))] + path + step + AFTER_RCK
+        release = taps[min(tree_taps(new))] + to_out - RESET_CLEAR     # after the next rise
+        gap = max(gap, reset + RESET_WIDTH - release)
+        plan.append((times, reset, release))
+    return gap, plan
 
 
-def sweep(env, taps, to_out, to_weights, codes):
-    gap, offsets = schedule(taps, to_out, to_weights, codes)
-    start = 400 * PS
-    edges = [(start, True), (start + HALF, False)]
-    changes = []
-    last_fall = start + HALF
+def sweep(env, taps, to_out, to_weights, path, codes):
+    gap, plan = schedule(taps, to_out, to_weights, path, codes)
+    edges, changes, resets = [], [], [(200 * PS, 0.0)]
+    begin = 400 * PS
     for index, code in enumerate(codes):
-        if index:
-            select, weight = offsets[index - 1]
-            changes += [(last_fall + select, code, TREE_BITS), (last_fall + weight, code, WEIGHT_BITS)]
+        edges += [(begin + i * HALF, i % 2 == 0) for i in range(len(CODE_ORDER))]
+        last_fall = begin + (len(CODE_ORDER) - 1) * HALF
+        times, reset, release = plan[index]
         begin = last_fall + gap
-        edges += [(begin + i * HALF, i % 2 == 0) for i in range(4)]
-        last_fall = begin + 3 * HALF
-    tstop = last_fall + taps[-1] + to_out + 400 * PS
-    wave = deck(env, "sweep", edges, changes, [(start - LEAD_IN + 100 * PS, 0.0)], tstop,
-                first_code=codes[0])
+        resets.append((last_fall + reset, env["vdd"]))
+        if index + 1 < len(codes):
+            resets.append((begin + release, 0.0))
+            changes += [(last_fall + t, codes[index + 1], (bit,)) for bit, t in times.items()]
+    tstop = last_fall + plan[-1][1] + RESET_WIDTH + 100 * PS
+    wave = deck(env, "sweep", edges, changes, resets, tstop, first_code=codes[0])
     rise_in, fall_in = strobe_edges(wave["time"], wave["v(inp)"], wave["v(inn)"])
-    delays = code_delays(rck_rises(env, wave), {"rise": rise_in, "fall": fall_in}, (0, 90),
-                         len(codes), start - HALF, tstop)
+    delays = code_delays(rck_rises(env, wave), {"rise": rise_in, "fall": fall_in}, len(codes),
+                         300 * PS, tstop)
     return delays, gap
 
 
 def main():
     env = corner()
     cal = calibrate(env)
-    delays, gap = sweep(env, cal["taps"], cal["to_out"], cal["to_weights"], list(range(CODES)))
+    delays, gap = sweep(env, cal["taps"], cal["to_out"], cal["to_weights"], cal["path"], list(range(CODES)))
     with open(env["dir"] / "dline_delay.csv", "w") as table:
         table.write("code,rck0_ps,rck90_ps\n")
         for code in range(CODES):

@@ -64,28 +64,25 @@ def test_range_is_the_smaller_phase_span():
 
 # EDGE PAIRING
 
-def synthetic_sweep(codes, rck0, rck90, lead=(330 * PS, 328 * PS)):
-    """Strobe edges of the sweep's shape (a lead-in cycle, then two cycles a code after a park)
-    and the rck rises they make."""
-    gap = 160 * PS
-    edges = [(400 * PS, True), (400 * PS + HALF, False)]
-    last_fall = edges[-1][0]
-    for _ in range(codes):
+def synthetic_sweep(codes, rck0, rck90, gap=260 * PS):
+    """Strobe edges of the sweep's shape (three cycles a code after a park with div2 reset) and
+    the rck rises they make: the third cycle's rise and fall carry rck0 and rck90 in the given
+    delays, earlier edges 2 ps later, and the reset raises rck180 and rck270 in the park."""
+    edges, rises = [], {p: [] for p in dline.PHASES}
+    begin = 400 * PS
+    for k in range(codes):
+        cycle = [(begin + i * HALF, i % 2 == 0) for i in range(6)]
+        edges += cycle
+        for (t, _), phase, late in zip(cycle, dline.CODE_ORDER, (2, 2, 2, 2, 0, 0)):
+            delay = rck0[k] if phase in (0, 180) else rck90[k]
+            rises[phase].append(t + delay + late * PS)
+        last_fall = cycle[-1][0]
+        reset = last_fall + rck90[k] + 40 * PS
+        rises[270].append(reset + 10 * PS)
+        rises[180].append(reset + 11 * PS)
         begin = last_fall + gap
-        edges += [(begin + i * HALF, i % 2 == 0) for i in range(4)]
-        last_fall = begin + 3 * HALF
     rise = np.array([t for t, r in edges if r])
     fall = np.array([t for t, r in edges if not r])
-    rises = {p: [] for p in dline.PHASES}
-    rises[0].append(rise[0] + lead[0])
-    rises[90].append(fall[0] + lead[1])
-    for k in range(codes):
-        r1, r2 = rise[1 + 2 * k], rise[2 + 2 * k]
-        f1, f2 = fall[1 + 2 * k], fall[2 + 2 * k]
-        rises[180].append(r1 + rck0[k] + 0.4 * PS)
-        rises[270].append(f1 + rck90[k] + 0.4 * PS)
-        rises[0].append(r2 + rck0[k])
-        rises[90].append(f2 + rck90[k])
     return {"rise": rise, "fall": fall}, {p: np.array(v) for p, v in rises.items()}
 
 
@@ -93,16 +90,16 @@ def test_code_delays_known_answer():
     rck0 = np.array([330, 333, 335, 341]) * PS
     rck90 = np.array([328, 330, 336, 337]) * PS
     edges, rises = synthetic_sweep(4, rck0, rck90)
-    delays = dline.code_delays(rises, edges, (0, 90), 4, 0.0, 1e-6)
+    delays = dline.code_delays(rises, edges, 4, 0.0, 1e-6)
     assert np.allclose(delays[0], rck0, atol=1e-15)
     assert np.allclose(delays[90], rck90, atol=1e-15)
 
 
 def test_code_delays_with_delays_beyond_a_code_period():
-    rck0 = np.array([560, 562, 565]) * PS
-    rck90 = np.array([559, 561, 566]) * PS
-    edges, rises = synthetic_sweep(3, rck0, rck90, lead=(560 * PS, 559 * PS))
-    delays = dline.code_delays(rises, edges, (0, 90), 3, 0.0, 1e-6)
+    rck0 = np.array([860, 862, 865]) * PS
+    rck90 = np.array([859, 861, 866]) * PS
+    edges, rises = synthetic_sweep(3, rck0, rck90)
+    delays = dline.code_delays(rises, edges, 3, 0.0, 1e-6)
     assert np.allclose(delays[0], rck0, atol=1e-15)
     assert np.allclose(delays[90], rck90, atol=1e-15)
 
@@ -113,11 +110,13 @@ def test_code_delays_missing_or_extra_rise_fails():
     short = dict(rises)
     short[0] = rises[0][:-1]
     with pytest.raises(BenchError):
-        dline.code_delays(short, edges, (0, 90), 3, 0.0, 1e-6)
+        dline.code_delays(short, edges, 3, 0.0, 1e-6)
     extra = dict(rises)
-    extra[180] = np.sort(np.append(rises[180], rises[180][-1] + HALF / 2))
+    extra[180] = np.sort(np.append(rises[180], rises[180][0] + HALF / 2))
     with pytest.raises(BenchError):
-        dline.code_delays(extra, edges, (0, 90), 3, 0.0, 1e-6)
+        dline.code_delays(extra, edges, 3, 0.0, 1e-6)
+    with pytest.raises(BenchError):
+        dline.code_delays(rises, {"rise": edges["rise"][:-1], "fall": edges["fall"]}, 3, 0.0, 1e-6)
 
 
 def test_code_delays_slipped_divider_fails():
@@ -126,7 +125,7 @@ def test_code_delays_slipped_divider_fails():
     swapped = dict(rises)
     swapped[0], swapped[180] = rises[180], rises[0]
     with pytest.raises(BenchError):
-        dline.code_delays(swapped, edges, (0, 90), 3, 0.0, 1e-6)
+        dline.code_delays(swapped, edges, 3, 0.0, 1e-6)
 
 
 # DUTY AND QUADRATURE
@@ -154,8 +153,19 @@ def test_phase_error_known_answer_and_order():
 
 # SCHEDULE
 
+def test_code_map_walks_the_taps_in_zig_zag():
+    assert dline.tree_taps(0) == (0, 1)
+    assert dline.tree_taps(8) == (2, 1)
+    assert dline.tree_taps(191) == (24, 23)
+    for code in range(dline.CODES):
+        even, odd = dline.tree_taps(code)
+        index_even, index_odd = dline.tree_index(code)
+        assert dline.leaf_tap(0, index_even) == even and dline.leaf_tap(1, index_odd) == odd
+
+
 def test_reconnected_taps_cover_the_new_paths():
     taps = dline.reconnected_taps(7, 8)
     assert min(taps) == 0 and max(taps) == 2
+    # odd tree from index 7 to 8: its level-3 node was on leaf 15, tied; level 2 on leaf 11
     taps = dline.reconnected_taps(15 * 8 + 7, 16 * 8)
-    assert min(taps) == 15 and max(taps) == 24
+    assert min(taps) == 15 and max(taps) == 23

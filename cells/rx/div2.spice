@@ -46,32 +46,28 @@ Nsbr sb_q rst vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.3
 Nsbrd sb_qb vss vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
 
 * OUTPUT INVERTERS
-Nprck0 rck0 sa_qb vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
-Nnrck0 rck0 sa_qb vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
-Nprck180 rck180 sa_q vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
-Nnrck180 rck180 sa_q vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
-Nprck90 rck90 sb_qb vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
-Nnrck90 rck90 sb_qb vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
-Nprck270 rck270 sb_q vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
-Nnrck270 rck270 sb_q vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives a StrongARM clock, about 4 fF
+Nprck0 rck0 sa_qb vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives rck_buf's 12-fin input
+Nnrck0 rck0 sa_qb vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives rck_buf's 12-fin input
+Nprck180 rck180 sa_q vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives rck_buf's 12-fin input
+Nnrck180 rck180 sa_q vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives rck_buf's 12-fin input
+Nprck90 rck90 sb_qb vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives rck_buf's 12-fin input
+Nnrck90 rck90 sb_qb vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives rck_buf's 12-fin input
+Nprck270 rck270 sb_q vdd vdd pmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives rck_buf's 12-fin input
+Nnrck270 rck270 sb_q vss vss nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ drives rck_buf's 12-fin input
 
-* WIRE LOAD
+* WIRE LOAD, clock nets at 0.3 fF a fanout; the outputs' are placed by rck_buf
 Cw_ck ck vss {0.3f*2*kcap*kwire}
 Cw_ckb ckb vss {0.3f*2*kcap*kwire}
 Cw_ma_tail ma_tail vss {0.15f*kcap*kwire}
-Cw_ma_q ma_q vss {0.15f*kcap*kwire}
-Cw_ma_qb ma_qb vss {0.15f*kcap*kwire}
+Cw_ma_q ma_q vss {0.3f*2*kcap*kwire}
+Cw_ma_qb ma_qb vss {0.3f*2*kcap*kwire}
 Cw_sa_tail sa_tail vss {0.15f*kcap*kwire}
-Cw_sa_q sa_q vss {0.15f*kcap*kwire}
-Cw_sa_qb sa_qb vss {0.15f*kcap*kwire}
+Cw_sa_q sa_q vss {0.3f*3*kcap*kwire}
+Cw_sa_qb sa_qb vss {0.3f*3*kcap*kwire}
 Cw_mb_tail mb_tail vss {0.15f*kcap*kwire}
-Cw_mb_q mb_q vss {0.15f*kcap*kwire}
-Cw_mb_qb mb_qb vss {0.15f*kcap*kwire}
+Cw_mb_q mb_q vss {0.3f*2*kcap*kwire}
+Cw_mb_qb mb_qb vss {0.3f*2*kcap*kwire}
 Cw_sb_tail sb_tail vss {0.15f*kcap*kwire}
-Cw_sb_q sb_q vss {0.15f*kcap*kwire}
-Cw_sb_qb sb_qb vss {0.15f*kcap*kwire}
-Cw_rck0 rck0 vss {0.15f*kcap*kwire}
-Cw_rck90 rck90 vss {0.15f*kcap*kwire}
-Cw_rck180 rck180 vss {0.15f*kcap*kwire}
-Cw_rck270 rck270 vss {0.15f*kcap*kwire}
+Cw_sb_q sb_q vss {0.3f*3*kcap*kwire}
+Cw_sb_qb sb_qb vss {0.3f*3*kcap*kwire}
 .ends div2

@@ -29,40 +29,12 @@ xbuf24 s23 s24 tap24 vdd vss dl_buf
 * last stage's load, so that tap 24 matches the others
 xbuf25 s24 s25 tap25 vdd vss dl_buf
 
-* TAP PAIR: a takes tap coarse, b takes tap coarse+1; each end tap also feeds the other tree's spare leaf
-xsela tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 code3 code4 code5 code6 code7 a vdd vss dl_sel
-xselb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap0 code3 code4 code5 code6 code7 b vdd vss dl_sel
+* TAP TREES, one for the even taps and one for the odd: each tap has one path to the
+* interpolator, and a coarse step moves only the tree whose tap is leaving
+xdec code3 code4 code5 code6 code7 esel0 esel1 esel2 esel3 vdd vss dl_dec
+xsele tap0 tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 vss vss vss esel0 esel1 esel2 esel3 a vdd vss dl_sel
+xselo tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 vss vss vss vss code4 code5 code6 code7 b vdd vss dl_sel
 
-* INTERPOLATOR
-xpi a b code0 code1 code2 out outb vdd vss dl_pi
-
-* WIRE LOAD, TAP ROUTES
-Cw_tap0 tap0 vss {0.15f*kcap*kwire}
-Cw_tap1 tap1 vss {0.15f*kcap*kwire}
-Cw_tap2 tap2 vss {0.15f*kcap*kwire}
-Cw_tap3 tap3 vss {0.15f*kcap*kwire}
-Cw_tap4 tap4 vss {0.15f*kcap*kwire}
-Cw_tap5 tap5 vss {0.15f*kcap*kwire}
-Cw_tap6 tap6 vss {0.15f*kcap*kwire}
-Cw_tap7 tap7 vss {0.15f*kcap*kwire}
-Cw_tap8 tap8 vss {0.15f*kcap*kwire}
-Cw_tap9 tap9 vss {0.15f*kcap*kwire}
-Cw_tap10 tap10 vss {0.15f*kcap*kwire}
-Cw_tap11 tap11 vss {0.15f*kcap*kwire}
-Cw_tap12 tap12 vss {0.15f*kcap*kwire}
-Cw_tap13 tap13 vss {0.15f*kcap*kwire}
-Cw_tap14 tap14 vss {0.15f*kcap*kwire}
-Cw_tap15 tap15 vss {0.15f*kcap*kwire}
-Cw_tap16 tap16 vss {0.15f*kcap*kwire}
-Cw_tap17 tap17 vss {0.15f*kcap*kwire}
-Cw_tap18 tap18 vss {0.15f*kcap*kwire}
-Cw_tap19 tap19 vss {0.15f*kcap*kwire}
-Cw_tap20 tap20 vss {0.15f*kcap*kwire}
-Cw_tap21 tap21 vss {0.15f*kcap*kwire}
-Cw_tap22 tap22 vss {0.15f*kcap*kwire}
-Cw_tap23 tap23 vss {0.15f*kcap*kwire}
-Cw_tap24 tap24 vss {0.15f*kcap*kwire}
-Cw_tap25 tap25 vss {0.15f*kcap*kwire}
-Cw_a a vss {0.15f*kcap*kwire}
-Cw_b b vss {0.15f*kcap*kwire}
+* INTERPOLATOR, code3 turns the weights over on odd coarse codes
+xpi a b code0 code1 code2 code3 out outb vdd vss dl_pi
 .ends dline

@@ -38,21 +38,25 @@ Npkb3 b3 a3 vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122
 Nnkb3 b3 a3 vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u $ weak: averages the legs' edges
 
 * OUTPUT DRIVERS
-Npout out a3 vdd vdd pmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u $ drives dline's 4-fin input
-Nnout out a3 vss vss nmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u $ drives dline's 4-fin input
+Npout out a3 vdd vdd pmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u $ drives dline's 5-fin input
+Nnout out a3 vss vss nmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u $ drives dline's 5-fin input
 Npoutb outb b3 vdd vdd pmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u $ drives the matching dummy
 Nnoutb outb b3 vss vss nmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u $ drives the matching dummy
 
-* WIRE LOAD
+* OUTB LOAD, a copy of dline's input inverter, so both halves carry the same load
+Npdum dum outb vdd vdd pmos_lvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ as dl_buf's first inverter
+Nndum dum outb vss vss nmos_lvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u $ as dl_buf's first inverter
+
+* WIRE LOAD, strobe nets at 0.3 fF a fanout; out's is placed by dline
 Cw_enb enb vss {0.15f*kcap*kwire}
 Cw_vtop vtop vss {0.15f*kcap*kwire}
 Cw_vbot vbot vss {0.15f*kcap*kwire}
-Cw_a1 a1 vss {0.15f*kcap*kwire}
-Cw_b1 b1 vss {0.15f*kcap*kwire}
-Cw_a2 a2 vss {0.15f*kcap*kwire}
-Cw_b2 b2 vss {0.15f*kcap*kwire}
-Cw_a3 a3 vss {0.15f*kcap*kwire}
-Cw_b3 b3 vss {0.15f*kcap*kwire}
-Cw_out out vss {0.15f*kcap*kwire}
-Cw_outb outb vss {0.15f*kcap*kwire}
+Cw_a1 a1 vss {0.3f*kcap*kwire}
+Cw_b1 b1 vss {0.3f*kcap*kwire}
+Cw_a2 a2 vss {0.3f*2*kcap*kwire}
+Cw_b2 b2 vss {0.3f*2*kcap*kwire}
+Cw_a3 a3 vss {0.3f*2*kcap*kwire}
+Cw_b3 b3 vss {0.3f*2*kcap*kwire}
+Cw_outb outb vss {0.3f*kcap*kwire}
+Cw_dum dum vss {0.15f*kcap*kwire}
 .ends strobe_amp
