@@ -7,6 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lib.spice import BenchError, corner, crossings, fail, figure, read_raw, run  # noqa: E402
 
+DUMMIES = Path(__file__).resolve().parent / "spice" / "rck_dummies.spice"
 UI = 125e-12
 PERIOD = 4 * UI           # rck, 2 GHz
 EDGE = 25e-12             # bench source edges, 0-100 %
@@ -28,7 +29,7 @@ ENABLE_STOP = 20e-9
 # clocking: div2 is held in reset with the strobe parked, then its first ck rise starts rck0
 RESET_RELEASE = 100e-12
 FIRST_CK = 300e-12
-DIV2_GUESS = 45e-12       # ck rise to rck0 rise, only to place the stimulus; offsets are measured
+DIV2_GUESS = 70e-12       # ck rise to rck0 rise, only to place the stimulus; offsets are measured
 SAMPLE_AFTER = PERIOD / 2  # q is read this long after its own rck rise
 RESOLVE_CYCLES = 3        # cycle 0 starts the latches, 1 and 2 take -25 mV and +25 mV
 COARSE = np.arange(-25e-12, 42e-12, 6e-12)  # aperture sweep, data edge against rck 50 %
@@ -207,7 +208,7 @@ def enable_deck(env, code):
 
 def clock_stage():
     """The strobe after the delay line: complementary ck and ckb from 3-fin inverters (the delay
-    line's output stage) into div2, whose outputs clock the slicers as in the lane."""
+    line's output stage) into div2, whose outputs reach the slicers through rck_buf as in the lane."""
     lines = ["* STROBE INTO div2, parked with ck low",
              f"vsk sks 0 PULSE({{vdd}} 0 {FIRST_CK - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 4 - EDGE:.6g} {PERIOD / 2:.6g})",
              f"rsk sks skin {CLOCK_OHMS}",
@@ -219,9 +220,11 @@ def clock_stage():
                   f"cw{name} {name} 0 {{0.15f*kcap*kwire}}"]
     lines += [f"vrst rsts 0 PWL(0 {{vdd}} {RESET_RELEASE:.6g} {{vdd}} {RESET_RELEASE + EDGE:.6g} 0)",
               f"rrst rsts rst {CODE_OHMS}",
-              "xdiv ck ckb rst rck0 rck90 rck180 rck270 vdd 0 div2",
-              "* capture flops of the logic on each phase",
-              *(f"crl{k} rck{90 * k} 0 {{1f*kcap}}" for k in range(4))]
+              "xdiv ck ckb rst dv0 dv90 dv180 dv270 vdd 0 div2",
+              "* SLICER CLOCK BUFFERS, the other 15 DQs' slicer clocks and the logic's capture flop on each"]
+    for k in range(4):
+        lines += [f"xrb{k} dv{90 * k} rck{90 * k} vdd 0 rck_buf", f"xdum{k} rck{90 * k} vdd 0 rck_dummies",
+                  f"crl{k} rck{90 * k} 0 {{1f*kcap}}"]
     return lines
 
 
@@ -255,7 +258,7 @@ def data_points(k, vref, vdd, resolve, offsets, starts_high, rck):
 def slice_deck(env, code, vref, title, resolve, offsets, rck, stop):
     """offsets[k]: slicer k's data edge offsets, one a cycle after the resolve cycles."""
     vdd = env["vdd"]
-    lines = preamble(title, env) + code_sources(code, vdd)
+    lines = preamble(title, env) + [f".include {DUMMIES}"] + code_sources(code, vdd)
     lines += ["vpd pd 0 0", "x0 c0 c1 c2 c3 c4 c5 pd vref vdd 0 vref_dac"]
     lines += clock_stage()
     lines.append("* SLICERS, each from its own source; slicers 1 and 3 start the sweep high")
