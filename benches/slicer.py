@@ -35,6 +35,9 @@ RESOLVE_CYCLES = 3        # cycle 0 starts the latches, 1 and 2 take -25 mV and 
 COARSE = np.arange(-25e-12, 42e-12, 6e-12)  # aperture sweep, data edge against rck 50 %
 FINE_POINTS = 6
 SIGMA_ONE_FIN = 20e-3     # the specification's threshold mismatch for a one-fin device
+SEEDS = (1, 2, 3, 4)      # one seeded StrongARM each in the offset decks
+OFFSET_COARSE = np.linspace(-40e-3, 40e-3, 6)
+OFFSET_FINE = 6
 
 
 # MEASUREMENT
@@ -140,6 +143,28 @@ def input_pair_fins(text):
     if set(fins) != {"inp", "inn"}:
         raise BenchError("the StrongARM's input pair was not found")
     return fins["inp"], fins["inn"]
+
+
+def seeded_copy(text, name, rng, one_fin=SIGMA_ONE_FIN):
+    """A subcircuit renamed, each device with a threshold shift drawn at 20 mV / sqrt(nfin)."""
+    lines, shifts = [], []
+    for line in text.splitlines():
+        line = re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = name
+            line = " ".join(words)
+        elif words and words[0][0] in "Nn":
+            found = re.search(r"\bnfin=(\d+)", line)
+            if not found:
+                raise BenchError(f"device without nfin: {line}")
+            shift = rng.normal(0.0, one_fin / np.sqrt(int(found.group(1))))
+            line += f" delvtrand={shift:.6e}"
+            shifts.append(shift)
+        lines.append(line)
+    if not shifts:
+        raise BenchError(f"no devices in the subcircuit copied to {name}")
+    return "\n".join(lines) + "\n", shifts
 
 
 def dac_steps(levels):
@@ -274,6 +299,46 @@ def slice_deck(env, code, vref, title, resolve, offsets, rck, stop):
     return lines
 
 
+def offset_deck(env, vref, seeds, levels, name):
+    """Seeded StrongARMs on one rck_buf with the dummy clocks, each input pair between its own
+    data source and a shared reference source; levels[k][n] is slicer k's input in cycle n + 1."""
+    vdd = env["vdd"]
+    strongarm = subcircuit(Path(env["netlist"]).read_text(), "strongarm")
+    lines = preamble(f"{name} seeded strongarm offsets", env) + [f".include {DUMMIES}"]
+    for seed in seeds:
+        lines += seeded_copy(strongarm, f"strongarm_seed{seed}", np.random.default_rng(seed))[0].splitlines()
+    first = FIRST_CK
+    lines += [f"vcks cks 0 PULSE(0 {{vdd}} {first - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+              f"rcks cks ckin {CLOCK_OHMS}", "xrb ckin ck vdd 0 rck_buf", "xdum ck vdd 0 rck_dummies",
+              f"vrf refs 0 {vref:.6g}", f"rrf refs vref {DATA_OHMS}"]
+    for k, seed in enumerate(seeds):
+        points = [(0.0, vref + levels[k][0])]
+        for cycle, level in enumerate(levels[k][1:], start=1):
+            change = first + cycle * PERIOD - PERIOD / 2
+            points += [(change - EDGE / 2, points[-1][1]), (change + EDGE / 2, vref + level)]
+        lines += [f"vdq{k} dqs{k} 0 PWL({pwl(points)})", f"rdq{k} dqs{k} dq{k} {DATA_OHMS}",
+                  f"xa{k} dq{k} vref ck sp{k} sn{k} vdd 0 strongarm_seed{seed}",
+                  f"xl{k} sn{k} sp{k} q{k} qb{k} vdd 0 sr_latch", f"cq{k} q{k} 0 {{1f*kcap}}"]
+    stop = first + (len(levels[0]) - 1) * PERIOD + SAMPLE_AFTER + 50e-12
+    saves = ["v(ck)"] + [f"v(q{k})" for k in range(len(seeds))]
+    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}", f".save {' '.join(saves)}",
+              ".control", "run", f"write {name}.raw", ".endc", ".end"]
+    return lines, stop
+
+
+def offset_decisions(env, time, data, count, levels):
+    """Per slicer, the input levels and whether q stayed low (the input below the slicer's trip point)."""
+    clock = crossings(time, data["v(ck)"], env["vdd"] / 2, +1, FIRST_CK - EDGE)
+    if len(clock) < len(levels[0]) + 1:
+        raise BenchError(f"offset deck: {len(clock)} clock edges, {len(levels[0]) + 1} expected")
+    found = []
+    for k in range(count):
+        low = [decision(np.interp(edge + SAMPLE_AFTER, time, data[f"v(q{k})"]), env["vdd"]) < 0
+               for edge in clock[1:len(levels[k]) + 1]]
+        found.append((list(levels[k]), low))
+    return found
+
+
 def simulate(env, name, lines, stop):
     deck = env["dir"] / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -385,6 +450,17 @@ def main():
     again = sweep_decisions(env, time, data, 1, fine)
     rising, falling, aperture = apertures(found, again)
 
+    # seeded offsets: a coarse then a fine sweep of each slicer's input level
+    coarse = [list(OFFSET_COARSE)] * len(SEEDS)
+    lines, stop = offset_deck(env, vref, SEEDS, [[0.0] + row for row in coarse], "offset")
+    time, data = simulate(env, "offset", lines, stop)
+    first = offset_decisions(env, time, data, len(SEEDS), coarse)
+    fine = [list(fine_grid(flip_point(*sweep), OFFSET_FINE)) for sweep in first]
+    lines, stop = offset_deck(env, vref, SEEDS, [[0.0] + row for row in fine], "offset_fine")
+    time, data = simulate(env, "offset_fine", lines, stop)
+    second = offset_decisions(env, time, data, len(SEEDS), fine)
+    seeded = [float(np.mean(flip_point(a[0] + b[0], a[1] + b[1]))) for a, b in zip(first, second)]
+
     fins = input_pair_fins(subcircuit(Path(env["netlist"]).read_text(), "strongarm"))
     figure("t_resolve_ps", resolve * 1e12)
     figure("t_resolve_rise_ps", rise * 1e12)
@@ -394,6 +470,9 @@ def main():
     figure("aperture_fall_ps", falling * 1e12)
     figure("rck_edge_ps", rck_edge * 1e12)
     figure("slicer_offset_sigma_mv", offset_sigma(*fins) * 1e3)
+    for seed, offset in zip(SEEDS, seeded):
+        figure(f"offset_seed{seed}_mv", offset * 1e3)
+    figure("offset_seeds_rms_mv", float(np.sqrt(np.mean(np.square(seeded)))) * 1e3)
     figure("kickback_mv", kick * 1e3)
     figure("vref_min_v", float(levels.min()))
     figure("vref_max_v", float(levels.max()))

@@ -249,6 +249,47 @@ def test_subcircuit_picks_one():
         slicer.subcircuit(text, "sr_latch")
 
 
+def test_seeded_copy_draws():
+    text = (".subckt strongarm inp inn ck outp outn vdd vss\n"
+            "Nninp xp inp tail vss nmos_slvt l=20n nfin=16  $ pair\n"
+            "Nplp outn outp vdd vdd pmos_lvt l=20n nfin=1\n"
+            "Cck ck vss {0.3f*5*kcap*kwire}\n.ends strongarm\n")
+    copy, shifts = slicer.seeded_copy(text, "strongarm_seed7", np.random.default_rng(7))
+    expected = np.random.default_rng(7).normal(0.0, 1.0, 2) * np.array([20e-3 / 4, 20e-3])
+    assert shifts == pytest.approx(expected, rel=1e-12)
+    assert copy.splitlines()[0] == ".subckt strongarm_seed7 inp inn ck outp outn vdd vss"
+    assert f"delvtrand={expected[0]:.6e}" in copy.splitlines()[1]
+    assert "$" not in copy
+    assert "delvtrand" not in copy.splitlines()[3]
+    with pytest.raises(BenchError):
+        slicer.seeded_copy(text.replace("nfin=1\n", "\n"), "x", np.random.default_rng(7))
+
+
+def test_offset_decisions_trip_points():
+    period, first = 500e-12, slicer.FIRST_CK
+    levels = [list(np.linspace(-40e-3, 40e-3, 6))] * 2
+    trips = [12e-3, -20e-3]
+    time = np.arange(0, first + 7 * period, STEP)
+    clock = np.zeros_like(time)
+    data = {}
+    for cycle in range(7):
+        edge = first + cycle * period
+        clock = ramp(time, edge, 20e-12, clock, VDD)
+        clock = ramp(time, edge + period / 2, 20e-12, clock, 0.0)
+    for k, trip in enumerate(trips):
+        q = np.zeros_like(time)
+        for cycle, level in enumerate(levels[k], start=1):
+            q = ramp(time, first + cycle * period + 40e-12, 10e-12, q, VDD if level > trip else 0.0)
+        data[f"v(q{k})"] = q
+    data["v(ck)"] = clock
+    found = slicer.offset_decisions({"vdd": VDD}, time, data, 2, levels)
+    assert slicer.flip_point(*found[0]) == pytest.approx((8e-3, 24e-3))
+    assert slicer.flip_point(*found[1]) == pytest.approx((-24e-3, -8e-3))
+    data["v(ck)"] = np.where(time < first + 3 * period, clock, 0.0)
+    with pytest.raises(BenchError):
+        slicer.offset_decisions({"vdd": VDD}, time, data, 2, levels)
+
+
 def test_dac_steps():
     levels = 0.2 + 4.7e-3 * np.arange(64)
     levels[40] += 1e-3
