@@ -61,6 +61,17 @@ def resolve_times(time, clock, q, wants, vdd, window=SAMPLE_AFTER):
     return slower_polarity(rises, falls)
 
 
+def hold_droop(time, q, windows):
+    """Largest move of q from its level at the start of each window, while the latch holds."""
+    droop = 0.0
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if not inside.any():
+            raise BenchError("a hold window holds no time points")
+        droop = max(droop, float(np.max(np.abs(q[inside] - np.interp(start, time, q)))))
+    return droop
+
+
 def edge_time(time, wave, low, high, start=None, stop=None):
     """10-90 % time of the first rising edge of wave between start and stop."""
     span = high - low
@@ -430,6 +441,9 @@ def main():
         rises.append(rise)
         falls.append(fall)
     rise, fall, resolve = slower_polarity(rises, falls)
+    # the latch holds from a quarter period after its decision until the next rck edge
+    droop = max(hold_droop(time, data[f"v(q{k})"], [(edge + PERIOD / 4, edge + PERIOD) for edge in clocks[k][1:RESOLVE_CYCLES]])
+                for k in range(4))
     rck_edge = max(edge_time(time, data[f"v(rck{90 * k})"], 0.0, vdd, clocks[k][1] - PERIOD / 4, clocks[k][1] + PERIOD / 4)
                    for k in range(4))
     before = np.mean(data["v(vref)"][time < FIRST_CK])
@@ -469,6 +483,7 @@ def main():
     figure("aperture_rise_ps", rising * 1e12)
     figure("aperture_fall_ps", falling * 1e12)
     figure("rck_edge_ps", rck_edge * 1e12)
+    figure("q_hold_droop_mv", droop * 1e3)
     figure("slicer_offset_sigma_mv", offset_sigma(*fins) * 1e3)
     for seed, offset in zip(SEEDS, seeded):
         figure(f"offset_seed{seed}_mv", offset * 1e3)

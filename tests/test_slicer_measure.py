@@ -68,6 +68,17 @@ def test_slower_polarity_needs_both():
         slicer.slower_polarity([40e-12], [])
 
 
+def test_hold_droop_known_glitch():
+    time = np.arange(0, 1e-9, STEP)
+    q = np.full_like(time, VDD)
+    q = q - 0.05 * np.exp(-(((time - 0.6e-9) / 10e-12) ** 2))
+    assert slicer.hold_droop(time, q, [(0.1e-9, 0.5e-9)]) == pytest.approx(0.0, abs=1e-6)
+    assert slicer.hold_droop(time, q, [(0.1e-9, 0.5e-9), (0.5e-9, 0.9e-9)]) == pytest.approx(0.05, abs=1e-4)
+    assert slicer.hold_droop(time, q, [(0.5e-9, 0.9e-9), (0.1e-9, 0.5e-9)]) == pytest.approx(0.05, abs=1e-4)
+    with pytest.raises(BenchError):
+        slicer.hold_droop(time, q, [(2e-9, 3e-9)])
+
+
 # CLOCK EDGE
 
 def test_edge_time_ten_to_ninety():
