@@ -29,10 +29,10 @@ ENABLE_STOP = 20e-9
 # clocking: div2 is held in reset with the strobe parked, then its first ck rise starts rck0
 RESET_RELEASE = 100e-12
 FIRST_CK = 300e-12
-DIV2_GUESS = 70e-12       # ck rise to rck0 rise, only to place the stimulus; offsets are measured
+DIV2_GUESS = 90e-12       # ck rise to rck0 rise, only to place the resolve deck's input changes
 SAMPLE_AFTER = PERIOD / 2  # q is read this long after its own rck rise
 RESOLVE_CYCLES = 3        # cycle 0 starts the latches, 1 and 2 take -25 mV and +25 mV
-COARSE = np.arange(-25e-12, 42e-12, 6e-12)  # aperture sweep, data edge against rck 50 %
+COARSE = np.arange(-25e-12, 46e-12, 10e-12)  # aperture sweep, data edge against rck 50 %
 FINE_POINTS = 6
 SIGMA_ONE_FIN = 20e-3     # the specification's threshold mismatch for a one-fin device
 SEEDS = (1, 2, 3, 4)      # one seeded StrongARM each in the offset decks
@@ -427,42 +427,42 @@ def main():
     code = int(np.argmin(np.abs(levels - vdd / 2)))
     vref, settle, resistance = enable(env, code, float(np.mean(np.diff(levels))))
 
-    # resolve cycles, then the coarse aperture sweep
-    coarse = schedule(COARSE, COARSE)
-    cycles = RESOLVE_CYCLES + len(coarse[0])
-    stop = nominal_rck(3, cycles - 1) + SAMPLE_AFTER + 100e-12
-    time, data = simulate(env, "slice", slice_deck(env, code, vref, "slice resolve and coarse aperture",
-                                                   RESOLVE_CYCLES, coarse, nominal_rck, stop), stop)
+    # resolve cycles; their rck edges place the aperture sweeps of the next two decks
+    stop = nominal_rck(3, RESOLVE_CYCLES - 1) + SAMPLE_AFTER + 200e-12
+    time, data = simulate(env, "slice", slice_deck(env, code, vref, "slice resolve", RESOLVE_CYCLES,
+                                                   [[], [], [], []], nominal_rck, stop), stop)
     rises, falls, clocks = [], [], {}
     for k in range(4):
-        clocks[k] = rck_rises(env, time, data, k, cycles)
+        clocks[k] = rck_rises(env, time, data, k, RESOLVE_CYCLES)
         # cycle 1 takes -25 mV and cycle 2 +25 mV
-        rise, fall, _ = resolve_times(time, clocks[k][1:RESOLVE_CYCLES], data[f"v(q{k})"], [-1, +1], vdd)
+        rise, fall, _ = resolve_times(time, clocks[k][1:], data[f"v(q{k})"], [-1, +1], vdd)
         rises.append(rise)
         falls.append(fall)
     rise, fall, resolve = slower_polarity(rises, falls)
     # the latch holds from a quarter period after its decision until the next rck edge
-    droop = max(hold_droop(time, data[f"v(q{k})"], [(edge + PERIOD / 4, edge + PERIOD) for edge in clocks[k][1:RESOLVE_CYCLES]])
+    droop = max(hold_droop(time, data[f"v(q{k})"], [(edge + PERIOD / 4, edge + PERIOD) for edge in clocks[k][1:]])
                 for k in range(4))
     rck_edge = max(edge_time(time, data[f"v(rck{90 * k})"], 0.0, vdd, clocks[k][1] - PERIOD / 4, clocks[k][1] + PERIOD / 4)
                    for k in range(4))
     before = np.mean(data["v(vref)"][time < FIRST_CK])
-    kick = np.max(np.abs(data["v(vref)"][time < clocks[3][RESOLVE_CYCLES - 1] + PERIOD / 4] - before))
-    found = sweep_decisions(env, time, data, RESOLVE_CYCLES, coarse)
-    brackets = {direction: flip_point(*found[direction]) for direction in (+1, -1)}
+    kick = float(np.max(np.abs(data["v(vref)"] - before)))
 
-    # fine sweep in a second deck with the same clocks, its edges placed from the first deck's rck
-    period = float(np.mean(np.diff(clocks[0][1:])))
-    steady = {k: clocks[k][1] - period for k in range(4)}
+    # aperture: a coarse sweep, then a fine one inside each bracket, in decks with the same clocks
+    # the first rck edge after the park comes late, the third is within a fraction of a ps of steady
+    steady = {k: clocks[k][2] - 2 * PERIOD for k in range(4)}
 
     def rck(k, cycle):
-        return steady[k] + cycle * period
+        return steady[k] + cycle * PERIOD
 
-    fine = schedule(fine_grid(brackets[+1], FINE_POINTS), fine_grid(brackets[-1], FINE_POINTS))
-    stop = rck(3, len(fine[0])) + SAMPLE_AFTER + 100e-12
-    time, data = simulate(env, "aperture", slice_deck(env, code, vref, "aperture fine sweep", 1, fine, rck, stop), stop)
-    again = sweep_decisions(env, time, data, 1, fine)
-    rising, falling, aperture = apertures(found, again)
+    sweeps = []
+    for name, offsets in (("coarse", schedule(COARSE, COARSE)), ("fine", None)):
+        if offsets is None:
+            brackets = [flip_point(*sweeps[0][direction]) for direction in (+1, -1)]
+            offsets = schedule(*(fine_grid(bracket, FINE_POINTS) for bracket in brackets))
+        stop = rck(3, len(offsets[0])) + SAMPLE_AFTER + 100e-12
+        time, data = simulate(env, name, slice_deck(env, code, vref, f"{name} aperture sweep", 1, offsets, rck, stop), stop)
+        sweeps.append(sweep_decisions(env, time, data, 1, offsets))
+    rising, falling, aperture = apertures(*sweeps)
 
     # seeded offsets: a coarse then a fine sweep of each slicer's input level
     coarse = [list(OFFSET_COARSE)] * len(SEEDS)
@@ -473,7 +473,7 @@ def main():
     lines, stop = offset_deck(env, vref, SEEDS, [[0.0] + row for row in fine], "offset_fine")
     time, data = simulate(env, "offset_fine", lines, stop)
     second = offset_decisions(env, time, data, len(SEEDS), fine)
-    seeded = [float(np.mean(flip_point(a[0] + b[0], a[1] + b[1]))) for a, b in zip(first, second)]
+    seeded = [round(float(np.mean(flip_point(a[0] + b[0], a[1] + b[1]))), 6) for a, b in zip(first, second)]
 
     fins = input_pair_fins(subcircuit(Path(env["netlist"]).read_text(), "strongarm"))
     figure("t_resolve_ps", resolve * 1e12)
