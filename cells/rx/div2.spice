@@ -1,13 +1,15 @@
 .subckt div2 ck ckb rst rck0 rck90 rck180 rck270 vdd vss
 
-* Four set-reset latches: a clocked pull-down pair writes, a weak cross-coupled pair holds.
-* Every rck rises when a latch node is pulled down, so the four rising edges match.
+* Four latches, each held by a weak cross-coupled pair. The slaves are written by a clocked
+* pull-down pair and the masters by a clocked pull-up pair, so every write is driven by the
+* node of the last latch that is pulled actively, never by one that a keeper lifts. Every rck
+* rises when a slave node is pulled down, so the four rising edges match.
 
 * FLOP A ON ck: rck0 rises on the first ck rise after reset
-* master, open while ck is low
-Nmat ma_tail ckb vss vss nmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u
-Nmad ma_qb sb_qb ma_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
-Nmadb ma_q sb_q ma_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+* master, open while ck is low, written by pull-ups from the slave B side that falls
+Nmat ma_tail ck vdd vdd pmos_rvt l=20n nfin=8 ASEJ=7.36e-15 ADEJ=7.36e-15 PSEJ=0.976u PDEJ=0.976u $ clock switch
+Nmad ma_q sb_q ma_tail vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u $ beats the 1-fin keeper
+Nmadb ma_qb sb_qb ma_tail vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u $ beats the 1-fin keeper
 Nmapq ma_q ma_qb vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
 Nmanq ma_q ma_qb vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
 Nmapqb ma_qb ma_q vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
@@ -24,16 +26,16 @@ Nsar sa_q rst vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.3
 Nsard sa_qb vss vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u $ dummy: q and qb alike
 
 * FLOP B ON ckb: takes flop A's state half a strobe cycle later
-* master, open while ck is high
-Nmbt mb_tail ck vss vss nmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u
-Nmbd mb_qb sa_q mb_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
-Nmbdb mb_q sa_qb mb_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+* master, open while ck is high, written by pull-ups from the slave A side that falls
+Nmbt mb_tail ckb vdd vdd pmos_rvt l=20n nfin=8 ASEJ=7.36e-15 ADEJ=7.36e-15 PSEJ=0.976u PDEJ=0.976u $ clock switch
+Nmbd mb_q sa_qb mb_tail vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u $ beats the 1-fin keeper
+Nmbdb mb_qb sa_q mb_tail vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u $ beats the 1-fin keeper
 Nmbpq mb_q mb_qb vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
 Nmbnq mb_q mb_qb vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
 Nmbpqb mb_qb mb_q vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
 Nmbnqb mb_qb mb_q vss vss nmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
-Nmbr mb_q rst vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
-Nmbrd mb_qb vss vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
+Nmbr mb_q rst vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u $ reset, master closed in the park
+Nmbrd mb_qb vss vss vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u $ dummy: q and qb alike
 * slave, open while ck is low
 Nsbt sb_tail ckb vss vss nmos_rvt l=20n nfin=6 ASEJ=5.52e-15 ADEJ=5.52e-15 PSEJ=0.732u PDEJ=0.732u
 Nsbd sb_qb mb_q sb_tail vss nmos_rvt l=20n nfin=3 ASEJ=2.76e-15 ADEJ=2.76e-15 PSEJ=0.366u PDEJ=0.366u
