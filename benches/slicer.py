@@ -82,6 +82,13 @@ def edge_time(time, wave, low, high, start=None, stop=None):
     return float(up[0] - down[0])
 
 
+def latched(time, q, at, vdd):
+    """Decision held by q at time at, which must lie inside the run."""
+    if not time[0] <= at <= time[-1]:
+        raise BenchError(f"q read at {at * 1e12:.1f} ps, outside the run")
+    return decision(float(np.interp(at, time, q)), vdd)
+
+
 def decision(level, vdd):
     """+1 or -1 from a latched q level; a level near the middle is undecided and fails."""
     if abs(level - vdd / 2) < vdd / 4:
@@ -330,7 +337,7 @@ def offset_deck(env, vref, seeds, levels, name):
         lines += [f"vdq{k} dqs{k} 0 PWL({pwl(points)})", f"rdq{k} dqs{k} dq{k} {DATA_OHMS}",
                   f"xa{k} dq{k} vref ck sp{k} sn{k} vdd 0 strongarm_seed{seed}",
                   f"xl{k} sn{k} sp{k} q{k} qb{k} vdd 0 sr_latch", f"cq{k} q{k} 0 {{1f*kcap}}"]
-    stop = first + (len(levels[0]) - 1) * PERIOD + SAMPLE_AFTER + 50e-12
+    stop = first + (len(levels[0]) - 1) * PERIOD + SAMPLE_AFTER + 150e-12
     saves = ["v(ck)"] + [f"v(q{k})" for k in range(len(seeds))]
     lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}", f".save {' '.join(saves)}",
               ".control", "run", f"write {name}.raw", ".endc", ".end"]
@@ -344,7 +351,7 @@ def offset_decisions(env, time, data, count, levels):
         raise BenchError(f"offset deck: {len(clock)} clock edges, {len(levels[0]) + 1} expected")
     found = []
     for k in range(count):
-        low = [decision(np.interp(edge + SAMPLE_AFTER, time, data[f"v(q{k})"]), env["vdd"]) < 0
+        low = [latched(time, data[f"v(q{k})"], edge + SAMPLE_AFTER, env["vdd"]) < 0
                for edge in clock[1:len(levels[k]) + 1]]
         found.append((list(levels[k]), low))
     return found
@@ -399,7 +406,7 @@ def sweep_decisions(env, time, data, first_cycle, offsets):
             if len(crossing) != 1:
                 raise BenchError(f"slicer {k}: data edge {index} crosses vref {len(crossing)} times")
             direction = 1 if np.interp(crossing[0] + DATA_EDGE, time, dq) > data["v(vref)"][0] else -1
-            taken = decision(np.interp(edge + SAMPLE_AFTER, time, data[f"v(q{k})"]), vdd)
+            taken = latched(time, data[f"v(q{k})"], edge + SAMPLE_AFTER, vdd)
             found[direction][0].append(crossing[0] - edge)
             found[direction][1].append(taken == direction)
     return found

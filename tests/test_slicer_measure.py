@@ -139,6 +139,15 @@ def test_schedule_deals_both_directions():
         slicer.schedule([1, 2], [-1])
 
 
+def test_latched_inside_the_run_only():
+    time = np.arange(0, 1e-9, STEP)
+    q = ramp(time, 0.5e-9, 10e-12, 0.0, VDD)
+    assert slicer.latched(time, q, 0.2e-9, VDD) == -1
+    assert slicer.latched(time, q, 0.8e-9, VDD) == 1
+    with pytest.raises(BenchError):
+        slicer.latched(time, q, 1.2e-9, VDD)
+
+
 def test_decision_levels():
     assert slicer.decision(0.68, VDD) == 1
     assert slicer.decision(0.02, VDD) == -1
