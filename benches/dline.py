@@ -194,7 +194,7 @@ def leg_pwl(edges, tstop, positive, vdd):
         a, b = (low, high) if rising else (high, low)
         points += [(t - EDGE / 2, a), (t + EDGE / 2, b)]
     points.append((tstop, points[-1][1]))
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
 def level_pwl(changes, start, tstop, ramp=20 * PS):
@@ -204,7 +204,7 @@ def level_pwl(changes, start, tstop, ramp=20 * PS):
             points += [(t, level), (t + ramp, new)]
             level = new
     points.append((tstop, level))
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
 def deck(env, name, edges, codes, resets, tstop, probes=(), first_code=0):
@@ -237,7 +237,7 @@ def deck(env, name, edges, codes, resets, tstop, probes=(), first_code=0):
                   f"xdum{phase} rck{phase} vdd 0 rck_dummies"]
     save = ["v(inp)", "v(inn)", "v(sout)", "v(dout)", "v(doutb)"] + [f"v(rck{p})" for p in PHASES]
     save += list(probes)
-    lines += ["", ".save " + " ".join(save), f".tran {TMAX:.6g} {tstop:.6g} 0 {TMAX:.6g}",
+    lines += ["", ".save " + " ".join(save), f".tran {TMAX:.6g} {tstop:.9g} 0 {TMAX:.6g}",
               ".control", "run", f"write {name}.raw", ".endc", ".end"]
     path = env["dir"] / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -245,7 +245,7 @@ def deck(env, name, edges, codes, resets, tstop, probes=(), first_code=0):
     if "simulation(s) aborted" in log:
         raise BenchError(f"{name}: simulation aborted")
     wave = read_raw(env["dir"] / f"{name}.raw")
-    if wave["time"][-1] < tstop * (1 - 1e-6):
+    if wave["time"][-1] < tstop - 1 * PS:
         raise BenchError(f"{name}: stopped at {wave['time'][-1]:.4g} s of {tstop:.4g} s")
     return wave
 
