@@ -290,7 +290,8 @@ def calibrate(env):
         result["steady"][code] = steady
         result["first_edge"].append(first - steady[0])
         times, phases = phase_sequence(window)
-        result["phase"] = max(result["phase"], phase_error(times[2:], phases[2:], HALF))
+        # steady cycles only: the first two after a park are in first_edge_ps
+        result["phase"] = max(result["phase"], phase_error(times[4:], phases[4:], HALF))
     out = wave["v(sout)"]
     half = env["vdd"] / 2
     highs = crossings(time, out, half, +1, start=rise_in[1], stop=parts[1][0])
