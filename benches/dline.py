@@ -34,6 +34,9 @@ PHASES = (0, 90, 180, 270)
 CODE_ORDER = (0, 90, 180, 270, 0, 90)
 MEASURED = {0: 4, 90: 5}
 RESET_RISES = (180, 270)   # div2's reset raises rck180 and rck270 in the park
+# One more cycle at the last code after the last park, so that the last code's measured edges
+# have a rise behind them in the line as every other code's have (about 0.4 ps at ff).
+TRAIL = (0, 90)
 
 
 # ---------------- DELAY LINE CODE MAP
@@ -102,15 +105,18 @@ def code_delays(rises, edges, codes, start, stop):
 
     rises: {phase: rise times}; edges: {'rise': times, 'fall': times} of the strobe. Between
     start and stop the rck rises must run CODE_ORDER, each made by the next strobe edge in
-    turn, then the two rises of div2's reset, once a code; anything else (a lost or extra edge,
-    a divider that slipped) is an error. Returns {0: delays, 90: delays} in seconds."""
+    turn, then the two rises of div2's reset, once a code, and TRAIL at the end; anything else
+    (a lost or extra edge, a divider that slipped) is an error. Returns {0: delays, 90: delays}
+    in seconds."""
     times, phases = phase_sequence({p: r[(r > start) & (r < stop)] for p, r in rises.items()})
     block = len(CODE_ORDER) + len(RESET_RISES)
-    if len(phases) != codes * block:
-        raise BenchError(f"{len(phases)} rck rises for {codes} codes, expected {codes * block}")
+    if len(phases) != codes * block + len(TRAIL):
+        raise BenchError(f"{len(phases)} rck rises for {codes} codes, expected {codes * block + len(TRAIL)}")
+    if tuple(phases[codes * block:]) != TRAIL:
+        raise BenchError("rck rises out of order after the last code")
     strobe = np.sort(np.concatenate([edges["rise"], edges["fall"]]))
     strobe = strobe[strobe > start]
-    if strobe.size != codes * len(CODE_ORDER):
+    if strobe.size != codes * len(CODE_ORDER) + len(TRAIL):
         raise BenchError(f"{strobe.size} strobe edges for {codes} codes")
     delays = {0: np.zeros(codes), 90: np.zeros(codes)}
     for k in range(codes):
@@ -361,11 +367,11 @@ def sweep(env, taps, to_out, to_weights, path, codes):
         last_fall = begin + (len(CODE_ORDER) - 1) * HALF
         times, reset, release = plan[index]
         begin = last_fall + gap
-        resets.append((last_fall + reset, env["vdd"]))
+        resets += [(last_fall + reset, env["vdd"]), (begin + release, 0.0)]
         if index + 1 < len(codes):
-            resets.append((begin + release, 0.0))
             changes += [(last_fall + t, codes[index + 1], (bit,)) for bit, t in times.items()]
-    tstop = last_fall + plan[-1][1] + RESET_WIDTH + 100 * PS
+    edges += [(begin + i * HALF, i % 2 == 0) for i in range(len(TRAIL))]
+    tstop = begin + len(TRAIL) * HALF + taps[-1] + path + 150 * PS
     wave = deck(env, "sweep", edges, changes, resets, tstop, first_code=codes[0])
     rise_in, fall_in = strobe_edges(wave["time"], wave["v(inp)"], wave["v(inn)"])
     delays = code_delays(rck_rises(env, wave), {"rise": rise_in, "fall": fall_in}, len(codes),

@@ -81,6 +81,9 @@ def synthetic_sweep(codes, rck0, rck90, gap=260 * PS):
         rises[270].append(reset + 10 * PS)
         rises[180].append(reset + 11 * PS)
         begin = last_fall + gap
+    for i, phase in enumerate(dline.TRAIL):
+        edges.append((begin + i * HALF, i % 2 == 0))
+        rises[phase].append(begin + i * HALF + rck0[-1])
     rise = np.array([t for t, r in edges if r])
     fall = np.array([t for t, r in edges if not r])
     return {"rise": rise, "fall": fall}, {p: np.array(v) for p, v in rises.items()}
@@ -108,7 +111,7 @@ def test_code_delays_missing_or_extra_rise_fails():
     rck = np.array([330, 332, 334]) * PS
     edges, rises = synthetic_sweep(3, rck, rck)
     short = dict(rises)
-    short[0] = rises[0][:-1]
+    short[0] = np.delete(rises[0], 1)
     with pytest.raises(BenchError):
         dline.code_delays(short, edges, 3, 0.0, 1e-6)
     extra = dict(rises)
@@ -117,6 +120,10 @@ def test_code_delays_missing_or_extra_rise_fails():
         dline.code_delays(extra, edges, 3, 0.0, 1e-6)
     with pytest.raises(BenchError):
         dline.code_delays(rises, {"rise": edges["rise"][:-1], "fall": edges["fall"]}, 3, 0.0, 1e-6)
+    no_trail = dict(rises)
+    no_trail[90] = rises[90][:-1]
+    with pytest.raises(BenchError):
+        dline.code_delays(no_trail, edges, 3, 0.0, 1e-6)
 
 
 def test_code_delays_slipped_divider_fails():
