@@ -55,13 +55,13 @@ def inverter(name, out, gate, fins):
             f"N{name}n {out} {gate} 0 0 nmos_rvt l=20n nfin={fins} {junctions}\n")
 
 
-def simulate(env, folder, name, body, end, saves, tmax=STEP, includes=()):
+def simulate(env, folder, name, body, end, saves, tmax=STEP, includes=(), uic=False):
     folder.mkdir(parents=True, exist_ok=True)
     deck = (preamble(f"model characterisation: {name} at {env['corner']}", env)
             + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS + list(includes)) + "vdd vdd 0 {vdd}\n" + body
             # the stop time sits half a step past a whole step, so that the run does not end on a
             # step of 1e-24 s left over from summing steps of 1 ps (Timestep too small at ff)
-            + f".tran 1p {end * 1e12 + 0.5:.1f}p 0 {tmax * 1e12:g}p\n.save {' '.join(saves)}\n"
+            + f".tran 1p {end * 1e12 + 0.5:.1f}p 0 {tmax * 1e12:g}p{' uic' if uic else ''}\n.save {' '.join(saves)}\n"
             + f".control\nset filetype=binary\nrun\nwrite {name}.raw\n.endc\n.end\n")
     (folder / f"{name}.sp").write_text(deck)
     ngspice(folder / f"{name}.sp", folder / f"{name}.log")
@@ -313,7 +313,9 @@ def strobe_characterise(env, folder, codes):
     saves = ["v(rt_h)", "v(rc_h)"] + [f"v(rck{k * 90})" for k in range(4)]
     name = "strobe_" + "_".join(map(str, codes))
     includes = [RCK_DUMMIES] if (ROOT / RCK_BUFFER).exists() else []
-    wave = simulate(env, folder, name, body, end, saves, tmax=3e-12, includes=includes)
+    # the divider's and the amplifier's latches give no operating point at ff, so the deck starts from
+    # zero with div2 in reset and settles for STROBE_SETTLE before the first code
+    wave = simulate(env, folder, name, body, end, saves, tmax=3e-12, includes=includes, uic=True)
     time = wave["time"]
     strobe = wave["v(rt_h)"] - wave["v(rc_h)"]
     results = []
