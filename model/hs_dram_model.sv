@@ -19,7 +19,7 @@ module hs_dram_model #(
   // BENCH CONTROLS
   // A bench may set these by hierarchical reference between bursts.
   logic [6:0] read_seed = 7'h7f;                // training seed until a bench sets another
-  logic [6:0] mission_seed = 7'h7f;             // +read_seed
+  logic [6:0] mission_seed = 7'h5a;             // +read_seed, for mission reads
   int         read_words = 4;                   // +read_words, 4 for training
   bit         mute = 1'b0;                      // +dram_mute=1: never answers
 

@@ -248,12 +248,10 @@ module tb_hs_slice;
       $finish;
     end
 
-    seed = 'h5a;
-    if ($value$plusargs("read_seed=%h", seed)) seed = seed & 'h7f;
+    repeat (4) @(posedge clk);
+    seed = u_model.u_dram.mission_seed;
     foreach (mission[w])
       for (int i = 0; i < NDQ; i++) mission[w][i] = expected(7'(seed), i, w);
-
-    repeat (4) @(posedge clk);
     rst_n = 1'b1;
     repeat (4) @(posedge clk);
 

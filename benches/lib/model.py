@@ -23,9 +23,9 @@ SEEDS = {"tx_skew": 0x5EED01, "slicer_offset": 0x5EED02}
 MISMATCH = 0.020              # threshold sigma of a one-fin device, V
 SOURCE_OHMS = 100
 Q_BER = 7.03
-TX_SKEW_SIGMA = 1.0e-12       # per-DQ transmit skew, s (see docs/model.md)
-SUPPLY_RJ = 0.3e-12           # random jitter from supply noise, s (see docs/model.md)
-OTHER_RJ = 0.5e-12            # stages that .noise cannot hold at a switching point (see docs/model.md)
+TX_SKEW_SIGMA = 1.0e-12       # per-DQ transmit skew, s, assumed: no mismatch run of the transmit path
+SUPPLY_RJ = 0.3e-12           # random jitter from supply noise, s, assumed
+OTHER_RJ = 0.5e-12            # s, assumed for the stages that .noise cannot hold at a switching point
 
 sys.path.insert(0, str(BENCHES))
 

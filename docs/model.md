@@ -102,5 +102,6 @@ training runs started (or rd_cmd pulses that the testbench did not ask for).
 | +read_seed=HEX | mission read seed (default 5A) |
 | +dram_mute=1 | the DRAM never answers |
 | +div2_park=0, 1 | divider state held when the strobe stops |
-| u_dram.read_seed, u_dram.read_words | seed and length of the next read, set by a bench between bursts |
+| u_dram.read_seed, u_dram.read_words | seed and length of the next read, set by a bench between bursts (training uses 7F and 4) |
+| u_dram.mission_seed | the +read_seed value, which the testbench's mission reads use |
 | u_dram.write_words[k], write_count, write_frames, write_frame_errors | received write words (NDQ x 16 bits each) and their framing |
