@@ -34,6 +34,7 @@ module hs_dram_model #(
 
   real rdqs_delay, sample_delay, vdd;
   real last_edge = -1.0e9;
+  logic wdqs_level = 1'b0;
   bit  frame_bits [NDQ][$];
 
   initial begin
@@ -85,22 +86,25 @@ module hs_dram_model #(
   // WRITE CAPTURE
   // Each received WDQS edge latches every DQ 0.5 UI later. A frame is parked again when no edge
   // follows for 4 UI; its first 8 and last 8 edges are the preamble and postamble.
-  always @(wdqs_d) begin
-    real now;
-    now = $realtime;
-    if (now - last_edge > 4.0 * UI) write_edges = 0;
-    last_edge = now;
-    write_edges++;
-    for (int i = 0; i < NDQ; i++)
-      frame_bits[i].push_back(hs_channel::pad(hs_channel::WRITE, i, now + sample_delay) > vdd / 2.0);
-    fork
-      begin
-        automatic real edge_time = now;
-        #(4.0 * UI);
-        if (last_edge == edge_time) close_frame();
-      end
-    join_none
-  end
+  // The block also wakes once at time zero with no change of level, so the level is checked.
+  always @(wdqs_d)
+    if (wdqs_d != wdqs_level) begin
+      real now;
+      wdqs_level = wdqs_d;
+      now = $realtime;
+      if (now - last_edge > 4.0 * UI) write_edges = 0;
+      last_edge = now;
+      write_edges++;
+      for (int i = 0; i < NDQ; i++)
+        frame_bits[i].push_back(hs_channel::pad(hs_channel::WRITE, i, now + sample_delay) > vdd / 2.0);
+      fork
+        begin
+          automatic real edge_time = now;
+          #(4.0 * UI);
+          if (last_edge == edge_time) close_frame();
+        end
+      join_none
+    end
 
   function automatic void close_frame();
     int data_bits;
