@@ -5,13 +5,13 @@ slicers and Vref DAC) for all 16 DQs, so that hs_ctrl can train and run around i
 Every block is a SystemVerilog file in `model/`. Nothing in it steps an analog solver: each block
 works on edge times in ps, and a pad voltage is computed only at the instants that a slicer or
 the DRAM samples it, as the superposition of measured edge responses. Training (272 bursts of
-4 words on 16 DQs) and the idle test run in about 10 s.
+4 words on 16 DQs), the margin burst, a write burst and the idle test at both divider states run in
+about 80 s with the C++ built at -O0 (about 10 s at -O1, which costs 100 s more to build).
 
 The parameters come from block decks run at the corner by `characterise()` in
 `benches/lib/model.py`, through signoff's header and netlist, and are written to `params.txt`
 in the bench's own run folder with the channel tables beside it. `run()` builds the testbench
-`model/tb_hs_slice.sv` (hs_ctrl and hs_slice_model) with Verilator in the same folder (C++ at -O0,
-because the build costs more than the run), runs it, and hands the margin file to `model/budget.py`.
+`model/tb_hs_slice.sv` (hs_ctrl and hs_slice_model) with Verilator in the same folder (C++ at -O0), runs it, and hands the margin file to `model/budget.py`.
 The model runs in Verilator only: Icarus does not take its packages.
 
 ## Blocks
@@ -31,7 +31,9 @@ line's own driver from a settled level, and x is the response of a quiet line to
 one neighbour driven at the same end. Edge times count from the driver input's 50 % crossing for
 writes and from the DRAM data ramp's centre for reads (the lane's convention). An edge older than
 the table (1 ns) contributes its settled level. DQ i has DQ i - 1 and DQ i + 1 as aggressors, so
-DQ 0 and DQ 15 have one neighbour each.
+DQ 0 and DQ 15 have one neighbour each. The transmitter's edges and output resistance and the DRAM's
+40 ohm and 30 ps edges are not separate parameters: they are in these responses, which are measured
+with tx_driver and dram_io themselves.
 
 In the transmitter, tx_d is taken at the clk rise after hs_ctrl sets it, and only while oe and
 ld_sync_n are high and pd is low. WDQS is built from wdqs_e (bit pair b of the word toggles when
