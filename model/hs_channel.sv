@@ -96,13 +96,4 @@ package hs_channel;
     return total;
   endfunction
 
-  function automatic void clear();
-    for (int d = 0; d < 2; d++)
-      for (int line = 0; line < LINES; line++) begin
-        when[d][line].delete();
-        level[d][line].delete();
-        base[d][line] = 1'b0;
-      end
-  endfunction
-
 endpackage
