@@ -35,7 +35,7 @@ def circuit():
         "* MUX",
         "xbias 0 nbias vddb 0 cml_bias",
         "xmux s0 s1 s2 s3 ck0 ck90 ck180 ck270 nbias outp outn vddm 0 cml_mux4",
-        "xconv outp outn out vdd 0 cml2cmos",
+        "xconv outp outn 0 out vdd 0 cml2cmos",
         "* LOAD, an inverter of 4+4 fins like tx_driver's input stage",
         "Nloadp load out vdd vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u",
         "Nloadn load out 0 0 nmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u",
