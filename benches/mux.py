@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -5,54 +6,159 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lib.pattern import prbs7  # noqa: E402
 from lib.spice import BenchError, corner, crossings, fail, figure, read_raw, run  # noqa: E402
 
 UI = 125e-12
 PERIOD = 4 * UI
 EDGE = 25e-12             # phase source edge, 0-100 %
+DATA_EDGE = 30e-12
 SOURCE_OHMS = 100
 FIRST_RISE = 250e-12      # ck0 crosses 50 % here and every PERIOD after
-STOP = 4e-9
 SETTLE_PERIODS = 2        # periods 0 and 1: flops load, tail node charges
-SEEDS = range(1, 31)
-SIGMA_ONE_FIN = 0.020     # delvtrand sigma of a one-fin device, over root fins
+STATIC_PERIODS = 4
+SEED_PERIODS = 2         # mismatch is static: periods 2 and 3 repeat periods 4 and 5 within 0.001 ps
+PRBS_PERIODS = 16
+PRBS_SEED = 0x2D
+MAX_STEP = 2e-12         # UI widths within 0.004 ps of a 1 ps run
 STREAM_D = (1, 0, 1, 0)   # mux output toggles every UI
+SIGMA_ONE_FIN = 0.020     # delvtrand sigma of a one-fin device, over root fins
+SEEDS = range(1, 1 + int(os.environ.get("HUE_MUX_SEEDS", "30")))
+
+# wake and idle deck
+WAKE_PD_FALL = 2e-9
+WAKE_STOP = 20e-9
+WAKE_MAX_STEP = 20e-12
+WAKE_TOLERANCE = 0.02     # tail current within 2 % of its final value
+
+# Clock pins on each phase net in the lane beyond the DQ stream flop: ser16to4's and ser_strobe's
+# flops and ck0 buffers (a tx_ckbuf input copies a flop's clock pin). The two ser_strobe flops
+# that feed the WDQS mux are real flops here; the rest are lumped pin dummies.
+LUMPED_PINS = {0: 2, 90: 3, 180: 2, 270: 3}
+PIN_PMOS_FINS = 5         # tspc_dff Np2, Np3, Npk2
+PIN_NMOS_FINS = 13        # tspc_dff Nn3, Nn5 (lvt)
+
+
+def stop_time(periods):
+    return FIRST_RISE + (SETTLE_PERIODS + periods) * PERIOD + UI
+
+
+def boundaries(periods):
+    """Opening time of every UI window after settling; UI i opens branch i mod 4."""
+    index = np.arange(4 * SETTLE_PERIODS, 4 * (SETTLE_PERIODS + periods))
+    return FIRST_RISE + index * UI, index
 
 # BENCH DECK
 
-def circuit():
-    lines = ["* SUPPLIES", "vdd vdd 0 {vdd}", "vddm vddm 0 {vdd}", "vddb vddb 0 {vdd}", "* PHASES"]
+
+def junctions(fins):
+    return f"ASEJ={fins * 0.92:.4g}e-15 ADEJ={fins * 0.92:.4g}e-15 PSEJ={fins * 0.122:.4g}u PDEJ={fins * 0.122:.4g}u"
+
+
+def phase_sources(static_phases=None):
+    lines = ["* PHASES"]
     for k in range(4):
-        delay = FIRST_RISE + k * UI - EDGE / 2
-        lines.append(f"vck{k} src{k} 0 PULSE(0 {{vdd}} {delay:.6g} {EDGE:.6g} {EDGE:.6g} "
-                     f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})")
+        if static_phases is None:
+            delay = FIRST_RISE + k * UI - EDGE / 2
+            lines.append(f"vck{k} src{k} 0 PULSE(0 {{vdd}} {delay:.6g} {EDGE:.6g} {EDGE:.6g} "
+                         f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})")
+        else:
+            lines.append(f"vck{k} src{k} 0 {{vdd*{static_phases[k]}}}")
         lines.append(f"rck{k} src{k} ck{90 * k} {SOURCE_OHMS}")
+    return lines
+
+
+def data_source(name, node, bits, k):
+    """Stream k's source: bit i (i = k mod 4) reaches the mux in UI i, its flop taking it 2 UI before the window opens."""
+    points, level = [(0.0, int(bits[k]))], int(bits[k])
+    for i in range(k, len(bits), 4):
+        bit, change = int(bits[i]), FIRST_RISE + (i - 4) * UI
+        if bit != level and change > DATA_EDGE:
+            points += [(change - DATA_EDGE / 2, level), (change + DATA_EDGE / 2, bit)]
+            level = bit
+    text = " ".join(f"{t:.6g} {{vdd*{v}}}" for t, v in points)
+    return [f"v{name} {node}_src 0 PWL({text})", f"r{name} {node}_src {node} {SOURCE_OHMS}"]
+
+
+def phase_loads():
+    """The lane's other loads on ck0..ck270: both serialisers' clock pins and the WDQS mux."""
+    lines = ["* WDQS PATH AS IN THE LANE, s0 on ck180 and s2 on ck0, sending 1010",
+             "xwflop0 vdd ck180 ws0 vdd 0 tspc_dff",
+             "xwflop2 0 ck0 ws2 vdd 0 tspc_dff",
+             "xwbias 0 wnb vddw 0 cml_bias",
+             "xwmux ws0 0 ws2 0 ck0 ck90 ck180 ck270 wnb wp wn vddw 0 cml_mux4",
+             "xwconvt wp wn 0 wt vddw 0 cml2cmos",
+             "xwconvc wn wp 0 wc vddw 0 cml2cmos"]
+    lines += inverter("wt", "wtl", "wt", "vddw") + inverter("wc", "wcl", "wc", "vddw")
+    lines.append("* LUMPED CLOCK PINS")
+    for phase, pins in LUMPED_PINS.items():
+        lines += [f"Npin{phase}p vdd ck{phase} vdd vdd pmos_rvt l=20n nfin={pins * PIN_PMOS_FINS} {junctions(pins * PIN_PMOS_FINS)}",
+                  f"Npin{phase}n 0 ck{phase} 0 0 nmos_lvt l=20n nfin={pins * PIN_NMOS_FINS} {junctions(pins * PIN_NMOS_FINS)}",
+                  f"Cpin{phase} ck{phase} 0 {{0.3f*5*{pins}*kcap*kwire}}"]
+    return lines
+
+
+def inverter(name, out, gate, supply, fins=4):
+    """tx_driver's input stage, 4+4 fins."""
+    return [f"N{name}p {out} {gate} {supply} {supply} pmos_rvt l=20n nfin={fins} {junctions(fins)}",
+            f"N{name}n {out} {gate} 0 0 nmos_rvt l=20n nfin={fins} {junctions(fins)}",
+            f"C{name} {out} 0 {{0.15f*kcap*kwire}}"]
+
+
+def circuit(bits=None):
+    """The mux bench: static streams (STREAM_D) when bits is None, else stream k carries bits[k::4]."""
+    lines = ["* SUPPLIES", "vdd vdd 0 {vdd}", "vddm vddm 0 {vdd}", "vddb vddb 0 {vdd}", "vddw vddw 0 {vdd}"]
+    lines += phase_sources()
     lines.append("* RETIMING FLOPS, stream k on ck_(k+2)")
     for k in range(4):
-        d = "vdd" if STREAM_D[k] else "0"
+        if bits is None:
+            d = "vdd" if STREAM_D[k] else "0"
+        else:
+            d = f"d{k}"
+            lines += data_source(f"d{k}", d, bits, k)
         lines.append(f"xflop{k} {d} ck{90 * ((k + 2) % 4)} s{k} vdd 0 tspc_dff")
     lines += [
         "* MUX",
         "xbias 0 nbias vddb 0 cml_bias",
         "xmux s0 s1 s2 s3 ck0 ck90 ck180 ck270 nbias outp outn vddm 0 cml_mux4",
         "xconv outp outn 0 out vdd 0 cml2cmos",
-        "* LOAD, an inverter of 4+4 fins like tx_driver's input stage",
-        "Nloadp load out vdd vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u",
-        "Nloadn load out 0 0 nmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u",
-        "Cload load 0 {0.15f*kcap*kwire}",
     ]
+    lines += inverter("load", "load", "out", "vdd")
+    lines += phase_loads()
     return lines
 
 
-def deck(env, title, netlist, body, raw):
+def wake_circuit():
+    """Bias, mux, converter and driver on their own supplies; pd high, then low at WAKE_PD_FALL."""
+    lines = ["* SUPPLIES", "vddb vddb 0 {vdd}", "vddm vddm 0 {vdd}", "vddc vddc 0 {vdd}", "vddd vddd 0 {vdd}"]
+    lines += phase_sources(static_phases=(1, 0, 0, 1))
+    lines += ["* DATA, branch 0 conducts",
+              "vs0 s0_src 0 {vdd}", "rs0 s0_src s0 100", "vs1 s1_src 0 0", "rs1 s1_src s1 100",
+              "vs2 s2_src 0 0", "rs2 s2_src s2 100", "vs3 s3_src 0 0", "rs3 s3_src s3 100",
+              "* POWER DOWN",
+              f"vpd pd_src 0 PWL(0 {{vdd}} {WAKE_PD_FALL - DATA_EDGE / 2:.6g} {{vdd}} {WAKE_PD_FALL + DATA_EDGE / 2:.6g} 0)",
+              "rpd pd_src pd 100",
+              "voe oe_src 0 0", "roe oe_src oe 100",
+              "xbias pd nbias vddb 0 cml_bias",
+              "xmux s0 s1 s2 s3 ck0 ck90 ck180 ck270 nbias outp outn vddm 0 cml_mux4",
+              "xconv outp outn pd out vddc 0 cml2cmos",
+              "xdrv out oe pad vddd 0 tx_driver",
+              "* released pad held at mid-rail by the DRAM end's 40 ohm",
+              "vterm term 0 {vdd/2}", "rterm pad term 40",
+              "* trapezoidal integration stalled on the pd edge at ff; gear steps through it",
+              ".option method=gear"]
+    return lines
+
+
+def deck(env, title, netlist, body, stop, raw, probes, max_step):
     text = [title, ".param kwire=1", f".include {env['header']}", netlist] + body
     text += [
         "* the flops' dynamic nodes float at DC: 1 Gohm to ground lets the operating point converge",
         ".option rshunt=1e9",
         ".control",
         "set filetype=binary",
-        f"tran 0.5p {STOP:.6g} 0 1p",
-        f"write {raw} v(outp) v(outn) v(out) i(vddm) i(vddb)",
+        f"tran {min(0.5e-12, max_step / 4):.6g} {stop:.6g} 0 {max_step:.6g}",
+        f"write {raw} {' '.join(probes)}",
         ".endc",
         ".end",
     ]
@@ -175,10 +281,10 @@ def with_mismatch(flat, rng):
     return lines, draws
 
 
-def split_circuit():
+def split_circuit(lines):
     """Bench lines: the cell instances (to flatten) and the rest (kept as written)."""
     cells, rest = [], []
-    for line in circuit():
+    for line in lines:
         words = line.split()
         target = cells if words[0][0].lower() == "x" else rest
         target.append(line)
@@ -187,39 +293,98 @@ def split_circuit():
 # MEASUREMENT
 
 
-def ui_widths(time, diff):
-    """Mean width of each UI over the periods after settling, from the zero crossings of outp - outn."""
-    start = FIRST_RISE + SETTLE_PERIODS * PERIOD - UI / 2
-    edges = crossings(time, diff, 0.0, start=start, stop=STOP)
-    periods = int((STOP - start) // PERIOD)
-    boundaries = FIRST_RISE + PERIOD * np.arange(SETTLE_PERIODS, SETTLE_PERIODS + periods + 1)[:, None] \
-        + UI * np.arange(4)[None, :]
-    boundaries = boundaries.ravel()
-    delay = []
-    for edge in boundaries:
-        near = edges[np.abs(edges - edge - UI / 4) < UI / 2]
-        if len(near) == 1:
-            delay.append(near[0] - edge)
-    if len(delay) < 4:
-        raise BenchError("outp - outn shows no clean crossings")
-    delay = float(np.median(delay))
-    found = []
-    for edge in boundaries:
+def boundary_crossings(time, diff, opens):
+    """The zero crossing of diff that belongs to each UI boundary (NaN where the data holds), and the delay.
+
+    A crossing belongs to the boundary it follows by the median delay, within half a UI.
+    """
+    if len(opens) < 2:
+        raise BenchError("fewer than two UI boundaries")
+    edges = crossings(time, diff, 0.0, start=opens[0], stop=opens[-1] + UI)
+    if len(edges) < 2:
+        raise BenchError("outp - outn shows no crossings after settling")
+    first = opens[0]
+    delay = float(np.median((edges - first) % UI))
+    found = np.full(len(opens), np.nan)
+    for i, edge in enumerate(opens):
         near = edges[np.abs(edges - edge - delay) < UI / 2]
-        if len(near) != 1:
-            break
-        found.append(near[0])
-    count = (len(found) - 1) // 4 * 4
-    if count < 16:
-        raise BenchError(f"only {len(found)} clean crossings of outp - outn after settling")
-    found = np.array(found[:count + 1])
-    widths = np.diff(found).reshape(-1, 4)
-    middles = (found[:-1] + found[1:]) / 2
-    sign = np.sign(np.interp(middles, time, diff)).reshape(-1, 4)
-    wanted = np.where(np.array(STREAM_D) > 0, 1, -1)
-    if not np.all(sign == wanted[None, :]):
-        raise BenchError("outp - outn has the wrong polarity in some UI")
-    return widths.mean(axis=0), delay, (found[0], found[-1])
+        if len(near) > 1:
+            raise BenchError(f"outp - outn crosses {len(near)} times in the UI at {edge * 1e12:.0f} ps")
+        if len(near) == 1:
+            found[i] = near[0]
+    return found, delay
+
+
+def check_levels(time, diff, opens, delay, bits):
+    """Every UI, at its middle, on the side of zero that its bit asks for."""
+    middles = opens + delay + UI / 2
+    if middles[-1] > time[-1]:
+        raise BenchError("the run ends before the last UI")
+    sign = np.interp(middles, time, diff) > 0
+    wrong = np.nonzero(sign != (np.asarray(bits) > 0))[0]
+    if len(wrong):
+        raise BenchError(f"outp - outn has the wrong polarity in {len(wrong)} UI, first at {middles[wrong[0]] * 1e12:.0f} ps")
+
+
+def position_widths(offsets, positions):
+    """Width of each of the four bits from the mean crossing offset at each boundary position."""
+    offsets, positions = np.asarray(offsets, float), np.asarray(positions)
+    mean = np.empty(4)
+    for k in range(4):
+        values = offsets[(positions % 4 == k) & np.isfinite(offsets)]
+        if not len(values):
+            raise BenchError(f"no crossing at boundary position {k}")
+        mean[k] = values.mean()
+    return UI + np.roll(mean, -1) - mean
+
+
+def crossing_shift(offsets, positions):
+    """Data-dependent shift: the largest spread of crossing offsets at one boundary position."""
+    offsets, positions = np.asarray(offsets, float), np.asarray(positions)
+    worst = 0.0
+    for k in range(4):
+        values = offsets[(positions % 4 == k) & np.isfinite(offsets)]
+        if len(values) < 2:
+            raise BenchError(f"fewer than two crossings at boundary position {k}")
+        worst = max(worst, float(np.ptp(values)))
+    return worst
+
+
+def ui_spread(widths):
+    widths = np.asarray(widths, float)
+    if widths.shape != (4,) or not np.all(np.isfinite(widths)):
+        raise BenchError("four finite UI widths needed")
+    return float(widths.max() - widths.min())
+
+
+def mean_plus_3_sigma(values):
+    values = np.asarray(values, float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise BenchError("mean + 3 sigma needs two or more finite values")
+    return float(values.mean() + 3 * values.std(ddof=1))
+
+
+def measure_ui(time, diff, periods, bits):
+    opens, index = boundaries(periods)
+    found, delay = boundary_crossings(time, diff, opens)
+    check_levels(time, diff, opens, delay, bits[index])
+    toggles = bits[index] != bits[index - 1]
+    if np.any(np.isfinite(found) != toggles):
+        raise BenchError("outp - outn crossings do not match the data's transitions")
+    return found - opens, index, delay
+
+
+def settled_swing(time, wave, opens, delay, bits):
+    """Settled high level minus settled low level, at the middle of every UI that ends a run of three equal bits."""
+    bits = np.asarray(bits)
+    if len(bits) != len(opens) + 2:
+        raise BenchError("the swing needs the two bits before the first UI")
+    settled = (bits[2:] == bits[1:-1]) & (bits[1:-1] == bits[:-2])
+    levels = np.interp(opens + delay + UI / 2, time, wave)
+    high, low = levels[settled & (bits[2:] == 1)], levels[settled & (bits[2:] == 0)]
+    if not len(high) or not len(low):
+        raise BenchError("no run of three equal bits of each value for the swing")
+    return float(abs(np.median(high) - np.median(low)))
 
 
 def duty_error(time, diff, out, vdd, window):
@@ -241,63 +406,124 @@ def duty_error(time, diff, out, vdd, window):
     return high_width(out, vdd / 2) - high_width(diff, 0.0)
 
 
-def simulate(env, name, netlist, body):
+def settle_time(time, wave, start, tolerance):
+    """Time from start until wave stays within tolerance (a fraction) of its final value."""
+    tail = time >= time[-1] - 1e-9
+    final = float(np.mean(wave[tail]))
+    outside = np.nonzero((time >= start) & (np.abs(wave - final) > tolerance * abs(final)))[0]
+    if not len(outside):
+        return 0.0
+    last = time[outside[-1]]
+    if last > time[-1] - 2e-9:
+        raise BenchError("the wave has not settled 2 ns before the run ends")
+    return float(last - start)
+
+
+def phase_charge(time, current, start, stop):
+    """Charge the phase source delivers from start to stop (positive into the circuit)."""
+    span = (time >= start) & (time <= stop)
+    if span.sum() < 2:
+        raise BenchError("no samples in the phase charge window")
+    return float(-np.trapezoid(current[span], time[span]))
+
+# RUNS
+
+
+def simulate(env, name, netlist, body, stop, probes, max_step=MAX_STEP):
     folder = env["dir"]
     deck_path = folder / f"{name}.sp"
     raw = f"{name}.raw"
-    deck_path.write_text(deck(env, f"mux {name}", netlist, body, raw))
+    deck_path.write_text(deck(env, f"mux {name}", netlist, body, stop, raw, probes, max_step))
     log = run(deck_path, folder / f"{name}.log")
     if not re.search(r"No. of Data Rows", log):
         raise BenchError(f"{name}: no transient data, see {name}.log")
     data = read_raw(folder / raw)
-    time = data["time"]
-    if time[-1] < STOP * (1 - 1e-6):
-        raise BenchError(f"{name}: transient stopped at {time[-1]:.4g} s")
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: transient stopped at {data['time'][-1]:.4g} s")
     return data
+
+
+OUTPUTS = ["v(outp)", "v(outn)", "v(out)", "i(vddm)", "i(vddb)"]
+PHASE_CURRENTS = [f"i(vck{k})" for k in range(4)]
+
+
+def static_bits(periods):
+    return np.tile(STREAM_D, SETTLE_PERIODS + periods + 1)
 
 
 def main():
     env = corner()
     env["dir"].mkdir(parents=True, exist_ok=True)
+    netlist = f".include {env['netlist']}"
+    vdd = env["vdd"]
 
-    data = simulate(env, "nominal", f".include {env['netlist']}", circuit())
+    # STATIC STREAMS
+    bits = static_bits(STATIC_PERIODS)
+    stop = stop_time(STATIC_PERIODS)
+    data = simulate(env, "static", netlist, circuit(), stop, OUTPUTS + PHASE_CURRENTS)
     time, diff = data["time"], data["v(outp)"] - data["v(outn)"]
-    widths, _, window = ui_widths(time, diff)
+    offsets, index, delay = measure_ui(time, diff, STATIC_PERIODS, bits)
+    widths = position_widths(offsets, index)
+    opens, _ = boundaries(STATIC_PERIODS)
+    window = (opens[0], opens[-1] + UI)
     span = (time >= window[0]) & (time <= window[1])
-    swing = float(np.ptp(data["v(outp)"][span]))
-    duty = duty_error(time, diff, data["v(out)"], env["vdd"], window)
-    tail = -float(np.mean(data["i(vddm)"][span]))
-    reference = -float(np.mean(data["i(vddb)"][span]))
+    duty = duty_error(time, diff, data["v(out)"], vdd, (window[0] + delay, window[1] + delay))
+    loads = [phase_charge(time, data[f"i(vck{k})"], opens[k] - UI / 2, opens[k] + UI / 2) / vdd for k in range(4)]
+    figure("ui_spread_nominal_ps", ui_spread(widths) * 1e12)
+    for k in range(4):
+        figure(f"ui{k}_ps", widths[k] * 1e12, digits=7)
+    figure("delay_ps", delay * 1e12)
+    figure("cml2cmos_duty_err_ps", abs(duty) * 1e12)
+    figure("tail_ua", -float(np.mean(data["i(vddm)"][span])) * 1e6)
+    figure("bias_ua", -float(np.mean(data["i(vddb)"][span])) * 1e6)
+    figure("phase_load_min_ff", min(loads) * 1e15)
+    figure("phase_load_max_ff", max(loads) * 1e15)
 
-    # mismatch seeds only at the slow corner, where the row stands
-    spreads = []
+    # PRBS STREAMS
+    bits = prbs7(PRBS_SEED, 4 * (SETTLE_PERIODS + PRBS_PERIODS + 1))
+    data = simulate(env, "prbs", netlist, circuit(bits), stop_time(PRBS_PERIODS), OUTPUTS)
+    prbs_offsets, prbs_index, delay = measure_ui(data["time"], data["v(outp)"] - data["v(outn)"], PRBS_PERIODS, bits)
+    figure("prbs_shift_ps", crossing_shift(prbs_offsets, prbs_index) * 1e12)
+    figure("ui_spread_prbs_nominal_ps", ui_spread(position_widths(prbs_offsets, prbs_index)) * 1e12)
+    opens, index = boundaries(PRBS_PERIODS)
+    around = np.concatenate([bits[index[0] - 2:index[0]], bits[index]])
+    swings = [settled_swing(data["time"], data[wave], opens, delay, around if wave == "v(outp)" else 1 - around)
+              for wave in ("v(outp)", "v(outn)")]
+    figure("swing_min_mv", min(swings) * 1e3)
+
+    # WAKE FROM POWER-DOWN, IDLE CURRENT
+    data = simulate(env, "wake", netlist, wake_circuit(), WAKE_STOP, ["v(outp)", "v(outn)", "i(vddb)", "i(vddm)", "i(vddc)", "i(vddd)"], WAKE_MAX_STEP)
+    idle = {name: -float(data[f"i(vdd{name[0]})"][0]) for name in ("bias", "mux", "conv", "driver")}
+    for name, current in idle.items():
+        figure(f"idle_{name}_ua", current * 1e6)
+    figure("tx_idle_ua", sum(idle.values()) * 1e6)
+    figure("bias_wake_ns", settle_time(data["time"], -data["i(vddm)"], WAKE_PD_FALL, WAKE_TOLERANCE) * 1e9)
+    figure("swing_dc_mv", float(data["v(outp)"][-1] - data["v(outn)"][-1]) * 1e3)
+
+    # MISMATCH SEEDS, only at the slow corner where the row stands
     if env["corner"] == "ss":
-        cells, rest = split_circuit()
+        cells, rest = split_circuit(circuit())
         flat = flatten(env["netlist"], [line.split() for line in cells])
+        bits = static_bits(SEED_PERIODS)
+        stop = stop_time(SEED_PERIODS)
+        spreads = []
         with open(env["dir"] / "delvtrand.csv", "w") as table:
             table.write("seed,device,nfin,delvtrand\n")
             for seed in SEEDS:
                 lines, draws = with_mismatch(flat, np.random.default_rng(seed))
                 for device, nfin, shift in draws:
                     table.write(f"{seed},{device},{nfin:g},{shift:.6e}\n")
-                data = simulate(env, f"seed{seed:02d}", "\n".join(lines), rest)
-                seed_widths, _, _ = ui_widths(data["time"], data["v(outp)"] - data["v(outn)"])
-                spreads.append(float(np.ptp(seed_widths)))
-        spreads = np.array(spreads)
-        figure("ui_spread_ps", (spreads.mean() + 3 * spreads.std(ddof=1)) * 1e12)
+                data = simulate(env, f"seed{seed:02d}", "\n".join(lines), rest, stop, OUTPUTS[:2])
+                seed_offsets, seed_index, _ = measure_ui(data["time"], data["v(outp)"] - data["v(outn)"], SEED_PERIODS, bits)
+                spreads.append(ui_spread(position_widths(seed_offsets, seed_index)))
+                (env["dir"] / f"seed{seed:02d}.raw").unlink()
+        figure("ui_spread_ps", mean_plus_3_sigma(spreads) * 1e12)
         figure("seeds", len(spreads))
-        figure("ui_spread_max_ps", spreads.max() * 1e12)
-    figure("ui_spread_nominal_ps", float(np.ptp(widths)) * 1e12)
-    for k in range(4):
-        figure(f"ui{k}_ps", widths[k] * 1e12, digits=7)
-    figure("swing_v", swing)
-    figure("cml2cmos_duty_err_ps", abs(duty) * 1e12)
-    figure("tail_ua", tail * 1e6)
-    figure("bias_ua", reference * 1e6)
+        figure("ui_spread_max_ps", max(spreads) * 1e12)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, OSError, ValueError, KeyError) as error:
         fail(error)

@@ -9,8 +9,8 @@ Ntail tail nbias vss vss nmos_rvt l=20n nfin=240 ASEJ=220.8e-15 ADEJ=220.8e-15 P
 * The turn-on switch sits above the turn-off switch: in the UI before its window the lower switch holds m at the tail, so turning on discharges only c. In the opposite order the tail current first drained c and m, both outputs stalled near the crossing, and the crossing moved 5 ps with the data at ss.
 Nlo0 m0 ck270 tail vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u $ turn-off switch; slvt: under 65 mV at ss
 Nhi0 c0 ck0 m0 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u $ turn-on switch
-Npos0 outn st0 c0 vss nmos_slvt l=20n nfin=24 ASEJ=22.08e-15 ADEJ=22.08e-15 PSEJ=2.928u PDEJ=2.928u $ slvt: keeps the tail's drain up
-Nneg0 outp sc0 c0 vss nmos_slvt l=20n nfin=24 ASEJ=22.08e-15 ADEJ=22.08e-15 PSEJ=2.928u PDEJ=2.928u
+Npos0 outn st0 c0 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u $ slvt, 40 fins: at ss and kres 0.8 24 fins left the tail 29 mV of drain and the swing 0.29 V
+Nneg0 outp sc0 c0 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
 * Both pair gates come from equal inverters: a gate held by the flop's stronger output dipped less at turn-on and skewed alternate UIs.
 Ntp0 st0 sx0 vdd vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u $ true gate driver
 Ntn0 st0 sx0 vss vss nmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u
@@ -21,8 +21,8 @@ Nxn0 sx0 s0 vss vss nmos_rvt l=20n nfin=2 ASEJ=1.84e-15 ADEJ=1.84e-15 PSEJ=0.244
 * BRANCH 1, window ck90 and ck0
 Nlo1 m1 ck0 tail vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u $ turn-off switch
 Nhi1 c1 ck90 m1 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u $ turn-on switch
-Npos1 outn st1 c1 vss nmos_slvt l=20n nfin=24 ASEJ=22.08e-15 ADEJ=22.08e-15 PSEJ=2.928u PDEJ=2.928u
-Nneg1 outp sc1 c1 vss nmos_slvt l=20n nfin=24 ASEJ=22.08e-15 ADEJ=22.08e-15 PSEJ=2.928u PDEJ=2.928u
+Npos1 outn st1 c1 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
+Nneg1 outp sc1 c1 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
 Ntp1 st1 sx1 vdd vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u
 Ntn1 st1 sx1 vss vss nmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u
 Ncp1 sc1 s1 vdd vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u
@@ -32,8 +32,8 @@ Nxn1 sx1 s1 vss vss nmos_rvt l=20n nfin=2 ASEJ=1.84e-15 ADEJ=1.84e-15 PSEJ=0.244
 * BRANCH 2, window ck180 and ck90
 Nlo2 m2 ck90 tail vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
 Nhi2 c2 ck180 m2 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
-Npos2 outn st2 c2 vss nmos_slvt l=20n nfin=24 ASEJ=22.08e-15 ADEJ=22.08e-15 PSEJ=2.928u PDEJ=2.928u
-Nneg2 outp sc2 c2 vss nmos_slvt l=20n nfin=24 ASEJ=22.08e-15 ADEJ=22.08e-15 PSEJ=2.928u PDEJ=2.928u
+Npos2 outn st2 c2 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
+Nneg2 outp sc2 c2 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
 Ntp2 st2 sx2 vdd vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u
 Ntn2 st2 sx2 vss vss nmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u
 Ncp2 sc2 s2 vdd vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u
@@ -43,8 +43,8 @@ Nxn2 sx2 s2 vss vss nmos_rvt l=20n nfin=2 ASEJ=1.84e-15 ADEJ=1.84e-15 PSEJ=0.244
 * BRANCH 3, window ck270 and ck180
 Nlo3 m3 ck180 tail vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
 Nhi3 c3 ck270 m3 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
-Npos3 outn st3 c3 vss nmos_slvt l=20n nfin=24 ASEJ=22.08e-15 ADEJ=22.08e-15 PSEJ=2.928u PDEJ=2.928u
-Nneg3 outp sc3 c3 vss nmos_slvt l=20n nfin=24 ASEJ=22.08e-15 ADEJ=22.08e-15 PSEJ=2.928u PDEJ=2.928u
+Npos3 outn st3 c3 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
+Nneg3 outp sc3 c3 vss nmos_slvt l=20n nfin=40 ASEJ=36.8e-15 ADEJ=36.8e-15 PSEJ=4.88u PDEJ=4.88u
 Ntp3 st3 sx3 vdd vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u
 Ntn3 st3 sx3 vss vss nmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u
 Ncp3 sc3 s3 vdd vdd pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u
