@@ -80,17 +80,32 @@ def edge_deck(env):
     return path
 
 
-def measure_resistance(env):
-    deck = resistance_deck(env)
-    text = run(deck, env["dir"] / "driver_resistance.log")
+def resistances(text, vdd):
+    """Pull-up and pull-down resistance from the pad source's currents with the pad held at vdd/2."""
     currents = {}
     for name in ("pull_up_current", "pull_down_current"):
         found = re.search(rf"^{name} (\S+)", text, re.M)
         if not found:
             raise BenchError(f"{name} missing from the log")
-        currents[name] = abs(float(found.group(1)))
-    half = env["vdd"] / 2
-    return half / currents["pull_up_current"], half / currents["pull_down_current"]
+        currents[name] = float(found.group(1))
+    # the pull-up sources current into the pad source, the pull-down sinks it
+    if currents["pull_up_current"] <= 0 or currents["pull_down_current"] >= 0:
+        raise BenchError("pad currents have the wrong sign for a pull-up and a pull-down")
+    half = vdd / 2
+    return half / currents["pull_up_current"], half / -currents["pull_down_current"]
+
+
+def measure_resistance(env):
+    deck = resistance_deck(env)
+    return resistances(run(deck, env["dir"] / "driver_resistance.log"), env["vdd"])
+
+
+def overshoot(time, wave, vdd, start, stop):
+    """How far the pad goes above vdd and below 0 between start and stop (negative: it stays inside)."""
+    span = (time >= start) & (time <= stop)
+    if span.sum() < 2:
+        raise BenchError("no pad samples for the overshoot")
+    return float(wave[span].max() - vdd), float(-wave[span].min())
 
 
 def edge_times(time, wave, vdd):
@@ -148,6 +163,8 @@ def main():
     before = np.interp(IN_WHILE_OFF - 50e-12, time, raw["v(dq_h)"])
     after = np.interp(IN_WHILE_OFF + 400e-12, time, raw["v(dq_h)"])
 
+    high, low = overshoot(time, raw["v(dq_d)"], vdd, START, OE_FALL_HIGH)
+
     figure("r_up_ohm", r_up)
     figure("r_down_ohm", r_down)
     figure("edge_2080_ps", max(rise, fall) * 1e12)
@@ -155,6 +172,9 @@ def main():
     figure("edge_fall_ps", fall * 1e12)
     figure("release_ns", max(release_high, release_low) * 1e9)
     figure("released_pad_step_mv", abs(after - before) * 1e3)
+    figure("overshoot_high_mv", high * 1e3)
+    figure("overshoot_low_mv", low * 1e3)
+    figure("overshoot_mv", max(high, low) * 1e3)
 
 
 if __name__ == "__main__":

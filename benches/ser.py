@@ -94,6 +94,31 @@ def simulate(env, words):
     return read_raw(env["dir"] / "ser.raw")
 
 
+def window_margin(edges, opens, closes):
+    """Smallest distance of a stream change from its mux windows' edges; negative for a change inside a window."""
+    if not len(edges) or not len(opens) or len(opens) != len(closes) or np.any(closes <= opens):
+        raise BenchError("no stream changes, or windows that do not open before they close")
+    margin = np.inf
+    for edge in edges:
+        inside = (edge > opens) & (edge < closes)
+        if inside.any():
+            i = np.nonzero(inside)[0][0]
+            margin = min(margin, -min(edge - opens[i], closes[i] - edge))
+        else:
+            margin = min(margin, np.min(np.abs(np.concatenate([opens, closes]) - edge)))
+    return float(margin)
+
+
+def window_errors(time, stream, half, edges, opens, closes, want):
+    """Windows whose stream level at the middle is not the wanted bit, or in which the stream changes."""
+    errors = 0
+    for o, c, w in zip(opens, closes, want):
+        got = int(np.interp((o + c) / 2, time, stream) > half)
+        changed = ((edges > o) & (edges < c)).any()
+        errors += int(got != w or changed)
+    return errors
+
+
 def measure(vdd, words, wave):
     half = vdd / 2
     time = wave["time"]
@@ -127,17 +152,8 @@ def measure(vdd, words, wave):
                 closes.append(later[0])
                 want.append(expected[16 * n + 4 * j + k])
         opens, closes = np.array(opens), np.array(closes)
-        for edge in edges:
-            inside = (edge > opens) & (edge < closes)
-            if inside.any():
-                i = np.nonzero(inside)[0][0]
-                margin = min(margin, -min(edge - opens[i], closes[i] - edge))
-            else:
-                margin = min(margin, np.min(np.abs(np.concatenate([opens, closes]) - edge)))
-        for o, c, w in zip(opens, closes, want):
-            got = int(np.interp((o + c) / 2, time, v[f"s{k}"]) > half)
-            changed = ((edges > o) & (edges < c)).any()
-            errors += int(got != w or changed)
+        margin = min(margin, window_margin(edges, opens, closes))
+        errors += window_errors(time, v[f"s{k}"], half, edges, opens, closes, want)
         # retiming clock to q: stream k's last flop is on ck_(k+2)
         clock = rise[(k + 2) % 4]
         for edge in crossings(time, v[f"s{k}"], half, 0, start, None):
