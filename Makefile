@@ -46,3 +46,10 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# CROSSED CORNERS
+# every block bench once at each crossing, recorded in docs/crossed_corners.md; CROSSED_BENCHES picks some
+CROSSED_BENCHES ?=
+.PHONY: crossed
+crossed: setup
+	python3 benches/crossed.py $(CROSSED_BENCHES)
