@@ -87,7 +87,10 @@ def resistances(text, vdd):
         found = re.search(rf"^{name} (\S+)", text, re.M)
         if not found:
             raise BenchError(f"{name} missing from the log")
-        currents[name] = float(found.group(1))
+        try:
+            currents[name] = float(found.group(1))
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {found.group(1)}") from None
     # the pull-up sources current into the pad source, the pull-down sinks it
     if currents["pull_up_current"] <= 0 or currents["pull_down_current"] >= 0:
         raise BenchError("pad currents have the wrong sign for a pull-up and a pull-down")
@@ -180,5 +183,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, OSError, ValueError, KeyError) as error:
         fail(error)

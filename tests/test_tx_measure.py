@@ -260,8 +260,8 @@ def test_driver_resistances_from_the_log():
         driver.resistances("pull_up_current -1.07e-02\npull_down_current 1.04e-02\n", 0.7)
     with pytest.raises(BenchError):
         driver.resistances("pull_up_current 1.07e-02\n", 0.7)
-    with pytest.raises(ValueError):
-        driver.resistances("pull_up_current nan-ish\npull_down_current -1e-2\n", 0.7)
+    with pytest.raises(BenchError):
+        driver.resistances("pull_up_current 1.0x-2\npull_down_current -1e-2\n", 0.7)
 
 
 def test_driver_overshoot_both_rails():
