@@ -23,7 +23,7 @@ PRBS_SEED = 0x2D
 MAX_STEP = 2e-12         # UI widths within 0.004 ps of a 1 ps run
 STREAM_D = (1, 0, 1, 0)   # mux output toggles every UI
 SIGMA_ONE_FIN = 0.020     # delvtrand sigma of a one-fin device, over root fins
-SEEDS = range(1, 1 + int(os.environ.get("HUE_MUX_SEEDS", "30")))
+SEEDS = range(1, 1 + int(os.environ.get("HUE_MUX_SEEDS", "30")))  # fewer for the crossed-corner record
 
 # wake and idle deck
 WAKE_PD_FALL = 2e-9
