@@ -48,13 +48,37 @@ def revision(bench):
     return commit + (" with uncommitted changes" if dirty else "")
 
 
-def run(bench, label, arguments, folder, mux_seeds):
+def run(bench, arguments, folder, mux_seeds):
     command = ["signoff", "sim", CONFIG, bench, *arguments, "-j", "1", "--out", str(folder)]
     environment = os.environ | {"HUE_MUX_SEEDS": str(mux_seeds)}
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
+    folder.parent.mkdir(parents=True, exist_ok=True)
     (folder.parent / f"{folder.name}.out").write_text(done.stdout + done.stderr)
+    (folder.parent / f"{folder.name}.code").write_text(f"{done.returncode}\n")
+    return parse(bench, done.stdout, done.returncode)
+
+
+def kept_revision(bench, folder, current):
+    """The revision a run was made at: kept beside its output, or the current one for a new run."""
+    kept = folder.parent / f"{folder.name}.rev"
+    if current is not None:
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        kept.write_text(current + "\n")
+        return current
+    return kept.read_text().strip() if kept.exists() else "not recorded"
+
+
+def saved(bench, folder):
+    """A run's result from the output that run() kept."""
+    out, code = folder.parent / f"{folder.name}.out", folder.parent / f"{folder.name}.code"
+    if not out.exists():
+        return {}, [], f"no saved run {out.name}"
+    return parse(bench, out.read_text(), int(code.read_text()) if code.exists() else None)
+
+
+def parse(bench, stdout, returncode):
     figures, rows, failure = {}, [], None
-    for line in done.stdout.splitlines():
+    for line in stdout.splitlines():
         if line.startswith(f"{bench} ") and ": " in line and not line.startswith("row "):
             text = line.split(": ", 1)[1]
             pairs = re.findall(r"(\w+)=([-+0-9.eE]+|none)(?:,|$)", text)
@@ -66,8 +90,8 @@ def run(bench, label, arguments, folder, mux_seeds):
         if found:
             rows.append(found.groups())
     # signoff sim exits 1 when a row is missed, which this record shows; other codes are failures
-    if done.returncode not in (0, 1) and failure is None:
-        failure = f"signoff sim exited with {done.returncode}"
+    if returncode not in (0, 1, None) and failure is None:
+        failure = f"signoff sim exited with {returncode}"
     if not figures and failure is None:
         failure = "no figures printed"
     return figures, rows, failure
@@ -84,13 +108,14 @@ def table(results, revisions, seeds, corners):
         "range. A row is judged at the crossing by signoff against the specification's limit, including",
         "rows that the locked file sets at another corner alone. These runs are a record and gate nothing.",
         "",
-        f"The mux bench ran {seeds} mismatch seeds at its slow crossings, so its seed row is missed there by",
-        "that choice and its UI spread is the mean + 3 sigma of those seeds.",
+        f"The mux bench runs its mismatch seeds at slow crossings only, {seeds} of them here, so its seed row is",
+        "missed there by that choice and its UI spread is the mean + 3 sigma of those seeds. At the other",
+        "crossings both mux rows are not measured, by design of the bench.",
         "",
         "| bench | revision |",
         "|---|---|",
     ]
-    lines += [f"| {bench} | {revisions[bench]} |" for bench in revisions]
+    lines += [f"| {bench} | {', '.join(revisions[bench])} |" for bench in revisions]
     lines += ["", "## Rows", "", "| bench | crossing | row | row set at | status | figure |", "|---|---|---|---|---|---|"]
     for (bench, label), (figures, rows, failure) in results.items():
         if failure:
@@ -110,16 +135,24 @@ def main():
     parser.add_argument("--mux-seeds", type=int, default=10)
     parser.add_argument("--doc", type=Path, default=ROOT / "docs" / "crossed_corners.md")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "crossed")
+    parser.add_argument("--saved", action="store_true", help="write the table from the runs kept in --build, running nothing")
     args = parser.parse_args()
     if unknown := [bench for bench in args.benches if bench not in BENCHES]:
         sys.exit(f"crossed: no bench {', '.join(unknown)}")
 
-    revisions = {bench: revision(bench) for bench in args.benches}
-    results, failed = {}, 0
+    revisions, results, failed = {}, {}, 0
     for bench in args.benches:
         for label, arguments in CROSSINGS:
             folder = args.build / f"{bench}_{re.sub(r'[^a-z0-9]+', '_', label.lower()).strip('_')}"
-            results[(bench, label)] = run(bench, label, arguments, folder, args.mux_seeds)
+            if args.saved:
+                results[(bench, label)] = saved(bench, folder)
+                made_at = kept_revision(bench, folder, None)
+            else:
+                made_at = kept_revision(bench, folder, revision(bench))
+                results[(bench, label)] = run(bench, arguments, folder, args.mux_seeds)
+            revisions.setdefault(bench, [])
+            if made_at not in revisions[bench]:
+                revisions[bench].append(made_at)
             failure = results[(bench, label)][2]
             failed += failure is not None
             print(f"{bench} at {label}: {failure or 'ran'}", flush=True)
