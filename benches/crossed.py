@@ -40,7 +40,7 @@ def row_corners():
 
 
 def revision(bench):
-    paths = SOURCES[bench]
+    paths = SOURCES[bench] + ["benches/lib", "benches/timed.py"]
     commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     if not commit:
