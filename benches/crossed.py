@@ -128,7 +128,7 @@ def table(results, revisions, seeds, corners):
         for name, status, detail in rows:
             if status == "not measured":
                 detail = "the bench printed no figure for this row here"
-            lines.append(f"| {bench} | {label} | {name} | {corners.get(name, 'unknown')} | {status} | {detail} |")
+            lines.append(f"| {bench} | {label} | {name} | {corners.get(name, 'not in this configuration')} | {status} | {detail} |")
     lines += ["", "## Printed figures", "", "| bench | crossing | figures |", "|---|---|---|"]
     for (bench, label), (figures, rows, failure) in results.items():
         text = ", ".join(f"{name} {value}" for name, value in figures.items() if name != "cpu_s") or "none"

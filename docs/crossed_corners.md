@@ -25,8 +25,9 @@ crossings both mux rows are not measured, by design of the bench.
 | driver | 454a9a8 |
 | mux | 1fee700 |
 | ser | 5a97668 |
+| slicer | 778dcd8 (main at 331c468) |
 
-Not run for this record: slicer, dline.
+Not run for this record: dline.
 
 ## Rows
 
@@ -80,6 +81,36 @@ Not run for this record: slicer, dline.
 | ser | tt, -10 C | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at tt temp=-10.0 |
 | ser | tt, 105 C | ser_window | ss, ff | met on the schematic | 145.4 ps (at least 90) at tt temp=105.0 |
 | ser | tt, 105 C | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at tt temp=105.0 |
+| slicer | ss, -10 C | slicer_resolve | ss | met on the schematic | 55.9 ps (at most 60) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_step | not in this configuration | met on the schematic | 4.474 mV (at most 5) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_monotonic | not in this configuration | met on the schematic | 4.368 mV (at least 0) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_rout | not in this configuration | met on the schematic | 2770 ohm (at most 3000) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_settle | not in this configuration | met on the schematic | 6.653 ns (at most 10) at ss temp=-10.0 |
+| slicer | ff, 105 C, 0.665 V | slicer_resolve | ss | met on the schematic | 35.97 ps (at most 60) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_step | not in this configuration | met on the schematic | 4.375 mV (at most 5) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_monotonic | not in this configuration | met on the schematic | 4.373 mV (at least 0) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_rout | not in this configuration | met on the schematic | 1637 ohm (at most 3000) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_settle | not in this configuration | met on the schematic | 2.996 ns (at most 10) at ff temp=105.0 vdd=0.665 |
+| slicer | ss, kres 0.8, kcap 0.8 | slicer_resolve | ss | met on the schematic | 53.1 ps (at most 60) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_step | not in this configuration | met on the schematic | 4.167 mV (at most 5) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_monotonic | not in this configuration | met on the schematic | 4.153 mV (at least 0) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_rout | not in this configuration | met on the schematic | 2382 ohm (at most 3000) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_settle | not in this configuration | met on the schematic | 4.135 ns (at most 10) at ss kcap=0.8 kres=0.8 |
+| slicer | ff, kres 1.2, kcap 1.2 | slicer_resolve | ss | met on the schematic | 31.46 ps (at most 60) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_step | not in this configuration | missed on the schematic | 5.032 mV (at most 5) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_monotonic | not in this configuration | met on the schematic | 5.018 mV (at least 0) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_rout | not in this configuration | met on the schematic | 1643 ohm (at most 3000) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_settle | not in this configuration | met on the schematic | 4.476 ns (at most 10) at ff kcap=1.2 kres=1.2 |
+| slicer | tt, -10 C | slicer_resolve | ss | met on the schematic | 40.05 ps (at most 60) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_step | not in this configuration | met on the schematic | 4.689 mV (at most 5) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_monotonic | not in this configuration | met on the schematic | 4.676 mV (at least 0) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_rout | not in this configuration | met on the schematic | 1910 ohm (at most 3000) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_settle | not in this configuration | met on the schematic | 4.174 ns (at most 10) at tt temp=-10.0 |
+| slicer | tt, 105 C | slicer_resolve | ss | met on the schematic | 40.84 ps (at most 60) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_step | not in this configuration | met on the schematic | 4.625 mV (at most 5) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_monotonic | not in this configuration | met on the schematic | 4.611 mV (at least 0) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_rout | not in this configuration | met on the schematic | 1930 ohm (at most 3000) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_settle | not in this configuration | met on the schematic | 4.275 ns (at most 10) at tt temp=105.0 |
 
 ## Printed figures
 
@@ -103,3 +134,9 @@ Not run for this record: slicer, dline.
 | ser | ff, kres 1.2, kcap 1.2 | window_margin_ps 140.9, bit_errors 0, clk_q_ps 18.46, ld_setup_ps 803.2, ld_width_ps 502.6, bits 64 |
 | ser | tt, -10 C | window_margin_ps 144.8, bit_errors 0, clk_q_ps 23.28, ld_setup_ps 815.1, ld_width_ps 503.2, bits 64 |
 | ser | tt, 105 C | window_margin_ps 145.4, bit_errors 0, clk_q_ps 24.37, ld_setup_ps 820.8, ld_width_ps 503, bits 64 |
+| slicer | ss, -10 C | t_resolve_ps 55.9, t_resolve_rise_ps 42.89, t_resolve_fall_ps 55.9, aperture_ps 15.03, aperture_rise_ps 14.48, aperture_fall_ps 15.59, rck_edge_ps 35.91, q_hold_droop_mv 5.48, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 6.857, offset_seeds_rms_mv 9.355, kickback_mv 0.3617, vref_min_v 0.1933, vref_max_v 0.4716, vref_step_max_mv 4.474, vref_step_min_mv 4.368, vref_code 32, vref_settle_ns 6.653, vref_rout_ohm 2770 |
+| slicer | ff, 105 C, 0.665 V | t_resolve_ps 35.97, t_resolve_rise_ps 27.97, t_resolve_fall_ps 35.97, aperture_ps 9.351, aperture_rise_ps 7.147, aperture_fall_ps 11.55, rck_edge_ps 25.98, q_hold_droop_mv 7.296, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 9.143, offset_seed3_mv 18.29, offset_seed4_mv 4.571, offset_seeds_rms_mv 10.47, kickback_mv 0.6006, vref_min_v 0.1914, vref_max_v 0.467, vref_step_max_mv 4.375, vref_step_min_mv 4.373, vref_code 32, vref_settle_ns 2.996, vref_rout_ohm 1637 |
+| slicer | ss, kres 0.8, kcap 0.8 | t_resolve_ps 53.1, t_resolve_rise_ps 41.37, t_resolve_fall_ps 53.1, aperture_ps 13.6, aperture_rise_ps 11.43, aperture_fall_ps 15.78, rck_edge_ps 36.34, q_hold_droop_mv 6.23, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 18.29, offset_seed4_mv 6.857, offset_seeds_rms_mv 10.35, kickback_mv 0.5063, vref_min_v 0.1821, vref_max_v 0.4441, vref_step_max_mv 4.167, vref_step_min_mv 4.153, vref_code 36, vref_settle_ns 4.135, vref_rout_ohm 2382 |
+| slicer | ff, kres 1.2, kcap 1.2 | t_resolve_ps 31.46, t_resolve_rise_ps 24.34, t_resolve_fall_ps 31.46, aperture_ps 8.635, aperture_rise_ps 7.091, aperture_fall_ps 10.18, rck_edge_ps 24.03, q_hold_droop_mv 7.599, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 4.571, offset_seeds_rms_mv 8.999, kickback_mv 0.4779, vref_min_v 0.2199, vref_max_v 0.5364, vref_step_max_mv 5.032, vref_step_min_mv 5.018, vref_code 29, vref_settle_ns 4.476, vref_rout_ohm 1643 |
+| slicer | tt, -10 C | t_resolve_ps 40.05, t_resolve_rise_ps 30.84, t_resolve_fall_ps 40.05, aperture_ps 10.77, aperture_rise_ps 8.661, aperture_fall_ps 12.88, rck_edge_ps 26.76, q_hold_droop_mv 6.615, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 6.857, offset_seeds_rms_mv 9.355, kickback_mv 0.4752, vref_min_v 0.2049, vref_max_v 0.4999, vref_step_max_mv 4.689, vref_step_min_mv 4.676, vref_code 31, vref_settle_ns 4.174, vref_rout_ohm 1910 |
+| slicer | tt, 105 C | t_resolve_ps 40.84, t_resolve_rise_ps 32.07, t_resolve_fall_ps 40.84, aperture_ps 10.77, aperture_rise_ps 8.643, aperture_fall_ps 12.9, rck_edge_ps 31.84, q_hold_droop_mv 6.983, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 18.29, offset_seed4_mv 4.571, offset_seeds_rms_mv 10.03, kickback_mv 0.4722, vref_min_v 0.2021, vref_max_v 0.493, vref_step_max_mv 4.625, vref_step_min_mv 4.611, vref_code 32, vref_settle_ns 4.275, vref_rout_ohm 1930 |
