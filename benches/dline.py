@@ -158,6 +158,14 @@ def worst_step(delays):
     return found
 
 
+def quadrature_extreme(delays):
+    """rck90's delay less rck0's, the code where it is largest in size, signed."""
+    skew = np.asarray(delays[90], dtype=float) - np.asarray(delays[0], dtype=float)
+    if skew.size == 0 or not np.all(np.isfinite(skew)):
+        raise BenchError("no quadrature figure")
+    return float(skew[int(np.argmax(np.abs(skew)))])
+
+
 def code_range(delays):
     """Smallest first-to-last delay over the phases."""
     spans = [float(d[-1] - d[0]) for d in delays.values()]
@@ -405,6 +413,7 @@ def main():
     figure("first_edge_ps", max(cal["first_edge"], key=abs) / PS)
     figure("sweep_settle_ps", settle / PS)
     figure("div2_phase_err_ps", cal["phase"] / PS)
+    figure("rck90_skew_ps", quadrature_extreme(delays) / PS)
     figure("duty_err_ps", cal["duty"] / PS)
     figure("park_ps", gap / PS)
     figure("tap_ps", float(np.mean(np.diff(cal["taps"]))) / PS)

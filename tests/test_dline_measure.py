@@ -57,6 +57,15 @@ def test_garbled_delays_fail():
         dline.code_range({0: np.array([1.0, np.inf])})
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_quadrature_extreme_keeps_its_sign(sign):
+    rck0 = np.array([300, 310, 320]) * PS
+    rck90 = rck0 + sign * np.array([1, -3, 2]) * PS
+    assert dline.quadrature_extreme({0: rck0, 90: rck90}) == pytest.approx(-3 * sign * PS)
+    with pytest.raises(BenchError):
+        dline.quadrature_extreme({0: rck0, 90: np.array([1.0, np.nan, 2.0])})
+
+
 def test_range_is_the_smaller_phase_span():
     delays = {0: np.array([300, 450]) * PS, 90: np.array([302, 440]) * PS}
     assert dline.code_range(delays) == pytest.approx(138 * PS)
