@@ -5,7 +5,7 @@ CONFIG := signoff/hue_strobe.toml
 CORNER ?= tt
 SIM := build/signoff/hue_strobe.sim
 
-.PHONY: setup lane blocks rtl unit test plots clean
+.PHONY: setup lane quiet-eye blocks rtl unit test plots clean
 
 setup: $(VENV)/.installed
 
@@ -17,6 +17,17 @@ $(VENV)/.installed: requirements.txt
 # the lane at one corner, printing its figures
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the write eye with quiet neighbours at ss, beside the lane's eye with aggressors; kept out of CI for
+# its cost and recorded in results/, failures too
+QUIET := results/quiet_eye_ss.txt
+quiet-eye: setup
+	@mkdir -p build results
+	LANE_DECKS=quiet signoff sim $(CONFIG) lane --corner ss -j 2 > build/quiet_eye.log 2>&1; status=$$?; \
+	{ echo "# written by make quiet-eye: benches/lane.py with LANE_DECKS=quiet, signoff sim at ss, schematic"; \
+	  echo "# run of $$(date -u +%Y-%m-%dT%H:%MZ), exit status $$status"; \
+	  grep -E "^lane ss:|failed" build/quiet_eye.log || echo "no figures printed"; } > $(QUIET); \
+	cat $(QUIET); exit $$status
 
 blocks: setup
 	for bench in ser mux dline slicer driver channel; do \

@@ -2,6 +2,7 @@
 import argparse
 import concurrent.futures
 import math
+import os
 import re
 import subprocess
 import sys
@@ -20,14 +21,17 @@ QUARTER = 4 * UI
 PHASE0 = 250e-12          # ck0's first rise, 50 % point
 CLOCK_EDGE = 25e-12
 DRAM_EDGE = 5e-12         # dram_io shapes its own 30 ps edges from a fast data ramp
-BURST_WORDS = 9           # 144 bits: a PRBS7 period plus the 17 bits that the rate needs
+BURST_WORDS = 16          # 256 bits: two PRBS7 periods a direction
 STROBE_PRE = 4            # write and read toggling preamble, strobe cycles
 READ_POST = 16            # read postamble, strobe cycles: two rck/4 words to move the last word
-TMAX = 5e-12              # largest time step: 0.8 ps from a 1 ps run on the pad crossings
-APERTURE = 5e-12          # StrongARM sampling point after its clock's 50 % crossing
-WRITE_SEEDS = (0x35, 0x5A)     # ten transitions each in the first 17 bits, for the rate
-READ_SEEDS = (0x7F, 0x11)
+TMAX = 5e-12              # largest time step of the lane decks: 0.8 ps from a 1 ps run on the pad crossings
+TMAX_SHORT = 3e-12        # largest time step of the characterisation decks
+APERTURE = 5e-12          # StrongARM sampling point after its clock's 50 % crossing, until the model measures it
+WRITE_SEED = 0x35
+READ_SEED = 0x11
 TRAFFIC_SEED = 0x4C
+TRAFFIC_BITS = 24         # opposite-direction traffic ahead of each burst, at least 16 UI
+READ_START = 3.5e-9       # the Vref DAC settles from the supply ramp before the read burst
 
 # ser16to4 timing: ld_sync_n rises between ck0 rises; the registers load on the LOAD_RISE-th
 # ck0 rise after it, and every fourth rise from then on.
@@ -73,15 +77,14 @@ class Source:
 class Plan:
     """Everything that the bench drives, in time order, and what it compares."""
 
-    def __init__(self, tx_delay, aggressors=True):
-        self.tx_delay, self.aggressors = tx_delay, aggressors
+    def __init__(self, tx_delay, aggressor_lead=0.0, aggressors=True):
+        self.tx_delay, self.aggressor_lead, self.aggressors = tx_delay, aggressor_lead, aggressors
         self.dq_words, self.strobe_words = {}, {}
         self.wave = {name: Source(name) for name in (
             "oe", "ren", "rst", "dq_d", "den", "rt_d", "rc_d", "ag_h", "agen_h", "ag_d", "agen_d")}
-        self.wave["rst"].level = 1.0
-        self.wave["rst"].points = [(0.0, 1.0)]
-        self.wave["rc_d"].level = 1.0
-        self.wave["rc_d"].points = [(0.0, 1.0)]
+        for name in ("rst", "rc_d"):
+            self.wave[name] = Source(name, 1.0)
+        self.wave["txin"] = Source("txin", 1.0)      # read deck: inverter input, high for a low pad
         self.writes, self.reads, self.end = [], [], 0.0
 
     def pad_time(self, slot):
@@ -90,7 +93,18 @@ class Plan:
     def first_slot(self, time):
         return max(0, math.ceil((time - self.pad_time(0)) / WORD - 1e-9))
 
-    def host_write(self, time, seed, words, compare):
+    def strobe_edges(self, first, last):
+        """Host-pad times of the WDQS stream's transitions over slots first..last."""
+        stream = [(words_to_bits([self.strobe_words.get(slot, 0)]), self.pad_time(slot)) for slot in range(first, last + 1)]
+        edges, level = [], 0
+        for bits, start in stream:
+            for index, bit in enumerate(bits):
+                if bit != level:
+                    edges.append(start + index * UI)
+                    level = bit
+        return np.array(edges)
+
+    def host_write(self, time, seed, words):
         """oe at time, then a preamble slot, the data words, a postamble slot; returns when the host lets go."""
         oe_on = time
         slot = self.first_slot(oe_on + 0.5e-9 - WORD / 2)
@@ -105,31 +119,32 @@ class Plan:
         self.strobe_words[post] = POSTAMBLE_WORD
         start = self.pad_time(slot + 1)
         self.wave["agen_h"].step(start - 4 * UI, 1, 20e-12)
+        agg_bits = aggressor(data)
         if self.aggressors:
-            self.wave["ag_h"].bits(start, aggressor(data), 1, DRAM_EDGE)
-            self.wave["ag_h"].step(start + len(data) * UI, 0, DRAM_EDGE)
+            self.wave["ag_h"].bits(start + self.aggressor_lead, agg_bits, 1, DRAM_EDGE)
+            self.wave["ag_h"].step(start + self.aggressor_lead + len(data) * UI, 0, DRAM_EDGE)
         oe_off = self.pad_time(post) + 8 * UI + 2 * UI
         self.wave["oe"].step(oe_off, 0, 20e-12)
         self.wave["agen_h"].step(oe_off, 0, 20e-12)
-        if compare:
-            self.writes.append({"seed": seed, "bits": data, "start": start, "oe": (oe_on, oe_off),
-                                "edges": 2 * STROBE_PRE + len(data) + 2 * STROBE_PRE})
+        self.writes.append({"seed": seed, "bits": data, "aggressor_bits": agg_bits, "start": start, "oe": (oe_on, oe_off),
+                            "strobe": self.strobe_edges(slot, post)})
         return oe_off + 1.0e-9
 
     def host_traffic(self, time):
-        """Write traffic ahead of a read burst: two words of DQ, four strobe cycles of preamble and postamble."""
-        slot = self.first_slot(time + 0.25e-9)
+        """Write traffic ahead of a read burst, from tx_driver alone: the bench inverter's input carries the
+        complement of the bits."""
+        bits = prbs7(TRAFFIC_SEED, TRAFFIC_BITS)
         self.wave["oe"].step(time, 1, 20e-12)
-        data = bits_to_words(prbs7(TRAFFIC_SEED, 32))
-        self.dq_words[slot], self.dq_words[slot + 1] = data
-        self.strobe_words[slot], self.strobe_words[slot + 1] = PREAMBLE_WORD, POSTAMBLE_WORD
-        oe_off = self.pad_time(slot + 1) + 10 * UI
+        first = time + 0.5e-9
+        self.wave["txin"].bits(first, 1 - bits, 1, 25e-12)
+        self.wave["txin"].step(first + len(bits) * UI, 1, 25e-12)
+        oe_off = first + (len(bits) + 2) * UI
         self.wave["oe"].step(oe_off, 0, 20e-12)
         return oe_off + 1.0e-9
 
     def dram_traffic(self, time):
-        """Read traffic ahead of a write burst: DQ and RDQS for 16 UI with a short preamble and postamble."""
-        bits = prbs7(TRAFFIC_SEED, 16)
+        """Read traffic ahead of a write burst: DQ and RDQS with a short preamble and postamble."""
+        bits = prbs7(TRAFFIC_SEED, TRAFFIC_BITS)
         self.wave["den"].step(time, 1, 20e-12)
         self.wave["agen_d"].step(time, 1, 20e-12)
         first = time + 2 * UI + 2 * STROBE_PRE * UI
@@ -160,39 +175,37 @@ class Plan:
         self.strobe(first - 2 * STROBE_PRE * UI, 2 * STROBE_PRE + len(data) + 2 * READ_POST)
         self.wave["dq_d"].bits(first, data, 1, DRAM_EDGE)
         self.wave["dq_d"].step(first + len(data) * UI, 0, DRAM_EDGE)
+        agg_bits = aggressor(data)
         if self.aggressors:
-            self.wave["ag_d"].bits(first, aggressor(data), 1, DRAM_EDGE)
+            self.wave["ag_d"].bits(first, agg_bits, 1, DRAM_EDGE)
             self.wave["ag_d"].step(first + len(data) * UI, 0, DRAM_EDGE)
         parked = first + (len(data) + 2 * READ_POST) * UI
         self.wave["rst"].step(parked + 0.25e-9, 1, 20e-12)
         self.wave["ren"].step(parked + 0.25e-9, 0, 20e-12)
         self.wave["den"].step(parked + 0.5e-9, 0, 20e-12)
         self.wave["agen_d"].step(parked + 0.5e-9, 0, 20e-12)
-        self.reads.append({"seed": seed, "bits": data, "start": first, "release": release, "parked": parked,
-                           "window": (time, parked + 0.5e-9)})
+        self.reads.append({"seed": seed, "bits": data, "aggressor_bits": agg_bits, "start": first, "release": release,
+                           "parked": parked, "window": (time, parked + 0.5e-9)})
         return parked + 1.0e-9
 
     def slots(self):
         return max([*self.dq_words, *self.strobe_words], default=0) + 2
 
 
-def write_plan(tx_delay, start=1.0e-9, aggressors=True):
-    plan = Plan(tx_delay, aggressors)
-    time = plan.dram_traffic(start)
-    time = plan.host_write(time, WRITE_SEEDS[0], BURST_WORDS, True)
-    time = plan.dram_traffic(time)
-    time = plan.host_write(time, WRITE_SEEDS[1], BURST_WORDS, True)
-    plan.end = time
+def write_plan(tx_delay, aggressor_lead, aggressors=True, start=1.0e-9):
+    """Read traffic, the turnaround, then one write burst."""
+    plan = Plan(tx_delay, aggressor_lead, aggressors)
+    plan.quiet_until = plan.dram_traffic(start)
+    plan.end = plan.host_write(plan.quiet_until, WRITE_SEED, BURST_WORDS)
     return plan
 
 
-def read_plan(tx_delay, start=1.0e-9):
-    plan = Plan(tx_delay)
+def read_plan(start=READ_START):
+    """Write traffic from tx_driver, the turnaround, then one read burst."""
+    plan = Plan(0.0)
+    plan.traffic_start = start
     time = plan.host_traffic(start)
-    time = plan.dram_read(time, READ_SEEDS[0], BURST_WORDS)
-    time = plan.host_traffic(time)
-    time = plan.dram_read(time, READ_SEEDS[1], BURST_WORDS)
-    plan.end = time
+    plan.end = plan.dram_read(time, READ_SEED, BURST_WORDS)
     return plan
 
 
@@ -227,7 +240,6 @@ def tx_block(plan, standin, vdd):
         sync.step(SYNC_TIME, 1, 25e-12)
         return (clock_sources() + word_sources("d", plan.dq_words, slots, vdd) + word_sources("e", plan.strobe_words, slots, vdd, range(4), 4)
                 + sync.spice("ld_sync_n", 200, vdd)
-                + "vpd pd 0 0\n"
                 + "xtx " + " ".join(f"d{bit}" for bit in range(16)) + " e0 e1 e2 e3"
                 + " ld_sync_n ck0 ck90 ck180 ck270 pd oe dq_h wt_h wc_h vdd_dq vdd_st 0 lane_tx\n")
     # Behavioural stand-in: the serial streams that the transmitter should send, from ideal drivers.
@@ -241,12 +253,25 @@ def tx_block(plan, standin, vdd):
             + "xsdq sdq oe dq_h vdd_dq dram_io\nxswt swt oe wt_h vdd_st dram_io\nxswc swc oe wc_h vdd_st dram_io\n")
 
 
+def tx_turnaround():
+    """The read deck's transmitter: tx_driver alone, fed from the bench through an inverter sized as
+    cml2cmos's output stage, for the write traffic and the release ahead of the read burst."""
+    return ("* TRANSMITTER FOR THE TURNAROUND\n"
+            "Nbp txd txin vdd_dq vdd_dq pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u\n"
+            "Nbn txd txin 0 0 nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u\n"
+            "ctxd txd 0 {0.15f*kcap*kwire}\n"
+            "xdrvd txd oe dq_h vdd_dq 0 tx_driver\n")
+
+
 def rx_loads(codes):
-    """The receiver as the write deck needs it: the slicers' inputs on the host pad with their clocks
-    held low, and the Vref DAC. The strobe path sits in reset during writes and is left out."""
-    text = "".join(f"vv{bit} v{bit} 0 {{{(codes['vref'] >> bit) & 1}*vdd}}\n" for bit in range(6))
+    """The receiver as the write deck needs it: the Vref DAC and the slicers' inputs on the host pad, their
+    clocks at the levels that div2 holds in reset (rck0 and rck90 low, rck180 and rck270 high)."""
+    text = "* RECEIVER AS THE PAD'S LOAD\n"
+    text += "".join(f"vv{bit} v{bit} 0 {{{(codes['vref'] >> bit) & 1}*vdd}}\n" for bit in range(6))
     text += "xvref v0 v1 v2 v3 v4 v5 pd vref vdd_rx 0 vref_dac\n"
-    text += "".join(f"xsa{k} dq_h vref 0 sp{k} sn{k} vdd_rx 0 strongarm\n" for k in range(4))
+    clocks = ["0", "0", "vdd_rx", "vdd_rx"]
+    text += "".join(f"xsa{k} dq_h vref {clocks[k]} sp{k} sn{k} vdd_rx 0 strongarm\n" for k in range(4))
+    text += "".join(f"xsr{k} sn{k} sp{k} q{k} qb{k} vdd_rx 0 sr_latch\n" for k in range(4))
     return text
 
 
@@ -262,17 +287,26 @@ def rx_block(codes, standin):
     return text
 
 
-
-def lane_deck(env, plan, codes, standin, title, with_tx=True, with_rx=True, control=None):
+def lane_deck(env, plan, codes, standin, title, kind, control=None, tmax=TMAX):
+    """kind: "write" (whole transmitter, receiver as the pad's load), "read" (whole receiver, tx_driver alone
+    for the turnaround), "tx" (transmitter alone) or "rx" (receiver alone)."""
     parts = [preamble(title, env)]
-    parents = CELL_PARENTS if not standin else ["benches/standin/lane_rx.spice"]
+    parents = {"write": ["cells/tx/ser16to4.spice", "cells/tx/ser_strobe.spice", "cells/lane/lane_tx.spice"],
+               "tx": ["cells/tx/ser16to4.spice", "cells/tx/ser_strobe.spice", "cells/lane/lane_tx.spice"],
+               "read": ["cells/rx/dline.spice", "cells/lane/lane_rx.spice"],
+               "rx": ["cells/rx/dline.spice", "cells/lane/lane_rx.spice"]}[kind]
+    if standin:
+        parents = [] if kind in ("write", "tx") else ["benches/standin/lane_rx.spice"]
     parts += [f".include {ROOT / path}\n" for path in CHANNEL + parents]
-    parts.append("vdq vdd_dq 0 {vdd}\nvst vdd_st 0 {vdd}\nvrs vdd_rs 0 {vdd}\nvrx vdd_rx 0 {vdd}\nvbench vddb 0 {vdd}\n")
-    if with_tx:
+    parts.append("vdq vdd_dq 0 {vdd}\nvst vdd_st 0 {vdd}\nvrs vdd_rs 0 {vdd}\nvrx vdd_rx 0 {vdd}\nvbench vddb 0 {vdd}\n"
+                 "vpd pd 0 0\n")
+    if kind in ("write", "tx"):
         parts.append(tx_block(plan, standin, env["vdd"]))
-    if with_rx == "loads" and not standin:
+    if kind == "read":
+        parts.append(tx_turnaround() + plan.wave["txin"].spice("txin", 100, env["vdd"]))
+    if kind == "write" and not standin:
         parts.append(rx_loads(codes))
-    elif with_rx:
+    if kind in ("read", "rx"):
         parts.append(rx_block(codes, standin))
     waves = plan.wave
     for name in ("oe", "ren", "rst"):
@@ -287,14 +321,17 @@ def lane_deck(env, plan, codes, standin, title, with_tx=True, with_rx=True, cont
         "xag1d ag_d_b agen_d_b ag_dn1 vddb dram_io\nxag2d ag_d_b agen_d_b ag_dn2 vddb dram_io\n"
         "xag1h ag_h_b agen_h_b ag_hn1 vddb dram_io\nxag2h ag_h_b agen_h_b ag_hn2 vddb dram_io\n"
         "vwt_d_b wt_d_b 0 0\nvwc_d_b wc_d_b 0 {vdd}\n")
-    saves = ["v(dq_h)", "v(dq_d)", "v(wt_d)", "v(wc_d)", "v(wt_h)", "v(wc_h)", "v(rt_h)", "v(rc_h)", "v(rst)", "v(oe)",
-             "i(vdq)", "i(vst)", "i(vrs)", "i(vrx)"]
-    if with_rx is True:
-        saves += [*(f"v(q{k})" for k in range(4)), *(f"v(rck{k * 90})" for k in range(4))]
+    saves = ["v(dq_h)", "v(dq_d)", "v(rst)", "v(oe)", "i(vdq)", "i(vst)", "i(vrs)", "i(vrx)"]
+    if kind in ("write", "tx"):
+        saves += ["v(wt_d)", "v(wc_d)", "v(wt_h)", "v(wc_h)"]
+        if not standin:
+            saves += [f"v(ck{k * 90})" for k in range(4)] + [f"i(vck{k * 90})" for k in range(4)]
+    if kind in ("read", "rx"):
+        saves += ["v(rt_h)", "v(rc_h)", "v(vref)", *(f"v(q{k})" for k in range(4)), *(f"v(rck{k * 90})" for k in range(4))]
     control = control or ["run", "write lane.raw"]
     # The dynamic TSPC nodes give no operating point, so the run starts from zero and settles
     # (supplies, bias, Vref and ld_sync_n) well before the first compared bit.
-    parts.append(f".tran 1p {plan.end * 1e12:.0f}p 0 {TMAX * 1e12:g}p uic\n.save {' '.join(saves)}\n"
+    parts.append(f".tran 1p {plan.end * 1e12:.0f}p 0 {tmax * 1e12:g}p uic\n.save {' '.join(saves)}\n"
                  ".control\nset filetype=binary\n" + "\n".join(control) + "\n.endc\n.end\n")
     return "".join(parts)
 
@@ -320,7 +357,7 @@ def tx_characterise(env, folder, standin):
         plan.strobe_words[slot] = STROBE_WORD
     plan.end = plan.pad_time(3) + 0.3e-9
     folder.mkdir(parents=True, exist_ok=True)
-    deck = lane_deck(env, plan, {}, False, "lane transmitter delay", with_rx=False)
+    deck = lane_deck(env, plan, {}, False, "lane transmitter delay", "tx", tmax=TMAX_SHORT)
     (folder / "deck.sp").write_text(deck)
     run(folder / "deck.sp", folder / "run.log")
     wave = finished(folder / "lane.raw", plan.end)
@@ -344,13 +381,13 @@ def rx_characterise(env, folder, standin):
         return [(0, 80e-12), (191, 300e-12)]
     folder.mkdir(parents=True, exist_ok=True)
     plan = Plan(0.0)
-    plan.dram_read(0.3e-9, READ_SEEDS[0], 1)
+    plan.dram_read(0.3e-9, READ_SEED, 1)
     plan.end = plan.reads[0]["start"] + 20 * UI
     control = []
     for code in STROBE_GRID:
         control += [f"alter vc{bit} dc = {((code >> bit) & 1) * env['vdd']}" for bit in range(8)]
         control += ["run", f"write code{code}.raw", "destroy all"]
-    deck = lane_deck(env, plan, {"dly": 0, "vref": 32}, False, "lane strobe path delay", with_tx=False, control=control)
+    deck = lane_deck(env, plan, {"dly": 0, "vref": 32}, False, "lane strobe path delay", "rx", control=control, tmax=TMAX_SHORT)
     (folder / "deck.sp").write_text(deck)
     run(folder / "deck.sp", folder / "run.log")
     table = []
@@ -384,6 +421,75 @@ def choose_delay(table):
     if target > delays[-1]:
         raise BenchError(f"the strobe path cannot reach {target * 1e12:.1f} ps")
     return int(round(float(np.interp(target, delays, codes)))), cycles, target
+
+
+# WRITE AGGRESSORS AT THEIR WORST
+
+SWEEP_STEPS = 16          # aggressor offsets a UI apart in the channel-only sweep
+
+
+def driver_resistance(env, folder):
+    """tx_driver's pull-up and pull-down at the corner, from the driver bench's own deck."""
+    import driver
+    folder.mkdir(parents=True, exist_ok=True)
+    return driver.measure_resistance({**env, "dir": folder})
+
+
+def sweep_deck(env, bits, offset, rout, end):
+    """The channel alone: the victim from a bench driver of the corner's tx_driver resistance, the two
+    write aggressors from 40 ohm bench drivers offset by offset, the DRAM end as in the lane."""
+    start = 1.0e-9
+    victim, agg = Source("vic"), Source("agg")
+    victim.bits(start, bits, 1, DRAM_EDGE)
+    agg.bits(start + offset, aggressor(bits), 1, DRAM_EDGE)
+    parts = [f"write aggressor sweep, channel alone, offset {offset * 1e12:.2f} ps\n", f".param vdd={env['vdd']}\n"]
+    parts += [f".include {ROOT / path}\n" for path in CHANNEL]
+    parts += ["vbench vddb 0 {vdd}\n", victim.spice("vic", 1, env["vdd"]), agg.spice("agg", 1, env["vdd"]),
+              f"xvic vic vddb dq_h vddb dram_io rout={rout:.3f}\n",
+              "xch dq_h ag_hn1 ag_hn2 wt_h wc_h rt_h rc_h dq_d ag_dn1 ag_dn2 wt_d wc_d rt_d rc_d interposer\n",
+              "xdram 0 0 dq_d vddb dram_io\nxrdqst 0 0 rt_d vddb dram_io\nxrdqsc 0 0 rc_d vddb dram_io\n"
+              "xwdqst 0 0 wt_d vddb dram_io\nxwdqsc 0 0 wc_d vddb dram_io\n"
+              "xag1d 0 0 ag_dn1 vddb dram_io\nxag2d 0 0 ag_dn2 vddb dram_io\n"
+              "xag1h agg vddb ag_hn1 vddb dram_io\nxag2h agg vddb ag_hn2 vddb dram_io\n",
+              f".tran 1p {end * 1e12:.0f}p 0 {TMAX * 1e12:g}p\n.save v(dq_h) v(dq_d) v(ag_hn1)\n"
+              ".control\nset filetype=binary\nrun\nwrite sweep.raw\n.endc\n.end\n"]
+    return start, "".join(parts)
+
+
+def source_delay(time, wave, level, start, count):
+    """Mean delay of a pad's crossings after the bench source's bit boundaries."""
+    found = crossings(time, wave, level, 0, start, start + (count + 0.5) * UI)
+    if len(found) < 8:
+        raise BenchError(f"sweep: {len(found)} pad crossings in {count} bits")
+    boundary = start + np.floor((found - start) / UI) * UI
+    return float(np.mean(found - boundary))
+
+
+def aggressor_sweep(env, folder, rout, bits, pool):
+    """Eye at the DRAM-side pad against the aggressors' offset: the offset as the aggressors' host-pad
+    crossings against the victim's, the aggressors' source lead against the victim's host pad, and the eye."""
+    offsets = (np.arange(SWEEP_STEPS + 1) / SWEEP_STEPS - 0.5) * UI
+    end = 1.0e-9 + (len(bits) + 4) * UI
+
+    def one(index):
+        where = folder / f"offset{index}"
+        where.mkdir(parents=True, exist_ok=True)
+        start, text = sweep_deck(env, bits, offsets[index], rout, end)
+        (where / "deck.sp").write_text(text)
+        run(where / "deck.sp", where / "run.log")
+        wave = finished(where / "sweep.raw", end)
+        time = wave["time"]
+        victim = source_delay(time, wave["v(dq_h)"], env["vdd"] / 2, start, len(bits))
+        agg = source_delay(time, wave["v(ag_hn1)"], env["vdd"] / 2, start + offsets[index], len(bits))
+        eye = eye_width(time, wave["v(dq_d)"], env["vdd"] / 2, start + victim, bits)[0]
+        return victim, agg, eye
+
+    results = list(pool.map(one, range(len(offsets))))
+    victim = np.mean([result[0] for result in results])
+    agg = np.mean([result[1] for result in results])
+    worst, eye = choose_worst_offset(offsets, [result[2] for result in results])
+    return {"pad_offset": worst + agg - victim, "lead": worst - victim, "eye": eye,
+            "eyes": [result[2] for result in results], "offsets": offsets + agg - victim}
 
 
 # LOGIC IN THE LOOP
@@ -504,12 +610,97 @@ def eye_width(time, wave, level, start, bits, step=0.25e-12):
     return best
 
 
-def rate(time, wave, level, origin, count):
+def rate_by_slope(time, wave, level, origin, count):
+    """Data rate in Gb/s: the inverse of the least-squares slope of the transition times against their UI
+    index over the burst."""
     found = crossings(time, wave, level, 0, origin - UI / 2, origin + (count + 0.5) * UI)
-    boundary = np.round((found - origin) / UI).astype(int)
-    where = dict(zip(boundary, found))
-    spans = [where[n + 127] - where[n] for n in where if n + 127 in where]
-    return spans
+    if len(found) < 8:
+        raise BenchError(f"rate: {len(found)} transitions in {count} bits")
+    # index each transition from the one before it, so that a rate off 8 Gb/s does not drift out of its UI
+    steps = np.round(np.diff(found) / UI)
+    if np.any(steps < 1):
+        raise BenchError("rate: two transitions in one UI")
+    index = np.round((found[0] - origin) / UI) + np.concatenate([[0], np.cumsum(steps)])
+    slope = np.polyfit(index, found, 1)[0]
+    if not slope > 0:
+        raise BenchError("rate: transition times do not advance")
+    return 1 / slope / 1e9
+
+
+def match_edges(found, expected, tolerance=UI / 2):
+    """Pairs each expected strobe edge with a found one after removing their common delay (the median of
+    each found edge's distance to its nearest expected edge). Returns the paired found time of every expected
+    edge (nan where none was found), the count missing and the count extra."""
+    found, expected = np.asarray(found, dtype=float), np.asarray(expected, dtype=float)
+    if len(expected) == 0 or not np.all(np.isfinite(expected)) or not np.all(np.isfinite(found)):
+        raise BenchError("strobe edges: no expected edges, or an unreadable edge time")
+    if len(found) == 0:
+        return np.full(len(expected), np.nan), len(expected), 0
+    nearest = np.abs(found[:, None] - expected[None, :]).argmin(axis=1)
+    delay = float(np.median(found - expected[nearest]))
+    paired, used = np.full(len(expected), np.nan), np.zeros(len(found), dtype=bool)
+    for index, when in enumerate(expected + delay):
+        distance = np.where(used, np.inf, np.abs(found - when))
+        best = int(np.argmin(distance))
+        if distance[best] <= tolerance:
+            paired[index], used[best] = found[best], True
+    return paired, int(np.sum(np.isnan(paired))), int(np.sum(~used))
+
+
+def sampling_instants(time, clocks, level, start, aperture):
+    """Every slicer's sampling instants in time order: each rck rise at level, plus the aperture."""
+    found = [crossings(time, clock, level, +1, start) for clock in clocks]
+    if any(len(one) == 0 for one in found):
+        raise BenchError("sampling instants: an rck phase never rose")
+    return np.sort(np.concatenate(found)) + aperture
+
+
+def read_slack(time, wave, samples, origin, bits, before=0, after=0):
+    """Smallest time from the crossing that starts each bit to its sampling instant (left), and from the
+    sampling instant to the crossing that ends it (right). wave is the pad minus vref; bit n spans the
+    boundaries origin + n UI and origin + (n + 1) UI, and samples[n] is its sampling instant. A bit whose run
+    starts or ends beyond the compared bits has no crossing on that side and sets no slack there."""
+    bits = np.asarray(bits, dtype=int)
+    samples = np.asarray(samples, dtype=float)
+    if len(samples) != len(bits) or len(bits) == 0 or not np.all(np.isfinite(samples)):
+        raise BenchError(f"read slack: {len(samples)} sampling instants for {len(bits)} bits")
+    levels = np.concatenate([[before], bits, [after]])
+    found = crossings(time, wave, 0.0, 0, origin - UI, origin + (len(bits) + 1) * UI)
+
+    def near(boundary):
+        centre = origin + boundary * UI
+        return found[(found >= centre - UI / 2) & (found < centre + UI / 2)]
+
+    lefts, rights = [], []
+    for index in range(len(bits)):
+        start = index
+        while start > 0 and levels[start] == levels[start + 1]:
+            start -= 1
+        stop = index + 1
+        while stop <= len(bits) and levels[stop] == levels[stop + 1]:
+            stop += 1
+        if levels[start] != levels[start + 1] and (start > 0 or before != bits[0]):
+            pair = near(start)
+            if len(pair) == 0:
+                raise BenchError(f"read slack: no crossing at the boundary before bit {index}")
+            lefts.append(samples[index] - pair[-1])
+        if stop <= len(bits) and levels[stop] != levels[stop + 1]:
+            pair = near(stop)
+            if len(pair) == 0:
+                raise BenchError(f"read slack: no crossing at the boundary after bit {index}")
+            rights.append(pair[0] - samples[index])
+    if not lefts or not rights:
+        raise BenchError("read slack: the bits have no transition")
+    return min(lefts), min(rights)
+
+
+def choose_worst_offset(offsets, eyes):
+    """The aggressor offset that leaves the narrowest eye, and that eye."""
+    offsets, eyes = np.asarray(offsets, dtype=float), np.asarray(eyes, dtype=float)
+    if len(offsets) == 0 or len(offsets) != len(eyes) or not np.all(np.isfinite(eyes)) or not np.all(np.isfinite(offsets)):
+        raise BenchError("aggressor sweep: no offsets, or an eye that was not measured")
+    worst = int(np.argmin(eyes))
+    return float(offsets[worst]), float(eyes[worst])
 
 
 def strobe_scan(time, pad, level, edges, bits, shifts):
@@ -533,8 +724,15 @@ def scan_margins(shifts, errors):
 
 
 def energy(time, current, vdd, start, stop):
+    """Energy that a supply at vdd delivers between start and stop (ngspice's source current is negative)."""
+    return delivered(time, np.full_like(current, vdd), current, start, stop)
+
+
+def delivered(time, volts, current, start, stop):
     keep = (time >= start) & (time <= stop)
-    return -vdd * np.trapezoid(current[keep], time[keep])
+    if np.count_nonzero(keep) < 2:
+        raise BenchError("energy: the window holds no time points")
+    return -np.trapezoid(volts[keep] * current[keep], time[keep])
 
 
 def eye_plot(path, time, wave, origin, count, title, vdd):
@@ -572,121 +770,196 @@ def scan_plot(path, shifts, errors, bits, title):
     plt.close(figure_)
 
 
-# MAIN
+# CODES
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--standin", action="store_true", help="behavioural receiver and ideal transmitter drivers")
-    args = parser.parse_args()
-    env = corner()
-    work, vdd, standin = env["dir"], env["vdd"], args.standin
+def standin_codes(env, work, pool):
+    """Codes without the model: the strobe delay that puts rck's sampling instant at the centre of the bit on
+    the corner's own strobe-path run, the Vref code nearest VDD/2 on the DAC's run, and the bit slip that
+    follows from the delay. Returns the transmitter delay and the codes."""
+    tx_job = pool.submit(tx_characterise, env, work / "tx_delay", False)
+    rx_job = pool.submit(rx_characterise, env, work / "strobe_delay", False)
+    vref_job = pool.submit(vref_characterise, env, work / "vref")
+    return tx_job, rx_job, vref_job
 
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        tx_job = pool.submit(tx_characterise, env, work / "tx_delay", standin)
-        rx_job = pool.submit(rx_characterise, env, work / "strobe_delay", standin)
-        vref_job = None if standin else pool.submit(vref_characterise, env, work / "vref")
-        tx_delay, table = tx_job.result(), rx_job.result()
-        vref_levels = [0.2 + code_ * 0.3 / 63 for code_ in range(64)] if standin else vref_job.result()
+
+def finish_standin(env, jobs):
+    tx_job, rx_job, vref_job = jobs
+    tx_delay, table, levels = tx_job.result(), rx_job.result(), vref_job.result()
     code, cycles, target = choose_delay(table)
-    vref_code = int(np.argmin(np.abs(np.array(vref_levels) - vdd / 2)))
-    slip, first = deser_alignment(cycles)
+    slip, _ = deser_alignment(cycles)
+    codes = {"dly": code, "vref": int(np.argmin(np.abs(np.array(levels) - env["vdd"] / 2))), "slip": slip,
+             "standin_delay": target}
     figure("tx_delay_ps", tx_delay * 1e12)
     figure("strobe_delay0_ps", table[0][1] * 1e12)
-    figure("dly_code", code)
-    figure("vref_code", vref_code)
-    figure("bit_slip", slip)
+    return tx_delay, codes
 
-    logic = work / "logic"
-    for seed in WRITE_SEEDS:
-        transmit_words(logic, seed, BURST_WORDS)
-    codes = {"dly": code, "vref": vref_code, "standin_delay": target}
-    plans = {"write": write_plan(tx_delay), "read": read_plan(tx_delay)}
-    if env["corner"] == "ss":
-        # the write eye with quiet neighbours, beside the one with aggressors (plan review R11)
-        plans["quiet"] = write_plan(tx_delay, aggressors=False)
-    for name, plan in plans.items():
-        (work / name).mkdir(parents=True, exist_ok=True)
-        receiver = True if name == "read" else "loads"
-        (work / name / "deck.sp").write_text(lane_deck(env, plan, codes, standin, f"lane {name} at {env['corner']}", with_rx=receiver))
-    with concurrent.futures.ThreadPoolExecutor(len(plans)) as pool:
-        jobs = {name: pool.submit(run, work / name / "deck.sp", work / name / "run.log") for name in plans}
-        for job in jobs.values():
-            job.result()
 
-    # WRITE
-    plan = plans["write"]
-    wave = finished(work / "write" / "lane.raw", plan.end)
-    time = wave["time"]
-    strobe = wave["v(wt_d)"] - wave["v(wc_d)"]
-    wr_errors = wr_bits = extra_edges = 0
-    eyes, spans, joules = [], [], []
+# WRITE MEASUREMENTS
+
+def measure_write(env, work, plan, name):
+    vdd = env["vdd"]
+    wave = finished(work / name / "lane.raw", plan.end)
+    time, pad = wave["time"], wave["v(dq_d)"]
+    burst = plan.writes[0]
+    sent, start = burst["bits"], burst["start"]
+    low, high = burst["oe"]
+    found = strobe_edges(time, wave["v(wt_d)"] - wave["v(wc_d)"], low, high + 1.2e-9, 0.1 * vdd)
+    paired, missing, extra = match_edges(found, burst["strobe"])
+    data_edges = paired[2 * STROBE_PRE:2 * STROBE_PRE + len(sent)]
+    if len(burst["strobe"]) != 2 * STROBE_PRE + len(sent) + 2 * STROBE_PRE:
+        raise BenchError(f"write plan: {len(burst['strobe'])} WDQS edges planned")
+    have = np.isfinite(data_edges)
+    sampled = (np.interp(data_edges[have] + UI / 2, time, pad) > vdd / 2).astype(int)
+    errors = int(np.sum(sampled != sent[have])) + int(np.sum(~have))
+    width, origin = eye_width(time, pad, vdd / 2, start, sent)
+    result = {"errors": errors, "bits": len(sent), "missing": missing, "extra": extra, "eye": width, "origin": origin,
+              "rate": rate_by_slope(time, pad, vdd / 2, origin, len(sent)), "time": time, "pad": pad,
+              "data_edges": data_edges}
+    stop = start + len(sent) * UI
+    phases = sum(delivered(time, wave[f"v(ck{k * 90})"], wave[f"i(vck{k * 90})"], start, stop) for k in range(4))
+    result["energy"] = (energy(time, wave["i(vdq)"], vdd, start, stop) + energy(time, wave["i(vst)"], vdd, start, stop) / 8
+                        + phases) / len(sent)
+    # the transmitter's standing power: clocking zero words with oe low, over the last word before the write
+    quiet = (plan.quiet_until - WORD, plan.quiet_until)
+    standing = (energy(time, wave["i(vdq)"], vdd, *quiet) + energy(time, wave["i(vst)"], vdd, *quiet)
+                + sum(delivered(time, wave[f"v(ck{k * 90})"], wave[f"i(vck{k * 90})"], *quiet) for k in range(4)))
+    result["tx_standing"] = standing / WORD
+    return result
+
+
+def write_figures(env, work, result):
+    time, pad, sent = result["time"], result["pad"], None
+    figure("wr_errors", result["errors"])
+    figure("wr_strobe_edge_errors", result["missing"] + result["extra"])
+    figure("wr_strobe_missing_edges", result["missing"])
+    figure("wr_strobe_extra_edges", result["extra"])
+    figure("wr_eye_ui", result["eye"] / UI)
+    figure("rate_gbps", round(result["rate"], 3))
+
+
+def strobe_scan_figures(env, work, plan, result):
+    """Write errors against extra WDQS delay at the DRAM (the quarter-UI case of the plan review)."""
+    sent = plan.writes[0]["bits"]
     shifts = np.arange(-40, 41) * UI / 64
-    scan = np.zeros(len(shifts), dtype=int)
-    for index, burst in enumerate(plan.writes):
-        low, high = burst["oe"]
-        edges = strobe_edges(time, strobe, low, high + 1.2e-9, 0.1 * vdd)
-        extra_edges += abs(len(edges) - burst["edges"])
-        data_edges = edges[2 * STROBE_PRE:2 * STROBE_PRE + len(burst["bits"])]
-        sampled = (np.interp(data_edges + UI / 2, time, wave["v(dq_d)"]) > vdd / 2).astype(int)
-        sent = burst["bits"]
-        wr_errors += int(np.sum(sampled != sent[:len(sampled)])) + len(sent) - len(sampled)
-        wr_bits += len(sent)
-        if len(data_edges) == len(sent):
-            scan += strobe_scan(time, wave["v(dq_d)"], vdd / 2, data_edges, sent, shifts)
-        else:
-            scan += len(sent)
-        width, origin = eye_width(time, wave["v(dq_d)"], vdd / 2, burst["start"], sent)
-        eyes.append(width)
-        spans += rate(time, wave["v(dq_d)"], vdd / 2, origin, len(sent))
-        stop = burst["start"] + len(sent) * UI
-        joules.append((energy(time, wave["i(vdq)"], vdd, burst["start"], stop)
-                       + energy(time, wave["i(vst)"], vdd, burst["start"], stop) / 8) / len(sent))
-        if index == 0:
-            eye_plot(work / "eye_write.png", time, wave["v(dq_d)"], origin, len(sent),
-                     f"write, DRAM-side pad, {env['corner']}, schematic, {len(sent)} bits", vdd)
-    write_energy = max(joules)
-    if not spans:
-        raise BenchError("rate: no transition found with its copy 127 UI later")
-    figure("wr_errors", wr_errors)
-    figure("wr_strobe_edge_errors", extra_edges)
-    figure("wr_eye_ui", min(eyes) / UI)
+    edges = result["data_edges"]
+    if np.all(np.isfinite(edges)):
+        scan = strobe_scan(result["time"], result["pad"], env["vdd"] / 2, edges, sent, shifts)
+    else:
+        scan = np.full(len(shifts), len(sent))
     early, late = scan_margins(shifts, scan)
     figure("wr_strobe_early_ui", early / UI)
     figure("wr_strobe_late_ui", late / UI)
     figure("wr_errors_strobe_quarter_late", int(scan[np.argmin(np.abs(shifts - UI / 4))]))
     figure("wr_errors_strobe_half_late", int(scan[np.argmin(np.abs(shifts - UI / 2))]))
-    scan_plot(work / "write_strobe_scan.png", shifts / UI, scan, wr_bits,
-              f"write: errors against extra WDQS delay, {env['corner']}, schematic, {wr_bits} bits")
-    figure("rate_gbps", round(127 / np.mean(spans) / 1e9, 3))
+    scan_plot(work / "write_strobe_scan.png", shifts / UI, scan, len(sent),
+              f"write: errors against extra WDQS delay, {env['corner']}, schematic, {len(sent)} bits")
 
-    if "quiet" in plans:
-        plan = plans["quiet"]
-        wave = finished(work / "quiet" / "lane.raw", plan.end)
-        figure("wr_eye_quiet_ui", min(eye_width(wave["time"], wave["v(dq_d)"], vdd / 2, burst["start"], burst["bits"])[0]
-                                      for burst in plan.writes) / UI)
+
+# READ MEASUREMENTS
+
+def measure_read(env, work, logic, plan, codes, aperture):
+    vdd = env["vdd"]
+    wave = finished(work / "read" / "lane.raw", plan.end)
+    time, pad = wave["time"], wave["v(dq_h)"]
+    burst = plan.reads[0]
+    sent = burst["bits"]
+    errors, bits = replay(logic, wave, burst, vdd / 2, codes["slip"], 0, BURST_WORDS, 0)
+    width, origin = eye_width(time, pad, vdd / 2, burst["start"], sent)
+    # bit n is sampled by the (slip + n)-th sampling instant after div2's release, as hs_deser counts them
+    samples = sampling_instants(time, [wave[f"v(rck{k * 90})"] for k in range(4)], vdd / 2, burst["release"], aperture)
+    chosen = samples[codes["slip"]:codes["slip"] + len(sent)]
+    if len(chosen) < len(sent):
+        raise BenchError(f"read: {len(samples)} sampling instants after release, {codes['slip'] + len(sent)} needed")
+    vref = wave["v(vref)"]
+    _, origin_vref = eye_width(time, pad - vref, 0.0, burst["start"], sent)
+    left, right = read_slack(time, pad - vref, chosen, origin_vref, sent)
+    stop = burst["start"] + len(sent) * UI
+    result = {"errors": errors, "bits": bits, "eye": width, "origin": origin, "left": left, "right": right,
+              "centre": origin_vref + UI / 2, "samples": chosen, "time": time, "pad": pad}
+    result["energy"] = (energy(time, wave["i(vrx)"], vdd, burst["start"], stop)
+                        + energy(time, wave["i(vrs)"], vdd, burst["start"], stop) / 8) / len(sent)
+    # the receiver's standing power while the host writes: strobe parked, div2 in reset, Vref on
+    quiet = (plan.traffic_start, burst["window"][0])
+    result["rx_standing"] = (energy(time, wave["i(vrx)"], vdd, *quiet) + energy(time, wave["i(vrs)"], vdd, *quiet)) / (quiet[1] - quiet[0])
+    return result
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stop", choices=["model"], help="stop before the transistor decks")
+    args = parser.parse_args()
+    env = corner()
+    work, vdd = env["dir"], env["vdd"]
+    # `make quiet-eye` sets LANE_DECKS=quiet: the write deck alone with quiet neighbours
+    quiet = os.environ.get("LANE_DECKS", "") == "quiet"
+    if os.environ.get("LANE_DECKS", "") not in ("", "quiet"):
+        raise BenchError(f"LANE_DECKS={os.environ['LANE_DECKS']} is not a deck set of this bench")
+    write_bits = prbs7(WRITE_SEED, 16 * BURST_WORDS)
+
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        jobs = standin_codes(env, work, pool)
+        if quiet:
+            sweep = {"lead": 0.0, "pad_offset": 0.0}
+        else:
+            r_up, r_down = driver_resistance(env, work / "driver")
+            sweep = aggressor_sweep(env, work / "sweep", (r_up + r_down) / 2, write_bits, pool)
+            figure("wr_aggressor_offset_ps", sweep["pad_offset"] * 1e12)
+            figure("wr_eye_channel_ui", sweep["eye"] / UI)
+        tx_delay, codes = finish_standin(env, jobs)
+    figure("dly_code", codes["dly"])
+    figure("vref_code", codes["vref"])
+    figure("bit_slip", codes["slip"])
+    if args.stop == "model":
+        return
+
+    logic = work / "logic"
+    transmit_words(logic, WRITE_SEED, BURST_WORDS)
+    plans = {"write": write_plan(tx_delay, sweep["lead"], aggressors=not quiet)}
+    if not quiet:
+        plans["read"] = read_plan()
+    for name, plan in plans.items():
+        (work / name).mkdir(parents=True, exist_ok=True)
+        kind = "read" if name == "read" else "write"
+        leaves = {"write": "the strobe path (in reset, loading only the RDQS pads) and the slicer clocks, held at "
+                           "div2's reset levels; neighbours " + ("quiet" if quiet else "switching"),
+                  "read": "ser16to4, the CML muxes, cml2cmos and the WDQS path; tx_driver is fed by a bench inverter"}[kind]
+        title = f"lane {name} at {env['corner']}, one 16-word burst; leaves out {leaves}"
+        (work / name / "deck.sp").write_text(lane_deck(env, plan, codes, False, title, kind))
+    with concurrent.futures.ThreadPoolExecutor(len(plans)) as pool:
+        jobs = {name: pool.submit(run, work / name / "deck.sp", work / name / "run.log") for name in plans}
+        for job in jobs.values():
+            job.result()
+
+    if quiet:
+        result = measure_write(env, work, plans["write"], "write")
+        figure("wr_errors_quiet", result["errors"])
+        figure("wr_eye_quiet_ui", result["eye"] / UI)
+        figure("bits_quiet", result["bits"])
+        return
+
+    # WRITE
+    written = measure_write(env, work, plans["write"], "write")
+    write_figures(env, work, written)
+    strobe_scan_figures(env, work, plans["write"], written)
+    eye_plot(work / "eye_write.png", written["time"], written["pad"], written["origin"], written["bits"],
+             f"write, DRAM-side pad, {env['corner']}, schematic, {written['bits']} bits", vdd)
 
     # READ
-    plan = plans["read"]
-    wave = finished(work / "read" / "lane.raw", plan.end)
-    time = wave["time"]
-    rd_errors = rd_bits = 0
-    eyes, joules = [], []
-    for index, burst in enumerate(plan.reads):
-        errors, bits = replay(logic, wave, burst, vdd / 2, slip, first, BURST_WORDS, index)
-        rd_errors += errors
-        rd_bits += bits
-        width, origin = eye_width(time, wave["v(dq_h)"], vdd / 2, burst["start"], burst["bits"])
-        eyes.append(width)
-        stop = burst["start"] + len(burst["bits"]) * UI
-        joules.append((energy(time, wave["i(vrx)"], vdd, burst["start"], stop)
-                       + energy(time, wave["i(vrs)"], vdd, burst["start"], stop) / 8) / len(burst["bits"]))
-        if index == 0:
-            eye_plot(work / "eye_read.png", time, wave["v(dq_h)"], origin, len(burst["bits"]),
-                     f"read, host-side pad, {env['corner']}, schematic, {len(burst['bits'])} bits", vdd)
-    figure("rd_errors", rd_errors)
-    figure("rd_eye_ui", min(eyes) / UI)
-    figure("bits_each_way", min(wr_bits, rd_bits))
-    figure("energy_pj_bit", max(write_energy, max(joules)) * 1e12)
+    read = measure_read(env, work, logic, plans["read"], codes, APERTURE)
+    figure("rd_errors", read["errors"])
+    figure("rd_eye_ui", read["eye"] / UI)
+    figure("rd_slack_left_ps", read["left"] * 1e12)
+    figure("rd_slack_right_ps", read["right"] * 1e12)
+    eye_plot(work / "eye_read.png", read["time"], read["pad"], read["origin"], len(plans["read"].reads[0]["bits"]),
+             f"read, host-side pad, {env['corner']}, schematic, {len(plans['read'].reads[0]['bits'])} bits", vdd)
+    figure("bits_each_way", min(written["bits"], read["bits"]))
+    figure("wr_energy_pj_bit", written["energy"] * 1e12)
+    figure("rd_energy_pj_bit", read["energy"] * 1e12)
+    figure("energy_pj_bit", max(written["energy"], read["energy"]) * 1e12)
+    figure("tx_standing_mw", written["tx_standing"] * 1e3)
+    figure("rx_standing_mw", read["rx_standing"] * 1e3)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-.subckt dram_io data en pad vddq
+.subckt dram_io data en pad vddq params: rout=40
 * EDGE
 * two equal 8.93 ps poles turn a fast data edge into 30 ps 10-90; drive data with edges of 5 ps or less
 Ein d0 0 data 0 1
@@ -10,7 +10,7 @@ Cp2 d3 0 8.93f
 Eout src 0 d3 0 1
 
 * OUTPUT
-Rout src drv 40
+Rout src drv {rout}                $ the DRAM's 40 ohm; the aggressor sweep sets a host driver's
 Sen drv pad en half enable
 Ehalf half 0 vddq 0 0.5           $ enable threshold at vddq/2
 .model enable sw vt=0 vh=0.02 ron=0.01 roff=1g

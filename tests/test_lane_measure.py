@@ -59,16 +59,106 @@ def test_eye_width_needs_crossings():
         lane.eye_width(time, np.zeros_like(time), 0.35, 1e-9, prbs7(0x7F, 16))
 
 
-def test_rate_counts_127_ui():
-    bits = prbs7(lane.WRITE_SEEDS[0], 144)
-    for gbps in (8.0, 8.02):
-        period = 1e-9 / gbps
-        time = np.arange(0, 1e-9 + 150 * period, STEP)
-        index = np.clip(((time - 1e-9) // period).astype(int), 0, len(bits) - 1)
-        wave = np.where(time < 1e-9, 0.0, 0.7 * bits[index])
-        spans = lane.rate(time, wave, 0.35, 1e-9, len(bits))
-        assert len(spans) >= 8
-        assert 127 / np.mean(spans) / 1e9 == pytest.approx(gbps, abs=1e-3)
+def edge_train(bits, gbps, start=1e-9, jitter=0.0):
+    """A pad waveform at a known rate, each boundary pushed by +-jitter in a pattern."""
+    period = 1e-9 / gbps
+    time = np.arange(0, start + (len(bits) + 4) * period, STEP)
+    wave = np.zeros_like(time)
+    level = 0
+    for index, bit in enumerate(list(bits) + [0]):
+        if bit != level:
+            centre = start + index * period + (jitter if index % 3 == 0 else -jitter)
+            wave = wave + (bit - level) * 0.7 * np.clip((time - centre) / 20e-12 + 0.5, 0, 1)
+            level = bit
+    return time, wave
+
+
+def test_rate_by_slope_known_rates():
+    bits = prbs7(lane.WRITE_SEED, 256)
+    for gbps in (8.0, 8.02, 7.9):
+        time, wave = edge_train(bits, gbps, jitter=6e-12)
+        assert lane.rate_by_slope(time, wave, 0.35, 1e-9, len(bits)) == pytest.approx(gbps, abs=1e-3)
+
+
+def test_rate_by_slope_fails_without_transitions():
+    time = np.arange(0, 40e-9, STEP)
+    with pytest.raises(BenchError):
+        lane.rate_by_slope(time, np.zeros_like(time), 0.35, 1e-9, 256)
+    bits = prbs7(0x35, 6)
+    time, wave = edge_train(bits, 8.0)
+    with pytest.raises(BenchError):
+        lane.rate_by_slope(time, wave, 0.35, 1e-9, len(bits))
+
+
+def test_match_edges_counts_missing_and_extra_apart():
+    expected = 5e-9 + UI * np.arange(8 + 32 + 8)
+    found = expected + 40e-12
+    found = np.delete(found, 2)                                    # a missing preamble edge
+    found = np.append(found, expected[-1] + 40e-12 + UI)           # an extra postamble edge
+    paired, missing, extra = lane.match_edges(found, expected)
+    assert (missing, extra) == (1, 1)
+    assert np.isnan(paired[2])
+    assert paired[10] == pytest.approx(expected[10] + 40e-12)
+    clean = lane.match_edges(expected + 40e-12, expected)
+    assert clean[1:] == (0, 0)
+
+
+def test_match_edges_none_found_and_garbled():
+    expected = UI * np.arange(10)
+    assert lane.match_edges([], expected)[1:] == (10, 0)
+    with pytest.raises(BenchError):
+        lane.match_edges([1e-9, np.nan], expected)
+    with pytest.raises(BenchError):
+        lane.match_edges([1e-9], [])
+
+
+def test_read_slack_left_and_right():
+    bits = np.array([1, 0, 0, 1, 1, 1, 0, 1, 0, 0])
+    time, wave = nrz(bits, 1e-9, 10e-12)
+    wave = wave - 0.35
+    samples = 1e-9 + UI * np.arange(len(bits)) + 40e-12
+    left, right = lane.read_slack(time, wave, samples, 1e-9, bits)
+    assert left == pytest.approx(40e-12, abs=1e-12)
+    assert right == pytest.approx(UI - 40e-12, abs=1e-12)
+    left, right = lane.read_slack(time, wave, samples + 30e-12, 1e-9, bits)
+    assert left == pytest.approx(70e-12, abs=1e-12)
+    assert right == pytest.approx(UI - 70e-12, abs=1e-12)
+    early = samples.copy()
+    early[8] -= 25e-12
+    left, right = lane.read_slack(time, wave, early, 1e-9, bits)
+    assert left == pytest.approx(15e-12, abs=1e-12)
+
+
+def test_read_slack_fails_on_bad_input():
+    bits = np.array([1, 0, 1, 1])
+    time, wave = nrz(bits, 1e-9, 10e-12)
+    samples = 1e-9 + UI * np.arange(len(bits)) + 60e-12
+    with pytest.raises(BenchError):
+        lane.read_slack(time, wave - 0.35, samples[:3], 1e-9, bits)
+    with pytest.raises(BenchError):
+        lane.read_slack(time, np.full_like(wave, 0.3), samples, 1e-9, bits)
+
+
+def test_sampling_instants_merge_phases_and_add_aperture():
+    time = np.arange(0, 3e-9, STEP)
+    rises = [1e-9 + k * UI for k in range(4)]
+    clocks = [np.where(time >= rise, 0.7, 0.0) for rise in rises]
+    clocks = [np.interp(time, [0, rise - 10e-12, rise + 10e-12, 3e-9], [0, 0, 0.7, 0.7]) for rise in rises]
+    found = lane.sampling_instants(time, clocks[::-1], 0.35, 0.5e-9, 5e-12)
+    assert found == pytest.approx(np.array(rises) + 5e-12, abs=1e-13)
+    with pytest.raises(BenchError):
+        lane.sampling_instants(time, [clocks[0], np.zeros_like(time)], 0.35, 0.5e-9, 5e-12)
+
+
+def test_choose_worst_offset_in_both_orders():
+    offsets = [-20e-12, 0.0, 20e-12]
+    assert lane.choose_worst_offset(offsets, [100e-12, 110e-12, 90e-12]) == (20e-12, 90e-12)
+    assert lane.choose_worst_offset(offsets[::-1], [90e-12, 110e-12, 100e-12]) == (20e-12, 90e-12)
+    assert lane.choose_worst_offset(offsets, [90e-12, 110e-12, 100e-12]) == (-20e-12, 90e-12)
+    with pytest.raises(BenchError):
+        lane.choose_worst_offset(offsets, [1.0, np.nan, 2.0])
+    with pytest.raises(BenchError):
+        lane.choose_worst_offset([], [])
 
 
 def test_strobe_edges_counts_with_hysteresis():
@@ -115,6 +205,11 @@ def test_energy_sign_and_value():
     current = np.full_like(time, -1e-3)
     assert lane.energy(time, current, 0.7, 0, 1e-9) == pytest.approx(0.7e-12)
     assert lane.energy(time, current, 0.7, 0.5e-9, 1e-9) == pytest.approx(0.35e-12)
+    assert lane.energy(time, -current, 0.7, 0, 1e-9) == pytest.approx(-0.7e-12)
+    ramp = np.linspace(0, 0.7, len(time))
+    assert lane.delivered(time, ramp, current, 0, 1e-9) == pytest.approx(0.35e-12, rel=1e-6)
+    with pytest.raises(BenchError):
+        lane.energy(time, current, 0.7, 2e-9, 3e-9)
 
 
 def test_choose_delay_picks_the_eye_centre():
