@@ -287,9 +287,14 @@ def rx_block(codes, standin):
     return text
 
 
-def lane_deck(env, plan, codes, standin, title, kind, control=None, tmax=TMAX):
+def lane_deck(env, plan, codes, standin, title, kind=None, control=None, tmax=TMAX, with_tx=True, with_rx=True):
     """kind: "write" (whole transmitter, receiver as the pad's load), "read" (whole receiver, tx_driver alone
-    for the turnaround), "tx" (transmitter alone) or "rx" (receiver alone)."""
+    for the turnaround), "tx" (transmitter alone) or "rx" (receiver alone). Without kind, with_tx=False
+    gives "rx" and with_rx=False gives "tx", as the model's characterisation asks."""
+    if kind is None:
+        if with_tx == with_rx:
+            raise BenchError("lane deck: name its kind")
+        kind = "tx" if with_tx else "rx"
     parts = [preamble(title, env)]
     parents = {"write": ["cells/tx/ser16to4.spice", "cells/tx/ser_strobe.spice", "cells/lane/lane_tx.spice"],
                "tx": ["cells/tx/ser16to4.spice", "cells/tx/ser_strobe.spice", "cells/lane/lane_tx.spice"],
