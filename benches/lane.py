@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import importlib
+import importlib.util
 import math
 import os
 import re
@@ -30,8 +32,8 @@ APERTURE = 5e-12          # StrongARM sampling point after its clock's 50 % cros
 WRITE_SEED = 0x35
 READ_SEED = 0x11
 TRAFFIC_SEED = 0x4C
-TRAFFIC_BITS = 24         # opposite-direction traffic ahead of each burst, at least 16 UI
-READ_START = 3.5e-9       # the Vref DAC settles from the supply ramp before the read burst
+TRAFFIC_BITS = 16         # opposite-direction traffic ahead of each burst, at least 16 UI
+READ_START = 1.5e-9       # the Vref DAC is within 0.3 mV of its level 6 ns after the start, before the burst
 
 # ser16to4 timing: ld_sync_n rises between ck0 rises; the registers load on the LOAD_RISE-th
 # ck0 rise after it, and every fourth rise from then on.
@@ -128,7 +130,7 @@ class Plan:
         self.wave["agen_h"].step(oe_off, 0, 20e-12)
         self.writes.append({"seed": seed, "bits": data, "aggressor_bits": agg_bits, "start": start, "oe": (oe_on, oe_off),
                             "strobe": self.strobe_edges(slot, post)})
-        return oe_off + 1.0e-9
+        return oe_off + 0.5e-9
 
     def host_traffic(self, time):
         """Write traffic ahead of a read burst, from tx_driver alone: the bench inverter's input carries the
@@ -271,7 +273,6 @@ def rx_loads(codes):
     text += "xvref v0 v1 v2 v3 v4 v5 pd vref vdd_rx 0 vref_dac\n"
     clocks = ["0", "0", "vdd_rx", "vdd_rx"]
     text += "".join(f"xsa{k} dq_h vref {clocks[k]} sp{k} sn{k} vdd_rx 0 strongarm\n" for k in range(4))
-    text += "".join(f"xsr{k} sn{k} sp{k} q{k} qb{k} vdd_rx 0 sr_latch\n" for k in range(4))
     return text
 
 
@@ -799,6 +800,49 @@ def finish_standin(env, jobs):
     return tx_delay, codes
 
 
+# MODEL
+
+MODEL_FIGURES = ("margin_ui", "margin_left_ps", "margin_right_ps", "sigma_rj_ps", "dly_code", "vref_code", "window_codes",
+                 "idle_return_cycles", "idle_code_changes", "idle_retrains", "train_clocks",
+                 "rd_slack_left_ps_model", "rd_slack_right_ps_model")
+
+
+def real_model():
+    """benches/lib/model.py when it is in the tree; its own import errors are not hidden."""
+    if importlib.util.find_spec("lib.model") is None:
+        return None
+    return importlib.import_module("lib.model")
+
+
+def pad_delay(folder, params, vdd):
+    """The transmitter's delay to the host pad: the model's delay to the driver input plus the driver's own,
+    read from the model's transmitter run."""
+    wave = finished(folder / "tx" / "lane.raw", 0.0)
+    time = wave["time"]
+    inputs = crossings(time, wave["v(xtx.cdq)"], vdd / 2, 0, 1e-9)
+    pads = crossings(time, wave["v(dq_h)"], vdd / 2, 0, 1e-9)
+    if len(inputs) < 8 or len(inputs) != len(pads):
+        raise BenchError(f"transmitter run: {len(inputs)} driver input and {len(pads)} pad crossings")
+    return float(params["tx_delay"]) + float(np.mean(pads - inputs))
+
+
+def model_bursts(write, read, pad_offset):
+    """DQ 0's bits, its neighbours' bits and their offset, as the transistor decks send them."""
+    return {"write": {"bits": [int(bit) for bit in write["bits"]], "aggressor_bits": [int(bit) for bit in write["aggressor_bits"]],
+                      "aggressor_offset_s": pad_offset, "start_s": write["start"]},
+            "read": {"bits": [int(bit) for bit in read["bits"]], "aggressor_bits": [int(bit) for bit in read["aggressor_bits"]],
+                     "aggressor_offset_s": 0.0, "start_s": read["start"]}}
+
+
+def eye_error(model_wave, burst, level, transistor_eye):
+    """100 x |model - transistors| / transistors on the eye width, the model's eye measured as the transistors'."""
+    time, volts = (np.asarray(part, dtype=float) for part in model_wave)
+    width = eye_width(time, volts, level, burst["start"], burst["bits"])[0]
+    if not transistor_eye > 0:
+        raise BenchError("the transistor eye is closed, so the model cannot be compared with it")
+    return 100 * abs(width - transistor_eye) / transistor_eye, width
+
+
 # WRITE MEASUREMENTS
 
 def measure_write(env, work, plan, name):
@@ -808,7 +852,7 @@ def measure_write(env, work, plan, name):
     burst = plan.writes[0]
     sent, start = burst["bits"], burst["start"]
     low, high = burst["oe"]
-    found = strobe_edges(time, wave["v(wt_d)"] - wave["v(wc_d)"], low, high + 1.2e-9, 0.1 * vdd)
+    found = strobe_edges(time, wave["v(wt_d)"] - wave["v(wc_d)"], low, plan.end, 0.1 * vdd)
     paired, missing, extra = match_edges(found, burst["strobe"])
     data_edges = paired[2 * STROBE_PRE:2 * STROBE_PRE + len(sent)]
     if len(burst["strobe"]) != 2 * STROBE_PRE + len(sent) + 2 * STROBE_PRE:
@@ -839,7 +883,10 @@ def write_figures(env, work, result):
     figure("wr_strobe_missing_edges", result["missing"])
     figure("wr_strobe_extra_edges", result["extra"])
     figure("wr_eye_ui", result["eye"] / UI)
-    figure("rate_gbps", round(result["rate"], 3))
+    rate = result["rate"]
+    if not np.isfinite(rate):
+        raise BenchError("rate_gbps could not be measured")
+    print(f"rate_gbps = {rate:.3f}", flush=True)
 
 
 def strobe_scan_figures(env, work, plan, result):
@@ -902,9 +949,15 @@ def main():
     if os.environ.get("LANE_DECKS", "") not in ("", "quiet"):
         raise BenchError(f"LANE_DECKS={os.environ['LANE_DECKS']} is not a deck set of this bench")
     write_bits = prbs7(WRITE_SEED, 16 * BURST_WORDS)
+    model = None if quiet else real_model()
 
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        jobs = standin_codes(env, work, pool)
+        if model:
+            params = model.characterise(env, work / "model", threads=3)
+            tx_delay = pad_delay(work / "model", params, vdd)
+            figure("tx_delay_ps", tx_delay * 1e12)
+        else:
+            jobs = standin_codes(env, work, pool)
         if quiet:
             sweep = {"lead": 0.0, "pad_offset": 0.0}
         else:
@@ -912,18 +965,32 @@ def main():
             sweep = aggressor_sweep(env, work / "sweep", (r_up + r_down) / 2, write_bits, pool)
             figure("wr_aggressor_offset_ps", sweep["pad_offset"] * 1e12)
             figure("wr_eye_channel_ui", sweep["eye"] / UI)
-        tx_delay, codes = finish_standin(env, jobs)
-    figure("dly_code", codes["dly"])
-    figure("vref_code", codes["vref"])
+        if not model:
+            tx_delay, codes = finish_standin(env, jobs)
+    plans = {"write": write_plan(tx_delay, sweep["lead"], aggressors=not quiet)}
+    if not quiet:
+        plans["read"] = read_plan()
+
+    outcome = None
+    if model:
+        # hs_train on the model chooses the codes that the transistor decks run with
+        outcome = model.run(env, work / "model", params, model_bursts(plans["write"].writes[0], plans["read"].reads[0],
+                                                                      sweep["pad_offset"]))
+        for name in MODEL_FIGURES:
+            figure(name, outcome["figures"][name])
+        chosen = outcome["codes"]
+        codes = {"dly": int(chosen["dly"]), "vref": int(chosen["vref"]), "slip": int(chosen["slip"][0])}
+        aperture = float(params["slicer_aperture"])
+    else:
+        aperture = APERTURE
+        figure("dly_code", codes["dly"])
+        figure("vref_code", codes["vref"])
     figure("bit_slip", codes["slip"])
     if args.stop == "model":
         return
 
     logic = work / "logic"
     transmit_words(logic, WRITE_SEED, BURST_WORDS)
-    plans = {"write": write_plan(tx_delay, sweep["lead"], aggressors=not quiet)}
-    if not quiet:
-        plans["read"] = read_plan()
     for name, plan in plans.items():
         (work / name).mkdir(parents=True, exist_ok=True)
         kind = "read" if name == "read" else "write"
@@ -952,7 +1019,7 @@ def main():
              f"write, DRAM-side pad, {env['corner']}, schematic, {written['bits']} bits", vdd)
 
     # READ
-    read = measure_read(env, work, logic, plans["read"], codes, APERTURE)
+    read = measure_read(env, work, logic, plans["read"], codes, aperture)
     figure("rd_errors", read["errors"])
     figure("rd_eye_ui", read["eye"] / UI)
     figure("rd_slack_left_ps", read["left"] * 1e12)
@@ -965,6 +1032,19 @@ def main():
     figure("energy_pj_bit", max(written["energy"], read["energy"]) * 1e12)
     figure("tx_standing_mw", written["tx_standing"] * 1e3)
     figure("rx_standing_mw", read["rx_standing"] * 1e3)
+
+    # MODEL AGAINST TRANSISTORS
+    if outcome is None:
+        return
+    waves = outcome["waves"]
+    error, width = eye_error(waves["write"], plans["write"].writes[0], vdd / 2, written["eye"])
+    figure("wr_eye_model_ui", width / UI)
+    figure("wr_eye_err_pct", error)
+    error, width = eye_error(waves["read"], plans["read"].reads[0], vdd / 2, read["eye"])
+    figure("rd_eye_model_ui", width / UI)
+    figure("rd_eye_err_pct", error)
+    # the model's sampling instant, placed at its left slack from the transistor eye's left edge
+    figure("center_err_ps", outcome["figures"]["rd_slack_left_ps_model"] - (read["left"] + read["right"]) * 1e12 / 2)
 
 
 if __name__ == "__main__":
