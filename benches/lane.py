@@ -299,8 +299,8 @@ def lane_deck(env, plan, codes, standin, title, kind=None, control=None, tmax=TM
     parts = [preamble(title, env)]
     parents = {"write": ["cells/tx/ser16to4.spice", "cells/tx/ser_strobe.spice", "cells/lane/lane_tx.spice"],
                "tx": ["cells/tx/ser16to4.spice", "cells/tx/ser_strobe.spice", "cells/lane/lane_tx.spice"],
-               "read": ["cells/rx/dline.spice", "cells/lane/lane_rx.spice"],
-               "rx": ["cells/rx/dline.spice", "cells/lane/lane_rx.spice"]}[kind]
+               "read": ["cells/rx/dline.spice", "benches/spice/rck_dummies.spice", "cells/lane/lane_rx.spice"],
+               "rx": ["cells/rx/dline.spice", "benches/spice/rck_dummies.spice", "cells/lane/lane_rx.spice"]}[kind]
     if standin:
         parents = [] if kind in ("write", "tx") else ["benches/standin/lane_rx.spice"]
     parts += [f".include {ROOT / path}\n" for path in CHANNEL + parents]
