@@ -876,8 +876,7 @@ def measure_write(env, work, plan, name):
     return result
 
 
-def write_figures(env, work, result):
-    time, pad, sent = result["time"], result["pad"], None
+def write_figures(result):
     figure("wr_errors", result["errors"])
     figure("wr_strobe_edge_errors", result["missing"] + result["extra"])
     figure("wr_strobe_missing_edges", result["missing"])
@@ -949,13 +948,17 @@ def main():
     if os.environ.get("LANE_DECKS", "") not in ("", "quiet"):
         raise BenchError(f"LANE_DECKS={os.environ['LANE_DECKS']} is not a deck set of this bench")
     write_bits = prbs7(WRITE_SEED, 16 * BURST_WORDS)
-    model = None if quiet else real_model()
+    model = None if quiet or os.environ.get("LANE_CODES") == "standin" else real_model()
+    threads = int(os.environ.get("LANE_THREADS", "3"))
 
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(threads) as pool:
         if model:
-            params = model.characterise(env, work / "model", threads=3)
+            params = model.characterise(env, work / "model", threads=threads)
             tx_delay = pad_delay(work / "model", params, vdd)
             figure("tx_delay_ps", tx_delay * 1e12)
+        elif quiet:
+            # the receiver is only the pad's load here, so a mid-scale Vref serves
+            tx_delay, codes = tx_characterise(env, work / "tx_delay", False), {"dly": 0, "vref": 32, "slip": 0}
         else:
             jobs = standin_codes(env, work, pool)
         if quiet:
@@ -965,7 +968,7 @@ def main():
             sweep = aggressor_sweep(env, work / "sweep", (r_up + r_down) / 2, write_bits, pool)
             figure("wr_aggressor_offset_ps", sweep["pad_offset"] * 1e12)
             figure("wr_eye_channel_ui", sweep["eye"] / UI)
-        if not model:
+        if not model and not quiet:
             tx_delay, codes = finish_standin(env, jobs)
     plans = {"write": write_plan(tx_delay, sweep["lead"], aggressors=not quiet)}
     if not quiet:
@@ -975,7 +978,7 @@ def main():
     if model:
         # hs_train on the model chooses the codes that the transistor decks run with
         outcome = model.run(env, work / "model", params, model_bursts(plans["write"].writes[0], plans["read"].reads[0],
-                                                                      sweep["pad_offset"]))
+                                                                      sweep["pad_offset"]), threads=threads)
         for name in MODEL_FIGURES:
             figure(name, outcome["figures"][name])
         chosen = outcome["codes"]
@@ -1013,7 +1016,7 @@ def main():
 
     # WRITE
     written = measure_write(env, work, plans["write"], "write")
-    write_figures(env, work, written)
+    write_figures(written)
     strobe_scan_figures(env, work, plans["write"], written)
     eye_plot(work / "eye_write.png", written["time"], written["pad"], written["origin"], written["bits"],
              f"write, DRAM-side pad, {env['corner']}, schematic, {written['bits']} bits", vdd)
