@@ -304,6 +304,9 @@ def lane_deck(env, plan, codes, standin, title, kind=None, control=None, tmax=TM
     if standin:
         parents = [] if kind in ("write", "tx") else ["benches/standin/lane_rx.spice"]
     parts += [f".include {ROOT / path}\n" for path in CHANNEL + parents]
+    # the Vref DAC's unselected string taps float while their switches are off, so the bench gives every
+    # node a 10 Gohm path to ground
+    parts.append(".option rshunt=1e10\n")
     parts.append("vdq vdd_dq 0 {vdd}\nvst vdd_st 0 {vdd}\nvrs vdd_rs 0 {vdd}\nvrx vdd_rx 0 {vdd}\nvbench vddb 0 {vdd}\n"
                  "vpd pd 0 0\n")
     if kind in ("write", "tx"):
