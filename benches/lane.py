@@ -817,22 +817,23 @@ def real_model():
     return importlib.import_module("lib.model")
 
 
-def pad_delay(folder, params, vdd):
-    """The transmitter's delay to the host pad: the model's delay to the driver input plus the driver's own,
-    read from the model's transmitter run."""
+def driver_delay(folder, vdd):
+    """tx_driver's delay from its input to the host pad, read from the model's transmitter run."""
     wave = finished(folder / "tx" / "lane.raw", 0.0)
     time = wave["time"]
     inputs = crossings(time, wave["v(xtx.cdq)"], vdd / 2, 0, 1e-9)
     pads = crossings(time, wave["v(dq_h)"], vdd / 2, 0, 1e-9)
     if len(inputs) < 8 or len(inputs) != len(pads):
         raise BenchError(f"transmitter run: {len(inputs)} driver input and {len(pads)} pad crossings")
-    return float(params["tx_delay"]) + float(np.mean(pads - inputs))
+    return float(np.mean(pads - inputs))
 
 
-def model_bursts(write, read, pad_offset):
-    """DQ 0's bits, its neighbours' bits and their offset, as the transistor decks send them."""
+def model_bursts(write, read, pad_offset, driver):
+    """DQ 0's bits, its neighbours' bits and their offset, as the transistor decks send them. The model starts
+    write bits at the driver input and read bits at the DRAM; the offset is the aggressors' host-pad crossing
+    against the victim's."""
     return {"write": {"bits": [int(bit) for bit in write["bits"]], "aggressor_bits": [int(bit) for bit in write["aggressor_bits"]],
-                      "aggressor_offset_s": pad_offset, "start_s": write["start"]},
+                      "aggressor_offset_s": pad_offset, "start_s": write["start"] - driver},
             "read": {"bits": [int(bit) for bit in read["bits"]], "aggressor_bits": [int(bit) for bit in read["aggressor_bits"]],
                      "aggressor_offset_s": 0.0, "start_s": read["start"]}}
 
@@ -957,7 +958,8 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(threads) as pool:
         if model:
             params = model.characterise(env, work / "model", threads=threads)
-            tx_delay = pad_delay(work / "model", params, vdd)
+            driver = driver_delay(work / "model", vdd)
+            tx_delay = float(params["tx_delay"]) + driver
             figure("tx_delay_ps", tx_delay * 1e12)
         elif quiet:
             # the receiver is only the pad's load here, so a mid-scale Vref serves
@@ -981,7 +983,7 @@ def main():
     if model:
         # hs_train on the model chooses the codes that the transistor decks run with
         outcome = model.run(env, work / "model", params, model_bursts(plans["write"].writes[0], plans["read"].reads[0],
-                                                                      sweep["pad_offset"]), threads=threads)
+                                                                      sweep["pad_offset"], driver), threads=threads)
         for name in MODEL_FIGURES:
             figure(name, outcome["figures"][name])
         chosen = outcome["codes"]
