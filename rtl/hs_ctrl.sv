@@ -108,6 +108,7 @@ module hs_ctrl #(
 
   assign div_rst = !rck_run;
 
+  // word_valid stays open because the FIFO counts wclk rises to find word 0.
   for (genvar i = 0; i < NDQ; i++) begin : dq
     /* verilator lint_off PINCONNECTEMPTY */
     hs_deser deser (
@@ -196,11 +197,8 @@ module hs_ctrl #(
     end
   end
 
-  always_comb
-    if (read_train)
-      read_end = (popped == length && age >= 10'(PARK_CLOCKS + 4)) || age >= 10'(timeout);
-    else
-      read_end = popped == length && age >= 10'(PARK_CLOCKS) + 10'(length);
+  assign read_end = (popped == length && age >= 10'(PARK_CLOCKS) + 10'(length))
+                    || (read_train && age >= 10'(timeout));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -25,8 +25,7 @@ SOURCE_OHMS = 100
 Q_BER = 7.03
 TX_SKEW_SIGMA = 1.0e-12       # per-DQ transmit skew, s (see docs/model.md)
 SUPPLY_RJ = 0.3e-12           # random jitter from supply noise, s (see docs/model.md)
-TX_RJ_ASSUMED = 0.5e-12       # used only while no .noise run gives the figure
-STROBE_RJ_ASSUMED = 0.7e-12
+OTHER_RJ = 0.5e-12            # stages that .noise cannot hold at a switching point (see docs/model.md)
 
 sys.path.insert(0, str(BENCHES))
 
@@ -56,10 +55,10 @@ def inverter(name, out, gate, fins):
             f"N{name}n {out} {gate} 0 0 nmos_rvt l=20n nfin={fins} {junctions}\n")
 
 
-def simulate(env, folder, name, body, end, saves, tmax=STEP):
+def simulate(env, folder, name, body, end, saves, tmax=STEP, includes=()):
     folder.mkdir(parents=True, exist_ok=True)
     deck = (preamble(f"model characterisation: {name} at {env['corner']}", env)
-            + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS) + "vdd vdd 0 {vdd}\n" + body
+            + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS + list(includes)) + "vdd vdd 0 {vdd}\n" + body
             + f".tran 1p {end * 1e12:.0f}p 0 {tmax * 1e12:g}p\n.save {' '.join(saves)}\n"
             + f".control\nset filetype=binary\nrun\nwrite {name}.raw\n.endc\n.end\n")
     (folder / f"{name}.sp").write_text(deck)
@@ -185,25 +184,49 @@ def tx_characterise(env, folder):
     offsets = found - (start + edges * UI)
     if np.ptp(offsets) > UI / 2:
         raise BenchError(f"transmitter run: crossings off the slot grid (spread {np.ptp(offsets) * 1e12:.1f} ps)")
-    run_before = np.diff(np.concatenate([[edges[0] - 16], edges]))
-    rows = [np.ones(len(edges))]
-    rows += [(edges % 4 == p).astype(float) - (edges % 4 == 3).astype(float) for p in range(3)]
-    rows += [np.where(sent[edges + 1] == 1, 1.0, -1.0), (run_before == 1).astype(float)]
-    design = np.array(rows).T
-    fit, *_ = np.linalg.lstsq(design, offsets, rcond=None)
-    residual = offsets - design @ fit
-    positions = list(fit[1:4]) + [-float(np.sum(fit[1:4]))]
+    fit = fit_transmit(edges, sent[edges + 1], offsets)
 
     # WDQS: the strobe's crossings at its driver inputs against the same slots
     strobe = wave["v(xtx.cwt)"] - wave["v(xtx.cwc)"]
     found_strobe = crossings(time, strobe, 0.0, 0, start - UI / 2, start + (len(bits) + 0.5) * UI)
     if len(found_strobe) < len(bits) - 2:
         raise BenchError(f"transmitter run: {len(found_strobe)} WDQS crossings in {len(bits)} UI")
-    nearest = np.round((found_strobe - start - fit[0]) / UI)
+    nearest = np.round((found_strobe - start - fit["tx_delay"]) / UI)
     strobe_offset = float(np.mean(found_strobe - (start + nearest * UI)))
-    return {"tx_delay": float(fit[0]), "tx_position": positions, "tx_rise": float(fit[4]), "tx_fall": -float(fit[4]),
-            "tx_short_run": float(fit[5]), "tx_fit_rms": float(np.sqrt(np.mean(residual ** 2))),
-            "wdqs_tx_offset": strobe_offset - float(fit[0]), "tx_edges": len(edges)}
+    return {**fit, "wdqs_tx_offset": strobe_offset - fit["tx_delay"], "tx_edges": len(edges),
+            "driver_input_slope": edge_slope(time, wave["v(xtx.cdq)"], vdd / 2, start, start + len(bits) * UI)}
+
+
+def edge_slope(time, wave, level, start, stop):
+    """Mean magnitude of the slope at the crossings of level, from the neighbouring time points."""
+    found = crossings(time, wave, level, 0, start, stop)
+    if len(found) == 0:
+        raise BenchError("slope: no crossing")
+    slopes = []
+    for when in found:
+        index = int(np.searchsorted(time, when))
+        slopes.append(abs(wave[index] - wave[index - 1]) / (time[index] - time[index - 1]))
+    return float(np.mean(slopes))
+
+
+def fit_transmit(edges, levels, offsets):
+    """Least squares: offset = delay + position[edge mod 4] + (rise or fall) + short_run after a single-UI bit,
+    the positions summing to zero and rise = -fall."""
+    edges, levels, offsets = np.asarray(edges), np.asarray(levels), np.asarray(offsets, dtype=float)
+    if len(edges) < 12 or len(edges) != len(offsets) or len(levels) != len(edges):
+        raise BenchError(f"transmit fit: {len(edges)} edges, {len(offsets)} offsets")
+    run_before = np.diff(np.concatenate([[edges[0] - 16], edges]))
+    rows = [np.ones(len(edges))]
+    rows += [(edges % 4 == p).astype(float) - (edges % 4 == 3).astype(float) for p in range(3)]
+    rows += [np.where(levels == 1, 1.0, -1.0), (run_before == 1).astype(float)]
+    design = np.array(rows).T
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise BenchError("transmit fit: the edges do not tell every term apart")
+    fit, *_ = np.linalg.lstsq(design, offsets, rcond=None)
+    residual = offsets - design @ fit
+    return {"tx_delay": float(fit[0]), "tx_position": [float(value) for value in fit[1:4]] + [-float(np.sum(fit[1:4]))],
+            "tx_rise": float(fit[4]), "tx_fall": -float(fit[4]), "tx_short_run": float(fit[5]),
+            "tx_fit_rms": float(np.sqrt(np.mean(residual ** 2)))}
 
 
 # STROBE PATH
@@ -217,6 +240,20 @@ PARK_TO_RELEASE = 0.4e-9
 PARK_TO_FIRST = 0.9e-9
 
 
+RCK_BUFFER = "cells/rx/rck_buf.spice"
+RCK_DUMMIES = "benches/spice/rck_dummies.spice"
+
+
+def clock_tree():
+    """div2 onto the rck nets, through rck_buf and the other 15 DQs' slicer clocks where the lane has them."""
+    if not (ROOT / RCK_BUFFER).exists():
+        return "xdiv dlo dlob rst rck0 rck90 rck180 rck270 vdd 0 div2\n"
+    text = "xdiv dlo dlob rst dv0 dv90 dv180 dv270 vdd 0 div2\n"
+    for phase in (0, 90, 180, 270):
+        text += f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf\nxdum{phase} rck{phase} vdd 0 rck_dummies\n"
+    return text
+
+
 def strobe_schedule(codes):
     schedule, time = [], STROBE_SETTLE
     for code in codes:
@@ -226,6 +263,23 @@ def strobe_schedule(codes):
                          "first": first, "park": first + STROBE_EDGES * UI + drain})
         time = schedule[-1]["park"]
     return schedule, time + 0.1e-9
+
+
+def phase_delays(host, rises, code):
+    """rck_k rises on strobe edges k, k + 4, ...: its delay is the mean from the third pairing on, and
+    the first edge's penalty is rck0's first delay less that mean."""
+    delays = []
+    for k in range(4):
+        expected = len(range(k, len(host), 4))
+        if len(rises[k]) != expected:
+            raise BenchError(f"strobe path run, code {code}: rck{k * 90} rose {len(rises[k])} times for {expected} strobe edges")
+        if expected < 3:
+            raise BenchError(f"strobe path run, code {code}: too few strobe edges")
+        paired = np.asarray(rises[k]) - np.asarray(host[k::4])
+        delays.append(float(np.mean(paired[2:])))
+        if k == 0:
+            first = float(paired[0] - delays[0])
+    return delays, first
 
 
 def strobe_characterise(env, folder, codes):
@@ -249,14 +303,15 @@ def strobe_characterise(env, folder, codes):
              "rdqh dq_h 0 40\nrdqd dq_d 0 40\nrag1h ag1_h 0 40\nrag2h ag2_h 0 40\nrag1d ag1_d 0 40\nrag2d ag2_d 0 40\n"
              "xamp rt_h rc_h en sa sab vdd 0 strobe_amp\n"
              "xdl sa " + " ".join(f"c{bit}" for bit in range(8)) + " dlo dlob vdd 0 dline\n"
-             "xdiv dlo dlob rst rck0 rck90 rck180 rck270 vdd 0 div2\n"
+             + clock_tree() +
              # the slicers are rck's loads; their inputs sit at mid-supply from a bench divider
              "rvt vdd vin 10k\nrvb vin 0 10k\n"
              + "".join(f"xsa{k} vin vin rck{k * 90} sp{k} sn{k} vdd 0 strongarm\nxsr{k} sn{k} sp{k} q{k} qb{k} vdd 0 sr_latch\n"
                        for k in range(4)))
     saves = ["v(rt_h)", "v(rc_h)"] + [f"v(rck{k * 90})" for k in range(4)]
     name = "strobe_" + "_".join(map(str, codes))
-    wave = simulate(env, folder, name, body, end, saves, tmax=3e-12)
+    includes = [RCK_DUMMIES] if (ROOT / RCK_BUFFER).exists() else []
+    wave = simulate(env, folder, name, body, end, saves, tmax=3e-12, includes=includes)
     time = wave["time"]
     strobe = wave["v(rt_h)"] - wave["v(rc_h)"]
     results = []
@@ -265,20 +320,11 @@ def strobe_characterise(env, folder, codes):
         host = crossings(time, strobe, 0.0, 0, low, high)
         if len(host) != STROBE_EDGES:
             raise BenchError(f"strobe path run, code {code}: {len(host)} RDQS crossings at the host for {STROBE_EDGES} edges")
-        delays, first, rise_times = [], None, []
-        for k in range(4):
-            rises = crossings(time, wave[f"v(rck{k * 90})"], vdd / 2, +1, low + 50e-12, high)
-            expected = len(range(k, STROBE_EDGES, 4))
-            if len(rises) != expected:
-                raise BenchError(f"strobe path run, code {code}: rck{k * 90} rose {len(rises)} times for {expected} strobe edges")
-            paired = rises - host[k::4]
-            delays.append(float(np.mean(paired[2:])))
-            if k == 0:
-                first = float(paired[0] - np.mean(paired[2:]))
-                low20 = crossings(time, wave["v(rck0)"], 0.2 * vdd, +1, low + 50e-12, high)
-                high80 = crossings(time, wave["v(rck0)"], 0.8 * vdd, +1, low + 50e-12, high)
-                if len(low20) == len(high80) == len(rises):
-                    rise_times = list(high80[2:] - low20[2:])
+        rises = [crossings(time, wave[f"v(rck{k * 90})"], vdd / 2, +1, low + 50e-12, high) for k in range(4)]
+        delays, first = phase_delays(host, rises, code)
+        low20 = crossings(time, wave["v(rck0)"], 0.2 * vdd, +1, low + 50e-12, high)
+        high80 = crossings(time, wave["v(rck0)"], 0.8 * vdd, +1, low + 50e-12, high)
+        rise_times = list(high80[2:] - low20[2:]) if len(low20) == len(high80) == len(rises[0]) else []
         if not rise_times:
             raise BenchError(f"strobe path run, code {code}: rck0's 20-80 % edge could not be measured")
         results.append({"code": code, "delay": delays, "first_edge": first, "rck_rise_2080": float(np.mean(rise_times))})
@@ -321,12 +367,7 @@ def slicer_characterise(env, folder, rck_rise_2080, vref):
     decided = np.array([np.interp(edge + PERIOD / 2 - 20e-12, time, wave["v(q)"]) > vdd / 2 for edge in edges])
     wanted = np.array([value for _, value in data], dtype=bool)
     new = decided == wanted          # the decision took the level after the input's step
-    sweep = new[:len(APERTURE_OFFSETS)]
-    if not sweep[0] or sweep[-1]:
-        raise BenchError("slicer run: the sweep does not bracket the sampling instant")
-    flips = np.nonzero(sweep[:-1] != sweep[1:])[0]
-    # the sampling instant is where the decisions turn from the new level to the old one
-    aperture = float(np.mean([(APERTURE_OFFSETS[i] + APERTURE_OFFSETS[i + 1]) / 2 for i in flips]))
+    aperture = sampling_instant(APERTURE_OFFSETS, new[:len(APERTURE_OFFSETS)])
     resolve = []
     for cycle in range(len(APERTURE_OFFSETS), cycles):
         if decided[cycle - 1] == wanted[cycle]:
@@ -336,7 +377,85 @@ def slicer_characterise(env, folder, rck_rise_2080, vref):
         if len(found) != 1:
             raise BenchError(f"slicer run, cycle {cycle}: q did not settle once")
         resolve.append(found[0] - edges[cycle])
-    return {"aperture": aperture, "resolve": float(max(resolve)), "aperture_flips": len(flips)}
+    if not resolve:
+        raise BenchError("slicer run: no settled cycle changed the latch")
+    return {"aperture": aperture, "resolve": float(max(resolve))}
+
+
+def sampling_instant(offsets, new):
+    """Where the decisions turn from the level after the input's step (step early) to the level before
+    it (step late): the mean of the midpoints of every turn, which noise can make more than one."""
+    offsets, new = np.asarray(offsets, dtype=float), np.asarray(new, dtype=bool)
+    if len(offsets) != len(new) or len(new) < 2:
+        raise BenchError("slicer sweep: offsets and decisions differ in length")
+    if not new[0] or new[-1]:
+        raise BenchError("slicer sweep: the offsets do not bracket the sampling instant")
+    flips = np.nonzero(new[:-1] != new[1:])[0]
+    return float(np.mean((offsets[flips] + offsets[flips + 1]) / 2))
+
+
+# RANDOM JITTER
+# A stage is held at its switching point by a source found with a .dc sweep, and .noise gives its
+# input-referred noise over NOISE_BAND; sigma_t is that noise over the slope of the stage's input
+# edge in the circuit. Stages with cross-coupled keepers (cml2cmos, strobe_amp) have no such point
+# and are left to OTHER_RJ. .noise runs with ngspice's sparse solver, because KLU breaks it.
+NOISE_BAND = (1e6, 20e9)      # Hz, about 0.35 over the fastest 20-80 % edge
+DLINE_STAGES = 25             # the longest path: every coarse tap and the stage ahead of the first
+
+
+def input_noise(env, folder, name, body, output, sweep):
+    """Input-referred noise (V rms over NOISE_BAND) of a stage driven by source vin at its switching point."""
+    vdd = env["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    head = (preamble(f"model characterisation: {name} noise at {env['corner']}", env)
+            + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS) + "vdd vdd 0 {vdd}\n")
+
+    # a coarse sweep finds the switching point, a fine one places it
+    low, high, step = sweep
+    for _ in range(2):
+        deck = (head + "vin in 0 dc 0\n" + body + f".dc vin {low:.9g} {high:.9g} {step:.9g}\n.save v({output})\n"
+                + f".control\nset filetype=binary\nrun\nwrite {name}_dc.raw\n.endc\n.end\n")
+        (folder / f"{name}_dc.sp").write_text(deck)
+        ngspice(folder / f"{name}_dc.sp", folder / f"{name}_dc.log")
+        wave = read_raw(folder / f"{name}_dc.raw")
+        values = np.real(wave[next(key for key in wave if key != f"v({output})")])
+        found = crossings(values, np.real(wave[f"v({output})"]), vdd / 2)
+        if len(found) != 1:
+            raise BenchError(f"{name}: {len(found)} switching points in the .dc sweep")
+        bias = float(found[0])
+        low, high, step = bias - 5 * step, bias + 5 * step, step / 100
+
+    deck = (head + f"vin in 0 dc {bias:.9g} ac 1\n" + body + ".options sparse\n"
+            + f".noise v({output}) vin dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}\n"
+            + ".control\nrun\nsetplot noise2\nprint inoise_total\n.endc\n.end\n")
+    (folder / f"{name}_noise.sp").write_text(deck)
+    text = ngspice(folder / f"{name}_noise.sp", folder / f"{name}_noise.log")
+    total = re.search(r"^inoise_total\s*=\s*(\S+)", text, re.M)
+    if not total:
+        raise BenchError(f"{name}: .noise printed no inoise_total")
+    return float(total.group(1))
+
+
+def tx_noise(env, folder):
+    """tx_driver into the host pad and the line."""
+    body = ("xch dq_h ag1_h ag2_h wt_h wc_h rt_h rc_h dq_d ag1_d ag2_d wt_d wc_d rt_d rc_d interposer\n"
+            "xdram 0 0 dq_d vdd dram_io\nxag1d 0 0 ag1_d vdd dram_io\nxag2d 0 0 ag2_d vdd dram_io\n"
+            "rag1 ag1_h 0 40\nrag2 ag2_h 0 40\nrwt wt_h 0 40\nrwc wc_h 0 40\nrrt rt_h 0 40\nrrc rc_h 0 40\n"
+            "xwtd 0 0 wt_d vdd dram_io\nxwcd 0 0 wc_d vdd dram_io\nxrtd 0 0 rt_d vdd dram_io\nxrcd 0 0 rc_d vdd dram_io\n"
+            "xdrv in vdd dq_h vdd 0 tx_driver\n")
+    return {"noise": input_noise(env, folder, "tx_driver", body, "dq_h", (0.1, 0.6, 0.0005))}
+
+
+def dline_noise(env, folder):
+    """One delay-line stage loaded by the next; a ramp through two stages gives the slope that a
+    stage's input sees from the stage ahead of it."""
+    vdd = env["vdd"]
+    chain = "xb1 in s1 t1 vdd 0 dl_buf\nxb2 s1 s2 t2 vdd 0 dl_buf\nxb3 s2 s3 t3 vdd 0 dl_buf\n"
+    noise = input_noise(env, folder, "dl_buf", chain, "s1", (0.1, 0.6, 0.0005))
+    ramp = f"vin in_src 0 pwl(0 0 1n 0 1.03n {vdd:.4f} 2n {vdd:.4f} 2.03n 0)\nrin in_src in 100\n" + chain
+    wave = simulate(env, folder, "dl_buf_ramp", ramp, 3e-9, ["v(s1)"])
+    slope = edge_slope(wave["time"], wave["v(s1)"], vdd / 2, 0.5e-9, 3e-9)
+    return {"noise": noise, "slope": slope}
 
 
 # VREF DAC
@@ -401,7 +520,9 @@ def characterise(env, folder, threads=2):
         jobs = {"read": pool.submit(read_channel, env, folder / "channel"),
                 "write": pool.submit(write_channel, env, folder / "channel"),
                 "tx": pool.submit(tx_characterise, env, folder / "tx"),
-                "vref": pool.submit(vref_characterise, env, folder / "vref")}
+                "vref": pool.submit(vref_characterise, env, folder / "vref"),
+                "tx_noise": pool.submit(tx_noise, env, folder / "noise"),
+                "dline_noise": pool.submit(dline_noise, env, folder / "noise")}
         groups = [STROBE_CODES[index::max(1, threads)] for index in range(max(1, threads))]
         strobe_jobs = [pool.submit(strobe_characterise, env, folder / "strobe", group) for group in groups if group]
         results = {name: job.result() for name, job in jobs.items()}
@@ -430,7 +551,12 @@ def characterise(env, folder, threads=2):
         "slicer_offset": spread["offsets"], "slicer_offset_sigma": spread["slicer_offset_sigma"],
         "slicer_pair_fins": spread["slicer_pair_fins"],
         "vref_level": vref_levels, "vref_settle": results["vref"]["settle"],
-        "supply_rj": SUPPLY_RJ, "tx_rj": TX_RJ_ASSUMED, "strobe_rj": STROBE_RJ_ASSUMED, "rj_from_noise": 0,
+        "supply_rj": SUPPLY_RJ, "other_rj": OTHER_RJ,
+        "tx_rj": results["tx_noise"]["noise"] / tx["driver_input_slope"],
+        "strobe_rj": math.sqrt(DLINE_STAGES) * results["dline_noise"]["noise"] / results["dline_noise"]["slope"],
+        "noise_band_low": NOISE_BAND[0], "noise_band_high": NOISE_BAND[1],
+        "tx_driver_input_noise": results["tx_noise"]["noise"], "tx_driver_input_slope": tx["driver_input_slope"],
+        "dl_buf_input_noise": results["dline_noise"]["noise"], "dl_buf_input_slope": results["dline_noise"]["slope"],
     }
     for k in range(4):
         for m, entry in enumerate(strobe):
@@ -445,7 +571,9 @@ def characterise(env, folder, threads=2):
 MODEL_SOURCES = ["model/hs_model_pkg.sv", "model/hs_channel.sv", "model/hs_tx_model.sv", "model/hs_dram_model.sv",
                  "model/hs_strobe_model.sv", "model/hs_vref_model.sv", "model/hs_slicer_model.sv", "model/hs_slice_model.sv"]
 VERILATOR = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-ZERODLY", "-Wno-WIDTHEXPAND",
-             "-Wno-WIDTHTRUNC", "-Wno-UNUSEDSIGNAL", "-Wno-UNOPTFLAT"]
+             "-Wno-WIDTHTRUNC", "-Wno-UNUSEDSIGNAL", "-Wno-UNOPTFLAT",
+             # the model's run is seconds long, so the C++ is built for compile time
+             "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
 
 
 def build(folder, top, sources, jobs):
@@ -515,3 +643,69 @@ def run(env, folder, params, lane_bursts=None, threads=2):
         output.update(lane_waves(folder, params, codes, lane_bursts, threads))
         output["figures"].update(output.pop("slack"))
     return output
+
+
+def bit_text(bits):
+    text = "".join("1" if int(bit) else "0" for bit in bits)
+    if not text:
+        raise BenchError("a lane burst has no bits")
+    return text
+
+
+def lane_waves(folder, params, codes, lane_bursts, threads=2):
+    """The model's pad waveforms for the lane's own bursts, and the read slack at the trained codes:
+    for every sampled read bit, from the vref crossing that starts it to the sampling instant, and from
+    there to the crossing that ends it. Write bits start at the driver input, read bits at the DRAM."""
+    work = folder / "logic"
+    binary = build(work / "obj", "tb_hs_slice", MODEL_SOURCES + sorted(
+        str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv")) + ["model/tb_hs_slice.sv"], threads)
+    lines = [f"code {codes['dly']}"]
+    for kind in ("write", "read"):
+        burst = lane_bursts[kind]
+        if len(burst["aggressor_bits"]) != len(burst["bits"]):
+            raise BenchError(f"lane {kind} burst: {len(burst['aggressor_bits'])} aggressor bits for {len(burst['bits'])} bits")
+        lines.append(f"{kind} {burst['start_s'] * 1e12:.3f} {burst['aggressor_offset_s'] * 1e12:.3f} "
+                     f"{bit_text(burst['bits'])} {bit_text(burst['aggressor_bits'])}")
+    (work / "lane.txt").write_text("\n".join(lines) + "\n")
+    simulate_logic(binary, work, [f"+params={params['params_file']}", f"+lane={work / 'lane.txt'}",
+                                  f"+out={work / 'lane_waves.txt'}"], "lane")
+    waves, samples = {"write": [], "read": []}, []
+    for line in (work / "lane_waves.txt").read_text().splitlines():
+        fields = line.split()
+        if fields[0] in waves and len(fields) == 3:
+            waves[fields[0]].append((float(fields[1]) * 1e-12, float(fields[2])))
+        elif fields[0] == "sample" and len(fields) == 3:
+            samples.append(float(fields[1]) * 1e-12)
+        else:
+            raise BenchError(f"unparsed line in the model's lane waves: {line}")
+    arrays = {}
+    for kind, points in waves.items():
+        if not points:
+            raise BenchError(f"the model wrote no {kind} wave")
+        data = np.array(points)
+        arrays[kind] = (data[:, 0], data[:, 1])
+    vref = float(params["vref_level"][codes["vref"]])
+    left, right = read_slack(arrays["read"], np.array(samples), vref, lane_bursts["read"]["start_s"],
+                             len(lane_bursts["read"]["bits"]), float(params["channel_read_delay"]))
+    return {"waves": arrays, "slack": {"rd_slack_left_ps_model": left * 1e12, "rd_slack_right_ps_model": right * 1e12}}
+
+
+def read_slack(wave, samples, vref, start, count, delay):
+    """Smallest distance over the sampled data bits from the vref crossing before each sampling instant
+    to it, and from it to the crossing after."""
+    time, pad = wave
+    found = crossings(time, pad, vref)
+    first, last = start + delay, start + delay + count * UI
+    chosen = samples[(samples >= first) & (samples < last)]
+    if len(chosen) == 0 or len(found) < 2:
+        raise BenchError("read slack: no sampling instant inside the burst or no crossing of vref")
+    left, right = [], []
+    for instant in chosen:
+        before, after = found[found < instant], found[found > instant]
+        if len(before) == 0 or len(after) == 0:
+            continue
+        left.append(instant - before[-1])
+        right.append(after[0] - instant)
+    if not left:
+        raise BenchError("read slack: no sampling instant between two crossings")
+    return float(min(left)), float(min(right))
