@@ -5,7 +5,7 @@ CONFIG := signoff/hue_strobe.toml
 CORNER ?= tt
 SIM := build/signoff/hue_strobe.sim
 
-.PHONY: setup lane quiet-eye blocks rtl unit test plots clean
+.PHONY: setup lane quiet-eye quiet-eye-record blocks rtl unit test plots clean
 
 setup: $(VENV)/.installed
 
@@ -19,15 +19,23 @@ lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # the write eye with quiet neighbours at ss, beside the lane's eye with aggressors; kept out of CI for
-# its cost and recorded in results/, failures too
+# its cost and recorded in results/, failures too. signoff reports the lane's rows as not measured here,
+# because this deck set prints only its own figures, so the record is judged by the bench's own output.
 QUIET := results/quiet_eye_ss.txt
+QUIET_LOG := $(SIM).lane/spec/lane/ss/command.log
 quiet-eye: setup
-	@mkdir -p build results
-	LANE_DECKS=quiet signoff sim $(CONFIG) lane --corner ss -j 2 > build/quiet_eye.log 2>&1; status=$$?; \
-	{ echo "# written by make quiet-eye: benches/lane.py with LANE_DECKS=quiet, signoff sim at ss, schematic"; \
-	  echo "# run of $$(date -u +%Y-%m-%dT%H:%MZ), exit status $$status"; \
-	  grep -E "^lane ss:|failed" build/quiet_eye.log || echo "no figures printed"; } > $(QUIET); \
-	cat $(QUIET); exit $$status
+	@mkdir -p build
+	-LANE_DECKS=quiet signoff sim $(CONFIG) lane --corner ss -j 2 > build/quiet_eye.log 2>&1
+	$(MAKE) --no-print-directory quiet-eye-record
+
+quiet-eye-record:
+	@mkdir -p results
+	@{ echo "# written by make quiet-eye: benches/lane.py with LANE_DECKS=quiet under signoff sim at ss, schematic"; \
+	  echo "# from $(QUIET_LOG) of $$(date -u -r $(QUIET_LOG) +%Y-%m-%dT%H:%MZ)"; \
+	  grep -E "^(tx_delay_ps|wr_errors_quiet|bits_quiet|wr_eye_quiet_ui|cpu_s) = |^bench failed" $(QUIET_LOG) \
+	  || echo "no figures printed"; } > $(QUIET)
+	@cat $(QUIET)
+	@grep -q "^wr_eye_quiet_ui = " $(QUIET_LOG)
 
 blocks: setup
 	for bench in ser mux dline slicer driver channel; do \

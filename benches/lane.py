@@ -988,12 +988,15 @@ def main():
             figure(name, outcome["figures"][name])
         chosen = outcome["codes"]
         codes = {"dly": int(chosen["dly"]), "vref": int(chosen["vref"]), "slip": int(chosen["slip"][0])}
+        figure("bit_slip", codes["slip"])
         aperture = float(params["slicer_aperture"])
+    elif quiet:
+        figure("tx_delay_ps", tx_delay * 1e12)
     else:
         aperture = APERTURE
         figure("dly_code", codes["dly"])
         figure("vref_code", codes["vref"])
-    figure("bit_slip", codes["slip"])
+        figure("bit_slip", codes["slip"])
     if args.stop == "model":
         return
 
