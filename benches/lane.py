@@ -966,7 +966,9 @@ def main():
             tx_delay, codes = tx_characterise(env, work / "tx_delay", False), {"dly": 0, "vref": 32, "slip": 0}
         else:
             jobs = standin_codes(env, work, pool)
-        if quiet:
+        if quiet or args.stop == "model":
+            # no write deck follows, and the read slack that the model bench prints does not depend on the
+            # write aggressors' offset
             sweep = {"lead": 0.0, "pad_offset": 0.0}
         else:
             r_up, r_down = driver_resistance(env, work / "driver")
