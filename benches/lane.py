@@ -944,6 +944,8 @@ def measure_read(env, work, logic, plan, codes, aperture):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stop", choices=["model"], help="stop before the transistor decks")
+    parser.add_argument("--codes", choices=["model", "standin"], default="model",
+                        help="codes from hs_train on the model, or from the stand-in of the corner's own runs")
     args = parser.parse_args()
     env = corner()
     work, vdd = env["dir"], env["vdd"]
@@ -952,7 +954,9 @@ def main():
     if os.environ.get("LANE_DECKS", "") not in ("", "quiet"):
         raise BenchError(f"LANE_DECKS={os.environ['LANE_DECKS']} is not a deck set of this bench")
     write_bits = prbs7(WRITE_SEED, 16 * BURST_WORDS)
-    model = None if quiet or os.environ.get("LANE_CODES") == "standin" else real_model()
+    model = None if quiet or args.codes == "standin" else real_model()
+    if not quiet and args.codes == "model" and model is None:
+        raise BenchError("codes from the model were asked for, and benches/lib/model.py is not there")
     threads = int(os.environ.get("LANE_THREADS", "3"))
 
     with concurrent.futures.ThreadPoolExecutor(threads) as pool:
