@@ -7,6 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lib.spice import BenchError, corner, crossings, fail, figure, read_raw, run  # noqa: E402
 
+DUMMIES = Path(__file__).resolve().parent / "spice" / "rck_dummies.spice"
 UI = 125e-12
 PERIOD = 4 * UI           # rck, 2 GHz
 EDGE = 25e-12             # bench source edges, 0-100 %
@@ -28,12 +29,15 @@ ENABLE_STOP = 20e-9
 # clocking: div2 is held in reset with the strobe parked, then its first ck rise starts rck0
 RESET_RELEASE = 100e-12
 FIRST_CK = 300e-12
-DIV2_GUESS = 45e-12       # ck rise to rck0 rise, only to place the stimulus; offsets are measured
+DIV2_GUESS = 90e-12       # ck rise to rck0 rise, only to place the resolve deck's input changes
 SAMPLE_AFTER = PERIOD / 2  # q is read this long after its own rck rise
 RESOLVE_CYCLES = 3        # cycle 0 starts the latches, 1 and 2 take -25 mV and +25 mV
-COARSE = np.arange(-25e-12, 42e-12, 6e-12)  # aperture sweep, data edge against rck 50 %
+COARSE = np.arange(-25e-12, 46e-12, 10e-12)  # aperture sweep, data edge against rck 50 %
 FINE_POINTS = 6
 SIGMA_ONE_FIN = 20e-3     # the specification's threshold mismatch for a one-fin device
+SEEDS = (1, 2, 3, 4)      # one seeded StrongARM each in the offset decks
+OFFSET_COARSE = np.linspace(-40e-3, 40e-3, 6)
+OFFSET_FINE = 6
 
 
 # MEASUREMENT
@@ -57,6 +61,17 @@ def resolve_times(time, clock, q, wants, vdd, window=SAMPLE_AFTER):
     return slower_polarity(rises, falls)
 
 
+def hold_droop(time, q, windows):
+    """Largest move of q from its level at the start of each window, while the latch holds."""
+    droop = 0.0
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if not inside.any():
+            raise BenchError("a hold window holds no time points")
+        droop = max(droop, float(np.max(np.abs(q[inside] - np.interp(start, time, q)))))
+    return droop
+
+
 def edge_time(time, wave, low, high, start=None, stop=None):
     """10-90 % time of the first rising edge of wave between start and stop."""
     span = high - low
@@ -65,6 +80,13 @@ def edge_time(time, wave, low, high, start=None, stop=None):
     if len(up) == 0 or len(down) == 0 or up[0] < down[0]:
         raise BenchError("no whole rising edge to time")
     return float(up[0] - down[0])
+
+
+def latched(time, q, at, vdd):
+    """Decision held by q at time at, which must lie inside the run."""
+    if not time[0] <= at <= time[-1]:
+        raise BenchError(f"q read at {at * 1e12:.1f} ps, outside the run")
+    return decision(float(np.interp(at, time, q)), vdd)
 
 
 def decision(level, vdd):
@@ -141,6 +163,28 @@ def input_pair_fins(text):
     return fins["inp"], fins["inn"]
 
 
+def seeded_copy(text, name, rng, one_fin=SIGMA_ONE_FIN):
+    """A subcircuit renamed, each device with a threshold shift drawn at 20 mV / sqrt(nfin)."""
+    lines, shifts = [], []
+    for line in text.splitlines():
+        line = re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = name
+            line = " ".join(words)
+        elif words and words[0][0] in "Nn":
+            found = re.search(r"\bnfin=(\d+)", line)
+            if not found:
+                raise BenchError(f"device without nfin: {line}")
+            shift = rng.normal(0.0, one_fin / np.sqrt(int(found.group(1))))
+            line += f" delvtrand={shift:.6e}"
+            shifts.append(shift)
+        lines.append(line)
+    if not shifts:
+        raise BenchError(f"no devices in the subcircuit copied to {name}")
+    return "\n".join(lines) + "\n", shifts
+
+
 def dac_steps(levels):
     levels = np.asarray(levels, dtype=float)
     if levels.size != 64 or not np.all(np.isfinite(levels)):
@@ -207,7 +251,7 @@ def enable_deck(env, code):
 
 def clock_stage():
     """The strobe after the delay line: complementary ck and ckb from 3-fin inverters (the delay
-    line's output stage) into div2, whose outputs clock the slicers as in the lane."""
+    line's output stage) into div2, whose outputs reach the slicers through rck_buf as in the lane."""
     lines = ["* STROBE INTO div2, parked with ck low",
              f"vsk sks 0 PULSE({{vdd}} 0 {FIRST_CK - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 4 - EDGE:.6g} {PERIOD / 2:.6g})",
              f"rsk sks skin {CLOCK_OHMS}",
@@ -219,9 +263,11 @@ def clock_stage():
                   f"cw{name} {name} 0 {{0.15f*kcap*kwire}}"]
     lines += [f"vrst rsts 0 PWL(0 {{vdd}} {RESET_RELEASE:.6g} {{vdd}} {RESET_RELEASE + EDGE:.6g} 0)",
               f"rrst rsts rst {CODE_OHMS}",
-              "xdiv ck ckb rst rck0 rck90 rck180 rck270 vdd 0 div2",
-              "* capture flops of the logic on each phase",
-              *(f"crl{k} rck{90 * k} 0 {{1f*kcap}}" for k in range(4))]
+              "xdiv ck ckb rst dv0 dv90 dv180 dv270 vdd 0 div2",
+              "* SLICER CLOCK BUFFERS, the other 15 DQs' slicer clocks and the logic's capture flop on each"]
+    for k in range(4):
+        lines += [f"xrb{k} dv{90 * k} rck{90 * k} vdd 0 rck_buf", f"xdum{k} rck{90 * k} vdd 0 rck_dummies",
+                  f"crl{k} rck{90 * k} 0 {{1f*kcap}}"]
     return lines
 
 
@@ -255,7 +301,7 @@ def data_points(k, vref, vdd, resolve, offsets, starts_high, rck):
 def slice_deck(env, code, vref, title, resolve, offsets, rck, stop):
     """offsets[k]: slicer k's data edge offsets, one a cycle after the resolve cycles."""
     vdd = env["vdd"]
-    lines = preamble(title, env) + code_sources(code, vdd)
+    lines = preamble(title, env) + [f".include {DUMMIES}"] + code_sources(code, vdd)
     lines += ["vpd pd 0 0", "x0 c0 c1 c2 c3 c4 c5 pd vref vdd 0 vref_dac"]
     lines += clock_stage()
     lines.append("* SLICERS, each from its own source; slicers 1 and 3 start the sweep high")
@@ -269,6 +315,46 @@ def slice_deck(env, code, vref, title, resolve, offsets, rck, stop):
     lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}", f".save {' '.join(saves)}",
               ".control", "run", f"write {title.split()[0]}.raw", ".endc", ".end"]
     return lines
+
+
+def offset_deck(env, vref, seeds, levels, name):
+    """Seeded StrongARMs on one rck_buf with the dummy clocks, each input pair between its own
+    data source and a shared reference source; levels[k][n] is slicer k's input in cycle n + 1."""
+    vdd = env["vdd"]
+    strongarm = subcircuit(Path(env["netlist"]).read_text(), "strongarm")
+    lines = preamble(f"{name} seeded strongarm offsets", env) + [f".include {DUMMIES}"]
+    for seed in seeds:
+        lines += seeded_copy(strongarm, f"strongarm_seed{seed}", np.random.default_rng(seed))[0].splitlines()
+    first = FIRST_CK
+    lines += [f"vcks cks 0 PULSE(0 {{vdd}} {first - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+              f"rcks cks ckin {CLOCK_OHMS}", "xrb ckin ck vdd 0 rck_buf", "xdum ck vdd 0 rck_dummies",
+              f"vrf refs 0 {vref:.6g}", f"rrf refs vref {DATA_OHMS}"]
+    for k, seed in enumerate(seeds):
+        points = [(0.0, vref + levels[k][0])]
+        for cycle, level in enumerate(levels[k][1:], start=1):
+            change = first + cycle * PERIOD - PERIOD / 2
+            points += [(change - EDGE / 2, points[-1][1]), (change + EDGE / 2, vref + level)]
+        lines += [f"vdq{k} dqs{k} 0 PWL({pwl(points)})", f"rdq{k} dqs{k} dq{k} {DATA_OHMS}",
+                  f"xa{k} dq{k} vref ck sp{k} sn{k} vdd 0 strongarm_seed{seed}",
+                  f"xl{k} sn{k} sp{k} q{k} qb{k} vdd 0 sr_latch", f"cq{k} q{k} 0 {{1f*kcap}}"]
+    stop = first + (len(levels[0]) - 1) * PERIOD + SAMPLE_AFTER + 150e-12
+    saves = ["v(ck)"] + [f"v(q{k})" for k in range(len(seeds))]
+    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}", f".save {' '.join(saves)}",
+              ".control", "run", f"write {name}.raw", ".endc", ".end"]
+    return lines, stop
+
+
+def offset_decisions(env, time, data, count, levels):
+    """Per slicer, the input levels and whether q stayed low (the input below the slicer's trip point)."""
+    clock = crossings(time, data["v(ck)"], env["vdd"] / 2, +1, FIRST_CK - EDGE)
+    if len(clock) < len(levels[0]) + 1:
+        raise BenchError(f"offset deck: {len(clock)} clock edges, {len(levels[0]) + 1} expected")
+    found = []
+    for k in range(count):
+        low = [latched(time, data[f"v(q{k})"], edge + SAMPLE_AFTER, env["vdd"]) < 0
+               for edge in clock[1:len(levels[k]) + 1]]
+        found.append((list(levels[k]), low))
+    return found
 
 
 def simulate(env, name, lines, stop):
@@ -320,7 +406,7 @@ def sweep_decisions(env, time, data, first_cycle, offsets):
             if len(crossing) != 1:
                 raise BenchError(f"slicer {k}: data edge {index} crosses vref {len(crossing)} times")
             direction = 1 if np.interp(crossing[0] + DATA_EDGE, time, dq) > data["v(vref)"][0] else -1
-            taken = decision(np.interp(edge + SAMPLE_AFTER, time, data[f"v(q{k})"]), vdd)
+            taken = latched(time, data[f"v(q{k})"], edge + SAMPLE_AFTER, vdd)
             found[direction][0].append(crossing[0] - edge)
             found[direction][1].append(taken == direction)
     return found
@@ -348,39 +434,53 @@ def main():
     code = int(np.argmin(np.abs(levels - vdd / 2)))
     vref, settle, resistance = enable(env, code, float(np.mean(np.diff(levels))))
 
-    # resolve cycles, then the coarse aperture sweep
-    coarse = schedule(COARSE, COARSE)
-    cycles = RESOLVE_CYCLES + len(coarse[0])
-    stop = nominal_rck(3, cycles - 1) + SAMPLE_AFTER + 100e-12
-    time, data = simulate(env, "slice", slice_deck(env, code, vref, "slice resolve and coarse aperture",
-                                                   RESOLVE_CYCLES, coarse, nominal_rck, stop), stop)
+    # resolve cycles; their rck edges place the aperture sweeps of the next two decks
+    stop = nominal_rck(3, RESOLVE_CYCLES - 1) + SAMPLE_AFTER + 200e-12
+    time, data = simulate(env, "slice", slice_deck(env, code, vref, "slice resolve", RESOLVE_CYCLES,
+                                                   [[], [], [], []], nominal_rck, stop), stop)
     rises, falls, clocks = [], [], {}
     for k in range(4):
-        clocks[k] = rck_rises(env, time, data, k, cycles)
+        clocks[k] = rck_rises(env, time, data, k, RESOLVE_CYCLES)
         # cycle 1 takes -25 mV and cycle 2 +25 mV
-        rise, fall, _ = resolve_times(time, clocks[k][1:RESOLVE_CYCLES], data[f"v(q{k})"], [-1, +1], vdd)
+        rise, fall, _ = resolve_times(time, clocks[k][1:], data[f"v(q{k})"], [-1, +1], vdd)
         rises.append(rise)
         falls.append(fall)
     rise, fall, resolve = slower_polarity(rises, falls)
+    # the latch holds from a quarter period after its decision until the next rck edge
+    droop = max(hold_droop(time, data[f"v(q{k})"], [(edge + PERIOD / 4, edge + PERIOD) for edge in clocks[k][1:]])
+                for k in range(4))
     rck_edge = max(edge_time(time, data[f"v(rck{90 * k})"], 0.0, vdd, clocks[k][1] - PERIOD / 4, clocks[k][1] + PERIOD / 4)
                    for k in range(4))
     before = np.mean(data["v(vref)"][time < FIRST_CK])
-    kick = np.max(np.abs(data["v(vref)"][time < clocks[3][RESOLVE_CYCLES - 1] + PERIOD / 4] - before))
-    found = sweep_decisions(env, time, data, RESOLVE_CYCLES, coarse)
-    brackets = {direction: flip_point(*found[direction]) for direction in (+1, -1)}
+    kick = float(np.max(np.abs(data["v(vref)"] - before)))
 
-    # fine sweep in a second deck with the same clocks, its edges placed from the first deck's rck
-    period = float(np.mean(np.diff(clocks[0][1:])))
-    steady = {k: clocks[k][1] - period for k in range(4)}
+    # aperture: a coarse sweep, then a fine one inside each bracket, in decks with the same clocks
+    # the first rck edge after the park comes late, the third is within a fraction of a ps of steady
+    steady = {k: clocks[k][2] - 2 * PERIOD for k in range(4)}
 
     def rck(k, cycle):
-        return steady[k] + cycle * period
+        return steady[k] + cycle * PERIOD
 
-    fine = schedule(fine_grid(brackets[+1], FINE_POINTS), fine_grid(brackets[-1], FINE_POINTS))
-    stop = rck(3, len(fine[0])) + SAMPLE_AFTER + 100e-12
-    time, data = simulate(env, "aperture", slice_deck(env, code, vref, "aperture fine sweep", 1, fine, rck, stop), stop)
-    again = sweep_decisions(env, time, data, 1, fine)
-    rising, falling, aperture = apertures(found, again)
+    sweeps = []
+    for name, offsets in (("coarse", schedule(COARSE, COARSE)), ("fine", None)):
+        if offsets is None:
+            brackets = [flip_point(*sweeps[0][direction]) for direction in (+1, -1)]
+            offsets = schedule(*(fine_grid(bracket, FINE_POINTS) for bracket in brackets))
+        stop = rck(3, len(offsets[0])) + SAMPLE_AFTER + 100e-12
+        time, data = simulate(env, name, slice_deck(env, code, vref, f"{name} aperture sweep", 1, offsets, rck, stop), stop)
+        sweeps.append(sweep_decisions(env, time, data, 1, offsets))
+    rising, falling, aperture = apertures(*sweeps)
+
+    # seeded offsets: a coarse then a fine sweep of each slicer's input level
+    coarse = [list(OFFSET_COARSE)] * len(SEEDS)
+    lines, stop = offset_deck(env, vref, SEEDS, [[0.0] + row for row in coarse], "offset")
+    time, data = simulate(env, "offset", lines, stop)
+    first = offset_decisions(env, time, data, len(SEEDS), coarse)
+    fine = [list(fine_grid(flip_point(*sweep), OFFSET_FINE)) for sweep in first]
+    lines, stop = offset_deck(env, vref, SEEDS, [[0.0] + row for row in fine], "offset_fine")
+    time, data = simulate(env, "offset_fine", lines, stop)
+    second = offset_decisions(env, time, data, len(SEEDS), fine)
+    seeded = [round(float(np.mean(flip_point(a[0] + b[0], a[1] + b[1]))), 6) for a, b in zip(first, second)]
 
     fins = input_pair_fins(subcircuit(Path(env["netlist"]).read_text(), "strongarm"))
     figure("t_resolve_ps", resolve * 1e12)
@@ -390,7 +490,11 @@ def main():
     figure("aperture_rise_ps", rising * 1e12)
     figure("aperture_fall_ps", falling * 1e12)
     figure("rck_edge_ps", rck_edge * 1e12)
+    figure("q_hold_droop_mv", droop * 1e3)
     figure("slicer_offset_sigma_mv", offset_sigma(*fins) * 1e3)
+    for seed, offset in zip(SEEDS, seeded):
+        figure(f"offset_seed{seed}_mv", offset * 1e3)
+    figure("offset_seeds_rms_mv", float(np.sqrt(np.mean(np.square(seeded)))) * 1e3)
     figure("kickback_mv", kick * 1e3)
     figure("vref_min_v", float(levels.min()))
     figure("vref_max_v", float(levels.max()))
