@@ -1016,7 +1016,7 @@ def main():
                   "read": "ser16to4, the CML muxes, cml2cmos and the WDQS path; tx_driver is fed by a bench inverter"}[kind]
         title = f"lane {name} at {env['corner']}, one 16-word burst; leaves out {leaves}"
         (work / name / "deck.sp").write_text(lane_deck(env, plan, codes, False, title, kind))
-    with concurrent.futures.ThreadPoolExecutor(len(plans)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(min(threads, len(plans))) as pool:
         jobs = {name: pool.submit(run, work / name / "deck.sp", work / name / "run.log") for name in plans}
         for job in jobs.values():
             job.result()
