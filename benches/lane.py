@@ -28,7 +28,6 @@ STROBE_PRE = 4            # write and read toggling preamble, strobe cycles
 READ_POST = 16            # read postamble, strobe cycles: two rck/4 words to move the last word
 TMAX = 5e-12              # largest time step of the lane decks: 0.8 ps from a 1 ps run on the pad crossings
 TMAX_SHORT = 3e-12        # largest time step of the characterisation decks
-APERTURE = 5e-12          # StrongARM sampling point after its clock's 50 % crossing, until the model measures it
 WRITE_SEED = 0x35
 READ_SEED = 0x11
 TRAFFIC_SEED = 0x4C
@@ -355,10 +354,8 @@ def finished(path, end):
     return wave
 
 
-def tx_characterise(env, folder, standin):
+def tx_characterise(env, folder):
     """The transmitter's delay from the nominal mux slot to the host pad's 50 % crossing."""
-    if standin:
-        return 60e-12
     plan = Plan(0.0)
     plan.wave["oe"].step(0.2e-9, 1, 20e-12)
     for slot in range(1, 3):
@@ -379,57 +376,6 @@ def tx_characterise(env, folder, standin):
     if np.ptp(offsets) > UI / 2:
         raise BenchError(f"transmitter delay run: crossings off the slot grid (spread {np.ptp(offsets) * 1e12:.1f} ps)")
     return float(np.mean(offsets))
-
-
-STROBE_GRID = [0, 48, 96, 144, 191]
-
-
-def rx_characterise(env, folder, standin):
-    """Strobe path delay from the host pads' differential crossing to the rck edges, over a grid of codes."""
-    if standin:
-        return [(0, 80e-12), (191, 300e-12)]
-    folder.mkdir(parents=True, exist_ok=True)
-    plan = Plan(0.0)
-    plan.dram_read(0.3e-9, READ_SEED, 1)
-    plan.end = plan.reads[0]["start"] + 20 * UI
-    control = []
-    for code in STROBE_GRID:
-        control += [f"alter vc{bit} dc = {((code >> bit) & 1) * env['vdd']}" for bit in range(8)]
-        control += ["run", f"write code{code}.raw", "destroy all"]
-    deck = lane_deck(env, plan, {"dly": 0, "vref": 32}, False, "lane strobe path delay", "rx", control=control, tmax=TMAX_SHORT)
-    (folder / "deck.sp").write_text(deck)
-    run(folder / "deck.sp", folder / "run.log")
-    table = []
-    for code in STROBE_GRID:
-        wave = finished(folder / f"code{code}.raw", plan.end)
-        time, strobe = wave["time"], wave["v(rt_h)"] - wave["v(rc_h)"]
-        edges = crossings(time, strobe, 0.0, 0, plan.reads[0]["release"])
-        clocks = np.sort(np.concatenate([crossings(time, wave[f"v(rck{k * 90})"], env["vdd"] / 2, +1, plan.reads[0]["release"])
-                                         for k in range(4)]))
-        count = min(len(edges), len(clocks), 16)
-        if count < 8:
-            raise BenchError(f"strobe path run, code {code}: {len(clocks)} rck edges for {len(edges)} strobe edges")
-        table.append((code, float(np.mean(clocks[:count] - edges[:count]))))
-    return table
-
-
-def vref_characterise(env, folder):
-    """Vref DAC output at every code, from the slicer bench's code sweep."""
-    import slicer
-    folder.mkdir(parents=True, exist_ok=True)
-    return list(slicer.code_sweep({**env, "dir": folder}))
-
-
-def choose_delay(table):
-    codes = np.array([code for code, _ in table], dtype=float)
-    delays = np.array([delay for _, delay in table])
-    if np.any(np.diff(delays) <= 0):
-        raise BenchError("strobe path delay is not monotonic over the code grid")
-    cycles = math.ceil((delays[0] + APERTURE - UI / 2) / UI)
-    target = UI / 2 + cycles * UI - APERTURE
-    if target > delays[-1]:
-        raise BenchError(f"the strobe path cannot reach {target * 1e12:.1f} ps")
-    return int(round(float(np.interp(target, delays, codes)))), cycles, target
 
 
 # WRITE AGGRESSORS AT THEIR WORST
@@ -502,16 +448,6 @@ def aggressor_sweep(env, folder, rout, bits, pool):
 
 
 # LOGIC IN THE LOOP
-
-def deser_alignment(cycles):
-    """hs_deser numbers its samples from the first rck rise after release, and word k holds samples
-    16k + slip on. The first data bit arrives with strobe edge 2*STROBE_PRE and is sampled by the edge
-    `cycles` before it, so word 0 starts at sample 2*STROBE_PRE - cycles."""
-    slip = 2 * STROBE_PRE - cycles
-    if not 0 <= slip <= 15:
-        raise BenchError(f"no bit slip fits a strobe delay of {cycles} UI")
-    return slip, 0
-
 
 def icarus(folder, name, sources, plusargs):
     folder.mkdir(parents=True, exist_ok=True)
@@ -779,30 +715,6 @@ def scan_plot(path, shifts, errors, bits, title):
     plt.close(figure_)
 
 
-# CODES
-
-def standin_codes(env, work, pool):
-    """Codes without the model: the strobe delay that puts rck's sampling instant at the centre of the bit on
-    the corner's own strobe-path run, the Vref code nearest VDD/2 on the DAC's run, and the bit slip that
-    follows from the delay. Returns the transmitter delay and the codes."""
-    tx_job = pool.submit(tx_characterise, env, work / "tx_delay", False)
-    rx_job = pool.submit(rx_characterise, env, work / "strobe_delay", False)
-    vref_job = pool.submit(vref_characterise, env, work / "vref")
-    return tx_job, rx_job, vref_job
-
-
-def finish_standin(env, jobs):
-    tx_job, rx_job, vref_job = jobs
-    tx_delay, table, levels = tx_job.result(), rx_job.result(), vref_job.result()
-    code, cycles, target = choose_delay(table)
-    slip, _ = deser_alignment(cycles)
-    codes = {"dly": code, "vref": int(np.argmin(np.abs(np.array(levels) - env["vdd"] / 2))), "slip": slip,
-             "standin_delay": target}
-    figure("tx_delay_ps", tx_delay * 1e12)
-    figure("strobe_delay0_ps", table[0][1] * 1e12)
-    return tx_delay, codes
-
-
 # MODEL
 
 MODEL_FIGURES = ("margin_ui", "margin_left_ps", "margin_right_ps", "sigma_rj_ps", "dly_code", "vref_code", "window_codes",
@@ -944,8 +856,6 @@ def measure_read(env, work, logic, plan, codes, aperture):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stop", choices=["model"], help="stop before the transistor decks")
-    parser.add_argument("--codes", choices=["model", "standin"], default="model",
-                        help="codes from hs_train on the model, or from the stand-in of the corner's own runs")
     args = parser.parse_args()
     env = corner()
     work, vdd = env["dir"], env["vdd"]
@@ -954,9 +864,9 @@ def main():
     if os.environ.get("LANE_DECKS", "") not in ("", "quiet"):
         raise BenchError(f"LANE_DECKS={os.environ['LANE_DECKS']} is not a deck set of this bench")
     write_bits = prbs7(WRITE_SEED, 16 * BURST_WORDS)
-    model = None if quiet or args.codes == "standin" else real_model()
-    if not quiet and args.codes == "model" and model is None:
-        raise BenchError("codes from the model were asked for, and benches/lib/model.py is not there")
+    model = None if quiet else real_model()
+    if not quiet and model is None:
+        raise BenchError("the codes come from hs_train on the model, and benches/lib/model.py is not there")
     threads = int(os.environ.get("LANE_THREADS", "3"))
 
     with concurrent.futures.ThreadPoolExecutor(threads) as pool:
@@ -967,9 +877,7 @@ def main():
             figure("tx_delay_ps", tx_delay * 1e12)
         elif quiet:
             # the receiver is only the pad's load here, so a mid-scale Vref serves
-            tx_delay, codes = tx_characterise(env, work / "tx_delay", False), {"dly": 0, "vref": 32, "slip": 0}
-        else:
-            jobs = standin_codes(env, work, pool)
+            tx_delay, codes = tx_characterise(env, work / "tx_delay"), {"dly": 0, "vref": 32, "slip": 0}
         if quiet or args.stop == "model":
             # no write deck follows, and the read slack that the model bench prints does not depend on the
             # write aggressors' offset
@@ -979,8 +887,6 @@ def main():
             sweep = aggressor_sweep(env, work / "sweep", (r_up + r_down) / 2, write_bits, pool)
             figure("wr_aggressor_offset_ps", sweep["pad_offset"] * 1e12)
             figure("wr_eye_channel_ui", sweep["eye"] / UI)
-        if not model and not quiet:
-            tx_delay, codes = finish_standin(env, jobs)
     plans = {"write": write_plan(tx_delay, sweep["lead"], aggressors=not quiet)}
     if not quiet:
         plans["read"] = read_plan()
@@ -996,13 +902,9 @@ def main():
         codes = {"dly": int(chosen["dly"]), "vref": int(chosen["vref"]), "slip": int(chosen["slip"][0])}
         figure("bit_slip", codes["slip"])
         aperture = float(params["slicer_aperture"])
-    elif quiet:
-        figure("tx_delay_ps", tx_delay * 1e12)
+        figure("aperture_ps", aperture * 1e12)
     else:
-        aperture = APERTURE
-        figure("dly_code", codes["dly"])
-        figure("vref_code", codes["vref"])
-        figure("bit_slip", codes["slip"])
+        figure("tx_delay_ps", tx_delay * 1e12)
     if args.stop == "model":
         return
 

@@ -212,25 +212,6 @@ def test_energy_sign_and_value():
         lane.energy(time, current, 0.7, 2e-9, 3e-9)
 
 
-def test_choose_delay_picks_the_eye_centre():
-    table = [(0, 80e-12), (96, 200e-12), (191, 320e-12)]
-    code, cycles, target = lane.choose_delay(table)
-    assert cycles == 1
-    assert target == pytest.approx(UI / 2 + UI - lane.APERTURE)
-    assert code == round(np.interp(target, [80e-12, 200e-12, 320e-12], [0, 96, 191]))
-    with pytest.raises(BenchError):
-        lane.choose_delay([(0, 80e-12), (96, 70e-12), (191, 320e-12)])
-    with pytest.raises(BenchError):
-        lane.choose_delay([(0, 80e-12), (191, 150e-12)])
-
-
-def test_deser_alignment():
-    assert lane.deser_alignment(1) == (7, 0)
-    assert lane.deser_alignment(2) == (6, 0)
-    with pytest.raises(BenchError):
-        lane.deser_alignment(9)
-
-
 def test_digitise_reports_each_change_once():
     time = np.arange(0, 1e-9, 1e-12)
     waves = {"time": time, "a": np.where(time > 0.3e-9, 0.7, 0.0), "b": np.where(time > 0.6e-9, 0.0, 0.7)}
