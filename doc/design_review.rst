@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed twice before circuit work, by reading: once against ordinary operation,
-limits, mode changes and the budgets, and once more for burst framing and control. Each finding
-below is a failing case worked through the plan, with the fix taken into the design and the test or
-run that covers it. Results of those runs are in docs/review.md.
+limits, mode changes and the budgets, and once more for burst framing and control. The first lane
+was then reviewed by reading its netlists, benches and the raw files of a clean-clone CI run, with
+short runs of single blocks and decks (rows L). The plan for the logic, the model and the run budget
+was reviewed by reading before any of it was built (rows P). Each finding below is a failing case,
+with the fix taken into the design and the test or run that covers it. Results of those runs are in
+docs/review.md.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +64,8 @@ run that covers it. Results of those runs are in docs/review.md.
      - The DRAM bench samples at the eye centre, so a strobe-to-data skew fault passes.
      - high
      - The DRAM bench latches dq_d on its received WDQS after 0.5 UI.
-     - lane write analysis; strobe-skew test (tests/strobe_skew)
+     - lane write analysis; the WDQS delay scan of the lane write deck (errors against extra
+       WDQS delay at the DRAM)
    * - R9
      - Delay line too short at ff and no step headroom at ss.
      - medium
@@ -107,3 +111,128 @@ run that covers it. Results of those runs are in docs/review.md.
      - A command register with direction and length in words, and a stated start latency
        (docs/logic.md, burst commands).
      - not built yet: hs_ctrl is on the pending list
+   * - L1
+     - The delay-line step row read rck0 only. rck90, the falling-edge path of slicers 1 and 3,
+       stepped 4.02-5.21 ps at 15 codes at ss while the bench printed 3.61 ps.
+     - high
+     - Steps measured on rck0 and rck90; max and min are the signed extremes over both.
+     - dline bench; tests/test_dline_measure.py (steps +3 and -5 in both orders)
+   * - L2
+     - Code 0 was measured on the first edge after power-up, 12.4 ps late, which showed as a -4.96
+       ps step at ss.
+     - medium
+     - Every code measured on a steady toggling strobe after the same preamble; first_edge_ps
+       printed.
+     - dline bench at every corner
+   * - L3
+     - The delay line stepped backwards at coarse boundaries at ss (31 to 32 by -1.25 ps, 159 to
+       160 by -1.32 ps, rck90 -1.47 ps).
+     - high
+     - A circuit fix of the selector and interpolator, each attempt recorded in notes/failures.md.
+     - dline bench at every corner
+   * - L4
+     - Write aggressors started at the victim's host-pad time, but their DRAM-end drivers add 35
+       ps, so the decks never ran the worst alignment (channel alone: 0.932 UI at the worst offset
+       against 0.988 UI as run).
+     - high
+     - The worst offset from a channel-only sweep at the corner's driver impedance; the decks run
+       at it.
+     - lane prints wr_aggressor_offset_ps and the eye at it
+   * - L5
+     - The read was compared at one code and no transistor read margin existed.
+     - medium
+     - rd_slack_left_ps and rd_slack_right_ps from the read deck's sampling instants against the
+       pad's vref crossings; the model prints the same.
+     - lane and model at every corner
+   * - L6
+     - At ff the stand-in read at a code that training could not choose.
+     - high
+     - Codes from hs_train on the model.
+     - lane at ff with the model's codes
+   * - L7
+     - The slicer row was taken with a 20 ps clock edge where the lane's rck rises in 51-54 ps at
+       ss.
+     - medium
+     - The slicer bench is clocked through div2's output stage and rck_buf with the 16-DQ load.
+     - slicer bench at ss
+   * - L8
+     - The driver impedance was held only at 25 C; at ff the DRAM pad overshoots to 0.92 V and
+       -0.18 V.
+     - medium
+     - Resistance and overshoot printed at every corner; impedance calibration is later work.
+     - driver bench at every corner
+   * - L9
+     - CML swing fell to 0.275 V at ss with kres 0.8 because the enable device drops 54-78 mV.
+     - medium
+     - Bias and enable devices resized so that the swing holds 0.30 V.
+     - mux bench at ss with kres 0.8 and at ff with kres 1.2
+   * - L10
+     - cml2cmos had no power-down and drew 143 uA each with both inputs at vdd.
+     - low
+     - A pd input on cml2cmos.
+     - idle current printed by the transmitter benches
+   * - L11
+     - The mux bench carried one flop and one mux on each phase, lighter than the lane's 16.2-16.6
+       fF, and static streams hid 3.4 ps of data-dependent crossing shift.
+     - medium
+     - Lane phase loads in the mux bench; PRBS streams beside static.
+     - mux bench at ss
+   * - L12
+     - 32 bleed resistors inside vref_dac, strobe-path clock nets at 0.15 fF instead of 0.3 fF a
+       fanout, an extra dl_buf on outb in the dline bench and slicer clocks held in the wrong state
+       in the write deck.
+     - low
+     - Solver aids moved to benches; clock-net loads; bench loads as in the lane.
+     - netlist read; dline, slicer and lane benches
+   * - L13
+     - Measurement code had no tests, and WDQS edge errors counted the net difference, so a missing
+       and an extra edge gave 0.
+     - medium
+     - Each figure's arithmetic in a tested function; missing and extra edges counted apart.
+     - tests/ (pytest)
+   * - L14
+     - CI took about 21,000 CPU-seconds, about 10,500 s on 2 cores against a limit of 7,200 s.
+     - high
+     - The run budget of the architecture: one burst a direction, a lighter read deck, a 3 ps sweep
+       step.
+     - .ci/run prints its CPU total and each bench's share
+   * - L15
+     - A cited strobe-skew test did not exist.
+     - low
+     - Cite the WDQS delay scan that was run.
+     - review table
+   * - L16
+     - The energy figure left out the standing power of the direction not in use.
+     - low
+     - Standing power printed beside the energy; whole-slice power in the datasheet.
+     - lane at tt
+   * - P1
+     - The run budget did not close on 2 cores even with the WDQS path and the sweep step cut.
+     - high
+     - One 256-bit burst a direction; the read deck with tx_driver alone for the turnaround; a
+       budget per item.
+     - .ci/run prints the CPU total and each bench's share
+   * - P2
+     - With 4 words, 8 preamble and 32 postamble edges only one wclk edge follows the last bit, so
+       a registered slip stage and FIFO write lose the last word and every training burst times
+       out.
+     - high
+     - The FIFO takes each word on the wclk edge that assembles it.
+     - logic bench and tb_fifo: last word at slips 1 and 15
+   * - P3
+     - Each rck phase drives 16 StrongARM clocks in the slice, while the benches loaded it with
+       one.
+     - high
+     - rck_buf a phase; benches load it with 15 transistor dummies on a 16-fanout wire.
+     - dline, slicer and lane benches
+   * - P4
+     - A DLY write during a read stepped the delay line mid-burst, and TIMEOUT = 0 failed every
+       code.
+     - medium
+     - Shadow copies applied only while the rck domain is in reset; TIMEOUT below 16 refused.
+     - logic bench cases
+   * - P5
+     - A rate from pairs 127 UI apart has no pairs in a 128-bit burst.
+     - low
+     - Rate from the least-squares slope of transition time against UI index.
+     - tests/test_lane_measure.py; lane rate_gbps
