@@ -5,74 +5,153 @@ silicon-interposer line to a stacked DRAM, on the ASAP7 predictive FinFET kit at
 One DQ with its write strobe (WDQS) and read strobe (RDQS) is built in transistors. The
 transmitter is a hybrid quarter-rate 16:1 multiplexer: full-swing TSPC shift registers form the
 16:4 stage at 2 GHz, and a differential CML 4:1 stage selects on overlapping quarter phases. The
-receiver delays the strobe, divides it into quarter phases and slices the pad with four StrongARM
-comparators against a Vref. The 4:16 deserialiser, PRBS7 generator and checker are RTL.
+receiver delays the strobe, divides it into quarter phases, buffers each phase for the slicers of 16
+DQs and slices the pad with four StrongARM comparators against a trained Vref. The logic
+(hs_ctrl: register block, burst sequencer, training sequencer, idle controller, 4:16 deserialisers,
+FIFO, PRBS7 generator and checkers) is RTL for 16 DQs. Real-number models of every analog block
+and of the channel, fed by block runs at the same corner, let the logic train itself; the codes it
+chooses are the codes the transistor lane runs at.
 
 ```
- tx_d[15:0] ---> ser16to4 --s0..s3--> cml_mux4 --> cml2cmos --> tx_driver ----------------- dq_h ---+
- (500 MHz)    (tspc_dff, tx_ldmux,      ^ cml_bias                            (oe)                   |
-               tx_loadgen, tx_ckbuf)    |                                                            |
- strobe enables -> ser_strobe --s0,s2-> cml_mux4 --> 2x cml2cmos --> 2x tx_driver --- wdqs_t/c_h ---+
- ck0/90/180/270 (2 GHz, bench) ----------+                                                           |
-                                                                                         interposer (bench model):
- q[3:0] -> hs_deser (RTL) <- 4x sr_latch <- 4x strongarm (dq_h against vref) <--- vref_dac    coupled RLGC, 3 mm,
-                                                 ^ rck0..rck270                               DQ + 2 aggressors,
-                                 div2 <- dline (dl_buf, dl_sel, dl_pi) <- strobe_amp <-- rdqs_t/c_h   two strobe pairs
-                                                                                              |
-                                                                   DRAM end (bench model): 40 ohm push-pull, 30 ps edges
+ hs_ctrl (RTL, 16 DQs) --tx_d--> ser16to4 --s0..s3--> cml_mux4 --> cml2cmos --> tx_driver --------- dq_h ---+
+   regs, train, idle,   ld_sync_n  (tspc_dff, tx_ldmux,   ^ cml_bias                   (oe)                  |
+   prbs7 gen/chk,                   tx_loadgen, tx_ckbuf) |                                                  |
+   deser 4:16, fifo  --wdqs_e--> ser_strobe --s0,s2--> cml_mux4 --> 2x cml2cmos --> 2x tx_driver - wdqs_t/c_h-+
+ ck0/90/180/270 (2 GHz, bench) --------------------------+                                                   |
+                                                                                          interposer (bench model):
+   <--q[3:0]-- 4x sr_latch <- 4x strongarm (dq_h against vref) <--- vref_dac <-vref_code   coupled RLGC, 3 mm,
+                                  ^ rck0..rck270 (each with 15 more slicer clocks)          DQ + 2 aggressors,
+           rck_buf x4 <- div2 <- dline (dl_buf, dl_dec, dl_sel, dl_pi) <- strobe_amp <-- rdqs_t/c_h   two strobe pairs
+                          ^ div_rst   ^ dly_code                          ^ rx_en          |
+                                                                    DRAM end (bench model): 40 ohm push-pull, 30 ps edges
 ```
 
 ## Results
 
-All figures below come from the schematic (transistor level, pre-layout, ngspice 45) with
-junction areas and estimated wire loads, from `signoff sim signoff/hue_strobe.toml lane --corner C`
-runs of this revision's lane bench. The lane bench characterises the strobe path, the Vref DAC and
-the transmitter at the corner, then runs the write deck and the read deck. Each deck carries two
-bursts of 144 bits (9 words of PRBS7 from a fixed seed) after at least 16 UI of the opposite
-direction's traffic, the turnaround and the preamble; every bit is compared. Aggressors switch with
-patterns derived from the victim's. A transistor run proves no low error rate: it gives the count
-of bits simulated. The codes come from a stand-in computed from the corner's own runs (see below),
-not yet from the training logic on the model.
+All transistor figures come from the schematic (transistor level, pre-layout, ngspice 45) with
+junction areas and estimated wire loads; the margin and the idle figures come from the real-number
+model and are estimates. Every figure below was printed by the clean-clone CI run of this revision
+(`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-20), bench `lane` or `model` at each
+corner, unless another run is named. Its verdict was SIGNOFF OPEN: every locked row is met except
+the five flow rows, which stand on the pending list. A transistor run proves no low error rate: it
+gives the count of bits simulated.
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
 |---|---|---|---|---|
-| write errors / bits (DRAM latches on its WDQS edges + 0.5 UI) | 0 / 288 | 0 / 288 | 0 / 288 | 0, >= 254 bits |
-| read errors / bits (through hs_deser and hs_prbs7_chk at a fixed latency) | 0 / 288 | 0 / 288 | 0 / 288 | 0, >= 254 bits |
-| rate from DRAM-side pad transitions, Gb/s | 8.000 | 8.000 | 8.000 | >= 8 |
-| write eye at the DRAM-side pad, UI | 0.844 | 0.760 | 0.880 | >= 0.65 at ss |
-| write eye with quiet neighbours, UI | | 0.784 | | |
-| read eye at the host-side pad, UI | 0.982 | 0.980 | 0.980 | |
-| WDQS edges outside the frame | 0 | 0 | 0 | 0 (project row) |
-| extra WDQS delay tolerated early / late, UI | 0.42 / 0.41 | 0.39 / 0.36 | 0.44 / 0.42 | |
-| energy, data path + 1/8 strobe path, pJ/bit | 0.259 | 0.215 | 0.305 | <= 1.5 at tt (stretch) |
-| strobe delay code / Vref code / bit slip (stand-in) | 42 / 31 / 6 | 40 / 33 / 5 | 9 / 31 / 7 | |
+| codes from hs_train on the model: delay / Vref / DQ 0 slip | 103 / 31 / 5 | 77 / 31 / 4 | 99 / 31 / 6 | |
+| trained delay window, codes (model) | 72 | 50 | 96 | |
+| write errors / bits (DRAM latches on its WDQS edges + 0.5 UI) | 0 / 256 | 0 / 256 | 0 / 256 | 0, >= 254 bits |
+| read errors / bits (through hs_deser and hs_prbs7_chk at a fixed latency) | 0 / 256 | 0 / 256 | 0 / 256 | 0, >= 254 bits |
+| rate from DRAM-side pad transitions (slope), Gb/s | 8.000 | 8.000 | 8.000 | >= 8 |
+| write aggressor offset, worst of the channel sweep, ps | -36.3 | -37.6 | -39.4 | |
+| write eye at the DRAM-side pad at that offset, UI | 0.806 | 0.720 | 0.848 | >= 0.65 at ss |
+| write eye, model, UI (error against transistors) | 0.814 (0.99 %) | 0.758 (5.3 %) | 0.848 (0 %) | <= 20 % |
+| read eye at the host-side pad, UI (model error) | 0.982 (0.20 %) | 0.982 (0.20 %) | 0.982 (0.20 %) | <= 20 % |
+| read slack left / right, transistors, ps | 63.5 / 57.5 | 62.3 / 58.0 | 64.6 / 54.8 | |
+| read slack left / right, model, ps | 60.2 / 61.8 | 58.7 / 61.0 | 60.6 / 61.7 | |
+| model sampling point against the transistor eye's centre, ps | -0.30 | -1.43 | +0.95 | |
+| WDQS edges missing / extra | 0 / 0 | 0 / 0 | 0 / 0 | 0 (project row) |
+| extra WDQS delay tolerated early / late, UI | 0.41 / 0.39 | 0.36 / 0.34 | 0.42 / 0.41 | |
+| trained margin at BER 1e-12, model estimate, UI | 0.878 | 0.845 | 0.894 | >= 0.30 (0.40 stretch) |
+| margin left / right after Q x sigma_RJ, ps (sigma_RJ) | 54.9 / 56.9 (0.59) | 52.8 / 56.1 (0.60) | 55.9 / 56.4 (0.58) | |
+| idle return, word clocks, worst div2 state (model) | 22 | 22 | 22 | <= 32 |
+| codes changed / trainings started across idle (model) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| energy, data path + 1/8 strobe path, pJ/bit | 0.259 | 0.216 | 0.304 | <= 1.5 at tt (stretch) |
+| standing power beside it: transmitter in reads / receiver in writes, mW | 1.01 / 0.19 | 0.77 / 0.14 | 1.37 / 0.26 | |
 
-Block benches (schematic, `signoff sim signoff/hue_strobe.toml BENCH --corner C`):
+The write eye with quiet neighbours at ss is 0.772 UI (`make quiet-eye`, schematic, recorded in
+`results/quiet_eye_ss.txt` by a run of 18:41 UTC that came before the last cell changes of this
+revision; it was not rerun). The write energy counts the transmit DQ path, one eighth of the WDQS
+path and the energy the phase sources deliver into the IP's clock pins; the read energy counts the
+slicers, latches, Vref DAC and one eighth of the strobe path.
 
-| figure | value | limit |
+Block benches (schematic, same CI run, `signoff sim signoff/hue_strobe.toml BENCH --corner C` makes
+each alone):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| mux UI spread, mean + 3 sigma over 30 mismatch seeds | | 0.90 ps (nominal 0.06) | | <= 5 ps at ss |
+| mux PRBS crossing shift / PRBS bit spread, nominal | | 3.89 / 1.40 ps | | |
+| CML swing, settled | | 352 mV (307 mV with kres 0.8, `--at kres=0.8`) | | >= 300 mV (budget) |
+| serializer stream distance from its mux window | 145.1 ps | 151.6 ps | 140.4 ps | >= 90 ps at ss, ff (project row) |
+| StrongARM + latch resolving 25 mV, clocked through div2 and rck_buf | 40.7 ps | 55.6 ps | 29.8 ps | <= 60 ps at ss |
+| slicer aperture after rck 50 % / offset sigma (computed) | 10.8 ps / 8.2 mV | 13.6 ps / 8.2 mV | 7.9 ps / 8.2 mV | |
+| Vref DAC step, largest / output resistance / settling | 4.67 mV / 1.9 kohm / 4.2 ns | 4.39 mV / 2.7 kohm / 6.6 ns | 4.94 mV / 1.4 kohm / 2.6 ns | 5 mV, 3 kohm, 10 ns (project rows) |
+| delay line step on rck0 and rck90, largest / smallest | 2.16 / 0.94 ps | 3.09 / 1.15 ps | 1.57 / 0.60 ps | <= 4 ps, >= 0 |
+| delay line range / mean step | 321 ps / 1.68 ps | 462 ps / 2.42 ps | 237 ps / 1.24 ps | >= 140 ps |
+| first edge after a park, late by | 2.2 ps | 11.0 ps | 0.9 ps | |
+| div2 quadrature error / strobe_amp duty error | 0.30 / 0.59 ps | 2.06 / 1.02 ps | 0.61 / 0.31 ps | 2 ps (budget; missed at ss) |
+| pad driver pull-up / pull-down | 32.7 / 33.5 ohm | 49.9 / 47.8 ohm | 22.5 / 24.3 ohm | 40 ohm +- 20 % at tt (project rows) |
+| pad driver 20-80 % edge at the DRAM-side pad / overshoot | 19.7 ps / 78 mV | 33.5 ps / 2 mV | 14.2 ps / 185 mV | <= 35 ps at ss (project row) |
+| interposer insertion loss at 4 GHz (bench model) | 2.000 dB | | | 2.0 dB |
+| logic bench on the model (tt parameter file): failures / cases / unknown outputs after reset | 0 / 12 / 0 | | | 0, >= 3, 0 |
+
+The crossed corners (slow and cold, fast and hot at the low supply, each process corner with the
+passives at the other end, typical at both temperature ends) are recorded in
+docs/crossed_corners.md. The delay line, slicer, serializer and mux keep their rows there except
+the Vref step at ff with kres and kcap at 1.2 (5.03 mV). The driver's resistance leaves 40 ohm
++- 20 % at several crossings (22.5 to 49.9 ohm), as it does at ss and ff; impedance calibration is
+later work. Both stand on the pending list.
+
+## Run budget
+
+The clean-clone CI run of this revision spent 12,944 CPU-seconds (user and system of every child),
+944 above the 12,000 that a 2-core machine needs to finish inside 7,200 s with some room. Each bench
+run's share, from `benches/timed.py`:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| lane (model characterisation, training, channel sweep, two decks) | 2,012 | 1,760 | 2,158 |
+| model (characterisation, training, budget) | 572 | 496 | 611 |
+| dline | 1,285 | 1,304 | 1,305 |
+| mux | | 350 | |
+| ser | 145 | 168 | 135 |
+| slicer | 104 | 150 | 110 |
+| driver, channel, logic | 8 / 13 / 66 | 8 | 8 |
+
+The RTL and unit tests took about 170 CPU-seconds more. The lane decks were cut from two 144-bit
+bursts a direction to one of 256 bits, and the read deck leaves the serializer, CML stage and WDQS
+path out (the lane bench was about 4,700 CPU-seconds a corner before). Two items keep the total
+above the budget. The delay-line sweep measures each code on the third strobe cycle after a park
+(1,300 CPU-seconds a corner against 800 planned), because the second cycle still sits 1.9 ps from
+steady toggling at ss. The lane and model benches each characterise the blocks at the corner
+(450 to 600 CPU-seconds), because benches share no results.
+
+## Decks
+
+Each lane deck carries one burst of 16 words (256 bits, two PRBS7 periods from a fixed seed) after
+at least 16 UI of the opposite direction's traffic, the turnaround and the preamble. Bits count
+from the burst's first data bit, and every bit is compared.
+
+| deck | holds | leaves out |
 |---|---|---|
-| mux UI spread, mean + 3 sigma over 30 mismatch seeds, ss | 0.94 ps (nominal 0.03 ps) | <= 5 ps |
-| serializer stream distance from its mux window, ss / ff | 151.6 / 140.4 ps | >= 90 ps (project row) |
-| StrongARM + latch resolving 25 mV, ss | 52.1 ps | <= 60 ps |
-| pad driver pull-up / pull-down at tt | 32.7 / 33.5 ohm | 40 ohm +- 20 % (project rows) |
-| pad driver 20-80 % edge at the DRAM-side pad, ss | 33.5 ps | <= 35 ps (project row) |
-| interposer insertion loss at 4 GHz (bench model) | 2.000 dB | 2.0 dB |
-| strobe delay line step, largest / smallest, tt / ss / ff | 2.28 / 0.85, 3.61 / -4.96, 2.16 / 0.42 ps | <= 4 ps, >= 0 (smallest misses at ss, pending) |
-| strobe delay line range, tt / ss / ff | 317 / 451 / 233 ps | >= 140 ps |
+| write | the whole transmitter (ser16to4, ser_strobe, CML bias and muxes, cml2cmos, tx_driver for DQ and WDQS); vref_dac and the four slicers with their latches as the pad's load, slicer clocks at the levels div2 holds in reset | the strobe path (strobe_amp, dline, div2, rck_buf), which is parked and in reset during writes |
+| read | the whole receiver (strobe_amp, dline, div2, four rck_buf with 15 dummy slicer clocks each, vref_dac, slicers, latches); tx_driver for the write traffic and its release, fed by a bench inverter sized as cml2cmos's output stage | ser16to4, ser_strobe, the CML stage and the WDQS path |
 
-The write eye's energy counts the transmit DQ path and one eighth of the WDQS path; the read
-energy counts the slicers, latches and Vref DAC and one eighth of the strobe amplifier, delay line
-and divider (the transmit serializer keeps clocking during reads and is not counted there). The
-phase clocks come from the bench and their drivers are not counted.
+The aggressors switch with patterns derived from the victim's, so that both push each victim edge
+late or both early. Their offset against the victim is the worst that a sweep of the channel alone
+(bench models, the corner's driver resistance, 17 offsets over one UI) finds at the corner. The
+write eye with quiet neighbours is a make target (`make quiet-eye`, result in
+`results/quiet_eye_ss.txt`).
 
-### Codes in the lane
+## Training and the model
 
-Until the training logic runs on the model, the lane takes its strobe delay code, Vref code and
-bit slip from a stand-in. It measures the strobe path delay (host pads to rck edges) at five codes
-and picks the code that puts the sampling point half a UI after the strobe edge, a whole number of
-UIs later (a 5 ps StrongARM aperture assumed). The Vref code is the one nearest VDD/2 from a sweep
-of the DAC. The bit slip follows from the whole UIs of strobe delay. The read comparison is made at
-that fixed latency with no search.
+Bench `model` characterises the blocks at the corner (transmitter delay and UI positions, driver
+resistance and edges, pad-to-pad edge responses of the channel, strobe-path delay at five codes,
+slicer aperture and resolve time, Vref at every code, random jitter from .noise where a switching
+point exists), writes the parameter file, and runs hs_ctrl on the real-number model of 16 DQs in
+Verilator: training from reset, a read and a write at the trained codes, and the idle test with
+div2 parked in each state. `model/budget.py` turns the trained code's sampling instants into the
+margin at BER 1e-12. Bench `lane` does the same and then runs the transistor decks at the strobe
+delay code, Vref code and DQ 0's bit slip that hs_train chose. The model's equations, parameters and
+assumed jitter are in docs/model.md, and the logic's registers, sequences and latencies in
+docs/logic.md.
+
+The margin is a model estimate. Its random jitter sums, in quadrature, tx_driver's and the delay
+line stage's jitter from .noise, 0.5 ps assumed for the other stages of both paths (cml2cmos and
+strobe_amp give .noise no switching point) and 0.3 ps of assumed supply noise. Each DQ's transmit
+skew is drawn with an assumed 1 ps sigma and each slicer's offset with 8.2 mV sigma (20 mV over the
+root of the input pair's 12 fins, both devices) from fixed seeds.
 
 ## Sign-off
 
@@ -87,15 +166,23 @@ is on the list in `signoff/pending`, which CI prints with the run.
 On a fresh machine, from the repository root:
 
 ```
-make lane     # the transistor lane at tt: characterisation, write and read decks, its figures
+make lane     # the lane at tt: characterisation, training on the model, write and read decks, figures
 make test     # RTL tests, measurement tests, then signoff run on the whole configuration
 ```
 
 `make setup` (called by both) makes a Python virtual environment in `.venv` with numpy, scipy,
-matplotlib and pytest. ngspice 45, Icarus Verilog, Verilator and signoff must be on the PATH;
-`.ci/run` installs what is missing and then runs `make test`. Other targets: `make blocks` runs
-every block bench at one corner (`CORNER=ss`), `make rtl` and `make unit` run the tests alone, and
-`make plots` remakes the committed pictures in `docs/img/`.
+matplotlib and pytest. ngspice 45, Icarus Verilog, Verilator, Yosys, a C++ compiler and signoff
+must be on the PATH; `.ci/run` installs what is missing from the distribution and then runs
+`make test`, printing the CPU total and each bench's share. Other targets:
+
+| target | does |
+|---|---|
+| `make blocks CORNER=ss` | every block bench at one corner |
+| `make rtl`, `make unit` | the RTL tests, the measurement tests |
+| `make quiet-eye` | the write eye at ss with quiet neighbours, recorded in `results/` |
+| `make crossed` | each block bench once at the crossed corners, recorded in `docs/crossed_corners.md` |
+| `make model-params` | the tt parameter file that the logic bench reads, `tests/cases/model_params_tt/` |
+| `make plots` | the committed pictures in `docs/img/` |
 
 ## Layout of the repository
 
@@ -104,9 +191,11 @@ every block bench at one corner (`CORNER=ss`), `make rtl` and `make unit` run th
 | cells/tx, cells/rx | one SPICE subcircuit a block; parents (ser16to4, ser_strobe, dline) only instance leaves |
 | cells/lane | lane_tx and lane_rx, the two halves of the lane as the decks instance them |
 | channel | bench models of the interposer and the DRAM end (not IP) |
-| benches | command benches run by signoff; `benches/standin` holds the behavioural receiver used to bring the lane bench up |
-| rtl, tb | synthesisable SystemVerilog and its testbenches, including the read replay |
+| benches | command benches run by signoff; `benches/spice` holds bench-side loads (the 15 other slicers' clocks), `benches/standin` the behavioural receiver that brought the lane bench up |
+| rtl, tb | synthesisable SystemVerilog and its testbenches, including the logic bench and the read replay |
+| model | real-number models of the analog blocks and the channel, their testbench, the timing budget |
 | signoff | the configuration, the locked limits and the pending list |
-| doc, docs | the design review, the review table, channel and logic notes, pictures |
+| doc, docs | the design review, the review table, channel, logic and model notes, crossed corners, pictures |
+| results | recorded results of make targets kept out of CI |
 | notes | design failures met on the way, with cause and fix |
 | tests | RTL test script, measurement unit tests, test inputs written here (`tests/cases`) |

@@ -22,17 +22,28 @@ crossings both mux rows are not measured, by design of the bench.
 
 | bench | revision |
 |---|---|
+| ser | 5a97668 |
 | driver | 454a9a8 |
 | mux | 1fee700 |
-| ser | 5a97668 |
 | slicer | 778dcd8 (main at 331c468) |
-
-Not run for this record: dline.
+| dline | bde88b5 |
 
 ## Rows
 
 | bench | crossing | row | row set at | status | figure |
 |---|---|---|---|---|---|
+| ser | ss, -10 C | ser_window | ss, ff | met on the schematic | 150.9 ps (at least 90) at ss temp=-10.0 |
+| ser | ss, -10 C | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at ss temp=-10.0 |
+| ser | ff, 105 C, 0.665 V | ser_window | ss, ff | met on the schematic | 143.6 ps (at least 90) at ff temp=105.0 vdd=0.665 |
+| ser | ff, 105 C, 0.665 V | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at ff temp=105.0 vdd=0.665 |
+| ser | ss, kres 0.8, kcap 0.8 | ser_window | ss, ff | met on the schematic | 150.7 ps (at least 90) at ss kcap=0.8 kres=0.8 |
+| ser | ss, kres 0.8, kcap 0.8 | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at ss kcap=0.8 kres=0.8 |
+| ser | ff, kres 1.2, kcap 1.2 | ser_window | ss, ff | met on the schematic | 140.9 ps (at least 90) at ff kcap=1.2 kres=1.2 |
+| ser | ff, kres 1.2, kcap 1.2 | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at ff kcap=1.2 kres=1.2 |
+| ser | tt, -10 C | ser_window | ss, ff | met on the schematic | 144.8 ps (at least 90) at tt temp=-10.0 |
+| ser | tt, -10 C | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at tt temp=-10.0 |
+| ser | tt, 105 C | ser_window | ss, ff | met on the schematic | 145.4 ps (at least 90) at tt temp=105.0 |
+| ser | tt, 105 C | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at tt temp=105.0 |
 | driver | ss, -10 C | driver_pull_up | tt | met on the schematic | 43.19 ohm (at least 32, at most 48) at ss temp=-10.0 |
 | driver | ss, -10 C | driver_pull_down | tt | met on the schematic | 43.91 ohm (at least 32, at most 48) at ss temp=-10.0 |
 | driver | ss, -10 C | driver_edge | ss | met on the schematic | 28.18 ps (at most 35) at ss temp=-10.0 |
@@ -69,53 +80,65 @@ Not run for this record: dline.
 | mux | tt, -10 C | mux_seeds | ss | not measured | the bench printed no figure for this row here |
 | mux | tt, 105 C | mux_ui_spread | ss | not measured | the bench printed no figure for this row here |
 | mux | tt, 105 C | mux_seeds | ss | not measured | the bench printed no figure for this row here |
-| ser | ss, -10 C | ser_window | ss, ff | met on the schematic | 150.9 ps (at least 90) at ss temp=-10.0 |
-| ser | ss, -10 C | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at ss temp=-10.0 |
-| ser | ff, 105 C, 0.665 V | ser_window | ss, ff | met on the schematic | 143.6 ps (at least 90) at ff temp=105.0 vdd=0.665 |
-| ser | ff, 105 C, 0.665 V | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at ff temp=105.0 vdd=0.665 |
-| ser | ss, kres 0.8, kcap 0.8 | ser_window | ss, ff | met on the schematic | 150.7 ps (at least 90) at ss kcap=0.8 kres=0.8 |
-| ser | ss, kres 0.8, kcap 0.8 | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at ss kcap=0.8 kres=0.8 |
-| ser | ff, kres 1.2, kcap 1.2 | ser_window | ss, ff | met on the schematic | 140.9 ps (at least 90) at ff kcap=1.2 kres=1.2 |
-| ser | ff, kres 1.2, kcap 1.2 | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at ff kcap=1.2 kres=1.2 |
-| ser | tt, -10 C | ser_window | ss, ff | met on the schematic | 144.8 ps (at least 90) at tt temp=-10.0 |
-| ser | tt, -10 C | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at tt temp=-10.0 |
-| ser | tt, 105 C | ser_window | ss, ff | met on the schematic | 145.4 ps (at least 90) at tt temp=105.0 |
-| ser | tt, 105 C | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at tt temp=105.0 |
 | slicer | ss, -10 C | slicer_resolve | ss | met on the schematic | 55.9 ps (at most 60) at ss temp=-10.0 |
-| slicer | ss, -10 C | vref_step | not in this configuration | met on the schematic | 4.474 mV (at most 5) at ss temp=-10.0 |
-| slicer | ss, -10 C | vref_monotonic | not in this configuration | met on the schematic | 4.368 mV (at least 0) at ss temp=-10.0 |
-| slicer | ss, -10 C | vref_rout | not in this configuration | met on the schematic | 2770 ohm (at most 3000) at ss temp=-10.0 |
-| slicer | ss, -10 C | vref_settle | not in this configuration | met on the schematic | 6.653 ns (at most 10) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_step | every corner | met on the schematic | 4.474 mV (at most 5) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_monotonic | every corner | met on the schematic | 4.368 mV (at least 0) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_rout | every corner | met on the schematic | 2770 ohm (at most 3000) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_settle | every corner | met on the schematic | 6.653 ns (at most 10) at ss temp=-10.0 |
 | slicer | ff, 105 C, 0.665 V | slicer_resolve | ss | met on the schematic | 35.97 ps (at most 60) at ff temp=105.0 vdd=0.665 |
-| slicer | ff, 105 C, 0.665 V | vref_step | not in this configuration | met on the schematic | 4.375 mV (at most 5) at ff temp=105.0 vdd=0.665 |
-| slicer | ff, 105 C, 0.665 V | vref_monotonic | not in this configuration | met on the schematic | 4.373 mV (at least 0) at ff temp=105.0 vdd=0.665 |
-| slicer | ff, 105 C, 0.665 V | vref_rout | not in this configuration | met on the schematic | 1637 ohm (at most 3000) at ff temp=105.0 vdd=0.665 |
-| slicer | ff, 105 C, 0.665 V | vref_settle | not in this configuration | met on the schematic | 2.996 ns (at most 10) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_step | every corner | met on the schematic | 4.375 mV (at most 5) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_monotonic | every corner | met on the schematic | 4.373 mV (at least 0) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_rout | every corner | met on the schematic | 1637 ohm (at most 3000) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_settle | every corner | met on the schematic | 2.996 ns (at most 10) at ff temp=105.0 vdd=0.665 |
 | slicer | ss, kres 0.8, kcap 0.8 | slicer_resolve | ss | met on the schematic | 53.1 ps (at most 60) at ss kcap=0.8 kres=0.8 |
-| slicer | ss, kres 0.8, kcap 0.8 | vref_step | not in this configuration | met on the schematic | 4.167 mV (at most 5) at ss kcap=0.8 kres=0.8 |
-| slicer | ss, kres 0.8, kcap 0.8 | vref_monotonic | not in this configuration | met on the schematic | 4.153 mV (at least 0) at ss kcap=0.8 kres=0.8 |
-| slicer | ss, kres 0.8, kcap 0.8 | vref_rout | not in this configuration | met on the schematic | 2382 ohm (at most 3000) at ss kcap=0.8 kres=0.8 |
-| slicer | ss, kres 0.8, kcap 0.8 | vref_settle | not in this configuration | met on the schematic | 4.135 ns (at most 10) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_step | every corner | met on the schematic | 4.167 mV (at most 5) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_monotonic | every corner | met on the schematic | 4.153 mV (at least 0) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_rout | every corner | met on the schematic | 2382 ohm (at most 3000) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_settle | every corner | met on the schematic | 4.135 ns (at most 10) at ss kcap=0.8 kres=0.8 |
 | slicer | ff, kres 1.2, kcap 1.2 | slicer_resolve | ss | met on the schematic | 31.46 ps (at most 60) at ff kcap=1.2 kres=1.2 |
-| slicer | ff, kres 1.2, kcap 1.2 | vref_step | not in this configuration | missed on the schematic | 5.032 mV (at most 5) at ff kcap=1.2 kres=1.2 |
-| slicer | ff, kres 1.2, kcap 1.2 | vref_monotonic | not in this configuration | met on the schematic | 5.018 mV (at least 0) at ff kcap=1.2 kres=1.2 |
-| slicer | ff, kres 1.2, kcap 1.2 | vref_rout | not in this configuration | met on the schematic | 1643 ohm (at most 3000) at ff kcap=1.2 kres=1.2 |
-| slicer | ff, kres 1.2, kcap 1.2 | vref_settle | not in this configuration | met on the schematic | 4.476 ns (at most 10) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_step | every corner | missed on the schematic | 5.032 mV (at most 5) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_monotonic | every corner | met on the schematic | 5.018 mV (at least 0) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_rout | every corner | met on the schematic | 1643 ohm (at most 3000) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_settle | every corner | met on the schematic | 4.476 ns (at most 10) at ff kcap=1.2 kres=1.2 |
 | slicer | tt, -10 C | slicer_resolve | ss | met on the schematic | 40.05 ps (at most 60) at tt temp=-10.0 |
-| slicer | tt, -10 C | vref_step | not in this configuration | met on the schematic | 4.689 mV (at most 5) at tt temp=-10.0 |
-| slicer | tt, -10 C | vref_monotonic | not in this configuration | met on the schematic | 4.676 mV (at least 0) at tt temp=-10.0 |
-| slicer | tt, -10 C | vref_rout | not in this configuration | met on the schematic | 1910 ohm (at most 3000) at tt temp=-10.0 |
-| slicer | tt, -10 C | vref_settle | not in this configuration | met on the schematic | 4.174 ns (at most 10) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_step | every corner | met on the schematic | 4.689 mV (at most 5) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_monotonic | every corner | met on the schematic | 4.676 mV (at least 0) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_rout | every corner | met on the schematic | 1910 ohm (at most 3000) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_settle | every corner | met on the schematic | 4.174 ns (at most 10) at tt temp=-10.0 |
 | slicer | tt, 105 C | slicer_resolve | ss | met on the schematic | 40.84 ps (at most 60) at tt temp=105.0 |
-| slicer | tt, 105 C | vref_step | not in this configuration | met on the schematic | 4.625 mV (at most 5) at tt temp=105.0 |
-| slicer | tt, 105 C | vref_monotonic | not in this configuration | met on the schematic | 4.611 mV (at least 0) at tt temp=105.0 |
-| slicer | tt, 105 C | vref_rout | not in this configuration | met on the schematic | 1930 ohm (at most 3000) at tt temp=105.0 |
-| slicer | tt, 105 C | vref_settle | not in this configuration | met on the schematic | 4.275 ns (at most 10) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_step | every corner | met on the schematic | 4.625 mV (at most 5) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_monotonic | every corner | met on the schematic | 4.611 mV (at least 0) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_rout | every corner | met on the schematic | 1930 ohm (at most 3000) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_settle | every corner | met on the schematic | 4.275 ns (at most 10) at tt temp=105.0 |
+| dline | ss, -10 C | dline_step | every corner | met on the schematic | 2.927 ps (at most 4) at ss temp=-10.0 |
+| dline | ss, -10 C | dline_monotonic | every corner | met on the schematic | 1.122 ps (at least 0) at ss temp=-10.0 |
+| dline | ss, -10 C | dline_range | every corner | met on the schematic | 421 ps (at least 140) at ss temp=-10.0 |
+| dline | ff, 105 C, 0.665 V | dline_step | every corner | met on the schematic | 1.956 ps (at most 4) at ff temp=105.0 vdd=0.665 |
+| dline | ff, 105 C, 0.665 V | dline_monotonic | every corner | met on the schematic | 0.7619 ps (at least 0) at ff temp=105.0 vdd=0.665 |
+| dline | ff, 105 C, 0.665 V | dline_range | every corner | met on the schematic | 286.8 ps (at least 140) at ff temp=105.0 vdd=0.665 |
+| dline | ss, kres 0.8, kcap 0.8 | dline_step | every corner | met on the schematic | 2.821 ps (at most 4) at ss kcap=0.8 kres=0.8 |
+| dline | ss, kres 0.8, kcap 0.8 | dline_monotonic | every corner | met on the schematic | 0.9501 ps (at least 0) at ss kcap=0.8 kres=0.8 |
+| dline | ss, kres 0.8, kcap 0.8 | dline_range | every corner | met on the schematic | 410.9 ps (at least 140) at ss kcap=0.8 kres=0.8 |
+| dline | ff, kres 1.2, kcap 1.2 | dline_step | every corner | met on the schematic | 1.725 ps (at most 4) at ff kcap=1.2 kres=1.2 |
+| dline | ff, kres 1.2, kcap 1.2 | dline_monotonic | every corner | met on the schematic | 0.814 ps (at least 0) at ff kcap=1.2 kres=1.2 |
+| dline | ff, kres 1.2, kcap 1.2 | dline_range | every corner | met on the schematic | 262.3 ps (at least 140) at ff kcap=1.2 kres=1.2 |
+| dline | tt, -10 C | dline_step | every corner | met on the schematic | 2.067 ps (at most 4) at tt temp=-10.0 |
+| dline | tt, -10 C | dline_monotonic | every corner | met on the schematic | 0.9265 ps (at least 0) at tt temp=-10.0 |
+| dline | tt, -10 C | dline_range | every corner | met on the schematic | 310.3 ps (at least 140) at tt temp=-10.0 |
+| dline | tt, 105 C | dline_step | every corner | met on the schematic | 2.183 ps (at most 4) at tt temp=105.0 |
+| dline | tt, 105 C | dline_monotonic | every corner | met on the schematic | 0.9137 ps (at least 0) at tt temp=105.0 |
+| dline | tt, 105 C | dline_range | every corner | met on the schematic | 340.6 ps (at least 140) at tt temp=105.0 |
 
 ## Printed figures
 
 | bench | crossing | figures |
 |---|---|---|
+| ser | ss, -10 C | window_margin_ps 150.9, bit_errors 0, clk_q_ps 30.59, ld_setup_ps 839.5, ld_width_ps 503.8, bits 64 |
+| ser | ff, 105 C, 0.665 V | window_margin_ps 143.6, bit_errors 0, clk_q_ps 22.19, ld_setup_ps 811.2, ld_width_ps 503, bits 64 |
+| ser | ss, kres 0.8, kcap 0.8 | window_margin_ps 150.7, bit_errors 0, clk_q_ps 31.29, ld_setup_ps 837.8, ld_width_ps 503.9, bits 64 |
+| ser | ff, kres 1.2, kcap 1.2 | window_margin_ps 140.9, bit_errors 0, clk_q_ps 18.46, ld_setup_ps 803.2, ld_width_ps 502.6, bits 64 |
+| ser | tt, -10 C | window_margin_ps 144.8, bit_errors 0, clk_q_ps 23.28, ld_setup_ps 815.1, ld_width_ps 503.2, bits 64 |
+| ser | tt, 105 C | window_margin_ps 145.4, bit_errors 0, clk_q_ps 24.37, ld_setup_ps 820.8, ld_width_ps 503, bits 64 |
 | driver | ss, -10 C | r_up_ohm 43.19, r_down_ohm 43.91, edge_2080_ps 28.18, edge_rise_ps 26.87, edge_fall_ps 28.18, release_ns 0.07421, released_pad_step_mv 0.05759, overshoot_high_mv 2.792, overshoot_low_mv 11.78, overshoot_mv 11.78 |
 | driver | ff, 105 C, 0.665 V | r_up_ohm 29.34, r_down_ohm 29.85, edge_2080_ps 17.82, edge_rise_ps 17.1, edge_fall_ps 17.82, release_ns 0.0606, released_pad_step_mv 0.1528, overshoot_high_mv 93.25, overshoot_low_mv 98.03, overshoot_mv 98.03 |
 | driver | ss, kres 0.8, kcap 0.8 | r_up_ohm 49.87, r_down_ohm 47.75, edge_2080_ps 33.53, edge_rise_ps 33.53, edge_fall_ps 32.47, release_ns 0.08257, released_pad_step_mv 0.09933, overshoot_high_mv 2.174, overshoot_low_mv 1.268, overshoot_mv 2.174 |
@@ -128,15 +151,15 @@ Not run for this record: dline.
 | mux | ff, kres 1.2, kcap 1.2 | ui_spread_nominal_ps 0.1225, ui0_ps 124.95, ui1_ps 125, ui2_ps 125.07, ui3_ps 124.98, delay_ps 20.93, cml2cmos_duty_err_ps 0.4769, tail_ua 447.6, bias_ua 56.61, phase_load_min_ff 20.29, phase_load_max_ff 20.75, prbs_shift_ps 4.042, ui_spread_prbs_nominal_ps 1.024, swing_min_mv 462.4, idle_bias_ua 0.001653, idle_mux_ua 0.06227, idle_conv_ua 0.02539, idle_driver_ua 0.01639, tx_idle_ua 0.1057, bias_wake_ns 0.9719, swing_dc_mv 474.1 |
 | mux | tt, -10 C | ui_spread_nominal_ps 0.05673, ui0_ps 124.99, ui1_ps 124.98, ui2_ps 125.04, ui3_ps 124.99, delay_ps 18.78, cml2cmos_duty_err_ps 0.6244, tail_ua 453.8, bias_ua 58.16, phase_load_min_ff 17.4, phase_load_max_ff 17.64, prbs_shift_ps 3.304, ui_spread_prbs_nominal_ps 1.216, swing_min_mv 398.8, idle_bias_ua 0.001529, idle_mux_ua 0.05649, idle_conv_ua 0.02403, idle_driver_ua 0.01491, tx_idle_ua 0.09696, bias_wake_ns 0.7769, swing_dc_mv 407.7 |
 | mux | tt, 105 C | ui_spread_nominal_ps 0.06765, ui0_ps 124.99, ui1_ps 124.98, ui2_ps 125.05, ui3_ps 124.98, delay_ps 19.97, cml2cmos_duty_err_ps 0.3505, tail_ua 478.4, bias_ua 61.13, phase_load_min_ff 17.93, phase_load_max_ff 18.19, prbs_shift_ps 2.617, ui_spread_prbs_nominal_ps 0.9651, swing_min_mv 400.2, idle_bias_ua 0.049, idle_mux_ua 0.1447, idle_conv_ua 0.06311, idle_driver_ua 0.3491, tx_idle_ua 0.606, bias_wake_ns 0.7489, swing_dc_mv 410.6 |
-| ser | ss, -10 C | window_margin_ps 150.9, bit_errors 0, clk_q_ps 30.59, ld_setup_ps 839.5, ld_width_ps 503.8, bits 64 |
-| ser | ff, 105 C, 0.665 V | window_margin_ps 143.6, bit_errors 0, clk_q_ps 22.19, ld_setup_ps 811.2, ld_width_ps 503, bits 64 |
-| ser | ss, kres 0.8, kcap 0.8 | window_margin_ps 150.7, bit_errors 0, clk_q_ps 31.29, ld_setup_ps 837.8, ld_width_ps 503.9, bits 64 |
-| ser | ff, kres 1.2, kcap 1.2 | window_margin_ps 140.9, bit_errors 0, clk_q_ps 18.46, ld_setup_ps 803.2, ld_width_ps 502.6, bits 64 |
-| ser | tt, -10 C | window_margin_ps 144.8, bit_errors 0, clk_q_ps 23.28, ld_setup_ps 815.1, ld_width_ps 503.2, bits 64 |
-| ser | tt, 105 C | window_margin_ps 145.4, bit_errors 0, clk_q_ps 24.37, ld_setup_ps 820.8, ld_width_ps 503, bits 64 |
 | slicer | ss, -10 C | t_resolve_ps 55.9, t_resolve_rise_ps 42.89, t_resolve_fall_ps 55.9, aperture_ps 15.03, aperture_rise_ps 14.48, aperture_fall_ps 15.59, rck_edge_ps 35.91, q_hold_droop_mv 5.48, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 6.857, offset_seeds_rms_mv 9.355, kickback_mv 0.3617, vref_min_v 0.1933, vref_max_v 0.4716, vref_step_max_mv 4.474, vref_step_min_mv 4.368, vref_code 32, vref_settle_ns 6.653, vref_rout_ohm 2770 |
 | slicer | ff, 105 C, 0.665 V | t_resolve_ps 35.97, t_resolve_rise_ps 27.97, t_resolve_fall_ps 35.97, aperture_ps 9.351, aperture_rise_ps 7.147, aperture_fall_ps 11.55, rck_edge_ps 25.98, q_hold_droop_mv 7.296, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 9.143, offset_seed3_mv 18.29, offset_seed4_mv 4.571, offset_seeds_rms_mv 10.47, kickback_mv 0.6006, vref_min_v 0.1914, vref_max_v 0.467, vref_step_max_mv 4.375, vref_step_min_mv 4.373, vref_code 32, vref_settle_ns 2.996, vref_rout_ohm 1637 |
 | slicer | ss, kres 0.8, kcap 0.8 | t_resolve_ps 53.1, t_resolve_rise_ps 41.37, t_resolve_fall_ps 53.1, aperture_ps 13.6, aperture_rise_ps 11.43, aperture_fall_ps 15.78, rck_edge_ps 36.34, q_hold_droop_mv 6.23, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 18.29, offset_seed4_mv 6.857, offset_seeds_rms_mv 10.35, kickback_mv 0.5063, vref_min_v 0.1821, vref_max_v 0.4441, vref_step_max_mv 4.167, vref_step_min_mv 4.153, vref_code 36, vref_settle_ns 4.135, vref_rout_ohm 2382 |
 | slicer | ff, kres 1.2, kcap 1.2 | t_resolve_ps 31.46, t_resolve_rise_ps 24.34, t_resolve_fall_ps 31.46, aperture_ps 8.635, aperture_rise_ps 7.091, aperture_fall_ps 10.18, rck_edge_ps 24.03, q_hold_droop_mv 7.599, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 4.571, offset_seeds_rms_mv 8.999, kickback_mv 0.4779, vref_min_v 0.2199, vref_max_v 0.5364, vref_step_max_mv 5.032, vref_step_min_mv 5.018, vref_code 29, vref_settle_ns 4.476, vref_rout_ohm 1643 |
 | slicer | tt, -10 C | t_resolve_ps 40.05, t_resolve_rise_ps 30.84, t_resolve_fall_ps 40.05, aperture_ps 10.77, aperture_rise_ps 8.661, aperture_fall_ps 12.88, rck_edge_ps 26.76, q_hold_droop_mv 6.615, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 6.857, offset_seeds_rms_mv 9.355, kickback_mv 0.4752, vref_min_v 0.2049, vref_max_v 0.4999, vref_step_max_mv 4.689, vref_step_min_mv 4.676, vref_code 31, vref_settle_ns 4.174, vref_rout_ohm 1910 |
 | slicer | tt, 105 C | t_resolve_ps 40.84, t_resolve_rise_ps 32.07, t_resolve_fall_ps 40.84, aperture_ps 10.77, aperture_rise_ps 8.643, aperture_fall_ps 12.9, rck_edge_ps 31.84, q_hold_droop_mv 6.983, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 18.29, offset_seed4_mv 4.571, offset_seeds_rms_mv 10.03, kickback_mv 0.4722, vref_min_v 0.2021, vref_max_v 0.493, vref_step_max_mv 4.625, vref_step_min_mv 4.611, vref_code 32, vref_settle_ns 4.275, vref_rout_ohm 1930 |
+| dline | ss, -10 C | max_step_ps 2.927, min_step_ps 1.122, range_ps 421, mean_step_ps 2.204, range_rck0_ps 421, range_rck90_ps 421.7, delay0_ps 345.6, delay0_rck90_ps 342.4, first_edge_ps 5.672, sweep_settle_ps 0.1545, div2_phase_err_ps 3.184, rck90_skew_ps -4.484, duty_err_ps 0.8754, park_ps 313.9, tap_ps 17.63 |
+| dline | ff, 105 C, 0.665 V | max_step_ps 1.956, min_step_ps 0.7619, range_ps 286.8, mean_step_ps 1.502, range_rck0_ps 286.8, range_rck90_ps 287.1, delay0_ps 224.4, delay0_rck90_ps 223.9, first_edge_ps 1.929, sweep_settle_ps 0.2026, div2_phase_err_ps 0.5172, rck90_skew_ps -1.344, duty_err_ps 0.4408, park_ps 237, tap_ps 12 |
+| dline | ss, kres 0.8, kcap 0.8 | max_step_ps 2.821, min_step_ps 0.9501, range_ps 410.9, mean_step_ps 2.151, range_rck0_ps 410.9, range_rck90_ps 411.5, delay0_ps 324.4, delay0_rck90_ps 323.4, first_edge_ps 6.932, sweep_settle_ps 0.2518, div2_phase_err_ps 1.073, rck90_skew_ps -2.455, duty_err_ps 0.9255, park_ps 302.7, tap_ps 17.2 |
+| dline | ff, kres 1.2, kcap 1.2 | max_step_ps 1.725, min_step_ps 0.814, range_ps 262.3, mean_step_ps 1.373, range_rck0_ps 262.3, range_rck90_ps 262.4, delay0_ps 203.9, delay0_rck90_ps 204, first_edge_ps 1.027, sweep_settle_ps 0.1845, div2_phase_err_ps 0.443, rck90_skew_ps -0.5781, duty_err_ps 0.3239, park_ps 223.9, tap_ps 10.97 |
+| dline | tt, -10 C | max_step_ps 2.067, min_step_ps 0.9265, range_ps 310.3, mean_step_ps 1.624, range_rck0_ps 310.3, range_rck90_ps 310.5, delay0_ps 247.5, delay0_rck90_ps 247.1, first_edge_ps 1.724, sweep_settle_ps 0.2119, div2_phase_err_ps 0.4422, rck90_skew_ps -1.02, duty_err_ps 0.5078, park_ps 251.4, tap_ps 12.99 |
+| dline | tt, 105 C | max_step_ps 2.183, min_step_ps 0.9137, range_ps 340.6, mean_step_ps 1.783, range_rck0_ps 340.6, range_rck90_ps 341, delay0_ps 265.2, delay0_rck90_ps 265.4, first_edge_ps 3.42, sweep_settle_ps 0.248, div2_phase_err_ps 0.6961, rck90_skew_ps 0.9314, duty_err_ps 0.5514, park_ps 264.2, tap_ps 14.27 |

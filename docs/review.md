@@ -1,32 +1,65 @@
 # Review table
 
-Each finding of the design review (doc/design_review.rst) is shown by a test or a run. Figures
-below come from the schematic (transistor level, pre-layout, ngspice 45), from the run named
-beside them.
+Each finding of the design reviews (doc/design_review.rst) is shown by a test or a run. Figures
+come from the schematic (transistor level, pre-layout, ngspice 45) or from the real-number model,
+as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run` of this revision
+(`signoff run signoff/hue_strobe.toml`).
+
+## Plan review
 
 | # | finding | test or run | result |
 |---|---|---|---|
-| R1 | stream changes inside its own mux window | ser bench, `ser.window_margin_ps` at ss and ff (own row ser_window, >= 90 ps) | 151.6 ps at ss, 140.4 ps at ff; 0 stream bit errors (ser bench) |
-| R2 | ck0 load imbalance skews the UI | mux bench at ss through 100 ohm sources: `mux.ui_spread_nominal_ps` beside `mux.ui_spread_ps` (mean + 3 sigma, 30 seeds) | nominal 0.03 ps, mean + 3 sigma 0.94 ps at ss (mux bench, 30 seeds) |
-| R3 | PRBS7 hides word alignment | tb_prbs7 (self-locking passes at all 16 offsets, seeded mode fails at 1..15); lane read errors through hs_deser at a fixed latency, no search | passes in `tests/test_rtl.sh`; lane as R5 |
-| R4 | four slicers captured on one rck | tb_deser (every slip, two start offsets, two latch delays); lane read through hs_deser | passes in `tests/test_rtl.sh`; lane as R5 |
-| R5 | read bursts lose their first bits | lane read deck: two bursts, parked strobe, static and toggling preamble, bits counted from the first data bit | 0 read errors in 288 bits at tt, ss and ff (lane runs) |
-| R6 | div2 phase lost at restarts | lane read deck releases div2 inside each burst's static preamble, twice; the idle case needs the model | lane part as R5; idle part not yet: the model bench builds it |
-| R7 | turnaround and burst starts never compared | lane write and read decks: 16 UI or more of the opposite direction's traffic, turnaround and preamble before each burst | 0 errors both ways at tt, ss and ff (lane runs) |
-| R8 | WDQS unused by the DRAM bench | lane write analysis latches dq_d on the received WDQS edges + 0.5 UI, counting edges; the same run scans extra WDQS delay | 0 errors with a quarter UI extra, 74 of 288 with half a UI at tt, ss and ff; error-free from -0.42 to +0.41 UI at tt, -0.39 to +0.36 UI at ss (lane runs) |
-| R9 | delay line short at ff, no step headroom at ss | dline bench at every corner | range 317 / 451 / 233 ps at tt / ss / ff; largest step 2.28 / 3.61 / 2.16 ps; smallest step +0.85 ps at tt and +0.42 ps at ff but -4.96 ps at ss (dline bench, clean-clone signoff run): the step backwards at ss is open, on the pending list |
-| R10 | margin ignores the trained point | not yet: the model bench and the budget build it | not yet |
-| R11 | aggressors never at their worst | lane: aggressors derived from the victim (both push each edge late or both early); at ss the write eye is also run with quiet neighbours | write eye at ss 0.760 UI with aggressors, 0.784 UI with quiet neighbours (lane run at ss) |
-| R12 | rate row fails at random | lane `rate_gbps` from each DRAM-side transition and its copy 127 UI later, every corner | 8.000 Gb/s at tt, ss and ff (lane runs) |
-| S1 | WDQS framing (second review) | lane `wr_strobe_edge_errors`: WDQS edges counted at the DRAM against preamble + burst + postamble (own row wdqs_frame) | 0 edges outside the frame in both write bursts at tt, ss and ff (lane runs) |
-| S2 | read postamble too short for the last word | 16-cycle read postamble; the replay stops with an error when a burst delivers fewer words than it compares | every read burst delivered its 9 words at tt, ss and ff (lane runs) |
-| S3 | no burst command | rule written in docs/logic.md; hs_ctrl not built | not yet: on the pending list |
+| R1 | stream changes inside its own mux window | ser bench, `ser.window_margin_ps` at ss and ff (own row ser_window, >= 90 ps) | 151.6 ps at ss, 140.4 ps at ff, 0 stream bit errors (ser bench, schematic) |
+| R2 | ck0 load imbalance skews the UI | mux bench at ss through 100 ohm sources with the lane's phase loads: `mux.ui_spread_nominal_ps` beside `mux.ui_spread_ps` | nominal 0.056 ps, mean + 3 sigma 0.897 ps over 30 seeds at ss (mux bench, schematic) |
+| R3 | PRBS7 hides word alignment | tb_prbs7; tb_ctrl with per-DQ first-bit offsets; logic bench case "random bit offset found by the slip step"; lane read errors at a fixed latency | passes in `tests/test_rtl.sh` and the logic bench (model) |
+| R4 | four slicers captured on one rck | tb_deser (every slip, two start offsets); lane read through hs_deser | passes in `tests/test_rtl.sh`; lane as R5 |
+| R5 | read bursts lose their first bits | lane read deck: parked strobe, static and toggling preamble, bits counted from the first data bit | 0 read errors in 256 bits at tt, ss and ff, 16 words delivered (CI run) |
+| R6 | div2 phase lost at restarts | model idle test with div2 parked in each state (`model.idle_return_cycles`); logic bench idle cases | 22 word clocks at both states, codes unchanged, no retraining, at tt, ss and ff (model bench) |
+| R7 | turnaround and burst starts never compared | lane decks: at least 16 UI of the opposite direction's traffic, turnaround and preamble before the burst | as R5 |
+| R8 | WDQS unused by the DRAM bench | lane write analysis latches dq_d on the received WDQS + 0.5 UI; the WDQS delay scan of the same run | 0 errors with a quarter UI extra, 69 of 256 with half a UI at tt; error-free from -0.41 to +0.39 UI at tt (lane, schematic) |
+| R9 | delay line short at ff, no step headroom at ss | dline bench at every corner | range 321 / 462 / 237 ps at tt / ss / ff, mean step 2.42 ps at ss (dline, schematic) |
+| R10 | margin ignores the trained point | `model/budget.py`: left and right from the trained code's own sampling instants; tests/test_model_budget.py | margin, left, right and the codes printed at every corner (model bench) |
+| R11 | aggressors never at their worst | aggressors derived from the victim, at the worst offset of a channel sweep (L4); `make quiet-eye` | write eye at ss 0.720 UI with aggressors at the worst offset (CI run); 0.772 UI with quiet neighbours (`make quiet-eye`, schematic, a run before the last cell changes) |
+| R12 | rate row fails at random | rate by slope (P5) | as P5 |
+| S1 | WDQS framing | `lane.wr_strobe_edge_errors`, missing and extra edges counted apart (own row wdqs_frame) | 0 missing and 0 extra WDQS edges at tt, ss and ff (CI run) |
+| S2 | read postamble too short for the last word | 16-cycle postamble; FIFO takes the assembling wclk edge (P2); resets only after the last word is read | tb_fifo; logic bench reads at slips 1 and 15; lane reads deliver 16 words |
+| S3 | no burst command | CMD register; tb_write (1, 3 and 255 words, waiting command, idle refusal) | passes in `tests/test_rtl.sh` |
+
+## Review of the first lane
+
+| # | finding | test or run | result |
+|---|---|---|---|
+| L1 | step row read rck0 only | dline bench: steps on rck0 and rck90, signed extremes over both; tests/test_dline_measure.py (+3 and -5 in both orders, on either phase) | largest step 2.16 / 3.09 / 1.57 ps at tt / ss / ff, on rck0 (dline, schematic) |
+| L2 | code 0 taken on the first edge after a park | every code on the third cycle after a park with div2 reset; `first_edge_ps` and `sweep_settle_ps` printed | third edge within 0.15 ps of steady toggling at ss; first edge after a park 11.0 ps late at ss (dline, schematic) |
+| L3 | steps backwards at coarse boundaries at ss | even and odd tap trees with a zig-zag fine code, first attempt | smallest step +0.94 / +1.15 / +0.60 ps at tt / ss / ff, on rck90 (dline, schematic) |
+| L4 | write aggressors not at their worst | channel-only sweep of 17 offsets at the corner's driver resistance; decks at the worst; `wr_aggressor_offset_ps` | worst offset -36.3 / -37.6 / -39.4 ps at tt / ss / ff; write eye at it 0.806 / 0.720 / 0.848 UI (CI run) |
+| L5 | no transistor read margin | `rd_slack_left_ps`, `rd_slack_right_ps` on transistors and on the model; tests of read_slack | 63.5 / 57.5 ps on transistors, 60.2 / 61.8 ps on the model at tt; every corner in the README (CI run) |
+| L6 | ff read at a code training cannot choose | the lane decks take dly_code, vref_code and DQ 0's slip from hs_train on the model | delay code 103 / 77 / 99, Vref 31, slip 5 / 4 / 6 at tt / ss / ff; 0 errors in 256 bits each way at every corner (CI run) |
+| L7 | slicer row taken with a fast clock | slicer bench clocked through div2 and rck_buf with the 16-DQ load | 55.6 ps at ss with a 43 ps rck edge (slicer, schematic) |
+| L8 | driver impedance held only at 25 C | driver bench at every corner, overshoot printed | pull-up / pull-down 32.7 / 33.5, 49.9 / 47.8, 22.5 / 24.3 ohm at tt / ss / ff; overshoot 73, 2, 185 mV (driver, schematic) |
+| L9 | CML swing under 0.30 V at ss with kres 0.8 | mux bench at ss with `--at kres=0.8` and at ff with `--at kres=1.2` | settled swing 307 mV at ss kres 0.8, 463 mV at ff kres 1.2 (mux, schematic) |
+| L10 | cml2cmos has no power-down | pd input; mux bench wake deck prints idle currents | one converter 0.025 uA at tt with pd high (was 143 uA); one DQ's transmitter 0.110 uA (mux, schematic) |
+| L11 | mux bench lighter than the lane | lane phase loads (17.8-18.0 fF a phase at ss); PRBS streams beside static | PRBS crossing shift 3.89 ps, PRBS bit spread 1.40 ps at ss (mux, schematic) |
+| L12 | netlist and bench hygiene | vref_dac without bleed resistors; 0.3 fF a fanout on the strobe path's clock nets; no extra dl_buf in the dline bench; write deck holds rck180 and rck270 high | netlists read; benches run |
+| L13 | measurement code untested | tests/test_lane_measure.py, test_dline_measure.py, test_slicer_measure.py, test_tx_measure.py, test_model_*.py, test_ci_budget.py | pass in `make unit`; a missing preamble edge and an extra postamble edge count 2 |
+| L14 | CI too heavy for a 2-core machine | `.ci/run` prints its CPU total and each bench's share | 12,944 CPU-seconds, 944 above the budget; see the README, run budget |
+| L15 | a cited test that does not exist | the design review cites the WDQS delay scan of the lane write deck | done |
+| L16 | energy leaves out standing power | `tx_standing_mw` and `rx_standing_mw` printed beside `energy_pj_bit` | 1.008 mW and 0.190 mW at tt (lane, schematic) |
+
+## Review of the logic, model and run-budget plan
+
+| # | finding | test or run | result |
+|---|---|---|---|
+| P1 | run budget does not close on 2 cores | one 256-bit burst a direction; read deck with tx_driver alone; `.ci/run` prints CPU | 12,944 CPU-seconds (CI run), still 944 above; see the README, run budget |
+| P2 | last word of a read never reaches the FIFO | tb_fifo (slips 1 and 15, then 0..15); logic bench reads at slips 1 and 15 and at delay codes 0 and 191 | pass (Icarus, Verilator, logic bench on the model) |
+| P3 | strobe path drives one DQ | rck_buf a phase; dline, slicer and lane benches load each phase with 15 dummy slicer clocks on a 16-fanout wire | every dline and slicer row met with the full load; the lumped wire gives the model no rck skew across DQs (on the pending list) |
+| P4 | writes during a burst move codes; TIMEOUT unbounded | logic bench cases "DLY written during a read" and "TIMEOUT below 16 refused"; assertion on dly_code | pass (logic bench, model) |
+| P5 | rate has no pairs in a 128-bit burst | rate by least-squares slope; tests with edge trains of 8.0, 8.02 and 7.9 Gb/s | 8.000 Gb/s at tt, ss and ff (CI run) |
 
 ## Notes on R8
 
-The review asked for a write run with WDQS a quarter UI late to show errors. The DRAM bench
-samples 0.5 UI after each received WDQS edge, so a quarter UI more puts the sample 0.75 UI into
-the bit, inside an eye that is about 0.9 UI wide at tt. The scan in the lane run shows where
-errors start on each side (`wr_strobe_early_ui`, `wr_strobe_late_ui`) and the errors at a quarter
-and a half UI (`wr_errors_strobe_quarter_late`, `wr_errors_strobe_half_late`). A bench that
-sampled at the eye centre would print no errors at any shift.
+The DRAM bench samples 0.5 UI after each received WDQS edge, so a quarter UI more puts the sample
+0.75 UI into the bit, inside an eye about 0.8 UI wide. The scan in the lane run shows where errors
+start on each side (`wr_strobe_early_ui`, `wr_strobe_late_ui`) and the errors at a quarter and a
+half UI (`wr_errors_strobe_quarter_late`, `wr_errors_strobe_half_late`). A bench that sampled at the
+eye centre would print no errors at any shift.

@@ -43,5 +43,37 @@ Each entry: what failed, its cause, and the fix.
 - **The transmitter delay came out 21 ps short.** Its delay is close to a whole UI, so pairing each pad crossing with the nearest nominal slot picked the wrong bit. Crossings are now paired with bits in order, and the count must equal the bits sent.
 - **A full WDQS serializer doubled the transmitter's device count.** WDQS only ever sends 1010 or 0000 in a 2 GHz cycle, so ser_strobe keeps one 4-bit register of cycle enables with the same retiming flops, buffer and phase loads.
 
-## Open
-- **Delay line step backwards at ss.** The dline bench at ss gives a smallest step of -4.96 ps (largest 3.61 ps); tt and ff are monotonic. Cause not yet found; the monotonic row stands on the pending list.
+
+## Strobe path and delay line
+- **Delay line step backwards at ss (-4.96 ps).** Code 0 was measured on the first edge after a park, 12.4 ps late, and the step row read rck0 alone. The bench now measures every code on the third cycle of a short burst after the same park and reset, on rck0 and rck90, and prints first_edge_ps.
+- **Coarse-boundary steps backwards at ss (-1.25 and -1.32 ps on rck0, -1.47 ps on rck90).** Each coarse step handed the edge to other selector and interpolator hardware while the unselected branches carried live edges. First redesign attempt, kept: even-tap and odd-tap trees with one path a tap, a static decoder (dl_dec) for the even tree's index, and a zig-zag fine code so that only the 1/8-weight input changes tap at a coarse step. Every step now lies between +0.60 and +3.09 ps at tt, ss and ff.
+- **Tap delay grew to 21.3 ps at ss** with the clock-net wire loads at 0.3 fF a fanout (mean step 2.67 ps, over the 2.5 ps budget). dl_buf inverters went from 4 to 5 fins: 19.3 ps at ss, range 237 ps at ff.
+- **div2 divided by three at ss** once its latch nodes carried their wire load: each master missed its first write because its gate was the slave node that only a 1-fin keeper lifts. Smaller output inverters, wider keepers and doubling every device all failed. The masters are now written by clocked pull-up pairs gated by the slave node that falls, so every write is driven by an actively pulled node. Quadrature at ss went from 4.6 to 2.06 ps.
+- **Code 191 read 0.88 ps late on rck90 at ff.** Its measured edge had no rise behind it in the line. The sweep runs one more strobe cycle after the last code.
+- **Quadrature at ss still 2.06 ps (budget 2 ps), -3.68 ps at worst over the codes.** The falling path through the tap trees is faster than the rising one. A smaller slave tail in div2 only shifts rck90 by a constant, so it was not taken. Open, not a locked row.
+
+## Slicer and Vref DAC
+- **Vref DAC without its bleed resistors had no operating point at ff -10 C.** The decoder stack nodes float between two off devices. A 10 Gohm rshunt in the slicer bench's decks is the solver aid now; the cell carries none. The lane decks start from zero and need none.
+- **Vref step 5.06 mV at ff.** The header's share of the string shrinks at ff with kres 0.8. String step 18.6 ohm with 634 and 814 ohm ends brings it to 4.94 mV.
+- **Aperture sweep fell beside the sampling point** when div2 became slower, because the sweep was placed from an assumed div2 delay. The sweeps are now placed from the rck edges measured in the resolve deck.
+
+## Transmitter
+- **cml2cmos power-down, first cut, still drew 25.6 uA.** The pulled-up diode node fed the input pair into the output pull-down. A pmos supply switch for each mirror, no mirror-gate pull-ups: 0.025 uA at tt.
+- **Mirror supply switches of 16 fins raised the converter's duty error to 1.1 ps at tt.** 40 fins: 0.55 ps at tt, 0.64 ps at ss.
+- **CML swing 0.287 V at ss with kres 0.8 after the enable device went from 8 to 64 fins.** The mux tail had 29 mV of drain left, so the replica loop raised nbias and the reference current fell. Wider tails, a smaller Rref and slvt tails gave 0.289-0.297 V. The data pairs at 40 fins (replica pair 5) give 0.307 V settled and 0.321 V at DC.
+- **The old swing figure** (peak-to-peak of outp in a 1010 run) understated the settled swing and counted clock feedthrough spikes. The mux bench prints the settled swing at UI middles that end a run of three equal bits, and the DC swing.
+- **The mux bench's wake deck stopped with "Timestep too small" at ff with kres 1.2.** That deck alone uses gear integration, stated in the deck.
+
+## Lane bench
+- **Reads delivered 12 of 16 words at tt** with the first divider carrying its wire loads: div2 rose three times every 2 ns. The clocked pull-up divider above mends it.
+- **One burst a direction.** The two 144-bit bursts and the WDQS path in the read deck cost about 14,200 CPU-seconds over three corners. The decks now carry one 256-bit burst a direction, and the read deck keeps tx_driver alone, fed by a bench inverter, for the turnaround.
+
+## Model and logic
+- **The model's testbench hung** because TRAIN was written while hs_ctrl was still waking, and TRAIN is refused then. The testbench waits for status[6] to fall, checks status[5], and fails after 200,000 clocks.
+- **Verilator stopped on an edge scheduled in the past.** The transmitter placed bit 0 of a word 200 ps before the clock that took it. Bit 0's mux slot is now 1750 ps after that clock, and every scheduled edge in the past fails with a message.
+- **One WDQS edge too many on every model run.** The DRAM's WDQS block woke at time zero with no change of level. An edge counts only on a change of level.
+- **Characterisation decks stopped at their stop time at ff** ("Timestep too small", a last step of about 1e-24 s after 3,500 steps of 1 ps). Every characterisation deck stops half a step past a whole step.
+- **.noise found no switching point in cml2cmos or strobe_amp.** Their weak cross-coupled pairs are bistable there. The random jitter of tx_driver and dl_buf is taken from input-referred noise over their input edge's slope; the rest is assumed and stated.
+- **hs_train swept the delay at slip 8,** where word 0 is data only for first-bit positions up to 8. It sweeps at slip 15.
+- **A failed training restored the codes one clock after busy fell.** busy also covers the clock after training.
+- **The logic bench's Verilator build took 3.5 minutes** because loops with constant bounds unrolled with inlined PRBS functions. Variable loop bounds and -O0 bring it to 41 s.
