@@ -30,9 +30,9 @@ chooses are the codes the transistor lane runs at.
 
 All transistor figures come from the schematic (transistor level, pre-layout, ngspice 45) with
 junction areas and estimated wire loads; the margin and the idle figures come from the real-number
-model and are estimates. Every figure below was printed by the clean-clone CI run of this revision
-(`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-20), bench `lane` or `model` at each
-corner, unless another run is named. Its verdict was SIGNOFF OPEN: every locked row is met except
+model and are estimates. Every figure below was printed by the clean-clone CI run of 2026-12-20 on
+this revision's circuits, benches, logic and model (`.ci/run`, `signoff run
+signoff/hue_strobe.toml`), bench `lane` or `model` at each corner, unless another run is named. Its verdict was SIGNOFF OPEN: every locked row is met except
 the five flow rows, which stand on the pending list. A transistor run proves no low error rate: it
 gives the count of bits simulated.
 
@@ -59,7 +59,9 @@ gives the count of bits simulated.
 | energy, data path + 1/8 strobe path, pJ/bit | 0.259 | 0.216 | 0.304 | <= 1.5 at tt (stretch) |
 | standing power beside it: transmitter in reads / receiver in writes, mW | 1.01 / 0.19 | 0.77 / 0.14 | 1.37 / 0.26 | |
 
-The write eye with quiet neighbours at ss is 0.772 UI (`make quiet-eye`, schematic, recorded in
+The eyes at tt and the WDQS delay scan are in docs/img (`make plots`, a lane run at tt of this
+revision, schematic, 256 bits each way, with the same codes and figures as the CI run). The write
+eye with quiet neighbours at ss is 0.772 UI (`make quiet-eye`, schematic, recorded in
 `results/quiet_eye_ss.txt` by a run of 18:41 UTC that came before the last cell changes of this
 revision; it was not rerun). The write energy counts the transmit DQ path, one eighth of the WDQS
 path and the energy the phase sources deliver into the IP's clock pins; the read energy counts the
