@@ -48,7 +48,7 @@ def build_bench(folder):
     # against 91 s and 4 s at Verilator's default -Os.
     log = folder / "verilator.log"
     code, _ = command(["verilator", "--binary", "--timing", "--assert", "--no-sched-zero-delay", "--build-jobs", "1",
-                       "-MAKEFLAGS", "OPT_FAST=-O0", "--top-module", "logic_bench", "-Mdir", folder / "obj", "-o", "logic_bench", *BENCH_SOURCES],
+                       "-MAKEFLAGS", "OPT_FAST=-O0", f"-I{ROOT / 'tb'}", "--top-module", "logic_bench", "-Mdir", folder / "obj", "-o", "logic_bench", *BENCH_SOURCES],
                       log, ROOT)
     binary = folder / "obj" / "logic_bench"
     if code != 0 or not binary.exists():

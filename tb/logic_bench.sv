@@ -97,22 +97,7 @@ module logic_bench;
   endtask
 
   // PRBS7
-  function automatic logic [15:0] prbs_word(input logic [6:0] state);
-    logic [6:0] s;
-    s = state;
-    for (int i = 0; i < 16; i++) begin
-      prbs_word[i] = s[6];
-      s = {s[5:0], s[6] ^ s[5]};
-    end
-  endfunction
-
-  function automatic logic [6:0] prbs_next(input logic [6:0] state);
-    logic [6:0] s;
-    s = state;
-    for (int i = 0; i < 16; i++)
-      s = {s[5:0], s[6] ^ s[5]};
-    return s;
-  endfunction
+  `include "prbs7_ref.svh"
 
   // BURST BITS
   // Loop bounds are variables so that Verilator keeps the loops rather than unrolling them.

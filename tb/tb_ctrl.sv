@@ -85,22 +85,7 @@ module tb_ctrl;
   end
 
   // MISSION READ CHECK
-  function automatic logic [15:0] prbs_word(input logic [6:0] state);
-    logic [6:0] s;
-    s = state;
-    for (int i = 0; i < 16; i++) begin
-      prbs_word[i] = s[6];
-      s = {s[5:0], s[6] ^ s[5]};
-    end
-  endfunction
-
-  function automatic logic [6:0] prbs_next(input logic [6:0] state);
-    logic [6:0] s;
-    s = state;
-    for (int i = 0; i < 16; i++)
-      s = {s[5:0], s[6] ^ s[5]};
-    return s;
-  endfunction
+  `include "prbs7_ref.svh"
 
   task automatic mission_read(input logic [6:0] seed, input int words, output int errors, output int latency_misses);
     logic [6:0] state [NDQ];

@@ -57,7 +57,7 @@ result $? "yosys read_slang and synth of hs_ctrl"
 icarus() {
   local top=$1
   shift
-  iverilog -g2012 -Wall -Wno-timescale -o "$out/$top.vvp" -s "$top" "$@" > "$out/$top.build.log" 2>&1 \
+  iverilog -g2012 -Wall -Wno-timescale -I tb -o "$out/$top.vvp" -s "$top" "$@" > "$out/$top.build.log" 2>&1 \
     && ! grep -q . "$out/$top.build.log"
 }
 
@@ -104,7 +104,7 @@ result $? "reset test finds tx_d unknown when its reset is left out"
 verilated() {
   local top=$1
   shift
-  verilator --binary --timing --no-sched-zero-delay --build-jobs "${RTL_BUILD_JOBS:-2}" --top-module "$top" \
+  verilator --binary --timing --no-sched-zero-delay --build-jobs "${RTL_BUILD_JOBS:-2}" -Itb --top-module "$top" \
     -Mdir "$out/verilator_$top" -o "$top" "$@" > "$out/$top.verilator.build.log" 2>&1
 }
 
