@@ -680,6 +680,12 @@ def delivered(time, volts, current, start, stop):
     return -np.trapezoid(volts[keep] * current[keep], time[keep])
 
 
+def slice_power(written, read, width=16):
+    """Whole slice of `width` DQs and one strobe each way: the active direction plus the other's standing power."""
+    return {"slice_write": width * (written["dq_power"] + read["dq_standing"]) + written["strobe_power"] + read["strobe_standing"],
+            "slice_read": width * (read["dq_power"] + written["dq_standing"]) + read["strobe_power"] + written["strobe_standing"]}
+
+
 def eye_plot(path, time, wave, origin, count, title, vdd):
     try:
         import matplotlib
@@ -789,6 +795,11 @@ def measure_write(env, work, plan, name):
     standing = (energy(time, wave["i(vdq)"], vdd, *quiet) + energy(time, wave["i(vst)"], vdd, *quiet)
                 + sum(delivered(time, wave[f"v(ck{k * 90})"], wave[f"i(vck{k * 90})"], *quiet) for k in range(4)))
     result["tx_standing"] = standing / WORD
+    # powers of one DQ's path (phase sources included) and of the WDQS path, in the burst and standing
+    result["dq_power"] = (energy(time, wave["i(vdq)"], vdd, start, stop) + phases) / (stop - start)
+    result["strobe_power"] = energy(time, wave["i(vst)"], vdd, start, stop) / (stop - start)
+    result["dq_standing"] = (standing - energy(time, wave["i(vst)"], vdd, *quiet)) / WORD
+    result["strobe_standing"] = energy(time, wave["i(vst)"], vdd, *quiet) / WORD
     return result
 
 
@@ -848,6 +859,10 @@ def measure_read(env, work, logic, plan, codes, aperture):
     # the receiver's standing power while the host writes: strobe parked, div2 in reset, Vref on
     quiet = (plan.traffic_start, burst["window"][0])
     result["rx_standing"] = (energy(time, wave["i(vrx)"], vdd, *quiet) + energy(time, wave["i(vrs)"], vdd, *quiet)) / (quiet[1] - quiet[0])
+    result["dq_power"] = energy(time, wave["i(vrx)"], vdd, burst["start"], stop) / (stop - burst["start"])
+    result["strobe_power"] = energy(time, wave["i(vrs)"], vdd, burst["start"], stop) / (stop - burst["start"])
+    result["dq_standing"] = energy(time, wave["i(vrx)"], vdd, *quiet) / (quiet[1] - quiet[0])
+    result["strobe_standing"] = energy(time, wave["i(vrs)"], vdd, *quiet) / (quiet[1] - quiet[0])
     return result
 
 
@@ -951,6 +966,8 @@ def main():
     figure("energy_pj_bit", max(written["energy"], read["energy"]) * 1e12)
     figure("tx_standing_mw", written["tx_standing"] * 1e3)
     figure("rx_standing_mw", read["rx_standing"] * 1e3)
+    for name, power in slice_power(written, read).items():
+        figure(f"{name}_mw", power * 1e3)
 
     # MODEL AGAINST TRANSISTORS
     if outcome is None:

@@ -56,11 +56,13 @@ def build_bench(folder):
     return binary
 
 
-def run_bench(binary, folder, params):
+def run_bench(binary, folder, params, trace=None):
     total = dict.fromkeys(COUNTS, 0)
     for name, plusargs in RUNS.items():
         log = folder / f"bench_{name}.log"
-        code, text = command([binary, f"+params={params}", *plusargs], log, folder)
+        code, text = command([binary, f"+params={params}", *plusargs, *(["+trace"] if trace else [])], log, folder)
+        if trace and name == "answering":
+            write_trace(trace, text, params)
         counts = read_counts(text, COUNTS)
         if code != 0:
             raise BenchError(f"logic bench run {name} exited {code}: see {log}")
@@ -70,6 +72,16 @@ def run_bench(binary, folder, params):
         for key in COUNTS:
             total[key] += counts[key]
     return total
+
+
+def write_trace(path, text, params):
+    lines = [line for line in text.splitlines() if line.startswith("trace ")]
+    if not any(line.startswith("trace case=1 done") for line in lines):
+        raise BenchError("no training result in the trace of case 1")
+    header = [f"# written by benches/logic.py with LOGIC_TRACE set (make training-trace): logic bench, DRAM answering, model",
+              f"# model parameters: {params.relative_to(ROOT) if params.is_relative_to(ROOT) else params}",
+              "# step 1 sweeps the delay code, step 2 the word slip, step 3 the Vref code; pass is every DQ passing"]
+    Path(path).write_text("\n".join(header + lines) + "\n")
 
 
 def reset_test(folder):
@@ -101,7 +113,8 @@ def main():
         raise BenchError(f"model parameter file {params} missing")
 
     unknowns = reset_test(folder)
-    total = run_bench(build_bench(folder), folder, params)
+    trace = os.environ.get("LOGIC_TRACE")
+    total = run_bench(build_bench(folder), folder, params, Path(trace).resolve() if trace else None)
     print(f"checks: {total['checks']}, of which assertion failures: {total['assertion_failures']}", flush=True)
     figure("failures", total["failures"])
     figure("cases", total["cases"])

@@ -63,6 +63,20 @@ module logic_bench;
     $fflush();
   endtask
 
+  // TRAINING TRACE
+  // +trace prints each training burst's verdict and each training's result, for the datasheet's trace.
+  bit trace;
+  initial trace = $test$plusargs("trace");
+
+  always @(posedge clk) begin
+    if (trace && dut.train.state == 2'd2 && dut.train.burst_done)
+      $display("trace case=%0d step=%0d code=%0d pass=%0d dq_pass=%0d", cases, dut.train.step, dut.train.code,
+               dut.train.all_pass, $countones(dut.train.dq_pass));
+    if (trace && dut.train.done)
+      $display("trace case=%0d done passed=%0d dly=%0d vref=%0d window=%0d", cases, dut.train.passed,
+               dut.train.trial_dly, dut.train.trial_vref, dut.train.window);
+  end
+
   // CLOCK COUNT
   int     cycle = 0;
   always @(posedge clk) cycle <= cycle + 1;

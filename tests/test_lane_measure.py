@@ -247,3 +247,14 @@ def test_strobe_scan_finds_both_margins():
 def test_scan_margins_zero_when_centre_fails():
     shifts = np.array([-1.0, 0.0, 1.0])
     assert lane.scan_margins(shifts, np.array([0, 3, 0])) == (0.0, 0.0)
+
+
+def test_slice_power_counts_sixteen_dqs_and_one_strobe_each_way():
+    written = {"dq_power": 2e-3, "strobe_power": 1e-3, "dq_standing": 0.5e-3, "strobe_standing": 0.25e-3}
+    read = {"dq_power": 0.3e-3, "strobe_power": 0.7e-3, "dq_standing": 0.1e-3, "strobe_standing": 0.05e-3}
+    power = lane.slice_power(written, read)
+    assert power["slice_write"] == pytest.approx(16 * (2e-3 + 0.1e-3) + 1e-3 + 0.05e-3)
+    assert power["slice_read"] == pytest.approx(16 * (0.3e-3 + 0.5e-3) + 0.7e-3 + 0.25e-3)
+    assert lane.slice_power(written, read, width=1)["slice_write"] == pytest.approx(2e-3 + 0.1e-3 + 1e-3 + 0.05e-3)
+    with pytest.raises(KeyError):
+        lane.slice_power({"dq_power": 1e-3}, read)
