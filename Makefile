@@ -73,6 +73,13 @@ CROSSED_BENCHES ?=
 crossed: setup
 	python3 benches/crossed.py $(CROSSED_BENCHES)
 
+# TRAINING TRACE
+# every training burst's verdict in the logic bench's first training, on the committed tt model parameters
+.PHONY: training-trace
+training-trace: setup
+	@mkdir -p results
+	LOGIC_TRACE=$(CURDIR)/results/training_trace_tt.txt signoff sim $(CONFIG) logic
+
 # MODEL PARAMETERS
 # A tt characterisation for the logic bench, each file headed by its generator and command.
 MODEL_BENCH ?= model

@@ -2,71 +2,71 @@
 
 * STRING
 Nphead top pd vdd vdd pmos_rvt l=20n nfin=48 ASEJ=44.16e-15 ADEJ=44.16e-15 PSEJ=5.856u PDEJ=5.856u  $ about 0.18 kohm of the top leg at tt
-Rtop top t63 {634*kres}  $ 0.81 kohm with the header, 0.497 V at code 63
-R63 t63 t62 {18.6*kres}  $ 4.65 mV a step at 0.7 V, under 5 mV at ff 0.735 V
-R62 t62 t61 {18.6*kres}
-R61 t61 t60 {18.6*kres}
-R60 t60 t59 {18.6*kres}
-R59 t59 t58 {18.6*kres}
-R58 t58 t57 {18.6*kres}
-R57 t57 t56 {18.6*kres}
-R56 t56 t55 {18.6*kres}
-R55 t55 t54 {18.6*kres}
-R54 t54 t53 {18.6*kres}
-R53 t53 t52 {18.6*kres}
-R52 t52 t51 {18.6*kres}
-R51 t51 t50 {18.6*kres}
-R50 t50 t49 {18.6*kres}
-R49 t49 t48 {18.6*kres}
-R48 t48 t47 {18.6*kres}
-R47 t47 t46 {18.6*kres}
-R46 t46 t45 {18.6*kres}
-R45 t45 t44 {18.6*kres}
-R44 t44 t43 {18.6*kres}
-R43 t43 t42 {18.6*kres}
-R42 t42 t41 {18.6*kres}
-R41 t41 t40 {18.6*kres}
-R40 t40 t39 {18.6*kres}
-R39 t39 t38 {18.6*kres}
-R38 t38 t37 {18.6*kres}
-R37 t37 t36 {18.6*kres}
-R36 t36 t35 {18.6*kres}
-R35 t35 t34 {18.6*kres}
-R34 t34 t33 {18.6*kres}
-R33 t33 t32 {18.6*kres}
-R32 t32 t31 {18.6*kres}
-R31 t31 t30 {18.6*kres}
-R30 t30 t29 {18.6*kres}
-R29 t29 t28 {18.6*kres}
-R28 t28 t27 {18.6*kres}
-R27 t27 t26 {18.6*kres}
-R26 t26 t25 {18.6*kres}
-R25 t25 t24 {18.6*kres}
-R24 t24 t23 {18.6*kres}
-R23 t23 t22 {18.6*kres}
-R22 t22 t21 {18.6*kres}
-R21 t21 t20 {18.6*kres}
-R20 t20 t19 {18.6*kres}
-R19 t19 t18 {18.6*kres}
-R18 t18 t17 {18.6*kres}
-R17 t17 t16 {18.6*kres}
-R16 t16 t15 {18.6*kres}
-R15 t15 t14 {18.6*kres}
-R14 t14 t13 {18.6*kres}
-R13 t13 t12 {18.6*kres}
-R12 t12 t11 {18.6*kres}
-R11 t11 t10 {18.6*kres}
-R10 t10 t9 {18.6*kres}
-R9 t9 t8 {18.6*kres}
-R8 t8 t7 {18.6*kres}
-R7 t7 t6 {18.6*kres}
-R6 t6 t5 {18.6*kres}
-R5 t5 t4 {18.6*kres}
-R4 t4 t3 {18.6*kres}
-R3 t3 t2 {18.6*kres}
-R2 t2 t1 {18.6*kres}
-R1 t1 t0 {18.6*kres}
-Rbot t0 vss {814*kres}  $ 0.203 V at code 0
+Rtop top t63 {647*kres}  $ 0.83 kohm with the header, 0.493 V at code 63
+R63 t63 t62 {18.2*kres}  $ 4.55 mV a step at 0.7 V, under 5 mV at ff 0.735 V with the passives at 1.2
+R62 t62 t61 {18.2*kres}
+R61 t61 t60 {18.2*kres}
+R60 t60 t59 {18.2*kres}
+R59 t59 t58 {18.2*kres}
+R58 t58 t57 {18.2*kres}
+R57 t57 t56 {18.2*kres}
+R56 t56 t55 {18.2*kres}
+R55 t55 t54 {18.2*kres}
+R54 t54 t53 {18.2*kres}
+R53 t53 t52 {18.2*kres}
+R52 t52 t51 {18.2*kres}
+R51 t51 t50 {18.2*kres}
+R50 t50 t49 {18.2*kres}
+R49 t49 t48 {18.2*kres}
+R48 t48 t47 {18.2*kres}
+R47 t47 t46 {18.2*kres}
+R46 t46 t45 {18.2*kres}
+R45 t45 t44 {18.2*kres}
+R44 t44 t43 {18.2*kres}
+R43 t43 t42 {18.2*kres}
+R42 t42 t41 {18.2*kres}
+R41 t41 t40 {18.2*kres}
+R40 t40 t39 {18.2*kres}
+R39 t39 t38 {18.2*kres}
+R38 t38 t37 {18.2*kres}
+R37 t37 t36 {18.2*kres}
+R36 t36 t35 {18.2*kres}
+R35 t35 t34 {18.2*kres}
+R34 t34 t33 {18.2*kres}
+R33 t33 t32 {18.2*kres}
+R32 t32 t31 {18.2*kres}
+R31 t31 t30 {18.2*kres}
+R30 t30 t29 {18.2*kres}
+R29 t29 t28 {18.2*kres}
+R28 t28 t27 {18.2*kres}
+R27 t27 t26 {18.2*kres}
+R26 t26 t25 {18.2*kres}
+R25 t25 t24 {18.2*kres}
+R24 t24 t23 {18.2*kres}
+R23 t23 t22 {18.2*kres}
+R22 t22 t21 {18.2*kres}
+R21 t21 t20 {18.2*kres}
+R20 t20 t19 {18.2*kres}
+R19 t19 t18 {18.2*kres}
+R18 t18 t17 {18.2*kres}
+R17 t17 t16 {18.2*kres}
+R16 t16 t15 {18.2*kres}
+R15 t15 t14 {18.2*kres}
+R14 t14 t13 {18.2*kres}
+R13 t13 t12 {18.2*kres}
+R12 t12 t11 {18.2*kres}
+R11 t11 t10 {18.2*kres}
+R10 t10 t9 {18.2*kres}
+R9 t9 t8 {18.2*kres}
+R8 t8 t7 {18.2*kres}
+R7 t7 t6 {18.2*kres}
+R6 t6 t5 {18.2*kres}
+R5 t5 t4 {18.2*kres}
+R4 t4 t3 {18.2*kres}
+R3 t3 t2 {18.2*kres}
+R2 t2 t1 {18.2*kres}
+R1 t1 t0 {18.2*kres}
+Rbot t0 vss {827*kres}  $ 0.207 V at code 0
 
 * CODE COMPLEMENTS
 Npc0 codeb0 code0 vdd vdd pmos_rvt l=20n nfin=1 ASEJ=0.92e-15 ADEJ=0.92e-15 PSEJ=0.122u PDEJ=0.122u
