@@ -59,9 +59,10 @@ def simulate(env, folder, name, body, end, saves, tmax=STEP, includes=(), uic=Fa
     folder.mkdir(parents=True, exist_ok=True)
     deck = (preamble(f"model characterisation: {name} at {env['corner']}", env)
             + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS + list(includes)) + "vdd vdd 0 {vdd}\n" + body
-            # the stop time sits half a step past a whole step, so that the run does not end on a
-            # step of 1e-24 s left over from summing steps of 1 ps (Timestep too small at ff)
-            + f".tran 1p {end * 1e12 + 0.5:.1f}p 0 {tmax * 1e12:g}p{' uic' if uic else ''}\n.save {' '.join(saves)}\n"
+            # the stop time sits two and a half steps past the last time read, so that the run does not
+            # end on a step of 1e-24 s left over from summing steps of 1 ps (Timestep too small at ff;
+            # half a step past was not enough for the write channel at ff with kwire 2)
+            + f".tran 1p {end * 1e12 + 2.5:.1f}p 0 {tmax * 1e12:g}p{' uic' if uic else ''}\n.save {' '.join(saves)}\n"
             + f".control\nset filetype=binary\nrun\nwrite {name}.raw\n.endc\n.end\n")
     (folder / f"{name}.sp").write_text(deck)
     ngspice(folder / f"{name}.sp", folder / f"{name}.log")

@@ -55,6 +55,8 @@ Each entry: what failed, its cause, and the fix.
 ## Slicer and Vref DAC
 - **Vref DAC without its bleed resistors had no operating point at ff -10 C.** The decoder stack nodes float between two off devices. A 10 Gohm rshunt in the slicer bench's decks is the solver aid now; the cell carries none. The lane decks start from zero and need none.
 - **Vref step 5.06 mV at ff.** The header's share of the string shrinks at ff with kres 0.8. String step 18.6 ohm with 634 and 814 ohm ends brings it to 4.94 mV.
+- **Vref step 5.03 mV at ff with kres and kcap at 1.2** (crossed corners). With the passives high the resistors' share of the string grows against the header's. String step 18.2 ohm with 647 and 827 ohm ends (total unchanged): 4.92 mV there, 4.57 mV at tt.
+- **Driver resistance leaves 40 ohm +- 20 % away from tt** (22.5 to 49.9 ohm over the corners and crossings). Second attempt, a copy with doubled output devices and a 22 ohm series resistor: 25.1 to 43.8 ohm, the edge at ss 29.2 ps. Third attempt, four times the devices and 30 ohm: 27.5 to 43.8 ohm. The resistor alone spans 0.8 to 1.2 of its value, exactly the window's 1.5 ratio, so any device share widens the spread past it, and only calibration can hold the window. Neither copy was taken, because neither holds the window and both would move every lane figure. Open, not a locked row.
 - **Aperture sweep fell beside the sampling point** when div2 became slower, because the sweep was placed from an assumed div2 delay. The sweeps are now placed from the rck edges measured in the resolve deck.
 
 ## Transmitter
