@@ -22,16 +22,46 @@ crossings both mux rows are not measured, by design of the bench.
 
 | bench | revision |
 |---|---|
+| slicer | d800894 |
 | ser | 5a97668 |
 | driver | 454a9a8 |
 | mux | 1fee700 |
-| slicer | 778dcd8 (main at 331c468) |
 | dline | bde88b5 |
 
 ## Rows
 
 | bench | crossing | row | row set at | status | figure |
 |---|---|---|---|---|---|
+| slicer | ss, -10 C | slicer_resolve | ss | met on the schematic | 55.91 ps (at most 60) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_step | every corner | met on the schematic | 4.377 mV (at most 5) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_monotonic | every corner | met on the schematic | 4.272 mV (at least 0) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_rout | every corner | met on the schematic | 2770 ohm (at most 3000) at ss temp=-10.0 |
+| slicer | ss, -10 C | vref_settle | every corner | met on the schematic | 6.672 ns (at most 10) at ss temp=-10.0 |
+| slicer | ff, 105 C, 0.665 V | slicer_resolve | ss | met on the schematic | 35.98 ps (at most 60) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_step | every corner | met on the schematic | 4.28 mV (at most 5) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_monotonic | every corner | met on the schematic | 4.278 mV (at least 0) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_rout | every corner | met on the schematic | 1637 ohm (at most 3000) at ff temp=105.0 vdd=0.665 |
+| slicer | ff, 105 C, 0.665 V | vref_settle | every corner | met on the schematic | 3.016 ns (at most 10) at ff temp=105.0 vdd=0.665 |
+| slicer | ss, kres 0.8, kcap 0.8 | slicer_resolve | ss | met on the schematic | 53.16 ps (at most 60) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_step | every corner | met on the schematic | 4.076 mV (at most 5) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_monotonic | every corner | met on the schematic | 4.063 mV (at least 0) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_rout | every corner | met on the schematic | 2380 ohm (at most 3000) at ss kcap=0.8 kres=0.8 |
+| slicer | ss, kres 0.8, kcap 0.8 | vref_settle | every corner | met on the schematic | 4.155 ns (at most 10) at ss kcap=0.8 kres=0.8 |
+| slicer | ff, kres 1.2, kcap 1.2 | slicer_resolve | ss | met on the schematic | 31.44 ps (at most 60) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_step | every corner | met on the schematic | 4.922 mV (at most 5) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_monotonic | every corner | met on the schematic | 4.908 mV (at least 0) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_rout | every corner | met on the schematic | 1643 ohm (at most 3000) at ff kcap=1.2 kres=1.2 |
+| slicer | ff, kres 1.2, kcap 1.2 | vref_settle | every corner | met on the schematic | 4.496 ns (at most 10) at ff kcap=1.2 kres=1.2 |
+| slicer | tt, -10 C | slicer_resolve | ss | met on the schematic | 40.04 ps (at most 60) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_step | every corner | met on the schematic | 4.587 mV (at most 5) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_monotonic | every corner | met on the schematic | 4.574 mV (at least 0) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_rout | every corner | met on the schematic | 1910 ohm (at most 3000) at tt temp=-10.0 |
+| slicer | tt, -10 C | vref_settle | every corner | met on the schematic | 4.194 ns (at most 10) at tt temp=-10.0 |
+| slicer | tt, 105 C | slicer_resolve | ss | met on the schematic | 40.85 ps (at most 60) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_step | every corner | met on the schematic | 4.524 mV (at most 5) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_monotonic | every corner | met on the schematic | 4.511 mV (at least 0) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_rout | every corner | met on the schematic | 1930 ohm (at most 3000) at tt temp=105.0 |
+| slicer | tt, 105 C | vref_settle | every corner | met on the schematic | 4.295 ns (at most 10) at tt temp=105.0 |
 | ser | ss, -10 C | ser_window | ss, ff | met on the schematic | 150.9 ps (at least 90) at ss temp=-10.0 |
 | ser | ss, -10 C | ser_bits | every corner | met on the schematic | 0 bits (at most 0) at ss temp=-10.0 |
 | ser | ff, 105 C, 0.665 V | ser_window | ss, ff | met on the schematic | 143.6 ps (at least 90) at ff temp=105.0 vdd=0.665 |
@@ -80,36 +110,6 @@ crossings both mux rows are not measured, by design of the bench.
 | mux | tt, -10 C | mux_seeds | ss | not measured | the bench printed no figure for this row here |
 | mux | tt, 105 C | mux_ui_spread | ss | not measured | the bench printed no figure for this row here |
 | mux | tt, 105 C | mux_seeds | ss | not measured | the bench printed no figure for this row here |
-| slicer | ss, -10 C | slicer_resolve | ss | met on the schematic | 55.9 ps (at most 60) at ss temp=-10.0 |
-| slicer | ss, -10 C | vref_step | every corner | met on the schematic | 4.474 mV (at most 5) at ss temp=-10.0 |
-| slicer | ss, -10 C | vref_monotonic | every corner | met on the schematic | 4.368 mV (at least 0) at ss temp=-10.0 |
-| slicer | ss, -10 C | vref_rout | every corner | met on the schematic | 2770 ohm (at most 3000) at ss temp=-10.0 |
-| slicer | ss, -10 C | vref_settle | every corner | met on the schematic | 6.653 ns (at most 10) at ss temp=-10.0 |
-| slicer | ff, 105 C, 0.665 V | slicer_resolve | ss | met on the schematic | 35.97 ps (at most 60) at ff temp=105.0 vdd=0.665 |
-| slicer | ff, 105 C, 0.665 V | vref_step | every corner | met on the schematic | 4.375 mV (at most 5) at ff temp=105.0 vdd=0.665 |
-| slicer | ff, 105 C, 0.665 V | vref_monotonic | every corner | met on the schematic | 4.373 mV (at least 0) at ff temp=105.0 vdd=0.665 |
-| slicer | ff, 105 C, 0.665 V | vref_rout | every corner | met on the schematic | 1637 ohm (at most 3000) at ff temp=105.0 vdd=0.665 |
-| slicer | ff, 105 C, 0.665 V | vref_settle | every corner | met on the schematic | 2.996 ns (at most 10) at ff temp=105.0 vdd=0.665 |
-| slicer | ss, kres 0.8, kcap 0.8 | slicer_resolve | ss | met on the schematic | 53.1 ps (at most 60) at ss kcap=0.8 kres=0.8 |
-| slicer | ss, kres 0.8, kcap 0.8 | vref_step | every corner | met on the schematic | 4.167 mV (at most 5) at ss kcap=0.8 kres=0.8 |
-| slicer | ss, kres 0.8, kcap 0.8 | vref_monotonic | every corner | met on the schematic | 4.153 mV (at least 0) at ss kcap=0.8 kres=0.8 |
-| slicer | ss, kres 0.8, kcap 0.8 | vref_rout | every corner | met on the schematic | 2382 ohm (at most 3000) at ss kcap=0.8 kres=0.8 |
-| slicer | ss, kres 0.8, kcap 0.8 | vref_settle | every corner | met on the schematic | 4.135 ns (at most 10) at ss kcap=0.8 kres=0.8 |
-| slicer | ff, kres 1.2, kcap 1.2 | slicer_resolve | ss | met on the schematic | 31.46 ps (at most 60) at ff kcap=1.2 kres=1.2 |
-| slicer | ff, kres 1.2, kcap 1.2 | vref_step | every corner | missed on the schematic | 5.032 mV (at most 5) at ff kcap=1.2 kres=1.2 |
-| slicer | ff, kres 1.2, kcap 1.2 | vref_monotonic | every corner | met on the schematic | 5.018 mV (at least 0) at ff kcap=1.2 kres=1.2 |
-| slicer | ff, kres 1.2, kcap 1.2 | vref_rout | every corner | met on the schematic | 1643 ohm (at most 3000) at ff kcap=1.2 kres=1.2 |
-| slicer | ff, kres 1.2, kcap 1.2 | vref_settle | every corner | met on the schematic | 4.476 ns (at most 10) at ff kcap=1.2 kres=1.2 |
-| slicer | tt, -10 C | slicer_resolve | ss | met on the schematic | 40.05 ps (at most 60) at tt temp=-10.0 |
-| slicer | tt, -10 C | vref_step | every corner | met on the schematic | 4.689 mV (at most 5) at tt temp=-10.0 |
-| slicer | tt, -10 C | vref_monotonic | every corner | met on the schematic | 4.676 mV (at least 0) at tt temp=-10.0 |
-| slicer | tt, -10 C | vref_rout | every corner | met on the schematic | 1910 ohm (at most 3000) at tt temp=-10.0 |
-| slicer | tt, -10 C | vref_settle | every corner | met on the schematic | 4.174 ns (at most 10) at tt temp=-10.0 |
-| slicer | tt, 105 C | slicer_resolve | ss | met on the schematic | 40.84 ps (at most 60) at tt temp=105.0 |
-| slicer | tt, 105 C | vref_step | every corner | met on the schematic | 4.625 mV (at most 5) at tt temp=105.0 |
-| slicer | tt, 105 C | vref_monotonic | every corner | met on the schematic | 4.611 mV (at least 0) at tt temp=105.0 |
-| slicer | tt, 105 C | vref_rout | every corner | met on the schematic | 1930 ohm (at most 3000) at tt temp=105.0 |
-| slicer | tt, 105 C | vref_settle | every corner | met on the schematic | 4.275 ns (at most 10) at tt temp=105.0 |
 | dline | ss, -10 C | dline_step | every corner | met on the schematic | 2.927 ps (at most 4) at ss temp=-10.0 |
 | dline | ss, -10 C | dline_monotonic | every corner | met on the schematic | 1.122 ps (at least 0) at ss temp=-10.0 |
 | dline | ss, -10 C | dline_range | every corner | met on the schematic | 421 ps (at least 140) at ss temp=-10.0 |
@@ -133,6 +133,12 @@ crossings both mux rows are not measured, by design of the bench.
 
 | bench | crossing | figures |
 |---|---|---|
+| slicer | ss, -10 C | t_resolve_ps 55.91, t_resolve_rise_ps 42.89, t_resolve_fall_ps 55.91, aperture_ps 15.03, aperture_rise_ps 14.47, aperture_fall_ps 15.59, rck_edge_ps 35.91, q_hold_droop_mv 5.48, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 6.857, offset_seeds_rms_mv 9.355, kickback_mv 0.3619, vref_min_v 0.1964, vref_max_v 0.4685, vref_step_max_mv 4.377, vref_step_min_mv 4.272, vref_code 32, vref_settle_ns 6.672, vref_rout_ohm 2770 |
+| slicer | ff, 105 C, 0.665 V | t_resolve_ps 35.98, t_resolve_rise_ps 27.97, t_resolve_fall_ps 35.98, aperture_ps 9.35, aperture_rise_ps 7.144, aperture_fall_ps 11.56, rck_edge_ps 25.98, q_hold_droop_mv 7.296, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 9.143, offset_seed3_mv 18.29, offset_seed4_mv 4.571, offset_seeds_rms_mv 10.47, kickback_mv 0.6082, vref_min_v 0.1944, vref_max_v 0.464, vref_step_max_mv 4.28, vref_step_min_mv 4.278, vref_code 32, vref_settle_ns 3.016, vref_rout_ohm 1637 |
+| slicer | ss, kres 0.8, kcap 0.8 | t_resolve_ps 53.16, t_resolve_rise_ps 41.41, t_resolve_fall_ps 53.16, aperture_ps 13.6, aperture_rise_ps 11.39, aperture_fall_ps 15.81, rck_edge_ps 36.34, q_hold_droop_mv 6.231, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 18.29, offset_seed4_mv 6.857, offset_seeds_rms_mv 10.35, kickback_mv 0.5056, vref_min_v 0.1849, vref_max_v 0.4413, vref_step_max_mv 4.076, vref_step_min_mv 4.063, vref_code 36, vref_settle_ns 4.155, vref_rout_ohm 2380 |
+| slicer | ff, kres 1.2, kcap 1.2 | t_resolve_ps 31.44, t_resolve_rise_ps 24.32, t_resolve_fall_ps 31.44, aperture_ps 8.635, aperture_rise_ps 7.112, aperture_fall_ps 10.16, rck_edge_ps 24.03, q_hold_droop_mv 7.599, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 4.571, offset_seeds_rms_mv 8.999, kickback_mv 0.4784, vref_min_v 0.2233, vref_max_v 0.533, vref_step_max_mv 4.922, vref_step_min_mv 4.908, vref_code 29, vref_settle_ns 4.496, vref_rout_ohm 1643 |
+| slicer | tt, -10 C | t_resolve_ps 40.04, t_resolve_rise_ps 30.84, t_resolve_fall_ps 40.04, aperture_ps 10.77, aperture_rise_ps 8.664, aperture_fall_ps 12.88, rck_edge_ps 26.76, q_hold_droop_mv 6.615, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 6.857, offset_seeds_rms_mv 9.355, kickback_mv 0.4739, vref_min_v 0.2081, vref_max_v 0.4967, vref_step_max_mv 4.587, vref_step_min_mv 4.574, vref_code 31, vref_settle_ns 4.194, vref_rout_ohm 1910 |
+| slicer | tt, 105 C | t_resolve_ps 40.85, t_resolve_rise_ps 32.07, t_resolve_fall_ps 40.85, aperture_ps 10.77, aperture_rise_ps 8.636, aperture_fall_ps 12.9, rck_edge_ps 31.84, q_hold_droop_mv 6.983, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 18.29, offset_seed4_mv 4.571, offset_seeds_rms_mv 10.03, kickback_mv 0.4732, vref_min_v 0.2053, vref_max_v 0.4898, vref_step_max_mv 4.524, vref_step_min_mv 4.511, vref_code 32, vref_settle_ns 4.295, vref_rout_ohm 1930 |
 | ser | ss, -10 C | window_margin_ps 150.9, bit_errors 0, clk_q_ps 30.59, ld_setup_ps 839.5, ld_width_ps 503.8, bits 64 |
 | ser | ff, 105 C, 0.665 V | window_margin_ps 143.6, bit_errors 0, clk_q_ps 22.19, ld_setup_ps 811.2, ld_width_ps 503, bits 64 |
 | ser | ss, kres 0.8, kcap 0.8 | window_margin_ps 150.7, bit_errors 0, clk_q_ps 31.29, ld_setup_ps 837.8, ld_width_ps 503.9, bits 64 |
@@ -151,12 +157,6 @@ crossings both mux rows are not measured, by design of the bench.
 | mux | ff, kres 1.2, kcap 1.2 | ui_spread_nominal_ps 0.1225, ui0_ps 124.95, ui1_ps 125, ui2_ps 125.07, ui3_ps 124.98, delay_ps 20.93, cml2cmos_duty_err_ps 0.4769, tail_ua 447.6, bias_ua 56.61, phase_load_min_ff 20.29, phase_load_max_ff 20.75, prbs_shift_ps 4.042, ui_spread_prbs_nominal_ps 1.024, swing_min_mv 462.4, idle_bias_ua 0.001653, idle_mux_ua 0.06227, idle_conv_ua 0.02539, idle_driver_ua 0.01639, tx_idle_ua 0.1057, bias_wake_ns 0.9719, swing_dc_mv 474.1 |
 | mux | tt, -10 C | ui_spread_nominal_ps 0.05673, ui0_ps 124.99, ui1_ps 124.98, ui2_ps 125.04, ui3_ps 124.99, delay_ps 18.78, cml2cmos_duty_err_ps 0.6244, tail_ua 453.8, bias_ua 58.16, phase_load_min_ff 17.4, phase_load_max_ff 17.64, prbs_shift_ps 3.304, ui_spread_prbs_nominal_ps 1.216, swing_min_mv 398.8, idle_bias_ua 0.001529, idle_mux_ua 0.05649, idle_conv_ua 0.02403, idle_driver_ua 0.01491, tx_idle_ua 0.09696, bias_wake_ns 0.7769, swing_dc_mv 407.7 |
 | mux | tt, 105 C | ui_spread_nominal_ps 0.06765, ui0_ps 124.99, ui1_ps 124.98, ui2_ps 125.05, ui3_ps 124.98, delay_ps 19.97, cml2cmos_duty_err_ps 0.3505, tail_ua 478.4, bias_ua 61.13, phase_load_min_ff 17.93, phase_load_max_ff 18.19, prbs_shift_ps 2.617, ui_spread_prbs_nominal_ps 0.9651, swing_min_mv 400.2, idle_bias_ua 0.049, idle_mux_ua 0.1447, idle_conv_ua 0.06311, idle_driver_ua 0.3491, tx_idle_ua 0.606, bias_wake_ns 0.7489, swing_dc_mv 410.6 |
-| slicer | ss, -10 C | t_resolve_ps 55.9, t_resolve_rise_ps 42.89, t_resolve_fall_ps 55.9, aperture_ps 15.03, aperture_rise_ps 14.48, aperture_fall_ps 15.59, rck_edge_ps 35.91, q_hold_droop_mv 5.48, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 6.857, offset_seeds_rms_mv 9.355, kickback_mv 0.3617, vref_min_v 0.1933, vref_max_v 0.4716, vref_step_max_mv 4.474, vref_step_min_mv 4.368, vref_code 32, vref_settle_ns 6.653, vref_rout_ohm 2770 |
-| slicer | ff, 105 C, 0.665 V | t_resolve_ps 35.97, t_resolve_rise_ps 27.97, t_resolve_fall_ps 35.97, aperture_ps 9.351, aperture_rise_ps 7.147, aperture_fall_ps 11.55, rck_edge_ps 25.98, q_hold_droop_mv 7.296, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 9.143, offset_seed3_mv 18.29, offset_seed4_mv 4.571, offset_seeds_rms_mv 10.47, kickback_mv 0.6006, vref_min_v 0.1914, vref_max_v 0.467, vref_step_max_mv 4.375, vref_step_min_mv 4.373, vref_code 32, vref_settle_ns 2.996, vref_rout_ohm 1637 |
-| slicer | ss, kres 0.8, kcap 0.8 | t_resolve_ps 53.1, t_resolve_rise_ps 41.37, t_resolve_fall_ps 53.1, aperture_ps 13.6, aperture_rise_ps 11.43, aperture_fall_ps 15.78, rck_edge_ps 36.34, q_hold_droop_mv 6.23, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 18.29, offset_seed4_mv 6.857, offset_seeds_rms_mv 10.35, kickback_mv 0.5063, vref_min_v 0.1821, vref_max_v 0.4441, vref_step_max_mv 4.167, vref_step_min_mv 4.153, vref_code 36, vref_settle_ns 4.135, vref_rout_ohm 2382 |
-| slicer | ff, kres 1.2, kcap 1.2 | t_resolve_ps 31.46, t_resolve_rise_ps 24.34, t_resolve_fall_ps 31.46, aperture_ps 8.635, aperture_rise_ps 7.091, aperture_fall_ps 10.18, rck_edge_ps 24.03, q_hold_droop_mv 7.599, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 4.571, offset_seeds_rms_mv 8.999, kickback_mv 0.4779, vref_min_v 0.2199, vref_max_v 0.5364, vref_step_max_mv 5.032, vref_step_min_mv 5.018, vref_code 29, vref_settle_ns 4.476, vref_rout_ohm 1643 |
-| slicer | tt, -10 C | t_resolve_ps 40.05, t_resolve_rise_ps 30.84, t_resolve_fall_ps 40.05, aperture_ps 10.77, aperture_rise_ps 8.661, aperture_fall_ps 12.88, rck_edge_ps 26.76, q_hold_droop_mv 6.615, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 16, offset_seed4_mv 6.857, offset_seeds_rms_mv 9.355, kickback_mv 0.4752, vref_min_v 0.2049, vref_max_v 0.4999, vref_step_max_mv 4.689, vref_step_min_mv 4.676, vref_code 31, vref_settle_ns 4.174, vref_rout_ohm 1910 |
-| slicer | tt, 105 C | t_resolve_ps 40.84, t_resolve_rise_ps 32.07, t_resolve_fall_ps 40.84, aperture_ps 10.77, aperture_rise_ps 8.643, aperture_fall_ps 12.9, rck_edge_ps 31.84, q_hold_droop_mv 6.983, slicer_offset_sigma_mv 8.165, offset_seed1_mv 0, offset_seed2_mv 6.857, offset_seed3_mv 18.29, offset_seed4_mv 4.571, offset_seeds_rms_mv 10.03, kickback_mv 0.4722, vref_min_v 0.2021, vref_max_v 0.493, vref_step_max_mv 4.625, vref_step_min_mv 4.611, vref_code 32, vref_settle_ns 4.275, vref_rout_ohm 1930 |
 | dline | ss, -10 C | max_step_ps 2.927, min_step_ps 1.122, range_ps 421, mean_step_ps 2.204, range_rck0_ps 421, range_rck90_ps 421.7, delay0_ps 345.6, delay0_rck90_ps 342.4, first_edge_ps 5.672, sweep_settle_ps 0.1545, div2_phase_err_ps 3.184, rck90_skew_ps -4.484, duty_err_ps 0.8754, park_ps 313.9, tap_ps 17.63 |
 | dline | ff, 105 C, 0.665 V | max_step_ps 1.956, min_step_ps 0.7619, range_ps 286.8, mean_step_ps 1.502, range_rck0_ps 286.8, range_rck90_ps 287.1, delay0_ps 224.4, delay0_rck90_ps 223.9, first_edge_ps 1.929, sweep_settle_ps 0.2026, div2_phase_err_ps 0.5172, rck90_skew_ps -1.344, duty_err_ps 0.4408, park_ps 237, tap_ps 12 |
 | dline | ss, kres 0.8, kcap 0.8 | max_step_ps 2.821, min_step_ps 0.9501, range_ps 410.9, mean_step_ps 2.151, range_rck0_ps 410.9, range_rck90_ps 411.5, delay0_ps 324.4, delay0_rck90_ps 323.4, first_edge_ps 6.932, sweep_settle_ps 0.2518, div2_phase_err_ps 1.073, rck90_skew_ps -2.455, duty_err_ps 0.9255, park_ps 302.7, tap_ps 17.2 |
