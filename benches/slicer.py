@@ -357,10 +357,10 @@ def offset_decisions(env, time, data, count, levels):
     return found
 
 
-def simulate(env, name, lines, stop):
+def simulate(env, name, lines, stop, runner=run):
     deck = env["dir"] / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run(deck, env["dir"] / f"{name}.log")
+    runner(deck, env["dir"] / f"{name}.log")
     raw = env["dir"] / f"{name}.raw"
     if not raw.exists():
         raise BenchError(f"{name}: no raw file")
@@ -372,14 +372,14 @@ def simulate(env, name, lines, stop):
 
 # RUNS
 
-def code_sweep(env):
+def code_sweep(env, runner=run):
     """Vref at every code 0..63."""
-    time, data = simulate(env, "sweep", sweep_deck(env), 64 * HOLD)
+    time, data = simulate(env, "sweep", sweep_deck(env), 64 * HOLD, runner)
     return np.array([np.interp((code + 1) * HOLD - 0.1e-9, time, data["v(vref)"]) for code in range(64)])
 
 
-def enable(env, code, step):
-    time, data = simulate(env, "enable", enable_deck(env, code), ENABLE_STOP)
+def enable(env, code, step, runner=run):
+    time, data = simulate(env, "enable", enable_deck(env, code), ENABLE_STOP, runner)
     vref = data["v(vref)"]
     # settled: within half a step of the final level from then on
     settle, final = settle_time(time, vref, PD_FALL + EDGE / 2, PROBE_STEP - 0.1e-9, step / 2)

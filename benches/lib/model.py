@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lib.spice import BenchError, crossings, preamble, read_raw, run as ngspice
+from lib.char_cache import cached_run as ngspice
+from lib.spice import BenchError, crossings, preamble, read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -468,9 +469,9 @@ def vref_characterise(env, folder):
     import slicer
     folder.mkdir(parents=True, exist_ok=True)
     local = {**env, "dir": folder}
-    levels = slicer.code_sweep(local)
+    levels = slicer.code_sweep(local, runner=ngspice)
     code = int(np.argmin(np.abs(levels - env["vdd"] / 2)))
-    final, settle, _ = slicer.enable(local, code, float(np.mean(np.diff(levels))))
+    final, settle, _ = slicer.enable(local, code, float(np.mean(np.diff(levels))), runner=ngspice)
     return {"levels": [float(level) for level in levels], "settle": float(settle)}
 
 
