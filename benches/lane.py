@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lib.char_cache import cached_run  # noqa: E402
 from lib.pattern import aggressor, bits_to_words, prbs7, words_to_bits  # noqa: E402
 from lib.spice import BenchError, corner, crossings, fail, figure, preamble, read_raw, run  # noqa: E402
 
@@ -431,7 +432,7 @@ def aggressor_sweep(env, folder, rout, bits, pool):
         where.mkdir(parents=True, exist_ok=True)
         start, text = sweep_deck(env, bits, offsets[index], rout, end)
         (where / "deck.sp").write_text(text)
-        run(where / "deck.sp", where / "run.log")
+        cached_run(where / "deck.sp", where / "run.log")
         wave = finished(where / "sweep.raw", end)
         time = wave["time"]
         victim = source_delay(time, wave["v(dq_h)"], env["vdd"] / 2, start, len(bits))

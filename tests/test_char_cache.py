@@ -213,3 +213,18 @@ def test_instances_and_garbled_netlists(tmp_path):
 def test_written_files():
     assert char_cache.written_files(DECK) == ["chain.raw"]
     assert char_cache.written_files(".control\nrun\nprint x\n.endc\n") == []
+
+
+def test_build_key_follows_sources_and_includes(tmp_path):
+    top, header = tmp_path / "top.sv", tmp_path / "ref.svh"
+    top.write_text('module top;\n  `include "ref.svh"\nendmodule\n')
+    header.write_text("localparam int N = 7;\n")
+    first = char_cache.build_key(["--binary"], [top])
+    assert char_cache.build_key(["--binary"], [top]) == first
+    header.write_text("localparam int N = 8;\n")
+    second = char_cache.build_key(["--binary"], [top])
+    assert second != first
+    assert char_cache.build_key(["--binary", "-O2"], [top]) != second
+    header.unlink()
+    with pytest.raises(BenchError):
+        char_cache.build_key(["--binary"], [top])

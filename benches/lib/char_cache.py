@@ -147,6 +147,28 @@ def deck_key(deck_path, header=None, netlist=None):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+@functools.lru_cache(maxsize=None)
+def tool_version(*command):
+    done = subprocess.run(list(command), capture_output=True, text=True)
+    if done.returncode or not done.stdout.strip():
+        raise BenchError(f"{' '.join(command)} printed no version")
+    return done.stdout.strip()
+
+
+def build_key(arguments, sources):
+    """sha256 of the compilers' versions, the build's arguments and every source with the files it includes."""
+    parts = [f"format {FORMAT}", tool_version("verilator", "--version"), tool_version("c++", "--version"), *arguments]
+    for path in map(Path, sources):
+        text = path.read_text()
+        parts += [f"* {path.name}", text]
+        for name in re.findall(r'^\s*`include\s+"([^"]+)"', text, re.M):
+            included = path.parent / name
+            if not included.is_file():
+                raise BenchError(f"{path} includes {name}, which is not beside it")
+            parts += [f"* {name}", included.read_text()]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
 def written_files(text):
     """Files that the deck's control section writes."""
     names, inside = [], False
@@ -174,18 +196,17 @@ def complete(entry):
         if not (entry / name).is_file() or (entry / name).stat().st_size != int(size):
             return None
         files[name] = entry / name
-    return files if LOG in files else None
+    return files
 
 
-def store(cache, key, folder, log_path, outputs):
+def store(cache, key, files):
     temporary = cache / f"{key}.{os.getpid()}.{threading.get_ident()}.tmp"
     shutil.rmtree(temporary, ignore_errors=True)
     temporary.mkdir(parents=True)
-    shutil.copyfile(log_path, temporary / LOG)
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise BenchError(f"the simulator wrote no {name} in {folder}")
-        shutil.copyfile(folder / name, temporary / name)
+    for name, path in files.items():
+        if not path.is_file():
+            raise BenchError(f"{path} was not written, so nothing is cached for it")
+        shutil.copy(path, temporary / name)
     sizes = [f"{path.name} {path.stat().st_size}" for path in sorted(temporary.iterdir())]
     (temporary / MANIFEST).write_text("\n".join(sizes) + "\n")
     entry = cache / key
@@ -193,28 +214,29 @@ def store(cache, key, folder, log_path, outputs):
     os.rename(temporary, entry)
 
 
-def cached_run(deck_path, log_path, simulate=run, cache=None, header=None, netlist=None):
-    """run() through the characterisation cache: a deck that was simulated before, with the same text,
-    includes, cells and simulator, gets its log and written files back instead of a new simulation.
-    One lock a key, so that a second caller waits for the first one's result."""
-    deck_path, log_path = Path(deck_path), Path(log_path)
-    cache = Path(cache) if cache else CACHE
-    header = header or os.environ.get("SIGNOFF_HEADER")
-    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
-    key = deck_key(deck_path, header, netlist)
-    outputs = written_files(deck_path.read_text())
+def cached_files(cache, key, files, make):
+    """Copies the entry's files to their paths, or calls make() and stores what it wrote. One lock a key,
+    so that a second caller waits for the first one's result. Returns "hit" or "miss"."""
     cache.mkdir(parents=True, exist_ok=True)
     with open(cache / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        files = complete(cache / key)
-        if files is not None and all(name in files for name in outputs):
-            for name in outputs:
-                shutil.copyfile(files[name], deck_path.parent / name)
-            shutil.copyfile(files[LOG], log_path)
-            text, state = log_path.read_text(errors="replace"), "hit"
-        else:
-            text, state = simulate(deck_path, log_path), "miss"
-            store(cache, key, deck_path.parent, log_path, outputs)
+        found = complete(cache / key)
+        if found is not None and files.keys() <= found.keys():
+            for name, path in files.items():
+                shutil.copy(found[name], path)
+            return "hit"
+        make()
+        store(cache, key, files)
+        return "miss"
+
+
+def cached_run(deck_path, log_path, simulate=run, cache=None, header=None, netlist=None):
+    """run() through the characterisation cache: a deck that was simulated before, with the same text,
+    includes, cells and simulator, gets its log and written files back instead of a new simulation."""
+    deck_path, log_path = Path(deck_path), Path(log_path)
+    key = deck_key(deck_path, header or os.environ.get("SIGNOFF_HEADER"), netlist or os.environ.get("SIGNOFF_NETLIST"))
+    files = {LOG: log_path, **{name: deck_path.parent / name for name in written_files(deck_path.read_text())}}
+    state = cached_files(Path(cache) if cache else CACHE, key, files, lambda: simulate(deck_path, log_path))
     with open(deck_path.parent / "char_cache.log", "a") as record:
         record.write(f"{deck_path.name} {state} {key}\n")
-    return text
+    return log_path.read_text(errors="replace")

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lib import char_cache
 from lib.char_cache import cached_run as ngspice
 from lib.spice import BenchError, crossings, preamble, read_raw
 
@@ -20,6 +21,7 @@ HORIZON = 1.0e-9              # length of every edge response
 CHANNEL = ["channel/interposer.spice", "channel/dram_io.spice"]
 PARENTS = ["cells/rx/dline.spice"]
 STROBE_CODES = [0, 48, 96, 144, 191]
+STROBE_DECKS = 3              # decks that share the strobe codes, whatever the thread count
 SEEDS = {"tx_skew": 0x5EED01, "slicer_offset": 0x5EED02}
 MISMATCH = 0.020              # threshold sigma of a one-fin device, V
 SOURCE_OHMS = 100
@@ -528,7 +530,9 @@ def characterise(env, folder, threads=2):
                 "vref": pool.submit(vref_characterise, env, folder / "vref"),
                 "tx_noise": pool.submit(tx_noise, env, folder / "noise"),
                 "dline_noise": pool.submit(dline_noise, env, folder / "noise")}
-        groups = [STROBE_CODES[index::max(1, threads)] for index in range(max(1, threads))]
+        # A code's first-edge figure moves by 0.1 ps with the codes run ahead of it in its deck, so the
+        # grouping stays fixed, and the lane and model benches share each deck through the cache.
+        groups = [STROBE_CODES[index::STROBE_DECKS] for index in range(STROBE_DECKS)]
         strobe_jobs = [pool.submit(strobe_characterise, env, folder / "strobe", group) for group in groups if group]
         results = {name: job.result() for name, job in jobs.items()}
         strobe = sorted((entry for job in strobe_jobs for entry in job.result()), key=lambda entry: entry["code"])
@@ -582,17 +586,24 @@ VERILATOR = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-Wn
 
 
 def build(folder, top, sources, jobs):
-    """Verilates the top once in its own folder."""
+    """Verilates the top once in its own folder. Every bench and corner builds the same binary, so it is
+    shared through the cache."""
     binary = folder / f"V{top}"
     if binary.exists():
         return binary
     folder.mkdir(parents=True, exist_ok=True)
-    command = VERILATOR + ["-j", str(jobs), "--Mdir", str(folder), "--top-module", top,
-                           *[str(ROOT / path) for path in sources]]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    (folder / "build.log").write_text(done.stdout + done.stderr)
-    if done.returncode or not binary.exists():
-        raise BenchError(f"verilator failed on {top}: see {folder / 'build.log'}")
+    paths = [ROOT / path for path in sources]
+    command = VERILATOR + ["-j", str(jobs), "--Mdir", str(folder), "--top-module", top, *map(str, paths)]
+
+    def make():
+        done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+        (folder / "build.log").write_text(done.stdout + done.stderr)
+        if done.returncode or not binary.exists():
+            raise BenchError(f"verilator failed on {top}: see {folder / 'build.log'}")
+
+    key = char_cache.build_key(VERILATOR + ["--top-module", top], paths)
+    if char_cache.cached_files(char_cache.CACHE, key, {binary.name: binary}, make) == "hit":
+        (folder / "build.log").write_text(f"V{top} from the cache, entry {key}\n")
     return binary
 
 
