@@ -272,7 +272,8 @@ def calibrate(env):
     """Code 0 then code 191, each a long toggling run after a park: steady-state delays, the
     first edge after a park, duty and quadrature, and the tap times for the sweep's schedule."""
     cycles = 6
-    t0, park = 400 * PS, 900 * PS
+    # the park outlasts the line at code 191 and div2 behind it: about 1.1 ns at ss with doubled wire loads
+    t0, park = 400 * PS, 1300 * PS
     edges, resets, codes, parts = [], [(250 * PS, 0.0)], [], []
     start = t0
     for code in (0, CODES - 1):
@@ -321,13 +322,15 @@ def calibrate(env):
             raise BenchError(f"calibrate: tap {k} missing")
         taps.append(hit[0] - ref)
         after = hit[0]
-    dout = crossings(time, wave["v(dout)"], half, +1, start=ref + taps[0])
-    if dout.size == 0:
-        raise BenchError("calibrate: delay line output missing")
     # code 0 passes tap 0 on the first tree
     first = crossings(time, wave[f"v(xdl.{WEIGHT_INPUTS[0]})"], half, +1, start=ref + taps[0])
     if first.size == 0:
         raise BenchError("calibrate: interpolator input missing")
+    # the output rise of this edge follows its interpolator input: from tap 0 the line can hold
+    # more than a strobe period (256 ps at ss with doubled wire loads)
+    dout = crossings(time, wave["v(dout)"], half, +1, start=first[0])
+    if dout.size == 0:
+        raise BenchError("calibrate: delay line output missing")
     result["to_weights"] = first[0] - ref - taps[0]
     result["taps"] = np.array(taps)
     result["path"] = result["steady"][0][0] - taps[0]     # tap 0 to rck0 at code 0
