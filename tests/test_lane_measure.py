@@ -258,3 +258,23 @@ def test_slice_power_counts_sixteen_dqs_and_one_strobe_each_way():
     assert lane.slice_power(written, read, width=1)["slice_write"] == pytest.approx(2e-3 + 0.1e-3 + 1e-3 + 0.05e-3)
     with pytest.raises(KeyError):
         lane.slice_power({"dq_power": 1e-3}, read)
+
+
+COLLAPSE_LOG = """Note: Simulation executed from .control section
+doAnalyses: TRAN:  Timestep too small; time = 3.5205e-09, timestep = 1.25e-24: trouble with node "vag2#branch"
+
+run simulation(s) aborted
+Error: incomplete or empty netlist
+       or no ".plot", ".print", or ".fourier" lines in batch mode;
+no simulations run!
+"""
+
+
+def test_collapse_after_the_last_time_read_is_not_a_failure():
+    from lib.spice import collapsed_after
+    assert collapsed_after(COLLAPSE_LOG, 3.501e-9)
+    assert not collapsed_after(COLLAPSE_LOG, 3.6e-9)
+    assert not collapsed_after(COLLAPSE_LOG + "doAnalyses: Too many iterations without convergence\n", 3.501e-9)
+    assert not collapsed_after(COLLAPSE_LOG.replace("Timestep too small; time = 3.5205e-09", "Timestep too small; time = garbled"), 3.501e-9)
+    assert not collapsed_after(COLLAPSE_LOG + COLLAPSE_LOG, 3.501e-9)
+    assert not collapsed_after("", 3.501e-9)

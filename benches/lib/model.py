@@ -9,7 +9,7 @@ import numpy as np
 
 from lib import char_cache
 from lib.char_cache import cached_run as ngspice
-from lib.spice import BenchError, crossings, preamble, read_raw
+from lib.spice import BenchError, crossings, preamble, read_raw, run
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -18,6 +18,7 @@ WORD = 16 * UI
 NDQ = 16
 STEP = 1e-12                  # table step, and the largest time step of the channel decks
 HORIZON = 1.0e-9              # length of every edge response
+STOP_PAST = 20e-12            # a deck runs this far past the last time read
 CHANNEL = ["channel/interposer.spice", "channel/dram_io.spice"]
 PARENTS = ["cells/rx/dline.spice"]
 STROBE_CODES = [0, 48, 96, 144, 191]
@@ -62,13 +63,13 @@ def simulate(env, folder, name, body, end, saves, tmax=STEP, includes=(), uic=Fa
     folder.mkdir(parents=True, exist_ok=True)
     deck = (preamble(f"model characterisation: {name} at {env['corner']}", env)
             + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS + list(includes)) + "vdd vdd 0 {vdd}\n" + body
-            # the stop time sits two and a half steps past the last time read, so that the run does not
-            # end on a step of 1e-24 s left over from summing steps of 1 ps (Timestep too small at ff;
-            # half a step past was not enough for the write channel at ff with kwire 2)
-            + f".tran 1p {end * 1e12 + 2.5:.1f}p 0 {tmax * 1e12:g}p{' uic' if uic else ''}\n.save {' '.join(saves)}\n"
+            # The run may end on a time step of 1e-24 s left over from summing steps of 1 ps, at
+            # whatever stop time is set (Timestep too small, seen at tt and ff). It stops 20 steps past
+            # the last time read, and a collapse there is not a failure.
+            + f".tran 1p {end * 1e12 + STOP_PAST * 1e12:.1f}p 0 {tmax * 1e12:g}p{' uic' if uic else ''}\n.save {' '.join(saves)}\n"
             + f".control\nset filetype=binary\nrun\nwrite {name}.raw\n.endc\n.end\n")
     (folder / f"{name}.sp").write_text(deck)
-    ngspice(folder / f"{name}.sp", folder / f"{name}.log")
+    ngspice(folder / f"{name}.sp", folder / f"{name}.log", simulate=lambda deck, log: run(deck, log, past=end + STEP))
     return finished(folder / f"{name}.raw", end)
 
 

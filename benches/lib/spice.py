@@ -27,14 +27,36 @@ def preamble(title, env):
     return "\n".join([title, ".param kwire=1", f".include {env['header']}", f".include {env['netlist']}"]) + "\n"
 
 
-def run(deck_path, log_path):
+def run(deck_path, log_path, past=None):
+    """ngspice in batch mode. With `past`, a time step that collapses at a time after `past` ends the
+    run without failing it: every time the caller reads lies before it."""
     deck_path, log_path = Path(deck_path), Path(log_path)
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.M):
-        raise BenchError(f"ngspice failed on {deck_path}: see {log_path}")
+        if past is None or not collapsed_after(text, past):
+            raise BenchError(f"ngspice failed on {deck_path}: see {log_path}")
     return text
+
+
+# ngspice's own lines after a transient that stopped on a collapsed time step in a .control run
+COLLAPSE = re.compile(r"^doAnalyses: TRAN:  Timestep too small; time = ([-+0-9.eE]+), timestep = [-+0-9.eE]+: .*$")
+AFTER_COLLAPSE = ("run simulation(s) aborted", "Error: incomplete or empty netlist",
+                  'or no ".plot", ".print", or ".fourier" lines in batch mode;', "no simulations run!")
+
+
+def collapsed_after(text, past):
+    """True when the log's only failure is one collapsed time step at a time later than `past`."""
+    found, others = [], []
+    for line in text.splitlines():
+        line = line.strip()
+        match = COLLAPSE.match(line)
+        if match:
+            found.append(float(match.group(1)))
+        elif re.search(r"aborted|Timestep too small|^Error|doAnalyses|convergence|no simulations run|lines in batch mode", line) and line not in AFTER_COLLAPSE:
+            others.append(line)
+    return len(found) == 1 and found[0] > past and not others
 
 
 def read_raw(path):
