@@ -9,7 +9,8 @@ import numpy as np
 
 from lib import char_cache
 from lib.char_cache import cached_run as ngspice
-from lib.spice import BenchError, crossings, preamble, read_raw, run
+from lib.spice import BenchError, crossings, preamble, read_raw
+from lib.spice import run as spice_run
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -69,7 +70,7 @@ def simulate(env, folder, name, body, end, saves, tmax=STEP, includes=(), uic=Fa
             + f".tran 1p {end * 1e12 + STOP_PAST * 1e12:.1f}p 0 {tmax * 1e12:g}p{' uic' if uic else ''}\n.save {' '.join(saves)}\n"
             + f".control\nset filetype=binary\nrun\nwrite {name}.raw\n.endc\n.end\n")
     (folder / f"{name}.sp").write_text(deck)
-    ngspice(folder / f"{name}.sp", folder / f"{name}.log", simulate=lambda deck, log: run(deck, log, past=end + STEP))
+    ngspice(folder / f"{name}.sp", folder / f"{name}.log", simulate=lambda deck, log: spice_run(deck, log, past=end + STEP))
     return finished(folder / f"{name}.raw", end)
 
 
