@@ -23,9 +23,7 @@ SEEDS = {"tx_skew": 0x5EED01, "slicer_offset": 0x5EED02}
 MISMATCH = 0.020              # threshold sigma of a one-fin device, V
 SOURCE_OHMS = 100
 Q_BER = 7.03
-TX_SKEW_SIGMA = 1.0e-12       # per-DQ transmit skew, s, assumed: no mismatch run of the transmit path
 SUPPLY_RJ = 0.3e-12           # random jitter from supply noise, s, assumed
-OTHER_RJ = 0.5e-12            # s, assumed for the stages that .noise cannot hold at a switching point
 
 sys.path.insert(0, str(BENCHES))
 
@@ -401,8 +399,8 @@ def sampling_instant(offsets, new):
 # RANDOM JITTER
 # A stage is held at its switching point by a source found with a .dc sweep, and .noise gives its
 # input-referred noise over NOISE_BAND; sigma_t is that noise over the slope of the stage's input
-# edge in the circuit. Stages with cross-coupled keepers (cml2cmos, strobe_amp) have no such point
-# and are left to OTHER_RJ. .noise runs with ngspice's sparse solver, because KLU breaks it.
+# edge in the circuit. Stages with cross-coupled keepers have no such point and are run from copies
+# with the keepers opened (below). .noise runs with ngspice's sparse solver, because KLU breaks it.
 NOISE_BAND = (1e6, 20e9)      # Hz, about 0.35 over the fastest 20-80 % edge
 DLINE_STAGES = 25             # the longest path: every coarse tap and the stage ahead of the first
 
@@ -483,12 +481,288 @@ def fins(path, device):
     return int(found.group(1))
 
 
-def mismatch():
+def mismatch(tx_skew_sigma):
     pair = fins("cells/rx/strongarm.spice", "Nninp")
     sigma = math.sqrt(2) * MISMATCH / math.sqrt(pair)
     offsets = np.random.default_rng(SEEDS["slicer_offset"]).normal(0.0, sigma, (NDQ, 4))
-    skews = np.random.default_rng(SEEDS["tx_skew"]).normal(0.0, TX_SKEW_SIGMA, NDQ)
+    skews = np.random.default_rng(SEEDS["tx_skew"]).normal(0.0, tx_skew_sigma, NDQ)
     return {"slicer_offset_sigma": sigma, "slicer_pair_fins": pair, "offsets": offsets, "skews": skews}
+
+
+# TRANSMIT SKEW
+# The DQ path from cml_bias and cml_mux4 through cml2cmos and tx_driver into the line is flattened, so
+# that every device takes its own delvtrand from a seeded generator, and each seed's mean delay from
+# the UI boundaries to the host pad is one DQ's transmit delay. The mux streams are static (1010), so
+# the pad toggles every UI, rising and falling at all four UI positions.
+TX_MISMATCH_RUNS = 8
+TX_MISMATCH_SEED = 0x5EED03
+TX_MISMATCH_STREAMS = (1, 0, 1, 0)
+TX_MISMATCH_MEASURED = 2      # periods, after mux.SETTLE_PERIODS
+TX_PATH = ["xbias 0 nbias vdd 0 cml_bias",
+           "xmux s0 s1 s2 s3 ck0 ck90 ck180 ck270 nbias outp outn vdd 0 cml_mux4",
+           "xconv outp outn 0 cdq vdd 0 cml2cmos",
+           "xdrv cdq vdd dq_h vdd 0 tx_driver"]
+HOST_PAD_LOAD = ("xch dq_h ag1_h ag2_h wt_h wc_h rt_h rc_h dq_d ag1_d ag2_d wt_d wc_d rt_d rc_d interposer\n"
+                 "xdram 0 0 dq_d vdd dram_io\nxag1d 0 0 ag1_d vdd dram_io\nxag2d 0 0 ag2_d vdd dram_io\n"
+                 "rag1 ag1_h 0 40\nrag2 ag2_h 0 40\nrwt wt_h 0 40\nrwc wc_h 0 40\nrrt rt_h 0 40\nrrc rc_h 0 40\n"
+                 "xwtd 0 0 wt_d vdd dram_io\nxwcd 0 0 wc_d vdd dram_io\nxrtd 0 0 rt_d vdd dram_io\nxrcd 0 0 rc_d vdd dram_io\n")
+
+
+def launched_delays(time, wave, level, opens, rising):
+    """Delay from each UI boundary to the first crossing of level, in the boundary's own direction, that
+    follows it. The boundaries must toggle the wave every UI and the delay must be under 2 UI."""
+    opens, rising = np.asarray(opens, dtype=float), np.asarray(rising, dtype=bool)
+    if len(opens) < 2 or len(opens) != len(rising):
+        raise BenchError("launched delays: boundaries and directions differ in length")
+    found = crossings(time, wave, level, 0, opens[0], opens[-1] + 2 * UI)
+    delays = []
+    for edge, up in zip(opens, rising):
+        after = crossings(time, wave, level, +1 if up else -1, edge, edge + 2 * UI)
+        if len(after) == 0:
+            raise BenchError(f"no {'rising' if up else 'falling'} crossing within 2 UI of the boundary at {edge * 1e12:.1f} ps")
+        delays.append(after[0] - edge)
+    delays = np.array(delays)
+    if np.ptp(delays) > UI / 2:
+        raise BenchError(f"crossings do not follow the boundaries (spread {np.ptp(delays) * 1e12:.1f} ps)")
+    if len(found) < len(opens) or len(found) > len(opens) + 2:
+        raise BenchError(f"{len(found)} crossings of {level:.3f} V for {len(opens)} boundaries")
+    return delays
+
+
+def sample_sigma(values, count):
+    values = np.asarray(values, dtype=float)
+    if len(values) != count or not np.all(np.isfinite(values)):
+        raise BenchError(f"{len(values)} finite values where {count} runs were made")
+    return float(np.std(values, ddof=1))
+
+
+def tx_skew_mismatch(env, folder):
+    """Transmit delay of TX_MISMATCH_RUNS seeds of delvtrand (20 mV / sqrt(nfin)) and its sigma."""
+    import mux
+    folder = Path(folder)
+    vdd = env["vdd"]
+    flat = mux.flatten(env["netlist"], [line.split() for line in TX_PATH])
+    phases = mux.phase_sources() + ["* LUMPED CLOCK PINS"]
+    for phase, pins in mux.LUMPED_PINS.items():
+        phases += [f"Npin{phase}p vdd ck{phase} vdd vdd pmos_rvt l=20n nfin={pins * mux.PIN_PMOS_FINS} {mux.junctions(pins * mux.PIN_PMOS_FINS)}",
+                   f"Npin{phase}n 0 ck{phase} 0 0 nmos_lvt l=20n nfin={pins * mux.PIN_NMOS_FINS} {mux.junctions(pins * mux.PIN_NMOS_FINS)}",
+                   f"Cpin{phase} ck{phase} 0 {{0.3f*5*{pins}*kcap*kwire}}"]
+    streams = "".join(f"vs{k} s{k}_src 0 {level * vdd:.4g}\nrs{k} s{k}_src s{k} {SOURCE_OHMS}\n"
+                      for k, level in enumerate(TX_MISMATCH_STREAMS))
+    opens, index = mux.boundaries(TX_MISMATCH_MEASURED)
+    rising = np.array([TX_MISMATCH_STREAMS[i % 4] == 1 for i in index])
+    end = opens[-1] + 3 * UI
+    delays, slopes = [], []
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "delvtrand.csv", "w") as table:
+        table.write("run,device,nfin,delvtrand\n")
+        for run_index in range(TX_MISMATCH_RUNS):
+            lines, draws = mux.with_mismatch(flat, np.random.default_rng([TX_MISMATCH_SEED, run_index]))
+            table.writelines(f"{run_index},{device},{nfin:g},{shift:.6e}\n" for device, nfin, shift in draws)
+            body = "\n".join(phases + lines) + "\n" + streams + HOST_PAD_LOAD
+            name = f"tx_mismatch_{run_index}"
+            wave = simulate(env, folder, name, body, end, ["v(dq_h)", "v(ck90)"], tmax=2e-12)
+            delays.append(float(np.mean(launched_delays(wave["time"], wave["v(dq_h)"], vdd / 2, opens, rising))))
+            slopes.append(edge_slope(wave["time"], wave["v(ck90)"], vdd / 2, opens[0], end))
+            (folder / f"{name}.raw").unlink()
+    return {"delays": delays, "sigma": sample_sigma(delays, TX_MISMATCH_RUNS), "phase_slope": float(np.mean(slopes))}
+
+
+# RCK ACROSS THE DQS
+# One rck_buf drives the 16 DQs' slicer clocks along a wire of 16 equal segments, the buffer a pitch
+# before DQ 0. Each DQ's rck 50 % rise is taken against DQ 0's.
+RCK_TAP = "benches/spice/rck_tap.spice"
+DQ_PITCH_UM = 20.0            # assumed, no floorplan yet
+RCK_LAYER_OHMS_PER_UM = 12.5311   # $FLOW_HOME/platforms/asap7/setRC.tcl, layer M7 (1.25311E-02 kohm/um)
+RCK_LAYER_MIN_WIDTH_UM = 0.032    # M7 WIDTH in $FLOW_HOME/platforms/asap7/lef/asap7_tech_1x_201209.lef
+RCK_WIDTH_UM = 0.032 * 4      # assumed
+RCK_EDGE = 30e-12             # rck_buf input ramp
+RCK_START = 0.2e-9
+
+
+def rck_segment_ohms():
+    return RCK_LAYER_OHMS_PER_UM * RCK_LAYER_MIN_WIDTH_UM / RCK_WIDTH_UM * DQ_PITCH_UM
+
+
+def rck_skews(time, waves, level):
+    """Each wave's one rising crossing of level, less the first wave's."""
+    if len(waves) < 2:
+        raise BenchError("rck skew: fewer than two taps")
+    rises = []
+    for index, wave in enumerate(waves):
+        found = crossings(time, wave, level, +1)
+        if len(found) != 1:
+            raise BenchError(f"rck skew: tap {index} rises {len(found)} times where once was expected")
+        rises.append(float(found[0]))
+    return np.array(rises) - rises[0]
+
+
+def rck_wire(env, folder):
+    vdd = env["vdd"]
+    ohms = rck_segment_ohms()
+    body = pwl("ck", "ck", [(RCK_START, 1)], vdd, RCK_EDGE)
+    body += "xrb ck w0 vdd 0 rck_buf\n"
+    for index in range(NDQ):
+        body += f"rw{index} w{index} w{index + 1} {{{ohms:.5g}*kres}}\nxtap{index} w{index + 1} vdd 0 rck_tap\n"
+    saves = [f"v(w{index + 1})" for index in range(NDQ)]
+    wave = simulate(env, Path(folder), "rck_wire", body, RCK_START + 0.4e-9, saves, includes=[RCK_TAP])
+    skews = rck_skews(wave["time"], [wave[name] for name in saves], vdd / 2)
+    return {"skews": skews, "segment_ohms": ohms}
+
+
+# SWITCHING-POINT NOISE WITH THE KEEPERS OPENED
+# cml2cmos, strobe_amp, dl_pi and div2 hold their nodes with weak cross-coupled pairs, which leave no
+# DC switching point. For the small-signal runs alone each is copied with the keepers' gates taken to
+# held nodes: the cross-coupled pairs of cml2cmos, strobe_amp and dl_pi at mid-supply, where their two
+# nodes cross together, and div2's at the levels they hold before rck0 rises. The keepers still load
+# and add their own channel noise, but the loop is open, so input_noise() finds one switching point.
+HOLD = {"hold_mid": 0.5, "hold_lo": 0.0, "hold_hi": 1.0}
+OPENED = {
+    "cml2cmos": {"Nkap": "hold_mid", "Nkan": "hold_mid", "Nkbp": "hold_mid", "Nkbn": "hold_mid"},
+    "strobe_amp": {name: "hold_mid" for name in ("Npka2", "Nnka2", "Npkb2", "Nnkb2", "Npka3", "Nnka3", "Npkb3", "Nnkb3")},
+    "dl_pi": {name: "hold_mid" for name in ("Npky", "Nnky", "Npkz", "Nnkz")},
+    # flop A's master holds ma_q high and its slave holds sa_qb high against the pull-down pair,
+    # and flop B sits in the state that wrote them
+    "div2": {"Nmad": "hold_lo", "Nmadb": "hold_hi", "Nmapq": "hold_lo", "Nmanq": "hold_lo",
+             "Nmapqb": "hold_hi", "Nmanqb": "hold_hi", "Nsapq": "hold_hi", "Nsanq": "hold_hi",
+             "Nsapqb": "hold_lo", "Nsanqb": "hold_lo", "Nmbpq": "hold_hi", "Nmbnq": "hold_hi",
+             "Nmbpqb": "hold_lo", "Nmbnqb": "hold_lo", "Nsbpq": "hold_hi", "Nsbnq": "hold_hi",
+             "Nsbpqb": "hold_lo", "Nsbnqb": "hold_lo"},
+}
+
+
+def opened_copy(text, cell, held):
+    """The cell's subcircuit from netlist text as CELL_open, the gate of each device named in held taken
+    to a new port of the given name."""
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"no subcircuit {cell} to copy")
+    lines = found.group(0).splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise BenchError(f"{cell}: continuation lines are not copied here")
+    ports = sorted(set(held.values()))
+    header = lines[0].split()
+    lines[0] = " ".join([header[0], f"{cell}_open"] + header[2:] + ports)
+    changed = set()
+    for index, line in enumerate(lines[1:-1], start=1):
+        words = line.split()
+        if words and words[0] in held:
+            words[2] = held[words[0]]
+            lines[index] = " ".join(words)
+            changed.add(words[0])
+    if changed != set(held):
+        raise BenchError(f"{cell}: no device " + ", ".join(sorted(set(held) - changed)))
+    lines[-1] = f".ends {cell}_open"
+    return "\n".join(lines) + "\n", ports
+
+
+def held_sources(vdd):
+    return "".join(f"v{name} {name} 0 {level * vdd:.4g}\n" for name, level in HOLD.items())
+
+
+def opened_cells(env, cells):
+    text = Path(env["netlist"]).read_text()
+    copies, ports = "", {}
+    for cell in cells:
+        copy, ports[cell] = opened_copy(text, cell, OPENED[cell])
+        copies += copy
+    return copies, {cell: " ".join(names) for cell, names in ports.items()}
+
+
+def tx_mux_noise(env, folder):
+    """cml_mux4 and cml2cmos at the crossing from branch 0 to branch 1: ck90 is the swept source and ck270
+    its complement, ck0 high and ck180 low. Referred to ck90."""
+    copies, ports = opened_cells(env, ["cml2cmos"])
+    body = (copies + held_sources(env["vdd"])
+            + "vck0 ck0_src 0 {vdd}\nrck0 ck0_src ck0 100\nvck180 ck180_src 0 0\nrck180 ck180_src ck180 100\n"
+            + "rck90 in ck90 100\ne270 ck270_src 0 vdd in 1\nrck270 ck270_src ck270 100\n"
+            + "vs0 s0_src 0 {vdd}\nrs0 s0_src s0 100\nrs1 s1 0 100\nrs2 s2 0 100\nrs3 s3 0 100\n"
+            + "xbias 0 nbias vdd 0 cml_bias\nxmux s0 s1 s2 s3 ck0 ck90 ck180 ck270 nbias outp outn vdd 0 cml_mux4\n"
+            + f"xconv outp outn 0 cdq vdd 0 {ports['cml2cmos']} cml2cmos_open\nxdrv cdq 0 pad vdd 0 tx_driver\nrpad pad 0 40\n")
+    return input_noise(env, folder, "cml_mux4", body, "cdq", (0.0, env["vdd"], 0.002))
+
+
+def strobe_amp_noise(env, folder):
+    """strobe_amp into the first delay stage, rt swept from a 40 ohm source and rc its complement.
+    Referred to rt, so that the slope to divide by is half the differential RDQS slope."""
+    copies, ports = opened_cells(env, ["strobe_amp"])
+    body = (copies + held_sources(env["vdd"])
+            + "rrt in inp 40\nerc rc_src 0 vdd in 1\nrrc rc_src inn 40\n"
+            + f"xamp inp inn vdd sa sab vdd 0 {ports['strobe_amp']} strobe_amp_open\nxb1 sa s1 t1 vdd 0 dl_buf\n")
+    return input_noise(env, folder, "strobe_amp", body, "sa", (0.1, env["vdd"] - 0.1, 0.001))
+
+
+def strobe_tail_noise(env, folder):
+    """Three stages, each referred to its own input: both selectors from a delay-line tap (code 0) into
+    the interpolator, the interpolator from its selector outputs into div2, and div2's flop A with
+    rck_buf into the lumped slicer clocks from the interpolator's outputs. One .noise run over the three
+    in series fails: above the chain's bandwidth the rolled-off gain inflates the input-referred noise."""
+    vdd = env["vdd"]
+    copies, ports = opened_cells(env, ["dl_pi", "div2"])
+    head = copies + (ROOT / RCK_DUMMIES).read_text() + held_sources(vdd)
+    leaves = " ".join(["tap"] + ["0"] * 15)
+    interpolator = f"xpi a b 0 0 0 0 dlo dlob vdd 0 {ports['dl_pi']} dl_pi_open\n"
+    divider = (f"xdiv dlo dlob 0 dv0 dv90 dv180 dv270 vdd 0 {ports['div2']} div2_open\n"
+               + "".join(f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf\nxdum{phase} rck{phase} vdd 0 rck_dummies\n"
+                         for phase in (0, 90, 180, 270)))
+    selectors = ("rtap in tap 100\nxdec 0 0 0 0 0 esel0 esel1 esel2 esel3 vdd 0 dl_dec\n"
+                 f"xsele {leaves} esel0 esel1 esel2 esel3 a vdd 0 dl_sel\nxselo {leaves} 0 0 0 0 b vdd 0 dl_sel\n")
+    sweep = (0.0, vdd, 0.002)
+    return {"dl_sel": input_noise(env, folder, "dl_sel", head + selectors + interpolator, "a", sweep),
+            "dl_pi": input_noise(env, folder, "dl_pi", head + "ra in a 100\nrb in b 100\n" + interpolator + divider, "dlo", sweep),
+            "div2": input_noise(env, folder, "div2", head + "rck in dlo 100\neckb ckb_src 0 vdd in 1\nrckb ckb_src dlob 100\n"
+                                + divider, "rck0", sweep)}
+
+
+def strobe_slopes(env, folder):
+    """Half the differential RDQS slope at the host pads, through the read channel into strobe_amp, and
+    from a ramp through three delay stages, the slopes of a tap, a selector output and the interpolator's
+    output, each with its next stage as load (div2 held in reset)."""
+    vdd = env["vdd"]
+    edges = [(0.2e-9, 1), (0.5e-9, 0)]
+    body = pwl("rt", "rt_data", edges, vdd, DRAM_RAMP, ohms=1)
+    body += pwl("rc", "rc_data", [(time, 1 - level) for time, level in edges], vdd, DRAM_RAMP, start=1, ohms=1)
+    body += ("xch dq_h ag1_h ag2_h wt_h wc_h rt_h rc_h dq_d ag1_d ag2_d wt_d wc_d rt_d rc_d interposer\n"
+             "xrt rt_data vdd rt_d vdd dram_io\nxrc rc_data vdd rc_d vdd dram_io\n"
+             "xwtd 0 0 wt_d vdd dram_io\nxwcd 0 0 wc_d vdd dram_io\nxwth 0 0 wt_h vdd dram_io\nxwch 0 0 wc_h vdd dram_io\n"
+             "rdqh dq_h 0 40\nrdqd dq_d 0 40\nrag1h ag1_h 0 40\nrag2h ag2_h 0 40\nrag1d ag1_d 0 40\nrag2d ag2_d 0 40\n"
+             "xamp rt_h rc_h vdd sa sab vdd 0 strobe_amp\nxb1 sa s1 t1 vdd 0 dl_buf\n")
+    body += pwl("in", "in", [(0.3e-9, 1), (0.9e-9, 0)], vdd, 30e-12)
+    body += "xb2 in s2 t2 vdd 0 dl_buf\nxb3 s2 s3 t3 vdd 0 dl_buf\nxb4 s3 s4 t4 vdd 0 dl_buf\nxb5 s4 s5 t5 vdd 0 dl_buf\n"
+    body += ("xdec 0 0 0 0 0 esel0 esel1 esel2 esel3 vdd 0 dl_dec\n"
+             "xsele " + " ".join(["t3"] + ["0"] * 15) + " esel0 esel1 esel2 esel3 a vdd 0 dl_sel\n"
+             "xselo " + " ".join(["t4"] + ["0"] * 15) + " 0 0 0 0 b vdd 0 dl_sel\n"
+             "xpi a b 0 0 0 0 dlo dlob vdd 0 dl_pi\nxdiv dlo dlob vdd dv0 dv90 dv180 dv270 vdd 0 div2\n"
+             + "".join(f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf\n" for phase in (0, 90, 180, 270)))
+    end = 1.5e-9
+    wave = simulate(env, folder, "strobe_slopes", body, end, ["v(rt_h)", "v(rc_h)", "v(t3)", "v(a)", "v(dlo)"])
+    time = wave["time"]
+    half = (wave["v(rt_h)"] - wave["v(rc_h)"]) / 2
+    return {"rdqs": edge_slope(time, half, 0.0, 0.1e-9, end),
+            **{name: edge_slope(time, wave[f"v({node})"], vdd / 2, 0.2e-9, end) for name, node in
+               (("tap", "t3"), ("selector", "a"), ("interpolator", "dlo"))}}
+
+
+STAGE_INPUTS = {"cml_mux4": "phase", "strobe_amp": "rdqs", "dl_sel": "tap", "dl_pi": "selector", "div2": "interpolator"}
+
+
+def stage_noise(env, folder):
+    folder = Path(folder)
+    return {"noise": {"cml_mux4": tx_mux_noise(env, folder), "strobe_amp": strobe_amp_noise(env, folder),
+                      **strobe_tail_noise(env, folder)},
+            "slopes": strobe_slopes(env, folder)}
+
+
+def stage_jitter(noise, slopes):
+    """sigma_t of each stage: its input-referred noise over the slope of its input edge."""
+    jitter = {}
+    for stage, edge in STAGE_INPUTS.items():
+        if stage not in noise or edge not in slopes:
+            raise BenchError(f"stage jitter: no {'noise' if stage not in noise else 'slope'} for {stage}")
+        if not slopes[edge] > 0 or not noise[stage] >= 0:
+            raise BenchError(f"stage jitter: {stage} has noise {noise[stage]} and slope {slopes[edge]}")
+        jitter[stage] = noise[stage] / slopes[edge]
+    return jitter
 
 
 # PARAMETER FILE
@@ -526,7 +800,10 @@ def characterise(env, folder, threads=2):
                 "tx": pool.submit(tx_characterise, env, folder / "tx"),
                 "vref": pool.submit(vref_characterise, env, folder / "vref"),
                 "tx_noise": pool.submit(tx_noise, env, folder / "noise"),
-                "dline_noise": pool.submit(dline_noise, env, folder / "noise")}
+                "dline_noise": pool.submit(dline_noise, env, folder / "noise"),
+                "tx_skew": pool.submit(tx_skew_mismatch, env, folder / "tx_skew"),
+                "rck_wire": pool.submit(rck_wire, env, folder / "rck_wire"),
+                "stages": pool.submit(stage_noise, env, folder / "noise")}
         groups = [STROBE_CODES[index::max(1, threads)] for index in range(max(1, threads))]
         strobe_jobs = [pool.submit(strobe_characterise, env, folder / "strobe", group) for group in groups if group]
         results = {name: job.result() for name, job in jobs.items()}
@@ -534,8 +811,10 @@ def characterise(env, folder, threads=2):
     rck_edge = float(np.mean([entry["rck_rise_2080"] for entry in strobe]))
     vref_levels = results["vref"]["levels"]
     slicer = slicer_characterise(env, folder / "slicer", rck_edge, vref_levels[int(np.argmin(np.abs(np.array(vref_levels) - vdd / 2)))])
-    spread = mismatch()
+    spread = mismatch(results["tx_skew"]["sigma"])
     tx = results["tx"]
+    slopes = {**results["stages"]["slopes"], "phase": results["tx_skew"]["phase_slope"]}
+    stages = stage_jitter(results["stages"]["noise"], slopes)
     values = {
         "vdd": vdd,
         "channel": {"read": results["read"], "write": results["write"]},
@@ -546,16 +825,20 @@ def characterise(env, folder, threads=2):
         "wdqs_channel_delay": results["write"]["wdqs_delay"] + tx["wdqs_tx_offset"],
         "tx_delay": tx["tx_delay"], "tx_position": tx["tx_position"], "tx_rise": tx["tx_rise"],
         "tx_fall": tx["tx_fall"], "tx_short_run": tx["tx_short_run"], "tx_fit_rms": tx["tx_fit_rms"],
-        "tx_skew": spread["skews"], "tx_skew_sigma": TX_SKEW_SIGMA,
+        "tx_skew": spread["skews"], "tx_skew_sigma": results["tx_skew"]["sigma"],
+        "tx_mismatch_delay": results["tx_skew"]["delays"],
         "strobe_codes": len(STROBE_CODES), "strobe_code": STROBE_CODES,
         "strobe_first_edge": float(np.mean([entry["first_edge"] for entry in strobe])),
         "rck_rise_2080": rck_edge,
-        "rck_skew": np.zeros(NDQ),
+        "rck_skew": results["rck_wire"]["skews"], "rck_segment_ohms": results["rck_wire"]["segment_ohms"],
         "slicer_aperture": slicer["aperture"], "slicer_resolve": slicer["resolve"],
         "slicer_offset": spread["offsets"], "slicer_offset_sigma": spread["slicer_offset_sigma"],
         "slicer_pair_fins": spread["slicer_pair_fins"],
         "vref_level": vref_levels, "vref_settle": results["vref"]["settle"],
-        "supply_rj": SUPPLY_RJ, "other_rj": OTHER_RJ,
+        "supply_rj": SUPPLY_RJ, "other_rj": math.sqrt(sum(value ** 2 for value in stages.values())),
+        **{f"{stage}_rj": value for stage, value in stages.items()},
+        **{f"{stage}_input_noise": value for stage, value in results["stages"]["noise"].items()},
+        **{f"{edge}_slope": value for edge, value in slopes.items()},
         "tx_rj": results["tx_noise"]["noise"] / tx["driver_input_slope"],
         "strobe_rj": math.sqrt(DLINE_STAGES) * results["dline_noise"]["noise"] / results["dline_noise"]["slope"],
         "noise_band_low": NOISE_BAND[0], "noise_band_high": NOISE_BAND[1],

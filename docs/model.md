@@ -62,8 +62,35 @@ hold either state.
 | slicer_aperture, slicer_resolve | strongarm and sr_latch clocked by a ramp as slow as rck0's 20-80 % edge, input 25 mV each side of vref |
 | vref_level_c, vref_settle | the slicer bench's code sweep and enable run of vref_dac |
 | slicer_offset_i_k | seeded draw (seed 0x5EED02) of sigma sqrt(2) x 20 mV / sqrt(12), the strongarm input pair's 12 fins: 8.2 mV |
-| tx_skew_i | seeded draw (seed 0x5EED01) of sigma 1 ps, an assumed figure: no mismatch run of the transmit path is made for the model |
-| rck_skew_i | zero: the other 15 DQs' slicer clocks are one lumped load, so no skew across DQs is measured |
+| tx_skew_i | seeded draw (seed 0x5EED01) of sigma tx_skew_sigma |
+| tx_skew_sigma, tx_mismatch_delay_r | sample sigma of the transmit delay over 8 mismatch runs: cml_bias, cml_mux4, cml2cmos and tx_driver flattened, every device with its own delvtrand (20 mV / sqrt(nfin), generator seeded with 0x5EED03 and run r), static 1010 streams, phases from 100 ohm sources with 25 ps edges and the lumped clock pins of the mux bench, the host pad into the interposer; each run's delay is the mean from the 8 UI boundaries to the host pad's 50 % crossings |
+| rck_skew_i | rck_buf driving the 16 DQs' slicer clocks along a wire of 16 segments (below), rck's 50 % rise at DQ i less that at DQ 0 |
+
+### Slicer clock wire
+
+Each rck phase runs from its rck_buf past the 16 DQs. The characterisation deck places the buffer one
+pitch before DQ 0 and gives every DQ one segment of wire and one slicer's clocked devices
+(`benches/spice/rck_tap.spice`, the tail and the four precharge devices with 0.3 fF a fanout of wire
+capacitance, times kcap and kwire). The buffer's input ramps in 30 ps through 100 ohm.
+
+The segment resistance is taken from the ASAP7 platform of the OpenROAD flow on this machine. Its
+`setRC.tcl` gives M7 1.25311E-02 kohm/um at the layer's minimum width of 0.032 um (tech LEF). We
+assume the following, because there is no floorplan yet:
+
+- the DQs' slicers are placed at a pitch of 20 um along the wire,
+- rck runs on M7 drawn four minimum widths wide (0.128 um), so a segment is 62.7 ohm times kres.
+
+The skew scales with the wire's resistance. In the same deck at tt, DQ 15's rck rises 78.6 ps after
+DQ 0's at M7's minimum width, 41.0 ps at twice it and 22.0 ps at four times. Note that the wire's
+capacitance is the specification's estimate (1.5 fF a DQ) and not the kit's per-length figure, which
+would give about 2.9 fF for 20 um of minimum-width M7.
+
+The other decks still lump the wire. The strobe path's characterisation deck, the dline and slicer
+benches and the lane's read deck load each rck with rck_buf and the other 15 slicers' clocked devices
+on one node with no wire resistance (`rck_dummies`), so the strobe delay that the model takes is the
+delay to that lumped node, and the transistor read deck has no skew across DQs. The model adds
+rck_skew_i to it for DQ i. Training picks one strobe code for all 16 DQs, so the spread of rck_skew
+narrows the common window.
 
 ## Timing budget
 
@@ -80,11 +107,31 @@ sigma_RJ is the root sum of squares of four terms:
 |---|---|
 | tx_rj | tx_driver held at its switching point by a .dc sweep, input-referred noise from .noise over 1 MHz to 20 GHz, divided by the slope of its input edge (cml2cmos's output in the transmitter run) |
 | strobe_rj | one delay-line stage in the same way, its input slope from a ramp through two stages, times the square root of 25 stages (the longest path) |
-| other_rj | 0.5 ps, assumed: cml2cmos, the CML mux and serializer, strobe_amp, the selector, interpolator and div2 have no .noise figure, because the weak cross-coupled pairs in cml2cmos and strobe_amp leave no DC switching point to hold |
-| supply_rj | 0.3 ps, assumed for supply noise |
+| other_rj | root sum of squares of five stage terms, each the stage's input-referred noise at its switching point over the slope of its input edge (below) |
+| supply_rj | 0.3 ps, assumed: the specification gives no supply noise, so this term is not from a block run |
 
-The band's upper end is about 0.35 over the fastest 20-80 % edge. The margin is therefore an
-estimate with that jitter, most of which (other_rj and supply_rj) is assumed rather than measured.
+The band's upper end is about 0.35 over the fastest 20-80 % edge.
+
+cml2cmos, strobe_amp, dl_pi and div2 hold their nodes with weak cross-coupled pairs, which leave no DC
+switching point. For the .noise runs alone, each is copied into the deck with the gates of its keepers
+taken to held nodes. The pairs of cml2cmos, strobe_amp and dl_pi are held at mid-supply, where their
+two nodes cross together. div2's are held at the levels they have before rck0 rises. The keepers
+still load their nodes and add their channel noise, but their loop is open. The stage terms are:
+
+| stage | deck | input edge |
+|---|---|---|
+| cml_mux4 and cml2cmos | ck90 swept and ck270 its complement, ck0 high, ck180 low, branch 0 sending 1 and branch 1 sending 0, cml2cmos into tx_driver | ck90 in the transmit mismatch runs |
+| strobe_amp | RDQS true swept from 40 ohm and its complement, into the first delay stage | half the differential RDQS slope at the host pads, from the read channel |
+| dl_sel | both selectors at code 0 from one tap, into the interpolator | a tap loaded by a selector leaf, from a ramp through the delay stages |
+| dl_pi | both inputs from the swept source, into div2 | the selector output in the same ramp run |
+| div2 and rck_buf | ck swept and ckb its complement, flop A to rck0 with rck_buf and the lumped slicer clocks | the interpolator output in the same ramp run, div2 in reset |
+
+Each stage is referred to its own input. One .noise run through the selector and the interpolator in
+series gave 41 mV at the tap, against 2.9 mV and 1.7 mV for the two alone, because above the chain's
+bandwidth the rolled-off gain inflates the input-referred noise. The terms of cells with several
+inner stages (strobe_amp, dl_sel, cml2cmos behind the mux) are therefore estimates of the same kind.
+The serializer has no term, because ser16to4's flops settle each mux input 2 UI before its window and
+the phases time every edge. The margin is an estimate with this jitter, of which supply_rj is assumed.
 
 ## Idle test
 
