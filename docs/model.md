@@ -80,8 +80,9 @@ assume the following, because there is no floorplan yet:
 - the DQs' slicers are placed at a pitch of 20 um along the wire,
 - rck runs on M7 drawn four minimum widths wide (0.128 um), so a segment is 62.7 ohm times kres.
 
-The skew scales with the wire's resistance. In the same deck at tt, DQ 15's rck rises 78.6 ps after
-DQ 0's at M7's minimum width, 41.0 ps at twice it and 22.0 ps at four times. Note that the wire's
+The skew scales with the wire's resistance. With the deck run alone at tt and only the width changed,
+DQ 15's rck rises 78.6 ps after DQ 0's at M7's minimum width, 41.0 ps at twice it and 22.0 ps at four
+times. Note that the wire's
 capacitance is the specification's estimate (1.5 fF a DQ) and not the kit's per-length figure, which
 would give about 2.9 fF for 20 um of minimum-width M7.
 
@@ -126,12 +127,25 @@ still load their nodes and add their channel noise, but their loop is open. The 
 | dl_pi | both inputs from the swept source, into div2 | the selector output in the same ramp run |
 | div2 and rck_buf | ck swept and ckb its complement, flop A to rck0 with rck_buf and the lumped slicer clocks | the interpolator output in the same ramp run, div2 in reset |
 
-Each stage is referred to its own input. One .noise run through the selector and the interpolator in
-series gave 41 mV at the tap, against 2.9 mV and 1.7 mV for the two alone, because above the chain's
+Each stage is referred to its own input. A .noise run at tt through the selector and the interpolator
+in series gave 41 mV at the tap, against 2.9 mV and 1.7 mV for the two alone, because above the chain's
 bandwidth the rolled-off gain inflates the input-referred noise. The terms of cells with several
 inner stages (strobe_amp, dl_sel, cml2cmos behind the mux) are therefore estimates of the same kind.
 The serializer has no term, because ser16to4's flops settle each mux input 2 UI before its window and
 the phases time every edge. The margin is an estimate with this jitter, of which supply_rj is assumed.
+
+The terms at two corners, from `signoff sim signoff/hue_strobe.toml model --corner C -j 1` on this
+revision (block decks on the schematic, margin from the model):
+
+| figure | tt | ss |
+|---|---|---|
+| tx_skew_sigma, 8 runs, ps | 0.83 | 1.02 |
+| rck_skew_15 (DQ 15 against DQ 0), ps | 22.0 | 28.4 |
+| cml_mux4 and cml2cmos / strobe_amp / dl_sel / dl_pi / div2 and rck_buf, ps | 0.038 / 0.108 / 0.111 / 0.074 / 0.032 | 0.080 / 0.323 / 0.371 / 0.251 / 0.089 |
+| other_rj, ps | 0.179 | 0.565 |
+| sigma_rj, ps | 0.353 | 0.651 |
+| deterministic left / right, ps | 49.00 / 50.75 | 44.00 / 47.75 |
+| margin_ui | 0.744 | 0.631 |
 
 ## Idle test
 
