@@ -129,20 +129,38 @@ def test_opened_copy_fails_on_a_missing_device_or_cell():
         model.opened_copy(CELL, "other", {"Npa": "hold_mid"})
 
 
+def stage_case():
+    noise = {stage: 1e-3 for stage in model.STAGE_INPUTS}
+    slopes = {edge: 10e9 for edge in model.STAGE_INPUTS.values()}
+    return noise, slopes
+
+
 def test_stage_jitter_divides_each_noise_by_its_own_input_slope():
-    noise = {"cml_mux4": 1e-3, "strobe_amp": 2e-3, "dl_sel": 3e-3, "dl_pi": 4e-3, "div2": 5e-3}
-    slopes = {"phase": 10e9, "rdqs": 20e9, "tap": 30e9, "selector": 40e9, "interpolator": 50e9}
+    noise, slopes = stage_case()
+    noise["div2_in"] = 5e-3
+    slopes["tap"] = 30e9
+    noise["dl_sel_in"] = 3e-3
     jitter = model.stage_jitter(noise, slopes)
     assert jitter["cml_mux4"] == pytest.approx(0.1e-12)
-    assert jitter["strobe_amp"] == pytest.approx(0.1e-12)
-    assert jitter["div2"] == pytest.approx(0.1e-12)
-    assert model.stage_jitter({**noise, "div2": 10e-3}, slopes)["div2"] == pytest.approx(0.2e-12)
+    assert jitter["div2_in"] == pytest.approx(0.5e-12)
+    assert jitter["dl_sel_in"] == pytest.approx(0.1e-12)
+    assert model.STAGE_INPUTS["div2_out"] == "divider_sa_qb"
 
 
 def test_stage_jitter_fails_on_a_missing_or_zero_slope():
-    noise = {"cml_mux4": 1e-3, "strobe_amp": 2e-3, "dl_sel": 3e-3, "dl_pi": 4e-3, "div2": 5e-3}
-    slopes = {"phase": 10e9, "rdqs": 20e9, "tap": 30e9, "selector": 40e9}
+    noise, slopes = stage_case()
     with pytest.raises(BenchError):
-        model.stage_jitter(noise, slopes)
+        model.stage_jitter(noise, {edge: value for edge, value in slopes.items() if edge != "tap"})
     with pytest.raises(BenchError):
         model.stage_jitter(noise, {**slopes, "interpolator": 0.0})
+    with pytest.raises(BenchError):
+        model.stage_jitter({stage: value for stage, value in noise.items() if stage != "rck_buf_out"}, slopes)
+
+
+def test_every_stage_deck_names_its_driven_and_cut_devices():
+    text = (Path(__file__).resolve().parents[1] / "cells").glob("*/*.spice")
+    netlist = "".join(path.read_text() for path in text)
+    for stage, (spec, _) in model.STAGES.items():
+        for cell, extra in spec["cells"].items():
+            copy, ports = model.opened_copy(netlist, cell, {**model.OPENED.get(cell, {}), **extra})
+            assert copy.startswith(f".subckt {cell}_open"), stage

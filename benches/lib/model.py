@@ -502,6 +502,7 @@ TX_PATH = ["xbias 0 nbias vdd 0 cml_bias",
            "xmux s0 s1 s2 s3 ck0 ck90 ck180 ck270 nbias outp outn vdd 0 cml_mux4",
            "xconv outp outn 0 cdq vdd 0 cml2cmos",
            "xdrv cdq vdd dq_h vdd 0 tx_driver"]
+TX_SLOPES = {"phase": "ck90", "cml2cmos_oa": "xconv.oa", "cml2cmos_xa": "xconv.xa"}  # stage input edges
 HOST_PAD_LOAD = ("xch dq_h ag1_h ag2_h wt_h wc_h rt_h rc_h dq_d ag1_d ag2_d wt_d wc_d rt_d rc_d interposer\n"
                  "xdram 0 0 dq_d vdd dram_io\nxag1d 0 0 ag1_d vdd dram_io\nxag2d 0 0 ag2_d vdd dram_io\n"
                  "rag1 ag1_h 0 40\nrag2 ag2_h 0 40\nrwt wt_h 0 40\nrwc wc_h 0 40\nrrt rt_h 0 40\nrrc rc_h 0 40\n"
@@ -561,11 +562,12 @@ def tx_skew_mismatch(env, folder):
             table.writelines(f"{run_index},{device},{nfin:g},{shift:.6e}\n" for device, nfin, shift in draws)
             body = "\n".join(phases + lines) + "\n" + streams + HOST_PAD_LOAD
             name = f"tx_mismatch_{run_index}"
-            wave = simulate(env, folder, name, body, end, ["v(dq_h)", "v(ck90)"], tmax=2e-12)
+            wave = simulate(env, folder, name, body, end, ["v(dq_h)"] + [f"v({node})" for node in TX_SLOPES.values()], tmax=2e-12)
             delays.append(float(np.mean(launched_delays(wave["time"], wave["v(dq_h)"], vdd / 2, opens, rising))))
-            slopes.append(edge_slope(wave["time"], wave["v(ck90)"], vdd / 2, opens[0], end))
+            slopes.append([edge_slope(wave["time"], wave[f"v({node})"], vdd / 2, opens[0], end) for node in TX_SLOPES.values()])
             (folder / f"{name}.raw").unlink()
-    return {"delays": delays, "sigma": sample_sigma(delays, TX_MISMATCH_RUNS), "phase_slope": float(np.mean(slopes))}
+    return {"delays": delays, "sigma": sample_sigma(delays, TX_MISMATCH_RUNS),
+            "slopes": dict(zip(TX_SLOPES, np.mean(slopes, axis=0).tolist()))}
 
 
 # RCK ACROSS THE DQS
@@ -661,63 +663,128 @@ def held_sources(vdd):
 
 
 def opened_cells(env, cells):
+    """Opened copies of the cells given as {cell: extra}, each holding its OPENED gates and the extra
+    ones, and for each cell the nodes of its added ports, stage_in on the swept node."""
     text = Path(env["netlist"]).read_text()
-    copies, ports = "", {}
-    for cell in cells:
-        copy, ports[cell] = opened_copy(text, cell, OPENED[cell])
+    copies, nodes = "", {}
+    for cell, extra in cells.items():
+        copy, ports = opened_copy(text, cell, {**OPENED.get(cell, {}), **extra})
         copies += copy
-    return copies, {cell: " ".join(names) for cell, names in ports.items()}
+        nodes[cell] = " ".join("in" if port == "stage_in" else port for port in ports)
+    return copies, nodes
 
 
-def tx_mux_noise(env, folder):
-    """cml_mux4 and cml2cmos at the crossing from branch 0 to branch 1: ck90 is the swept source and ck270
-    its complement, ck0 high and ck180 low. Referred to ck90."""
-    copies, ports = opened_cells(env, ["cml2cmos"])
-    body = (copies + held_sources(env["vdd"])
-            + "vck0 ck0_src 0 {vdd}\nrck0 ck0_src ck0 100\nvck180 ck180_src 0 0\nrck180 ck180_src ck180 100\n"
-            + "rck90 in ck90 100\ne270 ck270_src 0 vdd in 1\nrck270 ck270_src ck270 100\n"
-            + "vs0 s0_src 0 {vdd}\nrs0 s0_src s0 100\nrs1 s1 0 100\nrs2 s2 0 100\nrs3 s3 0 100\n"
-            + "xbias 0 nbias vdd 0 cml_bias\nxmux s0 s1 s2 s3 ck0 ck90 ck180 ck270 nbias outp outn vdd 0 cml_mux4\n"
-            + f"xconv outp outn 0 cdq vdd 0 {ports['cml2cmos']} cml2cmos_open\nxdrv cdq 0 pad vdd 0 tx_driver\nrpad pad 0 40\n")
-    return input_noise(env, folder, "cml_mux4", body, "cdq", (0.0, env["vdd"], 0.002))
+def driven(*devices):
+    return {device: "stage_in" for device in devices}
 
 
-def strobe_amp_noise(env, folder):
-    """strobe_amp into the first delay stage, rt swept from a 40 ohm source and rc its complement.
-    Referred to rt, so that the slope to divide by is half the differential RDQS slope."""
-    copies, ports = opened_cells(env, ["strobe_amp"])
-    body = (copies + held_sources(env["vdd"])
-            + "rrt in inp 40\nerc rc_src 0 vdd in 1\nrrc rc_src inn 40\n"
-            + f"xamp inp inn vdd sa sab vdd 0 {ports['strobe_amp']} strobe_amp_open\nxb1 sa s1 t1 vdd 0 dl_buf\n")
-    return input_noise(env, folder, "strobe_amp", body, "sa", (0.1, env["vdd"] - 0.1, 0.001))
+def cut(*devices):
+    return {device: "hold_lo" for device in devices}
 
 
-def strobe_tail_noise(env, folder):
-    """Three stages, each referred to its own input: both selectors from a delay-line tap (code 0) into
-    the interpolator, the interpolator from its selector outputs into div2, and div2's flop A with
-    rck_buf into the lumped slicer clocks from the interpolator's outputs. One .noise run over the three
-    in series fails: above the chain's bandwidth the rolled-off gain inflates the input-referred noise."""
+# Every stage is one inverting stage (with the passive gates ahead of it), driven at its input by the
+# swept source and loaded by the next stage, whose own load is cut by holding the gates after it. One
+# .noise run over several stages fails: above the chain's bandwidth the rolled-off gain inflates the
+# input-referred noise, and the .dc sweep of a long chain does not converge.
+def tx_stage(name, extra, output):
+    def deck(nodes):
+        if name == "cml_mux4":
+            phases = "rck90 in ck90 100\ne270 ck270_src 0 vdd in 1\nrck270 ck270_src ck270 100\n"
+        else:
+            phases = "rck90 ck90 0 100\nrck270 vdd ck270 100\n"
+        return ("vck0 ck0_src 0 {vdd}\nrck0 ck0_src ck0 100\nvck180 ck180_src 0 0\nrck180 ck180_src ck180 100\n" + phases
+                + "vs0 s0_src 0 {vdd}\nrs0 s0_src s0 100\nrs1 s1 0 100\nrs2 s2 0 100\nrs3 s3 0 100\n"
+                + "xbias 0 nbias vdd 0 cml_bias\nxmux s0 s1 s2 s3 ck0 ck90 ck180 ck270 nbias outp outn vdd 0 cml_mux4\n"
+                + f"xconv outp outn 0 cdq vdd 0 {nodes['cml2cmos']} cml2cmos_open\n"
+                + f"xdrv cdq 0 pad vdd 0 {nodes['tx_driver']} tx_driver_open\nrpad pad 0 40\n")
+    return {"cells": {"cml2cmos": extra, "tx_driver": cut("Npu1d", "Nnu1d", "Npd1d", "Nnd1d")}, "deck": deck, "output": output}
+
+
+def amp_stage(name, extra, output):
+    def deck(nodes):
+        if name == "strobe_amp_in":
+            source = "rrt in inp 40\nerc rc_src 0 vdd in 1\nrrc rc_src inn 40\n"
+        else:
+            source = "rrt inp 0 40\nrrc vdd inn 40\n"
+        return source + (f"xamp inp inn vdd sa sab vdd 0 {nodes['strobe_amp']} strobe_amp_open\n"
+                         f"xb1 sa s1 t1 vdd 0 {nodes['dl_buf']} dl_buf_open\n")
+    return {"cells": {"strobe_amp": extra, "dl_buf": cut("Np2", "Nn2", "Np3", "Nn3")}, "deck": deck, "output": output}
+
+
+PI_INPUTS = ("Npdau", "Nndau", "Npdbu", "Nndbu") + tuple(f"{kind}d{side}g{k}" for kind in ("Np", "Nn") for side in "ab" for k in range(3))
+
+
+def sel_stage(name, extra, output):
+    def deck(nodes):
+        leaves = " ".join(["tap"] + ["0"] * 15)
+        return ("rtap in tap 100\n" if name == "dl_sel_in" else "rtap tap 0 100\n") + (
+            "xdec 0 0 0 0 0 esel0 esel1 esel2 esel3 vdd 0 dl_dec\n"
+            f"xsele {leaves} esel0 esel1 esel2 esel3 a vdd 0 {nodes['dl_sel']} dl_sel_open\n"
+            f"rb b 0 100\nxpi a b 0 0 0 0 dlo dlob vdd 0 {nodes['dl_pi']} dl_pi_open\n")
+    return {"cells": {"dl_sel": extra, "dl_pi": cut(*PI_INPUTS)}, "deck": deck, "output": output}
+
+
+def pi_stage(name, extra, output):
+    def deck(nodes):
+        return (("ra in a 100\nrb in b 100\n" if name == "dl_pi_in" else "ra a 0 100\nrb b 0 100\n")
+                + f"xpi a b 0 0 0 0 dlo dlob vdd 0 {nodes['dl_pi']} dl_pi_open\n"
+                + f"xdiv dlo dlob 0 dv0 dv90 dv180 dv270 vdd 0 {nodes['div2']} div2_open\n")
+    return {"cells": {"dl_pi": extra, "div2": cut("Nprck0", "Nnrck0", "Nprck180", "Nnrck180", "Nprck90", "Nnrck90",
+                                                   "Nprck270", "Nnrck270")}, "deck": deck, "output": output}
+
+
+def div_stage(name, extra, buffer, output):
+    def deck(nodes):
+        clock = "rck in dlo 100\neckb ckb_src 0 vdd in 1\nrckb ckb_src dlob 100\n" if name == "div2_in" else "rck dlo 0 100\nrckb vdd dlob 100\n"
+        return (clock + f"xdiv dlo dlob 0 dv0 dv90 dv180 dv270 vdd 0 {nodes['div2']} div2_open\n"
+                + f"xrb0 dv0 rck0 vdd 0 {nodes['rck_buf']} rck_buf_open\nxdum0 rck0 vdd 0 rck_dummies\n")
+    return {"cells": {"div2": extra, "rck_buf": buffer}, "deck": deck, "output": output}
+
+
+def buffer_stage(name, extra, output):
+    def deck(nodes):
+        return ("rdv in dv0 100\n" if name == "rck_buf_in" else "rdv dv0 0 100\n") + (
+            f"xrb0 dv0 rck0 vdd 0 {nodes['rck_buf']} rck_buf_open\nxdum0 rck0 vdd 0 rck_dummies\n")
+    return {"cells": {"rck_buf": extra}, "deck": deck, "output": output}
+
+
+# stage: (deck, input edge)
+STAGES = {
+    "cml_mux4": (tx_stage("cml_mux4", cut("Nop", "Non"), "xconv.oa"), "phase"),
+    "cml2cmos_slicer": (tx_stage("cml2cmos_slicer", driven("Nxap", "Nxan"), "xconv.xa"), "cml2cmos_oa"),
+    "cml2cmos_out": (tx_stage("cml2cmos_out", driven("Nop", "Non"), "cdq"), "cml2cmos_xa"),
+    "strobe_amp_in": (amp_stage("strobe_amp_in", cut("Npa3", "Nna3", "Npb2", "Nnb2"), "xamp.a1"), "rdqs"),
+    "strobe_amp_a2": (amp_stage("strobe_amp_a2", {**driven("Npa2", "Nna2"), **cut("Npout", "Nnout")}, "xamp.a2"), "strobe_amp_a1"),
+    "strobe_amp_a3": (amp_stage("strobe_amp_a3", driven("Npa3", "Nna3"), "xamp.a3"), "strobe_amp_a2"),
+    "strobe_amp_out": (amp_stage("strobe_amp_out", driven("Npout", "Nnout"), "sa"), "strobe_amp_a3"),
+    "dl_sel_in": (sel_stage("dl_sel_in", {}, "xsele.m4"), "tap"),
+    "dl_sel_out": (sel_stage("dl_sel_out", driven("Npo", "Nno"), "a"), "selector_m4"),
+    "dl_pi_in": (pi_stage("dl_pi_in", cut("Npou", "Nnou", "Npob", "Nnob"), "xpi.z"), "selector"),
+    "dl_pi_out": (pi_stage("dl_pi_out", driven("Npou", "Nnou"), "dlo"), "interpolator_z"),
+    "div2_in": (div_stage("div2_in", {}, cut("Np1", "Nn1"), "xdiv.sa_qb"), "interpolator"),
+    "div2_out": (div_stage("div2_out", driven("Nprck0", "Nnrck0"), cut("Np2", "Nn2"), "dv0"), "divider_sa_qb"),
+    "rck_buf_in": (buffer_stage("rck_buf_in", {}, "xrb0.mid"), "divider_rck0"),
+    "rck_buf_out": (buffer_stage("rck_buf_out", driven("Np2", "Nn2"), "rck0"), "buffer_mid"),
+}
+STAGE_INPUTS = {stage: edge for stage, (_, edge) in STAGES.items()}
+
+
+def stage_noise(env, folder):
+    """Input-referred noise of every stage of STAGES, and the slopes of their input edges."""
+    folder = Path(folder)
     vdd = env["vdd"]
-    copies, ports = opened_cells(env, ["dl_pi", "div2"])
-    head = copies + (ROOT / RCK_DUMMIES).read_text() + held_sources(vdd)
-    leaves = " ".join(["tap"] + ["0"] * 15)
-    interpolator = f"xpi a b 0 0 0 0 dlo dlob vdd 0 {ports['dl_pi']} dl_pi_open\n"
-    divider = (f"xdiv dlo dlob 0 dv0 dv90 dv180 dv270 vdd 0 {ports['div2']} div2_open\n"
-               + "".join(f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf\nxdum{phase} rck{phase} vdd 0 rck_dummies\n"
-                         for phase in (0, 90, 180, 270)))
-    selectors = ("rtap in tap 100\nxdec 0 0 0 0 0 esel0 esel1 esel2 esel3 vdd 0 dl_dec\n"
-                 f"xsele {leaves} esel0 esel1 esel2 esel3 a vdd 0 dl_sel\nxselo {leaves} 0 0 0 0 b vdd 0 dl_sel\n")
-    sweep = (0.0, vdd, 0.002)
-    return {"dl_sel": input_noise(env, folder, "dl_sel", head + selectors + interpolator, "a", sweep),
-            "dl_pi": input_noise(env, folder, "dl_pi", head + "ra in a 100\nrb in b 100\n" + interpolator + divider, "dlo", sweep),
-            "div2": input_noise(env, folder, "div2", head + "rck in dlo 100\neckb ckb_src 0 vdd in 1\nrckb ckb_src dlob 100\n"
-                                + divider, "rck0", sweep)}
+    noise = {}
+    for stage, (spec, _) in STAGES.items():
+        copies, nodes = opened_cells(env, spec["cells"])
+        body = copies + (ROOT / RCK_DUMMIES).read_text() + held_sources(vdd) + spec["deck"](nodes)
+        noise[stage] = input_noise(env, folder, stage, body, spec["output"], (0.0, vdd, 0.002))
+    return {"noise": noise, "slopes": strobe_slopes(env, folder)}
 
 
 def strobe_slopes(env, folder):
-    """Half the differential RDQS slope at the host pads, through the read channel into strobe_amp, and
-    from a ramp through three delay stages, the slopes of a tap, a selector output and the interpolator's
-    output, each with its next stage as load (div2 held in reset)."""
+    """Half the differential RDQS slope at the host pads, through the read channel into strobe_amp, with
+    the slopes inside strobe_amp, and from a clock through delay stages, selectors, the interpolator and
+    div2 (released from reset) into rck_buf, the slope at every stage input on the way to rck0."""
     vdd = env["vdd"]
     edges = [(0.2e-9, 1), (0.5e-9, 0)]
     body = pwl("rt", "rt_data", edges, vdd, DRAM_RAMP, ohms=1)
@@ -727,30 +794,28 @@ def strobe_slopes(env, folder):
              "xwtd 0 0 wt_d vdd dram_io\nxwcd 0 0 wc_d vdd dram_io\nxwth 0 0 wt_h vdd dram_io\nxwch 0 0 wc_h vdd dram_io\n"
              "rdqh dq_h 0 40\nrdqd dq_d 0 40\nrag1h ag1_h 0 40\nrag2h ag2_h 0 40\nrag1d ag1_d 0 40\nrag2d ag2_d 0 40\n"
              "xamp rt_h rc_h vdd sa sab vdd 0 strobe_amp\nxb1 sa s1 t1 vdd 0 dl_buf\n")
-    body += pwl("in", "in", [(0.3e-9, 1), (0.9e-9, 0)], vdd, 30e-12)
+    body += pwl("in", "in", [(0.4e-9, 1), (0.65e-9, 0), (0.9e-9, 1), (1.15e-9, 0)], vdd, 30e-12)
+    body += pwl("rst", "rst", [(0.25e-9, 0)], vdd, 20e-12, start=1)
     body += "xb2 in s2 t2 vdd 0 dl_buf\nxb3 s2 s3 t3 vdd 0 dl_buf\nxb4 s3 s4 t4 vdd 0 dl_buf\nxb5 s4 s5 t5 vdd 0 dl_buf\n"
     body += ("xdec 0 0 0 0 0 esel0 esel1 esel2 esel3 vdd 0 dl_dec\n"
              "xsele " + " ".join(["t3"] + ["0"] * 15) + " esel0 esel1 esel2 esel3 a vdd 0 dl_sel\n"
              "xselo " + " ".join(["t4"] + ["0"] * 15) + " 0 0 0 0 b vdd 0 dl_sel\n"
-             "xpi a b 0 0 0 0 dlo dlob vdd 0 dl_pi\nxdiv dlo dlob vdd dv0 dv90 dv180 dv270 vdd 0 div2\n"
-             + "".join(f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf\n" for phase in (0, 90, 180, 270)))
-    end = 1.5e-9
-    wave = simulate(env, folder, "strobe_slopes", body, end, ["v(rt_h)", "v(rc_h)", "v(t3)", "v(a)", "v(dlo)"])
+             "xpi a b 0 0 0 0 dlo dlob vdd 0 dl_pi\nxdiv dlo dlob rst dv0 dv90 dv180 dv270 vdd 0 div2\n"
+             + "".join(f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf\nxdum{phase} rck{phase} vdd 0 rck_dummies\n"
+                       for phase in (0, 90, 180, 270)))
+    end = 1.3e-9
+    nodes = {"strobe_amp_a1": "xamp.a1", "strobe_amp_a2": "xamp.a2", "strobe_amp_a3": "xamp.a3",
+             "tap": "t3", "selector_m4": "xsele.m4", "selector": "a", "interpolator_z": "xpi.z", "interpolator": "dlo",
+             "divider_sa_qb": "xdiv.sa_qb", "divider_rck0": "dv0", "buffer_mid": "xrb0.mid"}
+    saves = ["v(rt_h)", "v(rc_h)"] + [f"v({node})" for node in nodes.values()]
+    wave = simulate(env, folder, "strobe_slopes", body, end, saves, includes=[RCK_DUMMIES])
     time = wave["time"]
     half = (wave["v(rt_h)"] - wave["v(rc_h)"]) / 2
-    return {"rdqs": edge_slope(time, half, 0.0, 0.1e-9, end),
-            **{name: edge_slope(time, wave[f"v({node})"], vdd / 2, 0.2e-9, end) for name, node in
-               (("tap", "t3"), ("selector", "a"), ("interpolator", "dlo"))}}
-
-
-STAGE_INPUTS = {"cml_mux4": "phase", "strobe_amp": "rdqs", "dl_sel": "tap", "dl_pi": "selector", "div2": "interpolator"}
-
-
-def stage_noise(env, folder):
-    folder = Path(folder)
-    return {"noise": {"cml_mux4": tx_mux_noise(env, folder), "strobe_amp": strobe_amp_noise(env, folder),
-                      **strobe_tail_noise(env, folder)},
-            "slopes": strobe_slopes(env, folder)}
+    slopes = {"rdqs": edge_slope(time, half, 0.0, 0.1e-9, end)}
+    for name, node in nodes.items():
+        start = 0.1e-9 if name.startswith("strobe_amp") else 0.3e-9
+        slopes[name] = edge_slope(time, wave[f"v({node})"], vdd / 2, start, end)
+    return slopes
 
 
 def stage_jitter(noise, slopes):
@@ -813,7 +878,7 @@ def characterise(env, folder, threads=2):
     slicer = slicer_characterise(env, folder / "slicer", rck_edge, vref_levels[int(np.argmin(np.abs(np.array(vref_levels) - vdd / 2)))])
     spread = mismatch(results["tx_skew"]["sigma"])
     tx = results["tx"]
-    slopes = {**results["stages"]["slopes"], "phase": results["tx_skew"]["phase_slope"]}
+    slopes = {**results["stages"]["slopes"], **results["tx_skew"]["slopes"]}
     stages = stage_jitter(results["stages"]["noise"], slopes)
     values = {
         "vdd": vdd,
