@@ -63,7 +63,7 @@ hold either state.
 | vref_level_c, vref_settle | the slicer bench's code sweep and enable run of vref_dac |
 | slicer_offset_i_k | seeded draw (seed 0x5EED02) of sigma sqrt(2) x 20 mV / sqrt(12), the strongarm input pair's 12 fins: 8.2 mV |
 | tx_skew_i | seeded draw (seed 0x5EED01) of sigma tx_skew_sigma |
-| tx_skew_sigma, tx_mismatch_delay_r | sample sigma of the transmit delay over 8 mismatch runs: cml_bias, cml_mux4, cml2cmos and tx_driver flattened, every device with its own delvtrand (20 mV / sqrt(nfin), generator seeded with 0x5EED03 and run r), static 1010 streams, phases from 100 ohm sources with 25 ps edges and the lumped clock pins of the mux bench, the host pad into the interposer; each run's delay is the mean from the 8 UI boundaries to the host pad's 50 % crossings |
+| tx_skew_sigma, tx_mismatch_delay_r | sample sigma of the transmit delay over 8 mismatch runs of cml_bias, cml_mux4, cml2cmos and tx_driver, flattened so that every device has its own delvtrand (20 mV / sqrt(nfin), generator seeded with 0x5EED03 and run r). The streams are static (1010), the phases come from 100 ohm sources with 25 ps edges and carry the mux bench's lumped clock pins, and the host pad drives the interposer. A run's delay is the mean from 8 UI boundaries to the host pad's 50 % crossings |
 | rck_skew_i | rck_buf driving the 16 DQs' slicer clocks along a wire of 16 segments (below), rck's 50 % rise at DQ i less that at DQ 0 |
 
 ### Slicer clock wire
@@ -108,7 +108,7 @@ sigma_RJ is the root sum of squares of four terms:
 |---|---|
 | tx_rj | tx_driver held at its switching point by a .dc sweep, input-referred noise from .noise over 1 MHz to 20 GHz, divided by the slope of its input edge (cml2cmos's output in the transmitter run) |
 | strobe_rj | one delay-line stage in the same way, its input slope from a ramp through two stages, times the square root of 25 stages (the longest path) |
-| other_rj | root sum of squares of five stage terms, each the stage's input-referred noise at its switching point over the slope of its input edge (below) |
+| other_rj | root sum of squares of the stage terms of the CML mux, cml2cmos, strobe_amp, the selector, interpolator, div2 and rck_buf, each the stage's input-referred noise at its switching point over the slope of its input edge (below) |
 | supply_rj | 0.3 ps, assumed: the specification gives no supply noise, so this term is not from a block run |
 
 The band's upper end is about 0.35 over the fastest 20-80 % edge.
@@ -117,22 +117,31 @@ cml2cmos, strobe_amp, dl_pi and div2 hold their nodes with weak cross-coupled pa
 switching point. For the .noise runs alone, each is copied into the deck with the gates of its keepers
 taken to held nodes. The pairs of cml2cmos, strobe_amp and dl_pi are held at mid-supply, where their
 two nodes cross together. div2's are held at the levels they have before rck0 rises. The keepers
-still load their nodes and add their channel noise, but their loop is open. The stage terms are:
+still load their nodes and add their channel noise, but their loop is open.
 
-| stage | deck | input edge |
-|---|---|---|
-| cml_mux4 and cml2cmos | ck90 swept and ck270 its complement, ck0 high, ck180 low, branch 0 sending 1 and branch 1 sending 0, cml2cmos into tx_driver | ck90 in the transmit mismatch runs |
-| strobe_amp | RDQS true swept from 40 ohm and its complement, into the first delay stage | half the differential RDQS slope at the host pads, from the read channel |
-| dl_sel | both selectors at code 0 from one tap, into the interpolator | a tap loaded by a selector leaf, from a ramp through the delay stages |
-| dl_pi | both inputs from the swept source, into div2 | the selector output in the same ramp run |
-| div2 and rck_buf | ck swept and ckb its complement, flop A to rck0 with rck_buf and the lumped slicer clocks | the interpolator output in the same ramp run, div2 in reset |
+other_rj is taken stage by stage. Each inverting stage, with any transmission gate ahead of it, is
+driven at its own input by the swept source and loaded by its next stage, and the gates after that
+load are held, so that the .dc sweep sees the gain of one stage. Its input-referred noise is divided
+by the slope of its own input edge. The slopes come from the transmit mismatch runs (ck90, and oa and
+xa inside cml2cmos) and from one transient of the receive path: RDQS through the read channel into
+strobe_amp, and a clock through delay stages, both selectors at code 0, the interpolator, div2
+(released from reset) and rck_buf into the lumped slicer clocks.
 
-Each stage is referred to its own input. A .noise run at tt through the selector and the interpolator
-in series gave 41 mV at the tap, against 2.9 mV and 1.7 mV for the two alone, because above the chain's
-bandwidth the rolled-off gain inflates the input-referred noise. The terms of cells with several
-inner stages (strobe_amp, dl_sel, cml2cmos behind the mux) are therefore estimates of the same kind.
-The serializer has no term, because ser16to4's flops settle each mux input 2 UI before its window and
-the phases time every edge. The margin is an estimate with this jitter, of which supply_rj is assumed.
+| block | stages (input, output) |
+|---|---|
+| cml_mux4 and cml2cmos | ck90 to oa (ck270 its complement, ck0 high, ck180 low, branch 0 sending 1 and branch 1 sending 0), oa to xa, xa to out |
+| strobe_amp | RDQS true (40 ohm, its complement on the other input) to a1, a1 to a2, a2 to a3, a3 to out |
+| dl_sel | tap to m4 (the restoring inverter between the gate levels), m4 to out |
+| dl_pi | both inputs to z, z to out |
+| div2 and rck_buf | ck to sa_qb (ckb its complement), sa_qb to rck0's output, rck_buf's two inverters |
+
+One .noise run through several stages in series fails. Above the chain's bandwidth the rolled-off
+gain inflates the input-referred noise (41 mV at the tap through the selector and the interpolator at
+tt, against 2.9 mV and 1.7 mV for the two alone), and the .dc sweep through the selector,
+interpolator, div2 and rck_buf did not converge. tx_rj and strobe_rj are still taken over whole cells
+(tx_driver and dl_buf). The serializer has no term, because ser16to4's flops settle each mux input
+2 UI before its window and the phases time every edge. The margin is an estimate with this jitter,
+of which supply_rj is assumed.
 
 The terms at two corners, from `signoff sim signoff/hue_strobe.toml model --corner C -j 1` on this
 revision (block decks on the schematic, margin from the model):
@@ -141,11 +150,18 @@ revision (block decks on the schematic, margin from the model):
 |---|---|---|
 | tx_skew_sigma, 8 runs, ps | 0.83 | 1.02 |
 | rck_skew_15 (DQ 15 against DQ 0), ps | 22.0 | 28.4 |
-| cml_mux4 and cml2cmos / strobe_amp / dl_sel / dl_pi / div2 and rck_buf, ps | 0.038 / 0.108 / 0.111 / 0.074 / 0.032 | 0.080 / 0.323 / 0.371 / 0.251 / 0.089 |
-| other_rj, ps | 0.179 | 0.565 |
-| sigma_rj, ps | 0.353 | 0.651 |
+| cml_mux4 and cml2cmos, ps | 0.061 | 0.121 |
+| strobe_amp, ps | 0.092 | 0.150 |
+| dl_sel, ps | 0.111 | 0.294 |
+| dl_pi, ps | 0.079 | 0.208 |
+| div2 and rck_buf, ps | 0.057 | 0.126 |
+| other_rj, ps | 0.185 | 0.428 |
+| sigma_rj, ps | 0.356 | 0.536 |
 | deterministic left / right, ps | 49.00 / 50.75 | 44.00 / 47.75 |
-| margin_ui | 0.744 | 0.631 |
+| margin_ui | 0.744 | 0.644 |
+
+Each block's figure is the root sum of squares of its stages. The stage figures are written to
+`params.txt` as STAGE_rj with STAGE_input_noise and the input edge's EDGE_slope.
 
 ## Idle test
 
