@@ -82,9 +82,8 @@ assume the following, because there is no floorplan yet:
 
 The skew scales with the wire's resistance. With the deck run alone at tt and only the width changed,
 DQ 15's rck rises 78.6 ps after DQ 0's at M7's minimum width, 41.0 ps at twice it and 22.0 ps at four
-times. Note that the wire's
-capacitance is the specification's estimate (1.5 fF a DQ) and not the kit's per-length figure, which
-would give about 2.9 fF for 20 um of minimum-width M7.
+times. Note that the wire's capacitance is the specification's estimate (1.5 fF a DQ) and not the
+kit's per-length figure, which would give about 2.9 fF for 20 um of minimum-width M7.
 
 The other decks still lump the wire. The strobe path's characterisation deck, the dline and slicer
 benches and the lane's read deck load each rck with rck_buf and the other 15 slicers' clocked devices
