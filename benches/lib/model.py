@@ -720,7 +720,9 @@ def sel_stage(name, extra, output):
         return ("rtap in tap 100\n" if name == "dl_sel_in" else "rtap tap 0 100\n") + (
             "xdec 0 0 0 0 0 esel0 esel1 esel2 esel3 vdd 0 dl_dec\n"
             f"xsele {leaves} esel0 esel1 esel2 esel3 a vdd 0 {nodes['dl_sel']} dl_sel_open\n"
-            f"rb b 0 100\nxpi a b 0 0 0 0 dlo dlob vdd 0 {nodes['dl_pi']} dl_pi_open\n")
+            f"rb b 0 100\nxpi a b 0 0 0 0 dlo dlob vdd 0 {nodes['dl_pi']} dl_pi_open\n"
+            # the unselected gate branches float at DC: 1 Gohm to ground lets the operating point converge at ff
+            ".option rshunt=1e9\n")
     return {"cells": {"dl_sel": extra, "dl_pi": cut(*PI_INPUTS)}, "deck": deck, "output": output}
 
 
@@ -802,7 +804,10 @@ def strobe_slopes(env, folder):
              "xselo " + " ".join(["t4"] + ["0"] * 15) + " 0 0 0 0 b vdd 0 dl_sel\n"
              "xpi a b 0 0 0 0 dlo dlob vdd 0 dl_pi\nxdiv dlo dlob rst dv0 dv90 dv180 dv270 vdd 0 div2\n"
              + "".join(f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf\nxdum{phase} rck{phase} vdd 0 rck_dummies\n"
-                       for phase in (0, 90, 180, 270)))
+                       for phase in (0, 90, 180, 270))
+             # the selectors' unselected gate branches float at DC: 1 Gohm to ground lets the operating
+             # point converge at ff
+             + ".option rshunt=1e9\n")
     end = 1.3e-9
     nodes = {"strobe_amp_a1": "xamp.a1", "strobe_amp_a2": "xamp.a2", "strobe_amp_a3": "xamp.a3",
              "tap": "t3", "selector_m4": "xsele.m4", "selector": "a", "interpolator_z": "xpi.z", "interpolator": "dlo",
