@@ -142,22 +142,22 @@ interpolator, div2 and rck_buf did not converge. tx_rj and strobe_rj are still t
 2 UI before its window and the phases time every edge. The margin is an estimate with this jitter,
 of which supply_rj is assumed.
 
-The terms at two corners, from `signoff sim signoff/hue_strobe.toml model --corner C -j 1` on this
+The terms at three corners, from `signoff sim signoff/hue_strobe.toml model --corner C -j 1` on this
 revision (block decks on the schematic, margin from the model):
 
-| figure | tt | ss |
-|---|---|---|
-| tx_skew_sigma, 8 runs, ps | 0.83 | 1.02 |
-| rck_skew_15 (DQ 15 against DQ 0), ps | 22.0 | 28.4 |
-| cml_mux4 and cml2cmos, ps | 0.061 | 0.121 |
-| strobe_amp, ps | 0.092 | 0.150 |
-| dl_sel, ps | 0.111 | 0.294 |
-| dl_pi, ps | 0.079 | 0.208 |
-| div2 and rck_buf, ps | 0.057 | 0.126 |
-| other_rj, ps | 0.185 | 0.428 |
-| sigma_rj, ps | 0.356 | 0.536 |
-| deterministic left / right, ps | 49.00 / 50.75 | 44.00 / 47.75 |
-| margin_ui | 0.744 | 0.644 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tx_skew_sigma, 8 runs, ps | 0.83 | 1.02 | 0.61 |
+| rck_skew_15 (DQ 15 against DQ 0), ps | 22.0 | 28.4 | 17.3 |
+| cml_mux4 and cml2cmos, ps | 0.061 | 0.121 | 0.037 |
+| strobe_amp, ps | 0.092 | 0.150 | 0.066 |
+| dl_sel, ps | 0.111 | 0.294 | 0.058 |
+| dl_pi, ps | 0.079 | 0.208 | 0.038 |
+| div2 and rck_buf, ps | 0.058 | 0.127 | 0.031 |
+| other_rj, ps | 0.185 | 0.428 | 0.107 |
+| sigma_rj, ps | 0.356 | 0.536 | 0.320 |
+| deterministic left / right, ps | 49.00 / 50.75 | 44.00 / 47.75 | 52.50 / 52.00 |
+| margin_ui | 0.744 | 0.644 | 0.796 |
 
 Each block's figure is the root sum of squares of its stages. The stage figures are written to
 `params.txt` as STAGE_rj with STAGE_input_noise and the input edge's EDGE_slope.
