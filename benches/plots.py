@@ -162,7 +162,7 @@ def kwire2(out):
                   [value for value in values if value is not None], height=height, color=colours[corner], label=corner)
         for place, value in zip(places, values):
             if value is None:
-                axes.text(0, place, " not run", fontsize=5, va="center", color=colours[corner])
+                axes.text(0, place, " no figure", fontsize=5, va="center", color=colours[corner])
     axes.set_yticks(range(len(MARGINS)))
     axes.set_yticklabels([f"{bench}.{name}" for bench, name in MARGINS], fontsize=7)
     axes.invert_yaxis()

@@ -107,7 +107,8 @@ def same_deck(ours, theirs):
 
 def run_code(env, code, codes, aperture, build):
     work = build / f"code_{code:03d}"
-    (work / "read").mkdir(parents=True, exist_ok=True)
+    for part in ("read", "logic"):
+        (work / part).mkdir(parents=True, exist_ok=True)
     plan, chosen, text = deck(dict(env, dir=work), code, codes)
     (work / "read" / "deck.sp").write_text(text)
     started = clock.monotonic()

@@ -54,3 +54,13 @@ def test_every_bench_at_every_corner_once():
     assert ("lane", "ss") in planned and ("mux", "tt") in planned
     assert [corner for bench, corner in planned if bench in ("logic", "channel")] == ["tt", "tt"]
     assert planned[0][0] == "lane"
+
+
+def test_bench_failure_found(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("tx_delay_ps = 165.1\nbench failed: strobe path run, code 0: rck0 rose 3 times for 4 strobe edges\ncpu_s = 231.9\n")
+    assert kwire2.bench_failure(log, "", "lane").startswith("bench failed: strobe path run")
+    log.write_text("tx_delay_ps = 165.1\ncpu_s = 231.9\n")
+    assert kwire2.bench_failure(log, "lane ss kwire=2.0: the command of bench lane exited with 1: cpu_s = 1", "lane") == \
+        "the command of bench lane exited with 1"
+    assert kwire2.bench_failure(log, "row prbs_write, met on the schematic: 0 bits (at most 0) at ss", "lane") is None
