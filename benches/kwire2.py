@@ -261,7 +261,7 @@ def markdown(results, made, kwire1, kwire1_command, kwire1_commit):
     lines += ["## Misses at kwire = 2", ""]
     lines += [f"- {text}" for text in misses] or ["No row is missed at a corner where the row is set."]
     if unmeasured:
-        lines += ["", "Runs that gave no figures, so that their rows are not measured at kwire = 2:", ""]
+        lines += ["", "Runs that failed, so that their rows are not measured at kwire = 2:", ""]
         lines += [f"- {text}" for text in unmeasured]
     if outside:
         lines += ["", "Missed only at corners where the row is not set (shown for the record):", ""]
@@ -292,7 +292,7 @@ def markdown(results, made, kwire1, kwire1_command, kwire1_commit):
             if entry is None:
                 continue
             if entry["failure"]:
-                lines.append(f"| (all) | {corner} | | | | | bench gave no figures: {entry['failure']} |")
+                lines.append(f"| (all) | {corner} | | | | | failed: {entry['failure']} |")
             if entry["old_failure"] and entry["new"]:
                 lines.append(f"| (all) | {corner} | not in the kwire = 1 run | | | | |")
             for name in dict.fromkeys([*entry["old"], *entry["new"]]):
@@ -303,12 +303,17 @@ def markdown(results, made, kwire1, kwire1_command, kwire1_commit):
     return "\n".join(lines)
 
 
+def limit_text(spec):
+    bars = [f"at {word} {spec[key]:g}" for word, key in (("least", "min"), ("most", "max")) if key in spec]
+    return ", ".join(bars) + (f" {spec['unit']}" if spec.get("unit") else "")
+
+
 def verdicts(found, rows):
     limits, words = [], []
     for spec in found:
-        status, limit, _ = rows.get(spec["name"], ("no verdict printed", "", ""))
+        status = rows.get(spec["name"], ("no verdict printed",))[0]
         held = ", ".join(spec.get("corners", [])) or "every corner"
-        limits.append(f"{limit or 'none'} ({spec['name']}, set at {held}{', stretch' if spec.get('stretch') else ''})")
+        limits.append(f"{limit_text(spec)} ({spec['name']}, set at {held}{', stretch' if spec.get('stretch') else ''})")
         words.append(status)
     return "; ".join(limits), "; ".join(words)
 

@@ -4,6 +4,7 @@ import concurrent.futures
 import csv
 import datetime
 import math
+import os
 import re
 import resource
 import subprocess
@@ -272,6 +273,12 @@ def main():
     theirs = source["folder"] / "read" / "deck.sp"
     if not theirs.exists() or not same_deck(deck(env, trained, codes)[2], theirs.read_text()):
         sys.exit(f"read_window: the read deck built here at code {trained} differs from {theirs}")
+
+    # ngspice loads the kit's device models through the start-up file that signoff wrote for the run
+    startup = args.run / "spice"
+    if not (startup / ".spiceinit").exists() or "osdi" not in (startup / ".spiceinit").read_text():
+        sys.exit(f"read_window: no ngspice start-up file with the device models in {startup}")
+    os.environ["SPICE_USERINIT_DIR"] = str(startup.resolve())
 
     args.build.mkdir(parents=True, exist_ok=True)
     stamp = lambda: datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")  # noqa: E731
