@@ -146,7 +146,7 @@ def change(old, new):
 
 
 def number(value):
-    return "" if value is None else f"{value:.4g}"
+    return "" if value is None else f"{value:.6g}"
 
 
 def record(build, kwire1, kwire1_command, kwire1_commit, document, table):

@@ -136,10 +136,10 @@ Missed only at corners where the row is not set (shown for the record):
 |---|---|---|---|---|---|---|
 | (all) | tt | not in the kwire = 1 run | | | | |
 | ui_spread_nominal_ps | tt |  | 0.06285 |  |  |  |
-| ui0_ps | tt |  | 125 |  |  |  |
-| ui1_ps | tt |  | 125 |  |  |  |
-| ui2_ps | tt |  | 125 |  |  |  |
-| ui3_ps | tt |  | 125 |  |  |  |
+| ui0_ps | tt |  | 124.987 |  |  |  |
+| ui1_ps | tt |  | 124.982 |  |  |  |
+| ui2_ps | tt |  | 125.045 |  |  |  |
+| ui3_ps | tt |  | 124.985 |  |  |  |
 | delay_ps | tt |  | 20.17 |  |  |  |
 | cml2cmos_duty_err_ps | tt |  | 0.7334 |  |  |  |
 | tail_ua | tt |  | 461.4 |  |  |  |
@@ -158,10 +158,10 @@ Missed only at corners where the row is not set (shown for the record):
 | swing_dc_mv | tt |  | 409.1 |  |  |  |
 | cpu_s | tt |  | 50.8 |  |  |  |
 | ui_spread_nominal_ps | ss | 0.05556 | 0.05873 | +0.00317 |  |  |
-| ui0_ps | ss | 125 | 125 | -0.0034 |  |  |
-| ui1_ps | ss | 125 | 125 | +0.0002 |  |  |
-| ui2_ps | ss | 125 | 125 | +0.0034 |  |  |
-| ui3_ps | ss | 125 | 125 | -0.0001 |  |  |
+| ui0_ps | ss | 124.999 | 124.996 | -0.0034 |  |  |
+| ui1_ps | ss | 124.981 | 124.981 | +0.0002 |  |  |
+| ui2_ps | ss | 125.036 | 125.04 | +0.0034 |  |  |
+| ui3_ps | ss | 124.983 | 124.983 | -0.0001 |  |  |
 | delay_ps | ss | 23.18 | 24.4 | +1.22 |  |  |
 | cml2cmos_duty_err_ps | ss | 0.6449 | 0.9274 | +0.2825 |  |  |
 | tail_ua | ss | 358.4 | 358.8 | +0.4 |  |  |
@@ -184,10 +184,10 @@ Missed only at corners where the row is not set (shown for the record):
 | cpu_s | ss | 349.7 | 338.6 | -11.1 |  |  |
 | (all) | ff | not in the kwire = 1 run | | | | |
 | ui_spread_nominal_ps | ff |  | 0.06297 |  |  |  |
-| ui0_ps | ff |  | 125 |  |  |  |
-| ui1_ps | ff |  | 125 |  |  |  |
-| ui2_ps | ff |  | 125 |  |  |  |
-| ui3_ps | ff |  | 125 |  |  |  |
+| ui0_ps | ff |  | 124.984 |  |  |  |
+| ui1_ps | ff |  | 124.987 |  |  |  |
+| ui2_ps | ff |  | 125.046 |  |  |  |
+| ui3_ps | ff |  | 124.984 |  |  |  |
 | delay_ps | ff |  | 16.98 |  |  |  |
 | cml2cmos_duty_err_ps | ff |  | 0.4837 |  |  |  |
 | tail_ua | ff |  | 622.6 |  |  |  |
@@ -225,7 +225,7 @@ Missed only at corners where the row is not set (shown for the record):
 | duty_err_ps | tt | 0.5917 | 0.6999 | +0.1082 |  |  |
 | park_ps | tt | 256.1 | 303 | +46.9 |  |  |
 | tap_ps | tt | 13.45 | 17.11 | +3.66 |  |  |
-| cpu_s | tt | 1285 | 1460 | +174.8 |  |  |
+| cpu_s | tt | 1284.9 | 1459.7 | +174.8 |  |  |
 | (all) | ss | | | | | failed: bench failed: calibrate: rck rise count wrong at code 0 |
 | max_step_ps | ss | 3.087 |  |  | at most 4 ps (dline_step, set at every corner) | not measured |
 | min_step_ps | ss | 1.15 |  |  | at least 0 ps (dline_monotonic, set at every corner) | not measured |
@@ -242,7 +242,7 @@ Missed only at corners where the row is not set (shown for the record):
 | duty_err_ps | ss | 1.024 |  |  |  |  |
 | park_ps | ss | 329.3 |  |  |  |  |
 | tap_ps | ss | 19.33 |  |  |  |  |
-| cpu_s | ss | 1304 | 26.7 | -1277 |  |  |
+| cpu_s | ss | 1303.6 | 26.7 | -1277 |  |  |
 | max_step_ps | ff | 1.574 | 1.896 | +0.322 | at most 4 ps (dline_step, set at every corner) | met on the schematic |
 | min_step_ps | ff | 0.6038 | 0.9536 | +0.3498 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
 | range_ps | ff | 237.4 | 286.7 | +49.3 | at least 140 ps (dline_range, set at every corner) | met on the schematic |
@@ -258,7 +258,7 @@ Missed only at corners where the row is not set (shown for the record):
 | duty_err_ps | ff | 0.3106 | 0.3842 | +0.0736 |  |  |
 | park_ps | ff | 210.4 | 237.4 | +27 |  |  |
 | tap_ps | ff | 9.934 | 12 | +2.066 |  |  |
-| cpu_s | ff | 1304 | 1427 | +122.4 |  |  |
+| cpu_s | ff | 1304.5 | 1426.9 | +122.4 |  |  |
 
 ### slicer
 
@@ -420,7 +420,7 @@ Missed only at corners where the row is not set (shown for the record):
 | rd_eye_model_ui | tt | 0.98 | 0.98 | +0 |  |  |
 | rd_eye_err_pct | tt | 0.2037 | 0.2037 | +0 | at most 20 % (model_eye_read, set at every corner) | met on the schematic |
 | center_err_ps | tt | -0.2965 | -2.305 | -2.009 |  |  |
-| cpu_s | tt | 2012 | 1948 | -63.9 |  |  |
+| cpu_s | tt | 2012.1 | 1948.2 | -63.9 |  |  |
 | (all) | ss | | | | | failed: bench failed: strobe path run, code 0: rck0 rose 3 times for 4 strobe edges |
 | tx_delay_ps | ss | 165.1 |  |  |  |  |
 | wr_aggressor_offset_ps | ss | -37.59 |  |  |  |  |
@@ -465,7 +465,7 @@ Missed only at corners where the row is not set (shown for the record):
 | rd_eye_model_ui | ss | 0.98 |  |  |  |  |
 | rd_eye_err_pct | ss | 0.2037 |  |  | at most 20 % (model_eye_read, set at every corner) | not measured |
 | center_err_ps | ss | -1.426 |  |  |  |  |
-| cpu_s | ss | 1760 | 231.9 | -1528 |  |  |
+| cpu_s | ss | 1760.2 | 231.9 | -1528 |  |  |
 | (all) | ff | | | | | failed: bench failed: ngspice failed on build/kwire2/lane_ff/spec/lane/ff_kwire_2.0/model/channel/write_channel.sp: see build/kwire2/lane_ff/spec/lane/ff_kwire_2.0/model/channel/write_channel.log |
 | tx_delay_ps | ff | 90.36 |  |  |  |  |
 | wr_aggressor_offset_ps | ff | -39.35 |  |  |  |  |
@@ -510,7 +510,7 @@ Missed only at corners where the row is not set (shown for the record):
 | rd_eye_model_ui | ff | 0.98 |  |  |  |  |
 | rd_eye_err_pct | ff | 0.2037 |  |  | at most 20 % (model_eye_read, set at every corner) | not measured |
 | center_err_ps | ff | 0.9493 |  |  |  |  |
-| cpu_s | ff | 2158 | 280.5 | -1877 |  |  |
+| cpu_s | ff | 2157.8 | 280.5 | -1877 |  |  |
 
 ### model
 
@@ -574,7 +574,7 @@ Missed only at corners where the row is not set (shown for the record):
 
 | figure | corner | kwire = 1 | kwire = 2 | change | limit | verdict at kwire = 2 |
 |---|---|---|---|---|---|---|
-| il_4ghz_db | tt | 2 | 2 | +0 | at least 1.9, at most 2.1 dB (channel_loss, set at tt) | met |
+| il_4ghz_db | tt | 1.9997 | 1.9997 | +0 | at least 1.9, at most 2.1 dB (channel_loss, set at tt) | met |
 | pulse_rms_err_pct | tt | 0.109 | 0.109 | +0 | at most 1 % (channel_pulse, set at tt) | met |
 | pulse_peak_err_pct | tt | 0.427 | 0.427 | +0 |  |  |
 | fext_pct | tt | 1.71 | 1.71 | +0 |  |  |
