@@ -2,8 +2,9 @@
 # Doubled wire loads
 
 No analog block of the slice is drawn, so every wire load doubled (kwire = 2) stands in for layout. Every
-bench of the sign-off configuration was run on the schematic at tt, ss and ff with kwire = 2, one signoff
-run folder each, and each figure is set beside the same figure from a sign-off run at kwire = 1. The row
+bench of the sign-off configuration was run on the schematic at tt, ss and ff with kwire = 2 (the two
+benches with no corner once, at tt), one signoff run folder each, and each figure is set beside the same
+figure from a sign-off run at kwire = 1. A bench that failed is named with its own failure line. The row
 columns give signoff's own verdict at kwire = 2 for every row on the figure, at the corner of the line,
 also where the row itself is set at other corners (its corners are named). The model figures come from the
 model fed by the block runs of the same bench at kwire = 2. These runs are a record and gate nothing.
