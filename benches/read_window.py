@@ -111,10 +111,19 @@ def run_code(env, code, codes, aperture, build):
     for part in ("read", "logic"):
         (work / part).mkdir(parents=True, exist_ok=True)
     plan, chosen, text = deck(dict(env, dir=work), code, codes)
-    (work / "read" / "deck.sp").write_text(text)
     started = clock.monotonic()
+    # a finished run of the same deck is measured again rather than simulated again
+    kept = work / "read" / "deck.sp"
+    again = kept.exists() and kept.read_text() == text and (work / "read" / "lane.raw").exists()
     try:
-        run(work / "read" / "deck.sp", work / "read" / "run.log")
+        if again:
+            try:
+                lane.finished(work / "read" / "lane.raw", plan.end)
+            except BenchError:
+                again = False
+        if not again:
+            kept.write_text(text)
+            run(kept, work / "read" / "run.log")
         result = lane.measure_read(dict(env, dir=work), work, work / "logic", plan, chosen, aperture)
     except (BenchError, OSError, ValueError) as error:
         return {"code": code, "failure": str(error), "wall_s": clock.monotonic() - started}
@@ -145,7 +154,8 @@ def next_codes(trained, results, delay, slack):
             if not candidates:
                 candidates = [outer - side, inner + side * max(1, abs(outer - inner) // 2)]
         wanted.append([code for code in candidates if code not in results and code != inner])
-    order = [side[0] for side in wanted if side] + [code for side in wanted for code in side[1:]]
+    order = [side[0] for side in wanted if side] + [trained] * (trained not in results)
+    order += [code for side in wanted for code in side[1:]]
     return list(dict.fromkeys(order))
 
 
@@ -154,8 +164,6 @@ def search(env, trained, codes, aperture, delay, slack, build, jobs):
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         while len(results) < MAX_DECKS:
             batch = next_codes(trained, results, delay, slack)
-            if trained not in results:
-                batch.append(trained)
             if not batch:
                 break
             batch = batch[:min(jobs, MAX_DECKS - len(results))]

@@ -29,8 +29,8 @@ def test_window_known_answer():
 def test_next_codes_from_slack_then_bracket():
     slack = {"left": 21.0, "right": 9.0}
     # left edge: 21 ps is between 10 and 11 codes; right: 9 ps between 4 and 5 codes
-    assert read_window.next_codes(100, {}, DELAY, slack) == [90, 104, 89, 105]
-    results = {90: {"errors": 0, "left": 1.0, "right": 40.0}, 89: {"errors": 5}, 105: {"errors": 0, "left": 20.0, "right": -1.0}}
+    assert read_window.next_codes(100, {}, DELAY, slack) == [90, 104, 100, 89, 105]
+    results = {100: {"errors": 0, "left": 21.0, "right": 9.0}, 90: {"errors": 0, "left": 1.0, "right": 40.0}, 89: {"errors": 5}, 105: {"errors": 0, "left": 20.0, "right": -1.0}}
     assert read_window.next_codes(100, results, DELAY, slack) == [106]
     results[106] = {"errors": 3}
     assert read_window.next_codes(100, results, DELAY, slack) == []
@@ -38,13 +38,13 @@ def test_next_codes_from_slack_then_bracket():
 
 def test_next_codes_steps_out_when_the_prediction_fails():
     slack = {"left": 21.0, "right": 9.0}
-    results = {90: {"errors": 2}, 89: {"errors": 5}, 104: {"errors": 0, "left": 20.0, "right": 3.5}, 105: {"errors": 0, "left": 20.0, "right": 1.0}}
+    results = {100: {"errors": 0, "left": 21.0, "right": 9.0}, 90: {"errors": 2}, 89: {"errors": 5}, 104: {"errors": 0, "left": 20.0, "right": 3.5}, 105: {"errors": 0, "left": 20.0, "right": 1.0}}
     # left failed early: next to the failure and halfway in; right passed at its predicted first failure: one out
     assert read_window.next_codes(100, results, DELAY, slack) == [91, 106, 95]
 
 
 def test_edges():
-    results = {100: {"errors": 0}, 91: {"errors": 0}, 90: {"errors": 4}, 105: {"errors": 0}, 106: {"errors": 1}}
+    results = {100: {"errors": 0, "left": 21.0, "right": 9.0}, 91: {"errors": 0}, 90: {"errors": 4}, 105: {"errors": 0}, 106: {"errors": 1}}
     assert read_window.edges(100, results, DELAY) == {"left": (91, 90), "right": (105, 106)}
 
 
