@@ -106,7 +106,7 @@ def same_deck(ours, theirs):
     return plain(ours) == plain(theirs)
 
 
-def run_code(env, code, codes, aperture, build):
+def run_code(env, code, codes, aperture, build, simulate=True):
     work = build / f"code_{code:03d}"
     for part in ("read", "logic"):
         (work / part).mkdir(parents=True, exist_ok=True)
@@ -121,6 +121,8 @@ def run_code(env, code, codes, aperture, build):
                 lane.finished(work / "read" / "lane.raw", plan.end)
             except BenchError:
                 again = False
+        if not again and not simulate:
+            return {"code": code, "failure": "no finished run of this deck is kept"}
         if not again:
             kept.write_text(text)
             run(kept, work / "read" / "run.log")
@@ -162,6 +164,11 @@ def next_codes(trained, results, delay, slack):
 def search(env, trained, codes, aperture, delay, slack, build, jobs):
     results = {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        kept = sorted(int(path.parent.parent.name.split("_")[1]) for path in build.glob("code_*/read/lane.raw"))
+        for result in pool.map(lambda code: run_code(env, code, codes, aperture, build, simulate=False), kept):
+            if "failure" not in result:
+                results[result["code"]] = result
+                print(f"code {result['code']}, kept run: {result['errors']} errors in {result['bits']} bits", flush=True)
         while len(results) < MAX_DECKS:
             batch = next_codes(trained, results, delay, slack)
             if not batch:
