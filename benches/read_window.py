@@ -130,7 +130,8 @@ def run_code(env, code, codes, aperture, build, simulate=True):
     except (BenchError, OSError, ValueError) as error:
         return {"code": code, "failure": str(error), "wall_s": clock.monotonic() - started}
     return {"code": code, "errors": result["errors"], "bits": result["bits"], "left": result["left"] * 1e12,
-            "right": result["right"] * 1e12, "eye": result["eye"] / lane.UI, "wall_s": clock.monotonic() - started}
+            "right": result["right"] * 1e12, "eye": result["eye"] / lane.UI, "wall_s": clock.monotonic() - started,
+            "simulated": not again, "finished": (work / "read" / "lane.raw").stat().st_mtime}
 
 
 def next_codes(trained, results, delay, slack):
@@ -196,20 +197,23 @@ def edges(trained, results, delay):
     return found
 
 
-def write_results(path, csv_path, source, command, results, delay, wall):
+def write_results(path, csv_path, source, command, results, delay):
     figures, model = source["figures"], source["model"]
     trained = int(figures["dly_code"])
     sigma = model["sigma_rj"] * 1e12
     budget_left, budget_right = model["left_deterministic"] * 1e12, model["right_deterministic"] * 1e12
     lane_left, lane_right = figures["rd_slack_left_ps_model"], figures["rd_slack_right_ps_model"]
     bits = max([result["bits"] for result in results.values() if "bits" in result], default=0)
+    times = sorted(result["finished"] for result in results.values() if "finished" in result)
+    finished = " to ".join(datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+                           for stamp in dict.fromkeys([times[0], times[-1]])) if times else "none"
     commit = subprocess.run(["git", "log", "-1", "--format=%h"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "benches", "cells", "channel", "rtl", "tb"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     lines = [
         "# written by make read-window: benches/read_window.py, lane read decks on transistors (schematic) at ss, beside the model",
         f"# command: {command}",
-        f"# commit {commit}{' with uncommitted changes' if dirty else ''}, decks run {wall[0]} to {wall[1]}",
+        f"# commit {commit}{' with uncommitted changes' if dirty else ''}, decks finished {finished}",
         f"# trained codes, model figures, ss header and netlist: the lane bench at ss in {source['folder']}",
         "# delay per code: the delay-line bench's rck0 table at ss of the same run; offset = delay(code) - delay(trained code)",
         "# the decks are lane.py's read deck with the delay code replaced, run by ngspice outside signoff, one burst of 256 bits each",
@@ -235,7 +239,9 @@ def write_results(path, csv_path, source, command, results, delay, wall):
         inside = delay[found["right"][0]] - delay[found["left"][0]]
         outside = delay[found["right"][1]] - delay[found["left"][1]]
         lines += [f"window_pass_ps = {inside:.2f}", f"window_fail_ps = {outside:.2f}"]
-    lines += [f"decks = {len(results)}", f"bits_per_deck = {bits}", f"cpu_s = {cpu():.1f}"]
+    simulated = sum(bool(result.get("simulated")) for result in results.values())
+    lines += [f"decks = {len(results)}", f"bits_per_deck = {bits}", f"decks_simulated_by_this_command = {simulated}",
+              f"cpu_s = {cpu():.1f}"]
     lines += [f"named_run_rd_errors = {int(figures['rd_errors'])}", f"named_run_slack_left_ps = {figures['rd_slack_left_ps']:.2f}",
               f"named_run_slack_right_ps = {figures['rd_slack_right_ps']:.2f}"]
 
@@ -296,15 +302,13 @@ def main():
     os.environ["SPICE_USERINIT_DIR"] = str(startup.resolve())
 
     args.build.mkdir(parents=True, exist_ok=True)
-    stamp = lambda: datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")  # noqa: E731
-    started = stamp()
     slack = {"left": figures["rd_slack_left_ps"], "right": figures["rd_slack_right_ps"]}
     try:
         results = search(env, trained, codes, float(params["slicer_aperture"]), source["delay"], slack, args.build, args.jobs)
     except WindowError as error:
         sys.exit(f"read_window: {error}")
     command = "python3 benches/read_window.py " + " ".join(sys.argv[1:])
-    complete = write_results(args.results, args.bathtub, source, command.strip(), results, source["delay"], (started, stamp()))
+    complete = write_results(args.results, args.bathtub, source, command.strip(), results, source["delay"])
     print(args.results.read_text(), end="")
     failed = [code for code, result in results.items() if "failure" in result]
     if failed:
