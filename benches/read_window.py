@@ -217,6 +217,8 @@ def write_results(path, csv_path, source, command, results, delay):
         f"# trained codes, model figures, ss header and netlist: the lane bench at ss in {source['folder']}",
         "# delay per code: the delay-line bench's rck0 table at ss of the same run; offset = delay(code) - delay(trained code)",
         "# the decks are lane.py's read deck with the delay code replaced, run by ngspice outside signoff, one burst of 256 bits each",
+        "# 0 errors in one deck bounds the error ratio only near 1/bits, so the edges are set beside the model at",
+        "# 1/bits (model_*per_deck*) as well as at 1e-12; model offsets are from the sampling instant at the trained code",
         "# deck: code offset_ps errors bits slack_left_ps slack_right_ps",
     ]
     for code in sorted(results):
