@@ -110,6 +110,33 @@ def changes(table):
 
 # PLOTS
 
+def read_trace(path):
+    """The first training of a logic-bench trace: {step: [(code, every DQ passed, DQs passing)]} and its result."""
+    path = Path(path)
+    if not path.exists():
+        raise PlotError(f"{path}: missing")
+    steps, chosen = {1: [], 2: [], 3: []}, None
+    for line in path.read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        words = line.split()
+        fields = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if words[0] != "trace" or "case" not in fields:
+            raise PlotError(f"{path}: unreadable line {line!r}")
+        if fields["case"] != "1":
+            continue
+        try:
+            if "done" in words:
+                chosen = {name: int(fields[name]) for name in ("passed", "dly", "vref", "window")}
+            else:
+                steps[int(fields["step"])].append((int(fields["code"]), int(fields["pass"]), int(fields["dq_pass"])))
+        except (KeyError, ValueError):
+            raise PlotError(f"{path}: unreadable line {line!r}") from None
+    if chosen is None or not steps[1] or not steps[3]:
+        raise PlotError(f"{path}: no complete first training")
+    return steps, chosen
+
+
 def axes_for(size):
     import matplotlib
     matplotlib.use("Agg")
@@ -176,8 +203,30 @@ def kwire2(out):
     plt.close(figure)
 
 
+def training(out):
+    steps, chosen = read_trace(RESULTS / "training_trace_tt.txt")
+    plt, figure, axes = axes_for((6.0, 4.2))
+    figure.clear()
+    delay, vref = figure.subplots(2, 1)
+    for axis, step, name, code in ((delay, 1, "strobe delay code", "dly"), (vref, 3, "Vref code", "vref")):
+        codes, passed, dqs = zip(*steps[step])
+        axis.step(codes, dqs, where="mid", color="tab:blue", label="DQs passing")
+        axis.fill_between(codes, 0, [16 * value for value in passed], step="mid", color="tab:green", alpha=0.25,
+                          label="every DQ passes")
+        label = f"chosen {chosen[code]}" + (f", window {chosen['window']} codes" if step == 1 else "")
+        axis.axvline(chosen[code], color="tab:red", label=label)
+        axis.set_xlabel(name, fontsize=8)
+        axis.set_ylabel("DQs passing", fontsize=8)
+        axis.set_ylim(0, 17)
+        axis.legend(fontsize=6, loc="lower right")
+    figure.suptitle("training from reset: logic bench on the tt model parameters (model)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main():
-    plots = {"bathtub": bathtub, "kwire2": kwire2}
+    plots = {"bathtub": bathtub, "kwire2": kwire2, "training": training}
     if len(sys.argv) != 3 or sys.argv[1] not in plots:
         sys.exit(f"usage: plots.py {{{'|'.join(plots)}}} OUT.png")
     try:

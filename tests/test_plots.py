@@ -62,3 +62,29 @@ def test_kwire2_changes(tmp_path):
     path.write_text("bench,corner,figure,kwire1,kwire2\nlane,ss,wr_eye_ui,0.72,wide\n")
     with pytest.raises(plots.PlotError):
         plots.read_kwire2(path)
+
+
+def test_training_trace_reads_the_first_training(tmp_path):
+    trace = tmp_path / "trace.txt"
+    trace.write_text("# header\n"
+                     "trace case=1 step=1 code=0 pass=0 dq_pass=3\n"
+                     "trace case=1 step=1 code=1 pass=1 dq_pass=16\n"
+                     "trace case=1 step=3 code=0 pass=1 dq_pass=16\n"
+                     "trace case=1 done passed=1 dly=1 vref=0 window=1\n"
+                     "trace case=6 step=1 code=0 pass=1 dq_pass=16\n")
+    steps, chosen = plots.read_trace(trace)
+    assert steps[1] == [(0, 0, 3), (1, 1, 16)]
+    assert steps[3] == [(0, 1, 16)]
+    assert chosen == {"passed": 1, "dly": 1, "vref": 0, "window": 1}
+
+
+def test_training_trace_fails_on_garbled_or_missing_input(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.read_trace(tmp_path / "none.txt")
+    trace = tmp_path / "trace.txt"
+    trace.write_text("trace case=1 step=1 code=0 pass=1 dq_pass=16\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_trace(trace)
+    trace.write_text("trace case=1 step=1 code=x pass=1 dq_pass=16\ntrace case=1 done passed=1 dly=1 vref=0 window=1\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_trace(trace)
