@@ -202,8 +202,8 @@ RTL alone in Icarus.
 | failures (checks and assertions, both runs) | 0 |
 | cases | 12 |
 | reset_unknowns | 0 |
-| training from reset | passed in 4,456 clocks (bound 9,792): delay code 103, Vref code 31, every slip 5, window 72 codes |
+| training from reset | passed in 4,456 clocks (bound 9,792): delay code 100, Vref code 31, every slip 5, window 60 codes |
 | 64-word read at the trained codes | 0 errors in 16,384 bits, every word at the fixed latency |
 | idle return, both div2 park states | first of 64 error-free words 21 clocks after the edge that wrote IDLE = 0 |
 | training with the DRAM mute | failed in step 1 after 6,530 clocks, every code unchanged |
-| CPU | 50.5 s (Verilator build at -O0, two runs, Icarus reset test) |
+| CPU | 70.7 s (Verilator build at -O0, two runs, Icarus reset test) |
