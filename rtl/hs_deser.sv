@@ -36,17 +36,25 @@ module hs_deser (
     if (!rst_n) capture3 <= 1'b0;
     else        capture3 <= q[3];
 
+  // SAMPLE 1 ON RCK90
+  // Sample 1 moves to rck90 before rck0, because rck270 to rck0 leaves 125 ps,
+  // less than a flop and its setup at the slow corner.
+  logic early1;
+
+  always_ff @(posedge rck90 or negedge rst_n)
+    if (!rst_n) early1 <= 1'b0;
+    else        early1 <= capture1;
+
   // RCK0 DOMAIN
-  // Samples 0 and 1 of a cycle wait one rck0 period so that all four of a
+  // Samples 0 and 1 of a cycle wait in early0 and early1 so that all four of a
   // cycle enter the history together, two rck0 rises after that cycle began.
-  logic        early0, early1;
+  logic        early0;
   logic [31:0] history;        // history[0] the oldest sample
   logic [3:0]  rise;           // rck0 rises since release, wraps 11 to 8
 
   always_ff @(posedge rck0 or negedge rst_n)
     if (!rst_n) begin
       early0     <= 1'b0;
-      early1     <= 1'b0;
       history    <= '0;
       rise       <= '0;
       word       <= '0;
@@ -54,7 +62,6 @@ module hs_deser (
       wclk       <= 1'b0;
     end else begin
       early0     <= capture0;
-      early1     <= capture1;
       history    <= {capture3, capture2, early1, early0, history[31:4]};
       rise       <= (rise == 4'd11) ? 4'd8 : rise + 4'd1;
       word_valid <= (rise == 4'd10);

@@ -1,0 +1,36 @@
+PROJECT_DIR := $(abspath $(dir $(DESIGN_CONFIG))/..)
+
+export PLATFORM    = asap7
+export DESIGN_NAME = hs_ctrl
+export NUM_CORES   = 2
+
+# SOURCES
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/, \
+  hs_ctrl.sv hs_regs.sv hs_idle.sv hs_train.sv hs_rx_fifo.sv hs_deser.sv hs_prbs7_chk.sv)
+export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+# Synthesis maps at the slow corner, and repair and final timing see both.
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.60
+
+# RUN TIME
+# Placement is neither timing- nor routability-driven and the per-stage metrics are skipped, to
+# keep the flow's CPU time down. Timing repair after the tree and after global routing stays on.
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export ENABLE_DPO             = 0
+export SKIP_LAST_GASP         = 1
+export SKIP_REPORT_METRICS    = 1
+
+# FINAL REPORT
+# No IR drop analysis: the logic's grid is the platform's stock one.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
