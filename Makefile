@@ -99,4 +99,4 @@ flow:
 
 layout-plot: flow
 	mkdir -p docs/img
-	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp docs/img/logic_layout.png
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) docs/img/logic_layout.png
