@@ -122,3 +122,16 @@ result-plots: setup
 	mkdir -p docs/img
 	python3 benches/plots.py bathtub docs/img/bathtub_ss.png
 	python3 benches/plots.py kwire2 docs/img/kwire2_margins.png
+
+# LOGIC LAYOUT
+# hs_ctrl through the kit's OpenROAD flow, routed and timed at the slow and fast corners, and a
+# picture of the routed layout made from the flow's GDS.
+FLOW_GDS := build/flow/results/asap7/hs_ctrl/base/6_final.gds
+
+.PHONY: flow layout-plot
+flow:
+	bash flow/run.sh
+
+layout-plot: flow
+	mkdir -p docs/img
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) docs/img/logic_layout.png
