@@ -9,7 +9,6 @@ import re
 import resource
 import subprocess
 import sys
-import time as clock
 from pathlib import Path
 
 from scipy.special import erfc, erfcinv
@@ -111,7 +110,6 @@ def run_code(env, code, codes, aperture, build, simulate=True):
     for part in ("read", "logic"):
         (work / part).mkdir(parents=True, exist_ok=True)
     plan, chosen, text = deck(dict(env, dir=work), code, codes)
-    started = clock.monotonic()
     # a finished run of the same deck is measured again rather than simulated again
     kept = work / "read" / "deck.sp"
     again = kept.exists() and kept.read_text() == text and (work / "read" / "lane.raw").exists()
@@ -128,10 +126,9 @@ def run_code(env, code, codes, aperture, build, simulate=True):
             run(kept, work / "read" / "run.log")
         result = lane.measure_read(dict(env, dir=work), work, work / "logic", plan, chosen, aperture)
     except (BenchError, OSError, ValueError) as error:
-        return {"code": code, "failure": str(error), "wall_s": clock.monotonic() - started}
+        return {"code": code, "failure": str(error)}
     return {"code": code, "errors": result["errors"], "bits": result["bits"], "left": result["left"] * 1e12,
-            "right": result["right"] * 1e12, "eye": result["eye"] / lane.UI, "wall_s": clock.monotonic() - started,
-            "simulated": not again, "finished": (work / "read" / "lane.raw").stat().st_mtime}
+            "right": result["right"] * 1e12, "simulated": not again, "finished": (work / "read" / "lane.raw").stat().st_mtime}
 
 
 def next_codes(trained, results, delay, slack):
