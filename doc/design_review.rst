@@ -5,7 +5,8 @@ The plan was reviewed twice before circuit work, by reading: once against ordina
 limits, mode changes and the budgets, and once more for burst framing and control. The first lane
 was then reviewed by reading its netlists, benches and the raw files of a clean-clone CI run, with
 short runs of single blocks and decks (rows L). The plan for the logic, the model and the run budget
-was reviewed by reading before any of it was built (rows P). Each finding below is a failing case,
+was reviewed by reading before any of it was built (rows P). The doubled-wire-load study, the
+model's measured terms and the logic's flow found more (rows D), each run before its fix. Each finding below is a failing case,
 with the fix taken into the design and the test or run that covers it. Results of those runs are in
 docs/review.md.
 
@@ -236,3 +237,34 @@ docs/review.md.
      - low
      - Rate from the least-squares slope of transition time against UI index.
      - tests/test_lane_measure.py; lane rate_gbps
+   * - D1
+     - With every wire load doubled, div2 divides the delayed strobe by four at ss: a latch node
+       lifted only by a 1-fin keeper reaches 0.28 V within the strobe's high time.
+     - high
+     - div2 as two clocked-CMOS latches in a ring, every node driven both ways, a half cycle to
+       settle.
+     - dline bench at ss with --at kwire=2 (make kwire2); dline bench at every corner
+   * - D2
+     - With every wire load doubled, the largest delay step at ss is 4.085 ps and rck90 sits
+       16.2 ps from quadrature.
+     - medium
+     - None yet: on the pending list.
+     - make kwire2 (results/kwire2.md)
+   * - D3
+     - The Vref DAC step is 5.03 mV at ff with resistors and capacitors at 1.2.
+     - low
+     - String step 18.2 ohm with wider ends: 4.92 mV there.
+     - make crossed (docs/crossed_corners.md)
+   * - D4
+     - The model takes no rck skew across the 16 DQs and assumes the transmit skew and most of
+       the random jitter.
+     - medium
+     - Distributed slicer-clock wire, mismatch runs of the DQ path and stage-by-stage .noise in
+       the characterisation; supply noise stays assumed.
+     - model bench at every corner (tests/test_model_terms.py)
+   * - D5
+     - Sample 1 of hs_deser moves from rck270 to rck0 in 125 ps, less than a flop and an
+       inverter at the slow library corner.
+     - medium
+     - Sample 1 passes through an rck90 register.
+     - tests/test_rtl.sh; make flow

@@ -56,6 +56,27 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 | P4 | writes during a burst move codes; TIMEOUT unbounded | logic bench cases "DLY written during a read" and "TIMEOUT below 16 refused"; assertion on dly_code | pass (logic bench, model) |
 | P5 | rate has no pairs in a 128-bit burst | rate by least-squares slope; tests with edge trains of 8.0, 8.02 and 7.9 Gb/s | 8.000 Gb/s at tt, ss and ff (CI run) |
 
+## Review after the doubled-wire-load study
+
+| # | finding | test or run | result |
+|---|---|---|---|
+| D1 | div2 divides by four at ss with doubled wire loads | dline bench at ss with `--at kwire=2` | divides by two from the first strobe rise at every code after the redesign (dline, schematic, ss, kwire = 2); every dline row met at tt, ss and ff with nominal loads (CI run) |
+| D2 | delay step and quadrature at ss with doubled wire loads | `make kwire2`, results/kwire2.md | 4.085 ps largest step (limit 4) and -16.2 ps quadrature at ss; open, on the pending list |
+| D3 | Vref step at ff with the passives at 1.2 | `make crossed CROSSED_BENCHES=slicer` | 4.92 mV (was 5.03) |
+| D4 | model terms assumed | model bench at every corner | transmit skew from 8 mismatch runs, rck skew 22.0 ps across the DQs at tt, stage jitter from .noise; supply noise assumed (pending) |
+| D5 | hs_deser sample 1 setup at the slow library corner | tests/test_rtl.sh; `make flow` | 57 RTL tests pass; the flow's timing is in results and the pending list |
+
+## Planted faults
+
+Each fault is a patch in tests/faults/, applied by signoff's faults check to a copy of the project.
+
+| fault | slip | row it moves | run |
+|---|---|---|---|
+| vref_string_bottom_digit | the Vref string's bottom resistor typed 8270 ohm instead of 827 | margin (model): 0.204 UI at tt against 0.740 | model bench at tt on a patched copy, model estimate |
+| ser_stream1_ck90 | serializer stream 1 retimed on ck90 instead of ck270 | ser_window: -28.0 ps at ss, -17.7 ps at ff, 8 bit errors | ser bench on a patched copy, schematic |
+| codes_kept_after_failed_training | the register block loads the trial codes on every end of training | logic_bench: 6 failures | logic bench on a patched copy |
+| final_timing_slow_corner_only | the flow's final timing loads the slow corner alone | flow_corners: 1 | not in CI while the flow is a make target (pending) |
+
 ## Notes on R8
 
 The DRAM bench samples 0.5 UI after each received WDQS edge, so a quarter UI more puts the sample

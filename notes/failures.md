@@ -52,6 +52,10 @@ Each entry: what failed, its cause, and the fix.
 - **Code 191 read 0.88 ps late on rck90 at ff.** Its measured edge had no rise behind it in the line. The sweep runs one more strobe cycle after the last code.
 - **Quadrature at ss still 2.06 ps (budget 2 ps), -3.68 ps at worst over the codes.** The falling path through the tap trees is faster than the rising one. A smaller slave tail in div2 only shifts rck90 by a constant, so it was not taken. Open, not a locked row.
 
+- **div2 divided by four at ss with every wire load doubled** (kwire = 2). Each latch of the four-latch divider was written on one side only, and a 1-fin keeper moved its other node, which reached about 0.28 V within the strobe's high time, so the next master lost the state. lvt writes, doubled writes and wider keepers either failed or skipped the first cycle after a park. div2 is now two clocked-CMOS latches in a ring: both nodes of each latch are driven by a clocked inverter, and each latch has a half cycle to settle, enough for the short first pulse after a park (86 ps at ss with doubled wires). Quadrature at ss went from 2.06 to 1.61 ps with the nominal wire loads.
+- **The delay-line bench could not measure ss with doubled wires.** Calibrate's 900 ps park was shorter than the code-191 path (983 ps to dout), and the output rise was read from the previous strobe cycle once tap 0 to dout exceeded a period, so the sweep moved the weights 250 ps early. The park is now 1.3 ns and the output rise is taken after its interpolator input's rise.
+- **Largest delay step 4.085 ps at ss with doubled wires** (limit 4 ps): the tap delay grows from 19.3 to 25.7 ps. Quadrature there is -16.2 ps, because the tap trees and interpolator take 11 ps off the strobe's high time. Both open; no attempt made yet.
+
 ## Slicer and Vref DAC
 - **Vref DAC without its bleed resistors had no operating point at ff -10 C.** The decoder stack nodes float between two off devices. A 10 Gohm rshunt in the slicer bench's decks is the solver aid now; the cell carries none. The lane decks start from zero and need none.
 - **Vref step 5.06 mV at ff.** The header's share of the string shrinks at ff with kres 0.8. String step 18.6 ohm with 634 and 814 ohm ends brings it to 4.94 mV.
@@ -78,4 +82,17 @@ Each entry: what failed, its cause, and the fix.
 - **.noise found no switching point in cml2cmos or strobe_amp.** Their weak cross-coupled pairs are bistable there. The random jitter of tx_driver and dl_buf is taken from input-referred noise over their input edge's slope; the rest is assumed and stated.
 - **hs_train swept the delay at slip 8,** where word 0 is data only for first-bit positions up to 8. It sweeps at slip 15.
 - **A failed training restored the codes one clock after busy fell.** busy also covers the clock after training.
+- **Characterisation decks at ff with doubled wires stopped on their last time point** (Timestep too small, a step of 1e-24 s), and a stop half a step or two and a half steps past the last time read only moved the failure. The decks now run 20 steps past the last time read, and a collapse there does not fail the run.
+- **A code's first-edge figure depended on the thread count,** because the strobe decks split their codes over as many decks as threads (2.320 against 2.414 ps at tt). The grouping is fixed at three decks, so the lane and model benches share each deck through the characterisation cache.
+- **.noise of the keeper stages.** With .nodeset on the closed loop the latch fell to a rail and the figures were meaningless (25.5 mV, 1.27e4 V), and one run over a whole chain inflated the input-referred noise (41 mV through selector and interpolator against 2.9 and 1.7 mV alone) or did not converge. Each inverting stage is now run alone from a copy with its keepers' gates held, over the slope of its own input edge.
+- **The rck wire at minimum width on M7 put DQ 15 78.6 ps behind DQ 0.** The wire is taken four minimum widths wide (22.0 ps at tt, 28.4 ps at ss), an assumption stated in docs/model.md.
 - **The logic bench's Verilator build took 3.5 minutes** because loops with constant bounds unrolled with inlined PRBS functions. Variable loop bounds and -O0 bring it to 41 s.
+
+## Logic flow
+- **Setup miss rck270 to rck0 in hs_deser** (capture of sample 1 into the rck0 register: 125 ps against 80.5 + 17.7 + 35.7 ps at the slow corner with the derate). Sample 1 now passes through an rck90 register; the samples entering the history on each rck0 rise are unchanged (tests/test_rtl.sh and the logic bench).
+- **CTS crashed** in the clock-inverter repair when wclk was generated on the inverter after the divider register. The generated clock now sits on the register's own QN pin with -invert.
+- **The flow costs far more than the run budget allows.** At 52 % utilisation detailed routing took 7,671 CPU-seconds (1 h 24 min on two threads), with 6,453 violations after its first iteration; pin access ran twice (884 and 913 CPU-seconds). The flow is a make target until it fits.
+
+## Benches and records
+- **A partial crossed-corner rerun dropped the other benches' lines** from docs/crossed_corners.md. A rerun of some benches now keeps the other benches' lines as they stand.
+- **The read-window decks run outside signoff did not load the BSIM-CMG model.** benches/read_window.py points ngspice at the run's own start-up file.
