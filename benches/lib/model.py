@@ -734,7 +734,9 @@ def pi_stage(name, extra, output):
     def deck(nodes):
         return (("ra in a 100\nrb in b 100\n" if name == "dl_pi_in" else "ra a 0 100\nrb b 0 100\n")
                 + f"xpi a b 0 0 0 0 dlo dlob vdd 0 {nodes['dl_pi']} dl_pi_open\n"
-                + f"xdiv dlo dlob 0 dv0 dv90 dv180 dv270 vdd 0 {nodes['div2']} div2_open\n")
+                + f"xdiv dlo dlob 0 dv0 dv90 dv180 dv270 vdd 0 {nodes['div2']} div2_open\n"
+                # the .dc sweep of the output stage stopped on node a at ff: 1 Gohm to ground lets it converge
+                + ".option rshunt=1e9\n")
     return {"cells": {"dl_pi": extra, "div2": cut("Nprck0", "Nnrck0", "Nprck180", "Nnrck180", "Nprck90", "Nnrck90",
                                                    "Nprck270", "Nnrck270")}, "deck": deck, "output": output}
 
@@ -743,7 +745,8 @@ def div_stage(name, extra, buffer, output):
     def deck(nodes):
         clock = "rck in dlo 100\neckb ckb_src 0 vdd in 1\nrckb ckb_src dlob 100\n" if name == "div2_in" else "rck dlo 0 100\nrckb vdd dlob 100\n"
         return (clock + f"xdiv dlo dlob 0 dv0 dv90 dv180 dv270 vdd 0 {nodes['div2']} div2_open\n"
-                + f"xrb0 dv0 rck0 vdd 0 {nodes['rck_buf']} rck_buf_open\nxdum0 rck0 vdd 0 rck_dummies\n")
+                + f"xrb0 dv0 rck0 vdd 0 {nodes['rck_buf']} rck_buf_open\nxdum0 rck0 vdd 0 rck_dummies\n"
+                + ".option rshunt=1e9\n")
     return {"cells": {"div2": extra, "rck_buf": buffer}, "deck": deck, "output": output}
 
 
@@ -817,7 +820,9 @@ def strobe_slopes(env, folder):
              "tap": "t3", "selector_m4": "xsele.m4", "selector": "a", "interpolator_z": "xpi.z", "interpolator": "dlo",
              "divider_a_qb": "xdiv.a_qb", "divider_rck0": "dv0", "buffer_mid": "xrb0.mid"}
     saves = ["v(rt_h)", "v(rc_h)"] + [f"v({node})" for node in nodes.values()]
-    wave = simulate(env, folder, "strobe_slopes", body, end, saves, includes=[RCK_DUMMIES])
+    # no operating point at ss with the clocked-CMOS divider: the run starts from zero, and the slopes
+    # at tt agree with those from an operating point within 1 %
+    wave = simulate(env, folder, "strobe_slopes", body, end, saves, includes=[RCK_DUMMIES], uic=True)
     time = wave["time"]
     half = (wave["v(rt_h)"] - wave["v(rc_h)"]) / 2
     slopes = {"rdqs": edge_slope(time, half, 0.0, 0.1e-9, end)}
