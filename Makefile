@@ -54,14 +54,19 @@ test: setup
 	@mkdir -p build; start=$$(date +%s); signoff run $(CONFIG) | tee build/signoff_run.log; status=$${PIPESTATUS[0]}; \
 		echo "stage signoff: $$(( $$(date +%s) - start )) s"; tail -n 1 build/signoff_run.log; exit $$status
 
-# the committed pictures, from runs at tt
+# the committed pictures: eyes and the WDQS scan from a sign-off run's lane folders (PLOT_RUN), the rest
+# from the committed records; the layout picture is made by layout-plot from the flow's GDS
+PLOT_RUN ?= build/signoff/hue_strobe
 plots: setup
-	signoff sim $(CONFIG) lane --corner tt
 	mkdir -p docs/img
 	python3 benches/channel.py --plot docs/img/channel_loss.png
-	cp $(SIM).lane/spec/lane/tt/eye_write.png docs/img/eye_write_tt.png
-	cp $(SIM).lane/spec/lane/tt/eye_read.png docs/img/eye_read_tt.png
-	cp $(SIM).lane/spec/lane/tt/write_strobe_scan.png docs/img/write_strobe_scan_tt.png
+	for corner in tt ss ff; do \
+		cp $(PLOT_RUN)/spec/lane/$$corner/eye_write.png docs/img/eye_write_$$corner.png && \
+		cp $(PLOT_RUN)/spec/lane/$$corner/eye_read.png docs/img/eye_read_$$corner.png || exit 1; \
+	done
+	cp $(PLOT_RUN)/spec/lane/tt/write_strobe_scan.png docs/img/write_strobe_scan_tt.png
+	python3 benches/plots.py training docs/img/training_tt.png
+	$(MAKE) --no-print-directory result-plots
 
 clean:
 	rm -rf build
