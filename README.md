@@ -184,7 +184,12 @@ must be on the PATH; `.ci/run` installs what is missing from the distribution an
 | `make quiet-eye` | the write eye at ss with quiet neighbours, recorded in `results/` |
 | `make crossed` | each block bench once at the crossed corners, recorded in `docs/crossed_corners.md` |
 | `make model-params` | the tt parameter file that the logic bench reads, `tests/cases/model_params_tt/` |
-| `make plots` | the committed pictures in `docs/img/` |
+| `make training-trace` | every training burst's verdict of the logic bench's first training, `results/training_trace_tt.txt` |
+| `make kwire2`, `make kwire2-record KWIRE1_RUN=...` | every bench at tt, ss and ff with every wire load doubled, recorded beside a sign-off run in `results/kwire2.md` |
+| `make read-window READ_RUN=...` | the lane's read deck at ss stepped away from the trained delay code until errors appear, beside the model's bathtub, `results/read_window_ss.txt` |
+| `make dline-seeds` | the delay line's coarse-boundary steps at ss over fixed mismatch seeds, `results/dline_seeds_ss.md` |
+| `make flow`, `make layout-plot` | hs_ctrl through the kit's OpenROAD flow and its timing at the slow and fast corners (`results/flow.txt`), and the layout picture |
+| `make plots` | the committed pictures in `docs/img/`, the eyes taken from a sign-off run (PLOT_RUN) |
 
 ## Layout of the repository
 
@@ -196,8 +201,11 @@ must be on the PATH; `.ci/run` installs what is missing from the distribution an
 | benches | command benches run by signoff; `benches/spice` holds bench-side loads (the 15 other slicers' clocks), `benches/standin` the behavioural receiver that brought the lane bench up |
 | rtl, tb | synthesisable SystemVerilog and its testbenches, including the logic bench and the read replay |
 | model | real-number models of the analog blocks and the channel, their testbench, the timing budget |
+| flow | the OpenROAD flow script for the logic: configuration, constraints, final timing, figures |
 | signoff | the configuration, the locked limits and the pending list |
-| doc, docs | the design review, the review table, channel, logic and model notes, crossed corners, pictures |
+| results | records of the make targets, each naming its generator and run |
+| tests | unit tests of the measurement code, the RTL tests, test inputs (tests/cases) and the planted faults (tests/faults) |
+| doc, docs | the design review, the review table, the datasheet, channel, logic and model notes, crossed corners, pictures |
 | results | recorded results of make targets kept out of CI |
 | notes | design failures met on the way, with cause and fix |
 | tests | RTL test script, measurement unit tests, test inputs written here (`tests/cases`) |
