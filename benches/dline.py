@@ -221,9 +221,9 @@ def level_pwl(changes, start, tstop, ramp=20 * PS):
     return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
-def deck(env, name, edges, codes, resets, tstop, probes=(), first_code=0):
+def deck(env, name, edges, codes, resets, tstop, probes=(), first_code=0, edit=None):
     """codes: (time, code, bits) after first_code at t=0, each moving only the bits named;
-    resets: (time, level) after rst high at t=0."""
+    resets: (time, level) after rst high at t=0; edit, if given, rewrites the deck's lines."""
     vdd = env["vdd"]
     lines = [preamble(f"dline bench, {name}", env).rstrip()]
     lines += [f".include {p}" for p in PARENTS]
@@ -253,6 +253,8 @@ def deck(env, name, edges, codes, resets, tstop, probes=(), first_code=0):
     save += list(probes)
     lines += ["", ".save " + " ".join(save), f".tran {TMAX:.6g} {tstop:.9g} 0 {TMAX:.6g}",
               ".control", "run", f"write {name}.raw", ".endc", ".end"]
+    if edit is not None:
+        lines = edit(lines)
     path = env["dir"] / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     log = run(path, env["dir"] / f"{name}.log")
@@ -268,7 +270,7 @@ def rck_rises(env, wave):
     return {p: crossings(wave["time"], wave[f"v(rck{p})"], env["vdd"] / 2, +1) for p in PHASES}
 
 
-def calibrate(env):
+def calibrate(env, edit=None):
     """Code 0 then code 191, each a long toggling run after a park: steady-state delays, the
     first edge after a park, duty and quadrature, and the tap times for the sweep's schedule."""
     cycles = 6
@@ -285,7 +287,7 @@ def calibrate(env):
         start = end
     tstop = start
     probes = [f"v(xdl.s{k})" for k in range(TAPS)] + [f"v(xdl.{net})" for net in WEIGHT_INPUTS]
-    wave = deck(env, "calibrate", edges, codes, resets, tstop, probes)
+    wave = deck(env, "calibrate", edges, codes, resets, tstop, probes, edit=edit)
     time = wave["time"]
     rise_in, fall_in = strobe_edges(time, wave["v(inp)"], wave["v(inn)"])
     if rise_in.size != 2 * cycles or fall_in.size != 2 * cycles:
@@ -366,7 +368,7 @@ def schedule(taps, to_out, to_weights, path, codes):
     return gap, plan
 
 
-def sweep(env, taps, to_out, to_weights, path, codes):
+def sweep(env, taps, to_out, to_weights, path, codes, edit=None):
     gap, plan = schedule(taps, to_out, to_weights, path, codes)
     edges, changes, resets = [], [], [(200 * PS, 0.0)]
     begin = 400 * PS
@@ -380,7 +382,7 @@ def sweep(env, taps, to_out, to_weights, path, codes):
             changes += [(last_fall + t, codes[index + 1], (bit,)) for bit, t in times.items()]
     edges += [(begin + i * HALF, i % 2 == 0) for i in range(len(TRAIL))]
     tstop = begin + len(TRAIL) * HALF + taps[-1] + path + 150 * PS
-    wave = deck(env, "sweep", edges, changes, resets, tstop, first_code=codes[0])
+    wave = deck(env, "sweep", edges, changes, resets, tstop, first_code=codes[0], edit=edit)
     rise_in, fall_in = strobe_edges(wave["time"], wave["v(inp)"], wave["v(inn)"])
     delays = code_delays(rck_rises(env, wave), {"rise": rise_in, "fall": fall_in}, len(codes),
                          300 * PS, tstop)

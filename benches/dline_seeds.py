@@ -1,0 +1,281 @@
+import datetime
+import os
+import resource
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dline  # noqa: E402
+import mux  # noqa: E402
+from lib.spice import BenchError, corner, fail, figure  # noqa: E402
+
+PS = dline.PS
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "hue_strobe.limits.toml"
+FINE = 8                       # codes a coarse tap
+BOUNDARIES = range(1, dline.CODES // FINE)
+SIDES = ("before", "at", "after")
+# strobe amplifier, delay line, divider and rck buffers take mismatch; the slicers and their
+# dummies are loads and stay nominal
+FLATTENED = ("xamp", "xdl", "xdiv", "xrb0", "xrb90", "xrb180", "xrb270")
+SOURCES = ["benches/dline_seeds.py", "benches/dline.py", "benches/mux.py", "benches/lib", "cells/rx",
+           "benches/spice", "signoff/hue_strobe.toml"]
+
+
+# ---------------- CODES AND STEPS
+
+def boundary_codes(boundaries):
+    """Two codes either side of each coarse boundary: the step into the boundary pair, across it and out of it."""
+    codes = []
+    for boundary in boundaries:
+        if boundary not in BOUNDARIES:
+            raise BenchError(f"no coarse boundary {boundary}")
+        codes += range(FINE * boundary - 2, FINE * boundary + 2)
+    if len(set(codes)) != len(codes):
+        raise BenchError("a boundary is named twice")
+    return codes
+
+
+def boundary_steps(codes, delays, boundaries):
+    """{boundary: {phase: (before, at, after)}}, each the later code's delay less the earlier's."""
+    if set(delays) != {0, 90}:
+        raise BenchError("rck0 and rck90 delays are both needed")
+    if len(set(codes)) != len(codes):
+        raise BenchError("a code measured twice")
+    index = {code: k for k, code in enumerate(codes)}
+    for phase, values in delays.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != (len(codes),):
+            raise BenchError(f"{values.size} rck{phase} delays for {len(codes)} codes")
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"an rck{phase} delay is not a number")
+    steps = {}
+    for boundary in boundaries:
+        pair = FINE * boundary - 1
+        missing = [code for code in range(pair - 1, pair + 3) if code not in index]
+        if missing:
+            raise BenchError(f"boundary {boundary} lacks code {missing[0]}")
+        steps[boundary] = {phase: tuple(float(values[index[code + 1]] - values[index[code]])
+                                        for code in range(pair - 1, pair + 2))
+                           for phase, values in delays.items()}
+    return steps
+
+
+def step_list(results, sides=SIDES):
+    """(step, seed, boundary, phase, lower code) of every step on the sides named, over every seed."""
+    found = []
+    for seed, steps in results.items():
+        for boundary, phases in steps.items():
+            for phase, values in phases.items():
+                for side, value in zip(SIDES, values):
+                    if side in sides:
+                        found.append((value, seed, boundary, phase, FINE * boundary - 2 + SIDES.index(side)))
+    return found
+
+
+def extremes(found):
+    """The smallest and the largest entry of step_list, the first of equals."""
+    if not found:
+        raise BenchError("no steps")
+    if not all(np.isfinite(entry[0]) for entry in found):
+        raise BenchError("a step is not a number")
+    return min(found, key=lambda entry: entry[0]), max(found, key=lambda entry: entry[0])
+
+
+def limits():
+    """The specification's step rows, from the locked limits file."""
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])}
+    try:
+        return rows["dline_monotonic"]["min"] * PS, rows["dline_step"]["max"] * PS
+    except KeyError as error:
+        raise BenchError(f"{LIMITS.name} lacks {error}") from None
+
+
+# ---------------- MISMATCH
+
+def library(env):
+    subckts = {}
+    for path in (env["netlist"], dline.PARENTS[0]):
+        found, top = mux.read_subckts(path)
+        if top:
+            raise BenchError(f"{path} holds lines outside subcircuits: {top[0]}")
+        subckts.update(found)
+    return subckts
+
+
+def seeded_edit(subckts, seed):
+    """A deck edit that flattens the strobe path and gives each device its own delvtrand. The draws
+    start from the seed at every call, so calibration and sweep see the same devices."""
+    def edit(lines):
+        flat, kept, place, found = [], [], None, 0
+        for line in lines:
+            words = line.split()
+            if words and words[0].lower() in FLATTENED:
+                mux.expand(words, [], {}, subckts, flat)
+                place = len(kept) if place is None else place
+                found += 1
+            else:
+                kept.append(line)
+        if found != len(FLATTENED):
+            raise BenchError(f"{found} strobe-path instances in the deck, expected {len(FLATTENED)}")
+        drawn, draws = mux.with_mismatch(flat, np.random.default_rng(seed))
+        edit.draws = draws
+        return kept[:place] + ["* STROBE PATH, flattened with mismatch seed " + str(seed)] + drawn + kept[place:]
+    return edit
+
+
+def run_seed(env, subckts, seed, codes, boundaries):
+    folder = env["dir"] / f"seed{seed:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    here = dict(env, dir=folder)
+    edit = seeded_edit(subckts, seed)
+    cal = dline.calibrate(here, edit=edit)
+    delays, gap = dline.sweep(here, cal["taps"], cal["to_out"], cal["to_weights"], cal["path"], codes, edit=edit)
+    with open(folder / "delvtrand.csv", "w") as table:
+        table.write("device,nfin,delvtrand\n")
+        for device, nfin, shift in edit.draws:
+            table.write(f"{device},{nfin:g},{shift:.6e}\n")
+    for raw in folder.glob("*.raw"):
+        raw.unlink()
+    return {"steps": boundary_steps(codes, delays, boundaries), "park": gap, "devices": len(edit.draws)}
+
+
+# ---------------- RECORD
+
+def git(*arguments):
+    return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+
+def revision(paths):
+    commit = git("log", "-1", "--format=%h", "--", *paths) or "no commit"
+    dirty = git("status", "--porcelain", "--", *paths)
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def describe(entry):
+    step, seed, boundary, phase, code = entry
+    return f"{step / PS:.3f} ps | {seed} | {boundary} | rck{phase} | {code} to {code + 1}"
+
+
+def record(env, settings, results, failed, cpu):
+    low, high = limits()
+    lines = [
+        "<!-- generated by benches/dline_seeds.py (make dline-seeds); edit the script, not this file -->",
+        "# Delay-line steps at coarse boundaries with mismatch",
+        "",
+        f"The strobe path (strobe_amp, dline, div2 and the four rck_buf) was run on the schematic at {env['corner']}",
+        f"with {len(settings['seeds'])} mismatch seeds. Each device of the path was flattened out of its subcircuit",
+        "and given its own threshold shift (delvtrand) drawn from a generator with a fixed seed, 20 mV sigma",
+        "for one fin over root fins. The slicers and their dummies are nominal loads. Each seed is calibrated",
+        "and swept as in the dline bench, every code on the third strobe cycle after a park with div2 reset,",
+        "over the two codes either side of each coarse boundary. The step at a boundary is the delay of its",
+        "first code (a multiple of 8) less that of the code before, on rck0 and on rck90, beside the fine",
+        "steps into and out of the pair.",
+        "",
+        "| item | value |",
+        "|---|---|",
+        f"| command | `{settings['command']}` |",
+        f"| commit of the sources | {revision(SOURCES)} |",
+        f"| div2 | {revision(['cells/rx/div2.spice'])}, {git('log', '-1', '--format=%s', '--', 'cells/rx/div2.spice')} |",
+        f"| date | {datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')} |",
+        f"| corner | {env['corner']}, {env['vdd']:g} V, {env['temp']} C, kres {env['kres']}, kcap {env['kcap']} |",
+        "| netlist | schematic |",
+        f"| seeds | {', '.join(map(str, settings['seeds']))} |",
+        f"| boundaries | {', '.join(map(str, settings['boundaries']))} ({len(settings['boundaries'])} of {len(BOUNDARIES)}) |",
+        f"| ngspice runs at once | {settings['jobs']} |",
+        f"| CPU-seconds of the simulations | {cpu:.0f} |",
+    ]
+    if settings["note"]:
+        lines += ["", settings["note"]]
+
+    lines += ["", "## Extremes", ""]
+    if results:
+        lines += [f"Monotonic needs every step at or above {low / PS:g} ps, and the largest step may be {high / PS:g} ps.", "",
+                  "| figure | step | seed | boundary | phase | codes | limit |", "|---|---|---|---|---|---|---|"]
+        for label, sides in (("at a boundary", ("at",)), ("over all steps measured", SIDES)):
+            smallest, largest = extremes(step_list(results, sides))
+            lines.append(f"| smallest {label} | {describe(smallest)} | {'met' if smallest[0] >= low else 'missed'} |")
+            lines.append(f"| largest {label} | {describe(largest)} | {'met' if largest[0] <= high else 'missed'} |")
+    else:
+        lines.append("No seed ran to the end, so there are no extremes.")
+
+    lines += ["", "## Seeds", "", "| seed | devices | park | smallest step | largest step | result |", "|---|---|---|---|---|---|"]
+    for seed in settings["seeds"]:
+        if seed in failed:
+            lines.append(f"| {seed} | | | | | failed: {failed[seed]} |")
+            continue
+        smallest, largest = extremes(step_list({seed: results[seed]["steps"]}))
+        lines.append(f"| {seed} | {results[seed]['devices']} | {results[seed]['park'] / PS:.1f} ps | "
+                     f"{smallest[0] / PS:.3f} ps | {largest[0] / PS:.3f} ps | ran |")
+
+    lines += ["", "## Steps", "", "Steps in ps, each the delay of the later code less that of the earlier.", "",
+              "| seed | boundary | codes | rck0 before | rck0 at | rck0 after | rck90 before | rck90 at | rck90 after |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for seed in settings["seeds"]:
+        if seed in failed:
+            continue
+        for boundary, phases in results[seed]["steps"].items():
+            values = " | ".join(f"{step / PS:.3f}" for phase in (0, 90) for step in phases[phase])
+            lines.append(f"| {seed} | {boundary} | {FINE * boundary - 2} to {FINE * boundary + 1} | {values} |")
+    return "\n".join(lines) + "\n"
+
+
+def settings_from(environ):
+    count = int(environ.get("DLINE_SEEDS", "10"))
+    jobs = int(environ.get("DLINE_SEED_JOBS", "1"))
+    text = environ.get("DLINE_BOUNDARIES", "all").strip()
+    boundaries = list(BOUNDARIES) if text == "all" else [int(word) for word in text.split(",")]
+    if count < 1 or jobs < 1 or not boundaries:
+        raise BenchError("DLINE_SEEDS, DLINE_SEED_JOBS and DLINE_BOUNDARIES need one or more")
+    if "DLINE_SEEDS_RECORD" not in environ:
+        raise BenchError("DLINE_SEEDS_RECORD names no file for the record")
+    words = " ".join(f"{name}={environ[name]}" for name in ("DLINE_SEEDS", "DLINE_SEED_JOBS", "DLINE_BOUNDARIES")
+                     if name in environ)
+    return {"seeds": list(range(1, count + 1)), "jobs": jobs, "boundaries": boundaries,
+            "record": Path(environ["DLINE_SEEDS_RECORD"]), "note": environ.get("DLINE_SEEDS_NOTE", "").strip(),
+            "command": f"{words} signoff sim signoff/hue_strobe.toml dline_seeds --corner {environ['SIGNOFF_CORNER']}"}
+
+
+def main():
+    env = corner()
+    settings = settings_from(os.environ)
+    codes = boundary_codes(settings["boundaries"])
+    subckts = library(env)
+
+    results, failed = {}, {}
+    with ThreadPoolExecutor(max_workers=settings["jobs"]) as pool:
+        runs = {seed: pool.submit(run_seed, env, subckts, seed, codes, settings["boundaries"]) for seed in settings["seeds"]}
+        for seed, done in runs.items():
+            try:
+                results[seed] = done.result()
+            except (BenchError, KeyError, ValueError, OSError) as error:
+                failed[seed] = str(error).replace("|", "/")
+            print(f"# seed {seed}: {failed.get(seed, 'ran')}", flush=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    settings["record"].parent.mkdir(parents=True, exist_ok=True)
+    settings["record"].write_text(record(env, settings, results, failed, usage.ru_utime + usage.ru_stime))
+    figure("seeds_run", len(results))
+    figure("seeds_failed", len(failed))
+    if results:
+        steps = {seed: result["steps"] for seed, result in results.items()}
+        at_boundary = extremes(step_list(steps, ("at",)))
+        overall = extremes(step_list(steps))
+        figure("min_boundary_step_ps", at_boundary[0][0] / PS)
+        figure("max_boundary_step_ps", at_boundary[1][0] / PS)
+        figure("min_step_ps", overall[0][0] / PS)
+        figure("max_step_ps", overall[1][0] / PS)
+    if failed:
+        raise BenchError(f"{len(failed)} of {len(settings['seeds'])} seeds failed; see {settings['record']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError, OSError) as error:
+        fail(error)
