@@ -20,6 +20,10 @@ LIMITS = ROOT / "signoff" / "hue_strobe.limits.toml"
 FINE = 8                       # codes a coarse tap
 BOUNDARIES = range(1, dline.CODES // FINE)
 SIDES = ("before", "at", "after")
+PART = 8                       # boundaries a sweep deck, so that a seed's sweep runs on several cores
+# Every sweep deck starts on code 0, as the dline bench's does, and that code is not used: a deck
+# that started on code 30 lost an rck rise in its first code at ss.
+LEAD = 0
 # strobe amplifier, delay line, divider and rck buffers take mismatch; the slicers and their
 # dummies are loads and stay nominal
 FLATTENED = ("xamp", "xdl", "xdiv", "xrb0", "xrb90", "xrb180", "xrb270")
@@ -129,20 +133,61 @@ def seeded_edit(subckts, seed):
     return edit
 
 
-def run_seed(env, subckts, seed, codes, boundaries):
+def calibrate_seed(env, subckts, seed):
     folder = env["dir"] / f"seed{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     here = dict(env, dir=folder)
     edit = seeded_edit(subckts, seed)
     cal = dline.calibrate(here, edit=edit)
-    delays, gap = dline.sweep(here, cal["taps"], cal["to_out"], cal["to_weights"], cal["path"], codes, edit=edit)
     with open(folder / "delvtrand.csv", "w") as table:
         table.write("device,nfin,delvtrand\n")
         for device, nfin, shift in edit.draws:
             table.write(f"{device},{nfin:g},{shift:.6e}\n")
-    for raw in folder.glob("*.raw"):
-        raw.unlink()
-    return {"steps": boundary_steps(codes, delays, boundaries), "park": gap, "devices": len(edit.draws)}
+    (folder / "calibrate.raw").unlink()
+    return edit, cal
+
+
+def sweep_part(env, seed, part, boundaries, edit, cal):
+    folder = env["dir"] / f"seed{seed:02d}" / f"part{part}"
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = boundary_codes(boundaries)
+    delays, gap = dline.sweep(dict(env, dir=folder), cal["taps"], cal["to_out"], cal["to_weights"], cal["path"],
+                              [LEAD] + codes, edit=edit)
+    (folder / "sweep.raw").unlink()
+    return boundary_steps(codes, {phase: values[1:] for phase, values in delays.items()}, boundaries), gap
+
+
+def run_seeds(env, settings):
+    """Every seed's calibration, then its sweep in parts, JOBS simulations at a time. Returns the
+    results of the seeds that ran and the first failure of each that did not."""
+    subckts = library(env)
+    parts = [settings["boundaries"][k:k + PART] for k in range(0, len(settings["boundaries"]), PART)]
+    results, failed = {}, {}
+    with ThreadPoolExecutor(max_workers=settings["jobs"]) as pool:
+        calibrations = {seed: pool.submit(calibrate_seed, env, subckts, seed) for seed in settings["seeds"]}
+        sweeps = {}
+        for seed, done in calibrations.items():
+            try:
+                edit, cal = done.result()
+            except (BenchError, KeyError, ValueError, OSError) as error:
+                failed[seed] = f"calibration: {error}"
+                continue
+            results[seed] = {"steps": {}, "park": 0.0, "devices": len(edit.draws)}
+            sweeps[seed] = [pool.submit(sweep_part, env, seed, part, boundaries, edit, cal)
+                            for part, boundaries in enumerate(parts)]
+        for seed, runs in sweeps.items():
+            for part, done in enumerate(runs):
+                try:
+                    steps, gap = done.result()
+                except (BenchError, KeyError, ValueError, OSError) as error:
+                    failed.setdefault(seed, f"sweep part {part}: {error}")
+                    continue
+                results[seed]["steps"].update(steps)
+                results[seed]["park"] = max(results[seed]["park"], gap)
+            print(f"# seed {seed}: {failed.get(seed, 'ran')}", flush=True)
+    for seed in failed:
+        results.pop(seed, None)
+    return results, {seed: reason.replace("|", "/") for seed, reason in failed.items()}
 
 
 # ---------------- RECORD
@@ -169,13 +214,14 @@ def record(env, settings, results, failed, cpu):
         "# Delay-line steps at coarse boundaries with mismatch",
         "",
         f"The strobe path (strobe_amp, dline, div2 and the four rck_buf) was run on the schematic at {env['corner']}",
-        f"with {len(settings['seeds'])} mismatch seeds. Each device of the path was flattened out of its subcircuit",
-        "and given its own threshold shift (delvtrand) drawn from a generator with a fixed seed, 20 mV sigma",
-        "for one fin over root fins. The slicers and their dummies are nominal loads. Each seed is calibrated",
-        "and swept as in the dline bench, every code on the third strobe cycle after a park with div2 reset,",
-        "over the two codes either side of each coarse boundary. The step at a boundary is the delay of its",
-        "first code (a multiple of 8) less that of the code before, on rck0 and on rck90, beside the fine",
-        "steps into and out of the pair.",
+        f"with mismatch, {len(settings['seeds'])} seeds. Each device of the path was flattened out of its subcircuit",
+        "and given its own threshold shift (delvtrand) from a generator with a fixed seed, 20 mV sigma for",
+        "one fin over root fins. The slicers and their dummies are nominal loads. Each seed is calibrated",
+        "and swept as in the dline bench, every code on the third strobe cycle after a park with div2 reset.",
+        f"A sweep deck holds up to {PART} boundaries, the two codes either side of each, behind a first code 0",
+        "that is not used. The step at a boundary is the delay of its first code (a multiple of 8) less",
+        "that of the code before, on rck0 and on rck90, and the fine steps into and out of that pair are",
+        "given beside it.",
         "",
         "| item | value |",
         "|---|---|",
@@ -198,7 +244,7 @@ def record(env, settings, results, failed, cpu):
         lines += [f"Monotonic needs every step at or above {low / PS:g} ps, and the largest step may be {high / PS:g} ps.", "",
                   "| figure | step | seed | boundary | phase | codes | limit |", "|---|---|---|---|---|---|---|"]
         for label, sides in (("at a boundary", ("at",)), ("over all steps measured", SIDES)):
-            smallest, largest = extremes(step_list(results, sides))
+            smallest, largest = extremes(step_list({seed: result["steps"] for seed, result in results.items()}, sides))
             lines.append(f"| smallest {label} | {describe(smallest)} | {'met' if smallest[0] >= low else 'missed'} |")
             lines.append(f"| largest {label} | {describe(largest)} | {'met' if largest[0] <= high else 'missed'} |")
     else:
@@ -219,7 +265,8 @@ def record(env, settings, results, failed, cpu):
     for seed in settings["seeds"]:
         if seed in failed:
             continue
-        for boundary, phases in results[seed]["steps"].items():
+        for boundary in sorted(results[seed]["steps"]):
+            phases = results[seed]["steps"][boundary]
             values = " | ".join(f"{step / PS:.3f}" for phase in (0, 90) for step in phases[phase])
             lines.append(f"| {seed} | {boundary} | {FINE * boundary - 2} to {FINE * boundary + 1} | {values} |")
     return "\n".join(lines) + "\n"
@@ -244,18 +291,9 @@ def settings_from(environ):
 def main():
     env = corner()
     settings = settings_from(os.environ)
-    codes = boundary_codes(settings["boundaries"])
-    subckts = library(env)
+    boundary_codes(settings["boundaries"])
 
-    results, failed = {}, {}
-    with ThreadPoolExecutor(max_workers=settings["jobs"]) as pool:
-        runs = {seed: pool.submit(run_seed, env, subckts, seed, codes, settings["boundaries"]) for seed in settings["seeds"]}
-        for seed, done in runs.items():
-            try:
-                results[seed] = done.result()
-            except (BenchError, KeyError, ValueError, OSError) as error:
-                failed[seed] = str(error).replace("|", "/")
-            print(f"# seed {seed}: {failed.get(seed, 'ran')}", flush=True)
+    results, failed = run_seeds(env, settings)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     settings["record"].parent.mkdir(parents=True, exist_ok=True)
