@@ -97,13 +97,14 @@ model-params: setup
 
 # DELAY-LINE SEEDS
 # Steps at the delay line's coarse boundaries at ss with mismatch on the strobe path, every seed in the
-# record, failures too. SEEDS, JOBS (ngspice runs at once), BOUNDARIES (all, or e.g. 4,20), RECORD and
-# NOTE (a sentence for the record) may be set.
+# record, failures too. SEEDS, NOMINAL (1 adds a run without mismatch), JOBS (ngspice runs at once),
+# BOUNDARIES (all, or e.g. 4,20), RECORD and NOTE (a sentence for the record) may be set.
 SEEDS ?= 10
 JOBS ?= 1
 BOUNDARIES ?= all
 RECORD ?= results/dline_seeds_ss.md
 NOTE ?=
+NOMINAL ?= 1
 dline-seeds: setup
-	DLINE_SEEDS=$(SEEDS) DLINE_SEED_JOBS=$(JOBS) DLINE_BOUNDARIES=$(BOUNDARIES) DLINE_SEEDS_RECORD=$(abspath $(RECORD)) \
+	DLINE_SEEDS=$(SEEDS) DLINE_SEEDS_NOMINAL=$(NOMINAL) DLINE_SEED_JOBS=$(JOBS) DLINE_BOUNDARIES=$(BOUNDARIES) DLINE_SEEDS_RECORD=$(abspath $(RECORD)) \
 		DLINE_SEEDS_NOTE="$(NOTE)" signoff sim $(CONFIG) dline_seeds --corner ss

@@ -24,6 +24,7 @@ PART = 8                       # boundaries a sweep deck, so that a seed's sweep
 # Every sweep deck starts on code 0, as the dline bench's does, and that code is not used: a deck
 # that started on code 30 lost an rck rise in its first code at ss.
 LEAD = 0
+NOMINAL = 0                    # the seed that stands for no mismatch
 # strobe amplifier, delay line, divider and rck buffers take mismatch; the slicers and their
 # dummies are loads and stay nominal
 FLATTENED = ("xamp", "xdl", "xdiv", "xrb0", "xrb90", "xrb180", "xrb270")
@@ -112,37 +113,44 @@ def library(env):
     return subckts
 
 
-def seeded_edit(subckts, seed):
+class SeededPath:
     """A deck edit that flattens the strobe path and gives each device its own delvtrand. The draws
     start from the seed at every call, so calibration and sweep see the same devices."""
-    def edit(lines):
+
+    def __init__(self, subckts, seed):
+        self.subckts, self.seed, self.draws = subckts, seed, []
+
+    def __call__(self, lines):
         flat, kept, place, found = [], [], None, 0
         for line in lines:
             words = line.split()
             if words and words[0].lower() in FLATTENED:
-                mux.expand(words, [], {}, subckts, flat)
+                mux.expand(words, [], {}, self.subckts, flat)
                 place = len(kept) if place is None else place
                 found += 1
             else:
                 kept.append(line)
         if found != len(FLATTENED):
             raise BenchError(f"{found} strobe-path instances in the deck, expected {len(FLATTENED)}")
-        drawn, draws = mux.with_mismatch(flat, np.random.default_rng(seed))
-        edit.draws = draws
-        return kept[:place] + ["* STROBE PATH, flattened with mismatch seed " + str(seed)] + drawn + kept[place:]
-    return edit
+        drawn, self.draws = mux.with_mismatch(flat, np.random.default_rng(self.seed))
+        return kept[:place] + [f"* STROBE PATH, flattened, mismatch seed {self.seed}"] + drawn + kept[place:]
+
+
+def label(seed):
+    return "none" if seed == NOMINAL else str(seed)
 
 
 def calibrate_seed(env, subckts, seed):
+    """Seed NOMINAL runs the dline bench's own deck, without mismatch."""
     folder = env["dir"] / f"seed{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
-    here = dict(env, dir=folder)
-    edit = seeded_edit(subckts, seed)
-    cal = dline.calibrate(here, edit=edit)
-    with open(folder / "delvtrand.csv", "w") as table:
-        table.write("device,nfin,delvtrand\n")
-        for device, nfin, shift in edit.draws:
-            table.write(f"{device},{nfin:g},{shift:.6e}\n")
+    edit = None if seed == NOMINAL else SeededPath(subckts, seed)
+    cal = dline.calibrate(dict(env, dir=folder), edit=edit)
+    if edit is not None:
+        with open(folder / "delvtrand.csv", "w") as table:
+            table.write("device,nfin,delvtrand\n")
+            for device, nfin, shift in edit.draws:
+                table.write(f"{device},{nfin:g},{shift:.6e}\n")
     (folder / "calibrate.raw").unlink()
     return edit, cal
 
@@ -164,15 +172,17 @@ def run_seeds(env, settings):
     parts = [settings["boundaries"][k:k + PART] for k in range(0, len(settings["boundaries"]), PART)]
     results, failed = {}, {}
     with ThreadPoolExecutor(max_workers=settings["jobs"]) as pool:
-        calibrations = {seed: pool.submit(calibrate_seed, env, subckts, seed) for seed in settings["seeds"]}
+        runs = [NOMINAL] * settings["nominal"] + settings["seeds"]
+        calibrations = {seed: pool.submit(calibrate_seed, env, subckts, seed) for seed in runs}
         sweeps = {}
         for seed, done in calibrations.items():
             try:
                 edit, cal = done.result()
             except (BenchError, KeyError, ValueError, OSError) as error:
                 failed[seed] = f"calibration: {error}"
+                print(f"# seed {label(seed)}: {failed[seed]}", flush=True)
                 continue
-            results[seed] = {"steps": {}, "park": 0.0, "devices": len(edit.draws)}
+            results[seed] = {"steps": {}, "park": 0.0, "devices": 0 if edit is None else len(edit.draws)}
             sweeps[seed] = [pool.submit(sweep_part, env, seed, part, boundaries, edit, cal)
                             for part, boundaries in enumerate(parts)]
         for seed, runs in sweeps.items():
@@ -184,7 +194,7 @@ def run_seeds(env, settings):
                     continue
                 results[seed]["steps"].update(steps)
                 results[seed]["park"] = max(results[seed]["park"], gap)
-            print(f"# seed {seed}: {failed.get(seed, 'ran')}", flush=True)
+            print(f"# seed {label(seed)}: {failed.get(seed, 'ran')}", flush=True)
     for seed in failed:
         results.pop(seed, None)
     return results, {seed: reason.replace("|", "/") for seed, reason in failed.items()}
@@ -204,11 +214,13 @@ def revision(paths):
 
 def describe(entry):
     step, seed, boundary, phase, code = entry
-    return f"{step / PS:.3f} ps | {seed} | {boundary} | rck{phase} | {code} to {code + 1}"
+    return f"{step / PS:.3f} ps | {label(seed)} | {boundary} | rck{phase} | {code} to {code + 1}"
 
 
 def record(env, settings, results, failed, cpu):
+    """The record of a run. results and failed are keyed by seed, NOMINAL among them where it was run."""
     low, high = limits()
+    seeded = {seed: result["steps"] for seed, result in results.items() if seed != NOMINAL}
     lines = [
         "<!-- generated by benches/dline_seeds.py (make dline-seeds); edit the script, not this file -->",
         "# Delay-line steps at coarse boundaries with mismatch",
@@ -221,7 +233,8 @@ def record(env, settings, results, failed, cpu):
         f"A sweep deck holds up to {PART} boundaries, the two codes either side of each, behind a first code 0",
         "that is not used. The step at a boundary is the delay of its first code (a multiple of 8) less",
         "that of the code before, on rck0 and on rck90, and the fine steps into and out of that pair are",
-        "given beside it.",
+        "given beside it. Seed \"none\", where it was run, is the dline bench's own deck without mismatch",
+        "over the same codes, and is left out of the extremes over seeds.",
         "",
         "| item | value |",
         "|---|---|",
@@ -231,7 +244,8 @@ def record(env, settings, results, failed, cpu):
         f"| date | {datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')} |",
         f"| corner | {env['corner']}, {env['vdd']:g} V, {env['temp']} C, kres {env['kres']}, kcap {env['kcap']} |",
         "| netlist | schematic |",
-        f"| seeds | {', '.join(map(str, settings['seeds']))} |",
+        f"| seeds | {', '.join(map(str, settings['seeds'])) or 'none'} |",
+        f"| run without mismatch | {'yes' if settings['nominal'] else 'no'} |",
         f"| boundaries | {', '.join(map(str, settings['boundaries']))} ({len(settings['boundaries'])} of {len(BOUNDARIES)}) |",
         f"| ngspice runs at once | {settings['jobs']} |",
         f"| CPU-seconds of the simulations | {cpu:.0f} |",
@@ -240,50 +254,58 @@ def record(env, settings, results, failed, cpu):
         lines += ["", settings["note"]]
 
     lines += ["", "## Extremes", ""]
-    if results:
+    rows = []
+    for title, steps in (("", seeded), (" without mismatch", {NOMINAL: results[NOMINAL]["steps"]} if NOMINAL in results else {})):
+        if not steps:
+            continue
+        for where, sides in (("at a boundary", ("at",)), ("over all steps measured", SIDES)):
+            smallest, largest = extremes(step_list(steps, sides))
+            rows.append(f"| smallest {where}{title} | {describe(smallest)} | {'met' if smallest[0] >= low else 'missed'} |")
+            rows.append(f"| largest {where}{title} | {describe(largest)} | {'met' if largest[0] <= high else 'missed'} |")
+    if rows:
         lines += [f"Monotonic needs every step at or above {low / PS:g} ps, and the largest step may be {high / PS:g} ps.", "",
-                  "| figure | step | seed | boundary | phase | codes | limit |", "|---|---|---|---|---|---|---|"]
-        for label, sides in (("at a boundary", ("at",)), ("over all steps measured", SIDES)):
-            smallest, largest = extremes(step_list({seed: result["steps"] for seed, result in results.items()}, sides))
-            lines.append(f"| smallest {label} | {describe(smallest)} | {'met' if smallest[0] >= low else 'missed'} |")
-            lines.append(f"| largest {label} | {describe(largest)} | {'met' if largest[0] <= high else 'missed'} |")
+                  "| figure | step | seed | boundary | phase | codes | limit |", "|---|---|---|---|---|---|---|"] + rows
     else:
         lines.append("No seed ran to the end, so there are no extremes.")
 
+    order = [NOMINAL] * settings["nominal"] + settings["seeds"]
     lines += ["", "## Seeds", "", "| seed | devices | park | smallest step | largest step | result |", "|---|---|---|---|---|---|"]
-    for seed in settings["seeds"]:
+    for seed in order:
         if seed in failed:
-            lines.append(f"| {seed} | | | | | failed: {failed[seed]} |")
+            lines.append(f"| {label(seed)} | | | | | failed: {failed[seed]} |")
             continue
         smallest, largest = extremes(step_list({seed: results[seed]["steps"]}))
-        lines.append(f"| {seed} | {results[seed]['devices']} | {results[seed]['park'] / PS:.1f} ps | "
+        lines.append(f"| {label(seed)} | {results[seed]['devices']} | {results[seed]['park'] / PS:.1f} ps | "
                      f"{smallest[0] / PS:.3f} ps | {largest[0] / PS:.3f} ps | ran |")
 
     lines += ["", "## Steps", "", "Steps in ps, each the delay of the later code less that of the earlier.", "",
               "| seed | boundary | codes | rck0 before | rck0 at | rck0 after | rck90 before | rck90 at | rck90 after |",
               "|---|---|---|---|---|---|---|---|---|"]
-    for seed in settings["seeds"]:
+    for seed in order:
         if seed in failed:
             continue
         for boundary in sorted(results[seed]["steps"]):
             phases = results[seed]["steps"][boundary]
             values = " | ".join(f"{step / PS:.3f}" for phase in (0, 90) for step in phases[phase])
-            lines.append(f"| {seed} | {boundary} | {FINE * boundary - 2} to {FINE * boundary + 1} | {values} |")
+            lines.append(f"| {label(seed)} | {boundary} | {FINE * boundary - 2} to {FINE * boundary + 1} | {values} |")
     return "\n".join(lines) + "\n"
 
 
 def settings_from(environ):
     count = int(environ.get("DLINE_SEEDS", "10"))
     jobs = int(environ.get("DLINE_SEED_JOBS", "1"))
+    nominal = environ.get("DLINE_SEEDS_NOMINAL", "0").strip()
     text = environ.get("DLINE_BOUNDARIES", "all").strip()
     boundaries = list(BOUNDARIES) if text == "all" else [int(word) for word in text.split(",")]
-    if count < 1 or jobs < 1 or not boundaries:
+    if nominal not in ("0", "1"):
+        raise BenchError("DLINE_SEEDS_NOMINAL is 0 or 1")
+    if count < (0 if nominal == "1" else 1) or jobs < 1 or not boundaries:
         raise BenchError("DLINE_SEEDS, DLINE_SEED_JOBS and DLINE_BOUNDARIES need one or more")
     if "DLINE_SEEDS_RECORD" not in environ:
         raise BenchError("DLINE_SEEDS_RECORD names no file for the record")
-    words = " ".join(f"{name}={environ[name]}" for name in ("DLINE_SEEDS", "DLINE_SEED_JOBS", "DLINE_BOUNDARIES")
+    words = " ".join(f"{name}={environ[name]}" for name in ("DLINE_SEEDS", "DLINE_SEEDS_NOMINAL", "DLINE_SEED_JOBS", "DLINE_BOUNDARIES")
                      if name in environ)
-    return {"seeds": list(range(1, count + 1)), "jobs": jobs, "boundaries": boundaries,
+    return {"seeds": list(range(1, count + 1)), "nominal": nominal == "1", "jobs": jobs, "boundaries": boundaries,
             "record": Path(environ["DLINE_SEEDS_RECORD"]), "note": environ.get("DLINE_SEEDS_NOTE", "").strip(),
             "command": f"{words} signoff sim signoff/hue_strobe.toml dline_seeds --corner {environ['SIGNOFF_CORNER']}"}
 
@@ -298,18 +320,19 @@ def main():
 
     settings["record"].parent.mkdir(parents=True, exist_ok=True)
     settings["record"].write_text(record(env, settings, results, failed, usage.ru_utime + usage.ru_stime))
-    figure("seeds_run", len(results))
-    figure("seeds_failed", len(failed))
-    if results:
-        steps = {seed: result["steps"] for seed, result in results.items()}
-        at_boundary = extremes(step_list(steps, ("at",)))
-        overall = extremes(step_list(steps))
-        figure("min_boundary_step_ps", at_boundary[0][0] / PS)
-        figure("max_boundary_step_ps", at_boundary[1][0] / PS)
-        figure("min_step_ps", overall[0][0] / PS)
-        figure("max_step_ps", overall[1][0] / PS)
+    figure("seeds_run", len([seed for seed in results if seed != NOMINAL]))
+    figure("seeds_failed", len([seed for seed in failed if seed != NOMINAL]))
+    for prefix, steps in (("", {seed: result["steps"] for seed, result in results.items() if seed != NOMINAL}),
+                          ("nominal_", {seed: result["steps"] for seed, result in results.items() if seed == NOMINAL})):
+        if steps:
+            at_boundary = extremes(step_list(steps, ("at",)))
+            overall = extremes(step_list(steps))
+            figure(f"{prefix}min_boundary_step_ps", at_boundary[0][0] / PS)
+            figure(f"{prefix}max_boundary_step_ps", at_boundary[1][0] / PS)
+            figure(f"{prefix}min_step_ps", overall[0][0] / PS)
+            figure(f"{prefix}max_step_ps", overall[1][0] / PS)
     if failed:
-        raise BenchError(f"{len(failed)} of {len(settings['seeds'])} seeds failed; see {settings['record']}")
+        raise BenchError(f"{', '.join(map(label, failed))} failed; see {settings['record']}")
 
 
 if __name__ == "__main__":

@@ -113,7 +113,7 @@ def test_limits_are_the_specification_rows():
 # MISMATCH
 
 def edited(seed, deck=DECK):
-    edit = dline_seeds.seeded_edit(dline_seeds.library({"netlist": CELLS}), seed)
+    edit = dline_seeds.SeededPath(dline_seeds.library({"netlist": CELLS}), seed)
     return edit(list(deck)), edit.draws
 
 
@@ -173,3 +173,25 @@ def test_record_lists_a_failed_seed_and_takes_extremes_from_the_rest():
     assert "| 2 | | | | | failed: sweep part 0: 33 rck rises for 4 codes |" in text
     assert "| smallest at a boundary | -0.250 ps | 1 | 4 | rck0 | 31 to 32 | missed |" in text
     assert "| largest over all steps measured | 2.000 ps | 1 | 4 | rck0 | 32 to 33 | met |" in text
+
+
+def test_settings_take_a_run_without_mismatch_alone():
+    environ = {"SIGNOFF_CORNER": "ss", "DLINE_SEEDS_RECORD": "/tmp/record.md", "DLINE_SEEDS": "0"}
+    assert dline_seeds.settings_from(environ | {"DLINE_SEEDS_NOMINAL": "1"})["seeds"] == []
+    with pytest.raises(BenchError):
+        dline_seeds.settings_from(environ)
+    with pytest.raises(BenchError):
+        dline_seeds.settings_from(environ | {"DLINE_SEEDS_NOMINAL": "yes"})
+
+
+def test_record_keeps_the_run_without_mismatch_out_of_the_seeds_extremes():
+    environ = {"SIGNOFF_CORNER": "ss", "DLINE_SEEDS_RECORD": "/tmp/record.md", "DLINE_SEEDS": "1", "DLINE_SEEDS_NOMINAL": "1"}
+    settings = dline_seeds.settings_from(environ) | {"boundaries": [4]}
+    flat = (1 * PS, 1 * PS, 1 * PS)
+    results = {dline_seeds.NOMINAL: {"steps": {4: {0: (1 * PS, 5 * PS, 1 * PS), 90: flat}}, "park": 300 * PS, "devices": 0},
+               1: {"steps": {4: {0: (1 * PS, 2 * PS, 1 * PS), 90: flat}}, "park": 300 * PS, "devices": PATH_DEVICES}}
+    env = {"corner": "ss", "vdd": 0.665, "temp": "105", "kres": "1.2", "kcap": "1.2"}
+    text = dline_seeds.record(env, settings, results, {}, 12.0)
+    assert "| largest at a boundary | 2.000 ps | 1 | 4 | rck0 | 31 to 32 | met |" in text
+    assert "| largest at a boundary without mismatch | 5.000 ps | none | 4 | rck0 | 31 to 32 | missed |" in text
+    assert "| none | 0 | 300.0 ps | 1.000 ps | 5.000 ps | ran |" in text
