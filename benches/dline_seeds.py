@@ -185,8 +185,8 @@ def run_seeds(env, settings):
             results[seed] = {"steps": {}, "park": 0.0, "devices": 0 if edit is None else len(edit.draws)}
             sweeps[seed] = [pool.submit(sweep_part, env, seed, part, boundaries, edit, cal)
                             for part, boundaries in enumerate(parts)]
-        for seed, runs in sweeps.items():
-            for part, done in enumerate(runs):
+        for seed, futures in sweeps.items():
+            for part, done in enumerate(futures):
                 try:
                     steps, gap = done.result()
                 except (BenchError, KeyError, ValueError, OSError) as error:
