@@ -217,8 +217,9 @@ def describe(entry):
     return f"{step / PS:.3f} ps | {label(seed)} | {boundary} | rck{phase} | {code} to {code + 1}"
 
 
-def record(env, settings, results, failed, cpu):
-    """The record of a run. results and failed are keyed by seed, NOMINAL among them where it was run."""
+def record(env, settings, results, failed, cpu, made_at):
+    """The record of a run. results and failed are keyed by seed, NOMINAL among them where it was run;
+    made_at holds the revisions of the sources and of div2 when the run started."""
     low, high = limits()
     seeded = {seed: result["steps"] for seed, result in results.items() if seed != NOMINAL}
     lines = [
@@ -239,8 +240,8 @@ def record(env, settings, results, failed, cpu):
         "| item | value |",
         "|---|---|",
         f"| command | `{settings['command']}` |",
-        f"| commit of the sources | {revision(SOURCES)} |",
-        f"| div2 | {revision(['cells/rx/div2.spice'])}, {git('log', '-1', '--format=%s', '--', 'cells/rx/div2.spice')} |",
+        f"| commit of the sources | {made_at['sources']} |",
+        f"| div2 | {made_at['div2']} |",
         f"| date | {datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')} |",
         f"| corner | {env['corner']}, {env['vdd']:g} V, {env['temp']} C, kres {env['kres']}, kcap {env['kcap']} |",
         "| netlist | schematic |",
@@ -314,12 +315,14 @@ def main():
     env = corner()
     settings = settings_from(os.environ)
     boundary_codes(settings["boundaries"])
+    made_at = {"sources": revision(SOURCES),
+               "div2": f"{revision(['cells/rx/div2.spice'])}, {git('log', '-1', '--format=%s', '--', 'cells/rx/div2.spice')}"}
 
     results, failed = run_seeds(env, settings)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     settings["record"].parent.mkdir(parents=True, exist_ok=True)
-    settings["record"].write_text(record(env, settings, results, failed, usage.ru_utime + usage.ru_stime))
+    settings["record"].write_text(record(env, settings, results, failed, usage.ru_utime + usage.ru_stime, made_at))
     figure("seeds_run", len([seed for seed in results if seed != NOMINAL]))
     figure("seeds_failed", len([seed for seed in failed if seed != NOMINAL]))
     for prefix, steps in (("", {seed: result["steps"] for seed, result in results.items() if seed != NOMINAL}),

@@ -20,6 +20,7 @@ DECK = [
     "xsa0 dq vref rck0 sp0 sn0 vdd 0 strongarm",
     ".end",
 ]
+MADE_AT = {"sources": "0000000", "div2": "0000000, a divider"}
 PATH_DEVICES = 34 + 26 * 8 + 44 + 2 * 86 + 70 + 38 + 4 * 4
 
 
@@ -169,8 +170,9 @@ def test_record_lists_a_failed_seed_and_takes_extremes_from_the_rest():
     results = {1: {"steps": {4: {0: (1 * PS, -0.25 * PS, 2 * PS), 90: (1 * PS, 1 * PS, 1 * PS)}},
                    "park": 300 * PS, "devices": PATH_DEVICES}}
     env = {"corner": "ss", "vdd": 0.665, "temp": "105", "kres": "1.2", "kcap": "1.2"}
-    text = dline_seeds.record(env, settings, results, {2: "sweep part 0: 33 rck rises for 4 codes"}, 12.0)
+    text = dline_seeds.record(env, settings, results, {2: "sweep part 0: 33 rck rises for 4 codes"}, 12.0, MADE_AT)
     assert "| 2 | | | | | failed: sweep part 0: 33 rck rises for 4 codes |" in text
+    assert "| commit of the sources | 0000000 |" in text
     assert "| smallest at a boundary | -0.250 ps | 1 | 4 | rck0 | 31 to 32 | missed |" in text
     assert "| largest over all steps measured | 2.000 ps | 1 | 4 | rck0 | 32 to 33 | met |" in text
 
@@ -191,7 +193,7 @@ def test_record_keeps_the_run_without_mismatch_out_of_the_seeds_extremes():
     results = {dline_seeds.NOMINAL: {"steps": {4: {0: (1 * PS, 5 * PS, 1 * PS), 90: flat}}, "park": 300 * PS, "devices": 0},
                1: {"steps": {4: {0: (1 * PS, 2 * PS, 1 * PS), 90: flat}}, "park": 300 * PS, "devices": PATH_DEVICES}}
     env = {"corner": "ss", "vdd": 0.665, "temp": "105", "kres": "1.2", "kcap": "1.2"}
-    text = dline_seeds.record(env, settings, results, {}, 12.0)
+    text = dline_seeds.record(env, settings, results, {}, 12.0, MADE_AT)
     assert "| largest at a boundary | 2.000 ps | 1 | 4 | rck0 | 31 to 32 | met |" in text
     assert "| largest at a boundary without mismatch | 5.000 ps | none | 4 | rck0 | 31 to 32 | missed |" in text
     assert "| none | 0 | 300.0 ps | 1.000 ps | 5.000 ps | ran |" in text
