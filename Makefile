@@ -5,7 +5,7 @@ CONFIG := signoff/hue_strobe.toml
 CORNER ?= tt
 SIM := build/signoff/hue_strobe.sim
 
-.PHONY: setup lane quiet-eye quiet-eye-record blocks rtl unit test plots clean
+.PHONY: setup lane quiet-eye quiet-eye-record dline-seeds blocks rtl unit test plots clean
 
 setup: $(VENV)/.installed
 
@@ -140,3 +140,17 @@ flow:
 layout-plot: flow
 	mkdir -p docs/img
 	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) docs/img/logic_layout.png
+
+# DELAY-LINE SEEDS
+# Steps at the delay line's coarse boundaries at ss with mismatch on the strobe path, every seed in the
+# record, failures too. SEEDS, NOMINAL (1 adds a run without mismatch), JOBS (ngspice runs at once),
+# BOUNDARIES (all, or e.g. 4,20), RECORD and NOTE (a sentence for the record) may be set.
+SEEDS ?= 10
+JOBS ?= 1
+BOUNDARIES ?= all
+RECORD ?= results/dline_seeds_ss.md
+NOTE ?=
+NOMINAL ?= 1
+dline-seeds: setup
+	DLINE_SEEDS=$(SEEDS) DLINE_SEEDS_NOMINAL=$(NOMINAL) DLINE_SEED_JOBS=$(JOBS) DLINE_BOUNDARIES=$(BOUNDARIES) DLINE_SEEDS_RECORD=$(abspath $(RECORD)) \
+		DLINE_SEEDS_NOTE="$(NOTE)" signoff sim benches/dline_seeds.toml dline_seeds --corner ss
