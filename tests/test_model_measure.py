@@ -158,3 +158,15 @@ def test_edge_slope_without_a_crossing_fails():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(BenchError):
         model.edge_slope(time, np.zeros(len(time)), 0.35, 0, 1e-9)
+
+
+def test_strobe_schedule_drains_longer_with_doubled_wires(tmp_path):
+    plain, end_plain = model.strobe_schedule([0, 144])
+    doubled, end_doubled = model.strobe_schedule([0, 144], wire=2.0)
+    assert plain[0]["park"] == pytest.approx(doubled[0]["park"])
+    assert doubled[1]["park"] - doubled[1]["first"] == pytest.approx(plain[1]["park"] - plain[1]["first"] + 144 * 3e-12)
+    header = tmp_path / "header.spice"
+    header.write_text("* ss kwire=2.0\n.param kwire=1\n.param kwire=2.0\n")
+    assert model.wire_scale({"header": header}) == 2.0
+    header.write_text("* tt\n.param vdd=0.7\n")
+    assert model.wire_scale({"header": header}) == 1.0

@@ -260,11 +260,18 @@ def clock_tree():
     return text
 
 
-def strobe_schedule(codes):
+def wire_scale(env):
+    """kwire as the corner's header sets it (signoff sim --at kwire=2 puts it there), 1 when it is absent."""
+    found = re.findall(r"^\.param\s+kwire\s*=\s*([0-9.eE+-]+)", Path(env["header"]).read_text(), re.M | re.I)
+    return float(found[-1]) if found else 1.0
+
+
+def strobe_schedule(codes, wire=1.0):
     schedule, time = [], STROBE_SETTLE
     for code in codes:
         first = time + PARK_TO_FIRST
-        drain = 0.4e-9 + code * 3e-12
+        # the line's delay grows with its wire load: at ss with kwire 2 code 144 takes 1.04 ns to rck270
+        drain = 0.4e-9 + code * 3e-12 * wire
         schedule.append({"code": code, "change": time + PARK_TO_CODE, "release": time + PARK_TO_RELEASE,
                          "first": first, "park": first + STROBE_EDGES * UI + drain})
         time = schedule[-1]["park"]
@@ -290,7 +297,7 @@ def phase_delays(host, rises, code):
 
 def strobe_characterise(env, folder, codes):
     vdd = env["vdd"]
-    schedule, end = strobe_schedule(codes)
+    schedule, end = strobe_schedule(codes, wire_scale(env))
     edges, resets, bits = [], [(0.0, 1)], {bit: [] for bit in range(8)}
     for entry in schedule:
         edges += [(entry["first"] + index * UI, 1 - index % 2) for index in range(STROBE_EDGES)]
