@@ -28,96 +28,63 @@ chooses are the codes the transistor lane runs at.
 
 ## Results
 
-All transistor figures come from the schematic (transistor level, pre-layout, ngspice 45) with
-junction areas and estimated wire loads; the margin and the idle figures come from the real-number
-model and are estimates. Every figure below was printed by the clean-clone CI run of 2026-12-20 on
-this revision's circuits, benches, logic and model (`.ci/run`, `signoff run
-signoff/hue_strobe.toml`), bench `lane` or `model` at each corner, unless another run is named. Its verdict was SIGNOFF OPEN: every locked row is met except
-the five flow rows, which stand on the pending list. A transistor run proves no low error rate: it
-gives the count of bits simulated.
+Transistor figures come from the schematic (transistor level, pre-layout, ngspice 45) with junction
+areas and the specification's wire loads; the margin and the idle figures come from the real-number
+model and are estimates. Every figure below was printed by the clean-clone CI run of commit 202b0f0
+(`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-21), whose verdict was SIGNOFF OPEN:
+36 of 41 spec items passed, every locked row is met except the five flow rows, which stand on the
+pending list, and signoff's faults check caught all three planted faults. Later commits changed no
+deck at the nominal wire loads. A transistor run proves no low error rate: it gives the count of bits
+simulated. docs/datasheet.md carries every figure, the doubled-wire-load study and the read window.
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
 |---|---|---|---|---|
-| codes from hs_train on the model: delay / Vref / DQ 0 slip | 103 / 31 / 5 | 77 / 31 / 4 | 99 / 31 / 6 | |
-| trained delay window, codes (model) | 72 | 50 | 96 | |
-| write errors / bits (DRAM latches on its WDQS edges + 0.5 UI) | 0 / 256 | 0 / 256 | 0 / 256 | 0, >= 254 bits |
-| read errors / bits (through hs_deser and hs_prbs7_chk at a fixed latency) | 0 / 256 | 0 / 256 | 0 / 256 | 0, >= 254 bits |
-| rate from DRAM-side pad transitions (slope), Gb/s | 8.000 | 8.000 | 8.000 | >= 8 |
-| write aggressor offset, worst of the channel sweep, ps | -36.3 | -37.6 | -39.4 | |
-| write eye at the DRAM-side pad at that offset, UI | 0.806 | 0.720 | 0.848 | >= 0.65 at ss |
-| write eye, model, UI (error against transistors) | 0.814 (0.99 %) | 0.758 (5.3 %) | 0.848 (0 %) | <= 20 % |
-| read eye at the host-side pad, UI (model error) | 0.982 (0.20 %) | 0.982 (0.20 %) | 0.982 (0.20 %) | <= 20 % |
-| read slack left / right, transistors, ps | 63.5 / 57.5 | 62.3 / 58.0 | 64.6 / 54.8 | |
-| read slack left / right, model, ps | 60.2 / 61.8 | 58.7 / 61.0 | 60.6 / 61.7 | |
-| model sampling point against the transistor eye's centre, ps | -0.30 | -1.43 | +0.95 | |
-| WDQS edges missing / extra | 0 / 0 | 0 / 0 | 0 / 0 | 0 (project row) |
-| extra WDQS delay tolerated early / late, UI | 0.41 / 0.39 | 0.36 / 0.34 | 0.42 / 0.41 | |
-| trained margin at BER 1e-12, model estimate, UI | 0.878 | 0.845 | 0.894 | >= 0.30 (0.40 stretch) |
-| margin left / right after Q x sigma_RJ, ps (sigma_RJ) | 54.9 / 56.9 (0.59) | 52.8 / 56.1 (0.60) | 55.9 / 56.4 (0.58) | |
-| idle return, word clocks, worst div2 state (model) | 22 | 22 | 22 | <= 32 |
-| codes changed / trainings started across idle (model) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| energy, data path + 1/8 strobe path, pJ/bit | 0.259 | 0.216 | 0.304 | <= 1.5 at tt (stretch) |
-| standing power beside it: transmitter in reads / receiver in writes, mW | 1.01 / 0.19 | 0.77 / 0.14 | 1.37 / 0.26 | |
+| codes from hs_train on the model: delay / Vref / DQ 0 slip | 100 / 31 / 5 | 21 / 31 / 5 | 96 / 31 / 6 | |
+| write errors / bits | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
+| read errors / bits (through hs_deser and hs_prbs7_chk at a fixed latency) | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
+| rate from DRAM-side pad transitions, Gb/s | 8.000 | 8.000 | 8.000 | 8 |
+| write eye at the DRAM-side pad, aggressors at their worst offset, UI | 0.806 | 0.720 | 0.850 | 0.65 at ss |
+| model against transistors, write / read eye, % | 0.99 / 0.20 | 5.28 / 0.20 | 0.24 / 0.20 | 20 |
+| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.740 | 0.649 | 0.796 | 0.30 (0.40 stretch) |
+| idle return, word clocks, worst div2 state (model) | 22 | 22 | 22 | 32 |
+| delay step largest / smallest, ps | 2.12 / 1.01 | 2.95 / 1.33 | 1.59 / 0.60 | 4, 0 |
+| delay range, ps | 321 | 462 | 237 | 140 |
+| StrongARM resolving 25 mV, ps | 40.7 | 55.9 | 29.8 | 60 at ss |
+| mux UI spread over 30 mismatch seeds, ps | | 0.90 | | 5 at ss |
+| energy, data path and 1/8 of the strobe path, pJ/bit | 0.259 | 0.216 | 0.304 | 1.5 at tt (stretch) |
 
-The eyes at tt and the WDQS delay scan are in docs/img (`make plots`, a lane run at tt of this
-revision, schematic, 256 bits each way, with the same codes and figures as the CI run). The write
-eye with quiet neighbours at ss is 0.772 UI (`make quiet-eye`, schematic, recorded in
-`results/quiet_eye_ss.txt` by a run of 18:41 UTC that came before the last cell changes of this
-revision; it was not rerun). The write energy counts the transmit DQ path, one eighth of the WDQS
-path and the energy the phase sources deliver into the IP's clock pins; the read energy counts the
-slicers, latches, Vref DAC and one eighth of the strobe path.
+The margin sums the stages' random jitter from .noise, 0.3 ps of assumed supply noise, each DQ's
+transmit skew from eight mismatch runs and the rck skew across the 16 DQs from a distributed
+slicer-clock wire over an assumed pitch (docs/model.md). The trained code centres the window of all
+16 DQs, so DQ 0, the nearest to the rck buffer, is sampled 12 to 16 ps early of its own eye's centre.
 
-Block benches (schematic, same CI run, `signoff sim signoff/hue_strobe.toml BENCH --corner C` makes
-each alone):
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| mux UI spread, mean + 3 sigma over 30 mismatch seeds | | 0.90 ps (nominal 0.06) | | <= 5 ps at ss |
-| mux PRBS crossing shift / PRBS bit spread, nominal | | 3.89 / 1.40 ps | | |
-| CML swing, settled | | 352 mV (307 mV with kres 0.8, `--at kres=0.8`) | | >= 300 mV (budget) |
-| serializer stream distance from its mux window | 145.1 ps | 151.6 ps | 140.4 ps | >= 90 ps at ss, ff (project row) |
-| StrongARM + latch resolving 25 mV, clocked through div2 and rck_buf | 40.7 ps | 55.6 ps | 29.8 ps | <= 60 ps at ss |
-| slicer aperture after rck 50 % / offset sigma (computed) | 10.8 ps / 8.2 mV | 13.6 ps / 8.2 mV | 7.9 ps / 8.2 mV | |
-| Vref DAC step, largest / output resistance / settling | 4.67 mV / 1.9 kohm / 4.2 ns | 4.39 mV / 2.7 kohm / 6.6 ns | 4.94 mV / 1.4 kohm / 2.6 ns | 5 mV, 3 kohm, 10 ns (project rows) |
-| delay line step on rck0 and rck90, largest / smallest | 2.16 / 0.94 ps | 3.09 / 1.15 ps | 1.57 / 0.60 ps | <= 4 ps, >= 0 |
-| delay line range / mean step | 321 ps / 1.68 ps | 462 ps / 2.42 ps | 237 ps / 1.24 ps | >= 140 ps |
-| first edge after a park, late by | 2.2 ps | 11.0 ps | 0.9 ps | |
-| div2 quadrature error / strobe_amp duty error | 0.30 / 0.59 ps | 2.06 / 1.02 ps | 0.61 / 0.31 ps | 2 ps (budget; missed at ss) |
-| pad driver pull-up / pull-down | 32.7 / 33.5 ohm | 49.9 / 47.8 ohm | 22.5 / 24.3 ohm | 40 ohm +- 20 % at tt (project rows) |
-| pad driver 20-80 % edge at the DRAM-side pad / overshoot | 19.7 ps / 78 mV | 33.5 ps / 2 mV | 14.2 ps / 185 mV | <= 35 ps at ss (project row) |
-| interposer insertion loss at 4 GHz (bench model) | 2.000 dB | | | 2.0 dB |
-| logic bench on the model (tt parameter file): failures / cases / unknown outputs after reset | 0 / 12 / 0 | | | 0, >= 3, 0 |
-
-The crossed corners (slow and cold, fast and hot at the low supply, each process corner with the
-passives at the other end, typical at both temperature ends) are recorded in
-docs/crossed_corners.md. The delay line, slicer, serializer and mux keep their rows there except
-the Vref step at ff with kres and kcap at 1.2 (5.03 mV). The driver's resistance leaves 40 ohm
-+- 20 % at several crossings (22.5 to 49.9 ohm), as it does at ss and ff; impedance calibration is
-later work. Both stand on the pending list.
+The logic routes through the kit's OpenROAD flow with no violation and meets setup and hold at the
+slow and fast corners with a 5 % derate (`make flow`, results/flow.txt), but one run from a clean
+build costs 9,344 CPU-seconds, so CI does not run it yet and the flow rows stay on the pending list.
 
 ## Run budget
 
-The clean-clone CI run of this revision spent 12,944 CPU-seconds (user and system of every child),
-944 above the 12,000 that a 2-core machine needs to finish inside 7,200 s with some room. Each bench
-run's share, from `benches/timed.py`:
+The clean-clone CI run spent 16,308 CPU-seconds (user and system of every child), above the 12,000
+that a 2-core machine needs to finish inside 7,200 s. It shared the machine with other simulation
+runs (load average 8 to 17 on 8 cores), which inflates CPU time: the same serializer bench took 145
+CPU-seconds on a quiet machine and 248 here. Each bench run's share, from `benches/timed.py`:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| lane (model characterisation, training, channel sweep, two decks) | 2,012 | 1,760 | 2,158 |
-| model (characterisation, training, budget) | 572 | 496 | 611 |
-| dline | 1,285 | 1,304 | 1,305 |
-| mux | | 350 | |
-| ser | 145 | 168 | 135 |
-| slicer | 104 | 150 | 110 |
-| driver, channel, logic | 8 / 13 / 66 | 8 | 8 |
+| lane (characterisation, training, channel sweep, two decks) | 2,642 | 2,168 | 2,931 |
+| model (training and budget; its characterisation is shared with the lane through the cache) | 233 | 12 | 12 |
+| dline | 1,821 | 1,887 | 1,875 |
+| mux | | 425 | |
+| ser | 248 | 267 | 255 |
+| slicer | 175 | 175 | 175 |
+| driver, channel, logic | 14 / 13 / 71 | 14 | 14 |
 
-The RTL and unit tests took about 170 CPU-seconds more. The lane decks were cut from two 144-bit
-bursts a direction to one of 256 bits, and the read deck leaves the serializer, CML stage and WDQS
-path out (the lane bench was about 4,700 CPU-seconds a corner before). Two items keep the total
-above the budget. The delay-line sweep measures each code on the third strobe cycle after a park
-(1,300 CPU-seconds a corner against 800 planned), because the second cycle still sits 1.9 ps from
-steady toggling at ss. The lane and model benches each characterise the blocks at the corner
-(450 to 600 CPU-seconds), because benches share no results.
+The planted-fault check took 243 s of wall time, and the RTL and unit tests about 115 s. The lane and
+model benches share every characterisation deck through a content-addressed cache
+(benches/lib/char_cache.py), and the model's Verilator binary is built once a run. The delay-line
+sweep measures each of 192 codes on the third strobe cycle after a park, and no change that keeps
+every code, phase and the 3 ps largest step saved more than 5 %. The logic's flow, at 9,344
+CPU-seconds, is kept out of CI for now.
 
 ## Decks
 
@@ -140,20 +107,21 @@ write eye with quiet neighbours is a make target (`make quiet-eye`, result in
 
 Bench `model` characterises the blocks at the corner (transmitter delay and UI positions, driver
 resistance and edges, pad-to-pad edge responses of the channel, strobe-path delay at five codes,
-slicer aperture and resolve time, Vref at every code, random jitter from .noise where a switching
-point exists), writes the parameter file, and runs hs_ctrl on the real-number model of 16 DQs in
-Verilator: training from reset, a read and a write at the trained codes, and the idle test with
-div2 parked in each state. `model/budget.py` turns the trained code's sampling instants into the
-margin at BER 1e-12. Bench `lane` does the same and then runs the transistor decks at the strobe
-delay code, Vref code and DQ 0's bit slip that hs_train chose. The model's equations, parameters and
-assumed jitter are in docs/model.md, and the logic's registers, sequences and latencies in
-docs/logic.md.
+slicer aperture and resolve time, Vref at every code, each stage's random jitter from .noise, the
+transmit skew from mismatch runs and the rck skew along the slicer-clock wire), writes the parameter
+file, and runs hs_ctrl on the real-number model of 16 DQs in Verilator: training from reset, a read
+and a write at the trained codes, and the idle test with div2 parked in each state.
+`model/budget.py` turns the trained code's sampling instants into the margin at BER 1e-12. Bench
+`lane` does the same, sharing every characterisation deck with `model` through the cache, and then
+runs the transistor decks at the strobe delay code, Vref code and DQ 0's bit slip that hs_train
+chose. The model's equations, parameters and assumptions are in docs/model.md, and the logic's
+registers, sequences and latencies in docs/logic.md.
 
-The margin is a model estimate. Its random jitter sums, in quadrature, tx_driver's and the delay
-line stage's jitter from .noise, 0.5 ps assumed for the other stages of both paths (cml2cmos and
-strobe_amp give .noise no switching point) and 0.3 ps of assumed supply noise. Each DQ's transmit
-skew is drawn with an assumed 1 ps sigma and each slicer's offset with 8.2 mV sigma (20 mV over the
-root of the input pair's 12 fins, both devices) from fixed seeds.
+The margin is a model estimate. Its random jitter sums, in quadrature, every stage's jitter from
+.noise at its switching point and 0.3 ps of assumed supply noise. Each DQ's transmit skew is drawn
+with the sigma of eight mismatch runs of the DQ path, each slicer's offset with 8.2 mV sigma (20 mV
+over the root of the input pair's 12 fins, both devices) from fixed seeds, and each DQ's rck skew
+comes from the slicer-clock wire over an assumed 20 um DQ pitch.
 
 ## Sign-off
 

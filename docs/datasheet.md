@@ -1,0 +1,197 @@
+# hue-strobe datasheet
+
+hue-strobe is the host side of one data slice of an HBM-style memory interface. It sends and
+receives 16 DQs at 8 Gb/s a pin over a 3 mm silicon interposer to a stacked DRAM, with one write
+strobe (WDQS) and one read strobe (RDQS) for the slice. It is a pre-layout design on the ASAP7
+predictive FinFET kit at 0.7 V. One DQ and both strobes are transistor-level SPICE; the full width
+exists in the logic (hs_ctrl, 16 DQs) and in the real-number model.
+
+The transmitter serialises a 16-bit word a 500 MHz clock in two stages: TSPC shift registers at
+2 GHz make four streams, and a CML 4:1 mux selects them on overlapping quarter phases. cml2cmos and
+an unterminated push-pull driver of about 40 ohm drive the pad. The receiver amplifies RDQS, delays
+it by a trained code (192 codes, coarse taps with a 3-bit interpolator), divides it into quarter
+phases and samples the pad with four StrongARM slicers against a trained Vref. The logic trains the
+strobe delay, the word alignment and Vref by itself, and keeps the codes across idle.
+
+## Ports
+
+Analog side, one DQ and the slice's strobes:
+
+| pin | direction | description |
+|---|---|---|
+| dq_h | inout | DQ pad, 150 fF of pad and ESD capacitance, tri-state driver |
+| wdqs_t_h, wdqs_c_h | out | WDQS pads, driven through the same mux and driver as DQ |
+| rdqs_t_h, rdqs_c_h | in | RDQS pads into strobe_amp |
+| ck0, ck90, ck180, ck270 | in | 2 GHz quarter phases, CMOS |
+| vdd, vss | supply | 0.7 V +- 5 % |
+
+Logic side (hs_ctrl, NDQ = 16, all on the 500 MHz word clock `clk` unless stated):
+
+| port | direction | width | description |
+|---|---|---|---|
+| clk, rst_n | in | 1 | word clock; asynchronous active-low reset with synchronous release |
+| reg_we, reg_addr, reg_wdata | in | 1, 4, 16 | register write port |
+| status | out | 16 | status register |
+| tx_word, tx_ready | in, out | 16 x 16, 1 | write data, taken on the clocks where tx_ready is high |
+| rx_word, rx_valid | out | 16 x 16, 1 | read data at a fixed latency, rx_valid high for each word |
+| tx_d, ld_sync_n | out | 16 x 16, 1 | words and load phase to each DQ's serialiser |
+| oe, wdqs_e | out | 1, 4 | driver enable, WDQS cycle enables |
+| pd, rx_en, div_rst | out | 1 | power-down, strobe amplifier enable, divider reset |
+| dly_code, vref_code | out | 8, 6 | applied strobe delay and Vref codes |
+| q, rck0 to rck270 | in | 16 x 4, 1 | slicer latches and the four receive phases (2 GHz) |
+| rd_cmd | out | 1 | read command to the DRAM, one clock a burst |
+
+## Registers
+
+A write takes effect on the clk edge that samples reg_we. A refused write changes nothing and sets
+status[5]. DLY, VREF and SLIP are written into shadows that reach the analog side only between
+bursts, with the receive clock domain in reset.
+
+| addr | name | bits | reset | refused when |
+|---|---|---|---|---|
+| 0 | CMD | [0] dir (1 read), [8:1] length in words | 0 | length 0, training, idle, a command already waiting |
+| 1 | TRAIN | [0] start | 0 | training, idle or wake, a command waiting |
+| 2 | IDLE | [0] enter (1) or leave (0) | 0 | training |
+| 3 | DLY | [7:0] strobe delay code | 96 | 192 to 255, training, idle or wake |
+| 4 | VREF | [5:0] Vref code | 32 | training, idle or wake |
+| 5 | TIMEOUT | [7:0] clocks a training burst may take | 32 | below 16, training |
+| 8 to 11 | SLIP0 to SLIP3 | [4j+3:4j] bit slip of DQ 4n+j | 0 | training, idle or wake |
+
+| status bit | meaning |
+|---|---|
+| 0 | busy |
+| 1 | the last training passed |
+| 2 | the last training failed |
+| 4:3 | the step that failed (1 delay, 2 slip, 3 Vref) |
+| 5 | the last write was refused |
+| 6 | idle or waking |
+| 7 | a read word missed its latency or the FIFO overflowed (sticky) |
+| 15:8 | width in codes of the trained delay window |
+
+docs/logic.md gives every sequence edge by edge.
+
+## Modes and timing
+
+Timing is counted in word clocks (2 ns) at hs_ctrl's ports. Edge A accepts a command.
+
+| mode | timing |
+|---|---|
+| write burst of L words | tx_word taken on edges A + 2 to A + L + 1; WDQS sends four preamble cycles, one cycle a bit pair, four postamble cycles; oe falls on edge A + L + 4 |
+| read burst of L words | rd_cmd sampled on edge n; word k on rx_word at edge n + 12 + k (read latency 12 clocks, DRAM latency 4) |
+| write to read | the read's command is accepted at the earliest on the edge after oe falls, and the DRAM drives DQ five clocks after oe falls |
+| read to write | the write starts after the read's postamble has passed, edge n + 12 + L |
+| training | 192 delay bursts, up to 16 slip bursts and 64 Vref bursts of 4 words: 4,457 word clocks (8.9 us) at tt and ss, 4,474 at ff (model); at most 9,792 at the reset TIMEOUT |
+| idle | pd high, codes held, no training; 0.45 uA of transmitter supply current a DQ with pd high (mux bench, ss, schematic) |
+| return from idle | the wake takes 8 word clocks; the first of 64 error-free words arrives 22 word clocks after the edge that writes IDLE = 0, whichever state div2 held (model, every corner) |
+
+## Results
+
+Schematic figures are transistor-level ngspice 45 runs of the pre-layout netlists, with junction areas
+and the specification's wire loads; model figures come from the real-number model fed by block runs
+at the same corner. Unless stated, each comes from the clean-clone CI run of commit 202b0f0
+(`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-21, verdict SIGNOFF OPEN with the five flow
+rows on the pending list). The kwire = 2 column comes from
+`make kwire2` (results/kwire2.md, which names its runs and commits). A transistor run proves no low
+error rate, so each lane figure gives the bits it simulated.
+
+| figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
+|---|---|---|---|---|
+| codes from training on the model: delay / Vref / DQ 0 slip | 100 / 31 / 5 | 21 / 31 / 5 | 96 / 31 / 6 | |
+| trained delay window, codes (model) | 60 | 38 | 84 | |
+| write errors / bits, schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
+| read errors / bits, schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
+| rate at the DRAM-side pad, Gb/s | 8.000 | 8.000 | 8.000 | 8 |
+| write eye at the DRAM-side pad, aggressors at their worst offset, UI | 0.806 | 0.720 | 0.850 | 0.65 at ss |
+| read eye at the host-side pad, UI | 0.982 | 0.982 | 0.982 | |
+| model against transistors, write / read eye, % | 0.99 / 0.20 | 5.28 / 0.20 | 0.24 / 0.20 | 20 |
+| read slack left / right of DQ 0, schematic, ps | 52.0 / 69.2 | 45.4 / 75.1 | 55.6 / 63.4 | |
+| read slack left / right of DQ 0, model, ps | 48.3 / 73.5 | 43.9 / 76.5 | 51.8 / 70.3 | |
+| extra WDQS delay tolerated early / late, UI | 0.41 / 0.39 | 0.36 / 0.34 | 0.42 / 0.41 | |
+| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.740 | 0.649 | 0.796 | 0.30 (0.40 stretch) |
+| margin left / right, ps, at sigma_RJ, ps | 46.3 / 48.3 at 0.35 | 40.5 / 44.5 at 0.53 | 50.0 / 49.8 at 0.32 | |
+| return from idle, word clocks (model) | 22 | 22 | 22 | 32 |
+| codes changed / trainings across idle (model) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+
+The margin is a model estimate. It sums, in quadrature, the random jitter of every stage from .noise
+at its switching point and 0.3 ps of assumed supply noise, takes each DQ's transmit skew from eight
+fixed-seed mismatch runs and the rck skew across the 16 DQs from a distributed slicer-clock wire over
+an assumed 20 um DQ pitch (docs/model.md).
+
+Block figures (schematic, same CI run):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| mux UI spread, mean + 3 sigma over 30 mismatch seeds, ps | | 0.90 (nominal 0.06) | | 5 at ss |
+| serializer stream distance from its mux window, ps | 145.1 | 151.6 | 140.4 | 90 at ss and ff |
+| driver pull-up / pull-down, ohm | 32.7 / 33.5 | 49.9 / 47.8 | 22.5 / 24.3 | 32 to 48 at tt |
+| driver 20-80 % edge at the DRAM-side pad / overshoot | 19.7 ps / 78 mV | 33.5 ps / 2 mV | 14.2 ps / 185 mV | 35 ps at ss |
+| delay step largest / smallest over rck0 and rck90, ps | 2.12 / 1.01 | 2.95 / 1.33 | 1.59 / 0.60 | 4, 0 |
+| delay range, ps | 321 | 462 | 237 | 140 |
+| div2 quadrature error / rck90 against rck0 at worst over the codes, ps | 0.51 / -1.06 | 1.61 / -2.77 | 0.35 / -0.63 | |
+| StrongARM and latch resolving 25 mV / aperture, ps | 40.7 / 10.8 | 55.9 / 14.3 | 29.8 / 7.9 | 60 at ss |
+| Vref DAC step largest, mV / output resistance, ohm / settling, ns | 4.57 / 1,916 / 4.2 | 4.30 / 2,651 / 6.6 | 4.83 / 1,382 / 2.6 | 5, 3,000, 10 |
+| interposer insertion loss at 4 GHz (bench model), dB | 2.00 | | | 2.0 |
+
+## Doubled wire loads
+
+With every wire load doubled (kwire = 2) ⟪KWIRE2_TEXT⟫
+
+![margins at kwire = 2](img/kwire2_margins.png)
+
+## Read window at ss
+
+⟪READ_WINDOW_TEXT⟫
+
+![bathtub at ss](img/bathtub_ss.png)
+
+## Energy and power
+
+| mode | figure | tt | ss | ff |
+|---|---|---|---|---|
+| write | energy, one DQ with 1/8 of the WDQS path, pJ/bit | 0.259 | 0.216 | 0.304 |
+| write | whole slice, 16 DQs at 8 Gb/s, mW | 31.5 | 26.1 | 37.8 |
+| read | energy, one DQ with 1/8 of the RDQS path, pJ/bit | 0.038 | 0.031 | 0.049 |
+| read | whole slice, 16 DQs at 8 Gb/s, mW | 13.2 | 10.4 | 17.5 |
+| write | receiver standing power, one DQ and the RDQS path, mW | 0.19 | 0.14 | 0.26 |
+| read | transmitter standing power, one DQ and the WDQS path, mW | 1.01 | 0.77 | 1.37 |
+
+The write energy counts one DQ's transmit path, the energy that the phase sources deliver into its
+clock pins and one eighth of the WDQS path; the read energy counts the slicers, latches, Vref DAC
+and one eighth of the RDQS path. The slice's power in a mode is 16 DQs of the active direction, the
+other direction's standing power for 16 DQs, and both strobe paths once. In idle the transmitter of
+one DQ draws 0.45 uA with pd high (mux bench, ss, schematic); the receiver's idle current is not
+measured.
+
+## Logic
+
+The logic passes its bench around the model (0 failures in 12 cases, 0 unknown outputs after reset,
+same CI run). Through the kit's OpenROAD flow (`make flow`, results/flow.txt, a routed layout with
+RCX parasitics) hs_ctrl with 16 DQs routes with no violation and meets setup by 13.6 ps at the slow
+corner and hold by 8.8 ps at the fast corner, with a 5 % early and late derate. That run costs
+9,344 CPU-seconds, so CI does not run it yet.
+
+![logic layout](img/logic_layout.png)
+
+## Pictures
+
+| picture | from |
+|---|---|
+| img/channel_loss.png | the interposer bench model's insertion loss (`make plots`) |
+| img/eye_write_tt.png, _ss, _ff and img/eye_read_tt.png, _ss, _ff | the lane decks of the CI run above, schematic, 256 bits each |
+| img/write_strobe_scan_tt.png | write errors against extra WDQS delay, the same tt run |
+| img/training_tt.png | every training burst's verdict against its code, logic bench on the tt model parameters (model) |
+| img/bathtub_ss.png | the model's bathtub at the trained code against the transistor read decks at ss |
+| img/kwire2_margins.png | each margin's change at kwire = 2 |
+| img/logic_layout.png | the routed logic from the flow's GDS |
+
+## What is not claimed
+
+- A transistor run of 256 bits a direction shows no errors in those bits and nothing about a low
+  error rate. Rates from the model are estimates with the noise and jitter stated above.
+- The channel and the DRAM end are the project's own bench models, and no compliance with a
+  standard is claimed.
+- The design is pre-layout. Wire loads are the specification's estimates, and doubling them stands
+  in for layout. The rck skew across the DQs rests on an assumed pitch and wire width.
+- The driver's resistance is set at tt; without calibration it leaves 40 ohm +- 20 % at the other
+  corners (22.5 to 49.9 ohm).
+- Open items, each with its figure, are listed in signoff/pending.
