@@ -207,3 +207,10 @@ RTL alone in Icarus.
 | idle return, both div2 park states | first of 64 error-free words 21 clocks after the edge that wrote IDLE = 0 |
 | training with the DRAM mute | failed in step 1 after 6,530 clocks, every code unchanged |
 | CPU | 70.7 s (Verilator build at -O0, two runs, Icarus reset test) |
+
+`make training-trace` reruns the logic bench with +trace and writes every training burst's verdict
+into results/training_trace_tt.txt: the delay sweep on the committed tt parameters fails codes 56 to
+70 and 131 to 145, where some DQ's sampling point crosses a bit boundary (the 16 DQs' rck skew widens
+these bands), so DLY is the centre of the 60 codes between them. Every Vref code passes on the model at tt, because the read eye's vertical
+opening is wider than the DAC's range, so VREF lands on the DAC's middle code. docs/img/training_tt.png
+draws both sweeps.
