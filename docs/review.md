@@ -29,28 +29,28 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 
 | # | finding | test or run | result |
 |---|---|---|---|
-| L1 | step row read rck0 only | dline bench: steps on rck0 and rck90, signed extremes over both; tests/test_dline_measure.py (+3 and -5 in both orders, on either phase) | largest step 2.16 / 3.09 / 1.57 ps at tt / ss / ff, on rck0 (dline, schematic) |
-| L2 | code 0 taken on the first edge after a park | every code on the third cycle after a park with div2 reset; `first_edge_ps` and `sweep_settle_ps` printed | third edge within 0.15 ps of steady toggling at ss; first edge after a park 11.0 ps late at ss (dline, schematic) |
+| L1 | step row read rck0 only | dline bench: steps on rck0 and rck90, signed extremes over both; tests/test_dline_measure.py (+3 and -5 in both orders, on either phase) | largest step 2.12 / 2.95 / 1.59 ps at tt / ss / ff (dline, schematic, CI run) |
+| L2 | code 0 taken on the first edge after a park | every code on the third cycle after a park with div2 reset; `first_edge_ps` and `sweep_settle_ps` printed | third edge within 0.24 ps of steady toggling at ss; first edge after a park 5.7 ps late at ss (dline, schematic, CI run) |
 | L3 | steps backwards at coarse boundaries at ss | even and odd tap trees with a zig-zag fine code, first attempt; `make dline-seeds` at ss over fixed mismatch seeds | smallest step +0.94 / +1.15 / +0.60 ps at tt / ss / ff, on rck90 (dline, schematic, before the divider change); at ss with 5 seeds -0.320 to 4.730 ps, 1.332 to 2.936 ps without mismatch (results/dline_seeds_ss.md, schematic): open with mismatch, on the pending list |
-| L4 | write aggressors not at their worst | channel-only sweep of 17 offsets at the corner's driver resistance; decks at the worst; `wr_aggressor_offset_ps` | worst offset -36.3 / -37.6 / -39.4 ps at tt / ss / ff; write eye at it 0.806 / 0.720 / 0.848 UI (CI run) |
-| L5 | no transistor read margin | `rd_slack_left_ps`, `rd_slack_right_ps` on transistors and on the model; tests of read_slack | 63.5 / 57.5 ps on transistors, 60.2 / 61.8 ps on the model at tt; every corner in the README (CI run) |
-| L6 | ff read at a code training cannot choose | the lane decks take dly_code, vref_code and DQ 0's slip from hs_train on the model | delay code 103 / 77 / 99, Vref 31, slip 5 / 4 / 6 at tt / ss / ff; 0 errors in 256 bits each way at every corner (CI run) |
-| L7 | slicer row taken with a fast clock | slicer bench clocked through div2 and rck_buf with the 16-DQ load | 55.6 ps at ss with a 43 ps rck edge (slicer, schematic) |
+| L4 | write aggressors not at their worst | channel-only sweep of 17 offsets at the corner's driver resistance; decks at the worst; `wr_aggressor_offset_ps` | worst offset -36.3 / -37.6 / -39.4 ps at tt / ss / ff; write eye at it 0.806 / 0.720 / 0.850 UI (CI run) |
+| L5 | no transistor read margin | `rd_slack_left_ps`, `rd_slack_right_ps` on transistors and on the model; tests of read_slack | 52.0 / 69.2 ps on transistors, 48.3 / 73.5 ps on the model at tt for DQ 0, which the 16-DQ training centres early; every corner in the datasheet (CI run) |
+| L6 | ff read at a code training cannot choose | the lane decks take dly_code, vref_code and DQ 0's slip from hs_train on the model | delay code 100 / 21 / 96, Vref 31, slip 5 / 5 / 6 at tt / ss / ff; 0 errors in 256 bits each way at every corner (CI run) |
+| L7 | slicer row taken with a fast clock | slicer bench clocked through div2 and rck_buf with the 16-DQ load | 55.9 ps at ss with a 43 ps rck edge (slicer, schematic, CI run) |
 | L8 | driver impedance held only at 25 C | driver bench at every corner, overshoot printed | pull-up / pull-down 32.7 / 33.5, 49.9 / 47.8, 22.5 / 24.3 ohm at tt / ss / ff; overshoot 73, 2, 185 mV (driver, schematic) |
 | L9 | CML swing under 0.30 V at ss with kres 0.8 | mux bench at ss with `--at kres=0.8` and at ff with `--at kres=1.2` | settled swing 307 mV at ss kres 0.8, 463 mV at ff kres 1.2 (mux, schematic) |
 | L10 | cml2cmos has no power-down | pd input; mux bench wake deck prints idle currents | one converter 0.025 uA at tt with pd high (was 143 uA); one DQ's transmitter 0.110 uA (mux, schematic) |
 | L11 | mux bench lighter than the lane | lane phase loads (17.8-18.0 fF a phase at ss); PRBS streams beside static | PRBS crossing shift 3.89 ps, PRBS bit spread 1.40 ps at ss (mux, schematic) |
 | L12 | netlist and bench hygiene | vref_dac without bleed resistors; 0.3 fF a fanout on the strobe path's clock nets; no extra dl_buf in the dline bench; write deck holds rck180 and rck270 high | netlists read; benches run |
 | L13 | measurement code untested | tests/test_lane_measure.py, test_dline_measure.py, test_slicer_measure.py, test_tx_measure.py, test_model_*.py, test_ci_budget.py | pass in `make unit`; a missing preamble edge and an extra postamble edge count 2 |
-| L14 | CI too heavy for a 2-core machine | `.ci/run` prints its CPU total and each bench's share | 12,944 CPU-seconds, 944 above the budget; see the README, run budget |
+| L14 | CI too heavy for a 2-core machine | `.ci/run` prints its CPU total and each bench's share | 16,308 CPU-seconds on a shared machine, above the budget; see the README, run budget, and the pending list |
 | L15 | a cited test that does not exist | the design review cites the WDQS delay scan of the lane write deck | done |
-| L16 | energy leaves out standing power | `tx_standing_mw` and `rx_standing_mw` printed beside `energy_pj_bit` | 1.008 mW and 0.190 mW at tt (lane, schematic) |
+| L16 | energy leaves out standing power | `tx_standing_mw` and `rx_standing_mw` printed beside `energy_pj_bit`; `slice_write_mw` and `slice_read_mw` for the whole slice | 1.008 mW and 0.190 mW at tt; whole slice 31.5 mW writing, 13.2 mW reading (lane, schematic, CI run) |
 
 ## Review of the logic, model and run-budget plan
 
 | # | finding | test or run | result |
 |---|---|---|---|
-| P1 | run budget does not close on 2 cores | one 256-bit burst a direction; read deck with tx_driver alone; `.ci/run` prints CPU | 12,944 CPU-seconds (CI run), still 944 above; see the README, run budget |
+| P1 | run budget does not close on 2 cores | one 256-bit burst a direction; read deck with tx_driver alone; characterisation shared through a cache; `.ci/run` prints CPU | 16,308 CPU-seconds (CI run, shared machine), still above; see the README, run budget |
 | P2 | last word of a read never reaches the FIFO | tb_fifo (slips 1 and 15, then 0..15); logic bench reads at slips 1 and 15 and at delay codes 0 and 191 | pass (Icarus, Verilator, logic bench on the model) |
 | P3 | strobe path drives one DQ | rck_buf a phase; dline, slicer and lane benches load each phase with 15 dummy slicer clocks on a 16-fanout wire | every dline and slicer row met with the full load; the lumped wire gives the model no rck skew across DQs (on the pending list) |
 | P4 | writes during a burst move codes; TIMEOUT unbounded | logic bench cases "DLY written during a read" and "TIMEOUT below 16 refused"; assertion on dly_code | pass (logic bench, model) |
