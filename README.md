@@ -131,6 +131,13 @@ every bench at every corner that its rows name and compares each figure with the
 limits. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every miss
 is on the list in `signoff/pending`, which CI prints with the run.
 
+Three planted faults are listed as [[fault]] entries, each a patch in tests/faults/ that signoff applies
+to a copy of the project: the Vref string's bottom resistor typed 8270 ohm instead of 827 (the model's
+margin falls to 0.204 UI at tt), serializer stream 1 retimed on ck90 instead of ck270 (ser_window),
+and the trial codes kept after a failed training (the logic bench). The CI run caught all three. The
+fourth, the flow's final timing left at the slow corner alone (flow_corners), is written and shown on a
+copy of the routed layout, and waits for the flow to run in CI.
+
 ## Use
 
 On a fresh machine, from the repository root:
