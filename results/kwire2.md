@@ -11,10 +11,10 @@ model fed by the block runs of the same bench at kwire = 2. These runs are a rec
 
 | run | command | commit | made |
 |---|---|---|---|
-| kwire = 1 | the clean-clone CI run (.ci/run), read from `/work/ci729/hue_strobe` | 729045c | 2026-12-20 20:16 UTC to 2026-12-20 20:53 UTC (logs written) |
-| kwire = 2 | `python3 benches/kwire2.py` (make kwire2): `signoff sim signoff/hue_strobe.toml BENCH --corner CORNER --at kwire=2 -j 1 --out build/kwire2/BENCH_CORNER` with LANE_THREADS=1 | 9df8780 | 2026-12-20 21:52 UTC to 2026-12-20 22:57 UTC (runs started) |
+| kwire = 1 | .ci/run (signoff run signoff/hue_strobe.toml) in a clean clone, read from `/work/cirun/build/signoff/hue_strobe` | 202b0f0 | 2026-12-21 00:27 UTC to 2026-12-21 01:05 UTC (logs written) |
+| kwire = 2 | `python3 benches/kwire2.py` (make kwire2): `signoff sim signoff/hue_strobe.toml BENCH --corner CORNER --at kwire=2 -j 1 --out build/kwire2/BENCH_CORNER` with LANE_THREADS=1 | 2a6522d, 371eb8d, 82cdc57, e86a324 | 2026-12-21 00:04 UTC to 2026-12-21 01:28 UTC (runs started) |
 
-Circuits, models and RTL changed between the two commits: none. Testbench and bench files changed: benches/logic.py, tb/logic_bench.sv, tb/prbs7_ref.svh, tb/tb_ctrl.sv.
+Circuits, models and RTL changed between the two commits: none. Testbench and bench files changed: benches/dline.py, benches/lib/model.py.
 
 Two benches are not reached by kwire:
 
@@ -26,16 +26,9 @@ Two benches are not reached by kwire:
 
 ## Misses at kwire = 2
 
-No row is missed at a corner where the row is set.
-
-Runs that failed, so that their rows are not measured at kwire = 2:
-
-- lane at ss: bench failed: strobe path run, code 0: rck0 rose 3 times for 4 strobe edges. Rows set here and not measured: prbs_write (locked), prbs_read (locked), prbs_bits (locked), prbs_rate (locked), eye_dram_pad (locked), model_eye_write (locked), model_eye_read (locked), wdqs_frame (project)
-- lane at ff: bench failed: ngspice failed on build/kwire2/lane_ff/spec/lane/ff_kwire_2.0/model/channel/write_channel.sp: see build/kwire2/lane_ff/spec/lane/ff_kwire_2.0/model/channel/write_channel.log. Rows set here and not measured: prbs_write (locked), prbs_read (locked), prbs_bits (locked), prbs_rate (locked), model_eye_write (locked), model_eye_read (locked), wdqs_frame (project)
-- dline at ss: bench failed: calibrate: rck rise count wrong at code 0. Rows set here and not measured: dline_step (locked), dline_monotonic (locked), dline_range (locked)
-- model at ss: bench failed: strobe path run, code 0: rck0 rose 3 times for 4 strobe edges. Rows set here and not measured: margin (locked), margin_stretch (locked), idle_return (locked), idle_codes (locked), idle_no_retrain (locked)
-- model at ff: bench failed: ngspice failed on build/kwire2/model_ff/spec/model/ff_kwire_2.0/model/channel/write_channel.sp: see build/kwire2/model_ff/spec/model/ff_kwire_2.0/model/channel/write_channel.log. Rows set here and not measured: margin (locked), margin_stretch (locked), idle_return (locked), idle_codes (locked), idle_no_retrain (locked)
-- slicer at ss: bench failed: rck0: 2 rising edges, 3 expected. Rows set here and not measured: slicer_resolve (locked), vref_step (project), vref_monotonic (project), vref_rout (project), vref_settle (project)
+- dline_step (locked) at ss: missed on the schematic, 4.085 ps (at most 4) at ss kwire=2.0
+- margin_stretch (locked, stretch) at ss: missed on the schematic, 0.3699 UI (at least 0.4) at ss kwire=2.0
+- slicer_resolve (locked) at ss: missed on the schematic, 60.73 ps (at most 60) at ss kwire=2.0
 
 Missed only at corners where the row is not set (shown for the record):
 
@@ -52,56 +45,56 @@ Missed only at corners where the row is not set (shown for the record):
 | bench | figure | corner | kwire = 1 | kwire = 2 | change | limit | verdict at kwire = 2 |
 |---|---|---|---|---|---|---|---|
 | lane | wr_eye_ui | tt | 0.806 | 0.802 | -0.004 | at least 0.65 UI (eye_dram_pad, set at ss) | met on the schematic |
-| lane | wr_eye_ui | ss | 0.72 | not printed |  | at least 0.65 UI (eye_dram_pad, set at ss) | not measured |
-| lane | wr_eye_ui | ff | 0.848 | not printed |  | at least 0.65 UI (eye_dram_pad, set at ss) | not measured |
+| lane | wr_eye_ui | ss | 0.72 | 0.712 | -0.008 | at least 0.65 UI (eye_dram_pad, set at ss) | met on the schematic |
+| lane | wr_eye_ui | ff | 0.85 | 0.846 | -0.004 | at least 0.65 UI (eye_dram_pad, set at ss) | met on the schematic |
 | lane | rd_eye_ui | tt | 0.982 | 0.982 | +0 |  |  |
-| lane | rd_eye_ui | ss | 0.982 | not printed |  |  |  |
-| lane | rd_eye_ui | ff | 0.982 | not printed |  |  |  |
+| lane | rd_eye_ui | ss | 0.982 | 0.982 | +0 |  |  |
+| lane | rd_eye_ui | ff | 0.982 | 0.982 | +0 |  |  |
 | mux | ui_spread_ps | tt | not printed | not printed |  | at most 5 ps (mux_ui_spread, set at ss) | not measured |
 | mux | ui_spread_ps | ss | 0.8972 | 0.9787 | +0.0815 | at most 5 ps (mux_ui_spread, set at ss) | met on the schematic |
 | mux | ui_spread_ps | ff | not printed | not printed |  | at most 5 ps (mux_ui_spread, set at ss) | not measured |
-| dline | max_step_ps | tt | 2.158 | 2.607 | +0.449 | at most 4 ps (dline_step, set at every corner) | met on the schematic |
-| dline | max_step_ps | ss | 3.087 | not printed |  | at most 4 ps (dline_step, set at every corner) | not measured |
-| dline | max_step_ps | ff | 1.574 | 1.896 | +0.322 | at most 4 ps (dline_step, set at every corner) | met on the schematic |
-| dline | min_step_ps | tt | 0.936 | 1.248 | +0.312 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
-| dline | min_step_ps | ss | 1.15 | not printed |  | at least 0 ps (dline_monotonic, set at every corner) | not measured |
-| dline | min_step_ps | ff | 0.6038 | 0.9536 | +0.3498 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
-| dline | range_ps | tt | 321 | 408.7 | +87.7 | at least 140 ps (dline_range, set at every corner) | met on the schematic |
-| dline | range_ps | ss | 461.5 | not printed |  | at least 140 ps (dline_range, set at every corner) | not measured |
+| dline | max_step_ps | tt | 2.121 | 2.54 | +0.419 | at most 4 ps (dline_step, set at every corner) | met on the schematic |
+| dline | max_step_ps | ss | 2.951 | 4.085 | +1.134 | at most 4 ps (dline_step, set at every corner) | missed on the schematic |
+| dline | max_step_ps | ff | 1.592 | 1.845 | +0.253 | at most 4 ps (dline_step, set at every corner) | met on the schematic |
+| dline | min_step_ps | tt | 1.005 | 1.294 | +0.289 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
+| dline | min_step_ps | ss | 1.333 | 1.958 | +0.625 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
+| dline | min_step_ps | ff | 0.5959 | 0.9254 | +0.3295 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
+| dline | range_ps | tt | 321 | 408.9 | +87.9 | at least 140 ps (dline_range, set at every corner) | met on the schematic |
+| dline | range_ps | ss | 461.6 | 613.4 | +151.8 | at least 140 ps (dline_range, set at every corner) | met on the schematic |
 | dline | range_ps | ff | 237.4 | 286.7 | +49.3 | at least 140 ps (dline_range, set at every corner) | met on the schematic |
-| slicer | t_resolve_ps | tt | 40.66 | 43.53 | +2.87 | at most 60 ps (slicer_resolve, set at ss) | met on the schematic |
-| slicer | t_resolve_ps | ss | 55.63 | not printed |  | at most 60 ps (slicer_resolve, set at ss) | not measured |
-| slicer | t_resolve_ps | ff | 29.8 | 31.36 | +1.56 | at most 60 ps (slicer_resolve, set at ss) | met on the schematic |
+| slicer | t_resolve_ps | tt | 40.73 | 43.67 | +2.94 | at most 60 ps (slicer_resolve, set at ss) | met on the schematic |
+| slicer | t_resolve_ps | ss | 55.93 | 60.73 | +4.8 | at most 60 ps (slicer_resolve, set at ss) | missed on the schematic |
+| slicer | t_resolve_ps | ff | 29.82 | 31.42 | +1.6 | at most 60 ps (slicer_resolve, set at ss) | met on the schematic |
 | slicer | aperture_ps | tt | 10.78 | 11.48 | +0.7 |  |  |
-| slicer | aperture_ps | ss | 13.63 | not printed |  |  |  |
-| slicer | aperture_ps | ff | 7.903 | 7.896 | -0.007 |  |  |
+| slicer | aperture_ps | ss | 14.34 | 15.05 | +0.71 |  |  |
+| slicer | aperture_ps | ff | 7.893 | 7.899 | +0.006 |  |  |
 | ser | window_margin_ps | tt | 145.1 | 146.8 | +1.7 | at least 90 ps (ser_window, set at ss, ff) | met on the schematic |
 | ser | window_margin_ps | ss | 151.6 | 154.3 | +2.7 | at least 90 ps (ser_window, set at ss, ff) | met on the schematic |
 | ser | window_margin_ps | ff | 140.4 | 141.4 | +1 | at least 90 ps (ser_window, set at ss, ff) | met on the schematic |
 | driver | edge_2080_ps | tt | 19.65 | 19.67 | +0.02 | at most 35 ps (driver_edge, set at ss) | met on the schematic |
 | driver | edge_2080_ps | ss | 33.54 | 33.55 | +0.01 | at most 35 ps (driver_edge, set at ss) | met on the schematic |
 | driver | edge_2080_ps | ff | 14.18 | 14.18 | +0 | at most 35 ps (driver_edge, set at ss) | met on the schematic |
-| lane | rd_slack_left_ps | tt | 63.53 | 61.18 | -2.35 |  |  |
-| lane | rd_slack_left_ps | ss | 62.28 | not printed |  |  |  |
-| lane | rd_slack_left_ps | ff | 64.6 | not printed |  |  |  |
-| lane | rd_slack_right_ps | tt | 57.52 | 60.68 | +3.16 |  |  |
-| lane | rd_slack_right_ps | ss | 57.96 | not printed |  |  |  |
-| lane | rd_slack_right_ps | ff | 54.77 | not printed |  |  |  |
-| model | margin_ui | tt | 0.8782 | 0.85 | -0.0282 | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | met on the schematic; met on the schematic |
-| model | margin_ui | ss | 0.845 | not printed |  | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | not measured; not measured |
-| model | margin_ui | ff | 0.8943 | not printed |  | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | not measured; not measured |
-| model | dly_code | tt | 103 | 47 | -56 |  |  |
-| model | dly_code | ss | 77 | not printed |  |  |  |
-| model | dly_code | ff | 99 | not printed |  |  |  |
+| lane | rd_slack_left_ps | tt | 51.97 | 45.03 | -6.94 |  |  |
+| lane | rd_slack_left_ps | ss | 45.38 | 29.25 | -16.13 |  |  |
+| lane | rd_slack_left_ps | ff | 55.55 | 51.51 | -4.04 |  |  |
+| lane | rd_slack_right_ps | tt | 69.16 | 76.1 | +6.94 |  |  |
+| lane | rd_slack_right_ps | ss | 75.05 | 79.75 | +4.7 |  |  |
+| lane | rd_slack_right_ps | ff | 63.44 | 70.83 | +7.39 |  |  |
+| model | margin_ui | tt | 0.7402 | 0.6402 | -0.1 | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | met on the schematic; met on the schematic |
+| model | margin_ui | ss | 0.6486 | 0.3699 | -0.2787 | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | met on the schematic; missed on the schematic |
+| model | margin_ui | ff | 0.7961 | 0.7313 | -0.0648 | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | met on the schematic; met on the schematic |
+| model | dly_code | tt | 100 | 43 | -57 |  |  |
+| model | dly_code | ss | 21 | 16 | -5 |  |  |
+| model | dly_code | ff | 96 | 50 | -46 |  |  |
 | model | vref_code | tt | 31 | 31 | +0 |  |  |
-| model | vref_code | ss | 31 | not printed |  |  |  |
-| model | vref_code | ff | 31 | not printed |  |  |  |
+| model | vref_code | ss | 31 | 31 | +0 |  |  |
+| model | vref_code | ff | 31 | 31 | +0 |  |  |
 | model | idle_return_cycles | tt | 22 | 22 | +0 | at most 32 word clocks (idle_return, set at every corner) | met on the schematic |
-| model | idle_return_cycles | ss | 22 | not printed |  | at most 32 word clocks (idle_return, set at every corner) | not measured |
-| model | idle_return_cycles | ff | 22 | not printed |  | at most 32 word clocks (idle_return, set at every corner) | not measured |
+| model | idle_return_cycles | ss | 22 | 22 | +0 | at most 32 word clocks (idle_return, set at every corner) | met on the schematic |
+| model | idle_return_cycles | ff | 22 | 22 | +0 | at most 32 word clocks (idle_return, set at every corner) | met on the schematic |
 | lane | energy_pj_bit | tt | 0.2588 | 0.2652 | +0.0064 | at most 1.5 pJ/bit (energy, set at tt, stretch) | met on the schematic |
-| lane | energy_pj_bit | ss | 0.2159 | not printed |  | at most 1.5 pJ/bit (energy, set at tt, stretch) | not measured |
-| lane | energy_pj_bit | ff | 0.3044 | not printed |  | at most 1.5 pJ/bit (energy, set at tt, stretch) | not measured |
+| lane | energy_pj_bit | ss | 0.2159 | 0.2228 | +0.0069 | at most 1.5 pJ/bit (energy, set at tt, stretch) | met on the schematic |
+| lane | energy_pj_bit | ff | 0.3044 | 0.3101 | +0.0057 | at most 1.5 pJ/bit (energy, set at tt, stretch) | met on the schematic |
 
 ## Every printed figure
 
@@ -115,21 +108,21 @@ Missed only at corners where the row is not set (shown for the record):
 | ld_setup_ps | tt | 817.3 | 832.1 | +14.8 |  |  |
 | ld_width_ps | tt | 503.1 | 502.7 | -0.4 |  |  |
 | bits | tt | 64 | 64 | +0 |  |  |
-| cpu_s | tt | 144.7 | 218.3 | +73.6 |  |  |
+| cpu_s | tt | 247.7 | 230.2 | -17.5 |  |  |
 | window_margin_ps | ss | 151.6 | 154.3 | +2.7 | at least 90 ps (ser_window, set at ss, ff) | met on the schematic |
 | bit_errors | ss | 0 | 0 | +0 | at most 0 bits (ser_bits, set at every corner) | met on the schematic |
 | clk_q_ps | ss | 32.11 | 34.98 | +2.87 |  |  |
 | ld_setup_ps | ss | 846.7 | 872.4 | +25.7 |  |  |
 | ld_width_ps | ss | 503.5 | 503 | -0.5 |  |  |
 | bits | ss | 64 | 64 | +0 |  |  |
-| cpu_s | ss | 168.2 | 212.3 | +44.1 |  |  |
+| cpu_s | ss | 266.9 | 243.3 | -23.6 |  |  |
 | window_margin_ps | ff | 140.4 | 141.4 | +1 | at least 90 ps (ser_window, set at ss, ff) | met on the schematic |
 | bit_errors | ff | 0 | 0 | +0 | at most 0 bits (ser_bits, set at every corner) | met on the schematic |
 | clk_q_ps | ff | 18.07 | 18.9 | +0.83 |  |  |
 | ld_setup_ps | ff | 799.1 | 807.3 | +8.2 |  |  |
 | ld_width_ps | ff | 502.8 | 502.5 | -0.3 |  |  |
 | bits | ff | 64 | 64 | +0 |  |  |
-| cpu_s | ff | 135.3 | 217.8 | +82.5 |  |  |
+| cpu_s | ff | 254.6 | 231.9 | -22.7 |  |  |
 
 ### mux
 
@@ -157,7 +150,7 @@ Missed only at corners where the row is not set (shown for the record):
 | tx_idle_ua | tt |  | 0.1097 |  |  |  |
 | bias_wake_ns | tt |  | 0.7783 |  |  |  |
 | swing_dc_mv | tt |  | 409.1 |  |  |  |
-| cpu_s | tt |  | 50.8 |  |  |  |
+| cpu_s | tt |  | 62.5 |  |  |  |
 | ui_spread_nominal_ps | ss | 0.05556 | 0.05873 | +0.00317 |  |  |
 | ui0_ps | ss | 124.999 | 124.996 | -0.0034 |  |  |
 | ui1_ps | ss | 124.981 | 124.981 | +0.0002 |  |  |
@@ -182,7 +175,7 @@ Missed only at corners where the row is not set (shown for the record):
 | ui_spread_ps | ss | 0.8972 | 0.9787 | +0.0815 | at most 5 ps (mux_ui_spread, set at ss) | met on the schematic |
 | seeds | ss | 30 | 30 | +0 | at least 30 seeds (mux_seeds, set at ss) | met on the schematic |
 | ui_spread_max_ps | ss | 0.7715 | 0.8382 | +0.0667 |  |  |
-| cpu_s | ss | 349.7 | 338.6 | -11.1 |  |  |
+| cpu_s | ss | 424.9 | 384.5 | -40.4 |  |  |
 | (all) | ff | not in the kwire = 1 run | | | | |
 | ui_spread_nominal_ps | ff |  | 0.06297 |  |  |  |
 | ui0_ps | ff |  | 124.984 |  |  |  |
@@ -205,136 +198,134 @@ Missed only at corners where the row is not set (shown for the record):
 | tx_idle_ua | ff |  | 0.1057 |  |  |  |
 | bias_wake_ns | ff |  | 0.4926 |  |  |  |
 | swing_dc_mv | ff |  | 441.3 |  |  |  |
-| cpu_s | ff |  | 64.2 |  |  |  |
+| cpu_s | ff |  | 53.4 |  |  |  |
 
 ### dline
 
 | figure | corner | kwire = 1 | kwire = 2 | change | limit | verdict at kwire = 2 |
 |---|---|---|---|---|---|---|
-| max_step_ps | tt | 2.158 | 2.607 | +0.449 | at most 4 ps (dline_step, set at every corner) | met on the schematic |
-| min_step_ps | tt | 0.936 | 1.248 | +0.312 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
-| range_ps | tt | 321 | 408.7 | +87.7 | at least 140 ps (dline_range, set at every corner) | met on the schematic |
-| mean_step_ps | tt | 1.681 | 2.14 | +0.459 |  |  |
-| range_rck0_ps | tt | 321 | 408.7 | +87.7 |  |  |
-| range_rck90_ps | tt | 321.4 | 409.3 | +87.9 |  |  |
-| delay0_ps | tt | 254.5 | 326.1 | +71.6 |  |  |
-| delay0_rck90_ps | tt | 254.3 | 325.1 | +70.8 |  |  |
-| first_edge_ps | tt | 2.179 | 6.178 | +3.999 |  |  |
-| sweep_settle_ps | tt | 0.06624 | 0.2445 | +0.1783 |  |  |
-| div2_phase_err_ps | tt | 0.2983 | 1.147 | +0.8487 |  |  |
-| rck90_skew_ps | tt | -0.8715 | -2.012 | -1.14 |  |  |
-| duty_err_ps | tt | 0.5917 | 0.6999 | +0.1082 |  |  |
-| park_ps | tt | 256.1 | 303 | +46.9 |  |  |
+| max_step_ps | tt | 2.121 | 2.54 | +0.419 | at most 4 ps (dline_step, set at every corner) | met on the schematic |
+| min_step_ps | tt | 1.005 | 1.294 | +0.289 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
+| range_ps | tt | 321 | 408.9 | +87.9 | at least 140 ps (dline_range, set at every corner) | met on the schematic |
+| mean_step_ps | tt | 1.681 | 2.141 | +0.46 |  |  |
+| range_rck0_ps | tt | 321 | 408.9 | +87.9 |  |  |
+| range_rck90_ps | tt | 321.4 | 409.2 | +87.8 |  |  |
+| delay0_ps | tt | 247.8 | 318.6 | +70.8 |  |  |
+| delay0_rck90_ps | tt | 247.4 | 317.4 | +70 |  |  |
+| first_edge_ps | tt | 1.627 | 3.028 | +1.401 |  |  |
+| sweep_settle_ps | tt | 0.1147 | 0.2859 | +0.1712 |  |  |
+| div2_phase_err_ps | tt | 0.5088 | 1.214 | +0.7052 |  |  |
+| rck90_skew_ps | tt | -1.059 | -1.913 | -0.854 |  |  |
+| duty_err_ps | tt | 0.5917 | 0.6998 | +0.1081 |  |  |
+| park_ps | tt | 256.4 | 303.4 | +47 |  |  |
 | tap_ps | tt | 13.45 | 17.11 | +3.66 |  |  |
-| cpu_s | tt | 1284.9 | 1459.7 | +174.8 |  |  |
-| (all) | ss | | | | | failed: bench failed: calibrate: rck rise count wrong at code 0 |
-| max_step_ps | ss | 3.087 |  |  | at most 4 ps (dline_step, set at every corner) | not measured |
-| min_step_ps | ss | 1.15 |  |  | at least 0 ps (dline_monotonic, set at every corner) | not measured |
-| range_ps | ss | 461.5 |  |  | at least 140 ps (dline_range, set at every corner) | not measured |
-| mean_step_ps | ss | 2.416 |  |  |  |  |
-| range_rck0_ps | ss | 461.5 |  |  |  |  |
-| range_rck90_ps | ss | 462.1 |  |  |  |  |
-| delay0_ps | ss | 364.3 |  |  |  |  |
-| delay0_rck90_ps | ss | 362.5 |  |  |  |  |
-| first_edge_ps | ss | 11.01 |  |  |  |  |
-| sweep_settle_ps | ss | 0.3286 |  |  |  |  |
-| div2_phase_err_ps | ss | 2.062 |  |  |  |  |
-| rck90_skew_ps | ss | -3.679 |  |  |  |  |
-| duty_err_ps | ss | 1.024 |  |  |  |  |
-| park_ps | ss | 329.3 |  |  |  |  |
-| tap_ps | ss | 19.33 |  |  |  |  |
-| cpu_s | ss | 1303.6 | 26.7 | -1277 |  |  |
-| max_step_ps | ff | 1.574 | 1.896 | +0.322 | at most 4 ps (dline_step, set at every corner) | met on the schematic |
-| min_step_ps | ff | 0.6038 | 0.9536 | +0.3498 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
+| cpu_s | tt | 1821.3 | 1911.6 | +90.3 |  |  |
+| max_step_ps | ss | 2.951 | 4.085 | +1.134 | at most 4 ps (dline_step, set at every corner) | missed on the schematic |
+| min_step_ps | ss | 1.333 | 1.958 | +0.625 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
+| range_ps | ss | 461.6 | 613.4 | +151.8 | at least 140 ps (dline_range, set at every corner) | met on the schematic |
+| mean_step_ps | ss | 2.417 | 3.211 | +0.794 |  |  |
+| range_rck0_ps | ss | 461.6 | 614.6 | +153 |  |  |
+| range_rck90_ps | ss | 461.9 | 613.4 | +151.5 |  |  |
+| delay0_ps | ss | 359.1 | 478 | +118.9 |  |  |
+| delay0_rck90_ps | ss | 357.8 | 465.1 | +107.3 |  |  |
+| first_edge_ps | ss | 5.712 | 24.67 | +18.96 |  |  |
+| sweep_settle_ps | ss | 0.2381 | 0.3747 | +0.1366 |  |  |
+| div2_phase_err_ps | ss | 1.611 | 15.45 | +13.84 |  |  |
+| rck90_skew_ps | ss | -2.766 | -16.21 | -13.44 |  |  |
+| duty_err_ps | ss | 1.024 | 1.363 | +0.339 |  |  |
+| park_ps | ss | 329.9 | 408.1 | +78.2 |  |  |
+| tap_ps | ss | 19.33 | 25.69 | +6.36 |  |  |
+| cpu_s | ss | 1886.8 | 1925.4 | +38.6 |  |  |
+| max_step_ps | ff | 1.592 | 1.845 | +0.253 | at most 4 ps (dline_step, set at every corner) | met on the schematic |
+| min_step_ps | ff | 0.5959 | 0.9254 | +0.3295 | at least 0 ps (dline_monotonic, set at every corner) | met on the schematic |
 | range_ps | ff | 237.4 | 286.7 | +49.3 | at least 140 ps (dline_range, set at every corner) | met on the schematic |
 | mean_step_ps | ff | 1.243 | 1.501 | +0.258 |  |  |
 | range_rck0_ps | ff | 237.4 | 286.7 | +49.3 |  |  |
 | range_rck90_ps | ff | 237.6 | 287.1 | +49.5 |  |  |
-| delay0_ps | ff | 182.7 | 225.1 | +42.4 |  |  |
-| delay0_rck90_ps | ff | 182.8 | 225.2 | +42.4 |  |  |
-| first_edge_ps | ff | 0.8549 | 1.337 | +0.4821 |  |  |
-| sweep_settle_ps | ff | 0.5348 | 0.1319 | -0.4029 |  |  |
-| div2_phase_err_ps | ff | 0.6148 | 0.539 | -0.0758 |  |  |
-| rck90_skew_ps | ff | 0.6532 | 0.4895 | -0.1637 |  |  |
-| duty_err_ps | ff | 0.3106 | 0.3842 | +0.0736 |  |  |
-| park_ps | ff | 210.4 | 237.4 | +27 |  |  |
+| delay0_ps | ff | 177.8 | 218.4 | +40.6 |  |  |
+| delay0_rck90_ps | ff | 177.6 | 218.2 | +40.6 |  |  |
+| first_edge_ps | ff | 0.7768 | 1.034 | +0.2572 |  |  |
+| sweep_settle_ps | ff | 0.3761 | 0.1318 | -0.2443 |  |  |
+| div2_phase_err_ps | ff | 0.3507 | 0.2172 | -0.1335 |  |  |
+| rck90_skew_ps | ff | -0.625 | -0.7001 | -0.0751 |  |  |
+| duty_err_ps | ff | 0.3105 | 0.3842 | +0.0737 |  |  |
+| park_ps | ff | 210.6 | 237.7 | +27.1 |  |  |
 | tap_ps | ff | 9.934 | 12 | +2.066 |  |  |
-| cpu_s | ff | 1304.5 | 1426.9 | +122.4 |  |  |
+| cpu_s | ff | 1875.2 | 1777.3 | -97.9 |  |  |
 
 ### slicer
 
 | figure | corner | kwire = 1 | kwire = 2 | change | limit | verdict at kwire = 2 |
 |---|---|---|---|---|---|---|
-| t_resolve_ps | tt | 40.66 | 43.53 | +2.87 | at most 60 ps (slicer_resolve, set at ss) | met on the schematic |
-| t_resolve_rise_ps | tt | 31.51 | 33.77 | +2.26 |  |  |
-| t_resolve_fall_ps | tt | 40.66 | 43.53 | +2.87 |  |  |
+| t_resolve_ps | tt | 40.73 | 43.67 | +2.94 | at most 60 ps (slicer_resolve, set at ss) | met on the schematic |
+| t_resolve_rise_ps | tt | 31.58 | 33.9 | +2.32 |  |  |
+| t_resolve_fall_ps | tt | 40.73 | 43.67 | +2.94 |  |  |
 | aperture_ps | tt | 10.78 | 11.48 | +0.7 |  |  |
-| aperture_rise_ps | tt | 8.529 | 9.947 | +1.418 |  |  |
+| aperture_rise_ps | tt | 8.539 | 9.956 | +1.417 |  |  |
 | aperture_fall_ps | tt | 13.02 | 13.01 | -0.01 |  |  |
-| rck_edge_ps | tt | 28.39 | 39.38 | +10.99 |  |  |
-| q_hold_droop_mv | tt | 6.804 | 6.231 | -0.573 |  |  |
+| rck_edge_ps | tt | 28.34 | 39.34 | +11 |  |  |
+| q_hold_droop_mv | tt | 6.797 | 6.231 | -0.566 |  |  |
 | slicer_offset_sigma_mv | tt | 8.165 | 8.165 | +0 |  |  |
 | offset_seed1_mv | tt | 0 | 0 | +0 |  |  |
 | offset_seed2_mv | tt | 6.857 | 6.857 | +0 |  |  |
 | offset_seed3_mv | tt | 18.29 | 18.29 | +0 |  |  |
 | offset_seed4_mv | tt | 6.857 | 6.857 | +0 |  |  |
 | offset_seeds_rms_mv | tt | 10.35 | 10.35 | +0 |  |  |
-| kickback_mv | tt | 0.4747 | 0.4574 | -0.0173 |  |  |
-| vref_min_v | tt | 0.204 | 0.204 | +0 |  |  |
-| vref_max_v | tt | 0.4977 | 0.4977 | +0 |  |  |
-| vref_step_max_mv | tt | 4.668 | 4.67 | +0.002 | at most 5 mV (vref_step, set at every corner) | met on the schematic |
-| vref_step_min_mv | tt | 4.656 | 4.655 | -0.001 | at least 0 mV (vref_monotonic, set at every corner) | met on the schematic |
+| kickback_mv | tt | 0.1905 | 0.1904 | -0.0001 |  |  |
+| vref_min_v | tt | 0.2072 | 0.2072 | +0 |  |  |
+| vref_max_v | tt | 0.4945 | 0.4945 | +0 |  |  |
+| vref_step_max_mv | tt | 4.567 | 4.568 | +0.001 | at most 5 mV (vref_step, set at every corner) | met on the schematic |
+| vref_step_min_mv | tt | 4.554 | 4.553 | -0.001 | at least 0 mV (vref_monotonic, set at every corner) | met on the schematic |
 | vref_code | tt | 31 | 31 | +0 |  |  |
-| vref_settle_ns | tt | 4.214 | 4.234 | +0.02 | at most 10 ns (vref_settle, set at every corner) | met on the schematic |
-| vref_rout_ohm | tt | 1915 | 1915 | +0 | at most 3000 ohm (vref_rout, set at every corner) | met on the schematic |
-| cpu_s | tt | 104.2 | 171.5 | +67.3 |  |  |
-| (all) | ss | | | | | failed: bench failed: rck0: 2 rising edges, 3 expected |
-| t_resolve_ps | ss | 55.63 |  |  | at most 60 ps (slicer_resolve, set at ss) | not measured |
-| t_resolve_rise_ps | ss | 43.71 |  |  |  |  |
-| t_resolve_fall_ps | ss | 55.63 |  |  |  |  |
-| aperture_ps | ss | 13.63 |  |  |  |  |
-| aperture_rise_ps | ss | 11.58 |  |  |  |  |
-| aperture_fall_ps | ss | 15.67 |  |  |  |  |
-| rck_edge_ps | ss | 43.15 |  |  |  |  |
-| q_hold_droop_mv | ss | 5.854 |  |  |  |  |
-| slicer_offset_sigma_mv | ss | 8.165 |  |  |  |  |
-| offset_seed1_mv | ss | 0 |  |  |  |  |
-| offset_seed2_mv | ss | 6.857 |  |  |  |  |
-| offset_seed3_mv | ss | 18.29 |  |  |  |  |
-| offset_seed4_mv | ss | 6.857 |  |  |  |  |
-| offset_seeds_rms_mv | ss | 10.35 |  |  |  |  |
-| kickback_mv | ss | 0.3656 |  |  |  |  |
-| vref_min_v | ss | 0.1901 |  |  |  |  |
-| vref_max_v | ss | 0.4636 |  |  |  |  |
-| vref_step_max_mv | ss | 4.394 |  |  | at most 5 mV (vref_step, set at every corner) | not measured |
-| vref_step_min_mv | ss | 4.295 |  |  | at least 0 mV (vref_monotonic, set at every corner) | not measured |
-| vref_code | ss | 33 |  |  |  |  |
-| vref_settle_ns | ss | 6.614 |  |  | at most 10 ns (vref_settle, set at every corner) | not measured |
-| vref_rout_ohm | ss | 2652 |  |  | at most 3000 ohm (vref_rout, set at every corner) | not measured |
-| cpu_s | ss | 150.1 | 75.4 | -74.7 |  |  |
-| t_resolve_ps | ff | 29.8 | 31.36 | +1.56 | at most 60 ps (slicer_resolve, set at ss) | met on the schematic |
-| t_resolve_rise_ps | ff | 22.94 | 24.17 | +1.23 |  |  |
-| t_resolve_fall_ps | ff | 29.8 | 31.36 | +1.56 |  |  |
-| aperture_ps | ff | 7.903 | 7.896 | -0.007 |  |  |
-| aperture_rise_ps | ff | 5.864 | 5.86 | -0.004 |  |  |
-| aperture_fall_ps | ff | 9.942 | 9.933 | -0.009 |  |  |
-| rck_edge_ps | ff | 20.78 | 27.06 | +6.28 |  |  |
-| q_hold_droop_mv | ff | 8.022 | 7.49 | -0.532 |  |  |
+| vref_settle_ns | tt | 4.234 | 4.254 | +0.02 | at most 10 ns (vref_settle, set at every corner) | met on the schematic |
+| vref_rout_ohm | tt | 1916 | 1916 | +0 | at most 3000 ohm (vref_rout, set at every corner) | met on the schematic |
+| cpu_s | tt | 174.8 | 153.1 | -21.7 |  |  |
+| t_resolve_ps | ss | 55.93 | 60.73 | +4.8 | at most 60 ps (slicer_resolve, set at ss) | missed on the schematic |
+| t_resolve_rise_ps | ss | 43.99 | 47.78 | +3.79 |  |  |
+| t_resolve_fall_ps | ss | 55.93 | 60.73 | +4.8 |  |  |
+| aperture_ps | ss | 14.34 | 15.05 | +0.71 |  |  |
+| aperture_rise_ps | ss | 12.99 | 12.99 | +0 |  |  |
+| aperture_fall_ps | ss | 15.69 | 17.11 | +1.42 |  |  |
+| rck_edge_ps | ss | 43.07 | 62.89 | +19.82 |  |  |
+| q_hold_droop_mv | ss | 5.853 | 5.273 | -0.58 |  |  |
+| slicer_offset_sigma_mv | ss | 8.165 | 8.165 | +0 |  |  |
+| offset_seed1_mv | ss | 0 | 0 | +0 |  |  |
+| offset_seed2_mv | ss | 6.857 | 6.857 | +0 |  |  |
+| offset_seed3_mv | ss | 18.29 | 18.29 | +0 |  |  |
+| offset_seed4_mv | ss | 6.857 | 6.857 | +0 |  |  |
+| offset_seeds_rms_mv | ss | 10.35 | 10.35 | +0 |  |  |
+| kickback_mv | ss | 0.1639 | 0.1623 | -0.0016 |  |  |
+| vref_min_v | ss | 0.1931 | 0.1931 | +0 |  |  |
+| vref_max_v | ss | 0.4607 | 0.4607 | +0 |  |  |
+| vref_step_max_mv | ss | 4.298 | 4.299 | +0.001 | at most 5 mV (vref_step, set at every corner) | met on the schematic |
+| vref_step_min_mv | ss | 4.201 | 4.2 | -0.001 | at least 0 mV (vref_monotonic, set at every corner) | met on the schematic |
+| vref_code | ss | 33 | 33 | +0 |  |  |
+| vref_settle_ns | ss | 6.634 | 6.674 | +0.04 | at most 10 ns (vref_settle, set at every corner) | met on the schematic |
+| vref_rout_ohm | ss | 2651 | 2651 | +0 | at most 3000 ohm (vref_rout, set at every corner) | met on the schematic |
+| cpu_s | ss | 175.1 | 180.7 | +5.6 |  |  |
+| t_resolve_ps | ff | 29.82 | 31.42 | +1.6 | at most 60 ps (slicer_resolve, set at ss) | met on the schematic |
+| t_resolve_rise_ps | ff | 22.96 | 24.21 | +1.25 |  |  |
+| t_resolve_fall_ps | ff | 29.82 | 31.42 | +1.6 |  |  |
+| aperture_ps | ff | 7.893 | 7.899 | +0.006 |  |  |
+| aperture_rise_ps | ff | 5.862 | 5.866 | +0.004 |  |  |
+| aperture_fall_ps | ff | 9.923 | 9.932 | +0.009 |  |  |
+| rck_edge_ps | ff | 20.74 | 27 | +6.26 |  |  |
+| q_hold_droop_mv | ff | 8.021 | 7.485 | -0.536 |  |  |
 | slicer_offset_sigma_mv | ff | 8.165 | 8.165 | +0 |  |  |
 | offset_seed1_mv | ff | 0 | 0 | +0 |  |  |
 | offset_seed2_mv | ff | 6.857 | 6.857 | +0 |  |  |
 | offset_seed3_mv | ff | 16 | 16 | +0 |  |  |
 | offset_seed4_mv | ff | 4.571 | 4.571 | +0 |  |  |
 | offset_seeds_rms_mv | ff | 8.999 | 8.999 | +0 |  |  |
-| kickback_mv | ff | 0.6667 | 0.6536 | -0.0131 |  |  |
-| vref_min_v | ff | 0.2158 | 0.2158 | +0 |  |  |
-| vref_max_v | ff | 0.5263 | 0.5263 | +0 |  |  |
-| vref_step_max_mv | ff | 4.941 | 4.935 | -0.006 | at most 5 mV (vref_step, set at every corner) | met on the schematic |
-| vref_step_min_mv | ff | 4.919 | 4.925 | +0.006 | at least 0 mV (vref_monotonic, set at every corner) | met on the schematic |
+| kickback_mv | ff | 0.2415 | 0.2384 | -0.0031 |  |  |
+| vref_min_v | ff | 0.2191 | 0.2191 | +0 |  |  |
+| vref_max_v | ff | 0.523 | 0.523 | +0 |  |  |
+| vref_step_max_mv | ff | 4.833 | 4.827 | -0.006 | at most 5 mV (vref_step, set at every corner) | met on the schematic |
+| vref_step_min_mv | ff | 4.812 | 4.818 | +0.006 | at least 0 mV (vref_monotonic, set at every corner) | met on the schematic |
 | vref_code | ff | 31 | 31 | +0 |  |  |
-| vref_settle_ns | ff | 2.616 | 2.616 | +0 | at most 10 ns (vref_settle, set at every corner) | met on the schematic |
+| vref_settle_ns | ff | 2.616 | 2.636 | +0.02 | at most 10 ns (vref_settle, set at every corner) | met on the schematic |
 | vref_rout_ohm | ff | 1382 | 1382 | +0 | at most 3000 ohm (vref_rout, set at every corner) | met on the schematic |
-| cpu_s | ff | 110.1 | 164.8 | +54.7 |  |  |
+| cpu_s | ff | 175.4 | 183.7 | +8.3 |  |  |
 
 ### driver
 
@@ -350,7 +341,7 @@ Missed only at corners where the row is not set (shown for the record):
 | overshoot_high_mv | tt | 72.76 | 72.73 | -0.03 |  |  |
 | overshoot_low_mv | tt | 77.91 | 77.88 | -0.03 |  |  |
 | overshoot_mv | tt | 77.91 | 77.88 | -0.03 |  |  |
-| cpu_s | tt | 8.3 | 11.1 | +2.8 |  |  |
+| cpu_s | tt | 13.8 | 12.1 | -1.7 |  |  |
 | r_up_ohm | ss | 49.87 | 49.87 | +0 | at least 32, at most 48 ohm (driver_pull_up, set at tt) | missed on the schematic |
 | r_down_ohm | ss | 47.75 | 47.75 | +0 | at least 32, at most 48 ohm (driver_pull_down, set at tt) | met on the schematic |
 | edge_2080_ps | ss | 33.54 | 33.55 | +0.01 | at most 35 ps (driver_edge, set at ss) | met on the schematic |
@@ -361,7 +352,7 @@ Missed only at corners where the row is not set (shown for the record):
 | overshoot_high_mv | ss | 2.212 | 2.255 | +0.043 |  |  |
 | overshoot_low_mv | ss | 1.268 | 1.263 | -0.005 |  |  |
 | overshoot_mv | ss | 2.212 | 2.255 | +0.043 |  |  |
-| cpu_s | ss | 7.9 | 12.4 | +4.5 |  |  |
+| cpu_s | ss | 13.5 | 11.9 | -1.6 |  |  |
 | r_up_ohm | ff | 22.53 | 22.53 | +0 | at least 32, at most 48 ohm (driver_pull_up, set at tt) | missed on the schematic |
 | r_down_ohm | ff | 24.32 | 24.32 | +0 | at least 32, at most 48 ohm (driver_pull_down, set at tt) | missed on the schematic |
 | edge_2080_ps | ff | 14.18 | 14.18 | +0 | at most 35 ps (driver_edge, set at ss) | met on the schematic |
@@ -372,7 +363,7 @@ Missed only at corners where the row is not set (shown for the record):
 | overshoot_high_mv | ff | 185.1 | 185 | -0.1 |  |  |
 | overshoot_low_mv | ff | 176.3 | 176.1 | -0.2 |  |  |
 | overshoot_mv | ff | 185.1 | 185 | -0.1 |  |  |
-| cpu_s | ff | 7.9 | 12.7 | +4.8 |  |  |
+| cpu_s | ff | 13.9 | 12.2 | -1.7 |  |  |
 
 ### lane
 
@@ -381,19 +372,19 @@ Missed only at corners where the row is not set (shown for the record):
 | tx_delay_ps | tt | 118.7 | 125.5 | +6.8 |  |  |
 | wr_aggressor_offset_ps | tt | -36.3 | -36.3 | +0 |  |  |
 | wr_eye_channel_ui | tt | 0.944 | 0.944 | +0 |  |  |
-| margin_ui | tt | 0.8782 | 0.85 | -0.0282 |  |  |
-| margin_left_ps | tt | 54.89 | 53.13 | -1.76 |  |  |
-| margin_right_ps | tt | 56.89 | 57.88 | +0.99 |  |  |
-| sigma_rj_ps | tt | 0.5853 | 0.5866 | +0.0013 |  |  |
-| dly_code | tt | 103 | 47 | -56 |  |  |
+| margin_ui | tt | 0.7402 | 0.6402 | -0.1 |  |  |
+| margin_left_ps | tt | 46.26 | 40.01 | -6.25 |  |  |
+| margin_right_ps | tt | 48.26 | 41.76 | -6.5 |  |  |
+| sigma_rj_ps | tt | 0.3535 | 0.3892 | +0.0357 |  |  |
+| dly_code | tt | 100 | 43 | -57 |  |  |
 | vref_code | tt | 31 | 31 | +0 |  |  |
-| window_codes | tt | 72 | 56 | -16 |  |  |
+| window_codes | tt | 60 | 41 | -19 |  |  |
 | idle_return_cycles | tt | 22 | 22 | +0 |  |  |
 | idle_code_changes | tt | 0 | 0 | +0 |  |  |
 | idle_retrains | tt | 0 | 0 | +0 |  |  |
 | train_clocks | tt | 4457 | 4457 | +0 |  |  |
-| rd_slack_left_ps_model | tt | 60.23 | 58.63 | -1.6 |  |  |
-| rd_slack_right_ps_model | tt | 61.82 | 62.66 | +0.84 |  |  |
+| rd_slack_left_ps_model | tt | 48.34 | 42.45 | -5.89 |  |  |
+| rd_slack_right_ps_model | tt | 73.54 | 78.82 | +5.28 |  |  |
 | bit_slip | tt | 5 | 5 | +0 |  |  |
 | aperture_ps | tt | 9 | 9 | +0 |  |  |
 | wr_errors | tt | 0 | 0 | +0 | at most 0 bits (prbs_tt_write, set at tt); at most 0 bits (prbs_write, set at every corner) | met on the schematic; met on the schematic |
@@ -408,168 +399,170 @@ Missed only at corners where the row is not set (shown for the record):
 | wr_errors_strobe_half_late | tt | 69 | 69 | +0 |  |  |
 | rd_errors | tt | 0 | 0 | +0 | at most 0 bits (prbs_tt_read, set at tt); at most 0 bits (prbs_read, set at every corner) | met on the schematic; met on the schematic |
 | rd_eye_ui | tt | 0.982 | 0.982 | +0 |  |  |
-| rd_slack_left_ps | tt | 63.53 | 61.18 | -2.35 |  |  |
-| rd_slack_right_ps | tt | 57.52 | 60.68 | +3.16 |  |  |
+| rd_slack_left_ps | tt | 51.97 | 45.03 | -6.94 |  |  |
+| rd_slack_right_ps | tt | 69.16 | 76.1 | +6.94 |  |  |
 | bits_each_way | tt | 256 | 256 | +0 | at least 254 bits (prbs_tt_bits, set at tt); at least 254 bits (prbs_bits, set at every corner) | met on the schematic; met on the schematic |
 | wr_energy_pj_bit | tt | 0.2588 | 0.2652 | +0.0064 |  |  |
-| rd_energy_pj_bit | tt | 0.0382 | 0.04208 | +0.00388 |  |  |
+| rd_energy_pj_bit | tt | 0.0381 | 0.04192 | +0.00382 |  |  |
 | energy_pj_bit | tt | 0.2588 | 0.2652 | +0.0064 | at most 1.5 pJ/bit (energy, set at tt, stretch) | met on the schematic |
 | tx_standing_mw | tt | 1.008 | 1.063 | +0.055 |  |  |
-| rx_standing_mw | tt | 0.1899 | 0.19 | +0.0001 |  |  |
+| rx_standing_mw | tt | 0.1899 | 0.1899 | +0 |  |  |
+| slice_write_mw | tt | 31.51 | 32.3 | +0.79 |  |  |
+| slice_read_mw | tt | 13.18 | 14.14 | +0.96 |  |  |
 | wr_eye_model_ui | tt | 0.814 | 0.812 | -0.002 |  |  |
 | wr_eye_err_pct | tt | 0.9926 | 1.247 | +0.2544 | at most 20 % (model_eye_write, set at every corner) | met on the schematic |
 | rd_eye_model_ui | tt | 0.98 | 0.98 | +0 |  |  |
 | rd_eye_err_pct | tt | 0.2037 | 0.2037 | +0 | at most 20 % (model_eye_read, set at every corner) | met on the schematic |
-| center_err_ps | tt | -0.2965 | -2.305 | -2.009 |  |  |
-| cpu_s | tt | 2012.1 | 1948.2 | -63.9 |  |  |
-| (all) | ss | | | | | failed: bench failed: strobe path run, code 0: rck0 rose 3 times for 4 strobe edges |
-| tx_delay_ps | ss | 165.1 |  |  |  |  |
-| wr_aggressor_offset_ps | ss | -37.59 |  |  |  |  |
-| wr_eye_channel_ui | ss | 0.912 |  |  |  |  |
-| margin_ui | ss | 0.845 |  |  |  |  |
-| margin_left_ps | ss | 52.81 |  |  |  |  |
-| margin_right_ps | ss | 56.06 |  |  |  |  |
-| sigma_rj_ps | ss | 0.5954 |  |  |  |  |
-| dly_code | ss | 77 |  |  |  |  |
-| vref_code | ss | 31 |  |  |  |  |
-| window_codes | ss | 50 |  |  |  |  |
-| idle_return_cycles | ss | 22 |  |  |  |  |
-| idle_code_changes | ss | 0 |  |  |  |  |
-| idle_retrains | ss | 0 |  |  |  |  |
-| train_clocks | ss | 4440 |  |  |  |  |
-| rd_slack_left_ps_model | ss | 58.7 |  |  |  |  |
-| rd_slack_right_ps_model | ss | 61.02 |  |  |  |  |
-| bit_slip | ss | 4 |  |  |  |  |
-| aperture_ps | ss | 11 |  |  |  |  |
-| wr_errors | ss | 0 |  |  | at most 0 bits (prbs_tt_write, set at tt); at most 0 bits (prbs_write, set at every corner) | not measured; not measured |
-| wr_strobe_edge_errors | ss | 0 |  |  | at most 0 edges (wdqs_frame, set at every corner) | not measured |
-| wr_strobe_missing_edges | ss | 0 |  |  |  |  |
-| wr_strobe_extra_edges | ss | 0 |  |  |  |  |
-| wr_eye_ui | ss | 0.72 |  |  | at least 0.65 UI (eye_dram_pad, set at ss) | not measured |
-| rate_gbps | ss | 8 |  |  | at least 8 Gb/s (prbs_rate, set at every corner) | not measured |
-| wr_strobe_early_ui | ss | 0.3594 |  |  |  |  |
-| wr_strobe_late_ui | ss | 0.3438 |  |  |  |  |
-| wr_errors_strobe_quarter_late | ss | 0 |  |  |  |  |
-| wr_errors_strobe_half_late | ss | 69 |  |  |  |  |
-| rd_errors | ss | 0 |  |  | at most 0 bits (prbs_tt_read, set at tt); at most 0 bits (prbs_read, set at every corner) | not measured; not measured |
-| rd_eye_ui | ss | 0.982 |  |  |  |  |
-| rd_slack_left_ps | ss | 62.28 |  |  |  |  |
-| rd_slack_right_ps | ss | 57.96 |  |  |  |  |
-| bits_each_way | ss | 256 |  |  | at least 254 bits (prbs_tt_bits, set at tt); at least 254 bits (prbs_bits, set at every corner) | not measured; not measured |
-| wr_energy_pj_bit | ss | 0.2159 |  |  |  |  |
-| rd_energy_pj_bit | ss | 0.03098 |  |  |  |  |
-| energy_pj_bit | ss | 0.2159 |  |  | at most 1.5 pJ/bit (energy, set at tt, stretch) | not measured |
-| tx_standing_mw | ss | 0.7732 |  |  |  |  |
-| rx_standing_mw | ss | 0.1421 |  |  |  |  |
-| wr_eye_model_ui | ss | 0.758 |  |  |  |  |
-| wr_eye_err_pct | ss | 5.278 |  |  | at most 20 % (model_eye_write, set at every corner) | not measured |
-| rd_eye_model_ui | ss | 0.98 |  |  |  |  |
-| rd_eye_err_pct | ss | 0.2037 |  |  | at most 20 % (model_eye_read, set at every corner) | not measured |
-| center_err_ps | ss | -1.426 |  |  |  |  |
-| cpu_s | ss | 1760.2 | 231.9 | -1528 |  |  |
-| (all) | ff | | | | | failed: bench failed: ngspice failed on build/kwire2/lane_ff/spec/lane/ff_kwire_2.0/model/channel/write_channel.sp: see build/kwire2/lane_ff/spec/lane/ff_kwire_2.0/model/channel/write_channel.log |
-| tx_delay_ps | ff | 90.36 |  |  |  |  |
-| wr_aggressor_offset_ps | ff | -39.35 |  |  |  |  |
-| wr_eye_channel_ui | ff | 0.958 |  |  |  |  |
-| margin_ui | ff | 0.8943 |  |  |  |  |
-| margin_left_ps | ff | 55.9 |  |  |  |  |
-| margin_right_ps | ff | 56.4 |  |  |  |  |
-| sigma_rj_ps | ff | 0.5837 |  |  |  |  |
-| dly_code | ff | 99 |  |  |  |  |
-| vref_code | ff | 31 |  |  |  |  |
-| window_codes | ff | 96 |  |  |  |  |
-| idle_return_cycles | ff | 22 |  |  |  |  |
-| idle_code_changes | ff | 0 |  |  |  |  |
-| idle_retrains | ff | 0 |  |  |  |  |
-| train_clocks | ff | 4474 |  |  |  |  |
-| rd_slack_left_ps_model | ff | 60.63 |  |  |  |  |
-| rd_slack_right_ps_model | ff | 61.69 |  |  |  |  |
-| bit_slip | ff | 6 |  |  |  |  |
-| aperture_ps | ff | 7 |  |  |  |  |
-| wr_errors | ff | 0 |  |  | at most 0 bits (prbs_tt_write, set at tt); at most 0 bits (prbs_write, set at every corner) | not measured; not measured |
-| wr_strobe_edge_errors | ff | 0 |  |  | at most 0 edges (wdqs_frame, set at every corner) | not measured |
-| wr_strobe_missing_edges | ff | 0 |  |  |  |  |
-| wr_strobe_extra_edges | ff | 0 |  |  |  |  |
-| wr_eye_ui | ff | 0.848 |  |  | at least 0.65 UI (eye_dram_pad, set at ss) | not measured |
-| rate_gbps | ff | 8 |  |  | at least 8 Gb/s (prbs_rate, set at every corner) | not measured |
-| wr_strobe_early_ui | ff | 0.4219 |  |  |  |  |
-| wr_strobe_late_ui | ff | 0.4062 |  |  |  |  |
-| wr_errors_strobe_quarter_late | ff | 0 |  |  |  |  |
-| wr_errors_strobe_half_late | ff | 65 |  |  |  |  |
-| rd_errors | ff | 0 |  |  | at most 0 bits (prbs_tt_read, set at tt); at most 0 bits (prbs_read, set at every corner) | not measured; not measured |
-| rd_eye_ui | ff | 0.982 |  |  |  |  |
-| rd_slack_left_ps | ff | 64.6 |  |  |  |  |
-| rd_slack_right_ps | ff | 54.77 |  |  |  |  |
-| bits_each_way | ff | 256 |  |  | at least 254 bits (prbs_tt_bits, set at tt); at least 254 bits (prbs_bits, set at every corner) | not measured; not measured |
-| wr_energy_pj_bit | ff | 0.3044 |  |  |  |  |
-| rd_energy_pj_bit | ff | 0.04866 |  |  |  |  |
-| energy_pj_bit | ff | 0.3044 |  |  | at most 1.5 pJ/bit (energy, set at tt, stretch) | not measured |
-| tx_standing_mw | ff | 1.37 |  |  |  |  |
-| rx_standing_mw | ff | 0.2636 |  |  |  |  |
-| wr_eye_model_ui | ff | 0.848 |  |  |  |  |
-| wr_eye_err_pct | ff | 0 |  |  | at most 20 % (model_eye_write, set at every corner) | not measured |
-| rd_eye_model_ui | ff | 0.98 |  |  |  |  |
-| rd_eye_err_pct | ff | 0.2037 |  |  | at most 20 % (model_eye_read, set at every corner) | not measured |
-| center_err_ps | ff | 0.9493 |  |  |  |  |
-| cpu_s | ff | 2157.8 | 280.5 | -1877 |  |  |
+| center_err_ps | tt | -12.23 | -18.12 | -5.89 |  |  |
+| cpu_s | tt | 2642.4 | 1731.3 | -911.1 |  |  |
+| tx_delay_ps | ss | 165.1 | 176.5 | +11.4 |  |  |
+| wr_aggressor_offset_ps | ss | -37.59 | -37.59 | +0 |  |  |
+| wr_eye_channel_ui | ss | 0.912 | 0.912 | +0 |  |  |
+| margin_ui | ss | 0.6486 | 0.3699 | -0.2787 |  |  |
+| margin_left_ps | ss | 40.54 | 23.12 | -17.42 |  |  |
+| margin_right_ps | ss | 44.54 | 28.87 | -15.67 |  |  |
+| sigma_rj_ps | ss | 0.5283 | 0.7653 | +0.237 |  |  |
+| dly_code | ss | 21 | 16 | -5 |  |  |
+| vref_code | ss | 31 | 31 | +0 |  |  |
+| window_codes | ss | 38 | 20 | -18 |  |  |
+| idle_return_cycles | ss | 22 | 22 | +0 |  |  |
+| idle_code_changes | ss | 0 | 0 | +0 |  |  |
+| idle_retrains | ss | 0 | 0 | +0 |  |  |
+| train_clocks | ss | 4457 | 4440 | -17 |  |  |
+| rd_slack_left_ps_model | ss | 43.85 | 28.13 | -15.72 |  |  |
+| rd_slack_right_ps_model | ss | 76.52 | 80.02 | +3.5 |  |  |
+| bit_slip | ss | 5 | 4 | -1 |  |  |
+| aperture_ps | ss | 11 | 13 | +2 |  |  |
+| wr_errors | ss | 0 | 0 | +0 | at most 0 bits (prbs_tt_write, set at tt); at most 0 bits (prbs_write, set at every corner) | met on the schematic; met on the schematic |
+| wr_strobe_edge_errors | ss | 0 | 0 | +0 | at most 0 edges (wdqs_frame, set at every corner) | met on the schematic |
+| wr_strobe_missing_edges | ss | 0 | 0 | +0 |  |  |
+| wr_strobe_extra_edges | ss | 0 | 0 | +0 |  |  |
+| wr_eye_ui | ss | 0.72 | 0.712 | -0.008 | at least 0.65 UI (eye_dram_pad, set at ss) | met on the schematic |
+| rate_gbps | ss | 8 | 8 | +0 | at least 8 Gb/s (prbs_rate, set at every corner) | met on the schematic |
+| wr_strobe_early_ui | ss | 0.3594 | 0.3594 | +0 |  |  |
+| wr_strobe_late_ui | ss | 0.3438 | 0.3438 | +0 |  |  |
+| wr_errors_strobe_quarter_late | ss | 0 | 0 | +0 |  |  |
+| wr_errors_strobe_half_late | ss | 69 | 69 | +0 |  |  |
+| rd_errors | ss | 0 | 0 | +0 | at most 0 bits (prbs_tt_read, set at tt); at most 0 bits (prbs_read, set at every corner) | met on the schematic; met on the schematic |
+| rd_eye_ui | ss | 0.982 | 0.982 | +0 |  |  |
+| rd_slack_left_ps | ss | 45.38 | 29.25 | -16.13 |  |  |
+| rd_slack_right_ps | ss | 75.05 | 79.75 | +4.7 |  |  |
+| bits_each_way | ss | 256 | 256 | +0 | at least 254 bits (prbs_tt_bits, set at tt); at least 254 bits (prbs_bits, set at every corner) | met on the schematic; met on the schematic |
+| wr_energy_pj_bit | ss | 0.2159 | 0.2228 | +0.0069 |  |  |
+| rd_energy_pj_bit | ss | 0.03095 | 0.03496 | +0.00401 |  |  |
+| energy_pj_bit | ss | 0.2159 | 0.2228 | +0.0069 | at most 1.5 pJ/bit (energy, set at tt, stretch) | met on the schematic |
+| tx_standing_mw | ss | 0.7732 | 0.8325 | +0.0593 |  |  |
+| rx_standing_mw | ss | 0.1421 | 0.1422 | +0.0001 |  |  |
+| slice_write_mw | ss | 26.1 | 26.96 | +0.86 |  |  |
+| slice_read_mw | ss | 10.36 | 11.4 | +1.04 |  |  |
+| wr_eye_model_ui | ss | 0.758 | 0.752 | -0.006 |  |  |
+| wr_eye_err_pct | ss | 5.278 | 5.618 | +0.34 | at most 20 % (model_eye_write, set at every corner) | met on the schematic |
+| rd_eye_model_ui | ss | 0.98 | 0.98 | +0 |  |  |
+| rd_eye_err_pct | ss | 0.2037 | 0.2037 | +0 | at most 20 % (model_eye_read, set at every corner) | met on the schematic |
+| center_err_ps | ss | -16.36 | -26.37 | -10.01 |  |  |
+| cpu_s | ss | 2168.1 | 1682.1 | -486 |  |  |
+| tx_delay_ps | ff | 90.36 | 94.43 | +4.07 |  |  |
+| wr_aggressor_offset_ps | ff | -39.35 | -39.35 | +0 |  |  |
+| wr_eye_channel_ui | ff | 0.958 | 0.958 | +0 |  |  |
+| margin_ui | ff | 0.7961 | 0.7313 | -0.0648 |  |  |
+| margin_left_ps | ff | 50.01 | 46.46 | -3.55 |  |  |
+| margin_right_ps | ff | 49.76 | 45.71 | -4.05 |  |  |
+| sigma_rj_ps | ff | 0.3188 | 0.3262 | +0.0074 |  |  |
+| dly_code | ff | 96 | 50 | -46 |  |  |
+| vref_code | ff | 31 | 31 | +0 |  |  |
+| window_codes | ff | 84 | 65 | -19 |  |  |
+| idle_return_cycles | ff | 22 | 22 | +0 |  |  |
+| idle_code_changes | ff | 0 | 0 | +0 |  |  |
+| idle_retrains | ff | 0 | 0 | +0 |  |  |
+| train_clocks | ff | 4474 | 4474 | +0 |  |  |
+| rd_slack_left_ps_model | ff | 51.79 | 48.28 | -3.51 |  |  |
+| rd_slack_right_ps_model | ff | 70.32 | 73.74 | +3.42 |  |  |
+| bit_slip | ff | 6 | 6 | +0 |  |  |
+| aperture_ps | ff | 7 | 7 | +0 |  |  |
+| wr_errors | ff | 0 | 0 | +0 | at most 0 bits (prbs_tt_write, set at tt); at most 0 bits (prbs_write, set at every corner) | met on the schematic; met on the schematic |
+| wr_strobe_edge_errors | ff | 0 | 0 | +0 | at most 0 edges (wdqs_frame, set at every corner) | met on the schematic |
+| wr_strobe_missing_edges | ff | 0 | 0 | +0 |  |  |
+| wr_strobe_extra_edges | ff | 0 | 0 | +0 |  |  |
+| wr_eye_ui | ff | 0.85 | 0.846 | -0.004 | at least 0.65 UI (eye_dram_pad, set at ss) | met on the schematic |
+| rate_gbps | ff | 8 | 8 | +0 | at least 8 Gb/s (prbs_rate, set at every corner) | met on the schematic |
+| wr_strobe_early_ui | ff | 0.4219 | 0.4219 | +0 |  |  |
+| wr_strobe_late_ui | ff | 0.4062 | 0.4062 | +0 |  |  |
+| wr_errors_strobe_quarter_late | ff | 0 | 0 | +0 |  |  |
+| wr_errors_strobe_half_late | ff | 65 | 65 | +0 |  |  |
+| rd_errors | ff | 0 | 0 | +0 | at most 0 bits (prbs_tt_read, set at tt); at most 0 bits (prbs_read, set at every corner) | met on the schematic; met on the schematic |
+| rd_eye_ui | ff | 0.982 | 0.982 | +0 |  |  |
+| rd_slack_left_ps | ff | 55.55 | 51.51 | -4.04 |  |  |
+| rd_slack_right_ps | ff | 63.44 | 70.83 | +7.39 |  |  |
+| bits_each_way | ff | 256 | 256 | +0 | at least 254 bits (prbs_tt_bits, set at tt); at least 254 bits (prbs_bits, set at every corner) | met on the schematic; met on the schematic |
+| wr_energy_pj_bit | ff | 0.3044 | 0.3101 | +0.0057 |  |  |
+| rd_energy_pj_bit | ff | 0.04854 | 0.05204 | +0.0035 |  |  |
+| energy_pj_bit | ff | 0.3044 | 0.3101 | +0.0057 | at most 1.5 pJ/bit (energy, set at tt, stretch) | met on the schematic |
+| tx_standing_mw | ff | 1.37 | 1.418 | +0.048 |  |  |
+| rx_standing_mw | ff | 0.2635 | 0.2636 | +0.0001 |  |  |
+| slice_write_mw | ff | 37.8 | 38.5 | +0.7 |  |  |
+| slice_read_mw | ff | 17.45 | 18.31 | +0.86 |  |  |
+| wr_eye_model_ui | ff | 0.848 | 0.848 | +0 |  |  |
+| wr_eye_err_pct | ff | 0.2353 | 0.2364 | +0.0011 | at most 20 % (model_eye_write, set at every corner) | met on the schematic |
+| rd_eye_model_ui | ff | 0.98 | 0.98 | +0 |  |  |
+| rd_eye_err_pct | ff | 0.2037 | 0.2037 | +0 | at most 20 % (model_eye_read, set at every corner) | met on the schematic |
+| center_err_ps | ff | -7.709 | -12.89 | -5.181 |  |  |
+| cpu_s | ff | 2930.8 | 2116 | -814.8 |  |  |
 
 ### model
 
 | figure | corner | kwire = 1 | kwire = 2 | change | limit | verdict at kwire = 2 |
 |---|---|---|---|---|---|---|
 | tx_delay_ps | tt | 118.7 | 125.5 | +6.8 |  |  |
-| margin_ui | tt | 0.8782 | 0.85 | -0.0282 | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | met on the schematic; met on the schematic |
-| margin_left_ps | tt | 54.89 | 53.13 | -1.76 |  |  |
-| margin_right_ps | tt | 56.89 | 57.88 | +0.99 |  |  |
-| sigma_rj_ps | tt | 0.5853 | 0.5866 | +0.0013 |  |  |
-| dly_code | tt | 103 | 47 | -56 |  |  |
+| margin_ui | tt | 0.7402 | 0.6402 | -0.1 | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | met on the schematic; met on the schematic |
+| margin_left_ps | tt | 46.26 | 40.01 | -6.25 |  |  |
+| margin_right_ps | tt | 48.26 | 41.76 | -6.5 |  |  |
+| sigma_rj_ps | tt | 0.3535 | 0.3892 | +0.0357 |  |  |
+| dly_code | tt | 100 | 43 | -57 |  |  |
 | vref_code | tt | 31 | 31 | +0 |  |  |
-| window_codes | tt | 72 | 56 | -16 |  |  |
+| window_codes | tt | 60 | 41 | -19 |  |  |
 | idle_return_cycles | tt | 22 | 22 | +0 | at most 32 word clocks (idle_return, set at every corner) | met on the schematic |
 | idle_code_changes | tt | 0 | 0 | +0 | at most 0 codes (idle_codes, set at every corner) | met on the schematic |
 | idle_retrains | tt | 0 | 0 | +0 | at most 0 runs (idle_no_retrain, set at every corner) | met on the schematic |
 | train_clocks | tt | 4457 | 4457 | +0 |  |  |
-| rd_slack_left_ps_model | tt | 60.23 | 58.63 | -1.6 |  |  |
-| rd_slack_right_ps_model | tt | 61.82 | 62.66 | +0.84 |  |  |
+| rd_slack_left_ps_model | tt | 48.34 | 42.45 | -5.89 |  |  |
+| rd_slack_right_ps_model | tt | 73.54 | 78.82 | +5.28 |  |  |
 | bit_slip | tt | 5 | 5 | +0 |  |  |
 | aperture_ps | tt | 9 | 9 | +0 |  |  |
-| cpu_s | tt | 571.7 | 505.1 | -66.6 |  |  |
-| (all) | ss | | | | | failed: bench failed: strobe path run, code 0: rck0 rose 3 times for 4 strobe edges |
-| tx_delay_ps | ss | 165.1 |  |  |  |  |
-| margin_ui | ss | 0.845 |  |  | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | not measured; not measured |
-| margin_left_ps | ss | 52.81 |  |  |  |  |
-| margin_right_ps | ss | 56.06 |  |  |  |  |
-| sigma_rj_ps | ss | 0.5954 |  |  |  |  |
-| dly_code | ss | 77 |  |  |  |  |
-| vref_code | ss | 31 |  |  |  |  |
-| window_codes | ss | 50 |  |  |  |  |
-| idle_return_cycles | ss | 22 |  |  | at most 32 word clocks (idle_return, set at every corner) | not measured |
-| idle_code_changes | ss | 0 |  |  | at most 0 codes (idle_codes, set at every corner) | not measured |
-| idle_retrains | ss | 0 |  |  | at most 0 runs (idle_no_retrain, set at every corner) | not measured |
-| train_clocks | ss | 4440 |  |  |  |  |
-| rd_slack_left_ps_model | ss | 58.7 |  |  |  |  |
-| rd_slack_right_ps_model | ss | 61.02 |  |  |  |  |
-| bit_slip | ss | 4 |  |  |  |  |
-| aperture_ps | ss | 11 |  |  |  |  |
-| cpu_s | ss | 495.6 | 331.5 | -164.1 |  |  |
-| (all) | ff | | | | | failed: bench failed: ngspice failed on build/kwire2/model_ff/spec/model/ff_kwire_2.0/model/channel/write_channel.sp: see build/kwire2/model_ff/spec/model/ff_kwire_2.0/model/channel/write_channel.log |
-| tx_delay_ps | ff | 90.36 |  |  |  |  |
-| margin_ui | ff | 0.8943 |  |  | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | not measured; not measured |
-| margin_left_ps | ff | 55.9 |  |  |  |  |
-| margin_right_ps | ff | 56.4 |  |  |  |  |
-| sigma_rj_ps | ff | 0.5837 |  |  |  |  |
-| dly_code | ff | 99 |  |  |  |  |
-| vref_code | ff | 31 |  |  |  |  |
-| window_codes | ff | 96 |  |  |  |  |
-| idle_return_cycles | ff | 22 |  |  | at most 32 word clocks (idle_return, set at every corner) | not measured |
-| idle_code_changes | ff | 0 |  |  | at most 0 codes (idle_codes, set at every corner) | not measured |
-| idle_retrains | ff | 0 |  |  | at most 0 runs (idle_no_retrain, set at every corner) | not measured |
-| train_clocks | ff | 4474 |  |  |  |  |
-| rd_slack_left_ps_model | ff | 60.63 |  |  |  |  |
-| rd_slack_right_ps_model | ff | 61.69 |  |  |  |  |
-| bit_slip | ff | 6 |  |  |  |  |
-| aperture_ps | ff | 7 |  |  |  |  |
-| cpu_s | ff | 610.8 | 396.4 | -214.4 |  |  |
+| cpu_s | tt | 232.6 | 266.8 | +34.2 |  |  |
+| tx_delay_ps | ss | 165.1 | 176.5 | +11.4 |  |  |
+| margin_ui | ss | 0.6486 | 0.3699 | -0.2787 | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | met on the schematic; missed on the schematic |
+| margin_left_ps | ss | 40.54 | 23.12 | -17.42 |  |  |
+| margin_right_ps | ss | 44.54 | 28.87 | -15.67 |  |  |
+| sigma_rj_ps | ss | 0.5283 | 0.7653 | +0.237 |  |  |
+| dly_code | ss | 21 | 16 | -5 |  |  |
+| vref_code | ss | 31 | 31 | +0 |  |  |
+| window_codes | ss | 38 | 20 | -18 |  |  |
+| idle_return_cycles | ss | 22 | 22 | +0 | at most 32 word clocks (idle_return, set at every corner) | met on the schematic |
+| idle_code_changes | ss | 0 | 0 | +0 | at most 0 codes (idle_codes, set at every corner) | met on the schematic |
+| idle_retrains | ss | 0 | 0 | +0 | at most 0 runs (idle_no_retrain, set at every corner) | met on the schematic |
+| train_clocks | ss | 4457 | 4440 | -17 |  |  |
+| rd_slack_left_ps_model | ss | 43.85 | 28.13 | -15.72 |  |  |
+| rd_slack_right_ps_model | ss | 76.52 | 80.02 | +3.5 |  |  |
+| bit_slip | ss | 5 | 4 | -1 |  |  |
+| aperture_ps | ss | 11 | 13 | +2 |  |  |
+| cpu_s | ss | 12 | 11.6 | -0.4 |  |  |
+| tx_delay_ps | ff | 90.36 | 94.43 | +4.07 |  |  |
+| margin_ui | ff | 0.7961 | 0.7313 | -0.0648 | at least 0.3 UI (margin, set at every corner); at least 0.4 UI (margin_stretch, set at every corner, stretch) | met on the schematic; met on the schematic |
+| margin_left_ps | ff | 50.01 | 46.46 | -3.55 |  |  |
+| margin_right_ps | ff | 49.76 | 45.71 | -4.05 |  |  |
+| sigma_rj_ps | ff | 0.3188 | 0.3262 | +0.0074 |  |  |
+| dly_code | ff | 96 | 50 | -46 |  |  |
+| vref_code | ff | 31 | 31 | +0 |  |  |
+| window_codes | ff | 84 | 65 | -19 |  |  |
+| idle_return_cycles | ff | 22 | 22 | +0 | at most 32 word clocks (idle_return, set at every corner) | met on the schematic |
+| idle_code_changes | ff | 0 | 0 | +0 | at most 0 codes (idle_codes, set at every corner) | met on the schematic |
+| idle_retrains | ff | 0 | 0 | +0 | at most 0 runs (idle_no_retrain, set at every corner) | met on the schematic |
+| train_clocks | ff | 4474 | 4474 | +0 |  |  |
+| rd_slack_left_ps_model | ff | 51.79 | 48.28 | -3.51 |  |  |
+| rd_slack_right_ps_model | ff | 70.32 | 73.74 | +3.42 |  |  |
+| bit_slip | ff | 6 | 6 | +0 |  |  |
+| aperture_ps | ff | 7 | 7 | +0 |  |  |
+| cpu_s | ff | 12.1 | 225.7 | +213.6 |  |  |
 
 ### channel
 
@@ -586,7 +579,7 @@ Missed only at corners where the row is not set (shown for the record):
 | dram_edge_ps | tt | 30.5 | 30.5 | +0 |  |  |
 | dram_rout_ohm | tt | 40.01 | 40.01 | +0 |  |  |
 | dram_hiz_uv | tt | 0.35 | 0.35 | +0 |  |  |
-| cpu_s | tt | 13.4 | 12.3 | -1.1 |  |  |
+| cpu_s | tt | 13.1 | 11.6 | -1.5 |  |  |
 
 ### logic
 
@@ -595,4 +588,4 @@ Missed only at corners where the row is not set (shown for the record):
 | failures | tt | 0 | 0 | +0 | at most 0 checks (logic_bench, set at tt) | met |
 | cases | tt | 12 | 12 | +0 | at least 3 cases (logic_cases, set at tt) | met |
 | reset_unknowns | tt | 0 | 0 | +0 | at most 0 outputs (logic_reset, set at tt) | met |
-| cpu_s | tt | 65.9 | 68.7 | +2.8 |  |  |
+| cpu_s | tt | 70.8 | 80.6 | +9.8 |  |  |
