@@ -134,7 +134,30 @@ Block figures (schematic, same CI run):
 
 ## Doubled wire loads
 
-With every wire load doubled (kwire = 2) ⟪KWIRE2_TEXT⟫
+With every wire load doubled (kwire = 2), as a stand-in for layout, every bench was rerun at each
+corner (`make kwire2`, schematic, results/kwire2.md beside the CI run above; the lane at tt ran its two
+decks side by side, the other runs one simulator at a time). The lane still carries PRBS7 both ways
+with 0 errors in 256 bits at every corner, and two locked rows are missed at ss.
+
+| figure | tt, kwire 1 / 2 | ss, kwire 1 / 2 | ff, kwire 1 / 2 | limit |
+|---|---|---|---|---|
+| write eye at the DRAM-side pad, UI | 0.806 / 0.802 | 0.720 / 0.712 | 0.850 / 0.846 | 0.65 at ss |
+| read slack left / right of DQ 0, ps | 52.0 / 69.2, 45.0 / 76.1 | 45.4 / 75.1, 29.3 / 79.8 | 55.6 / 63.4, 51.5 / 70.8 | |
+| trained margin, model estimate, UI | 0.740 / 0.640 | 0.649 / 0.370 | 0.796 / 0.731 | 0.30 (0.40 stretch) |
+| delay step largest, ps | 2.12 / 2.54 | 2.95 / **4.09** | 1.59 / 1.85 | 4 |
+| delay range, ps | 321 / 409 | 462 / 613 | 237 / 287 | 140 |
+| StrongARM resolving 25 mV, ps | 40.7 / 43.7 | 55.9 / **60.7** | 29.8 / 31.4 | 60 at ss |
+| mux UI spread, ps | | 0.90 / 0.98 | | 5 at ss |
+| serializer window margin, ps | 145.1 / 146.8 | 151.6 / 154.3 | 140.4 / 141.4 | 90 at ss and ff |
+| driver 20-80 % edge, ps | 19.7 / 19.7 | 33.5 / 33.6 | 14.2 / 14.2 | 35 at ss |
+| return from idle, word clocks (model) | 22 / 22 | 22 / 22 | 22 / 22 | 32 |
+| energy, pJ/bit | 0.259 / 0.265 | 0.216 / 0.223 | 0.304 / 0.310 | 1.5 at tt |
+
+The delay line's taps slow from 19.3 to 25.7 ps at ss, so its largest step reaches 4.09 ps, and the
+tap trees take 11 ps off the strobe's high time, so rck90 sits 16 ps from quadrature there. The
+trained margin at ss falls by 0.28 UI to 0.370 UI, still above 0.30. The two misses stand on the
+pending list; the divider, which divided by four at ss with doubled wires, was redesigned for this
+study (doc/design_review.rst, D1).
 
 ![margins at kwire = 2](img/kwire2_margins.png)
 
