@@ -163,7 +163,23 @@ study (doc/design_review.rst, D1).
 
 ## Read window at ss
 
-⟪READ_WINDOW_TEXT⟫
+The lane's read deck was rerun at ss with the strobe delay code stepped away from the trained code 21
+until errors appeared (`make read-window` on the CI run's lane and delay-line folders,
+results/read_window_ss.txt, 11 decks of 256 bits each, schematic). Offsets are the delay line's rck0
+delay at each code less that at code 21.
+
+| | left | right |
+|---|---|---|
+| last passing code, offset | 2, -46.1 ps | 49, +67.2 ps |
+| first failing code, offset (errors in 256 bits) | 1, -48.6 ps (20) | 50, +69.8 ps (12) |
+| model, DQ 0 of the lane's burst, at 1/256 | -42.4 ps | +75.1 ps |
+| model, all 16 DQs, at 1e-12 (the margin) | -40.5 ps | +44.5 ps |
+
+The transistors pass 113 ps of sampling offset (0.91 UI) for DQ 0. Zero errors in 256 bits bounds
+the error ratio only near 1/256, so the transistor edges are compared with the model's edges at that
+level: the model is 4 to 6 ps conservative on the early side and 5 to 8 ps optimistic on the late
+side. The trained margin is narrower than DQ 0's own window because it covers the rck skew across
+all 16 DQs, and its late edge stays 23 ps inside the transistors' first failing code.
 
 ![bathtub at ss](img/bathtub_ss.png)
 
