@@ -179,7 +179,7 @@ The transistors pass 113 ps of sampling offset (0.91 UI) for DQ 0. Zero errors i
 the error ratio only near 1/256, so the transistor edges are compared with the model's edges at that
 level: the model is 4 to 6 ps conservative on the early side and 5 to 8 ps optimistic on the late
 side. The trained margin is narrower than DQ 0's own window because it covers the rck skew across
-all 16 DQs, and its late edge stays 23 ps inside the transistors' first failing code.
+all 16 DQs, and its late edge stays 25 ps inside the transistors' first failing code.
 
 ![bathtub at ss](img/bathtub_ss.png)
 
