@@ -245,8 +245,8 @@ docs/review.md.
        settle.
      - dline bench at ss with --at kwire=2 (make kwire2); dline bench at every corner
    * - D2
-     - With every wire load doubled, the largest delay step at ss is 4.085 ps and rck90 sits
-       16.2 ps from quadrature.
+     - With every wire load doubled, the largest delay step at ss is 4.085 ps, rck90 sits
+       16.2 ps from quadrature and the StrongARM resolves 25 mV in 60.7 ps.
      - medium
      - None yet: on the pending list.
      - make kwire2 (results/kwire2.md)

@@ -90,9 +90,9 @@ Schematic figures are transistor-level ngspice 45 runs of the pre-layout netlist
 and the specification's wire loads; model figures come from the real-number model fed by block runs
 at the same corner. Unless stated, each comes from the clean-clone CI run of commit 202b0f0
 (`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-21, verdict SIGNOFF OPEN with the five flow
-rows on the pending list). The kwire = 2 column comes from
-`make kwire2` (results/kwire2.md, which names its runs and commits). A transistor run proves no low
-error rate, so each lane figure gives the bits it simulated.
+rows on the pending list). The doubled-wire-load figures further down come from `make kwire2`
+(results/kwire2.md, which names its runs and commits). A transistor run proves no low error rate, so
+each lane figure gives the bits it simulated.
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
 |---|---|---|---|---|
