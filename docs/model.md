@@ -11,7 +11,7 @@ about 80 s with the C++ built at -O0 (about 10 s at -O1, which costs 100 s more 
 The parameters come from block decks run at the corner by `characterise()` in
 `benches/lib/model.py`, through signoff's header and netlist, and are written to `params.txt`
 in the bench's own run folder with the channel tables beside it. `run()` builds the testbench
-`model/tb_hs_slice.sv` (hs_ctrl and hs_slice_model) with Verilator in the same folder (C++ at -O0), runs it, and hands the margin file to `model/budget.py`.
+`model/tb_hs_slice.sv` (hs_ctrl and hs_slice_model) with Verilator (C++ at -O1, built once a run through the characterisation cache), runs it, and hands the margin file to `model/budget.py`.
 The model runs in Verilator only: Icarus does not take its packages.
 
 ## Blocks
@@ -142,8 +142,8 @@ interpolator, div2 and rck_buf did not converge. tx_rj and strobe_rj are still t
 2 UI before its window and the phases time every edge. The margin is an estimate with this jitter,
 of which supply_rj is assumed.
 
-The terms at three corners, from `signoff sim signoff/hue_strobe.toml model --corner C -j 1` on this
-revision (block decks on the schematic, margin from the model):
+The terms at three corners, from the model bench of the clean-clone CI run of commit 202b0f0 (block
+decks on the schematic, margin from the model):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -152,12 +152,12 @@ revision (block decks on the schematic, margin from the model):
 | cml_mux4 and cml2cmos, ps | 0.061 | 0.121 | 0.037 |
 | strobe_amp, ps | 0.092 | 0.150 | 0.066 |
 | dl_sel, ps | 0.111 | 0.294 | 0.058 |
-| dl_pi, ps | 0.079 | 0.208 | 0.038 |
-| div2 and rck_buf, ps | 0.058 | 0.127 | 0.031 |
-| other_rj, ps | 0.185 | 0.428 | 0.107 |
-| sigma_rj, ps | 0.356 | 0.536 | 0.320 |
-| deterministic left / right, ps | 49.00 / 50.75 | 44.00 / 47.75 | 52.50 / 52.00 |
-| margin_ui | 0.744 | 0.644 | 0.796 |
+| dl_pi, ps | 0.078 | 0.208 | 0.037 |
+| div2 and rck_buf, ps | 0.039 | 0.088 | 0.021 |
+| other_rj, ps | 0.180 | 0.418 | 0.104 |
+| sigma_rj, ps | 0.353 | 0.528 | 0.319 |
+| deterministic left / right, ps | 48.75 / 50.75 | 44.25 / 48.25 | 52.25 / 52.00 |
+| margin_ui | 0.740 | 0.649 | 0.796 |
 
 Each block's figure is the root sum of squares of its stages. The stage figures are written to
 `params.txt` as STAGE_rj with STAGE_input_noise and the input edge's EDGE_slope.
