@@ -64,22 +64,23 @@ build costs 9,344 CPU-seconds, so CI does not run it yet and the flow rows stay 
 
 ## Run budget
 
-The clean-clone CI run spent 16,308 CPU-seconds (user and system of every child), above the 12,000
-that a 2-core machine needs to finish inside 7,200 s. It shared the machine with other simulation
-runs (load average 8 to 17 on 8 cores), which inflates CPU time: the same serializer bench took 145
-CPU-seconds on a quiet machine and 248 here. Each bench run's share, from `benches/timed.py`:
+A second clean-clone CI run, of commit de31135 with nothing else on the machine, ended the same way
+(SIGNOFF OPEN, 36 of 41 spec items, 3 of 3 faults caught) in 37.8 minutes and spent 14,000
+CPU-seconds, above the 12,000 that a 2-core machine needs to finish inside 7,200 s. (The run of
+202b0f0 above spent 16,308 while it shared the machine with other simulation runs.) Each bench run's
+share in the run of de31135, from `benches/timed.py`:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| lane (characterisation, training, channel sweep, two decks) | 2,642 | 2,168 | 2,931 |
-| model (training and budget; its characterisation is shared with the lane through the cache) | 233 | 12 | 12 |
-| dline | 1,821 | 1,887 | 1,875 |
-| mux | | 425 | |
-| ser | 248 | 267 | 255 |
-| slicer | 175 | 175 | 175 |
-| driver, channel, logic | 14 / 13 / 71 | 14 | 14 |
+| lane (characterisation, training, channel sweep, two decks) | 2,251 | 1,957 | 2,567 |
+| model (training and budget; its characterisation is shared with the lane through the cache) | 261 | 11 | 11 |
+| dline | 1,519 | 1,572 | 1,527 |
+| mux | | 404 | |
+| ser | 203 | 221 | 207 |
+| slicer | 137 | 160 | 114 |
+| driver, channel, logic | 11 / 12 / 75 | 10 | 11 |
 
-The planted-fault check took 243 s of wall time, and the RTL and unit tests about 115 s. The lane and
+The planted-fault check took 189 s of wall time, and the RTL and unit tests about 115 s. The lane and
 model benches share every characterisation deck through a content-addressed cache
 (benches/lib/char_cache.py), and the model's Verilator binary is built once a run. The delay-line
 sweep measures each of 192 codes on the third strobe cycle after a park, and no change that keeps

@@ -42,7 +42,7 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 | L11 | mux bench lighter than the lane | lane phase loads (17.8-18.0 fF a phase at ss); PRBS streams beside static | PRBS crossing shift 3.89 ps, PRBS bit spread 1.40 ps at ss (mux, schematic) |
 | L12 | netlist and bench hygiene | vref_dac without bleed resistors; 0.3 fF a fanout on the strobe path's clock nets; no extra dl_buf in the dline bench; write deck holds rck180 and rck270 high | netlists read; benches run |
 | L13 | measurement code untested | tests/test_lane_measure.py, test_dline_measure.py, test_slicer_measure.py, test_tx_measure.py, test_model_*.py, test_ci_budget.py | pass in `make unit`; a missing preamble edge and an extra postamble edge count 2 |
-| L14 | CI too heavy for a 2-core machine | `.ci/run` prints its CPU total and each bench's share | 16,308 CPU-seconds on a shared machine, above the budget; see the README, run budget, and the pending list |
+| L14 | CI too heavy for a 2-core machine | `.ci/run` prints its CPU total and each bench's share | 14,000 CPU-seconds in a CI run alone on the machine (16,308 on a shared one), above the budget; see the README, run budget, and the pending list |
 | L15 | a cited test that does not exist | the design review cites the WDQS delay scan of the lane write deck | done |
 | L16 | energy leaves out standing power | `tx_standing_mw` and `rx_standing_mw` printed beside `energy_pj_bit`; `slice_write_mw` and `slice_read_mw` for the whole slice | 1.008 mW and 0.190 mW at tt; whole slice 31.5 mW writing, 13.2 mW reading (lane, schematic, CI run) |
 
@@ -50,7 +50,7 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 
 | # | finding | test or run | result |
 |---|---|---|---|
-| P1 | run budget does not close on 2 cores | one 256-bit burst a direction; read deck with tx_driver alone; characterisation shared through a cache; `.ci/run` prints CPU | 16,308 CPU-seconds (CI run, shared machine), still above; see the README, run budget |
+| P1 | run budget does not close on 2 cores | one 256-bit burst a direction; read deck with tx_driver alone; characterisation shared through a cache; `.ci/run` prints CPU | 14,000 CPU-seconds (CI run alone on the machine), still above; see the README, run budget |
 | P2 | last word of a read never reaches the FIFO | tb_fifo (slips 1 and 15, then 0..15); logic bench reads at slips 1 and 15 and at delay codes 0 and 191 | pass (Icarus, Verilator, logic bench on the model) |
 | P3 | strobe path drives one DQ | rck_buf a phase; dline, slicer and lane benches load each phase with 15 dummy slicer clocks on a 16-fanout wire | every dline and slicer row met with the full load; the lumped wire gives the model no rck skew across DQs (on the pending list) |
 | P4 | writes during a burst move codes; TIMEOUT unbounded | logic bench cases "DLY written during a read" and "TIMEOUT below 16 refused"; assertion on dly_code | pass (logic bench, model) |
