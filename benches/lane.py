@@ -265,12 +265,16 @@ def tx_turnaround():
             "xdrvd txd oe dq_h vdd_dq 0 tx_driver\n")
 
 
+# The Vref DAC's output resistance at its trained code: 1.9 kohm at tt, 2.6 at ss, 1.4 at ff (.ac at 1 MHz).
+VREF_OHMS = 2e3
+
+
 def rx_loads(codes):
-    """The receiver as the write deck needs it: the Vref DAC and the slicers' inputs on the host pad, their
-    clocks at the levels that div2 holds in reset (rck0 and rck90 low, rck180 and rck270 high)."""
+    """The receiver as the write deck needs it: the slicers' inputs on the host pad, their clocks at the levels
+    that div2 holds in reset (rck0 and rck90 low, rck180 and rck270 high). The Vref DAC loads no pad, and
+    with the slicers held it is static, so a bench source at its level for the code stands for it."""
     text = "* RECEIVER AS THE PAD'S LOAD\n"
-    text += "".join(f"vv{bit} v{bit} 0 {{{(codes['vref'] >> bit) & 1}*vdd}}\n" for bit in range(6))
-    text += "xvref v0 v1 v2 v3 v4 v5 pd vref vdd_rx 0 vref_dac\n"
+    text += f"vvref vref_src 0 {codes['vref_level']:.6g}\nrvref vref_src vref {VREF_OHMS:g}\n"
     clocks = ["0", "0", "vdd_rx", "vdd_rx"]
     text += "".join(f"xsa{k} dq_h vref {clocks[k]} sp{k} sn{k} vdd_rx 0 strongarm\n" for k in range(4))
     return text
@@ -893,7 +897,7 @@ def main():
             figure("tx_delay_ps", tx_delay * 1e12)
         elif quiet:
             # the receiver is only the pad's load here, so a mid-scale Vref serves
-            tx_delay, codes = tx_characterise(env, work / "tx_delay"), {"dly": 0, "vref": 32, "slip": 0}
+            tx_delay, codes = tx_characterise(env, work / "tx_delay"), {"dly": 0, "vref": 32, "slip": 0, "vref_level": vdd / 2}
         if quiet or args.stop == "model":
             # no write deck follows, and the read slack that the model bench prints does not depend on the
             # write aggressors' offset
@@ -916,6 +920,7 @@ def main():
             figure(name, outcome["figures"][name])
         chosen = outcome["codes"]
         codes = {"dly": int(chosen["dly"]), "vref": int(chosen["vref"]), "slip": int(chosen["slip"][0])}
+        codes["vref_level"] = float(params["vref_level"][codes["vref"]])
         figure("bit_slip", codes["slip"])
         aperture = float(params["slicer_aperture"])
         figure("aperture_ps", aperture * 1e12)
@@ -929,8 +934,9 @@ def main():
     for name, plan in plans.items():
         (work / name).mkdir(parents=True, exist_ok=True)
         kind = "read" if name == "read" else "write"
-        leaves = {"write": "the strobe path (in reset, loading only the RDQS pads) and the slicer clocks, held at "
-                           "div2's reset levels; neighbours " + ("quiet" if quiet else "switching"),
+        leaves = {"write": "the strobe path (in reset, loading only the RDQS pads), the slicer clocks, held at "
+                           "div2's reset levels, and the Vref DAC, a source at its level; neighbours "
+                           + ("quiet" if quiet else "switching"),
                   "read": "ser16to4, the CML muxes, cml2cmos and the WDQS path; tx_driver is fed by a bench inverter"}[kind]
         title = f"lane {name} at {env['corner']}, one 16-word burst; leaves out {leaves}"
         (work / name / "deck.sp").write_text(lane_deck(env, plan, codes, False, title, kind))
