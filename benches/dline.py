@@ -221,9 +221,10 @@ def level_pwl(changes, start, tstop, ramp=20 * PS):
     return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
-def deck(env, name, edges, codes, resets, tstop, probes=(), first_code=0, edit=None):
+def deck(env, name, edges, codes, resets, tstop, probes=(), first_code=0, edit=None, loaded=PHASES):
     """codes: (time, code, bits) after first_code at t=0, each moving only the bits named;
-    resets: (time, level) after rst high at t=0; edit, if given, rewrites the deck's lines."""
+    resets: (time, level) after rst high at t=0; edit, if given, rewrites the deck's lines; loaded: the
+    phases whose rck carries its slicer and the dummies (every phase's rck_buf loads div2)."""
     vdd = env["vdd"]
     lines = [preamble(f"dline bench, {name}", env).rstrip()]
     lines += [f".include {p}" for p in PARENTS]
@@ -246,9 +247,10 @@ def deck(env, name, edges, codes, resets, tstop, probes=(), first_code=0, edit=N
               "* SLICER CLOCKS, each phase's own slicer and the other 15 DQs' dummies",
               f"vdq dq 0 {SLICER_INPUTS[0]}", f"vvref vref 0 {SLICER_INPUTS[1]}"]
     for phase in PHASES:
-        lines += [f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf",
-                  f"xsa{phase} dq vref rck{phase} sp{phase} sn{phase} vdd 0 strongarm",
-                  f"xdum{phase} rck{phase} vdd 0 rck_dummies"]
+        lines.append(f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf")
+        if phase in loaded:
+            lines += [f"xsa{phase} dq vref rck{phase} sp{phase} sn{phase} vdd 0 strongarm",
+                      f"xdum{phase} rck{phase} vdd 0 rck_dummies"]
     save = ["v(inp)", "v(inn)", "v(sout)", "v(dout)", "v(doutb)"] + [f"v(rck{p})" for p in PHASES]
     save += list(probes)
     lines += ["", ".save " + " ".join(save), f".tran {TMAX:.6g} {tstop:.9g} 0 {TMAX:.6g}",
@@ -385,7 +387,9 @@ def sweep(env, taps, to_out, to_weights, path, codes, edit=None):
             changes += [(last_fall + t, codes[index + 1], (bit,)) for bit, t in times.items()]
     edges += [(begin + i * HALF, i % 2 == 0) for i in range(len(TRAIL))]
     tstop = begin + len(TRAIL) * HALF + taps[-1] + path + 150 * PS
-    wave = deck(env, "sweep", edges, changes, resets, tstop, first_code=codes[0], edit=edit)
+    # rck180 and rck270 only keep the order here, and rck_buf isolates their slicer loads from div2, so
+    # those loads are left out (every delay within 0.0001 ps over codes 0 to 23 at tt, 6 % less CPU)
+    wave = deck(env, "sweep", edges, changes, resets, tstop, first_code=codes[0], edit=edit, loaded=MEASURED)
     rise_in, fall_in = strobe_edges(wave["time"], wave["v(inp)"], wave["v(inn)"])
     delays = code_delays(rck_rises(env, wave), {"rise": rise_in, "fall": fall_in}, len(codes),
                          300 * PS, tstop)

@@ -95,7 +95,7 @@ from the burst's first data bit, and every bit is compared.
 
 | deck | holds | leaves out |
 |---|---|---|
-| write | the whole transmitter (ser16to4, ser_strobe, CML bias and muxes, cml2cmos, tx_driver for DQ and WDQS); vref_dac and the four slicers with their latches as the pad's load, slicer clocks at the levels div2 holds in reset | the strobe path (strobe_amp, dline, div2, rck_buf), which is parked and in reset during writes |
+| write | the whole transmitter (ser16to4, ser_strobe, CML bias and muxes, cml2cmos, tx_driver for DQ and WDQS); the four slicers as the pad's load, slicer clocks at the levels div2 holds in reset | the strobe path (strobe_amp, dline, div2, rck_buf), which is parked and in reset during writes; vref_dac, which loads no pad and is static while the slicers are held, so a source at its level for the trained code behind 2 kohm (its output resistance, 1.4 to 2.6 kohm over the corners) stands for it |
 | read | the whole receiver (strobe_amp, dline, div2, four rck_buf with 15 dummy slicer clocks each, vref_dac, slicers, latches); tx_driver for the write traffic and its release, fed by a bench inverter sized as cml2cmos's output stage | ser16to4, ser_strobe, the CML stage and the WDQS path |
 
 The aggressors switch with patterns derived from the victim's, so that both push each victim edge

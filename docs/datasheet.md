@@ -230,7 +230,10 @@ corner and hold by 8.8 ps at the fast corner, with a 5 % early and late derate. 
 - The channel and the DRAM end are the project's own bench models, and no compliance with a
   standard is claimed.
 - The design is pre-layout. Wire loads are the specification's estimates, and doubling them stands
-  in for layout. The rck skew across the DQs rests on an assumed pitch and wire width.
+  in for layout. The rck skew across the DQs rests on an assumed pitch (20 um) and wire width (four
+  minimum widths on M7), and the lane and block decks lump the other 15 slicer clocks on one node.
+- The specification gives no supply noise, so the model's 0.3 ps of random jitter from it is assumed,
+  not taken from a block run.
 - The driver's resistance is set at tt; without calibration it leaves 40 ohm +- 20 % at the other
   corners (22.5 to 49.9 ohm).
 - Open items, each with its figure, are listed in signoff/pending.

@@ -96,3 +96,8 @@ Each entry: what failed, its cause, and the fix.
 ## Benches and records
 - **A partial crossed-corner rerun dropped the other benches' lines** from docs/crossed_corners.md. A rerun of some benches now keeps the other benches' lines as they stand.
 - **The read-window decks run outside signoff did not load the BSIM-CMG model.** benches/read_window.py points ngspice at the run's own start-up file.
+
+## Run budget
+- **A CI run spent 14,000 CPU-seconds against 12,000** before the logic's flow was in it (clean-clone run of de31135). Kept: the lane write deck's Vref DAC, static while the slicers are held and loading no pad, stands as a source at its code's level behind 2 kohm; 125.2 against 156.6 CPU-seconds over the deck's first 8 ns at tt with the same 2,692 time points, and every lane figure at tt unchanged in its printed digits. Kept: the delay-line sweep leaves out the slicers and dummies behind rck180's and rck270's rck_buf, which isolates them from div2; over codes 0 to 23 at tt 199.5 against 212.1 CPU-seconds with every delay within 0.0001 ps. Calibration still loads every phase, so div2's phase error is measured as before.
+- **A larger time step with a tighter truncation tolerance** in the delay-line sweep (codes 0 to 23 at tt): a 10 ps largest step with trtol 1 or 2 saved 17 to 27 % but gave steps from -0.77 to 4.32 ps against 1.05 to 2.03 ps, and a 20 ps step with trtol 1 stopped on a collapsed time step. Not taken.
+- **Shorter parks for codes whose change is easy** (the sweep's schedule on the tt calibration): every one of the 191 code changes needs a park of 256.26 to 256.37 ps, set by div2's reset after the code's last rck rise and its release before the next, so no code can have a shorter one.
