@@ -61,6 +61,7 @@ Each entry: what failed, its cause, and the fix.
 - **Vref step 5.06 mV at ff.** The header's share of the string shrinks at ff with kres 0.8. String step 18.6 ohm with 634 and 814 ohm ends brings it to 4.94 mV.
 - **Vref step 5.03 mV at ff with kres and kcap at 1.2** (crossed corners). With the passives high the resistors' share of the string grows against the header's. String step 18.2 ohm with 647 and 827 ohm ends (total unchanged): 4.92 mV there, 4.57 mV at tt.
 - **Driver resistance leaves 40 ohm +- 20 % away from tt** (22.5 to 49.9 ohm over the corners and crossings). Second attempt, a copy with doubled output devices and a 22 ohm series resistor: 25.1 to 43.8 ohm, the edge at ss 29.2 ps. Third attempt, four times the devices and 30 ohm: 27.5 to 43.8 ohm. The resistor alone spans 0.8 to 1.2 of its value, exactly the window's 1.5 ratio, so any device share widens the spread past it, and only calibration can hold the window. Neither copy was taken, because neither holds the window and both would move every lane figure. Open, not a locked row.
+- **StrongARM and latch resolved 25 mV in 60.73 ps at ss with every wire load doubled** (limit 60 ps). Half of it is the SR latch: the StrongARM output crosses mid-supply at 31.0 ps, the latch's first gate at 47.3 ps, q at 60.73 ps. Screened on the slicer bench's resolve deck at ss with kwire 2: 10-fin regeneration nmos 62.16 ps, 6-fin cross-coupled pmos 62.30 ps, 10-fin latch nmos 62.24 ps, a 64/16-fin rck_buf 60.54 ps (its edge from 63 to 49 ps), 2-fin output precharge with the dummies to match 60.15 ps. Kept: the latch's input pull-ups from 6 to 10 fins, 57.55 ps there (41.65 at tt, 30.07 at ff), and 39.04 / 53.31 / 28.66 ps at kwire 1; no clocked device changed, so the load on rck is the same.
 - **Aperture sweep fell beside the sampling point** when div2 became slower, because the sweep was placed from an assumed div2 delay. The sweeps are now placed from the rck edges measured in the resolve deck.
 
 ## Transmitter
