@@ -18,8 +18,15 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY    = 0.60
+# One empty site each side of every cell keeps neighbours' pins apart, so pin access
+# analyses each cell alone instead of every abutting group (about 800 CPU-s less).
+export CORE_UTILIZATION                   = 50
+export PLACE_DENSITY                      = 0.75
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# GLOBAL ROUTE
+export PRE_GLOBAL_ROUTE_TCL = $(PROJECT_DIR)/flow/global_route.tcl
 
 # RUN TIME
 # Placement is neither timing- nor routability-driven and the per-stage metrics are skipped, to

@@ -15,7 +15,7 @@ stop() {
 # A routed layout is kept while the sources, constraints, configuration and tools are unchanged,
 # and the flow starts afresh on any change.
 mkdir -p "$work"
-inputs=$({ cat flow/config.mk flow/constraint.sdc rtl/*.sv; openroad -version; yosys -V; } | sha1sum | cut -d ' ' -f 1)
+inputs=$({ cat flow/config.mk flow/constraint.sdc flow/global_route.tcl rtl/*.sv; openroad -version; yosys -V; } | sha1sum | cut -d ' ' -f 1)
 if [[ ! -f $work/inputs.sha1 || $(cat "$work/inputs.sha1") != "$inputs" || ! -f $work/results/$stage/6_final.spef ]]; then
   rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$work/inputs.sha1"
   "${orfs[@]}" finish > "$work/orfs.log" 2>&1 || stop "the OpenROAD flow stopped, see $work/orfs.log"
