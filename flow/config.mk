@@ -19,7 +19,8 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # FLOORPLAN AND PLACEMENT
 # One empty site each side of every cell keeps neighbours' pins apart, so pin access
-# analyses each cell alone instead of every abutting group (about 800 CPU-s less).
+# analyses each cell alone instead of every abutting group (about 850 CPU-s less in each of
+# global and detailed routing).
 export CORE_UTILIZATION                   = 50
 export PLACE_DENSITY                      = 0.75
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
