@@ -268,3 +268,15 @@ docs/review.md.
      - medium
      - Sample 1 passes through an rck90 register.
      - tests/test_rtl.sh; make flow
+   * - D6
+     - With every wire load doubled the delay line's largest step reaches 4.085 ps at ss and rck90
+       sits 16.2 ps from quadrature; with nominal loads rck90 is -2.77 ps from rck0 at worst over the
+       codes at ss.
+     - medium
+     - 6-fin delay stages, 3-fin tap drivers and a 4-fin pull-down on the interpolator's ck output.
+     - dline bench at tt, ss and ff, and at ss with ``--at kwire=2``
+   * - D7
+     - With every wire load doubled the StrongARM and its latch resolve 25 mV in 60.73 ps at ss.
+     - medium
+     - The SR latch's input pull-ups from 6 to 10 fins.
+     - slicer bench at tt, ss and ff, and at ss with ``--at kwire=2``

@@ -62,6 +62,8 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 |---|---|---|---|
 | D1 | div2 divides by four at ss with doubled wire loads | dline bench at ss with `--at kwire=2` | divides by two from the first strobe rise at every code after the redesign (dline, schematic, ss, kwire = 2); every dline row met at tt, ss and ff with nominal loads (CI run) |
 | D2 | delay step and quadrature at ss with doubled wire loads | `make kwire2`, results/kwire2.md | 4.085 ps largest step (limit 4), -16.2 ps quadrature and 60.7 ps slicer resolve (limit 60) at ss; the lane error-free at every corner; open, on the pending list |
+| D6 | delay step and quadrature with doubled wire loads, quadrature over the codes at ss | dline bench at ss with `--at kwire=2`, and at tt, ss and ff | after the resize 3.656 ps largest step and -7.41 ps quadrature at ss with doubled loads, -1.465 ps over the codes at ss with nominal loads (dline, schematic, one run each); quadrature at kwire = 2 stays open |
+| D7 | slicer resolve with doubled wire loads | slicer bench at ss with `--at kwire=2`, and at tt, ss and ff | 57.55 ps at ss with doubled loads, 53.31 ps with nominal loads (slicer, schematic) |
 | D3 | Vref step at ff with the passives at 1.2 | `make crossed CROSSED_BENCHES=slicer` | 4.92 mV (was 5.03) |
 | D4 | model terms assumed | model bench at every corner | transmit skew from 8 mismatch runs, rck skew 22.0 ps across the DQs at tt, stage jitter from .noise; supply noise assumed (pending) |
 | D5 | hs_deser sample 1 setup at the slow library corner | tests/test_rtl.sh; `make flow` | 57 RTL tests pass; the flow's timing is in results and the pending list |
