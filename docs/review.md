@@ -31,7 +31,7 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 |---|---|---|---|
 | L1 | step row read rck0 only | dline bench: steps on rck0 and rck90, signed extremes over both; tests/test_dline_measure.py (+3 and -5 in both orders, on either phase) | largest step 2.12 / 2.95 / 1.59 ps at tt / ss / ff (dline, schematic, CI run) |
 | L2 | code 0 taken on the first edge after a park | every code on the third cycle after a park with div2 reset; `first_edge_ps` and `sweep_settle_ps` printed | third edge within 0.24 ps of steady toggling at ss; first edge after a park 5.7 ps late at ss (dline, schematic, CI run) |
-| L3 | steps backwards at coarse boundaries at ss | even and odd tap trees with a zig-zag fine code, first attempt; `make dline-seeds` at ss over fixed mismatch seeds | smallest step +0.94 / +1.15 / +0.60 ps at tt / ss / ff, on rck90 (dline, schematic, before the divider change); at ss with 5 seeds -0.320 to 4.730 ps, 1.332 to 2.936 ps without mismatch (results/dline_seeds_ss.md, schematic): open with mismatch, on the pending list |
+| L3 | steps backwards at coarse boundaries at ss | even and odd tap trees with a zig-zag fine code, first attempt; `make dline-seeds` at ss over fixed mismatch seeds | smallest step +0.94 / +1.15 / +0.60 ps at tt / ss / ff, on rck90 (dline, schematic, before the divider change); at ss with 5 seeds -0.320 to 4.730 ps before the stages were resized (1.332 to 2.936 ps without mismatch), -0.237 to 4.376 ps after (results/dline_seeds_ss.md, schematic): open with mismatch, on the pending list |
 | L4 | write aggressors not at their worst | channel-only sweep of 17 offsets at the corner's driver resistance; decks at the worst; `wr_aggressor_offset_ps` | worst offset -36.3 / -37.6 / -39.4 ps at tt / ss / ff; write eye at it 0.806 / 0.720 / 0.850 UI (CI run) |
 | L5 | no transistor read margin | `rd_slack_left_ps`, `rd_slack_right_ps` on transistors and on the model; tests of read_slack | 52.0 / 69.2 ps on transistors, 48.3 / 73.5 ps on the model at tt for DQ 0, which the 16-DQ training centres early; every corner in the datasheet (CI run) |
 | L6 | ff read at a code training cannot choose | the lane decks take dly_code, vref_code and DQ 0's slip from hs_train on the model | delay code 100 / 21 / 96, Vref 31, slip 5 / 5 / 6 at tt / ss / ff; 0 errors in 256 bits each way at every corner (CI run) |

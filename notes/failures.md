@@ -57,7 +57,7 @@ Each entry: what failed, its cause, and the fix.
 - **Largest delay step 4.085 ps at ss with doubled wires** (limit 4 ps): the tap delay grows from 19.3 to 25.7 ps. Quadrature there is -16.2 ps, because the tap trees and interpolator take 11 ps off the strobe's high time. Attempts judged on codes 0 and 47 to 57 at ss with kwire 2 (the full bench's worst step lies there): unary interpolator units with lvt n stacks, 4.000 ps but rck90 20 ps off quadrature; the same with lvt enables only, 4.546 ps; stronger interpolator output drivers, 4.039 and 4.099 ps; 6-fin delay stages, 3.715 ps but the range at ff about 224.9 ps, under the 225 ps the architecture asks. Kept: 6-fin delay stages with 3-fin tap drivers, whose faster edges keep the high time through the tap trees, and a 4-fin pull-down on the ck output: 3.656 ps in the full bench at ss with kwire 2, range 235.6 ps at ff, every dline row met at tt, ss and ff. The line is 5 to 8 ps faster at code 0 and its power 7.7 % higher at tt (806 against 749 uW for the strobe path).
 - **rck90 sat 16.2 ps from quadrature at ss with doubled wires.** The tap driver's rise (47 ps, 20 to 80 %) and the tree's transmission gates (78 ps) are slower than the falls, and the interpolator's x node does not reach ground within a half period. Attempts (rck90 less rck0 at code 0, ss, kwire 2; -12.85 ps before): a 3-fin tap driver p, +26.1 ps; a 1-fin tap driver n and 1-fin selector outputs, div2 miscounts; unary interpolator units with lvt n stacks, +20.9 ps; stronger interpolator drivers, -6.1 and -10.7 ps; 3-fin tap drivers, -2.6 ps but +2.2 ps at kwire 1. Every change moves kwire 1 by half to three quarters of what it moves kwire 2, so the kept sizing centres kwire 1 and leaves -7.41 ps at worst over the codes at kwire 2 (full bench). Open, not a locked row.
 - **rck90 against rck0 -2.77 ps at worst over the codes at ss** (2 ps budget), from the line's duty. Attempts on the ck and ckb drivers of the interpolator: +3.43, +1.71, +6.18 and +0.34 ps at code 0. The kept change above gives -1.465 ps at worst over the codes at ss, -1.25 at tt and -1.07 at ff, and div2's own error at ss falls from 1.61 to 0.34 ps.
-- **Steps with mismatch seeds leave 0 to 4 ps at ss** (4.730 ps, seed 4, rck0 120 to 121; -0.320 ps, seed 2, rck90 79 to 80; make dline-seeds). Attempts judged on those seeds' codes (118 to 122 and 78 to 81, the same draws scaled by fins): 6-fin delay stages, 4.480 / 4.783 / -0.482 ps (rck0 120 to 121, 121 to 122, rck90 79 to 80); 3-fin tap drivers, 4.527 / 4.838 / -0.066 ps; both with the 4-fin ck pull-down (kept), 4.290 / 4.568 / -0.240 ps; with every selector gate at 3 fins as well, 4.436 / 4.715 / -0.250 ps. The whole seeds run was not repeated. Open, not a locked row.
+- **Steps with mismatch seeds leave 0 to 4 ps at ss** (4.730 ps, seed 4, rck0 120 to 121; -0.320 ps, seed 2, rck90 79 to 80; make dline-seeds). Attempts judged on those seeds' codes (118 to 122 and 78 to 81, the same draws scaled by fins): 6-fin delay stages, 4.480 / 4.783 / -0.482 ps (rck0 120 to 121, 121 to 122, rck90 79 to 80); 3-fin tap drivers, 4.527 / 4.838 / -0.066 ps; both with the 4-fin ck pull-down (kept), 4.290 / 4.568 / -0.240 ps; with every selector gate at 3 fins as well, 4.436 / 4.715 / -0.250 ps. The whole seeds run with the kept change gives -0.237 to 4.376 ps over the 5 seeds (results/dline_seeds_ss.md). Open, not a locked row.
 
 ## Slicer and Vref DAC
 - **Vref DAC without its bleed resistors had no operating point at ff -10 C.** The decoder stack nodes float between two off devices. A 10 Gohm rshunt in the slicer bench's decks is the solver aid now; the cell carries none. The lane decks start from zero and need none.
