@@ -30,62 +30,67 @@ chooses are the codes the transistor lane runs at.
 
 Transistor figures come from the schematic (transistor level, pre-layout, ngspice 45) with junction
 areas and the specification's wire loads; the margin and the idle figures come from the real-number
-model and are estimates. Every figure below was printed by the clean-clone CI run of commit 202b0f0
-(`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-21), whose verdict was SIGNOFF OPEN:
-36 of 41 spec items passed, every locked row is met except the five flow rows, which stand on the
-pending list, and signoff's faults check caught all three planted faults. Later commits changed no
-deck at the nominal wire loads. A transistor run proves no low error rate: it gives the count of bits
-simulated. docs/datasheet.md carries every figure, the doubled-wire-load study and the read window.
+model and are estimates. Every figure below was printed by the clean-clone CI run of commit 55a5535
+(`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-21), whose verdict was SIGNOFF PASS: all
+41 spec items passed at every corner they name, the logic's flow among them, and signoff's faults
+check caught all four planted faults. Later commits changed documents and the printing of the open
+items in `.ci/run`. A transistor run proves no low error rate: it gives the count of bits simulated.
+docs/datasheet.md carries every figure, the doubled-wire-load study and the read window.
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
 |---|---|---|---|---|
-| codes from hs_train on the model: delay / Vref / DQ 0 slip | 100 / 31 / 5 | 21 / 31 / 5 | 96 / 31 / 6 | |
+| codes from hs_train on the model: delay / Vref / DQ 0 slip | 105 / 31 / 5 | 24 / 31 / 5 | 99 / 31 / 6 | |
 | write errors / bits | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | read errors / bits (through hs_deser and hs_prbs7_chk at a fixed latency) | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | rate from DRAM-side pad transitions, Gb/s | 8.000 | 8.000 | 8.000 | 8 |
 | write eye at the DRAM-side pad, aggressors at their worst offset, UI | 0.806 | 0.720 | 0.850 | 0.65 at ss |
 | model against transistors, write / read eye, % | 0.99 / 0.20 | 5.28 / 0.20 | 0.24 / 0.20 | 20 |
-| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.740 | 0.649 | 0.796 | 0.30 (0.40 stretch) |
+| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.729 | 0.666 | 0.785 | 0.30 (0.40 stretch) |
 | idle return, word clocks, worst div2 state (model) | 22 | 22 | 22 | 32 |
-| delay step largest / smallest, ps | 2.12 / 1.01 | 2.95 / 1.33 | 1.59 / 0.60 | 4, 0 |
-| delay range, ps | 321 | 462 | 237 | 140 |
-| StrongARM resolving 25 mV, ps | 40.7 | 55.9 | 29.8 | 60 at ss |
+| delay step largest / smallest, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 |
+| delay range, ps | 314 | 446 | 236 | 140 |
+| StrongARM resolving 25 mV, ps | 39.0 | 53.3 | 28.7 | 60 at ss |
 | mux UI spread over 30 mismatch seeds, ps | | 0.90 | | 5 at ss |
 | energy, data path and 1/8 of the strobe path, pJ/bit | 0.259 | 0.216 | 0.304 | 1.5 at tt (stretch) |
 
 The margin sums the stages' random jitter from .noise, 0.3 ps of assumed supply noise, each DQ's
 transmit skew from eight mismatch runs and the rck skew across the 16 DQs from a distributed
 slicer-clock wire over an assumed pitch (docs/model.md). The trained code centres the window of all
-16 DQs, so DQ 0, the nearest to the rck buffer, is sampled 12 to 16 ps early of its own eye's centre.
+16 DQs, so DQ 0, the nearest to the rck buffer, is sampled 8 to 16 ps early of its own eye's centre.
 
-The logic routes through the kit's OpenROAD flow with no violation and meets setup and hold at the
-slow and fast corners with a 5 % derate (`make flow`, results/flow.txt), but one run from a clean
-build costs 9,344 CPU-seconds, so CI does not run it yet and the flow rows stay on the pending list.
+The logic routes through the kit's OpenROAD flow in the same CI run (bench `flow`, flow/run.sh):
+no route violation, setup met by 20.1 ps at the slow corner and hold by 1.7 ps at the fast corner,
+with a 5 % early and late derate and both library corners timed (results/flow.txt holds the same
+figures from a separate run of the same configuration).
 
 ## Run budget
 
-A second clean-clone CI run, of commit de31135 with nothing else on the machine, ended the same way
-(SIGNOFF OPEN, 36 of 41 spec items, 3 of 3 faults caught) in 37.8 minutes and spent 14,000
-CPU-seconds, above the 12,000 that a 2-core machine needs to finish inside 7,200 s. (The run of
-202b0f0 above spent 16,308 while it shared the machine with other simulation runs.) Each bench run's
-share in the run of de31135, from `benches/timed.py`:
+The CI run of 55a5535 spent 16,173 CPU-seconds in 68.9 minutes on eight cores, above the 12,000 that
+a 2-core machine needs to finish inside 7,200 s. The logic's flow alone took 5,255 of them. Each bench
+run's share, from `benches/timed.py`:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| lane (characterisation, training, channel sweep, two decks) | 2,251 | 1,957 | 2,567 |
-| model (training and budget; its characterisation is shared with the lane through the cache) | 261 | 11 | 11 |
-| dline | 1,519 | 1,572 | 1,527 |
-| mux | | 404 | |
-| ser | 203 | 221 | 207 |
-| slicer | 137 | 160 | 114 |
-| driver, channel, logic | 11 / 12 / 75 | 10 | 11 |
+| lane (characterisation, training, channel sweep, two decks) | 1,733 | 1,419 | 1,915 |
+| model (training and budget; its characterisation is shared with the lane through the cache) | 138 | 7 | 7 |
+| dline | 1,169 | 1,214 | 1,216 |
+| flow (synthesis to routed layout and its timing at both library corners) | 5,255 | | |
+| mux | | 287 | |
+| ser | 158 | 183 | 126 |
+| slicer | 127 | 140 | 131 |
+| driver, channel, logic | 8 / 11 / 56 | 8 | 11 |
 
-The planted-fault check took 189 s of wall time, and the RTL and unit tests about 115 s. The lane and
+The planted-fault check took 221 s of wall time, and the RTL and unit tests about 100 s. The lane and
 model benches share every characterisation deck through a content-addressed cache
-(benches/lib/char_cache.py), and the model's Verilator binary is built once a run. The delay-line
-sweep measures each of 192 codes on the third strobe cycle after a park, and no change that keeps
-every code, phase and the 3 ps largest step saved more than 5 %. The logic's flow, at 9,344
-CPU-seconds, is kept out of CI for now.
+(benches/lib/char_cache.py), and the model's Verilator binary is built once a run. The lane's write
+deck holds a source for the static Vref DAC, and the delay-line sweep leaves out the slicer loads of
+the two phases it does not measure. A simulation's CPU time grows by about 40 % when more runs than
+cores share the machine (the same delay-line deck took 139 to 151 CPU-seconds with up to six runs at
+once and 200 to 212 with nine). The load average of this run reached 16, and for its first
+11 minutes two flow experiments of two threads each shared the machine. The flow's detailed router spends about
+1,500 to 2,500 CPU-seconds on each of its first two iterations for the 33,000 instances of hs_ctrl
+with 16 DQs; the attempts on both are in notes/failures.md, and the run budget stays on the pending
+list.
 
 ## Decks
 
@@ -132,12 +137,11 @@ every bench at every corner that its rows name and compares each figure with the
 limits. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every miss
 is on the list in `signoff/pending`, which CI prints with the run.
 
-Three planted faults are listed as [[fault]] entries, each a patch in tests/faults/ that signoff applies
+Four planted faults are listed as [[fault]] entries, each a patch in tests/faults/ that signoff applies
 to a copy of the project: the Vref string's bottom resistor typed 8270 ohm instead of 827 (the model's
-margin falls to 0.204 UI at tt), serializer stream 1 retimed on ck90 instead of ck270 (ser_window),
-and the trial codes kept after a failed training (the logic bench). The CI run caught all three. The
-fourth, the flow's final timing left at the slow corner alone (flow_corners), is written and shown on a
-copy of the routed layout, and waits for the flow to run in CI.
+margin falls to 0.197 UI at tt), serializer stream 1 retimed on ck90 instead of ck270 (ser_window),
+the trial codes kept after a failed training (the logic bench), and the flow's final timing left at
+the slow corner alone (flow_corners, on a copy of the routed layout). The CI run caught all four.
 
 ## Use
 
@@ -149,9 +153,10 @@ make test     # RTL tests, measurement tests, then signoff run on the whole conf
 ```
 
 `make setup` (called by both) makes a Python virtual environment in `.venv` with numpy, scipy,
-matplotlib and pytest. ngspice 45, Icarus Verilog, Verilator, Yosys, a C++ compiler and signoff
-must be on the PATH; `.ci/run` installs what is missing from the distribution and then runs
-`make test`, printing the CPU total and each bench's share. Other targets:
+matplotlib and pytest. ngspice 45, Icarus Verilog, Verilator, Yosys, OpenROAD, a C++ compiler and
+signoff must be on the PATH, with the kit under $PDK_ROOT and its OpenROAD flow under
+$FLOW_HOME; `.ci/run` installs what is missing from the distribution and then runs `make test`,
+printing the CPU total and each bench's share. Other targets:
 
 | target | does |
 |---|---|

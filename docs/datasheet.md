@@ -88,27 +88,26 @@ Timing is counted in word clocks (2 ns) at hs_ctrl's ports. Edge A accepts a com
 
 Schematic figures are transistor-level ngspice 45 runs of the pre-layout netlists, with junction areas
 and the specification's wire loads; model figures come from the real-number model fed by block runs
-at the same corner. Unless stated, each comes from the clean-clone CI run of commit 202b0f0
-(`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-21, verdict SIGNOFF OPEN with the five flow
-rows on the pending list). The doubled-wire-load figures further down come from `make kwire2`
+at the same corner. Unless stated, each comes from the clean-clone CI run of commit 55a5535
+(`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-21, verdict SIGNOFF PASS). The doubled-wire-load figures further down come from `make kwire2`
 (results/kwire2.md, which names its runs and commits). A transistor run proves no low error rate, so
 each lane figure gives the bits it simulated.
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
 |---|---|---|---|---|
-| codes from training on the model: delay / Vref / DQ 0 slip | 100 / 31 / 5 | 21 / 31 / 5 | 96 / 31 / 6 | |
-| trained delay window, codes (model) | 60 | 38 | 84 | |
+| codes from training on the model: delay / Vref / DQ 0 slip | 105 / 31 / 5 | 24 / 31 / 5 | 99 / 31 / 6 | |
+| trained delay window, codes (model) | 60 | 40 | 84 | |
 | write errors / bits, schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | read errors / bits, schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | rate at the DRAM-side pad, Gb/s | 8.000 | 8.000 | 8.000 | 8 |
 | write eye at the DRAM-side pad, aggressors at their worst offset, UI | 0.806 | 0.720 | 0.850 | 0.65 at ss |
 | read eye at the host-side pad, UI | 0.982 | 0.982 | 0.982 | |
 | model against transistors, write / read eye, % | 0.99 / 0.20 | 5.28 / 0.20 | 0.24 / 0.20 | 20 |
-| read slack left / right of DQ 0, schematic, ps | 52.0 / 69.2 | 45.4 / 75.1 | 55.6 / 63.4 | |
-| read slack left / right of DQ 0, model, ps | 48.3 / 73.5 | 43.9 / 76.5 | 51.8 / 70.3 | |
+| read slack left / right of DQ 0, schematic, ps | 51.7 / 69.0 | 45.6 / 75.0 | 54.9 / 63.6 | |
+| read slack left / right of DQ 0, model, ps | 47.6 / 74.1 | 44.7 / 77.0 | 50.9 / 70.9 | |
 | extra WDQS delay tolerated early / late, UI | 0.41 / 0.39 | 0.36 / 0.34 | 0.42 / 0.41 | |
-| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.740 | 0.649 | 0.796 | 0.30 (0.40 stretch) |
-| margin left / right, ps, at sigma_RJ, ps | 46.3 / 48.3 at 0.35 | 40.5 / 44.5 at 0.53 | 50.0 / 49.8 at 0.32 | |
+| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.729 | 0.666 | 0.785 | 0.30 (0.40 stretch) |
+| margin left / right, ps, at sigma_RJ, ps | 45.6 / 48.8 at 0.34 | 41.6 / 44.9 at 0.48 | 49.0 / 50.3 at 0.32 | |
 | return from idle, word clocks (model) | 22 | 22 | 22 | 32 |
 | codes changed / trainings across idle (model) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 
@@ -125,17 +124,18 @@ Block figures (schematic, same CI run):
 | serializer stream distance from its mux window, ps | 145.1 | 151.6 | 140.4 | 90 at ss and ff |
 | driver pull-up / pull-down, ohm | 32.7 / 33.5 | 49.9 / 47.8 | 22.5 / 24.3 | 32 to 48 at tt |
 | driver 20-80 % edge at the DRAM-side pad / overshoot | 19.7 ps / 78 mV | 33.5 ps / 2 mV | 14.2 ps / 185 mV | 35 ps at ss |
-| delay step largest / smallest over rck0 and rck90, ps | 2.12 / 1.01 | 2.95 / 1.33 | 1.59 / 0.60 | 4, 0 |
-| delay range, ps | 321 | 462 | 237 | 140 |
-| div2 quadrature error / rck90 against rck0 at worst over the codes, ps | 0.51 / -1.06 | 1.61 / -2.77 | 0.35 / -0.63 | |
-| StrongARM and latch resolving 25 mV / aperture, ps | 40.7 / 10.8 | 55.9 / 14.3 | 29.8 / 7.9 | 60 at ss |
+| delay step largest / smallest over rck0 and rck90, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 |
+| delay range, ps | 314 | 446 | 236 | 140 |
+| div2 quadrature error / rck90 against rck0 at worst over the codes, ps | 0.62 / -1.25 | 0.34 / -1.47 | 0.78 / -1.07 | |
+| StrongARM and latch resolving 25 mV / aperture, ps | 39.0 / 11.5 | 53.3 / 15.1 | 28.7 / 7.9 | 60 at ss |
 | Vref DAC step largest, mV / output resistance, ohm / settling, ns | 4.57 / 1,916 / 4.2 | 4.30 / 2,651 / 6.6 | 4.83 / 1,382 / 2.6 | 5, 3,000, 10 |
 | interposer insertion loss at 4 GHz (bench model), dB | 2.00 | | | 2.0 |
 
 ## Doubled wire loads
 
 With every wire load doubled (kwire = 2), as a stand-in for layout, every bench was rerun at each
-corner (`make kwire2`, schematic, results/kwire2.md beside the CI run above; the lane at tt ran its two
+corner (`make kwire2`, schematic, results/kwire2.md beside the clean-clone CI run of 202b0f0, whose
+figures are the kwire 1 columns; the lane at tt ran its two
 decks side by side, the other runs one simulator at a time). The lane still carries PRBS7 both ways
 with 0 errors in 256 bits at every corner, and two locked rows are missed at ss.
 
@@ -159,12 +159,27 @@ trained margin at ss falls by 0.28 UI to 0.370 UI, still above 0.30. The two mis
 pending list; the divider, which divided by four at ss with doubled wires, was redesigned for this
 study (doc/design_review.rst, D1).
 
+The study ran on the cells of commit de31135. Both misses were then mended (doc/design_review.rst, D6
+and D7), and the benches that found them were rerun on the new cells, one run each, schematic:
+
+| figure, ss with kwire = 2 | before | after | limit |
+|---|---|---|---|
+| delay step largest, ps (dline bench) | 4.085 | 3.656 | 4 |
+| rck90 against rck0 at worst over the codes, ps (dline bench) | -16.2 | -7.41 | |
+| StrongARM and latch resolving 25 mV, ps (slicer bench) | 60.73 | 57.55 | 60 at ss |
+
+The delay line has 6-fin stages, 3-fin tap drivers and a 4-fin pull-down on the interpolator's ck
+output, and the SR latch has 10-fin input pull-ups. The other figures of the table above were not
+rerun on the new cells. rck90 stays 7.4 ps from quadrature at ss with doubled wires, on the pending
+list.
+
 ![margins at kwire = 2](img/kwire2_margins.png)
 
 ## Read window at ss
 
 The lane's read deck was rerun at ss with the strobe delay code stepped away from the trained code 21
-until errors appeared (`make read-window` on the CI run's lane and delay-line folders,
+until errors appeared (`make read-window` on the lane and delay-line folders of the CI run of 202b0f0,
+on the cells before the delay line and latch were resized, not rerun since;
 results/read_window_ss.txt, 11 decks of 256 bits each, schematic). Offsets are the delay line's rck0
 delay at each code less that at code 21.
 
@@ -189,8 +204,8 @@ all 16 DQs, and its late edge stays 25 ps inside the transistors' first failing 
 |---|---|---|---|---|
 | write | energy, one DQ with 1/8 of the WDQS path, pJ/bit | 0.259 | 0.216 | 0.304 |
 | write | whole slice, 16 DQs at 8 Gb/s, mW | 31.5 | 26.1 | 37.8 |
-| read | energy, one DQ with 1/8 of the RDQS path, pJ/bit | 0.038 | 0.031 | 0.049 |
-| read | whole slice, 16 DQs at 8 Gb/s, mW | 13.2 | 10.4 | 17.5 |
+| read | energy, one DQ with 1/8 of the RDQS path, pJ/bit | 0.039 | 0.032 | 0.050 |
+| read | whole slice, 16 DQs at 8 Gb/s, mW | 13.3 | 10.4 | 17.6 |
 | write | receiver standing power, one DQ and the RDQS path, mW | 0.19 | 0.14 | 0.26 |
 | read | transmitter standing power, one DQ and the WDQS path, mW | 1.01 | 0.77 | 1.37 |
 
@@ -204,10 +219,11 @@ measured.
 ## Logic
 
 The logic passes its bench around the model (0 failures in 12 cases, 0 unknown outputs after reset,
-same CI run). Through the kit's OpenROAD flow (`make flow`, results/flow.txt, a routed layout with
-RCX parasitics) hs_ctrl with 16 DQs routes with no violation and meets setup by 13.6 ps at the slow
-corner and hold by 8.8 ps at the fast corner, with a 5 % early and late derate. That run costs
-9,344 CPU-seconds, so CI does not run it yet.
+same CI run). In the same run the kit's OpenROAD flow takes hs_ctrl with 16 DQs to a routed layout
+(bench `flow`, flow/run.sh, about 33,000 instances at 50 % utilisation): no route violation, and with
+RCX parasitics and a 5 % early and late derate setup is met by 20.1 ps at the slow corner (175.0 ps
+at fast) and hold by 1.7 ps at the fast corner (16.1 ps at slow). The run costs about 5,250
+CPU-seconds.
 
 ![logic layout](img/logic_layout.png)
 

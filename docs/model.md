@@ -142,7 +142,7 @@ interpolator, div2 and rck_buf did not converge. tx_rj and strobe_rj are still t
 2 UI before its window and the phases time every edge. The margin is an estimate with this jitter,
 of which supply_rj is assumed.
 
-The terms at three corners, from the model bench of the clean-clone CI run of commit 202b0f0 (block
+The terms at three corners, from the model bench of the clean-clone CI run of commit 55a5535 (block
 decks on the schematic, margin from the model):
 
 | figure | tt | ss | ff |
@@ -151,13 +151,13 @@ decks on the schematic, margin from the model):
 | rck_skew_15 (DQ 15 against DQ 0), ps | 22.0 | 28.4 | 17.3 |
 | cml_mux4 and cml2cmos, ps | 0.061 | 0.121 | 0.037 |
 | strobe_amp, ps | 0.092 | 0.150 | 0.066 |
-| dl_sel, ps | 0.111 | 0.294 | 0.058 |
-| dl_pi, ps | 0.078 | 0.208 | 0.037 |
-| div2 and rck_buf, ps | 0.039 | 0.088 | 0.021 |
-| other_rj, ps | 0.180 | 0.418 | 0.104 |
-| sigma_rj, ps | 0.353 | 0.528 | 0.319 |
-| deterministic left / right, ps | 48.75 / 50.75 | 44.25 / 48.25 | 52.25 / 52.00 |
-| margin_ui | 0.740 | 0.649 | 0.796 |
+| dl_sel, ps | 0.081 | 0.201 | 0.042 |
+| dl_pi, ps | 0.077 | 0.204 | 0.036 |
+| div2 and rck_buf, ps | 0.039 | 0.086 | 0.021 |
+| other_rj, ps | 0.162 | 0.355 | 0.096 |
+| sigma_rj, ps | 0.344 | 0.478 | 0.316 |
+| deterministic left / right, ps | 48.00 / 51.25 | 45.00 / 48.25 | 51.25 / 52.50 |
+| margin_ui | 0.729 | 0.666 | 0.785 |
 
 Each block's figure is the root sum of squares of its stages. The stage figures are written to
 `params.txt` as STAGE_rj with STAGE_input_noise and the input edge's EDGE_slope.

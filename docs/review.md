@@ -66,18 +66,19 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 | D7 | slicer resolve with doubled wire loads | slicer bench at ss with `--at kwire=2`, and at tt, ss and ff | 57.55 ps at ss with doubled loads, 53.31 ps with nominal loads (slicer, schematic) |
 | D3 | Vref step at ff with the passives at 1.2 | `make crossed CROSSED_BENCHES=slicer` | 4.92 mV (was 5.03) |
 | D4 | model terms assumed | model bench at every corner | transmit skew from 8 mismatch runs, rck skew 22.0 ps across the DQs at tt, stage jitter from .noise; supply noise assumed (pending) |
-| D5 | hs_deser sample 1 setup at the slow library corner | tests/test_rtl.sh; `make flow` | 57 RTL tests pass; the flow's timing is in results and the pending list |
+| D5 | hs_deser sample 1 setup at the slow library corner | tests/test_rtl.sh; the flow bench | 57 RTL tests pass; in the CI run of 55a5535 setup is met by 20.1 ps at the slow corner and hold by 1.7 ps at the fast corner, with the 5 % derate |
 
 ## Planted faults
 
 Each fault is a patch in tests/faults/, applied by signoff's faults check to a copy of the project.
+The figures are from the faults check of the clean-clone CI run of 55a5535.
 
 | fault | slip | row it moves | run |
 |---|---|---|---|
-| vref_string_bottom_digit | the Vref string's bottom resistor typed 8270 ohm instead of 827 | margin (model): 0.204 UI at tt against 0.740 | model bench at tt on a patched copy, model estimate |
+| vref_string_bottom_digit | the Vref string's bottom resistor typed 8270 ohm instead of 827 | margin (model): 0.197 / 0.142 / 0.285 UI at tt / ss / ff against 0.729 / 0.666 / 0.785 | model bench at every corner on a patched copy, model estimate |
 | ser_stream1_ck90 | serializer stream 1 retimed on ck90 instead of ck270 | ser_window: -28.0 ps at ss, -17.7 ps at ff, 8 bit errors | ser bench on a patched copy, schematic |
 | codes_kept_after_failed_training | the register block loads the trial codes on every end of training | logic_bench: 6 failures | logic bench on a patched copy |
-| final_timing_slow_corner_only | the flow's final timing loads the slow corner alone | flow_corners: 1 | not in CI while the flow is a make target (pending) |
+| final_timing_slow_corner_only | the flow's final timing loads the slow corner alone | flow_corners: 1 | flow bench on a patched copy of the routed layout, final timing rerun (25 CPU-seconds) |
 
 ## Notes on R8
 

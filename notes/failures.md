@@ -96,6 +96,7 @@ Each entry: what failed, its cause, and the fix.
 - **Setup miss rck270 to rck0 in hs_deser** (capture of sample 1 into the rck0 register: 125 ps against 80.5 + 17.7 + 35.7 ps at the slow corner with the derate). Sample 1 now passes through an rck90 register; the samples entering the history on each rck0 rise are unchanged (tests/test_rtl.sh and the logic bench).
 - **CTS crashed** in the clock-inverter repair when wclk was generated on the inverter after the divider register. The generated clock now sits on the register's own QN pin with -invert.
 - **The flow costs far more than the run budget allows.** At 52 % utilisation detailed routing took 7,671 CPU-seconds (1 h 24 min on two threads), with 6,453 violations after its first iteration; pin access ran twice (884 and 913 CPU-seconds). The flow is a make target until it fits.
+- **The flow's cost, attempts.** One empty site each side of every cell (placement density 0.75 to make room) took pin access from about 900 to 21-28 CPU-seconds in each of global and detailed routing, because each cell is then analysed alone. Global routing steered off M2 and M3 (layer adjustment 0.65 and 0.55) cut the router's first iteration on the same placement from 2,395 to 1,552 CPU-seconds and from 6,509 to 5,026 violations; a stronger setting (0.75 and 0.65) gave fewer violations but no less CPU. Lower utilisation or density (40 %, 0.50 or 0.60) gained nothing in the router and stretched the 500 ps deserialiser paths (-75 ps of setup after the tree's repair at density 0.50). A clean run with the padding and the steering costs 5,126 CPU-seconds (router 4,303 over four iterations: 5,266, 314, 102 and 0 violations) and meets every flow row, hold at the fast corner by only 1.7 ps on the tx_word to tx_d path. The router's first two iterations cost 1,550 to 2,500 CPU-seconds each in every run, so this design's floor with these levers is about 4,500.
 
 ## Benches and records
 - **A partial crossed-corner rerun dropped the other benches' lines** from docs/crossed_corners.md. A rerun of some benches now keeps the other benches' lines as they stand.
