@@ -49,8 +49,11 @@ unit: setup
 	python -m pytest -q tests
 
 test: setup
-	@start=$$(date +%s); $(MAKE) --no-print-directory rtl || exit 1; echo "stage rtl: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory unit || exit 1; echo "stage unit: $$(( $$(date +%s) - start )) s"
+	@mkdir -p build/ci_stages
+	@start=$$(date +%s); python3 benches/timed.py --log build/ci_stages/rtl.log $(MAKE) --no-print-directory rtl || exit 1; \
+		echo "stage rtl: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); python3 benches/timed.py --log build/ci_stages/unit.log $(MAKE) --no-print-directory unit || exit 1; \
+		echo "stage unit: $$(( $$(date +%s) - start )) s"
 	@mkdir -p build; start=$$(date +%s); signoff run $(CONFIG) | tee build/signoff_run.log; status=$${PIPESTATUS[0]}; \
 		echo "stage signoff: $$(( $$(date +%s) - start )) s"; tail -n 1 build/signoff_run.log; exit $$status
 
