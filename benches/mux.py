@@ -16,11 +16,13 @@ DATA_EDGE = 30e-12
 SOURCE_OHMS = 100
 FIRST_RISE = 250e-12      # ck0 crosses 50 % here and every PERIOD after
 SETTLE_PERIODS = 2        # periods 0 and 1: flops load, tail node charges
-STATIC_PERIODS = 4
-SEED_PERIODS = 2          # mismatch is static: periods 2 and 3 repeat periods 4 and 5 within 0.001 ps
-PRBS_PERIODS = 16
-PRBS_SEED = 0x2D
-MAX_STEP = 2e-12          # UI widths within 0.004 ps of a 1 ps run
+STATIC_PERIODS = 1        # 1010 streams; period 2 alone gives the spread of periods 2 to 5 within 0.005 ps
+HANDOVER_PERIODS = 1      # still 1010, but the streams change in it for the first PRBS bits
+PRBS_PERIODS = 10         # the fewest in which PRBS7 streams hold every 3-bit history at every position
+STREAM_SEEDS = (35, 22, 80, 116)  # PRBS7 seed of stream k, the first set that does it in 10 periods
+PRBS_FIRST = SETTLE_PERIODS + STATIC_PERIODS + HANDOVER_PERIODS
+MAX_STEP = 7e-12          # seeds: UI spreads within 0.09 ps of a 2 ps run
+NOMINAL_MAX_STEP = 2e-12  # cml2cmos duty error 1.30 ps at 7 ps against 0.88 ps at 2 ps
 STREAM_D = (1, 0, 1, 0)   # mux output toggles every UI
 SIGMA_ONE_FIN = 0.020     # delvtrand sigma of a one-fin device, over root fins
 SEEDS = range(1, 1 + int(os.environ.get("HUE_MUX_SEEDS", "30")))  # fewer for the crossed-corner record
@@ -43,10 +45,65 @@ def stop_time(periods):
     return FIRST_RISE + (SETTLE_PERIODS + periods) * PERIOD + UI
 
 
-def boundaries(periods):
-    """Opening time of every UI window after settling; UI i opens branch i mod 4."""
-    index = np.arange(4 * SETTLE_PERIODS, 4 * (SETTLE_PERIODS + periods))
+def boundaries(periods, first=SETTLE_PERIODS):
+    """Opening time of every UI window of the periods from `first` on; UI i opens branch i mod 4."""
+    index = np.arange(4 * first, 4 * (first + periods))
     return FIRST_RISE + index * UI, index
+
+# STIMULUS
+
+
+def stimulus():
+    """Serial bits of the deck: 1010 streams while settling and for the static periods, then stream k
+    carries PRBS7 from STREAM_SEEDS[k], one period past the last measured one."""
+    static = np.tile(STREAM_D, PRBS_FIRST)
+    streams = np.array([prbs7(seed, PRBS_PERIODS + 1) for seed in STREAM_SEEDS])
+    return np.concatenate([static, streams.T.reshape(-1)])
+
+
+def static_span():
+    return boundaries(STATIC_PERIODS)
+
+
+def prbs_span():
+    return boundaries(PRBS_PERIODS, PRBS_FIRST)
+
+
+HISTORIES = [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+
+
+def missing_histories(bits, index):
+    """Every 3-bit pattern that the bits at index lack, as (position, neighbours, pattern).
+
+    At each position i mod 4 the serial neighbours (bits i-1, i, i+1) and the stream's own
+    neighbours (bits i-4, i, i+4, one stream of the 4:1 mux) must show all eight patterns.
+    """
+    bits, index = np.asarray(bits), np.asarray(index)
+    if len(index) == 0 or index.min() < 4 or index.max() + 4 >= len(bits):
+        raise BenchError("history check: bits do not reach four either side of every index")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise BenchError("history check: bits other than 0 and 1")
+    missing = []
+    for k in range(4):
+        at = index[index % 4 == k]
+        for name, step in (("serial", 1), ("stream", 4)):
+            seen = set(zip(bits[at - step], bits[at], bits[at + step]))
+            missing += [(k, name, pattern) for pattern in HISTORIES if pattern not in seen]
+    return missing
+
+
+def check_histories(bits, index):
+    missing = missing_histories(bits, index)
+    if missing:
+        k, name, pattern = missing[0]
+        raise BenchError(f"the PRBS streams lack {len(missing)} 3-bit histories, the first {''.join(map(str, pattern))} "
+                         f"of the {name} neighbours at position {k}")
+
+
+def history_classes(bits, index):
+    """Class of the crossing that opens UI i: bits i-2, i-1 and i as one number."""
+    bits, index = np.asarray(bits), np.asarray(index)
+    return 4 * bits[index - 2] + 2 * bits[index - 1] + bits[index]
 
 # BENCH DECK
 
@@ -293,6 +350,32 @@ def split_circuit(lines):
 # MEASUREMENT
 
 
+def fine_crossings(time, wave, level, start, stop, direction=0):
+    """Times where wave crosses level (direction +1 rising, -1 falling), each from the cubic through
+    the two samples either side.
+
+    The saved points lie up to MAX_STEP apart, and a straight line between two of them misplaces a
+    CML crossing by a few hundredths of a ps at 2 ps and by more at larger steps.
+    """
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
+    found = []
+    for i in index:
+        span = time[i + 1] - time[i]
+        linear = time[i] + (level - wave[i]) * span / (wave[i + 1] - wave[i])
+        if i < 1 or i + 2 >= len(time):
+            found.append(linear)
+            continue
+        x = (time[i - 1:i + 3] - time[i]) / span
+        roots = np.roots(np.polyfit(x, wave[i - 1:i + 3] - level, 3))
+        inside = [r.real for r in roots if abs(r.imag) < 1e-9 and 0 <= r.real <= 1]
+        found.append(time[i] + inside[0] * span if len(inside) == 1 else linear)
+    found = np.array(found)
+    return found[(found >= start) & (found <= stop)]
+
+
 def boundary_crossings(time, diff, opens):
     """The zero crossing of diff that belongs to each UI boundary (NaN where the data holds), and the delay.
 
@@ -300,7 +383,7 @@ def boundary_crossings(time, diff, opens):
     """
     if len(opens) < 2:
         raise BenchError("fewer than two UI boundaries")
-    edges = crossings(time, diff, 0.0, start=opens[0], stop=opens[-1] + UI)
+    edges = fine_crossings(time, diff, 0.0, opens[0], opens[-1] + UI)
     if len(edges) < 2:
         raise BenchError("outp - outn shows no crossings after settling")
     first = opens[0]
@@ -326,15 +409,34 @@ def check_levels(time, diff, opens, delay, bits):
         raise BenchError(f"outp - outn has the wrong polarity in {len(wrong)} UI, first at {middles[wrong[0]] * 1e12:.0f} ps")
 
 
-def position_widths(offsets, positions):
-    """Width of each of the four bits from the mean crossing offset at each boundary position."""
+def position_widths(offsets, positions, classes=None):
+    """Width of each of the four bits from the mean crossing offset at each boundary position.
+
+    With classes (history_classes of each boundary) every position's mean is the mean of its class
+    means, so that each history weighs the same at every position whatever the pattern's mix; every
+    class that crosses must then be present at every position.
+    """
     offsets, positions = np.asarray(offsets, float), np.asarray(positions)
+    if classes is not None:
+        classes = np.asarray(classes)
+        if classes.shape != offsets.shape:
+            raise BenchError("one history class a boundary needed")
+        crossing = sorted({int(c) for c in classes[np.isfinite(offsets)]})
     mean = np.empty(4)
     for k in range(4):
-        values = offsets[(positions % 4 == k) & np.isfinite(offsets)]
-        if not len(values):
+        here = (positions % 4 == k) & np.isfinite(offsets)
+        if not here.any():
             raise BenchError(f"no crossing at boundary position {k}")
-        mean[k] = values.mean()
+        if classes is None:
+            mean[k] = offsets[here].mean()
+            continue
+        means = []
+        for c in crossing:
+            values = offsets[here & (classes == c)]
+            if not len(values):
+                raise BenchError(f"no crossing of history {c:03b} at boundary position {k}")
+            means.append(values.mean())
+        mean[k] = np.mean(means)
     return UI + np.roll(mean, -1) - mean
 
 
@@ -364,8 +466,8 @@ def mean_plus_3_sigma(values):
     return float(values.mean() + 3 * values.std(ddof=1))
 
 
-def measure_ui(time, diff, periods, bits):
-    opens, index = boundaries(periods)
+def measure_ui(time, diff, periods, bits, first=SETTLE_PERIODS):
+    opens, index = boundaries(periods, first)
     found, delay = boundary_crossings(time, diff, opens)
     check_levels(time, diff, opens, delay, bits[index])
     toggles = bits[index] != bits[index - 1]
@@ -445,10 +547,17 @@ def simulate(env, name, netlist, body, stop, probes, max_step=MAX_STEP):
 
 OUTPUTS = ["v(outp)", "v(outn)", "v(out)", "i(vddm)", "i(vddb)"]
 PHASE_CURRENTS = [f"i(vck{k})" for k in range(4)]
+MEASURED = STATIC_PERIODS + HANDOVER_PERIODS + PRBS_PERIODS
 
 
-def static_bits(periods):
-    return np.tile(STREAM_D, SETTLE_PERIODS + periods + 1)
+def spreads(time, diff, bits):
+    """UI spread of the static periods and of the PRBS periods of one run, with their offsets."""
+    offsets, index, delay = measure_ui(time, diff, MEASURED, bits)
+    static = index < 4 * (SETTLE_PERIODS + STATIC_PERIODS)
+    prbs = index >= 4 * PRBS_FIRST
+    widths = position_widths(offsets[static], index[static])
+    data_widths = position_widths(offsets[prbs], index[prbs], history_classes(bits, index[prbs]))
+    return ui_spread(widths), ui_spread(data_widths), dict(offsets=offsets, index=index, delay=delay, prbs=prbs, widths=widths)
 
 
 def main():
@@ -456,38 +565,36 @@ def main():
     env["dir"].mkdir(parents=True, exist_ok=True)
     netlist = f".include {env['netlist']}"
     vdd = env["vdd"]
+    bits = stimulus()
+    check_histories(bits, prbs_span()[1])
+    stop = stop_time(MEASURED)
 
-    # STATIC STREAMS
-    bits = static_bits(STATIC_PERIODS)
-    stop = stop_time(STATIC_PERIODS)
-    data = simulate(env, "static", netlist, circuit(), stop, OUTPUTS + PHASE_CURRENTS)
+    # NOMINAL, STATIC THEN PRBS STREAMS
+    data = simulate(env, "nominal", netlist, circuit(bits), stop, OUTPUTS + PHASE_CURRENTS, NOMINAL_MAX_STEP)
     time, diff = data["time"], data["v(outp)"] - data["v(outn)"]
-    offsets, index, delay = measure_ui(time, diff, STATIC_PERIODS, bits)
-    widths = position_widths(offsets, index)
-    opens, _ = boundaries(STATIC_PERIODS)
+    static_spread, prbs_spread, found = spreads(time, diff, bits)
+    delay = found["delay"]
+    opens, _ = static_span()
     window = (opens[0], opens[-1] + UI)
     span = (time >= window[0]) & (time <= window[1])
-    duty = duty_error(time, diff, data["v(out)"], vdd, (window[0] + delay, window[1] + delay))
+    duty_stop = window[1] + HANDOVER_PERIODS * PERIOD
+    duty = duty_error(time, diff, data["v(out)"], vdd, (window[0] + delay, duty_stop + delay))
     loads = [phase_charge(time, data[f"i(vck{k})"], opens[k] - UI / 2, opens[k] + UI / 2) / vdd for k in range(4)]
-    figure("ui_spread_nominal_ps", ui_spread(widths) * 1e12)
+    figure("ui_spread_nominal_ps", static_spread * 1e12)
     for k in range(4):
-        figure(f"ui{k}_ps", widths[k] * 1e12, digits=7)
+        figure(f"ui{k}_ps", found["widths"][k] * 1e12, digits=7)
     figure("delay_ps", delay * 1e12)
     figure("cml2cmos_duty_err_ps", abs(duty) * 1e12)
     figure("tail_ua", -float(np.mean(data["i(vddm)"][span])) * 1e6)
     figure("bias_ua", -float(np.mean(data["i(vddb)"][span])) * 1e6)
     figure("phase_load_min_ff", min(loads) * 1e15)
     figure("phase_load_max_ff", max(loads) * 1e15)
-
-    # PRBS STREAMS
-    bits = prbs7(PRBS_SEED, 4 * (SETTLE_PERIODS + PRBS_PERIODS + 1))
-    data = simulate(env, "prbs", netlist, circuit(bits), stop_time(PRBS_PERIODS), OUTPUTS)
-    prbs_offsets, prbs_index, delay = measure_ui(data["time"], data["v(outp)"] - data["v(outn)"], PRBS_PERIODS, bits)
-    figure("prbs_shift_ps", crossing_shift(prbs_offsets, prbs_index) * 1e12)
-    figure("ui_spread_prbs_nominal_ps", ui_spread(position_widths(prbs_offsets, prbs_index)) * 1e12)
-    opens, index = boundaries(PRBS_PERIODS)
-    around = np.concatenate([bits[index[0] - 2:index[0]], bits[index]])
-    swings = [settled_swing(data["time"], data[wave], opens, delay, around if wave == "v(outp)" else 1 - around)
+    prbs = found["prbs"]
+    figure("prbs_shift_ps", crossing_shift(found["offsets"][prbs], found["index"][prbs]) * 1e12)
+    figure("ui_spread_prbs_nominal_ps", prbs_spread * 1e12)
+    opens, index = prbs_span()
+    around = bits[index[0] - 2:index[-1] + 1]
+    swings = [settled_swing(time, data[wave], opens, delay, around if wave == "v(outp)" else 1 - around)
               for wave in ("v(outp)", "v(outn)")]
     figure("swing_min_mv", min(swings) * 1e3)
 
@@ -502,24 +609,28 @@ def main():
 
     # MISMATCH SEEDS, only at the slow corner where the row stands
     if env["corner"] == "ss":
-        cells, rest = split_circuit(circuit())
+        cells, rest = split_circuit(circuit(bits))
         flat = flatten(env["netlist"], [line.split() for line in cells])
-        bits = static_bits(SEED_PERIODS)
-        stop = stop_time(SEED_PERIODS)
-        spreads = []
-        with open(env["dir"] / "delvtrand.csv", "w") as table:
+        static_spreads, prbs_spreads = [], []
+        with open(env["dir"] / "delvtrand.csv", "w") as table, open(env["dir"] / "seeds.csv", "w") as record:
             table.write("seed,device,nfin,delvtrand\n")
+            record.write("seed,ui_spread_static_ps,ui_spread_prbs_ps\n")
             for seed in SEEDS:
                 lines, draws = with_mismatch(flat, np.random.default_rng(seed))
                 for device, nfin, shift in draws:
                     table.write(f"{seed},{device},{nfin:g},{shift:.6e}\n")
                 data = simulate(env, f"seed{seed:02d}", "\n".join(lines), rest, stop, OUTPUTS[:2])
-                seed_offsets, seed_index, _ = measure_ui(data["time"], data["v(outp)"] - data["v(outn)"], SEED_PERIODS, bits)
-                spreads.append(ui_spread(position_widths(seed_offsets, seed_index)))
+                static_spread, prbs_spread, _ = spreads(data["time"], data["v(outp)"] - data["v(outn)"], bits)
+                static_spreads.append(static_spread)
+                prbs_spreads.append(prbs_spread)
+                record.write(f"{seed},{static_spread * 1e12:.4f},{prbs_spread * 1e12:.4f}\n")
                 (env["dir"] / f"seed{seed:02d}.raw").unlink()
-        figure("ui_spread_ps", mean_plus_3_sigma(spreads) * 1e12)
-        figure("seeds", len(spreads))
-        figure("ui_spread_max_ps", max(spreads) * 1e12)
+        static_figure, prbs_figure = mean_plus_3_sigma(static_spreads), mean_plus_3_sigma(prbs_spreads)
+        figure("ui_spread_static_ps", static_figure * 1e12)
+        figure("ui_spread_prbs_ps", prbs_figure * 1e12)
+        figure("ui_spread_ps", max(static_figure, prbs_figure) * 1e12)
+        figure("seeds", len(static_spreads))
+        figure("ui_spread_max_ps", max(static_spreads + prbs_spreads) * 1e12)
 
 
 if __name__ == "__main__":

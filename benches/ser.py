@@ -23,6 +23,7 @@ WORD_LEAD = 1.25e-9       # words change this long before their load edge
 LATENCY = 500e-12         # d0 opens window 0 this long after its load edge
 WORDS = 4
 SEED = 0x5B
+MAX_STEP = 3e-12          # margins, delays and widths within 0.25 ps of a 1 ps run at tt and ss
 STOP = FIRST_LOAD + (WORDS - 1) * WORD + LATENCY + 16 * UI + 250e-12
 PROBES = ["ck0", "ck90", "ck180", "ck270", "s0", "s1", "s2", "s3", "ld"] + [f"d{i}" for i in range(16)]
 
@@ -65,7 +66,7 @@ def deck(env, words):
         ".option rshunt=1e9",
         ".control",
         "set filetype=binary",
-        f"tran 0.5p {STOP:.6g} 0 1p",
+        f"tran 0.5p {STOP:.6g} 0 {MAX_STEP:.6g}",
         "write ser.raw " + " ".join(f"v({p})" for p in PROBES),
         ".endc",
         ".end",

@@ -34,9 +34,13 @@ def differential(bits, shifts, delay=20 * PS, ramp=20 * PS, swing=0.3):
 # MUX UI WIDTHS
 
 
+def static_bits(periods):
+    return np.tile(mux.STREAM_D, mux.SETTLE_PERIODS + periods + 1)
+
+
 def test_widths_from_known_crossings():
-    periods = mux.STATIC_PERIODS
-    bits = mux.static_bits(periods)
+    periods = 4
+    bits = static_bits(periods)
     position_shift = np.array([0.0, 2.0, -1.0, 3.0]) * PS
     shifts = position_shift[np.arange(len(bits)) % 4]
     time, wave = differential(bits, shifts)
@@ -59,16 +63,16 @@ def test_spread_is_longest_minus_shortest_in_either_order():
 
 
 def test_wrong_polarity_fails():
-    periods = mux.STATIC_PERIODS
-    bits = mux.static_bits(periods)
+    periods = 4
+    bits = static_bits(periods)
     time, wave = differential(bits, np.zeros(len(bits)))
     with pytest.raises(BenchError):
         mux.measure_ui(time, -wave, periods, bits)
 
 
 def test_missing_transition_fails():
-    periods = mux.STATIC_PERIODS
-    bits = mux.static_bits(periods)
+    periods = 4
+    bits = static_bits(periods)
     held = bits.copy()
     held[4 * mux.SETTLE_PERIODS + 5] = held[4 * mux.SETTLE_PERIODS + 4]
     time, wave = differential(held, np.zeros(len(bits)))
@@ -77,8 +81,8 @@ def test_missing_transition_fails():
 
 
 def test_prbs_shift_and_widths():
-    periods = mux.PRBS_PERIODS
-    bits = prbs7(mux.PRBS_SEED, 4 * (mux.SETTLE_PERIODS + periods + 1))
+    periods = 16
+    bits = prbs7(0x2D, 4 * (mux.SETTLE_PERIODS + periods + 1))
     # a crossing after a run of two or more equal bits comes 3 ps late, at every position
     shifts = np.zeros(len(bits))
     for i in range(2, len(bits)):
@@ -88,6 +92,111 @@ def test_prbs_shift_and_widths():
     offsets, index, _ = mux.measure_ui(time, wave, periods, bits)
     assert mux.crossing_shift(offsets, index) == pytest.approx(3 * PS, abs=0.02 * PS)
     assert mux.crossing_shift(offsets[::-1], index[::-1]) == pytest.approx(3 * PS, abs=0.02 * PS)
+
+# THE BENCH'S STIMULUS AND ITS SPREADS
+
+
+def test_stimulus_holds_every_history_at_every_position():
+    bits = mux.stimulus()
+    _, index = mux.prbs_span()
+    assert mux.missing_histories(bits, index) == []
+    mux.check_histories(bits, index)
+    assert len(bits) == 4 * (mux.PRBS_FIRST + mux.PRBS_PERIODS + 1)
+    assert list(bits[:4 * mux.PRBS_FIRST]) == list(mux.STREAM_D) * mux.PRBS_FIRST
+    # stream k carries its own PRBS7
+    for k, seed in enumerate(mux.STREAM_SEEDS):
+        assert list(bits[4 * mux.PRBS_FIRST + k::4]) == list(prbs7(seed, mux.PRBS_PERIODS + 1))
+
+
+def test_a_stream_missing_one_history_is_reported():
+    # 1010 streams: every position holds one serial pattern and one stream pattern
+    bits = np.tile([1, 0, 1, 0], 12)
+    index = np.arange(8, 40)
+    missing = mux.missing_histories(bits, index)
+    assert len(missing) == 4 * 2 * 7
+    assert (0, "serial", (0, 0, 0)) in missing and (0, "serial", (0, 1, 0)) not in missing
+    # one bit of stream 2 flipped: the stream loses its only 111, and nothing else goes
+    bits = mux.stimulus().copy()
+    _, index = mux.prbs_span()
+    bits[54] ^= 1
+    assert mux.missing_histories(bits, index) == [(2, "stream", (1, 1, 1))]
+    with pytest.raises(BenchError, match="111 of the stream neighbours at position 2"):
+        mux.check_histories(bits, index)
+    # the last handover bit flipped: position 0 loses its serial 000
+    bits = mux.stimulus().copy()
+    bits[15] ^= 1
+    assert mux.missing_histories(bits, index) == [(0, "serial", (0, 0, 0))]
+
+
+def test_history_check_refuses_short_or_garbled_bits():
+    bits = mux.stimulus()
+    _, index = mux.prbs_span()
+    with pytest.raises(BenchError):
+        mux.missing_histories(bits[:index[-1] + 2], index)
+    with pytest.raises(BenchError):
+        mux.missing_histories(np.where(bits == 1, 2, 0), index)
+    with pytest.raises(BenchError):
+        mux.missing_histories(bits, index[:0])
+
+
+def test_history_classes_read_the_two_bits_before():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0])
+    assert list(mux.history_classes(bits, np.array([2, 3, 4, 6]))) == [0b011, 0b110, 0b101, 0b100]
+
+
+def test_balanced_widths_weigh_each_history_once():
+    # position 0: history 001 crosses at 10 ps (four times) and 101 at 14 ps (once); the others
+    # cross at 12 ps whatever the history. The plain mean puts position 0 at 10.8 ps, the balanced at 12.
+    positions = np.array([0, 0, 0, 0, 1, 1, 2, 2, 3, 3, 4, 5, 6, 7])
+    classes = np.array([1, 1, 1, 5, 1, 5, 1, 5, 1, 5, 1, 5, 5, 1])
+    offsets = np.full(len(positions), 12.0) * PS
+    offsets[:3], offsets[3] = 10 * PS, 14 * PS
+    offsets[10] = 10 * PS
+    plain = mux.position_widths(offsets, positions)
+    balanced = mux.position_widths(offsets, positions, classes)
+    assert mux.ui_spread(balanced) == pytest.approx(0.0, abs=1e-15)
+    assert plain[0] - plain[3] == pytest.approx(2.4 * PS, abs=1e-15)
+    assert mux.ui_spread(plain) == pytest.approx(2.4 * PS, abs=1e-15)
+    swapped = np.array([5 if c == 1 else 1 for c in classes])
+    assert mux.ui_spread(mux.position_widths(offsets, positions, swapped)) == pytest.approx(0.0, abs=1e-15)
+    # a position without one of the histories that cross elsewhere fails
+    with pytest.raises(BenchError, match="position 2"):
+        mux.position_widths(offsets, positions, np.where(positions % 4 == 2, 1, classes))
+    with pytest.raises(BenchError):
+        mux.position_widths(offsets, positions, classes[:-1])
+
+
+def test_spreads_of_static_and_prbs_periods():
+    bits = mux.stimulus()
+    # static periods: position 2 opens 1 ps late. PRBS periods: position 1 opens 2 ps late, and a
+    # crossing after two equal bits 3 ps late, which the balanced means take out.
+    shifts = np.zeros(len(bits))
+    static = np.arange(len(bits)) < 4 * mux.PRBS_FIRST
+    shifts[static & (np.arange(len(bits)) % 4 == 2)] = 1 * PS
+    for i in range(4 * mux.PRBS_FIRST, len(bits)):
+        shifts[i] = (2 * PS if i % 4 == 1 else 0) + (3 * PS if bits[i - 1] == bits[i - 2] else 0)
+    time, wave = differential(bits, shifts)
+    static_spread, prbs_spread, found = mux.spreads(time, wave, bits)
+    assert static_spread == pytest.approx(2 * PS, abs=0.02 * PS)     # widths 125, 126, 124, 125 ps
+    assert prbs_spread == pytest.approx(4 * PS, abs=0.02 * PS)       # widths 127, 123, 125, 125 ps
+    assert found["prbs"].sum() == 4 * mux.PRBS_PERIODS
+
+
+def test_fine_crossings_beat_straight_lines_on_coarse_steps():
+    tau, step = 12 * PS, 7 * PS
+    centres = np.array([103.3, 241.9, 377.2]) * PS
+    time = np.arange(0, 500 * PS, step)
+    wave = 0.15 * np.tanh((time - centres[0]) / tau) - 0.15 * np.tanh((time - centres[1]) / tau) \
+        + 0.15 * np.tanh((time - centres[2]) / tau) + 0.15
+    fine = mux.fine_crossings(time, wave, 0.15, 0, 500 * PS)
+    coarse = mux.crossings(time, wave, 0.15)
+    assert fine == pytest.approx(centres, abs=0.03 * PS)
+    assert np.max(np.abs(coarse - centres)) > 2 * np.max(np.abs(fine - centres))
+    assert mux.fine_crossings(time, wave, 0.15, 200 * PS, 300 * PS) == pytest.approx(centres[1:2], abs=0.03 * PS)
+    assert mux.fine_crossings(time, wave, 0.15, 0, 500 * PS, +1) == pytest.approx(centres[[0, 2]], abs=0.03 * PS)
+    assert mux.fine_crossings(time, wave, 0.15, 0, 500 * PS, -1) == pytest.approx(centres[1:2], abs=0.03 * PS)
+    line = np.linspace(-1, 1, 21)
+    assert mux.fine_crossings(np.arange(21) * PS, line, 0.05, 0, 1) == pytest.approx([10.5 * PS])
 
 
 def test_crossing_shift_takes_the_worst_position():
@@ -141,8 +250,8 @@ def test_flatten_refuses_a_wrong_port_count(tmp_path):
 
 
 def test_settled_swing_from_runs_of_three():
-    periods = mux.PRBS_PERIODS
-    bits = prbs7(mux.PRBS_SEED, 4 * (mux.SETTLE_PERIODS + periods + 1))
+    periods = 16
+    bits = prbs7(0x2D, 4 * (mux.SETTLE_PERIODS + periods + 1))
     opens, index = mux.boundaries(periods)
     time = np.arange(0, opens[-1] + 2 * UI, STEP)
     # outp at 0.70 V for a 1 and 0.38 V for a 0, with the level short of settled in a UI after a change

@@ -106,3 +106,13 @@ Each entry: what failed, its cause, and the fix.
 - **A CI run spent 14,000 CPU-seconds against 12,000** before the logic's flow was in it (clean-clone run of de31135). Kept: the lane write deck's Vref DAC, static while the slicers are held and loading no pad, stands as a source at its code's level behind 2 kohm; 125.2 against 156.6 CPU-seconds over the deck's first 8 ns at tt with the same 2,692 time points, and every lane figure at tt unchanged in its printed digits. Kept: the delay-line sweep leaves out the slicers and dummies behind rck180's and rck270's rck_buf, which isolates them from div2; over codes 0 to 23 at tt 199.5 against 212.1 CPU-seconds with every delay within 0.0001 ps. Calibration still loads every phase, so div2's phase error is measured as before.
 - **A larger time step with a tighter truncation tolerance** in the delay-line sweep (codes 0 to 23 at tt): a 10 ps largest step with trtol 1 or 2 saved 17 to 27 % but gave steps from -0.77 to 4.32 ps against 1.05 to 2.03 ps, and a 20 ps step with trtol 1 stopped on a collapsed time step. Not taken.
 - **Shorter parks for codes whose change is easy** (the sweep's schedule on the tt calibration): every one of the 191 code changes needs a park of 256.26 to 256.37 ps, set by div2's reset after the code's last rck rise and its release before the next, so no code can have a shorter one.
+
+## Transmit block benches, data spread and run budget
+- **The mux seeds ran static streams only (M12).** The 30 seeds ran 1010 streams, and the nominal PRBS spread at ss (1.403 ps) stood above the reported mean + 3 sigma (0.8972 ps; mux bench at ss, 292.4 CPU-seconds, schematic). Each seed now runs one deck: two settling periods and one measured period of 1010 streams, a handover period, then ten periods in which stream k carries PRBS7 from its own seed. Ten periods is the fewest in which PRBS7 streams hold all eight 3-bit histories at every position, both on the serial neighbours (bits i-1, i, i+1) and on the stream's own (bits i-4, i, i+4); an exhaustive search over the seeds found no set for eight or nine. One serial PRBS7 needs 15 or 16 periods for the same. The bench checks the histories before it simulates.
+- **The last static period read the streams' changes for the first PRBS bits.** Stream k changes about two UI before its window, so with PRBS from period 4 the static widths of period 3 moved by 1.7 ps (nominal spread 1.69 ps against 0.05 ps). The static spread is taken on period 2, and period 3 is a handover that neither spread reads.
+- **A plain mean over a short pattern weighs the histories unequally.** A crossing after two equal bits comes 3.3 to 3.9 ps later at ss, so a position that holds more of them looks late. The PRBS widths take each position's mean over the four crossing histories (bits i-2, i-1, i) with equal weight. Nominal PRBS spread at ss in a 2 ps run: 0.729 ps balanced, 0.886 ps plain, against 1.403 ps plain over the old 16 periods of one PRBS7.
+- **The combined deck at 2 ps cost 24.5 to 25.9 CPU-seconds a seed** (4,154 time points), about 780 for the bench. Attempts on the nominal and seeds 1 and 2 at ss (CPU-seconds a deck; the machine's load rose from about 3 to 9 on 8 cores over these runs, so the CPU figures compare only roughly and the time points are the firmer measure): a 5 ps largest step, 2,011 points, 13.0 to 14.5; 7 ps, 1,633 points, 12.6 to 14.7; 10 ps, 1,326 points, 10.2 to 11.2. A straight line between saved points moved the spreads by up to 0.03 ps even at 2 ps, and more at larger steps, so crossings now come from a cubic through two points either side. With it the static and PRBS spreads at 5 ps lie within 0.035 ps of the 2 ps run, at 7 ps within 0.09 ps, at 10 ps within 0.10 ps. The whole bench with every deck at 7 ps gave ui_spread_static_ps 0.9018 (0.8972 in the old static bench at 2 ps), ui_spread_prbs_ps 1.389 and 639.3 CPU-seconds at ss; with the seeds at 10 ps and the nominal deck at 2 ps it gave 1.044, 1.452 and 584.6 CPU-seconds, the static figure 0.14 ps off. Both ran with the machine loaded to 7 to 10 on 8 cores: an old seed deck (static, 2 ps, 1,294 time points), about 8.3 seconds apart in the idle baseline run, took 14.2 and 15.2 CPU-seconds right after the second run, so these runs cost about 1.7 to 1.8 times what they would alone, about 330 and 360 CPU-seconds. Kept: 7 ps for the seeds and 2 ps for the nominal deck (below), which ran 713.4 CPU-seconds at ss with the load at 6 to 7 (ui_spread_static_ps 0.9018, ui_spread_prbs_ps 1.389, ui_spread_ps 1.389, nominal 0.0548 and 0.7281 ps). At the same slowdown that is about 400 CPU-seconds alone, on the allotment, and no run on an idle machine has shown it under. The KLU solver took 15.6 against 13.0 CPU-seconds for seed 1 at 5 ps; saving only outp and outn gave 17.5 against 22.2 in one order and 15.1 against 13.0 in the other under load, no measurable change. Neither was taken.
+- **cml2cmos duty error read 1.30 ps at 7 ps against 0.88 ps at 2 ps** on the same deck and window, because the converter's output edges are sharper than the CML ones. The nominal deck keeps a 2 ps step (0.8761 ps in the bench at ss). Its window now spans the static and handover periods, where the old deck had four static periods (0.645 ps); a 2 ps run over those two periods gives 0.876 ps.
+- **The settled swing depends on the next bit.** At mid-UI the two neighbouring branches each leak through one off slvt switch and steer that current by their own data, so the high level of outp reads 663.7 mV or 622 to 625 mV by the bit that follows (nominal deck at ss). swing_min_mv takes the median over the runs of three equal bits, and the ten-period pattern gives 334 mV at ss against 352.4 mV from the old 16 periods. The L9 record at ss with kres 0.8 (307 mV) was made on the old pattern and needs a rerun.
+- **The ser bench cost 233.3 CPU-seconds at tt under load** (a 1 ps largest step, 11,544 time points, 11.0 ns). Attempts at tt, window margin / clock to q / ld setup / ld width against the 1 ps run (145.100 / 23.775 / 817.273 / 503.092 ps): 2 ps, 6,014 points, 137.1 CPU-seconds, within 0.08 ps; 3 ps, 4,171 points, 98.4, within 0.20 ps; 5 ps, 2,766 points, 83.5, up to 1.07 ps off. At ss the 3 ps run gave 151.648 / 32.258 / 846.863 / 503.571 ps against 151.570 / 32.107 / 846.662 / 503.544 ps at 1 ps, 125.7 against 312.9 CPU-seconds under load. Kept: 3 ps.
+- **The ser bench with the 3 ps step** ran 135.1, 136.4 and 137.2 CPU-seconds at tt, ss and ff with the machine loaded to about 9 on 8 cores, the tt run sharing its core for about 25 s with one mux deck (window margin 145.2, 151.6 and 140.4 ps, no bit errors), against 233.3 at tt with 1 ps under the same load and 150 to 185 a corner before on an idle machine.
