@@ -106,3 +106,5 @@ Each entry: what failed, its cause, and the fix.
 - **A CI run spent 14,000 CPU-seconds against 12,000** before the logic's flow was in it (clean-clone run of de31135). Kept: the lane write deck's Vref DAC, static while the slicers are held and loading no pad, stands as a source at its code's level behind 2 kohm; 125.2 against 156.6 CPU-seconds over the deck's first 8 ns at tt with the same 2,692 time points, and every lane figure at tt unchanged in its printed digits. Kept: the delay-line sweep leaves out the slicers and dummies behind rck180's and rck270's rck_buf, which isolates them from div2; over codes 0 to 23 at tt 199.5 against 212.1 CPU-seconds with every delay within 0.0001 ps. Calibration still loads every phase, so div2's phase error is measured as before.
 - **A larger time step with a tighter truncation tolerance** in the delay-line sweep (codes 0 to 23 at tt): a 10 ps largest step with trtol 1 or 2 saved 17 to 27 % but gave steps from -0.77 to 4.32 ps against 1.05 to 2.03 ps, and a 20 ps step with trtol 1 stopped on a collapsed time step. Not taken.
 - **Shorter parks for codes whose change is easy** (the sweep's schedule on the tt calibration): every one of the 191 code changes needs a park of 256.26 to 256.37 ps, set by div2's reset after the code's last rck rise and its release before the next, so no code can have a shorter one.
+- **The delay-line sweep costs 1,100 to 1,200 CPU-seconds a corner unloaded against an allotment of 500.** The time a code takes is fixed by its definition. rck0 follows strobe rises 1 and 3 after div2's reset, so the third cycle holds the first rck0 and rck90 edges that are not the first after a park: five half periods, 625 ps, from a code's first edge to its measured fall. At ss the calibration deck's third cycle is still 0.11 ps (rck0) and 0.32 ps (rck90) from its fifth at code 191, so no cycle can go. The park is 250.8 ps at tt and 321.2 ps at ss, set at every coarse change by code3, which feeds both the even tree's decoder and the interpolator's weights: the fall must have left the interpolator before code3 moves, and the next rise must not reach the taps before it has settled. A park counted over the bits that change alone is no shorter, and div2's reset alone would need 199.2 and 232.2 ps. Device evaluation is 91 % of the analysis time, at 3.8 Newton iterations a time point.
+- **Cheaper numerics for the delay-line sweep, attempts.** Each attempt ran one sweep deck over codes 28 to 35 at tt and was compared with the bench's own 3 ps step (3,276 time points, 12,401 Newton iterations). Two other runs shared the core, so iterations, not CPU-seconds, show the saving. A 4 ps largest step gave 10,207 iterations (18 % fewer), moved every delay 0.94 to 1.38 ps later and moved the steps by up to 0.15 ps. A 6 ps step, over codes 0 to 5, 29 to 34 and 186 to 191, gave 30 % fewer iterations, moved the delays 2.0 to 14.8 ps later and moved the steps by -0.34 to +0.60 ps. Strobe, reset and code sources as B sources on pwl(time), so that their corners set no breakpoints, gave 2,799 time points and 10,993 iterations (11 % fewer), moved the delays 0.03 to 0.21 ps later and moved the steps by up to 0.10 ps. abstol 1e-9 and vntol 1e-4 gave 0.3 % and 1.8 % fewer iterations. None was taken. Each moves the steps by more than the 0.03 ps that a 1 ps step moves them (the kit and tool notes, Budget facts), and together they would bring the sweep to about 800 CPU-seconds a corner with the 4 ps step and about 700 with the 6 ps step, not 500.
