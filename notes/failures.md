@@ -116,3 +116,5 @@ Each entry: what failed, its cause, and the fix.
 - **The settled swing depends on the next bit.** At mid-UI the two neighbouring branches each leak through one off slvt switch and steer that current by their own data, so the high level of outp reads 663.7 mV or 622 to 625 mV by the bit that follows (nominal deck at ss). swing_min_mv takes the median over the runs of three equal bits, and the ten-period pattern gives 334 mV at ss against 352.4 mV from the old 16 periods. The L9 record at ss with kres 0.8 (307 mV) was made on the old pattern and needs a rerun.
 - **The ser bench cost 233.3 CPU-seconds at tt under load** (a 1 ps largest step, 11,544 time points, 11.0 ns). Attempts at tt, window margin / clock to q / ld setup / ld width against the 1 ps run (145.100 / 23.775 / 817.273 / 503.092 ps): 2 ps, 6,014 points, 137.1 CPU-seconds, within 0.08 ps; 3 ps, 4,171 points, 98.4, within 0.20 ps; 5 ps, 2,766 points, 83.5, up to 1.07 ps off. At ss the 3 ps run gave 151.648 / 32.258 / 846.863 / 503.571 ps against 151.570 / 32.107 / 846.662 / 503.544 ps at 1 ps, 125.7 against 312.9 CPU-seconds under load. Kept: 3 ps.
 - **The ser bench with the 3 ps step** ran 135.1, 136.4 and 137.2 CPU-seconds at tt, ss and ff with the machine loaded to about 9 on 8 cores, the tt run sharing its core for about 25 s with one mux deck (window margin 145.2, 151.6 and 140.4 ps, no bit errors), against 233.3 at tt with 1 ps under the same load and 150 to 185 a corner before on an idle machine.
+- **The delay-line sweep costs 1,100 to 1,200 CPU-seconds a corner unloaded against an allotment of 500.** The time a code takes is fixed by its definition. rck0 follows strobe rises 1 and 3 after div2's reset, so the third cycle holds the first rck0 and rck90 edges that are not the first after a park: five half periods, 625 ps, from a code's first edge to its measured fall. At ss the calibration deck's third cycle is still 0.11 ps (rck0) and 0.32 ps (rck90) from its fifth at code 191, so no cycle can go. The park is 250.8 ps at tt and 321.2 ps at ss, set at every coarse change by code3, which feeds both the even tree's decoder and the interpolator's weights: the fall must have left the interpolator before code3 moves, and the next rise must not reach the taps before it has settled. A park counted over the bits that change alone is no shorter, and div2's reset alone would need 199.2 and 232.2 ps. Device evaluation is 91 % of the analysis time, at 3.8 Newton iterations a time point.
+- **Cheaper numerics for the delay-line sweep, attempts.** Each attempt ran one sweep deck over codes 28 to 35 at tt and was compared with the bench's own 3 ps step (3,276 time points, 12,401 Newton iterations). Two other runs shared the core, so iterations, not CPU-seconds, show the saving. A 4 ps largest step gave 10,207 iterations (18 % fewer), moved every delay 0.94 to 1.38 ps later and moved the steps by up to 0.15 ps. A 6 ps step, over codes 0 to 5, 29 to 34 and 186 to 191, gave 30 % fewer iterations, moved the delays 2.0 to 14.8 ps later and moved the steps by -0.34 to +0.60 ps. Strobe, reset and code sources as B sources on pwl(time), so that their corners set no breakpoints, gave 2,799 time points and 10,993 iterations (11 % fewer), moved the delays 0.03 to 0.21 ps later and moved the steps by up to 0.10 ps. abstol 1e-9 and vntol 1e-4 gave 0.3 % and 1.8 % fewer iterations. None was taken. Each moves the steps by more than the 0.03 ps that a 1 ps step moves them (the kit and tool notes, Budget facts), and together they would bring the sweep to about 800 CPU-seconds a corner with the 4 ps step and about 700 with the 6 ps step, not 500.
