@@ -1,4 +1,4 @@
-// Eight-word FIFO from the deserialisers' wclk to the word clock, with Gray pointers.
+// Six-word FIFO from the deserialisers' wclk to the word clock, with Gray pointers.
 module hs_rx_fifo #(
   parameter int WIDTH = 256
 ) (
@@ -13,11 +13,24 @@ module hs_rx_fifo #(
   input  logic             clear,        // with wrst_n low, empties the read side
   input  logic             pop,
   output logic             empty,
-  output logic             overflow,     // more than eight words written and not read
+  output logic             overflow,     // more than six words written and not read
   output logic [WIDTH-1:0] rdata
 );
 
-  localparam int DEPTH = 8;
+  // DEPTH
+  // hs_deser writes word k 14 ns plus the strobe path delay d after the edge that samples rd_cmd,
+  // and hs_ctrl reads it at that edge plus 12 clocks, 24 ns, so each word waits 10 ns less d and
+  // at most five words are held at once. The sixth keeps a word clock of margin before word k + 6
+  // lands on the slot that clk is still reading. The crossing needs no more: a word is readable
+  // at most three clocks (6 ns) after its write, so the fixed latency holds for d up to 4 ns.
+  localparam int DEPTH = 6;
+
+  // Pointers count through the binary values 0 to 5 and 10 to 15. Their Gray codes form a cycle
+  // of twelve in which each step, the jump from 5 to 10 and the wrap from 15 to 0 included,
+  // changes one bit, as the synchroniser needs.
+  function automatic logic [3:0] next_pointer(input logic [3:0] pointer);
+    return (pointer == 4'd5) ? 4'd10 : pointer + 4'd1;
+  endfunction
 
   function automatic logic [3:0] to_gray(input logic [3:0] binary);
     return binary ^ (binary >> 1);
@@ -29,6 +42,15 @@ module hs_rx_fifo #(
     for (int i = 2; i >= 0; i--)
       binary[i] = binary[i + 1] ^ gray[i];
     return binary;
+  endfunction
+
+  // position 0 to 11 in the cycle
+  function automatic logic [3:0] position(input logic [3:0] pointer);
+    return pointer[3] ? pointer - 4'd4 : pointer;
+  endfunction
+
+  function automatic logic [2:0] slot(input logic [3:0] pointer);
+    return pointer[3] ? 3'(pointer - 4'd10) : pointer[2:0];
   endfunction
 
   logic [WIDTH-1:0] memory [DEPTH];
@@ -49,13 +71,13 @@ module hs_rx_fifo #(
     end else if (wclk_rises != 2'd3)
       wclk_rises <= wclk_rises + 2'd1;
     else begin
-      write_binary <= write_binary + 4'd1;
-      write_gray   <= to_gray(write_binary + 4'd1);
+      write_binary <= next_pointer(write_binary);
+      write_gray   <= to_gray(next_pointer(write_binary));
     end
 
   always_ff @(posedge wclk)
     if (wclk_rises == 2'd3)
-      memory[write_binary[2:0]] <= wdata;
+      memory[slot(write_binary)] <= wdata;
 
   // SYNCHRONISER
   logic [3:0] write_gray_meta;
@@ -78,8 +100,10 @@ module hs_rx_fifo #(
   logic [3:0] level;
 
   assign empty = to_gray(read_binary) == write_gray_sync;
-  assign level = from_gray(write_gray_sync) - read_binary;
-  assign rdata = memory[read_binary[2:0]];
+  assign level = (position(from_gray(write_gray_sync)) >= position(read_binary))
+                 ? position(from_gray(write_gray_sync)) - position(read_binary)
+                 : position(from_gray(write_gray_sync)) + 4'd12 - position(read_binary);
+  assign rdata = memory[slot(read_binary)];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -90,7 +114,7 @@ module hs_rx_fifo #(
       overflow    <= 1'b0;
     end else begin
       if (pop && !empty)
-        read_binary <= read_binary + 4'd1;
+        read_binary <= next_pointer(read_binary);
       if (level > 4'(DEPTH))
         overflow <= 1'b1;
     end

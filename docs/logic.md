@@ -11,7 +11,7 @@ one Vref code serve every DQ, and the bit slip is kept per DQ.
 | hs_train | delay sweep, slip step and Vref sweep on 4-word training reads, 16 checkers |
 | hs_idle | idle entry after the burst in flight, the wake time before the next command |
 | hs_deser | q_k captured on rck_(k+2), moved to rck0, 4:16 with the bit slip; wclk = rck0/4 |
-| hs_rx_fifo | wclk to clk, 8 words of 16 x 16 bits, Gray pointers, two-flop synchroniser |
+| hs_rx_fifo | wclk to clk, 6 words of 16 x 16 bits, Gray pointers, two-flop synchroniser |
 | hs_prbs7_gen, hs_prbs7_chk | PRBS7 (x^7 + x^6 + 1), 16 bits a word, word[0] sent first; seeded or self-locking checker |
 
 ## Registers
@@ -106,6 +106,18 @@ the FIFO. A burst of L words gives 4L + 10 rck0 rises, so the last word is taken
 rise 24 of 26 for a training burst. 25 postamble edges would still deliver it and 24 would not
 (tb_fifo). The write pointer crosses to clk through two flops in Gray code.
 
+The FIFO holds six words. Counted from edge n, the edge that samples rd_cmd, the first strobe rise
+reaches rck0 at 8 ns + d, so word k is written at 14 ns + d + 2k ns and read at edge n + 12 + k,
+24 ns + 2k ns. Each word therefore waits 10 ns - d, and at most five words are held at once. The
+sixth word keeps one word clock of margin before word k + 6 is written into the slot that clk is
+still reading. A written word is readable at most three clocks later (its pointer passes the two
+synchroniser flops on the next clk edges), so the fixed latency itself holds for d up to about
+4 ns. The pointers count through the binary values 0 to 5 and 10 to 15, whose Gray codes form a
+cycle of twelve with one bit changing at each step. tb_fifo reads 8-word bursts at the fixed
+latency with d of 0 and 1 ns, at slips 1 and 15: every word arrives, a four-word FIFO loses the
+first words at d = 0, and the reads still pass with d up to 4.5 ns at the testbench's clk phase.
+The eight words held before cost 512 flops more.
+
 ## Training
 
 Training starts with a write of TRAIN = 1 and uses only 4-word reads. Every code change happens on a
@@ -166,7 +178,7 @@ tb/hs_ctrl_assert.sv is bound into hs_ctrl by the logic bench and counts every f
 | test | run by | shows |
 |---|---|---|
 | tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes |
-| tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges |
+| tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges; 8-word reads at the fixed latency with strobe path delays of 0 and 1 ns at slips 1 and 15 |
 | tb_write | tests/test_rtl.sh, Icarus and Verilator | write framing for 1, 3 and 255 words, a write waiting for a read, commands refused in idle, the wake |
 | tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1; again with per-DQ bit offsets |
 | tb_reset | tests/test_rtl.sh and the logic bench, Icarus | no output of hs_ctrl is x or z during reset or for 40 clocks after it, with every data input unknown; a copy without tx_d's reset is caught |
