@@ -131,7 +131,7 @@ result-plots: setup
 # LOGIC LAYOUT
 # hs_ctrl through the kit's OpenROAD flow, routed and timed at the slow and fast corners, and a
 # picture of the routed layout made from the flow's GDS.
-FLOW_GDS := build/flow/results/asap7/hs_ctrl/base/6_final.gds
+FLOW_GDS := build/flow/orfs/results/asap7/hs_ctrl/base/6_final.gds
 
 .PHONY: flow layout-plot
 flow:

@@ -2,7 +2,6 @@ PROJECT_DIR := $(abspath $(dir $(DESIGN_CONFIG))/..)
 
 export PLATFORM    = asap7
 export DESIGN_NAME = hs_ctrl
-export NUM_CORES   = 2
 
 # SOURCES
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/, \
@@ -27,7 +26,14 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # GLOBAL ROUTE
-export PRE_GLOBAL_ROUTE_TCL = $(PROJECT_DIR)/flow/global_route.tcl
+# Global routing holds back this share of the tracks on M2 to M7, the platform's own value.
+# flow/global_route.tcl holds back more on M2 and M3.
+export ROUTING_LAYER_ADJUSTMENT = 0.25
+export PRE_GLOBAL_ROUTE_TCL     = $(PROJECT_DIR)/flow/global_route.tcl
+
+# The router's extra passes against overflow run only on a route that overflows, which the clean
+# route here never does. Five of them, not the stock 30, bound the time that a failing route takes.
+export GLOBAL_ROUTE_ARGS = -congestion_iterations 5 -congestion_report_iter_step 5 -verbose
 
 # RUN TIME
 # Placement is neither timing- nor routability-driven and the per-stage metrics are skipped, to

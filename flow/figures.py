@@ -25,6 +25,20 @@ def route_violations(report, log):
     return markers
 
 
+def overflow(log):
+    """Total overflow in the last congestion table of a global route that stopped on congestion."""
+    if not Path(log).is_file():
+        raise FlowError(f"no global-route log {log}")
+    text = Path(log).read_text(errors="replace")
+    totals = re.findall(r"^Total\s.*?(\d+)\s*/\s*(\d+)\s*/\s*(\d+)\s*$", text, re.M)
+    if not totals:
+        raise FlowError(f"{log} gives no congestion table")
+    total = int(totals[-1][2])
+    if total == 0:
+        raise FlowError(f"{log} ends without overflow, so congestion did not stop it")
+    return total
+
+
 def one_line(text, name):
     found = re.findall(rf"^{name} = (.*)$", text, re.M)
     if len(found) != 1:
@@ -125,10 +139,20 @@ def combine(corners):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--drc", required=True)
-    parser.add_argument("--route-log", required=True)
-    parser.add_argument("timing", nargs="+")
+    parser.add_argument("--overflow", help="global-route log: print its total overflow alone")
+    parser.add_argument("--drc")
+    parser.add_argument("--route-log")
+    parser.add_argument("timing", nargs="*")
     arguments = parser.parse_args()
+    if arguments.overflow:
+        try:
+            print(overflow(arguments.overflow))
+        except FlowError as error:
+            sys.stderr.write(f"bench failed: {error}\n")
+            return 1
+        return 0
+    if not (arguments.drc and arguments.route_log and arguments.timing):
+        parser.error("--drc, --route-log and at least one timing log are needed")
     try:
         violations = route_violations(arguments.drc, arguments.route_log)
         corners = []

@@ -136,3 +136,39 @@ def test_a_missing_route_report_or_count_fails(tmp_path):
     log.write_text("detailed_route\n")
     with pytest.raises(figures.FlowError, match="no count of violations"):
         figures.route_violations(report, log)
+
+
+CONGESTION = """[INFO GRT-0096] Final congestion report:
+Layer         Resource        Demand        Usage (%)    Max H / Max V / Total Overflow
+---------------------------------------------------------------------------------------
+M1                   0             0            0.00%             0 /  0 /  0
+M2              {m2:>6}        118410           89.30%            12 /  0 / {m2_over}
+M3              141201        139012           98.45%             0 /  9 / {m3_over}
+M4               91008         90111           99.01%             4 /  0 /  87
+---------------------------------------------------------------------------------------
+Total           364809        347533           95.27%            12 /  9 / {total}
+"""
+
+
+def test_overflow_is_the_last_table_total(tmp_path):
+    log = tmp_path / "grt.log"
+    first = CONGESTION.format(m2=132600, m2_over=410, m3_over=1203, total=1700)
+    last = CONGESTION.format(m2=132600, m2_over=61, m3_over=220, total=368)
+    log.write_text(first + "[INFO GRT-0101] Running extra iterations to remove overflow.\n" + last
+                   + "[ERROR GRT-0116] Global routing finished with congestion.\n")
+    assert figures.overflow(log) == 368
+
+
+def test_overflow_missing_garbled_or_zero_fails(tmp_path):
+    log = tmp_path / "grt.log"
+    with pytest.raises(figures.FlowError, match="no global-route log"):
+        figures.overflow(log)
+    log.write_text("[ERROR GRT-0116] Global routing finished with congestion.\n")
+    with pytest.raises(figures.FlowError, match="no congestion table"):
+        figures.overflow(log)
+    log.write_text(CONGESTION.format(m2=132600, m2_over=0, m3_over=0, total="x"))
+    with pytest.raises(figures.FlowError, match="no congestion table"):
+        figures.overflow(log)
+    log.write_text(CONGESTION.format(m2=132600, m2_over=0, m3_over=0, total=0))
+    with pytest.raises(figures.FlowError, match="without overflow"):
+        figures.overflow(log)

@@ -106,3 +106,10 @@ Each entry: what failed, its cause, and the fix.
 - **A CI run spent 14,000 CPU-seconds against 12,000** before the logic's flow was in it (clean-clone run of de31135). Kept: the lane write deck's Vref DAC, static while the slicers are held and loading no pad, stands as a source at its code's level behind 2 kohm; 125.2 against 156.6 CPU-seconds over the deck's first 8 ns at tt with the same 2,692 time points, and every lane figure at tt unchanged in its printed digits. Kept: the delay-line sweep leaves out the slicers and dummies behind rck180's and rck270's rck_buf, which isolates them from div2; over codes 0 to 23 at tt 199.5 against 212.1 CPU-seconds with every delay within 0.0001 ps. Calibration still loads every phase, so div2's phase error is measured as before.
 - **A larger time step with a tighter truncation tolerance** in the delay-line sweep (codes 0 to 23 at tt): a 10 ps largest step with trtol 1 or 2 saved 17 to 27 % but gave steps from -0.77 to 4.32 ps against 1.05 to 2.03 ps, and a 20 ps step with trtol 1 stopped on a collapsed time step. Not taken.
 - **Shorter parks for codes whose change is easy** (the sweep's schedule on the tt calibration): every one of the 191 code changes needs a park of 256.26 to 256.37 ps, set by div2's reset after the code's last rck rise and its release before the next, so no code can have a shorter one.
+
+## Logic flow, budget and clean build
+- **The read FIFO was larger than the read needs.** Each word waits 10 ns less the strobe path delay between its wclk write and its read at the fixed latency, so at most five of its eight words were ever held. Six words keep one word clock of margin; tb_fifo reads 8-word bursts at the fixed latency with strobe path delays of 0 and 1 ns at slips 1 and 15, and a four-word FIFO fails there. 512 flops fewer; synthesis gives 25,103 instances.
+- **The flow read a kept layout.** flow/run.sh reused build/flow when a hash of some inputs matched. It now builds from nothing in its own run folder every time, and its only handover is the clock-tree stage it leaves for the layout fault, which a patched copy takes up once.
+- **The flow's thread count came from a fixed NUM_CORES = 2**, which under signoff on two cores put three threads on two cores. It now comes from the process's affinity. `nproc` gave 1 under signoff with three cores, because signoff sets OMP_NUM_THREADS=1 and nproc follows it, so run.sh counts the affinity in Python.
+- **The layout fault's first slips did not reach global routing.** A top routing layer of M4 stopped the clock-layer setting with ODB-0137 (an error, no catch). A top signal layer of M3 set again in global_route.tcl left the wiring on M4 and M5 with no overflow. This design's route uses 22.65 % of its tracks, so only a capacity cut on several layers overflows it. The fault now holds back every track on M4 to M7 (ROUTING_LAYER_ADJUSTMENT read as the share kept).
+- **A failing global route ran 30 extra passes a round.** With the stock 30 a round, the fault's route ran over 5 minutes and began a second round; the clean route needs none, so the flow now allows 5.
