@@ -61,7 +61,10 @@ slicer-clock wire over an assumed pitch (docs/model.md). The trained code centre
 The logic routes through the kit's OpenROAD flow in the same CI run (bench `flow`, flow/run.sh):
 no route violation, setup met by 20.1 ps at the slow corner and hold by 1.7 ps at the fast corner,
 with a 5 % early and late derate and both library corners timed (results/flow.txt holds the same
-figures from a separate run of the same configuration).
+figures from a separate run of the same configuration). Those runs had an eight-word read FIFO. The
+FIFO now holds six words, the most the fixed read latency needs plus one word clock of margin, and
+the flow builds from nothing in the bench's run folder each time; a run of that configuration has
+not yet reached its figures, and its detailed router spent 3,360 CPU-seconds on the first iteration.
 
 ## Run budget
 
@@ -89,8 +92,9 @@ cores share the machine (the same delay-line deck took 139 to 151 CPU-seconds wi
 once and 200 to 212 with nine). The load average of this run reached 16, and for its first
 11 minutes two flow experiments of two threads each shared the machine. The flow's detailed router spends about
 1,500 to 2,500 CPU-seconds on each of its first two iterations for the 33,000 instances of hs_ctrl
-with 16 DQs; the attempts on both are in notes/failures.md, and the run budget stays on the pending
-list.
+with 16 DQs (3,360 on the first for the 25,103 synthesised cells of the six-word FIFO, in a later
+2-thread run outside CI); the attempts on both are in notes/failures.md, and the run budget
+stays on the pending list.
 
 ## Decks
 
@@ -140,8 +144,11 @@ is on the list in `signoff/pending`, which CI prints with the run.
 Four planted faults are listed as [[fault]] entries, each a patch in tests/faults/ that signoff applies
 to a copy of the project: the Vref string's bottom resistor typed 8270 ohm instead of 827 (the model's
 margin falls to 0.197 UI at tt), serializer stream 1 retimed on ck90 instead of ck270 (ser_window),
-the trial codes kept after a failed training (the logic bench), and the flow's final timing left at
-the slow corner alone (flow_corners, on a copy of the routed layout). The CI run caught all four.
+the trial codes kept after a failed training (the logic bench), and the global router's layer
+adjustment written as the share of tracks kept, which leaves M4 to M7 without tracks (flow_violations,
+global routing redone on a patched copy from the clean run's clock tree). The CI run of 55a5535 caught
+the first three and an earlier flow fault; the routing fault was caught in a run by hand (global
+routing overflow 35,011, 464 CPU-seconds).
 
 ## Use
 

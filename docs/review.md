@@ -78,7 +78,7 @@ The figures are from the faults check of the clean-clone CI run of 55a5535.
 | vref_string_bottom_digit | the Vref string's bottom resistor typed 8270 ohm instead of 827 | margin (model): 0.197 / 0.142 / 0.285 UI at tt / ss / ff against 0.729 / 0.666 / 0.785 | model bench at every corner on a patched copy, model estimate |
 | ser_stream1_ck90 | serializer stream 1 retimed on ck90 instead of ck270 | ser_window: -28.0 ps at ss, -17.7 ps at ff, 8 bit errors | ser bench on a patched copy, schematic |
 | codes_kept_after_failed_training | the register block loads the trial codes on every end of training | logic_bench: 6 failures | logic bench on a patched copy |
-| final_timing_slow_corner_only | the flow's final timing loads the slow corner alone | flow_corners: 1 | flow bench on a patched copy of the routed layout, final timing rerun (25 CPU-seconds) |
+| routing_adjustment_as_share_kept | ROUTING_LAYER_ADJUSTMENT written as the share of tracks kept (1.0), so global routing holds back every track on M4 to M7 | flow_violations: 35,011 (global routing's overflow; the timing rows unmeasured) | flow bench on a patched copy by hand, not in a CI run: global routing redone from the clock tree of a clean run of the same tree, 464 CPU-seconds |
 
 ## Notes on R8
 
