@@ -64,7 +64,8 @@ with a 5 % early and late derate and both library corners timed (results/flow.tx
 figures from a separate run of the same configuration). Those runs had an eight-word read FIFO. The
 FIFO now holds six words, the most the fixed read latency needs plus one word clock of margin, and
 the flow builds from nothing in the bench's run folder each time; a run of that configuration has
-not yet reached its figures, and its detailed router spent 3,360 CPU-seconds on the first iteration.
+not yet reached its figures: its detailed router spent 3,360 and 4,048 CPU-seconds on the first two
+iterations, and the run was stopped in the third.
 
 ## Run budget
 
