@@ -113,4 +113,4 @@ Each entry: what failed, its cause, and the fix.
 - **The flow's thread count came from a fixed NUM_CORES = 2**, which under signoff on two cores put three threads on two cores. It now comes from the process's affinity. `nproc` gave 1 under signoff with three cores, because signoff sets OMP_NUM_THREADS=1 and nproc follows it, so run.sh counts the affinity in Python.
 - **The layout fault's first slips did not reach global routing.** A top routing layer of M4 stopped the clock-layer setting with ODB-0137 (an error, no catch). A top signal layer of M3 set again in global_route.tcl left the wiring on M4 and M5 with no overflow. This design's route uses 22.65 % of its tracks, so only a capacity cut on several layers overflows it. The fault now holds back every track on M4 to M7 (ROUTING_LAYER_ADJUSTMENT read as the share kept).
 - **A failing global route ran 30 extra passes a round.** With the stock 30 a round, the fault's route ran over 5 minutes and began a second round; the clean route needs none, so the flow now allows 5.
-- **The flow still costs several times its allotment of 1,800 CPU-seconds.** A clean run of the six-word FIFO configuration with two threads (signoff sim flow at tt, affinity of three cores, with single-thread tests and the layout-fault runs on the third core for about half of its first hour) spent 190 CPU-seconds to placement, 220 in the clock tree, 247 in global routing, 3,360 in detailed routing's first iteration (28.5 minutes of wall time, 4,974 violations after it, against 5,266 for the eight-word FIFO in the earlier record) and 4,048 in its second (34 minutes, 270 violations). It was stopped in the third iteration, at about 8,300 CPU-seconds and 77 minutes, before any timing figure. The router's first iteration alone is twice the allotment, so the levers tried so far (padding, steering off M2 and M3, a smaller FIFO) cannot close it; the flow stays on the pending list.
+- **The flow still costs several times its allotment of 1,800 CPU-seconds.** A clean run of the six-word FIFO configuration with two threads (signoff sim flow at tt, affinity of three cores, with single-thread tests and the layout-fault runs on the third core for about half of its first hour) spent 190 CPU-seconds to placement, 220 in the clock tree, 247 in global routing, 3,360 in detailed routing's first iteration (28.5 minutes of wall time, 4,974 violations after it, against 5,266 for the eight-word FIFO in the earlier record) and 4,048 in its second (34 minutes, 270 violations). It was stopped in the third iteration, at about 8,500 CPU-seconds and 76 minutes, before any timing figure. The router's first iteration alone is twice the allotment, so the levers tried so far (padding, steering off M2 and M3, a smaller FIFO) cannot close it; the flow stays on the pending list.
