@@ -118,3 +118,10 @@ Each entry: what failed, its cause, and the fix.
 - **The ser bench with the 3 ps step** ran 135.1, 136.4 and 137.2 CPU-seconds at tt, ss and ff with the machine loaded to about 9 on 8 cores, the tt run sharing its core for about 25 s with one mux deck (window margin 145.2, 151.6 and 140.4 ps, no bit errors), against 233.3 at tt with 1 ps under the same load and 150 to 185 a corner before on an idle machine.
 - **The delay-line sweep costs 1,100 to 1,200 CPU-seconds a corner unloaded against an allotment of 500.** The time a code takes is fixed by its definition. rck0 follows strobe rises 1 and 3 after div2's reset, so the third cycle holds the first rck0 and rck90 edges that are not the first after a park: five half periods, 625 ps, from a code's first edge to its measured fall. At ss the calibration deck's third cycle is still 0.11 ps (rck0) and 0.32 ps (rck90) from its fifth at code 191, so no cycle can go. The park is 250.8 ps at tt and 321.2 ps at ss, set at every coarse change by code3, which feeds both the even tree's decoder and the interpolator's weights: the fall must have left the interpolator before code3 moves, and the next rise must not reach the taps before it has settled. A park counted over the bits that change alone is no shorter, and div2's reset alone would need 199.2 and 232.2 ps. Device evaluation is 91 % of the analysis time, at 3.8 Newton iterations a time point.
 - **Cheaper numerics for the delay-line sweep, attempts.** Each attempt ran one sweep deck over codes 28 to 35 at tt and was compared with the bench's own 3 ps step (3,276 time points, 12,401 Newton iterations). Two other runs shared the core, so iterations, not CPU-seconds, show the saving. A 4 ps largest step gave 10,207 iterations (18 % fewer), moved every delay 0.94 to 1.38 ps later and moved the steps by up to 0.15 ps. A 6 ps step, over codes 0 to 5, 29 to 34 and 186 to 191, gave 30 % fewer iterations, moved the delays 2.0 to 14.8 ps later and moved the steps by -0.34 to +0.60 ps. Strobe, reset and code sources as B sources on pwl(time), so that their corners set no breakpoints, gave 2,799 time points and 10,993 iterations (11 % fewer), moved the delays 0.03 to 0.21 ps later and moved the steps by up to 0.10 ps. abstol 1e-9 and vntol 1e-4 gave 0.3 % and 1.8 % fewer iterations. None was taken. Each moves the steps by more than the 0.03 ps that a 1 ps step moves them (the kit and tool notes, Budget facts), and together they would bring the sweep to about 800 CPU-seconds a corner with the 4 ps step and about 700 with the 6 ps step, not 500.
+## Logic flow, budget and clean build
+- **The read FIFO was larger than the read needs.** Each word waits 10 ns less the strobe path delay between its wclk write and its read at the fixed latency, so at most five of its eight words were ever held. Six words keep one word clock of margin; tb_fifo reads 8-word bursts at the fixed latency with strobe path delays of 0 and 1 ns at slips 1 and 15, and a four-word FIFO fails there. 512 flops fewer; synthesis gives 25,103 instances.
+- **The flow read a kept layout.** flow/run.sh reused build/flow when a hash of some inputs matched. It now builds from nothing in its own run folder every time, and its only handover is the clock-tree stage it leaves for the layout fault, which a patched copy takes up once.
+- **The flow's thread count came from a fixed NUM_CORES = 2**, which under signoff on two cores put three threads on two cores. It now comes from the process's affinity. `nproc` gave 1 under signoff with three cores, because signoff sets OMP_NUM_THREADS=1 and nproc follows it, so run.sh counts the affinity in Python.
+- **The layout fault's first slips did not reach global routing.** A top routing layer of M4 stopped the clock-layer setting with ODB-0137 (an error, no catch). A top signal layer of M3 set again in global_route.tcl left the wiring on M4 and M5 with no overflow. This design's route uses 22.65 % of its tracks, so only a capacity cut on several layers overflows it. The fault now holds back every track on M4 to M7 (ROUTING_LAYER_ADJUSTMENT read as the share kept).
+- **A failing global route ran 30 extra passes a round.** With the stock 30 a round, the fault's route ran over 5 minutes and began a second round; the clean route needs none, so the flow now allows 5.
+- **The flow still costs several times its allotment of 1,800 CPU-seconds.** A clean run of the six-word FIFO configuration with two threads (signoff sim flow at tt, affinity of three cores, with single-thread tests and the layout-fault runs on the third core for about half of its first hour) spent 190 CPU-seconds to placement, 220 in the clock tree, 247 in global routing, 3,360 in detailed routing's first iteration (28.5 minutes of wall time, 4,974 violations after it, against 5,266 for the eight-word FIFO in the earlier record) and 4,048 in its second (34 minutes, 270 violations). It was stopped in the third iteration, at about 8,500 CPU-seconds and 76 minutes, before any timing figure. The router's first iteration alone is twice the allotment, so the levers tried so far (padding, steering off M2 and M3, a smaller FIFO) cannot close it; the flow stays on the pending list.
