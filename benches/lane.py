@@ -597,29 +597,38 @@ def match_edges(found, expected, tolerance=UI / 2):
     return paired, int(np.sum(np.isnan(paired))), int(np.sum(~used))
 
 
-def sampling_instants(time, clocks, level, start, aperture):
-    """Every slicer's sampling instants in time order: each rck rise at level, plus the aperture."""
+def sampling_instants(time, clocks, level, start, apertures):
+    """Every slicer's sampling instants in time order, one row a rck rise at level: the rise plus the
+    rising aperture (for a rising data edge), and plus the falling aperture (for a falling one)."""
+    rise, fall = apertures
+    if not (np.isfinite(rise) and np.isfinite(fall)):
+        raise BenchError("sampling instants: an aperture was not measured")
     found = [crossings(time, clock, level, +1, start) for clock in clocks]
     if any(len(one) == 0 for one in found):
         raise BenchError("sampling instants: an rck phase never rose")
-    return np.sort(np.concatenate(found)) + aperture
+    rises = np.sort(np.concatenate(found))
+    return np.column_stack([rises + rise, rises + fall])
 
 
 def read_slack(time, wave, samples, origin, bits, before=0, after=0):
     """Smallest time from the crossing that starts each bit to its sampling instant (left), and from the
     sampling instant to the crossing that ends it (right). wave is the pad minus vref; bit n spans the
-    boundaries origin + n UI and origin + (n + 1) UI, and samples[n] is its sampling instant. A bit whose run
-    starts or ends beyond the compared bits has no crossing on that side and sets no slack there."""
+    boundaries origin + n UI and origin + (n + 1) UI, and samples[n] holds its sampling instants for a
+    rising and for a falling data edge: each side takes the one of its own crossing's direction. A bit
+    whose run starts or ends beyond the compared bits has no crossing on that side and sets no slack there."""
     bits = np.asarray(bits, dtype=int)
     samples = np.asarray(samples, dtype=float)
-    if len(samples) != len(bits) or len(bits) == 0 or not np.all(np.isfinite(samples)):
-        raise BenchError(f"read slack: {len(samples)} sampling instants for {len(bits)} bits")
+    if samples.shape != (len(bits), 2) or len(bits) == 0 or not np.all(np.isfinite(samples)):
+        raise BenchError(f"read slack: sampling instants of shape {samples.shape} for {len(bits)} bits")
     levels = np.concatenate([[before], bits, [after]])
     found = crossings(time, wave, 0.0, 0, origin - UI, origin + (len(bits) + 1) * UI)
 
     def near(boundary):
         centre = origin + boundary * UI
         return found[(found >= centre - UI / 2) & (found < centre + UI / 2)]
+
+    def instant(index, boundary):
+        return samples[index][0 if levels[boundary + 1] > levels[boundary] else 1]
 
     lefts, rights = [], []
     for index in range(len(bits)):
@@ -633,15 +642,33 @@ def read_slack(time, wave, samples, origin, bits, before=0, after=0):
             pair = near(start)
             if len(pair) == 0:
                 raise BenchError(f"read slack: no crossing at the boundary before bit {index}")
-            lefts.append(samples[index] - pair[-1])
+            lefts.append(instant(index, start) - pair[-1])
         if stop <= len(bits) and levels[stop] != levels[stop + 1]:
             pair = near(stop)
             if len(pair) == 0:
                 raise BenchError(f"read slack: no crossing at the boundary after bit {index}")
-            rights.append(pair[0] - samples[index])
+            rights.append(pair[0] - instant(index, stop))
     if not lefts or not rights:
         raise BenchError("read slack: the bits have no transition")
     return min(lefts), min(rights)
+
+
+def bit_samples(samples, slip, count):
+    """The sampling instants of bits 0 to count - 1: bit n is sampled by the (slip + n)-th rck rise after
+    div2's release, as hs_deser counts them."""
+    chosen = np.asarray(samples)[slip:slip + count]
+    if slip < 0 or len(chosen) < count:
+        raise BenchError(f"read: {len(samples)} sampling instants, {slip + count} needed at slip {slip}")
+    return chosen
+
+
+def slack_error(model, transistors):
+    """100 x |model - transistors| / transistors on one side's read slack."""
+    if not (np.isfinite(model) and np.isfinite(transistors)):
+        raise BenchError("read slack: a figure to compare was not measured")
+    if not transistors > 0:
+        raise BenchError(f"read slack on transistors is {transistors * 1e12:.2f} ps, so the model cannot be compared with it")
+    return 100 * abs(model - transistors) / transistors
 
 
 def choose_worst_offset(offsets, eyes):
@@ -729,8 +756,7 @@ def scan_plot(path, shifts, errors, bits, title):
 # MODEL
 
 MODEL_FIGURES = ("margin_ui", "margin_left_ps", "margin_right_ps", "sigma_rj_ps", "dly_code", "vref_code", "window_codes",
-                 "idle_return_cycles", "idle_code_changes", "idle_retrains", "train_clocks",
-                 "rd_slack_left_ps_model", "rd_slack_right_ps_model")
+                 "idle_return_cycles", "idle_code_changes", "idle_retrains", "train_clocks")
 
 
 def real_model():
@@ -768,6 +794,18 @@ def eye_error(model_wave, burst, level, transistor_eye):
     if not transistor_eye > 0:
         raise BenchError("the transistor eye is closed, so the model cannot be compared with it")
     return 100 * abs(width - transistor_eye) / transistor_eye, width
+
+
+def model_read_slack(model_wave, clocks, burst, slip, vref, apertures):
+    """The model's read slack measured as the transistors': DQ 0's pad minus vref on the lane's read burst,
+    bit n sampled by the (slip + n)-th rck rise from the first RDQS edge, each side at the aperture of its
+    own crossing's direction."""
+    time, volts = (np.asarray(part, dtype=float) for part in model_wave)
+    bits = burst["bits"]
+    _, origin = eye_width(time, volts - vref, 0.0, burst["start"], bits)
+    rises = np.asarray(clocks, dtype=float)
+    samples = bit_samples(np.column_stack([rises + apertures[0], rises + apertures[1]]), slip, len(bits))
+    return read_slack(time, volts - vref, samples, origin, bits)
 
 
 # WRITE MEASUREMENTS
@@ -840,7 +878,7 @@ def strobe_scan_figures(env, work, plan, result):
 
 # READ MEASUREMENTS
 
-def measure_read(env, work, logic, plan, codes, aperture):
+def measure_read(env, work, logic, plan, codes, apertures):
     vdd = env["vdd"]
     wave = finished(work / "read" / "lane.raw", plan.end)
     time, pad = wave["time"], wave["v(dq_h)"]
@@ -848,11 +886,8 @@ def measure_read(env, work, logic, plan, codes, aperture):
     sent = burst["bits"]
     errors, bits = replay(logic, wave, burst, vdd / 2, codes["slip"], 0, BURST_WORDS, 0)
     width, origin = eye_width(time, pad, vdd / 2, burst["start"], sent)
-    # bit n is sampled by the (slip + n)-th sampling instant after div2's release, as hs_deser counts them
-    samples = sampling_instants(time, [wave[f"v(rck{k * 90})"] for k in range(4)], vdd / 2, burst["release"], aperture)
-    chosen = samples[codes["slip"]:codes["slip"] + len(sent)]
-    if len(chosen) < len(sent):
-        raise BenchError(f"read: {len(samples)} sampling instants after release, {codes['slip'] + len(sent)} needed")
+    samples = sampling_instants(time, [wave[f"v(rck{k * 90})"] for k in range(4)], vdd / 2, burst["release"], apertures)
+    chosen = bit_samples(samples, codes["slip"], len(sent))
     vref = wave["v(vref)"]
     _, origin_vref = eye_width(time, pad - vref, 0.0, burst["start"], sent)
     left, right = read_slack(time, pad - vref, chosen, origin_vref, sent)
@@ -922,8 +957,13 @@ def main():
         codes = {"dly": int(chosen["dly"]), "vref": int(chosen["vref"]), "slip": int(chosen["slip"][0])}
         codes["vref_level"] = float(params["vref_level"][codes["vref"]])
         figure("bit_slip", codes["slip"])
-        aperture = float(params["slicer_aperture"])
-        figure("aperture_ps", aperture * 1e12)
+        apertures = (float(params["slicer_aperture_rise"]), float(params["slicer_aperture_fall"]))
+        figure("aperture_rise_ps", apertures[0] * 1e12)
+        figure("aperture_fall_ps", apertures[1] * 1e12)
+        model_left, model_right = model_read_slack(outcome["waves"]["read"], outcome["clocks"], plans["read"].reads[0],
+                                                   codes["slip"], codes["vref_level"], apertures)
+        figure("rd_slack_left_ps_model", model_left * 1e12)
+        figure("rd_slack_right_ps_model", model_right * 1e12)
     else:
         figure("tx_delay_ps", tx_delay * 1e12)
     if args.stop == "model":
@@ -960,7 +1000,7 @@ def main():
              f"write, DRAM-side pad, {env['corner']}, schematic, {written['bits']} bits", vdd)
 
     # READ
-    read = measure_read(env, work, logic, plans["read"], codes, aperture)
+    read = measure_read(env, work, logic, plans["read"], codes, apertures)
     figure("rd_errors", read["errors"])
     figure("rd_eye_ui", read["eye"] / UI)
     figure("rd_slack_left_ps", read["left"] * 1e12)
@@ -987,7 +1027,9 @@ def main():
     figure("rd_eye_model_ui", width / UI)
     figure("rd_eye_err_pct", error)
     # the model's sampling instant, placed at its left slack from the transistor eye's left edge
-    figure("center_err_ps", outcome["figures"]["rd_slack_left_ps_model"] - (read["left"] + read["right"]) * 1e12 / 2)
+    figure("center_err_ps", (model_left - (read["left"] + read["right"]) / 2) * 1e12)
+    figure("read_slack_left_err_pct", slack_error(model_left, read["left"]))
+    figure("read_slack_right_err_pct", slack_error(model_right, read["right"]))
 
 
 if __name__ == "__main__":

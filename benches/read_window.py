@@ -70,6 +70,17 @@ def inputs(run_folder):
             "delay": delays(Path(run_folder) / "spec" / "dline" / CORNER / "dline_delay.csv")}
 
 
+def read_apertures(params):
+    """The rising and falling apertures of the named run's characterisation, in s."""
+    found = []
+    for name in ("slicer_aperture_rise", "slicer_aperture_fall"):
+        try:
+            found.append(float(params[name]))
+        except (KeyError, TypeError, ValueError):
+            raise WindowError(f"no {name} in the named run's parameters") from None
+    return tuple(found)
+
+
 # MODEL
 
 def q_function(value):
@@ -105,7 +116,7 @@ def same_deck(ours, theirs):
     return plain(ours) == plain(theirs)
 
 
-def run_code(env, code, codes, aperture, build, simulate=True):
+def run_code(env, code, codes, apertures, build, simulate=True):
     work = build / f"code_{code:03d}"
     for part in ("read", "logic"):
         (work / part).mkdir(parents=True, exist_ok=True)
@@ -124,7 +135,7 @@ def run_code(env, code, codes, aperture, build, simulate=True):
         if not again:
             kept.write_text(text)
             run(kept, work / "read" / "run.log")
-        result = lane.measure_read(dict(env, dir=work), work, work / "logic", plan, chosen, aperture)
+        result = lane.measure_read(dict(env, dir=work), work, work / "logic", plan, chosen, apertures)
     except (BenchError, OSError, ValueError) as error:
         return {"code": code, "failure": str(error)}
     return {"code": code, "errors": result["errors"], "bits": result["bits"], "left": result["left"] * 1e12,
@@ -159,11 +170,11 @@ def next_codes(trained, results, delay, slack):
     return list(dict.fromkeys(order))
 
 
-def search(env, trained, codes, aperture, delay, slack, build, jobs):
+def search(env, trained, codes, apertures, delay, slack, build, jobs):
     results = {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         kept = sorted(int(path.parent.parent.name.split("_")[1]) for path in build.glob("code_*/read/lane.raw"))
-        for result in pool.map(lambda code: run_code(env, code, codes, aperture, build, simulate=False), kept):
+        for result in pool.map(lambda code: run_code(env, code, codes, apertures, build, simulate=False), kept):
             if "failure" not in result:
                 results[result["code"]] = result
                 print(f"code {result['code']}, kept run: {result['errors']} errors in {result['bits']} bits", flush=True)
@@ -172,7 +183,7 @@ def search(env, trained, codes, aperture, delay, slack, build, jobs):
             if not batch:
                 break
             batch = batch[:min(jobs, MAX_DECKS - len(results))]
-            for result in pool.map(lambda code: run_code(env, code, codes, aperture, build), batch):
+            for result in pool.map(lambda code: run_code(env, code, codes, apertures, build), batch):
                 results[result["code"]] = result
                 print(f"code {result['code']}: " + (result.get("failure") or f"{result['errors']} errors in {result['bits']} bits, "
                       f"slack {result['left']:.2f} / {result['right']:.2f} ps"), flush=True)
@@ -303,7 +314,7 @@ def main():
     args.build.mkdir(parents=True, exist_ok=True)
     slack = {"left": figures["rd_slack_left_ps"], "right": figures["rd_slack_right_ps"]}
     try:
-        results = search(env, trained, codes, float(params["slicer_aperture"]), source["delay"], slack, args.build, args.jobs)
+        results = search(env, trained, codes, read_apertures(params), source["delay"], slack, args.build, args.jobs)
     except WindowError as error:
         sys.exit(f"read_window: {error}")
     command = "python3 benches/read_window.py " + " ".join(sys.argv[1:])

@@ -33,7 +33,9 @@ DIV2_GUESS = 90e-12       # ck rise to rck0 rise, only to place the resolve deck
 SAMPLE_AFTER = PERIOD / 2  # q is read this long after its own rck rise
 RESOLVE_CYCLES = 3        # cycle 0 starts the latches, 1 and 2 take -25 mV and +25 mV
 COARSE = np.arange(-25e-12, 46e-12, 10e-12)  # aperture sweep, data edge against rck 50 %
-FINE_POINTS = 6
+REFINE = (("fine", 6), ("finest", 4))  # points inside each bracket: 10 ps, then 1.43 ps, then 0.29 ps
+GRID = 0.5e-12            # the final bracket of each direction, at most
+SWEEP_PAST = 25e-12       # a sweep deck runs this far past its last decision
 SIGMA_ONE_FIN = 20e-3     # the specification's threshold mismatch for a one-fin device
 SEEDS = (1, 2, 3, 4)      # one seeded StrongARM each in the offset decks
 OFFSET_COARSE = np.linspace(-40e-3, 40e-3, 6)
@@ -115,15 +117,22 @@ def flip_point(offsets, took_new):
     return float(offsets[last_new]), float(offsets[first_old])
 
 
-def apertures(*sweeps):
+def apertures(*sweeps, grid=GRID):
     """Sampling instant after rck's 50 % point for rising and falling data edges, each the middle
-    of its final bracket over all sweeps, and their mean."""
+    of its final bracket over all sweeps; a final bracket wider than grid fails."""
     middles = []
-    for direction in (+1, -1):
-        offsets = [value for sweep in sweeps for value in sweep[direction][0]]
-        took_new = [value for sweep in sweeps for value in sweep[direction][1]]
-        middles.append(float(np.mean(flip_point(offsets, took_new))))
-    return middles[0], middles[1], (middles[0] + middles[1]) / 2
+    for direction, (low, high) in zip((+1, -1), brackets(sweeps)):
+        if high - low > grid:
+            raise BenchError(f"the {'rising' if direction > 0 else 'falling'} aperture is bracketed to "
+                             f"{(high - low) * 1e12:.2f} ps, wider than {grid * 1e12:.2f} ps")
+        middles.append((low + high) / 2)
+    return middles[0], middles[1]
+
+
+def brackets(sweeps):
+    """The rising and the falling edges' brackets over all sweeps so far."""
+    return [flip_point([value for sweep in sweeps for value in sweep[direction][0]],
+                       [value for sweep in sweeps for value in sweep[direction][1]]) for direction in (+1, -1)]
 
 
 def fine_grid(bracket, count):
@@ -183,6 +192,15 @@ def seeded_copy(text, name, rng, one_fin=SIGMA_ONE_FIN):
     if not shifts:
         raise BenchError(f"no devices in the subcircuit copied to {name}")
     return "\n".join(lines) + "\n", shifts
+
+
+def output_capacitors(text):
+    """The values of the Vref DAC's capacitors from vref to ground (bypass and wire), as the netlist writes them."""
+    found = [words[3] for words in (line.split() for line in subcircuit(text, "vref_dac").splitlines())
+             if len(words) >= 4 and words[0][0] in "Cc" and words[1] == "vref" and words[2] in ("vss", "0")]
+    if not found:
+        raise BenchError("no capacitor on the Vref DAC's output")
+    return found
 
 
 def dac_steps(levels):
@@ -298,11 +316,19 @@ def data_points(k, vref, vdd, resolve, offsets, starts_high, rck):
     return points
 
 
-def slice_deck(env, code, vref, title, resolve, offsets, rck, stop):
-    """offsets[k]: slicer k's data edge offsets, one a cycle after the resolve cycles."""
+def slice_deck(env, code, vref, title, resolve, offsets, rck, stop, output=None):
+    """offsets[k]: slicer k's data edge offsets, one a cycle after the resolve cycles. output: the Vref
+    DAC's output resistance, which puts its level behind that resistance and the DAC's own output
+    capacitors in place of the DAC."""
     vdd = env["vdd"]
-    lines = preamble(title, env) + [f".include {DUMMIES}"] + code_sources(code, vdd)
-    lines += ["vpd pd 0 0", "x0 c0 c1 c2 c3 c4 c5 pd vref vdd 0 vref_dac"]
+    lines = preamble(title, env) + [f".include {DUMMIES}"]
+    if output is None:
+        lines += code_sources(code, vdd) + ["vpd pd 0 0", "x0 c0 c1 c2 c3 c4 c5 pd vref vdd 0 vref_dac"]
+    else:
+        # The DAC's devices cost four fifths of a sweep deck. Without them the finest deck at tt took
+        # the same decisions, with q's crossings within 0.02 ps.
+        lines += [f"* VREF DAC AT CODE {code}, its output alone", f"vvr vrs 0 {vref:.6g}", f"rvr vrs vref {output:.6g}"]
+        lines += [f"cvr{index} vref 0 {value}" for index, value in enumerate(output_capacitors(Path(env["netlist"]).read_text()))]
     lines += clock_stage()
     lines.append("* SLICERS, each from its own source; slicers 1 and 3 start the sweep high")
     for k in range(4):
@@ -426,18 +452,19 @@ def schedule(rising, falling):
     return offsets
 
 
-def main():
-    env = corner()
+def timing(env, code, vref, output, runner=run):
+    """The slicers' timing with the real rck: div2's output stage, rck_buf and the other DQs' slicer
+    clocks, the Vref DAC at code. Resolve times at 25 mV, the latch's hold droop, the rck edge and the
+    kickback on vref from one deck, then rising and falling apertures by the large-signal method: full
+    swing data edges swept against each slicer's own rck 50 % point, a coarse deck and then a deck for
+    each round of REFINE inside the brackets found so far, the last leaving each bracket within GRID.
+    The sweep decks hold vref at its level behind output, the DAC's output resistance."""
     vdd = env["vdd"]
-    levels = code_sweep(env)
-    step_max, step_min = dac_steps(levels)
-    code = int(np.argmin(np.abs(levels - vdd / 2)))
-    vref, settle, resistance = enable(env, code, float(np.mean(np.diff(levels))))
 
-    # resolve cycles; their rck edges place the aperture sweeps of the next two decks
+    # resolve cycles; their rck edges place the aperture sweeps of the decks after them
     stop = nominal_rck(3, RESOLVE_CYCLES - 1) + SAMPLE_AFTER + 200e-12
     time, data = simulate(env, "slice", slice_deck(env, code, vref, "slice resolve", RESOLVE_CYCLES,
-                                                   [[], [], [], []], nominal_rck, stop), stop)
+                                                   [[], [], [], []], nominal_rck, stop), stop, runner)
     rises, falls, clocks = [], [], {}
     for k in range(4):
         clocks[k] = rck_rises(env, time, data, k, RESOLVE_CYCLES)
@@ -454,7 +481,6 @@ def main():
     before = np.mean(data["v(vref)"][time < FIRST_CK])
     kick = float(np.max(np.abs(data["v(vref)"] - before)))
 
-    # aperture: a coarse sweep, then a fine one inside each bracket, in decks with the same clocks
     # the first rck edge after the park comes late, the third is within a fraction of a ps of steady
     steady = {k: clocks[k][2] - 2 * PERIOD for k in range(4)}
 
@@ -462,14 +488,27 @@ def main():
         return steady[k] + cycle * PERIOD
 
     sweeps = []
-    for name, offsets in (("coarse", schedule(COARSE, COARSE)), ("fine", None)):
-        if offsets is None:
-            brackets = [flip_point(*sweeps[0][direction]) for direction in (+1, -1)]
-            offsets = schedule(*(fine_grid(bracket, FINE_POINTS) for bracket in brackets))
-        stop = rck(3, len(offsets[0])) + SAMPLE_AFTER + 100e-12
-        time, data = simulate(env, name, slice_deck(env, code, vref, f"{name} aperture sweep", 1, offsets, rck, stop), stop)
+    for name, points in (("coarse", None),) + REFINE:
+        if points is None:
+            offsets = schedule(COARSE, COARSE)
+        else:
+            offsets = schedule(*(fine_grid(bracket, points) for bracket in brackets(sweeps)))
+        stop = rck(3, len(offsets[0])) + SAMPLE_AFTER + SWEEP_PAST
+        time, data = simulate(env, name, slice_deck(env, code, vref, f"{name} sweep", 1, offsets, rck, stop, output), stop, runner)
         sweeps.append(sweep_decisions(env, time, data, 1, offsets))
-    rising, falling, aperture = apertures(*sweeps)
+    rising, falling = apertures(*sweeps)
+    return {"resolve": resolve, "resolve_rise": rise, "resolve_fall": fall, "droop": droop, "rck_edge": rck_edge,
+            "kick": kick, "aperture_rise": rising, "aperture_fall": falling}
+
+
+def main():
+    env = corner()
+    vdd = env["vdd"]
+    levels = code_sweep(env)
+    step_max, step_min = dac_steps(levels)
+    code = int(np.argmin(np.abs(levels - vdd / 2)))
+    vref, settle, resistance = enable(env, code, float(np.mean(np.diff(levels))))
+    slicers = timing(env, code, vref, resistance)
 
     # seeded offsets: a coarse then a fine sweep of each slicer's input level
     coarse = [list(OFFSET_COARSE)] * len(SEEDS)
@@ -483,19 +522,19 @@ def main():
     seeded = [round(float(np.mean(flip_point(a[0] + b[0], a[1] + b[1]))), 6) for a, b in zip(first, second)]
 
     fins = input_pair_fins(subcircuit(Path(env["netlist"]).read_text(), "strongarm"))
-    figure("t_resolve_ps", resolve * 1e12)
-    figure("t_resolve_rise_ps", rise * 1e12)
-    figure("t_resolve_fall_ps", fall * 1e12)
-    figure("aperture_ps", aperture * 1e12)
-    figure("aperture_rise_ps", rising * 1e12)
-    figure("aperture_fall_ps", falling * 1e12)
-    figure("rck_edge_ps", rck_edge * 1e12)
-    figure("q_hold_droop_mv", droop * 1e3)
+    figure("t_resolve_ps", slicers["resolve"] * 1e12)
+    figure("t_resolve_rise_ps", slicers["resolve_rise"] * 1e12)
+    figure("t_resolve_fall_ps", slicers["resolve_fall"] * 1e12)
+    figure("aperture_ps", max(slicers["aperture_rise"], slicers["aperture_fall"]) * 1e12)
+    figure("aperture_rise_ps", slicers["aperture_rise"] * 1e12)
+    figure("aperture_fall_ps", slicers["aperture_fall"] * 1e12)
+    figure("rck_edge_ps", slicers["rck_edge"] * 1e12)
+    figure("q_hold_droop_mv", slicers["droop"] * 1e3)
     figure("slicer_offset_sigma_mv", offset_sigma(*fins) * 1e3)
     for seed, offset in zip(SEEDS, seeded):
         figure(f"offset_seed{seed}_mv", offset * 1e3)
     figure("offset_seeds_rms_mv", float(np.sqrt(np.mean(np.square(seeded)))) * 1e3)
-    figure("kickback_mv", kick * 1e3)
+    figure("kickback_mv", slicers["kick"] * 1e3)
     figure("vref_min_v", float(levels.min()))
     figure("vref_max_v", float(levels.max()))
     figure("vref_step_max_mv", step_max * 1e3)

@@ -99,23 +99,40 @@ def random_jitter(params):
     return math.sqrt(sum(value ** 2 for value in parts.values())), parts
 
 
+def apertures(params):
+    """The slicers' sampling instants after rck for a rising and a falling data edge. The model decides each
+    edge at its own, so the left and right distances in the margin file already use them."""
+    found = []
+    for name in ("slicer_aperture_rise", "slicer_aperture_fall"):
+        if name not in params:
+            raise BudgetError(f"{name} missing from the parameters")
+        try:
+            found.append(float(params[name]))
+        except (TypeError, ValueError):
+            raise BudgetError(f"{name} is not a number: {params[name]}") from None
+    return tuple(found)
+
+
 def budget(margin_path, params):
     burst, samples = read_margin(margin_path)
     if "channel_read_delay" not in params:
         raise BudgetError("channel_read_delay missing from the parameters")
+    rise, fall = apertures(params)
     found = deterministic(burst, samples, float(params["channel_read_delay"]))
     sigma, parts = random_jitter(params)
     left = found["left"] - Q * sigma
     right = found["right"] - Q * sigma
     return {"left_deterministic": found["left"], "right_deterministic": found["right"],
             "left_at": found["left_at"], "right_at": found["right_at"],
-            "errors": found["errors"], "compared": found["compared"],
+            "errors": found["errors"], "compared": found["compared"], "aperture_rise": rise, "aperture_fall": fall,
             "sigma_rj": sigma, "rj_parts": parts, "q": Q,
             "margin_left": left, "margin_right": right, "margin_ui": 2 * min(left, right) / UI}
 
 
 def report(result):
     lines = [f"samples compared: {result['compared']}, wrong decisions: {result['errors']}",
+             f"slicer aperture, rising / falling data edge: {result['aperture_rise'] * 1e12:.2f} / "
+             f"{result['aperture_fall'] * 1e12:.2f} ps, each edge of the window at its own",
              f"left, deterministic: {result['left_deterministic'] * 1e12:.2f} ps (dq, slicer, bit: {result['left_at']})",
              f"right, deterministic: {result['right_deterministic'] * 1e12:.2f} ps (dq, slicer, bit: {result['right_at']})"]
     lines += [f"{name}: {value * 1e12:.3f} ps" for name, value in result["rj_parts"].items()]

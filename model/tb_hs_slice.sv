@@ -168,6 +168,7 @@ module tb_hs_slice;
   // DQ 0 of the lane is line 1 here, with lines 0 and 2 as its aggressors; hs_ctrl stays in reset.
   localparam int VICTIM = 1;
   localparam int PREAMBLE = 8;                  // RDQS edges ahead of the first read bit
+  localparam int POSTAMBLE = 32;                // RDQS edges after the last
 
   // one direction's burst: victim bits from start, aggressor bits offset from them
   function automatic void send(int d, real start, real offset, string bits, string aggressor);
@@ -220,10 +221,11 @@ module tb_hs_slice;
         send(d, start, offset, bits, aggressor);
         span[d][0] = start - 4 * UI;
         span[d][1] = start + (bits.len() + 8) * UI;
+        // rck rises for every RDQS edge from the parked strobe's first, postamble included
         if (d == hs_channel::READ)
-          for (int j = 0; j < PREAMBLE + bits.len(); j++)
-            $fdisplay(out, "sample %.3f %0d", start + (j - PREAMBLE) * UI + ps("rdqs_channel_delay")
-                      + u_model.u_strobe.path_delay(j % 4, code) + ps("slicer_aperture"), j % 4);
+          for (int j = 0; j < PREAMBLE + bits.len() + POSTAMBLE; j++)
+            $fdisplay(out, "rck %.3f %0d", start + (j - PREAMBLE) * UI + ps("rdqs_channel_delay")
+                      + u_model.u_strobe.path_delay(j % 4, code) + (j == 0 ? u_model.u_strobe.first_edge : 0.0), j % 4);
       end else
         $fatal(1, "tb: unknown entry %s in %s", kind, path);
     end

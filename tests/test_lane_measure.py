@@ -112,42 +112,110 @@ def test_match_edges_none_found_and_garbled():
         lane.match_edges([1e-9], [])
 
 
+def pairs(instants, rise=0.0, fall=0.0):
+    instants = np.asarray(instants, dtype=float)
+    return np.column_stack([instants + rise, instants + fall])
+
+
 def test_read_slack_left_and_right():
     bits = np.array([1, 0, 0, 1, 1, 1, 0, 1, 0, 0])
     time, wave = nrz(bits, 1e-9, 10e-12)
     wave = wave - 0.35
     samples = 1e-9 + UI * np.arange(len(bits)) + 40e-12
-    left, right = lane.read_slack(time, wave, samples, 1e-9, bits)
+    left, right = lane.read_slack(time, wave, pairs(samples), 1e-9, bits)
     assert left == pytest.approx(40e-12, abs=1e-12)
     assert right == pytest.approx(UI - 40e-12, abs=1e-12)
-    left, right = lane.read_slack(time, wave, samples + 30e-12, 1e-9, bits)
+    left, right = lane.read_slack(time, wave, pairs(samples + 30e-12), 1e-9, bits)
     assert left == pytest.approx(70e-12, abs=1e-12)
     assert right == pytest.approx(UI - 70e-12, abs=1e-12)
     early = samples.copy()
     early[8] -= 25e-12
-    left, right = lane.read_slack(time, wave, early, 1e-9, bits)
+    left, right = lane.read_slack(time, wave, pairs(early), 1e-9, bits)
     assert left == pytest.approx(15e-12, abs=1e-12)
+
+
+def test_read_slack_takes_each_sides_own_aperture():
+    # one rising run: its left edge takes the rising instant, its right edge the falling one
+    bits = np.array([1, 1, 1, 1])
+    time, wave = nrz(bits, 1e-9, 10e-12)
+    clocks = 1e-9 + UI * np.arange(len(bits)) + 30e-12
+    left, right = lane.read_slack(time, wave - 0.35, pairs(clocks, 10e-12, 30e-12), 1e-9, bits)
+    assert left == pytest.approx(40e-12, abs=1e-12)
+    assert right == pytest.approx(UI - 60e-12, abs=1e-12)
+    left, right = lane.read_slack(time, wave - 0.35, pairs(clocks, 30e-12, 10e-12), 1e-9, bits)
+    assert left == pytest.approx(60e-12, abs=1e-12)
+    assert right == pytest.approx(UI - 40e-12, abs=1e-12)
+    # the inverted run: a falling left edge and a rising right edge
+    left, right = lane.read_slack(time, 0.35 - wave, pairs(clocks, 10e-12, 30e-12), 1e-9, 1 - bits, before=1, after=1)
+    assert left == pytest.approx(60e-12, abs=1e-12)
+    assert right == pytest.approx(UI - 40e-12, abs=1e-12)
 
 
 def test_read_slack_fails_on_bad_input():
     bits = np.array([1, 0, 1, 1])
     time, wave = nrz(bits, 1e-9, 10e-12)
-    samples = 1e-9 + UI * np.arange(len(bits)) + 60e-12
+    samples = pairs(1e-9 + UI * np.arange(len(bits)) + 60e-12)
     with pytest.raises(BenchError):
         lane.read_slack(time, wave - 0.35, samples[:3], 1e-9, bits)
+    with pytest.raises(BenchError):
+        lane.read_slack(time, wave - 0.35, samples[:, 0], 1e-9, bits)
     with pytest.raises(BenchError):
         lane.read_slack(time, np.full_like(wave, 0.3), samples, 1e-9, bits)
 
 
-def test_sampling_instants_merge_phases_and_add_aperture():
+def test_sampling_instants_merge_phases_and_add_each_aperture():
     time = np.arange(0, 3e-9, STEP)
     rises = [1e-9 + k * UI for k in range(4)]
-    clocks = [np.where(time >= rise, 0.7, 0.0) for rise in rises]
     clocks = [np.interp(time, [0, rise - 10e-12, rise + 10e-12, 3e-9], [0, 0, 0.7, 0.7]) for rise in rises]
-    found = lane.sampling_instants(time, clocks[::-1], 0.35, 0.5e-9, 5e-12)
-    assert found == pytest.approx(np.array(rises) + 5e-12, abs=1e-13)
+    found = lane.sampling_instants(time, clocks[::-1], 0.35, 0.5e-9, (5e-12, 9e-12))
+    assert found[:, 0] == pytest.approx(np.array(rises) + 5e-12, abs=1e-13)
+    assert found[:, 1] == pytest.approx(np.array(rises) + 9e-12, abs=1e-13)
     with pytest.raises(BenchError):
-        lane.sampling_instants(time, [clocks[0], np.zeros_like(time)], 0.35, 0.5e-9, 5e-12)
+        lane.sampling_instants(time, [clocks[0], np.zeros_like(time)], 0.35, 0.5e-9, (5e-12, 9e-12))
+    with pytest.raises(BenchError):
+        lane.sampling_instants(time, clocks, 0.35, 0.5e-9, (5e-12, np.nan))
+
+
+def test_bit_samples_from_the_slip():
+    samples = pairs(np.arange(10) * UI, 1e-12, 2e-12)
+    chosen = lane.bit_samples(samples, 3, 5)
+    assert chosen[0] == pytest.approx([3 * UI + 1e-12, 3 * UI + 2e-12])
+    assert len(chosen) == 5
+    with pytest.raises(BenchError):
+        lane.bit_samples(samples, 6, 5)
+    with pytest.raises(BenchError):
+        lane.bit_samples(samples, -1, 5)
+
+
+def test_slack_error_in_both_orders():
+    assert lane.slack_error(48e-12, 40e-12) == pytest.approx(20.0)
+    assert lane.slack_error(32e-12, 40e-12) == pytest.approx(20.0)
+    assert lane.slack_error(40e-12, 32e-12) == pytest.approx(25.0)
+    with pytest.raises(BenchError):
+        lane.slack_error(40e-12, -1e-12)
+    with pytest.raises(BenchError):
+        lane.slack_error(np.nan, 40e-12)
+
+
+def model_case(slip):
+    bits = prbs7(0x11, 64)
+    start = 1e-9
+    time, wave = nrz(bits, start + 20e-12, 10e-12)
+    # rck rise j from the first RDQS edge, eight edges of preamble; bit n meets rise slip + n
+    clocks = start + 20e-12 + (np.arange(len(bits) + 40) - slip) * UI + 30e-12
+    return {"bits": bits, "start": start}, (time, wave), clocks
+
+
+def test_model_read_slack_measured_as_the_transistors():
+    burst, wave, clocks = model_case(9)
+    left, right = lane.model_read_slack(wave, clocks, burst, 9, 0.35, (10e-12, 30e-12))
+    assert left == pytest.approx(40e-12, abs=1e-12)
+    assert right == pytest.approx(UI - 60e-12, abs=1e-12)
+    # a slip one off moves every instant a UI early, ahead of its bit's first crossing
+    left, _ = lane.model_read_slack(wave, clocks, burst, 8, 0.35, (10e-12, 30e-12))
+    assert left == pytest.approx(40e-12 - UI, abs=1e-12)
+    with pytest.raises(BenchError):
+        lane.model_read_slack(wave, clocks[:50], burst, 9, 0.35, (10e-12, 30e-12))
 
 
 def test_choose_worst_offset_in_both_orders():

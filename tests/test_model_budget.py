@@ -9,7 +9,8 @@ import budget  # noqa: E402
 UI = 125e-12
 START_PS = 1000.0
 DELAY = 40e-12
-PARAMS = {"channel_read_delay": DELAY, "tx_rj": 0.6e-12, "strobe_rj": 0.8e-12, "other_rj": 0.0, "supply_rj": 0.0}
+PARAMS = {"channel_read_delay": DELAY, "tx_rj": 0.6e-12, "strobe_rj": 0.8e-12, "other_rj": 0.0, "supply_rj": 0.0,
+          "slicer_aperture_rise": 10e-12, "slicer_aperture_fall": 14e-12}
 
 
 def sample_line(dq, index, decision, left_ps, right_ps, slicer=0):
@@ -92,3 +93,19 @@ def test_no_burst_fails(tmp_path):
 def test_prbs7_matches_the_generator():
     # seed 7F sends seven ones, then the x^7 + x^6 + 1 sequence
     assert budget.prbs7(0x7F, 10) == [1, 1, 1, 1, 1, 1, 1, 0, 0, 0]
+
+
+def test_apertures_each_direction_and_reported(tmp_path):
+    assert budget.apertures(PARAMS) == pytest.approx((10e-12, 14e-12))
+    swapped = dict(PARAMS, slicer_aperture_rise=14e-12, slicer_aperture_fall=10e-12)
+    assert budget.apertures(swapped) == pytest.approx((14e-12, 10e-12))
+    result = budget.budget(margin_file(tmp_path, [sample_line(0, 2, bit(0x5A, 0, 2), 40.0, 50.0)]), PARAMS)
+    assert "10.00 / 14.00 ps" in budget.report(result)
+
+
+def test_missing_or_garbled_aperture_fails(tmp_path):
+    path = margin_file(tmp_path, [sample_line(0, 2, bit(0x5A, 0, 2), 40.0, 50.0)])
+    with pytest.raises(budget.BudgetError):
+        budget.budget(path, {key: value for key, value in PARAMS.items() if key != "slicer_aperture_fall"})
+    with pytest.raises(budget.BudgetError):
+        budget.apertures(dict(PARAMS, slicer_aperture_rise="slicer.txt"))

@@ -47,26 +47,6 @@ def test_transmit_fit_refuses_too_few_edges():
         model.fit_transmit(edges, levels, offsets[:-1])
 
 
-def test_sampling_instant_between_the_turning_offsets():
-    offsets = np.arange(-10e-12, 11e-12, 2e-12)
-    new = offsets < 5e-12            # steps up to 4 ps after the edge are still seen
-    assert model.sampling_instant(offsets, new) == pytest.approx(5e-12)
-
-
-def test_sampling_instant_averages_a_noisy_turn():
-    offsets = np.array([-4, -2, 0, 2, 4, 6]) * 1e-12
-    new = np.array([True, True, False, True, False, False])
-    assert model.sampling_instant(offsets, new) == pytest.approx(1e-12)
-
-
-def test_sampling_instant_needs_a_bracket():
-    offsets = np.arange(0, 10e-12, 2e-12)
-    with pytest.raises(BenchError):
-        model.sampling_instant(offsets, np.ones(len(offsets), dtype=bool))
-    with pytest.raises(BenchError):
-        model.sampling_instant(offsets, np.zeros(len(offsets), dtype=bool))
-
-
 def test_phase_delays_and_first_edge():
     host = 1e-9 + UI * np.arange(16)
     delay = np.array([200.0, 203.0, 201.0, 204.0]) * 1e-12
@@ -107,29 +87,38 @@ def square(transitions, level_after, end):
     return time, np.convolve(wave, kernel, mode="same")
 
 
-def test_read_slack_smallest_each_side():
-    time, pad = square([1000e-12, 1125e-12, 1375e-12], [0.7, 0.0, 0.7], 2e-9)
-    samples = np.array([1070e-12, 1180e-12])
-    left, right = model.read_slack((time, pad), samples, 0.35, 1000e-12, 3, 0.0)
-    assert left == pytest.approx(55e-12, abs=1e-12)     # second sample, 55 ps after 1125
-    assert right == pytest.approx(55e-12, abs=1e-12)    # first sample, 55 ps before 1125
+def lane_file(tmp_path, lines):
+    path = tmp_path / "lane_waves.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_read_slack_in_both_orders(order):
-    time, pad = square([1000e-12, 1125e-12, 1250e-12, 1375e-12], [0.7, 0.0, 0.7, 0.0], 2e-9)
-    samples = np.array([1040e-12, 1200e-12])
-    if order:
-        samples = samples[::-1]
-    left, right = model.read_slack((time, pad), samples, 0.35, 1000e-12, 3, 0.0)
-    assert left == pytest.approx(40e-12, abs=1e-12)
-    assert right == pytest.approx(50e-12, abs=1e-12)
+def test_read_lane_waves_known_file(tmp_path):
+    lines = ["write 1000.0 0.100000", "write 1001.0 0.200000", "read 2000.0 0.300000", "read 2001.0 0.400000"]
+    lines += [f"rck {3000.0 + 125.0 * j:.3f} {j % 4}" for j in range(6)]
+    found = model.read_lane_waves(lane_file(tmp_path, lines))
+    assert found["waves"]["read"][0] == pytest.approx([2000e-12, 2001e-12])
+    assert found["waves"]["write"][1] == pytest.approx([0.1, 0.2])
+    assert found["clocks"] == pytest.approx(3000e-12 + 125e-12 * np.arange(6))
 
 
-def test_read_slack_without_samples_fails():
-    time, pad = square([1000e-12, 1125e-12], [0.7, 0.0], 2e-9)
+@pytest.mark.parametrize("broken", [
+    ["rck 3000.0 0", "rck 3125.0 2"],                # off its slicer
+    ["rck 3125.0 0", "rck 3000.0 1"],                # out of order
+    ["rck 3000.0 0", "rck 3125.0"],                  # garbled
+    ["rck 3000.0 0", "sample 3125.0 1"],             # the old line
+])
+def test_read_lane_waves_garbled_fails(tmp_path, broken):
+    lines = ["write 1000.0 0.1", "read 2000.0 0.3"] + broken
     with pytest.raises(BenchError):
-        model.read_slack((time, pad), np.array([5e-9]), 0.35, 1000e-12, 2, 0.0)
+        model.read_lane_waves(lane_file(tmp_path, lines))
+
+
+def test_read_lane_waves_without_a_wave_or_clock_fails(tmp_path):
+    with pytest.raises(BenchError):
+        model.read_lane_waves(lane_file(tmp_path, ["write 1000.0 0.1", "rck 3000.0 0"]))
+    with pytest.raises(BenchError):
+        model.read_lane_waves(lane_file(tmp_path, ["write 1000.0 0.1", "read 2000.0 0.3"]))
 
 
 def test_parameter_file_round_trip(tmp_path):

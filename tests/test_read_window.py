@@ -67,3 +67,12 @@ def test_same_deck_ignores_include_folders():
     assert read_window.same_deck(ours, "title\n.include /c/header.spice\nR1 a b 1\n")
     assert not read_window.same_deck(ours, "title\n.include /c/header.spice\nR1 a b 2\n")
     assert not math.isnan(read_window.q_function(0.0))
+
+
+def test_read_apertures_each_direction():
+    params = {"slicer_aperture_rise": 12.99e-12, "slicer_aperture_fall": 17.11e-12}
+    assert read_window.read_apertures(params) == pytest.approx((12.99e-12, 17.11e-12))
+    with pytest.raises(read_window.WindowError):
+        read_window.read_apertures({"slicer_aperture": 13e-12})
+    with pytest.raises(read_window.WindowError):
+        read_window.read_apertures(dict(params, slicer_aperture_fall="table.txt"))

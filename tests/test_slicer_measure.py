@@ -216,9 +216,27 @@ def test_apertures_from_two_sweeps():
               -1: ([0.0, 10e-12, 20e-12], [True, True, False])}
     fine = {+1: ([7e-12, 9e-12, 11e-12, 13e-12], [True, True, False, False]),
             -1: ([12e-12, 14e-12, 16e-12, 18e-12], [True, True, True, False])}
-    assert slicer.apertures(coarse, fine) == pytest.approx((10e-12, 17e-12, 13.5e-12))
+    assert slicer.apertures(coarse, fine, grid=2.5e-12) == pytest.approx((10e-12, 17e-12))
     swapped = {+1: fine[-1], -1: fine[+1]}
-    assert slicer.apertures(swapped) == pytest.approx((17e-12, 10e-12, 13.5e-12))
+    assert slicer.apertures(swapped, grid=2.5e-12) == pytest.approx((17e-12, 10e-12))
+
+
+def test_apertures_on_the_half_ps_grid():
+    # a third round inside the fine brackets leaves 0.5 ps; its points may come in any order
+    fine = {+1: ([9.5e-12, 11e-12], [True, False]), -1: ([15e-12, 16.5e-12], [True, False])}
+    finest = {+1: ([10.5e-12, 10e-12], [False, True]), -1: ([16e-12, 15.5e-12], [False, True])}
+    assert slicer.apertures(fine, finest) == pytest.approx((10.25e-12, 15.75e-12))
+    with pytest.raises(BenchError, match="rising aperture is bracketed to 1.50 ps"):
+        slicer.apertures(fine)
+
+
+def test_apertures_garbled_sweep_fails():
+    flipping = {+1: ([0.0, 0.4e-12, 0.8e-12], [True, False, True]), -1: ([0.0, 0.4e-12], [True, False])}
+    with pytest.raises(BenchError):
+        slicer.apertures(flipping)
+    never = {+1: ([0.0, 0.4e-12], [True, True]), -1: ([0.0, 0.4e-12], [True, False])}
+    with pytest.raises(BenchError):
+        slicer.apertures(never)
 
 
 def test_sweep_decisions_missing_clock_fails():
@@ -337,3 +355,34 @@ def test_settle_time_flat_fails():
     time = np.arange(0, 10e-9, 5e-12)
     with pytest.raises(BenchError):
         slicer.settle_time(time, np.full_like(time, 0.35), 1e-9, 9e-9, 2e-3)
+
+
+# VREF IN THE SWEEP DECKS
+
+DAC = """.subckt vref_dac code0 code1 code2 code3 code4 code5 pd vref vdd vss
+Rtop top t63 {647*kres}
+Cbyp vref vss {0.4p*kcap}  $ 0.32 pF at the low kcap corner
+Cwtop top vss {0.15f*kcap*kwire}
+Cwvref vref vss {0.15f*kcap*kwire}
+.ends vref_dac
+"""
+
+
+def test_output_capacitors_read_from_the_dac():
+    assert slicer.output_capacitors(DAC) == ["{0.4p*kcap}", "{0.15f*kcap*kwire}"]
+    with pytest.raises(BenchError):
+        slicer.output_capacitors(DAC.replace("vref vss", "top vss"))
+    with pytest.raises(BenchError):
+        slicer.output_capacitors(DAC.replace("vref_dac", "vref_amp"))
+
+
+def test_sweep_deck_holds_vref_behind_the_dac_output(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DAC)
+    env = {"vdd": VDD, "header": "header.spice", "netlist": str(netlist)}
+    offsets = slicer.schedule([0.0, 10e-12], [0.0, 10e-12])
+    lines = slicer.slice_deck(env, 31, 0.3487, "fine sweep", 1, offsets, slicer.nominal_rck, 2e-9, 1916.0)
+    assert "vvr vrs 0 0.3487" in lines and "rvr vrs vref 1916" in lines and "cvr0 vref 0 {0.4p*kcap}" in lines and "cvr1 vref 0 {0.15f*kcap*kwire}" in lines
+    assert not any("vref_dac" in line for line in lines if not line.startswith("*"))
+    lines = slicer.slice_deck(env, 31, 0.3487, "slice resolve", 3, [[], [], [], []], slicer.nominal_rck, 2e-9)
+    assert "x0 c0 c1 c2 c3 c4 c5 pd vref vdd 0 vref_dac" in lines

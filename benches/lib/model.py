@@ -347,66 +347,15 @@ def strobe_characterise(env, folder, codes):
 
 
 # SLICER
-# A slicer clocked by a ramp as slow as rck's own edge; its input steps by 2 x 25 mV across vref at a
-# different offset from each clock edge, so the decisions show where it samples. The cycles after the
-# sweep hold the input 25 mV from vref long before the edge and give the resolve time.
-APERTURE_OFFSETS = np.arange(-30e-12, 30.1e-12, 2e-12)
-SETTLED_CYCLES = 8
-OVERDRIVE = 25e-3
-PERIOD = 4 * UI
-CLOCK_FIRST = 0.5e-9
+# The slicer bench's own decks: the real rck through div2's output stage and rck_buf with the other DQs'
+# slicer clocks, the Vref DAC at the code nearest VDD/2, 25 mV resolve cycles and full-swing data edges
+# swept against rck to a 0.5 ps bracket for each edge direction, from the same enable run as the bench.
 
-
-def slicer_characterise(env, folder, rck_rise_2080, vref):
-    vdd = env["vdd"]
-    cycles = len(APERTURE_OFFSETS) + SETTLED_CYCLES
-    ramp = rck_rise_2080 / 0.6
-    clock, data, level = [], [], 0
-    for cycle in range(cycles):
-        edge = CLOCK_FIRST + cycle * PERIOD
-        clock += [(edge, 1), (edge + PERIOD / 2, 0)]
-        level = 1 - level
-        offset = APERTURE_OFFSETS[cycle] if cycle < len(APERTURE_OFFSETS) else -PERIOD / 2
-        data.append((edge + offset, level))
-    end = CLOCK_FIRST + cycles * PERIOD
-    body = pwl("ck", "ck", clock, vdd, ramp)
-    low, high = (vref - OVERDRIVE) / vdd, (vref + OVERDRIVE) / vdd
-    body += pwl("dq", "dq", [(time, high if value else low) for time, value in data], vdd, 5e-12, start=low, ohms=50)
-    body += f"vref vref_src 0 {vref:.5f}\nrref vref_src vref 1k\ncref vref 0 {{300f*kcap}}\n"
-    body += "xsa dq vref ck sp sn vdd 0 strongarm\nxsr sn sp q qb vdd 0 sr_latch\ncq q 0 {1f*kcap}\n"
-    wave = simulate(env, folder, "slicer", body, end, ["v(ck)", "v(q)", "v(dq)"], tmax=2e-12)
-    time = wave["time"]
-    edges = crossings(time, wave["v(ck)"], vdd / 2, +1)
-    if len(edges) != cycles:
-        raise BenchError(f"slicer run: {len(edges)} clock edges for {cycles} cycles")
-    decided = np.array([np.interp(edge + PERIOD / 2 - 20e-12, time, wave["v(q)"]) > vdd / 2 for edge in edges])
-    wanted = np.array([value for _, value in data], dtype=bool)
-    new = decided == wanted          # the decision took the level after the input's step
-    aperture = sampling_instant(APERTURE_OFFSETS, new[:len(APERTURE_OFFSETS)])
-    resolve = []
-    for cycle in range(len(APERTURE_OFFSETS), cycles):
-        if decided[cycle - 1] == wanted[cycle]:
-            continue
-        direction = +1 if wanted[cycle] else -1
-        found = crossings(time, wave["v(q)"], vdd / 2, direction, edges[cycle], edges[cycle] + PERIOD / 2)
-        if len(found) != 1:
-            raise BenchError(f"slicer run, cycle {cycle}: q did not settle once")
-        resolve.append(found[0] - edges[cycle])
-    if not resolve:
-        raise BenchError("slicer run: no settled cycle changed the latch")
-    return {"aperture": aperture, "resolve": float(max(resolve))}
-
-
-def sampling_instant(offsets, new):
-    """Where the decisions turn from the level after the input's step (step early) to the level before
-    it (step late): the mean of the midpoints of every turn, which noise can make more than one."""
-    offsets, new = np.asarray(offsets, dtype=float), np.asarray(new, dtype=bool)
-    if len(offsets) != len(new) or len(new) < 2:
-        raise BenchError("slicer sweep: offsets and decisions differ in length")
-    if not new[0] or new[-1]:
-        raise BenchError("slicer sweep: the offsets do not bracket the sampling instant")
-    flips = np.nonzero(new[:-1] != new[1:])[0]
-    return float(np.mean((offsets[flips] + offsets[flips + 1]) / 2))
+def slicer_characterise(env, folder, code, vref, output):
+    import slicer
+    folder.mkdir(parents=True, exist_ok=True)
+    found = slicer.timing(dict(env, dir=folder), code, vref, output)
+    return {"aperture_rise": found["aperture_rise"], "aperture_fall": found["aperture_fall"], "resolve": found["resolve"]}
 
 
 # RANDOM JITTER
@@ -481,8 +430,9 @@ def vref_characterise(env, folder):
     local = {**env, "dir": folder}
     levels = slicer.code_sweep(local, runner=ngspice)
     code = int(np.argmin(np.abs(levels - env["vdd"] / 2)))
-    final, settle, _ = slicer.enable(local, code, float(np.mean(np.diff(levels))), runner=ngspice)
-    return {"levels": [float(level) for level in levels], "settle": float(settle)}
+    final, settle, output = slicer.enable(local, code, float(np.mean(np.diff(levels))), runner=ngspice)
+    return {"levels": [float(level) for level in levels], "settle": float(settle), "code": code, "level": float(final),
+            "output": float(output)}
 
 
 # MISMATCH
@@ -898,7 +848,8 @@ def characterise(env, folder, threads=2):
         strobe = sorted((entry for job in strobe_jobs for entry in job.result()), key=lambda entry: entry["code"])
     rck_edge = float(np.mean([entry["rck_rise_2080"] for entry in strobe]))
     vref_levels = results["vref"]["levels"]
-    slicer = slicer_characterise(env, folder / "slicer", rck_edge, vref_levels[int(np.argmin(np.abs(np.array(vref_levels) - vdd / 2)))])
+    vref = results["vref"]
+    slicer = slicer_characterise(env, folder / "slicer", vref["code"], vref["level"], vref["output"])
     spread = mismatch(results["tx_skew"]["sigma"])
     tx = results["tx"]
     slopes = {**results["stages"]["slopes"], **results["tx_skew"]["slopes"]}
@@ -919,7 +870,8 @@ def characterise(env, folder, threads=2):
         "strobe_first_edge": float(np.mean([entry["first_edge"] for entry in strobe])),
         "rck_rise_2080": rck_edge,
         "rck_skew": results["rck_wire"]["skews"], "rck_segment_ohms": results["rck_wire"]["segment_ohms"],
-        "slicer_aperture": slicer["aperture"], "slicer_resolve": slicer["resolve"],
+        "slicer_aperture_rise": slicer["aperture_rise"], "slicer_aperture_fall": slicer["aperture_fall"],
+        "slicer_resolve": slicer["resolve"],
         "slicer_offset": spread["offsets"], "slicer_offset_sigma": spread["slicer_offset_sigma"],
         "slicer_pair_fins": spread["slicer_pair_fins"],
         "vref_level": vref_levels, "vref_settle": results["vref"]["settle"],
@@ -1024,7 +976,6 @@ def run(env, folder, params, lane_bursts=None, threads=2):
     output = {"figures": figures, "codes": codes}
     if lane_bursts is not None:
         output.update(lane_waves(folder, params, codes, lane_bursts, threads))
-        output["figures"].update(output.pop("slack"))
     return output
 
 
@@ -1036,9 +987,9 @@ def bit_text(bits):
 
 
 def lane_waves(folder, params, codes, lane_bursts, threads=2):
-    """The model's pad waveforms for the lane's own bursts, and the read slack at the trained codes:
-    for every sampled read bit, from the vref crossing that starts it to the sampling instant, and from
-    there to the crossing that ends it. Write bits start at the driver input, read bits at the DRAM."""
+    """The model's pad waveforms for the lane's own bursts, and the rck rises of DQ 0's slicers at the
+    trained code, one for each RDQS edge of the read burst from the first. Write bits start at the driver
+    input, read bits at the DRAM."""
     work = folder / "logic"
     binary = build(work / "obj", "tb_hs_slice", MODEL_SOURCES + sorted(
         str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv")) + ["model/tb_hs_slice.sv"], threads)
@@ -1052,43 +1003,32 @@ def lane_waves(folder, params, codes, lane_bursts, threads=2):
     (work / "lane.txt").write_text("\n".join(lines) + "\n")
     simulate_logic(binary, work, [f"+params={params['params_file']}", f"+lane={work / 'lane.txt'}",
                                   f"+out={work / 'lane_waves.txt'}"], "lane")
-    waves, samples = {"write": [], "read": []}, []
-    for line in (work / "lane_waves.txt").read_text().splitlines():
+    return read_lane_waves(work / "lane_waves.txt")
+
+
+def read_lane_waves(path):
+    """The model's `write` and `read` pad samples and its `rck` rises (time in ps, then the slicer)."""
+    waves, clocks = {"write": [], "read": []}, []
+    for line in Path(path).read_text().splitlines():
         fields = line.split()
-        if fields[0] in waves and len(fields) == 3:
-            waves[fields[0]].append((float(fields[1]) * 1e-12, float(fields[2])))
-        elif fields[0] == "sample" and len(fields) == 3:
-            samples.append(float(fields[1]) * 1e-12)
-        else:
-            raise BenchError(f"unparsed line in the model's lane waves: {line}")
+        try:
+            if fields and fields[0] in waves and len(fields) == 3:
+                waves[fields[0]].append((float(fields[1]) * 1e-12, float(fields[2])))
+            elif fields and fields[0] == "rck" and len(fields) == 3:
+                clocks.append((float(fields[1]) * 1e-12, int(fields[2])))
+            else:
+                raise ValueError(line)
+        except ValueError:
+            raise BenchError(f"unparsed line in the model's lane waves: {line}") from None
     arrays = {}
     for kind, points in waves.items():
         if not points:
             raise BenchError(f"the model wrote no {kind} wave")
         data = np.array(points)
         arrays[kind] = (data[:, 0], data[:, 1])
-    vref = float(params["vref_level"][codes["vref"]])
-    left, right = read_slack(arrays["read"], np.array(samples), vref, lane_bursts["read"]["start_s"],
-                             len(lane_bursts["read"]["bits"]), float(params["channel_read_delay"]))
-    return {"waves": arrays, "slack": {"rd_slack_left_ps_model": left * 1e12, "rd_slack_right_ps_model": right * 1e12}}
-
-
-def read_slack(wave, samples, vref, start, count, delay):
-    """Smallest distance over the sampled data bits from the vref crossing before each sampling instant
-    to it, and from it to the crossing after."""
-    time, pad = wave
-    found = crossings(time, pad, vref)
-    first, last = start + delay, start + delay + count * UI
-    chosen = samples[(samples >= first) & (samples < last)]
-    if len(chosen) == 0 or len(found) < 2:
-        raise BenchError("read slack: no sampling instant inside the burst or no crossing of vref")
-    left, right = [], []
-    for instant in chosen:
-        before, after = found[found < instant], found[found > instant]
-        if len(before) == 0 or len(after) == 0:
-            continue
-        left.append(instant - before[-1])
-        right.append(after[0] - instant)
-    if not left:
-        raise BenchError("read slack: no sampling instant between two crossings")
-    return float(min(left)), float(min(right))
+    if not clocks:
+        raise BenchError("the model wrote no rck rise")
+    times = np.array([time for time, _ in clocks])
+    if not np.all(np.diff(times) > 0) or any(slicer != index % 4 for index, (_, slicer) in enumerate(clocks)):
+        raise BenchError("the model's rck rises are out of order or off their slicers")
+    return {"waves": arrays, "clocks": times}

@@ -23,7 +23,7 @@ The model runs in Verilator only: Icarus does not take its packages.
 | hs_tx_model.sv | ser16to4 to tx_driver | t = T(m) + 1750 ps + tx_delay + b UI + position[b mod 4] + rise or fall + short_run + skew[i] |
 | hs_dram_model.sv | DRAM end | read bursts on rd_cmd, write bits latched 0.5 UI after each received WDQS edge |
 | hs_strobe_model.sv | strobe_amp, dline, div2 | rck_k rises delay_k(code) after the RDQS crossing at the host pads, plus first_edge after a park |
-| hs_slicer_model.sv | strongarm, sr_latch | q = pad(t_rck + skew[i] + aperture) > vref + offset[i][k], shown resolve after t_rck |
+| hs_slicer_model.sv | strongarm, sr_latch | a rising input is taken when it crosses vref + offset[i][k] before t_rck + skew[i] + aperture_rise, a falling one before t_rck + skew[i] + aperture_fall; shown resolve after t_rck |
 | hs_vref_model.sv | vref_dac | level[code], ready vref_settle after pd falls |
 
 In the channel, r and f are the receiving pad's response to one rising or falling edge of the
@@ -59,7 +59,7 @@ hold either state.
 | rdqs_channel_delay, wdqs_channel_delay | the strobe pairs in the same decks, differential crossing |
 | tx_delay, tx_position_p, tx_rise, tx_fall, tx_short_run | lane_tx with 3 words of PRBS7 (seed 0x35): driver input crossings against the mux slots, least-squares fit |
 | strobe_code_m, strobe_delay_k_m, strobe_first_edge | strobe_amp, dline and div2 behind the RDQS pair (and rck_buf with the other 15 DQs' slicer clocks where the tree has them), four slicers as rck's load, codes 0, 48, 96, 144 and 191 in one deck, each after a park with div2 reset and released, delay from the third cycle on; other codes are interpolated |
-| slicer_aperture, slicer_resolve | strongarm and sr_latch clocked by a ramp as slow as rck0's 20-80 % edge, input 25 mV each side of vref |
+| slicer_aperture_rise, slicer_aperture_fall, slicer_resolve | the slicer bench's own decks (its timing function): four strongarm and sr_latch pairs clocked through div2's output stage and rck_buf with the other DQs' slicer clocks, the Vref DAC at the code nearest VDD/2; the resolve time with the input 25 mV each side of vref, each aperture from full-swing data edges of its direction swept against rck's 50 % point to a bracket of 0.5 ps or less, in decks that hold vref at the DAC's level behind its output resistance and output capacitors |
 | vref_level_c, vref_settle | the slicer bench's code sweep and enable run of vref_dac |
 | slicer_offset_i_k | seeded draw (seed 0x5EED02) of sigma sqrt(2) x 20 mV / sqrt(12), the strongarm input pair's 12 fins: 8.2 mV |
 | tx_skew_i | seeded draw (seed 0x5EED01) of sigma tx_skew_sigma |

@@ -106,3 +106,8 @@ Each entry: what failed, its cause, and the fix.
 - **A CI run spent 14,000 CPU-seconds against 12,000** before the logic's flow was in it (clean-clone run of de31135). Kept: the lane write deck's Vref DAC, static while the slicers are held and loading no pad, stands as a source at its code's level behind 2 kohm; 125.2 against 156.6 CPU-seconds over the deck's first 8 ns at tt with the same 2,692 time points, and every lane figure at tt unchanged in its printed digits. Kept: the delay-line sweep leaves out the slicers and dummies behind rck180's and rck270's rck_buf, which isolates them from div2; over codes 0 to 23 at tt 199.5 against 212.1 CPU-seconds with every delay within 0.0001 ps. Calibration still loads every phase, so div2's phase error is measured as before.
 - **A larger time step with a tighter truncation tolerance** in the delay-line sweep (codes 0 to 23 at tt): a 10 ps largest step with trtol 1 or 2 saved 17 to 27 % but gave steps from -0.77 to 4.32 ps against 1.05 to 2.03 ps, and a 20 ps step with trtol 1 stopped on a collapsed time step. Not taken.
 - **Shorter parks for codes whose change is easy** (the sweep's schedule on the tt calibration): every one of the 191 code changes needs a park of 256.26 to 256.37 ps, set by div2's reset after the code's last rck rise and its release before the next, so no code can have a shorter one.
+
+## Read aperture and read slack
+- **One aperture from an ideal ramp.** The lane and the model took a single aperture from a 25 mV step under a ramp clock on a 2 ps grid, while the slicer bench with the real rck found the falling edge sampled about 4 ps later than the rising one. The model's characterisation now runs the slicer bench's own timing decks, and each direction is bracketed to 0.5 ps or less: 9.39 ps rising and 12.49 ps falling at tt, 12.45 and 16.53 ps at ss (slicer bench, schematic).
+- **Two points in the last round left the falling bracket at 0.56 ps** at tt, because the measured edge offsets spread a little past their planned spacing. The last round takes four points a direction (0.29 ps planned).
+- **A third sweep deck cost too much.** With it the slicer bench had spent 141.0 CPU-seconds at tt before its offset decks, against 150 a corner. The Vref DAC's devices were four fifths of every sweep deck (the last one took 23.2 CPU-seconds with the DAC and 4.9 without). The sweep decks now hold vref at the DAC's level behind its output resistance and output capacitors, and the resolve deck, which gives the kickback, keeps the DAC. With the DAC the finest deck at tt took the same eight decisions, with q's crossings within 0.02 ps. The bench now takes 103.0 CPU-seconds at tt (140.1 before) and 126.7 at ss.
