@@ -111,4 +111,4 @@ Each entry: what failed, its cause, and the fix.
 - **One aperture from an ideal ramp.** The lane and the model took a single aperture from a 25 mV step under a ramp clock on a 2 ps grid, while the slicer bench with the real rck found the falling edge sampled about 4 ps later than the rising one. The model's characterisation now runs the slicer bench's own timing decks, and each direction is bracketed to 0.5 ps or less: 9.39 ps rising and 12.49 ps falling at tt, 12.45 and 16.53 ps at ss (slicer bench, schematic).
 - **Two points in the last round left the falling bracket at 0.56 ps** at tt, because the measured edge offsets spread a little past their planned spacing. The last round takes four points a direction (0.29 ps planned).
 - **A third sweep deck cost too much.** With it the slicer bench had spent 141.0 CPU-seconds at tt before its offset decks, against 150 a corner. The Vref DAC's devices were four fifths of every sweep deck (the last one took 23.2 CPU-seconds with the DAC and 4.9 without). The sweep decks now hold vref at the DAC's level behind its output resistance and output capacitors, and the resolve deck, which gives the kickback, keeps the DAC. With the DAC the finest deck at tt took the same eight decisions, with q's crossings within 0.02 ps. The bench now takes 103.0 CPU-seconds at tt (140.1 before) and 126.7 at ss.
-- **Nothing held the model's read slack to the transistors.** The model measured its slack from every sampling instant to the nearest vref crossings, not bit by bit. It is now measured by the lane's own read-slack function on the model's DQ 0 pad, with the same burst, the same slicer for each bit (the slip plus n-th rck rise) and the same aperture rule. Lane bench at tt, schematic, one thread: 46.36 / 72.49 ps on the model against 50.82 / 67.59 ps on transistors, 8.8 % left and 7.2 % right, center_err_ps -12.84, 3,220.3 CPU-seconds without the characterisation cache. ss and ff were not run.
+- **Nothing held the model's read slack to the transistors.** The model measured its slack from every sampling instant to the nearest vref crossings, not bit by bit. It is now measured by the lane's own read-slack function on the model's DQ 0 pad, with the same burst, the same slicer for each bit (the slip plus n-th rck rise) and the same aperture rule. Lane bench at tt, schematic, one thread: 46.36 / 72.49 ps on the model against 50.82 / 67.59 ps on transistors, 8.8 % left and 7.2 % right, center_err_ps -12.84, 3,220.3 CPU-seconds from an empty characterisation cache. ss and ff were not run.
