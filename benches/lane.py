@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
-import importlib
-import importlib.util
 import math
 import os
 import re
@@ -13,351 +11,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lib.char_cache import cached_run  # noqa: E402
-from lib.pattern import aggressor, bits_to_words, prbs7, words_to_bits  # noqa: E402
-from lib.spice import BenchError, corner, crossings, fail, figure, preamble, read_raw, run  # noqa: E402
-
-ROOT = Path.cwd()
-UI = 125e-12
-WORD = 16 * UI
-QUARTER = 4 * UI
-PHASE0 = 250e-12          # ck0's first rise, 50 % point
-CLOCK_EDGE = 25e-12
-DRAM_EDGE = 5e-12         # dram_io shapes its own 30 ps edges from a fast data ramp
-BURST_WORDS = 16          # 256 bits: two PRBS7 periods a direction
-STROBE_PRE = 4            # write and read toggling preamble, strobe cycles
-READ_POST = 16            # read postamble, strobe cycles: two rck/4 words to move the last word
-TMAX = 5e-12              # largest time step of the lane decks: 0.8 ps from a 1 ps run on the pad crossings
-TMAX_SHORT = 3e-12        # largest time step of the characterisation decks
-WRITE_SEED = 0x35
-READ_SEED = 0x11
-TRAFFIC_SEED = 0x4C
-TRAFFIC_BITS = 16         # opposite-direction traffic ahead of each burst, at least 16 UI
-READ_START = 1.5e-9       # the Vref DAC is within 0.3 mV of its level 6 ns after the start, before the burst
-
-# ser16to4 timing: ld_sync_n rises between ck0 rises; the registers load on the LOAD_RISE-th
-# ck0 rise after it, and every fourth rise from then on.
-SYNC_TIME = PHASE0 + 2 * QUARTER + QUARTER / 2
-LOAD_RISE = 3
-FIRST_LOAD = PHASE0 + (2 + LOAD_RISE) * QUARTER
-SER_LATENCY = 500e-12     # d0 opens mux window 0 this long after its load edge
-
-PREAMBLE_WORD = 0x5500    # four strobe cycles in the second half
-STROBE_WORD = 0x5555
-POSTAMBLE_WORD = 0x0055   # four strobe cycles in the first half
-
-CELL_PARENTS = ["cells/tx/ser16to4.spice", "cells/tx/ser_strobe.spice", "cells/rx/dline.spice", "cells/lane/lane_tx.spice", "cells/lane/lane_rx.spice"]
-CHANNEL = ["channel/interposer.spice", "channel/dram_io.spice"]
-
-
-def load_time(slot):
-    return FIRST_LOAD + slot * WORD
-
-
-class Source:
-    """A bench source: a piecewise-linear wave through a resistor."""
-
-    def __init__(self, name, level=0.0):
-        self.name, self.points, self.level = name, [(0.0, level)], level
-
-    def step(self, time, level, ramp):
-        if level == self.level:
-            return
-        start = max(time - ramp / 2, self.points[-1][0] + 1e-15)
-        self.points += [(start, self.level), (start + ramp, level)]
-        self.level = level
-
-    def bits(self, start, bits, high, ramp):
-        for index, bit in enumerate(bits):
-            self.step(start + index * UI, high * bit, ramp)
-
-    def spice(self, node, resistance, high):
-        text = " ".join(f"{time * 1e12:.3f}p {level * high:.4g}" for time, level in self.points)
-        return f"v{self.name} {node}_src 0 pwl({text})\nr{self.name} {node}_src {node} {resistance}\n"
-
-
-class Plan:
-    """Everything that the bench drives, in time order, and what it compares."""
-
-    def __init__(self, tx_delay, aggressor_lead=0.0, aggressors=True):
-        self.tx_delay, self.aggressor_lead, self.aggressors = tx_delay, aggressor_lead, aggressors
-        self.dq_words, self.strobe_words = {}, {}
-        self.wave = {name: Source(name) for name in (
-            "oe", "ren", "rst", "dq_d", "den", "rt_d", "rc_d", "ag_h", "agen_h", "ag_d", "agen_d")}
-        for name in ("rst", "rc_d"):
-            self.wave[name] = Source(name, 1.0)
-        self.wave["txin"] = Source("txin", 1.0)      # read deck: inverter input, high for a low pad
-        self.writes, self.reads, self.end = [], [], 0.0
-
-    def pad_time(self, slot):
-        return load_time(slot) + SER_LATENCY + self.tx_delay
-
-    def first_slot(self, time):
-        return max(0, math.ceil((time - self.pad_time(0)) / WORD - 1e-9))
-
-    def strobe_edges(self, first, last):
-        """Host-pad times of the WDQS stream's transitions over slots first..last."""
-        stream = [(words_to_bits([self.strobe_words.get(slot, 0)]), self.pad_time(slot)) for slot in range(first, last + 1)]
-        edges, level = [], 0
-        for bits, start in stream:
-            for index, bit in enumerate(bits):
-                if bit != level:
-                    edges.append(start + index * UI)
-                    level = bit
-        return np.array(edges)
-
-    def host_write(self, time, seed, words):
-        """oe at time, then a preamble slot, the data words, a postamble slot; returns when the host lets go."""
-        oe_on = time
-        slot = self.first_slot(oe_on + 0.5e-9 - WORD / 2)
-        self.wave["oe"].step(oe_on, 1, 20e-12)
-        data = prbs7(seed, 16 * words)
-        data_words = bits_to_words(data)
-        self.strobe_words[slot] = PREAMBLE_WORD
-        for index, word in enumerate(data_words):
-            self.dq_words[slot + 1 + index] = word
-            self.strobe_words[slot + 1 + index] = STROBE_WORD
-        post = slot + 1 + words
-        self.strobe_words[post] = POSTAMBLE_WORD
-        start = self.pad_time(slot + 1)
-        self.wave["agen_h"].step(start - 4 * UI, 1, 20e-12)
-        agg_bits = aggressor(data)
-        if self.aggressors:
-            self.wave["ag_h"].bits(start + self.aggressor_lead, agg_bits, 1, DRAM_EDGE)
-            self.wave["ag_h"].step(start + self.aggressor_lead + len(data) * UI, 0, DRAM_EDGE)
-        oe_off = self.pad_time(post) + 8 * UI + 2 * UI
-        self.wave["oe"].step(oe_off, 0, 20e-12)
-        self.wave["agen_h"].step(oe_off, 0, 20e-12)
-        self.writes.append({"seed": seed, "bits": data, "aggressor_bits": agg_bits, "start": start, "oe": (oe_on, oe_off),
-                            "strobe": self.strobe_edges(slot, post)})
-        return oe_off + 0.5e-9
-
-    def host_traffic(self, time):
-        """Write traffic ahead of a read burst, from tx_driver alone: the bench inverter's input carries the
-        complement of the bits."""
-        bits = prbs7(TRAFFIC_SEED, TRAFFIC_BITS)
-        self.wave["oe"].step(time, 1, 20e-12)
-        first = time + 0.5e-9
-        self.wave["txin"].bits(first, 1 - bits, 1, 25e-12)
-        self.wave["txin"].step(first + len(bits) * UI, 1, 25e-12)
-        oe_off = first + (len(bits) + 2) * UI
-        self.wave["oe"].step(oe_off, 0, 20e-12)
-        return oe_off + 1.0e-9
-
-    def dram_traffic(self, time):
-        """Read traffic ahead of a write burst: DQ and RDQS with a short preamble and postamble."""
-        bits = prbs7(TRAFFIC_SEED, TRAFFIC_BITS)
-        self.wave["den"].step(time, 1, 20e-12)
-        self.wave["agen_d"].step(time, 1, 20e-12)
-        first = time + 2 * UI + 2 * STROBE_PRE * UI
-        self.strobe(first - 2 * STROBE_PRE * UI, 2 * STROBE_PRE + len(bits) + 2 * STROBE_PRE)
-        self.wave["dq_d"].bits(first, bits, 1, DRAM_EDGE)
-        self.wave["dq_d"].step(first + len(bits) * UI, 0, DRAM_EDGE)
-        end = first + (len(bits) + 2 * STROBE_PRE) * UI + 2 * UI
-        self.wave["den"].step(end, 0, 20e-12)
-        self.wave["agen_d"].step(end, 0, 20e-12)
-        return end + 0.25e-9
-
-    def strobe(self, start, edges):
-        for index in range(edges):
-            level = 1 if index % 2 == 0 else 0
-            self.wave["rt_d"].step(start + index * UI, level, DRAM_EDGE)
-            self.wave["rc_d"].step(start + index * UI, 1 - level, DRAM_EDGE)
-
-    def dram_read(self, time, seed, words):
-        """A read burst as the DRAM sends it: parked strobe, static preamble of one word clock in which the
-        host enables its receiver and releases div2, toggling preamble, data, postamble, parked."""
-        data = prbs7(seed, 16 * words)
-        self.wave["den"].step(time, 1, 20e-12)
-        self.wave["agen_d"].step(time, 1, 20e-12)
-        self.wave["ren"].step(time + 0.25e-9, 1, 20e-12)
-        release = time + 1.5e-9
-        self.wave["rst"].step(release, 0, 20e-12)
-        first = time + WORD + 2 * STROBE_PRE * UI
-        self.strobe(first - 2 * STROBE_PRE * UI, 2 * STROBE_PRE + len(data) + 2 * READ_POST)
-        self.wave["dq_d"].bits(first, data, 1, DRAM_EDGE)
-        self.wave["dq_d"].step(first + len(data) * UI, 0, DRAM_EDGE)
-        agg_bits = aggressor(data)
-        if self.aggressors:
-            self.wave["ag_d"].bits(first, agg_bits, 1, DRAM_EDGE)
-            self.wave["ag_d"].step(first + len(data) * UI, 0, DRAM_EDGE)
-        parked = first + (len(data) + 2 * READ_POST) * UI
-        self.wave["rst"].step(parked + 0.25e-9, 1, 20e-12)
-        self.wave["ren"].step(parked + 0.25e-9, 0, 20e-12)
-        self.wave["den"].step(parked + 0.5e-9, 0, 20e-12)
-        self.wave["agen_d"].step(parked + 0.5e-9, 0, 20e-12)
-        self.reads.append({"seed": seed, "bits": data, "aggressor_bits": agg_bits, "start": first, "release": release,
-                           "parked": parked, "window": (time, parked + 0.5e-9)})
-        return parked + 1.0e-9
-
-    def slots(self):
-        return max([*self.dq_words, *self.strobe_words], default=0) + 2
-
-
-def write_plan(tx_delay, aggressor_lead, aggressors=True, start=1.0e-9):
-    """Read traffic, the turnaround, then one write burst."""
-    plan = Plan(tx_delay, aggressor_lead, aggressors)
-    plan.quiet_until = plan.dram_traffic(start)
-    plan.end = plan.host_write(plan.quiet_until, WRITE_SEED, BURST_WORDS)
-    return plan
-
-
-def read_plan(start=READ_START):
-    """Write traffic from tx_driver, the turnaround, then one read burst."""
-    plan = Plan(0.0)
-    plan.traffic_start = start
-    time = plan.host_traffic(start)
-    plan.end = plan.dram_read(time, READ_SEED, BURST_WORDS)
-    return plan
-
-
-# DECKS
-
-def word_sources(prefix, words, slots, vdd, bits=range(16), stride=1):
-    """Word-clock data on the pins, changing 1.25 ns ahead of each load edge; pin n carries bit n*stride."""
-    text = []
-    for bit in bits:
-        wave = Source(f"{prefix}{bit}")
-        for slot in range(slots):
-            wave.step(load_time(slot) - 1.25e-9, (words.get(slot, 0) >> (bit * stride)) & 1, 30e-12)
-        text.append(wave.spice(f"{prefix}{bit}", 200, vdd))
-    return "".join(text)
-
-
-def clock_sources():
-    text = []
-    for index in range(4):
-        delay = PHASE0 + index * UI - CLOCK_EDGE / 2
-        name = f"ck{index * 90}"
-        text.append(f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:g}p "
-                    f"{CLOCK_EDGE * 1e12:g}p {(QUARTER / 2 - CLOCK_EDGE) * 1e12:g}p {QUARTER * 1e12:g}p)\n"
-                    f"r{name} {name}_src {name} 100\n")
-    return "".join(text)
-
-
-def tx_block(plan, standin, vdd):
-    slots = plan.slots()
-    if not standin:
-        sync = Source("sync")
-        sync.step(SYNC_TIME, 1, 25e-12)
-        return (clock_sources() + word_sources("d", plan.dq_words, slots, vdd) + word_sources("e", plan.strobe_words, slots, vdd, range(4), 4)
-                + sync.spice("ld_sync_n", 200, vdd)
-                + "xtx " + " ".join(f"d{bit}" for bit in range(16)) + " e0 e1 e2 e3"
-                + " ld_sync_n ck0 ck90 ck180 ck270 pd oe dq_h wt_h wc_h vdd_dq vdd_st 0 lane_tx\n")
-    # Behavioural stand-in: the serial streams that the transmitter should send, from ideal drivers.
-    dq, strobe = Source("sdq"), Source("swt")
-    for slot in range(slots):
-        dq.bits(plan.pad_time(slot), words_to_bits([plan.dq_words.get(slot, 0)]), 1, DRAM_EDGE)
-        strobe.bits(plan.pad_time(slot), words_to_bits([plan.strobe_words.get(slot, 0)]), 1, DRAM_EDGE)
-    complement = Source("swc", 1.0)
-    complement.points = [(time, 1 - level) for time, level in strobe.points]
-    return (dq.spice("sdq", 1, vdd) + strobe.spice("swt", 1, vdd) + complement.spice("swc", 1, vdd)
-            + "xsdq sdq oe dq_h vdd_dq dram_io\nxswt swt oe wt_h vdd_st dram_io\nxswc swc oe wc_h vdd_st dram_io\n")
-
-
-def tx_turnaround():
-    """The read deck's transmitter: tx_driver alone, fed from the bench through an inverter sized as
-    cml2cmos's output stage, for the write traffic and the release ahead of the read burst."""
-    return ("* TRANSMITTER FOR THE TURNAROUND\n"
-            "Nbp txd txin vdd_dq vdd_dq pmos_rvt l=20n nfin=4 ASEJ=3.68e-15 ADEJ=3.68e-15 PSEJ=0.488u PDEJ=0.488u\n"
-            "Nbn txd txin 0 0 nmos_rvt l=20n nfin=5 ASEJ=4.6e-15 ADEJ=4.6e-15 PSEJ=0.61u PDEJ=0.61u\n"
-            "ctxd txd 0 {0.15f*kcap*kwire}\n"
-            "xdrvd txd oe dq_h vdd_dq 0 tx_driver\n")
-
-
-# The Vref DAC's output resistance at its trained code: 1.9 kohm at tt, 2.6 at ss, 1.4 at ff (.ac at 1 MHz).
-VREF_OHMS = 2e3
-
-
-def rx_loads(codes):
-    """The receiver as the write deck needs it: the slicers' inputs on the host pad, their clocks at the levels
-    that div2 holds in reset (rck0 and rck90 low, rck180 and rck270 high). The Vref DAC loads no pad, and
-    with the slicers held it is static, so a bench source at its level for the code stands for it."""
-    text = "* RECEIVER AS THE PAD'S LOAD\n"
-    text += f"vvref vref_src 0 {codes['vref_level']:.6g}\nrvref vref_src vref {VREF_OHMS:g}\n"
-    clocks = ["0", "0", "vdd_rx", "vdd_rx"]
-    text += "".join(f"xsa{k} dq_h vref {clocks[k]} sp{k} sn{k} vdd_rx 0 strongarm\n" for k in range(4))
-    return text
-
-
-def rx_block(codes, standin):
-    dly, vref = codes["dly"], codes["vref"]
-    pins = " ".join(f"c{bit}" for bit in range(8)) + " " + " ".join(f"v{bit}" for bit in range(6))
-    text = "".join(f"vc{bit} c{bit} 0 {{{(dly >> bit) & 1}*vdd}}\n" for bit in range(8))
-    text += "".join(f"vv{bit} v{bit} 0 {{{(vref >> bit) & 1}*vdd}}\n" for bit in range(6))
-    text += f"xrx dq_h rt_h rc_h ren rst {pins} pd q0 q1 q2 q3 rck0 rck90 rck180 rck270 vref vdd_rx vdd_rs 0 lane_rx"
-    text += f" dly={codes['standin_delay'] * 1e12:.3f}p\n" if standin else "\n"
-    # capture flops of the logic
-    text += "".join(f"cq{k} q{k} 0 {{1f*kcap}}\ncr{k} rck{k * 90} 0 {{1f*kcap}}\n" for k in range(4))
-    return text
-
-
-def lane_deck(env, plan, codes, standin, title, kind=None, control=None, tmax=TMAX, with_tx=True, with_rx=True):
-    """kind: "write" (whole transmitter, receiver as the pad's load), "read" (whole receiver, tx_driver alone
-    for the turnaround), "tx" (transmitter alone) or "rx" (receiver alone). Without kind, with_tx=False
-    gives "rx" and with_rx=False gives "tx", as the model's characterisation asks."""
-    if kind is None:
-        if with_tx == with_rx:
-            raise BenchError("lane deck: name its kind")
-        kind = "tx" if with_tx else "rx"
-    parts = [preamble(title, env)]
-    parents = {"write": ["cells/tx/ser16to4.spice", "cells/tx/ser_strobe.spice", "cells/lane/lane_tx.spice"],
-               "tx": ["cells/tx/ser16to4.spice", "cells/tx/ser_strobe.spice", "cells/lane/lane_tx.spice"],
-               "read": ["cells/rx/dline.spice", "benches/spice/rck_dummies.spice", "cells/lane/lane_rx.spice"],
-               "rx": ["cells/rx/dline.spice", "benches/spice/rck_dummies.spice", "cells/lane/lane_rx.spice"]}[kind]
-    if standin:
-        parents = [] if kind in ("write", "tx") else ["benches/standin/lane_rx.spice"]
-    parts += [f".include {ROOT / path}\n" for path in CHANNEL + parents]
-    # the Vref DAC's unselected string taps float while their switches are off, so the bench gives every
-    # node a 10 Gohm path to ground
-    parts.append(".option rshunt=1e10\n")
-    parts.append("vdq vdd_dq 0 {vdd}\nvst vdd_st 0 {vdd}\nvrs vdd_rs 0 {vdd}\nvrx vdd_rx 0 {vdd}\nvbench vddb 0 {vdd}\n"
-                 "vpd pd 0 0\n")
-    if kind in ("write", "tx"):
-        parts.append(tx_block(plan, standin, env["vdd"]))
-    if kind == "read":
-        parts.append(tx_turnaround() + plan.wave["txin"].spice("txin", 100, env["vdd"]))
-    if kind == "write" and not standin:
-        parts.append(rx_loads(codes))
-    if kind in ("read", "rx"):
-        parts.append(rx_block(codes, standin))
-    waves = plan.wave
-    for name in ("oe", "ren", "rst"):
-        parts.append(waves[name].spice(name, 100, env["vdd"]))
-    for name in ("dq_d", "den", "rt_d", "rc_d", "ag_h", "agen_h", "ag_d", "agen_d"):
-        parts.append(waves[name].spice(name + "_b", 1, env["vdd"]))
-    parts.append(
-        "xch dq_h ag_hn1 ag_hn2 wt_h wc_h rt_h rc_h dq_d ag_dn1 ag_dn2 wt_d wc_d rt_d rc_d interposer\n"
-        "xdram dq_d_b den_b dq_d vddb dram_io\n"
-        "xrdqst rt_d_b den_b rt_d vddb dram_io\nxrdqsc rc_d_b den_b rc_d vddb dram_io\n"
-        "xwdqst wt_d_b 0 wt_d vddb dram_io\nxwdqsc wc_d_b 0 wc_d vddb dram_io\n"
-        "xag1d ag_d_b agen_d_b ag_dn1 vddb dram_io\nxag2d ag_d_b agen_d_b ag_dn2 vddb dram_io\n"
-        "xag1h ag_h_b agen_h_b ag_hn1 vddb dram_io\nxag2h ag_h_b agen_h_b ag_hn2 vddb dram_io\n"
-        "vwt_d_b wt_d_b 0 0\nvwc_d_b wc_d_b 0 {vdd}\n")
-    saves = ["v(dq_h)", "v(dq_d)", "v(rst)", "v(oe)", "i(vdq)", "i(vst)", "i(vrs)", "i(vrx)"]
-    if kind in ("write", "tx"):
-        saves += ["v(wt_d)", "v(wc_d)", "v(wt_h)", "v(wc_h)"]
-        if not standin:
-            saves += [f"v(ck{k * 90})" for k in range(4)] + [f"i(vck{k * 90})" for k in range(4)]
-    if kind in ("read", "rx"):
-        saves += ["v(rt_h)", "v(rc_h)", "v(vref)", *(f"v(q{k})" for k in range(4)), *(f"v(rck{k * 90})" for k in range(4))]
-    control = control or ["run", "write lane.raw"]
-    # The dynamic TSPC nodes give no operating point, so the run starts from zero and settles
-    # (supplies, bias, Vref and ld_sync_n) well before the first compared bit.
-    parts.append(f".tran 1p {plan.end * 1e12:.0f}p 0 {tmax * 1e12:g}p uic\n.save {' '.join(saves)}\n"
-                 ".control\nset filetype=binary\n" + "\n".join(control) + "\n.endc\n.end\n")
-    return "".join(parts)
+from lib import model  # noqa: E402
+from lib.lane_deck import (BURST_WORDS, CHANNEL, DRAM_EDGE, READ_SEED, ROOT, STROBE_PRE,  # noqa: E402
+                           STROBE_WORD, TMAX, TMAX_SHORT, UI, WORD, WRITE_SEED, Plan, Source, finished, lane_deck,
+                           read_plan, write_plan)
+from lib.pattern import aggressor, bits_to_words, prbs7  # noqa: E402
+from lib.spice import BenchError, corner, crossings, fail, figure, run  # noqa: E402
 
 
 # CHARACTERISATION AT THE CORNER
-
-def finished(path, end):
-    """ngspice can stop a transient early and still exit 0: hold the raw file to the planned end."""
-    wave = read_raw(path)
-    if wave["time"][-1] < end - 1e-12:
-        raise BenchError(f"{path} ends at {wave['time'][-1] * 1e9:.3f} ns, short of {end * 1e9:.3f} ns")
-    return wave
-
 
 def tx_characterise(env, folder):
     """The transmitter's delay from the nominal mux slot to the host pad's 50 % crossing."""
@@ -383,9 +45,12 @@ def tx_characterise(env, folder):
     return float(np.mean(offsets))
 
 
-# WRITE AGGRESSORS AT THEIR WORST
+# AGGRESSORS AT THEIR WORST
 
 SWEEP_STEPS = 16          # aggressor offsets a UI apart in the channel-only sweep
+SWEEP_START = 1.0e-9
+SWEEP_GRID = 0.25e-12     # the superposed waves' time step
+SWEEP_PADS = {"write": ("v(dq_h)", "v(ag_hn1)", "v(dq_d)"), "read": ("v(dq_d)", "v(ag_dn1)", "v(dq_h)")}
 
 
 def driver_resistance(env, folder):
@@ -395,25 +60,46 @@ def driver_resistance(env, folder):
     return driver.measure_resistance({**env, "dir": folder})
 
 
-def sweep_deck(env, bits, offset, rout, end):
-    """The channel alone: the victim from a bench driver of the corner's tx_driver resistance, the two
-    write aggressors from 40 ohm bench drivers offset by offset, the DRAM end as in the lane."""
-    start = 1.0e-9
+def sweep_deck(env, victim_bits, aggressor_bits, rout, end, direction="write"):
+    """The channel alone, driven from one end with the other end released. Write: the victim from a bench
+    driver of the corner's tx_driver resistance, the two aggressors from 40 ohm bench drivers, all at the
+    host. Read: the victim and both aggressors from the DRAM's 40 ohm drivers. Victim and aggressors start
+    together; a source whose bits are all zero holds its line low."""
+    start = SWEEP_START
     victim, agg = Source("vic"), Source("agg")
-    victim.bits(start, bits, 1, DRAM_EDGE)
-    agg.bits(start + offset, aggressor(bits), 1, DRAM_EDGE)
-    parts = [f"write aggressor sweep, channel alone, offset {offset * 1e12:.2f} ps\n", f".param vdd={env['vdd']}\n"]
+    victim.bits(start, victim_bits, 1, DRAM_EDGE)
+    agg.bits(start, aggressor_bits, 1, DRAM_EDGE)
+    parts = [f"{direction} aggressor sweep, channel alone\n", f".param vdd={env['vdd']}\n"]
     parts += [f".include {ROOT / path}\n" for path in CHANNEL]
-    parts += ["vbench vddb 0 {vdd}\n", victim.spice("vic", 1, env["vdd"]), agg.spice("agg", 1, env["vdd"]),
-              f"xvic vic vddb dq_h vddb dram_io rout={rout:.3f}\n",
-              "xch dq_h ag_hn1 ag_hn2 wt_h wc_h rt_h rc_h dq_d ag_dn1 ag_dn2 wt_d wc_d rt_d rc_d interposer\n",
-              "xdram 0 0 dq_d vddb dram_io\nxrdqst 0 0 rt_d vddb dram_io\nxrdqsc 0 0 rc_d vddb dram_io\n"
-              "xwdqst 0 0 wt_d vddb dram_io\nxwdqsc 0 0 wc_d vddb dram_io\n"
-              "xag1d 0 0 ag_dn1 vddb dram_io\nxag2d 0 0 ag_dn2 vddb dram_io\n"
-              "xag1h agg vddb ag_hn1 vddb dram_io\nxag2h agg vddb ag_hn2 vddb dram_io\n",
-              f".tran 1p {end * 1e12:.0f}p 0 {TMAX * 1e12:g}p\n.save v(dq_h) v(dq_d) v(ag_hn1)\n"
+    parts += ["vbench vddb 0 {vdd}\n", victim.spice("vic", 1, env["vdd"]), agg.spice("agg", 1, env["vdd"])]
+    if direction == "write":
+        parts += [f"xvic vic vddb dq_h vddb dram_io rout={rout:.3f}\n",
+                  "xch dq_h ag_hn1 ag_hn2 wt_h wc_h rt_h rc_h dq_d ag_dn1 ag_dn2 wt_d wc_d rt_d rc_d interposer\n",
+                  "xdram 0 0 dq_d vddb dram_io\nxrdqst 0 0 rt_d vddb dram_io\nxrdqsc 0 0 rc_d vddb dram_io\n"
+                  "xwdqst 0 0 wt_d vddb dram_io\nxwdqsc 0 0 wc_d vddb dram_io\n"
+                  "xag1d 0 0 ag_dn1 vddb dram_io\nxag2d 0 0 ag_dn2 vddb dram_io\n"
+                  "xag1h agg vddb ag_hn1 vddb dram_io\nxag2h agg vddb ag_hn2 vddb dram_io\n"]
+    elif direction == "read":
+        parts += ["xhost 0 0 dq_h vddb dram_io\n",
+                  "xch dq_h ag_hn1 ag_hn2 wt_h wc_h rt_h rc_h dq_d ag_dn1 ag_dn2 wt_d wc_d rt_d rc_d interposer\n",
+                  "xdram vic vddb dq_d vddb dram_io\nxrdqst 0 0 rt_d vddb dram_io\nxrdqsc 0 0 rc_d vddb dram_io\n"
+                  "xwdqst 0 0 wt_d vddb dram_io\nxwdqsc 0 0 wc_d vddb dram_io\n"
+                  "xag1d agg vddb ag_dn1 vddb dram_io\nxag2d agg vddb ag_dn2 vddb dram_io\n"
+                  "xag1h 0 0 ag_hn1 vddb dram_io\nxag2h 0 0 ag_hn2 vddb dram_io\n"]
+    else:
+        raise BenchError(f"aggressor sweep: no direction {direction}")
+    parts += [f".tran 1p {end * 1e12:.0f}p 0 {TMAX * 1e12:g}p\n.save {' '.join(SWEEP_PADS[direction])}\n"
               ".control\nset filetype=binary\nrun\nwrite sweep.raw\n.endc\n.end\n"]
     return start, "".join(parts)
+
+
+def superpose(grid, first, second, shift):
+    """first + second delayed by shift, each a (time, wave) pair, on grid. The channel alone is linear and
+    rests at 0 V with every source low, so the sum is the response to both sources at once."""
+    (time_a, wave_a), (time_b, wave_b) = first, second
+    if len(time_a) < 2 or len(time_b) < 2 or len(time_a) != len(wave_a) or len(time_b) != len(wave_b):
+        raise BenchError("superposition: a response without time points")
+    return np.interp(grid, time_a, wave_a) + np.interp(grid - shift, time_b, wave_b, left=wave_b[0])
 
 
 def source_delay(time, wave, level, start, count):
@@ -425,30 +111,36 @@ def source_delay(time, wave, level, start, count):
     return float(np.mean(found - boundary))
 
 
-def aggressor_sweep(env, folder, rout, bits, pool):
-    """Eye at the DRAM-side pad against the aggressors' offset: the offset as the aggressors' host-pad
-    crossings against the victim's, the aggressors' source lead against the victim's host pad, and the eye."""
+def aggressor_sweep(env, folder, rout, bits, pool, direction="write"):
+    """Eye at the far pad against the aggressors' offset. One run drives the victim alone and one the
+    aggressors alone, and each offset's waves are their sum with the aggressors' run delayed by it.
+    Returns the offset as the aggressors' crossings at the driving end's pads against the victim's, the
+    aggressors' source lead against the victim's pad at the driving end, and the eye."""
     offsets = (np.arange(SWEEP_STEPS + 1) / SWEEP_STEPS - 0.5) * UI
-    end = 1.0e-9 + (len(bits) + 4) * UI
+    end = SWEEP_START + (len(bits) + 4) * UI
+    near, near_agg, far = SWEEP_PADS[direction]
+    quiet = np.zeros(len(bits), dtype=int)
 
-    def one(index):
-        where = folder / f"offset{index}"
+    def one(name, victim_bits, aggressor_bits):
+        where = folder / name
         where.mkdir(parents=True, exist_ok=True)
-        start, text = sweep_deck(env, bits, offsets[index], rout, end)
+        start, text = sweep_deck(env, victim_bits, aggressor_bits, rout, end, direction)
         (where / "deck.sp").write_text(text)
-        cached_run(where / "deck.sp", where / "run.log")
-        wave = finished(where / "sweep.raw", end)
-        time = wave["time"]
-        victim = source_delay(time, wave["v(dq_h)"], env["vdd"] / 2, start, len(bits))
-        agg = source_delay(time, wave["v(ag_hn1)"], env["vdd"] / 2, start + offsets[index], len(bits))
-        eye = eye_width(time, wave["v(dq_d)"], env["vdd"] / 2, start + victim, bits)[0]
-        return victim, agg, eye
+        run(where / "deck.sp", where / "run.log")
+        return start, finished(where / "sweep.raw", end)
 
-    results = list(pool.map(one, range(len(offsets))))
+    (start, alone), (_, others) = pool.map(lambda part: one(*part), [("victim", bits, quiet), ("aggressors", quiet, aggressor(bits))])
+    grid = np.arange(0.0, end, SWEEP_GRID)
+    results = []
+    for offset in offsets:
+        wave = {pad: superpose(grid, (alone["time"], alone[pad]), (others["time"], others[pad]), offset) for pad in SWEEP_PADS[direction]}
+        victim = source_delay(grid, wave[near], env["vdd"] / 2, start, len(bits))
+        agg = source_delay(grid, wave[near_agg], env["vdd"] / 2, start + offset, len(bits))
+        results.append((victim, agg, eye_width(grid, wave[far], env["vdd"] / 2, start + victim, bits)[0]))
     victim = np.mean([result[0] for result in results])
     agg = np.mean([result[1] for result in results])
     worst, eye = choose_worst_offset(offsets, [result[2] for result in results])
-    return {"pad_offset": worst + agg - victim, "lead": worst - victim, "eye": eye,
+    return {"pad_offset": worst + agg - victim, "lead": worst - victim, "source_offset": worst, "eye": eye,
             "eyes": [result[2] for result in results], "offsets": offsets + agg - victim}
 
 
@@ -733,13 +425,6 @@ MODEL_FIGURES = ("margin_ui", "margin_left_ps", "margin_right_ps", "sigma_rj_ps"
                  "rd_slack_left_ps_model", "rd_slack_right_ps_model")
 
 
-def real_model():
-    """benches/lib/model.py when it is in the tree; its own import errors are not hidden."""
-    if importlib.util.find_spec("lib.model") is None:
-        return None
-    return importlib.import_module("lib.model")
-
-
 def driver_delay(folder, vdd):
     """tx_driver's delay from its input to the host pad, read from the model's transmitter run."""
     wave = finished(folder / "tx" / "lane.raw", 0.0)
@@ -751,14 +436,32 @@ def driver_delay(folder, vdd):
     return float(np.mean(pads - inputs))
 
 
-def model_bursts(write, read, pad_offset, driver):
-    """DQ 0's bits, its neighbours' bits and their offset, as the transistor decks send them. The model starts
-    write bits at the driver input and read bits at the DRAM; the offset is the aggressors' host-pad crossing
-    against the victim's."""
+def model_bursts(write, read, write_offset, read_offset, driver):
+    """DQ 0's bits, its neighbours' bits and their offsets, as the transistor decks send them. The model starts
+    write bits at the driver input and read bits at the DRAM; each offset is the aggressors' crossing at the
+    driving end's pads against the victim's."""
     return {"write": {"bits": [int(bit) for bit in write["bits"]], "aggressor_bits": [int(bit) for bit in write["aggressor_bits"]],
-                      "aggressor_offset_s": pad_offset, "start_s": write["start"] - driver},
+                      "aggressor_offset_s": write_offset, "start_s": write["start"] - driver},
             "read": {"bits": [int(bit) for bit in read["bits"]], "aggressor_bits": [int(bit) for bit in read["aggressor_bits"]],
-                     "aggressor_offset_s": 0.0, "start_s": read["start"]}}
+                     "aggressor_offset_s": read_offset, "start_s": read["start"]}}
+
+
+def pool_size(cores, beside=1):
+    """Threads for a bench's own pool: the cores it may use, less those that signoff gives the bench
+    beside it, and at least one."""
+    if cores < 1:
+        raise BenchError("no cores in the process's affinity")
+    return max(1, cores - beside)
+
+
+def lane_threads():
+    """LANE_THREADS when it is set, else from the process's CPU affinity."""
+    given = os.environ.get("LANE_THREADS", "")
+    if given:
+        if not given.isdigit() or int(given) < 1:
+            raise BenchError(f"LANE_THREADS={given} is not a thread count")
+        return int(given)
+    return pool_size(len(os.sched_getaffinity(0)))
 
 
 def eye_error(model_wave, burst, level, transistor_eye):
@@ -792,20 +495,42 @@ def measure_write(env, work, plan, name):
               "rate": rate_by_slope(time, pad, vdd / 2, origin, len(sent)), "time": time, "pad": pad,
               "data_edges": data_edges}
     stop = start + len(sent) * UI
-    phases = sum(delivered(time, wave[f"v(ck{k * 90})"], wave[f"i(vck{k * 90})"], start, stop) for k in range(4))
-    result["energy"] = (energy(time, wave["i(vdq)"], vdd, start, stop) + energy(time, wave["i(vst)"], vdd, start, stop) / 8
-                        + phases) / len(sent)
-    # the transmitter's standing power: clocking zero words with oe low, over the last word before the write
     quiet = (plan.quiet_until - WORD, plan.quiet_until)
-    standing = (energy(time, wave["i(vdq)"], vdd, *quiet) + energy(time, wave["i(vst)"], vdd, *quiet)
-                + sum(delivered(time, wave[f"v(ck{k * 90})"], wave[f"i(vck{k * 90})"], *quiet) for k in range(4)))
-    result["tx_standing"] = standing / WORD
-    # powers of one DQ's path (phase sources included) and of the WDQS path, in the burst and standing
-    result["dq_power"] = (energy(time, wave["i(vdq)"], vdd, start, stop) + phases) / (stop - start)
-    result["strobe_power"] = energy(time, wave["i(vst)"], vdd, start, stop) / (stop - start)
-    result["dq_standing"] = (standing - energy(time, wave["i(vst)"], vdd, *quiet)) / WORD
-    result["strobe_standing"] = energy(time, wave["i(vst)"], vdd, *quiet) / WORD
+    result.update(write_energy(time, wave, vdd, (start, stop), quiet, len(sent)))
     return result
+
+
+def phase_energy(time, source, total, strobe_pins, start, stop):
+    """Energy that one phase source delivers at its own node, before its resistor, split between the DQ
+    path's clock pins and the WDQS path's. Taken at the pins the charge that goes in on the rise comes
+    back on the fall, and the product nearly cancels; at the source node the returning charge meets 0 V.
+    total is the source's current (negative while it delivers), strobe_pins the current into the WDQS
+    path's pins. Returns (DQ path, WDQS path)."""
+    whole = delivered(time, source, total, start, stop)
+    strobe = delivered(time, source, -np.asarray(strobe_pins, dtype=float), start, stop)
+    if not whole > 0 or not 0 <= strobe <= whole:
+        raise BenchError(f"phase energy: {whole:.4g} J delivered, {strobe:.4g} J of it to the WDQS path")
+    return whole - strobe, strobe
+
+
+def write_energy(time, wave, vdd, burst, quiet, bits):
+    """Write energy a bit over the burst, with one eighth of the WDQS path (its supply and its phase pins),
+    and the standing and burst powers of one DQ's path and of the WDQS path. The quiet window is the
+    transmitter clocking zero words with oe low."""
+    def path(window):
+        phases = [phase_energy(time, wave[f"v(ck{k * 90}_src)"], wave[f"i(vck{k * 90})"], wave[f"i(vwck{k * 90})"], *window)
+                  for k in range(4)]
+        return (energy(time, wave["i(vdq)"], vdd, *window) + sum(dq for dq, _ in phases),
+                energy(time, wave["i(vst)"], vdd, *window) + sum(strobe for _, strobe in phases))
+
+    if bits < 1:
+        raise BenchError("write energy: no compared bits")
+    dq, strobe = path(burst)
+    dq_quiet, strobe_quiet = path(quiet)
+    span, quiet_span = burst[1] - burst[0], quiet[1] - quiet[0]
+    return {"energy": (dq + strobe / 8) / bits, "tx_standing": (dq_quiet + strobe_quiet) / quiet_span,
+            "dq_power": dq / span, "strobe_power": strobe / span,
+            "dq_standing": dq_quiet / quiet_span, "strobe_standing": strobe_quiet / quiet_span}
 
 
 def write_figures(result):
@@ -884,38 +609,44 @@ def main():
     if os.environ.get("LANE_DECKS", "") not in ("", "quiet"):
         raise BenchError(f"LANE_DECKS={os.environ['LANE_DECKS']} is not a deck set of this bench")
     write_bits = prbs7(WRITE_SEED, 16 * BURST_WORDS)
-    model = None if quiet else real_model()
-    if not quiet and model is None:
-        raise BenchError("the codes come from hs_train on the model, and benches/lib/model.py is not there")
-    threads = int(os.environ.get("LANE_THREADS", "3"))
+    read_bits = prbs7(READ_SEED, 16 * BURST_WORDS)
+    threads = lane_threads()
 
     with concurrent.futures.ThreadPoolExecutor(threads) as pool:
-        if model:
+        if not quiet:
             params = model.characterise(env, work / "model", threads=threads)
             driver = driver_delay(work / "model", vdd)
             tx_delay = float(params["tx_delay"]) + driver
             figure("tx_delay_ps", tx_delay * 1e12)
-        elif quiet:
+        else:
             # the receiver is only the pad's load here, so a mid-scale Vref serves
             tx_delay, codes = tx_characterise(env, work / "tx_delay"), {"dly": 0, "vref": 32, "slip": 0, "vref_level": vdd / 2}
+        # the model's read waves take the read aggressors' offset, so both benches sweep the read channel;
+        # the write sweep serves the write deck alone
         if quiet or args.stop == "model":
-            # no write deck follows, and the read slack that the model bench prints does not depend on the
-            # write aggressors' offset
-            sweep = {"lead": 0.0, "pad_offset": 0.0}
+            write_sweep = {"lead": 0.0, "pad_offset": 0.0}
         else:
             r_up, r_down = driver_resistance(env, work / "driver")
-            sweep = aggressor_sweep(env, work / "sweep", (r_up + r_down) / 2, write_bits, pool)
-            figure("wr_aggressor_offset_ps", sweep["pad_offset"] * 1e12)
-            figure("wr_eye_channel_ui", sweep["eye"] / UI)
-    plans = {"write": write_plan(tx_delay, sweep["lead"], aggressors=not quiet)}
+            write_sweep = aggressor_sweep(env, work / "sweep", (r_up + r_down) / 2, write_bits, pool)
+            figure("wr_aggressor_offset_ps", write_sweep["pad_offset"] * 1e12)
+            figure("wr_eye_channel_ui", write_sweep["eye"] / UI)
+        if not quiet:
+            read_sweep = aggressor_sweep(env, work / "read_sweep", None, read_bits, pool, "read")
+            figure("rd_aggressor_offset_ps", read_sweep["pad_offset"] * 1e12)
+            # the read deck's aggressors lead its victim at the DRAM's sources by a step of the sweep's grid,
+            # printed in full so that `make read-window` rebuilds the same deck
+            figure("rd_aggressor_lead_ps", read_sweep["source_offset"] * 1e12, digits=9)
+            figure("rd_eye_channel_ui", read_sweep["eye"] / UI)
+    plans = {"write": write_plan(tx_delay, write_sweep["lead"], aggressors=not quiet)}
     if not quiet:
-        plans["read"] = read_plan()
+        plans["read"] = read_plan(aggressor_lead=read_sweep["source_offset"])
 
     outcome = None
-    if model:
+    if not quiet:
         # hs_train on the model chooses the codes that the transistor decks run with
-        outcome = model.run(env, work / "model", params, model_bursts(plans["write"].writes[0], plans["read"].reads[0],
-                                                                      sweep["pad_offset"], driver), threads=threads)
+        bursts = model_bursts(plans["write"].writes[0], plans["read"].reads[0], write_sweep["pad_offset"],
+                              read_sweep["pad_offset"], driver)
+        outcome = model.run(env, work / "model", params, bursts, threads=threads)
         for name in MODEL_FIGURES:
             figure(name, outcome["figures"][name])
         chosen = outcome["codes"]

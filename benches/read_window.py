@@ -27,7 +27,7 @@ MAX_DECKS = 12
 JOBS = 3
 LANE_FIGURES = ("dly_code", "vref_code", "bit_slip", "rd_errors", "bits_each_way", "rd_slack_left_ps", "rd_slack_right_ps",
                 "margin_ui", "margin_left_ps", "margin_right_ps", "sigma_rj_ps", "rd_slack_left_ps_model",
-                "rd_slack_right_ps_model")
+                "rd_slack_right_ps_model", "rd_aggressor_lead_ps")
 OFFSETS = [step / 4 for step in range(-320, 321)]   # bathtub, ps
 
 
@@ -91,7 +91,7 @@ def window(left, right, sigma, rate):
 # TRANSISTOR DECKS
 
 def deck(env, code, codes):
-    plan = lane.read_plan()
+    plan = lane.read_plan(aggressor_lead=codes["aggressor_lead"])
     chosen = dict(codes, dly=code)
     title = (f"lane read at {CORNER}, one 16-word burst; leaves out ser16to4, the CML muxes, cml2cmos and the WDQS path; "
              "tx_driver is fed by a bench inverter")
@@ -289,7 +289,8 @@ def main():
     env = {"corner": CORNER, "vdd": float(params["vdd"]), "header": str(source["folder"] / "header.spice"),
            "netlist": str(source["folder"] / "cells.spice")}
     trained = int(figures["dly_code"])
-    codes = {"dly": trained, "vref": int(figures["vref_code"]), "slip": int(figures["bit_slip"])}
+    codes = {"dly": trained, "vref": int(figures["vref_code"]), "slip": int(figures["bit_slip"]),
+             "aggressor_lead": figures["rd_aggressor_lead_ps"] * 1e-12}
     theirs = source["folder"] / "read" / "deck.sp"
     if not theirs.exists() or not same_deck(deck(env, trained, codes)[2], theirs.read_text()):
         sys.exit(f"read_window: the read deck built here at code {trained} differs from {theirs}")

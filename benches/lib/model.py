@@ -7,10 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lib import char_cache
-from lib.char_cache import cached_run as ngspice
+from lib import lane_deck
 from lib.spice import BenchError, crossings, preamble, read_raw
-from lib.spice import run as spice_run
+from lib.spice import run as ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -23,7 +22,7 @@ STOP_PAST = 20e-12            # a deck runs this far past the last time read
 CHANNEL = ["channel/interposer.spice", "channel/dram_io.spice"]
 PARENTS = ["cells/rx/dline.spice"]
 STROBE_CODES = [0, 48, 96, 144, 191]
-STROBE_DECKS = 3              # decks that share the strobe codes, whatever the thread count
+STROBE_DECKS = 1              # decks that share the strobe codes, whatever the thread count
 SEEDS = {"tx_skew": 0x5EED01, "slicer_offset": 0x5EED02}
 MISMATCH = 0.020              # threshold sigma of a one-fin device, V
 SOURCE_OHMS = 100
@@ -68,7 +67,7 @@ def simulate(env, folder, name, body, end, saves, tmax=STEP, includes=(), uic=Fa
             + f".tran 1p {end * 1e12 + STOP_PAST * 1e12:.1f}p 0 {tmax * 1e12:g}p{' uic' if uic else ''}\n.save {' '.join(saves)}\n"
             + f".control\nset filetype=binary\nrun\nwrite {name}.raw\n.endc\n.end\n")
     (folder / f"{name}.sp").write_text(deck)
-    ngspice(folder / f"{name}.sp", folder / f"{name}.log", simulate=lambda deck, log: spice_run(deck, log, past=end + STEP))
+    ngspice(folder / f"{name}.sp", folder / f"{name}.log", past=end + STEP)
     return finished(folder / f"{name}.raw", end)
 
 
@@ -157,29 +156,29 @@ def write_channel(env, folder):
 # TRANSMITTER
 TX_SEED = 0x35
 TX_WORDS = 3
+TX_FIRST_SLOT = 0
 
 
 def tx_characterise(env, folder):
     """The lane's transmitter with PRBS7 words: the driver input's crossings against the nominal mux slots,
     fitted as a delay, four UI positions, a rise and fall term and a shift after a single-UI bit."""
-    import lane
     from lib.pattern import bits_to_words, prbs7
     vdd = env["vdd"]
-    plan = lane.Plan(0.0)
+    plan = lane_deck.Plan(0.0)
     plan.wave["oe"].step(0.2e-9, 1, 20e-12)
     bits = prbs7(TX_SEED, 16 * TX_WORDS)
-    for slot, word in enumerate(bits_to_words(bits), start=1):
+    for slot, word in enumerate(bits_to_words(bits), start=TX_FIRST_SLOT):
         plan.dq_words[slot] = word
-        plan.strobe_words[slot] = lane.STROBE_WORD
-    plan.end = plan.pad_time(TX_WORDS + 1) + 0.3e-9
+        plan.strobe_words[slot] = lane_deck.STROBE_WORD
+    plan.end = plan.pad_time(TX_FIRST_SLOT + TX_WORDS) + 0.3e-9
     folder.mkdir(parents=True, exist_ok=True)
-    deck = lane.lane_deck(env, plan, {}, False, f"model characterisation: transmitter at {env['corner']}", with_rx=False)
+    deck = lane_deck.lane_deck(env, plan, {}, False, f"model characterisation: transmitter at {env['corner']}", with_rx=False)
     deck = deck.replace(".save ", ".save v(xtx.cdq) v(xtx.cwt) v(xtx.cwc) ", 1)
     (folder / "deck.sp").write_text(deck)
     ngspice(folder / "deck.sp", folder / "run.log")
     wave = finished(folder / "lane.raw", plan.end)
     time = wave["time"]
-    start = plan.pad_time(1)
+    start = plan.pad_time(TX_FIRST_SLOT)
 
     # DQ
     sent = np.concatenate([[0], bits, [0]])
@@ -891,7 +890,7 @@ def characterise(env, folder, threads=2):
                 "rck_wire": pool.submit(rck_wire, env, folder / "rck_wire"),
                 "stages": pool.submit(stage_noise, env, folder / "noise")}
         # A code's first-edge figure moves by 0.1 ps with the codes run ahead of it in its deck, so the
-        # grouping stays fixed, and the lane and model benches share each deck through the cache.
+        # grouping stays fixed whatever the thread count.
         groups = [STROBE_CODES[index::STROBE_DECKS] for index in range(STROBE_DECKS)]
         strobe_jobs = [pool.submit(strobe_characterise, env, folder / "strobe", group) for group in groups if group]
         results = {name: job.result() for name, job in jobs.items()}
@@ -947,30 +946,21 @@ MODEL_SOURCES = ["model/hs_model_pkg.sv", "model/hs_channel.sv", "model/hs_tx_mo
                  "model/hs_strobe_model.sv", "model/hs_vref_model.sv", "model/hs_slicer_model.sv", "model/hs_slice_model.sv"]
 VERILATOR = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-ZERODLY", "-Wno-WIDTHEXPAND",
              "-Wno-WIDTHTRUNC", "-Wno-UNUSEDSIGNAL", "-Wno-UNOPTFLAT",
-             # One build serves every bench and corner through the cache, and a training run at -O0 took 69 s
-             # against 7 s, so the per-cycle code is optimised (the build takes 120 s against 46 s).
+             # a training run at -O0 took 69 s against 7 s, so the per-cycle code is optimised
              "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"]
 
 
 def build(folder, top, sources, jobs):
-    """Verilates the top once in its own folder. Every bench and corner builds the same binary, so it is
-    shared through the cache."""
+    """Verilates the top in the run's own folder, once a run."""
     binary = folder / f"V{top}"
     if binary.exists():
         return binary
     folder.mkdir(parents=True, exist_ok=True)
-    paths = [ROOT / path for path in sources]
-    command = VERILATOR + ["-j", str(jobs), "--Mdir", str(folder), "--top-module", top, *map(str, paths)]
-
-    def make():
-        done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-        (folder / "build.log").write_text(done.stdout + done.stderr)
-        if done.returncode or not binary.exists():
-            raise BenchError(f"verilator failed on {top}: see {folder / 'build.log'}")
-
-    key = char_cache.build_key(VERILATOR + ["--top-module", top], paths)
-    if char_cache.cached_files(char_cache.CACHE, key, {binary.name: binary}, make) == "hit":
-        (folder / "build.log").write_text(f"V{top} from the cache, entry {key}\n")
+    command = VERILATOR + ["-j", str(jobs), "--Mdir", str(folder), "--top-module", top, *(str(ROOT / path) for path in sources)]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / "build.log").write_text(done.stdout + done.stderr)
+    if done.returncode or not binary.exists():
+        raise BenchError(f"verilator failed on {top}: see {folder / 'build.log'}")
     return binary
 
 

@@ -32,12 +32,22 @@ def run(deck_path, log_path, past=None):
     run without failing it: every time the caller reads lies before it."""
     deck_path, log_path = Path(deck_path), Path(log_path)
     with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log, stderr=subprocess.STDOUT)
+        child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    record_cpu(deck_path, usage.ru_utime + usage.ru_stime)
     text = log_path.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.M):
+    if child.returncode != 0 or re.search(r"simulation\(s\) aborted|Timestep too small|^Error", text, re.M):
         if past is None or not collapsed_after(text, past):
             raise BenchError(f"ngspice failed on {deck_path}: see {log_path}")
     return text
+
+
+def record_cpu(deck_path, seconds):
+    """Appends the deck's CPU-seconds to deck_cpu.txt in the run folder (SIGNOFF_DIR), or beside the deck."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or deck_path.parent)
+    with open(folder / "deck_cpu.txt", "a") as record:
+        record.write(f"{seconds:.1f} {deck_path.resolve()}\n")
 
 
 # ngspice's own lines after a transient that stopped on a collapsed time step in a .control run

@@ -81,8 +81,9 @@ run's share, from `benches/timed.py`:
 | driver, channel, logic | 8 / 11 / 56 | 8 | 11 |
 
 The planted-fault check took 221 s of wall time, and the RTL and unit tests about 100 s. The lane and
-model benches share every characterisation deck through a content-addressed cache
-(benches/lib/char_cache.py), and the model's Verilator binary is built once a run. The lane's write
+model benches shared their characterisation decks through a cache in that run; since then each runs
+its own characterisation and builds its own Verilator binary in its run folder, and each aggressor
+sweep is two runs of the channel alone whose waves are superposed at every offset. The lane's write
 deck holds a source for the static Vref DAC, and the delay-line sweep leaves out the slicer loads of
 the two phases it does not measure. A simulation's CPU time grows by about 40 % when more runs than
 cores share the machine (the same delay-line deck took 139 to 151 CPU-seconds with up to six runs at
@@ -105,7 +106,9 @@ from the burst's first data bit, and every bit is compared.
 
 The aggressors switch with patterns derived from the victim's, so that both push each victim edge
 late or both early. Their offset against the victim is the worst that a sweep of the channel alone
-(bench models, the corner's driver resistance, 17 offsets over one UI) finds at the corner. The
+(bench models, 17 offsets over one UI) finds at the corner, one sweep a direction: the write's from
+the host end with the corner's driver resistance, the read's from the DRAM end with its 40 ohm
+drivers. The model's read waves take the read offset too. The
 write eye with quiet neighbours is a make target (`make quiet-eye`, result in
 `results/quiet_eye_ss.txt`).
 
@@ -118,7 +121,7 @@ transmit skew from mismatch runs and the rck skew along the slicer-clock wire), 
 file, and runs hs_ctrl on the real-number model of 16 DQs in Verilator: training from reset, a read
 and a write at the trained codes, and the idle test with div2 parked in each state.
 `model/budget.py` turns the trained code's sampling instants into the margin at BER 1e-12. Bench
-`lane` does the same, sharing every characterisation deck with `model` through the cache, and then
+`lane` does the same, running every characterisation deck again in its own run folder, and then
 runs the transistor decks at the strobe delay code, Vref code and DQ 0's bit slip that hs_train
 chose. The model's equations, parameters and assumptions are in docs/model.md, and the logic's
 registers, sequences and latencies in docs/logic.md.

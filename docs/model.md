@@ -11,7 +11,7 @@ about 80 s with the C++ built at -O0 (about 10 s at -O1, which costs 100 s more 
 The parameters come from block decks run at the corner by `characterise()` in
 `benches/lib/model.py`, through signoff's header and netlist, and are written to `params.txt`
 in the bench's own run folder with the channel tables beside it. `run()` builds the testbench
-`model/tb_hs_slice.sv` (hs_ctrl and hs_slice_model) with Verilator (C++ at -O1, built once a run through the characterisation cache), runs it, and hands the margin file to `model/budget.py`.
+`model/tb_hs_slice.sv` (hs_ctrl and hs_slice_model) with Verilator (C++ at -O1, built once a run in the bench's own run folder), runs it, and hands the margin file to `model/budget.py`.
 The model runs in Verilator only: Icarus does not take its packages.
 
 ## Blocks

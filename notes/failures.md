@@ -106,3 +106,11 @@ Each entry: what failed, its cause, and the fix.
 - **A CI run spent 14,000 CPU-seconds against 12,000** before the logic's flow was in it (clean-clone run of de31135). Kept: the lane write deck's Vref DAC, static while the slicers are held and loading no pad, stands as a source at its code's level behind 2 kohm; 125.2 against 156.6 CPU-seconds over the deck's first 8 ns at tt with the same 2,692 time points, and every lane figure at tt unchanged in its printed digits. Kept: the delay-line sweep leaves out the slicers and dummies behind rck180's and rck270's rck_buf, which isolates them from div2; over codes 0 to 23 at tt 199.5 against 212.1 CPU-seconds with every delay within 0.0001 ps. Calibration still loads every phase, so div2's phase error is measured as before.
 - **A larger time step with a tighter truncation tolerance** in the delay-line sweep (codes 0 to 23 at tt): a 10 ps largest step with trtol 1 or 2 saved 17 to 27 % but gave steps from -0.77 to 4.32 ps against 1.05 to 2.03 ps, and a 20 ps step with trtol 1 stopped on a collapsed time step. Not taken.
 - **Shorter parks for codes whose change is easy** (the sweep's schedule on the tt calibration): every one of the 191 code changes needs a park of 256.26 to 256.37 ps, set by div2's reset after the code's last rck rise and its release before the next, so no code can have a shorter one.
+
+## Lane and model benches without shared results
+- **The model bench took its figures from the lane bench's runs.** The characterisation cache under build/ served the model bench's ss and ff decks and the Verilator binary from the lane bench's simulations, and it outlived the run. The cache is gone: each bench runs every deck it needs and builds its binary in its own run folder. The deck builder both benches use moved to benches/lib/lane_deck.py, so benches/lib/model.py no longer imports lane.py.
+- **Per-deck CPU before the cuts, lane at tt** (97a4da5, both cores of a 2-core affinity, two ngspice runs at once, CPU from each run's own rusage): characterisation 442 CPU-seconds, of which the transmitter deck 147, the three strobe-path decks 153, the noise decks 47, the transmit mismatch runs 44, the channel decks 26, the Vref DAC 21, the slicer 3 and the rck wire 1. The write aggressor sweep took 127 (17 decks of 7 to 8). The ss split was not measured.
+- **Strobe-path decks at a 5 ps largest step in place of 3 ps** (codes 0 and 144 at tt): 18 % less CPU, but every phase delay moved by 0.8 to 1.2 ps at code 0 and by 6.6 to 7.2 ps at code 144. Not taken.
+- **Aggressor sweeps by superposition.** The channel alone is linear and rests at 0 V with its sources low, so one run with the victim alone and one with the aggressors alone give every offset's waves as a sum, the aggressors' run delayed by the offset. At tt the write sweep's 17 eyes agree with the 17 decks' within 0.002 UI, the worst offset is the same (-36.30 ps at the pad, lead within 0.004 ps) and so is the eye (0.944 UI); 15.2 CPU-seconds against 127. The read sweep that M14 adds costs the same two runs.
+- **The transmitter's characterisation deck starts its words in the first load slot** in place of the second: 3,280 time points against 3,776 (13 % fewer, about 20 CPU-seconds at tt), with the fitted delay, UI positions, edge terms and WDQS offset within 0.0001 ps and the input slope within 0.0002 %.
+- **One strobe-path deck for the five codes** in place of three: 7,136 time points against 8,262 (14 % fewer, about 20 CPU-seconds at tt), because the settling ahead of the first code is paid once. Every phase delay and rck edge within 0.0001 ps; the first-edge penalty moves by up to 0.25 ps at code 48 and its mean over the codes by 0.08 ps.
