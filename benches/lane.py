@@ -500,17 +500,22 @@ def measure_write(env, work, plan, name):
     return result
 
 
-def phase_energy(time, source, total, strobe_pins, start, stop):
-    """Energy that one phase source delivers at its own node, before its resistor, split between the DQ
-    path's clock pins and the WDQS path's. Taken at the pins the charge that goes in on the rise comes
-    back on the fall, and the product nearly cancels; at the source node the returning charge meets 0 V.
-    total is the source's current (negative while it delivers), strobe_pins the current into the WDQS
-    path's pins. Returns (DQ path, WDQS path)."""
-    whole = delivered(time, source, total, start, stop)
-    strobe = delivered(time, source, -np.asarray(strobe_pins, dtype=float), start, stop)
-    if not whole > 0 or not 0 <= strobe <= whole:
-        raise BenchError(f"phase energy: {whole:.4g} J delivered, {strobe:.4g} J of it to the WDQS path")
-    return whole - strobe, strobe
+def phase_energy(time, source, total, strobe_pins, start, stop, vdd):
+    """Energy that one phase source costs, as the charge it delivers at its own node, before its resistor,
+    times the supply: a clock driver draws that charge from its supply on each rise. Its product with the
+    source's voltage would not serve, because the bench source's 25 ps ramps take most of the charge back
+    on the fall. total is the source's current (negative while it delivers), strobe_pins the current into
+    the WDQS path's pins. Returns (DQ path, WDQS path)."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise BenchError("phase energy: the window holds no time points")
+    when, volts = time[keep], np.asarray(source, dtype=float)[keep]
+    out, strobe = -np.asarray(total, dtype=float)[keep], np.asarray(strobe_pins, dtype=float)[keep]
+    rising = np.gradient(volts, when) > 0
+    if not np.trapezoid(np.where(rising, out, 0.0), when) > 0 or not np.trapezoid(np.where(rising, strobe, 0.0), when) >= 0:
+        raise BenchError("phase energy: the source takes charge in while it rises (a current's sign is swapped)")
+    dq = np.trapezoid(np.maximum(out - strobe, 0.0), when)
+    return vdd * float(dq), vdd * float(np.trapezoid(np.maximum(strobe, 0.0), when))
 
 
 def write_energy(time, wave, vdd, burst, quiet, bits):
@@ -518,7 +523,7 @@ def write_energy(time, wave, vdd, burst, quiet, bits):
     and the standing and burst powers of one DQ's path and of the WDQS path. The quiet window is the
     transmitter clocking zero words with oe low."""
     def path(window):
-        phases = [phase_energy(time, wave[f"v(ck{k * 90}_src)"], wave[f"i(vck{k * 90})"], wave[f"i(vwck{k * 90})"], *window)
+        phases = [phase_energy(time, wave[f"v(ck{k * 90}_src)"], wave[f"i(vck{k * 90})"], wave[f"i(vwck{k * 90})"], *window, vdd)
                   for k in range(4)]
         return (energy(time, wave["i(vdq)"], vdd, *window) + sum(dq for dq, _ in phases),
                 energy(time, wave["i(vst)"], vdd, *window) + sum(strobe for _, strobe in phases))

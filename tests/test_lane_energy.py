@@ -15,12 +15,15 @@ CYCLES = 8
 OHMS = 100.0
 
 
+RAMP = 25e-12
+
+
 def clocked_pins(farads, strobe_farads, step=0.05e-12):
-    """A square source through 100 ohm into two capacitive pin groups, by the exact RC step response; the
-    currents in ngspice's signs: the source's negative while it delivers, the strobe pins' positive while they
-    charge."""
+    """A phase source with 25 ps ramps through 100 ohm into two capacitive pin groups; the currents in
+    ngspice's signs: the source's negative while it delivers, the strobe pins' positive while they charge."""
     time = np.arange(0, CYCLES * PERIOD, step)
-    source = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+    phase = time % PERIOD
+    source = VDD * np.clip(np.minimum(phase / RAMP, (PERIOD / 2 + RAMP - phase) / RAMP), 0, 1)
     tau = OHMS * (farads + strobe_farads)
     pin = np.zeros_like(time)
     for index in range(1, len(time)):
@@ -31,21 +34,24 @@ def clocked_pins(farads, strobe_farads, step=0.05e-12):
 
 def test_phase_energy_is_c_v_squared_a_cycle():
     time, source, total, strobe, pin = clocked_pins(30e-15, 10e-15)
-    dq, wdqs = lane.phase_energy(time, source, total, strobe, 0, CYCLES * PERIOD)
+    span = CYCLES * PERIOD
+    dq, wdqs = lane.phase_energy(time, source, total, strobe, 0, span, VDD)
     assert dq == pytest.approx(CYCLES * 30e-15 * VDD ** 2, rel=0.02)
     assert wdqs == pytest.approx(CYCLES * 10e-15 * VDD ** 2, rel=0.02)
-    # taken at the pins the charge returns on the fall and the product nearly cancels
-    assert abs(lane.delivered(time, pin, total, 0, CYCLES * PERIOD)) < 0.02 * (dq + wdqs)
+    # at the pins, or as the source's own voltage times its current, the ramps give most of it back
+    assert abs(lane.delivered(time, pin, total, 0, span)) < 0.1 * (dq + wdqs)
+    assert abs(lane.delivered(time, source, total, 0, span)) < 0.5 * (dq + wdqs)
 
 
 def test_phase_energy_refuses_a_swapped_sign():
     time, source, total, strobe, _ = clocked_pins(30e-15, 10e-15)
+    span = CYCLES * PERIOD
     with pytest.raises(BenchError):
-        lane.phase_energy(time, source, -total, strobe, 0, CYCLES * PERIOD)
+        lane.phase_energy(time, source, -total, strobe, 0, span, VDD)
     with pytest.raises(BenchError):
-        lane.phase_energy(time, source, total, -strobe, 0, CYCLES * PERIOD)
+        lane.phase_energy(time, source, total, -strobe, 0, span, VDD)
     with pytest.raises(BenchError):
-        lane.phase_energy(time, source, total, -4 * total, 0, CYCLES * PERIOD)
+        lane.phase_energy(time, source, total, strobe, 2 * span, 3 * span, VDD)
 
 
 def wave_for_write(supply=-1e-3, strobe_supply=-0.5e-3):

@@ -209,8 +209,12 @@ all 16 DQs, and its late edge stays 25 ps inside the transistors' first failing 
 | write | receiver standing power, one DQ and the RDQS path, mW | 0.19 | 0.14 | 0.26 |
 | read | transmitter standing power, one DQ and the WDQS path, mW | 1.01 | 0.77 | 1.37 |
 
-The write energy counts one DQ's transmit path, the energy that the phase sources deliver into its
-clock pins and one eighth of the WDQS path; the read energy counts the slicers, latches, Vref DAC
+The write energy counts one DQ's transmit path, the energy that the phase sources deliver for its
+clock pins and one eighth of the WDQS path with its own clock pins. A phase source's energy is the
+charge it delivers a cycle at its own node, ahead of its 100 ohm resistor, times the supply, as a
+clock driver would draw it. The table's figures come from the CI run
+named above, which took the phase energy at the clock pins, where the charge returns on the fall and
+the term nearly cancels. The read energy counts the slicers, latches, Vref DAC
 and one eighth of the RDQS path. The slice's power in a mode is 16 DQs of the active direction, the
 other direction's standing power for 16 DQs, and both strobe paths once. In idle the transmitter of
 one DQ draws 0.45 uA with pd high (mux bench, ss, schematic); the receiver's idle current is not

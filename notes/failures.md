@@ -114,3 +114,4 @@ Each entry: what failed, its cause, and the fix.
 - **Aggressor sweeps by superposition.** The channel alone is linear and rests at 0 V with its sources low, so one run with the victim alone and one with the aggressors alone give every offset's waves as a sum, the aggressors' run delayed by the offset. At tt the write sweep's 17 eyes agree with the 17 decks' within 0.002 UI, the worst offset is the same (-36.30 ps at the pad, lead within 0.004 ps) and so is the eye (0.944 UI); 15.2 CPU-seconds against 127. The read sweep that M14 adds costs the same two runs.
 - **The transmitter's characterisation deck starts its words in the first load slot** in place of the second: 3,280 time points against 3,776 (13 % fewer, about 20 CPU-seconds at tt), with the fitted delay, UI positions, edge terms and WDQS offset within 0.0001 ps and the input slope within 0.0002 %.
 - **One strobe-path deck for the five codes** in place of three: 7,136 time points against 8,262 (14 % fewer, about 20 CPU-seconds at tt), because the settling ahead of the first code is paid once. Every phase delay and rck edge within 0.0001 ps; the first-edge penalty moves by up to 0.25 ps at code 48 and its mean over the codes by 0.08 ps.
+- **The phase sources' energy taken at their own nodes still nearly cancelled.** With the source's voltage times its current at the source node, the four phases came to about 2 uW at tt (write deck of this branch), because the bench source's 25 ps ramps are slow against the pins' RC of a few ps, and the charge that goes in on the rise comes back on the fall while the source is still high. The energy is now the charge each source delivers at its node times the supply, as a clock driver draws it, split between the DQ path's and the WDQS path's pins by a probe on the WDQS path's phase pins; 13.0 to 13.2 fC a cycle for each phase at tt. The write energy goes from 0.2588 to 0.2641 pJ/bit at tt.
