@@ -51,7 +51,7 @@ def command(bench, corner, folder):
 def run(bench, corner, build, made_at):
     folder = build / f"{bench}_{corner}"
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    # one simulator at a time inside each run: the lane would otherwise start three
+    # one simulator at a time inside each run, whatever the affinity gives the lane
     environment = os.environ | {"LANE_THREADS": "1"}
     done = subprocess.run(command(bench, corner, folder), cwd=ROOT, capture_output=True, text=True, env=environment)
     (build / f"{folder.name}.out").write_text(done.stdout + done.stderr)
