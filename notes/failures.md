@@ -117,3 +117,4 @@ Each entry: what failed, its cause, and the fix.
 - **The phase sources' energy taken at their own nodes still nearly cancelled.** With the source's voltage times its current at the source node, the four phases came to about 2 uW at tt (write deck of this branch), because the bench source's 25 ps ramps are slow against the pins' RC of a few ps, and the charge that goes in on the rise comes back on the fall while the source is still high. The energy is now the charge each source delivers at its node times the supply, as a clock driver draws it, split between the DQ path's and the WDQS path's pins by a probe on the WDQS path's phase pins; 13.0 to 13.2 fC a cycle for each phase at tt. The write energy goes from 0.2588 to 0.2641 pJ/bit at tt.
 - **The read deck at a 10 ps largest step in place of 5 ps** (tt, the baseline's deck and codes): 9,236 time points against 11,639 (21 % fewer; 57 % of the 5 ps run's steps sit at its largest step) but 933 CPU-seconds against 664 with more runs on the cores, no errors and an eye of 0.978 against 0.982 UI, but the read slack moved from 51.7 / 68.9 ps to 57.7 / 55.7 ps, because the strobe path's delay at the trained code moves with the step as the strobe-path decks' did. Not taken.
 - **Per-deck CPU before the cuts, the lane decks at tt:** the write deck 1,047 and the read deck 664 CPU-seconds (15,935 and 11,639 time points), run beside each other and beside this branch's other runs on the same two cores, so both are high by up to the 40 % that the run-budget notes give; the whole bench printed cpu_s = 2,447.8 before it stopped on the missing matplotlib of the shell's python (the strobe-scan plot), with every deck done.
+- **The read deck's aggressors sat at offset 0,** where the read eye was 0.982 UI with one crossing. A channel-only sweep from the DRAM end (its 40 ohm drivers, the host end released) now picks the worst offset by the write's rule: at tt -39.95 ps at the DRAM pads (the sources 39.06 ps ahead), a channel eye of 0.932 UI, and in the read deck an eye of 0.934 UI with no errors and a read slack of 48.35 / 66.16 ps against 51.73 / 68.95 ps at offset 0 (the bench's own measurement code on the lane run of this branch at tt). The model's read waves take the same offset: its read slack goes from 47.62 / 74.06 to 44.92 / 70.86 ps, and its read eye matches the transistors' to 0.0 %.
