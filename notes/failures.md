@@ -130,3 +130,14 @@ Each entry: what failed, its cause, and the fix.
 - **Two points in the last round left the falling bracket at 0.56 ps** at tt, because the measured edge offsets spread a little past their planned spacing. The last round takes four points a direction (0.29 ps planned).
 - **A third sweep deck cost too much.** With it the slicer bench had spent 141.0 CPU-seconds at tt before its offset decks, against 150 a corner. The Vref DAC's devices were four fifths of every sweep deck (the last one took 23.2 CPU-seconds with the DAC and 4.9 without). The sweep decks now hold vref at the DAC's level behind its output resistance and output capacitors, and the resolve deck, which gives the kickback, keeps the DAC. With the DAC the finest deck at tt took the same eight decisions, with q's crossings within 0.02 ps. The bench now takes 103.0 CPU-seconds at tt (140.1 before) and 126.7 at ss.
 - **Nothing held the model's read slack to the transistors.** The model measured its slack from every sampling instant to the nearest vref crossings, not bit by bit. It is now measured by the lane's own read-slack function on the model's DQ 0 pad, with the same burst, the same slicer for each bit (the slip plus n-th rck rise) and the same aperture rule. Lane bench at tt, schematic, one thread: 46.36 / 72.49 ps on the model against 50.82 / 67.59 ps on transistors, 8.8 % left and 7.2 % right, center_err_ps -12.84, 3,220.3 CPU-seconds from an empty characterisation cache. ss and ff were not run.
+## Lane and model benches without shared results
+- **The model bench took its figures from the lane bench's runs.** The characterisation cache under build/ served the model bench's ss and ff decks and the Verilator binary from the lane bench's simulations, and it outlived the run. The cache is gone: each bench runs every deck it needs and builds its binary in its own run folder. The deck builder both benches use moved to benches/lib/lane_deck.py, so benches/lib/model.py no longer imports lane.py.
+- **Per-deck CPU before the cuts, lane at tt** (97a4da5, both cores of a 2-core affinity, two ngspice runs at once, CPU from each run's own rusage): characterisation 442 CPU-seconds, of which the transmitter deck 147, the three strobe-path decks 153, the noise decks 47, the transmit mismatch runs 44, the channel decks 26, the Vref DAC 21, the slicer 3 and the rck wire 1. The write aggressor sweep took 127 (17 decks of 7 to 8). The ss split was not measured.
+- **Strobe-path decks at a 5 ps largest step in place of 3 ps** (codes 0 and 144 at tt): 18 % less CPU, but every phase delay moved by 0.8 to 1.2 ps at code 0 and by 6.6 to 7.2 ps at code 144. Not taken.
+- **Aggressor sweeps by superposition.** The channel alone is linear and rests at 0 V with its sources low, so one run with the victim alone and one with the aggressors alone give every offset's waves as a sum, the aggressors' run delayed by the offset. At tt the write sweep's 17 eyes agree with the 17 decks' within 0.002 UI, the worst offset is the same (-36.30 ps at the pad, lead within 0.004 ps) and so is the eye (0.944 UI); 15.2 CPU-seconds against 127. The read sweep that M14 adds costs the same two runs.
+- **The transmitter's characterisation deck starts its words in the first load slot** in place of the second: 3,280 time points against 3,776 (13 % fewer, about 20 CPU-seconds at tt), with the fitted delay, UI positions, edge terms and WDQS offset within 0.0001 ps and the input slope within 0.0002 %.
+- **One strobe-path deck for the five codes** in place of three: 7,136 time points against 8,262 (14 % fewer, about 20 CPU-seconds at tt), because the settling ahead of the first code is paid once. Every phase delay and rck edge within 0.0001 ps; the first-edge penalty moves by up to 0.25 ps at code 48 and its mean over the codes by 0.08 ps.
+- **The phase sources' energy taken at their own nodes still nearly cancelled.** With the source's voltage times its current at the source node, the four phases came to about 2 uW at tt (write deck of this branch), because the bench source's 25 ps ramps are slow against the pins' RC of a few ps, and the charge that goes in on the rise comes back on the fall while the source is still high. The energy is now the charge each source delivers at its node times the supply, as a clock driver draws it, split between the DQ path's and the WDQS path's pins by a probe on the WDQS path's phase pins; 13.0 to 13.2 fC a cycle for each phase at tt. The write energy goes from 0.2588 to 0.2641 pJ/bit at tt.
+- **The read deck at a 10 ps largest step in place of 5 ps** (tt, the baseline's deck and codes): 9,236 time points against 11,639 (21 % fewer; 57 % of the 5 ps run's steps sit at its largest step) but 933 CPU-seconds against 664 with more runs on the cores, no errors and an eye of 0.978 against 0.982 UI, but the read slack moved from 51.7 / 68.9 ps to 57.7 / 55.7 ps, because the strobe path's delay at the trained code moves with the step as the strobe-path decks' did. Not taken.
+- **Per-deck CPU before the cuts, the lane decks at tt:** the write deck 1,047 and the read deck 664 CPU-seconds (15,935 and 11,639 time points), run beside each other and beside this branch's other runs on the same two cores, so both are high by up to the 40 % that the run-budget notes give; the whole bench printed cpu_s = 2,447.8 before it stopped on the missing matplotlib of the shell's python (the strobe-scan plot), with every deck done.
+- **The read deck's aggressors sat at offset 0,** where the read eye was 0.982 UI with one crossing. A channel-only sweep from the DRAM end (its 40 ohm drivers, the host end released) now picks the worst offset by the write's rule: at tt -39.95 ps at the DRAM pads (the sources 39.06 ps ahead), a channel eye of 0.932 UI, and in the read deck an eye of 0.934 UI with no errors and a read slack of 48.35 / 66.16 ps against 51.73 / 68.95 ps at offset 0 (the bench's own measurement code on the lane run of this branch at tt). The model's read waves take the same offset: its read slack goes from 47.62 / 74.06 to 44.92 / 70.86 ps, and its read eye matches the transistors' to 0.0 %.
