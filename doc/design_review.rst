@@ -6,7 +6,9 @@ limits, mode changes and the budgets, and once more for burst framing and contro
 was then reviewed by reading its netlists, benches and the raw files of a clean-clone CI run, with
 short runs of single blocks and decks (rows L). The plan for the logic, the model and the run budget
 was reviewed by reading before any of it was built (rows P). The doubled-wire-load study, the
-model's measured terms and the logic's flow found more (rows D), each run before its fix. Each finding below is a failing case,
+model's measured terms and the logic's flow found more (rows D), each run before its fix. The built
+slice was then reviewed by reading its netlists, benches, records and the raw files of a clean-clone
+CI run, with short runs of single blocks (rows M). Each finding below is a failing case,
 with the fix taken into the design and the test or run that covers it. Results of those runs are in
 docs/review.md.
 
@@ -280,3 +282,92 @@ docs/review.md.
      - medium
      - The SR latch's input pull-ups from 6 to 10 fins.
      - slicer bench at tt, ss and ff, and at ss with ``--at kwire=2``
+   * - M1
+     - The lane and model benches share every characterisation deck and the Verilator binary
+       through a cache under build/, so the model bench's ss and ff rows were computed on the lane
+       bench's simulations, and entries outlive the run.
+     - high
+     - The cache is removed. Each bench runs every deck it needs and builds its binary in its own
+       run folder, and the deck builder both use is a module of its own (no import circle).
+     - CI run: the model bench's CPU at each corner covers its own characterisation
+   * - M2
+     - The flow keeps a routed layout when a hash of some of its inputs matches, and the layout
+       fault only drops a final-timing corner on a copy of it.
+     - high
+     - The flow builds from nothing in its run folder every run. The layout fault is a slip in
+       flow/config.mk (the global router's layer adjustment written as the share of tracks kept),
+       redone from the clean run's clock tree, which the fault's build hands to the patched copy.
+     - faults check of the CI run (flow_violations on the patched copy)
+   * - M3
+     - The margin's supply jitter is an assumed 0.3 ps, while the strobe path at tt's trained code
+       moves about 0.76 ps a mV.
+     - high
+     - Not in this revision: taken by the supply-noise work of the architecture, section 10.
+     - open
+   * - M4
+     - The lane and the model take one aperture from an ideal step on a 2 ps grid, 13 ps at ss,
+       where the slicer bench with the real rck gives 13.0 ps rising and 17.1 ps falling.
+     - medium
+     - Rising and falling apertures from one large-signal search on a 0.5 ps grid with the real rck,
+       each used for its own edge direction in the model, the budget, the lane and the read window.
+     - slicer bench at every corner; make read-window at ss
+   * - M5
+     - Nothing holds the model's read timing to the transistors': the read-eye row compares the
+       host pad alone.
+     - medium
+     - The lane measures the model's DQ 0 pad with its own read-slack code and the same aperture
+       rule; project rows read_slack_left_err and read_slack_right_err (20 %).
+     - lane at tt, ss and ff
+   * - M6
+     - Delay-line steps with mismatch leave 0 to 4 ps, and most step types were never seeded.
+     - medium
+     - Not in this revision: taken by the per-DQ deskew work of the architecture, section 10.
+     - open (dline_steps_mismatch in signoff/pending)
+   * - M7
+     - The shared strobe path's mismatch never reaches quadrature or the margin.
+     - medium
+     - Not in this revision: taken by the per-DQ deskew work of the architecture, section 10.
+     - open
+   * - M8
+     - The pad driver's falling edge lags its rising edge by about 21 ps at ss.
+     - medium
+     - Not in this revision: taken by the calibrated-driver work of the architecture, section 10.
+     - open
+   * - M9
+     - Duty cycle with mismatch is checked nowhere, and the model drops each DQ's duty error.
+     - medium
+     - Not in this revision: taken by the calibrated-driver work of the architecture, section 10.
+     - open
+   * - M10
+     - The idle-current figure leaves out the phases, which keep the serializers running in idle.
+     - medium
+     - Not in this revision: taken by the calibrated-driver work of the architecture, section 10,
+       which states the idle power with the phases running.
+     - open
+   * - M11
+     - The energy's phase term integrates v(ck) i(vck) after the source resistor, so the charge put
+       into the clock pins returns on the fall: 1.9 uW for four phases.
+     - medium
+     - Each phase source's energy is the charge it delivers at its node a cycle times the supply,
+       and the WDQS path's clock pins, brought out through probes, count at one eighth.
+     - lane at tt (energy_pj_bit); tests/test_lane_energy.py
+   * - M12
+     - The mux seeds run static streams only, and the nominal PRBS spread at ss (1.40 ps) is above
+       the reported mean + 3 sigma (0.90 ps).
+     - medium
+     - Each of the 30 seeds runs one deck of static and PRBS streams holding every 3-bit history
+       on each position; ui_spread_ps is the larger of the two spreads.
+     - mux bench at ss
+   * - M13
+     - The review table and datasheet mix runs and name pending rows that are not on the list.
+     - medium
+     - Every figure names the run that made it, and every open item in the documents is a row
+       of signoff/pending.
+     - docs/review.md, the datasheet
+   * - M14
+     - The read deck's aggressors switch at offset 0, a benign point: the read eye is 0.982 UI
+       with one crossing at every corner.
+     - medium
+     - A channel-only sweep with the DRAM end driving finds the worst read offset at the corner,
+       and the read deck and the model's read waves run there.
+     - lane at every corner (rd_aggressor_offset_ps, rd_eye_ui)
