@@ -104,16 +104,16 @@ docs/review.md.
        reaches the 4:16 stage, and a reset at park erases it.
      - high
      - Read postamble of 16 strobe cycles (two rck/4 words); rck resets asserted only after the
-       last word is out. The FIFO side of the rule waits for hs_rx_fifo.
+       last word is out. hs_rx_fifo takes each word on the wclk edge that assembles it.
      - lane read replay stops with an error when a burst delivers fewer words than it compares;
-       hs_rx_fifo is on the pending list
+       tb_fifo; logic bench reads at slips 1 and 15
    * - S3
      - hs_ctrl has no command input: when a burst starts, which way and how long are guesses, so
        the first word is lost or the host drives against the DRAM.
      - high
      - A command register with direction and length in words, and a stated start latency
        (docs/logic.md, burst commands).
-     - not built yet: hs_ctrl is on the pending list
+     - tb_write (1, 3 and 255 words, a waiting command, a refusal in idle)
    * - L1
      - The delay-line step row read rck0 only. rck90, the falling-edge path of slicers 1 and 3,
        stepped 4.02-5.21 ps at 15 codes at ss while the bench printed 3.61 ps.
@@ -250,7 +250,8 @@ docs/review.md.
      - With every wire load doubled, the largest delay step at ss is 4.085 ps, rck90 sits
        16.2 ps from quadrature and the StrongARM resolves 25 mV in 60.7 ps.
      - medium
-     - None yet: on the pending list.
+     - The step and the resolve time are mended under D6 and D7. rck90's distance from quadrature
+       with doubled loads stays open (kwire2_quadrature in signoff/pending).
      - make kwire2 (results/kwire2.md)
    * - D3
      - The Vref DAC step is 5.03 mV at ff with resistors and capacitors at 1.2.

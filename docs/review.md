@@ -52,7 +52,7 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 |---|---|---|---|
 | P1 | run budget does not close on 2 cores | one 256-bit burst a direction; read deck with tx_driver alone; characterisation shared through a cache; `.ci/run` prints CPU | 14,000 CPU-seconds (CI run alone on the machine), still above; see the README, run budget |
 | P2 | last word of a read never reaches the FIFO | tb_fifo (slips 1 and 15, then 0..15); logic bench reads at slips 1 and 15 and at delay codes 0 and 191 | pass (Icarus, Verilator, logic bench on the model) |
-| P3 | strobe path drives one DQ | rck_buf a phase; dline, slicer and lane benches load each phase with 15 dummy slicer clocks on a 16-fanout wire | every dline and slicer row met with the full load; the lumped wire gives the model no rck skew across DQs (on the pending list) |
+| P3 | strobe path drives one DQ | rck_buf a phase; dline, slicer and lane benches load each phase with 15 dummy slicer clocks on a 16-fanout wire | every dline and slicer row met with the full load; the model's rck skew across the DQs comes from a distributed slicer-clock wire (D4) |
 | P4 | writes during a burst move codes; TIMEOUT unbounded | logic bench cases "DLY written during a read" and "TIMEOUT below 16 refused"; assertion on dly_code | pass (logic bench, model) |
 | P5 | rate has no pairs in a 128-bit burst | rate by least-squares slope; tests with edge trains of 8.0, 8.02 and 7.9 Gb/s | 8.000 Gb/s at tt, ss and ff (CI run) |
 
@@ -61,11 +61,11 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 | # | finding | test or run | result |
 |---|---|---|---|
 | D1 | div2 divides by four at ss with doubled wire loads | dline bench at ss with `--at kwire=2` | divides by two from the first strobe rise at every code after the redesign (dline, schematic, ss, kwire = 2); every dline row met at tt, ss and ff with nominal loads (CI run) |
-| D2 | delay step and quadrature at ss with doubled wire loads | `make kwire2`, results/kwire2.md | 4.085 ps largest step (limit 4), -16.2 ps quadrature and 60.7 ps slicer resolve (limit 60) at ss; the lane error-free at every corner; open, on the pending list |
+| D2 | delay step and quadrature at ss with doubled wire loads | `make kwire2`, results/kwire2.md | 4.085 ps largest step (limit 4), -16.2 ps quadrature and 60.7 ps slicer resolve (limit 60) at ss; the lane error-free at every corner; step and resolve mended under D6 and D7, quadrature open (kwire2_quadrature) |
 | D6 | delay step and quadrature with doubled wire loads, quadrature over the codes at ss | dline bench at ss with `--at kwire=2`, and at tt, ss and ff | after the resize 3.656 ps largest step and -7.41 ps quadrature at ss with doubled loads, -1.465 ps over the codes at ss with nominal loads (dline, schematic, one run each); quadrature at kwire = 2 stays open |
 | D7 | slicer resolve with doubled wire loads | slicer bench at ss with `--at kwire=2`, and at tt, ss and ff | 57.55 ps at ss with doubled loads, 53.31 ps with nominal loads (slicer, schematic) |
 | D3 | Vref step at ff with the passives at 1.2 | `make crossed CROSSED_BENCHES=slicer` | 4.92 mV (was 5.03) |
-| D4 | model terms assumed | model bench at every corner | transmit skew from 8 mismatch runs, rck skew 22.0 ps across the DQs at tt, stage jitter from .noise; supply noise assumed (pending) |
+| D4 | model terms assumed | model bench at every corner | transmit skew from 8 mismatch runs, rck skew 22.0 ps across the DQs at tt, stage jitter from .noise; supply noise assumed and stated in the datasheet (M3) |
 | D5 | hs_deser sample 1 setup at the slow library corner | tests/test_rtl.sh; the flow bench | 57 RTL tests pass; in the CI run of 55a5535 setup is met by 20.1 ps at the slow corner and hold by 1.7 ps at the fast corner, with the 5 % derate |
 
 ## Planted faults
