@@ -68,6 +68,25 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 | D4 | model terms assumed | model bench at every corner | transmit skew from 8 mismatch runs, rck skew 22.0 ps across the DQs at tt, stage jitter from .noise; supply noise assumed and stated in the datasheet (M3) |
 | D5 | hs_deser sample 1 setup at the slow library corner | tests/test_rtl.sh; the flow bench | 57 RTL tests pass; in the CI run of 55a5535 setup is met by 20.1 ps at the slow corner and hold by 1.7 ps at the fast corner, with the 5 % derate |
 
+## Review of the built slice
+
+| # | finding | test or run | result |
+|---|---|---|---|
+| M1 | benches share results through a cache | the cache is gone; each bench runs its own decks and builds its Verilator binary in its own run folder; CI run: the model bench's CPU at each corner | @M1@ |
+| M2 | the flow keeps a routed layout; the layout fault never reroutes | flow/run.sh builds from nothing in the run folder; the routing-adjustment fault redoes global routing on a patched copy from the clean run's clock tree | @M2@ |
+| M3 | supply jitter assumed | not in this revision (architecture, section 10) | open: 0.3 ps assumed and stated |
+| M4 | read sampling instant from an ideal-ramp aperture | slicer bench: rising and falling apertures on a 0.5 ps grid with the real rck (tests/test_slicer_measure.py); the same function in the model's characterisation; `make read-window` at ss | @M4@ |
+| M5 | nothing holds the read model to the transistors | lane: the model's DQ 0 pad measured by the lane's read-slack code, project rows read_slack_left_err and read_slack_right_err (20 %) | @M5@ |
+| M6 | delay-line steps with mismatch, step types not seeded | not in this revision (architecture, section 10) | open (dline_steps_mismatch) |
+| M7 | strobe-path mismatch never reaches quadrature or the margin | not in this revision (architecture, section 10) | open |
+| M8 | pad driver's fall lags its rise | not in this revision (architecture, section 10) | open |
+| M9 | duty cycle with mismatch checked nowhere | not in this revision (architecture, section 10) | open |
+| M10 | idle current leaves out the running phases | not in this revision (architecture, section 10) | open |
+| M11 | the energy's phase term near zero | lane: each phase source's charge a cycle at its node times the supply, WDQS clock pins at one eighth; tests/test_lane_energy.py | @M11@ |
+| M12 | mux spread on static streams only | mux bench at ss: 30 seeds, one deck each of static and PRBS streams holding every 3-bit history | @M12@ |
+| M13 | records mix runs and name pending rows that are not there | this table, the README and the datasheet name each figure's run; every open item is a row of signoff/pending | the figures below each name their run; pending rows and documents agree |
+| M14 | read aggressors at a benign offset | lane: a channel-only sweep with the DRAM end driving, the read deck and the model's read waves at its worst offset | @M14@ |
+
 ## Planted faults
 
 Each fault is a patch in tests/faults/, applied by signoff's faults check to a copy of the project.

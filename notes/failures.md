@@ -141,3 +141,9 @@ Each entry: what failed, its cause, and the fix.
 - **The read deck at a 10 ps largest step in place of 5 ps** (tt, the baseline's deck and codes): 9,236 time points against 11,639 (21 % fewer; 57 % of the 5 ps run's steps sit at its largest step) but 933 CPU-seconds against 664 with more runs on the cores, no errors and an eye of 0.978 against 0.982 UI, but the read slack moved from 51.7 / 68.9 ps to 57.7 / 55.7 ps, because the strobe path's delay at the trained code moves with the step as the strobe-path decks' did. Not taken.
 - **Per-deck CPU before the cuts, the lane decks at tt:** the write deck 1,047 and the read deck 664 CPU-seconds (15,935 and 11,639 time points), run beside each other and beside this branch's other runs on the same two cores, so both are high by up to the 40 % that the run-budget notes give; the whole bench printed cpu_s = 2,447.8 before it stopped on the missing matplotlib of the shell's python (the strobe-scan plot), with every deck done.
 - **The read deck's aggressors sat at offset 0,** where the read eye was 0.982 UI with one crossing. A channel-only sweep from the DRAM end (its 40 ohm drivers, the host end released) now picks the worst offset by the write's rule: at tt -39.95 ps at the DRAM pads (the sources 39.06 ps ahead), a channel eye of 0.932 UI, and in the read deck an eye of 0.934 UI with no errors and a read slack of 48.35 / 66.16 ps against 51.73 / 68.95 ps at offset 0 (the bench's own measurement code on the lane run of this branch at tt). The model's read waves take the same offset: its read slack goes from 47.62 / 74.06 to 44.92 / 70.86 ps, and its read eye matches the transistors' to 0.0 %.
+
+## Run budget on two cores
+- **The flow alone is five times its allotment.** A clean run of the six-word configuration on four threads (results/flow.txt) spent 9,757 CPU-seconds and 50 minutes, 38 of them in detailed routing (four iterations: 2,850, 224, 59 and 0 violations), against 1,800 CPU-seconds and 15 minutes on two threads. On a 2-core machine the flow takes one thread, so it alone needs about 2.7 hours there, more than CI's 7,200 s. Levers not yet tried: the logic's size beyond the FIFO (the 16 deserialisers and checkers), routing layers and density on the six-word netlist, hierarchical hardening of one DQ's logic.
+- **The lane and model benches cost twice and four times their allotments without the cache.** In the 2-core CI run of 525f337 the lane took 2,910.6 CPU-seconds at tt and 2,370.9 at ss (one ngspice run at a time, as the pool now takes the affinity less one), against about 1,100 a corner; the model bench took 1,179.9 at tt in a run of make model-params on two cores, against about 300. The write deck alone is about 1,000 to 1,100 CPU-seconds at tt.
+- **The delay-line sweep stays at its cost.** dline at ss took 2,100.7 CPU-seconds alone on one core of a loaded machine (signoff sim of 525f337), against 500.
+- **The RTL tests took 238.6 CPU-seconds** in the same CI run (57 tests, Icarus and Verilator builds), against 150 for the RTL and unit tests together; the unit tests took 6.3.
