@@ -21,10 +21,11 @@ logs=$work/logs/$stage
 # THREADS
 # signoff runs as many benches at once as it has cores and the flow holds one of their core
 # tokens, so two flow threads on a 2-core machine would put three threads on two cores. The flow
-# takes half the cores of its affinity and at least one: one thread on two cores, four on eight.
-# nproc is not used, because it follows OMP_NUM_THREADS, which signoff sets to 1.
+# takes all but two cores of its affinity and at least one: one thread on two or three cores, six
+# on eight, where it outlasts the other benches. nproc is not used, because it follows
+# OMP_NUM_THREADS, which signoff sets to 1.
 cores=$(python3 -c "import os; print(len(os.sched_getaffinity(0)))")
-threads=$(( cores / 2 > 1 ? cores / 2 : 1 ))
+threads=$(( cores > 3 ? cores - 2 : 1 ))
 orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work"
       NUM_CORES="$threads")
 echo "flow threads: $threads of $cores cores" >&2

@@ -177,24 +177,29 @@ list.
 
 ## Read window at ss
 
-The lane's read deck was rerun at ss with the strobe delay code stepped away from the trained code 21
-until errors appeared (`make read-window` on the lane and delay-line folders of the CI run of 202b0f0,
-on the cells before the delay line and latch were resized, not rerun since;
-results/read_window_ss.txt, 11 decks of 256 bits each, schematic). Offsets are the delay line's rck0
-delay at each code less that at code 21.
+The lane's read deck was rerun at ss with the strobe delay code stepped away from the trained code 24
+until errors appeared (`make read-window`, results/read_window_ss.txt, schematic, 5 decks of 256 bits
+each, 3,286 CPU-seconds). Its inputs were the lane and delay-line benches' `signoff sim` runs at ss of
+commit 525f337, whose figures equal those of the CI run of the same commit. Offsets are the delay
+line's rck0 delay at each code less that at code 24, and the model's edges are DQ 0's in the lane's
+own read burst, measured by the same read-slack code on the model's pad with the same apertures.
 
 | | left | right |
 |---|---|---|
-| last passing code, offset | 2, -46.1 ps | 49, +67.2 ps |
-| first failing code, offset (errors in 256 bits) | 1, -48.6 ps (20) | 50, +69.8 ps (12) |
-| model, DQ 0 of the lane's burst, at 1/256 | -42.4 ps | +75.1 ps |
-| model, all 16 DQs, at 1e-12 (the margin) | -40.5 ps | +44.5 ps |
+| last passing code, offset | 6, -42.45 ps | 53, +67.23 ps |
+| first failing code, offset (errors in 256 bits) | 5, -44.72 ps (20) | 54, +69.45 ps (36) |
+| model, DQ 0 of the lane's burst, its edges | -42.32 ps | +71.32 ps |
+| model, DQ 0 of the lane's burst, at 1/256 | -41.05 ps | +70.05 ps |
+| model, all 16 DQs, at 1e-12 (the margin) | -41.89 ps | +41.64 ps |
 
-The transistors pass 113 ps of sampling offset (0.91 UI) for DQ 0. Zero errors in 256 bits bounds
-the error ratio only near 1/256, so the transistor edges are compared with the model's edges at that
-level: the model is 4 to 6 ps conservative on the early side and 5 to 8 ps optimistic on the late
-side. The trained margin is narrower than DQ 0's own window because it covers the rck skew across
-all 16 DQs, and its late edge stays 25 ps inside the transistors' first failing code.
+DQ 0 passes 110 ps of sampling offset (0.88 UI) on transistors. The code step is 2.3 ps here, so each
+transistor edge is known only to lie between its last passing and first failing code. The model's
+left edge lies 0.13 ps inside the last passing code, and its right edge 1.87 ps beyond the first
+failing code, so the model is up to 4.1 ps optimistic on the late side. The trained margin is
+narrower than DQ 0's own window because it covers the rck skew across all 16 DQs, and its late edge
+stays 25.6 ps inside the transistors' last passing code. The read deck's aggressors sit at their
+worst offset (-39.94 ps), where the earlier window, with the aggressors at offset 0 and one aperture
+for both edge directions, passed -46.1 to +67.2 ps.
 
 ![bathtub at ss](img/bathtub_ss.png)
 
@@ -223,11 +228,13 @@ measured.
 ## Logic
 
 The logic passes its bench around the model (0 failures in 12 cases, 0 unknown outputs after reset,
-same CI run). In the same run the kit's OpenROAD flow takes hs_ctrl with 16 DQs to a routed layout
-(bench `flow`, flow/run.sh, about 33,000 instances at 50 % utilisation): no route violation, and with
-RCX parasitics and a 5 % early and late derate setup is met by 20.1 ps at the slow corner (175.0 ps
-at fast) and hold by 1.7 ps at the fast corner (16.1 ps at slow). The run costs about 5,250
-CPU-seconds.
+logic bench on the committed tt parameters). The kit's OpenROAD flow takes hs_ctrl with 16 DQs and a
+six-word read FIFO (25,103 cells after synthesis, 50 % utilisation) from a clean build to a routed
+layout (flow/run.sh, results/flow.txt, a run of commit f281abe on four threads outside CI): no route
+violation, and with RCX parasitics and a 5 % early and late derate setup is met by 29.7 ps at the
+slow corner (169.8 ps at fast) and hold by 4.8 ps at the fast corner (28.3 ps at slow). The run
+cost 9,757 CPU-seconds and 50 minutes, 38 of them in detailed routing. The 2-core CI run of 525f337
+did not reach the flow bench in the session's time.
 
 ![logic layout](img/logic_layout.png)
 
