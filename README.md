@@ -30,73 +30,86 @@ chooses are the codes the transistor lane runs at.
 
 Transistor figures come from the schematic (transistor level, pre-layout, ngspice 45) with junction
 areas and the specification's wire loads; the margin and the idle figures come from the real-number
-model and are estimates. Every figure below was printed by the clean-clone CI run of commit 55a5535
-(`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-21), whose verdict was SIGNOFF PASS: all
-41 spec items passed at every corner they name, the logic's flow among them, and signoff's faults
-check caught all four planted faults. Later commits changed documents and the printing of the open
-items in `.ci/run`. A transistor run proves no low error rate: it gives the count of bits simulated.
-docs/datasheet.md carries every figure, the doubled-wire-load study and the read window.
+model and are estimates. The lane, mux and delay-line figures below were printed by the clean-clone
+CI run of commit 525f337 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21), which did
+not finish inside CI's 7,200 s (see Run budget); the block figures that it did not reach (slicer,
+ser, driver, channel, the delay line at ff) come from `signoff sim` runs of the same commit,
+and the model's from the lane bench, which prints them. A transistor run proves no low error rate:
+it gives the count of bits simulated. docs/datasheet.md carries every figure, the doubled-wire-load
+study and the read window.
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
 |---|---|---|---|---|
-| codes from hs_train on the model: delay / Vref / DQ 0 slip | 105 / 31 / 5 | 24 / 31 / 5 | 99 / 31 / 6 | |
+| codes from hs_train on the model: delay / Vref / DQ 0 slip | 104 / 31 / 5 | 24 / 31 / 5 | 98 / 31 / 6 | |
 | write errors / bits | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | read errors / bits (through hs_deser and hs_prbs7_chk at a fixed latency) | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | rate from DRAM-side pad transitions, Gb/s | 8.000 | 8.000 | 8.000 | 8 |
-| write eye at the DRAM-side pad, aggressors at their worst offset, UI | 0.806 | 0.720 | 0.850 | 0.65 at ss |
-| model against transistors, write / read eye, % | 0.99 / 0.20 | 5.28 / 0.20 | 0.24 / 0.20 | 20 |
-| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.729 | 0.666 | 0.785 | 0.30 (0.40 stretch) |
+| write eye at the DRAM-side pad, aggressors at their worst offset, UI | 0.806 | 0.720 | 0.848 | 0.65 at ss |
+| read eye at the host-side pad, aggressors at their worst offset, UI | 0.934 | 0.934 | 0.932 | |
+| model against transistors, write / read eye, % | 0.99 / 0 | 5.28 / 0 | 0.24 / 0 | 20 |
+| read slack left / right of DQ 0, transistors, ps | 47.5 / 64.5 | 43.3 / 69.4 | 48.8 / 63.1 | |
+| read slack left / right of DQ 0, model, ps | 43.8 / 69.2 | 42.3 / 71.3 | 46.2 / 66.7 | |
+| model against transistors, read slack left / right, % | 7.8 / 7.3 | 2.3 / 2.7 | 5.4 / 5.8 | 20 |
+| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.709 | 0.666 | 0.761 | 0.30 (0.40 stretch) |
 | idle return, word clocks, worst div2 state (model) | 22 | 22 | 22 | 32 |
 | delay step largest / smallest, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 |
 | delay range, ps | 314 | 446 | 236 | 140 |
-| StrongARM resolving 25 mV, ps | 39.0 | 53.3 | 28.7 | 60 at ss |
-| mux UI spread over 30 mismatch seeds, ps | | 0.90 | | 5 at ss |
-| energy, data path and 1/8 of the strobe path, pJ/bit | 0.259 | 0.216 | 0.304 | 1.5 at tt (stretch) |
+| StrongARM resolving 25 mV / aperture rising, falling, ps | 39.0 / 9.4, 12.5 | 53.3 / 12.5, 16.5 | 28.7 / 6.5, 9.3 | 60 at ss |
+| mux UI spread over 30 mismatch seeds, static / PRBS, ps | | 0.90 / 1.39 | | 5 at ss |
+| energy, data path and 1/8 of the strobe path, pJ/bit | 0.264 | 0.221 | 0.311 | 1.5 at tt (stretch) |
 
 The margin sums the stages' random jitter from .noise, 0.3 ps of assumed supply noise, each DQ's
 transmit skew from eight mismatch runs and the rck skew across the 16 DQs from a distributed
 slicer-clock wire over an assumed pitch (docs/model.md). The trained code centres the window of all
-16 DQs, so DQ 0, the nearest to the rck buffer, is sampled 8 to 16 ps early of its own eye's centre.
+16 DQs, so DQ 0, the nearest to the rck buffer, is sampled 10 to 14 ps early of its own eye's centre.
+The read slack compares like with like: DQ 0 of the lane's read burst on the transistors and on the
+model's pad, each edge against the slicer aperture of its own direction. Both directions' aggressors
+switch at the worst offset that a channel-only sweep finds at the corner.
 
-The logic routes through the kit's OpenROAD flow in the same CI run (bench `flow`, flow/run.sh):
-no route violation, setup met by 20.1 ps at the slow corner and hold by 1.7 ps at the fast corner,
-with a 5 % early and late derate and both library corners timed (results/flow.txt holds the same
-figures from a separate run of the same configuration). Those runs had an eight-word read FIFO. The
-FIFO now holds six words, the most the fixed read latency needs plus one word clock of margin, and
-the flow builds from nothing in the bench's run folder each time; a run of that configuration has
-not yet reached its figures: its detailed router spent 3,360 and 4,048 CPU-seconds on the first two
-iterations, and the run was stopped in the third.
+The logic routes through the kit's OpenROAD flow (bench `flow`, flow/run.sh), which builds from
+nothing in the bench's run folder every run. A clean run of this configuration (results/flow.txt,
+hs_ctrl with 16 DQs and a six-word read FIFO, 25,103 cells after synthesis, four threads, outside
+CI) routed with no violation, setup met by 29.7 ps at the slow corner and hold by 4.8 ps at the fast
+corner, with a 5 % early and late derate and both library corners timed.
 
 ## Run budget
 
-The CI run of 55a5535 spent 16,173 CPU-seconds in 68.9 minutes on eight cores, above the 12,000 that
-a 2-core machine needs to finish inside 7,200 s. The logic's flow alone took 5,255 of them. Each bench
-run's share, from `benches/timed.py`:
+CI must finish inside 7,200 s on a machine of two cores. The proof run is the clean-clone CI of
+commit 525f337 beside a copy of the design documents, pinned to two cores (`taskset -c 0,1 bash
+.ci/run`, started 2026-12-21 14:31 UTC). It had not finished after 7,200 s: by then it had run the
+set-up, the RTL and unit tests (244.9 CPU-seconds) and 5 of its 22 bench runs (the lane at tt, ss
+and ff, the mux at ss and the delay line at tt, 11,382.6 CPU-seconds), with the delay line at ss and
+ff under way. From the separate runs of the same commit the rest needs about 20,000 CPU-seconds
+more, the flow's 9,757 among them on one thread, so the whole run would take about 17,000 to 18,000
+s on two cores, about 2.5 times CI's limit. It was stopped at 16:48 UTC, 8,190 s after its start,
+once the delay line at ss had finished (2,068.3 CPU-seconds) with the one at ff under way, so it
+printed no verdict and no CPU total. `.ci/run` prints each bench run's CPU against its allotment
+(.ci/budget.py); the table gives those shares, from that run where it reached the bench and from the
+named separate runs of the same commit where it did not.
 
-| bench | tt | ss | ff |
+| item | allotment | CPU-seconds | run |
 |---|---|---|---|
-| lane (characterisation, training, channel sweep, two decks) | 1,733 | 1,419 | 1,915 |
-| model (training and budget; its characterisation is shared with the lane through the cache) | 138 | 7 | 7 |
-| dline | 1,169 | 1,214 | 1,216 |
-| flow (synthesis to routed layout and its timing at both library corners) | 5,255 | | |
-| mux | | 287 | |
-| ser | 158 | 183 | 126 |
-| slicer | 127 | 140 | 131 |
-| driver, channel, logic | 8 / 11 / 56 | 8 | 11 |
+| flow, one run | 1,800 | 9,757 | clean build on four threads, 50 min (results/flow.txt) |
+| flow's planted fault | 600 | 464 | global routing redone on a patched copy, by hand, before the merge |
+| lane, 3 corners | 3,300 | 8,630.7 (2,910.6 / 2,370.9 / 3,349.2) | 2-core CI run |
+| model, 3 corners | 900 | 3,295.6 (1,115.5 / 1,041.4 / 1,138.7) | `signoff sim` of 525f337, three corners at once on five cores, one ngspice run a bench |
+| dline, 3 corners | 1,500 | 6,202.6 (2,125.0 / 2,068.3 / 2,009.3) | tt and ss in the 2-core CI run, ff in a `signoff sim` run of 525f337 alone on one core |
+| mux (ss) | 400 | 626.9 | 2-core CI run |
+| ser, 3 corners | 450 | 371.8 | `signoff sim` of 525f337, three at once on three cores |
+| slicer, 3 corners | 450 | 443.1 | the same |
+| driver, 3 corners | 150 | 49.0 | the same |
+| channel, logic | 150 | 17.2 + 150.1 | the same; logic bench in `make training-trace` |
+| RTL and unit tests | 150 | 244.9 | 2-core CI run |
 
-The planted-fault check took 221 s of wall time, and the RTL and unit tests about 100 s. The lane and
-model benches shared their characterisation decks through a cache in that run; since then each runs
-its own characterisation and builds its own Verilator binary in its run folder, and each aggressor
-sweep is two runs of the channel alone whose waves are superposed at every offset. The lane's write
-deck holds a source for the static Vref DAC, and the delay-line sweep leaves out the slicer loads of
-the two phases it does not measure. A simulation's CPU time grows by about 40 % when more runs than
-cores share the machine (the same delay-line deck took 139 to 151 CPU-seconds with up to six runs at
-once and 200 to 212 with nine). The load average of this run reached 16, and for its first
-11 minutes two flow experiments of two threads each shared the machine. The flow's detailed router spends about
-1,500 to 2,500 CPU-seconds on each of its first two iterations for the 33,000 instances of hs_ctrl
-with 16 DQs (3,360 on the first for the 25,103 synthesised cells of the six-word FIFO, in a later
-2-thread run outside CI); the attempts on both are in notes/failures.md, and the run budget
-stays on the pending list.
+The flow alone takes about 2.7 hours on the one thread that a 2-core machine gives it, so CI cannot
+finish there until the flow's cost falls by about five times: the detailed router's four iterations
+take 38 of its 50 minutes on four threads. Without the characterisation cache the lane and model
+benches each run every characterisation deck, and the lane's two transistor decks cost about 1,700
+CPU-seconds a corner. The delay-line sweep is set by its definition (625 ps of strobe and a park of
+251 to 321 ps a code, 192 codes), and the cheaper numerics tried move its steps by more than its
+tolerance. The attempts are in notes/failures.md, and the run budget is on the pending list. A later
+commit changed only the flow's thread count on machines of four or more cores: on eight it takes six
+threads.
 
 ## Decks
 

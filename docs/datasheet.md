@@ -86,50 +86,62 @@ Timing is counted in word clocks (2 ns) at hs_ctrl's ports. Edge A accepts a com
 
 ## Results
 
-Schematic figures are transistor-level ngspice 45 runs of the pre-layout netlists, with junction areas
-and the specification's wire loads; model figures come from the real-number model fed by block runs
-at the same corner. Unless stated, each comes from the clean-clone CI run of commit 55a5535
-(`.ci/run`, `signoff run signoff/hue_strobe.toml`, 2026-12-21, verdict SIGNOFF PASS). The doubled-wire-load figures further down come from `make kwire2`
-(results/kwire2.md, which names its runs and commits). A transistor run proves no low error rate, so
-each lane figure gives the bits it simulated.
+Schematic figures are transistor-level ngspice 45 runs of the pre-layout netlists, with junction
+areas and the specification's wire loads; model figures come from the real-number model fed by block
+runs at the same corner. The lane, mux and delay-line figures come from the clean-clone CI run of
+commit 525f337 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21), which did not finish
+inside CI's 7,200 s and printed no verdict (README, Run budget). The slicer, ser, driver and channel
+figures and the delay line at ff come from `signoff sim` runs of the same commit, and the
+model's figures from the lane bench, which prints them. The doubled-wire-load figures further down
+come from `make kwire2` on older cells (results/kwire2.md, which names its runs and commits). A
+transistor run proves no low error rate, so each lane figure gives the bits it simulated.
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
 |---|---|---|---|---|
-| codes from training on the model: delay / Vref / DQ 0 slip | 105 / 31 / 5 | 24 / 31 / 5 | 99 / 31 / 6 | |
-| trained delay window, codes (model) | 60 | 40 | 84 | |
+| codes from training on the model: delay / Vref / DQ 0 slip | 104 / 31 / 5 | 24 / 31 / 5 | 98 / 31 / 6 | |
+| trained delay window, codes (model) | 59 | 39 | 82 | |
 | write errors / bits, schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | read errors / bits, schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | rate at the DRAM-side pad, Gb/s | 8.000 | 8.000 | 8.000 | 8 |
-| write eye at the DRAM-side pad, aggressors at their worst offset, UI | 0.806 | 0.720 | 0.850 | 0.65 at ss |
-| read eye at the host-side pad, UI | 0.982 | 0.982 | 0.982 | |
-| model against transistors, write / read eye, % | 0.99 / 0.20 | 5.28 / 0.20 | 0.24 / 0.20 | 20 |
-| read slack left / right of DQ 0, schematic, ps | 51.7 / 69.0 | 45.6 / 75.0 | 54.9 / 63.6 | |
-| read slack left / right of DQ 0, model, ps | 47.6 / 74.1 | 44.7 / 77.0 | 50.9 / 70.9 | |
+| write eye at the DRAM-side pad, aggressors at their worst offset, UI | 0.806 | 0.720 | 0.848 | 0.65 at ss |
+| worst aggressor offset, write / read, at the receiving pads, ps | -36.3 / -39.95 | -37.6 / -39.94 | -39.3 / -32.15 | |
+| read eye at the host-side pad, aggressors at their worst offset, UI | 0.934 | 0.934 | 0.932 | |
+| model against transistors, write / read eye, % | 0.99 / 0 | 5.28 / 0 | 0.24 / 0 | 20 |
+| read slack left / right of DQ 0, schematic, ps | 47.46 / 64.51 | 43.32 / 69.44 | 48.76 / 63.07 | |
+| read slack left / right of DQ 0, model, ps | 43.76 / 69.23 | 42.32 / 71.32 | 46.15 / 66.73 | |
+| model against transistors, read slack left / right, % | 7.80 / 7.32 | 2.29 / 2.71 | 5.36 / 5.80 | 20 |
+| model's sampling instant against the transistors' window centre, ps | -12.2 | -14.1 | -9.8 | |
+| slicer aperture, rising / falling data edge, ps | 9.39 / 12.49 | 12.45 / 16.53 | 6.53 / 9.34 | |
 | extra WDQS delay tolerated early / late, UI | 0.41 / 0.39 | 0.36 / 0.34 | 0.42 / 0.41 | |
-| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.729 | 0.666 | 0.785 | 0.30 (0.40 stretch) |
-| margin left / right, ps, at sigma_RJ, ps | 45.6 / 48.8 at 0.34 | 41.6 / 44.9 at 0.48 | 49.0 / 50.3 at 0.32 | |
+| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.709 | 0.666 | 0.761 | 0.30 (0.40 stretch) |
+| margin left / right, ps, at sigma_RJ, ps | 44.3 / 47.1 at 0.34 | 41.9 / 41.6 at 0.48 | 47.5 / 49.3 at 0.32 | |
 | return from idle, word clocks (model) | 22 | 22 | 22 | 32 |
 | codes changed / trainings across idle (model) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 
 The margin is a model estimate. It sums, in quadrature, the random jitter of every stage from .noise
 at its switching point and 0.3 ps of assumed supply noise, takes each DQ's transmit skew from eight
 fixed-seed mismatch runs and the rck skew across the 16 DQs from a distributed slicer-clock wire over
-an assumed 20 um DQ pitch (docs/model.md).
+an assumed 20 um DQ pitch (docs/model.md). The read slack compares like with like: DQ 0 of the lane's
+read burst, on the transistors and on the model's pad, each bit's edges against its own slicer's
+sampling instant, with the aperture of each edge's own direction.
 
-Block figures (schematic, same CI run):
+Block figures (schematic):
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| mux UI spread, mean + 3 sigma over 30 mismatch seeds, ps | | 0.90 (nominal 0.06) | | 5 at ss |
-| serializer stream distance from its mux window, ps | 145.1 | 151.6 | 140.4 | 90 at ss and ff |
-| driver pull-up / pull-down, ohm | 32.7 / 33.5 | 49.9 / 47.8 | 22.5 / 24.3 | 32 to 48 at tt |
-| driver 20-80 % edge at the DRAM-side pad / overshoot | 19.7 ps / 78 mV | 33.5 ps / 2 mV | 14.2 ps / 185 mV | 35 ps at ss |
-| delay step largest / smallest over rck0 and rck90, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 |
-| delay range, ps | 314 | 446 | 236 | 140 |
-| div2 quadrature error / rck90 against rck0 at worst over the codes, ps | 0.62 / -1.25 | 0.34 / -1.47 | 0.78 / -1.07 | |
-| StrongARM and latch resolving 25 mV / aperture, ps | 39.0 / 11.5 | 53.3 / 15.1 | 28.7 / 7.9 | 60 at ss |
-| Vref DAC step largest, mV / output resistance, ohm / settling, ns | 4.57 / 1,916 / 4.2 | 4.30 / 2,651 / 6.6 | 4.83 / 1,382 / 2.6 | 5, 3,000, 10 |
-| interposer insertion loss at 4 GHz (bench model), dB | 2.00 | | | 2.0 |
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| mux UI spread, mean + 3 sigma over 30 mismatch seeds, static / PRBS, ps | | 0.90 / 1.39 (nominal 0.05 / 0.73) | | 5 at ss | CI |
+| serializer stream distance from its mux window, ps | 145.2 | 151.6 | 140.4 | 90 at ss and ff | sim |
+| driver pull-up / pull-down, ohm | 32.7 / 33.5 | 49.9 / 47.8 | 22.5 / 24.3 | 32 to 48 at tt | sim |
+| driver 20-80 % edge at the DRAM-side pad / overshoot | 19.7 ps / 78 mV | 33.5 ps / 2 mV | 14.2 ps / 185 mV | 35 ps at ss | sim |
+| delay step largest / smallest over rck0 and rck90, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 | CI (tt, ss), sim (ff) |
+| delay range, ps | 314 | 446 | 236 | 140 | CI (tt, ss), sim (ff) |
+| div2 quadrature error / rck90 against rck0 at worst over the codes, ps | 0.62 / -1.25 | 0.34 / -1.47 | 0.78 / -1.07 | | CI (tt, ss), sim (ff) |
+| StrongARM and latch resolving 25 mV, ps | 39.0 | 53.3 | 28.7 | 60 at ss | sim |
+| Vref DAC step largest, mV / output resistance, ohm / settling, ns | 4.57 / 1,916 / 4.2 | 4.30 / 2,651 / 6.6 | 4.83 / 1,382 / 2.6 | 5, 3,000, 10 | sim |
+| interposer insertion loss at 4 GHz (bench model), dB | 2.00 | | | 2.0 | sim |
+
+"CI" is the 2-core CI run above; "sim" is `signoff sim` of the same commit, one bench at every
+corner (the delay line at ff alone).
 
 ## Doubled wire loads
 
@@ -137,7 +149,10 @@ With every wire load doubled (kwire = 2), as a stand-in for layout, every bench 
 corner (`make kwire2`, schematic, results/kwire2.md beside the clean-clone CI run of 202b0f0, whose
 figures are the kwire 1 columns; the lane at tt ran its two
 decks side by side, the other runs one simulator at a time). The lane still carries PRBS7 both ways
-with 0 errors in 256 bits at every corner, and two locked rows are missed at ss.
+with 0 errors in 256 bits at every corner, and two locked rows are missed at ss. The study predates
+the delay-line and latch resizes below, the read deck's aggressors at their worst offset, the
+rising and falling apertures and the six-word read FIFO, and it has not been rerun since, so its
+read slack belongs to the earlier read deck.
 
 | figure | tt, kwire 1 / 2 | ss, kwire 1 / 2 | ff, kwire 1 / 2 | limit |
 |---|---|---|---|---|
@@ -207,23 +222,22 @@ for both edge directions, passed -46.1 to +67.2 ps.
 
 | mode | figure | tt | ss | ff |
 |---|---|---|---|---|
-| write | energy, one DQ with 1/8 of the WDQS path, pJ/bit | 0.259 | 0.216 | 0.304 |
-| write | whole slice, 16 DQs at 8 Gb/s, mW | 31.5 | 26.1 | 37.8 |
+| write | energy, one DQ with 1/8 of the WDQS path, pJ/bit | 0.264 | 0.221 | 0.311 |
+| write | whole slice, 16 DQs at 8 Gb/s, mW | 32.2 | 26.7 | 38.5 |
 | read | energy, one DQ with 1/8 of the RDQS path, pJ/bit | 0.039 | 0.032 | 0.050 |
-| read | whole slice, 16 DQs at 8 Gb/s, mW | 13.3 | 10.4 | 17.6 |
+| read | whole slice, 16 DQs at 8 Gb/s, mW | 13.9 | 11.0 | 18.2 |
 | write | receiver standing power, one DQ and the RDQS path, mW | 0.19 | 0.14 | 0.26 |
-| read | transmitter standing power, one DQ and the WDQS path, mW | 1.01 | 0.77 | 1.37 |
+| read | transmitter standing power, one DQ and the WDQS path, mW | 1.08 | 0.84 | 1.45 |
 
 The write energy counts one DQ's transmit path, the energy that the phase sources deliver for its
 clock pins and one eighth of the WDQS path with its own clock pins. A phase source's energy is the
 charge it delivers a cycle at its own node, ahead of its 100 ohm resistor, times the supply, as a
-clock driver would draw it. The table's figures come from the CI run
-named above, which took the phase energy at the clock pins, where the charge returns on the fall and
-the term nearly cancels. The read energy counts the slicers, latches, Vref DAC
+clock driver would draw it. The table's figures come from the lane decks of the 2-core CI run named
+above. The read energy counts the slicers, latches, Vref DAC
 and one eighth of the RDQS path. The slice's power in a mode is 16 DQs of the active direction, the
 other direction's standing power for 16 DQs, and both strobe paths once. In idle the transmitter of
-one DQ draws 0.45 uA with pd high (mux bench, ss, schematic); the receiver's idle current is not
-measured.
+one DQ draws 0.45 uA with pd high and its phases static (mux bench, ss, schematic, the same CI run);
+with the phases running the serializers draw more, and the receiver's idle current is not measured.
 
 ## Logic
 
@@ -247,8 +261,8 @@ did not reach the flow bench in the session's time.
 | img/write_strobe_scan_tt.png | write errors against extra WDQS delay, the same tt run |
 | img/training_tt.png | every training burst's verdict against its code, logic bench on the tt model parameters (model) |
 | img/bathtub_ss.png | the model's bathtub at the trained code against the transistor read decks at ss |
-| img/kwire2_margins.png | each margin's change at kwire = 2 |
-| img/logic_layout.png | the routed logic from the flow's GDS |
+| img/kwire2_margins.png | each margin's change at kwire = 2, from the study on the older cells |
+| img/logic_layout.png | the routed logic from the GDS of the flow record's run (results/flow.txt) |
 
 ## What is not claimed
 
@@ -263,4 +277,6 @@ did not reach the flow bench in the session's time.
   not taken from a block run.
 - The driver's resistance is set at tt; without calibration it leaves 40 ohm +- 20 % at the other
   corners (22.5 to 49.9 ohm).
+- The CI run on two cores did not finish inside 7,200 s, so no sign-off verdict of this revision is
+  quoted here, and the flow's figures come from a run outside CI.
 - Open items, each with its figure, are listed in signoff/pending.

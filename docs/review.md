@@ -2,8 +2,11 @@
 
 Each finding of the design reviews (doc/design_review.rst) is shown by a test or a run. Figures
 come from the schematic (transistor level, pre-layout, ngspice 45) or from the real-number model,
-as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run` of this revision
-(`signoff run signoff/hue_strobe.toml`).
+as marked, from the run named beside them. In the rows R to P, "CI run" is the clean-clone `.ci/run`
+of commit 202b0f0 (`signoff run signoff/hue_strobe.toml`), and those figures predate the later
+circuit changes (the delay line's stages and the SR latch, rows D6 and D7) and the read deck's changes of
+the rows M. The rows D and M name their own runs; "2-core CI run of 525f337" is the clean-clone CI
+pinned to two cores that did not finish inside 7,200 s (README, Run budget).
 
 ## Plan review
 
@@ -50,7 +53,7 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 
 | # | finding | test or run | result |
 |---|---|---|---|
-| P1 | run budget does not close on 2 cores | one 256-bit burst a direction; read deck with tx_driver alone; characterisation shared through a cache; `.ci/run` prints CPU | 14,000 CPU-seconds (CI run alone on the machine), still above; see the README, run budget |
+| P1 | run budget does not close on 2 cores | one 256-bit burst a direction; read deck with tx_driver alone; characterisation shared through a cache (removed under M1); `.ci/run` prints CPU | 14,000 CPU-seconds (CI run alone on the machine), still above; see the README, run budget |
 | P2 | last word of a read never reaches the FIFO | tb_fifo (slips 1 and 15, then 0..15); logic bench reads at slips 1 and 15 and at delay codes 0 and 191 | pass (Icarus, Verilator, logic bench on the model) |
 | P3 | strobe path drives one DQ | rck_buf a phase; dline, slicer and lane benches load each phase with 15 dummy slicer clocks on a 16-fanout wire | every dline and slicer row met with the full load; the model's rck skew across the DQs comes from a distributed slicer-clock wire (D4) |
 | P4 | writes during a burst move codes; TIMEOUT unbounded | logic bench cases "DLY written during a read" and "TIMEOUT below 16 refused"; assertion on dly_code | pass (logic bench, model) |
@@ -72,20 +75,20 @@ as marked, from the run named beside them. "CI run" is the clean-clone `.ci/run`
 
 | # | finding | test or run | result |
 |---|---|---|---|
-| M1 | benches share results through a cache | the cache is gone; each bench runs its own decks and builds its Verilator binary in its own run folder; CI run: the model bench's CPU at each corner | @M1@ |
-| M2 | the flow keeps a routed layout; the layout fault never reroutes | flow/run.sh builds from nothing in the run folder; the routing-adjustment fault redoes global routing on a patched copy from the clean run's clock tree | @M2@ |
+| M1 | benches share results through a cache | the cache is gone; each bench runs its own decks and builds its Verilator binary in its own run folder; CI run: the model bench's CPU at each corner | model bench 1,115.5 / 1,041.4 / 1,138.7 CPU-seconds at tt / ss / ff, each with its own characterisation decks and Verilator build (`signoff sim` of 525f337; the 2-core CI run had not reached the model bench when it was stopped); the lane runs the same decks again, 2,910.6 / 2,370.9 / 3,349.2 CPU-seconds in the 2-core CI run |
+| M2 | the flow keeps a routed layout; the layout fault never reroutes | flow/run.sh builds from nothing in the run folder; the routing-adjustment fault redoes global routing on a patched copy from the clean run's clock tree | clean build: 0 route violations, setup +29.7 ps at slow, hold +4.8 ps at fast, 9,757 CPU-seconds (results/flow.txt, four threads); layout fault on a patched copy by hand: flow_violations 35,011 (global routing's overflow), 464 CPU-seconds; the faults check of the 2-core CI run was not reached in the session |
 | M3 | supply jitter assumed | not in this revision (architecture, section 10) | open: 0.3 ps assumed and stated |
-| M4 | read sampling instant from an ideal-ramp aperture | slicer bench: rising and falling apertures on a 0.5 ps grid with the real rck (tests/test_slicer_measure.py); the same function in the model's characterisation; `make read-window` at ss | @M4@ |
-| M5 | nothing holds the read model to the transistors | lane: the model's DQ 0 pad measured by the lane's read-slack code, project rows read_slack_left_err and read_slack_right_err (20 %) | @M5@ |
+| M4 | read sampling instant from an ideal-ramp aperture | slicer bench: rising and falling apertures on a 0.5 ps grid with the real rck (tests/test_slicer_measure.py); the same function in the model's characterisation; `make read-window` at ss | apertures rising / falling 9.39 / 12.49, 12.45 / 16.53 and 6.53 / 9.34 ps at tt / ss / ff (2-core CI run of 525f337); read window at ss (results/read_window_ss.txt, 5 decks): DQ 0 passes -42.45 to +67.23 ps and fails at -44.72 and +69.45 ps, the model's DQ 0 edges are -42.32 and +71.32 ps, so the left edge is within the 2.3 ps code step and the right one 1.87 ps beyond the first failing code |
+| M5 | nothing holds the read model to the transistors | lane: the model's DQ 0 pad measured by the lane's read-slack code, project rows read_slack_left_err and read_slack_right_err (20 %) | read_slack_left_err / right_err 7.80 / 7.32 % at tt, 2.29 / 2.71 % at ss, 5.36 / 5.80 % at ff, all met (2-core CI run of 525f337); center_err_ps -12.2 / -14.1 / -9.8 |
 | M6 | delay-line steps with mismatch, step types not seeded | not in this revision (architecture, section 10) | open (dline_steps_mismatch) |
 | M7 | strobe-path mismatch never reaches quadrature or the margin | not in this revision (architecture, section 10) | open |
 | M8 | pad driver's fall lags its rise | not in this revision (architecture, section 10) | open |
 | M9 | duty cycle with mismatch checked nowhere | not in this revision (architecture, section 10) | open |
 | M10 | idle current leaves out the running phases | not in this revision (architecture, section 10) | open |
-| M11 | the energy's phase term near zero | lane: each phase source's charge a cycle at its node times the supply, WDQS clock pins at one eighth; tests/test_lane_energy.py | @M11@ |
-| M12 | mux spread on static streams only | mux bench at ss: 30 seeds, one deck each of static and PRBS streams holding every 3-bit history | @M12@ |
+| M11 | the energy's phase term near zero | lane: each phase source's charge a cycle at its node times the supply, WDQS clock pins at one eighth; tests/test_lane_energy.py | 0.264 / 0.221 / 0.311 pJ/bit at tt / ss / ff (0.259 / 0.216 / 0.304 with the term at the pins); whole slice writing 32.2 mW at tt (2-core CI run of 525f337) |
+| M12 | mux spread on static streams only | mux bench at ss: 30 seeds, one deck each of static and PRBS streams holding every 3-bit history | static 0.90 ps, PRBS 1.39 ps, ui_spread_ps 1.39 ps (limit 5), nominal 0.05 / 0.73 ps, 30 seeds, 626.9 CPU-seconds (2-core CI run of 525f337) |
 | M13 | records mix runs and name pending rows that are not there | this table, the README and the datasheet name each figure's run; every open item is a row of signoff/pending | the figures below each name their run; pending rows and documents agree |
-| M14 | read aggressors at a benign offset | lane: a channel-only sweep with the DRAM end driving, the read deck and the model's read waves at its worst offset | @M14@ |
+| M14 | read aggressors at a benign offset | lane: a channel-only sweep with the DRAM end driving, the read deck and the model's read waves at its worst offset | worst read offset -39.95 / -39.94 / -32.15 ps at tt / ss / ff; read eye 0.934 / 0.934 / 0.932 UI (was 0.982 at offset 0); 0 read errors in 256 bits at every corner (2-core CI run of 525f337) |
 
 ## Planted faults
 
