@@ -310,9 +310,12 @@ def data_points(k, vref, vdd, resolve, offsets, starts_high, rck):
     high = starts_high
     if resolve and offsets:
         move(rck(k, resolve) - PERIOD / 2, vdd if high else 0.0, EDGE)
+    # a full-swing ramp crosses vref away from its middle when vref is away from VDD/2: the ramp is
+    # moved so that its crossing of vref, which the sweep measures, lands at the offset asked for
+    lead = DATA_EDGE * (vref / vdd - 0.5)
     for index, offset in enumerate(offsets):
         high = not high
-        move(rck(k, resolve + index) + offset, vdd if high else 0.0, DATA_EDGE)
+        move(rck(k, resolve + index) + offset - (lead if high else -lead), vdd if high else 0.0, DATA_EDGE)
     return points
 
 

@@ -130,6 +130,7 @@ Each entry: what failed, its cause, and the fix.
 - **Two points in the last round left the falling bracket at 0.56 ps** at tt, because the measured edge offsets spread a little past their planned spacing. The last round takes four points a direction (0.29 ps planned).
 - **A third sweep deck cost too much.** With it the slicer bench had spent 141.0 CPU-seconds at tt before its offset decks, against 150 a corner. The Vref DAC's devices were four fifths of every sweep deck (the last one took 23.2 CPU-seconds with the DAC and 4.9 without). The sweep decks now hold vref at the DAC's level behind its output resistance and output capacitors, and the resolve deck, which gives the kickback, keeps the DAC. With the DAC the finest deck at tt took the same eight decisions, with q's crossings within 0.02 ps. The bench now takes 103.0 CPU-seconds at tt (140.1 before) and 126.7 at ss.
 - **Nothing held the model's read slack to the transistors.** The model measured its slack from every sampling instant to the nearest vref crossings, not bit by bit. It is now measured by the lane's own read-slack function on the model's DQ 0 pad, with the same burst, the same slicer for each bit (the slip plus n-th rck rise) and the same aperture rule. Lane bench at tt, schematic, one thread: 46.36 / 72.49 ps on the model against 50.82 / 67.59 ps on transistors, 8.8 % left and 7.2 % right, center_err_ps -12.84, 3,220.3 CPU-seconds from an empty characterisation cache. ss and ff were not run.
+- **The planted Vref-string fault stopped the model bench instead of failing its margin.** With the string's bottom resistor ten times too large, the DAC's code nearest VDD/2 sits near 0.57 V at tt; the sweep placed each full-swing data ramp by its middle, so its crossing of vref landed about 7 ps from the offset asked for, the refining decks' points fell outside the 10 ps brackets, and the bench stopped on an aperture bracketed to 10.01 ps (CI run of 4aecf49, faults stage). Each ramp is now moved so that its crossing of vref lands at the offset asked for. With the fault the model bench prints margin_ui 0.197 at tt (signoff sim of the patched copy, 1,163.5 CPU-seconds); without it the slicer bench at tt gives apertures of 9.25 / 12.64 ps against 9.39 / 12.49 ps before, inside both runs' 0.29 ps brackets.
 ## Lane and model benches without shared results
 - **The model bench took its figures from the lane bench's runs.** The characterisation cache under build/ served the model bench's ss and ff decks and the Verilator binary from the lane bench's simulations, and it outlived the run. The cache is gone: each bench runs every deck it needs and builds its binary in its own run folder. The deck builder both benches use moved to benches/lib/lane_deck.py, so benches/lib/model.py no longer imports lane.py.
 - **Per-deck CPU before the cuts, lane at tt** (97a4da5, both cores of a 2-core affinity, two ngspice runs at once, CPU from each run's own rusage): characterisation 442 CPU-seconds, of which the transmitter deck 147, the three strobe-path decks 153, the noise decks 47, the transmit mismatch runs 44, the channel decks 26, the Vref DAC 21, the slicer 3 and the rck wire 1. The write aggressor sweep took 127 (17 decks of 7 to 8). The ss split was not measured.
