@@ -447,8 +447,12 @@ def scan_plot(path, shifts, errors, bits, title):
 
 # MODEL
 
-MODEL_FIGURES = ("margin_ui", "margin_left_ps", "margin_right_ps", "sigma_rj_ps", "dly_code", "vref_code", "window_codes",
+MODEL_FIGURES = ("sigma_rj_ps", "dly_code", "vref_code", "window_codes",
                  "idle_return_cycles", "idle_code_changes", "idle_retrains", "train_clocks")
+# the margin with its supply term, and the supply and junction runs behind it, are the model bench's
+SUPPLY_FIGURES = ("margin_ui", "margin_left_ps", "margin_right_ps", "margin_drift_ui", "strobe_path_ps", "supply_ps_per_mv",
+                  "psij_ps", "drift_ps", "path_static_ps_per_mv", "path_ps_per_c", "aperture_noise_ps", "aperture_hot_ps",
+                  "path_dev_step_ps", "path_dev_sine_1ghz_ps", "path_dev_sine_100mhz_ps", "path_dev_sine_10mhz_ps")
 
 
 def driver_delay(folder, vdd):
@@ -686,8 +690,8 @@ def main():
         # hs_train on the model chooses the codes that the transistor decks run with
         bursts = model_bursts(plans["write"].writes[0], plans["read"].reads[0], write_sweep["pad_offset"],
                               read_sweep["pad_offset"], driver)
-        outcome = model.run(env, work / "model", params, bursts, threads=threads)
-        for name in MODEL_FIGURES:
+        outcome = model.run(env, work / "model", params, bursts, threads=threads, supply=args.stop == "model")
+        for name in MODEL_FIGURES + (SUPPLY_FIGURES if args.stop == "model" else ()):
             figure(name, outcome["figures"][name])
         chosen = outcome["codes"]
         codes = {"dly": int(chosen["dly"]), "vref": int(chosen["vref"]), "slip": int(chosen["slip"][0])}

@@ -319,12 +319,17 @@ def data_points(k, vref, vdd, resolve, offsets, starts_high, rck):
     return points
 
 
-def slice_deck(env, code, vref, title, resolve, offsets, rck, stop, output=None):
+def slice_deck(env, code, vref, title, resolve, offsets, rck, stop, output=None, supply=None, temp=None):
     """offsets[k]: slicer k's data edge offsets, one a cycle after the resolve cycles. output: the Vref
     DAC's output resistance, which puts its level behind that resistance and the DAC's own output
-    capacitors in place of the DAC."""
+    capacitors in place of the DAC. supply and temp move the slice's supply and the junction from the
+    corner's; the data keeps the corner's swing, as the DRAM's own supply does."""
     vdd = env["vdd"]
     lines = preamble(title, env) + [f".include {DUMMIES}"]
+    if supply is not None:
+        lines = [f"vdd vdd 0 {supply:.6g}" if line == "vdd vdd 0 {vdd}" else line for line in lines]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
     if output is None:
         lines += code_sources(code, vdd) + ["vpd pd 0 0", "x0 c0 c1 c2 c3 c4 c5 pd vref vdd 0 vref_dac"]
     else:
@@ -501,7 +506,40 @@ def timing(env, code, vref, output, runner=run):
         sweeps.append(sweep_decisions(env, time, data, 1, offsets))
     rising, falling = apertures(*sweeps)
     return {"resolve": resolve, "resolve_rise": rise, "resolve_fall": fall, "droop": droop, "rck_edge": rck_edge,
-            "kick": kick, "aperture_rise": rising, "aperture_fall": falling}
+            "kick": kick, "aperture_rise": rising, "aperture_fall": falling, "steady": steady}
+
+
+MOVED_SPAN = 4e-12            # each side of the aperture, for a supply or junction moved
+MOVED_POINTS = (8, 6)         # points a direction: 1.14 ps over the span, then 0.16 ps inside its bracket
+
+
+def moved_apertures(env, name, code, vref, output, steady, centre, supply=None, temp=None, runner=run):
+    """Rising and falling apertures with the slice's supply or the junction moved, from a sweep over
+    centre +- MOVED_SPAN and one inside its brackets, on the rck timing of the corner's own run. Vref
+    follows the supply, since the DAC's string hangs from it; the data keep their swing."""
+    level = vref if supply is None else vref * supply / env["vdd"]
+    measured = dict(env, vdd=env["vdd"] if supply is None else supply)
+    steady = dict(steady)
+
+    def rck(k, cycle):
+        return steady[k] + cycle * PERIOD
+
+    sweeps = []
+    for round_name, points in zip(("span", "inside"), MOVED_POINTS):
+        if not sweeps:
+            grids = [np.linspace(value - MOVED_SPAN, value + MOVED_SPAN, points) for value in centre]
+        else:
+            grids = [fine_grid(bracket, points) for bracket in brackets(sweeps)]
+        offsets = schedule(*grids)
+        stop = rck(3, len(offsets[0])) + SAMPLE_AFTER + SWEEP_PAST
+        lines = slice_deck(env, code, level, f"{name}_{round_name} sweep", 1, offsets, rck, stop, output, supply, temp)
+        time, data = simulate(env, f"{name}_{round_name}", lines, stop, runner)
+        sweeps.append(sweep_decisions(measured, time, data, 1, offsets))
+        # rck moves with the supply and the junction, so the next round's edges go by this deck's rck
+        for k in range(4):
+            rises = rck_rises(measured, time, data, k, 1 + len(offsets[k]))[2:]
+            steady[k] = float(np.mean(rises - np.arange(2, 2 + len(rises)) * PERIOD))
+    return apertures(*sweeps)
 
 
 def main():

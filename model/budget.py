@@ -7,7 +7,7 @@ from pathlib import Path
 
 Q = 7.03                      # a side, BER 1e-12
 UI = 125e-12
-RJ_TERMS = ("tx_rj", "strobe_rj", "other_rj", "supply_rj")
+RJ_TERMS = ("tx_rj", "strobe_rj", "other_rj")
 
 
 class BudgetError(ValueError):
@@ -113,20 +113,39 @@ def apertures(params):
     return tuple(found)
 
 
-def budget(margin_path, params):
+def supply_term(supply):
+    """The supply noise's bounded term a side, and the drift's shift, from the measured sensitivity."""
+    needed = ("sensitivity", "noise", "drift")
+    missing = [name for name in needed if name not in supply]
+    if missing:
+        raise BudgetError("supply terms missing: " + ", ".join(missing))
+    values = {name: float(supply[name]) for name in needed}
+    if any(value < 0 or not math.isfinite(value) for value in values.values()):
+        raise BudgetError(f"supply terms must be finite and not negative: {values}")
+    return {**values, "psij": values["sensitivity"] * values["noise"]}
+
+
+def budget(margin_path, params, supply=None):
+    """Without supply, the margin carries no supply term and says so; the margin rows take it with one."""
     burst, samples = read_margin(margin_path)
     if "channel_read_delay" not in params:
         raise BudgetError("channel_read_delay missing from the parameters")
     rise, fall = apertures(params)
     found = deterministic(burst, samples, float(params["channel_read_delay"]))
     sigma, parts = random_jitter(params)
-    left = found["left"] - Q * sigma
-    right = found["right"] - Q * sigma
-    return {"left_deterministic": found["left"], "right_deterministic": found["right"],
-            "left_at": found["left_at"], "right_at": found["right_at"],
-            "errors": found["errors"], "compared": found["compared"], "aperture_rise": rise, "aperture_fall": fall,
-            "sigma_rj": sigma, "rj_parts": parts, "q": Q,
-            "margin_left": left, "margin_right": right, "margin_ui": 2 * min(left, right) / UI}
+    term = supply_term(supply) if supply is not None else None
+    psij = term["psij"] if term else 0.0
+    left = found["left"] - Q * sigma - psij
+    right = found["right"] - Q * sigma - psij
+    result = {"left_deterministic": found["left"], "right_deterministic": found["right"],
+              "left_at": found["left_at"], "right_at": found["right_at"],
+              "errors": found["errors"], "compared": found["compared"], "aperture_rise": rise, "aperture_fall": fall,
+              "sigma_rj": sigma, "rj_parts": parts, "q": Q, "supply": term,
+              "margin_left": left, "margin_right": right, "margin_ui": 2 * min(left, right) / UI}
+    if term:
+        # the drift moves the sampling instant one way, and either way is possible
+        result["margin_drift_ui"] = 2 * (min(left, right) - term["drift"]) / UI
+    return result
 
 
 def report(result):
@@ -136,9 +155,17 @@ def report(result):
              f"left, deterministic: {result['left_deterministic'] * 1e12:.2f} ps (dq, slicer, bit: {result['left_at']})",
              f"right, deterministic: {result['right_deterministic'] * 1e12:.2f} ps (dq, slicer, bit: {result['right_at']})"]
     lines += [f"{name}: {value * 1e12:.3f} ps" for name, value in result["rj_parts"].items()]
-    lines += [f"sigma_rj: {result['sigma_rj'] * 1e12:.3f} ps, Q {result['q']:.2f}, Q x sigma_rj {result['q'] * result['sigma_rj'] * 1e12:.2f} ps",
-              f"left: {result['margin_left'] * 1e12:.2f} ps, right: {result['margin_right'] * 1e12:.2f} ps",
+    lines.append(f"sigma_rj: {result['sigma_rj'] * 1e12:.3f} ps, Q {result['q']:.2f}, Q x sigma_rj {result['q'] * result['sigma_rj'] * 1e12:.2f} ps")
+    term = result["supply"]
+    if term:
+        lines.append(f"supply: {term['sensitivity'] * 1e9:.3f} ps/mV x {term['noise'] * 1e3:.1f} mV stated noise = "
+                     f"{term['psij'] * 1e12:.2f} ps a side, bounded")
+    else:
+        lines.append("supply: no supply term in this run")
+    lines += [f"left: {result['margin_left'] * 1e12:.2f} ps, right: {result['margin_right'] * 1e12:.2f} ps",
               f"margin: {result['margin_ui']:.3f} UI"]
+    if term:
+        lines.append(f"drift after training: {term['drift'] * 1e12:.2f} ps, margin after drift: {result['margin_drift_ui']:.3f} UI")
     return "\n".join(lines)
 
 

@@ -27,7 +27,6 @@ SEEDS = {"tx_skew": 0x5EED01, "slicer_offset": 0x5EED02}
 MISMATCH = 0.020              # threshold sigma of a one-fin device, V
 SOURCE_OHMS = 100
 Q_BER = 7.03
-SUPPLY_RJ = 0.3e-12           # random jitter from supply noise, s, assumed
 
 sys.path.insert(0, str(BENCHES))
 
@@ -57,10 +56,10 @@ def inverter(name, out, gate, fins):
             f"N{name}n {out} {gate} 0 0 nmos_rvt l=20n nfin={fins} {junctions}\n")
 
 
-def simulate(env, folder, name, body, end, saves, tmax=STEP, includes=(), uic=False):
+def simulate(env, folder, name, body, end, saves, tmax=STEP, includes=(), uic=False, supply="vdd vdd 0 {vdd}\n"):
     folder.mkdir(parents=True, exist_ok=True)
     deck = (preamble(f"model characterisation: {name} at {env['corner']}", env)
-            + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS + list(includes)) + "vdd vdd 0 {vdd}\n" + body
+            + "".join(f".include {ROOT / path}\n" for path in CHANNEL + PARENTS + list(includes)) + supply + body
             # The run may end on a time step of 1e-24 s left over from summing steps of 1 ps, at
             # whatever stop time is set (Timestep too small, seen at tt and ff). It stops 20 steps past
             # the last time read, and a collapse there is not a failure.
@@ -303,23 +302,7 @@ def strobe_characterise(env, folder, codes):
         resets += [(entry["release"], 0), (entry["park"], 1)]
         for bit in range(8):
             bits[bit].append((entry["change"], (entry["code"] >> bit) & 1))
-    body = pwl("rt", "rt_data", edges, vdd, DRAM_RAMP, ohms=1)
-    body += pwl("rc", "rc_data", [(time, 1 - level) for time, level in edges], vdd, DRAM_RAMP, start=1, ohms=1)
-    body += pwl("rst", "rst", resets[1:], vdd, 20e-12, start=1)
-    body += pwl("en", "en", [(0.25e-9, 1)], vdd, 20e-12)
-    body += "".join(pwl(f"c{bit}", f"c{bit}", bits[bit], vdd, 20e-12) for bit in range(8))
-    body += ("xch dq_h ag1_h ag2_h wt_h wc_h rt_h rc_h dq_d ag1_d ag2_d wt_d wc_d rt_d rc_d interposer\n"
-             "xrt rt_data vdd rt_d vdd dram_io\nxrc rc_data vdd rc_d vdd dram_io\n"
-             "xwtd 0 0 wt_d vdd dram_io\nxwcd 0 0 wc_d vdd dram_io\n"
-             "xwth 0 0 wt_h vdd dram_io\nxwch 0 0 wc_h vdd dram_io\n"
-             "rdqh dq_h 0 40\nrdqd dq_d 0 40\nrag1h ag1_h 0 40\nrag2h ag2_h 0 40\nrag1d ag1_d 0 40\nrag2d ag2_d 0 40\n"
-             "xamp rt_h rc_h en sa sab vdd 0 strobe_amp\n"
-             "xdl sa " + " ".join(f"c{bit}" for bit in range(8)) + " dlo dlob vdd 0 dline\n"
-             + clock_tree() +
-             # the slicers are rck's loads; their inputs sit at mid-supply from a bench divider
-             "rvt vdd vin 10k\nrvb vin 0 10k\n"
-             + "".join(f"xsa{k} vin vin rck{k * 90} sp{k} sn{k} vdd 0 strongarm\nxsr{k} sn{k} sp{k} q{k} qb{k} vdd 0 sr_latch\n"
-                       for k in range(4)))
+    body = strobe_body(vdd, edges, resets, bits)
     saves = ["v(rt_h)", "v(rc_h)"] + [f"v(rck{k * 90})" for k in range(4)]
     name = "strobe_" + "_".join(map(str, codes))
     includes = [RCK_DUMMIES] if (ROOT / RCK_BUFFER).exists() else []
@@ -345,6 +328,34 @@ def strobe_characterise(env, folder, codes):
     return results
 
 
+def strobe_body(vdd, edges, resets, bits, dram="vdd"):
+    """The RDQS edges from the DRAM's drivers (on supply node dram) through the channel into strobe_amp,
+    the delay line at the codes, div2, rck_buf and the slicers as loads. bits: each code bit's changes,
+    or one code held from the start."""
+    body = pwl("rt", "rt_data", edges, vdd, DRAM_RAMP, ohms=1)
+    body += pwl("rc", "rc_data", [(time, 1 - level) for time, level in edges], vdd, DRAM_RAMP, start=1, ohms=1)
+    body += pwl("rst", "rst", resets[1:], vdd, 20e-12, start=1)
+    body += pwl("en", "en", [(0.25e-9, 1)], vdd, 20e-12)
+    if isinstance(bits, int):
+        body += "".join(f"vc{bit} c{bit}_src 0 {((bits >> bit) & 1) * vdd:.4g}\nrc{bit} c{bit}_src c{bit} {SOURCE_OHMS}\n"
+                        for bit in range(8))
+    else:
+        body += "".join(pwl(f"c{bit}", f"c{bit}", bits[bit], vdd, 20e-12) for bit in range(8))
+    body += ("xch dq_h ag1_h ag2_h wt_h wc_h rt_h rc_h dq_d ag1_d ag2_d wt_d wc_d rt_d rc_d interposer\n"
+             f"xrt rt_data {dram} rt_d {dram} dram_io\nxrc rc_data {dram} rc_d {dram} dram_io\n"
+             f"xwtd 0 0 wt_d {dram} dram_io\nxwcd 0 0 wc_d {dram} dram_io\n"
+             "xwth 0 0 wt_h vdd dram_io\nxwch 0 0 wc_h vdd dram_io\n"
+             "rdqh dq_h 0 40\nrdqd dq_d 0 40\nrag1h ag1_h 0 40\nrag2h ag2_h 0 40\nrag1d ag1_d 0 40\nrag2d ag2_d 0 40\n"
+             "xamp rt_h rc_h en sa sab vdd 0 strobe_amp\n"
+             "xdl sa " + " ".join(f"c{bit}" for bit in range(8)) + " dlo dlob vdd 0 dline\n"
+             + clock_tree() +
+             # the slicers are rck's loads; their inputs sit at mid-supply from a bench divider
+             "rvt vdd vin 10k\nrvb vin 0 10k\n"
+             + "".join(f"xsa{k} vin vin rck{k * 90} sp{k} sn{k} vdd 0 strongarm\nxsr{k} sn{k} sp{k} q{k} qb{k} vdd 0 sr_latch\n"
+                       for k in range(4)))
+    return body
+
+
 # SLICER
 # The slicer bench's own decks: the real rck through div2's output stage and rck_buf with the other DQs'
 # slicer clocks, the Vref DAC at the code nearest VDD/2, 25 mV resolve cycles and full-swing data edges
@@ -354,7 +365,8 @@ def slicer_characterise(env, folder, code, vref, output):
     import slicer
     folder.mkdir(parents=True, exist_ok=True)
     found = slicer.timing(dict(env, dir=folder), code, vref, output)
-    return {"aperture_rise": found["aperture_rise"], "aperture_fall": found["aperture_fall"], "resolve": found["resolve"]}
+    return {"aperture_rise": found["aperture_rise"], "aperture_fall": found["aperture_fall"], "resolve": found["resolve"],
+            "run": {"code": code, "vref": vref, "output": output, "steady": found["steady"]}}
 
 
 # RANDOM JITTER
@@ -800,6 +812,157 @@ def stage_jitter(noise, slopes):
     return jitter
 
 
+# SUPPLY AND JUNCTION
+# The strobe path at the trained code, from the RDQS crossing at the host pad to each rck rise, with the
+# DRAM's drivers on a quiet supply of their own and the slice's supply disturbed after QUIET_EDGES: a
+# 10 mV step, and 10 mV sines at 1 GHz and 100 MHz from a zero crossing, the 100 MHz one for a whole
+# period. A 10 MHz sine moves under 0.1 mV over the 2 ns of a deck's edges, so its deck runs about the
+# sine's crest and is held against the step deck's quiet edges. A deck at the corner's junction + 20 C
+# gives the drift a degree, and the slicers' finest sweeps at the supply +-10 mV and at + 20 C give the
+# aperture's share.
+SUPPLY_NOISE = 10e-3          # V, peak, the project's stated supply noise
+SUPPLY_DRIFT = 0.02           # of VDD, after training
+TEMP_DRIFT = 20.0             # C, after training
+QUIET_EDGES = 16
+SUPPLY_DECKS = {"step": 24, "sine_1ghz": 16, "sine_100mhz": 80, "sine_10mhz": 16, "hot": 16}
+SUPPLY_POINT = 10e-12         # the sines' PWL spacing, 100 points a period at 1 GHz
+SUPPLY_RAMP = 10e-12
+
+
+def supply_wave(kind, vdd, start, end):
+    """The slice's supply for a deck as PWL points (time, volts); start is the first disturbed edge's time."""
+    if kind in ("hot",):
+        return [(0.0, vdd)]
+    if kind == "step":
+        return [(0.0, vdd), (start - SUPPLY_RAMP / 2, vdd), (start + SUPPLY_RAMP / 2, vdd + SUPPLY_NOISE)]
+    frequency = {"sine_1ghz": 1e9, "sine_100mhz": 100e6, "sine_10mhz": 10e6}[kind]
+    times = np.arange(0.0, end + SUPPLY_POINT, SUPPLY_POINT)
+    if kind == "sine_10mhz":
+        # crest at the middle of the deck's edges
+        crest = start + SUPPLY_DECKS[kind] * UI / 2
+        levels = vdd + SUPPLY_NOISE * np.cos(2 * np.pi * frequency * (times - crest))
+    else:
+        levels = vdd + SUPPLY_NOISE * np.where(times > start, np.sin(2 * np.pi * frequency * (times - start)), 0.0)
+    return list(zip(times, levels))
+
+
+def supply_schedule(kind, code, wire=1.0):
+    """Release, first edge, first disturbed edge and end of a supply deck. The 10 MHz and junction decks
+    have no quiet edges of their own."""
+    quiet = QUIET_EDGES if kind in ("step", "sine_1ghz", "sine_100mhz") else 0
+    release = STROBE_SETTLE + PARK_TO_RELEASE
+    first = STROBE_SETTLE + PARK_TO_FIRST
+    count = quiet + SUPPLY_DECKS[kind]
+    return {"release": release, "first": first, "disturbed": first + quiet * UI, "count": count,
+            "end": first + count * UI + 0.4e-9 + code * 3e-12 * wire}
+
+
+def paired_delays(host, rises, first_pairing=2):
+    """Per rck phase: (host crossing time, delay) for each pairing from first_pairing on; rck_k rises on
+    host edges k, k + 4, ..."""
+    found = []
+    for k in range(4):
+        edges = host[k::4]
+        if len(rises[k]) != len(edges):
+            raise BenchError(f"supply run: rck{k * 90} rose {len(rises[k])} times for {len(edges)} strobe edges")
+        found.append([(float(edge), float(rise - edge)) for edge, rise in list(zip(edges, rises[k]))[first_pairing:]])
+    return found
+
+
+def deviations(pairs, reference, after):
+    """Delay less its phase's quiet reference, for every pairing whose host edge is at or after after."""
+    moved = [delay - reference[k] for k in range(4) for edge, delay in pairs[k] if edge >= after - UI / 4]
+    if not moved:
+        raise BenchError("supply run: no disturbed edges")
+    return np.asarray(moved)
+
+
+def quiet_reference(pairs, before):
+    reference = []
+    for k in range(4):
+        quiet = [delay for edge, delay in pairs[k] if edge < before - UI / 4]
+        if not quiet:
+            raise BenchError(f"supply run: no quiet pairing of rck{k * 90} before the disturbance")
+        reference.append(float(np.mean(quiet)))
+    return reference
+
+
+def supply_deck(env, folder, kind, code):
+    vdd = env["vdd"]
+    plan = supply_schedule(kind, code, wire_scale(env))
+    edges = [(plan["first"] + index * UI, 1 - index % 2) for index in range(plan["count"])]
+    body = "vddq vddq 0 {vdd}\n" + strobe_body(vdd, edges, [(0.0, 1), (plan["release"], 0)], int(code), dram="vddq")
+    points = supply_wave(kind, vdd, plan["disturbed"], plan["end"] + STOP_PAST)
+    supply = "vdd vdd 0 pwl(" + " ".join(f"{time * 1e12:.3f}p {level:.6g}" for time, level in points) + ")\n"
+    if kind == "hot":
+        body += f".temp {float(env['temp']) + TEMP_DRIFT:g}\n"
+    saves = ["v(rt_h)", "v(rc_h)"] + [f"v(rck{k * 90})" for k in range(4)]
+    includes = [RCK_DUMMIES] if (ROOT / RCK_BUFFER).exists() else []
+    wave = simulate(env, folder, f"supply_{kind}", body, plan["end"], saves, tmax=3e-12, includes=includes, uic=True,
+                    supply=supply)
+    time = wave["time"]
+    strobe = wave["v(rt_h)"] - wave["v(rc_h)"]
+    host = crossings(time, strobe, 0.0, 0, plan["release"], plan["end"])
+    if len(host) != plan["count"]:
+        raise BenchError(f"supply run {kind}: {len(host)} RDQS crossings at the host for {plan['count']} edges")
+    # rck's 50 % point on the supply of the moment
+    level = np.interp(time, [point[0] for point in points], [point[1] for point in points]) / 2
+    rises = [crossings(time, wave[f"v(rck{k * 90})"] - level, 0.0, +1, plan["release"] + 50e-12, plan["end"]) for k in range(4)]
+    return {"pairs": paired_delays(host, rises), "disturbed": plan["disturbed"]}
+
+
+def supply_characterise(env, folder, params, code, threads=2):
+    """The strobe path's and the slicers' timing at the trained code under the stated supply noise and
+    the drift after training."""
+    import slicer
+    vdd = env["vdd"]
+    folder = Path(folder)
+    run = params["slicer_run"]
+    nominal = (float(params["slicer_aperture_rise"]), float(params["slicer_aperture_fall"]))
+    moved = {"low": {"supply": vdd - SUPPLY_NOISE}, "high": {"supply": vdd + SUPPLY_NOISE},
+             "hot": {"temp": float(env["temp"]) + TEMP_DRIFT}}
+    folder.mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max(1, threads)) as pool:
+        decks = {kind: pool.submit(supply_deck, env, folder, kind, code) for kind in SUPPLY_DECKS}
+        sweeps = {name: pool.submit(slicer.moved_apertures, dict(env, dir=folder), f"aperture_{name}", run["code"],
+                                    run["vref"], run["output"], run["steady"], nominal, **change)
+                  for name, change in moved.items()}
+        decks = {kind: job.result() for kind, job in decks.items()}
+        apertures = {name: job.result() for name, job in sweeps.items()}
+    return supply_terms(decks, apertures, nominal, vdd)
+
+
+def supply_terms(decks, apertures, nominal, vdd):
+    """Sensitivity (s/V), the noise term a side, the drift shift and the strobe path's delay, from the
+    supply decks' paired delays and the moved apertures."""
+    step = decks["step"]
+    reference = quiet_reference(step["pairs"], step["disturbed"])
+    largest = {}
+    for kind in ("step", "sine_1ghz", "sine_100mhz"):
+        deck = decks[kind]
+        own = quiet_reference(deck["pairs"], deck["disturbed"])
+        largest[kind] = float(np.max(np.abs(deviations(deck["pairs"], own, deck["disturbed"]))))
+    largest["sine_10mhz"] = float(np.max(np.abs(deviations(decks["sine_10mhz"]["pairs"], reference, 0.0))))
+    # the last half of the step deck's edges, after the step's own transient
+    settled = deviations(step["pairs"], reference, step["disturbed"] + SUPPLY_DECKS["step"] * UI / 2)
+    path_static = float(np.mean(settled)) / SUPPLY_NOISE
+    hot = float(np.mean(deviations(decks["hot"]["pairs"], reference, 0.0))) / TEMP_DRIFT
+
+    low, high, warm = apertures["low"], apertures["high"], apertures["hot"]
+    aperture_noise = max(abs(value - base) for moved in (low, high) for value, base in zip(moved, nominal))
+    aperture_static = max(abs(h - l) for h, l in zip(high, low)) / (2 * SUPPLY_NOISE)
+    aperture_hot = max(abs(value - base) for value, base in zip(warm, nominal))
+
+    path_noise = max(largest.values())
+    sensitivity = (path_noise + aperture_noise) / SUPPLY_NOISE
+    drift = (abs(path_static) + aperture_static) * SUPPLY_DRIFT * vdd + abs(hot) * TEMP_DRIFT + aperture_hot
+    return {"supply_s_per_v": sensitivity, "psij": sensitivity * SUPPLY_NOISE, "drift": drift,
+            "strobe_delay": float(np.mean(reference)), "strobe_path": float(np.mean(reference)) + float(np.mean(nominal)),
+            "path_deviation": largest, "path_static_s_per_v": path_static, "path_s_per_c": hot,
+            "aperture_noise": aperture_noise, "aperture_static_s_per_v": aperture_static, "aperture_hot": aperture_hot,
+            "apertures": {"low": low, "high": high, "hot": warm}}
+
+
 # PARAMETER FILE
 
 def write_params(folder, values, command):
@@ -812,7 +975,7 @@ def write_params(folder, values, command):
             (folder / f"{name}.txt").write_text(f"# {name}, volts at {STEP:g} s steps, generated by benches/lib/model.py\n"
                                                  + "".join(f"{value:.6e}\n" for value in table))
             lines.append(f"{name} {name}.txt")
-    flat = {key: value for key, value in values.items() if key != "channel"}
+    flat = {key: value for key, value in values.items() if key not in ("channel", "slicer_run")}
     for name, value in flat.items():
         if isinstance(value, (list, tuple, np.ndarray)):
             array = np.asarray(value, dtype=float)
@@ -870,11 +1033,11 @@ def characterise(env, folder, threads=2):
         "rck_rise_2080": rck_edge,
         "rck_skew": results["rck_wire"]["skews"], "rck_segment_ohms": results["rck_wire"]["segment_ohms"],
         "slicer_aperture_rise": slicer["aperture_rise"], "slicer_aperture_fall": slicer["aperture_fall"],
-        "slicer_resolve": slicer["resolve"],
+        "slicer_resolve": slicer["resolve"], "slicer_run": slicer["run"],
         "slicer_offset": spread["offsets"], "slicer_offset_sigma": spread["slicer_offset_sigma"],
         "slicer_pair_fins": spread["slicer_pair_fins"],
         "vref_level": vref_levels, "vref_settle": results["vref"]["settle"],
-        "supply_rj": SUPPLY_RJ, "other_rj": math.sqrt(sum(value ** 2 for value in stages.values())),
+        "other_rj": math.sqrt(sum(value ** 2 for value in stages.values())),
         **{f"{stage}_rj": value for stage, value in stages.items()},
         **{f"{stage}_input_noise": value for stage, value in results["stages"]["noise"].items()},
         **{f"{edge}_slope": value for edge, value in slopes.items()},
@@ -932,7 +1095,9 @@ def printed(log, name, cast=int):
     return cast(found[0])
 
 
-def run(env, folder, params, lane_bursts=None, threads=2):
+def run(env, folder, params, lane_bursts=None, threads=2, supply=True):
+    """hs_train on the model, then with supply the strobe path's supply and junction runs at the trained
+    code and the budget with their terms; without, the budget has no supply term and no margin figure."""
     folder = Path(folder)
     sys.path.insert(0, str(ROOT / "model"))
     import budget as timing
@@ -943,13 +1108,14 @@ def run(env, folder, params, lane_bursts=None, threads=2):
     log = simulate_logic(binary, work, [f"+params={params_file}", f"+margin={work / 'margin.txt'}", "+read_seed=5a"], "slice")
     if printed(log, "trained") != 1:
         raise BenchError("training on the model did not pass: see " + str(work / "slice.log"))
-    result = timing.budget(work / "margin.txt", timing.read_params(params_file))
+    terms = None
+    if supply:
+        terms = supply_characterise(env, folder / "supply", params, printed(log, "dly_code"), threads)
+    result = timing.budget(work / "margin.txt", timing.read_params(params_file), None if terms is None else {
+        "sensitivity": terms["supply_s_per_v"], "noise": SUPPLY_NOISE, "drift": terms["drift"]})
     (work / "budget.txt").write_text(timing.report(result) + "\n")
     print(timing.report(result), flush=True)
     figures = {
-        "margin_ui": result["margin_ui"],
-        "margin_left_ps": result["margin_left"] * 1e12,
-        "margin_right_ps": result["margin_right"] * 1e12,
         "sigma_rj_ps": result["sigma_rj"] * 1e12,
         "margin_wrong_decisions": result["errors"],
         "dly_code": printed(log, "dly_code"),
@@ -961,6 +1127,21 @@ def run(env, folder, params, lane_bursts=None, threads=2):
         "train_clocks": printed(log, "train_clocks"),
         "mission_word_errors": printed(log, "mission_word_errors"),
     }
+    if terms is not None:
+        figures.update({
+            "margin_ui": result["margin_ui"],
+            "margin_left_ps": result["margin_left"] * 1e12,
+            "margin_right_ps": result["margin_right"] * 1e12,
+            "margin_drift_ui": result["margin_drift_ui"],
+            "strobe_path_ps": terms["strobe_path"] * 1e12,
+            "supply_ps_per_mv": terms["supply_s_per_v"] * 1e9,
+            "psij_ps": result["supply"]["psij"] * 1e12,
+            "drift_ps": terms["drift"] * 1e12,
+            "path_static_ps_per_mv": terms["path_static_s_per_v"] * 1e9,
+            "path_ps_per_c": terms["path_s_per_c"] * 1e12,
+            "aperture_noise_ps": terms["aperture_noise"] * 1e12,
+            "aperture_hot_ps": terms["aperture_hot"] * 1e12,
+            **{f"path_dev_{kind}_ps": value * 1e12 for kind, value in terms["path_deviation"].items()}})
     codes = {"dly": figures["dly_code"], "vref": figures["vref_code"],
              "slip": [printed(log, f"slip_{index}") for index in range(NDQ)]}
     output = {"figures": figures, "codes": codes}
