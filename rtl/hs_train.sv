@@ -114,6 +114,24 @@ module hs_train #(
   logic [7:0] centre;
   assign centre = next_best_start + ((next_best_length - 8'd1) >> 1);
 
+  // EARLIEST DELAY WINDOW
+  // The strobe path's delay moves with the supply, so DLY sits in the earliest window that ends
+  // in a failing code: R - W / 2, with R its last passing code and W the widest bounded window,
+  // rounded as centre is. A run reaching DLY_LAST has no right edge. Below code 0, centre serves.
+  logic       early_found;
+  logic [7:0] early_right;
+  logic       early_end;
+  logic       next_early_found;
+  logic [7:0] next_early_right;
+  logic [8:0] early_centre;
+  logic [7:0] delay_centre;
+
+  assign early_end        = step == 2'd1 && in_run && !all_pass && !early_found;
+  assign next_early_found = early_found || early_end;
+  assign next_early_right = early_end ? code - 8'd1 : early_right;
+  assign early_centre     = {1'b0, next_early_right} - {2'b0, next_best_length[7:1]};
+  assign delay_centre     = next_early_found && !early_centre[8] ? early_centre[7:0] : centre;
+
   // SLIP SEARCH
   logic [NDQ-1:0] found;
   logic [NDQ-1:0] next_found;
@@ -142,6 +160,8 @@ module hs_train #(
       run_length  <= '0;
       best_start  <= '0;
       best_length <= '0;
+      early_found <= 1'b0;
+      early_right <= '0;
       found       <= '0;
     end else begin
       done     <= 1'b0;
@@ -160,6 +180,7 @@ module hs_train #(
             in_run      <= 1'b0;
             best_length <= '0;
             best_start  <= '0;
+            early_found <= 1'b0;
           end
 
         REQUEST:
@@ -173,6 +194,8 @@ module hs_train #(
             // run bookkeeping, steps 1 and 3
             best_start  <= next_best_start;
             best_length <= next_best_length;
+            early_found <= next_early_found;
+            early_right <= next_early_right;
             if (all_pass) begin
               in_run     <= 1'b1;
               run_start  <= in_run ? run_start : code;
@@ -189,7 +212,7 @@ module hs_train #(
                 end else if (next_best_length >= WINDOW_MIN) begin
                   step       <= 2'd2;
                   code       <= '0;
-                  trial_dly  <= centre;
+                  trial_dly  <= delay_centre;
                   trial_slip <= '0;
                   delay_window <= next_best_length;
                   found      <= '0;

@@ -77,6 +77,42 @@ module logic_bench;
                dut.train.trial_dly, dut.train.trial_vref, dut.train.window);
   end
 
+  // DELAY SWEEP
+  // Step 1's verdict at each code, from which the bench works out the delay code the rule gives.
+  bit sweep_pass [192];
+
+  always @(posedge clk)
+    if (dut.train.state == 2'd2 && dut.train.burst_done && dut.train.step == 2'd1)
+      sweep_pass[dut.train.code] <= dut.train.all_pass;
+
+  // DLY is R - W / 2 (W / 2 rounded down), with R the last code of the earliest passing run that a
+  // failing code ends and W the widest run with a failing code on each side; the lowest of the
+  // widest runs' centres when R - W / 2 falls below code 0.
+  function automatic int rule_delay(output int width, output string runs);
+    int start;
+    int widest_start;
+    int right;
+    start        = -1;
+    widest_start = 0;
+    width        = 0;
+    right        = -1;
+    runs         = "";
+    for (int c = 0; c <= 192; c++)
+      if (c < 192 && sweep_pass[c]) begin
+        if (start < 0) start = c;
+      end else if (start >= 0) begin
+        runs = {runs, $sformatf(" %0d-%0d", start, c - 1)};
+        if (c < 192 && right < 0) right = c - 1;
+        if (c < 192 && start > 0 && c - start > width) begin
+          width        = c - start;
+          widest_start = start;
+        end
+        start = -1;
+      end
+    if (right >= width / 2) return right - width / 2;
+    return widest_start + (width - 1) / 2;
+  endfunction
+
   // CLOCK COUNT
   int     cycle = 0;
   always @(posedge clk) cycle <= cycle + 1;
@@ -236,14 +272,22 @@ module logic_bench;
   int          unsigned random_state;
 
   task automatic case_training_from_reset;
+    int    rule_dly;
+    int    rule_width;
+    string runs;
     begin_case("training from reset");
     train(clocks, result);
     $display("  %0d clocks (bound %0d), status %04h, delay code %0d, Vref code %0d, window %0d codes",
              clocks, bound, result, dly_code, vref_code, result[15:8]);
     for (int i = 0; i < NDQ; i++) $write("%s%0d", i == 0 ? "  slips " : " ", dut.slip_code[i]);
     $display("");
+    rule_dly = rule_delay(rule_width, runs);
+    $display("  delay codes passing:%s; the rule gives code %0d, window %0d codes", runs, rule_dly, rule_width);
     check(result[1] && !result[2], "trained, not failed");
     check(result[15:8] >= 8'd8, $sformatf("window of %0d codes, 8 or more", result[15:8]));
+    check(int'(dly_code) == rule_dly && int'(result[15:8]) == rule_width,
+          $sformatf("delay code %0d and window %0d, the sweep's rule gives %0d and %0d", dly_code, result[15:8],
+                    rule_dly, rule_width));
     check(clocks <= bound, $sformatf("%0d clocks within the bound of %0d", clocks, bound));
     trained_dly  = dly_code;
     trained_vref = vref_code;

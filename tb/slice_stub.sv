@@ -21,7 +21,6 @@ module slice_stub #(
 
   localparam realtime UI     = 125.0;
   localparam realtime WORD   = 2000.0;
-  localparam realtime D0     = 100.5;  // strobe path delay at code 0, eye edges fall between codes
   localparam realtime STEP   = 2.0;    // a delay code
   localparam realtime LATCH  = 60.0;   // slicer decision after its rck rise
   localparam int      PRE    = 8;      // toggling preamble edges
@@ -30,6 +29,7 @@ module slice_stub #(
 
   // BENCH SETTINGS
   bit         mute = 1'b0;             // the DRAM never answers
+  realtime    delay_zero = 100.5;      // strobe path delay at code 0, eye edges fall between codes
   logic [6:0] read_seed = 7'h2b;
   int         offset [NDQ];            // extra UI of data delay a DQ, the first-bit position moves
   realtime    skew [NDQ];              // data skew a DQ
@@ -107,7 +107,7 @@ module slice_stub #(
         bit_count = 16 * int'(length);
         make_data(train ? TRAIN_SEED : read_seed, bit_count);
         start = $realtime + 4 * WORD;
-        delay = D0 + STEP * real'(dly_code);
+        delay = delay_zero + STEP * real'(dly_code);
         edges = PRE + bit_count + POST;
         #(start + delay - $realtime);
         for (int e = 0; e < edges; e++) begin

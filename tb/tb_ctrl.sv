@@ -120,6 +120,17 @@ module tb_ctrl;
     errors += 16 * NDQ * (words - seen);
   endtask
 
+  // EARLIEST WINDOW
+  task automatic train_on_windows(input string windows, input logic [7:0] dly, input logic [7:0] width);
+    int clocks;
+    write_reg(4'd1, 16'd1);
+    wait_free(272 * (32 + 4) + 10, clocks);
+    $display("%s: %0d clocks, status %04h, dly %0d", windows, clocks, status, dly_code);
+    check(status[1] && !status[2], $sformatf("%s: training passes", windows));
+    check(dly_code == dly, $sformatf("%s: delay code %0d, expected %0d", windows, dly_code, dly));
+    check(status[15:8] == width, $sformatf("%s: window %0d codes, expected %0d", windows, status[15:8], width));
+  endtask
+
   // TESTS
   int clocks;
   int errors;
@@ -142,7 +153,7 @@ module tb_ctrl;
     $display("training: %0d clocks, status %04h, dly %0d, vref %0d, slip0 %0d", clocks, status,
              dly_code, vref_code, dut.slip_code[0]);
     check(status[1] && !status[2], "training passes on the ideal slice");
-    check(dly_code == 8'd47, $sformatf("delay code %0d at the centre of codes 30..64, the lowest of three windows of 35 codes", dly_code));
+    check(dly_code == 8'd47, $sformatf("delay code %0d at the centre of codes 30..64, since the earliest run, 0..2, ends below half a window of 35 codes", dly_code));
     check(status[15:8] == 8'd35, $sformatf("window %0d codes", status[15:8]));
     check(vref_code == 6'd30, $sformatf("Vref code %0d at the centre of codes 12..49", vref_code));
     for (int i = 0; i < NDQ; i++) begin
@@ -194,6 +205,17 @@ module tb_ctrl;
     check(dly_code == dly_before && vref_code == vref_before && dut.slip_code == slip_before,
           "codes unchanged after the narrow windows");
     slice.blur = 20.0;
+
+    // the earliest window, cut by code 0: R - W / 2 = 32 - 17
+    slice.delay_zero = 40.5;
+    train_on_windows("runs 0..32, 60..94, 123..157 and 185..191", 8'd15, 8'd35);
+
+    // a run reaching code 191 has no right edge, and the widest window is not the earliest: 35 - 36 / 2
+    slice.delay_zero = 34.25;
+    slice.blur       = 19.5;
+    train_on_windows("runs 1..35, 63..98, 126..160 and 188..191", 8'd17, 8'd36);
+    slice.delay_zero = 100.5;
+    slice.blur       = 20.0;
 
     check(code_moves_running == 0, $sformatf("%0d code moves outside rck reset", code_moves_running));
     check(slice.dropped_edges == 0, $sformatf("%0d strobe edges met div2 in reset", slice.dropped_edges));

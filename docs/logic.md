@@ -46,7 +46,7 @@ restore exactly the codes it started from, and during idle and the wake, so idle
 | 5 | the last write was refused |
 | 6 | idle: requested, entered or waking (also the wake after reset) |
 | 7 | a read word was missing at its fixed latency, or the FIFO overflowed (sticky until reset) |
-| 15:8 | width in codes of the delay window that the last passing training centred on |
+| 15:8 | width in codes of the widest bounded delay window of the last passing training (W) |
 
 ## Write burst
 
@@ -126,9 +126,13 @@ clock with the rck domain in reset, between bursts.
 1. Delay: codes 0 to 191, one burst each, every DQ at slip 15 with a self-locking checker. Words 0
    to 2 then hold data bits for every first-bit position, and word 3 may hold postamble bits, so
    the checker locks on word 0, compares words 1 and 2, and word 3 must only arrive. A code passes
-   when every DQ locks with no error. The widest run of passing codes with a failing code on each
-   side is kept (the lowest of equal runs), and DLY is its centre, start + (width - 1) / 2. If no
-   such run is 8 codes or wider, step 1 fails.
+   when every DQ locks with no error. W is the width of the widest run of passing codes with a
+   failing code on each side (the lowest of equal runs), and if no such run is 8 codes or wider,
+   step 1 fails. The strobe path's delay grows with the code and moves with the supply, so DLY is
+   taken in the earliest window: R - floor(W / 2), where R is the last code of the first passing
+   run that a failing code ends. A run that reaches code 191 has no known right edge and is never
+   that window. R - floor(W / 2) rounds as the centre of a run does, start + floor((width - 1) / 2).
+   When it falls below code 0, DLY is the centre of the widest bounded run.
 2. Slip: at DLY, slips 0 to 15, one burst each with seeded checkers. Each DQ keeps the first slip
    whose word 0 equals its seeded word. The step ends as soon as every DQ has a slip. A DQ with none
    fails step 2.
@@ -180,10 +184,18 @@ tb/hs_ctrl_assert.sv is bound into hs_ctrl by the logic bench and counts every f
 | tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes |
 | tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges; 8-word reads at the fixed latency with strobe path delays of 0 and 1 ns at slips 1 and 15 |
 | tb_write | tests/test_rtl.sh, Icarus and Verilator | write framing for 1, 3 and 255 words, a write waiting for a read, commands refused in idle, the wake |
-| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1; again with per-DQ bit offsets |
+| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1, and the delay code chosen exactly in three sweeps (below); again with per-DQ bit offsets |
 | tb_reset | tests/test_rtl.sh and the logic bench, Icarus | no output of hs_ctrl is x or z during reset or for 40 clocks after it, with every data input unknown; a copy without tx_d's reset is caught |
 | lint, synthesis | tests/test_rtl.sh | `verilator --lint-only -Wall` of every module and of hs_ctrl, and `yosys` read_slang, hierarchy and synth of hs_ctrl |
 | logic bench | `signoff sim signoff/hue_strobe.toml logic` | the cases below, around the real-number model |
+
+tb_ctrl moves the stub's strobe delay at code 0 to place the windows of step 1.
+
+| passing delay codes | DLY | window | shows |
+|---|---|---|---|
+| 0-2, 30-64, 93-127, 155-189 | 47 | 35 | an earliest run too short for R - floor(W / 2), so the widest bounded run's centre |
+| 0-32, 60-94, 123-157, 185-191 | 15 | 35 | the earliest window cut by code 0, R - floor(W / 2) = 32 - 17 |
+| 1-35, 63-98, 126-160, 188-191 | 17 | 36 | a run reaching code 191 left out, and the earliest window narrower than the widest, 35 - 18 |
 
 The logic bench (benches/logic.py) builds tb/logic_bench.sv with the model in Verilator and runs it
 twice: with the DRAM answering, and mute (+dram_mute=1). It reads the model's parameters from
@@ -194,7 +206,7 @@ both runs), `cases` and `reset_unknowns` (from tb_reset in Icarus).
 
 | case | checks |
 |---|---|
-| training from reset | passed, window of 8 codes or more, within the bound, 64 words error-free at the fixed latency |
+| training from reset | passed, window of 8 codes or more, DLY and window equal to the rule applied to the bench's own record of the delay sweep, within the bound, 64 words error-free at the fixed latency |
 | TIMEOUT below 16 | 0 and 15 refused with the old value kept, 16 accepted |
 | DLY written during a read | delay code held while the strobe runs, 128 words error-free, the new code applied after the burst |
 | last word at slips 1 and 15 | all four words at the fixed latency and equal to the burst shifted by the slip error, then at delay codes 0 and 191 all four words arrive |
@@ -214,15 +226,16 @@ RTL alone in Icarus.
 | failures (checks and assertions, both runs) | 0 |
 | cases | 12 |
 | reset_unknowns | 0 |
-| training from reset | passed in 4,456 clocks (bound 9,792): delay code 100, Vref code 31, every slip 5, window 60 codes |
+| training from reset | passed in 4,473 clocks (bound 9,792): delay code 28, Vref code 31, every slip 6, window 59 codes |
 | 64-word read at the trained codes | 0 errors in 16,384 bits, every word at the fixed latency |
 | idle return, both div2 park states | first of 64 error-free words 21 clocks after the edge that wrote IDLE = 0 |
 | training with the DRAM mute | failed in step 1 after 6,530 clocks, every code unchanged |
-| CPU | 70.7 s (Verilator build at -O0, two runs, Icarus reset test) |
+| CPU | 158.5 s (Verilator build at -O0, two runs, Icarus reset test), the run of `make training-trace` |
 
 `make training-trace` reruns the logic bench with +trace and writes every training burst's verdict
-into results/training_trace_tt.txt: the delay sweep on the committed tt parameters fails codes 56 to
-70 and 131 to 145, where some DQ's sampling point crosses a bit boundary (the 16 DQs' rck skew widens
-these bands), so DLY is the centre of the 60 codes between them. Every Vref code passes on the model at tt, because the read eye's vertical
-opening is wider than the DAC's range, so VREF lands on the DAC's middle code. docs/img/training_tt.png
-draws both sweeps.
+into results/training_trace_tt.txt: the delay sweep on the committed tt parameters passes codes 0 to
+57, 75 to 133 and 152 to 191. It fails between them, where some DQ's sampling point crosses a bit
+boundary (the 16 DQs' rck skew widens these bands). W is 59 codes and R is 57, so DLY is 28. The
+centre of the widest bounded run, the rule before, gave 104 on the same sweep. Every Vref code
+passes on the model at tt, because the read eye's vertical opening is wider than the DAC's range, so
+VREF lands on the DAC's middle code. docs/img/training_tt.png draws both sweeps.

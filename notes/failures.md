@@ -148,3 +148,7 @@ Each entry: what failed, its cause, and the fix.
 - **The lane and model benches cost twice and four times their allotments without the cache.** In the 2-core CI run of 525f337 the lane took 2,910.6 CPU-seconds at tt and 2,370.9 at ss (one ngspice run at a time, as the pool now takes the affinity less one), against about 1,100 a corner; the model bench took 1,179.9 at tt in a run of make model-params on two cores, against about 300. The write deck alone is about 1,000 to 1,100 CPU-seconds at tt.
 - **The delay-line sweep stays at its cost.** dline at ss took 2,100.7 CPU-seconds alone on one core of a loaded machine (signoff sim of 525f337), against 500.
 - **The RTL tests took 238.6 CPU-seconds** in the same CI run (57 tests, Icarus and Verilator builds), against 150 for the RTL and unit tests together; the unit tests took 6.3.
+## Training took a late delay window
+- **Step 1 skipped the earliest window whenever code 0 passed.** DLY was the centre of the widest run with a failing code on each side, so on the committed tt parameters (sweep passing codes 0-57, 75-133 and 152-191) it trained at code 104 (logic bench at tt, model, 154.6 CPU-seconds), a UI of strobe-path delay more than needed, and the strobe path is unmatched CMOS whose delay moves with the supply. hs_train now keeps R, the last code of the first passing run that a failing code ends, and takes R - floor(W / 2) when that is at least 0, the widest bounded run's centre otherwise. The same bench now trains at code 28 with the window still 59 codes (158.5 CPU-seconds). Synthesis of hs_train alone grows from 11,174 to 11,291 generic cells, 9 flops of them.
+- **The exact cases cost RTL test time.** tb_ctrl's two new trainings (the window cut by code 0, and a run reaching code 191 beside a wider later window) take its Icarus run from 19.3 to 43.4 CPU-seconds and the RTL tests to 262.7 CPU-seconds (tests/test_rtl.sh on two cores, measured with time), further over the 150 allotted to the RTL and unit tests. The Verilator runs take under a second.
+- **The logic bench's CPU is twice the documented figure, before this change too.** It printed cpu_s 154.6 on the old rule and 153.4 on the new one, each with an Icarus run of tb_ctrl on the same two cores for part of the time, and 158.5 on the new one alone on them, against 70.7 in the results before. The Verilator build alone took 53.5 s of wall time.
