@@ -539,7 +539,27 @@ def moved_apertures(env, name, code, vref, output, steady, centre, supply=None, 
         for k in range(4):
             rises = rck_rises(measured, time, data, k, 1 + len(offsets[k]))[2:]
             steady[k] = float(np.mean(rises - np.arange(2, 2 + len(rises)) * PERIOD))
-    return apertures(*sweeps)
+    middles = []
+    for direction in (+1, -1):
+        low, high = overlapping_bracket([value for sweep in sweeps for value in sweep[direction][0]],
+                                        [value for sweep in sweeps for value in sweep[direction][1]])
+        if high - low > GRID:
+            raise BenchError(f"{name}: the {'rising' if direction > 0 else 'falling'} aperture is bracketed to "
+                             f"{(high - low) * 1e12:.2f} ps, wider than {GRID * 1e12:.2f} ps")
+        middles.append((low + high) / 2)
+    return middles[0], middles[1]
+
+
+def overlapping_bracket(offsets, took_new):
+    """The flip's bracket from the latest offset that took the new level and the earliest that kept
+    the old one. At points 0.16 ps apart a decision may turn back once (seen at tt + 20 C), so the two
+    may cross, and then the flip lies between them the other way round."""
+    offsets = np.asarray(offsets, dtype=float)
+    took_new = np.asarray(took_new, dtype=bool)
+    if offsets.size != took_new.size or took_new.all() or not took_new.any():
+        raise BenchError("the aperture sweep never crossed the sampling instant")
+    latest_new, earliest_old = float(offsets[took_new].max()), float(offsets[~took_new].min())
+    return min(latest_new, earliest_old), max(latest_new, earliest_old)
 
 
 def main():

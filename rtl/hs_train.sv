@@ -117,20 +117,25 @@ module hs_train #(
   // EARLIEST DELAY WINDOW
   // The strobe path's delay moves with the supply, so DLY sits in the earliest window that ends
   // in a failing code: R - W / 2, with R its last passing code and W the widest bounded window,
-  // rounded as centre is. A run reaching DLY_LAST has no right edge. Below code 0, centre serves.
+  // rounded as centre is. A run reaching DLY_LAST has no right edge. Where R - W / 2 falls below
+  // the run's first code (below code 0, or a run cut short by a lone failing code), centre serves.
   logic       early_found;
   logic [7:0] early_right;
+  logic [7:0] early_start;
   logic       early_end;
   logic       next_early_found;
   logic [7:0] next_early_right;
+  logic [7:0] next_early_start;
   logic [8:0] early_centre;
   logic [7:0] delay_centre;
 
   assign early_end        = step == 2'd1 && in_run && !all_pass && !early_found;
   assign next_early_found = early_found || early_end;
   assign next_early_right = early_end ? code - 8'd1 : early_right;
+  assign next_early_start = early_end ? run_start : early_start;
   assign early_centre     = {1'b0, next_early_right} - {2'b0, next_best_length[7:1]};
-  assign delay_centre     = next_early_found && !early_centre[8] ? early_centre[7:0] : centre;
+  assign delay_centre     = next_early_found && !early_centre[8] && early_centre[7:0] >= next_early_start
+                            ? early_centre[7:0] : centre;
 
   // SLIP SEARCH
   logic [NDQ-1:0] found;
@@ -162,6 +167,7 @@ module hs_train #(
       best_length <= '0;
       early_found <= 1'b0;
       early_right <= '0;
+      early_start <= '0;
       found       <= '0;
     end else begin
       done     <= 1'b0;
@@ -196,6 +202,7 @@ module hs_train #(
             best_length <= next_best_length;
             early_found <= next_early_found;
             early_right <= next_early_right;
+            early_start <= next_early_start;
             if (all_pass) begin
               in_run     <= 1'b1;
               run_start  <= in_run ? run_start : code;

@@ -87,11 +87,12 @@ module logic_bench;
 
   // DLY is R - W / 2 (W / 2 rounded down), with R the last code of the earliest passing run that a
   // failing code ends and W the widest run with a failing code on each side; the lowest of the
-  // widest runs' centres when R - W / 2 falls below code 0.
+  // widest runs' centres when R - W / 2 falls below that run's first code.
   function automatic int rule_delay(output int width, output string runs);
     int start;
     int widest_start;
     int right;
+    int right_start;
     start        = -1;
     widest_start = 0;
     width        = 0;
@@ -102,14 +103,17 @@ module logic_bench;
         if (start < 0) start = c;
       end else if (start >= 0) begin
         runs = {runs, $sformatf(" %0d-%0d", start, c - 1)};
-        if (c < 192 && right < 0) right = c - 1;
+        if (c < 192 && right < 0) begin
+          right       = c - 1;
+          right_start = start;
+        end
         if (c < 192 && start > 0 && c - start > width) begin
           width        = c - start;
           widest_start = start;
         end
         start = -1;
       end
-    if (right >= width / 2) return right - width / 2;
+    if (right >= 0 && right - width / 2 >= right_start) return right - width / 2;
     return widest_start + (width - 1) / 2;
   endfunction
 

@@ -15,24 +15,27 @@ VDD = 0.7
 BASE = (200e-12, 210e-12, 220e-12, 230e-12)
 
 
-def deck(count, disturbed_at, moved):
-    """Paired delays as supply_deck returns them: phase k's base delay, plus moved(edge time) from the
-    disturbed edge on."""
+def deck(count, disturbed_at, moved, offset=0.0):
+    """Paired delays as supply_deck returns them: phase k's base delay and offset, plus moved(rise time)
+    for the rck rises from the disturbed edge's time on."""
     host = 1e-9 + np.arange(count) * UI
     disturbed = host[disturbed_at] if disturbed_at < count else host[-1] + UI
     pairs = []
     for k in range(4):
-        pairs.append([(float(edge), BASE[k] + (moved(edge) if edge >= disturbed else 0.0)) for edge in host[k::4]][2:])
+        pairs.append([(float(edge), BASE[k] + offset + (moved(edge + BASE[k]) if edge + BASE[k] >= disturbed else 0.0))
+                      for edge in host[k::4]][2:])
     return {"pairs": pairs, "disturbed": float(disturbed)}
 
 
 def decks(step_ps=5.0, sine_ps=3.0, slow_ps=4.0, crest_ps=4.5, hot_ps=2.0):
     quiet = model.QUIET_EDGES
-    return {"step": deck(quiet + 24, quiet, lambda edge: step_ps * 1e-12),
-            "sine_1ghz": deck(quiet + 16, quiet, lambda edge: sine_ps * 1e-12 * np.sin(2 * np.pi * 1e9 * edge)),
-            "sine_100mhz": deck(quiet + 80, quiet, lambda edge: -slow_ps * 1e-12),
-            "sine_10mhz": deck(16, 0, lambda edge: crest_ps * 1e-12),
-            "hot": deck(16, 0, lambda edge: hot_ps * 1e-12)}
+    # the decks without quiet edges of their own sit 1 ps from the in-deck references, as time steps put them
+    return {"step": deck(quiet + 24, quiet, lambda time: step_ps * 1e-12),
+            "sine_1ghz": deck(quiet + 16, quiet, lambda time: sine_ps * 1e-12 * np.sin(2 * np.pi * 1e9 * time)),
+            "sine_100mhz": deck(quiet + 80, quiet, lambda time: -slow_ps * 1e-12),
+            "sine_10mhz": deck(16, 0, lambda time: crest_ps * 1e-12, offset=1e-12),
+            "quiet": deck(16, 16, lambda time: 0.0, offset=1e-12),
+            "hot": deck(16, 0, lambda time: hot_ps * 1e-12, offset=1e-12)}
 
 
 NOMINAL = (10e-12, 14e-12)
@@ -50,8 +53,9 @@ def test_known_terms():
     assert found["path_s_per_c"] == pytest.approx(2e-12 / 20)
     # drift: path 0.5 ps/mV and aperture 0.5 / 20 ps/mV over 14 mV, 2 ps and 0.6 ps hot
     assert found["drift"] == pytest.approx((5e-12 / 10e-3 + 0.5e-12 / 20e-3) * 14e-3 + 2e-12 + 0.6e-12)
-    assert found["strobe_delay"] == pytest.approx(np.mean(BASE))
-    assert found["strobe_path"] == pytest.approx(np.mean(BASE) + 12e-12)
+    assert found["path_deviation"]["sine_10mhz"] == pytest.approx(4.5e-12)
+    assert found["strobe_delay"] == pytest.approx(np.mean(BASE) + 1e-12)
+    assert found["strobe_path"] == pytest.approx(np.mean(BASE) + 1e-12 + 12e-12)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -63,7 +67,7 @@ def test_largest_deviation_either_sign(order):
 
 def test_deck_without_quiet_edges_fails():
     broken = decks()
-    broken["step"] = deck(20, 0, lambda edge: 1e-12)
+    broken["step"] = deck(20, 0, lambda time: 1e-12)
     with pytest.raises(BenchError):
         model.supply_terms(broken, APERTURES, NOMINAL, VDD)
 
@@ -81,6 +85,9 @@ def test_supply_waves():
     step = model.supply_wave("step", VDD, start, 6e-9)
     assert np.interp(start - 20e-12, *zip(*step)) == pytest.approx(VDD)
     assert np.interp(start + 20e-12, *zip(*step)) == pytest.approx(VDD + 10e-3)
+    for kind in model.SUPPLY_DECKS:
+        times = np.array(model.supply_wave(kind, VDD, start, 6e-9))[:, 0]
+        assert np.allclose(np.diff(times), model.SUPPLY_POINT)
     sine = np.array(model.supply_wave("sine_1ghz", VDD, start, 6e-9))
     assert np.all(np.abs(sine[sine[:, 0] <= start, 1] - VDD) < 1e-12)
     assert sine[:, 1].max() == pytest.approx(VDD + 10e-3, abs=1e-5)

@@ -386,3 +386,14 @@ def test_sweep_deck_holds_vref_behind_the_dac_output(tmp_path):
     assert not any("vref_dac" in line for line in lines if not line.startswith("*"))
     lines = slicer.slice_deck(env, 31, 0.3487, "slice resolve", 3, [[], [], [], []], slicer.nominal_rck, 2e-9)
     assert "x0 c0 c1 c2 c3 c4 c5 pd vref vdd 0 vref_dac" in lines
+
+
+def test_overlapping_bracket_either_way():
+    import slicer
+    low, high = slicer.overlapping_bracket([1e-12, 2e-12, 3e-12, 4e-12], [True, True, False, False])
+    assert (low, high) == (2e-12, 3e-12)
+    # a decision that turns back once: new at 3.2, old at 3.0
+    low, high = slicer.overlapping_bracket([2e-12, 3e-12, 3.2e-12, 4e-12], [True, False, True, False])
+    assert (low, high) == (3e-12, 3.2e-12)
+    with pytest.raises(BenchError):
+        slicer.overlapping_bracket([1e-12, 2e-12], [True, True])

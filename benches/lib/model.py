@@ -817,39 +817,39 @@ def stage_jitter(noise, slopes):
 # DRAM's drivers on a quiet supply of their own and the slice's supply disturbed after QUIET_EDGES: a
 # 10 mV step, and 10 mV sines at 1 GHz and 100 MHz from a zero crossing, the 100 MHz one for a whole
 # period. A 10 MHz sine moves under 0.1 mV over the 2 ns of a deck's edges, so its deck runs about the
-# sine's crest and is held against the step deck's quiet edges. A deck at the corner's junction + 20 C
-# gives the drift a degree, and the slicers' finest sweeps at the supply +-10 mV and at + 20 C give the
-# aperture's share.
+# sine's crest and is held against a quiet deck of the same length, as is a deck at the corner's
+# junction + 20 C. Every deck's supply is a PWL on one 10 ps grid, so that their time steps, which move
+# the path's delay by up to a few ps, fall alike. The slicers' finest sweeps at the supply +-10 mV and
+# at + 20 C give the aperture's share.
 SUPPLY_NOISE = 10e-3          # V, peak, the project's stated supply noise
 SUPPLY_DRIFT = 0.02           # of VDD, after training
 TEMP_DRIFT = 20.0             # C, after training
-QUIET_EDGES = 16
-SUPPLY_DECKS = {"step": 24, "sine_1ghz": 16, "sine_100mhz": 80, "sine_10mhz": 16, "hot": 16}
-SUPPLY_POINT = 10e-12         # the sines' PWL spacing, 100 points a period at 1 GHz
-SUPPLY_RAMP = 10e-12
+QUIET_EDGES = 24              # ahead of the disturbance; the first two pairings of each phase are dropped
+SUPPLY_DECKS = {"step": 24, "sine_1ghz": 16, "sine_100mhz": 80, "sine_10mhz": 16, "quiet": 16, "hot": 16}
+IN_DECK_QUIET = ("step", "sine_1ghz", "sine_100mhz")
+SUPPLY_POINT = 10e-12         # the supplies' PWL grid, 100 points a period at 1 GHz
 
 
 def supply_wave(kind, vdd, start, end):
     """The slice's supply for a deck as PWL points (time, volts); start is the first disturbed edge's time."""
-    if kind in ("hot",):
-        return [(0.0, vdd)]
-    if kind == "step":
-        return [(0.0, vdd), (start - SUPPLY_RAMP / 2, vdd), (start + SUPPLY_RAMP / 2, vdd + SUPPLY_NOISE)]
-    frequency = {"sine_1ghz": 1e9, "sine_100mhz": 100e6, "sine_10mhz": 10e6}[kind]
     times = np.arange(0.0, end + SUPPLY_POINT, SUPPLY_POINT)
-    if kind == "sine_10mhz":
+    if kind in ("quiet", "hot"):
+        levels = np.full_like(times, vdd)
+    elif kind == "step":
+        levels = vdd + SUPPLY_NOISE * np.clip((times - start) / SUPPLY_POINT + 0.5, 0.0, 1.0)
+    elif kind == "sine_10mhz":
         # crest at the middle of the deck's edges
         crest = start + SUPPLY_DECKS[kind] * UI / 2
-        levels = vdd + SUPPLY_NOISE * np.cos(2 * np.pi * frequency * (times - crest))
+        levels = vdd + SUPPLY_NOISE * np.cos(2 * np.pi * 10e6 * (times - crest))
     else:
+        frequency = {"sine_1ghz": 1e9, "sine_100mhz": 100e6}[kind]
         levels = vdd + SUPPLY_NOISE * np.where(times > start, np.sin(2 * np.pi * frequency * (times - start)), 0.0)
     return list(zip(times, levels))
 
 
 def supply_schedule(kind, code, wire=1.0):
-    """Release, first edge, first disturbed edge and end of a supply deck. The 10 MHz and junction decks
-    have no quiet edges of their own."""
-    quiet = QUIET_EDGES if kind in ("step", "sine_1ghz", "sine_100mhz") else 0
+    """Release, first edge, first disturbed edge and end of a supply deck."""
+    quiet = QUIET_EDGES if kind in IN_DECK_QUIET else 0
     release = STROBE_SETTLE + PARK_TO_RELEASE
     first = STROBE_SETTLE + PARK_TO_FIRST
     count = quiet + SUPPLY_DECKS[kind]
@@ -870,17 +870,18 @@ def paired_delays(host, rises, first_pairing=2):
 
 
 def deviations(pairs, reference, after):
-    """Delay less its phase's quiet reference, for every pairing whose host edge is at or after after."""
-    moved = [delay - reference[k] for k in range(4) for edge, delay in pairs[k] if edge >= after - UI / 4]
+    """Delay less its phase's quiet reference, for every pairing whose rck rise comes at or after after."""
+    moved = [delay - reference[k] for k in range(4) for edge, delay in pairs[k] if edge + delay >= after]
     if not moved:
         raise BenchError("supply run: no disturbed edges")
     return np.asarray(moved)
 
 
-def quiet_reference(pairs, before):
+def quiet_reference(pairs, before=None):
+    """Each phase's mean delay over the pairings whose rck rise comes before before (all when None)."""
     reference = []
     for k in range(4):
-        quiet = [delay for edge, delay in pairs[k] if edge < before - UI / 4]
+        quiet = [delay for edge, delay in pairs[k] if before is None or edge + delay < before]
         if not quiet:
             raise BenchError(f"supply run: no quiet pairing of rck{k * 90} before the disturbance")
         reference.append(float(np.mean(quiet)))
@@ -935,16 +936,17 @@ def supply_characterise(env, folder, params, code, threads=2):
 def supply_terms(decks, apertures, nominal, vdd):
     """Sensitivity (s/V), the noise term a side, the drift shift and the strobe path's delay, from the
     supply decks' paired delays and the moved apertures."""
-    step = decks["step"]
-    reference = quiet_reference(step["pairs"], step["disturbed"])
     largest = {}
-    for kind in ("step", "sine_1ghz", "sine_100mhz"):
+    for kind in IN_DECK_QUIET:
         deck = decks[kind]
         own = quiet_reference(deck["pairs"], deck["disturbed"])
         largest[kind] = float(np.max(np.abs(deviations(deck["pairs"], own, deck["disturbed"]))))
+    reference = quiet_reference(decks["quiet"]["pairs"])
     largest["sine_10mhz"] = float(np.max(np.abs(deviations(decks["sine_10mhz"]["pairs"], reference, 0.0))))
+    step = decks["step"]
     # the last half of the step deck's edges, after the step's own transient
-    settled = deviations(step["pairs"], reference, step["disturbed"] + SUPPLY_DECKS["step"] * UI / 2)
+    settled = deviations(step["pairs"], quiet_reference(step["pairs"], step["disturbed"]),
+                         step["disturbed"] + SUPPLY_DECKS["step"] * UI / 2)
     path_static = float(np.mean(settled)) / SUPPLY_NOISE
     hot = float(np.mean(deviations(decks["hot"]["pairs"], reference, 0.0))) / TEMP_DRIFT
 

@@ -132,7 +132,8 @@ clock with the rck domain in reset, between bursts.
    taken in the earliest window: R - floor(W / 2), where R is the last code of the first passing
    run that a failing code ends. A run that reaches code 191 has no known right edge and is never
    that window. R - floor(W / 2) rounds as the centre of a run does, start + floor((width - 1) / 2).
-   When it falls below code 0, DLY is the centre of the widest bounded run.
+   When it falls below that run's first code (below code 0, or in a run that a lone failing code cut
+   short), DLY is the centre of the widest bounded run.
 2. Slip: at DLY, slips 0 to 15, one burst each with seeded checkers. Each DQ keeps the first slip
    whose word 0 equals its seeded word. The step ends as soon as every DQ has a slip. A DQ with none
    fails step 2.

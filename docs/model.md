@@ -98,17 +98,16 @@ narrows the common window.
 the slicer model logs every sample with the distance to the nearest earlier and later sampling
 instant that would decide otherwise (0.25 ps steps, ISI, crosstalk, duty and phase errors,
 offsets and Vref included). Over the data bits, left and right are the smallest of those
-distances, each less Q x sigma_RJ with Q = 7.03 for BER 1e-12, and margin_ui = 2 x min(left,
-right) / UI. A wrong decision leaves no margin.
+distances, each less Q x sigma_RJ with Q = 7.03 for BER 1e-12 and less the supply term psij, and
+margin_ui = 2 x min(left, right) / UI. A wrong decision leaves no margin.
 
-sigma_RJ is the root sum of squares of four terms:
+sigma_RJ is the root sum of squares of three terms:
 
 | term | source |
 |---|---|
 | tx_rj | tx_driver held at its switching point by a .dc sweep, input-referred noise from .noise over 1 MHz to 20 GHz, divided by the slope of its input edge (cml2cmos's output in the transmitter run) |
 | strobe_rj | one delay-line stage in the same way, its input slope from a ramp through two stages, times the square root of 25 stages (the longest path) |
 | other_rj | root sum of squares of the stage terms of the CML mux, cml2cmos, strobe_amp, the selector, interpolator, div2 and rck_buf, each the stage's input-referred noise at its switching point over the slope of its input edge (below) |
-| supply_rj | 0.3 ps, assumed: the specification gives no supply noise, so this term is not from a block run |
 
 The band's upper end is about 0.35 over the fastest 20-80 % edge.
 
@@ -139,8 +138,45 @@ gain inflates the input-referred noise (41 mV at the tap through the selector an
 tt, against 2.9 mV and 1.7 mV for the two alone), and the .dc sweep through the selector,
 interpolator, div2 and rck_buf did not converge. tx_rj and strobe_rj are still taken over whole cells
 (tx_driver and dl_buf). The serializer has no term, because ser16to4's flops settle each mux input
-2 UI before its window and the phases time every edge. The margin is an estimate with this jitter,
-of which supply_rj is assumed.
+2 UI before its window and the phases time every edge. The margin is an estimate with this jitter
+and with the supply term below.
+
+## Supply noise and drift
+
+The specification states no supply noise, so the project takes 10 mV peak on the slice's supply,
+bounded. The strobe path is unmatched: its delay from the RDQS pad to the slicer's decision moves with
+the supply, while the data's path from the DRAM does not. After training, the model bench runs the
+strobe path at the trained delay code (the read channel from the DRAM's drivers, which sit on a quiet
+supply of their own, strobe_amp, the delay line, div2, rck_buf and the slicers as loads) in six decks:
+
+| deck | the slice's supply | reference |
+|---|---|---|
+| step | 24 quiet edges, then a 10 mV step and 24 edges | its own quiet edges |
+| sine_1ghz | 24 quiet edges, then 10 mV at 1 GHz from a zero crossing for 16 edges | its own quiet edges |
+| sine_100mhz | 24 quiet edges, then 10 mV at 100 MHz for one period (80 edges) | its own quiet edges |
+| sine_10mhz | 10 mV at 10 MHz about its crest, 16 edges (under 0.1 mV from the crest over the edges) | the quiet deck |
+| quiet | VDD, 16 edges | |
+| hot | VDD at the corner's junction + 20 C, 16 edges | the quiet deck |
+
+Each delay is an rck rise less the RDQS crossing at the host pad that starts it, with rck's 50 %
+point on the supply of the moment, and the first two pairings of each phase after the park are
+dropped. A pairing whose rck rise comes after the disturbance begins counts as disturbed. Every
+deck's supply is a PWL on one 10 ps grid, because the 3 ps time step moves this path's delay by up to
+a few ps and decks on different grids disagree by about 1.4 ps. The slicers' aperture is swept again
+with the slice's supply at VDD - 10 mV and VDD + 10 mV (Vref following the supply, since the DAC's
+string hangs from it) and at the junction + 20 C: 8 points a direction over +-4 ps, then 6 inside
+each bracket, with the rck timing of each round taken from the deck before it.
+
+| figure | meaning |
+|---|---|
+| supply_ps_per_mv | (largest path deviation over the four disturbed decks + largest aperture move at +-10 mV) / 10 mV |
+| psij_ps | supply_ps_per_mv x 10 mV, taken off each side of the margin |
+| strobe_path_ps | the quiet deck's mean delay over the phases plus the mean of the two apertures |
+| drift_ps | (settled step sensitivity + aperture sensitivity) x 2 % of VDD, plus the hot deck's shift and the aperture's shift at + 20 C |
+| margin_drift_ui | 2 x (min(left, right) - drift_ps) / UI, with psij and the random jitter already taken off |
+
+The junction's effect at - 20 C is taken as the mirror of + 20 C, and the drift is the sum of the
+supply's and the junction's magnitudes, so either sign of either is covered.
 
 The terms at three corners, from the model bench of the clean-clone CI run of commit 55a5535 (block
 decks on the schematic, margin from the model):
