@@ -117,6 +117,17 @@ kwire2: setup
 kwire2-record:
 	python3 benches/kwire2.py --record --kwire1 $(KWIRE1_RUN) --kwire1-command "$(KWIRE1_COMMAND)" --kwire1-commit "$(KWIRE1_COMMIT)"
 
+# the receive benches alone at ss with kwire = 2, recorded in results/kwire2_ss.md beside KWIRE1_RUN
+KWIRE2_SS := lane model dline slicer --corners ss --build build/kwire2_ss
+.PHONY: kwire2-ss kwire2-ss-record
+kwire2-ss: setup
+	-python3 benches/kwire2.py $(KWIRE2_SS) -j 4
+	$(MAKE) --no-print-directory kwire2-ss-record
+
+kwire2-ss-record:
+	python3 benches/kwire2.py $(KWIRE2_SS) --record --kwire1 $(KWIRE1_RUN) --kwire1-command "$(KWIRE1_COMMAND)" \
+		--kwire1-commit "$(KWIRE1_COMMIT)" --document results/kwire2_ss.md --table results/kwire2_ss.csv
+
 # READ WINDOW AT SS
 # the lane's read deck at the trained delay code and at codes stepped out until errors appear, beside the
 # model's bathtub; READ_RUN names the sign-off run whose lane and delay-line benches at ss it starts from

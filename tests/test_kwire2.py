@@ -64,3 +64,9 @@ def test_bench_failure_found(tmp_path):
     assert kwire2.bench_failure(log, "lane ss kwire=2.0: the command of bench lane exited with 1: cpu_s = 1", "lane") == \
         "the command of bench lane exited with 1"
     assert kwire2.bench_failure(log, "row prbs_write, met on the schematic: 0 bits (at most 0) at ss", "lane") is None
+
+
+def test_runs_narrowed_to_benches_and_corners():
+    planned = kwire2.runs(["lane", "model", "logic"], ["ss"])
+    assert sorted(planned) == [("lane", "ss"), ("model", "ss")]
+    assert "lane, model at ss" in kwire2.scope(["lane", "model"], ["ss"]).replace(" were run on the schematic", "").replace("The benches ", "")

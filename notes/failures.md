@@ -152,3 +152,10 @@ Each entry: what failed, its cause, and the fix.
 - **Step 1 skipped the earliest window whenever code 0 passed.** DLY was the centre of the widest run with a failing code on each side, so on the committed tt parameters (sweep passing codes 0-57, 75-133 and 152-191) it trained at code 104 (logic bench at tt, model, 154.6 CPU-seconds), a UI of strobe-path delay more than needed, and the strobe path is unmatched CMOS whose delay moves with the supply. hs_train now keeps R, the last code of the first passing run that a failing code ends, and takes R - floor(W / 2) when that is at least 0, the widest bounded run's centre otherwise. The same bench now trains at code 28 with the window still 59 codes (158.5 CPU-seconds). Synthesis of hs_train alone grows from 11,174 to 11,291 generic cells, 9 flops of them.
 - **The exact cases cost RTL test time.** tb_ctrl's two new trainings (the window cut by code 0, and a run reaching code 191 beside a wider later window) take its Icarus run from 19.3 to 43.4 CPU-seconds and the RTL tests to 262.7 CPU-seconds (tests/test_rtl.sh on two cores, measured with time), further over the 150 allotted to the RTL and unit tests. The Verilator runs take under a second.
 - **The logic bench's CPU is twice the documented figure, before this change too.** It printed cpu_s 154.6 on the old rule and 153.4 on the new one, each with an Icarus run of tb_ctrl on the same two cores for part of the time, and 158.5 on the new one alone on them, against 70.7 in the results before. The Verilator build alone took 53.5 s of wall time.
+## Supply noise on the strobe path
+- **The supply term was a constant.** The budget took 0.3 ps of assumed random jitter from the supply. The model bench now runs the strobe path at the trained code under a 10 mV step and 10 mV sines at 1 GHz, 100 MHz and 10 MHz, and the slicers' apertures at VDD +- 10 mV and + 20 C, and takes sensitivity x 10 mV off each side (docs/model.md, Supply noise and drift).
+- **The first supply decks compared pairings still in flight.** A pairing counted as quiet by its RDQS edge's time, while its rck rose 400 ps later, after the step: at tt code 104 phase 3's second quiet pairing read 409.35 ps against 415.42 ps for the first. A pairing now counts by its rck rise, with 24 quiet edges ahead of the disturbance.
+- **Decks on different time grids disagree by about 1.4 ps.** A deck started at the 10 MHz crest read 408.01 ps on phase 0 where the step deck, settled at the same +10 mV, read 409.38 ps (tt, code 104), with each steady to 0.01 ps. The path's delay moves with the 3 ps time step (see the strobe-path step note above), and the PWL supplies set different breakpoints. Every supply deck's source now sits on one 10 ps grid, the 10 MHz and junction decks are held against a quiet deck of the same length, and at tt code 28 the step and the 10 MHz crest then agree: 5.52 and 5.53 ps.
+- **The moved apertures did not bracket.** The sweep decks placed the data edges by the corner's own rck timing, which moves with the supply by about 1 ps, so the refining points fell outside the brackets (rising aperture bracketed to 1.15 ps). Each round now takes its rck timing from the deck before it. At points 0.16 ps apart a falling-edge decision turned back once at tt + 20 C (kept at 12.75 ps, took the new level at 12.92 ps), so the moved apertures take the bracket between the latest new and the earliest old decision either way round, still within 0.5 ps.
+- **Attempt 1 on the path: the earliest window.** Training now centres the earliest delay window (logic notes above): at tt the code goes from 104 to 28 and the strobe path from 415 to 302 ps (quiet deck plus the mean aperture), and the sensitivity to 0.67 ps/mV (0.61 ps/mV of path at 100 MHz, 0.055 of aperture), against the target of 0.3 (signoff sim model at tt of this branch, schematic; the ss and ff figures are in the README). The unregulated path would need to be under about 150 ps.
+- **The supply runs cost about 1,070 CPU-seconds at tt,** mostly the 100 MHz deck (357, 104 edges) and the step (186), on top of about 1,100 for the characterisation.
