@@ -14,7 +14,7 @@ PARAMS = ROOT / "tests" / "cases" / "model_params_tt" / "params.txt"
 
 MODEL = ["hs_model_pkg", "hs_channel", "hs_tx_model", "hs_dram_model", "hs_strobe_model", "hs_vref_model",
          "hs_slicer_model", "hs_slice_model"]
-RTL = ["hs_ctrl", "hs_regs", "hs_idle", "hs_train", "hs_rx_fifo", "hs_deser", "hs_prbs7_chk"]
+RTL = ["hs_ctrl", "hs_regs", "hs_idle", "hs_train", "hs_track", "hs_rx_fifo", "hs_deser", "hs_prbs7_chk"]
 BENCH_SOURCES = ([ROOT / "model" / f"{name}.sv" for name in MODEL] + [ROOT / "rtl" / f"{name}.sv" for name in RTL]
                  + [ROOT / "tb" / "hs_ctrl_assert.sv", ROOT / "tb" / "logic_bench.sv"])
 RESET_SOURCES = [ROOT / "tb" / "tb_reset.sv"] + [ROOT / "rtl" / f"{name}.sv" for name in RTL]

@@ -5,7 +5,7 @@ export DESIGN_NAME = hs_ctrl
 
 # SOURCES
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/, \
-  hs_ctrl.sv hs_regs.sv hs_idle.sv hs_train.sv hs_rx_fifo.sv hs_deser.sv hs_prbs7_chk.sv)
+  hs_ctrl.sv hs_regs.sv hs_idle.sv hs_train.sv hs_track.sv hs_rx_fifo.sv hs_deser.sv hs_prbs7_chk.sv)
 export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -9,6 +9,7 @@ module hs_ctrl #(
   input  logic                      reg_we,
   input  logic [3:0]                reg_addr,
   input  logic [15:0]               reg_wdata,
+  output logic [15:0]               reg_rdata,
   output logic [15:0]               status,
 
   // USER DATA
@@ -69,12 +70,25 @@ module hs_ctrl #(
   logic [NDQ-1:0][3:0]  trial_slip;
   logic                 train_done;
   logic                 train_passed;
+  logic [7:0]           dly_shadow;
   logic [5:0]           vref_shadow;
   logic [NDQ-1:0][3:0]  slip_code;
+  logic                 track_enable;
+  logic [4:0]           track_guard;
+  logic [9:0]           track_interval;
+  logic                 track_restart;
+  logic                 track_lost;
+  logic                 use_probe;
+  logic [7:0]           probe_dly;
+  logic                 dly_up;
+  logic                 dly_down;
 
   hs_regs #(.NDQ(NDQ)) regs (
     .clk(clk), .rst_n(rst_n),
-    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .track_enable(track_enable), .track_guard(track_guard), .track_interval(track_interval),
+    .track_restart(track_restart), .track_lost(track_lost), .dly_shadow(dly_shadow),
+    .use_probe(use_probe), .probe_dly(probe_dly), .dly_up(dly_up), .dly_down(dly_down),
     .training(training), .asleep(asleep), .idle(idle), .cmd_pending(cmd_pending),
     .cmd_write(cmd_write), .cmd_dir(cmd_dir), .cmd_length(cmd_length),
     .train_start(train_start), .idle_enter(idle_enter), .idle_leave(idle_leave),
@@ -132,6 +146,9 @@ module hs_ctrl #(
 
   // TRAINING
   logic                  burst_req;
+  logic                  train_req;
+  logic                  probe_req;
+  logic                  probe_pass;
   logic                  burst_start;
   logic                  burst_done;
   logic                  burst_complete;
@@ -143,13 +160,17 @@ module hs_ctrl #(
 
   hs_train #(.NDQ(NDQ)) train (
     .clk(clk), .rst_n(rst_n), .start(train_start),
-    .burst_req(burst_req), .burst_start(burst_start), .burst_done(burst_done),
+    .burst_req(train_req), .burst_start(burst_start), .burst_done(burst_done),
     .burst_complete(burst_complete),
     .word_valid(read_valid && read_train), .word_index(read_index), .words(rx_word),
     .vref_before(vref_shadow), .training(training),
     .trial_dly(trial_dly), .trial_vref(trial_vref), .trial_slip(trial_slip),
-    .done(train_done), .passed(train_passed), .fail_step(fail_step), .window(window)
+    .done(train_done), .passed(train_passed), .fail_step(fail_step), .window(window),
+    .probe_pass(probe_pass)
   );
+
+  // Training and tracking never request together: a training start restarts tracking.
+  assign burst_req = train_req || probe_req;
 
   // COMMANDS
   // A command written while a burst is in flight, or while the slice wakes, waits here and
@@ -166,6 +187,7 @@ module hs_ctrl #(
   assign start_length  = cmd_pending ? pending_length : cmd_length;
   assign start_train   = state == FREE && !hold && !cmd_pending && !cmd_write && burst_req;
   assign apply         = state == FREE && !rck_run;
+  assign use_probe     = probe_req && !cmd_pending && !cmd_write;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -340,5 +362,18 @@ module hs_ctrl #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) training_last <= 1'b0;
     else        training_last <= training;
+
+  // TRACKING
+  // A probe takes the slice only when nothing else wants it, and a command written while it
+  // waits for its burst starts first with the shadow codes applied.
+  hs_track track (
+    .clk(clk), .rst_n(rst_n),
+    .enable(track_enable), .guard(track_guard), .interval(track_interval), .restart(track_restart),
+    .trained(trained), .window(window), .dly(dly_shadow),
+    .slice_free(free && !cmd_write && !training && !training_last), .idle(idle),
+    .probe_req(probe_req), .probe_dly(probe_dly),
+    .burst_start(burst_start), .burst_done(burst_done), .probe_pass(probe_pass),
+    .dly_up(dly_up), .dly_down(dly_down), .lost(track_lost)
+  );
 
 endmodule

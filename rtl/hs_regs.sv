@@ -9,6 +9,7 @@ module hs_regs #(
   input  logic                 reg_we,
   input  logic [3:0]           reg_addr,
   input  logic [15:0]          reg_wdata,
+  output logic [15:0]          reg_rdata,     // the register at reg_addr
 
   // STATE THAT DECIDES A REFUSAL
   input  logic                 training,
@@ -27,6 +28,17 @@ module hs_regs #(
 
   // SETTINGS
   output logic [7:0]           timeout,
+  output logic                 track_enable,
+  output logic [4:0]           track_guard,
+  output logic [9:0]           track_interval,
+  output logic                 track_restart, // one clock, DLY or TRACK written or training started
+  input  logic                 track_lost,
+
+  // TRACKING MOVES
+  input  logic                 use_probe,     // the burst starting now is a tracking probe
+  input  logic [7:0]           probe_dly,
+  input  logic                 dly_up,
+  input  logic                 dly_down,
 
   // CODES
   input  logic                 apply,         // rck domain held in reset, no burst in flight
@@ -35,6 +47,7 @@ module hs_regs #(
   input  logic [5:0]           trial_vref,
   input  logic [NDQ-1:0][3:0]  trial_slip,
   input  logic                 load_trained,  // trial codes are the training's result
+  output logic [7:0]           dly_shadow,
   output logic [5:0]           vref_shadow,
   output logic [7:0]           dly_code,
   output logic [5:0]           vref_code,
@@ -47,11 +60,12 @@ module hs_regs #(
   localparam logic [3:0] ADDR_DLY     = 4'd3;
   localparam logic [3:0] ADDR_VREF    = 4'd4;
   localparam logic [3:0] ADDR_TIMEOUT = 4'd5;
+  localparam logic [3:0] ADDR_TRACK   = 4'd6;
+  localparam logic [3:0] ADDR_STATUS2 = 4'd7;
   localparam logic [3:0] ADDR_SLIP0   = 4'd8;
 
   localparam logic [7:0] DLY_LAST    = 8'd191;
 
-  logic [7:0]          dly_shadow;
   logic [NDQ-1:0][3:0] slip_shadow;
   localparam logic [7:0] TIMEOUT_MIN = 8'd16;
 
@@ -75,6 +89,7 @@ module hs_regs #(
   assign range_ok = reg_addr == ADDR_CMD     ? reg_wdata[8:1] != '0
                   : reg_addr == ADDR_DLY     ? reg_wdata[7:0] <= DLY_LAST
                   : reg_addr == ADDR_TIMEOUT ? reg_wdata[7:0] >= TIMEOUT_MIN
+                  : reg_addr == ADDR_TRACK   ? reg_wdata[5:1] != '0 && reg_wdata[15:6] != '0
                   : reg_addr == ADDR_TRAIN || reg_addr == ADDR_IDLE || reg_addr == ADDR_VREF || slip_addr;
 
   assign state_ok = reg_addr == ADDR_CMD     ? !training && !asleep && !cmd_pending
@@ -92,21 +107,32 @@ module hs_regs #(
   assign idle_enter  = reg_we && accept && reg_addr == ADDR_IDLE && reg_wdata[0];
   assign idle_leave  = reg_we && accept && reg_addr == ADDR_IDLE && !reg_wdata[0];
 
+  assign track_restart = reg_we && accept && (reg_addr == ADDR_DLY || reg_addr == ADDR_TRACK) || train_start;
+
   // REGISTERS
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      refused     <= 1'b0;
-      timeout     <= 8'd32;
-      dly_shadow  <= 8'd96;
-      vref_shadow <= 6'd32;
-      slip_shadow <= '0;
+      refused        <= 1'b0;
+      timeout        <= 8'd32;
+      track_enable   <= 1'b0;
+      track_guard    <= 5'd4;
+      track_interval <= 10'd16;
+      dly_shadow     <= 8'd96;
+      vref_shadow    <= 6'd32;
+      slip_shadow    <= '0;
     end else begin
       if (reg_we)
         refused <= !accept;
 
+      if (dly_up && dly_shadow != DLY_LAST)
+        dly_shadow <= dly_shadow + 8'd1;
+      if (dly_down && dly_shadow != '0)
+        dly_shadow <= dly_shadow - 8'd1;
+
       if (reg_we && accept)
         case (reg_addr)
           ADDR_DLY:     dly_shadow  <= reg_wdata[7:0];
+          ADDR_TRACK:   {track_interval, track_guard, track_enable} <= reg_wdata;
           ADDR_VREF:    vref_shadow <= reg_wdata[5:0];
           ADDR_TIMEOUT: timeout     <= reg_wdata[7:0];
           default:
@@ -131,9 +157,29 @@ module hs_regs #(
       vref_code <= 6'd32;
       slip_code <= '0;
     end else if (apply) begin
-      dly_code  <= use_trial ? trial_dly : dly_shadow;
+      dly_code  <= use_trial ? trial_dly : use_probe ? probe_dly : dly_shadow;
       vref_code <= use_trial ? trial_vref : vref_shadow;
       slip_code <= use_trial ? trial_slip : slip_shadow;
     end
+
+  // READ PORT
+  // CMD, TRAIN and IDLE are actions and read as 0. DLY, VREF and SLIP read their shadows.
+  logic [1:0] slip_group;
+  assign slip_group = reg_addr[1:0];
+
+  always_comb begin
+    reg_rdata = '0;
+    case (reg_addr)
+      ADDR_DLY:     reg_rdata = 16'(dly_shadow);
+      ADDR_VREF:    reg_rdata = 16'(vref_shadow);
+      ADDR_TIMEOUT: reg_rdata = 16'(timeout);
+      ADDR_TRACK:   reg_rdata = {track_interval, track_guard, track_enable};
+      ADDR_STATUS2: reg_rdata = 16'(track_lost);
+      default:
+        for (int j = 0; j < 4; j++)
+          if (slip_addr && 32'(slip_group) * 4 + j < NDQ)
+            reg_rdata[4 * j +: 4] = slip_shadow[32'(slip_group) * 4 + j];
+    endcase
+  end
 
 endmodule

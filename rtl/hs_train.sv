@@ -27,7 +27,8 @@ module hs_train #(
   output logic                 done,            // one clock, trial codes hold the result if passed
   output logic                 passed,
   output logic [1:0]           fail_step,       // 1 delay, 2 slip, 3 Vref
-  output logic [7:0]           window           // delay window width in codes
+  output logic [7:0]           window,          // delay window width in codes
+  output logic                 probe_pass       // step 1's verdict on a burst outside training
 );
 
   localparam logic [7:0] DLY_LAST   = 8'd191;
@@ -42,35 +43,41 @@ module hs_train #(
 
   // CHECKERS
   // Step 1 locks on word 0 and compares words 1 and 2. Word 3 may hold postamble bits at
-  // slip 8, so it must only arrive. Step 2 compares word 0, step 3 all four words.
+  // slip 8, so it must only arrive. Step 2 compares word 0, step 3 all four words. Between
+  // trainings the checkers judge tracking probes by step 1's rules.
   logic [NDQ-1:0]        dq_pass;
   logic [NDQ-1:0][15:0]  err_bits;
   logic [NDQ-1:0][31:0]  bits;
   logic [NDQ-1:0]        locked;
   logic                  check_valid;
+  logic                  sweep_rules;
+
+  assign sweep_rules = step == 2'd1 || state == STOPPED;
 
   always_comb
-    case (step)
-      2'd1:    check_valid = word_valid && word_index <= 2'd2;
-      2'd2:    check_valid = word_valid && word_index == 2'd0;
-      default: check_valid = word_valid;
-    endcase
+    if (sweep_rules)
+      check_valid = word_valid && word_index <= 2'd2;
+    else if (step == 2'd2)
+      check_valid = word_valid && word_index == 2'd0;
+    else
+      check_valid = word_valid;
 
   for (genvar i = 0; i < NDQ; i++) begin : dq
     hs_prbs7_chk prbs_check (
-      .clk(clk), .rst_n(rst_n), .mode(step == 2'd1), .seed(TRAIN_SEED ^ 7'(i)),
+      .clk(clk), .rst_n(rst_n), .mode(sweep_rules), .seed(TRAIN_SEED ^ 7'(i)),
       .start(burst_start), .valid(check_valid), .word(words[i]),
       .err_bits(err_bits[i]), .bits(bits[i]), .locked(locked[i])
     );
 
     assign dq_pass[i] = err_bits[i] == '0
-                        && (step == 2'd1 ? locked[i] && bits[i] == 32'd32
+                        && (sweep_rules ? locked[i] && bits[i] == 32'd32
                           : step == 2'd2 ? bits[i] == 32'd16
                           :                bits[i] == 32'd64);
   end
 
   logic all_pass;
   assign all_pass = burst_complete && &dq_pass;
+  assign probe_pass = all_pass;
 
   // PASSING RUNS
   // A delay window needs a failing code on each side. A Vref run may end at the DAC's ends.

@@ -1,4 +1,4 @@
-// Assertions on hs_ctrl's codes, training bound and idle retention, bound into every instance.
+// Assertions on hs_ctrl's codes, training bound, idle retention and tracking, bound into every instance.
 module hs_ctrl_assert #(
   parameter int NDQ = 16,
   parameter int G = 4                             // clocks a burst adds to TIMEOUT
@@ -19,7 +19,17 @@ module hs_ctrl_assert #(
   input logic                train_done,
   input logic                train_passed,
   input logic                idle_enter,
-  input logic                idle
+  input logic                idle,
+  input logic                dly_written,
+  input logic                burst_start,
+  input logic                burst_done,
+  input logic                cmd_pending,
+  input logic                cmd_write,
+  input logic                track_enable,
+  input logic                probe_req,
+  input logic                track_decide,
+  input logic                dly_up,
+  input logic                dly_down
 );
 
   int failures = 0;
@@ -122,6 +132,84 @@ module hs_ctrl_assert #(
       $display("ASSERTION the first read after idle starts with other codes");
     end
 
+  // TRACKING MOVES DLY ONE CODE A PAIR
+  // Outside a DLY write and a training's result, DLY's shadow moves only on a pair's result
+  // clock, by one code.
+  int probe_pairs = 0;
+  int probe_bursts = 0;
+
+  always_ff @(posedge clk)
+    if (rst_n && track_decide) probe_pairs <= probe_pairs + 1;
+
+  assert property (@(posedge clk) disable iff (!rst_n)
+      dly_shadow != $past(dly_shadow) && !$past(dly_written) && !$past(train_done && train_passed)
+      |-> $past(track_decide) && (dly_shadow == $past(dly_shadow) + 8'd1 || dly_shadow == $past(dly_shadow) - 8'd1))
+    else begin
+      failures++;
+      $display("ASSERTION DLY moved from %0d to %0d outside a write, a training or one step of a probe pair",
+               $past(dly_shadow), dly_shadow);
+    end
+
+  assert property (@(posedge clk) disable iff (!rst_n) dly_up || dly_down |-> track_decide && !(dly_up && dly_down))
+    else begin
+      failures++;
+      $display("ASSERTION a tracking step outside a pair's result");
+    end
+
+  // NO PROBE STARTS WHILE A COMMAND WAITS
+  // burst_start follows the edge that started a training-style burst, so the command state is
+  // taken from that edge.
+  logic probe_flight;
+  logic behind_probe;
+  int   waited;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      probe_flight <= 1'b0;
+      behind_probe <= 1'b0;
+      waited       <= 0;
+    end else begin
+      if (burst_start && !training) begin
+        probe_flight <= 1'b1;
+        probe_bursts <= probe_bursts + 1;
+      end else if (burst_done)
+        probe_flight <= 1'b0;
+      if (!cmd_pending) begin
+        waited       <= 0;
+        behind_probe <= 1'b0;
+      end else begin
+        waited <= waited + 1;
+        if (probe_flight) behind_probe <= 1'b1;
+      end
+    end
+
+  assert property (@(posedge clk) disable iff (!rst_n)
+      burst_start && !training |-> !$past(cmd_pending) && !$past(cmd_write))
+    else begin
+      failures++;
+      $display("ASSERTION a probe started with a command waiting at %0t", $time);
+    end
+
+  // A command that waits behind a probe starts within TIMEOUT clocks of the edge that wrote it.
+  assert property (@(posedge clk) disable iff (!rst_n) behind_probe && cmd_pending |-> waited < int'(timeout))
+    else begin
+      failures++;
+      $display("ASSERTION a command waited %0d clocks behind a probe, TIMEOUT is %0d", waited, timeout);
+    end
+
+  // NOTHING WHEN DISABLED
+  assert property (@(posedge clk) disable iff (!rst_n) !track_enable |-> !probe_req && !dly_up && !dly_down)
+    else begin
+      failures++;
+      $display("ASSERTION tracking acted while disabled");
+    end
+
+  assert property (@(posedge clk) disable iff (!rst_n) burst_start && !training |-> $past(track_enable))
+    else begin
+      failures++;
+      $display("ASSERTION a training read outside training with tracking disabled");
+    end
+
 endmodule
 
 bind hs_ctrl hs_ctrl_assert #(.NDQ(NDQ)) assertions (
@@ -129,5 +217,8 @@ bind hs_ctrl hs_ctrl_assert #(.NDQ(NDQ)) assertions (
   .dly_shadow(regs.dly_shadow), .vref_shadow(regs.vref_shadow), .slip_shadow(regs.slip_shadow),
   .div_rst(div_rst), .rd_cmd(rd_cmd), .timeout(timeout), .train_start(train_start),
   .training(training), .train_done(train_done), .train_passed(train_passed),
-  .idle_enter(idle_enter), .idle(idle)
+  .idle_enter(idle_enter), .idle(idle),
+  .dly_written(reg_we && regs.accept && reg_addr == 4'd3), .burst_start(burst_start), .burst_done(burst_done),
+  .cmd_pending(cmd_pending), .cmd_write(cmd_write), .track_enable(track_enable), .probe_req(probe_req),
+  .track_decide(track.decide), .dly_up(dly_up), .dly_down(dly_down)
 );

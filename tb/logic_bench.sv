@@ -14,6 +14,7 @@ module logic_bench;
   logic                 reg_we = 1'b0;
   logic [3:0]           reg_addr = '0;
   logic [15:0]          reg_wdata = '0;
+  logic [15:0]          reg_rdata;
   logic [15:0]          status;
   logic [NDQ-1:0][15:0] tx_word = '0;
   logic                 tx_ready;
@@ -515,6 +516,92 @@ module logic_bench;
     write_codes(trained_dly, trained_vref, trained_slip);
   endtask
 
+  // TRACKING ON THE MODEL
+  // The RDQS arrival moves 13 ps later, as the strobe path's delay does at tt with the supply 2 %
+  // and the junction 20 C from the training point. The windows move down and tracking must
+  // follow until the late probe passes again. A training at the moved point then gives the
+  // bench its own sweep, whose passing run must end exactly at the late probe's code.
+  localparam real DRIFT_PS = 13.0;
+  localparam int  TRACK_PAIRS = 12;
+
+  int         pairs = 0;
+  int         probe_starts = 0;
+  logic [7:0] late_probe;
+  logic [7:0] early_probe;
+
+  always @(posedge clk) begin
+    if (dut.track.decide) pairs <= pairs + 1;
+    if (dut.burst_start && !dut.training) begin
+      probe_starts <= probe_starts + 1;
+      if (dut.track.state == 3'd1) late_probe <= dly_code;
+      else                         early_probe <= dly_code;
+    end
+  end
+
+  task automatic run_pairs(input int count);
+    int target;
+    int limit;
+    target = pairs + count;
+    limit  = count * (64 + 2 * (int'(dut.timeout) + G));
+    while (pairs < target && limit > 0) begin
+      @(negedge clk);
+      limit--;
+    end
+    check(pairs >= target, $sformatf("%0d of %0d probe pairs", pairs - target + count, count));
+    repeat (3) @(negedge clk);
+  endtask
+
+  task automatic case_tracking;
+    int         reach;
+    logic [7:0] start_dly;
+    logic [7:0] tracked;
+    logic [7:0] settled;
+    int         right;
+    int         rule_dly;
+    int         rule_width;
+    string      runs;
+    begin_case("tracking after a drift of the strobe's arrival");
+    reach = int'(status[15:9]) - 4;
+    start_dly = dly_code;
+    set_reg(4'd6, 16'(1 << 6 | 4 << 1 | 1));
+    check(!status[5], "TRACK on, guard 4, 64 clocks between pairs");
+    run_pairs(2);
+    $display("  no drift: DLY %0d, probes at %0d and %0d, W / 2 - g = %0d", dly_code, late_probe, early_probe, reach);
+    check(int'(late_probe) == int'(start_dly) + reach && int'(early_probe) == int'(start_dly) - reach,
+          "probes at DLY + (W / 2 - g) and DLY - (W / 2 - g)");
+    check(dly_code == start_dly && dut.dly_shadow == start_dly, "no drift, no move");
+
+    model.u_dram.rdqs_delay += DRIFT_PS;
+    run_pairs(TRACK_PAIRS);
+    tracked = dut.dly_shadow;
+    run_pairs(3);
+    settled = dut.dly_shadow;
+    $display("  RDQS %.1f ps later: DLY %0d after %0d pairs, %0d after 3 more", DRIFT_PS, tracked, TRACK_PAIRS, settled);
+    check(tracked < start_dly && settled == tracked, "DLY moved down and settled");
+    check(dut.track.lost == 1'b0, "tracking not lost");
+
+    set_reg(4'd6, 16'(1 << 6 | 4 << 1));
+    repeat (4 * (int'(dut.timeout) + G)) @(negedge clk);
+    mission_read(7'h61, 64);
+    $display("  64-word read at the tracked code: %0d bit errors, %0d words late", read_errors, read_late);
+    check(read_words == 64 && read_errors == 0 && read_late == 0, "64 words error-free at the tracked code");
+
+    train(clocks, result);
+    rule_dly = rule_delay(rule_width, runs);
+    right = int'(tracked) + reach;
+    $display("  retrained at the moved point: delay codes passing:%s; DLY %0d, window %0d", runs, dly_code, result[15:8]);
+    check(result[1] && !result[2], "retrained at the moved point");
+    check(right < 191 && sweep_pass[right] && !sweep_pass[right + 1],
+          $sformatf("the late probe at code %0d is the last passing code of its run", right));
+    check(sweep_pass[int'(tracked) > reach ? int'(tracked) - reach : 0], "the early probe's code passes");
+    $display("  tracked DLY %0d, retrained DLY %0d", tracked, dly_code);
+
+    // back to the training point and its codes for the cases after this one
+    model.u_dram.rdqs_delay -= DRIFT_PS;
+    write_codes(trained_dly, trained_vref, trained_slip);
+    check(codes_are(trained_dly, trained_vref, trained_slip), "codes of the first training written back");
+  endtask
+
   // RUN
   int  assertion_failures;
   bit  mute;
@@ -557,6 +644,7 @@ module logic_bench;
       case_idle(1'b0);
       case_idle(1'b1);
       case_write();
+      case_tracking();
       case_training_cannot_pass(OFFSETS);
       case_training_cannot_pass(SEED);
     end

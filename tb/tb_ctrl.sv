@@ -1,4 +1,4 @@
-// Testbench for hs_ctrl on the ideal slice: training, mission reads and a training that cannot pass.
+// Testbench for hs_ctrl on the ideal slice: training, mission reads, a training that cannot pass and tracking.
 `timescale 1ps/1fs
 module tb_ctrl;
 
@@ -11,6 +11,7 @@ module tb_ctrl;
   logic                 reg_we = 1'b0;
   logic [3:0]           reg_addr = '0;
   logic [15:0]          reg_wdata = '0;
+  logic [15:0]          reg_rdata;
   logic [15:0]          status;
   logic [NDQ-1:0][15:0] tx_word = '0;
   logic                 tx_ready;
@@ -131,6 +132,87 @@ module tb_ctrl;
     check(status[15:8] == width, $sformatf("%s: window %0d codes, expected %0d", windows, status[15:8], width));
   endtask
 
+  // TRACKING
+  // Probe codes as applied when each probe burst starts, pair results, and each command's wait
+  // from the edge that wrote it to the edge that started it.
+  int         cycle = 0;
+  logic [7:0] probe_codes [$];
+  int         pairs = 0;
+  int         cmd_written = -1;
+  int         cmd_started = -1;
+  int         track_moves = 0;
+  logic [7:0] read_dly;
+
+  always @(posedge clk) begin
+    cycle <= cycle + 1;
+    if (rst_n && dut.burst_start && !dut.training) probe_codes.push_back(dly_code);
+    if (rst_n && dut.track.decide) pairs++;
+    if (rst_n && (dut.dly_up || dut.dly_down)) track_moves++;
+    if (rst_n && dut.cmd_write) cmd_written = cycle;
+    if (rst_n && dut.start_command) cmd_started = cycle;
+    if (rst_n && rd_cmd && !dut.read_train) read_dly = dly_code;
+  end
+
+  task automatic run_pairs(input int count);
+    int target;
+    int limit;
+    target = pairs + count;
+    limit  = count * (64 * 2 + 4 * (32 + 4));
+    while (pairs < target && limit > 0) begin
+      @(posedge clk);
+      limit--;
+    end
+    check(pairs >= target, $sformatf("%0d probe pairs ran, %0d expected", pairs - target + count, count));
+    // DLY's shadow reaches dly_code on the second edge after the result
+    repeat (3) @(negedge clk);
+  endtask
+
+  task automatic read_reg(input logic [3:0] addr, output logic [15:0] value);
+    @(negedge clk);
+    reg_addr = addr;
+    #1;
+    value = reg_rdata;
+  endtask
+
+  // Returns on the edge that starts the next late probe, so a write lands on the edge after it.
+  task automatic wait_probe_start;
+    int limit;
+    limit = 64 * 2 + 4 * (32 + 4);
+    @(posedge clk);
+    while (!(dut.start_train && dut.probe_req && dut.track.state == 3'd1) && limit > 0) begin
+      @(posedge clk);
+      limit--;
+    end
+    check(limit > 0, "a late probe started");
+  endtask
+
+  // Returns on the edge on which tracking asks for a late probe, so a write lands on the edge
+  // on which that probe would start.
+  task automatic wait_probe_due;
+    int limit;
+    limit = 64 * 2 + 4 * (32 + 4);
+    @(posedge clk);
+    while (!(dut.track.running && dut.track.state == 3'd0 && dut.track.due && dut.track.slice_free) && limit > 0) begin
+      @(posedge clk);
+      limit--;
+    end
+    check(limit > 0, "a probe pair due");
+  endtask
+
+  // A mission read written on the first edge after a probe starts, with the DRAM answering or mute.
+  task automatic command_behind_probe(input bit mute, output int waited, output int errors, output int late);
+    int clocks;
+    wait_probe_start();
+    if (mute) begin
+      write_reg(4'd0, 16'(4 << 1));
+      wait_free(200, clocks);
+      errors = 0;
+      late   = 0;
+    end else
+      mission_read(7'h3c, 8, errors, late);
+    waited = cmd_started - cmd_written;
+  endtask
+
   // TESTS
   int clocks;
   int errors;
@@ -139,6 +221,17 @@ module tb_ctrl;
   logic [5:0]          vref_before;
   logic [NDQ-1:0][3:0] slip_before;
   int expected_slip;
+
+  localparam logic [15:0] TRACK_ON = 16'(1 << 6 | 4 << 1 | 1);   // 64 clocks between pairs, guard 4
+  localparam int PROBE_ANSWERED = 15;          // the stub answers at once, so the burst ends with its fourth word
+  int          drift [12] = '{2, 4, 6, 8, 10, 12, 10, 8, 6, 4, 2, 0};
+  int          drift_dly [12] = '{47, 47, 45, 43, 41, 39, 39, 39, 39, 39, 41, 43};
+  int          bursts_before;
+  int          pairs_before;
+  int          moves_before;
+  int          waited;
+  logic [15:0] value;
+  string       codes_seen;
 
   initial begin
     if ($test$plusargs("offset_seed")) $display("tb_ctrl: per-DQ bit offsets on");
@@ -179,6 +272,101 @@ module tb_ctrl;
     check(dly_code == 8'd120, $sformatf("delay code %0d after the read", dly_code));
     write_reg(4'd3, 16'd47);
 
+    // TRACKING OFF
+    // Set to 64 clocks between pairs but not enabled, it must leave the slice alone.
+    write_reg(4'd6, TRACK_ON & ~16'd1);
+    check(!status[5] && !dut.track_enable, "TRACK written with tracking off");
+    bursts_before = slice.bursts;
+    repeat (1000) @(negedge clk);
+    check(slice.bursts == bursts_before && probe_codes.size() == 0 && pairs == 0,
+          $sformatf("tracking off: %0d bursts in 1,000 clocks", slice.bursts - bursts_before));
+    check(dly_code == 8'd47 && dut.dly_shadow == 8'd47, "tracking off: DLY kept at 47");
+
+    // TRACKING ON, NO DRIFT
+    // guard 4 and W = 35 put the probes 17 - 4 = 13 codes either side of DLY
+    write_reg(4'd6, TRACK_ON);
+    check(!status[5], "TRACK accepted");
+    run_pairs(3);
+    codes_seen = "";
+    foreach (probe_codes[n]) codes_seen = {codes_seen, $sformatf(" %0d", probe_codes[n])};
+    $display("tracking, no drift: probe codes%s", codes_seen);
+    check(probe_codes.size() == 6 && probe_codes[0] == 8'd60 && probe_codes[1] == 8'd34 && probe_codes[4] == 8'd60
+          && probe_codes[5] == 8'd34, "probes at DLY + 13 = 60 and DLY - 13 = 34, late first");
+    check(dly_code == 8'd47 && dut.dly_shadow == 8'd47 && track_moves == 0, "no drift: DLY kept at 47");
+
+    // DRIFT
+    // 2 ps more strobe delay moves every window one code down. After a drift of k codes the
+    // window is 30 - k to 64 - k, and DLY moves until both probes pass: 43 - k <= DLY <= 51 - k.
+    foreach (drift[n]) begin
+      slice.delay_zero = 100.5 + 2.0 * real'(drift[n]);
+      run_pairs(4);
+      $display("drift %0d codes: DLY %0d, window centre %0d", drift[n], dut.dly_shadow, 47 - drift[n]);
+      check(dut.dly_shadow == 8'(drift_dly[n]) && dly_code == 8'(drift_dly[n]),
+            $sformatf("drift %0d codes: DLY %0d, expected %0d", drift[n], dut.dly_shadow, drift_dly[n]));
+      check(int'(dut.dly_shadow) - (47 - drift[n]) <= 4 && (47 - drift[n]) - int'(dut.dly_shadow) <= 4,
+            $sformatf("drift %0d codes: DLY within the guard of the window's centre", drift[n]));
+    end
+    read_reg(4'd7, value);
+    check(value == 16'd0, "tracking not lost while following the drift");
+
+    // A COMMAND BEHIND A PROBE
+    // It is written on the edge after the probe starts and waits for that burst alone.
+    command_behind_probe(1'b0, waited, errors, late);
+    $display("read written behind a probe: started %0d clocks after the edge that wrote it", waited);
+    check(waited == PROBE_ANSWERED, $sformatf("read behind a probe waited %0d clocks, %0d expected", waited, PROBE_ANSWERED));
+    check(errors == 0 && late == 0, $sformatf("read behind a probe: %0d errors, %0d late", errors, late));
+    check(read_dly == 8'd43, $sformatf("read behind a probe ran at DLY %0d, not a probe code", read_dly));
+    wait_probe_due();
+    bursts_before = probe_codes.size();
+    mission_read(7'h3d, 8, errors, late);
+    waited = cmd_started - cmd_written;
+    check(waited == 0 && errors == 0 && late == 0 && read_dly == 8'd43 && probe_codes.size() == bursts_before,
+          $sformatf("a read written as a probe was due starts first: waited %0d, %0d errors, %0d late, DLY %0d",
+                    waited, errors, late, read_dly));
+    run_pairs(1);
+    check(probe_codes.size() == bursts_before + 2 && probe_codes[bursts_before] == 8'd56,
+          "the late probe, at 43 + 13, follows the read");
+
+    // BOTH PROBES FAIL
+    run_pairs(1);
+    slice.mute   = 1'b1;
+    moves_before = track_moves;
+    command_behind_probe(1'b1, waited, errors, late);
+    $display("write behind a mute probe: started %0d clocks after the edge that wrote it", waited);
+    check(waited == 32, $sformatf("write behind a probe that times out waited %0d clocks, TIMEOUT = 32 expected", waited));
+    run_pairs(2);
+    read_reg(4'd7, value);
+    check(value == 16'd1, "both probes failing sets tracking lost");
+    check(dut.dly_shadow == 8'd43 && dly_code == 8'd43 && track_moves == moves_before,
+          $sformatf("both probes failing keep DLY at 43, got %0d", dut.dly_shadow));
+    slice.mute = 1'b0;
+    run_pairs(2);
+    read_reg(4'd7, value);
+    check(value == 16'd1 && dut.dly_shadow == 8'd43, "tracking lost stays set until DLY or TRACK is written or training starts");
+
+    // DLY WRITTEN WHILE TRACKING
+    // Written during a probe burst: that probe's result is dropped, the code lands after the
+    // burst, and tracking walks 55 back to 51, the highest code whose late probe passes.
+    wait_probe_start();
+    pairs_before = pairs;
+    write_reg(4'd3, 16'd55);
+    read_reg(4'd7, value);
+    check(!status[5] && value == 16'd0 && dut.track.state == 3'd0, "DLY written during a probe: tracking restarted, lost cleared");
+    wait_free(100, clocks);
+    repeat (2) @(negedge clk);
+    check(dly_code == 8'd55 && pairs == pairs_before, $sformatf("DLY 55 applied after the probe, %0d pairs ended", pairs - pairs_before));
+    run_pairs(6);
+    check(dut.dly_shadow == 8'd51 && dly_code == 8'd51, $sformatf("tracking brought DLY from 55 to %0d, 51 expected", dut.dly_shadow));
+
+    // TRAINING WITH TRACKING ON
+    train_on_windows("tracking on during training", 8'd47, 8'd35);
+    check(dut.track.state == 3'd0, "tracking waits out its interval after training");
+    run_pairs(1);
+    check(dut.dly_shadow == 8'd47, "tracking resumes after training with DLY kept at 47");
+    write_reg(4'd6, TRACK_ON & ~16'd1);
+    check(!status[5] && !dut.track_enable, "tracking turned off");
+    $display("tracking: %0d probe pairs, %0d probe bursts, %0d moves", pairs, probe_codes.size(), track_moves);
+
     // a training that cannot pass keeps the codes
     repeat (4) @(negedge clk);
     dly_before  = dly_code;
@@ -218,6 +406,13 @@ module tb_ctrl;
     slice.blur       = 20.0;
 
     check(code_moves_running == 0, $sformatf("%0d code moves outside rck reset", code_moves_running));
+`ifdef VERILATOR
+    // tests/test_rtl.sh binds tb/hs_ctrl_assert.sv into the Verilator build only
+    check(dut.assertions.failures == 0, $sformatf("%0d assertion failures", dut.assertions.failures));
+    check(dut.assertions.probe_pairs == pairs && dut.assertions.probe_bursts == probe_codes.size(),
+          $sformatf("assertions saw %0d probe pairs and %0d probe bursts", dut.assertions.probe_pairs,
+                    dut.assertions.probe_bursts));
+`endif
     check(slice.dropped_edges == 0, $sformatf("%0d strobe edges met div2 in reset", slice.dropped_edges));
 
     $display("tb_ctrl: %0d checks, %0d failed", checks, failures);

@@ -9,6 +9,7 @@ module tb_regs;
   logic                reg_we = 1'b0;
   logic [3:0]          reg_addr = '0;
   logic [15:0]         reg_wdata = '0;
+  logic [15:0]         reg_rdata;
   logic                training = 1'b0;
   logic                asleep = 1'b0;
   logic                idle = 1'b0;
@@ -21,6 +22,16 @@ module tb_regs;
   logic                idle_leave;
   logic                refused;
   logic [7:0]          timeout;
+  logic                track_enable;
+  logic [4:0]          track_guard;
+  logic [9:0]          track_interval;
+  logic                track_restart;
+  logic                track_lost = 1'b0;
+  logic                use_probe = 1'b0;
+  logic [7:0]          probe_dly = 8'd150;
+  logic                dly_up = 1'b0;
+  logic                dly_down = 1'b0;
+  logic [7:0]          dly_shadow;
   logic                apply = 1'b0;
   logic                use_trial = 1'b0;
   logic [7:0]          trial_dly = 8'd17;
@@ -48,7 +59,7 @@ module tb_regs;
   endtask
 
   // One write: the strobes are looked at before the edge, the registers after it.
-  logic pulse_cmd, pulse_train, pulse_enter, pulse_leave;
+  logic pulse_cmd, pulse_train, pulse_enter, pulse_leave, pulse_restart;
 
   task automatic write_reg(input logic [3:0] addr, input logic [15:0] value);
     @(negedge clk);
@@ -60,6 +71,7 @@ module tb_regs;
     pulse_train = train_start;
     pulse_enter = idle_enter;
     pulse_leave = idle_leave;
+    pulse_restart = track_restart;
     @(negedge clk);
     reg_we = 1'b0;
   endtask
@@ -70,6 +82,26 @@ module tb_regs;
     @(negedge clk);
     apply = 1'b0;
   endtask
+
+  task automatic read_reg(input logic [3:0] addr, output logic [15:0] value);
+    reg_addr = addr;
+    #1;
+    value = reg_rdata;
+  endtask
+
+  task automatic step_dly(input bit up, input int times);
+    repeat (times) begin
+      @(negedge clk);
+      dly_up   = up;
+      dly_down = !up;
+      @(negedge clk);
+      dly_up   = 1'b0;
+      dly_down = 1'b0;
+    end
+  endtask
+
+  logic [15:0] value;
+  logic [15:0] other;
 
   initial begin
     #1 rst_n = 1'b0;
@@ -100,8 +132,8 @@ module tb_regs;
     check(refused && timeout == 8'd32, "TIMEOUT 15 refused");
     write_reg(4'd5, 16'd16);
     check(!refused && timeout == 8'd16, "TIMEOUT 16 accepted");
-    write_reg(4'd6, 16'd1);
-    check(refused, "address 6 refused");
+    write_reg(4'd7, 16'd1);
+    check(refused, "address 7, STATUS2, refused");
     write_reg(4'd12, 16'd1);
     check(refused, "address 12 refused");
 
@@ -173,6 +205,71 @@ module tb_regs;
     load_trained = 1'b0;
     apply_once();
     check(dly_code == 8'd17 && vref_code == 6'd9 && slip_code[15] == 4'd6, "trained codes kept");
+
+    // TRACK
+    read_reg(4'd6, value);
+    check(value == 16'h0408 && !track_enable && track_guard == 5'd4 && track_interval == 10'd16,
+          $sformatf("TRACK reset value %04h: off, guard 4, interval 16", value));
+    write_reg(4'd6, 16'h0041);
+    check(refused && track_guard == 5'd4 && !pulse_restart, "TRACK with guard 0 refused");
+    write_reg(4'd6, 16'h0009);
+    check(refused && track_interval == 10'd16, "TRACK with interval 0 refused");
+    training = 1'b1;
+    write_reg(4'd6, 16'h0049);
+    check(refused && !track_enable, "TRACK during training refused");
+    training = 1'b0;
+    idle = 1'b1;
+    write_reg(4'd6, 16'h0049);
+    check(refused && !track_enable, "TRACK during idle or wake refused");
+    idle = 1'b0;
+    write_reg(4'd6, 16'hffc7);
+    check(!refused && pulse_restart && track_enable && track_guard == 5'd3 && track_interval == 10'd1023,
+          "TRACK enable, guard 3, interval 1023 accepted, tracking restarted");
+    read_reg(4'd6, value);
+    check(value == 16'hffc7, $sformatf("TRACK read back as %04h", value));
+    write_reg(4'd3, 16'd2);
+    check(!refused && pulse_restart, "a DLY write restarts tracking");
+    write_reg(4'd4, 16'd2);
+    check(!refused && !pulse_restart, "a VREF write leaves tracking alone");
+    write_reg(4'd1, 16'd1);
+    check(pulse_train && pulse_restart, "a training start restarts tracking");
+
+    // READ PORT
+    write_reg(4'd5, 16'd77);
+    read_reg(4'd3, value);
+    check(value == 16'd2, $sformatf("DLY's shadow read back as %0d", value));
+    read_reg(4'd4, value);
+    check(value == 16'd2, $sformatf("VREF's shadow read back as %0d", value));
+    read_reg(4'd5, value);
+    check(value == 16'd77, $sformatf("TIMEOUT read back as %0d", value));
+    read_reg(4'd8, value);
+    check(value == 16'h6666, $sformatf("SLIP0 read back as %04h, the trained slips", value));
+    read_reg(4'd11, value);
+    check(value == 16'h6666, $sformatf("SLIP3 read back as %04h", value));
+    read_reg(4'd7, value);
+    check(value == 16'd0, "STATUS2 clear");
+    track_lost = 1'b1;
+    read_reg(4'd7, value);
+    check(value == 16'd1, "STATUS2[0] is tracking lost");
+    track_lost = 1'b0;
+    read_reg(4'd0, value);
+    read_reg(4'd12, other);
+    check(value == 16'd0 && other == 16'd0, "CMD and address 12 read 0");
+
+    // TRACKING MOVES
+    step_dly(1'b0, 3);
+    check(dly_shadow == 8'd0, $sformatf("DLY steps down to 0 and stays, %0d", dly_shadow));
+    step_dly(1'b1, 2);
+    check(dly_shadow == 8'd2, $sformatf("DLY steps up one code a step, %0d", dly_shadow));
+    write_reg(4'd3, 16'd190);
+    step_dly(1'b1, 3);
+    check(dly_shadow == 8'd191, $sformatf("DLY steps up to 191 and stays, %0d", dly_shadow));
+    use_probe = 1'b1;
+    apply_once();
+    check(dly_code == 8'd150 && vref_code == 6'd2 && slip_code[4] == 4'd6, "a probe applies its delay code alone");
+    use_probe = 1'b0;
+    apply_once();
+    check(dly_code == 8'd191, "DLY's shadow applied after the probe");
 
     $display("tb_regs: %0d checks, %0d failed", checks, failures);
     if (failures != 0) $fatal(1, "tb_regs failed");

@@ -11,6 +11,7 @@ module tb_reset;
   logic                 reg_we = 1'b0;
   logic [3:0]           reg_addr = 'x;
   logic [15:0]          reg_wdata = 'x;
+  logic [15:0]          reg_rdata;
   logic [15:0]          status;
   logic [NDQ-1:0][15:0] tx_word = 'x;
   logic                 tx_ready;
@@ -51,6 +52,7 @@ module tb_reset;
   endtask
 
   int count;
+  bit read_unknown;
 
   initial begin
     // reset asserted before the first clock edge, released on a falling edge
@@ -70,12 +72,23 @@ module tb_reset;
       sample();
     end
 
+    // reg_rdata follows reg_addr, so it is looked at with each address driven in turn
+    for (int a = 0; a < 16; a++) begin
+      reg_addr = 4'(a);
+      #1;
+      if ($isunknown(reg_rdata)) read_unknown = 1'b1;
+    end
+
     count = 0;
     for (int n = 0; n < OUTPUTS; n++)
       if (unknown[n]) begin
         count++;
         $display("unknown output %s", names[n]);
       end
+    if (read_unknown) begin
+      count++;
+      $display("unknown output reg_rdata");
+    end
     $display("reset_unknowns = %0d", count);
     if (count != 0) $fatal(1, "tb_reset failed");
     $display("PASS tb_reset");

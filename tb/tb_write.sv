@@ -10,6 +10,7 @@ module tb_write;
   logic                 reg_we = 1'b0;
   logic [3:0]           reg_addr = '0;
   logic [15:0]          reg_wdata = '0;
+  logic [15:0]          reg_rdata;
   logic [15:0]          status;
   logic [NDQ-1:0][15:0] tx_word = '0;
   logic                 tx_ready;

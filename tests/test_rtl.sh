@@ -38,13 +38,14 @@ expect_fail() {
 }
 
 # LINT
-for module in hs_prbs7_gen hs_prbs7_chk hs_deser hs_regs hs_idle hs_rx_fifo; do
+for module in hs_prbs7_gen hs_prbs7_chk hs_deser hs_regs hs_idle hs_track hs_rx_fifo; do
   verilator --lint-only -Wall "rtl/$module.sv" > "$out/lint_$module.log" 2>&1
   result $? "lint $module"
 done
 verilator --lint-only -Wall --top-module hs_train rtl/hs_train.sv rtl/hs_prbs7_chk.sv > "$out/lint_hs_train.log" 2>&1
 result $? "lint hs_train"
-ctrl_sources=(rtl/hs_ctrl.sv rtl/hs_regs.sv rtl/hs_idle.sv rtl/hs_train.sv rtl/hs_rx_fifo.sv rtl/hs_deser.sv rtl/hs_prbs7_chk.sv)
+ctrl_sources=(rtl/hs_ctrl.sv rtl/hs_regs.sv rtl/hs_idle.sv rtl/hs_train.sv rtl/hs_track.sv rtl/hs_rx_fifo.sv rtl/hs_deser.sv
+  rtl/hs_prbs7_chk.sv)
 verilator --lint-only -Wall --top-module hs_ctrl "${ctrl_sources[@]}" > "$out/lint_hs_ctrl.log" 2>&1
 result $? "lint hs_ctrl"
 
@@ -125,11 +126,13 @@ for top in tb_regs tb_fifo; do
   result $? "verilator build $top"
   expect_pass "verilator $top" "$out/$top.verilator.log" "PASS $top" "$out/verilator_$top/$top"
 done
-for top in tb_write tb_ctrl; do
-  verilated "$top" "tb/$top.sv" tb/slice_stub.sv "${ctrl_sources[@]}"
-  result $? "verilator build $top"
-  expect_pass "verilator $top" "$out/$top.verilator.log" "PASS $top" "$out/verilator_$top/$top"
-done
+verilated tb_write tb/tb_write.sv tb/slice_stub.sv "${ctrl_sources[@]}"
+result $? "verilator build tb_write"
+expect_pass "verilator tb_write" "$out/tb_write.verilator.log" "PASS tb_write" "$out/verilator_tb_write/tb_write"
+# tb_ctrl counts the bound assertions' failures in this build
+verilated tb_ctrl --assert tb/tb_ctrl.sv tb/slice_stub.sv tb/hs_ctrl_assert.sv "${ctrl_sources[@]}"
+result $? "verilator build tb_ctrl with the assertions"
+expect_pass "verilator tb_ctrl" "$out/tb_ctrl.verilator.log" "PASS tb_ctrl" "$out/verilator_tb_ctrl/tb_ctrl"
 expect_pass "verilator tb_ctrl with bit offsets per DQ" "$out/tb_ctrl_offsets.verilator.log" "PASS tb_ctrl" \
   "$out/verilator_tb_ctrl/tb_ctrl" +offset_seed=3
 

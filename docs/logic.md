@@ -9,6 +9,7 @@ one Vref code serve every DQ, and the bit slip is kept per DQ.
 | hs_ctrl | top: register port, burst sequencing and turnaround, 16 deserialisers, the FIFO |
 | hs_regs | register file with range checks, shadows of DLY, VREF and SLIP, the applied codes |
 | hs_train | delay sweep, slip step and Vref sweep on 4-word training reads, 16 checkers |
+| hs_track | tracking after training: probe pairs at the delay window's edges less a guard, DLY moved one code |
 | hs_idle | idle entry after the burst in flight, the wake time before the next command |
 | hs_deser | q_k captured on rck_(k+2), moved to rck0, 4:16 with the bit slip; wclk = rck0/4 |
 | hs_rx_fifo | wclk to clk, 6 words of 16 x 16 bits, Gray pointers, two-flop synchroniser |
@@ -17,8 +18,12 @@ one Vref code serve every DQ, and the bit slip is kept per DQ.
 ## Registers
 
 A write takes effect on the clk edge that samples `reg_we`. A refused write changes nothing and sets
-status[5], which the next accepted write clears. Writes to addresses 6, 7 and 12 to 15, and values
+status[5], which the next accepted write clears. Writes to addresses 7 and 12 to 15, and values
 with bits set above a register's field, are refused.
+
+`reg_rdata` shows the register at `reg_addr` without a clock. DLY, VREF and SLIP read their
+shadows, so a read shows a code that tracking moved before it reaches `dly_code`. CMD, TRAIN, IDLE
+and addresses 12 to 15 read 0. The status word stays on `status`.
 
 | addr | register | bits | reset | refused when |
 |---|---|---|---|---|
@@ -28,6 +33,8 @@ with bits set above a register's field, are refused.
 | 3 | DLY | [7:0] strobe delay code | 96 | 192 to 255, training, idle or wake |
 | 4 | VREF | [5:0] Vref code | 32 | training, idle or wake |
 | 5 | TIMEOUT | [7:0] clocks a training burst may take from rd_cmd | 32 | below 16, training |
+| 6 | TRACK | [0] tracking on, [5:1] guard g in codes, [15:6] interval in units of 64 clocks | 0x0408: off, g = 4, 1,024 clocks | g or interval 0, training, idle or wake |
+| 7 | STATUS2 | [0] tracking lost (read only) | 0 | always |
 | 8 to 11 | SLIP0 to SLIP3 | [4j+3:4j] bit slip of DQ 4n+j | 0 | training, idle or wake |
 
 DLY, VREF and SLIP are written into shadows. The shadows reach `dly_code`, `vref_code` and the
@@ -47,6 +54,12 @@ restore exactly the codes it started from, and during idle and the wake, so idle
 | 6 | idle: requested, entered or waking (also the wake after reset) |
 | 7 | a read word was missing at its fixed latency, or the FIFO overflowed (sticky until reset) |
 | 15:8 | width in codes of the widest bounded delay window of the last passing training (W) |
+
+STATUS2 (address 7) holds the flags that no longer fit in `status`.
+
+| bit | meaning |
+|---|---|
+| 0 | tracking lost: both probes of a pair failed; cleared by a write to DLY or TRACK, a training start or reset |
 
 ## Write burst
 
@@ -152,6 +165,51 @@ A passing training writes DLY, VREF and every SLIP into both the shadows and the
 sets status[15:8]. A failing one sets status[2] and status[4:3], leaves the shadows as they were,
 and the applied codes return to them on the third edge after the result.
 
+## Tracking
+
+The strobe path is unmatched CMOS, so after training the supply and junction drift move the
+sampling instant through the window. Tracking probes the window near both edges between bursts
+and moves DLY one code towards the side that still passes. Probing at DLY + 1 and DLY - 1 would see
+nothing until the drift had used up the margin, so each probe sits W / 2 - g codes from DLY, with
+W from status[15:8] (W / 2 rounded down) and g the guard in TRACK.
+
+Tracking is off after reset. With TRACK[0] set it acts only while status[1] shows a passing
+training. hs_track counts interval x 64 clocks from the last pair's result, then asks for a pair
+once the slice is free: no burst in flight, no command waiting or being written, no training and
+neither idle nor the wake.
+
+1. Late probe: a 4-word training read at DLY + (W / 2 - g), clamped to 191.
+2. Early probe: the same at DLY - (W / 2 - g), clamped to 0. A g of W / 2 or more puts both at DLY.
+3. The result on the clock after the early probe's burst, then the interval count starts again.
+
+| late probe | early probe | result |
+|---|---|---|
+| passes | passes | nothing moves |
+| fails | passes | DLY down one code |
+| passes | fails | DLY up one code |
+| fails | fails | STATUS2[0] set, DLY kept |
+
+A probe is judged as a code of step 1 is, by hs_train's 16 checkers with step 1's rules: every DQ
+locks on word 0 and words 1 and 2 are error-free. Only the delay code changes for a probe. VREF and
+the slips stay trained, so a probe matches step 1's verdict inside the window and across the failing
+band next to it. A drift wider than that band would put the late probe into the next window, where it
+passes again. The probe's code reaches `dly_code` on the edge that starts its burst, with the rck
+domain in reset, and DLY's shadow returns on the first clock after the burst. A move goes into DLY's
+shadow and reaches `dly_code` under the shadow rules, and DLY stays within 0 to 191.
+
+Commands come first. A probe starts only on an edge with no command waiting or written, and a
+command written as a probe is due starts on that edge instead. A command written while a probe burst
+is in flight waits for that burst alone, and the pair's second probe waits behind it. A command
+therefore starts at most TIMEOUT clocks after the edge that wrote it, 32 at the reset value: the
+probe started at the latest on the edge before the write, ends at the latest TIMEOUT - 1 clocks
+after the write, and the command starts on the next edge. With the DRAM answering, the probe ends
+after its fourth word.
+
+An accepted write to DLY or TRACK, or a training start, restarts the interval count, drops a pair
+in progress and clears STATUS2[0]. A probe burst already in flight then runs to its end and its
+verdict is not used. Idle also drops a pair in progress, so idle never moves a code. TRACK is
+refused during training, idle and the wake, as the code registers are.
+
 ## Idle
 
 IDLE = 1 is taken at once, refuses further commands, and lets the burst in flight (and a command that
@@ -169,7 +227,8 @@ edge W + 8 + 1 + 12 = W + 21.
 
 ## Assertions
 
-tb/hs_ctrl_assert.sv is bound into hs_ctrl by the logic bench and counts every failure.
+tb/hs_ctrl_assert.sv is bound into hs_ctrl by the logic bench and by the Verilator build of tb_ctrl,
+and counts every failure. The Icarus build of tb_ctrl runs without it.
 
 | property | checked |
 |---|---|
@@ -177,16 +236,19 @@ tb/hs_ctrl_assert.sv is bound into hs_ctrl by the logic bench and counts every f
 | training ends within (192 + 16 + 64) x (TIMEOUT + G) clocks | every clock of training |
 | after a failed training, codes and shadows equal their values at TRAIN = 1 | the fourth edge after the result |
 | DLY, VREF and SLIP hold from the accepted IDLE = 1 to the first read after the wake, and that read starts with them applied | every clock of that span |
+| DLY's shadow moves only by a DLY write, a passing training's result, or one code on a probe pair's result clock | every clock |
+| no probe starts while a command waits or is written, and a command behind a probe starts within TIMEOUT clocks of its write | every probe start, every clock a command waits |
+| with tracking off there is no probe request, no move and no training read outside training | every clock |
 
 ## Verification
 
 | test | run by | shows |
 |---|---|---|
-| tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes |
+| tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes, TRACK's fields and refusals, the read port, tracking's steps clamped at 0 and 191, a probe's code applied alone |
 | tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges; 8-word reads at the fixed latency with strobe path delays of 0 and 1 ns at slips 1 and 15 |
 | tb_write | tests/test_rtl.sh, Icarus and Verilator | write framing for 1, 3 and 255 words, a write waiting for a read, commands refused in idle, the wake |
-| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1, and the delay code chosen exactly in three sweeps (below); again with per-DQ bit offsets |
-| tb_reset | tests/test_rtl.sh and the logic bench, Icarus | no output of hs_ctrl is x or z during reset or for 40 clocks after it, with every data input unknown; a copy without tx_d's reset is caught |
+| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1, the delay code chosen exactly in three sweeps, and tracking (both below); again with per-DQ bit offsets, in Verilator with the assertions bound |
+| tb_reset | tests/test_rtl.sh and the logic bench, Icarus | no output of hs_ctrl is x or z during reset or for 40 clocks after it, with every data input unknown, and reg_rdata known at each address after it; a copy without tx_d's reset is caught |
 | lint, synthesis | tests/test_rtl.sh | `verilator --lint-only -Wall` of every module and of hs_ctrl, and `yosys` read_slang, hierarchy and synth of hs_ctrl |
 | logic bench | `signoff sim signoff/hue_strobe.toml logic` | the cases below, around the real-number model |
 
@@ -197,6 +259,24 @@ tb_ctrl moves the stub's strobe delay at code 0 to place the windows of step 1.
 | 0-2, 30-64, 93-127, 155-189 | 47 | 35 | an earliest run too short for R - floor(W / 2), so the widest bounded run's centre |
 | 0-32, 60-94, 123-157, 185-191 | 15 | 35 | the earliest window cut by code 0, R - floor(W / 2) = 32 - 17 |
 | 1-35, 63-98, 126-160, 188-191 | 17 | 36 | a run reaching code 191 left out, and the earliest window narrower than the widest, 35 - 18 |
+
+tb_ctrl's tracking cases run on the first windows above (DLY 47, W 35) with g = 4 and 64 clocks
+between pairs, so the probes sit 13 codes either side of DLY. Raising the stub's delay at code 0 by
+2 ps moves every window down one code. After a drift of k codes the window is 30 - k to 64 - k,
+both probes pass for 43 - k <= DLY <= 51 - k, and tracking stops at the nearer end of that range,
+within g of the centre 47 - k. Each result below is checked exactly, in Icarus and Verilator.
+
+| case | checked | result |
+|---|---|---|
+| tracking off, 64 clocks between pairs set | no burst and no move in 1,000 clocks | none, DLY 47 |
+| on, no drift | three pairs, probe codes late then early | 60, 34 each pair, DLY 47 |
+| drift of 2 to 12 codes in steps of 2, four pairs each | DLY after each step | 47, 47, 45, 43, 41, 39 |
+| drift back to 10, 8, 6, 4, 2, 0 codes | DLY after each step | 39, 39, 39, 39, 41, 43 |
+| 8-word read written on the edge after a late probe starts | clocks from its write to its start, errors, latency, its code | 15 (bound 32), error-free at the fixed latency, DLY 43 |
+| read written on the edge on which a probe was due | the read starts on its writing edge, then the late probe | 0 clocks, late probe at 56 after it |
+| the stub mute: both probes fail | a write written behind the late probe, STATUS2, DLY | started 32 clocks after its write, STATUS2[0] set, DLY 43 kept, still set after the stub answers again |
+| DLY = 55 written while a probe runs | the probe's verdict dropped, STATUS2 cleared, 55 applied after the burst, DLY after six pairs | no pair result, 51 |
+| training with tracking on | the same result, then tracking resumes | DLY 47, W 35, DLY 47 after a pair |
 
 The logic bench (benches/logic.py) builds tb/logic_bench.sv with the model in Verilator and runs it
 twice: with the DRAM answering, and mute (+dram_mute=1). It reads the model's parameters from
@@ -214,6 +294,7 @@ both runs), `cases` and `reset_unknowns` (from tb_reset in Icarus).
 | random bit offset | every DQ set 1 to 15 bits off its trained slip fails the seeded compare, retraining finds slips that read error-free |
 | idle, div2 parked in either state | IDLE = 1 during a read, the read finishes error-free, pd high in idle, codes kept, 64 error-free words within 32 clocks of IDLE = 0, no retraining |
 | write burst | the DRAM model receives the 16 words, its WDQS frame counted right |
+| tracking after a drift | TRACK on with g = 4 and 64 clocks between pairs: with no drift the probes sit at DLY + (W / 2 - g) and DLY - (W / 2 - g) and nothing moves; with RDQS arriving 13 ps later, the strobe path's drift at tt for 2 % of supply and 20 C (architecture section 10), DLY moves down and holds over three more pairs, 64 words read error-free at it, and a training at the moved point passes codes whose run ends exactly at the late probe's code; then the first training's codes are written back |
 | training that cannot pass | from codes other than the reset values: the DRAM mute (step 1 fails by its time-outs), slicer offsets beyond the Vref range (every burst arrives, no bounded window, step 1 fails), the DRAM answering from another seed (step 2 fails); every code unchanged |
 
 ## Results
@@ -225,13 +306,14 @@ RTL alone in Icarus.
 | figure | value |
 |---|---|
 | failures (checks and assertions, both runs) | 0 |
-| cases | 12 |
+| cases | 13 |
 | reset_unknowns | 0 |
 | training from reset | passed in 4,473 clocks (bound 9,792): delay code 28, Vref code 31, every slip 6, window 59 codes |
 | 64-word read at the trained codes | 0 errors in 16,384 bits, every word at the fixed latency |
 | idle return, both div2 park states | first of 64 error-free words 21 clocks after the edge that wrote IDLE = 0 |
 | training with the DRAM mute | failed in step 1 after 6,530 clocks, every code unchanged |
-| CPU | 158.5 s (Verilator build at -O0, two runs, Icarus reset test), the run of `make training-trace` |
+| tracking, RDQS 13 ps later | DLY 28 to 24 within 12 pairs (W 60 from the retraining of the bit-offset case, so the probes sit 26 codes from DLY), held over 3 more; 64 words error-free at 24; the training at the moved point passes 0-50, 67-126 and 144-191 and gives DLY 20, so the late probe at 50 sits on the last passing code and DLY is g = 4 codes above the new R - W / 2 |
+| CPU | 193.6 s (Verilator build at -O0, two runs, Icarus reset test) |
 
 `make training-trace` reruns the logic bench with +trace and writes every training burst's verdict
 into results/training_trace_tt.txt: the delay sweep on the committed tt parameters passes codes 0 to

@@ -159,3 +159,9 @@ Each entry: what failed, its cause, and the fix.
 - **The moved apertures did not bracket.** The sweep decks placed the data edges by the corner's own rck timing, which moves with the supply by about 1 ps, so the refining points fell outside the brackets (rising aperture bracketed to 1.15 ps). Each round now takes its rck timing from the deck before it. At points 0.16 ps apart a falling-edge decision turned back once at tt + 20 C (kept at 12.75 ps, took the new level at 12.92 ps), so the moved apertures take the bracket between the latest new and the earliest old decision either way round, still within 0.5 ps.
 - **Attempt 1 on the path: the earliest window.** Training now centres the earliest delay window (logic notes above): at tt the code goes from 104 to 28 and the strobe path from 415 to 302 ps (quiet deck plus the mean aperture), and the sensitivity to 0.67 ps/mV (0.61 ps/mV of path at 100 MHz, 0.055 of aperture), against the target of 0.3 (signoff sim model at tt of this branch, schematic; the ss and ff figures are in the README). The unregulated path would need to be under about 150 ps.
 - **The supply runs cost about 1,070 CPU-seconds at tt,** mostly the 100 MHz deck (357, 104 edges) and the step (186), on top of about 1,100 for the characterisation.
+## Tracking after training
+- **The status word had no free bit for tracking lost.** All 16 bits of `status` are taken, so hs_ctrl gains the read port that architecture section 10 plans: `reg_rdata` shows the register at `reg_addr`, and STATUS2 at address 7 holds tracking lost in bit 0. TRACK takes address 6. The 4-bit address stays, since the deskew registers that need the fifth bit are not built.
+- **Icarus warns on a constant part select of reg_addr inside always_comb**, and tests/test_rtl.sh takes any Icarus build message as a failed build. The read port's slip group is now a net of its own.
+- **The mute case moved DLY up once.** The case muted the stub after any probe had started, which could be the early probe of a pair whose late probe had passed; a late pass with an early fail is a correct move up. The case now waits for a pair's result and catches the edge that starts the next late probe.
+- **A mutation that let probes go before waiting commands went unseen at first.** A command written behind a probe starts at the burst's end, before the second probe asks, so no case reached an edge where both wanted the slice. tb_ctrl now writes a read on the edge on which a probe is due. With the mutation (a copy of hs_ctrl that gives the probe priority, Verilator build of tb_ctrl with the assertions) the read then waits 16 clocks and the assertion fires once. A second copy that steps DLY by two codes and ignores TRACK[0] fires the move assertion twice and the disabled-mode assertions 60 times.
+- **RTL test CPU.** tests/test_rtl.sh under `time` on two cores: 295.6 CPU-seconds (277.6 user, 18.0 system, 57 tests) on a clean export of a20396f, 335.1 (316.3 user, 18.7 system, 58 tests) with tracking, mostly tb_ctrl's tracking cases in Icarus (about 14,000 more clocks, one training among them) and the Verilator build of tb_ctrl with the assertions bound. The first baseline run was taken while hs_ctrl was being edited, so its Verilator build of tb_ctrl failed and its CPU was low, and it was rerun on the export. Synthesis of hs_ctrl in the same test grows from 18,749 to 18,792 generic cells, 4,324 to 4,371 flops of them.
