@@ -167,8 +167,8 @@ and the applied codes return to them on the third edge after the result.
 
 ## Tracking
 
-The strobe path is unmatched CMOS, so after training the supply and junction drift move the
-sampling instant through the window. Tracking probes the window near both edges between bursts
+The strobe path is unmatched CMOS, so after training a drift of the supply or of the junction
+temperature moves the sampling instant through the window. Tracking probes the window near both edges between bursts
 and moves DLY one code towards the side that still passes. Probing at DLY + 1 and DLY - 1 would see
 nothing until the drift had used up the margin, so each probe sits W / 2 - g codes from DLY, with
 W from status[15:8] (W / 2 rounded down) and g the guard in TRACK.
@@ -194,7 +194,7 @@ locks on word 0 and words 1 and 2 are error-free. Only the delay code changes fo
 the slips stay trained, so a probe matches step 1's verdict inside the window and across the failing
 band next to it. A drift wider than that band would put the late probe into the next window, where it
 passes again. The probe's code reaches `dly_code` on the edge that starts its burst, with the rck
-domain in reset, and DLY's shadow returns on the first clock after the burst. A move goes into DLY's
+domain in reset, and `dly_code` returns to DLY's shadow on the first edge after the burst. A move goes into DLY's
 shadow and reaches `dly_code` under the shadow rules, and DLY stays within 0 to 191.
 
 Commands come first. A probe starts only on an edge with no command waiting or written, and a
@@ -203,7 +203,8 @@ is in flight waits for that burst alone, and the pair's second probe waits behin
 therefore starts at most TIMEOUT clocks after the edge that wrote it, 32 at the reset value: the
 probe started at the latest on the edge before the write, ends at the latest TIMEOUT - 1 clocks
 after the write, and the command starts on the next edge. With the DRAM answering, the probe ends
-after its fourth word.
+after its fourth word, 15 clocks after it started on tb_ctrl's ideal slice, so at the reset interval of
+1,024 clocks the probes hold the slice about 3 % of the time.
 
 An accepted write to DLY or TRACK, or a training start, restarts the interval count, drops a pair
 in progress and clears STATUS2[0]. A probe burst already in flight then runs to its end and its
