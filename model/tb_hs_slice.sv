@@ -17,6 +17,7 @@ module tb_hs_slice;
   logic [3:0] reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic [15:0] status;
+  logic [15:0] reg_rdata;
   logic [NDQ-1:0][15:0] tx_word = '0;
   logic tx_ready;
   logic [NDQ-1:0][15:0] rx_word;
