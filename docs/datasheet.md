@@ -45,7 +45,8 @@ Logic side (hs_ctrl, NDQ = 16, all on the 500 MHz word clock `clk` unless stated
 
 A write takes effect on the clk edge that samples reg_we. A refused write changes nothing and sets
 status[5]. DLY, VREF and SLIP are written into shadows that reach the analog side only between
-bursts, with the receive clock domain in reset.
+bursts, with the receive clock domain in reset. reg_rdata shows the register at reg_addr without a
+clock (DLY, VREF and SLIP their shadows; CMD, TRAIN and IDLE read 0).
 
 | addr | name | bits | reset | refused when |
 |---|---|---|---|---|
@@ -55,6 +56,8 @@ bursts, with the receive clock domain in reset.
 | 3 | DLY | [7:0] strobe delay code | 96 | 192 to 255, training, idle or wake |
 | 4 | VREF | [5:0] Vref code | 32 | training, idle or wake |
 | 5 | TIMEOUT | [7:0] clocks a training burst may take | 32 | below 16, training |
+| 6 | TRACK | [0] tracking on, [5:1] guard g in codes, [15:6] interval in units of 64 clocks | 0x0408 (off, g 4, 1,024 clocks) | g or interval 0, training, idle or wake |
+| 7 | STATUS2 | [0] tracking lost (read only) | 0 | always |
 | 8 to 11 | SLIP0 to SLIP3 | [4j+3:4j] bit slip of DQ 4n+j | 0 | training, idle or wake |
 
 | status bit | meaning |
@@ -80,7 +83,8 @@ Timing is counted in word clocks (2 ns) at hs_ctrl's ports. Edge A accepts a com
 | read burst of L words | rd_cmd sampled on edge n; word k on rx_word at edge n + 12 + k (read latency 12 clocks, DRAM latency 4) |
 | write to read | the read's command is accepted at the earliest on the edge after oe falls, and the DRAM drives DQ five clocks after oe falls |
 | read to write | the write starts after the read's postamble has passed, edge n + 12 + L |
-| training | 192 delay bursts, up to 16 slip bursts and 64 Vref bursts of 4 words: 4,457 word clocks (8.9 us) at tt and ss, 4,474 at ff (model); at most 9,792 at the reset TIMEOUT |
+| training | 192 delay bursts, up to 16 slip bursts and 64 Vref bursts of 4 words; DLY at the earliest window's right edge less half the widest bounded window's width (docs/logic.md); at most 9,792 word clocks at the reset TIMEOUT |
+| tracking | off after reset; with TRACK[0] set, every interval a pair of 4-word training reads at DLY +- (W/2 - g) between bursts moves DLY one code towards the side that passes; a command waits at most TIMEOUT clocks behind a probe |
 | idle | pd high, codes held, no training; 0.45 uA of transmitter supply current a DQ with pd high (mux bench, ss, schematic) |
 | return from idle | the wake takes 8 word clocks; the first of 64 error-free words arrives 22 word clocks after the edge that writes IDLE = 0, whichever state div2 held (model, every corner) |
 
