@@ -157,3 +157,24 @@ NOMINAL ?= 1
 dline-seeds: setup
 	DLINE_SEEDS=$(SEEDS) DLINE_SEEDS_NOMINAL=$(NOMINAL) DLINE_SEED_JOBS=$(JOBS) DLINE_BOUNDARIES=$(BOUNDARIES) DLINE_SEEDS_RECORD=$(abspath $(RECORD)) \
 		DLINE_SEEDS_NOTE="$(NOTE)" signoff sim benches/dline_seeds.toml dline_seeds --corner ss
+
+# STROBE-PATH SUPPLY
+# The strobe path's delay under a 10 mV supply sine at 1 GHz and at 100 MHz and a 10 mV step, on the
+# slice's supply and on strobe_ldo, at tt and ss, recorded in results/supply_path.md, failures too.
+# Each corner's log and figures are copied out of its run folder before the next corner empties it.
+SUPPLY_RUNS := build/supply_path
+SUPPLY_SIM := build/signoff/supply_path.sim.supply_path/spec/supply_path
+.PHONY: supply-path supply-path-record
+supply-path: setup
+	rm -rf $(SUPPLY_RUNS)
+	for corner in tt ss; do \
+		mkdir -p $(SUPPLY_RUNS)/$$corner; \
+		signoff sim benches/supply_path.toml supply_path --corner $$corner; \
+		cp $(SUPPLY_SIM)/$$corner/command.log $(SUPPLY_SIM)/$$corner/deck_cpu.txt $(SUPPLY_RUNS)/$$corner/; \
+		cp $(SUPPLY_SIM)/$$corner/supply_path.json $(SUPPLY_RUNS)/$$corner/ 2>/dev/null; \
+	done; true
+	$(MAKE) --no-print-directory supply-path-record
+
+supply-path-record:
+	@mkdir -p results
+	python3 benches/supply_path.py --record $(SUPPLY_RUNS) results/supply_path.md
