@@ -160,15 +160,17 @@ dline-seeds: setup
 
 # STROBE-PATH SUPPLY
 # The strobe path's delay under a 10 mV supply sine at 1 GHz and at 100 MHz and a 10 mV step, on the
-# slice's supply and on strobe_ldo, at tt and ss, recorded in results/supply_path.md, failures too.
-# Each corner's log and figures are copied out of its run folder before the next corner empties it.
+# slice's supply and on strobe_ldo, recorded in SUPPLY_RECORD, failures too. SUPPLY_CORNERS picks the
+# corners run now; a corner not run keeps its last copied run. Each corner's log and figures are copied
+# out of its run folder before the next corner empties it.
 SUPPLY_RUNS := build/supply_path
 SUPPLY_SIM := build/signoff/supply_path.sim.supply_path/spec/supply_path
+SUPPLY_CORNERS ?= tt ss
+SUPPLY_RECORD ?= results/supply_path.md
 .PHONY: supply-path supply-path-record
 supply-path: setup
-	rm -rf $(SUPPLY_RUNS)
-	for corner in tt ss; do \
-		mkdir -p $(SUPPLY_RUNS)/$$corner; \
+	for corner in $(SUPPLY_CORNERS); do \
+		rm -rf $(SUPPLY_RUNS)/$$corner; mkdir -p $(SUPPLY_RUNS)/$$corner; \
 		signoff sim benches/supply_path.toml supply_path --corner $$corner; \
 		cp $(SUPPLY_SIM)/$$corner/command.log $(SUPPLY_SIM)/$$corner/deck_cpu.txt $(SUPPLY_RUNS)/$$corner/; \
 		cp $(SUPPLY_SIM)/$$corner/supply_path.json $(SUPPLY_RUNS)/$$corner/ 2>/dev/null; \
@@ -177,4 +179,4 @@ supply-path: setup
 
 supply-path-record:
 	@mkdir -p results
-	python3 benches/supply_path.py --record $(SUPPLY_RUNS) results/supply_path.md
+	python3 benches/supply_path.py --record $(SUPPLY_RUNS) $(SUPPLY_RECORD)

@@ -36,7 +36,9 @@ DECAP = "200p"
 NOISE_LEAD = 8 * UI           # strobe edges before the noise starts, past the burst's first edges
 CASES = {"quiet": 10.5 * NS, "sine_1ghz": 3.0 * NS, "sine_100mhz": 10.5 * NS, "step": 5.0 * NS}
 RANGE_EDGES = 16
-DRAIN = 0.6 * NS              # last strobe edge to the end: the path at code 191 at ss is under this
+# last strobe edge to the end of a deck: on the regulated supply at ss code 105 takes about 0.7 ns
+DRAIN = 0.6 * NS
+DRAIN_CODE = 4 * PS
 LDO_SETTLE = 4.0 * NS         # extra settling for the regulator's loop before div2 is released
 
 
@@ -137,7 +139,7 @@ def timeline(case, regulated, code):
     else:
         edges = int(round((NOISE_LEAD + CASES[case]) / UI))
     edges += edges % 2
-    end = first + edges * UI + DRAIN
+    end = first + edges * UI + DRAIN + code * DRAIN_CODE
     return {"release": release, "first": first, "onset": onset, "edges": edges, "end": end}
 
 
@@ -270,7 +272,7 @@ def main():
         done = dict(zip(wanted, pool.map(lambda job: simulate(env, *job), wanted)))
 
     record = {"corner": env["corner"], "vdd": env["vdd"], "reference_v": REFERENCE, "decap": DECAP,
-              "noise_v": NOISE, "rows": []}
+              "noise_v": NOISE, "commit": commit_line(), "rows": []}
     for supply in supplies:
         regulated = supply == "ldo"
         for code in codes:
@@ -349,10 +351,10 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def record_text(corners, commit, when):
+def record_text(corners, when):
     out = ["# Strobe-path delay against supply noise", "",
            "Written by `make supply-path` (benches/supply_path.py, its --record step) from `signoff sim "
-           f"benches/supply_path.toml supply_path` at {', '.join(corners)}, schematic, commit {commit}, {when}.",
+           f"benches/supply_path.toml supply_path` at {', '.join(corners)}, schematic, written {when}.",
            "The supply of the slice carries nothing, a 10 mV sine at 1 GHz, a 10 mV sine at 100 MHz over one "
            "period, or a 10 mV step down. Each figure is the largest change of the delay from the host-pad RDQS "
            "crossing to the rck rise it makes, against the quiet deck's same edge, over 10 mV. The DRAM drivers "
@@ -364,7 +366,7 @@ def record_text(corners, commit, when):
         if "failed" in record:
             out += [f"The bench did not finish: {record['failed']}", ""]
             continue
-        out.append(f"VDD {record['vdd']:g} V, decoupling {record['decap']} scaled by kcap, "
+        out.append(f"Commit {record.get('commit', 'not recorded by the run')}, VDD {record['vdd']:g} V, decoupling {record['decap']}F scaled by kcap, "
                    f"{record['cpu_s']:.1f} CPU-seconds for the bench.")
         out.append("")
         rows = [r for r in record["rows"] if "code" in r]
@@ -396,7 +398,7 @@ def write_record(runs, output):
     if not corners:
         raise BenchError(f"no corner runs under {runs}")
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    Path(output).write_text(record_text(corners, commit_line(), when))
+    Path(output).write_text(record_text(corners, when))
     return corners
 
 

@@ -131,6 +131,11 @@ def test_cases_cover_their_span():
         assert when["first"] + when["edges"] * UI >= when["onset"] + span - UI
 
 
+def test_long_codes_get_a_longer_drain():
+    assert supply_path.timeline("quiet", True, 191)["end"] - supply_path.timeline("quiet", True, 0)["end"] \
+        == pytest.approx(191 * supply_path.DRAIN_CODE)
+
+
 def test_supply_sources():
     text = supply_path.supply_source("sine_100mhz", 0.7, 3e-9)
     assert "sin(0.7 0.01 1e8 3e-09)" in text
@@ -154,10 +159,12 @@ def corner_folder(tmp_path, name, record, log="cpu_s = 12.5\n"):
 def test_record_reads_cpu_and_rows(tmp_path):
     row = {"supply": "plain", "code": 30, "delay_ps": 294.7, "load_ma": 1.1, "sine_1ghz_ps_per_mv": 0.52,
            "sine_100mhz_ps_per_mv": 0.63, "step_ps_per_mv": 0.64, "ps_per_mv": 0.64, "burst_drift_ps": 0.12}
-    folder = corner_folder(tmp_path, "tt", json.dumps({"corner": "tt", "vdd": 0.7, "decap": "200p", "rows": [row]}))
+    folder = corner_folder(tmp_path, "tt", json.dumps({"corner": "tt", "vdd": 0.7, "decap": "200p", "commit": "abc1234",
+                                                       "rows": [row]}))
     record = supply_path.read_corner(folder)
     assert record["cpu_s"] == pytest.approx(12.5)
-    text = supply_path.record_text({"tt": record}, "abc1234", "now")
+    text = supply_path.record_text({"tt": record}, "now")
+    assert "Commit abc1234" in text
     assert "| plain | 30 | 294.7 | 0.520 | 0.630 | 0.640 | 0.640 | 0.12 | 1.100 |" in text
 
 
@@ -179,6 +186,7 @@ def test_failed_bench_is_recorded_as_failed(tmp_path):
 
 
 def test_missing_cpu_line_fails(tmp_path):
-    folder = corner_folder(tmp_path, "tt", json.dumps({"corner": "tt", "vdd": 0.7, "rows": []}), log="")
+    folder = corner_folder(tmp_path, "tt", json.dumps({"corner": "tt", "vdd": 0.7, "commit": "abc1234", "rows": []}),
+                           log="")
     with pytest.raises(BenchError):
         supply_path.read_corner(folder)
