@@ -163,7 +163,7 @@ dline-seeds: setup
 # slice's supply and on strobe_ldo, recorded in SUPPLY_RECORD, failures too. SUPPLY_CORNERS picks the
 # corners run now; a corner not run keeps its last copied run. Each corner's log and figures are copied
 # out of its run folder before the next corner empties it.
-SUPPLY_RUNS := build/supply_path
+SUPPLY_RUNS ?= build/supply_path
 SUPPLY_SIM := build/signoff/supply_path.sim.supply_path/spec/supply_path
 SUPPLY_CORNERS ?= tt ss
 SUPPLY_RECORD ?= results/supply_path.md
