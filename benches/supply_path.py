@@ -157,12 +157,13 @@ def supply_source(case, vdd, onset):
 
 
 def strobe_path_supply(regulated):
+    # the regulator's parked load follows div2's reset, high while the strobe is parked
     if not regulated:
         return "vsp vdd vsp 0\n"
     return ("* REGULATOR, its reference a quiet bench source\n"
             f"vref ref 0 {REFERENCE:g}\n"
             "vldo vdd ldo_in 0\n"
-            "xldo ref ldo_out ldo_in 0 strobe_ldo\n"
+            "xldo ref rst ldo_out ldo_in 0 strobe_ldo\n"
             "vsp ldo_out vsp 0\n"
             f"cdec vsp 0 {{{DECAP}*kcap}}\n")
 
