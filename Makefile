@@ -161,8 +161,9 @@ dline-seeds: setup
 # STROBE-PATH SUPPLY
 # The strobe path's delay under a 10 mV supply sine at 1 GHz and at 100 MHz and a 10 mV step, on the
 # slice's supply and on strobe_ldo, recorded in SUPPLY_RECORD, failures too. SUPPLY_CORNERS picks the
-# corners run now; a corner not run keeps its last copied run. Each corner's log and figures are copied
-# out of its run folder before the next corner empties it.
+# corners run now; a corner not run keeps its last copy under SUPPLY_RUNS, and the record names each
+# corner's commit. Each corner's log and figures are copied out of its run folder before the next corner
+# empties it. SUPPLY_PATH_SUPPLIES=ldo in the environment runs the regulated path alone.
 SUPPLY_RUNS ?= build/supply_path
 SUPPLY_SIM := build/signoff/supply_path.sim.supply_path/spec/supply_path
 SUPPLY_CORNERS ?= tt ss

@@ -164,8 +164,9 @@ def strobe_path_supply(regulated):
             f"vref ref 0 {REFERENCE:g}\n"
             "vldo vdd ldo_in 0\n"
             "xldo ref rst ldo_out ldo_in 0 strobe_ldo\n"
-            "vsp ldo_out vsp 0\n"
-            f"cdec vsp 0 {{{DECAP}*kcap}}\n")
+            # the decoupling sits ahead of vsp's current probe, so that the probe reads the path alone
+            f"cdec ldo_out 0 {{{DECAP}*kcap}}\n"
+            "vsp ldo_out vsp 0\n")
 
 
 def deck_text(env, name, case, regulated, code):

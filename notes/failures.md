@@ -148,3 +148,10 @@ Each entry: what failed, its cause, and the fix.
 - **The lane and model benches cost twice and four times their allotments without the cache.** In the 2-core CI run of 525f337 the lane took 2,910.6 CPU-seconds at tt and 2,370.9 at ss (one ngspice run at a time, as the pool now takes the affinity less one), against about 1,100 a corner; the model bench took 1,179.9 at tt in a run of make model-params on two cores, against about 300. The write deck alone is about 1,000 to 1,100 CPU-seconds at tt.
 - **The delay-line sweep stays at its cost.** dline at ss took 2,100.7 CPU-seconds alone on one core of a loaded machine (signoff sim of 525f337), against 500.
 - **The RTL tests took 238.6 CPU-seconds** in the same CI run (57 tests, Icarus and Verilator builds), against 150 for the RTL and unit tests together; the unit tests took 6.3.
+
+## Strobe path against supply noise
+- **The strobe path on the slice's supply misses 0.3 ps a mV everywhere.** make supply-path runs the strobe-path deck of the model's characterisation (DRAM drivers on their own quiet supply, the channel, strobe_amp, dline, div2, rck_buf with the dummies, four slicers as loads) with the slice's supply quiet, under a 10 mV sine at 1 GHz, under a 10 mV sine at 100 MHz over one period, and under a 10 mV step down, and takes the largest change of each edge's delay against the quiet deck. Worst case over the three, schematic: 0.640 ps/mV at code 30 (294.7 ps) and 0.856 ps/mV at code 105 (417.8 ps) at tt, 0.945 and 1.283 ps/mV at ss (425.2 and 600.0 ps). The step and the 100 MHz sine agree within 3 %; the 1 GHz sine gives 10 to 50 % less, because the path's delay spans a third to half of its period. Runs: tt at 0b95326 (2,654.7 CPU-seconds), ss at 7bf14ed (2,888.2 CPU-seconds), results/supply_path.md.
+- **First regulator, a five-transistor amplifier on the pass gate.** Ngspice operating-point and AC runs of the cell alone with 200 pF and a DC load at ss (not kept): with an slvt input pair and an rvt mirror the stack did not fit in 0.665 V (mirror node at 0.21 V, the pair in triode) and out sat at 0.537 V at 1.5 mA with 200 pass fins. The pass gate is now driven through a diode mirror (25 to 1), the pair is rvt so that its tail sits near 0.22 V, and the mirror slvt. With 1,000 pass fins and no bleed out rose to 0.66 V at 50 uA of load at ss, from the pass device's leakage; a 4-fin bleed (about 70 uA) holds it at 0.636 V with no load. AC rejection at 1.2 mA: 38 dB at 1 GHz, 19.5 dB at 100 MHz and 15 dB at 1 MHz at ss, 38, 23 and 22 dB at tt.
+- **The regulator's rejection first read 17 dB at 1 GHz** at tt, against 38 dB from the AC run, because the peak of the regulated node's change against the quiet deck held the path's own ripple at the strobe's harmonics, moved by the noise's timing shift. The rejection is now the change's amplitude at the noise frequency over whole periods, and for the step the change averaged over one rck period: 43.4 dB at 1 GHz on the same decks.
+- **The first ss run lost an rck rise** (rck270 rose 22 times for 23 crossings) at code 105 on the regulated supply, where the path takes about 0.72 ns and the deck ended 0.6 ns after the last strobe edge. 2,643.9 CPU-seconds gave no record. The time after the last edge now grows by 4 ps a code.
+- **Attempt 1, strobe_ldo at 0.58 V from a quiet bench reference, 200 pF of bench decoupling (scaled by kcap).** Worst case 0.094 and 0.126 ps/mV at codes 30 and 105 at tt, 0.145 and 0.197 ps/mV at ss, all within 0.3 ps a mV. Rejection 43 to 47 dB at 1 GHz (37.6 dB at ss code 105), 24 to 25 dB at 100 MHz, 20 to 23 dB for the step. Standing current 146 to 147 uA in a burst and 118 uA parked at tt, 120 to 121 and 100 uA at ss; the path draws 0.77 to 0.78 mA at tt and 0.69 to 0.70 mA at ss, so the slice's supply gives 0.65 mW against 0.78 mW on the bare supply at tt. The path is slower on 0.585 V: 393.7 and 549.7 ps at tt, 513.9 and 720.3 ps at ss, and the line still spans a UI at ss (rck0 424.4 ps at code 0 and 941.4 ps at code 191, 517.0 ps against 446.4 ps on the bare supply). It fails elsewhere: out sits 7 mV higher while the strobe is parked (0.5925 against 0.5851 V at tt), so over a read burst each phase's delay drifts by 10.3 and 13.3 ps at tt and 15.3 and 20.1 ps at ss, against 0.2 to 0.4 ps on the bare supply. The loop's gain is too low to hold out when the path's 0.4 to 0.6 mA starts with the burst. Same runs as above.
