@@ -263,6 +263,8 @@ def jobs(supplies, codes, range_codes):
 
 def main():
     env = corner()
+    # the commit the decks are built from, taken before they run
+    commit = commit_line()
     supplies = os.environ.get("SUPPLY_PATH_SUPPLIES", ",".join(SUPPLIES)).split(",")
     codes = [int(c) for c in os.environ.get("SUPPLY_PATH_CODES", ",".join(map(str, CODES))).split(",")]
     default = ",".join(map(str, RANGE_CODES)) if env["corner"] in RANGE_CORNERS else ""
@@ -274,7 +276,7 @@ def main():
         done = dict(zip(wanted, pool.map(lambda job: simulate(env, *job), wanted)))
 
     record = {"corner": env["corner"], "vdd": env["vdd"], "reference_v": REFERENCE, "decap": DECAP,
-              "noise_v": NOISE, "commit": commit_line(), "rows": []}
+              "noise_v": NOISE, "commit": commit, "rows": []}
     for supply in supplies:
         regulated = supply == "ldo"
         for code in codes:

@@ -155,3 +155,7 @@ Each entry: what failed, its cause, and the fix.
 - **The regulator's rejection first read 17 dB at 1 GHz** at tt, against 38 dB from the AC run, because the peak of the regulated node's change against the quiet deck held the path's own ripple at the strobe's harmonics, moved by the noise's timing shift. The rejection is now the change's amplitude at the noise frequency over whole periods, and for the step the change averaged over one rck period: 43.4 dB at 1 GHz on the same decks.
 - **The first ss run lost an rck rise** (rck270 rose 22 times for 23 crossings) at code 105 on the regulated supply, where the path takes about 0.72 ns and the deck ended 0.6 ns after the last strobe edge. 2,643.9 CPU-seconds gave no record. The time after the last edge now grows by 4 ps a code.
 - **Attempt 1, strobe_ldo at 0.58 V from a quiet bench reference, 200 pF of bench decoupling (scaled by kcap).** Worst case 0.094 and 0.126 ps/mV at codes 30 and 105 at tt, 0.145 and 0.197 ps/mV at ss, all within 0.3 ps a mV. Rejection 43 to 47 dB at 1 GHz (37.6 dB at ss code 105), 24 to 25 dB at 100 MHz, 20 to 23 dB for the step. Standing current 146 to 147 uA in a burst and 118 uA parked at tt, 120 to 121 and 100 uA at ss; the path draws 0.77 to 0.78 mA at tt and 0.69 to 0.70 mA at ss, so the slice's supply gives 0.65 mW against 0.78 mW on the bare supply at tt. The path is slower on 0.585 V: 393.7 and 549.7 ps at tt, 513.9 and 720.3 ps at ss, and the line still spans a UI at ss (rck0 424.4 ps at code 0 and 941.4 ps at code 191, 517.0 ps against 446.4 ps on the bare supply). It fails elsewhere: out sits 7 mV higher while the strobe is parked (0.5925 against 0.5851 V at tt), so over a read burst each phase's delay drifts by 10.3 and 13.3 ps at tt and 15.3 and 20.1 ps at ss, against 0.2 to 0.4 ps on the bare supply. The loop's gain is too low to hold out when the path's 0.4 to 0.6 mA starts with the burst. Same runs as above.
+- **The regulated rows' load current held the decoupling's charge.** The probe on vsp sat between the regulator and the 200 pF, so load mA on the regulated rows of results/supply_path.md and on the ss rows of results/supply_path_parked_load.md is the regulator's output current, the decoupling's charging included (about 0.2 mA for a 1 mV/ns drift at ss). The standing currents, taken as the regulator's input less its output, are not affected. The decoupling now sits ahead of the probe; the tt rows of results/supply_path_parked_load.md were made that way.
+- **The first regulated runs named the wrong commit or none.** The tt part of results/supply_path.md ran at 0b95326, before runs recorded their commit, and the ss part of results/supply_path_parked_load.md ran at 6a6853a but names 43f8a4f, because the bench read the commit after its decks, when 43f8a4f had been made (it moved only the decoupling ahead of the probe). The bench now reads the commit before its decks.
+- **Attempt 2, a stacked error amplifier and a parked load in strobe_ldo.** The pair and the mirror became stacks of two, and a 1.1 kohm resistor behind a 32-fin switch on div2's reset draws about the running path's current from out while the strobe is parked. In cell-alone transient runs (not kept) a 50 uA to 1.5 mA load step moved out by 19.5 mV at ss and 9 mV at tt with the stacks, against 25 and 14 mV before. Strobe-path decks (make supply-path with SUPPLY_PATH_SUPPLIES=ldo, results/supply_path_parked_load.md, schematic): worst case 0.054 and 0.074 ps/mV at codes 30 and 105 at tt, 0.123 and 0.160 ps/mV at ss; rejection 34 to 44 dB at 1 GHz, 24.5 to 28 dB at 100 MHz, 19 to 28 dB for the step. The drift over a burst falls to 3.68 and 4.83 ps at tt and 7.65 and 10.12 ps at ss, still far above the bare supply's 0.2 to 0.4 ps: out still sits 1.7 mV (tt) and 3.5 mV (ss) higher while parked, and the loop takes several nanoseconds to settle after the burst starts. The cost is the parked load: the regulator draws 589 uA at tt and 479 uA at ss while the strobe is parked, against 118 and 100 uA in attempt 1, and 118 to 127 uA in a burst. Delays 397.2 and 554.4 ps at tt, 518.8 and 726.9 ps at ss; at ss the line spans 524.5 ps (rck0 432.8 ps at code 0, 957.3 ps at code 191). 1,572.8 CPU-seconds at ss and 1,359.4 at tt.
+- **Not yet run on the regulated supply:** ff, the delay-line sweep (steps between 0 and 4 ps at 0.58 V, where a tap is slower), the first-edge penalty, duty and quadrature, the slicers' resolve time with rck at 0.58 V against their 0.665 to 0.735 V supply (their precharge devices see about 80 mV of gate drive left at ss when rck is high), and the lane, model and delay-line benches, which all keep the strobe path on the slice's supply.
