@@ -263,7 +263,7 @@ docs/review.md.
        the random jitter.
      - medium
      - Distributed slicer-clock wire, mismatch runs of the DQ path and stage-by-stage .noise in
-       the characterisation; supply noise stays assumed.
+       the characterisation; the supply term is measured at the trained code (M3).
      - model bench at every corner (tests/test_model_terms.py)
    * - D5
      - Sample 1 of hs_deser moves from rck270 to rck0 in 125 ps, less than a flop and an
@@ -303,8 +303,13 @@ docs/review.md.
      - The margin's supply jitter is an assumed 0.3 ps, while the strobe path at tt's trained code
        moves about 0.76 ps a mV.
      - high
-     - Not in this revision: taken by the supply-noise work of the architecture, section 10.
-     - open
+     - The model bench runs the strobe path at the trained code under a 10 mV step and 10 MHz,
+       100 MHz and 1 GHz sines and the slicers at VDD +- 10 mV and + 20 C, and the budget takes
+       the move times 10 mV off each side; training takes the earliest delay window, and a
+       tracking mode moves DLY after training. The sensitivity, 0.67 / 0.95 / 0.52 ps a mV at
+       tt / ss / ff, stays above 0.3 and is pending; the ss margin after drift with the codes held,
+       0.291 UI, is pending.
+     - model bench at every corner; tb_ctrl and logic bench cases; make supply-path
    * - M4
      - The lane and the model take one aperture from an ideal step on a 2 ps grid, 13 ps at ss,
        where the slicer bench with the real rck gives 13.0 ps rising and 17.1 ps falling.

@@ -30,38 +30,47 @@ chooses are the codes the transistor lane runs at.
 
 Transistor figures come from the schematic (transistor level, pre-layout, ngspice 45) with junction
 areas and the specification's wire loads; the margin and the idle figures come from the real-number
-model and are estimates. The lane, mux and delay-line figures below were printed by the clean-clone
-CI run of commit 525f337 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21), which did
-not finish inside CI's 7,200 s (see Run budget); the block figures that it did not reach (slicer,
-ser, driver, channel, the delay line at ff) come from `signoff sim` runs of the same commit,
-and the model's from the lane bench, which prints them. A transistor run proves no low error rate:
+model and are estimates. The lane's and the model's figures below were printed by `signoff sim` runs
+of commit 5133fba, one bench at one corner each (2026-12-21, two threads a bench on a shared
+machine); the RTL of the tracking mode came after it and leaves training as it was. The mux and
+delay-line figures come from the clean-clone CI run of commit 525f337 pinned to two cores
+(`taskset -c 0,1 bash .ci/run`, 2026-12-21), which did not finish inside CI's 7,200 s (see Run
+budget), and the slicer's resolve time and the ser, driver and channel figures from `signoff sim`
+runs of that commit; those cells have not changed since. A transistor run proves no low error rate:
 it gives the count of bits simulated. docs/datasheet.md carries every figure, the doubled-wire-load
 study and the read window.
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
 |---|---|---|---|---|
-| codes from hs_train on the model: delay / Vref / DQ 0 slip | 104 / 31 / 5 | 24 / 31 / 5 | 98 / 31 / 6 | |
+| codes from hs_train on the model: delay / Vref / DQ 0 slip | 28 / 31 / 6 | 24 / 31 / 5 | 99 / 31 / 6 | |
 | write errors / bits | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | read errors / bits (through hs_deser and hs_prbs7_chk at a fixed latency) | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | rate from DRAM-side pad transitions, Gb/s | 8.000 | 8.000 | 8.000 | 8 |
 | write eye at the DRAM-side pad, aggressors at their worst offset, UI | 0.806 | 0.720 | 0.848 | 0.65 at ss |
 | read eye at the host-side pad, aggressors at their worst offset, UI | 0.934 | 0.934 | 0.932 | |
 | model against transistors, write / read eye, % | 0.99 / 0 | 5.28 / 0 | 0.24 / 0 | 20 |
-| read slack left / right of DQ 0, transistors, ps | 47.5 / 64.5 | 43.3 / 69.4 | 48.8 / 63.1 | |
-| read slack left / right of DQ 0, model, ps | 43.8 / 69.2 | 42.3 / 71.3 | 46.2 / 66.7 | |
-| model against transistors, read slack left / right, % | 7.8 / 7.3 | 2.3 / 2.7 | 5.4 / 5.8 | 20 |
-| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.709 | 0.666 | 0.761 | 0.30 (0.40 stretch) |
+| read slack left / right of DQ 0, transistors, ps | 45.9 / 67.4 | 43.5 / 69.4 | 50.1 / 61.6 | |
+| read slack left / right of DQ 0, model, ps | 44.0 / 68.9 | 42.6 / 71.2 | 47.3 / 65.4 | |
+| model against transistors, read slack left / right, % | 4.2 / 2.3 | 2.3 / 2.7 | 5.6 / 6.2 | 20 |
+| trained margin at BER 1e-12, 16 DQs, with the supply term, model estimate, UI | 0.627 | 0.526 | 0.706 | 0.30 (0.40 stretch) |
+| strobe path from the RDQS pad to the slicer's decision at the trained code, ps | 302 | 425 | 305 | |
+| its move under a 10 mV supply step and 10 MHz, 100 MHz and 1 GHz sines, with the aperture's, ps/mV | 0.666 | 0.950 | 0.520 | 0.3 (missed, pending) |
+| supply term a side at 10 mV, ps | 6.66 | 9.50 | 5.20 | 3 (missed, pending) |
+| drift of the sampling instant after 2 % of supply and 20 C, ps | 12.8 | 14.7 | 12.8 | |
+| margin after that drift with the trained codes held, model estimate, UI | 0.422 | 0.291 | 0.501 | 0.30 (missed at ss, pending) |
 | idle return, word clocks, worst div2 state (model) | 22 | 22 | 22 | 32 |
 | delay step largest / smallest, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 |
 | delay range, ps | 314 | 446 | 236 | 140 |
-| StrongARM resolving 25 mV / aperture rising, falling, ps | 39.0 / 9.4, 12.5 | 53.3 / 12.5, 16.5 | 28.7 / 6.5, 9.3 | 60 at ss |
+| StrongARM resolving 25 mV / aperture rising, falling, ps | 39.0 / 9.3, 12.6 | 53.3 / 12.7, 16.6 | 28.7 / 6.4, 9.5 | 60 at ss |
 | mux UI spread over 30 mismatch seeds, static / PRBS, ps | | 0.90 / 1.39 | | 5 at ss |
 | energy, data path and 1/8 of the strobe path, pJ/bit | 0.264 | 0.221 | 0.311 | 1.5 at tt (stretch) |
 
-The margin sums the stages' random jitter from .noise, 0.3 ps of assumed supply noise, each DQ's
-transmit skew from eight mismatch runs and the rck skew across the 16 DQs from a distributed
-slicer-clock wire over an assumed pitch (docs/model.md). The trained code centres the window of all
-16 DQs, so DQ 0, the nearest to the rck buffer, is sampled 10 to 14 ps early of its own eye's centre.
+The margin sums the stages' random jitter from .noise, each DQ's transmit skew from eight mismatch
+runs and the rck skew across the 16 DQs from a distributed slicer-clock wire over an assumed pitch,
+and takes a bounded supply term off each side: the strobe path's and the slicers' measured move a mV
+at the trained code times the project's stated 10 mV of supply noise (docs/model.md, Supply noise
+and drift). The trained code centres the window of all
+16 DQs, so DQ 0, the nearest to the rck buffer, is sampled 8 to 14 ps early of its own eye's centre.
 The read slack compares like with like: DQ 0 of the lane's read burst on the transistors and on the
 model's pad, each edge against the slicer aperture of its own direction. Both directions' aggressors
 switch at the worst offset that a channel-only sweep finds at the corner.
@@ -145,7 +154,8 @@ chose. The model's equations, parameters and assumptions are in docs/model.md, a
 registers, sequences and latencies in docs/logic.md.
 
 The margin is a model estimate. Its random jitter sums, in quadrature, every stage's jitter from
-.noise at its switching point and 0.3 ps of assumed supply noise. Each DQ's transmit skew is drawn
+.noise at its switching point, and the supply term, measured on the strobe path at the trained code,
+comes off each side as a bound. Each DQ's transmit skew is drawn
 with the sigma of eight mismatch runs of the DQ path, each slicer's offset with 8.2 mV sigma (20 mV
 over the root of the input pair's 12 fins, both devices) from fixed seeds, and each DQ's rck skew
 comes from the slicer-clock wire over an assumed 20 um DQ pitch.

@@ -92,18 +92,21 @@ Timing is counted in word clocks (2 ns) at hs_ctrl's ports. Edge A accepts a com
 
 Schematic figures are transistor-level ngspice 45 runs of the pre-layout netlists, with junction
 areas and the specification's wire loads; model figures come from the real-number model fed by block
-runs at the same corner. The lane, mux and delay-line figures come from the clean-clone CI run of
-commit 525f337 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21), which did not finish
-inside CI's 7,200 s and printed no verdict (README, Run budget). The slicer, ser, driver and channel
-figures and the delay line at ff come from `signoff sim` runs of the same commit, and the
-model's figures from the lane bench, which prints them. The doubled-wire-load figures further down
-come from `make kwire2` on older cells (results/kwire2.md, which names its runs and commits). A
-transistor run proves no low error rate, so each lane figure gives the bits it simulated.
+runs at the same corner. The lane's and the model's figures come from `signoff sim` runs of commit
+5133fba, one bench at one corner each (2026-12-21); the tracking mode's RTL came after it and leaves
+training as it was. The mux and delay-line figures come from the clean-clone CI run of commit
+525f337 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21), which did not finish inside
+CI's 7,200 s and printed no verdict (README, Run budget), and the slicer, ser, driver and channel
+figures and the delay line at ff from `signoff sim` runs of that commit; those cells have not changed
+since. The doubled-wire-load figures further down come from `make kwire2` on older cells
+(results/kwire2.md, which names its runs and commits) and, for the receive benches at ss, from `make
+kwire2-ss` (results/kwire2_ss.md). A transistor run proves no low error rate, so each lane figure
+gives the bits it simulated.
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
 |---|---|---|---|---|
-| codes from training on the model: delay / Vref / DQ 0 slip | 104 / 31 / 5 | 24 / 31 / 5 | 98 / 31 / 6 | |
-| trained delay window, codes (model) | 59 | 39 | 82 | |
+| codes from training on the model: delay / Vref / DQ 0 slip | 28 / 31 / 6 | 24 / 31 / 5 | 99 / 31 / 6 | |
+| trained delay window, codes (model) | 59 | 39 | 81 | |
 | write errors / bits, schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | read errors / bits, schematic | 0 / 256 | 0 / 256 | 0 / 256 | 0 |
 | rate at the DRAM-side pad, Gb/s | 8.000 | 8.000 | 8.000 | 8 |
@@ -111,19 +114,19 @@ transistor run proves no low error rate, so each lane figure gives the bits it s
 | worst aggressor offset, write / read, at the receiving pads, ps | -36.3 / -39.95 | -37.6 / -39.94 | -39.3 / -32.15 | |
 | read eye at the host-side pad, aggressors at their worst offset, UI | 0.934 | 0.934 | 0.932 | |
 | model against transistors, write / read eye, % | 0.99 / 0 | 5.28 / 0 | 0.24 / 0 | 20 |
-| read slack left / right of DQ 0, schematic, ps | 47.46 / 64.51 | 43.32 / 69.44 | 48.76 / 63.07 | |
-| read slack left / right of DQ 0, model, ps | 43.76 / 69.23 | 42.32 / 71.32 | 46.15 / 66.73 | |
-| model against transistors, read slack left / right, % | 7.80 / 7.32 | 2.29 / 2.71 | 5.36 / 5.80 | 20 |
-| model's sampling instant against the transistors' window centre, ps | -12.2 | -14.1 | -9.8 | |
-| slicer aperture, rising / falling data edge, ps | 9.39 / 12.49 | 12.45 / 16.53 | 6.53 / 9.34 | |
+| read slack left / right of DQ 0, schematic, ps | 45.89 / 67.37 | 43.54 / 69.36 | 50.07 / 61.55 | |
+| read slack left / right of DQ 0, model, ps | 43.95 / 68.91 | 42.55 / 71.24 | 47.27 / 65.38 | |
+| model against transistors, read slack left / right, % | 4.23 / 2.29 | 2.28 / 2.71 | 5.61 / 6.22 | 20 |
+| model's sampling instant against the transistors' window centre, ps | -12.7 | -13.9 | -8.5 | |
+| slicer aperture, rising / falling data edge, ps | 9.25 / 12.64 | 12.67 / 16.61 | 6.42 / 9.46 | |
 | extra WDQS delay tolerated early / late, UI | 0.41 / 0.39 | 0.36 / 0.34 | 0.42 / 0.41 | |
-| trained margin at BER 1e-12, 16 DQs, model estimate, UI | 0.709 | 0.666 | 0.761 | 0.30 (0.40 stretch) |
-| margin left / right, ps, at sigma_RJ, ps | 44.3 / 47.1 at 0.34 | 41.9 / 41.6 at 0.48 | 47.5 / 49.3 at 0.32 | |
+| trained margin at BER 1e-12, 16 DQs, with the supply term, model estimate, UI | 0.627 | 0.526 | 0.706 | 0.30 (0.40 stretch) |
+| margin left / right, ps, at sigma_RJ, ps, less the supply term, ps | 39.2 / 41.2 at 0.17, 6.66 | 33.4 / 32.9 at 0.37, 9.50 | 44.9 / 44.1 at 0.10, 5.20 | |
 | return from idle, word clocks (model) | 22 | 22 | 22 | 32 |
 | codes changed / trainings across idle (model) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 
 The margin is a model estimate. It sums, in quadrature, the random jitter of every stage from .noise
-at its switching point and 0.3 ps of assumed supply noise, takes each DQ's transmit skew from eight
+at its switching point, takes the supply term (below) off each side as a bound, takes each DQ's transmit skew from eight
 fixed-seed mismatch runs and the rck skew across the 16 DQs from a distributed slicer-clock wire over
 an assumed 20 um DQ pitch (docs/model.md). The read slack compares like with like: DQ 0 of the lane's
 read burst, on the transistors and on the model's pad, each bit's edges against its own slicer's
@@ -146,6 +149,37 @@ Block figures (schematic):
 
 "CI" is the 2-core CI run above; "sim" is `signoff sim` of the same commit, one bench at every
 corner (the delay line at ff alone).
+
+## Supply noise and drift
+
+The strobe path is unmatched: from the RDQS pad to the slicer's decision it is several hundred ps of
+CMOS on the slice's supply, while the data come from the DRAM on its own. The model bench measures
+that path at the trained code, with the DRAM's drivers on a quiet supply, under a 10 mV step and
+10 mV sines at 10 MHz, 100 MHz and 1 GHz, and the slicers' apertures at VDD +- 10 mV and at the
+junction + 20 C (docs/model.md, Supply noise and drift). The margin takes the move times the stated
+10 mV off each side. Figures from `signoff sim` of the model bench at commit 5133fba, one run a
+corner, the decks on the schematic and the margin from the model:
+
+| figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | target |
+|---|---|---|---|---|
+| trained delay code | 28 | 24 | 99 | |
+| strobe path, RDQS pad to the slicer's decision, ps | 302 | 425 | 305 | |
+| largest path move, step / 1 GHz / 100 MHz / 10 MHz, ps | 5.52 / 4.93 / 6.11 / 5.53 | 8.38 / 6.75 / 8.81 / 8.33 | 4.66 / 3.87 / 4.80 / 4.76 | |
+| aperture move at +- 10 mV, ps | 0.55 | 0.69 | 0.40 | |
+| sensitivity, ps/mV | 0.666 | 0.950 | 0.520 | 0.3 (missed) |
+| supply term a side at 10 mV, ps | 6.66 | 9.50 | 5.20 | 3 (missed) |
+| trained margin with the term, UI | 0.627 | 0.526 | 0.706 | 0.30 (0.40 stretch) |
+| drift after 2 % of supply and 20 C, ps | 12.8 | 14.7 | 12.8 | |
+| margin after the drift, codes held, UI | 0.422 | 0.291 | 0.501 | 0.30 (missed at ss) |
+
+Taking the earliest delay window moved tt's code from 104 to 28 and its path from 415 to 302 ps,
+0.76 to 0.67 ps a mV. Two regulators for the strobe path alone (strobe_ldo, 0.58 V from a stated
+quiet reference, `make supply-path`, results/supply_path.md and results/supply_path_parked_load.md)
+bring the path to 0.054 to 0.160 ps a mV at tt and ss, at 118 to 589 uA of standing current, but
+its delay then drifts 3.7 to 10.1 ps over a read burst as the regulator's load changes, so neither is
+wired into the slice. After training, the tracking mode (TRACK register) moves DLY one code at a time
+from probes near the window's edges; in the logic bench on the model, DLY followed 13 ps of extra
+RDQS delay at tt from 28 to 24 within 12 probe pairs and a 64-word read there had no errors.
 
 ## Doubled wire loads
 
@@ -277,8 +311,9 @@ did not reach the flow bench in the session's time.
 - The design is pre-layout. Wire loads are the specification's estimates, and doubling them stands
   in for layout. The rck skew across the DQs rests on an assumed pitch (20 um) and wire width (four
   minimum widths on M7), and the lane and block decks lump the other 15 slicer clocks on one node.
-- The specification gives no supply noise, so the model's 0.3 ps of random jitter from it is assumed,
-  not taken from a block run.
+- The specification gives no supply noise. The project states 10 mV peak on the slice's supply, and
+  the margin's supply term is the strobe path's measured move at the trained code times that figure;
+  a different supply would move the term in proportion.
 - The driver's resistance is set at tt; without calibration it leaves 40 ohm +- 20 % at the other
   corners (22.5 to 49.9 ohm).
 - The CI run on two cores did not finish inside 7,200 s, so no sign-off verdict of this revision is
