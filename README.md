@@ -120,6 +120,15 @@ tolerance. The attempts are in notes/failures.md, and the run budget is on the p
 commit changed only the flow's thread count on machines of four or more cores: on eight it takes six
 threads.
 
+This revision adds to the cost. The model bench now runs six strobe-path decks and six slicer sweeps
+after training for the supply term: 2,189.2 / 2,262.6 / 2,257.3 CPU-seconds at tt / ss / ff against
+about 1,100 before (`signoff sim` of 5133fba, two threads a bench, six benches at once on eight
+cores), of which the supply runs were 1,073.8 at tt in an earlier run. The lane took 2,808.8 /
+2,457.3 / 2,466.5 in the same runs. The flow with the tracking logic took 8,051.6 CPU-seconds on six
+threads of a loaded machine (`signoff sim` of the tracking commit: 0 violations, setup +17 ps at slow,
+hold +1.1 ps at fast). The logic bench takes 193.6 CPU-seconds and the RTL tests 335.1 from a clean
+build folder, with the tracking cases.
+
 ## Decks
 
 Each lane deck carries one burst of 16 words (256 bits, two PRBS7 periods from a fixed seed) after

@@ -183,6 +183,14 @@ RDQS delay at tt from 28 to 24 within 12 probe pairs and a 64-word read there ha
 
 ## Doubled wire loads
 
+The receive benches at ss on this revision's circuits (`make kwire2-ss` at a20396f, results/kwire2_ss.md,
+schematic runs and the model fed by them): the lane passes every row (write eye 0.712 UI, read slack
+29.5 / 78.1 ps, 0 errors in 256 bits each way), the delay line's steps are 1.89 to 3.66 ps and rck90
+sits 7.41 ps from quadrature, the StrongARM resolves 25 mV in 57.6 ps, and the model's margin with the
+supply term is 0.232 UI against the specification's 0.30 (0.526 at kwire = 1): the strobe path grows
+from 425 to 539 ps and moves 1.19 ps a mV, and the window narrows from 39 to 22 codes. The miss is on
+the pending list. The study of every bench at every corner below is older.
+
 With every wire load doubled (kwire = 2), as a stand-in for layout, every bench was rerun at each
 corner (`make kwire2`, schematic, results/kwire2.md beside the clean-clone CI run of 202b0f0, whose
 figures are the kwire 1 columns; the lane at tt ran its two

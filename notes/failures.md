@@ -176,3 +176,4 @@ Each entry: what failed, its cause, and the fix.
 - **The first regulated runs named the wrong commit or none.** The tt part of results/supply_path.md ran at 0b95326, before runs recorded their commit, and the ss part of results/supply_path_parked_load.md ran at 6a6853a but names 43f8a4f, because the bench read the commit after its decks, when 43f8a4f had been made (it moved only the decoupling ahead of the probe). The bench now reads the commit before its decks.
 - **Attempt 2, a stacked error amplifier and a parked load in strobe_ldo.** The pair and the mirror became stacks of two, and a 1.1 kohm resistor behind a 32-fin switch on div2's reset draws about the running path's current from out while the strobe is parked. In cell-alone transient runs (not kept) a 50 uA to 1.5 mA load step moved out by 19.5 mV at ss and 9 mV at tt with the stacks, against 25 and 14 mV before. Strobe-path decks (make supply-path with SUPPLY_PATH_SUPPLIES=ldo, results/supply_path_parked_load.md, schematic): worst case 0.054 and 0.074 ps/mV at codes 30 and 105 at tt, 0.123 and 0.160 ps/mV at ss; rejection 34 to 44 dB at 1 GHz, 24.5 to 28 dB at 100 MHz, 19 to 28 dB for the step. The drift over a burst falls to 3.68 and 4.83 ps at tt and 7.65 and 10.12 ps at ss, still far above the bare supply's 0.2 to 0.4 ps: out still sits 1.7 mV (tt) and 3.5 mV (ss) higher while parked, and the loop takes several nanoseconds to settle after the burst starts. The cost is the parked load: the regulator draws 589 uA at tt and 479 uA at ss while the strobe is parked, against 118 and 100 uA in attempt 1, and 118 to 127 uA in a burst. Delays 397.2 and 554.4 ps at tt, 518.8 and 726.9 ps at ss; at ss the line spans 524.5 ps (rck0 432.8 ps at code 0, 957.3 ps at code 191). 1,572.8 CPU-seconds at ss and 1,359.4 at tt.
 - **Not yet run on the regulated supply:** ff, the delay-line sweep (steps between 0 and 4 ps at 0.58 V, where a tap is slower), the first-edge penalty, duty and quadrature, the slicers' resolve time with rck at 0.58 V against their 0.665 to 0.735 V supply (their precharge devices see about 80 mV of gate drive left at ss when rck is high), and the lane, model and delay-line benches, which all keep the strobe path on the slice's supply.
+- **With every wire load doubled the ss margin falls below the specification's 0.30 once the supply is in it.** `make kwire2-ss` at a20396f: margin 0.232 UI at ss (0.526 at kwire = 1), supply term 11.9 ps a side (strobe path 539 ps, 1.19 ps/mV), window 22 codes against 39, and -0.051 UI after drift with the codes held. Before this revision the same study gave 0.370 UI with 0.3 ps of assumed supply jitter. Not restored: the supply sensitivity is the term, and the regulators above are not wired in.
