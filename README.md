@@ -79,7 +79,9 @@ The logic routes through the kit's OpenROAD flow (bench `flow`, flow/run.sh), wh
 nothing in the bench's run folder every run. A clean run of this configuration (results/flow.txt,
 hs_ctrl with 16 DQs and a six-word read FIFO, 25,103 cells after synthesis, four threads, outside
 CI) routed with no violation, setup met by 29.7 ps at the slow corner and hold by 4.8 ps at the fast
-corner, with a 5 % early and late derate and both library corners timed.
+corner, with a 5 % early and late derate and both library corners timed. With the tracking logic
+(hs_track, `signoff sim` of 5bc5f89 on six threads) it routed with no violation again, setup met by
+17 ps at the slow corner and hold by 1.1 ps at the fast corner.
 
 ## Run budget
 
@@ -125,7 +127,7 @@ after training for the supply term: 2,189.2 / 2,262.6 / 2,257.3 CPU-seconds at t
 about 1,100 before (`signoff sim` of 5133fba, two threads a bench, six benches at once on eight
 cores), of which the supply runs were 1,073.8 at tt in an earlier run. The lane took 2,808.8 /
 2,457.3 / 2,466.5 in the same runs. The flow with the tracking logic took 8,051.6 CPU-seconds on six
-threads of a loaded machine (`signoff sim` of the tracking commit: 0 violations, setup +17 ps at slow,
+threads of a loaded machine (`signoff sim` of 5bc5f89: 0 violations, setup +17 ps at slow,
 hold +1.1 ps at fast). The logic bench takes 193.6 CPU-seconds and the RTL tests 335.1 from a clean
 build folder, with the tracking cases.
 
