@@ -129,7 +129,9 @@ cores), of which the supply runs were 1,073.8 at tt in an earlier run. The lane 
 2,457.3 / 2,466.5 in the same runs. The flow with the tracking logic took 8,051.6 CPU-seconds on six
 threads of a loaded machine (`signoff sim` of 5bc5f89: 0 violations, setup +17 ps at slow,
 hold +1.1 ps at fast). The logic bench takes 193.6 CPU-seconds and the RTL tests 335.1 from a clean
-build folder, with the tracking cases.
+build folder, with the tracking cases. A clean-clone `.ci/run` of b364261 on eight cores (not two)
+ended SIGNOFF OPEN, with the supply rows the only misses and all four planted faults caught, in
+6,166 s of wall time and 37,747.7 CPU-seconds.
 
 ## Decks
 
