@@ -12,7 +12,7 @@ from lib.spice import BenchError, corner, crossings, fail, figure, read_raw, run
 UI = 125e-12
 PERIOD = 4 * UI
 EDGE = 25e-12             # phase source edge, 0-100 %
-DATA_EDGE = 30e-12
+DATA_EDGE = EDGE          # data corners fall on phase corners and add no breakpoints
 SOURCE_OHMS = 100
 FIRST_RISE = 250e-12      # ck0 crosses 50 % here and every PERIOD after
 SETTLE_PERIODS = 2        # periods 0 and 1: flops load, tail node charges
@@ -29,14 +29,17 @@ SEEDS = range(1, 1 + int(os.environ.get("HUE_MUX_SEEDS", "30")))  # fewer for th
 
 # wake and idle deck
 WAKE_PD_FALL = 2e-9
+WAKE_PD_EDGE = 30e-12
 WAKE_STOP = 20e-9
 WAKE_MAX_STEP = 20e-12
 WAKE_TOLERANCE = 0.02     # tail current within 2 % of its final value
 
 # Clock pins on each phase net in the lane beyond the DQ stream flop: ser16to4's and ser_strobe's
-# flops and ck0 buffers (a tx_ckbuf input copies a flop's clock pin). The two ser_strobe flops
-# that feed the WDQS mux are real flops here; the rest are lumped pin dummies.
-LUMPED_PINS = {0: 2, 90: 3, 180: 2, 270: 3}
+# flops and ck0 buffers (a tx_ckbuf input copies a flop's clock pin), as lumped pin dummies. The
+# two ser_strobe flops that feed the WDQS mux hold their data through a burst, so they are lumped
+# pins too, and the WDQS mux's inputs sit at the levels they hold.
+LUMPED_PINS = {0: 3, 90: 3, 180: 3, 270: 3}
+WDQS_BITS = (1, 0, 1, 0)  # ser_strobe's s0 and s2 from one register, s1 and s3 tied low
 PIN_PMOS_FINS = 5         # tspc_dff Np2, Np3, Npk2
 PIN_NMOS_FINS = 13        # tspc_dff Nn3, Nn5 (lvt)
 
@@ -139,14 +142,11 @@ def data_source(name, node, bits, k):
 
 def phase_loads():
     """The lane's other loads on ck0..ck270: both serialisers' clock pins and the WDQS mux."""
-    lines = ["* WDQS PATH AS IN THE LANE, s0 on ck180 and s2 on ck0, sending 1010",
-             "xwflop0 vdd ck180 ws0 vdd 0 tspc_dff",
-             "xwflop2 0 ck0 ws2 vdd 0 tspc_dff",
+    data = " ".join("vdd" if bit else "0" for bit in WDQS_BITS)
+    lines = ["* WDQS MUX AS IN THE LANE, sending 1010",
+             "* Its converters and driver inputs load wp and wn alone, not the phases, so they are left out.",
              "xwbias 0 wnb vddw 0 cml_bias",
-             "xwmux ws0 0 ws2 0 ck0 ck90 ck180 ck270 wnb wp wn vddw 0 cml_mux4",
-             "xwconvt wp wn 0 wt vddw 0 cml2cmos",
-             "xwconvc wn wp 0 wc vddw 0 cml2cmos"]
-    lines += inverter("wt", "wtl", "wt", "vddw") + inverter("wc", "wcl", "wc", "vddw")
+             f"xwmux {data} ck0 ck90 ck180 ck270 wnb wp wn vddw 0 cml_mux4"]
     lines.append("* LUMPED CLOCK PINS")
     for phase, pins in LUMPED_PINS.items():
         lines += [f"Npin{phase}p vdd ck{phase} vdd vdd pmos_rvt l=20n nfin={pins * PIN_PMOS_FINS} {junctions(pins * PIN_PMOS_FINS)}",
@@ -193,7 +193,7 @@ def wake_circuit():
               "vs0 s0_src 0 {vdd}", "rs0 s0_src s0 100", "vs1 s1_src 0 0", "rs1 s1_src s1 100",
               "vs2 s2_src 0 0", "rs2 s2_src s2 100", "vs3 s3_src 0 0", "rs3 s3_src s3 100",
               "* POWER DOWN",
-              f"vpd pd_src 0 PWL(0 {{vdd}} {WAKE_PD_FALL - DATA_EDGE / 2:.6g} {{vdd}} {WAKE_PD_FALL + DATA_EDGE / 2:.6g} 0)",
+              f"vpd pd_src 0 PWL(0 {{vdd}} {WAKE_PD_FALL - WAKE_PD_EDGE / 2:.6g} {{vdd}} {WAKE_PD_FALL + WAKE_PD_EDGE / 2:.6g} 0)",
               "rpd pd_src pd 100",
               "voe oe_src 0 0", "roe oe_src oe 100",
               "xbias pd nbias vddb 0 cml_bias",
@@ -320,6 +320,32 @@ def flatten(netlist, instances):
     for words in instances:
         expand(words, [], {}, subckts, flat)
     return flat
+
+
+def hold_static_gates(flat, instance, bits):
+    """Flat lines without the gate inverters of a cml_mux4 instance whose data is static: each pair
+    gate is held by a source at the level its inverter holds, st_k at bit k and sc_k at its inverse."""
+    gates = {}
+    for k, bit in enumerate(bits):
+        gates[f"{instance}.st{k}"] = bit
+        gates[f"{instance}.sc{k}"] = 1 - bit
+    inverters = set(gates) | {f"{instance}.sx{k}" for k in range(len(bits))}
+    kept = [words for words in flat if words[1] not in inverters]
+    dropped = [words[0] for words in flat if words[1] in inverters]
+    devices = [name for name in dropped if name[0] == "N"]
+    if len(devices) != 24 or len(dropped) != 36:
+        raise BenchError(f"{instance}: {len(devices)} gate inverter devices and {len(dropped) - len(devices)} "
+                         "wire loads found where cml_mux4 has 24 and 12")
+    for node, level in gates.items():
+        kept.append([f"V{node.replace('.', '_')}", node, "0", "{vdd}" if level else "0"])
+    return kept
+
+
+def flat_circuit(env, bits):
+    """circuit(bits) with its cells flattened and the WDQS mux's gate inverters held by sources."""
+    cells, rest = split_circuit(circuit(bits))
+    flat = flatten(env["netlist"], [line.split() for line in cells])
+    return hold_static_gates(flat, "xwmux", WDQS_BITS), rest
 
 
 def with_mismatch(flat, rng):
@@ -570,7 +596,9 @@ def main():
     stop = stop_time(MEASURED)
 
     # NOMINAL, STATIC THEN PRBS STREAMS
-    data = simulate(env, "nominal", netlist, circuit(bits), stop, OUTPUTS + PHASE_CURRENTS, NOMINAL_MAX_STEP)
+    flat, rest = flat_circuit(env, bits)
+    data = simulate(env, "nominal", "\n".join(" ".join(words) for words in flat), rest, stop, OUTPUTS + PHASE_CURRENTS,
+                    NOMINAL_MAX_STEP)
     time, diff = data["time"], data["v(outp)"] - data["v(outn)"]
     static_spread, prbs_spread, found = spreads(time, diff, bits)
     delay = found["delay"]
@@ -609,8 +637,6 @@ def main():
 
     # MISMATCH SEEDS, only at the slow corner where the row stands
     if env["corner"] == "ss":
-        cells, rest = split_circuit(circuit(bits))
-        flat = flatten(env["netlist"], [line.split() for line in cells])
         static_spreads, prbs_spreads = [], []
         with open(env["dir"] / "delvtrand.csv", "w") as table, open(env["dir"] / "seeds.csv", "w") as record:
             table.write("seed,device,nfin,delvtrand\n")

@@ -246,6 +246,23 @@ def test_flatten_refuses_a_wrong_port_count(tmp_path):
     with pytest.raises(BenchError):
         mux.flatten(netlist, [["x1", "in", "out", "vdd", "inv"]])
 
+
+def test_static_wdqs_gates_held_by_sources():
+    cell = Path(__file__).resolve().parents[1] / "cells" / "tx" / "cml_mux4.spice"
+    instance = [["xw", "vdd", "0", "vdd", "0", "ck0", "ck90", "ck180", "ck270", "nb", "wp", "wn", "vddw", "0", "cml_mux4"]]
+    flat = mux.flatten(cell, instance)
+    held = mux.hold_static_gates(flat, "xw", (1, 0, 1, 0))
+    devices = [words for words in held if words[0][0] == "N"]
+    assert len(devices) == 41 - 24
+    assert {words[0] for words in devices} >= {"Nxw_ntail", "Nxw_nlo0", "Nxw_nhi3", "Nxw_npos2", "Nxw_nneg1"}
+    sources = {words[1]: words[3] for words in held if words[0][0] == "V"}
+    assert sources == {"xw.st0": "{vdd}", "xw.sc0": "0", "xw.st1": "0", "xw.sc1": "{vdd}",
+                       "xw.st2": "{vdd}", "xw.sc2": "0", "xw.st3": "0", "xw.sc3": "{vdd}"}
+    with pytest.raises(BenchError):
+        mux.hold_static_gates(held, "xw", (1, 0, 1, 0))
+    with pytest.raises(BenchError):
+        mux.hold_static_gates(flat, "xother", (1, 0, 1, 0))
+
 # SWING, WAKE, PHASE LOAD
 
 
