@@ -102,11 +102,24 @@ vvp -n "$out/tb_reset_fault.vvp" > "$out/tb_reset_fault.log" 2>&1
 result $? "reset test finds tx_d unknown when its reset is left out"
 
 # VERILATOR
+# The C++ is compiled unoptimised and as one unit, since each binary runs for a few seconds at most,
+# and the first build's run-time library (verilated.o and its kin) is linked into the others.
+runtime=()
 verilated() {
-  local top=$1
+  local top=$1 status
   shift
+  local make_flags="OPT_FAST=-O0 OPT_GLOBAL=-O0 VM_PARALLEL_BUILDS=0"
+  if [ ${#runtime[@]} -gt 0 ]; then
+    make_flags+=" VM_GLOBAL_FAST= VM_GLOBAL_SLOW="
+  fi
   verilator --binary --timing --no-sched-zero-delay --build-jobs "${RTL_BUILD_JOBS:-2}" -Itb --top-module "$top" \
-    -Mdir "$out/verilator_$top" -o "$top" "$@" > "$out/$top.verilator.build.log" 2>&1
+    -Mdir "$out/verilator_$top" -o "$top" -MAKEFLAGS "$make_flags" "${runtime[@]}" "$@" \
+    > "$out/$top.verilator.build.log" 2>&1
+  status=$?
+  if [ $status -eq 0 ] && [ ${#runtime[@]} -eq 0 ]; then
+    runtime=("$(cd "$out/verilator_$top" && pwd)"/verilated{,_threads,_timing}.o)
+  fi
+  return $status
 }
 
 verilated tb_prbs7 tb/tb_prbs7.sv rtl/hs_prbs7_gen.sv rtl/hs_prbs7_chk.sv
