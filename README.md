@@ -105,12 +105,12 @@ named separate runs of the same commit where it did not.
 | lane, 3 corners | 3,300 | 8,630.7 (2,910.6 / 2,370.9 / 3,349.2) | 2-core CI run |
 | model, 3 corners | 900 | 3,295.6 (1,115.5 / 1,041.4 / 1,138.7) | `signoff sim` of 525f337, three corners at once on five cores, one ngspice run a bench |
 | dline, 3 corners | 1,500 | 6,202.6 (2,125.0 / 2,068.3 / 2,009.3) | tt and ss in the 2-core CI run, ff in a `signoff sim` run of 525f337 alone on one core |
-| mux (ss) | 400 | 626.9 | 2-core CI run |
+| mux (ss) | 400 | 257.0 | `signoff sim` of b7ecb15 alone on one core of a loaded machine, against 493.2 for 5d78911 run just before it (626.9 in the 2-core CI run) |
 | ser, 3 corners | 450 | 371.8 | `signoff sim` of 525f337, three at once on three cores |
 | slicer, 3 corners | 450 | 443.1 | the same |
 | driver, 3 corners | 150 | 49.0 | the same |
 | channel, logic | 150 | 17.2 + 150.1 | the same; logic bench in `make training-trace` |
-| RTL and unit tests | 150 | 244.9 | 2-core CI run |
+| RTL and unit tests | 150 | 105.4 + 5.8 | tests/test_rtl.sh and the unit tests of eabd102 alone on one core, against 227.8 for the RTL tests of 5d78911 the same way (244.9 in the 2-core CI run) |
 
 The flow alone takes about 2.7 hours on the one thread that a 2-core machine gives it, so CI cannot
 finish there until the flow's cost falls by about five times: the detailed router's four iterations

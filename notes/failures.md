@@ -177,3 +177,9 @@ Each entry: what failed, its cause, and the fix.
 - **Attempt 2, a stacked error amplifier and a parked load in strobe_ldo.** The pair and the mirror became stacks of two, and a 1.1 kohm resistor behind a 32-fin switch on div2's reset draws about the running path's current from out while the strobe is parked. In cell-alone transient runs (not kept) a 50 uA to 1.5 mA load step moved out by 19.5 mV at ss and 9 mV at tt with the stacks, against 25 and 14 mV before. Strobe-path decks (make supply-path with SUPPLY_PATH_SUPPLIES=ldo, results/supply_path_parked_load.md, schematic): worst case 0.054 and 0.074 ps/mV at codes 30 and 105 at tt, 0.123 and 0.160 ps/mV at ss; rejection 34 to 44 dB at 1 GHz, 24.5 to 28 dB at 100 MHz, 19 to 28 dB for the step. The drift over a burst falls to 3.68 and 4.83 ps at tt and 7.65 and 10.12 ps at ss, still far above the bare supply's 0.2 to 0.4 ps: out still sits 1.7 mV (tt) and 3.5 mV (ss) higher while parked, and the loop takes several nanoseconds to settle after the burst starts. The cost is the parked load: the regulator draws 589 uA at tt and 479 uA at ss while the strobe is parked, against 118 and 100 uA in attempt 1, and 118 to 127 uA in a burst. Delays 397.2 and 554.4 ps at tt, 518.8 and 726.9 ps at ss; at ss the line spans 524.5 ps (rck0 432.8 ps at code 0, 957.3 ps at code 191). 1,572.8 CPU-seconds at ss and 1,359.4 at tt.
 - **Not yet run on the regulated supply:** ff, the delay-line sweep (steps between 0 and 4 ps at 0.58 V, where a tap is slower), the first-edge penalty, duty and quadrature, the slicers' resolve time with rck at 0.58 V against their 0.665 to 0.735 V supply (their precharge devices see about 80 mV of gate drive left at ss when rck is high), and the lane, model and delay-line benches, which all keep the strobe path on the slice's supply.
 - **With every wire load doubled the ss margin falls below the specification's 0.30 once the supply is in it.** `make kwire2-ss` at a20396f: margin 0.232 UI at ss (0.526 at kwire = 1), supply term 11.9 ps a side (strobe path 539 ps, 1.19 ps/mV), window 22 codes against 39, and -0.051 UI after drift with the codes held. Before this revision the same study gave 0.370 UI with 0.3 ps of assumed supply jitter. Not restored: the supply sensitivity is the term, and the regulators above are not wired in.
+
+## Mux bench and RTL tests in the run budget
+- **Half of each mux seed deck was the WDQS path.** A seed deck held 288 devices over 1,633 time points, 141 of the devices in the WDQS path, which the bench needs only for the load its mux's switches put on the phases. Its two cml2cmos and their driver inputs (64 devices) load wp and wn alone, the two ser_strobe flops hold their data through a burst, and the WDQS mux's 24 gate inverters sit on that static data. They are now left out, lumped as clock pins (three on every phase) and replaced by sources at their levels. The data sources' edges went from 30 to 25 ps, so that their corners fall on the phase sources' corners and add no breakpoints. A seed deck now holds 170 devices over 1,419 time points, and the nominal deck 170 over 4,014 against 288 over 4,154. Mux bench at ss on one core, schematic: ui_spread_ps 1.367 against 1.389 (static 0.8886 against 0.9018, PRBS 1.367 against 1.389, largest seed 1.194 against 1.223), cpu_s 257.0 against 493.2 in the run just before it (b7ecb15 against 5d78911). The phase loads read 17.88 / 18.06 fF against 17.81 / 18.02, the nominal static spread 0.0365 against 0.0548 ps, the delay 23.15 against 23.16 ps, the converter's duty error 0.8786 against 0.8761 ps and the tail 358.4 against 358.2 uA. The other nominal and wake figures print as before.
+- **The WDQS mux sent 1000, not 1010.** The flop for its s2 took 0, while ser_strobe feeds s0 and s2 from one register. It now sends 1010. On seeds 1 and 2 alone the fix moved the static and PRBS spreads by -0.026 to -0.007 ps. Leaving out the converters moved them by under 0.0001 ps, the lumped flops and held gates by -0.006 to +0.015 ps, and the 25 ps data edges moved the PRBS spreads by -0.026 and -0.008 ps and the static ones not at all.
+- **One settling period is too few for the static spread.** With one period the static spread, read on period 1, gave 1.688 and 1.966 ps on seeds 1 and 2 against 0.474 and 0.600 ps, with the PRBS spreads unchanged, for 1,537 against 1,633 time points. Not taken.
+- **The Verilator builds were two thirds of the RTL tests' CPU.** tests/test_rtl.sh alone on one core took 227.8 CPU-seconds (58 tests): 163.0 in the seven Verilator builds (tb_ctrl 40.6, tb_prbs7 32.0, tb_write 27.8), 43.5 in Icarus's run of tb_ctrl and 15.4 in yosys. Each build compiled Verilator's run-time library at -Os (about 14 CPU-seconds), and tb_ctrl's C++ was compiled file by file behind a precompiled header for a binary that runs for 0.6 s. The builds now compile at -O0 as one unit, and every build after the first links the first one's run-time library. With the library shared, tb_ctrl's build took 32.1 CPU-seconds as before, 27.0 as one unit at -Os and 7.4 as one unit at -O0, and its run 0.6 against 1.9. The script then took 105.4 CPU-seconds (45.4 in the builds, 36.0 in Icarus's tb_ctrl, 14.5 in yosys) with the same 58 passes, and the unit tests 5.8. The small builds now take 2.7 to 4.5 CPU-seconds each, so one build serving several testbenches through plusargs could save only part of that; it was not tried.
