@@ -179,7 +179,7 @@ Each entry: what failed, its cause, and the fix.
 - **With every wire load doubled the ss margin falls below the specification's 0.30 once the supply is in it.** `make kwire2-ss` at a20396f: margin 0.232 UI at ss (0.526 at kwire = 1), supply term 11.9 ps a side (strobe path 539 ps, 1.19 ps/mV), window 22 codes against 39, and -0.051 UI after drift with the codes held. Before this revision the same study gave 0.370 UI with 0.3 ps of assumed supply jitter. Not restored: the supply sensitivity is the term, and the regulators above are not wired in.
 
 ## Mux bench and RTL tests in the run budget
-- **Half of each mux seed deck was the WDQS path.** A seed deck held 288 devices over 1,633 time points, 141 of the devices in the WDQS path, which the bench needs only for the load its mux's switches put on the phases. Its two cml2cmos and their driver inputs (64 devices) load wp and wn alone, the two ser_strobe flops hold their data through a burst, and the WDQS mux's 24 gate inverters sit on that static data. They are now left out, lumped as clock pins (three on every phase) and replaced by sources at their levels. The data sources' edges went from 30 to 25 ps, so that their corners fall on the phase sources' corners and add no breakpoints. A seed deck now holds 170 devices over 1,419 time points, and the nominal deck 170 over 4,014 against 288 over 4,154. Mux bench at ss on one core, schematic: ui_spread_ps 1.367 against 1.389 (static 0.8886 against 0.9018, PRBS 1.367 against 1.389, largest seed 1.194 against 1.223), cpu_s 257.0 against 493.2 in the run just before it (b7ecb15 against 5d78911). The phase loads read 17.88 / 18.06 fF against 17.81 / 18.02, the nominal static spread 0.0365 against 0.0548 ps, the delay 23.15 against 23.16 ps, the converter's duty error 0.8786 against 0.8761 ps and the tail 358.4 against 358.2 uA. The other nominal and wake figures print as before.
+- **Half of each mux seed deck was the WDQS path.** A seed deck held 288 devices over 1,633 time points, 141 of the devices in the WDQS path, which the bench needs only for the load its mux's switches put on the phases. Its two cml2cmos and their driver inputs (64 devices) load wp and wn alone, the two ser_strobe flops hold their data through a burst, and the WDQS mux's 24 gate inverters sit on that static data. They are now left out, lumped as clock pins (three on every phase) and replaced by sources at their levels. The data sources' edges went from 30 to 25 ps, so that their corners fall on the phase sources' corners and add no breakpoints. A seed deck now holds 170 devices over 1,419 time points, and the nominal deck 170 over 4,014 against 288 over 4,154. Mux bench at ss on one core, schematic: ui_spread_ps 1.367 against 1.389 (static 0.8886 against 0.9018, PRBS 1.367 against 1.389, largest seed 1.194 against 1.223), cpu_s 257.0 against 493.2 in the run just before it (b7ecb15 against 5d78911). An earlier run of 5d78911 on the same core took 583.1, so the machine's load moves these figures by up to a fifth. The phase loads read 17.88 / 18.06 fF against 17.81 / 18.02, the nominal static spread 0.0365 against 0.0548 ps, the delay 23.15 against 23.16 ps, the converter's duty error 0.8786 against 0.8761 ps and the tail 358.4 against 358.2 uA. The other nominal and wake figures print as before.
 - **The WDQS mux sent 1000, not 1010.** The flop for its s2 took 0, while ser_strobe feeds s0 and s2 from one register. It now sends 1010. On seeds 1 and 2 alone the fix moved the static and PRBS spreads by -0.026 to -0.007 ps. Leaving out the converters moved them by under 0.0001 ps, the lumped flops and held gates by -0.006 to +0.015 ps, and the 25 ps data edges moved the PRBS spreads by -0.026 and -0.008 ps and the static ones not at all.
 - **One settling period is too few for the static spread.** With one period the static spread, read on period 1, gave 1.688 and 1.966 ps on seeds 1 and 2 against 0.474 and 0.600 ps, with the PRBS spreads unchanged, for 1,537 against 1,633 time points. Not taken.
 - **The Verilator builds were two thirds of the RTL tests' CPU.** tests/test_rtl.sh alone on one core took 227.8 CPU-seconds (58 tests): 163.0 in the seven Verilator builds (tb_ctrl 40.6, tb_prbs7 32.0, tb_write 27.8), 43.5 in Icarus's run of tb_ctrl and 15.4 in yosys. Each build compiled Verilator's run-time library at -Os (about 14 CPU-seconds), and tb_ctrl's C++ was compiled file by file behind a precompiled header for a binary that runs for 0.6 s. The builds now compile at -O0 as one unit, and every build after the first links the first one's run-time library. With the library shared, tb_ctrl's build took 32.1 CPU-seconds as before, 27.0 as one unit at -Os and 7.4 as one unit at -O0, and its run 0.6 against 1.9. The script then took 105.4 CPU-seconds (45.4 in the builds, 36.0 in Icarus's tb_ctrl, 14.5 in yosys) with the same 58 passes, and the unit tests 5.8. The small builds now take 2.7 to 4.5 CPU-seconds each, so one build serving several testbenches through plusargs could save only part of that; it was not tried.
