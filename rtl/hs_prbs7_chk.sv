@@ -1,5 +1,10 @@
 // PRBS7 word checker, seeded at a burst start or self-locking on the received bits.
-module hs_prbs7_chk (
+module hs_prbs7_chk #(
+  // Both counts saturate at all ones. Training needs only whether any bit failed and how many
+  // words came, so it instances the checker with an error flag and a short bit count.
+  parameter int ERR_WIDTH  = 16,
+  parameter int BITS_WIDTH = 32
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        mode,      // 0 seeded, 1 self-locking
@@ -7,9 +12,9 @@ module hs_prbs7_chk (
   input  logic        start,
   input  logic        valid,
   input  logic [15:0] word,
-  output logic [15:0] err_bits,
-  output logic [31:0] bits,
-  output logic        locked
+  output logic [ERR_WIDTH-1:0]  err_bits,
+  output logic [BITS_WIDTH-1:0] bits,
+  output logic                  locked
 );
 
   // same bit order as hs_prbs7_gen
@@ -38,8 +43,8 @@ module hs_prbs7_chk (
   logic [6:0]  base_state;
   logic        base_armed;
   logic        base_locked;
-  logic [15:0] base_err;
-  logic [31:0] base_bits;
+  logic [ERR_WIDTH-1:0]  base_err;
+  logic [BITS_WIDTH-1:0] base_bits;
 
   assign base_state  = start ? seed : state;
   assign base_armed  = start | armed;
@@ -48,14 +53,20 @@ module hs_prbs7_chk (
   assign base_bits   = start ? '0 : bits;
 
   // COMPARE
-  logic [15:0] mismatch;
-  logic [16:0] err_sum;
-  logic [32:0] bits_sum;
-  logic [6:0]  received_state;
+  localparam int SUM_WIDTH = (ERR_WIDTH > 5 ? ERR_WIDTH : 5) + 1;
+
+  logic [15:0]           mismatch;
+  logic [4:0]            mismatches;
+  logic [SUM_WIDTH-1:0]  err_sum;
+  logic                  err_full;
+  logic [BITS_WIDTH:0]   bits_sum;
+  logic [6:0]            received_state;
 
   assign mismatch       = word ^ prbs_word(base_state);
-  assign err_sum        = {1'b0, base_err} + 17'($countones(mismatch));
-  assign bits_sum       = {1'b0, base_bits} + 33'd16;
+  assign mismatches     = 5'($countones(mismatch));
+  assign err_sum        = SUM_WIDTH'(base_err) + SUM_WIDTH'(mismatches);
+  assign err_full       = err_sum > SUM_WIDTH'({ERR_WIDTH{1'b1}});
+  assign bits_sum       = {1'b0, base_bits} + (BITS_WIDTH + 1)'(16);
   assign received_state = {word[0], word[1], word[2], word[3], word[4], word[5], word[6]};
 
   always_ff @(posedge clk or negedge rst_n)
@@ -74,8 +85,8 @@ module hs_prbs7_chk (
       if (valid && base_armed) begin
         if (base_locked) begin
           state    <= prbs_next(base_state);
-          err_bits <= err_sum[16] ? '1 : err_sum[15:0];
-          bits     <= bits_sum[32] ? '1 : bits_sum[31:0];
+          err_bits <= err_full ? '1 : err_sum[ERR_WIDTH-1:0];
+          bits     <= bits_sum[BITS_WIDTH] ? '1 : bits_sum[BITS_WIDTH-1:0];
         end else if (received_state != '0) begin
           // self-lock on the first word that is not the all-zero lock-up state
           state  <= prbs_next(received_state);

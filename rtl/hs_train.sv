@@ -46,8 +46,8 @@ module hs_train #(
   // slip 8, so it must only arrive. Step 2 compares word 0, step 3 all four words. Between
   // trainings the checkers judge tracking probes by step 1's rules.
   logic [NDQ-1:0]        dq_pass;
-  logic [NDQ-1:0][15:0]  err_bits;
-  logic [NDQ-1:0][31:0]  bits;
+  logic [NDQ-1:0]        err_bits;
+  logic [NDQ-1:0][6:0]   bits;
   logic [NDQ-1:0]        locked;
   logic                  check_valid;
   logic                  sweep_rules;
@@ -63,16 +63,16 @@ module hs_train #(
       check_valid = word_valid;
 
   for (genvar i = 0; i < NDQ; i++) begin : dq
-    hs_prbs7_chk prbs_check (
+    hs_prbs7_chk #(.ERR_WIDTH(1), .BITS_WIDTH(7)) prbs_check (
       .clk(clk), .rst_n(rst_n), .mode(sweep_rules), .seed(TRAIN_SEED ^ 7'(i)),
       .start(burst_start), .valid(check_valid), .word(words[i]),
       .err_bits(err_bits[i]), .bits(bits[i]), .locked(locked[i])
     );
 
-    assign dq_pass[i] = err_bits[i] == '0
-                        && (sweep_rules ? locked[i] && bits[i] == 32'd32
-                          : step == 2'd2 ? bits[i] == 32'd16
-                          :                bits[i] == 32'd64);
+    assign dq_pass[i] = !err_bits[i]
+                        && (sweep_rules ? locked[i] && bits[i] == 7'd32
+                          : step == 2'd2 ? bits[i] == 7'd16
+                          :                bits[i] == 7'd64);
   end
 
   logic all_pass;

@@ -165,6 +165,13 @@ A passing training writes DLY, VREF and every SLIP into both the shadows and the
 sets status[15:8]. A failing one sets status[2] and status[4:3], leaves the shadows as they were,
 and the applied codes return to them on the third edge after the result.
 
+A verdict needs only whether any compared bit failed and how many bits were compared, so
+hs_train's 16 checkers keep an error flag and a 7-bit bit count, both saturating, where the lane's
+checker keeps a 16-bit error count and a 32-bit bit count. The verdicts are the same, since no
+count reaches its limit within a burst and a saturated count never equals 16, 32 or 64. This took
+synthesis of hs_ctrl in tests/test_rtl.sh from 18,792 to 12,250 generic cells and from 4,371 to
+3,731 flops, for the flow's run time.
+
 ## Tracking
 
 The strobe path is unmatched CMOS, so after training a drift of the supply or of the junction
