@@ -59,25 +59,39 @@ module hs_rx_fifo #(
   // hs_deser loads word k at rck0 rise 10 + 4k and wclk rises at rck0 rises 0, 4, 8, ...,
   // so the fourth wclk rise takes word 0 and every later rise the next word. The last
   // word of a burst is taken on the last wclk rise that the postamble gives.
-  logic [1:0] wclk_rises;
-  logic [3:0] write_binary;
-  logic [3:0] write_gray;
+  // write_slot is the one-hot slot that the next wclk rise writes, zero until the fourth rise, and
+  // write_keep its complement, both registered. Each bit of a word then takes new data or keeps its
+  // own through one AND-OR gate, with no decode between the pointer and the 256 bits.
+  logic [1:0]       wclk_rises;
+  logic [3:0]       write_binary;
+  logic [3:0]       write_gray;
+  logic [DEPTH-1:0] write_slot;
+  logic [DEPTH-1:0] write_keep;
 
   always_ff @(posedge wclk or negedge wrst_n)
     if (!wrst_n) begin
       wclk_rises   <= '0;
       write_binary <= '0;
       write_gray   <= '0;
-    end else if (wclk_rises != 2'd3)
+      write_slot   <= '0;
+      write_keep   <= '1;
+    end else if (wclk_rises != 2'd3) begin
       wclk_rises <= wclk_rises + 2'd1;
-    else begin
+      if (wclk_rises == 2'd2) begin
+        write_slot <= DEPTH'(1);
+        write_keep <= ~DEPTH'(1);
+      end
+    end else begin
       write_binary <= next_pointer(write_binary);
       write_gray   <= to_gray(next_pointer(write_binary));
+      write_slot   <= {write_slot[DEPTH-2:0], write_slot[DEPTH-1]};
+      write_keep   <= {write_keep[DEPTH-2:0], write_keep[DEPTH-1]};
     end
 
-  always_ff @(posedge wclk)
-    if (wclk_rises == 2'd3)
-      memory[slot(write_binary)] <= wdata;
+  for (genvar k = 0; k < DEPTH; k++) begin : word
+    always_ff @(posedge wclk)
+      memory[k] <= ({WIDTH{write_slot[k]}} & wdata) | ({WIDTH{write_keep[k]}} & memory[k]);
+  end
 
   // SYNCHRONISER
   logic [3:0] write_gray_meta;
@@ -103,7 +117,17 @@ module hs_rx_fifo #(
   assign level = (position(from_gray(write_gray_sync)) >= position(read_binary))
                  ? position(from_gray(write_gray_sync)) - position(read_binary)
                  : position(from_gray(write_gray_sync)) + 4'd12 - position(read_binary);
-  assign rdata = memory[slot(read_binary)];
+  // READ MUX
+  // An AND-OR over one-hot selects, one select a word.
+  logic [2:0] read_slot;
+
+  assign read_slot = slot(read_binary);
+
+  always_comb begin
+    rdata = '0;
+    for (int k = 0; k < DEPTH; k++)
+      rdata |= {WIDTH{read_slot == 3'(k)}} & memory[k];
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -131,6 +131,12 @@ latency with d of 0 and 1 ns, at slips 1 and 15: every word arrives, a four-word
 first words at d = 0, and the reads still pass with d up to 4.5 ns at the testbench's clk phase.
 The eight words held before cost 512 flops more.
 
+The write side keeps the slot that the next wclk rise writes as a one-hot register and its
+complement, so each stored bit takes new data or keeps its own through a single AND-OR gate. The
+read side selects a word by an AND-OR over one-hot selects decoded from the read pointer. The words
+written and read are the same as with an indexed array, and the FIFO maps to 4,001 kit cells
+against 7,304 before (Yosys synth with the kit's slow-corner libraries, hierarchy kept).
+
 ## Training
 
 Training starts with a write of TRAIN = 1 and uses only 4-word reads. Every code change happens on a
