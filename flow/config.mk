@@ -35,6 +35,11 @@ export PRE_GLOBAL_ROUTE_TCL     = $(PROJECT_DIR)/flow/global_route.tcl
 # route here never does. Five of them, not the stock 30, bound the time that a failing route takes.
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 5 -congestion_report_iter_step 5 -verbose
 
+# HOLD
+# Repair aims 5 ps past zero hold slack, because the final timing on extracted wiring has come
+# within 1 to 5 ps of zero at the fast corner.
+export HOLD_SLACK_MARGIN = 5
+
 # RUN TIME
 # Placement is neither timing- nor routability-driven and the per-stage metrics are skipped, to
 # keep the flow's CPU time down. Timing repair after the tree and after global routing stays on.
