@@ -81,7 +81,10 @@ hs_ctrl with 16 DQs and a six-word read FIFO, 25,103 cells after synthesis, four
 CI) routed with no violation, setup met by 29.7 ps at the slow corner and hold by 4.8 ps at the fast
 corner, with a 5 % early and late derate and both library corners timed. With the tracking logic
 (hs_track, `signoff sim` of 5bc5f89 on six threads) it routed with no violation again, setup met by
-17 ps at the slow corner and hold by 1.1 ps at the fast corner.
+17 ps at the slow corner and hold by 1.1 ps at the fast corner. With the smaller training checkers
+and read FIFO (20,157 cells after synthesis) and hold repair aimed 5 ps past zero, a clean run of
+892656a on two threads (results/flow.txt) routed with no violation, setup met by 36.9 ps at the slow
+corner and hold by 6.6 ps at the fast corner, in 7,584.7 CPU-seconds and 68 minutes.
 
 ## Run budget
 
@@ -100,8 +103,8 @@ named separate runs of the same commit where it did not.
 
 | item | allotment | CPU-seconds | run |
 |---|---|---|---|
-| flow, one run | 1,800 | 9,757 | clean build on four threads, 50 min (results/flow.txt) |
-| flow's planted fault | 600 | 464 | global routing redone on a patched copy, by hand, before the merge |
+| flow, one run | 1,800 | 7,584.7 | clean build of 892656a on two threads, 68 min, the machine loaded (results/flow.txt); 9,757 on four threads for 525f337 |
+| flow's planted fault | 600 | 354.6 | global routing redone on a patched copy of 892656a from that run's clock tree, one thread: route_violations 32,412 |
 | lane, 3 corners | 3,300 | 8,630.7 (2,910.6 / 2,370.9 / 3,349.2) | 2-core CI run |
 | model, 3 corners | 900 | 3,295.6 (1,115.5 / 1,041.4 / 1,138.7) | `signoff sim` of 525f337, three corners at once on five cores, one ngspice run a bench |
 | dline, 3 corners | 1,500 | 6,202.6 (2,125.0 / 2,068.3 / 2,009.3) | tt and ss in the 2-core CI run, ff in a `signoff sim` run of 525f337 alone on one core |

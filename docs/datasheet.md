@@ -290,10 +290,15 @@ with the phases running the serializers draw more, and the receiver's idle curre
 The logic passes its bench around the model (0 failures in 12 cases, 0 unknown outputs after reset,
 logic bench on the committed tt parameters). The kit's OpenROAD flow takes hs_ctrl with 16 DQs and a
 six-word read FIFO (25,103 cells after synthesis, 50 % utilisation) from a clean build to a routed
-layout (flow/run.sh, results/flow.txt, a run of commit f281abe on four threads outside CI): no route
+layout (flow/run.sh, a run of commit f281abe on four threads outside CI): no route
 violation, and with RCX parasitics and a 5 % early and late derate setup is met by 29.7 ps at the
 slow corner (169.8 ps at fast) and hold by 4.8 ps at the fast corner (28.3 ps at slow). The run
-cost 9,757 CPU-seconds and 50 minutes, 38 of them in detailed routing. The 2-core CI run of 525f337
+cost 9,757 CPU-seconds and 50 minutes, 38 of them in detailed routing. With the training checkers'
+counts cut to a flag and a 7-bit count and the read FIFO's selects made one-hot (20,157 cells after
+synthesis), a clean run of 892656a on two threads (results/flow.txt) routed with no violation, setup
+met by 36.9 ps at the slow corner (179.8 ps at fast) and hold by 6.6 ps at the fast corner (20.5 ps
+at slow), in 7,584.7 CPU-seconds and 68 minutes, 59 of them in detailed routing. That run streamed
+no GDS, so the layout picture is still the f281abe run's. The 2-core CI run of 525f337
 did not reach the flow bench in the session's time.
 
 ![logic layout](img/logic_layout.png)
@@ -308,7 +313,7 @@ did not reach the flow bench in the session's time.
 | img/training_tt.png | every training burst's verdict against its code, logic bench on the tt model parameters (model) |
 | img/bathtub_ss.png | the model's bathtub at the trained code against the transistor read decks at ss |
 | img/kwire2_margins.png | each margin's change at kwire = 2, from the study on the older cells |
-| img/logic_layout.png | the routed logic from the GDS of the flow record's run (results/flow.txt) |
+| img/logic_layout.png | the routed logic from the GDS of the f281abe run on four threads |
 
 ## What is not claimed
 

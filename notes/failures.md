@@ -177,3 +177,12 @@ Each entry: what failed, its cause, and the fix.
 - **Attempt 2, a stacked error amplifier and a parked load in strobe_ldo.** The pair and the mirror became stacks of two, and a 1.1 kohm resistor behind a 32-fin switch on div2's reset draws about the running path's current from out while the strobe is parked. In cell-alone transient runs (not kept) a 50 uA to 1.5 mA load step moved out by 19.5 mV at ss and 9 mV at tt with the stacks, against 25 and 14 mV before. Strobe-path decks (make supply-path with SUPPLY_PATH_SUPPLIES=ldo, results/supply_path_parked_load.md, schematic): worst case 0.054 and 0.074 ps/mV at codes 30 and 105 at tt, 0.123 and 0.160 ps/mV at ss; rejection 34 to 44 dB at 1 GHz, 24.5 to 28 dB at 100 MHz, 19 to 28 dB for the step. The drift over a burst falls to 3.68 and 4.83 ps at tt and 7.65 and 10.12 ps at ss, still far above the bare supply's 0.2 to 0.4 ps: out still sits 1.7 mV (tt) and 3.5 mV (ss) higher while parked, and the loop takes several nanoseconds to settle after the burst starts. The cost is the parked load: the regulator draws 589 uA at tt and 479 uA at ss while the strobe is parked, against 118 and 100 uA in attempt 1, and 118 to 127 uA in a burst. Delays 397.2 and 554.4 ps at tt, 518.8 and 726.9 ps at ss; at ss the line spans 524.5 ps (rck0 432.8 ps at code 0, 957.3 ps at code 191). 1,572.8 CPU-seconds at ss and 1,359.4 at tt.
 - **Not yet run on the regulated supply:** ff, the delay-line sweep (steps between 0 and 4 ps at 0.58 V, where a tap is slower), the first-edge penalty, duty and quadrature, the slicers' resolve time with rck at 0.58 V against their 0.665 to 0.735 V supply (their precharge devices see about 80 mV of gate drive left at ss when rck is high), and the lane, model and delay-line benches, which all keep the strobe path on the slice's supply.
 - **With every wire load doubled the ss margin falls below the specification's 0.30 once the supply is in it.** `make kwire2-ss` at a20396f: margin 0.232 UI at ss (0.526 at kwire = 1), supply term 11.9 ps a side (strobe path 539 ps, 1.19 ps/mV), window 22 codes against 39, and -0.051 UI after drift with the codes held. Before this revision the same study gave 0.370 UI with 0.3 ps of assumed supply jitter. Not restored: the supply sensitivity is the term, and the regulators above are not wired in.
+## Logic flow against its 1,800 CPU-seconds
+- **The training checkers carried counts that no verdict reads.** Each of hs_train's 16 checkers kept a 16-bit error count and a 32-bit bit count with their adders, 57 flops and 571 generic cells a checker, where a verdict asks only whether a compared bit failed and whether 16, 32 or 64 bits were compared. hs_prbs7_chk now takes the two widths as parameters (16 and 32 by default, as the lane's replay reads them) and hs_train instances it with an error flag and a 7-bit count: 17 flops and 177 generic cells a checker, hs_ctrl from 18,792 to 12,250 generic cells and from 4,371 to 3,731 flops (tests/test_rtl.sh), and from 25,511 to 21,726 kit cells in the flow's synthesis with 2,196 tie cells instead of 2,836. RTL tests 58 of 58 and the logic bench (cpu_s 158.2) pass.
+- **The read FIFO's enables and read mux took 5,768 kit cells for 1,536 flops.** The slot decode sat in every bit's enable. The FIFO now keeps the write slot one-hot with its complement in registers, so that each bit keeps or takes data through one AND-OR gate, and reads through an AND-OR over one-hot selects: 4,001 kit cells against 7,304 in a Yosys mapping with hierarchy kept. The flow's own synthesis, whose speed script maps the keep-or-take gate as OAI22 and an inverter, gains less: 20,157 cells against 21,726. RTL tests 58 of 58 and the logic bench (cpu_s 150.4) pass.
+- **A grid without M2 rails (not taken).** On a two-DQ copy of the logic (NDQ = 2 through the flow's top parameter, 6,411 nets, one thread), followpins on M1 alone with M1 to M5 vias cut the router's V1 shapes from 157,382 to 17,726, but its first iteration ran at the same pace (half its workers in 3:36 against 3:38, 144 against 143 violations).
+- **The router's own schedule (not taken).** The stock schedule rips up every net again in iterations 1 and 2. A schedule run through detailed_route -single_step_dr and drt::step_dr, iteration 0 and then the stock repair iterations around violations, gave the same first iteration on the two-DQ copy (545 CPU-seconds, 908 violations) and a first repair iteration (eight maze passes a worker) that had done only 30 % of its workers after 5 minutes with 555 violations left, slower than a stock pass. In the full run below the stock iteration 2, also a full rip-up, took 827 CPU-seconds against 3,002 for iteration 1, so the later iterations spend their time where violations are, and their cost follows the violations that iteration 0 leaves.
+- **Global routing without the extra M2 and M3 holdback (not taken).** On the same two-DQ tree the router's first iteration took 616 CPU-seconds and left 1,131 violations (M2 end-of-line keep-out 399) against 545 and 908 with it, with 53,121 vias against 51,118, so the holdback does not force via stacks.
+- **Two empty sites each side of every cell (not taken).** On the two-DQ copy at placement density 0.85 the router's first iteration took 501 CPU-seconds and left 861 violations against 545 and 908 with one site, a saving of about 8 % that was not tried on the whole logic.
+- **A cell-count configuration, not finished.** ABC's area script, ABC's buffers removed at the floorplan and no port buffers (ABC_AREA, REMOVE_ABC_BUFFERS, DONT_BUFFER_PORTS) gave 18,766 cells after synthesis and 20,360 instances at placement against 20,157 and 24,257. Its clean run on one thread was stopped at global routing for lack of time, so neither its router cost nor its timing is known.
+- **The flow with the smaller checkers and FIFO is still four times its allotment.** A clean run of 892656a on two threads (results/flow.txt; a scratch copy with two threads forced, since the thread rule gives one thread on two cores; the machine loaded to about 9 on 8 cores) met every flow row: 0 route violations, setup +36.9 ps at slow, hold +6.6 ps at fast with hold repair aimed 5 ps past zero. It cost 7,584.7 CPU-seconds and 68 minutes against 1,800 and 15: 514 to the end of global routing (synthesis 60, floorplan 37, placement 96, clock tree 109, global routing 213), detailed routing 6,901 (iterations 0 to 4: 2,598, 3,002, 827, 326 and 3 CPU-seconds, 3,853, 278, 105, 1 and 0 violations), fill and report 89, final timing about 80. The router had 26,143 nets against 32,249 in the last CI run's flow (six threads), whose first two iterations took 2,917 and 3,744 CPU-seconds with 5,009 violations after the first. The layout fault redone from this run's clock tree on a patched copy, one thread, stopped global routing with overflow 32,412 (flow_violations fails) in 354.6 CPU-seconds. The router's first two passes, each a route of every net at about 100 ms of CPU a net, are now the floor: after the other stages' 600 or so, the allotment leaves room for two such passes over about 6,000 nets.
