@@ -131,6 +131,12 @@ latency with d of 0 and 1 ns, at slips 1 and 15: every word arrives, a four-word
 first words at d = 0, and the reads still pass with d up to 4.5 ns at the testbench's clk phase.
 The eight words held before cost 512 flops more.
 
+The write side keeps the slot that the next wclk rise writes as a one-hot register and its
+complement, so each stored bit takes new data or keeps its own through a single AND-OR gate. The
+read side selects a word by an AND-OR over one-hot selects decoded from the read pointer. The words
+written and read are the same as with an indexed array, and the FIFO maps to 4,001 kit cells
+against 7,304 before (Yosys synth with the kit's slow-corner libraries, hierarchy kept).
+
 ## Training
 
 Training starts with a write of TRAIN = 1 and uses only 4-word reads. Every code change happens on a
@@ -164,6 +170,13 @@ When the bursts arrive, one takes about 17 clocks.
 A passing training writes DLY, VREF and every SLIP into both the shadows and the applied codes and
 sets status[15:8]. A failing one sets status[2] and status[4:3], leaves the shadows as they were,
 and the applied codes return to them on the third edge after the result.
+
+A verdict needs only whether any compared bit failed and how many bits were compared, so
+hs_train's 16 checkers keep an error flag and a 7-bit bit count, both saturating, where the lane's
+checker keeps a 16-bit error count and a 32-bit bit count. The verdicts are the same, since no
+count reaches its limit within a burst and a saturated count never equals 16, 32 or 64. This took
+synthesis of hs_ctrl in tests/test_rtl.sh from 18,792 to 12,250 generic cells and from 4,371 to
+3,731 flops, for the flow's run time.
 
 ## Tracking
 

@@ -183,3 +183,12 @@ Each entry: what failed, its cause, and the fix.
 - **The WDQS mux sent 1000, not 1010.** The flop for its s2 took 0, while ser_strobe feeds s0 and s2 from one register. It now sends 1010. On seeds 1 and 2 alone the fix moved the static and PRBS spreads by -0.026 to -0.007 ps. Leaving out the converters moved them by under 0.0001 ps, the lumped flops and held gates by -0.006 to +0.015 ps, and the 25 ps data edges moved the PRBS spreads by -0.026 and -0.008 ps and the static ones not at all.
 - **One settling period is too few for the static spread.** With one period the static spread, read on period 1, gave 1.688 and 1.966 ps on seeds 1 and 2 against 0.474 and 0.600 ps, with the PRBS spreads unchanged, for 1,537 against 1,633 time points. Not taken.
 - **The Verilator builds were two thirds of the RTL tests' CPU.** tests/test_rtl.sh alone on one core took 227.8 CPU-seconds (58 tests): 163.0 in the seven Verilator builds (tb_ctrl 40.6, tb_prbs7 32.0, tb_write 27.8), 43.5 in Icarus's run of tb_ctrl and 15.4 in yosys. Each build compiled Verilator's run-time library at -Os (about 14 CPU-seconds), and tb_ctrl's C++ was compiled file by file behind a precompiled header for a binary that runs for 0.6 s. The builds now compile at -O0 as one unit, and every build after the first links the first one's run-time library. With the library shared, tb_ctrl's build took 32.1 CPU-seconds as before, 27.0 as one unit at -Os and 7.4 as one unit at -O0, and its run 0.6 against 1.9. The script then took 105.4 CPU-seconds (45.4 in the builds, 36.0 in Icarus's tb_ctrl, 14.5 in yosys) with the same 58 passes, and the unit tests 5.8. The small builds now take 2.7 to 4.5 CPU-seconds each, so one build serving several testbenches through plusargs could save only part of that; it was not tried.
+## Logic flow against its 1,800 CPU-seconds
+- **The training checkers carried counts that no verdict reads.** Each of hs_train's 16 checkers kept a 16-bit error count and a 32-bit bit count with their adders, 57 flops and 571 generic cells a checker, where a verdict asks only whether a compared bit failed and whether 16, 32 or 64 bits were compared. hs_prbs7_chk now takes the two widths as parameters (16 and 32 by default, as the lane's replay reads them) and hs_train instances it with an error flag and a 7-bit count: 17 flops and 177 generic cells a checker, hs_ctrl from 18,792 to 12,250 generic cells and from 4,371 to 3,731 flops (tests/test_rtl.sh), and from 25,511 to 21,726 kit cells in the flow's synthesis with 2,196 tie cells instead of 2,836. RTL tests 58 of 58 and the logic bench (cpu_s 158.2) pass.
+- **The read FIFO's enables and read mux took 5,768 kit cells for 1,536 flops.** The slot decode sat in every bit's enable. The FIFO now keeps the write slot one-hot with its complement in registers, so that each bit keeps or takes data through one AND-OR gate, and reads through an AND-OR over one-hot selects: 4,001 kit cells against 7,304 in a Yosys mapping with hierarchy kept. The flow's own synthesis, whose speed script maps the keep-or-take gate as OAI22 and an inverter, gains less: 20,157 cells against 21,726. RTL tests 58 of 58 and the logic bench (cpu_s 150.4) pass.
+- **A grid without M2 rails (not taken).** On a two-DQ copy of the logic (NDQ = 2 through the flow's top parameter, 6,411 nets, one thread), followpins on M1 alone with M1 to M5 vias cut the router's V1 shapes from 157,382 to 17,726, but its first iteration ran at the same pace (half its workers in 3:36 against 3:38, 144 against 143 violations).
+- **The router's own schedule (not taken).** The stock schedule rips up every net again in iterations 1 and 2. A schedule run through detailed_route -single_step_dr and drt::step_dr, iteration 0 and then the stock repair iterations around violations, gave the same first iteration on the two-DQ copy (545 CPU-seconds, 908 violations) and a first repair iteration (eight maze passes a worker) that had done only 30 % of its workers after 5 minutes with 555 violations left, slower than a stock pass. In the full run below the stock iteration 2, also a full rip-up, took 827 CPU-seconds against 3,002 for iteration 1, so the later iterations spend their time where violations are, and their cost follows the violations that iteration 0 leaves.
+- **Global routing without the extra M2 and M3 holdback (not taken).** On the same two-DQ tree the router's first iteration took 616 CPU-seconds and left 1,131 violations (M2 end-of-line keep-out 399) against 545 and 908 with it, with 53,121 vias against 51,118, so the holdback does not force via stacks.
+- **Two empty sites each side of every cell (not taken).** On the two-DQ copy at placement density 0.85 the router's first iteration took 501 CPU-seconds and left 861 violations against 545 and 908 with one site, a saving of about 8 % that was not tried on the whole logic.
+- **A cell-count configuration, not finished.** ABC's area script, ABC's buffers removed at the floorplan and no port buffers (ABC_AREA, REMOVE_ABC_BUFFERS, DONT_BUFFER_PORTS) gave 18,766 cells after synthesis and 20,360 instances at placement against 20,157 and 24,257. Its clean run on one thread was stopped at global routing for lack of time, so neither its router cost nor its timing is known.
+- **The flow with the smaller checkers and FIFO is still four times its allotment.** A clean run of 892656a on two threads (results/flow.txt; a scratch copy with two threads forced, since the thread rule gives one thread on two cores; the machine loaded to about 9 on 8 cores) met every flow row: 0 route violations, setup +36.9 ps at slow, hold +6.6 ps at fast with hold repair aimed 5 ps past zero. It cost 7,584.7 CPU-seconds and 68 minutes against 1,800 and 15: 514 to the end of global routing (synthesis 60, floorplan 37, placement 96, clock tree 109, global routing 213), detailed routing 6,901 (iterations 0 to 4: 2,598, 3,002, 827, 326 and 3 CPU-seconds, 3,853, 278, 105, 1 and 0 violations), fill and report 89, final timing about 80. The router had 26,143 nets against 32,249 in the last CI run's flow (six threads), whose first two iterations took 2,917 and 3,744 CPU-seconds with 5,009 violations after the first. The layout fault redone from this run's clock tree on a patched copy, one thread, stopped global routing with overflow 32,412 (flow_violations fails) in 354.6 CPU-seconds. The router's first two passes, each a route of every net at about 100 ms of CPU a net, are now the floor: after the other stages' 600 or so, the allotment leaves room for two such passes over about 6,000 nets.
