@@ -460,19 +460,21 @@ def schedule(rising, falling):
     return offsets
 
 
-def timing(env, code, vref, output, runner=run):
+def timing(env, code, vref, output, runner=run, dac=True):
     """The slicers' timing with the real rck: div2's output stage, rck_buf and the other DQs' slicer
     clocks, the Vref DAC at code. Resolve times at 25 mV, the latch's hold droop, the rck edge and the
     kickback on vref from one deck, then rising and falling apertures by the large-signal method: full
     swing data edges swept against each slicer's own rck 50 % point, a coarse deck and then a deck for
     each round of REFINE inside the brackets found so far, the last leaving each bracket within GRID.
-    The sweep decks hold vref at its level behind output, the DAC's output resistance."""
+    The sweep decks hold vref at its level behind output, the DAC's output resistance. Without dac the
+    resolve deck does so too and gives no kickback."""
     vdd = env["vdd"]
 
     # resolve cycles; their rck edges place the aperture sweeps of the decks after them
     stop = nominal_rck(3, RESOLVE_CYCLES - 1) + SAMPLE_AFTER + 200e-12
     time, data = simulate(env, "slice", slice_deck(env, code, vref, "slice resolve", RESOLVE_CYCLES,
-                                                   [[], [], [], []], nominal_rck, stop), stop, runner)
+                                                   [[], [], [], []], nominal_rck, stop, None if dac else output),
+                          stop, runner)
     rises, falls, clocks = [], [], {}
     for k in range(4):
         clocks[k] = rck_rises(env, time, data, k, RESOLVE_CYCLES)
@@ -487,7 +489,7 @@ def timing(env, code, vref, output, runner=run):
     rck_edge = max(edge_time(time, data[f"v(rck{90 * k})"], 0.0, vdd, clocks[k][1] - PERIOD / 4, clocks[k][1] + PERIOD / 4)
                    for k in range(4))
     before = np.mean(data["v(vref)"][time < FIRST_CK])
-    kick = float(np.max(np.abs(data["v(vref)"] - before)))
+    kick = float(np.max(np.abs(data["v(vref)"] - before))) if dac else None
 
     # the first rck edge after the park comes late, the third is within a fraction of a ps of steady
     steady = {k: clocks[k][2] - 2 * PERIOD for k in range(4)}

@@ -159,3 +159,29 @@ def test_strobe_schedule_drains_longer_with_doubled_wires(tmp_path):
     assert model.wire_scale({"header": header}) == 2.0
     header.write_text("* tt\n.param vdd=0.7\n")
     assert model.wire_scale({"header": header}) == 1.0
+
+
+# SLICER TIMING WITHOUT THE DAC
+
+class Stopped(Exception):
+    pass
+
+
+@pytest.mark.parametrize("dac", [True, False])
+def test_resolve_deck_holds_vref_behind_the_dac_output(monkeypatch, tmp_path, dac):
+    import slicer
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vref_dac c0 c1 c2 c3 c4 c5 pd vref vdd vss\ncout vref vss 12f\n.ends vref_dac\n")
+    decks = []
+
+    def first_deck(env, name, lines, stop, runner):
+        decks.append(lines)
+        raise Stopped
+
+    monkeypatch.setattr(slicer, "simulate", first_deck)
+    env = {"vdd": 0.7, "header": str(tmp_path / "header.spice"), "netlist": str(netlist), "dir": tmp_path}
+    with pytest.raises(Stopped):
+        slicer.timing(env, 31, 0.35, 1500.0, dac=dac)
+    text = "\n".join(decks[0])
+    assert ("vref_dac" in text) == dac
+    assert ("rvr vrs vref 1500" in text) != dac

@@ -328,10 +328,10 @@ def strobe_characterise(env, folder, codes):
     return results
 
 
-def strobe_body(vdd, edges, resets, bits, dram="vdd"):
+def strobe_body(vdd, edges, resets, bits, dram="vdd", line="dline"):
     """The RDQS edges from the DRAM's drivers (on supply node dram) through the channel into strobe_amp,
-    the delay line at the codes, div2, rck_buf and the slicers as loads. bits: each code bit's changes,
-    or one code held from the start."""
+    the delay line (subcircuit line) at the codes, div2, rck_buf and the slicers as loads. bits: each code
+    bit's changes, or one code held from the start."""
     body = pwl("rt", "rt_data", edges, vdd, DRAM_RAMP, ohms=1)
     body += pwl("rc", "rc_data", [(time, 1 - level) for time, level in edges], vdd, DRAM_RAMP, start=1, ohms=1)
     body += pwl("rst", "rst", resets[1:], vdd, 20e-12, start=1)
@@ -347,7 +347,7 @@ def strobe_body(vdd, edges, resets, bits, dram="vdd"):
              "xwth 0 0 wt_h vdd dram_io\nxwch 0 0 wc_h vdd dram_io\n"
              "rdqh dq_h 0 40\nrdqd dq_d 0 40\nrag1h ag1_h 0 40\nrag2h ag2_h 0 40\nrag1d ag1_d 0 40\nrag2d ag2_d 0 40\n"
              "xamp rt_h rc_h en sa sab vdd 0 strobe_amp\n"
-             "xdl sa " + " ".join(f"c{bit}" for bit in range(8)) + " dlo dlob vdd 0 dline\n"
+             "xdl sa " + " ".join(f"c{bit}" for bit in range(8)) + f" dlo dlob vdd 0 {line}\n"
              + clock_tree() +
              # the slicers are rck's loads; their inputs sit at mid-supply from a bench divider
              "rvt vdd vin 10k\nrvb vin 0 10k\n"
@@ -360,11 +360,13 @@ def strobe_body(vdd, edges, resets, bits, dram="vdd"):
 # The slicer bench's own decks: the real rck through div2's output stage and rck_buf with the other DQs'
 # slicer clocks, the Vref DAC at the code nearest VDD/2, 25 mV resolve cycles and full-swing data edges
 # swept against rck to a 0.5 ps bracket for each edge direction, from the same enable run as the bench.
+# The model takes no kickback, so its resolve deck holds vref behind the DAC's output resistance and
+# capacitors, as the sweep decks do, in place of the DAC's devices.
 
 def slicer_characterise(env, folder, code, vref, output):
     import slicer
     folder.mkdir(parents=True, exist_ok=True)
-    found = slicer.timing(dict(env, dir=folder), code, vref, output)
+    found = slicer.timing(dict(env, dir=folder), code, vref, output, dac=False)
     return {"aperture_rise": found["aperture_rise"], "aperture_fall": found["aperture_fall"], "resolve": found["resolve"],
             "run": {"code": code, "vref": vref, "output": output, "steady": found["steady"]}}
 
@@ -814,64 +816,93 @@ def stage_jitter(noise, slopes):
 
 # SUPPLY AND JUNCTION
 # The strobe path at the trained code, from the RDQS crossing at the host pad to each rck rise, with the
-# DRAM's drivers on a quiet supply of their own and the slice's supply disturbed after QUIET_EDGES: a
-# 10 mV step, and 10 mV sines at 1 GHz and 100 MHz from a zero crossing, the 100 MHz one for a whole
-# period. A 10 MHz sine moves under 0.1 mV over the 2 ns of a deck's edges, so its deck runs about the
-# sine's crest and is held against a quiet deck of the same length, as is a deck at the corner's
-# junction + 20 C. Every deck's supply is a PWL on one 10 ps grid, so that their time steps, which move
-# the path's delay by up to a few ps, fall alike. The slicers' finest sweeps at the supply +-10 mV and
-# at + 20 C give the aperture's share.
+# DRAM's drivers on a quiet supply of their own. One deck runs every disturbance of the slice's supply
+# in turn after a quiet stretch that is their common reference: 10 mV at 1 GHz for two periods from a
+# zero crossing, a 10 mV step, 10 mV at 10 MHz about its crest and 10 mV at 100 MHz from its crest to
+# past its trough. The supply is a PWL on one 10 ps grid, because the time steps move the path's delay by
+# up to a few ps and decks on different grids disagree. A deck at the corner's junction + 20 C is held
+# against the quiet stretch's pairings at the same places after the park. The slicers' finest sweeps at
+# the supply +-10 mV and at + 20 C give the aperture's share.
 SUPPLY_NOISE = 10e-3          # V, peak, the project's stated supply noise
 SUPPLY_DRIFT = 0.02           # of VDD, after training
 TEMP_DRIFT = 20.0             # C, after training
-QUIET_EDGES = 24              # ahead of the disturbance; the first two pairings of each phase are dropped
-SUPPLY_DECKS = {"step": 24, "sine_1ghz": 16, "sine_100mhz": 80, "sine_10mhz": 16, "quiet": 16, "hot": 16}
-IN_DECK_QUIET = ("step", "sine_1ghz", "sine_100mhz")
+# strobe edges of each stretch, in the deck's order. The quiet stretch and the 1 GHz sine's add the
+# path's own delay when a stretch follows, so that the quiet pairings reach past the places of the hot
+# deck's and no pairing after the sine still holds part of it. The path follows the step within two
+# edges at tt and ss, so the step's last half counts as settled.
+SUPPLY_STRETCHES = {"quiet": 12, "sine_1ghz": 16, "step": 16, "sine_10mhz": 8, "sine_100mhz": 48}
+RECOVERING = ("quiet", "sine_1ghz")
+DISTURBANCES = ("sine_1ghz", "step", "sine_10mhz", "sine_100mhz")
+HOT_EDGES = 16
 SUPPLY_POINT = 10e-12         # the supplies' PWL grid, 100 points a period at 1 GHz
+STEP_SETTLED = 8              # edges after the step from which its level counts as settled
 
 
-def supply_wave(kind, vdd, start, end):
-    """The slice's supply for a deck as PWL points (time, volts); start is the first disturbed edge's time."""
+def path_drain(code, wire=1.0):
+    """Time from the last strobe edge until its rck rise is safely out: at ss with kwire 2 code 144
+    takes 1.04 ns to rck270."""
+    return 0.4e-9 + code * 3e-12 * wire
+
+
+def supply_schedule(code, wire=1.0, stretches=None):
+    """Release, first edge, each stretch's first edge time, edge count and end of a supply deck."""
+    stretches = SUPPLY_STRETCHES if stretches is None else stretches
+    drain = path_drain(code, wire)
+    # an even count keeps every stretch on the supply's grid
+    recovery = 2 * math.ceil(drain / (2 * UI))
+    first = STROBE_SETTLE + PARK_TO_FIRST
+    starts, count = {}, 0
+    for index, (kind, edges) in enumerate(stretches.items()):
+        starts[kind] = first + count * UI
+        count += edges + (recovery if kind in RECOVERING and index + 1 < len(stretches) else 0)
+    return {"release": STROBE_SETTLE + PARK_TO_RELEASE, "first": first, "starts": starts, "count": count,
+            "end": first + count * UI + drain}
+
+
+def supply_wave(vdd, starts, end):
+    """The slice's supply as PWL points (time, volts) for the stretches that start at starts."""
     times = np.arange(0.0, end + SUPPLY_POINT, SUPPLY_POINT)
-    if kind in ("quiet", "hot"):
-        levels = np.full_like(times, vdd)
-    elif kind == "step":
-        levels = vdd + SUPPLY_NOISE * np.clip((times - start) / SUPPLY_POINT + 0.5, 0.0, 1.0)
-    elif kind == "sine_10mhz":
-        # crest at the middle of the deck's edges
-        crest = start + SUPPLY_DECKS[kind] * UI / 2
-        levels = vdd + SUPPLY_NOISE * np.cos(2 * np.pi * 10e6 * (times - crest))
-    else:
-        frequency = {"sine_1ghz": 1e9, "sine_100mhz": 100e6}[kind]
-        levels = vdd + SUPPLY_NOISE * np.where(times > start, np.sin(2 * np.pi * frequency * (times - start)), 0.0)
+    levels = np.full_like(times, vdd)
+    order = sorted(starts.items(), key=lambda item: item[1])
+    for index, (kind, start) in enumerate(order):
+        stop = order[index + 1][1] if index + 1 < len(order) else np.inf
+        # the grid point at a stretch's start belongs to it, whatever the rounding of either
+        inside = (times >= start - SUPPLY_POINT / 2) & (times < stop - SUPPLY_POINT / 2)
+        if kind == "sine_1ghz":
+            # two whole periods, ending on a zero crossing; the path recovers at VDD after them
+            inside &= times < start + SUPPLY_STRETCHES["sine_1ghz"] * UI - SUPPLY_POINT / 2
+            levels[inside] = vdd + SUPPLY_NOISE * np.sin(2 * np.pi * 1e9 * (times[inside] - start))
+        elif kind == "step":
+            levels[inside] = vdd + SUPPLY_NOISE * np.clip((times[inside] - start) / SUPPLY_POINT + 0.5, 0.0, 1.0)
+        elif kind == "sine_10mhz":
+            crest = start + SUPPLY_STRETCHES["sine_10mhz"] * UI / 2
+            levels[inside] = vdd + SUPPLY_NOISE * np.cos(2 * np.pi * 10e6 * (times[inside] - crest))
+        elif kind == "sine_100mhz":
+            levels[inside] = vdd + SUPPLY_NOISE * np.cos(2 * np.pi * 100e6 * (times[inside] - start))
+        elif kind != "quiet":
+            raise BenchError(f"no supply stretch {kind}")
     return list(zip(times, levels))
 
 
-def supply_schedule(kind, code, wire=1.0):
-    """Release, first edge, first disturbed edge and end of a supply deck."""
-    quiet = QUIET_EDGES if kind in IN_DECK_QUIET else 0
-    release = STROBE_SETTLE + PARK_TO_RELEASE
-    first = STROBE_SETTLE + PARK_TO_FIRST
-    count = quiet + SUPPLY_DECKS[kind]
-    return {"release": release, "first": first, "disturbed": first + quiet * UI, "count": count,
-            "end": first + count * UI + 0.4e-9 + code * 3e-12 * wire}
-
-
 def paired_delays(host, rises, first_pairing=2):
-    """Per rck phase: (host crossing time, delay) for each pairing from first_pairing on; rck_k rises on
-    host edges k, k + 4, ..."""
+    """Per rck phase: (host crossing time, delay) for each pairing from first_pairing on but the last;
+    rck_k rises on host edges k, k + 4, ... The last pairing of a phase comes while the line is no longer
+    toggling, and reads up to 0.4 ps off the one before it (strobe-path deck at tt, code 191)."""
     found = []
     for k in range(4):
         edges = host[k::4]
         if len(rises[k]) != len(edges):
             raise BenchError(f"supply run: rck{k * 90} rose {len(rises[k])} times for {len(edges)} strobe edges")
-        found.append([(float(edge), float(rise - edge)) for edge, rise in list(zip(edges, rises[k]))[first_pairing:]])
+        if len(edges) < first_pairing + 2:
+            raise BenchError(f"supply run: rck{k * 90} has {len(edges)} pairings, too few to keep one")
+        found.append([(float(edge), float(rise - edge)) for edge, rise in list(zip(edges, rises[k]))[first_pairing:-1]])
     return found
 
 
-def deviations(pairs, reference, after):
-    """Delay less its phase's quiet reference, for every pairing whose rck rise comes at or after after."""
-    moved = [delay - reference[k] for k in range(4) for edge, delay in pairs[k] if edge + delay >= after]
+def deviations(pairs, reference, after, before=np.inf):
+    """Delay less its phase's quiet reference, for every pairing whose rck rise comes at or after after
+    and before before."""
+    moved = [delay - reference[k] for k in range(4) for edge, delay in pairs[k] if after <= edge + delay < before]
     if not moved:
         raise BenchError("supply run: no disturbed edges")
     return np.asarray(moved)
@@ -888,28 +919,70 @@ def quiet_reference(pairs, before=None):
     return reference
 
 
-def supply_deck(env, folder, kind, code):
+def selected_taps(code):
+    """The taps that the even and the odd tree pass at code: the even tree's index is code[7:4] + code3,
+    the odd tree's code[7:4]."""
+    even, odd = (code >> 4) + ((code >> 3) & 1), code >> 4
+    return 2 * even, 2 * odd + 1
+
+
+def held_line(code, text=None):
+    """The delay line for a deck that holds code: the decoder, static there, gives way to its outputs tied
+    to the rails, and the stages past those whose taps share a level-2 node of either tree with a selected
+    tap, less two kept as load, are left out with their leaves on vss. Returns the subcircuit dline_held."""
+    text = (ROOT / PARENTS[0]).read_text() if text is None else text
+    even, odd = selected_taps(code)
+    # a tree's level-2 node gathers four leaves, every second tap
+    last = max(8 * (even // 8) + 6, 8 * (odd // 8) + 7)
+    keep = min(last + 2, 25)
+    index = (code >> 4) + ((code >> 3) & 1)
+    lines, found = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "dline"]:
+            line = line.replace(".subckt dline ", ".subckt dline_held ", 1)
+            found.add("subckt")
+        elif words and re.fullmatch(r"xbuf\d+", words[0]):
+            if int(words[0][4:]) > keep:
+                continue
+        elif words and words[0] == "xdec":
+            lines += [f"resel{bit} esel{bit} {'vdd' if (index >> bit) & 1 else 'vss'} 1" for bit in range(4)]
+            found.add("xdec")
+            continue
+        elif words and words[0] in ("xsele", "xselo"):
+            words = ["vss" if re.fullmatch(r"tap\d+", word) and int(word[3:]) > keep else word for word in words]
+            line = " ".join(words)
+            found.add(words[0])
+        elif words[:1] == [".ends"]:
+            line = ".ends dline_held"
+        lines.append(line)
+    if found != {"subckt", "xdec", "xsele", "xselo"}:
+        raise BenchError("held delay line: no " + ", ".join(sorted({"subckt", "xdec", "xsele", "xselo"} - found)) + " in dline")
+    return "\n".join(lines) + "\n"
+
+
+def supply_deck(env, folder, name, code, stretches, temp=None):
     vdd = env["vdd"]
-    plan = supply_schedule(kind, code, wire_scale(env))
+    plan = supply_schedule(code, wire_scale(env), stretches)
     edges = [(plan["first"] + index * UI, 1 - index % 2) for index in range(plan["count"])]
-    body = "vddq vddq 0 {vdd}\n" + strobe_body(vdd, edges, [(0.0, 1), (plan["release"], 0)], int(code), dram="vddq")
-    points = supply_wave(kind, vdd, plan["disturbed"], plan["end"] + STOP_PAST)
+    body = ("vddq vddq 0 {vdd}\n" + held_line(int(code))
+            + strobe_body(vdd, edges, [(0.0, 1), (plan["release"], 0)], int(code), dram="vddq", line="dline_held"))
+    points = supply_wave(vdd, plan["starts"], plan["end"] + STOP_PAST)
     supply = "vdd vdd 0 pwl(" + " ".join(f"{time * 1e12:.3f}p {level:.6g}" for time, level in points) + ")\n"
-    if kind == "hot":
-        body += f".temp {float(env['temp']) + TEMP_DRIFT:g}\n"
+    if temp is not None:
+        body += f".temp {temp:g}\n"
     saves = ["v(rt_h)", "v(rc_h)"] + [f"v(rck{k * 90})" for k in range(4)]
     includes = [RCK_DUMMIES] if (ROOT / RCK_BUFFER).exists() else []
-    wave = simulate(env, folder, f"supply_{kind}", body, plan["end"], saves, tmax=3e-12, includes=includes, uic=True,
-                    supply=supply)
+    wave = simulate(env, folder, name, body, plan["end"], saves, tmax=3e-12, includes=includes, uic=True, supply=supply)
     time = wave["time"]
     strobe = wave["v(rt_h)"] - wave["v(rc_h)"]
     host = crossings(time, strobe, 0.0, 0, plan["release"], plan["end"])
     if len(host) != plan["count"]:
-        raise BenchError(f"supply run {kind}: {len(host)} RDQS crossings at the host for {plan['count']} edges")
+        raise BenchError(f"supply run {name}: {len(host)} RDQS crossings at the host for {plan['count']} edges")
     # rck's 50 % point on the supply of the moment
     level = np.interp(time, [point[0] for point in points], [point[1] for point in points]) / 2
     rises = [crossings(time, wave[f"v(rck{k * 90})"] - level, 0.0, +1, plan["release"] + 50e-12, plan["end"]) for k in range(4)]
-    return {"pairs": paired_delays(host, rises), "disturbed": plan["disturbed"]}
+    return {"pairs": paired_delays(host, rises), "starts": plan["starts"]}
 
 
 def supply_characterise(env, folder, params, code, threads=2):
@@ -924,7 +997,9 @@ def supply_characterise(env, folder, params, code, threads=2):
              "hot": {"temp": float(env["temp"]) + TEMP_DRIFT}}
     folder.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max(1, threads)) as pool:
-        decks = {kind: pool.submit(supply_deck, env, folder, kind, code) for kind in SUPPLY_DECKS}
+        decks = {"supply": pool.submit(supply_deck, env, folder, "supply", code, SUPPLY_STRETCHES),
+                 "hot": pool.submit(supply_deck, env, folder, "supply_hot", code, {"quiet": HOT_EDGES},
+                                    float(env["temp"]) + TEMP_DRIFT)}
         sweeps = {name: pool.submit(slicer.moved_apertures, dict(env, dir=folder), f"aperture_{name}", run["code"],
                                     run["vref"], run["output"], run["steady"], nominal, **change)
                   for name, change in moved.items()}
@@ -936,19 +1011,23 @@ def supply_characterise(env, folder, params, code, threads=2):
 def supply_terms(decks, apertures, nominal, vdd):
     """Sensitivity (s/V), the noise term a side, the drift shift and the strobe path's delay, from the
     supply decks' paired delays and the moved apertures."""
-    largest = {}
-    for kind in IN_DECK_QUIET:
-        deck = decks[kind]
-        own = quiet_reference(deck["pairs"], deck["disturbed"])
-        largest[kind] = float(np.max(np.abs(deviations(deck["pairs"], own, deck["disturbed"]))))
-    reference = quiet_reference(decks["quiet"]["pairs"])
-    largest["sine_10mhz"] = float(np.max(np.abs(deviations(decks["sine_10mhz"]["pairs"], reference, 0.0))))
-    step = decks["step"]
-    # the last half of the step deck's edges, after the step's own transient
-    settled = deviations(step["pairs"], quiet_reference(step["pairs"], step["disturbed"]),
-                         step["disturbed"] + SUPPLY_DECKS["step"] * UI / 2)
+    deck, starts = decks["supply"]["pairs"], decks["supply"]["starts"]
+    if list(starts) != list(SUPPLY_STRETCHES) or tuple(SUPPLY_STRETCHES)[1:] != DISTURBANCES:
+        raise BenchError("supply run: the deck's stretches are not " + ", ".join(SUPPLY_STRETCHES))
+    kinds = list(starts)
+    stops = {kind: starts[kinds[index + 1]] if index + 1 < len(kinds) else np.inf for index, kind in enumerate(kinds)}
+    reference = quiet_reference(deck, stops["quiet"])
+    largest = {kind: float(np.max(np.abs(deviations(deck, reference, starts[kind], stops[kind])))) for kind in DISTURBANCES}
+    settled = deviations(deck, reference, starts["step"] + STEP_SETTLED * UI, starts["sine_10mhz"])
     path_static = float(np.mean(settled)) / SUPPLY_NOISE
-    hot = float(np.mean(deviations(decks["hot"]["pairs"], reference, 0.0))) / TEMP_DRIFT
+
+    # the hot deck's pairings against the quiet stretch's at the same places after the park
+    hot_pairs = decks["hot"]["pairs"]
+    leading = [deck[k][:len(hot_pairs[k])] for k in range(4)]
+    if any(edge + delay >= stops["quiet"] for pairs in leading for edge, delay in pairs):
+        raise BenchError("supply run: the hot deck has more pairings than the quiet stretch")
+    matched = quiet_reference(leading)
+    hot = float(np.mean(deviations(hot_pairs, matched, 0.0))) / TEMP_DRIFT
 
     low, high, warm = apertures["low"], apertures["high"], apertures["hot"]
     aperture_noise = max(abs(value - base) for moved in (low, high) for value, base in zip(moved, nominal))
@@ -959,7 +1038,7 @@ def supply_terms(decks, apertures, nominal, vdd):
     sensitivity = (path_noise + aperture_noise) / SUPPLY_NOISE
     drift = (abs(path_static) + aperture_static) * SUPPLY_DRIFT * vdd + abs(hot) * TEMP_DRIFT + aperture_hot
     return {"supply_s_per_v": sensitivity, "psij": sensitivity * SUPPLY_NOISE, "drift": drift,
-            "strobe_delay": float(np.mean(reference)), "strobe_path": float(np.mean(reference)) + float(np.mean(nominal)),
+            "strobe_delay": float(np.mean(matched)), "strobe_path": float(np.mean(matched)) + float(np.mean(nominal)),
             "path_deviation": largest, "path_static_s_per_v": path_static, "path_s_per_c": hot,
             "aperture_noise": aperture_noise, "aperture_static_s_per_v": aperture_static, "aperture_hot": aperture_hot,
             "apertures": {"low": low, "high": high, "hot": warm}}

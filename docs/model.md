@@ -59,7 +59,7 @@ hold either state.
 | rdqs_channel_delay, wdqs_channel_delay | the strobe pairs in the same decks, differential crossing |
 | tx_delay, tx_position_p, tx_rise, tx_fall, tx_short_run | lane_tx with 3 words of PRBS7 (seed 0x35): driver input crossings against the mux slots, least-squares fit |
 | strobe_code_m, strobe_delay_k_m, strobe_first_edge | strobe_amp, dline and div2 behind the RDQS pair (and rck_buf with the other 15 DQs' slicer clocks where the tree has them), four slicers as rck's load, codes 0, 48, 96, 144 and 191 in one deck, each after a park with div2 reset and released, delay from the third cycle on; other codes are interpolated |
-| slicer_aperture_rise, slicer_aperture_fall, slicer_resolve | the slicer bench's own decks (its timing function): four strongarm and sr_latch pairs clocked through div2's output stage and rck_buf with the other DQs' slicer clocks, the Vref DAC at the code nearest VDD/2; the resolve time with the input 25 mV each side of vref, each aperture from full-swing data edges of its direction swept against rck's 50 % point to a bracket of 0.5 ps or less, in decks that hold vref at the DAC's level behind its output resistance and output capacitors |
+| slicer_aperture_rise, slicer_aperture_fall, slicer_resolve | the slicer bench's own decks (its timing function): four strongarm and sr_latch pairs clocked through div2's output stage and rck_buf with the other DQs' slicer clocks, the Vref DAC at the code nearest VDD/2; the resolve time with the input 25 mV each side of vref, each aperture from full-swing data edges of its direction swept against rck's 50 % point to a bracket of 0.5 ps or less, in decks that hold vref at the DAC's level behind its output resistance and output capacitors (the resolve deck too, since the model takes no kickback) |
 | vref_level_c, vref_settle | the slicer bench's code sweep and enable run of vref_dac |
 | slicer_offset_i_k | seeded draw (seed 0x5EED02) of sigma sqrt(2) x 20 mV / sqrt(12), the strongarm input pair's 12 fins: 8.2 mV |
 | tx_skew_i | seeded draw (seed 0x5EED01) of sigma tx_skew_sigma |
@@ -147,31 +147,45 @@ The specification states no supply noise, so the project takes 10 mV peak on the
 bounded. The strobe path is unmatched: its delay from the RDQS pad to the slicer's decision moves with
 the supply, while the data's path from the DRAM does not. After training, the model bench runs the
 strobe path at the trained delay code (the read channel from the DRAM's drivers, which sit on a quiet
-supply of their own, strobe_amp, the delay line, div2, rck_buf and the slicers as loads) in six decks:
+supply of their own, strobe_amp, the delay line, div2, rck_buf and the slicers as loads) in two decks.
+The supply deck runs every disturbance in turn after one quiet stretch, which is the reference for all
+of them:
 
-| deck | the slice's supply | reference |
+| stretch | the slice's supply | strobe edges |
 |---|---|---|
-| step | 24 quiet edges, then a 10 mV step and 24 edges | its own quiet edges |
-| sine_1ghz | 24 quiet edges, then 10 mV at 1 GHz from a zero crossing for 16 edges | its own quiet edges |
-| sine_100mhz | 24 quiet edges, then 10 mV at 100 MHz for one period (80 edges) | its own quiet edges |
-| sine_10mhz | 10 mV at 10 MHz about its crest, 16 edges (under 0.1 mV from the crest over the edges) | the quiet deck |
-| quiet | VDD, 16 edges | |
-| hot | VDD at the corner's junction + 20 C, 16 edges | the quiet deck |
+| quiet | VDD | 12, and the path's delay rounded up to an even count |
+| sine_1ghz | 10 mV at 1 GHz from a zero crossing for two periods, then VDD while the path recovers | 16, and the path's delay as above |
+| step | a 10 mV step | 16 |
+| sine_10mhz | 10 mV at 10 MHz about its crest (under 0.01 mV from the crest over the edges) | 8 |
+| sine_100mhz | 10 mV at 100 MHz from its crest to past its trough | 48 |
+
+In these counts the path's delay is taken as 0.4 ns plus 3 ps a code (times kwire), more than the path
+takes at any corner.
+
+The hot deck runs 16 edges at VDD with the junction at the corner's temperature + 20 C and is held
+against the quiet stretch's pairings at the same places after the park. Both decks hold the delay line
+at the trained code, so the decoder gives way to its outputs tied to the rails, and the delay stages
+past those whose taps share a level-2 node of either selector tree with a selected tap are left out
+(two stages stay as load), with their leaves on vss.
 
 Each delay is an rck rise less the RDQS crossing at the host pad that starts it, with rck's 50 %
-point on the supply of the moment, and the first two pairings of each phase after the park are
-dropped. A pairing whose rck rise comes after the disturbance begins counts as disturbed. Every
-deck's supply is a PWL on one 10 ps grid, because the 3 ps time step moves this path's delay by up to
-a few ps and decks on different grids disagree by about 1.4 ps. The slicers' aperture is swept again
+point on the supply of the moment. The first two pairings of each phase after the park are dropped,
+and so is the last, which comes after the strobe has stopped and reads up to 0.4 ps off the one before
+it. A pairing belongs to the stretch in which its rck rises. The step counts as settled from its
+eighth edge, since the path follows it within two edges at tt and ss. The supply is a PWL on one
+10 ps grid in both decks, because the 3 ps time step moves this path's delay by up to a few ps and
+decks on different grids disagree by about 1.4 ps. The 100 MHz sine
+enters at its crest from the 10 MHz crest, within 0.01 mV of it, and runs to its trough, so its
+largest deviation is taken at both without the rest of its period. The slicers' aperture is swept again
 with the slice's supply at VDD - 10 mV and VDD + 10 mV (Vref following the supply, since the DAC's
 string hangs from it) and at the junction + 20 C: 8 points a direction over +-4 ps, then 6 inside
 each bracket, with the rck timing of each round taken from the deck before it.
 
 | figure | meaning |
 |---|---|
-| supply_ps_per_mv | (largest path deviation over the four disturbed decks + largest aperture move at +-10 mV) / 10 mV |
+| supply_ps_per_mv | (largest path deviation over the four disturbed stretches + largest aperture move at +-10 mV) / 10 mV |
 | psij_ps | supply_ps_per_mv x 10 mV, taken off each side of the margin |
-| strobe_path_ps | the quiet deck's mean delay over the phases plus the mean of the two apertures |
+| strobe_path_ps | the quiet stretch's mean delay over the phases, at the hot deck's places, plus the mean of the two apertures |
 | drift_ps | (settled step sensitivity + aperture sensitivity) x 2 % of VDD, plus the hot deck's shift and the aperture's shift at + 20 C |
 | margin_drift_ui | 2 x (min(left, right) - drift_ps) / UI, with psij and the random jitter already taken off |
 
