@@ -177,3 +177,12 @@ Each entry: what failed, its cause, and the fix.
 - **Attempt 2, a stacked error amplifier and a parked load in strobe_ldo.** The pair and the mirror became stacks of two, and a 1.1 kohm resistor behind a 32-fin switch on div2's reset draws about the running path's current from out while the strobe is parked. In cell-alone transient runs (not kept) a 50 uA to 1.5 mA load step moved out by 19.5 mV at ss and 9 mV at tt with the stacks, against 25 and 14 mV before. Strobe-path decks (make supply-path with SUPPLY_PATH_SUPPLIES=ldo, results/supply_path_parked_load.md, schematic): worst case 0.054 and 0.074 ps/mV at codes 30 and 105 at tt, 0.123 and 0.160 ps/mV at ss; rejection 34 to 44 dB at 1 GHz, 24.5 to 28 dB at 100 MHz, 19 to 28 dB for the step. The drift over a burst falls to 3.68 and 4.83 ps at tt and 7.65 and 10.12 ps at ss, still far above the bare supply's 0.2 to 0.4 ps: out still sits 1.7 mV (tt) and 3.5 mV (ss) higher while parked, and the loop takes several nanoseconds to settle after the burst starts. The cost is the parked load: the regulator draws 589 uA at tt and 479 uA at ss while the strobe is parked, against 118 and 100 uA in attempt 1, and 118 to 127 uA in a burst. Delays 397.2 and 554.4 ps at tt, 518.8 and 726.9 ps at ss; at ss the line spans 524.5 ps (rck0 432.8 ps at code 0, 957.3 ps at code 191). 1,572.8 CPU-seconds at ss and 1,359.4 at tt.
 - **Not yet run on the regulated supply:** ff, the delay-line sweep (steps between 0 and 4 ps at 0.58 V, where a tap is slower), the first-edge penalty, duty and quadrature, the slicers' resolve time with rck at 0.58 V against their 0.665 to 0.735 V supply (their precharge devices see about 80 mV of gate drive left at ss when rck is high), and the lane, model and delay-line benches, which all keep the strobe path on the slice's supply.
 - **With every wire load doubled the ss margin falls below the specification's 0.30 once the supply is in it.** `make kwire2-ss` at a20396f: margin 0.232 UI at ss (0.526 at kwire = 1), supply term 11.9 ps a side (strobe path 539 ps, 1.19 ps/mV), window 22 codes against 39, and -0.051 UI after drift with the codes held. Before this revision the same study gave 0.370 UI with 0.3 ps of assumed supply jitter. Not restored: the supply sensitivity is the term, and the regulators above are not wired in.
+## Model bench supply decks and characterisation within the run budget
+- **Six supply decks paid six settlings and five quiet references.** Each deck ran 2.4 ns from a zero start and its own quiet edges. One deck now runs a quiet stretch, the 1 GHz sine for two periods and the path's recovery, the step, the 10 MHz crest and the 100 MHz sine from its crest to past its trough, all on the one 10 ps supply grid and against the one quiet stretch; the junction deck stays apart. Full delay line, tt code 28, stretches of 24, 16, 24, 16 and 48 edges: path deviations 4.931 / 5.524 / 5.524 / 6.111 ps (1 GHz, step, 10 MHz, 100 MHz) against 4.931 / 5.524 / 5.531 / 6.111 from the six decks, settled step -0.5494 against -0.5488 ps/mV, junction 0.2163 against 0.2164 ps/C, quiet delay 290.941 against 290.958 ps. 12,648 + 3,078 time points against 30,348; 323.4 + 62.8 CPU-seconds against 705.2 (step 139.3, 1 GHz 104.7, 100 MHz 248.7, 10 MHz 69.0, quiet 73.8, junction 69.7; signoff sim model at tt of 5d78911).
+- **Shorter stretches.** The path follows the step within two edges at tt and ss (old step decks), and the quiet pairings and the 10 MHz crest are steady to 0.001 ps. Quiet 12 edges and the path's delay, step 16 (settled from its eighth edge), 10 MHz 8: 10,668 time points, 291.9 CPU-seconds, every figure above within 0.0001 ps. The 1 GHz sine keeps two periods.
+- **The last pairing of each phase reads up to 0.4 ps off the one before it** (strobe-path characterisation at tt, code 191, rck270: 559.000 against 559.401 ps), because it comes after the strobe has stopped. The supply decks drop it; in the old decks it fell on the quiet and junction decks alike and cancelled. Not taken for the strobe-path characterisation: with 12 edges in place of 16 its delay would be that last pairing alone, so the lane's and the model's delays would move by up to 0.2 ps.
+- **The delay line held at the trained code in the supply decks.** The decoder gives way to its outputs tied to the rails, and the stages past the selected taps' level-2 groups (all but ten stages at code 28) are left out with their leaves on vss (16 of the 26 stages at code 28). Same 10,668 time points, 227.2 against 291.9 CPU-seconds (tt, the bench run below against the full line's run). Moves at tt: step 5.524 to 5.496 ps, 10 MHz 5.524 to 5.478, 1 GHz 4.931 to 4.948, 100 MHz 6.111 to 6.110, quiet delay 290.941 to 290.889 ps; what it leaves out is the unselected taps' coupling through the selectors' off gates. At ss (code 24) the deck gives 8.383 / 6.757 / 8.333 / 8.861 ps (step, 1 GHz, 10 MHz, 100 MHz) against 8.378 / 6.751 / 8.330 / 8.811 from the six decks; the full line was not run there, so the 0.05 ps on the 100 MHz sine is not split between the two changes.
+- **The model's slicer resolve deck carried the Vref DAC for a kickback the model does not take.** It now holds vref behind the DAC's output resistance and capacitors, as the sweep decks do: 10.5 against 33.4 CPU-seconds at tt and 8.7 against 25.5 at ss, slicer_resolve 39.0455 against 39.0433 ps at tt and 53.334 against 53.307 ps at ss, every other parameter unchanged in params.txt. The slicer bench keeps the DAC.
+- **The Vref code sweep as a .dc sweep** of one source through B-source bits took 63.3 CPU-seconds against 29.5 for the transient (levels within 10.4 uV). Not taken.
+- **The model bench after these changes** (signoff sim model of this branch, one ngspice run at a time on two cores): 1,291.6 CPU-seconds at tt against 1,695.9 and 1,157.9 at ss against 1,617.8 from the same commit before them. Trained codes equal (28 / 31 / slip 6 at tt, 24 / 31 / 5 at ss); margin_ui 0.6266 and 0.6266 at tt, 0.5253 against 0.5261 at ss; supply_ps_per_mv 0.6656 against 0.6657 and 0.9551 against 0.9501; margin_drift_ui 0.4222 against 0.4217 and 0.2905 against 0.2914; strobe_path_ps 301.8 against 301.9 and 425.1 and 425.1. ff was not run. The bench is still over its allotment: the strobe-path and transmitter characterisation decks (216 and 189 CPU-seconds at tt) are the lane's too and were left as they are, and the Verilator build of the model costs about 210 CPU-seconds.
+- **The Verilator build at -O0** took 71 against 213 CPU-seconds, but training, the margin burst and the idle test then took 289.6 against 23.8. One compile unit (VM_PARALLEL_BUILDS=0) took 249 CPU-seconds, and the runtime library at -O0 with the design's code at -O1 took 206 (training and the rest 22.1). None was taken: the design's own code at -O1 is most of the build.
