@@ -940,7 +940,8 @@ def held_line(code, text=None):
     for line in text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "dline"]:
-            line = line.replace(".subckt dline ", ".subckt dline_held ", 1)
+            line = (line.replace(".subckt dline ", ".subckt dline_held ", 1)
+                    + f"\n* HELD AT CODE {code}: leaves out dl_dec, its outputs tied, and the stages after xbuf{keep}")
             found.add("subckt")
         elif words and re.fullmatch(r"xbuf\d+", words[0]):
             if int(words[0][4:]) > keep:
