@@ -103,7 +103,7 @@ named separate runs of the same commit where it did not.
 | flow, one run | 1,800 | 9,757 | clean build on four threads, 50 min (results/flow.txt) |
 | flow's planted fault | 600 | 464 | global routing redone on a patched copy, by hand, before the merge |
 | lane, 3 corners | 3,300 | 8,630.7 (2,910.6 / 2,370.9 / 3,349.2) | 2-core CI run |
-| model, 3 corners | 900 | 1,291.6 at tt, 1,157.9 at ss, ff not run | `signoff sim` of 89683b9, two runs at a time on two cores, one ngspice run a bench |
+| model, 3 corners | 900 | 3,671.4 (1,291.6 / 1,157.9 / 1,221.9) | `signoff sim` of 89683b9, two runs at a time on two cores, one ngspice run a bench |
 | dline, 3 corners | 1,500 | 6,202.6 (2,125.0 / 2,068.3 / 2,009.3) | tt and ss in the 2-core CI run, ff in a `signoff sim` run of 525f337 alone on one core |
 | mux (ss) | 400 | 626.9 | 2-core CI run |
 | ser, 3 corners | 450 | 371.8 | `signoff sim` of 525f337, three at once on three cores |
@@ -134,8 +134,8 @@ ended SIGNOFF OPEN, with the supply rows the only misses and all four planted fa
 6,166 s of wall time and 37,747.7 CPU-seconds. Since 89683b9 the supply runs take two strobe-path
 decks, one that runs every disturbance in turn after a common quiet stretch and one at the junction
 + 20 C: the model bench then took 1,291.6 CPU-seconds at tt against 1,695.9 and 1,157.9 at ss against
-1,617.8 for the commit before it, with the same trained codes (`signoff sim`, two runs at a time on
-two cores; ff not run).
+1,617.8 and 1,221.9 at ff against 1,753.8 for the commit before it, with the same trained codes
+(`signoff sim`, two runs at a time on two cores).
 
 ## Decks
 

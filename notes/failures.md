@@ -184,5 +184,5 @@ Each entry: what failed, its cause, and the fix.
 - **The delay line held at the trained code in the supply decks.** The decoder gives way to its outputs tied to the rails, and the stages past the selected taps' level-2 groups (all but ten stages at code 28) are left out with their leaves on vss (16 of the 26 stages at code 28). Same 10,668 time points, 227.2 against 291.9 CPU-seconds (tt, the bench run below against the full line's run). Moves at tt: step 5.524 to 5.496 ps, 10 MHz 5.524 to 5.478, 1 GHz 4.931 to 4.948, 100 MHz 6.111 to 6.110, quiet delay 290.941 to 290.889 ps; what it leaves out is the unselected taps' coupling through the selectors' off gates. At ss (code 24) the deck gives 8.383 / 6.757 / 8.333 / 8.861 ps (step, 1 GHz, 10 MHz, 100 MHz) against 8.378 / 6.751 / 8.330 / 8.811 from the six decks; the full line was not run there, so the 0.05 ps on the 100 MHz sine is not split between the two changes.
 - **The model's slicer resolve deck carried the Vref DAC for a kickback the model does not take.** It now holds vref behind the DAC's output resistance and capacitors, as the sweep decks do: 10.5 against 33.4 CPU-seconds at tt and 8.7 against 25.5 at ss, slicer_resolve 39.0455 against 39.0433 ps at tt and 53.334 against 53.307 ps at ss, every other parameter unchanged in params.txt. The slicer bench keeps the DAC.
 - **The Vref code sweep as a .dc sweep** of one source through B-source bits took 63.3 CPU-seconds against 29.5 for the transient (levels within 10.4 uV). Not taken.
-- **The model bench after these changes** (signoff sim model of this branch, one ngspice run at a time on two cores): 1,291.6 CPU-seconds at tt against 1,695.9 and 1,157.9 at ss against 1,617.8 from the same commit before them. Trained codes equal (28 / 31 / slip 6 at tt, 24 / 31 / 5 at ss); margin_ui 0.6266 and 0.6266 at tt, 0.5253 against 0.5261 at ss; supply_ps_per_mv 0.6656 against 0.6657 and 0.9551 against 0.9501; margin_drift_ui 0.4222 against 0.4217 and 0.2905 against 0.2914; strobe_path_ps 301.8 against 301.9 and 425.1 and 425.1. ff was not run. The bench is still over its allotment: the strobe-path and transmitter characterisation decks (216 and 189 CPU-seconds at tt) are the lane's too and were left as they are, and the Verilator build of the model costs about 210 CPU-seconds.
+- **The model bench after these changes** (signoff sim model of this branch, one ngspice run at a time on two cores): 1,291.6 CPU-seconds at tt against 1,695.9 and 1,157.9 at ss against 1,617.8 from the same commit before them. Trained codes equal (28 / 31 / slip 6 at tt, 24 / 31 / 5 at ss); margin_ui 0.6266 and 0.6266 at tt, 0.5253 against 0.5261 at ss; supply_ps_per_mv 0.6656 against 0.6657 and 0.9551 against 0.9501; margin_drift_ui 0.4222 against 0.4217 and 0.2905 against 0.2914; strobe_path_ps 301.8 against 301.9 and 425.1 and 425.1. At ff (code 99) 1,221.9 against 1,753.8 CPU-seconds: codes 99 / 31 / 6 in both, margin_ui 0.7055 against 0.7056, supply_ps_per_mv 0.5209 against 0.5201, margin_drift_ui 0.5001 against 0.5009, strobe_path_ps 304.6 against 304.7; the two supply decks 279.1 CPU-seconds against 787.4 for the six, the slicer resolve deck 12.1 against 41.1. Every row kept its verdict at each corner, and the model's read slack (rd_slack_*_ps_model) did not move. The bench is still over its allotment: the strobe-path and transmitter characterisation decks (216 and 189 CPU-seconds at tt) are the lane's too and were left as they are, and the Verilator build of the model costs about 210 CPU-seconds.
 - **The Verilator build at -O0** took 71 against 213 CPU-seconds, but training, the margin burst and the idle test then took 289.6 against 23.8. One compile unit (VM_PARALLEL_BUILDS=0) took 249 CPU-seconds, and the runtime library at -O0 with the design's code at -O1 took 206 (training and the rest 22.1). None was taken: the design's own code at -O1 is most of the build.
