@@ -192,3 +192,12 @@ Each entry: what failed, its cause, and the fix.
 - **Two empty sites each side of every cell (not taken).** On the two-DQ copy at placement density 0.85 the router's first iteration took 501 CPU-seconds and left 861 violations against 545 and 908 with one site, a saving of about 8 % that was not tried on the whole logic.
 - **A cell-count configuration, not finished.** ABC's area script, ABC's buffers removed at the floorplan and no port buffers (ABC_AREA, REMOVE_ABC_BUFFERS, DONT_BUFFER_PORTS) gave 18,766 cells after synthesis and 20,360 instances at placement against 20,157 and 24,257. Its clean run on one thread was stopped at global routing for lack of time, so neither its router cost nor its timing is known.
 - **The flow with the smaller checkers and FIFO is still four times its allotment.** A clean run of 892656a on two threads (results/flow.txt; a scratch copy with two threads forced, since the thread rule gives one thread on two cores; the machine loaded to about 9 on 8 cores) met every flow row: 0 route violations, setup +36.9 ps at slow, hold +6.6 ps at fast with hold repair aimed 5 ps past zero. It cost 7,584.7 CPU-seconds and 68 minutes against 1,800 and 15: 514 to the end of global routing (synthesis 60, floorplan 37, placement 96, clock tree 109, global routing 213), detailed routing 6,901 (iterations 0 to 4: 2,598, 3,002, 827, 326 and 3 CPU-seconds, 3,853, 278, 105, 1 and 0 violations), fill and report 89, final timing about 80. The router had 26,143 nets against 32,249 in the last CI run's flow (six threads), whose first two iterations took 2,917 and 3,744 CPU-seconds with 5,009 violations after the first. The layout fault redone from this run's clock tree on a patched copy, one thread, stopped global routing with overflow 32,412 (flow_violations fails) in 354.6 CPU-seconds. The router's first two passes, each a route of every net at about 100 ms of CPU a net, are now the floor: after the other stages' 600 or so, the allotment leaves room for two such passes over about 6,000 nets.
+## Model bench supply decks and characterisation within the run budget
+- **Six supply decks paid six settlings and five quiet references.** Each deck ran 2.4 ns from a zero start and its own quiet edges. One deck now runs a quiet stretch, the 1 GHz sine for two periods and the path's recovery, the step, the 10 MHz crest and the 100 MHz sine from its crest to past its trough, all on the one 10 ps supply grid and against the one quiet stretch; the junction deck stays apart. Full delay line, tt code 28, stretches of 24, 16, 24, 16 and 48 edges: path deviations 4.931 / 5.524 / 5.524 / 6.111 ps (1 GHz, step, 10 MHz, 100 MHz) against 4.931 / 5.524 / 5.531 / 6.111 from the six decks, settled step -0.5494 against -0.5488 ps/mV, junction 0.2163 against 0.2164 ps/C, quiet delay 290.941 against 290.958 ps. 12,648 + 3,078 time points against 30,348; 323.4 + 62.8 CPU-seconds against 705.2 (step 139.3, 1 GHz 104.7, 100 MHz 248.7, 10 MHz 69.0, quiet 73.8, junction 69.7; signoff sim model at tt of 5d78911).
+- **Shorter stretches.** The path follows the step within two edges at tt and ss (old step decks), and the quiet pairings and the 10 MHz crest are steady to 0.001 ps. Quiet 12 edges and the path's delay, step 16 (settled from its eighth edge), 10 MHz 8: 10,668 time points, 291.9 CPU-seconds, every figure above within 0.0001 ps. The 1 GHz sine keeps two periods.
+- **The last pairing of each phase reads up to 0.4 ps off the one before it** (strobe-path characterisation at tt, code 191, rck270: 559.000 against 559.401 ps), because it comes after the strobe has stopped. The supply decks drop it; in the old decks it fell on the quiet and junction decks alike and cancelled. Not taken for the strobe-path characterisation: with 12 edges in place of 16 its delay would be that last pairing alone, so the lane's and the model's delays would move by up to 0.2 ps.
+- **The delay line held at the trained code in the supply decks.** The decoder gives way to its outputs tied to the rails, and the stages past the selected taps' level-2 groups (all but ten stages at code 28) are left out with their leaves on vss (16 of the 26 stages at code 28). Same 10,668 time points, 227.2 against 291.9 CPU-seconds (tt, the bench run below against the full line's run). Moves at tt: step 5.524 to 5.496 ps, 10 MHz 5.524 to 5.478, 1 GHz 4.931 to 4.948, 100 MHz 6.111 to 6.110, quiet delay 290.941 to 290.889 ps; what it leaves out is the unselected taps' coupling through the selectors' off gates. At ss (code 24) the deck gives 8.383 / 6.757 / 8.333 / 8.861 ps (step, 1 GHz, 10 MHz, 100 MHz) against 8.378 / 6.751 / 8.330 / 8.811 from the six decks; the full line was not run there, so the 0.05 ps on the 100 MHz sine is not split between the two changes.
+- **The model's slicer resolve deck carried the Vref DAC for a kickback the model does not take.** It now holds vref behind the DAC's output resistance and capacitors, as the sweep decks do: 10.5 against 33.4 CPU-seconds at tt and 8.7 against 25.5 at ss, slicer_resolve 39.0455 against 39.0433 ps at tt and 53.334 against 53.307 ps at ss, every other parameter unchanged in params.txt. The slicer bench keeps the DAC.
+- **The Vref code sweep as a .dc sweep** of one source through B-source bits took 63.3 CPU-seconds against 29.5 for the transient (levels within 10.4 uV). Not taken.
+- **The model bench after these changes** (signoff sim model of this branch, one ngspice run at a time on two cores): 1,291.6 CPU-seconds at tt against 1,695.9 and 1,157.9 at ss against 1,617.8 from the same commit before them. Trained codes equal (28 / 31 / slip 6 at tt, 24 / 31 / 5 at ss); margin_ui 0.6266 and 0.6266 at tt, 0.5253 against 0.5261 at ss; supply_ps_per_mv 0.6656 against 0.6657 and 0.9551 against 0.9501; margin_drift_ui 0.4222 against 0.4217 and 0.2905 against 0.2914; strobe_path_ps 301.8 against 301.9 and 425.1 and 425.1. At ff (code 99) 1,221.9 against 1,753.8 CPU-seconds: codes 99 / 31 / 6 in both, margin_ui 0.7055 against 0.7056, supply_ps_per_mv 0.5209 against 0.5201, margin_drift_ui 0.5001 against 0.5009, strobe_path_ps 304.6 against 304.7; the two supply decks 279.1 CPU-seconds against 787.4 for the six, the slicer resolve deck 12.1 against 41.1. Every row kept its verdict at each corner, and the model's read slack (rd_slack_*_ps_model) did not move. The bench is still over its allotment: the strobe-path and transmitter characterisation decks (216 and 189 CPU-seconds at tt) are the lane's too and were left as they are, and the Verilator build of the model costs about 210 CPU-seconds.
+- **The Verilator build at -O0** took 71 against 213 CPU-seconds, but training, the margin burst and the idle test then took 289.6 against 23.8. One compile unit (VM_PARALLEL_BUILDS=0) took 249 CPU-seconds, and the runtime library at -O0 with the design's code at -O1 took 206 (training and the rest 22.1). None was taken: the design's own code at -O1 is most of the build.
