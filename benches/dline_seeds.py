@@ -106,13 +106,7 @@ def limits():
 # ---------------- MISMATCH
 
 def library(env):
-    subckts = {}
-    for path in (env["netlist"], dline.PARENTS[0]):
-        found, top = mux.read_subckts(path)
-        if top:
-            raise BenchError(f"{path} holds lines outside subcircuits: {top[0]}")
-        subckts.update(found)
-    return subckts
+    return dline.library(env)
 
 
 class SeededPath:

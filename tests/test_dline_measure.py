@@ -185,3 +185,91 @@ def test_reconnected_taps_cover_the_new_paths():
     # odd tree from index 7 to 8: its level-3 node was on leaf 15, tied; level 2 on leaf 11
     taps = dline.reconnected_taps(15 * 8 + 7, 16 * 8)
     assert min(taps) == 15 and max(taps) == 23
+
+
+# DECODER HELD STATIC
+
+CELLS = Path(__file__).resolve().parent / "cases" / "strobe_path_cells.spice"
+DECK = [
+    "xamp inp inn en sout soutb vdd 0 strobe_amp",
+    "xdl sout code0 code1 code2 code3 code4 code5 code6 code7 dout doutb vdd 0 dline",
+    "xdiv dout doutb rst dv0 dv90 dv180 dv270 vdd 0 div2",
+    ".save v(rck0)",
+    ".end",
+]
+
+
+def code_changes(codes, times):
+    """The sweep's change list: every bit of each new code, bit b at times[b] after the change."""
+    changes = []
+    for k, code in enumerate(codes[1:]):
+        changes += [(k * 1000 * PS + times[bit], code, (bit,)) for bit in range(8)]
+    return changes
+
+
+def test_even_index_moves_on_the_latest_changing_tree_bit():
+    times = {bit: (10 + bit) * PS for bit in range(8)}
+    # 7 to 8 moves code3 and the index 0 to 1; 8 to 15 keeps both; 15 to 16 moves code3, code4
+    # and keeps the index; 16 to 24 moves code3 and the index 1 to 2
+    moves = dline.select_changes(code_changes([7, 8, 15, 16, 24], times), 7)
+    assert moves == [(pytest.approx(13 * PS), 1), (pytest.approx(3013 * PS), 2)]
+    # coarse 4 to 6 leaves code3 alone and moves the index 2 to 3 on code4
+    moves = dline.select_changes(code_changes([33, 54], times), 33)
+    assert moves == [(pytest.approx(14 * PS), 3)]
+
+
+def test_index_move_without_a_code_line_fails():
+    with pytest.raises(BenchError):
+        dline.select_changes([(10 * PS, 8, (0,))], 7)
+
+
+def test_decoder_levels_read_each_hold_and_the_latest_crossing():
+    time = np.arange(0, 1000) * PS
+    vdd = 0.7
+    # bit 0 rises at 120 ps, bit 1 at 180 ps, both fall at 650 ps
+    waves = [np.where((time >= 120 * PS) & (time < 650 * PS), vdd, 0.0),
+             np.where((time >= 180 * PS) & (time < 650 * PS), vdd, 0.0)]
+    indices, settle = dline.decoder_levels(time, waves, [(100 * PS, 450 * PS), (600 * PS, 950 * PS)], vdd)
+    assert indices == [3, 0]
+    assert settle == pytest.approx(80 * PS, abs=1 * PS)
+
+
+def test_decoder_output_between_the_rails_or_past_the_end_fails():
+    time = np.arange(0, 1000) * PS
+    waves = [np.full(time.size, 0.35), np.zeros(time.size)]
+    with pytest.raises(BenchError):
+        dline.decoder_levels(time, waves, [(100 * PS, 450 * PS)], 0.7)
+    with pytest.raises(BenchError):
+        dline.decoder_levels(time, [np.zeros(time.size)] * 2, [(100 * PS, 2000 * PS)], 0.7)
+
+
+def held(lines, moves=((300 * PS, 1),)):
+    return dline.hold_decoder(lines, dline.library({"netlist": CELLS}), list(moves), 7, 1000 * PS, 0.7)
+
+
+def test_held_deck_drops_the_decoder_alone_and_drives_its_outputs():
+    lines = held(DECK)
+    devices = [line for line in lines if line.startswith("N")]
+    assert len(devices) == 26 * 8 + 2 * 86 + 70
+    assert not any("xdec" in line for line in lines)
+    sources = [line for line in lines if line.startswith("vesel")]
+    assert len(sources) == 4
+    assert sources[0].startswith("vesel0 srcesel0 0 pwl(0 0 3e-10 0 3.2e-10 0.7 1e-09 0.7)")
+    assert "resel3 srcesel3 xdl.esel3 100" in lines
+    assert lines.index(".save v(rck0)") > lines.index("resel3 srcesel3 xdl.esel3 100")
+    assert "xamp inp inn en sout soutb vdd 0 strobe_amp" in lines
+
+
+def test_held_deck_keeps_the_mismatch_of_every_other_device():
+    import dline_seeds
+    seeded = dline_seeds.SeededPath(dline_seeds.library({"netlist": CELLS}), 2)
+    buffers = [f"xrb{phase} dv{phase} rck{phase} vdd 0 rck_buf" for phase in dline.PHASES]
+    whole = seeded(DECK[:3] + buffers + DECK[3:])
+    lines = held(whole)
+    assert [line for line in lines if line.startswith("N")] == \
+        [line for line in whole if line.startswith("N") and not line.startswith("Nxdl_xdec_")]
+
+
+def test_deck_without_a_decoder_fails():
+    with pytest.raises(BenchError):
+        held([line for line in DECK if not line.startswith("xdl")])
