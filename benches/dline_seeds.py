@@ -237,7 +237,9 @@ def record(env, settings, results, failed, cpu, made_at):
             f"park with div2 reset. A sweep deck holds up to {PART} boundaries, the two codes either side of each, "
             "behind a first code 0 that is not used. The step at a boundary is the delay of its first code (a "
             "multiple of 8) less that of the code before, on rck0 and on rck90, and the fine steps into and out of "
-            "that pair are given beside it.", WIDTH),
+            "that pair are given beside it. As in the dline bench, the sweep decks leave dl_dec out and drive its "
+            "outputs from sources on the code lines' ramps; its devices still take their draws, so every other "
+            "device keeps the same shift in calibration and sweep.", WIDTH),
         "",
         "| item | value |",
         "|---|---|",

@@ -152,6 +152,13 @@ drivers. The model's read waves take the read offset too. The
 write eye with quiet neighbours is a make target (`make quiet-eye`, result in
 `results/quiet_eye_ss.txt`).
 
+The delay-line bench's sweep deck holds strobe_amp, dline, div2, the four rck_buf and the slicer and
+dummies on rck0 and rck90. It leaves out the slicers and dummies on rck180 and rck270, which their
+rck_buf isolates from div2, and dl_dec, which moves only while the strobe is parked: sources on the
+code lines' ramps drive its four outputs. A deck of its own steps dl_dec through every coarse code
+at the corner, fails on a wrong index and prints its latest output crossing (decoder_settle_ps), and
+the calibration deck keeps the whole line.
+
 ## Training and the model
 
 Bench `model` characterises the blocks at the corner (transmitter delay and UI positions, driver

@@ -177,3 +177,9 @@ Each entry: what failed, its cause, and the fix.
 - **Attempt 2, a stacked error amplifier and a parked load in strobe_ldo.** The pair and the mirror became stacks of two, and a 1.1 kohm resistor behind a 32-fin switch on div2's reset draws about the running path's current from out while the strobe is parked. In cell-alone transient runs (not kept) a 50 uA to 1.5 mA load step moved out by 19.5 mV at ss and 9 mV at tt with the stacks, against 25 and 14 mV before. Strobe-path decks (make supply-path with SUPPLY_PATH_SUPPLIES=ldo, results/supply_path_parked_load.md, schematic): worst case 0.054 and 0.074 ps/mV at codes 30 and 105 at tt, 0.123 and 0.160 ps/mV at ss; rejection 34 to 44 dB at 1 GHz, 24.5 to 28 dB at 100 MHz, 19 to 28 dB for the step. The drift over a burst falls to 3.68 and 4.83 ps at tt and 7.65 and 10.12 ps at ss, still far above the bare supply's 0.2 to 0.4 ps: out still sits 1.7 mV (tt) and 3.5 mV (ss) higher while parked, and the loop takes several nanoseconds to settle after the burst starts. The cost is the parked load: the regulator draws 589 uA at tt and 479 uA at ss while the strobe is parked, against 118 and 100 uA in attempt 1, and 118 to 127 uA in a burst. Delays 397.2 and 554.4 ps at tt, 518.8 and 726.9 ps at ss; at ss the line spans 524.5 ps (rck0 432.8 ps at code 0, 957.3 ps at code 191). 1,572.8 CPU-seconds at ss and 1,359.4 at tt.
 - **Not yet run on the regulated supply:** ff, the delay-line sweep (steps between 0 and 4 ps at 0.58 V, where a tap is slower), the first-edge penalty, duty and quadrature, the slicers' resolve time with rck at 0.58 V against their 0.665 to 0.735 V supply (their precharge devices see about 80 mV of gate drive left at ss when rck is high), and the lane, model and delay-line benches, which all keep the strobe path on the slice's supply.
 - **With every wire load doubled the ss margin falls below the specification's 0.30 once the supply is in it.** `make kwire2-ss` at a20396f: margin 0.232 UI at ss (0.526 at kwire = 1), supply term 11.9 ps a side (strobe path 539 ps, 1.19 ps/mV), window 22 codes against 39, and -0.051 UI after drift with the codes held. Before this revision the same study gave 0.370 UI with 0.3 ps of assumed supply jitter. Not restored: the supply sensitivity is the term, and the regulators above are not wired in.
+
+## Delay-line sweep against its allotment
+- **Where the sweep's CPU goes.** The dline bench at tt on 5d78911 (`signoff sim`, core 4 alone for most of the run, shared with short test decks for about its first ten minutes) spent 1,565.3 CPU-seconds: 58.9 in calibration and 1,506.1 in the sweep. The sweep deck runs 169.5 ns in 67,688 time points against 56,507 at its 3 ps largest step, 22.2 ms a point. 74 % of the points lie in the bursts (five half periods a code) and 26 % in the parks. 74 % of the steps are at 3 ps; 16,924 of the 17,547 shorter ones lie within 15 ps after one of the sources' 3,485 breakpoints (18 a code), so the breakpoints add 17 % to the points. Of the deck's 614 devices dl_buf holds 208, dl_sel 172, dl_pi 70, dl_dec 44, div2 38, strobe_amp 34, the slicers 22, rck_buf 16 and the dummies 10.
+- **Decoder left out of the sweep deck, kept.** dl_dec moves only in the parks, and its outputs drive only the even tree's select buffers. The sweep deck now flattens xdl, drops dl_dec's 44 devices and its wire loads, and drives the four outputs through 100 ohm from sources that move on code3's ramps, so the sources add no breakpoint. Mismatch seeds draw for the decoder as before, so every other device keeps its shift. A decoder deck (6.5 CPU-seconds at tt) steps dl_dec through every coarse code at the corner and fails on a wrong index. Against 5d78911 at tt every rck0 and rck90 delay lies within 0.001 ps, every printed figure within 0.0003 ps, with the same 67,688 time points. The bench printed 1,571.8 CPU-seconds at tt (42.0 in calibration, 1,522.9 in the sweep, 6.5 in the decoder deck), no less than before: the machine's load had risen from about 1 to about 8 on 8 cores between the two runs, and the same calibration deck took 58.9 and 42.0 CPU-seconds in them. With 570 devices for 614 at the same time points the sweep's device work falls by 7 %.
+- **The decoder settles after the sweep's code allowance.** The decoder deck at tt sees esel3 cross mid-supply 113.9 ps after code3's ramp starts at the carry from index 7 to 8 (coarse 14 to 15), and esel2 83.7 ps after it from index 3 to 4. The schedule gives 80 ps (CODE_SETTLE) for code lines, decoder, selects and weights, and 93.4 ps from code3's ramp to the next rise reaching the lowest reconnected even tap at every move of the even index. In the sweep of 5d78911 the first rises after the parks at codes 56 and 120 therefore passed the even tree while its selects moved. With the sources on code3's ramp the delays at those codes, measured on the third cycle, moved by no more than 0.001 ps, so the figures did not depend on it. Open, not a figure; the park was not lengthened.
+- **Levers left.** The sweep stays about three times its allotment of 500 CPU-seconds a corner. The third cycle after a park is still 0.11 and 0.32 ps from steady at ss, so no cycle can go, and the park is already shorter than the decoder needs. Holding the select buffers and the interpolator's weight logic from sources (58 devices, 9 %) changes the impedance that holds nets coupled to the taps and to x, and was not tried. Shortening the line to the taps a group of codes reaches would leave the taps beyond them static, which changes what couples into the trees. The numerics tried before moved the steps beyond the tolerance.
