@@ -104,7 +104,7 @@ named separate runs of the same commit where it did not.
 | flow's planted fault | 600 | 464 | global routing redone on a patched copy, by hand, before the merge |
 | lane, 3 corners | 3,300 | 8,630.7 (2,910.6 / 2,370.9 / 3,349.2) | 2-core CI run |
 | model, 3 corners | 900 | 3,295.6 (1,115.5 / 1,041.4 / 1,138.7) | `signoff sim` of 525f337, three corners at once on five cores, one ngspice run a bench |
-| dline, 3 corners | 1,500 | 6,202.6 (2,125.0 / 2,068.3 / 2,009.3) | tt and ss in the 2-core CI run, ff in a `signoff sim` run of 525f337 alone on one core |
+| dline, 3 corners | 1,500 | 1,571.8 / 1,544.4 at tt / ss, ff not run | `signoff sim` of 4e3be42 alone on one core of a loaded machine (5d78911 in the same way: 1,565.3 / 1,591.8) |
 | mux (ss) | 400 | 626.9 | 2-core CI run |
 | ser, 3 corners | 450 | 371.8 | `signoff sim` of 525f337, three at once on three cores |
 | slicer, 3 corners | 450 | 443.1 | the same |
