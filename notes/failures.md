@@ -180,6 +180,6 @@ Each entry: what failed, its cause, and the fix.
 
 ## Delay-line sweep against its allotment
 - **Where the sweep's CPU goes.** The dline bench at tt on 5d78911 (`signoff sim`, core 4 alone for most of the run, shared with short test decks for about its first ten minutes) spent 1,565.3 CPU-seconds: 58.9 in calibration and 1,506.1 in the sweep. The sweep deck runs 169.5 ns in 67,688 time points against 56,507 at its 3 ps largest step, 22.2 ms a point. 74 % of the points lie in the bursts (five half periods a code) and 26 % in the parks. 74 % of the steps are at 3 ps; 16,924 of the 17,547 shorter ones lie within 15 ps after one of the sources' 3,485 breakpoints (18 a code), so the breakpoints add 17 % to the points. Of the deck's 614 devices dl_buf holds 208, dl_sel 172, dl_pi 70, dl_dec 44, div2 38, strobe_amp 34, the slicers 22, rck_buf 16 and the dummies 10.
-- **Decoder left out of the sweep deck, kept.** dl_dec moves only in the parks, and its outputs drive only the even tree's select buffers. The sweep deck now flattens xdl, drops dl_dec's 44 devices and its wire loads, and drives the four outputs through 100 ohm from sources that move on code3's ramps, so the sources add no breakpoint. Mismatch seeds draw for the decoder as before, so every other device keeps its shift. A decoder deck (6.5 CPU-seconds at tt) steps dl_dec through every coarse code at the corner and fails on a wrong index. Against 5d78911 at tt every rck0 and rck90 delay lies within 0.001 ps, every printed figure within 0.0003 ps, with the same 67,688 time points. The bench printed 1,571.8 CPU-seconds at tt (42.0 in calibration, 1,522.9 in the sweep, 6.5 in the decoder deck), no less than before: the machine's load had risen from about 1 to about 8 on 8 cores between the two runs, and the same calibration deck took 58.9 and 42.0 CPU-seconds in them. At ss against 5d78911 (both runs alone on core 4) every delay lies within 0.004 ps, max_step_ps 2.901 against 2.899, min_step_ps 1.279 and range_ps 446.0 unchanged, rck90_skew_ps -1.461 against -1.465, with the same 72,194 time points; the bench took 1,544.4 CPU-seconds against 1,591.8 (sweep 1,477.1 against 1,531.2, 3.5 % less; decoder deck 7.8). With 570 devices for 614 at the same time points the sweep's device work falls by 7 %; back-to-back runs of a five-code sweep deck with and without the decoder on the same core spread by 15 % under the machine's load, too much to show it.
-- **The decoder settles after the sweep's code allowance.** The decoder deck at tt sees esel3 cross mid-supply 113.9 ps after code3's ramp starts at the carry from index 7 to 8 (coarse 14 to 15), and esel2 83.7 ps after it from index 3 to 4; at ss the latest crossing is 164.7 ps. The schedule gives 80 ps (CODE_SETTLE) for code lines, decoder, selects and weights, and 93.4 ps from code3's ramp to the next rise reaching the lowest reconnected even tap at every move of the even index. At ss the allowance is the same 80 ps plus one tap step (18.7 ps). In the sweep of 5d78911 the first rises after the parks at codes 56 and 120 therefore passed the even tree while its selects moved. With the sources on code3's ramp the delays at those codes, measured on the third cycle, moved by no more than 0.001 ps at tt and 0.001 ps at ss, so the figures did not depend on it. Open, not a figure; the park was not lengthened.
+- **Decoder left out of the sweep deck, kept.** dl_dec moves only in the parks, and its outputs drive only the even tree's select buffers. The sweep deck now flattens xdl, drops dl_dec's 44 devices and its wire loads, and drives the four outputs through 100 ohm from sources that move on code3's ramps, so the sources add no breakpoint. Mismatch seeds draw for the decoder as before, so every other device keeps its shift. A decoder deck (6.5 CPU-seconds at tt) steps dl_dec through every coarse code at the corner and fails on a wrong index. Against 5d78911 at tt every rck0 and rck90 delay lies within 0.001 ps, every printed figure within 0.0003 ps, with the same 67,688 time points. The bench printed 1,571.8 CPU-seconds at tt (42.0 in calibration, 1,522.9 in the sweep, 6.5 in the decoder deck), no less than before: the machine's load was about 1 on 8 cores when the first run started and about 8 during the second, and the same calibration deck took 58.9 and 42.0 CPU-seconds in them. At ss against 5d78911 (both runs alone on core 4) every delay lies within 0.004 ps, max_step_ps 2.901 against 2.899, min_step_ps 1.279 and range_ps 446.0 unchanged, rck90_skew_ps -1.461 against -1.465, with the same 72,194 time points; the bench took 1,544.4 CPU-seconds against 1,591.8 (sweep 1,477.1 against 1,531.2, 3.5 % less; decoder deck 7.8). With 570 devices for 614 at the same time points the sweep's device work falls by 7 %; back-to-back runs of a five-code sweep deck with and without the decoder on the same core spread by 15 % under the machine's load, too much to show it.
+- **The decoder settles after the sweep's code allowance.** The decoder deck at tt sees esel3 cross mid-supply 113.9 ps after code3's ramp starts at the carry from index 7 to 8 (coarse 14 to 15), and esel2 83.7 ps after it from index 3 to 4; at ss the latest crossing is 164.7 ps. The schedule gives 80 ps (CODE_SETTLE) for code lines, decoder, selects and weights, and 93.4 ps from code3's ramp to the next rise reaching the lowest reconnected even tap at every move of the even index. At ss it is the same 80 ps plus the largest tap step. In the sweep of 5d78911 the first rises after the parks at codes 56 and 120 therefore passed the even tree while its selects moved. With the sources on code3's ramp the delays at those codes, measured on the third cycle, moved by no more than 0.001 ps at tt and 0.001 ps at ss, so the figures did not depend on it. Open, not a figure; the park was not lengthened.
 - **Levers left.** The sweep stays about three times its allotment of 500 CPU-seconds a corner. The third cycle after a park is still 0.11 and 0.32 ps from steady at ss, so no cycle can go, and the park is already shorter than the decoder needs. Holding the select buffers and the interpolator's weight logic from sources (58 devices, 9 %) changes the impedance that holds nets coupled to the taps and to x, and was not tried. Shortening the line to the taps a group of codes reaches would leave the taps beyond them static, which changes what couples into the trees. The numerics tried before moved the steps beyond the tolerance.
