@@ -107,7 +107,7 @@ named separate runs of the same commit where it did not.
 | flow's planted fault | 600 | 354.6 | global routing redone on a patched copy of 892656a from that run's clock tree, one thread: route_violations 32,412 |
 | lane, 3 corners | 3,300 | 8,630.7 (2,910.6 / 2,370.9 / 3,349.2) | 2-core CI run |
 | model, 3 corners | 900 | 3,671.4 (1,291.6 / 1,157.9 / 1,221.9) | `signoff sim` of 89683b9, two runs at a time on two cores, one ngspice run a bench |
-| dline, 3 corners | 1,500 | 6,202.6 (2,125.0 / 2,068.3 / 2,009.3) | tt and ss in the 2-core CI run, ff in a `signoff sim` run of 525f337 alone on one core |
+| dline, 3 corners | 1,500 | 1,571.8 / 1,544.4 at tt / ss, ff not run | `signoff sim` of 4e3be42 alone on one core of a loaded machine (5d78911 in the same way: 1,565.3 / 1,591.8) |
 | mux (ss) | 400 | 257.0 | `signoff sim` of b7ecb15 alone on one core of a loaded machine, against 493.2 for 5d78911 run just before it (626.9 in the 2-core CI run) |
 | ser, 3 corners | 450 | 371.8 | `signoff sim` of 525f337, three at once on three cores |
 | slicer, 3 corners | 450 | 443.1 | the same |
@@ -158,6 +158,13 @@ the host end with the corner's driver resistance, the read's from the DRAM end w
 drivers. The model's read waves take the read offset too. The
 write eye with quiet neighbours is a make target (`make quiet-eye`, result in
 `results/quiet_eye_ss.txt`).
+
+The delay-line bench's sweep deck holds strobe_amp, dline, div2, the four rck_buf and the slicer and
+dummies on rck0 and rck90. It leaves out the slicers and dummies on rck180 and rck270, which their
+rck_buf isolates from div2, and dl_dec, which moves only while the strobe is parked: sources on the
+code lines' ramps drive its four outputs. A deck of its own steps dl_dec through every coarse code
+at the corner, fails on a wrong index and prints its latest output crossing (decoder_settle_ps), and
+the calibration deck keeps the whole line.
 
 ## Training and the model
 
