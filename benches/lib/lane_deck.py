@@ -61,17 +61,9 @@ class Source:
         for index, bit in enumerate(bits):
             self.step(start + index * UI, high * bit, ramp)
 
-    def spice(self, node, resistance, high, breaks=True):
-        """With breaks=False the same wave comes from a B source on pwl(time), whose corners set no
-        breakpoints; a zero-volt source in series keeps i(v<name>) as the plain source's current."""
-        if breaks or len(self.points) < 2:
-            text = " ".join(f"{time * 1e12:.3f}p {level * high:.4g}" for time, level in self.points)
-            return f"v{self.name} {node}_src 0 pwl({text})\nr{self.name} {node}_src {node} {resistance}\n"
-        # pwl in a B source extrapolates its last segment, so a far point holds the last level
-        points = [*self.points, (self.points[-1][0] + 1e-6, self.level)]
-        text = ", ".join(f"{time * 1e12:.3f}p, {level * high:.4g}" for time, level in points)
-        return (f"b{self.name} {node}_bsrc 0 v=pwl(time, {text})\nv{self.name} {node}_src {node}_bsrc 0\n"
-                f"r{self.name} {node}_src {node} {resistance}\n")
+    def spice(self, node, resistance, high):
+        text = " ".join(f"{time * 1e12:.3f}p {level * high:.4g}" for time, level in self.points)
+        return f"v{self.name} {node}_src 0 pwl({text})\nr{self.name} {node}_src {node} {resistance}\n"
 
 
 class Plan:
@@ -212,31 +204,18 @@ def read_plan(start=READ_START, aggressor_lead=0.0):
 
 # DECKS
 
-def word_sources(prefix, words, slots, vdd, bits=range(16), stride=1, breaks=True):
+def word_sources(prefix, words, slots, vdd, bits=range(16), stride=1):
     """Word-clock data on the pins, changing 1.25 ns ahead of each load edge; pin n carries bit n*stride."""
     text = []
     for bit in bits:
         wave = Source(f"{prefix}{bit}")
         for slot in range(slots):
             wave.step(load_time(slot) - 1.25e-9, (words.get(slot, 0) >> (bit * stride)) & 1, 30e-12)
-        text.append(wave.spice(f"{prefix}{bit}", 200, vdd, breaks))
+        text.append(wave.spice(f"{prefix}{bit}", 200, vdd))
     return "".join(text)
 
 
-def clock_sources(end=None, vdd=None):
-    """The four phases, 25 ps edges through 100 ohm. Given the deck's end and the supply, each phase is the
-    same wave as a B source up to that end, so that its edges set no breakpoints."""
-    if end is not None:
-        text = []
-        for index in range(4):
-            wave = Source(f"ck{index * 90}")
-            rise = PHASE0 + index * UI
-            while rise - QUARTER / 2 < end:
-                wave.step(rise, 1, CLOCK_EDGE)
-                wave.step(rise + QUARTER / 2, 0, CLOCK_EDGE)
-                rise += QUARTER
-            text.append(wave.spice(f"ck{index * 90}", 100, vdd, breaks=False))
-        return "".join(text)
+def clock_sources():
     text = []
     for index in range(4):
         delay = PHASE0 + index * UI - CLOCK_EDGE / 2
@@ -281,16 +260,14 @@ def probed_tx(text):
     return "\n".join(body + [".ends lane_tx_probed"]) + "\n"
 
 
-def tx_block(plan, standin, vdd, breaks=True):
+def tx_block(plan, standin, vdd):
     slots = plan.slots()
     if not standin:
         sync = Source("sync")
         sync.step(SYNC_TIME, 1, 25e-12)
         probes = "".join(f"vw{phase} {phase} ckw{phase[2:]} 0\n" for phase in PHASES)
-        clocks = clock_sources() if breaks else clock_sources(plan.end, vdd)
-        return (clocks + word_sources("d", plan.dq_words, slots, vdd, breaks=breaks)
-                + word_sources("e", plan.strobe_words, slots, vdd, range(4), 4, breaks)
-                + sync.spice("ld_sync_n", 200, vdd, breaks)
+        return (clock_sources() + word_sources("d", plan.dq_words, slots, vdd) + word_sources("e", plan.strobe_words, slots, vdd, range(4), 4)
+                + sync.spice("ld_sync_n", 200, vdd)
                 + probed_tx((ROOT / "cells/lane/lane_tx.spice").read_text()) + probes
                 + "xtx " + " ".join(f"d{bit}" for bit in range(16)) + " e0 e1 e2 e3"
                 + " ld_sync_n ck0 ck90 ck180 ck270 pd oe dq_h wt_h wc_h vdd_dq vdd_st 0 "
@@ -364,25 +341,19 @@ def lane_deck(env, plan, codes, standin, title, kind=None, control=None, tmax=TM
     parts.append(".option rshunt=1e10\n")
     parts.append("vdq vdd_dq 0 {vdd}\nvst vdd_st 0 {vdd}\nvrs vdd_rs 0 {vdd}\nvrx vdd_rx 0 {vdd}\nvbench vddb 0 {vdd}\n"
                  "vpd pd 0 0\n")
-    # The write deck takes its bench waves from B sources: the corners of plain sources set about 34
-    # breakpoints a nanosecond in the burst, and each cuts the time step to a tenth. The read deck keeps
-    # them, because without them its strobe path came out 1.1 ps slower.
-    breaks = kind != "write"
     if kind in ("write", "tx"):
-        parts.append(tx_block(plan, standin, env["vdd"], breaks))
+        parts.append(tx_block(plan, standin, env["vdd"]))
     if kind == "read":
-        parts.append(tx_turnaround() + plan.wave["txin"].spice("txin", 100, env["vdd"], breaks))
+        parts.append(tx_turnaround() + plan.wave["txin"].spice("txin", 100, env["vdd"]))
     if kind == "write" and not standin:
         parts.append(rx_loads(codes))
     if kind in ("read", "rx"):
         parts.append(rx_block(codes, standin))
     waves = plan.wave
-    # the enables keep plain sources: they change a few times a deck, and they drive the DRAM models'
-    # ideal switches
     for name in ("oe", "ren", "rst"):
         parts.append(waves[name].spice(name, 100, env["vdd"]))
     for name in ("dq_d", "den", "rt_d", "rc_d", "ag_h", "agen_h", "ag_d", "agen_d"):
-        parts.append(waves[name].spice(name + "_b", 1, env["vdd"], breaks or name.startswith(("den", "agen"))))
+        parts.append(waves[name].spice(name + "_b", 1, env["vdd"]))
     parts.append(
         "xch dq_h ag_hn1 ag_hn2 wt_h wc_h rt_h rc_h dq_d ag_dn1 ag_dn2 wt_d wc_d rt_d rc_d interposer\n"
         "xdram dq_d_b den_b dq_d vddb dram_io\n"
