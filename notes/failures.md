@@ -177,3 +177,8 @@ Each entry: what failed, its cause, and the fix.
 - **Attempt 2, a stacked error amplifier and a parked load in strobe_ldo.** The pair and the mirror became stacks of two, and a 1.1 kohm resistor behind a 32-fin switch on div2's reset draws about the running path's current from out while the strobe is parked. In cell-alone transient runs (not kept) a 50 uA to 1.5 mA load step moved out by 19.5 mV at ss and 9 mV at tt with the stacks, against 25 and 14 mV before. Strobe-path decks (make supply-path with SUPPLY_PATH_SUPPLIES=ldo, results/supply_path_parked_load.md, schematic): worst case 0.054 and 0.074 ps/mV at codes 30 and 105 at tt, 0.123 and 0.160 ps/mV at ss; rejection 34 to 44 dB at 1 GHz, 24.5 to 28 dB at 100 MHz, 19 to 28 dB for the step. The drift over a burst falls to 3.68 and 4.83 ps at tt and 7.65 and 10.12 ps at ss, still far above the bare supply's 0.2 to 0.4 ps: out still sits 1.7 mV (tt) and 3.5 mV (ss) higher while parked, and the loop takes several nanoseconds to settle after the burst starts. The cost is the parked load: the regulator draws 589 uA at tt and 479 uA at ss while the strobe is parked, against 118 and 100 uA in attempt 1, and 118 to 127 uA in a burst. Delays 397.2 and 554.4 ps at tt, 518.8 and 726.9 ps at ss; at ss the line spans 524.5 ps (rck0 432.8 ps at code 0, 957.3 ps at code 191). 1,572.8 CPU-seconds at ss and 1,359.4 at tt.
 - **Not yet run on the regulated supply:** ff, the delay-line sweep (steps between 0 and 4 ps at 0.58 V, where a tap is slower), the first-edge penalty, duty and quadrature, the slicers' resolve time with rck at 0.58 V against their 0.665 to 0.735 V supply (their precharge devices see about 80 mV of gate drive left at ss when rck is high), and the lane, model and delay-line benches, which all keep the strobe path on the slice's supply.
 - **With every wire load doubled the ss margin falls below the specification's 0.30 once the supply is in it.** `make kwire2-ss` at a20396f: margin 0.232 UI at ss (0.526 at kwire = 1), supply term 11.9 ps a side (strobe path 539 ps, 1.19 ps/mV), window 22 codes against 39, and -0.051 UI after drift with the codes held. Before this revision the same study gave 0.370 UI with 0.3 ps of assumed supply jitter. Not restored: the supply sensitivity is the term, and the regulators above are not wired in.
+## Lane decks against the run budget
+- **What the decks cost at tt** (signoff sim lane at tt of 5d78911, one core shared with a second lane run, cpu_s = 2,567.2): the write deck 987.7 CPU-seconds for 1,107 transistors (ser16to4 601, ser_strobe 224, the CML stages, converters and drivers 238, the four slicers 44) over 15,964 time points in 41.1 ns; the read deck 616.9 for 983 transistors (dline 494, vref_dac 285, slicers and latches 76, div2 38, strobe_amp 34, rck_buf and dummies 36, tx_driver and the bench inverter 20) over 12,854 points in 45.3 ns; the four aggressor-sweep decks 31.8 together (7,806 to 8,263 points over 33.5 ns, near the 5 ps step's floor). In the write burst the deck took 427 points a nanosecond against 200 at the 5 ps largest step, because the corners of the four phases' 25 ps ramps and of the aggressors' 5 ps ramps set about 34 breakpoints a nanosecond, and each cuts the next step to a tenth.
+- **Attempt 1, the write deck's bench waves from B sources on pwl(time)** (the phases, word pins, ld_sync_n, the DRAM's data and strobe, the aggressors; the enables left plain). A first cut ran away: pwl in a B source extrapolates its last segment, so ld_sync_n climbed to 25 V and the transmitter stopped; a far point holding the last level mends it. In the bench (signoff sim lane at tt of 0362d3b, same core sharing) the write deck took 775.0 CPU-seconds and 12,630 time points against 987.7 and 15,964 (21 % less), cpu_s 2,441.5, and every lane figure printed the same digits except the write energy: 0.2719 against 0.2641 pJ/bit (+2.95 %, over the 2 % allowed), slice_write_mw 33.09 against 32.15. The supplies' energy over the burst is unchanged (48.40 and 143.18 pJ against 48.39 and 143.17), but the phase sources' charge went from 0.29 to 0.52 to 0.96 pJ a phase, because with the step at 5 ps across their 25 ps ramps the current into the 100 ohm and pin RC rings from step to step, and phase_energy counts only the delivering part. Not kept.
+- **The read deck from B sources moved its strobe path.** Over the read deck's first 10 ns at tt (hand runs of the deck with codes 28 and 32): all bench waves from B sources gave 2,460 time points and 81.5 CPU-seconds against 2,747 and 103.1, but every rck edge came 0.80 to 1.47 ps later, about 2 % of the read slack. With the strobe sources left plain (data, aggressors and the inverter's input from B sources) it gave 2,610 points and 97.9 CPU-seconds, with rck up to 0.74 ps later. Neither was taken.
+- **Not cut.** The aggressor sweeps are already near their step's floor. The read postamble (16 strobe cycles) must bring rck0 rise 71 after div2's release, where the last word is checked, through the strobe path before div2's reset, so a shorter one gains about 2 % of the read deck against a corner whose trained code sits late. Levers left for the write deck: phase sources kept plain with the other waves from B sources (the phases set 32 of the 34 breakpoints a nanosecond, so the gain is small), or a phase energy that does not depend on the time grid, checked against the present figure before any deck change.
