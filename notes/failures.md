@@ -182,3 +182,4 @@ Each entry: what failed, its cause, and the fix.
 - **Attempt 1, the write deck's bench waves from B sources on pwl(time)** (the phases, word pins, ld_sync_n, the DRAM's data and strobe, the aggressors; the enables left plain). A first cut ran away: pwl in a B source extrapolates its last segment, so ld_sync_n climbed to 25 V and the transmitter stopped; a far point holding the last level mends it. In the bench (signoff sim lane at tt of 0362d3b, same core sharing) the write deck took 775.0 CPU-seconds and 12,630 time points against 987.7 and 15,964 (21 % less), cpu_s 2,441.5, and every lane figure printed the same digits except the write energy: 0.2719 against 0.2641 pJ/bit (+2.95 %, over the 2 % allowed), slice_write_mw 33.09 against 32.15. The supplies' energy over the burst is unchanged (48.40 and 143.18 pJ against 48.39 and 143.17), but the phase sources' charge went from 0.29 to 0.52 to 0.96 pJ a phase, because with the step at 5 ps across their 25 ps ramps the current into the 100 ohm and pin RC rings from step to step, and phase_energy counts only the delivering part. Not kept.
 - **The read deck from B sources moved its strobe path.** Over the read deck's first 10 ns at tt (hand runs of the deck with codes 28 and 32): all bench waves from B sources gave 2,460 time points and 81.5 CPU-seconds against 2,747 and 103.1, but every rck edge came 0.80 to 1.47 ps later, about 2 % of the read slack. With the strobe sources left plain (data, aggressors and the inverter's input from B sources) it gave 2,610 points and 97.9 CPU-seconds, with rck up to 0.74 ps later. Neither was taken.
 - **Not cut.** The aggressor sweeps are already near their step's floor. The read postamble (16 strobe cycles) must bring rck0 rise 71 after div2's release, where the last word is checked, through the strobe path before div2's reset, so a shorter one gains about 2 % of the read deck against a corner whose trained code sits late. Levers left for the write deck: phase sources kept plain with the other waves from B sources (the phases set 32 of the 34 breakpoints a nanosecond, so the gain is small), or a phase energy that does not depend on the time grid, checked against the present figure before any deck change.
+- **Attempt 2, the same with the four phases left as plain pulse sources,** run by hand from the run folder of attempt 1 (its write deck with the phase lines of 5d78911's deck, alone on one core): 14,500 time points against 15,964 (9 % fewer), 881.7 CPU-seconds against 987.7, the write energy 0.2641 pJ/bit as before (from the bench's own energy code on the raw file), and the DRAM-side DQ and WDQS crossings within -0.25 to +0.08 ps of 5d78911's. Not yet in the bench: it needs a signoff run at tt against 5d78911 before it is taken.
