@@ -206,3 +206,9 @@ Each entry: what failed, its cause, and the fix.
 - **Decoder left out of the sweep deck, kept.** dl_dec moves only in the parks, and its outputs drive only the even tree's select buffers. The sweep deck now flattens xdl, drops dl_dec's 44 devices and its wire loads, and drives the four outputs through 100 ohm from sources that move on code3's ramps, so the sources add no breakpoint. Mismatch seeds draw for the decoder as before, so every other device keeps its shift. A decoder deck (6.5 CPU-seconds at tt) steps dl_dec through every coarse code at the corner and fails on a wrong index. Against 5d78911 at tt every rck0 and rck90 delay lies within 0.001 ps, every printed figure within 0.0003 ps, with the same 67,688 time points. The bench printed 1,571.8 CPU-seconds at tt (42.0 in calibration, 1,522.9 in the sweep, 6.5 in the decoder deck), no less than before: the machine's load was about 1 on 8 cores when the first run started and about 8 during the second, and the same calibration deck took 58.9 and 42.0 CPU-seconds in them. At ss against 5d78911 (both runs alone on core 4) every delay lies within 0.004 ps, max_step_ps 2.901 against 2.899, min_step_ps 1.279 and range_ps 446.0 unchanged, rck90_skew_ps -1.461 against -1.465, with the same 72,194 time points; the bench took 1,544.4 CPU-seconds against 1,591.8 (sweep 1,477.1 against 1,531.2, 3.5 % less; decoder deck 7.8). With 570 devices for 614 at the same time points the sweep's device work falls by 7 %; back-to-back runs of a five-code sweep deck with and without the decoder on the same core spread by 15 % under the machine's load, too much to show it.
 - **The decoder settles after the sweep's code allowance.** The decoder deck at tt sees esel3 cross mid-supply 113.9 ps after code3's ramp starts at the carry from index 7 to 8 (coarse 14 to 15), and esel2 83.7 ps after it from index 3 to 4; at ss the latest crossing is 164.7 ps. The schedule gives 80 ps (CODE_SETTLE) for code lines, decoder, selects and weights, and 93.4 ps from code3's ramp to the next rise reaching the lowest reconnected even tap at every move of the even index. At ss it is the same 80 ps plus the largest tap step. In the sweep of 5d78911 the first rises after the parks at codes 56 and 120 therefore passed the even tree while its selects moved. With the sources on code3's ramp the delays at those codes, measured on the third cycle, moved by no more than 0.001 ps at tt and 0.001 ps at ss, so the figures did not depend on it. Open, not a figure; the park was not lengthened.
 - **Levers left.** The sweep stays about three times its allotment of 500 CPU-seconds a corner. The third cycle after a park is still 0.11 and 0.32 ps from steady at ss, so no cycle can go, and the park is already shorter than the decoder needs. Holding the select buffers and the interpolator's weight logic from sources (58 devices, 9 %) changes the impedance that holds nets coupled to the taps and to x, and was not tried. Shortening the line to the taps a group of codes reaches would leave the taps beyond them static, which changes what couples into the trees. The numerics tried before moved the steps beyond the tolerance.
+## Lane decks against the run budget
+- **What the decks cost at tt** (signoff sim lane at tt of 5d78911, one core shared with a second lane run, cpu_s = 2,567.2): the write deck 987.7 CPU-seconds for 1,107 transistors (ser16to4 601, ser_strobe 224, the CML stages, converters and drivers 238, the four slicers 44) over 15,964 time points in 41.1 ns; the read deck 616.9 for 983 transistors (dline 494, vref_dac 285, slicers and latches 76, div2 38, strobe_amp 34, rck_buf and dummies 36, tx_driver and the bench inverter 20) over 12,854 points in 45.3 ns; the four aggressor-sweep decks 31.8 together (7,806 to 8,263 points over 33.5 ns, near the 5 ps step's floor). In the write burst the deck took 427 points a nanosecond against 200 at the 5 ps largest step, because the corners of the four phases' 25 ps ramps and of the aggressors' 5 ps ramps set about 34 breakpoints a nanosecond, and each cuts the next step to a tenth.
+- **Attempt 1, the write deck's bench waves from B sources on pwl(time)** (the phases, word pins, ld_sync_n, the DRAM's data and strobe, the aggressors; the enables left plain). A first cut ran away: pwl in a B source extrapolates its last segment, so ld_sync_n climbed to 25 V and the transmitter stopped; a far point holding the last level mends it. In the bench (signoff sim lane at tt of 0362d3b, same core sharing) the write deck took 775.0 CPU-seconds and 12,630 time points against 987.7 and 15,964 (21 % less), cpu_s 2,441.5, and every lane figure printed the same digits except the write energy: 0.2719 against 0.2641 pJ/bit (+2.95 %, over the 2 % allowed), slice_write_mw 33.09 against 32.15. The supplies' energy over the burst is unchanged (48.40 and 143.18 pJ against 48.39 and 143.17), but the phase sources' charge went from 0.29 to 0.52 to 0.96 pJ a phase, because with the step at 5 ps across their 25 ps ramps the current into the 100 ohm and pin RC rings from step to step, and phase_energy counts only the delivering part. Not kept.
+- **The read deck from B sources moved its strobe path.** Over the read deck's first 10 ns at tt (hand runs of the deck with codes 28 and 32): all bench waves from B sources gave 2,460 time points and 81.5 CPU-seconds against 2,747 and 103.1, but every rck edge came 0.80 to 1.47 ps later, about 2 % of the read slack. With the strobe sources left plain (data, aggressors and the inverter's input from B sources) it gave 2,610 points and 97.9 CPU-seconds, with rck up to 0.74 ps later. Neither was taken.
+- **Not cut.** The aggressor sweeps are already near their step's floor. The read postamble (16 strobe cycles) must bring rck0 rise 71 after div2's release, where the last word is checked, through the strobe path before div2's reset, so a shorter one gains about 2 % of the read deck against a corner whose trained code sits late. Levers left for the write deck: phase sources kept plain with the other waves from B sources (the phases set 32 of the 34 breakpoints a nanosecond, so the gain is small), or a phase energy that does not depend on the time grid, checked against the present figure before any deck change.
+- **Attempt 2, the same with the four phases left as plain pulse sources,** run by hand from the run folder of attempt 1 (its write deck with the phase lines of 5d78911's deck, alone on one core): 14,500 time points against 15,964 (9 % fewer), 881.7 CPU-seconds against 987.7, the write energy 0.2641 pJ/bit as before (from the bench's own energy code on the raw file), and the DRAM-side DQ and WDQS crossings within -0.25 to +0.08 ps of 5d78911's. Not yet in the bench: it needs a signoff run at tt against 5d78911 before it is taken.
