@@ -33,10 +33,11 @@ areas and the specification's wire loads; the margin and the idle figures come f
 model and are estimates. The lane's and the model's figures below were printed by `signoff sim` runs
 of commit 5133fba, one bench at one corner each (2026-12-21, two threads a bench on a shared
 machine); the RTL of the tracking mode came after it and leaves training as it was. The mux and
-delay-line figures come from the clean-clone CI run of commit 525f337 pinned to two cores
-(`taskset -c 0,1 bash .ci/run`, 2026-12-21), which did not finish inside CI's 7,200 s (see Run
-budget), and the slicer's resolve time and the ser, driver and channel figures from `signoff sim`
-runs of that commit; those cells have not changed since. A transistor run proves no low error rate:
+delay-line figures come from the clean-clone CI run of commit 8f52f21 pinned to two cores
+(`taskset -c 0,1 bash .ci/run`, 2026-12-22), which did not finish inside CI's 7,200 s (see Run
+budget); its lane runs at tt, ss and ff and its model run at tt printed the figures below again.
+The slicer's resolve time and the ser, driver and channel figures come from `signoff sim` runs of
+commit 525f337; those cells have not changed since. A transistor run proves no low error rate:
 it gives the count of bits simulated. docs/datasheet.md carries every figure, the doubled-wire-load
 study and the read window.
 
@@ -62,7 +63,7 @@ study and the read window.
 | delay step largest / smallest, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 |
 | delay range, ps | 314 | 446 | 236 | 140 |
 | StrongARM resolving 25 mV / aperture rising, falling, ps | 39.0 / 9.3, 12.6 | 53.3 / 12.7, 16.6 | 28.7 / 6.4, 9.5 | 60 at ss |
-| mux UI spread over 30 mismatch seeds, static / PRBS, ps | | 0.90 / 1.39 | | 5 at ss |
+| mux UI spread over 30 mismatch seeds, static / PRBS, ps | | 0.89 / 1.37 | | 5 at ss |
 | energy, data path and 1/8 of the strobe path, pJ/bit | 0.264 | 0.221 | 0.311 | 1.5 at tt (stretch) |
 
 The margin sums the stages' random jitter from .noise, each DQ's transmit skew from eight mismatch
@@ -88,57 +89,57 @@ corner and hold by 6.6 ps at the fast corner, in 7,584.7 CPU-seconds and 68 minu
 
 ## Run budget
 
-CI must finish inside 7,200 s on a machine of two cores. The proof run is the clean-clone CI of
-commit 525f337 beside a copy of the design documents, pinned to two cores (`taskset -c 0,1 bash
-.ci/run`, started 2026-12-21 14:31 UTC). It had not finished after 7,200 s: by then it had run the
-set-up, the RTL and unit tests (244.9 CPU-seconds) and 5 of its 22 bench runs (the lane at tt, ss
-and ff, the mux at ss and the delay line at tt, 11,382.6 CPU-seconds), with the delay line at ss and
-ff under way. From the separate runs of the same commit the rest needs about 20,000 CPU-seconds
-more, the flow's 9,757 among them on one thread, so the whole run would take about 17,000 to 18,000
-s on two cores, about 2.5 times CI's limit. It was stopped at 16:48 UTC, 8,190 s after its start,
-once the delay line at ss had finished (2,068.3 CPU-seconds) with the one at ff under way, so it
-printed no verdict and no CPU total. `.ci/run` prints each bench run's CPU against its allotment
-(.ci/budget.py); the table gives those shares, from that run where it reached the bench and from the
-named separate runs of the same commit where it did not.
+CI must finish inside 7,200 s on a machine of two cores. The proof run of this revision is the
+clean-clone CI of commit 8f52f21 beside a copy of the design documents, pinned to two cores
+(`taskset -c 0,1 bash .ci/run`, started 2026-12-22 02:42 UTC), while other work used the machine's
+other six cores. It had not finished after 7,200 s: by then it had run the set-up, the RTL and unit
+tests and 10 of its 22 bench runs (the lane and the delay line at tt, ss and ff, the mux and the
+slicer at ss, the model at tt), with the model at ss and ff under way, and its process tree had
+spent 14,280.3 CPU-seconds. It was stopped at 04:43 UTC, 7,215 s after its start, so it printed no
+verdict and no CPU total. Every bench run that finished met its rows with the figures of the
+separate runs of the same circuits. From the separate runs named below, the rest needs about 14,000
+CPU-seconds more, the flow's 7,584.7 among them on one thread, so the whole run would take about
+14,000 s on two cores, about twice CI's limit (the run of 525f337 would have needed 17,000 to 18,000
+s). `.ci/run` prints each bench run's CPU against its allotment (.ci/budget.py); the table gives
+those shares, from that run where it reached the bench and from the named separate runs where it did
+not.
 
 | item | allotment | CPU-seconds | run |
 |---|---|---|---|
-| flow, one run | 1,800 | 7,584.7 | clean build of 892656a on two threads, 68 min, the machine loaded (results/flow.txt); 9,757 on four threads for 525f337 |
+| flow, one run | 1,800 | 7,584.7 | clean build of 892656a on two threads, 68 min, the machine loaded (results/flow.txt) |
 | flow's planted fault | 600 | 354.6 | global routing redone on a patched copy of 892656a from that run's clock tree, one thread: route_violations 32,412 |
-| lane, 3 corners | 3,300 | 8,630.7 (2,910.6 / 2,370.9 / 3,349.2) | 2-core CI run |
-| model, 3 corners | 900 | 3,671.4 (1,291.6 / 1,157.9 / 1,221.9) | `signoff sim` of 89683b9, two runs at a time on two cores, one ngspice run a bench |
-| dline, 3 corners | 1,500 | 1,571.8 / 1,544.4 at tt / ss, ff not run | `signoff sim` of 4e3be42 alone on one core of a loaded machine (5d78911 in the same way: 1,565.3 / 1,591.8) |
-| mux (ss) | 400 | 257.0 | `signoff sim` of b7ecb15 alone on one core of a loaded machine, against 493.2 for 5d78911 run just before it (626.9 in the 2-core CI run) |
+| lane, 3 corners | 3,300 | 6,902.2 (2,373.5 / 2,041.3 / 2,487.4) | 2-core CI run of 8f52f21 |
+| model, 3 corners | 900 | 3,611.1 (1,197.3 / 1,157.9 / 1,221.9) | tt in the 2-core CI run; ss and ff in `signoff sim` of 89683b9, two runs at a time on two cores |
+| dline, 3 corners | 1,500 | 4,401.8 (1,416.2 / 1,553.0 / 1,432.6) | 2-core CI run |
+| mux (ss) | 400 | 237.7 | 2-core CI run |
 | ser, 3 corners | 450 | 371.8 | `signoff sim` of 525f337, three at once on three cores |
-| slicer, 3 corners | 450 | 443.1 | the same |
-| driver, 3 corners | 150 | 49.0 | the same |
-| channel, logic | 150 | 17.2 + 150.1 | the same; logic bench in `make training-trace` |
-| RTL and unit tests | 150 | 105.4 + 5.8 | tests/test_rtl.sh and the unit tests of eabd102 alone on one core, against 227.8 for the RTL tests of 5d78911 the same way (244.9 in the 2-core CI run) |
+| slicer, 3 corners | 450 | 85.6 at ss, tt and ff not reached | 2-core CI run (443.1 for three corners in `signoff sim` of 525f337) |
+| driver, 3 corners | 150 | 49.0 | `signoff sim` of 525f337 |
+| channel, logic | 150 | 17.2 + 150.4 | channel: the same; logic bench: `signoff sim` of 892656a |
+| RTL and unit tests | 150 | 105.4 + 5.8 | tests/test_rtl.sh and the unit tests of eabd102 alone on one core (227.8 for the RTL tests of 5d78911 the same way) |
 
-The flow alone takes about 2.7 hours on the one thread that a 2-core machine gives it, so CI cannot
-finish there until the flow's cost falls by about five times: the detailed router's four iterations
-take 38 of its 50 minutes on four threads. Without the characterisation cache the lane and model
-benches each run every characterisation deck, and the lane's two transistor decks cost about 1,700
-CPU-seconds a corner. The delay-line sweep is set by its definition (625 ps of strobe and a park of
-251 to 321 ps a code, 192 codes), and the cheaper numerics tried move its steps by more than its
-tolerance. The attempts are in notes/failures.md, and the run budget is on the pending list. A later
-commit changed only the flow's thread count on machines of four or more cores: on eight it takes six
-threads.
+The planted Vref fault runs the model bench again at every corner, so the model's cost counts twice.
+The flow alone is more than CI's limit on the one thread that a 2-core machine gives it: detailed
+routing takes 6,901 of its CPU-seconds at about 100 ms of CPU a net a pass over 26,143 nets, and
+its first two passes each route every net. The lane's decks are set by their devices and the
+breakpoints of the clock phases' ramps (write deck 1,107 devices, about 990 CPU-seconds at tt; read
+deck 983 devices, about 620), and the delay-line sweep by its definition (625 ps of strobe and a
+park of 251 to 321 ps a code, 192 codes, 67,688 time points at tt).
 
-This revision adds to the cost. The model bench now runs six strobe-path decks and six slicer sweeps
-after training for the supply term: 2,189.2 / 2,262.6 / 2,257.3 CPU-seconds at tt / ss / ff against
-about 1,100 before (`signoff sim` of 5133fba, two threads a bench, six benches at once on eight
-cores), of which the supply runs were 1,073.8 at tt in an earlier run. The lane took 2,808.8 /
-2,457.3 / 2,466.5 in the same runs. The flow with the tracking logic took 8,051.6 CPU-seconds on six
-threads of a loaded machine (`signoff sim` of 5bc5f89: 0 violations, setup +17 ps at slow,
-hold +1.1 ps at fast). The logic bench takes 193.6 CPU-seconds and the RTL tests 335.1 from a clean
-build folder, with the tracking cases. A clean-clone `.ci/run` of b364261 on eight cores (not two)
-ended SIGNOFF OPEN, with the supply rows the only misses and all four planted faults caught, in
-6,166 s of wall time and 37,747.7 CPU-seconds. Since 89683b9 the supply runs take two strobe-path
-decks, one that runs every disturbance in turn after a common quiet stretch and one at the junction
-+ 20 C: the model bench then took 1,291.6 CPU-seconds at tt against 1,695.9 and 1,157.9 at ss against
-1,617.8 and 1,221.9 at ff against 1,753.8 for the commit before it, with the same trained codes
-(`signoff sim`, two runs at a time on two cores).
+This revision cut what it could without moving a figure beyond its tolerance, each attempt with its
+measured saving in notes/failures.md:
+
+| change | saving | figures |
+|---|---|---|
+| the read FIFO's write slot one-hot with an AND-OR read, and the training checkers' counts narrowed to what training reads | flow from 9,757 (four threads) to 7,584.7 (two threads), 25,511 cells to 20,157 | 0 violations, setup +36.9 ps at slow, hold +6.6 ps at fast |
+| the model's supply runs as one deck of every disturbance after one quiet stretch, with the delay line held at the trained code, and the junction deck | model bench 1,695.9 to 1,291.6 at tt, 1,617.8 to 1,157.9 at ss, 1,753.8 to 1,221.9 at ff | codes equal, margin within 0.001 UI, sensitivity within 0.5 % |
+| the decoder out of the delay-line sweep, with its own deck that checks its map | about 3.5 % of the sweep at ss | each code's delay within 0.004 ps |
+| the mux seeds without the WDQS converters, with the WDQS mux's gates held by sources | mux 493.2 to 257.0 on one core | ui_spread_ps 1.389 to 1.367 ps |
+| the RTL tests' Verilator builds unoptimised as one unit, sharing one run-time library | 227.8 to 105.4 | every test as before |
+
+Not taken: breakpoint-free bench sources in the lane's write deck (21.5 % of that deck, but the
+energy figure moved by 2.95 %), a cheaper Verilator build of the model (the simulation then took
+longer than the build saved), and the Vref sweep as a .dc sweep.
 
 ## Decks
 

@@ -94,10 +94,10 @@ Schematic figures are transistor-level ngspice 45 runs of the pre-layout netlist
 areas and the specification's wire loads; model figures come from the real-number model fed by block
 runs at the same corner. The lane's and the model's figures come from `signoff sim` runs of commit
 5133fba, one bench at one corner each (2026-12-21); the tracking mode's RTL came after it and leaves
-training as it was. The mux and delay-line figures come from the clean-clone CI run of commit
-525f337 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-21), which did not finish inside
-CI's 7,200 s and printed no verdict (README, Run budget), and the slicer, ser, driver and channel
-figures and the delay line at ff from `signoff sim` runs of that commit; those cells have not changed
+training as it was. The mux and delay-line figures ("CI") come from the clean-clone CI run of
+commit 8f52f21 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-22), which did not
+finish inside CI's 7,200 s and printed no verdict (README, Run budget), and the slicer, ser, driver
+and channel figures ("sim") from `signoff sim` runs of commit 525f337; those cells have not changed
 since. The doubled-wire-load figures further down come from `make kwire2` on older cells
 (results/kwire2.md, which names its runs and commits) and, for the receive benches at ss, from `make
 kwire2-ss` (results/kwire2_ss.md). A transistor run proves no low error rate, so each lane figure
@@ -136,13 +136,13 @@ Block figures (schematic):
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| mux UI spread, mean + 3 sigma over 30 mismatch seeds, static / PRBS, ps | | 0.90 / 1.39 (nominal 0.05 / 0.73) | | 5 at ss | CI |
+| mux UI spread, mean + 3 sigma over 30 mismatch seeds, static / PRBS, ps | | 0.89 / 1.37 (nominal 0.04 / 0.73) | | 5 at ss | CI |
 | serializer stream distance from its mux window, ps | 145.2 | 151.6 | 140.4 | 90 at ss and ff | sim |
 | driver pull-up / pull-down, ohm | 32.7 / 33.5 | 49.9 / 47.8 | 22.5 / 24.3 | 32 to 48 at tt | sim |
 | driver 20-80 % edge at the DRAM-side pad / overshoot | 19.7 ps / 78 mV | 33.5 ps / 2 mV | 14.2 ps / 185 mV | 35 ps at ss | sim |
-| delay step largest / smallest over rck0 and rck90, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 | CI (tt, ss), sim (ff) |
-| delay range, ps | 314 | 446 | 236 | 140 | CI (tt, ss), sim (ff) |
-| div2 quadrature error / rck90 against rck0 at worst over the codes, ps | 0.62 / -1.25 | 0.34 / -1.47 | 0.78 / -1.07 | | CI (tt, ss), sim (ff) |
+| delay step largest / smallest over rck0 and rck90, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 | CI |
+| delay range, ps | 314 | 446 | 236 | 140 | CI |
+| div2 quadrature error / rck90 against rck0 at worst over the codes, ps | 0.62 / -1.25 | 0.34 / -1.46 | 0.78 / -1.07 | | CI |
 | StrongARM and latch resolving 25 mV, ps | 39.0 | 53.3 | 28.7 | 60 at ss | sim |
 | Vref DAC step largest, mV / output resistance, ohm / settling, ns | 4.57 / 1,916 / 4.2 | 4.30 / 2,651 / 6.6 | 4.83 / 1,382 / 2.6 | 5, 3,000, 10 | sim |
 | interposer insertion loss at 4 GHz (bench model), dB | 2.00 | | | 2.0 | sim |

@@ -5,8 +5,8 @@ come from the schematic (transistor level, pre-layout, ngspice 45) or from the r
 as marked, from the run named beside them. In the rows R to P, "CI run" is the clean-clone `.ci/run`
 of commit 202b0f0 (`signoff run signoff/hue_strobe.toml`), and those figures predate the later
 circuit changes (the delay line's stages and the SR latch, rows D6 and D7) and the read deck's changes of
-the rows M. The rows D and M name their own runs; "2-core CI run of 525f337" is the clean-clone CI
-pinned to two cores that did not finish inside 7,200 s (README, Run budget).
+the rows M. The rows D and M name their own runs; "2-core CI run of 525f337" and "2-core CI run of 8f52f21"
+are clean-clone CI runs pinned to two cores that did not finish inside 7,200 s (README, Run budget).
 
 ## Plan review
 
@@ -75,20 +75,20 @@ pinned to two cores that did not finish inside 7,200 s (README, Run budget).
 
 | # | finding | test or run | result |
 |---|---|---|---|
-| M1 | benches share results through a cache | the cache is gone; each bench runs its own decks and builds its Verilator binary in its own run folder; CI run: the model bench's CPU at each corner | model bench 1,115.5 / 1,041.4 / 1,138.7 CPU-seconds at tt / ss / ff, each with its own characterisation decks and Verilator build (`signoff sim` of 525f337; the 2-core CI run had not reached the model bench when it was stopped); the lane runs the same decks again, 2,910.6 / 2,370.9 / 3,349.2 CPU-seconds in the 2-core CI run |
+| M1 | benches share results through a cache | the cache is gone; each bench runs its own decks and builds its Verilator binary in its own run folder; CI run: the model bench's CPU at each corner | model bench 1,197.3 CPU-seconds at tt in the 2-core CI run of 8f52f21, and 1,157.9 / 1,221.9 at ss / ff (`signoff sim` of 89683b9), each with its own characterisation and supply decks and Verilator build; the lane runs the characterisation decks again, 2,373.5 / 2,041.3 / 2,487.4 CPU-seconds in the same CI run |
 | M2 | the flow keeps a routed layout; the layout fault never reroutes | flow/run.sh builds from nothing in the run folder; the routing-adjustment fault redoes global routing on a patched copy from the clean run's clock tree | clean build: 0 route violations, setup +29.7 ps at slow, hold +4.8 ps at fast, 9,757 CPU-seconds (f281abe, four threads), and at 892656a 0 violations, setup +36.9 ps, hold +6.6 ps, 7,584.7 CPU-seconds (results/flow.txt, two threads); layout fault on a patched copy by hand: flow_violations 35,011 (global routing's overflow), 464 CPU-seconds; at 892656a 32,412, 354.6 CPU-seconds on one thread; the faults check of the 2-core CI run was not reached in the session |
 | M3 | supply jitter assumed | model bench at every corner: the strobe path at the trained code under a 10 mV step and 10 MHz, 100 MHz and 1 GHz sines, the slicers' apertures at VDD +- 10 mV and + 20 C, the term taken off each side (tests/test_model_supply.py); training takes the earliest delay window (tb_ctrl cases); a tracking mode (tb_ctrl cases, logic bench); `make supply-path` for two standalone regulators | `signoff sim` of 5133fba at each corner: 0.666 / 0.950 / 0.520 ps/mV at tt / ss / ff (target 0.3, missed, pending), supply term 6.66 / 9.50 / 5.20 ps a side, strobe path 302 / 425 / 305 ps at codes 28 / 24 / 99, margin 0.627 / 0.526 / 0.706 UI, after drift with the codes held 0.422 / 0.291 / 0.501 UI (ss missed, pending); the regulators reach 0.054 to 0.160 ps/mV at tt and ss but drift 3.7 to 10.1 ps over a read burst and are not wired in |
 | M4 | read sampling instant from an ideal-ramp aperture | slicer bench: rising and falling apertures on a 0.5 ps grid with the real rck (tests/test_slicer_measure.py); the same function in the model's characterisation; `make read-window` at ss | apertures rising / falling 9.39 / 12.49, 12.45 / 16.53 and 6.53 / 9.34 ps at tt / ss / ff (2-core CI run of 525f337); read window at ss (results/read_window_ss.txt, 5 decks): DQ 0 passes -42.45 to +67.23 ps and fails at -44.72 and +69.45 ps, the model's DQ 0 edges are -42.32 and +71.32 ps, so the left edge is within the 2.3 ps code step and the right one 1.87 ps beyond the first failing code |
-| M5 | nothing holds the read model to the transistors | lane: the model's DQ 0 pad measured by the lane's read-slack code, project rows read_slack_left_err and read_slack_right_err (20 %) | read_slack_left_err / right_err 7.80 / 7.32 % at tt, 2.29 / 2.71 % at ss, 5.36 / 5.80 % at ff, all met (2-core CI run of 525f337); center_err_ps -12.2 / -14.1 / -9.8 |
+| M5 | nothing holds the read model to the transistors | lane: the model's DQ 0 pad measured by the lane's read-slack code, project rows read_slack_left_err and read_slack_right_err (20 %) | read_slack_left_err / right_err 4.23 / 2.29 % at tt, 2.28 / 2.71 % at ss, 5.61 / 6.22 % at ff, all met (2-core CI run of 8f52f21); center_err_ps -12.7 / -13.9 / -8.5 |
 | M6 | delay-line steps with mismatch, step types not seeded | not in this revision (architecture, section 10) | open (dline_steps_mismatch) |
 | M7 | strobe-path mismatch never reaches quadrature or the margin | not in this revision (architecture, section 10) | open |
 | M8 | pad driver's fall lags its rise | not in this revision (architecture, section 10) | open |
 | M9 | duty cycle with mismatch checked nowhere | not in this revision (architecture, section 10) | open |
 | M10 | idle current leaves out the running phases | not in this revision (architecture, section 10) | open |
 | M11 | the energy's phase term near zero | lane: each phase source's charge a cycle at its node times the supply, WDQS clock pins at one eighth; tests/test_lane_energy.py | 0.264 / 0.221 / 0.311 pJ/bit at tt / ss / ff (0.259 / 0.216 / 0.304 with the term at the pins); whole slice writing 32.2 mW at tt (2-core CI run of 525f337) |
-| M12 | mux spread on static streams only | mux bench at ss: 30 seeds, one deck each of static and PRBS streams holding every 3-bit history | static 0.90 ps, PRBS 1.39 ps, ui_spread_ps 1.39 ps (limit 5), nominal 0.05 / 0.73 ps, 30 seeds, 626.9 CPU-seconds (2-core CI run of 525f337) |
+| M12 | mux spread on static streams only | mux bench at ss: 30 seeds, one deck each of static and PRBS streams holding every 3-bit history | static 0.89 ps, PRBS 1.37 ps, ui_spread_ps 1.37 ps (limit 5), nominal 0.04 / 0.73 ps, 30 seeds, 237.7 CPU-seconds (2-core CI run of 8f52f21) |
 | M13 | records mix runs and name pending rows that are not there | this table, the README and the datasheet name each figure's run; every open item is a row of signoff/pending | the figures below each name their run; pending rows and documents agree |
-| M14 | read aggressors at a benign offset | lane: a channel-only sweep with the DRAM end driving, the read deck and the model's read waves at its worst offset | worst read offset -39.95 / -39.94 / -32.15 ps at tt / ss / ff; read eye 0.934 / 0.934 / 0.932 UI (was 0.982 at offset 0); 0 read errors in 256 bits at every corner (2-core CI run of 525f337) |
+| M14 | read aggressors at a benign offset | lane: a channel-only sweep with the DRAM end driving, the read deck and the model's read waves at its worst offset | worst read offset -39.95 / -39.94 / -32.15 ps at tt / ss / ff; read eye 0.934 / 0.934 / 0.932 UI (was 0.982 at offset 0); 0 read errors in 256 bits at every corner (2-core CI run of 8f52f21) |
 
 ## Planted faults
 
