@@ -213,5 +213,5 @@ Each entry: what failed, its cause, and the fix.
 - **Not cut.** The aggressor sweeps are already near their step's floor. The read postamble (16 strobe cycles) must bring rck0 rise 71 after div2's release, where the last word is checked, through the strobe path before div2's reset, so a shorter one gains about 2 % of the read deck against a corner whose trained code sits late. Levers left for the write deck: phase sources kept plain with the other waves from B sources (the phases set 32 of the 34 breakpoints a nanosecond, so the gain is small), or a phase energy that does not depend on the time grid, checked against the present figure before any deck change.
 - **Attempt 2, the same with the four phases left as plain pulse sources,** run by hand from the run folder of attempt 1 (its write deck with the phase lines of 5d78911's deck, alone on one core): 14,500 time points against 15,964 (9 % fewer), 881.7 CPU-seconds against 987.7, the write energy 0.2641 pJ/bit as before (from the bench's own energy code on the raw file), and the DRAM-side DQ and WDQS crossings within -0.25 to +0.08 ps of 5d78911's. Not yet in the bench: it needs a signoff run at tt against 5d78911 before it is taken.
 ## Run budget, the 2-core CI of 8f52f21
-- **CI still does not finish on two cores.** The clean-clone run pinned to two cores had run 10 of its 22 bench runs after 7,200 s (14,280.3 CPU-seconds) and was stopped with the model bench at ss and ff under way. The lane took 6,902.2 CPU-seconds at three corners and the delay-line sweep 4,401.8, against 8,630.7 and 6,202.6 in the run of 525f337; the mux bench 237.7 against 626.9. The whole run would still need about 14,000 s. The flow alone (7,584.7 CPU-seconds on two threads) is more than CI's limit on one thread, so the next lever is the flow's routed net count: hardening one DQ's logic once and placing it 16 times.
+- **CI still does not finish on two cores.** The clean-clone run pinned to two cores had run 10 of its 22 bench runs after 7,200 s (14,280.3 CPU-seconds) and was stopped with the model bench at ss and ff under way. The lane took 6,902.2 CPU-seconds at three corners and the delay-line sweep 4,401.8, against 8,630.7 and 6,202.6 in the run of 525f337; the mux bench 237.7 against 626.9. The whole run would still need about 14,000 s. The flow alone (7,584.7 CPU-seconds on two threads) is more than CI's limit on one thread.
 - **Hardening one DQ's logic and placing it 16 times cost less but not enough, and missed two rows.** Each DQ's deserialiser, six-word read FIFO slice, word registers and training checker went into a block hardened once through the flow's BLOCKS mechanism, with its slow and fast views used by the top, which placed the 16 slices in two rows of eight. A clean run on two threads took 5,594.9 CPU-seconds against 7,584.7 for the flat flow: the block 790.3 (its detailed routing 591.6), the top to global routing 340.1 and its detailed routing 4,324.7 over four passes for 5,143 nets, at about 330 ms a net a pass. Route violations 0 and 0, but setup -186.1 ps in the block at slow (the checker's path to its verdict crosses the block and its half-period port budgets left it no time) and hold -0.9 ps in the top at fast. Not taken into the flow bench; the top's own logic (registers, training, tracking: 6,110 instances) and its router cost are what keep it over 1,800.
