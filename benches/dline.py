@@ -4,7 +4,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import mux  # noqa: E402
 from lib.spice import BenchError, corner, crossings, fail, figure, preamble, read_raw, run  # noqa: E402
 
 PS = 1e-12
@@ -69,7 +68,6 @@ def leaf_tap(tree, index):
 
 TREE_LEVELS = 4
 TREE_BITS = (3, 4, 5, 6, 7)
-INDEX_BITS = 4
 WEIGHT_BITS = (0, 1, 2, 3)
 WEIGHT_INPUTS = ("a", "b")       # the trees' outputs into the interpolator
 
@@ -196,127 +194,6 @@ def phase_error(times, phases, half):
         if (a + 90) % 360 != b:
             raise BenchError("rck phases out of order")
     return float(np.max(np.abs(np.diff(times) - half)))
-
-
-# ---------------- DECODER HELD STATIC IN THE SWEEP
-# dl_dec only moves while the strobe is parked, so the sweep drives its four outputs from sources
-# and leaves its 44 devices out. A deck of its own checks its map and settling at the corner first.
-
-DECODER = "xdl_xdec_"          # flat name prefix of the decoder's elements
-DECODER_HOLD = 300 * PS        # each coarse code held in the decoder deck
-
-
-def library(env):
-    """Subcircuits of the corner's cells and of the delay line, for flattening."""
-    subckts = {}
-    for path in (env["netlist"], PARENTS[0]):
-        found, top = mux.read_subckts(path)
-        if top:
-            raise BenchError(f"{path} holds lines outside subcircuits: {top[0]}")
-        subckts.update(found)
-    return subckts
-
-
-def even_index(code):
-    return tree_index(code)[0]
-
-
-def select_changes(changes, first_code):
-    """(time, index) of every change of the even tree's index. changes: (time, code, bits) in the
-    order the sweep made them, one run of entries a code. Each move takes the latest ramp of the
-    code bits 3 to 7 that change with it, so it sets no time point of its own."""
-    runs = []
-    for t, code, bits in changes:
-        if not runs or runs[-1][0] != code:
-            runs.append((code, []))
-        runs[-1][1].extend((t, bit) for bit in bits)
-    moves, previous = [], first_code
-    for code, entries in runs:
-        if even_index(code) != even_index(previous):
-            moved = [t for t, bit in entries if bit in TREE_BITS and ((code ^ previous) >> bit) & 1]
-            if not moved:
-                raise BenchError(f"the even tree's index moves from code {previous} to {code} with no code line")
-            moves.append((max(moved), even_index(code)))
-        previous = code
-    return moves
-
-
-def hold_decoder(lines, subckts, moves, first_code, tstop, vdd):
-    """Flattens xdl if the deck holds it whole, drops the decoder's elements and drives its
-    outputs from sources on the code lines' ramps, behind the code lines' resistance."""
-    flat = []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == "xdl":
-            expanded = []
-            mux.expand(words, [], {}, subckts, expanded)
-            flat += [" ".join(element) for element in expanded]
-        else:
-            flat.append(line)
-    kept = [line for line in flat if not line.split() or not line.split()[0][1:].lower().startswith(DECODER)]
-    if len(flat) - len(kept) == 0:
-        raise BenchError("no decoder in the sweep deck")
-    if any(DECODER.replace("_", ".") in line for line in kept):
-        raise BenchError("a net of the decoder is still in use")
-    start = even_index(first_code)
-    sources = ["", "* DECODER OUTPUTS, dl_dec left out: the even tree's index on code3's ramps"]
-    for bit in range(INDEX_BITS):
-        changes = [(t, vdd * ((index >> bit) & 1)) for t, index in moves]
-        sources += [f"vesel{bit} srcesel{bit} 0 pwl({level_pwl(changes, vdd * ((start >> bit) & 1), tstop)})",
-                    f"resel{bit} srcesel{bit} xdl.esel{bit} {CONTROL_OHMS}"]
-    place = next(k for k, line in enumerate(kept) if line.startswith(".save"))
-    return kept[:place] + sources + [""] + kept[place:]
-
-
-def decoder_levels(time, waves, changes, vdd):
-    """Index read from the decoder's outputs at the end of each hold, and the latest crossing of
-    mid-supply after each change. waves: one array a bit; changes: (time of the code lines' ramp
-    start, hold end)."""
-    indices, settle = [], 0.0
-    for begin, end in changes:
-        if end > time[-1]:
-            raise BenchError("decoder deck ends before a hold")
-        levels = [float(np.interp(end, time, wave)) for wave in waves]
-        if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
-            raise BenchError(f"a decoder output between the rails at {end / PS:.0f} ps")
-        indices.append(sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2))
-        last = [crossings(time, wave, vdd / 2, 0, start=begin, stop=end) for wave in waves]
-        moved = [float(t[-1]) for t in last if t.size]
-        if moved:
-            settle = max(settle, max(moved) - begin)
-    return indices, settle
-
-
-def check_decoder(env):
-    """dl_dec on its own with the even tree's select buffers as its load, stepped through every
-    coarse code from the code lines' 100 ohm as in the sweep. Returns its latest output crossing
-    after the start of a code ramp; a wrong index fails."""
-    vdd = env["vdd"]
-    coarse_codes = list(range(CODES // 8)) + [0]
-    begins = [400 * PS + k * DECODER_HOLD for k in range(len(coarse_codes))]
-    tstop = begins[-1] + DECODER_HOLD
-    lines = [preamble("dline bench, decoder", env).rstrip(), f".include {PARENTS[0]}", "",
-             "vdd vdd 0 pwl(0 0 20p {vdd})", ""]
-    for bit in TREE_BITS:
-        changes = [(t, vdd * ((c >> (bit - 3)) & 1)) for t, c in zip(begins[1:], coarse_codes[1:])]
-        lines += [f"vcode{bit} srccode{bit} 0 pwl({level_pwl(changes, vdd * (coarse_codes[0] >> (bit - 3) & 1), tstop)})",
-                  f"rcode{bit} srccode{bit} code{bit} {CONTROL_OHMS}"]
-    leaves = " ".join(["0"] * 16)
-    lines += ["", "xdec code3 code4 code5 code6 code7 esel0 esel1 esel2 esel3 vdd 0 dl_dec",
-              f"xsel {leaves} esel0 esel1 esel2 esel3 a vdd 0 dl_sel",
-              "", ".save " + " ".join(f"v(esel{bit})" for bit in range(INDEX_BITS)),
-              f".tran {TMAX:.6g} {tstop:.9g} 0 {TMAX:.6g}", ".control", "run", "write decoder.raw", ".endc", ".end"]
-    path = env["dir"] / "decoder.sp"
-    path.write_text("\n".join(lines) + "\n")
-    run(path, env["dir"] / "decoder.log")
-    wave = read_raw(env["dir"] / "decoder.raw")
-    holds = [(t, t + DECODER_HOLD - 10 * PS) for t in begins[1:]] + [(begins[0] - 100 * PS, begins[1] - 10 * PS)]
-    indices, settle = decoder_levels(wave["time"], [wave[f"v(esel{bit})"] for bit in range(INDEX_BITS)], holds, vdd)
-    expected = [even_index(8 * c) for c in coarse_codes[1:] + coarse_codes[:1]]
-    for code, got, want in zip(coarse_codes[1:] + coarse_codes[:1], indices, expected):
-        if got != want:
-            raise BenchError(f"decoder gives index {got} at coarse code {code}, the even tree needs {want}")
-    return settle
 
 
 # ---------------- DECKS
@@ -510,15 +387,9 @@ def sweep(env, taps, to_out, to_weights, path, codes, edit=None):
             changes += [(last_fall + t, codes[index + 1], (bit,)) for bit, t in times.items()]
     edges += [(begin + i * HALF, i % 2 == 0) for i in range(len(TRAIL))]
     tstop = begin + len(TRAIL) * HALF + taps[-1] + path + 150 * PS
-    subckts, moves = library(env), select_changes(changes, codes[0])
-
-    def held(lines):
-        lines = lines if edit is None else edit(lines)
-        return hold_decoder(lines, subckts, moves, codes[0], tstop, env["vdd"])
-
     # rck180 and rck270 only keep the order here, and rck_buf isolates their slicer loads from div2, so
     # those loads are left out (every delay within 0.0001 ps over codes 0 to 23 at tt, 6 % less CPU)
-    wave = deck(env, "sweep", edges, changes, resets, tstop, first_code=codes[0], edit=held, loaded=MEASURED)
+    wave = deck(env, "sweep", edges, changes, resets, tstop, first_code=codes[0], edit=edit, loaded=MEASURED)
     rise_in, fall_in = strobe_edges(wave["time"], wave["v(inp)"], wave["v(inn)"])
     delays = code_delays(rck_rises(env, wave), {"rise": rise_in, "fall": fall_in}, len(codes),
                          300 * PS, tstop)
@@ -527,7 +398,6 @@ def sweep(env, taps, to_out, to_weights, path, codes, edit=None):
 
 def main():
     env = corner()
-    decoder_settle = check_decoder(env)
     cal = calibrate(env)
     delays, gap = sweep(env, cal["taps"], cal["to_out"], cal["to_weights"], cal["path"], list(range(CODES)))
     with open(env["dir"] / "dline_delay.csv", "w") as table:
@@ -555,7 +425,6 @@ def main():
     figure("rck90_skew_ps", quadrature_extreme(delays) / PS)
     figure("duty_err_ps", cal["duty"] / PS)
     figure("park_ps", gap / PS)
-    figure("decoder_settle_ps", decoder_settle / PS)
     figure("tap_ps", float(np.mean(np.diff(cal["taps"]))) / PS)
 
 

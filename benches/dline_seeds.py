@@ -106,7 +106,13 @@ def limits():
 # ---------------- MISMATCH
 
 def library(env):
-    return dline.library(env)
+    subckts = {}
+    for path in (env["netlist"], dline.PARENTS[0]):
+        found, top = mux.read_subckts(path)
+        if top:
+            raise BenchError(f"{path} holds lines outside subcircuits: {top[0]}")
+        subckts.update(found)
+    return subckts
 
 
 class SeededPath:
@@ -237,9 +243,7 @@ def record(env, settings, results, failed, cpu, made_at):
             f"park with div2 reset. A sweep deck holds up to {PART} boundaries, the two codes either side of each, "
             "behind a first code 0 that is not used. The step at a boundary is the delay of its first code (a "
             "multiple of 8) less that of the code before, on rck0 and on rck90, and the fine steps into and out of "
-            "that pair are given beside it. As in the dline bench, the sweep decks leave dl_dec out and drive its "
-            "outputs from sources on the code lines' ramps; its devices still take their draws, so every other "
-            "device keeps the same shift in calibration and sweep.", WIDTH),
+            "that pair are given beside it.", WIDTH),
         "",
         "| item | value |",
         "|---|---|",

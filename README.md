@@ -110,7 +110,7 @@ not.
 | flow's planted fault | 600 | 354.6 | global routing redone on a patched copy of 892656a from that run's clock tree, one thread: route_violations 32,412 |
 | lane, 3 corners | 3,300 | 6,902.2 (2,373.5 / 2,041.3 / 2,487.4) | 2-core CI run of 8f52f21 |
 | model, 3 corners | 900 | 3,611.1 (1,197.3 / 1,157.9 / 1,221.9) | tt in the 2-core CI run; ss and ff in `signoff sim` of 89683b9, two runs at a time on two cores |
-| dline, 3 corners | 1,500 | 4,401.8 (1,416.2 / 1,553.0 / 1,432.6) | 2-core CI run |
+| dline, 3 corners | 1,500 | 4,401.8 (1,416.2 / 1,553.0 / 1,432.6) | 2-core CI run, with the decoder driven by sources, since taken back (about 3.5 % more without it) |
 | mux (ss) | 400 | 237.7 | 2-core CI run |
 | ser, 3 corners | 450 | 371.8 | `signoff sim` of 525f337, three at once on three cores |
 | slicer, 3 corners | 450 | 85.6 at ss, tt and ff not reached | 2-core CI run (443.1 for three corners in `signoff sim` of 525f337) |
@@ -133,11 +133,11 @@ measured saving in notes/failures.md:
 |---|---|---|
 | the read FIFO's write slot one-hot with an AND-OR read, and the training checkers' counts narrowed to what training reads | flow from 9,757 (four threads) to 7,584.7 (two threads), 25,511 cells to 20,157 | 0 violations, setup +36.9 ps at slow, hold +6.6 ps at fast |
 | the model's supply runs as one deck of every disturbance after one quiet stretch, with the delay line held at the trained code, and the junction deck | model bench 1,695.9 to 1,291.6 at tt, 1,617.8 to 1,157.9 at ss, 1,753.8 to 1,221.9 at ff | codes equal, margin within 0.001 UI, sensitivity within 0.5 % |
-| the decoder out of the delay-line sweep, with its own deck that checks its map | about 3.5 % of the sweep at ss | each code's delay within 0.004 ps |
 | the mux seeds without the WDQS converters, with the WDQS mux's gates held by sources | mux 493.2 to 257.0 on one core | ui_spread_ps 1.389 to 1.367 ps |
 | the RTL tests' Verilator builds unoptimised as one unit, sharing one run-time library | 227.8 to 105.4 | every test as before |
 
-Not taken: breakpoint-free bench sources in the lane's write deck (21.5 % of that deck, but the
+Not taken: the decoder driven by sources in the delay-line sweep (3.5 % of the sweep at ss, but it
+hid the decoder's own settling from the sweep), breakpoint-free bench sources in the lane's write deck (21.5 % of that deck, but the
 energy figure moved by 2.95 %), a cheaper Verilator build of the model (the simulation then took
 longer than the build saved), and the Vref sweep as a .dc sweep.
 
@@ -161,11 +161,8 @@ write eye with quiet neighbours is a make target (`make quiet-eye`, result in
 `results/quiet_eye_ss.txt`).
 
 The delay-line bench's sweep deck holds strobe_amp, dline, div2, the four rck_buf and the slicer and
-dummies on rck0 and rck90. It leaves out the slicers and dummies on rck180 and rck270, which their
-rck_buf isolates from div2, and dl_dec, which moves only while the strobe is parked: sources on the
-code lines' ramps drive its four outputs. A deck of its own steps dl_dec through every coarse code
-at the corner, fails on a wrong index and prints its latest output crossing (decoder_settle_ps), and
-the calibration deck keeps the whole line.
+dummies on rck0 and rck90, with the whole delay line and its decoder. It leaves out the slicers and
+dummies on rck180 and rck270, which their rck_buf isolates from div2.
 
 ## Training and the model
 

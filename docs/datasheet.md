@@ -96,7 +96,9 @@ runs at the same corner. The lane's and the model's figures come from `signoff s
 5133fba, one bench at one corner each (2026-12-21); the tracking mode's RTL came after it and leaves
 training as it was. The mux and delay-line figures ("CI") come from the clean-clone CI run of
 commit 8f52f21 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-22), which did not
-finish inside CI's 7,200 s and printed no verdict (README, Run budget), and the slicer, ser, driver
+finish inside CI's 7,200 s and printed no verdict (README, Run budget); its delay-line sweep drove
+the decoder's outputs from sources, which moved no code's delay by more than 0.004 ps against the
+whole line at tt and ss, and the bench has run the whole line again since. The slicer, ser, driver
 and channel figures ("sim") from `signoff sim` runs of commit 525f337; those cells have not changed
 since. The doubled-wire-load figures further down come from `make kwire2` on older cells
 (results/kwire2.md, which names its runs and commits) and, for the receive benches at ss, from `make
