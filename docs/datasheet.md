@@ -98,7 +98,8 @@ training as it was. The mux and delay-line figures ("CI") come from the clean-cl
 commit 8f52f21 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-22), which did not
 finish inside CI's 7,200 s and printed no verdict (README, Run budget); its delay-line sweep drove
 the decoder's outputs from sources, which moved no code's delay by more than 0.004 ps against the
-whole line at tt and ss, and the bench has run the whole line again since. The slicer, ser, driver
+whole line at tt and ss; the bench now runs the whole line again, and its `signoff sim` run of
+082db36 at tt printed the same steps, range and quadrature. The slicer, ser, driver
 and channel figures ("sim") from `signoff sim` runs of commit 525f337; those cells have not changed
 since. The doubled-wire-load figures further down come from `make kwire2` on older cells
 (results/kwire2.md, which names its runs and commits) and, for the receive benches at ss, from `make
