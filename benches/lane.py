@@ -693,6 +693,8 @@ def main():
         outcome = model.run(env, work / "model", params, bursts, threads=threads, supply=args.stop == "model")
         for name in MODEL_FIGURES + (SUPPLY_FIGURES if args.stop == "model" else ()):
             figure(name, outcome["figures"][name])
+        if args.stop == "model" and "deskew_err_ps" in outcome["figures"]:
+            figure("deskew_err_ps", outcome["figures"]["deskew_err_ps"])
         chosen = outcome["codes"]
         codes = {"dly": int(chosen["dly"]), "vref": int(chosen["vref"]), "slip": int(chosen["slip"][0])}
         codes["vref_level"] = float(params["vref_level"][codes["vref"]])

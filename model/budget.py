@@ -85,10 +85,22 @@ def deterministic(burst, samples, channel_delay):
     if compared == 0:
         raise BudgetError("no sample fell on a data bit of the burst")
     if errors:
-        return {"left": 0.0, "right": 0.0, "errors": errors, "compared": compared, "left_at": None, "right_at": None}
+        return {"left": 0.0, "right": 0.0, "errors": errors, "compared": compared, "left_at": None, "right_at": None,
+                "centre": {}}
     worst_left, worst_right = min(left), min(right)
     return {"left": worst_left[0], "right": worst_right[0], "errors": 0, "compared": compared,
-            "left_at": worst_left[1:], "right_at": worst_right[1:]}
+            "left_at": worst_left[1:], "right_at": worst_right[1:], "centre": centres(left, right)}
+
+
+def centres(left, right):
+    """Each DQ's sampling point against its own window's centre: half its worst right distance less
+    its worst left one, positive when the DQ samples early of its centre."""
+    early, late = {}, {}
+    for distance, dq, _, _ in left:
+        early[dq] = min(distance, early.get(dq, distance))
+    for distance, dq, _, _ in right:
+        late[dq] = min(distance, late.get(dq, distance))
+    return {dq: (late[dq] - early[dq]) / 2 for dq in sorted(early)}
 
 
 def random_jitter(params):
@@ -141,7 +153,8 @@ def budget(margin_path, params, supply=None):
               "left_at": found["left_at"], "right_at": found["right_at"],
               "errors": found["errors"], "compared": found["compared"], "aperture_rise": rise, "aperture_fall": fall,
               "sigma_rj": sigma, "rj_parts": parts, "q": Q, "supply": term,
-              "margin_left": left, "margin_right": right, "margin_ui": 2 * min(left, right) / UI}
+              "margin_left": left, "margin_right": right, "margin_ui": 2 * min(left, right) / UI,
+              "centre": found["centre"], "deskew_err": max((abs(value) for value in found["centre"].values()), default=None)}
     if term:
         # the drift moves the sampling instant one way, and either way is possible
         result["margin_drift_ui"] = 2 * (min(left, right) - term["drift"]) / UI
@@ -162,6 +175,11 @@ def report(result):
                      f"{term['psij'] * 1e12:.2f} ps a side, bounded")
     else:
         lines.append("supply: no supply term in this run")
+    if result["centre"]:
+        worst = max(result["centre"], key=lambda dq: abs(result["centre"][dq]))
+        lines.append(f"sampling point from its own window centre: largest {result['deskew_err'] * 1e12:.2f} ps (dq {worst}, "
+                     f"{'early' if result['centre'][worst] > 0 else 'late'}), by dq: "
+                     + " ".join(f"{value * 1e12:+.1f}" for value in result["centre"].values()) + " ps")
     lines += [f"left: {result['margin_left'] * 1e12:.2f} ps, right: {result['margin_right'] * 1e12:.2f} ps",
               f"margin: {result['margin_ui']:.3f} UI"]
     if term:

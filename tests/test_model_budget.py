@@ -109,3 +109,28 @@ def test_missing_or_garbled_aperture_fails(tmp_path):
         budget.budget(path, {key: value for key, value in PARAMS.items() if key != "slicer_aperture_fall"})
     with pytest.raises(budget.BudgetError):
         budget.apertures(dict(PARAMS, slicer_aperture_rise="slicer.txt"))
+
+
+def test_centre_by_dq(tmp_path):
+    # dq 0 samples 10 ps early of its centre (left 30, right 50), dq 1 5 ps late (left 45, right 35)
+    lines = [sample_line(0, 2, bit(0x5A, 0, 2), 30.0, 60.0), sample_line(0, 3, bit(0x5A, 0, 3), 40.0, 50.0),
+             sample_line(1, 4, bit(0x5A, 1, 4), 45.0, 35.0)]
+    result = budget.budget(margin_file(tmp_path, lines), PARAMS)
+    assert result["centre"][0] == pytest.approx(10e-12)
+    assert result["centre"][1] == pytest.approx(-5e-12)
+    assert result["deskew_err"] == pytest.approx(10e-12)
+    assert "dq 0, early" in budget.report(result)
+
+
+def test_centre_late_side_wins(tmp_path):
+    lines = [sample_line(0, 2, bit(0x5A, 0, 2), 40.0, 44.0), sample_line(1, 4, bit(0x5A, 1, 4), 50.0, 36.0)]
+    result = budget.budget(margin_file(tmp_path, lines), PARAMS)
+    assert result["deskew_err"] == pytest.approx(7e-12)
+    assert "dq 1, late" in budget.report(result)
+
+
+def test_no_centre_with_a_wrong_decision(tmp_path):
+    lines = [sample_line(0, 2, 1 - bit(0x5A, 0, 2), 40.0, 50.0), sample_line(1, 4, bit(0x5A, 1, 4), 50.0, 36.0)]
+    result = budget.budget(margin_file(tmp_path, lines), PARAMS)
+    assert result["errors"] == 1
+    assert result["deskew_err"] is None

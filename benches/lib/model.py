@@ -1143,8 +1143,11 @@ MODEL_SOURCES = ["model/hs_model_pkg.sv", "model/hs_channel.sv", "model/hs_tx_mo
                  "model/hs_strobe_model.sv", "model/hs_vref_model.sv", "model/hs_slicer_model.sv", "model/hs_slice_model.sv"]
 VERILATOR = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-ZERODLY", "-Wno-WIDTHEXPAND",
              "-Wno-WIDTHTRUNC", "-Wno-UNUSEDSIGNAL", "-Wno-UNOPTFLAT",
-             # a training run at -O0 took 69 s against 7 s, so the per-cycle code is optimised
-             "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"]
+             # Loops over the 16 DQs stay loops: unrolled, they made 212,000 lines of C++ and a 232 s build,
+             # against 80,000 lines and 84 s with the run-time library unoptimised, for the same margin file.
+             "--unroll-count", "1",
+             # the per-cycle code is optimised: the training run took 267 s at -O0 against 22 s
+             "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
 
 
 def build(folder, top, sources, jobs):
@@ -1209,6 +1212,9 @@ def run(env, folder, params, lane_bursts=None, threads=2, supply=True):
         "train_clocks": printed(log, "train_clocks"),
         "mission_word_errors": printed(log, "mission_word_errors"),
     }
+    # with a wrong decision there is no window to centre on, and the row reads the figure as missing
+    if result["deskew_err"] is not None:
+        figures["deskew_err_ps"] = result["deskew_err"] * 1e12
     if terms is not None:
         figures.update({
             "margin_ui": result["margin_ui"],

@@ -216,3 +216,6 @@ Each entry: what failed, its cause, and the fix.
 - **CI still does not finish on two cores.** The clean-clone run pinned to two cores had run 10 of its 22 bench runs after 7,200 s (14,280.3 CPU-seconds) and was stopped with the model bench at ss and ff under way. The lane took 6,902.2 CPU-seconds at three corners and the delay-line sweep 4,401.8, against 8,630.7 and 6,202.6 in the run of 525f337; the mux bench 237.7 against 626.9. The whole run would still need about 14,000 s. The flow alone (7,584.7 CPU-seconds on two threads) is more than CI's limit on one thread.
 - **Hardening one DQ's logic and placing it 16 times cost less but not enough, and missed two rows.** Each DQ's deserialiser, six-word read FIFO slice, word registers and training checker went into a block hardened once through the flow's BLOCKS mechanism, with its slow and fast views used by the top, which placed the 16 slices in two rows of eight. A clean run on two threads took 5,594.9 CPU-seconds against 7,584.7 for the flat flow: the block 790.3 (its detailed routing 591.6), the top to global routing 340.1 and its detailed routing 4,324.7 over four passes for 5,143 nets, at about 330 ms a net a pass. Route violations 0 and 0, but setup -186.1 ps in the block at slow (the checker's path to its verdict crosses the block and its half-period port budgets left it no time) and hold -0.9 ps in the top at fast. Not taken into the flow bench; the top's own logic (registers, training, tracking: 6,110 instances) and its router cost are what keep it over 1,800.
 - **The decoder held by sources in the delay-line sweep was taken back.** It saved about 3.5 % of the sweep at ss (1,531.2 to 1,477.1 CPU-seconds) with every delay within 0.004 ps, but it cost a netlist flattener and a decoder deck of their own, and it hid from the sweep what the decoder check found: dl_dec's slowest output crosses 113.9 ps after a code change at tt and 164.7 ps at ss, past the 80 ps that the park schedule allows the code lines, decoder and selects. The sweep runs the whole line again, so that settling stays in the deck; the park schedule against it is still open.
+
+## Model build within the run budget
+- **The model's Verilator build cost 232 CPU-seconds in every lane, model and Vref-fault run.** Verilator unrolled each loop over the 16 DQs, so the slicer model alone came out as four copies of about 20,000 lines and the build as 212,000 lines of C++. With `--unroll-count 1` and the run-time library unoptimised it makes 80,000 lines in 84 CPU-seconds on one core, and the training run at tt's committed parameters of the 2-core CI of 8f52f21 took 21.8 against 26.0 seconds with a byte-identical margin file and log. Unoptimised per-cycle code as well (-O0 throughout) built in 44 seconds but ran the training in 267, so the per-cycle code stays at -O1. The model bench at tt then printed the same figures (dly_code 28, margin_ui 0.6266, margin_drift_ui 0.4222) in 1,128.8 CPU-seconds against 1,197.3 in the CI run, with the machine's load moving either figure by several per cent.
