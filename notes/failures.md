@@ -219,3 +219,7 @@ Each entry: what failed, its cause, and the fix.
 
 ## Model build within the run budget
 - **The model's Verilator build cost 232 CPU-seconds in every lane, model and Vref-fault run.** Verilator unrolled each loop over the 16 DQs, so the slicer model alone came out as four copies of about 20,000 lines and the build as 212,000 lines of C++. With `--unroll-count 1` and the run-time library unoptimised it makes 80,000 lines in 84 CPU-seconds on one core, and the training run at tt's committed parameters of the 2-core CI of 8f52f21 took 21.8 against 26.0 seconds with a byte-identical margin file and log. Unoptimised per-cycle code as well (-O0 throughout) built in 44 seconds but ran the training in 267, so the per-cycle code stays at -O1. The model bench at tt then printed the same figures (dly_code 28, margin_ui 0.6266, margin_drift_ui 0.4222) in 1,128.8 CPU-seconds against 1,197.3 in the CI run, with the machine's load moving either figure by several per cent.
+
+## Per-DQ deskew and strobe-path mismatch, first attempts (not merged)
+- **Training step 4 grew the logic past its setup slack.** DESKEW0..7, TRIMRATIO, STATUS2's deskew fields, a 3-bit failed step and each DQ's edge counts in step 1 (about 400 flops) took the flow to 23,806 cells and 4,146 flops. A clean flow run of that RTL on two threads routed with 0 violations and hold slack +10.8 ps at fast, but setup slack -0.6 ps at slow, in 8,488.8 CPU-seconds against 7,584.7. The failing path was not yet read. The RTL tests tb_regs and tb_ctrl pass on it; the logic bench's new cases and docs/logic.md are not done. Kept on its own branch until the path is fixed.
+- **The shared strobe path's quadrature error with mismatch uses up the ss margin.** `make dline-seeds` over every fine-step type (codes 8c+3 to 8c+8 at coarse positions 5, 12 and 19) with 10 fixed seeds at ss (2,453 CPU-seconds, schematic) gave rck90's quadrature error a mean of -2.16 ps and a sigma of 11.12 ps (+8.7 to -15.5 ps over the seeds, -1.26 ps without mismatch), and the duty error 1.39 ps mean and 1.09 ps sigma. Taken as mean + 3 sigma, the quadrature term is 34.3 ps a side, against about 33 ps left on each side of the ss margin today (model bench at ss of 115464a). The steps with mismatch spread from -0.480 ps (3-unit steps) to 4.952 ps (7-unit steps). One attempt, dl_pi's weighted units at 2 fins a unit and dl_sel's output inverter at 4 fins, kept every locked delay-line row without mismatch at ss (largest step 3.213 ps, range 446.1 ps) but was not run on the seeds. The model does not yet take these terms: it needs the logic bench's committed parameters regenerated with their cells' hash first.
