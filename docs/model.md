@@ -141,6 +141,14 @@ interpolator, div2 and rck_buf did not converge. tx_rj and strobe_rj are still t
 2 UI before its window and the phases time every edge. The margin is an estimate with this jitter
 and with the supply term below.
 
+## Per-DQ centring
+
+budget.py also takes, for each DQ, half of its worst right distance less its worst left one from
+the margin file: how far that DQ's sampling point sits from its own window centre, positive when early.
+The largest over the 16 DQs is printed as `deskew_err_ps`. The model bench at tt of 2ac22c9 gave
+12.87 ps, DQ 0 early and DQ 15 9.7 ps late, the rck skew along the slicer-clock wire. The model
+applies no per-DQ trim yet, so the project row stays open.
+
 ## Supply noise and drift
 
 The specification states no supply noise, so the project takes 10 mV peak on the slice's supply,
