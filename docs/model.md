@@ -145,8 +145,8 @@ and with the supply term below.
 
 budget.py also takes, for each DQ, half of its worst right distance less its worst left one from
 the margin file: how far that DQ's sampling point sits from its own window centre, positive when early.
-The largest over the 16 DQs is printed as `deskew_err_ps`. The model bench at tt of 2ac22c9 gave
-12.87 ps, DQ 0 early and DQ 15 9.7 ps late, the rck skew along the slicer-clock wire. The model
+The largest over the 16 DQs is printed as `deskew_err_ps`. The budget report of the model bench at tt, on
+the tree committed as 2ac22c9 before the bench printed the figure itself, gave 12.87 ps, DQ 0 early and DQ 15 9.7 ps late, the rck skew along the slicer-clock wire. The model
 applies no per-DQ trim yet, so the project row stays open.
 
 ## Supply noise and drift
