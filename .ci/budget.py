@@ -11,23 +11,26 @@ CONFIG = Path("signoff/hue_strobe.toml")
 RUN = Path("build/signoff/hue_strobe")
 STAGES = Path("build/ci_stages")
 LIMIT_S = 7200
+TARGET_S = 35 * 60            # wall time aimed at on 8 cores
 
 # ALLOTMENTS
-# CPU-seconds of each item in a 2-core run, from the project's run budget (architecture, "Run budget").
+# CPU-seconds of each item in a clean-clone run on an otherwise idle machine, from the project's run
+# budget (hue-strobe architecture, Run budget), 14,000 in all.
 ALLOTMENTS = {
-    "flow": 1800,
-    "flow's planted fault": 600,
-    "lane": 3300,
-    "model": 900,
-    "dline": 1500,
-    "mux": 400,
-    "ser": 450,
-    "slicer": 450,
+    "flow": 3000,
+    "flow's planted fault": 300,
+    "lane": 4000,
+    "model": 1900,
+    "Vref fault, tt alone": 650,
+    "dline": 2650,
+    "mux": 200,
+    "ser": 150,
+    "slicer": 200,
     "driver": 150,
-    "trim": 450,
+    "trim": 300,
     "channel, logic": 150,
-    "other planted faults": 1300,
-    "RTL and unit tests": 150,
+    "other planted faults": 250,
+    "RTL and unit tests": 100,
 }
 GROUPS = {"channel": "channel, logic", "logic": "channel, logic"}
 
@@ -86,6 +89,12 @@ def fault_shares(faults):
     return rows
 
 
+def fault_item(fault, bench):
+    if bench == "flow":
+        return "flow's planted fault"
+    return "Vref fault, tt alone" if "vref" in fault.lower() else "other planted faults"
+
+
 def item_of(bench):
     return GROUPS.get(bench, bench)
 
@@ -107,7 +116,7 @@ def main():
             missing += 1
     for fault, bench, point, value in fault_shares(RUN / "faults"):
         print(f"  fault {fault} {bench} {point} " + (f"{value:9.1f}" if isinstance(value, float) else f"  missing ({value})"))
-        item = "flow's planted fault" if bench == "flow" else "other planted faults"
+        item = fault_item(fault, bench)
         if isinstance(value, float):
             spent[item] = spent.get(item, 0.0) + value
         else:
@@ -133,8 +142,9 @@ def main():
     print(f"  items counted: {counted:.1f} of {sum(ALLOTMENTS.values())}" + (f", {missing} run(s) missing" if missing else ""))
     print(f"  sign-off's own work and set-up: {cpu - counted:.1f}")
     verdict = "within" if wall <= LIMIT_S else "above"
+    aim = "within" if wall <= TARGET_S else "above"
     print(f"total CPU of this run: {cpu:.1f} s (user {usage.ru_utime:.1f}, system {usage.ru_stime:.1f}); "
-          f"wall time {wall:.0f} s, {verdict} CI's limit of {LIMIT_S} s")
+          f"wall time {wall:.0f} s, {verdict} CI's limit of {LIMIT_S} s, {aim} the {TARGET_S} s aimed at")
     sys.exit(done.returncode)
 
 

@@ -450,7 +450,7 @@ def scan_plot(path, shifts, errors, bits, title):
 MODEL_FIGURES = ("sigma_rj_ps", "dly_code", "vref_code", "window_codes",
                  "idle_return_cycles", "idle_code_changes", "idle_retrains", "train_clocks")
 # the margin with its supply term, and the supply and junction runs behind it, are the model bench's
-SUPPLY_FIGURES = ("margin_ui", "margin_left_ps", "margin_right_ps", "margin_drift_ui", "strobe_path_ps", "supply_ps_per_mv",
+SUPPLY_FIGURES = ("margin_ui", "margin_left_ps", "margin_right_ps", "margin_drift_ui", "margin_track_ui", "strobe_path_ps", "supply_ps_per_mv",
                   "psij_ps", "drift_ps", "path_static_ps_per_mv", "path_ps_per_c", "aperture_noise_ps", "aperture_hot_ps",
                   "path_dev_step_ps", "path_dev_sine_1ghz_ps", "path_dev_sine_100mhz_ps", "path_dev_sine_10mhz_ps")
 

@@ -17,6 +17,11 @@ MODEL = ["hs_model_pkg", "hs_channel", "hs_tx_model", "hs_dram_model", "hs_strob
 RTL = ["hs_ctrl", "hs_regs", "hs_idle", "hs_train", "hs_track", "hs_rx_fifo", "hs_deser", "hs_prbs7_chk"]
 BENCH_SOURCES = ([ROOT / "model" / f"{name}.sv" for name in MODEL] + [ROOT / "rtl" / f"{name}.sv" for name in RTL]
                  + [ROOT / "tb" / "hs_ctrl_assert.sv", ROOT / "tb" / "logic_bench.sv"])
+RTL_SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
+# hs_ctrl on the ideal slice: eyes with known edges in delay codes, for the window, tracking and register cases
+STUB_SOURCES = [ROOT / "tb" / "tb_ctrl.sv", ROOT / "tb" / "slice_stub.sv", ROOT / "tb" / "hs_ctrl_assert.sv"] + RTL_SOURCES
+STUB_RUNS = {"stub": [], "stub_offsets": ["+offset_seed=3"]}
+STUB_COUNTS = ("checks", "failures", "cases")
 RESET_SOURCES = [ROOT / "tb" / "tb_reset.sv"] + [ROOT / "rtl" / f"{name}.sv" for name in RTL]
 
 # runs of the bench binary: the DRAM answering, and the DRAM mute
@@ -53,7 +58,39 @@ def build_bench(folder):
     binary = folder / "obj" / "logic_bench"
     if code != 0 or not binary.exists():
         raise BenchError(f"Verilator build of the logic bench failed: see {log}")
+    for header in (folder / "obj").glob("*.gch"):
+        header.unlink()
     return binary
+
+
+def build_stub_bench(folder):
+    log = folder / "verilator_stub.log"
+    code, _ = command(["verilator", "--binary", "--timing", "--assert", "--no-sched-zero-delay", "--build-jobs", "1",
+                       "-MAKEFLAGS", "OPT_FAST=-O0 OPT_GLOBAL=-O0", f"-I{ROOT / 'tb'}", "--top-module", "tb_ctrl",
+                       "-Mdir", folder / "obj_stub", "-o", "tb_ctrl", *STUB_SOURCES], log, ROOT)
+    binary = folder / "obj_stub" / "tb_ctrl"
+    if code != 0 or not binary.exists():
+        raise BenchError(f"Verilator build of the ideal-slice bench failed: see {log}")
+    for header in (folder / "obj_stub").glob("*.gch"):
+        header.unlink()
+    return binary
+
+
+def run_stub_bench(binary, folder):
+    """Every run's counts, summed; a run that stops with no failure counted is a bench failure."""
+    total = dict.fromkeys(STUB_COUNTS, 0)
+    for name, plusargs in STUB_RUNS.items():
+        log = folder / f"bench_{name}.log"
+        code, text = command([binary, *plusargs], log, folder)
+        counts = read_counts(text, STUB_COUNTS)
+        if code != 0 and counts["failures"] == 0:
+            raise BenchError(f"ideal-slice bench run {name} exited {code} with no failure counted: see {log}")
+        for line in text.splitlines():
+            if line.startswith(("case ", "FAIL")):
+                print(f"{name}: {line}", flush=True)
+        for key in STUB_COUNTS:
+            total[key] += counts[key]
+    return total
 
 
 def run_bench(binary, folder, params, trace=None):
@@ -115,9 +152,12 @@ def main():
     unknowns = reset_test(folder)
     trace = os.environ.get("LOGIC_TRACE")
     total = run_bench(build_bench(folder), folder, params, Path(trace).resolve() if trace else None)
-    print(f"checks: {total['checks']}, of which assertion failures: {total['assertion_failures']}", flush=True)
-    figure("failures", total["failures"])
-    figure("cases", total["cases"])
+    stub = run_stub_bench(build_stub_bench(folder), folder)
+    print(f"model bench checks: {total['checks']}, of which assertion failures: {total['assertion_failures']}",
+          flush=True)
+    print(f"ideal-slice bench checks: {stub['checks']}, failures: {stub['failures']}", flush=True)
+    figure("failures", total["failures"] + stub["failures"])
+    figure("cases", total["cases"] + stub["cases"])
     figure("reset_unknowns", unknowns)
 
 

@@ -137,8 +137,29 @@ def supply_term(supply):
     return {**values, "psij": values["sensitivity"] * values["noise"]}
 
 
-def budget(margin_path, params, supply=None):
-    """Without supply, the margin carries no supply term and says so; the margin rows take it with one."""
+def code_step(params, code):
+    """rck0's delay a code at the given code, from the measured codes on either side of it."""
+    try:
+        count = int(params["strobe_codes"])
+        codes = [int(params[f"strobe_code_{m}"]) for m in range(count)]
+        delays = [float(params[f"strobe_delay_0_{m}"]) for m in range(count)]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BudgetError(f"strobe delay codes missing or garbled in the parameters: {error}") from None
+    if count < 2 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise BudgetError(f"strobe codes {codes} are not two or more rising codes")
+    if not codes[0] <= code <= codes[-1]:
+        raise BudgetError(f"code {code} lies outside the measured codes {codes[0]} to {codes[-1]}")
+    m = max(index for index in range(count - 1) if codes[index] <= code)
+    step = (delays[m + 1] - delays[m]) / (codes[m + 1] - codes[m])
+    if not step > 0:
+        raise BudgetError(f"the delay does not rise between codes {codes[m]} and {codes[m + 1]}")
+    return step
+
+
+def budget(margin_path, params, supply=None, tracking=None):
+    """Without supply, the margin carries no supply term and says so; the margin rows take it with one.
+    With tracking (its guard in codes and the trained delay code), the drift's shift is also taken as
+    tracking leaves it."""
     burst, samples = read_margin(margin_path)
     if "channel_read_delay" not in params:
         raise BudgetError("channel_read_delay missing from the parameters")
@@ -158,6 +179,13 @@ def budget(margin_path, params, supply=None):
     if term:
         # the drift moves the sampling instant one way, and either way is possible
         result["margin_drift_ui"] = 2 * (min(left, right) - term["drift"]) / UI
+        if tracking is not None:
+            # Tracking moves DLY only when a probe W / 2 - g codes from it fails, and then a code at a
+            # time until it passes, so the sampling point rests up to g + 1 codes from where training put it.
+            step = code_step(params, tracking["code"])
+            left_over = min(term["drift"], (tracking["guard"] + 1) * step)
+            result["tracking"] = {"guard": tracking["guard"], "step": step, "left_over": left_over}
+            result["margin_track_ui"] = 2 * (min(left, right) - left_over) / UI
     return result
 
 
@@ -184,6 +212,10 @@ def report(result):
               f"margin: {result['margin_ui']:.3f} UI"]
     if term:
         lines.append(f"drift after training: {term['drift'] * 1e12:.2f} ps, margin after drift: {result['margin_drift_ui']:.3f} UI")
+        if "tracking" in result:
+            track = result["tracking"]
+            lines.append(f"with tracking (guard {track['guard']} codes, {track['step'] * 1e12:.2f} ps a code): "
+                         f"{track['left_over'] * 1e12:.2f} ps of the drift left, margin {result['margin_track_ui']:.3f} UI")
     return "\n".join(lines)
 
 

@@ -56,4 +56,11 @@ def test_fault_shares_name_the_fault_and_bench(tmp_path):
 def test_channel_and_logic_share_one_allotment():
     assert budget.item_of("channel") == budget.item_of("logic") == "channel, logic"
     assert budget.item_of("lane") == "lane"
-    assert sum(budget.ALLOTMENTS.values()) == 11600
+    assert sum(budget.ALLOTMENTS.values()) == 14000
+
+
+def test_each_fault_counts_against_its_own_item():
+    assert budget.fault_item("routing_adjustment_as_share_kept", "flow") == "flow's planted fault"
+    assert budget.fault_item("vref_string_bottom_digit", "model") == "Vref fault, tt alone"
+    assert budget.fault_item("ser_stream1_ck90", "ser") == "other planted faults"
+    assert budget.fault_item("codes_kept_after_failed_training", "logic") == "other planted faults"

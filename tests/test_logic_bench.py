@@ -39,3 +39,8 @@ def test_a_garbled_count_fails():
 
 def test_reset_count_read_alone():
     assert logic.read_counts("unknown output tx_d\nreset_unknowns = 1\n", ["reset_unknowns"]) == {"reset_unknowns": 1}
+
+
+def test_ideal_slice_counts_read_without_assertion_line():
+    counts = logic.read_counts(RUN.replace("assertion_failures = 2\n", ""), logic.STUB_COUNTS)
+    assert counts == {"checks": 52, "failures": 3, "cases": 11}

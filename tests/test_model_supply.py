@@ -212,3 +212,38 @@ def test_held_line():
     assert "xbuf25" in model.held_line(191)
     with pytest.raises(BenchError):
         model.held_line(28, (model.ROOT / model.PARENTS[0]).read_text().replace("xdec", "xdecoder"))
+
+
+STROBE = {"strobe_codes": 3, "strobe_code_0": 0, "strobe_code_1": 48, "strobe_code_2": 96,
+          "strobe_delay_0_0": 200e-12, "strobe_delay_0_1": 296e-12, "strobe_delay_0_2": 344e-12}
+
+
+def test_code_step_between_measured_codes():
+    # 2 ps a code below code 48, 1 ps above it
+    assert budget.code_step(STROBE, 10) == pytest.approx(2e-12)
+    assert budget.code_step(STROBE, 60) == pytest.approx(1e-12)
+    assert budget.code_step(STROBE, 96) == pytest.approx(1e-12)
+    with pytest.raises(budget.BudgetError):
+        budget.code_step(STROBE, 97)
+    with pytest.raises(budget.BudgetError):
+        budget.code_step({**STROBE, "strobe_delay_0_2": 290e-12}, 60)
+    with pytest.raises(budget.BudgetError):
+        budget.code_step({key: value for key, value in STROBE.items() if key != "strobe_code_1"}, 10)
+
+
+@pytest.mark.parametrize("drift_ps, left_over_ps", [(3.0, 3.0), (14.0, 10.0)])
+def test_budget_with_tracking(tmp_path, drift_ps, left_over_ps):
+    # guard 4 at 2 ps a code: tracking leaves at most (4 + 1) x 2 = 10 ps of the drift
+    path = tmp_path / "margin.txt"
+    index = 3
+    bit = budget.prbs7(0x5A, index + 1)[index]
+    time_ps = 1000.0 + 40.0 + (index + 0.5) * 125.0
+    path.write_text(f"burst 1000.000 5a 1\nsample 0 0 {time_ps:.3f} {bit} 40.00 50.00\n")
+    params = {"channel_read_delay": 40e-12, "tx_rj": 0.6e-12, "strobe_rj": 0.8e-12, "other_rj": 0.0,
+              "slicer_aperture_rise": 10e-12, "slicer_aperture_fall": 14e-12, **STROBE}
+    result = budget.budget(path, params, {"sensitivity": 0.5e-9, "noise": 10e-3, "drift": drift_ps * 1e-12},
+                           tracking={"guard": 4, "code": 20})
+    assert result["tracking"]["left_over"] == pytest.approx(left_over_ps * 1e-12)
+    assert result["margin_track_ui"] == pytest.approx(2 * (40 - 7.03 - 5 - left_over_ps) / 125)
+    assert result["margin_drift_ui"] == pytest.approx(2 * (40 - 7.03 - 5 - drift_ps) / 125)
+    assert "margin 0." in budget.report(result).splitlines()[-1]

@@ -210,5 +210,8 @@ expect_fail "replay on a truncated burst" "$out/replay_truncated.log" "needed" \
 expect_fail "replay asking for more words than a burst holds" "$out/replay_long.log" "needed" \
   replay +events="$events" +slip=7 +first=0 +words=8 +seed=5a
 
+# precompiled headers serve only the builds
+find "$out" -name "*.gch" -delete
+
 echo "rtl: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -824,6 +824,7 @@ def stage_jitter(noise, slopes):
 # against the quiet stretch's pairings at the same places after the park. The slicers' finest sweeps at
 # the supply +-10 mV and at + 20 C give the aperture's share.
 SUPPLY_NOISE = 10e-3          # V, peak, the project's stated supply noise
+TRACK_GUARD = 4               # codes, the TRACK register's guard after reset
 SUPPLY_DRIFT = 0.02           # of VDD, after training
 TEMP_DRIFT = 20.0             # C, after training
 # strobe edges of each stretch, in the deck's order. The quiet stretch and the 1 GHz sine's add the
@@ -1161,6 +1162,10 @@ def build(folder, top, sources, jobs):
     (folder / "build.log").write_text(done.stdout + done.stderr)
     if done.returncode or not binary.exists():
         raise BenchError(f"verilator failed on {top}: see {folder / 'build.log'}")
+    # The precompiled headers (about 78 MB each) serve only the build, and signoff copies the build
+    # tree into every fault's copy of the project.
+    for header in folder.glob("*.gch"):
+        header.unlink()
     return binary
 
 
@@ -1197,7 +1202,8 @@ def run(env, folder, params, lane_bursts=None, threads=2, supply=True):
     if supply:
         terms = supply_characterise(env, folder / "supply", params, printed(log, "dly_code"), threads)
     result = timing.budget(work / "margin.txt", timing.read_params(params_file), None if terms is None else {
-        "sensitivity": terms["supply_s_per_v"], "noise": SUPPLY_NOISE, "drift": terms["drift"]})
+        "sensitivity": terms["supply_s_per_v"], "noise": SUPPLY_NOISE, "drift": terms["drift"]},
+        tracking={"guard": TRACK_GUARD, "code": printed(log, "dly_code")})
     (work / "budget.txt").write_text(timing.report(result) + "\n")
     print(timing.report(result), flush=True)
     figures = {
@@ -1221,6 +1227,7 @@ def run(env, folder, params, lane_bursts=None, threads=2, supply=True):
             "margin_left_ps": result["margin_left"] * 1e12,
             "margin_right_ps": result["margin_right"] * 1e12,
             "margin_drift_ui": result["margin_drift_ui"],
+            "margin_track_ui": result["margin_track_ui"],
             "strobe_path_ps": terms["strobe_path"] * 1e12,
             "supply_ps_per_mv": terms["supply_s_per_v"] * 1e9,
             "psij_ps": result["supply"]["psij"] * 1e12,
