@@ -15,15 +15,6 @@ foreach phase {0 90 180 270} {
     -waveform [list $edge [expr {$edge + $strobe_period / 2.0}]] [get_ports rck$phase]
 }
 
-# wclk is rck0 / 4 from DQ 0's divider register, which has only a QN output, so the clock is placed
-# there, inverted. A clock on the inverter after QN would be lost when the flow clones clock
-# inverters before tree synthesis.
-set divider [get_pins -quiet {dq[0].deser.wclk$_DFF_PN0_/QN}]
-if {[llength $divider] != 1} {
-  error "no wclk divider register"
-}
-create_generated_clock -name wclk -source [get_ports rck0] -divide_by 4 -invert $divider
-
 # WORD CLOCK PORTS
 # Budgets count from the clock's arrival at a register of this block, because the logic on
 # either side of these ports hangs off the same tree.
@@ -54,19 +45,14 @@ for {set dq 0} {$dq < 16} {incr dq} {
 # CROSSINGS
 # The rck resets (rx_en) and the bit slips leave the word clock domain only while the strobe is
 # parked. They must settle within one word clock, before the first strobe edge reaches rck0.
-set strobe_clocks [get_clocks {rck0 rck90 rck180 rck270 wclk}]
+set strobe_clocks [get_clocks {rck0 rck90 rck180 rck270}]
 set_max_delay $clk_period -ignore_clock_latency -from [get_clocks clk] -to $strobe_clocks
 set_false_path -hold -from [get_clocks clk] -to $strobe_clocks
 
 # The FIFO's Gray write pointer enters a two-flop synchroniser, and clk reads a FIFO word at
 # least two clocks after the pointer that covers it moved. Both are bounded to one word clock.
-set_max_delay $clk_period -ignore_clock_latency -from [get_clocks wclk] -to [get_clocks clk]
-set_false_path -hold -from [get_clocks wclk] -to [get_clocks clk]
-
-# hs_deser loads a word at rck0 rise 10 + 4k and wclk writes it at rise 12 + 4k, so the word
-# holds for two rck0 periods on either side of the wclk edge.
-set_multicycle_path -setup -start 2 -from [get_clocks rck0] -to [get_clocks wclk]
-set_multicycle_path -hold -start 3 -from [get_clocks rck0] -to [get_clocks wclk]
+set_max_delay $clk_period -ignore_clock_latency -from [get_clocks rck0] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks rck0] -to [get_clocks clk]
 
 # DERATE
 set_timing_derate -early 0.95

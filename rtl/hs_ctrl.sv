@@ -40,7 +40,7 @@ module hs_ctrl #(
   output logic                      rd_cmd
 );
 
-  localparam int         READ_LATENCY = 12;   // rd_cmd sampled at edge n, word k at edge n + 12 + k
+  localparam int         READ_LATENCY = 11;   // rd_cmd sampled at edge n, word k at edge n + 11 + k
   localparam logic [7:0] TRAIN_WORDS  = 8'd4;
   localparam int         PARK_CLOCKS  = 9;    // from edge n until the postamble has reached rck, past the burst's words
 
@@ -114,7 +114,6 @@ module hs_ctrl #(
   // RECEIVE DATA PATH
   logic                  rck_run;        // rck domain and FIFO out of reset
   logic [NDQ-1:0][15:0]  deser_word;
-  logic [NDQ-1:0]        wclk;
   logic                  fifo_pop;
   logic                  fifo_empty;
   logic                  fifo_overflow;
@@ -122,24 +121,18 @@ module hs_ctrl #(
 
   assign div_rst = !rck_run;
 
-  // word_valid stays open because the FIFO counts wclk rises to find word 0.
+  // word_valid stays open because the FIFO counts rck0 rises to find word 0.
   for (genvar i = 0; i < NDQ; i++) begin : dq
     /* verilator lint_off PINCONNECTEMPTY */
     hs_deser deser (
       .rck0(rck0), .rck90(rck90), .rck180(rck180), .rck270(rck270), .rst_n(rck_run),
-      .q(q[i]), .slip(slip_code[i]), .word(deser_word[i]), .word_valid(), .wclk(wclk[i])
+      .q(q[i]), .slip(slip_code[i]), .word(deser_word[i]), .word_valid()
     );
     /* verilator lint_on PINCONNECTEMPTY */
   end
 
-  // Every DQ's wclk is the same flop of the same rck0, so DQ 0's clocks the FIFO.
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [NDQ-1:0] wclk_unused;
-  assign wclk_unused = wclk;
-  /* verilator lint_on UNUSEDSIGNAL */
-
   hs_rx_fifo #(.WIDTH(NDQ * 16)) fifo (
-    .wclk(wclk[0]), .wrst_n(rck_run), .wdata(deser_word),
+    .rck0(rck0), .wrst_n(rck_run), .wdata(deser_word),
     .clk(clk), .rst_n(rst_n), .clear(!rck_run), .pop(fifo_pop),
     .empty(fifo_empty), .overflow(fifo_overflow), .rdata(fifo_data)
   );

@@ -1,11 +1,11 @@
-// Six-word FIFO from the deserialisers' wclk to the word clock, with Gray pointers.
+// Five-word FIFO from the deserialisers' rck0 to the word clock, with Gray pointers.
 module hs_rx_fifo #(
   parameter int WIDTH = 256
 ) (
-  // WCLK SIDE
-  input  logic             wclk,
+  // RCK0 SIDE
+  input  logic             rck0,
   input  logic             wrst_n,       // rck domain reset, released inside the static preamble
-  input  logic [WIDTH-1:0] wdata,
+  input  logic [WIDTH-1:0] wdata,        // hs_deser's words, unregistered
 
   // WORD CLOCK SIDE
   input  logic             clk,
@@ -13,23 +13,27 @@ module hs_rx_fifo #(
   input  logic             clear,        // with wrst_n low, empties the read side
   input  logic             pop,
   output logic             empty,
-  output logic             overflow,     // more than six words written and not read
+  output logic             overflow,     // more than five words written and not read
   output logic [WIDTH-1:0] rdata
 );
 
   // DEPTH
-  // hs_deser writes word k 14 ns plus the strobe path delay d after the edge that samples rd_cmd,
-  // and hs_ctrl reads it at that edge plus 12 clocks, 24 ns, so each word waits 10 ns less d and
-  // at most five words are held at once. The sixth keeps a word clock of margin before word k + 6
-  // lands on the slot that clk is still reading. The crossing needs no more: a word is readable
-  // at most three clocks (6 ns) after its write, so the fixed latency holds for d up to 4 ns.
-  localparam int DEPTH = 6;
+  // Counted from the edge that samples rd_cmd, word k goes into its slot at 13 ns + 2k ns + d, d
+  // being the strobe path delay from the pads to rck0, and hs_ctrl reads it 11 + k clocks after
+  // that edge, at 22 ns + 2k ns. Word k + 5 lands in the same slot at 23 ns + 2k ns + d, at least a
+  // word clock after the read, so five slots serve every d from 0 up, where four would not. A
+  // written word is readable at most three clocks (6 ns) after its write, so 11 clocks serve d
+  // below 3 ns less the pointer's clock-to-output, and 10 would serve it only below 1 ns. The
+  // slips reach the first data bit for d up to 9 UI (1.125 ns), the bound that both must serve.
+  localparam int DEPTH = 5;
 
-  // Pointers count through the binary values 0 to 5 and 10 to 15. Their Gray codes form a cycle
-  // of twelve in which each step, the jump from 5 to 10 and the wrap from 15 to 0 included,
+  // Pointers count through the binary values 0 to 4 and 11 to 15. Their Gray codes form a cycle
+  // of ten in which each step, the jump from 4 to 11 and the wrap from 15 to 0 included,
   // changes one bit, as the synchroniser needs.
+  localparam logic [3:0] JUMP = 4'(16 - DEPTH);
+
   function automatic logic [3:0] next_pointer(input logic [3:0] pointer);
-    return (pointer == 4'd5) ? 4'd10 : pointer + 4'd1;
+    return (pointer == 4'(DEPTH - 1)) ? JUMP : pointer + 4'd1;
   endfunction
 
   function automatic logic [3:0] to_gray(input logic [3:0] binary);
@@ -44,52 +48,53 @@ module hs_rx_fifo #(
     return binary;
   endfunction
 
-  // position 0 to 11 in the cycle
+  // position 0 to 9 in the cycle
   function automatic logic [3:0] position(input logic [3:0] pointer);
-    return pointer[3] ? pointer - 4'd4 : pointer;
+    return pointer[3] ? pointer - 4'(16 - 2 * DEPTH) : pointer;
   endfunction
 
   function automatic logic [2:0] slot(input logic [3:0] pointer);
-    return pointer[3] ? 3'(pointer - 4'd10) : pointer[2:0];
+    return pointer[3] ? 3'(pointer - JUMP) : pointer[2:0];
   endfunction
 
   logic [WIDTH-1:0] memory [DEPTH];
 
   // WRITE SIDE
-  // hs_deser loads word k at rck0 rise 10 + 4k and wclk rises at rck0 rises 0, 4, 8, ...,
-  // so the fourth wclk rise takes word 0 and every later rise the next word. The last
-  // word of a burst is taken on the last wclk rise that the postamble gives.
-  // write_slot is the one-hot slot that the next wclk rise writes, zero until the fourth rise, and
-  // write_keep its complement, both registered. Each bit of a word then takes new data or keeps its
-  // own through one AND-OR gate, with no decode between the pointer and the 256 bits.
-  logic [1:0]       wclk_rises;
+  // hs_deser completes word k for rck0 rise 10 + 4k and keeps it only until the next rise, so the
+  // slot takes it on that rise and is the word's first register. rise repeats hs_deser's count.
+  // write_slot is the one-hot slot that the next rck0 rise writes, high only in the cycle before
+  // such a rise, and write_keep its complement, both registered. Each bit of a word then takes new
+  // data or keeps its own through one AND-OR gate, with no decode between the pointer and the bits.
+  logic [3:0]       rise;              // rck0 rises since release, wraps 11 to 8
   logic [3:0]       write_binary;
   logic [3:0]       write_gray;
   logic [DEPTH-1:0] write_slot;
   logic [DEPTH-1:0] write_keep;
 
-  always_ff @(posedge wclk or negedge wrst_n)
+  always_ff @(posedge rck0 or negedge wrst_n)
     if (!wrst_n) begin
-      wclk_rises   <= '0;
+      rise         <= '0;
       write_binary <= '0;
       write_gray   <= '0;
       write_slot   <= '0;
       write_keep   <= '1;
-    end else if (wclk_rises != 2'd3) begin
-      wclk_rises <= wclk_rises + 2'd1;
-      if (wclk_rises == 2'd2) begin
-        write_slot <= DEPTH'(1);
-        write_keep <= ~DEPTH'(1);
-      end
     end else begin
-      write_binary <= next_pointer(write_binary);
-      write_gray   <= to_gray(next_pointer(write_binary));
-      write_slot   <= {write_slot[DEPTH-2:0], write_slot[DEPTH-1]};
-      write_keep   <= {write_keep[DEPTH-2:0], write_keep[DEPTH-1]};
+      rise <= (rise == 4'd11) ? 4'd8 : rise + 4'd1;
+      if (rise == 4'd9) begin
+        write_slot <= DEPTH'(1) << slot(write_binary);
+        write_keep <= ~(DEPTH'(1) << slot(write_binary));
+      end else begin
+        write_slot <= '0;
+        write_keep <= '1;
+      end
+      if (rise == 4'd10) begin
+        write_binary <= next_pointer(write_binary);
+        write_gray   <= to_gray(next_pointer(write_binary));
+      end
     end
 
   for (genvar k = 0; k < DEPTH; k++) begin : word
-    always_ff @(posedge wclk)
+    always_ff @(posedge rck0)
       memory[k] <= ({WIDTH{write_slot[k]}} & wdata) | ({WIDTH{write_keep[k]}} & memory[k]);
   end
 
@@ -116,7 +121,8 @@ module hs_rx_fifo #(
   assign empty = to_gray(read_binary) == write_gray_sync;
   assign level = (position(from_gray(write_gray_sync)) >= position(read_binary))
                  ? position(from_gray(write_gray_sync)) - position(read_binary)
-                 : position(from_gray(write_gray_sync)) + 4'd12 - position(read_binary);
+                 : position(from_gray(write_gray_sync)) + 4'(2 * DEPTH) - position(read_binary);
+
   // READ MUX
   // An AND-OR over one-hot selects, one select a word.
   logic [2:0] read_slot;

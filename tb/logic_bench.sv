@@ -4,7 +4,7 @@ module logic_bench;
 
   localparam int      NDQ = 16;
   localparam realtime WORD = 2000.0;
-  localparam int      READ_LATENCY = 12;
+  localparam int      READ_LATENCY = 11;
   localparam int      G = 4;
   localparam int      IDLE_RETURN_LIMIT = 32;
   localparam int      ERROR_FREE_WORDS = 64;

@@ -8,11 +8,10 @@ module replay_read;
   logic [3:0]  slip = '0;
   logic [15:0] word;
   logic        word_valid;
-  logic        wclk;
 
   hs_deser deser (
     .rck0(rck[0]), .rck90(rck[1]), .rck180(rck[2]), .rck270(rck[3]), .rst_n(rst_n),
-    .q(q), .slip(slip), .word(word), .word_valid(word_valid), .wclk(wclk)
+    .q(q), .slip(slip), .word(word), .word_valid(word_valid)
   );
 
   // CHECKER ON RCK0

@@ -4,7 +4,7 @@ module tb_ctrl;
 
   localparam int NDQ = 16;
   localparam realtime WORD = 2000.0;
-  localparam int READ_LATENCY = 12;
+  localparam int READ_LATENCY = 11;
 
   logic                 clk = 1'b0;
   logic                 rst_n = 1'b0;
@@ -223,7 +223,7 @@ module tb_ctrl;
   int expected_slip;
 
   localparam logic [15:0] TRACK_ON = 16'(1 << 6 | 4 << 1 | 1);   // 64 clocks between pairs, guard 4
-  localparam int PROBE_ANSWERED = 15;          // the stub answers at once, so the burst ends with its fourth word
+  localparam int PROBE_ANSWERED = 14;          // the stub answers at once, so the burst ends with its fourth word
   int          drift [12] = '{2, 4, 6, 8, 10, 12, 10, 8, 6, 4, 2, 0};
   int          drift_dly [12] = '{47, 47, 45, 43, 41, 39, 39, 39, 39, 39, 41, 43};
   int          bursts_before;

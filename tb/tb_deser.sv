@@ -5,7 +5,7 @@ module tb_deser;
   localparam realtime UI = 125.0;
   localparam int STREAM_BITS = 1024;
   localparam int CYCLES = 40;       // rck0 cycles a case
-  localparam int FIRST_LOAD = 10;   // rck0 rise that loads word 0
+  localparam int FIRST_LOAD = 10;   // rck0 rise that takes word 0
 
   logic [3:0]  rck = '0;
   logic        rst_n;
@@ -13,14 +13,13 @@ module tb_deser;
   logic [3:0]  slip = '0;
   logic [15:0] word;
   logic        word_valid;
-  logic        wclk;
 
   int checks = 0;
   int failures = 0;
 
   hs_deser deser (
     .rck0(rck[0]), .rck90(rck[1]), .rck180(rck[2]), .rck270(rck[3]), .rst_n(rst_n),
-    .q(q), .slip(slip), .word(word), .word_valid(word_valid), .wclk(wclk)
+    .q(q), .slip(slip), .word(word), .word_valid(word_valid)
   );
 
   task automatic check(input logic condition, input string what);
@@ -70,20 +69,17 @@ module tb_deser;
 
   always @(posedge rck[0])
     if (running) begin
-      // pre-edge values come from rise - 1
-      if (rise > 0) begin
-        check(wclk == (((rise - 1) % 4) < 2),
-              $sformatf("%s: wclk %b after rise %0d", case_name, wclk, rise - 1));
-        check(word_valid == (rise - 1 >= FIRST_LOAD && (rise - 1 - FIRST_LOAD) % 4 == 0),
-              $sformatf("%s: word_valid %b after rise %0d", case_name, word_valid, rise - 1));
-        if (word_valid) begin
-          if (first_load < 0) first_load = rise - 1;
-          check(word == expected_word(words_seen),
-                $sformatf("%s: word %0d %h, expected %h", case_name, words_seen, word, expected_word(words_seen)));
-          words_seen++;
-        end
-      end else
-        check(!word_valid && !wclk && word == '0, $sformatf("%s: outputs at the first rise", case_name));
+      // word and word_valid as this rise takes them
+      check(word_valid == (rise >= FIRST_LOAD && (rise - FIRST_LOAD) % 4 == 0),
+            $sformatf("%s: word_valid %b at rise %0d", case_name, word_valid, rise));
+      if (word_valid) begin
+        if (first_load < 0) first_load = rise;
+        check(word == expected_word(words_seen),
+              $sformatf("%s: word %0d %h, expected %h", case_name, words_seen, word, expected_word(words_seen)));
+        words_seen++;
+      end
+      if (rise == 0)
+        check(word == '0, $sformatf("%s: word at the first rise", case_name));
       rise++;
     end
 
@@ -100,7 +96,7 @@ module tb_deser;
     case_slip = slip_value;
     case_name = $sformatf("slip %0d offset %0d q delay %0.0f", slip_value, start_offset, latch_delay);
     #500;
-    check(word == '0 && !word_valid && !wclk, $sformatf("%s: reset state", case_name));
+    check(word == '0 && !word_valid, $sformatf("%s: reset state", case_name));
     #500;
     rst_n = 1'b1;
     #300;
@@ -123,8 +119,8 @@ module tb_deser;
     rck     = '0;
     #1000;
 
-    check(first_load == FIRST_LOAD, $sformatf("%s: first word loaded at rck0 rise %0d", case_name, first_load));
-    check(words_seen == (CYCLES - 1 - FIRST_LOAD + 3) / 4, $sformatf("%s: %0d words", case_name, words_seen));
+    check(first_load == FIRST_LOAD, $sformatf("%s: first word taken at rck0 rise %0d", case_name, first_load));
+    check(words_seen == (CYCLES - 1 - FIRST_LOAD) / 4 + 1, $sformatf("%s: %0d words", case_name, words_seen));
     for (int n = 0; n < 4 * CYCLES; n++)
       check(sample[n] == stream[start_offset + n], $sformatf("%s: sample %0d is stream bit", case_name, n));
   endtask
@@ -154,7 +150,7 @@ module tb_deser;
     end
     rst_n = 1'b0;
     #1;
-    check(word == '0 && !word_valid && !wclk, "asynchronous reset without a clock");
+    check(word == '0 && !word_valid, "asynchronous reset without a clock");
     rck = '0;
 
     $display("tb_deser: %0d checks, %0d failed", checks, failures);

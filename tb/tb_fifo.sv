@@ -1,4 +1,4 @@
-// Testbench for hs_deser into hs_rx_fifo: the last word of a 4-word read at every slip, and reads at the fixed latency.
+// Testbench for hs_deser into hs_rx_fifo: the last word of a 4-word read at every slip, reads at the fixed latency, and overflow.
 `timescale 1ps/1fs
 module tb_fifo;
 
@@ -7,6 +7,7 @@ module tb_fifo;
   localparam int      BITS = 64;       // a training burst
   localparam int      LONG = 8;        // words of a read that fills the FIFO
   localparam int      PRE = 8;
+  localparam int      LATENCY = 11;    // hs_ctrl's READ_LATENCY
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -15,7 +16,6 @@ module tb_fifo;
   logic [3:0]  q = '0;
   logic [3:0]  slip = '0;
   logic [15:0] word;
-  logic        wclk;
   logic        pop;
   logic        fixed = 1'b0;           // pop at hs_ctrl's fixed latency rather than when a word shows
   logic        fixed_pop = 1'b0;
@@ -29,12 +29,12 @@ module tb_fifo;
   /* verilator lint_off PINCONNECTEMPTY */
   hs_deser deser (
     .rck0(rck[0]), .rck90(rck[1]), .rck180(rck[2]), .rck270(rck[3]), .rst_n(rck_run),
-    .q(q), .slip(slip), .word(word), .word_valid(), .wclk(wclk)
+    .q(q), .slip(slip), .word(word), .word_valid()
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
   hs_rx_fifo #(.WIDTH(16)) fifo (
-    .wclk(wclk), .wrst_n(rck_run), .wdata(word), .clk(clk), .rst_n(rst_n), .clear(!rck_run),
+    .rck0(rck[0]), .wrst_n(rck_run), .wdata(word), .clk(clk), .rst_n(rst_n), .clear(!rck_run),
     .pop(pop), .empty(empty), .overflow(overflow), .rdata(rdata)
   );
 
@@ -94,7 +94,6 @@ module tb_fifo;
     for (int k = 0; k < expected_words && k < count; k++)
       check(received[k] == expected_word(k),
             $sformatf("%s: word %0d %h, expected %h", name, k, received[k], expected_word(k)));
-    check(!overflow, $sformatf("%s: no overflow", name));
   endtask
 
   task automatic park(input string name);
@@ -102,7 +101,7 @@ module tb_fifo;
     rck = 4'b1100;
     q = '0;
     repeat (2) @(negedge clk);
-    check(empty, $sformatf("%s: empty after the resets", name));
+    check(empty && !overflow, $sformatf("%s: empty after the resets", name));
   endtask
 
   // One burst: the first data bit is sample `position`, and slip = position puts it at word[0].
@@ -117,14 +116,15 @@ module tb_fifo;
     repeat (4) @(posedge clk);
     @(negedge clk);
     check_words(expected_words, name);
+    check(!overflow, $sformatf("%s: no overflow", name));
     park(name);
   endtask
 
-  // One 8-word read as hs_ctrl times it: rd_cmd sampled on edge n, the rck domain released on edge
-  // n + 3, the first strobe rise 8 ns plus the strobe path delay after edge n, and word k popped on
-  // edge n + 12 + k whether or not the FIFO shows it. The shortest delay leaves each word longest
-  // in the FIFO, the longest leaves the crossing least time.
-  task automatic fixed_burst(input int position, input realtime delay, input string name);
+  // One read as hs_ctrl times it: rd_cmd sampled on edge n, the rck domain released on edge n + 3,
+  // the first strobe rise 8 ns plus the strobe path delay after edge n, and word k popped on edge
+  // n + 11 + k whether or not the FIFO shows it. The shortest delay leaves each word longest in the
+  // FIFO, the longest leaves the crossing least time.
+  task automatic fixed_burst(input int position, input realtime delay, input int words, input string name);
     count   = 0;
     missing = 0;
     slip    = 4'(position);
@@ -136,18 +136,44 @@ module tb_fifo;
         #100.0 rck_run = 1'b1;
       end
       begin
-        repeat (11) @(posedge clk);
+        repeat (LATENCY - 1) @(posedge clk);
         #100.0 fixed_pop = 1'b1;
-        repeat (LONG) @(posedge clk);
+        repeat (words) @(posedge clk);
         #100.0 fixed_pop = 1'b0;
       end
       begin
         #(4 * WORD + delay);
-        strobe(position, 16 * LONG, 32);
+        strobe(position, 16 * words, 32);
       end
     join
     check(missing == 0, $sformatf("%s: %0d words missing at the fixed latency", name, missing));
-    check_words(LONG, name);
+    check_words(words, name);
+    check(!overflow, $sformatf("%s: no overflow", name));
+    fixed = 1'b0;
+    park(name);
+  endtask
+
+  // A read that nothing pops until the strobe has parked: five words fill the FIFO, and a sixth
+  // overwrites the oldest and must be reported.
+  task automatic unread_burst(input int words, input string name);
+    count     = 0;
+    slip      = 4'd8;
+    fixed     = 1'b1;
+    fixed_pop = 1'b0;
+    @(negedge clk);
+    rck_run = 1'b1;
+    #(WORD / 2 + 300.0);
+    strobe(8, 16 * words, 32);
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    if (words <= 5) begin
+      check(!overflow, $sformatf("%s: no overflow", name));
+      fixed = 1'b0;
+      repeat (words + 2) @(posedge clk);
+      @(negedge clk);
+      check_words(words, name);
+    end else
+      check(overflow, $sformatf("%s: overflow reported", name));
     fixed = 1'b0;
     park(name);
   endtask
@@ -163,15 +189,28 @@ module tb_fifo;
     burst(15, 32, 4, "slip 15");
     for (int s = 0; s < 16; s++)
       burst(s, 32, 4, $sformatf("slip %0d", s));
-    // 25 postamble edges still give the wclk rise that takes the last word; 24 do not
-    burst(15, 25, 4, "slip 15, 25 postamble edges");
-    burst(15, 24, 3, "slip 15, 24 postamble edges");
-    // strobe path delays from the pads to rck0 of 0 and 1 ns, outside every corner's range
-    // (code 0 at ff to code 191 at ss)
-    fixed_burst(1, 0.0, "fixed latency, slip 1, strobe delay 0 ns");
-    fixed_burst(15, 0.0, "fixed latency, slip 15, strobe delay 0 ns");
-    fixed_burst(1, 1000.0, "fixed latency, slip 1, strobe delay 1 ns");
-    fixed_burst(15, 1000.0, "fixed latency, slip 15, strobe delay 1 ns");
+    // 17 postamble edges still give the rck0 rise that takes the last word; 16 do not
+    burst(15, 17, 4, "slip 15, 17 postamble edges");
+    burst(15, 16, 3, "slip 15, 16 postamble edges");
+
+    // The first data bit is sample 8 - floor(d / UI) for a strobe path delay d, so the slips reach
+    // it for d from 0 up to 9 UI (1.125 ns). The reads below take both ends of that range at both
+    // ends of the slips. The synchroniser here never goes metastable, so the top of the range
+    // is also read with one word clock more delay, as when the first flop resolves a clock late.
+    fixed_burst(0, 0.0, LONG, "fixed latency, slip 0, strobe delay 0 ns");
+    fixed_burst(8, 0.0, LONG, "fixed latency, slip 8, strobe delay 0 ns");
+    fixed_burst(15, 0.0, LONG, "fixed latency, slip 15, strobe delay 0 ns");
+    fixed_burst(0, 1120.0, LONG, "fixed latency, slip 0, strobe delay 1.12 ns");
+    fixed_burst(15, 1120.0, LONG, "fixed latency, slip 15, strobe delay 1.12 ns");
+    fixed_burst(0, 3120.0, LONG, "fixed latency, slip 0, strobe delay 1.12 ns and a late synchroniser");
+    fixed_burst(15, 3120.0, LONG, "fixed latency, slip 15, strobe delay 1.12 ns and a late synchroniser");
+    for (int s = 0; s < 16; s++) begin
+      fixed_burst(s, 0.0, 4, $sformatf("fixed latency, 4 words, slip %0d, strobe delay 0 ns", s));
+      fixed_burst(s, 1120.0, 4, $sformatf("fixed latency, 4 words, slip %0d, strobe delay 1.12 ns", s));
+    end
+
+    unread_burst(5, "five words unread");
+    unread_burst(6, "six words unread");
 
     $display("tb_fifo: %0d checks, %0d failed", checks, failures);
     if (failures != 0) $fatal(1, "tb_fifo failed");

@@ -80,9 +80,9 @@ Timing is counted in word clocks (2 ns) at hs_ctrl's ports. Edge A accepts a com
 | mode | timing |
 |---|---|
 | write burst of L words | tx_word taken on edges A + 2 to A + L + 1; WDQS sends four preamble cycles, one cycle a bit pair, four postamble cycles; oe falls on edge A + L + 4 |
-| read burst of L words | rd_cmd sampled on edge n; word k on rx_word at edge n + 12 + k (read latency 12 clocks, DRAM latency 4) |
+| read burst of L words | rd_cmd sampled on edge n; word k on rx_word at edge n + 11 + k (read latency 11 clocks, DRAM latency 4) |
 | write to read | the read's command is accepted at the earliest on the edge after oe falls, and the DRAM drives DQ five clocks after oe falls |
-| read to write | the write starts after the read's postamble has passed, edge n + 12 + L |
+| read to write | the write starts after the read's postamble has passed, edge n + 11 + L |
 | training | 192 delay bursts, up to 16 slip bursts and 64 Vref bursts of 4 words; DLY at the earliest window's right edge less half the widest bounded window's width (docs/logic.md); at most 9,792 word clocks at the reset TIMEOUT |
 | tracking | off after reset; with TRACK[0] set, every interval a pair of 4-word training reads at DLY +- (W/2 - g) between bursts moves DLY one code towards the side that passes; a command waits at most TIMEOUT clocks behind a probe |
 | idle | pd high, codes held, no training; 0.45 uA of transmitter supply current a DQ with pd high (mux bench, ss, schematic) |

@@ -11,8 +11,8 @@ one Vref code serve every DQ, and the bit slip is kept per DQ.
 | hs_train | delay sweep, slip step and Vref sweep on 4-word training reads, 16 checkers |
 | hs_track | tracking after training: probe pairs at the delay window's edges less a guard, DLY moved one code |
 | hs_idle | idle entry after the burst in flight, the wake time before the next command |
-| hs_deser | q_k captured on rck_(k+2), moved to rck0, 4:16 with the bit slip; wclk = rck0/4 |
-| hs_rx_fifo | wclk to clk, 6 words of 16 x 16 bits, Gray pointers, two-flop synchroniser |
+| hs_deser | q_k captured on rck_(k+2), moved to rck0, 4:16 with the bit slip |
+| hs_rx_fifo | rck0 to clk, 5 words of 16 x 16 bits, Gray pointers, two-flop synchroniser |
 | hs_prbs7_gen, hs_prbs7_chk | PRBS7 (x^7 + x^6 + 1), 16 bits a word, word[0] sent first; seeded or self-locking checker |
 
 ## Registers
@@ -92,11 +92,12 @@ SEED = 7'h7F (TRAIN_SEED of hs_train) and 4 words.
 |---|---|
 | n - 1 | rd_cmd rises for one clock |
 | n + 3 | rx_en rises, div_rst and the rck-domain and FIFO resets are released (inside the static preamble) |
-| n + 12 + k | rx_word holds word k and rx_valid is high for one clock (mission reads) |
-| n + 12 + L | rx_en falls, div_rst and the rck-domain and FIFO resets are asserted again |
+| n + 11 + k | rx_word holds word k and rx_valid is high for one clock (mission reads) |
+| n + 11 + L | rx_en falls, div_rst and the rck-domain and FIFO resets are asserted again |
 
-The read latency is therefore 12 clocks from the edge that samples rd_cmd to the edge that presents
-word 0. It holds for a strobe path delay (pads to rck0) below about 2 ns. A word still missing from
+The read latency is therefore 11 clocks from the edge that samples rd_cmd to the edge that presents
+word 0. It holds for a strobe path delay (pads to rck0) below about 3 ns, beyond the 1.125 ns up to
+which the slips reach the first data bit (Receive path). A word still missing from
 the FIFO at its edge leaves rx_valid low and sets status[7]. The resets are asserted only after clk
 has read the last word, and at least 9 + L clocks after edge n, when the postamble has reached rck
 for any strobe delay below 3 ns.
@@ -110,32 +111,49 @@ starts after the read's resets, when the postamble has passed.
 
 hs_deser counts rck rises from the release of its reset: sample e is taken on rise e, counting rck0,
 rck90, rck180, rck270 in turn. The first data bit is sample 8 - floor(d / UI), where d is the strobe
-path delay, so it lies between samples 3 and 7 across the corners. With slip s, word k holds samples
-16k + s to 16k + s + 15 and is loaded at rck0 rise 10 + 4k at every slip.
+path delay, so it lies between samples 3 and 7 across the corners, and the slips 0 to 15 reach it
+for d from 0 up to 9 UI (1.125 ns). With slip s, word k holds samples 16k + s to 16k + s + 15. It
+is complete on hs_deser's `word` output for rck0 rise 10 + 4k at every slip and is not registered
+there.
 
-wclk rises at rck0 rises 0, 4, 8 and so on. hs_rx_fifo skips the first three wclk rises and takes
-word k on the wclk rise at rck0 rise 12 + 4k, with no register stage between the deserialiser and
-the FIFO. A burst of L words gives 4L + 10 rck0 rises, so the last word is taken on rise 4L + 8,
-rise 24 of 26 for a training burst. 25 postamble edges would still deliver it and 24 would not
-(tb_fifo). The write pointer crosses to clk through two flops in Gray code.
+The samples enter hs_deser's history already shifted by the slip's low two bits: each nibble is
+taken from the cycle entering and the one before it, which waits in a 4-bit register. A word is
+then a 4:1 selection of the history by the slip's high two bits, and the path from the history
+into a FIFO slot, which has one rck0 period, is shorter than the old one into hs_deser's word
+register. The fine selection sits on the history's input, behind the capture registers.
 
-The FIFO holds six words. Counted from edge n, the edge that samples rd_cmd, the first strobe rise
-reaches rck0 at 8 ns + d, so word k is written at 14 ns + d + 2k ns and read at edge n + 12 + k,
-24 ns + 2k ns. Each word therefore waits 10 ns - d, and at most five words are held at once. The
-sixth word keeps one word clock of margin before word k + 6 is written into the slot that clk is
-still reading. A written word is readable at most three clocks later (its pointer passes the two
-synchroniser flops on the next clk edges), so the fixed latency itself holds for d up to about
-4 ns. The pointers count through the binary values 0 to 5 and 10 to 15, whose Gray codes form a
-cycle of twelve with one bit changing at each step. tb_fifo reads 8-word bursts at the fixed
-latency with d of 0 and 1 ns, at slips 1 and 15: every word arrives, a four-word FIFO loses the
-first words at d = 0, and the reads still pass with d up to 4.5 ns at the testbench's clk phase.
-The eight words held before cost 512 flops more.
+The FIFO's write side runs on rck0. It counts rck0 rises as hs_deser does and on rise 10 + 4k
+writes word k straight from the deserialisers' history into its slot, so a read word is held twice,
+in its slot and in rx_word. A burst of L words gives 4L + 10 rck0 rises, so the last word is taken
+on rise 4L + 6, rise 22 of 26 for a training burst. 17 postamble edges would still deliver it and
+16 would not (tb_fifo). The write pointer crosses to clk through two flops in Gray code.
 
-The write side keeps the slot that the next wclk rise writes as a one-hot register and its
-complement, so each stored bit takes new data or keeps its own through a single AND-OR gate. The
-read side selects a word by an AND-OR over one-hot selects decoded from the read pointer. The words
-written and read are the same as with an indexed array, and the FIFO maps to 4,001 kit cells
-against 7,304 before (Yosys synth with the kit's slow-corner libraries, hierarchy kept).
+The FIFO holds five words. Counted from edge n, the edge that samples rd_cmd, the first strobe rise
+reaches rck0 at 8 ns + d, so word k is written at 13 ns + d + 2k ns and read at edge n + 11 + k,
+22 ns + 2k ns. Word k + 5 is written into the same slot at 23 ns + d + 2k ns, at least one word
+clock after that read, so five slots serve every d from 0 up. A written word is readable at most
+three clocks later (its pointer passes the two synchroniser flops on the next clk edges, and the
+first may resolve a clock late), so 11 clocks hold for d below about 3 ns less the pointer's
+clock-to-output, and 10 clocks would hold only below about 1 ns. The pointers count through the
+binary values 0 to 4 and 11 to 15, whose Gray codes form a cycle of ten with one bit changing at
+each step.
+
+tb_fifo reads 8-word bursts at the fixed latency with d of 0 and 1.12 ns at slips 0 and 15, and
+with 3.12 ns, which stands for 1.12 ns with the synchroniser resolving a clock late (its flops never
+go metastable in simulation). It also reads 4-word bursts at the fixed latency at every slip with
+d of 0 and 1.12 ns. Five words left unread come out whole afterwards, and a sixth sets overflow.
+With four slots the 8-word reads at d = 0 lose words, and at 10 clocks the 3.12 ns reads miss a
+word. The 11-clock reads pass up to d of 5 ns in simulation.
+
+The write side keeps the slot that the next word's rck0 rise writes as a one-hot register and its
+complement, set only in the cycle before that rise, so each stored bit takes new data or keeps its
+own through a single AND-OR gate. The slots are clocked by rck0, four times the rate of the
+divided clock that wrote them before, but only while a read's strobe runs. The read side selects a
+word by an AND-OR over one-hot selects decoded from the read pointer.
+
+With hs_deser's word register and one slot gone, synthesis of hs_ctrl in tests/test_rtl.sh (Yosys
+synth, generic cells) gives 3,166 flops and 15,602 cells, against 3,743 and 18,395 with the word
+register and six slots at 12 clocks.
 
 ## Training
 
@@ -165,7 +183,7 @@ burst, one clock in which hs_train takes the result and sets the next codes, the
 We state the overhead as G = 4 clocks, which leaves room for the steps' changeovers, so training
 ends, passed or failed, within (192 + 16 + 64) x (TIMEOUT + G) clocks, 9,792 at the reset TIMEOUT.
 With the DRAM mute every delay burst times out and step 1 ends after 192 x (TIMEOUT + 2) + 2 clocks.
-When the bursts arrive, one takes about 17 clocks.
+When the bursts arrive, one takes about 16 clocks.
 
 A passing training writes DLY, VREF and every SLIP into both the shadows and the applied codes and
 sets status[15:8]. A failing one sets status[2] and status[4:3], leaves the shadows as they were,
@@ -216,7 +234,7 @@ is in flight waits for that burst alone, and the pair's second probe waits behin
 therefore starts at most TIMEOUT clocks after the edge that wrote it, 32 at the reset value: the
 probe started at the latest on the edge before the write, ends at the latest TIMEOUT - 1 clocks
 after the write, and the command starts on the next edge. With the DRAM answering, the probe ends
-after its fourth word, 15 clocks after it started on tb_ctrl's ideal slice, so at the reset interval of
+after its fourth word, 14 clocks after it started on tb_ctrl's ideal slice, so at the reset interval of
 1,024 clocks the probes hold the slice about 3 % of the time.
 
 An accepted write to DLY or TRACK, or a training start, restarts the interval count, drops a pair
@@ -237,7 +255,7 @@ architecture section 2 for cml_bias (awake within 10 ns of pd falling) and vref_
 10 ns), rounded up with margin. The slice also runs the wake after reset. Every read starts with the
 release of div_rst inside its static preamble, so the first rdqs_t rise starts rck0 whatever state
 div2 held when the strobe stopped. A read written right after IDLE = 0 presents its first word on
-edge W + 8 + 1 + 12 = W + 21.
+edge W + 8 + 1 + 11 = W + 20.
 
 ## Assertions
 
@@ -259,7 +277,7 @@ and counts every failure. The Icarus build of tb_ctrl runs without it.
 | test | run by | shows |
 |---|---|---|
 | tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes, TRACK's fields and refusals, the read port, tracking's steps clamped at 0 and 191, a probe's code applied alone |
-| tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges; 8-word reads at the fixed latency with strobe path delays of 0 and 1 ns at slips 1 and 15 |
+| tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges; reads at the fixed latency, 8 words at slips 0 and 15 with strobe path delays of 0, 1.12 and 3.12 ns and 4 words at every slip with 0 and 1.12 ns; five words held unread, and a sixth reported as overflow |
 | tb_write | tests/test_rtl.sh, Icarus and Verilator | write framing for 1, 3 and 255 words, a write waiting for a read, commands refused in idle, the wake |
 | tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1, the delay code chosen exactly in three sweeps, and tracking (both below); again with per-DQ bit offsets, in Verilator with the assertions bound |
 | tb_reset | tests/test_rtl.sh and the logic bench, Icarus | no output of hs_ctrl is x or z during reset or for 40 clocks after it, with every data input unknown, and reg_rdata known at each address after it; a copy without tx_d's reset is caught |
@@ -286,7 +304,7 @@ within g of the centre 47 - k. Each result below is checked exactly, in Icarus a
 | on, no drift | three pairs, probe codes late then early | 60, 34 each pair, DLY 47 |
 | drift of 2 to 12 codes in steps of 2, four pairs each | DLY after each step | 47, 47, 45, 43, 41, 39 |
 | drift back to 10, 8, 6, 4, 2, 0 codes | DLY after each step | 39, 39, 39, 39, 41, 43 |
-| 8-word read written on the edge after a late probe starts | clocks from its write to its start, errors, latency, its code | 15 (bound 32), error-free at the fixed latency, DLY 43 |
+| 8-word read written on the edge after a late probe starts | clocks from its write to its start, errors, latency, its code | 14 (bound 32), error-free at the fixed latency, DLY 43 |
 | read written on the edge on which a probe was due | the read starts on its writing edge, then the late probe | 0 clocks, late probe at 56 after it |
 | the stub mute: both probes fail | a write written behind the late probe, STATUS2, DLY | started 32 clocks after its write, STATUS2[0] set, DLY 43 kept, still set after the stub answers again |
 | DLY = 55 written while a probe runs | the probe's verdict dropped, STATUS2 cleared, 55 applied after the burst, DLY after six pairs | no pair result, 51 |
@@ -313,18 +331,19 @@ both runs), `cases` and `reset_unknowns` (from tb_reset in Icarus).
 
 ## Results
 
-From `signoff sim signoff/hue_strobe.toml logic` on the committed tt parameter file. Every figure
-comes from RTL simulation around the real-number model, except reset_unknowns, which comes from the
-RTL alone in Icarus.
+From `signoff sim signoff/hue_strobe.toml logic` on the committed tt parameter file, except that
+the rows up to training with the DRAM mute come from `benches/logic.py` run alone on the 11-clock
+read path, and the CPU row from the signoff run before it. Every figure comes from RTL simulation
+around the real-number model, except reset_unknowns, which comes from the RTL alone in Icarus.
 
 | figure | value |
 |---|---|
 | failures (checks and assertions, both runs) | 0 |
 | cases | 13 |
 | reset_unknowns | 0 |
-| training from reset | passed in 4,473 clocks (bound 9,792): delay code 28, Vref code 31, every slip 6, window 59 codes |
+| training from reset | passed in 4,210 clocks (bound 9,792): delay code 28, Vref code 31, every slip 6, window 59 codes |
 | 64-word read at the trained codes | 0 errors in 16,384 bits, every word at the fixed latency |
-| idle return, both div2 park states | first of 64 error-free words 21 clocks after the edge that wrote IDLE = 0 |
+| idle return, both div2 park states | first of 64 error-free words 20 clocks after the edge that wrote IDLE = 0 |
 | training with the DRAM mute | failed in step 1 after 6,530 clocks, every code unchanged |
 | tracking, RDQS 13 ps later | DLY 28 to 24 within 12 pairs (W 60 from the retraining of the bit-offset case, so the probes sit 26 codes from DLY), held over 3 more; 64 words error-free at 24; the training at the moved point passes 0-50, 67-126 and 144-191 and gives DLY 20, so the late probe at 50 sits on the last passing code and DLY is g = 4 codes above the new R - W / 2 |
 | CPU | 193.6 s (Verilator build at -O0, two runs, Icarus reset test) |

@@ -25,7 +25,7 @@ are clean-clone CI runs pinned to two cores that did not finish inside 7,200 s (
 | R11 | aggressors never at their worst | aggressors derived from the victim, at the worst offset of a channel sweep (L4); `make quiet-eye` | write eye at ss 0.720 UI with aggressors at the worst offset (CI run); 0.772 UI with quiet neighbours (`make quiet-eye`, schematic, a run before the last cell changes) |
 | R12 | rate row fails at random | rate by slope (P5) | as P5 |
 | S1 | WDQS framing | `lane.wr_strobe_edge_errors`, missing and extra edges counted apart (own row wdqs_frame) | 0 missing and 0 extra WDQS edges at tt, ss and ff (CI run) |
-| S2 | read postamble too short for the last word | 16-cycle postamble; FIFO takes the assembling wclk edge (P2); resets only after the last word is read | tb_fifo; logic bench reads at slips 1 and 15; lane reads deliver 16 words |
+| S2 | read postamble too short for the last word | 16-cycle postamble; the FIFO slot takes each word on the rck0 rise that assembles it (P2); resets only after the last word is read | tb_fifo; logic bench reads at slips 1 and 15; lane reads deliver 16 words |
 | S3 | no burst command | CMD register; tb_write (1, 3 and 255 words, waiting command, idle refusal) | passes in `tests/test_rtl.sh` |
 
 ## Review of the first lane

@@ -223,3 +223,6 @@ Each entry: what failed, its cause, and the fix.
 ## Per-DQ deskew and strobe-path mismatch, first attempts (not merged)
 - **Training step 4 grew the logic past its setup slack.** DESKEW0..7, TRIMRATIO, STATUS2's deskew fields, a 3-bit failed step and each DQ's edge counts in step 1 (about 400 flops) took the flow to 23,806 cells and 4,146 flops. A clean flow run of that RTL on two threads routed with 0 violations and hold slack +10.8 ps at fast, but setup slack -0.6 ps at slow, in 8,488.8 CPU-seconds against 7,584.7. The failing path was not yet read. The RTL tests tb_regs and tb_ctrl pass on it; the logic bench's new cases and docs/logic.md are not done. Kept on its own branch until the path is fixed.
 - **The shared strobe path's quadrature error with mismatch uses up the ss margin.** `make dline-seeds` over every fine-step type (codes 8c+3 to 8c+8 at coarse positions 5, 12 and 19) with 10 fixed seeds at ss (2,453 CPU-seconds, schematic) gave rck90's quadrature error a mean of -2.16 ps and a sigma of 11.12 ps (+8.7 to -15.5 ps over the seeds, -1.26 ps without mismatch), and the duty error 1.39 ps mean and 1.09 ps sigma. Taken as mean + 3 sigma, the quadrature term is 34.3 ps a side, against about 33 ps left on each side of the ss margin today (model bench at ss of 115464a). The steps with mismatch spread from -0.480 ps (3-unit steps) to 4.952 ps (7-unit steps). One attempt, dl_pi's weighted units at 2 fins a unit and dl_sel's output inverter at 4 fins, kept every locked delay-line row without mismatch at ss (largest step 3.213 ps, range 446.1 ps) but was not run on the seeds. The model does not yet take these terms: it needs the logic bench's committed parameters regenerated with their cells' hash first.
+
+## Read path with each word held once
+- **The first cut put hs_deser's 16:1 slip selection straight in front of the FIFO slots** on rck0, so the slot replaced hs_deser's word register but the selection now fed five slots through their AND-OR write. OpenSTA on a Yosys mapping of hs_ctrl to the kit's slow-corner RVT cells (ideal clocks, no wires, no derate, no buffering; not the flow) had the history-to-slot path arrive at 479 ps in the 500 ps period (slack -11.3 ps), against 435 ps (+24.5 ps) for the old history-to-word path on the same mapping. The samples now enter the history shifted by slip[1:0], so the slot needs a 4:1 selection by slip[3:2]: 286 ps (+151.5 ps), and the path from early1 (rck90) through the new input selection keeps +131.3 ps. Words, rises and every test are unchanged by it (tb_deser at every slip).
