@@ -34,8 +34,10 @@ module hs_train #(
   localparam logic [7:0] DLY_LAST   = 8'd191;
   localparam logic [7:0] WINDOW_MIN = 8'd8;
   localparam logic [3:0] SWEEP_SLIP = 4'd15;     // words 0 to 2 hold data bits at every first-bit position
+  localparam logic [3:0] RETRIES    = 4'd8;      // step 1 bursts repeated in one training
+  localparam int         SLOTS      = 4;         // bounded runs kept for the choice of window
 
-  typedef enum logic [1:0] {STOPPED, REQUEST, WAITING} state_t;
+  typedef enum logic [1:0] {STOPPED, REQUEST, WAITING, CHOOSE} state_t;
 
   state_t     state;
   logic [1:0] step;
@@ -51,13 +53,15 @@ module hs_train #(
   logic [NDQ-1:0]        locked;
   logic                  check_valid;
   logic                  sweep_rules;
+  logic                  slip_rules;
 
   assign sweep_rules = step == 2'd1 || state == STOPPED;
+  assign slip_rules  = !sweep_rules && step == 2'd2;
 
   always_comb
     if (sweep_rules)
       check_valid = word_valid && word_index <= 2'd2;
-    else if (step == 2'd2)
+    else if (slip_rules)
       check_valid = word_valid && word_index == 2'd0;
     else
       check_valid = word_valid;
@@ -71,44 +75,103 @@ module hs_train #(
 
     assign dq_pass[i] = !err_bits[i]
                         && (sweep_rules ? locked[i] && bits[i] == 7'd32
-                          : step == 2'd2 ? bits[i] == 7'd16
-                          :                bits[i] == 7'd64);
+                          : slip_rules  ? bits[i] == 7'd16
+                          :               bits[i] == 7'd64);
   end
 
   logic all_pass;
-  assign all_pass = burst_complete && &dq_pass;
+  assign all_pass   = burst_complete && &dq_pass;
   assign probe_pass = all_pass;
 
   // PASSING RUNS
-  // A delay window needs a failing code on each side. A Vref run may end at the DAC's ends.
   logic       in_run;
-  logic       run_left;                           // a failing code precedes the run
   logic [7:0] run_start;
   logic [7:0] run_length;
-  logic [7:0] best_start;
-  logic [7:0] best_length;
   logic       last_code;
-  logic [7:0] delay_window;
+  logic       run_end;
 
   assign last_code = (step == 2'd1) ? code == DLY_LAST : code == 8'd63;
+  assign run_end   = in_run && !all_pass;
 
+  // RETRY
+  // A failing delay code after a passing one is tried once more before it ends the run, so
+  // one lost burst cannot split a window. A real right edge fails twice.
+  logic       retrying;
+  logic [3:0] retries;
+  logic       retry;
+
+  assign retry = step == 2'd1 && run_end && !retrying && retries != RETRIES;
+
+  // DELAY WINDOWS
+  // W is the widest run with a failing code on each side. A bounded run narrower than W - 2
+  // is no window, so each new W drops the kept runs it rules out, and the slots hold the
+  // remaining runs in sweep order. The run that starts at code 0 is kept apart: its left edge
+  // lies below the line, so it is a window when R - W / 2 still falls on the line.
+  logic [7:0]             widest;
+  logic [SLOTS-1:0]       slot_valid;
+  logic [SLOTS-1:0][7:0]  slot_right;
+  logic [SLOTS-1:0][7:0]  slot_width;
+  logic                   cut_found;
+  logic [7:0]             cut_right;
+
+  logic                   bounded_end;
+  logic [7:0]             run_width;
+  logic [7:0]             next_widest;
+  logic [SLOTS-1:0]       next_valid;
+  logic [SLOTS-1:0][7:0]  next_right;
+  logic [SLOTS-1:0][7:0]  next_width;
+
+  assign bounded_end = step == 2'd1 && run_end && !retry && run_start != '0;
+  assign run_width   = code - run_start;
+  assign next_widest = bounded_end && run_width > widest ? run_width : widest;
+
+  always_comb begin
+    int kept;
+    kept       = 0;
+    next_valid = '0;
+    next_right = slot_right;
+    next_width = slot_width;
+    for (int i = 0; i < SLOTS; i++)
+      if (slot_valid[i] && {1'b0, slot_width[i]} + 9'd2 >= {1'b0, next_widest}) begin
+        next_valid[kept] = 1'b1;
+        next_right[kept] = slot_right[i];
+        next_width[kept] = slot_width[i];
+        kept++;
+      end
+    if (kept < SLOTS && {1'b0, run_width} + 9'd2 >= {1'b0, next_widest}) begin
+      next_valid[kept] = 1'b1;
+      next_right[kept] = code - 8'd1;
+      next_width[kept] = run_width;
+    end
+  end
+
+  // CHOICE OF WINDOW
+  // DLY is R - W / 2 of the earliest window, R its last passing code. In a bounded run at
+  // least W - 2 wide, with W at least 8, R - W / 2 never falls below the run's first code.
+  logic [7:0] half;
+  logic       cut_fits;
+  logic [7:0] first_centre;
+
+  assign half         = widest >> 1;
+  assign cut_fits     = cut_found && cut_right >= half;
+  assign first_centre = cut_fits ? cut_right - half : slot_right[0] - half;
+
+  // VREF RUNS
+  // A Vref run may end at the DAC's ends.
   logic       candidate;
   logic [7:0] candidate_start;
   logic [7:0] candidate_length;
+  logic [7:0] best_start;
+  logic [7:0] best_length;
   logic [7:0] next_best_start;
   logic [7:0] next_best_length;
+  logic [5:0] centre;
+  logic [7:0] delay_window;
 
   always_comb begin
-    candidate        = 1'b0;
-    candidate_start  = run_start;
-    candidate_length = run_length;
-    if (in_run && !all_pass)
-      candidate = (step == 2'd1) ? run_left : 1'b1;
-    else if (step == 2'd3 && all_pass && last_code) begin
-      candidate        = 1'b1;
-      candidate_start  = in_run ? run_start : code;
-      candidate_length = in_run ? run_length + 8'd1 : 8'd1;
-    end
+    candidate        = step == 2'd3 && (run_end || (all_pass && last_code));
+    candidate_start  = in_run ? run_start : code;
+    candidate_length = run_end ? run_length : in_run ? run_length + 8'd1 : 8'd1;
 
     next_best_start  = best_start;
     next_best_length = best_length;
@@ -118,31 +181,7 @@ module hs_train #(
     end
   end
 
-  logic [7:0] centre;
-  assign centre = next_best_start + ((next_best_length - 8'd1) >> 1);
-
-  // EARLIEST DELAY WINDOW
-  // The strobe path's delay moves with the supply, so DLY sits in the earliest window that ends
-  // in a failing code: R - W / 2, with R its last passing code and W the widest bounded window,
-  // rounded as centre is. A run reaching DLY_LAST has no right edge. Where R - W / 2 falls below
-  // the run's first code (below code 0, or a run cut short by a lone failing code), centre serves.
-  logic       early_found;
-  logic [7:0] early_right;
-  logic [7:0] early_start;
-  logic       early_end;
-  logic       next_early_found;
-  logic [7:0] next_early_right;
-  logic [7:0] next_early_start;
-  logic [8:0] early_centre;
-  logic [7:0] delay_centre;
-
-  assign early_end        = step == 2'd1 && in_run && !all_pass && !early_found;
-  assign next_early_found = early_found || early_end;
-  assign next_early_right = early_end ? code - 8'd1 : early_right;
-  assign next_early_start = early_end ? run_start : early_start;
-  assign early_centre     = {1'b0, next_early_right} - {2'b0, next_best_length[7:1]};
-  assign delay_centre     = next_early_found && !early_centre[8] && early_centre[7:0] >= next_early_start
-                            ? early_centre[7:0] : centre;
+  assign centre = next_best_start[5:0] + 6'((next_best_length - 8'd1) >> 1);
 
   // SLIP SEARCH
   logic [NDQ-1:0] found;
@@ -154,28 +193,32 @@ module hs_train #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state       <= STOPPED;
-      step        <= 2'd0;
-      code        <= '0;
-      training    <= 1'b0;
-      trial_dly   <= '0;
-      trial_vref  <= '0;
-      trial_slip  <= '0;
-      done        <= 1'b0;
-      passed      <= 1'b0;
-      fail_step   <= 2'd0;
-      window      <= '0;
+      state        <= STOPPED;
+      step         <= 2'd0;
+      code         <= '0;
+      training     <= 1'b0;
+      trial_dly    <= '0;
+      trial_vref   <= '0;
+      trial_slip   <= '0;
+      done         <= 1'b0;
+      passed       <= 1'b0;
+      fail_step    <= 2'd0;
+      window       <= '0;
       delay_window <= '0;
-      in_run      <= 1'b0;
-      run_left    <= 1'b0;
-      run_start   <= '0;
-      run_length  <= '0;
-      best_start  <= '0;
-      best_length <= '0;
-      early_found <= 1'b0;
-      early_right <= '0;
-      early_start <= '0;
-      found       <= '0;
+      in_run       <= 1'b0;
+      run_start    <= '0;
+      run_length   <= '0;
+      retrying     <= 1'b0;
+      retries      <= '0;
+      widest       <= '0;
+      slot_valid   <= '0;
+      slot_right   <= '0;
+      slot_width   <= '0;
+      cut_found    <= 1'b0;
+      cut_right    <= '0;
+      best_start   <= '0;
+      best_length  <= '0;
+      found        <= '0;
     end else begin
       done     <= 1'b0;
       training <= state != STOPPED || done;
@@ -191,9 +234,13 @@ module hs_train #(
             trial_vref  <= vref_before;
             trial_slip  <= {NDQ{SWEEP_SLIP}};
             in_run      <= 1'b0;
+            retrying    <= 1'b0;
+            retries     <= '0;
+            widest      <= '0;
+            slot_valid  <= '0;
+            cut_found   <= 1'b0;
             best_length <= '0;
             best_start  <= '0;
-            early_found <= 1'b0;
           end
 
         REQUEST:
@@ -201,41 +248,41 @@ module hs_train #(
             state <= WAITING;
 
         WAITING:
-          if (burst_done) begin
-            state <= REQUEST;
+          if (burst_done && retry) begin
+            state    <= REQUEST;
+            retrying <= 1'b1;
+            retries  <= retries + 4'd1;
+          end else if (burst_done) begin
+            state    <= REQUEST;
+            retrying <= 1'b0;
 
-            // run bookkeeping, steps 1 and 3
-            best_start  <= next_best_start;
-            best_length <= next_best_length;
-            early_found <= next_early_found;
-            early_right <= next_early_right;
-            early_start <= next_early_start;
+            // runs of steps 1 and 3
             if (all_pass) begin
               in_run     <= 1'b1;
               run_start  <= in_run ? run_start : code;
               run_length <= in_run ? run_length + 8'd1 : 8'd1;
-              run_left   <= in_run ? run_left : code != '0;
             end else
               in_run <= 1'b0;
+            best_start  <= next_best_start;
+            best_length <= next_best_length;
+            if (bounded_end) begin
+              widest     <= next_widest;
+              slot_valid <= next_valid;
+              slot_right <= next_right;
+              slot_width <= next_width;
+            end
+            if (step == 2'd1 && run_end && run_start == '0) begin
+              cut_found <= 1'b1;
+              cut_right <= code - 8'd1;
+            end
 
             case (step)
               2'd1:
                 if (!last_code) begin
                   code      <= code + 8'd1;
                   trial_dly <= code + 8'd1;
-                end else if (next_best_length >= WINDOW_MIN) begin
-                  step       <= 2'd2;
-                  code       <= '0;
-                  trial_dly  <= delay_centre;
-                  trial_slip <= '0;
-                  delay_window <= next_best_length;
-                  found      <= '0;
-                end else begin
-                  state     <= STOPPED;
-                  done      <= 1'b1;
-                  passed    <= 1'b0;
-                  fail_step <= 2'd1;
-                end
+                end else
+                  state <= CHOOSE;
 
               2'd2: begin
                 found <= next_found;
@@ -266,13 +313,30 @@ module hs_train #(
                   done   <= 1'b1;
                   passed <= next_best_length != '0;
                   if (next_best_length != '0) begin
-                    trial_vref <= centre[5:0];
+                    trial_vref <= centre;
                     fail_step  <= 2'd0;
                     window     <= delay_window;
                   end else
                     fail_step <= 2'd3;
                 end
             endcase
+          end
+
+        // the sweep's last burst has been booked
+        CHOOSE:
+          if (widest >= WINDOW_MIN) begin
+            state        <= REQUEST;
+            step         <= 2'd2;
+            code         <= '0;
+            trial_dly    <= first_centre;
+            trial_slip   <= '0;
+            delay_window <= widest;
+            found        <= '0;
+          end else begin
+            state     <= STOPPED;
+            done      <= 1'b1;
+            passed    <= 1'b0;
+            fail_step <= 2'd1;
           end
 
         default:

@@ -44,7 +44,8 @@ module hs_ctrl_assert #(
     end
 
   // TRAINING BOUND
-  localparam int BURSTS = 192 + 16 + 64;
+  // delay codes, step 1's retries, slips and Vref codes
+  localparam int BURSTS = 192 + 8 + 16 + 64;
   int clocks;
   int bound;
 

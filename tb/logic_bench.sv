@@ -86,36 +86,32 @@ module logic_bench;
     if (dut.train.state == 2'd2 && dut.train.burst_done && dut.train.step == 2'd1)
       sweep_pass[dut.train.code] <= dut.train.all_pass;
 
-  // DLY is R - W / 2 (W / 2 rounded down), with R the last code of the earliest passing run that a
-  // failing code ends and W the widest run with a failing code on each side; the lowest of the
-  // widest runs' centres when R - W / 2 falls below that run's first code.
+  // W is the widest run with a failing code on each side. A window is such a run at least W - 2
+  // codes wide, or the run from code 0 that a failing code ends, where R - W / 2 (W / 2 rounded
+  // down, R its last code) is at least 0. DLY is R - W / 2 of the earliest window.
   function automatic int rule_delay(output int width, output string runs);
+    int starts [$];
+    int rights [$];
     int start;
-    int widest_start;
-    int right;
-    int right_start;
-    start        = -1;
-    widest_start = 0;
-    width        = 0;
-    right        = -1;
-    runs         = "";
+    start = -1;
+    width = 0;
+    runs  = "";
     for (int c = 0; c <= 192; c++)
       if (c < 192 && sweep_pass[c]) begin
         if (start < 0) start = c;
       end else if (start >= 0) begin
         runs = {runs, $sformatf(" %0d-%0d", start, c - 1)};
-        if (c < 192 && right < 0) begin
-          right       = c - 1;
-          right_start = start;
-        end
-        if (c < 192 && start > 0 && c - start > width) begin
-          width        = c - start;
-          widest_start = start;
+        if (c < 192) begin
+          starts.push_back(start);
+          rights.push_back(c - 1);
+          if (start > 0 && c - start > width) width = c - start;
         end
         start = -1;
       end
-    if (right >= 0 && right - width / 2 >= right_start) return right - width / 2;
-    return widest_start + (width - 1) / 2;
+    foreach (starts[n])
+      if (starts[n] == 0 ? rights[n] >= width / 2 : rights[n] - starts[n] + 3 >= width)
+        return rights[n] - width / 2;
+    return -1;
   endfunction
 
   // CLOCK COUNT
@@ -251,7 +247,7 @@ module logic_bench;
 
   task automatic train(output int clocks, output logic [15:0] result);
     set_reg(4'd1, 16'd1);
-    bound = 272 * (int'(dut.timeout) + G);
+    bound = (192 + 8 + 16 + 64) * (int'(dut.timeout) + G);
     wait_free(bound + 100, clocks);
     result = status;
   endtask

@@ -29,6 +29,7 @@ module slice_stub #(
 
   // BENCH SETTINGS
   bit         mute = 1'b0;             // the DRAM never answers
+  int         mute_code = -1;          // the next training burst at this delay code goes unanswered
   realtime    delay_zero = 100.5;      // strobe path delay at code 0, eye edges fall between codes
   logic [6:0] read_seed = 7'h2b;
   int         offset [NDQ];            // extra UI of data delay a DQ, the first-bit position moves
@@ -37,6 +38,7 @@ module slice_stub #(
   int         vref_high [NDQ];
   realtime    blur = 20.0;             // a sample this close to a bit edge is wrong
   int         bursts = 0;
+  int         lost_bursts = 0;
   int         dropped_edges = 0;       // strobe edges that met div2 in reset or the receiver off
 
   initial begin
@@ -98,7 +100,10 @@ module slice_stub #(
   initial begin
     forever begin
       @(posedge clk);
-      if (rd_cmd && !mute) begin
+      if (rd_cmd && train && int'(dly_code) == mute_code) begin
+        mute_code = -1;
+        lost_bursts++;
+      end else if (rd_cmd && !mute) begin
         realtime start;
         realtime delay;
         int      edges;

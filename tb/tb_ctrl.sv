@@ -40,15 +40,23 @@ module tb_ctrl;
     .q(q), .rck0(rck0), .rck90(rck90), .rck180(rck180), .rck270(rck270)
   );
 
-  int checks = 0;
-  int failures = 0;
+  int    checks = 0;
+  int    failures = 0;
+  int    cases = 0;
+  string case_name = "";
 
   task automatic check(input logic condition, input string what);
     checks++;
     if (condition !== 1'b1) begin
       failures++;
-      $display("FAIL %s", what);
+      $display("FAIL %s: %s", case_name, what);
     end
+  endtask
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    cases++;
+    $display("case %0d: %s", cases, name);
   endtask
 
   // REGISTER WRITES
@@ -122,14 +130,23 @@ module tb_ctrl;
   endtask
 
   // EARLIEST WINDOW
-  task automatic train_on_windows(input string windows, input logic [7:0] dly, input logic [7:0] width);
+  // The bound counts 192 delay codes, 8 retries, 16 slips and 64 Vref codes, each TIMEOUT + G clocks.
+  localparam int BOUND = (192 + 8 + 16 + 64) * (32 + 4);
+
+  task automatic train_near(input string windows, input logic [7:0] dly, input int tolerance, input logic [7:0] width);
     int clocks;
     write_reg(4'd1, 16'd1);
-    wait_free(272 * (32 + 4) + 10, clocks);
+    wait_free(BOUND + 10, clocks);
     $display("%s: %0d clocks, status %04h, dly %0d", windows, clocks, status, dly_code);
     check(status[1] && !status[2], $sformatf("%s: training passes", windows));
-    check(dly_code == dly, $sformatf("%s: delay code %0d, expected %0d", windows, dly_code, dly));
+    check(int'(dly_code) - int'(dly) <= tolerance && int'(dly) - int'(dly_code) <= tolerance,
+          $sformatf("%s: delay code %0d, expected %0d", windows, dly_code, dly));
     check(status[15:8] == width, $sformatf("%s: window %0d codes, expected %0d", windows, status[15:8], width));
+    check(clocks <= BOUND, $sformatf("%s: %0d clocks within the bound of %0d", windows, clocks, BOUND));
+  endtask
+
+  task automatic train_on_windows(input string windows, input logic [7:0] dly, input logic [7:0] width);
+    train_near(windows, dly, 0, width);
   endtask
 
   // TRACKING
@@ -227,6 +244,7 @@ module tb_ctrl;
   int          drift [12] = '{2, 4, 6, 8, 10, 12, 10, 8, 6, 4, 2, 0};
   int          drift_dly [12] = '{47, 47, 45, 43, 41, 39, 39, 39, 39, 39, 41, 43};
   int          bursts_before;
+  int          lost_before;
   int          pairs_before;
   int          moves_before;
   int          waited;
@@ -237,12 +255,11 @@ module tb_ctrl;
     if ($test$plusargs("offset_seed")) $display("tb_ctrl: per-DQ bit offsets on");
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
+    begin_case("training from reset");
     wait_free(100, clocks);
     check(!status[0], "free after the wake that follows reset");
-
-    // training from reset
     write_reg(4'd1, 16'd1);
-    wait_free(272 * (32 + 4) + 10, clocks);
+    wait_free(BOUND + 10, clocks);
     $display("training: %0d clocks, status %04h, dly %0d, vref %0d, slip0 %0d", clocks, status,
              dly_code, vref_code, dut.slip_code[0]);
     check(status[1] && !status[2], "training passes on the ideal slice");
@@ -253,16 +270,16 @@ module tb_ctrl;
       expected_slip = 7 + slice.offset[i];
       check(dut.slip_code[i] == 4'(expected_slip), $sformatf("DQ %0d slip %0d, expected %0d", i, dut.slip_code[i], expected_slip));
     end
-    check(clocks <= 272 * (32 + 4), "training within its bound");
+    check(clocks <= BOUND, "training within its bound");
 
-    // mission reads at the trained codes
+    begin_case("mission reads at the trained codes");
     mission_read(7'h2b, 8, errors, late);
     check(errors == 0, $sformatf("mission read of 8 words: %0d bit errors", errors));
     check(late == 0, $sformatf("mission read: %0d words off the fixed latency", late));
     mission_read(7'h11, 1, errors, late);
     check(errors == 0 && late == 0, "mission read of 1 word");
 
-    // a delay write during a read lands after the burst
+    begin_case("a delay write during a read lands after the burst");
     write_reg(4'd0, 16'((40 << 1) | 1));
     repeat (10) @(negedge clk);
     write_reg(4'd3, 16'd120);
@@ -274,6 +291,7 @@ module tb_ctrl;
 
     // TRACKING OFF
     // Set to 64 clocks between pairs but not enabled, it must leave the slice alone.
+    begin_case("tracking off");
     write_reg(4'd6, TRACK_ON & ~16'd1);
     check(!status[5] && !dut.track_enable, "TRACK written with tracking off");
     bursts_before = slice.bursts;
@@ -284,6 +302,7 @@ module tb_ctrl;
 
     // TRACKING ON, NO DRIFT
     // guard 4 and W = 35 put the probes 17 - 4 = 13 codes either side of DLY
+    begin_case("tracking on, no drift");
     write_reg(4'd6, TRACK_ON);
     check(!status[5], "TRACK accepted");
     run_pairs(3);
@@ -297,6 +316,7 @@ module tb_ctrl;
     // DRIFT
     // 2 ps more strobe delay moves every window one code down. After a drift of k codes the
     // window is 30 - k to 64 - k, and DLY moves until both probes pass: 43 - k <= DLY <= 51 - k.
+    begin_case("tracking a drift of up to 12 codes and back");
     foreach (drift[n]) begin
       slice.delay_zero = 100.5 + 2.0 * real'(drift[n]);
       run_pairs(4);
@@ -311,6 +331,7 @@ module tb_ctrl;
 
     // A COMMAND BEHIND A PROBE
     // It is written on the edge after the probe starts and waits for that burst alone.
+    begin_case("a command behind a probe");
     command_behind_probe(1'b0, waited, errors, late);
     $display("read written behind a probe: started %0d clocks after the edge that wrote it", waited);
     check(waited == PROBE_ANSWERED, $sformatf("read behind a probe waited %0d clocks, %0d expected", waited, PROBE_ANSWERED));
@@ -328,6 +349,7 @@ module tb_ctrl;
           "the late probe, at 43 + 13, follows the read");
 
     // BOTH PROBES FAIL
+    begin_case("both probes fail");
     run_pairs(1);
     slice.mute   = 1'b1;
     moves_before = track_moves;
@@ -347,6 +369,7 @@ module tb_ctrl;
     // DLY WRITTEN WHILE TRACKING
     // Written during a probe burst: that probe's result is dropped, the code lands after the
     // burst, and tracking walks 55 back to 51, the highest code whose late probe passes.
+    begin_case("DLY written while tracking");
     wait_probe_start();
     pairs_before = pairs;
     write_reg(4'd3, 16'd55);
@@ -359,6 +382,7 @@ module tb_ctrl;
     check(dut.dly_shadow == 8'd51 && dly_code == 8'd51, $sformatf("tracking brought DLY from 55 to %0d, 51 expected", dut.dly_shadow));
 
     // TRAINING WITH TRACKING ON
+    begin_case("training with tracking on");
     train_on_windows("tracking on during training", 8'd47, 8'd35);
     check(dut.track.state == 3'd0, "tracking waits out its interval after training");
     run_pairs(1);
@@ -367,14 +391,14 @@ module tb_ctrl;
     check(!status[5] && !dut.track_enable, "tracking turned off");
     $display("tracking: %0d probe pairs, %0d probe bursts, %0d moves", pairs, probe_codes.size(), track_moves);
 
-    // a training that cannot pass keeps the codes
+    begin_case("a training that cannot pass keeps the codes");
     repeat (4) @(negedge clk);
     dly_before  = dly_code;
     vref_before = vref_code;
     slip_before = dut.slip_code;
     slice.mute  = 1'b1;
     write_reg(4'd1, 16'd1);
-    wait_free(272 * (32 + 4) + 10, clocks);
+    wait_free(BOUND + 10, clocks);
     $display("mute training: %0d clocks, status %04h", clocks, status);
     check(!status[1] && status[2] && status[4:3] == 2'd1, "mute training fails step 1");
     check(dly_code == dly_before && vref_code == vref_before && dut.slip_code == slip_before,
@@ -382,29 +406,47 @@ module tb_ctrl;
     check(clocks <= 192 * (32 + 4), "mute training ends by its time-outs");
     slice.mute = 1'b0;
 
-    // windows of 5 codes are bounded but narrower than 8
+    begin_case("bounded windows narrower than 8 codes fail step 1");
     slice.blur = 50.0;
     write_reg(4'd1, 16'd1);
-    wait_free(272 * (32 + 4) + 10, clocks);
+    wait_free(BOUND + 10, clocks);
     $display("narrow windows: %0d clocks, status %04h", clocks, status);
     check(!status[1] && status[2] && status[4:3] == 2'd1, "windows under 8 codes fail step 1");
-    check(dut.train.best_length >= 8'd4 && dut.train.best_length <= 8'd7,
-          $sformatf("widest bounded window %0d codes, 4 to 7 expected", dut.train.best_length));
+    check(dut.train.widest >= 8'd4 && dut.train.widest <= 8'd7,
+          $sformatf("widest bounded window %0d codes, 4 to 7 expected", dut.train.widest));
     check(dly_code == dly_before && vref_code == vref_before && dut.slip_code == slip_before,
           "codes unchanged after the narrow windows");
     slice.blur = 20.0;
 
-    // the earliest window, cut by code 0: R - W / 2 = 32 - 17
+    begin_case("the earliest window cut by code 0");
     slice.delay_zero = 40.5;
     train_on_windows("runs 0..32, 60..94, 123..157 and 185..191", 8'd15, 8'd35);
 
     // a run reaching code 191 has no right edge, and the widest window is not the earliest: 35 - 36 / 2
+    begin_case("a run reaching code 191 beside a wider window");
     slice.delay_zero = 34.25;
     slice.blur       = 19.5;
     train_on_windows("runs 1..35, 63..98, 126..160 and 188..191", 8'd17, 8'd36);
+
+    // ONE LOST BURST
+    // The burst at code 20 goes unanswered once. Its retry passes, so the run stays 1..35.
+    begin_case("one lost step-1 burst inside the earliest window");
+    lost_before     = slice.lost_bursts;
+    slice.mute_code = 20;
+    train_near("runs 1..35 and 63..98, code 20 lost once", 8'd17, 1, 8'd36);
+    check(slice.lost_bursts == lost_before + 1, "the burst at code 20 went unanswered");
+
+    // A code after a failing one is not retried, so the run is 31..64, still at least W - 2 = 33
+    // codes wide: 64 - 17.
+    begin_case("one lost step-1 burst at a window's first code");
     slice.delay_zero = 100.5;
     slice.blur       = 20.0;
+    lost_before      = slice.lost_bursts;
+    slice.mute_code  = 30;
+    train_near("runs 0..2, 30..64 and 93..127, code 30 lost once", 8'd47, 1, 8'd35);
+    check(slice.lost_bursts == lost_before + 1, "the burst at code 30 went unanswered");
 
+    begin_case("monitors");
     check(code_moves_running == 0, $sformatf("%0d code moves outside rck reset", code_moves_running));
 `ifdef VERILATOR
     // tests/test_rtl.sh binds tb/hs_ctrl_assert.sv into the Verilator build only
@@ -415,6 +457,9 @@ module tb_ctrl;
 `endif
     check(slice.dropped_edges == 0, $sformatf("%0d strobe edges met div2 in reset", slice.dropped_edges));
 
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
     $display("tb_ctrl: %0d checks, %0d failed", checks, failures);
     if (failures != 0) $fatal(1, "tb_ctrl failed");
     $display("PASS tb_ctrl");

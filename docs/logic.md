@@ -145,14 +145,20 @@ clock with the rck domain in reset, between bursts.
 1. Delay: codes 0 to 191, one burst each, every DQ at slip 15 with a self-locking checker. Words 0
    to 2 then hold data bits for every first-bit position, and word 3 may hold postamble bits, so
    the checker locks on word 0, compares words 1 and 2, and word 3 must only arrive. A code passes
-   when every DQ locks with no error. W is the width of the widest run of passing codes with a
-   failing code on each side (the lowest of equal runs), and if no such run is 8 codes or wider,
-   step 1 fails. The strobe path's delay grows with the code and moves with the supply, so DLY is
-   taken in the earliest window: R - floor(W / 2), where R is the last code of the first passing
-   run that a failing code ends. A run that reaches code 191 has no known right edge and is never
-   that window. R - floor(W / 2) rounds as the centre of a run does, start + floor((width - 1) / 2).
-   When it falls below that run's first code (below code 0, or in a run that a lone failing code cut
-   short), DLY is the centre of the widest bounded run.
+   when every DQ locks with no error. A code that fails right after a passing one is tried once
+   more before it ends the run, so a single lost or corrupted burst cannot split a window, while a
+   real right edge fails twice. Up to 8 such retries are made in one training, and after that a
+   failing code counts at once. W is the width of the widest run of passing codes with a failing
+   code on each side, and if no such run is 8 codes or wider, step 1 fails.
+   The strobe path's delay grows with the code and moves with the supply, so DLY is taken in the
+   earliest window, at R - floor(W / 2) with R the window's last passing code. A window is a run
+   with a failing code on each side that is at least W - 2 codes wide, or the run that starts at
+   code 0 and ends in a failing code, when R - floor(W / 2) is at least 0. A run that reaches
+   code 191 has no known right edge and is never a window. For a bounded window R - floor(W / 2)
+   always lies inside the run once W is 8 or more, so no other rule is needed. W is known only at
+   the sweep's end, so hs_train keeps the run from code 0 and up to four bounded runs in sweep
+   order, drops a kept run as soon as a wider one rules it out, and chooses on the clock after
+   the last delay burst.
 2. Slip: at DLY, slips 0 to 15, one burst each with seeded checkers. Each DQ keeps the first slip
    whose word 0 equals its seeded word. The step ends as soon as every DQ has a slip. A DQ with none
    fails step 2.
@@ -163,9 +169,10 @@ A burst fails its code when its last word has not been read TIMEOUT clocks after
 raised rd_cmd. A burst takes at most TIMEOUT + 2 clocks from one rd_cmd to the next (the end of the
 burst, one clock in which hs_train takes the result and sets the next codes, then the next rd_cmd).
 We state the overhead as G = 4 clocks, which leaves room for the steps' changeovers, so training
-ends, passed or failed, within (192 + 16 + 64) x (TIMEOUT + G) clocks, 9,792 at the reset TIMEOUT.
-With the DRAM mute every delay burst times out and step 1 ends after 192 x (TIMEOUT + 2) + 2 clocks.
-When the bursts arrive, one takes about 17 clocks.
+ends, passed or failed, within (192 + 8 + 16 + 64) x (TIMEOUT + G) clocks, 10,080 at the reset
+TIMEOUT, where 8 is step 1's retries. With the DRAM mute no code passes, so nothing is retried,
+every delay burst times out and step 1 ends after 192 x (TIMEOUT + 2) + 3 clocks. When the bursts
+arrive, one takes about 17 clocks.
 
 A passing training writes DLY, VREF and every SLIP into both the shadows and the applied codes and
 sets status[15:8]. A failing one sets status[2] and status[4:3], leaves the shadows as they were,
@@ -247,7 +254,7 @@ and counts every failure. The Icarus build of tb_ctrl runs without it.
 | property | checked |
 |---|---|
 | dly_code, vref_code and every slip change only when div_rst was asserted on this and the previous edge | every clock |
-| training ends within (192 + 16 + 64) x (TIMEOUT + G) clocks | every clock of training |
+| training ends within (192 + 8 + 16 + 64) x (TIMEOUT + G) clocks | every clock of training |
 | after a failed training, codes and shadows equal their values at TRAIN = 1 | the fourth edge after the result |
 | DLY, VREF and SLIP hold from the accepted IDLE = 1 to the first read after the wake, and that read starts with them applied | every clock of that span |
 | DLY's shadow moves only by a DLY write, a passing training's result, or one code on a probe pair's result clock | every clock |
@@ -261,7 +268,7 @@ and counts every failure. The Icarus build of tb_ctrl runs without it.
 | tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes, TRACK's fields and refusals, the read port, tracking's steps clamped at 0 and 191, a probe's code applied alone |
 | tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges; 8-word reads at the fixed latency with strobe path delays of 0 and 1 ns at slips 1 and 15 |
 | tb_write | tests/test_rtl.sh, Icarus and Verilator | write framing for 1, 3 and 255 words, a write waiting for a read, commands refused in idle, the wake |
-| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1, the delay code chosen exactly in three sweeps, and tracking (both below); again with per-DQ bit offsets, in Verilator with the assertions bound |
+| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1, the delay code chosen in five sweeps, two of them with one step-1 burst unanswered, and tracking (both below); again with per-DQ bit offsets, in Verilator with the assertions bound |
 | tb_reset | tests/test_rtl.sh and the logic bench, Icarus | no output of hs_ctrl is x or z during reset or for 40 clocks after it, with every data input unknown, and reg_rdata known at each address after it; a copy without tx_d's reset is caught |
 | lint, synthesis | tests/test_rtl.sh | `verilator --lint-only -Wall` of every module and of hs_ctrl, and `yosys` read_slang, hierarchy and synth of hs_ctrl |
 | logic bench | `signoff sim signoff/hue_strobe.toml logic` | the cases below, around the real-number model |
@@ -270,9 +277,14 @@ tb_ctrl moves the stub's strobe delay at code 0 to place the windows of step 1.
 
 | passing delay codes | DLY | window | shows |
 |---|---|---|---|
-| 0-2, 30-64, 93-127, 155-189 | 47 | 35 | an earliest run too short for R - floor(W / 2), so the widest bounded run's centre |
+| 0-2, 30-64, 93-127, 155-189 | 47 | 35 | an earliest run too short for R - floor(W / 2), so the next window |
 | 0-32, 60-94, 123-157, 185-191 | 15 | 35 | the earliest window cut by code 0, R - floor(W / 2) = 32 - 17 |
 | 1-35, 63-98, 126-160, 188-191 | 17 | 36 | a run reaching code 191 left out, and the earliest window narrower than the widest, 35 - 18 |
+| 1-35, 63-98, ..., the burst at code 20 unanswered once | 17 | 36 | the retry passes, so the run is not split |
+| 0-2, 30-64, 93-127, ..., the burst at code 30 unanswered once | 47 | 35 | no retry after a failing code, so the run is 31-64, still at least W - 2 wide, 64 - 17 |
+
+The last two are checked to within one code. Before the retry and the W - 2 rule they trained at
+codes 1 and 110 (Icarus, tb_ctrl on this stub).
 
 tb_ctrl's tracking cases run on the first windows above (DLY 47, W 35) with g = 4 and 64 clocks
 between pairs, so the probes sit 13 codes either side of DLY. Raising the stub's delay at code 0 by
