@@ -78,6 +78,8 @@ module hs_ctrl #(
   logic [9:0]           track_interval;
   logic                 track_restart;
   logic                 track_lost;
+  logic                 track_blocked;
+  logic [6:0]           room;
   logic                 use_probe;
   logic [7:0]           probe_dly;
   logic                 dly_up;
@@ -87,7 +89,8 @@ module hs_ctrl #(
     .clk(clk), .rst_n(rst_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .track_enable(track_enable), .track_guard(track_guard), .track_interval(track_interval),
-    .track_restart(track_restart), .track_lost(track_lost), .dly_shadow(dly_shadow),
+    .track_restart(track_restart), .track_lost(track_lost), .track_blocked(track_blocked), .room(room),
+    .dly_shadow(dly_shadow),
     .use_probe(use_probe), .probe_dly(probe_dly), .dly_up(dly_up), .dly_down(dly_down),
     .training(training), .asleep(asleep), .idle(idle), .cmd_pending(cmd_pending),
     .cmd_write(cmd_write), .cmd_dir(cmd_dir), .cmd_length(cmd_length),
@@ -157,16 +160,17 @@ module hs_ctrl #(
   logic [1:0]            read_index;
   logic [1:0]            fail_step;
   logic [7:0]            window;
+  logic                  no_room;
 
   hs_train #(.NDQ(NDQ)) train (
-    .clk(clk), .rst_n(rst_n), .start(train_start),
+    .clk(clk), .rst_n(rst_n), .start(train_start), .room(room),
     .burst_req(train_req), .burst_start(burst_start), .burst_done(burst_done),
     .burst_complete(burst_complete),
     .word_valid(read_valid && read_train), .word_index(read_index), .words(rx_word),
     .vref_before(vref_shadow), .training(training),
     .trial_dly(trial_dly), .trial_vref(trial_vref), .trial_slip(trial_slip),
     .done(train_done), .passed(train_passed), .fail_step(fail_step), .window(window),
-    .probe_pass(probe_pass)
+    .no_room(no_room), .probe_pass(probe_pass)
   );
 
   // Training and tracking never request together: a training start restarts tracking.
@@ -369,11 +373,11 @@ module hs_ctrl #(
   hs_track track (
     .clk(clk), .rst_n(rst_n),
     .enable(track_enable), .guard(track_guard), .interval(track_interval), .restart(track_restart),
-    .trained(trained), .window(window), .dly(dly_shadow),
+    .trained(trained), .no_room(train_done && train_passed && no_room), .window(window), .dly(dly_shadow),
     .slice_free(free && !cmd_write && !training && !training_last), .idle(idle),
     .probe_req(probe_req), .probe_dly(probe_dly),
     .burst_start(burst_start), .burst_done(burst_done), .probe_pass(probe_pass),
-    .dly_up(dly_up), .dly_down(dly_down), .lost(track_lost)
+    .dly_up(dly_up), .dly_down(dly_down), .lost(track_lost), .blocked(track_blocked)
   );
 
 endmodule

@@ -32,7 +32,9 @@ module hs_regs #(
   output logic [4:0]           track_guard,
   output logic [9:0]           track_interval,
   output logic                 track_restart, // one clock, DLY or TRACK written or training started
+  output logic [6:0]           room,          // codes training keeps DLY from each end of the line
   input  logic                 track_lost,
+  input  logic                 track_blocked,
 
   // TRACKING MOVES
   input  logic                 use_probe,     // the burst starting now is a tracking probe
@@ -63,11 +65,13 @@ module hs_regs #(
   localparam logic [3:0] ADDR_TRACK   = 4'd6;
   localparam logic [3:0] ADDR_STATUS2 = 4'd7;
   localparam logic [3:0] ADDR_SLIP0   = 4'd8;
+  localparam logic [3:0] ADDR_ROOM    = 4'd15;
 
   localparam logic [7:0] DLY_LAST    = 8'd191;
 
   logic [NDQ-1:0][3:0] slip_shadow;
   localparam logic [7:0] TIMEOUT_MIN = 8'd16;
+  localparam logic [6:0] ROOM_MAX    = 7'd95;    // more leaves no code between the two ends' room
 
   // ACCEPTANCE
   // Code writes are refused during training and idle as well, so that a failed training
@@ -83,6 +87,7 @@ module hs_regs #(
   assign field_clear = reg_addr == ADDR_CMD                                  ? reg_wdata[15:9] == '0
                      : reg_addr == ADDR_TRAIN || reg_addr == ADDR_IDLE      ? reg_wdata[15:1] == '0
                      : reg_addr == ADDR_VREF                                 ? reg_wdata[15:6] == '0
+                     : reg_addr == ADDR_ROOM                                 ? reg_wdata[15:7] == '0
                      : reg_addr == ADDR_DLY || reg_addr == ADDR_TIMEOUT     ? reg_wdata[15:8] == '0
                      : 1'b1;
 
@@ -90,12 +95,13 @@ module hs_regs #(
                   : reg_addr == ADDR_DLY     ? reg_wdata[7:0] <= DLY_LAST
                   : reg_addr == ADDR_TIMEOUT ? reg_wdata[7:0] >= TIMEOUT_MIN
                   : reg_addr == ADDR_TRACK   ? reg_wdata[5:1] != '0 && reg_wdata[15:6] != '0
+                  : reg_addr == ADDR_ROOM    ? reg_wdata[6:0] <= ROOM_MAX
                   : reg_addr == ADDR_TRAIN || reg_addr == ADDR_IDLE || reg_addr == ADDR_VREF || slip_addr;
 
   assign state_ok = reg_addr == ADDR_CMD     ? !training && !asleep && !cmd_pending
                   : reg_addr == ADDR_TRAIN   ? !reg_wdata[0] || (!training && !idle && !cmd_pending)
                   : reg_addr == ADDR_IDLE    ? !training
-                  : reg_addr == ADDR_TIMEOUT ? !training
+                  : reg_addr == ADDR_TIMEOUT || reg_addr == ADDR_ROOM ? !training
                   : !training && !idle;
 
   assign accept = field_clear && range_ok && state_ok;
@@ -117,6 +123,7 @@ module hs_regs #(
       track_enable   <= 1'b0;
       track_guard    <= 5'd4;
       track_interval <= 10'd16;
+      room           <= 7'd16;
       dly_shadow     <= 8'd96;
       vref_shadow    <= 6'd32;
       slip_shadow    <= '0;
@@ -135,6 +142,7 @@ module hs_regs #(
           ADDR_TRACK:   {track_interval, track_guard, track_enable} <= reg_wdata;
           ADDR_VREF:    vref_shadow <= reg_wdata[5:0];
           ADDR_TIMEOUT: timeout     <= reg_wdata[7:0];
+          ADDR_ROOM:    room        <= reg_wdata[6:0];
           default:
             if (slip_addr)
               for (int j = 0; j < 4; j++)
@@ -174,7 +182,8 @@ module hs_regs #(
       ADDR_VREF:    reg_rdata = 16'(vref_shadow);
       ADDR_TIMEOUT: reg_rdata = 16'(timeout);
       ADDR_TRACK:   reg_rdata = {track_interval, track_guard, track_enable};
-      ADDR_STATUS2: reg_rdata = 16'(track_lost);
+      ADDR_STATUS2: reg_rdata = 16'({track_blocked, track_lost});
+      ADDR_ROOM:    reg_rdata = 16'(room);
       default:
         for (int j = 0; j < 4; j++)
           if (slip_addr && 32'(slip_group) * 4 + j < NDQ)

@@ -9,6 +9,7 @@ module hs_track (
   input  logic [9:0] interval,        // units of 64 clocks from one pair's result to the next pair
   input  logic       restart,         // DLY or TRACK written, or training started
   input  logic       trained,
+  input  logic       no_room,         // one clock: a passing training left DLY short of its room
   input  logic [7:0] window,          // W of the last passing training
   input  logic [7:0] dly,             // DLY's shadow
 
@@ -21,12 +22,13 @@ module hs_track (
   output logic [7:0] probe_dly,
   input  logic       burst_start,
   input  logic       burst_done,
-  input  logic       probe_pass,      // step 1's verdict on the burst that just ended
+  input  logic       probe_pass,      // verdict on the burst that just ended
 
   // RESULT
   output logic       dly_up,
   output logic       dly_down,
-  output logic       lost             // both probes of a pair failed
+  output logic       lost,            // both probes of a pair failed
+  output logic       blocked          // a move could not be made
 );
 
   localparam logic [7:0] DLY_LAST = 8'd191;
@@ -51,6 +53,14 @@ module hs_track (
   assign late_code  = late_sum > {1'b0, DLY_LAST} ? DLY_LAST : late_sum[7:0];
   assign early_code = dly > reach ? dly - reach : 8'd0;
 
+  // MOVES THAT CANNOT BE MADE
+  // DLY at an end of the line with the probe beyond it failing, or a probe clamped at an end,
+  // so that it no longer sits at the window's edge less the guard.
+  logic clamped;
+  logic stuck;
+
+  assign clamped = late_sum > {1'b0, DLY_LAST} || dly < reach;
+
   // PAIR RESULT
   logic running;
   logic due;
@@ -62,6 +72,15 @@ module hs_track (
   assign decide    = running && state == EARLY_WAIT && burst_done;
   assign dly_down  = decide && !late_pass && probe_pass;
   assign dly_up    = decide && late_pass && !probe_pass;
+  assign stuck     = clamped || (dly == '0 && !late_pass) || (dly == DLY_LAST && !probe_pass);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      blocked <= 1'b0;
+    else if (restart)
+      blocked <= 1'b0;
+    else if (no_room || (decide && stuck))
+      blocked <= 1'b1;
 
   // SEQUENCE
   // Leaving a pair abandons its first result. A probe burst already started runs to its end

@@ -6,6 +6,7 @@ module hs_train #(
   input  logic                 clk,
   input  logic                 rst_n,
   input  logic                 start,
+  input  logic [6:0]           room,            // codes DLY should keep from each end of the line
 
   // BURSTS
   output logic                 burst_req,
@@ -28,7 +29,8 @@ module hs_train #(
   output logic                 passed,
   output logic [1:0]           fail_step,       // 1 delay, 2 slip, 3 Vref
   output logic [7:0]           window,          // delay window width in codes
-  output logic                 probe_pass       // step 1's verdict on a burst outside training
+  output logic                 no_room,         // with a pass: no window left DLY its room
+  output logic                 probe_pass       // verdict on a burst outside training
 );
 
   localparam logic [7:0] DLY_LAST   = 8'd191;
@@ -46,7 +48,8 @@ module hs_train #(
   // CHECKERS
   // Step 1 locks on word 0 and compares words 1 and 2. Word 3 may hold postamble bits at
   // slip 8, so it must only arrive. Step 2 compares word 0, step 3 all four words. Between
-  // trainings the checkers judge tracking probes by step 1's rules.
+  // trainings the checkers judge tracking probes by step 3's rules at the trained slips, so
+  // a probe that lands in the next UI's window fails.
   logic [NDQ-1:0]        dq_pass;
   logic [NDQ-1:0]        err_bits;
   logic [NDQ-1:0][6:0]   bits;
@@ -55,8 +58,8 @@ module hs_train #(
   logic                  sweep_rules;
   logic                  slip_rules;
 
-  assign sweep_rules = step == 2'd1 || state == STOPPED;
-  assign slip_rules  = !sweep_rules && step == 2'd2;
+  assign sweep_rules = state != STOPPED && step == 2'd1;
+  assign slip_rules  = state != STOPPED && step == 2'd2;
 
   always_comb
     if (sweep_rules)
@@ -146,15 +149,41 @@ module hs_train #(
   end
 
   // CHOICE OF WINDOW
-  // DLY is R - W / 2 of the earliest window, R its last passing code. In a bounded run at
-  // least W - 2 wide, with W at least 8, R - W / 2 never falls below the run's first code.
+  // DLY is R - W / 2 of the earliest window, R its last passing code, that keeps room codes
+  // from each end of the line for tracking, or of the earliest window if none does. In a
+  // bounded run at least W - 2 wide, with W at least 8, R - W / 2 never falls below the run's
+  // first code.
   logic [7:0] half;
+  logic [7:0] room_top;
   logic       cut_fits;
+  logic [7:0] cut_centre;
   logic [7:0] first_centre;
+  logic       room_found;
+  logic [7:0] room_centre;
+
+  function automatic logic leaves_room(input logic [7:0] centre, input logic [6:0] codes, input logic [7:0] top);
+    return centre >= 8'(codes) && centre <= top;
+  endfunction
 
   assign half         = widest >> 1;
+  assign room_top     = DLY_LAST - 8'(room);
   assign cut_fits     = cut_found && cut_right >= half;
-  assign first_centre = cut_fits ? cut_right - half : slot_right[0] - half;
+  assign cut_centre   = cut_right - half;
+  assign first_centre = cut_fits ? cut_centre : slot_right[0] - half;
+
+  always_comb begin
+    room_found   = 1'b0;
+    room_centre  = first_centre;
+    for (int i = SLOTS - 1; i >= 0; i--)
+      if (slot_valid[i] && leaves_room(slot_right[i] - half, room, room_top)) begin
+        room_found  = 1'b1;
+        room_centre = slot_right[i] - half;
+      end
+    if (cut_fits && leaves_room(cut_centre, room, room_top)) begin
+      room_found  = 1'b1;
+      room_centre = cut_centre;
+    end
+  end
 
   // VREF RUNS
   // A Vref run may end at the DAC's ends.
@@ -167,6 +196,7 @@ module hs_train #(
   logic [7:0] next_best_length;
   logic [5:0] centre;
   logic [7:0] delay_window;
+  logic       cramped;
 
   always_comb begin
     candidate        = step == 2'd3 && (run_end || (all_pass && last_code));
@@ -204,7 +234,9 @@ module hs_train #(
       passed       <= 1'b0;
       fail_step    <= 2'd0;
       window       <= '0;
+      no_room      <= 1'b0;
       delay_window <= '0;
+      cramped      <= 1'b0;
       in_run       <= 1'b0;
       run_start    <= '0;
       run_length   <= '0;
@@ -316,6 +348,7 @@ module hs_train #(
                     trial_vref <= centre;
                     fail_step  <= 2'd0;
                     window     <= delay_window;
+                    no_room    <= cramped;
                   end else
                     fail_step <= 2'd3;
                 end
@@ -328,9 +361,10 @@ module hs_train #(
             state        <= REQUEST;
             step         <= 2'd2;
             code         <= '0;
-            trial_dly    <= first_centre;
+            trial_dly    <= room_found ? room_centre : first_centre;
             trial_slip   <= '0;
             delay_window <= widest;
+            cramped      <= !room_found;
             found        <= '0;
           end else begin
             state     <= STOPPED;

@@ -88,11 +88,16 @@ module logic_bench;
 
   // W is the widest run with a failing code on each side. A window is such a run at least W - 2
   // codes wide, or the run from code 0 that a failing code ends, where R - W / 2 (W / 2 rounded
-  // down, R its last code) is at least 0. DLY is R - W / 2 of the earliest window.
+  // down, R its last code) is at least 0. DLY is R - W / 2 of the earliest window that keeps ROOM
+  // codes from both ends of the line, or of the earliest window if none does.
   function automatic int rule_delay(output int width, output string runs);
     int starts [$];
     int rights [$];
     int start;
+    int first;
+    int room;
+    room  = int'(dut.regs.room);
+    first = -1;
     start = -1;
     width = 0;
     runs  = "";
@@ -109,9 +114,11 @@ module logic_bench;
         start = -1;
       end
     foreach (starts[n])
-      if (starts[n] == 0 ? rights[n] >= width / 2 : rights[n] - starts[n] + 3 >= width)
-        return rights[n] - width / 2;
-    return -1;
+      if (starts[n] == 0 ? rights[n] >= width / 2 : rights[n] - starts[n] + 3 >= width) begin
+        if (rights[n] - width / 2 >= room && rights[n] - width / 2 <= 191 - room) return rights[n] - width / 2;
+        if (first < 0) first = rights[n] - width / 2;
+      end
+    return first;
   endfunction
 
   // CLOCK COUNT
@@ -575,6 +582,8 @@ module logic_bench;
     $display("  RDQS %.1f ps later: DLY %0d after %0d pairs, %0d after 3 more", DRIFT_PS, tracked, TRACK_PAIRS, settled);
     check(tracked < start_dly && settled == tracked, "DLY moved down and settled");
     check(dut.track.lost == 1'b0, "tracking not lost");
+    $display("  STATUS2 %0d after the drift (bit 1: a move could not be made or a probe was clamped)",
+             {dut.track.blocked, dut.track.lost});
 
     set_reg(4'd6, 16'(1 << 6 | 4 << 1));
     repeat (4 * (int'(dut.timeout) + G)) @(negedge clk);

@@ -251,6 +251,54 @@ module tb_ctrl;
   logic [15:0] value;
   string       codes_seen;
 
+  // DRIFT FROM RESET
+  // hs_ctrl is reset, tracking turned on and ROOM written, then training runs. Each step slows the
+  // strobe by 4 codes, runs five pairs and an 8-word read. While the stub still passes some code
+  // the read must be error-free or STATUS2[1] set, and DLY never enters the next UI's window.
+  task automatic drift_from_reset(input logic [15:0] room, input logic [7:0] trained_dly);
+    int          clocks;
+    int          errors;
+    int          late;
+    logic [15:0] flags;
+    realtime     zero;
+    int          low;
+    int          high;
+    zero = slice.delay_zero;
+    @(negedge clk);
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    wait_free(100, clocks);
+    write_reg(4'd6, TRACK_ON);
+    write_reg(4'd15, room);
+    check(!status[5] && dut.track_enable, "TRACK and ROOM accepted after reset");
+    train_on_windows($sformatf("runs 0..18, 46..80, 109..143 and 171..191, ROOM %0d", room), trained_dly, 8'd35);
+    for (int step = 0; step <= 10; step++) begin
+      slice.delay_zero = zero + 4.0 * 2.0 * real'(step);
+      run_pairs(5);
+      mission_read(7'h2b, 8, errors, late);
+      read_reg(4'd7, flags);
+      // the trained window and DLY's place in it after 4 x step codes of drift
+      low  = 46 - 4 * step;
+      high = 80 - 4 * step;
+      $display("ROOM %0d, drift %0d codes: DLY %0d, %0d bit errors, STATUS2 %04h", room, 4 * step, dut.dly_shadow,
+               errors, flags);
+      check(late == 0, $sformatf("drift %0d codes: %0d words late", 4 * step, late));
+      check(errors == 0 || flags[1], $sformatf("drift %0d codes: %0d bit errors with STATUS2 %04h", 4 * step, errors, flags));
+      if (room != 16'd0) begin
+        check(errors == 0 && flags == 16'd0, $sformatf("drift %0d codes: error-free, STATUS2 clear", 4 * step));
+        check(int'(dut.dly_shadow) == (step == 0 ? 63 : 67 - 4 * step),
+              $sformatf("drift %0d codes: DLY %0d, 13 codes below the right edge %0d", 4 * step, dut.dly_shadow, high));
+        check(int'(dut.dly_shadow) - 13 >= low, $sformatf("drift %0d codes: early probe inside the window", 4 * step));
+      end else begin
+        check(flags[1], $sformatf("drift %0d codes: STATUS2[1] set, the early probe clamped at code 0", 4 * step));
+        check(dut.dly_shadow <= 8'd1, $sformatf("drift %0d codes: DLY %0d kept out of the next UI's window", 4 * step,
+                                                dut.dly_shadow));
+      end
+    end
+    slice.delay_zero = zero;
+  endtask
+
   initial begin
     if ($test$plusargs("offset_seed")) $display("tb_ctrl: per-DQ bit offsets on");
     repeat (3) @(negedge clk);
@@ -418,9 +466,17 @@ module tb_ctrl;
           "codes unchanged after the narrow windows");
     slice.blur = 20.0;
 
-    begin_case("the earliest window cut by code 0");
+    // R - W / 2 = 32 - 17 leaves 15 codes below DLY, so ROOM = 16 takes the next window, 94 - 17
+    begin_case("the earliest window cut by code 0, with and without its room");
     slice.delay_zero = 40.5;
-    train_on_windows("runs 0..32, 60..94, 123..157 and 185..191", 8'd15, 8'd35);
+    train_on_windows("runs 0..32, 60..94, 123..157 and 185..191, ROOM 16", 8'd77, 8'd35);
+    read_reg(4'd7, value);
+    check(value == 16'd0, "a window that leaves the room: STATUS2 clear");
+    write_reg(4'd15, 16'd15);
+    check(!status[5], "ROOM = 15 accepted");
+    train_on_windows("runs 0..32, 60..94, 123..157 and 185..191, ROOM 15", 8'd15, 8'd35);
+    read_reg(4'd7, value);
+    check(value == 16'd0, "ROOM = 15: STATUS2 clear");
 
     // a run reaching code 191 has no right edge, and the widest window is not the earliest: 35 - 36 / 2
     begin_case("a run reaching code 191 beside a wider window");
@@ -445,6 +501,40 @@ module tb_ctrl;
     slice.mute_code  = 30;
     train_near("runs 0..2, 30..64 and 93..127, code 30 lost once", 8'd47, 1, 8'd35);
     check(slice.lost_bursts == lost_before + 1, "the burst at code 30 went unanswered");
+
+    // ROOM AT THE TOP OF THE LINE
+    // The windows' R - W / 2 are 47, 110 and 172. ROOM = 80 allows 80 to 111, ROOM = 95 only 95
+    // and 96, so then no window leaves the room: DLY by the earliest window, and STATUS2[1].
+    begin_case("room from both ends of the line");
+    write_reg(4'd15, 16'd80);
+    train_on_windows("runs 0..2, 30..64, 93..127 and 155..189, ROOM 80", 8'd110, 8'd35);
+    read_reg(4'd7, value);
+    check(value == 16'd0, "ROOM = 80: STATUS2 clear");
+    write_reg(4'd15, 16'd95);
+    check(!status[5], "ROOM = 95 accepted");
+    train_on_windows("runs 0..2, 30..64, 93..127 and 155..189, ROOM 95", 8'd47, 8'd35);
+    read_reg(4'd7, value);
+    check(value == 16'b10, $sformatf("no window leaves the room: STATUS2 %04h, blocked set", value));
+    write_reg(4'd15, 16'd96);
+    read_reg(4'd15, value);
+    check(status[5] && value == 16'd95, "ROOM = 96 refused, 95 kept");
+    write_reg(4'd3, 16'd47);
+    read_reg(4'd7, value);
+    check(value == 16'd0, "a DLY write clears STATUS2");
+    write_reg(4'd15, 16'd16);
+
+    // DRIFT FROM A WINDOW CUT BY CODE 0
+    // Runs 0..18, 46..80, 109..143 and 171..191: R = 18, W = 35. The strobe then slows by 4 codes
+    // a step up to 40 codes, with tracking pairs between the steps and a read at each.
+    begin_case("drift from a window cut by code 0, trained from reset with ROOM 16");
+    slice.delay_zero = 68.5;
+    drift_from_reset(16'd16, 8'd63);
+    begin_case("drift from a window cut by code 0, trained with ROOM 0");
+    drift_from_reset(16'd0, 8'd1);
+    slice.delay_zero = 100.5;
+    write_reg(4'd6, TRACK_ON & ~16'd1);
+    write_reg(4'd15, 16'd16);
+    train_on_windows("runs 0..2, 30..64, 93..127 and 155..189", 8'd47, 8'd35);
 
     begin_case("monitors");
     check(code_moves_running == 0, $sformatf("%0d code moves outside rck reset", code_moves_running));

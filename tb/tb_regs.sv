@@ -27,6 +27,8 @@ module tb_regs;
   logic [9:0]          track_interval;
   logic                track_restart;
   logic                track_lost = 1'b0;
+  logic                track_blocked = 1'b0;
+  logic [6:0]          room;
   logic                use_probe = 1'b0;
   logic [7:0]          probe_dly = 8'd150;
   logic                dly_up = 1'b0;
@@ -136,6 +138,25 @@ module tb_regs;
     check(refused, "address 7, STATUS2, refused");
     write_reg(4'd12, 16'd1);
     check(refused, "address 12 refused");
+
+    // ROOM
+    read_reg(4'd15, value);
+    check(value == 16'd16 && room == 7'd16, $sformatf("ROOM reset value %0d", value));
+    write_reg(4'd15, 16'd95);
+    check(!refused && room == 7'd95, "ROOM 95 accepted");
+    write_reg(4'd15, 16'd96);
+    check(refused && room == 7'd95, "ROOM 96 refused, 95 kept");
+    write_reg(4'd15, 16'h0080);
+    check(refused && room == 7'd95, "ROOM with a bit above its field refused");
+    training = 1'b1;
+    write_reg(4'd15, 16'd3);
+    check(refused && room == 7'd95, "ROOM during training refused");
+    training = 1'b0;
+    idle = 1'b1;
+    write_reg(4'd15, 16'd0);
+    check(!refused && room == 7'd0, "ROOM 0 accepted in idle");
+    idle = 1'b0;
+    write_reg(4'd15, 16'd16);
 
     // COMMANDS
     write_reg(4'd0, 16'd0 << 1 | 16'd1);
@@ -251,7 +272,11 @@ module tb_regs;
     track_lost = 1'b1;
     read_reg(4'd7, value);
     check(value == 16'd1, "STATUS2[0] is tracking lost");
-    track_lost = 1'b0;
+    track_lost    = 1'b0;
+    track_blocked = 1'b1;
+    read_reg(4'd7, value);
+    check(value == 16'd2, "STATUS2[1] is tracking blocked");
+    track_blocked = 1'b0;
     read_reg(4'd0, value);
     read_reg(4'd12, other);
     check(value == 16'd0 && other == 16'd0, "CMD and address 12 read 0");

@@ -18,12 +18,12 @@ one Vref code serve every DQ, and the bit slip is kept per DQ.
 ## Registers
 
 A write takes effect on the clk edge that samples `reg_we`. A refused write changes nothing and sets
-status[5], which the next accepted write clears. Writes to addresses 7 and 12 to 15, and values
+status[5], which the next accepted write clears. Writes to addresses 7 and 12 to 14, and values
 with bits set above a register's field, are refused.
 
 `reg_rdata` shows the register at `reg_addr` without a clock. DLY, VREF and SLIP read their
 shadows, so a read shows a code that tracking moved before it reaches `dly_code`. CMD, TRAIN, IDLE
-and addresses 12 to 15 read 0. The status word stays on `status`.
+and addresses 12 to 14 read 0. The status word stays on `status`.
 
 | addr | register | bits | reset | refused when |
 |---|---|---|---|---|
@@ -34,8 +34,9 @@ and addresses 12 to 15 read 0. The status word stays on `status`.
 | 4 | VREF | [5:0] Vref code | 32 | training, idle or wake |
 | 5 | TIMEOUT | [7:0] clocks a training burst may take from rd_cmd | 32 | below 16, training |
 | 6 | TRACK | [0] tracking on, [5:1] guard g in codes, [15:6] interval in units of 64 clocks | 0x0408: off, g = 4, 1,024 clocks | g or interval 0, training, idle or wake |
-| 7 | STATUS2 | [0] tracking lost (read only) | 0 | always |
+| 7 | STATUS2 | [0] tracking lost, [1] tracking blocked (read only) | 0 | always |
 | 8 to 11 | SLIP0 to SLIP3 | [4j+3:4j] bit slip of DQ 4n+j | 0 | training, idle or wake |
+| 15 | ROOM | [6:0] codes that training keeps DLY from each end of the line | 16 | above 95, training |
 
 DLY, VREF and SLIP are written into shadows. The shadows reach `dly_code`, `vref_code` and the
 deserialisers only on clocks with no burst in flight and the rck domain in reset, so a write during
@@ -59,7 +60,15 @@ STATUS2 (address 7) holds the flags that no longer fit in `status`.
 
 | bit | meaning |
 |---|---|
-| 0 | tracking lost: both probes of a pair failed; cleared by a write to DLY or TRACK, a training start or reset |
+| 0 | tracking lost: both probes of a pair failed |
+| 1 | tracking blocked: a passing training found no window that leaves ROOM codes on both sides of DLY, or a pair asked for a move that tracking cannot make |
+
+Both bits are sticky and are cleared by an accepted write to DLY or TRACK, a training start or reset.
+
+ROOM is the drift that tracking must be able to follow, in codes at the corner, plus the guard.
+The strobe path drifts by 12.8, 14.7 and 12.8 ps at tt, ss and ff for 2 % of supply and 20 C
+(model bench at commit 5133fba), about 8, 6.3 and 10.3 codes of the delay line at 1.64, 2.33 and
+1.24 ps a code. The largest, with the guard of 4 codes, gives the reset value of 16.
 
 ## Write burst
 
@@ -155,7 +164,11 @@ clock with the rck domain in reset, between bursts.
    with a failing code on each side that is at least W - 2 codes wide, or the run that starts at
    code 0 and ends in a failing code, when R - floor(W / 2) is at least 0. A run that reaches
    code 191 has no known right edge and is never a window. For a bounded window R - floor(W / 2)
-   always lies inside the run once W is 8 or more, so no other rule is needed. W is known only at
+   always lies inside the run once W is 8 or more, so no other rule is needed. Tracking needs room
+   on both sides of DLY, so DLY is R - floor(W / 2) of the earliest window for which that code
+   lies at least ROOM codes above code 0 and at least ROOM codes below code 191. When no window
+   leaves that room, DLY is taken from the earliest window all the same, and STATUS2[1] is set.
+   W is known only at
    the sweep's end, so hs_train keeps the run from code 0 and up to four bounded runs in sweep
    order, drops a kept run as soon as a wider one rules it out, and chooses on the clock after
    the last delay burst.
@@ -191,7 +204,7 @@ The strobe path is unmatched CMOS, so after training a drift of the supply or of
 temperature moves the sampling instant through the window. Tracking probes the window near both edges between bursts
 and moves DLY one code towards the side that still passes. Probing at DLY + 1 and DLY - 1 would see
 nothing until the drift had used up the margin, so each probe sits W / 2 - g codes from DLY, with
-W from status[15:8] (W / 2 rounded down) and g the guard in TRACK.
+W the trained window's width (W / 2 rounded down) and g the guard in TRACK.
 
 Tracking is off after reset. With TRACK[0] set it acts only while status[1] shows a passing
 training. hs_track counts interval x 64 clocks from the last pair's result, then asks for a pair
@@ -209,13 +222,19 @@ neither idle nor the wake.
 | passes | fails | DLY up one code |
 | fails | fails | STATUS2[0] set, DLY kept |
 
-A probe is judged as a code of step 1 is, by hs_train's 16 checkers with step 1's rules: every DQ
-locks on word 0 and words 1 and 2 are error-free. Only the delay code changes for a probe. VREF and
-the slips stay trained, so a probe matches step 1's verdict inside the window and across the failing
-band next to it. A drift wider than that band would put the late probe into the next window, where it
-passes again. The probe's code reaches `dly_code` on the edge that starts its burst, with the rck
-domain in reset, and `dly_code` returns to DLY's shadow on the first edge after the burst. A move goes into DLY's
-shadow and reaches `dly_code` under the shadow rules, and DLY stays within 0 to 191.
+A probe is judged as a code of step 3 is, by hs_train's 16 checkers seeded at the trained slips:
+all four words of every DQ must equal the training seed's words. Only the delay code changes for a
+probe, and VREF and the slips stay trained. A probe in the trained window therefore passes, and a
+probe in the next UI's window fails, because there every DQ's first bit sits one slip away. Step
+1's self-locking rule would pass it there and let tracking walk DLY one UI off. The probe's code
+reaches `dly_code` on the edge that starts its burst, with the rck domain in reset, and `dly_code`
+returns to DLY's shadow on the first edge after the burst. A move goes into DLY's shadow and
+reaches `dly_code` under the shadow rules, and DLY stays within 0 to 191.
+
+Some moves cannot be made. A pair sets STATUS2[1] when DLY is 0 and the late probe fails, when
+DLY is 191 and the early probe fails, or when either probe's code was clamped at an end of the
+line, so that it no longer sits at the window's edge less the guard. Training leaves ROOM codes on
+both sides of DLY to keep this rare (Training, step 1).
 
 Commands come first. A probe starts only on an edge with no command waiting or written, and a
 command written as a probe is due starts on that edge instead. A command written while a probe burst
@@ -227,7 +246,7 @@ after its fourth word, 15 clocks after it started on tb_ctrl's ideal slice, so a
 1,024 clocks the probes hold the slice about 3 % of the time.
 
 An accepted write to DLY or TRACK, or a training start, restarts the interval count, drops a pair
-in progress and clears STATUS2[0]. A probe burst already in flight then runs to its end and its
+in progress and clears STATUS2. A probe burst already in flight then runs to its end and its
 verdict is not used. Idle also drops a pair in progress, so idle never moves a code. TRACK is
 refused during training, idle and the wake, as the code registers are.
 
@@ -278,13 +297,16 @@ tb_ctrl moves the stub's strobe delay at code 0 to place the windows of step 1.
 | passing delay codes | DLY | window | shows |
 |---|---|---|---|
 | 0-2, 30-64, 93-127, 155-189 | 47 | 35 | an earliest run too short for R - floor(W / 2), so the next window |
-| 0-32, 60-94, 123-157, 185-191 | 15 | 35 | the earliest window cut by code 0, R - floor(W / 2) = 32 - 17 |
+| 0-32, 60-94, 123-157, 185-191, ROOM 16 | 77 | 35 | the earliest window, cut by code 0, gives 32 - 17 = 15, short of the room, so the next window |
+| the same, ROOM 15 | 15 | 35 | the earliest window cut by code 0 |
 | 1-35, 63-98, 126-160, 188-191 | 17 | 36 | a run reaching code 191 left out, and the earliest window narrower than the widest, 35 - 18 |
 | 1-35, 63-98, ..., the burst at code 20 unanswered once | 17 | 36 | the retry passes, so the run is not split |
 | 0-2, 30-64, 93-127, ..., the burst at code 30 unanswered once | 47 | 35 | no retry after a failing code, so the run is 31-64, still at least W - 2 wide, 64 - 17 |
+| 0-2, 30-64, 93-127, 155-189, ROOM 80 | 110 | 35 | 47 is too low, 110 within 80 to 111 |
+| the same, ROOM 95 | 47 | 35 | no window within 95 to 96, so the earliest, with STATUS2[1] set |
 
-The last two are checked to within one code. Before the retry and the W - 2 rule they trained at
-codes 1 and 110 (Icarus, tb_ctrl on this stub).
+The two cases with a lost burst are checked to within one code. Before the retry and the W - 2
+rule they trained at codes 1 and 110 (Icarus, tb_ctrl on this stub).
 
 tb_ctrl's tracking cases run on the first windows above (DLY 47, W 35) with g = 4 and 64 clocks
 between pairs, so the probes sit 13 codes either side of DLY. Raising the stub's delay at code 0 by
@@ -303,6 +325,21 @@ within g of the centre 47 - k. Each result below is checked exactly, in Icarus a
 | the stub mute: both probes fail | a write written behind the late probe, STATUS2, DLY | started 32 clocks after its write, STATUS2[0] set, DLY 43 kept, still set after the stub answers again |
 | DLY = 55 written while a probe runs | the probe's verdict dropped, STATUS2 cleared, 55 applied after the burst, DLY after six pairs | no pair result, 51 |
 | training with tracking on | the same result, then tracking resumes | DLY 47, W 35, DLY 47 after a pair |
+
+Two drift cases start from a window cut by code 0. With the stub's delay at code 0 at 68.5 ps the
+passing codes are 0-18, 46-80, 109-143 and 171-191 (R = 18, W = 35). hs_ctrl is reset, TRACK is
+set as above, ROOM written and training run. The stub's delay then grows by 8 ps (4 codes) a step
+up to 40 codes, with five pairs and an 8-word read after each step. Every read must be error-free
+or have STATUS2[1] set.
+
+| ROOM | trained DLY | DLY after 0, 4, 8, ..., 40 codes of drift | reads | STATUS2 |
+|---|---|---|---|---|
+| 16 (reset) | 63 | 63, 63, 59, 55, 51, 47, 43, 39, 35, 31, 27 | error-free | 0 throughout |
+| 0 | 1 | 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0 | error-free up to 16 codes, errors from 20 codes, where code 0 no longer passes | [1] from the first pair (early probe clamped), [0] from 20 codes |
+
+With ROOM 0, DLY stays at 0. Judged by step 1's self-locking rule, the probes walked DLY into the
+next UI's window (DLY 6 at 36 codes and 12 at 40, where every read had about 1,000 bit errors),
+and the case fails on that (Icarus, a copy of hs_train with step 1's rule for probes).
 
 The logic bench (benches/logic.py) builds tb/logic_bench.sv with the model in Verilator and runs it
 twice: with the DRAM answering, and mute (+dram_mute=1). It reads the model's parameters from
