@@ -14,7 +14,7 @@ module tb_hs_slice;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic reg_we = 1'b0;
-  logic [3:0] reg_addr = '0;
+  logic [4:0] reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic [15:0] status;
   logic [15:0] reg_rdata;
@@ -56,7 +56,7 @@ module tb_hs_slice;
   end
 
   // REGISTER PORT
-  task automatic write_register(logic [3:0] address, logic [15:0] data, output int edge_cycle);
+  task automatic write_register(logic [4:0] address, logic [15:0] data, output int edge_cycle);
     @(negedge clk);
     reg_we = 1'b1;
     reg_addr = address;
@@ -67,7 +67,7 @@ module tb_hs_slice;
     reg_we = 1'b0;
   endtask
 
-  task automatic write_only(logic [3:0] address, logic [15:0] data);
+  task automatic write_only(logic [4:0] address, logic [15:0] data);
     int ignored;
     write_register(address, data, ignored);
   endtask
@@ -102,8 +102,8 @@ module tb_hs_slice;
   task automatic read_burst();
     burst_base = received;
     u_model.u_dram.read_words = MISSION_WORDS;
-    write_only(4'd0, 16'((MISSION_WORDS << 1) | 1));
-    if (status[5]) $fatal(1, "tb: the read command was refused");
+    write_only(5'd0, 16'((MISSION_WORDS << 1) | 1));
+    if (status[6]) $fatal(1, "tb: the read command was refused");
   endtask
 
   task automatic wait_free();
@@ -127,17 +127,17 @@ module tb_hs_slice;
     u_model.u_strobe.park_state = park_state;
     read_burst();
     repeat (6) @(posedge clk);
-    write_only(4'd2, 16'd1);
+    write_only(5'd2, 16'd1);
     dly_before = dly_code;
     vref_before = vref_code;
     slip_before = u_ctrl.slip_code;
-    wait (status[6]);
+    wait (status[7]);
     repeat (200) @(posedge clk);
 
     trainings_before = trainings;
     rd_before = rd_cmds;
     first_word = received;
-    write_register(4'd2, 16'd0, leave);
+    write_register(5'd2, 16'd0, leave);
     commands = 0;
     for (int burst = 0; burst < IDLE_BURSTS; burst++) begin
       read_burst();
@@ -260,11 +260,11 @@ module tb_hs_slice;
 
     // TRAINING
     // The slice wakes after reset as after idle, and refuses training until it is awake.
-    wait (!status[6]);
+    wait (!status[7]);
     u_model.u_dram.read_seed = 7'h7f;
     u_model.u_dram.read_words = 4;
-    write_register(4'd1, 16'd1, train_start);
-    if (status[5]) $fatal(1, "tb: the training command was refused");
+    write_register(5'd1, 16'd1, train_start);
+    if (status[6]) $fatal(1, "tb: the training command was refused");
     wait (u_ctrl.training);
     wait (!u_ctrl.training || cycle > train_start + TRAIN_LIMIT);
     train_clocks = cycle - train_start;
@@ -272,8 +272,8 @@ module tb_hs_slice;
     $display("train_clocks = %0d", train_clocks);
     $display("trained = %0d", status[1]);
     $display("train_failed = %0d", status[2]);
-    $display("train_failed_step = %0d", status[4:3]);
-    $display("window_codes = %0d", status[15:8]);
+    $display("train_failed_step = %0d", status[5:3]);
+    $display("window_codes = %0d", status[15:9]);
     $display("dly_code = %0d", dly_code);
     $display("vref_code = %0d", vref_code);
     for (int i = 0; i < NDQ; i++) $display("slip_%0d = %0d", i, u_ctrl.slip_code[i]);
@@ -301,8 +301,8 @@ module tb_hs_slice;
     begin
       int written, errors, start;
       start = u_model.u_dram.write_count;
-      write_only(4'd0, 16'(MISSION_WORDS << 1));
-      if (status[5]) $fatal(1, "tb: the write command was refused");
+      write_only(5'd0, 16'(MISSION_WORDS << 1));
+      if (status[6]) $fatal(1, "tb: the write command was refused");
       written = 0;
       while (written < MISSION_WORDS) begin
         @(posedge clk);

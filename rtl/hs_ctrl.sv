@@ -7,7 +7,7 @@ module hs_ctrl #(
 
   // REGISTER PORT
   input  logic                      reg_we,
-  input  logic [3:0]                reg_addr,
+  input  logic [4:0]                reg_addr,
   input  logic [15:0]               reg_wdata,
   output logic [15:0]               reg_rdata,
   output logic [15:0]               status,
@@ -87,7 +87,7 @@ module hs_ctrl #(
 
   hs_regs #(.NDQ(NDQ)) regs (
     .clk(clk), .rst_n(rst_n),
-    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .status(status),
     .track_enable(track_enable), .track_guard(track_guard), .track_interval(track_interval),
     .track_restart(track_restart), .track_lost(track_lost), .track_blocked(track_blocked), .room(room),
     .dly_shadow(dly_shadow),
@@ -158,7 +158,7 @@ module hs_ctrl #(
   logic                  read_valid;
   logic                  read_train;
   logic [1:0]            read_index;
-  logic [1:0]            fail_step;
+  logic [2:0]            fail_step;
   logic [7:0]            window;
   logic                  no_room;
 
@@ -343,25 +343,27 @@ module hs_ctrl #(
   logic       training_last;
   logic       trained;
   logic       train_failed;
-  logic [1:0] failed_step;
+  logic [2:0] failed_step;
+  logic [6:0] window_codes;       // W, saturating
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       trained      <= 1'b0;
       train_failed <= 1'b0;
-      failed_step  <= 2'd0;
+      failed_step  <= 3'd0;
     end else if (train_start) begin
       trained      <= 1'b0;
       train_failed <= 1'b0;
-      failed_step  <= 2'd0;
+      failed_step  <= 3'd0;
     end else if (train_done) begin
       trained      <= train_passed;
       train_failed <= !train_passed;
       failed_step  <= fail_step;
     end
 
-  assign status = {window, missing, idle, refused, failed_step, train_failed, trained,
-                   state != FREE || cmd_pending || training || training_last || hold};
+  assign window_codes = window > 8'd127 ? 7'd127 : window[6:0];
+  assign status       = {window_codes, missing, idle, refused, failed_step, train_failed, trained,
+                         state != FREE || cmd_pending || training || training_last || hold};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) training_last <= 1'b0;

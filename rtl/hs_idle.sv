@@ -10,7 +10,7 @@ module hs_idle #(
   output logic pd,
   output logic asleep,            // idle requested or entered: commands are refused
   output logic hold,              // no command is taken
-  output logic idle               // status[6]
+  output logic idle               // status[7]
 );
 
   typedef enum logic [1:0] {AWAKE, ENTERING, SLEEPING, WAKING} state_t;

@@ -7,9 +7,10 @@ module hs_regs #(
 
   // REGISTER PORT
   input  logic                 reg_we,
-  input  logic [3:0]           reg_addr,
+  input  logic [4:0]           reg_addr,
   input  logic [15:0]          reg_wdata,
   output logic [15:0]          reg_rdata,     // the register at reg_addr
+  input  logic [15:0]          status,
 
   // STATE THAT DECIDES A REFUSAL
   input  logic                 training,
@@ -24,7 +25,7 @@ module hs_regs #(
   output logic                 train_start,
   output logic                 idle_enter,
   output logic                 idle_leave,
-  output logic                 refused,       // status[5]
+  output logic                 refused,       // status[6]
 
   // SETTINGS
   output logic [7:0]           timeout,
@@ -56,16 +57,19 @@ module hs_regs #(
   output logic [NDQ-1:0][3:0]  slip_code
 );
 
-  localparam logic [3:0] ADDR_CMD     = 4'd0;
-  localparam logic [3:0] ADDR_TRAIN   = 4'd1;
-  localparam logic [3:0] ADDR_IDLE    = 4'd2;
-  localparam logic [3:0] ADDR_DLY     = 4'd3;
-  localparam logic [3:0] ADDR_VREF    = 4'd4;
-  localparam logic [3:0] ADDR_TIMEOUT = 4'd5;
-  localparam logic [3:0] ADDR_TRACK   = 4'd6;
-  localparam logic [3:0] ADDR_STATUS2 = 4'd7;
-  localparam logic [3:0] ADDR_SLIP0   = 4'd8;
-  localparam logic [3:0] ADDR_ROOM    = 4'd15;
+  // TRIM_SEL (12), TRIM_DATA (13) and ZQ (14) are kept for the per-slicer trims and the driver's
+  // calibration. Until those are built a write to them is refused and they read 0.
+  localparam logic [4:0] ADDR_CMD     = 5'd0;
+  localparam logic [4:0] ADDR_TRAIN   = 5'd1;
+  localparam logic [4:0] ADDR_IDLE    = 5'd2;
+  localparam logic [4:0] ADDR_DLY     = 5'd3;
+  localparam logic [4:0] ADDR_VREF    = 5'd4;
+  localparam logic [4:0] ADDR_TIMEOUT = 5'd5;
+  localparam logic [4:0] ADDR_TRACK   = 5'd6;
+  localparam logic [4:0] ADDR_STATUS2 = 5'd7;
+  localparam logic [4:0] ADDR_SLIP0   = 5'd8;
+  localparam logic [4:0] ADDR_ROOM    = 5'd15;
+  localparam logic [4:0] ADDR_STATUS  = 5'd16;
 
   localparam logic [7:0] DLY_LAST    = 8'd191;
 
@@ -82,7 +86,7 @@ module hs_regs #(
   logic range_ok;
   logic state_ok;
 
-  assign slip_addr = reg_addr[3:2] == ADDR_SLIP0[3:2] && 32'(reg_addr[1:0]) * 4 < NDQ;
+  assign slip_addr = reg_addr[4:2] == ADDR_SLIP0[4:2] && 32'(reg_addr[1:0]) * 4 < NDQ;
 
   assign field_clear = reg_addr == ADDR_CMD                                  ? reg_wdata[15:9] == '0
                      : reg_addr == ADDR_TRAIN || reg_addr == ADDR_IDLE      ? reg_wdata[15:1] == '0
@@ -184,6 +188,7 @@ module hs_regs #(
       ADDR_TRACK:   reg_rdata = {track_interval, track_guard, track_enable};
       ADDR_STATUS2: reg_rdata = 16'({track_blocked, track_lost});
       ADDR_ROOM:    reg_rdata = 16'(room);
+      ADDR_STATUS:  reg_rdata = status;
       default:
         for (int j = 0; j < 4; j++)
           if (slip_addr && 32'(slip_group) * 4 + j < NDQ)

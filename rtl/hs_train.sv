@@ -27,7 +27,7 @@ module hs_train #(
   // RESULT
   output logic                 done,            // one clock, trial codes hold the result if passed
   output logic                 passed,
-  output logic [1:0]           fail_step,       // 1 delay, 2 slip, 3 Vref
+  output logic [2:0]           fail_step,       // 1 delay, 2 slip, 3 Vref
   output logic [7:0]           window,          // delay window width in codes
   output logic                 no_room,         // with a pass: no window left DLY its room
   output logic                 probe_pass       // verdict on a burst outside training
@@ -232,7 +232,7 @@ module hs_train #(
       trial_slip   <= '0;
       done         <= 1'b0;
       passed       <= 1'b0;
-      fail_step    <= 2'd0;
+      fail_step    <= 3'd0;
       window       <= '0;
       no_room      <= 1'b0;
       delay_window <= '0;
@@ -331,7 +331,7 @@ module hs_train #(
                   state     <= STOPPED;
                   done      <= 1'b1;
                   passed    <= 1'b0;
-                  fail_step <= 2'd2;
+                  fail_step <= 3'd2;
                 end else
                   code <= code + 8'd1;
               end
@@ -346,11 +346,11 @@ module hs_train #(
                   passed <= next_best_length != '0;
                   if (next_best_length != '0) begin
                     trial_vref <= centre;
-                    fail_step  <= 2'd0;
+                    fail_step  <= 3'd0;
                     window     <= delay_window;
                     no_room    <= cramped;
                   end else
-                    fail_step <= 2'd3;
+                    fail_step <= 3'd3;
                 end
             endcase
           end
@@ -370,7 +370,7 @@ module hs_train #(
             state     <= STOPPED;
             done      <= 1'b1;
             passed    <= 1'b0;
-            fail_step <= 2'd1;
+            fail_step <= 3'd1;
           end
 
         default:

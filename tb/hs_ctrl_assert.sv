@@ -219,7 +219,7 @@ bind hs_ctrl hs_ctrl_assert #(.NDQ(NDQ)) assertions (
   .div_rst(div_rst), .rd_cmd(rd_cmd), .timeout(timeout), .train_start(train_start),
   .training(training), .train_done(train_done), .train_passed(train_passed),
   .idle_enter(idle_enter), .idle(idle),
-  .dly_written(reg_we && regs.accept && reg_addr == 4'd3), .burst_start(burst_start), .burst_done(burst_done),
+  .dly_written(reg_we && regs.accept && reg_addr == 5'd3), .burst_start(burst_start), .burst_done(burst_done),
   .cmd_pending(cmd_pending), .cmd_write(cmd_write), .track_enable(track_enable), .probe_req(probe_req),
   .track_decide(track.decide), .dly_up(dly_up), .dly_down(dly_down)
 );

@@ -12,7 +12,7 @@ module logic_bench;
   logic                 clk = 1'b0;
   logic                 rst_n = 1'b1;
   logic                 reg_we = 1'b0;
-  logic [3:0]           reg_addr = '0;
+  logic [4:0]           reg_addr = '0;
   logic [15:0]          reg_wdata = '0;
   logic [15:0]          reg_rdata;
   logic [15:0]          status;
@@ -130,7 +130,7 @@ module logic_bench;
 
   // REGISTER PORT
   // Inputs change after a falling edge, so a write lands on the next rising edge.
-  task automatic write_reg(input logic [3:0] addr, input logic [15:0] value, output int     landed);
+  task automatic write_reg(input logic [4:0] addr, input logic [15:0] value, output int     landed);
     @(negedge clk);
     reg_we    = 1'b1;
     reg_addr  = addr;
@@ -140,7 +140,7 @@ module logic_bench;
     reg_we = 1'b0;
   endtask
 
-  task automatic set_reg(input logic [3:0] addr, input logic [15:0] value);
+  task automatic set_reg(input logic [4:0] addr, input logic [15:0] value);
     int     landed;
     write_reg(addr, value, landed);
   endtask
@@ -195,7 +195,7 @@ module logic_bench;
     read_issued = cycle;
     model.u_dram.read_seed  = seed;
     model.u_dram.read_words = words;
-    set_reg(4'd0, 16'((words << 1) | 1));
+    set_reg(5'd0, 16'((words << 1) | 1));
   endtask
 
   task automatic collect_read(input logic [6:0] seed, input int words, input int shift [NDQ]);
@@ -253,7 +253,7 @@ module logic_bench;
   logic [NDQ-1:0][3:0] trained_slip;
 
   task automatic train(output int clocks, output logic [15:0] result);
-    set_reg(4'd1, 16'd1);
+    set_reg(5'd1, 16'd1);
     bound = (192 + 8 + 16 + 64) * (int'(dut.timeout) + G);
     wait_free(bound + 100, clocks);
     result = status;
@@ -265,10 +265,10 @@ module logic_bench;
   endfunction
 
   task automatic write_codes(input logic [7:0] dly, input logic [5:0] vref, input logic [NDQ-1:0][3:0] slip);
-    set_reg(4'd3, 16'(dly));
-    set_reg(4'd4, 16'(vref));
+    set_reg(5'd3, 16'(dly));
+    set_reg(5'd4, 16'(vref));
     for (int n = 0; n < NDQ / 4; n++)
-      set_reg(4'(8 + n), {slip[4 * n + 3], slip[4 * n + 2], slip[4 * n + 1], slip[4 * n]});
+      set_reg(5'(8 + n), {slip[4 * n + 3], slip[4 * n + 2], slip[4 * n + 1], slip[4 * n]});
     repeat (2) @(negedge clk);
   endtask
 
@@ -286,15 +286,15 @@ module logic_bench;
     begin_case("training from reset");
     train(clocks, result);
     $display("  %0d clocks (bound %0d), status %04h, delay code %0d, Vref code %0d, window %0d codes",
-             clocks, bound, result, dly_code, vref_code, result[15:8]);
+             clocks, bound, result, dly_code, vref_code, result[15:9]);
     for (int i = 0; i < NDQ; i++) $write("%s%0d", i == 0 ? "  slips " : " ", dut.slip_code[i]);
     $display("");
     rule_dly = rule_delay(rule_width, runs);
     $display("  delay codes passing:%s; the rule gives code %0d, window %0d codes", runs, rule_dly, rule_width);
     check(result[1] && !result[2], "trained, not failed");
-    check(result[15:8] >= 8'd8, $sformatf("window of %0d codes, 8 or more", result[15:8]));
-    check(int'(dly_code) == rule_dly && int'(result[15:8]) == rule_width,
-          $sformatf("delay code %0d and window %0d, the sweep's rule gives %0d and %0d", dly_code, result[15:8],
+    check(result[15:9] >= 7'd8, $sformatf("window of %0d codes, 8 or more", result[15:9]));
+    check(int'(dly_code) == rule_dly && int'(result[15:9]) == rule_width,
+          $sformatf("delay code %0d and window %0d, the sweep's rule gives %0d and %0d", dly_code, result[15:9],
                     rule_dly, rule_width));
     check(clocks <= bound, $sformatf("%0d clocks within the bound of %0d", clocks, bound));
     trained_dly  = dly_code;
@@ -304,18 +304,18 @@ module logic_bench;
     mission_read(7'h2b, 64);
     $display("  64-word read at the trained codes: %0d bit errors, %0d words late", read_errors, read_late);
     check(read_words == 64 && read_errors == 0 && read_late == 0, "64 words error-free at the fixed latency");
-    check(!status[7], "no word missing");
+    check(!status[8], "no word missing");
   endtask
 
   task automatic case_timeout_refused;
     begin_case("TIMEOUT below 16 refused");
-    set_reg(4'd5, 16'd0);
-    check(status[5] && dut.timeout == 8'd32, "TIMEOUT = 0 refused, 32 kept");
-    set_reg(4'd5, 16'd15);
-    check(status[5] && dut.timeout == 8'd32, "TIMEOUT = 15 refused");
-    set_reg(4'd5, 16'd16);
-    check(!status[5] && dut.timeout == 8'd16, "TIMEOUT = 16 accepted, the refusal cleared");
-    set_reg(4'd5, 16'd32);
+    set_reg(5'd5, 16'd0);
+    check(status[6] && dut.timeout == 8'd32, "TIMEOUT = 0 refused, 32 kept");
+    set_reg(5'd5, 16'd15);
+    check(status[6] && dut.timeout == 8'd32, "TIMEOUT = 15 refused");
+    set_reg(5'd5, 16'd16);
+    check(!status[6] && dut.timeout == 8'd16, "TIMEOUT = 16 accepted, the refusal cleared");
+    set_reg(5'd5, 16'd32);
   endtask
 
   task automatic case_delay_write_during_read;
@@ -329,8 +329,8 @@ module logic_bench;
       collect_read(7'h35, 128, no_shift);
       begin
         repeat (20) @(negedge clk);
-        set_reg(4'd3, 16'(other));
-        check(!status[5], "DLY write accepted");
+        set_reg(5'd3, 16'(other));
+        check(!status[6], "DLY write accepted");
       end
       begin
         @(posedge rx_en);
@@ -345,7 +345,7 @@ module logic_bench;
           $sformatf("read unharmed: %0d words, %0d errors, %0d late", read_words, read_errors, read_late));
     repeat (3) @(negedge clk);
     check(dly_code == other, $sformatf("delay code %0d after the burst, %0d written", dly_code, other));
-    set_reg(4'd3, 16'(trained_dly));
+    set_reg(5'd3, 16'(trained_dly));
     repeat (3) @(negedge clk);
     check(dly_code == trained_dly, "trained delay code written back");
   endtask
@@ -372,7 +372,7 @@ module logic_bench;
             $sformatf("delay code %0d: %0d of 4 words, %0d late", dly_code, read_words, read_late));
     end
     write_codes(trained_dly, trained_vref, trained_slip);
-    check(!status[7], "no word missing");
+    check(!status[8], "no word missing");
   endtask
 
   task automatic case_bit_offset;
@@ -416,17 +416,17 @@ module logic_bench;
       collect_read(7'h19, 64, no_shift);
       begin
         repeat (12) @(negedge clk);
-        set_reg(4'd2, 16'd1);
-        check(!status[5] && status[6] && !pd, "IDLE = 1 accepted while the read runs");
+        set_reg(5'd2, 16'd1);
+        check(!status[6] && status[7] && !pd, "IDLE = 1 accepted while the read runs");
       end
     join
     check(read_words == 64 && read_errors == 0 && read_late == 0,
           $sformatf("the read in flight finishes error-free: %0d words, %0d errors", read_words, read_errors));
     repeat (4) @(negedge clk);
-    check(pd && status[6] && !rx_en && div_rst, "idle after the burst: pd high, rx_en low, div2 in reset");
+    check(pd && status[7] && !rx_en && div_rst, "idle after the burst: pd high, rx_en low, div2 in reset");
     repeat (50) @(negedge clk);
     check(codes_are(trained_dly, trained_vref, trained_slip), "codes kept in idle");
-    write_reg(4'd2, 16'd0, leave);
+    write_reg(5'd2, 16'd0, leave);
     start_read(7'h5a, ERROR_FREE_WORDS);
     collect_read(7'h5a, ERROR_FREE_WORDS, no_shift);
     if (error_free_from < 0)
@@ -459,7 +459,7 @@ module logic_bench;
     received     = model.u_dram.write_count;
     frame_errors = model.u_dram.write_frame_errors;
     taken        = 0;
-    set_reg(4'd0, 16'(16 << 1));
+    set_reg(5'd0, 16'(16 << 1));
     while (taken < 16 && cycle < 1_000_000_000) begin
       @(negedge clk);
       tx_word = sent[taken];
@@ -487,7 +487,7 @@ module logic_bench;
     logic [5:0]          vref;
     logic [NDQ-1:0][3:0] slips;
     real                 offsets [NDQ][4];
-    logic [1:0]          step;
+    logic [2:0]          step;
     int                  limit;
     case (reason)
       MUTE:    begin_case("training that cannot pass: the DRAM never answers");
@@ -511,9 +511,9 @@ module logic_bench;
         for (int k = 0; k < 4; k++) model.u_slicer.offset[i][k] = offsets[i][k];
     model.u_dram.read_seed = dut.train.TRAIN_SEED;
     $display("  %0d clocks, status %04h", clocks, result);
-    step  = (reason == SEED) ? 2'd2 : 2'd1;
+    step  = (reason == SEED) ? 3'd2 : 3'd1;
     limit = (reason == MUTE) ? 192 * (int'(dut.timeout) + G) : bound;
-    check(!result[1] && result[2] && result[4:3] == step, $sformatf("training failed in step %0d", step));
+    check(!result[1] && result[2] && result[5:3] == step, $sformatf("training failed in step %0d", step));
     check(clocks <= limit, $sformatf("%0d clocks, within %0d", clocks, limit));
     check(codes_are(dly, vref, slips), "every code unchanged");
     write_codes(trained_dly, trained_vref, trained_slip);
@@ -564,10 +564,10 @@ module logic_bench;
     int         rule_width;
     string      runs;
     begin_case("tracking after a drift of the strobe's arrival");
-    reach = int'(status[15:9]) - 4;
+    reach = int'(status[15:10]) - 4;
     start_dly = dly_code;
-    set_reg(4'd6, 16'(1 << 6 | 4 << 1 | 1));
-    check(!status[5], "TRACK on, guard 4, 64 clocks between pairs");
+    set_reg(5'd6, 16'(1 << 6 | 4 << 1 | 1));
+    check(!status[6], "TRACK on, guard 4, 64 clocks between pairs");
     run_pairs(2);
     $display("  no drift: DLY %0d, probes at %0d and %0d, W / 2 - g = %0d", dly_code, late_probe, early_probe, reach);
     check(int'(late_probe) == int'(start_dly) + reach && int'(early_probe) == int'(start_dly) - reach,
@@ -585,7 +585,7 @@ module logic_bench;
     $display("  STATUS2 %0d after the drift (bit 1: a move could not be made or a probe was clamped)",
              {dut.track.blocked, dut.track.lost});
 
-    set_reg(4'd6, 16'(1 << 6 | 4 << 1));
+    set_reg(5'd6, 16'(1 << 6 | 4 << 1));
     repeat (4 * (int'(dut.timeout) + G)) @(negedge clk);
     mission_read(7'h61, 64);
     $display("  64-word read at the tracked code: %0d bit errors, %0d words late", read_errors, read_late);
@@ -594,7 +594,7 @@ module logic_bench;
     train(clocks, result);
     rule_dly = rule_delay(rule_width, runs);
     right = int'(tracked) + reach;
-    $display("  retrained at the moved point: delay codes passing:%s; DLY %0d, window %0d", runs, dly_code, result[15:8]);
+    $display("  retrained at the moved point: delay codes passing:%s; DLY %0d, window %0d", runs, dly_code, result[15:9]);
     check(result[1] && !result[2], "retrained at the moved point");
     check(right < 191 && sweep_pass[right] && !sweep_pass[right + 1],
           $sformatf("the late probe at code %0d is the last passing code of its run", right));

@@ -9,7 +9,7 @@ module tb_ctrl;
   logic                 clk = 1'b0;
   logic                 rst_n = 1'b0;
   logic                 reg_we = 1'b0;
-  logic [3:0]           reg_addr = '0;
+  logic [4:0]           reg_addr = '0;
   logic [15:0]          reg_wdata = '0;
   logic [15:0]          reg_rdata;
   logic [15:0]          status;
@@ -61,7 +61,7 @@ module tb_ctrl;
 
   // REGISTER WRITES
   // Inputs change just after a falling clk edge, and the write lands on the next rising edge.
-  task automatic write_reg(input logic [3:0] addr, input logic [15:0] value);
+  task automatic write_reg(input logic [4:0] addr, input logic [15:0] value);
     @(negedge clk);
     reg_we    = 1'b1;
     reg_addr  = addr;
@@ -104,7 +104,7 @@ module tb_ctrl;
     latency_misses = 0;
     for (int i = 0; i < NDQ; i++) state[i] = seed ^ 7'(i);
     slice.read_seed = seed;
-    write_reg(4'd0, 16'((words << 1) | 1));
+    write_reg(5'd0, 16'((words << 1) | 1));
     // rd_cmd rises on the writing edge when the slice is free; the DRAM samples it one edge later
     @(posedge clk);
     while (!rd_cmd) @(posedge clk);
@@ -135,13 +135,13 @@ module tb_ctrl;
 
   task automatic train_near(input string windows, input logic [7:0] dly, input int tolerance, input logic [7:0] width);
     int clocks;
-    write_reg(4'd1, 16'd1);
+    write_reg(5'd1, 16'd1);
     wait_free(BOUND + 10, clocks);
     $display("%s: %0d clocks, status %04h, dly %0d", windows, clocks, status, dly_code);
     check(status[1] && !status[2], $sformatf("%s: training passes", windows));
     check(int'(dly_code) - int'(dly) <= tolerance && int'(dly) - int'(dly_code) <= tolerance,
           $sformatf("%s: delay code %0d, expected %0d", windows, dly_code, dly));
-    check(status[15:8] == width, $sformatf("%s: window %0d codes, expected %0d", windows, status[15:8], width));
+    check(8'(status[15:9]) == width, $sformatf("%s: window %0d codes, expected %0d", windows, status[15:9], width));
     check(clocks <= BOUND, $sformatf("%s: %0d clocks within the bound of %0d", windows, clocks, BOUND));
   endtask
 
@@ -184,7 +184,7 @@ module tb_ctrl;
     repeat (3) @(negedge clk);
   endtask
 
-  task automatic read_reg(input logic [3:0] addr, output logic [15:0] value);
+  task automatic read_reg(input logic [4:0] addr, output logic [15:0] value);
     @(negedge clk);
     reg_addr = addr;
     #1;
@@ -221,7 +221,7 @@ module tb_ctrl;
     int clocks;
     wait_probe_start();
     if (mute) begin
-      write_reg(4'd0, 16'(4 << 1));
+      write_reg(5'd0, 16'(4 << 1));
       wait_free(200, clocks);
       errors = 0;
       late   = 0;
@@ -251,6 +251,73 @@ module tb_ctrl;
   logic [15:0] value;
   string       codes_seen;
 
+  // REGISTER PORT
+  // Every address read at its reset value, then after writes, with the reserved addresses and a
+  // value out of range refused. The reset values are written back at the end.
+  task automatic register_port;
+    logic [15:0] written [32];
+    logic [15:0] value;
+    bit          writable [32];
+    begin_case("register port: every register read back");
+    foreach (written[a]) begin
+      written[a]  = 16'd0;
+      writable[a] = 1'b0;
+    end
+    written[3]  = 16'd96;
+    written[4]  = 16'd32;
+    written[5]  = 16'd32;
+    written[6]  = 16'h0408;
+    written[15] = 16'd16;
+    for (int a = 0; a < 32; a++) begin
+      read_reg(5'(a), value);
+      if (a == 16)
+        check(value == status, $sformatf("STATUS at address 16 reads %04h, status %04h", value, status));
+      else
+        check(value == written[a], $sformatf("address %0d after reset reads %04h, %04h expected", a, value, written[a]));
+    end
+
+    written[3]  = 16'd100;
+    written[4]  = 16'd20;
+    written[5]  = 16'd40;
+    written[6]  = 16'h008a;                                    // off, guard 5, interval 2
+    written[8]  = 16'h4321;
+    written[9]  = 16'h8765;
+    written[10] = 16'hcba9;
+    written[11] = 16'h0fed;
+    written[15] = 16'd20;
+    foreach (written[a])
+      if (a >= 3 && a != 7 && !(a >= 12 && a <= 14) && a <= 15) begin
+        writable[a] = 1'b1;
+        write_reg(5'(a), written[a]);
+        check(!status[6], $sformatf("address %0d written", a));
+      end
+    for (int a = 7; a < 32; a++)
+      if (!writable[a]) begin
+        write_reg(5'(a), 16'h0001);
+        check(status[6], $sformatf("write to address %0d refused, status[6] set", a));
+      end
+    write_reg(5'd3, 16'd192);
+    check(status[6], "DLY = 192 refused, status[6] set");
+    for (int a = 0; a < 32; a++) begin
+      read_reg(5'(a), value);
+      if (a == 16)
+        check(value == status && value[6], $sformatf("STATUS reads %04h with the refusal, status %04h", value, status));
+      else
+        check(value == written[a], $sformatf("address %0d reads %04h, %04h written", a, value, written[a]));
+    end
+    check(dut.track_enable == 1'b0 && dut.timeout == 8'd40 && dut.room == 7'd20, "TRACK, TIMEOUT and ROOM in use as written");
+
+    write_reg(5'd3, 16'd96);
+    check(!status[6], "an accepted write clears status[6]");
+    write_reg(5'd4, 16'd32);
+    write_reg(5'd5, 16'd32);
+    write_reg(5'd6, 16'h0408);
+    for (int a = 8; a < 12; a++) write_reg(5'(a), 16'd0);
+    write_reg(5'd15, 16'd16);
+    repeat (2) @(negedge clk);
+    check(dly_code == 8'd96 && vref_code == 6'd32 && dut.slip_code == '0, "codes back at their reset values");
+  endtask
+
   // DRIFT FROM RESET
   // hs_ctrl is reset, tracking turned on and ROOM written, then training runs. Each step slows the
   // strobe by 4 codes, runs five pairs and an 8-word read. While the stub still passes some code
@@ -269,15 +336,15 @@ module tb_ctrl;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     wait_free(100, clocks);
-    write_reg(4'd6, TRACK_ON);
-    write_reg(4'd15, room);
-    check(!status[5] && dut.track_enable, "TRACK and ROOM accepted after reset");
+    write_reg(5'd6, TRACK_ON);
+    write_reg(5'd15, room);
+    check(!status[6] && dut.track_enable, "TRACK and ROOM accepted after reset");
     train_on_windows($sformatf("runs 0..18, 46..80, 109..143 and 171..191, ROOM %0d", room), trained_dly, 8'd35);
     for (int step = 0; step <= 10; step++) begin
       slice.delay_zero = zero + 4.0 * 2.0 * real'(step);
       run_pairs(5);
       mission_read(7'h2b, 8, errors, late);
-      read_reg(4'd7, flags);
+      read_reg(5'd7, flags);
       // the trained window and DLY's place in it after 4 x step codes of drift
       low  = 46 - 4 * step;
       high = 80 - 4 * step;
@@ -303,16 +370,18 @@ module tb_ctrl;
     if ($test$plusargs("offset_seed")) $display("tb_ctrl: per-DQ bit offsets on");
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    begin_case("training from reset");
     wait_free(100, clocks);
     check(!status[0], "free after the wake that follows reset");
-    write_reg(4'd1, 16'd1);
+    register_port();
+
+    begin_case("training from reset values");
+    write_reg(5'd1, 16'd1);
     wait_free(BOUND + 10, clocks);
     $display("training: %0d clocks, status %04h, dly %0d, vref %0d, slip0 %0d", clocks, status,
              dly_code, vref_code, dut.slip_code[0]);
     check(status[1] && !status[2], "training passes on the ideal slice");
     check(dly_code == 8'd47, $sformatf("delay code %0d at the centre of codes 30..64, since the earliest run, 0..2, ends below half a window of 35 codes", dly_code));
-    check(status[15:8] == 8'd35, $sformatf("window %0d codes", status[15:8]));
+    check(status[15:9] == 7'd35, $sformatf("window %0d codes", status[15:9]));
     check(vref_code == 6'd30, $sformatf("Vref code %0d at the centre of codes 12..49", vref_code));
     for (int i = 0; i < NDQ; i++) begin
       expected_slip = 7 + slice.offset[i];
@@ -328,20 +397,20 @@ module tb_ctrl;
     check(errors == 0 && late == 0, "mission read of 1 word");
 
     begin_case("a delay write during a read lands after the burst");
-    write_reg(4'd0, 16'((40 << 1) | 1));
+    write_reg(5'd0, 16'((40 << 1) | 1));
     repeat (10) @(negedge clk);
-    write_reg(4'd3, 16'd120);
+    write_reg(5'd3, 16'd120);
     check(dly_code == 8'd47, $sformatf("delay code %0d held while the read runs, status %04h", dly_code, status));
     wait_free(200, clocks);
     repeat (2) @(negedge clk);
     check(dly_code == 8'd120, $sformatf("delay code %0d after the read", dly_code));
-    write_reg(4'd3, 16'd47);
+    write_reg(5'd3, 16'd47);
 
     // TRACKING OFF
     // Set to 64 clocks between pairs but not enabled, it must leave the slice alone.
     begin_case("tracking off");
-    write_reg(4'd6, TRACK_ON & ~16'd1);
-    check(!status[5] && !dut.track_enable, "TRACK written with tracking off");
+    write_reg(5'd6, TRACK_ON & ~16'd1);
+    check(!status[6] && !dut.track_enable, "TRACK written with tracking off");
     bursts_before = slice.bursts;
     repeat (1000) @(negedge clk);
     check(slice.bursts == bursts_before && probe_codes.size() == 0 && pairs == 0,
@@ -351,8 +420,8 @@ module tb_ctrl;
     // TRACKING ON, NO DRIFT
     // guard 4 and W = 35 put the probes 17 - 4 = 13 codes either side of DLY
     begin_case("tracking on, no drift");
-    write_reg(4'd6, TRACK_ON);
-    check(!status[5], "TRACK accepted");
+    write_reg(5'd6, TRACK_ON);
+    check(!status[6], "TRACK accepted");
     run_pairs(3);
     codes_seen = "";
     foreach (probe_codes[n]) codes_seen = {codes_seen, $sformatf(" %0d", probe_codes[n])};
@@ -374,7 +443,7 @@ module tb_ctrl;
       check(int'(dut.dly_shadow) - (47 - drift[n]) <= 4 && (47 - drift[n]) - int'(dut.dly_shadow) <= 4,
             $sformatf("drift %0d codes: DLY within the guard of the window's centre", drift[n]));
     end
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     check(value == 16'd0, "tracking not lost while following the drift");
 
     // A COMMAND BEHIND A PROBE
@@ -405,13 +474,13 @@ module tb_ctrl;
     $display("write behind a mute probe: started %0d clocks after the edge that wrote it", waited);
     check(waited == 32, $sformatf("write behind a probe that times out waited %0d clocks, TIMEOUT = 32 expected", waited));
     run_pairs(2);
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     check(value == 16'd1, "both probes failing sets tracking lost");
     check(dut.dly_shadow == 8'd43 && dly_code == 8'd43 && track_moves == moves_before,
           $sformatf("both probes failing keep DLY at 43, got %0d", dut.dly_shadow));
     slice.mute = 1'b0;
     run_pairs(2);
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     check(value == 16'd1 && dut.dly_shadow == 8'd43, "tracking lost stays set until DLY or TRACK is written or training starts");
 
     // DLY WRITTEN WHILE TRACKING
@@ -420,9 +489,9 @@ module tb_ctrl;
     begin_case("DLY written while tracking");
     wait_probe_start();
     pairs_before = pairs;
-    write_reg(4'd3, 16'd55);
-    read_reg(4'd7, value);
-    check(!status[5] && value == 16'd0 && dut.track.state == 3'd0, "DLY written during a probe: tracking restarted, lost cleared");
+    write_reg(5'd3, 16'd55);
+    read_reg(5'd7, value);
+    check(!status[6] && value == 16'd0 && dut.track.state == 3'd0, "DLY written during a probe: tracking restarted, lost cleared");
     wait_free(100, clocks);
     repeat (2) @(negedge clk);
     check(dly_code == 8'd55 && pairs == pairs_before, $sformatf("DLY 55 applied after the probe, %0d pairs ended", pairs - pairs_before));
@@ -435,8 +504,8 @@ module tb_ctrl;
     check(dut.track.state == 3'd0, "tracking waits out its interval after training");
     run_pairs(1);
     check(dut.dly_shadow == 8'd47, "tracking resumes after training with DLY kept at 47");
-    write_reg(4'd6, TRACK_ON & ~16'd1);
-    check(!status[5] && !dut.track_enable, "tracking turned off");
+    write_reg(5'd6, TRACK_ON & ~16'd1);
+    check(!status[6] && !dut.track_enable, "tracking turned off");
     $display("tracking: %0d probe pairs, %0d probe bursts, %0d moves", pairs, probe_codes.size(), track_moves);
 
     begin_case("a training that cannot pass keeps the codes");
@@ -445,10 +514,10 @@ module tb_ctrl;
     vref_before = vref_code;
     slip_before = dut.slip_code;
     slice.mute  = 1'b1;
-    write_reg(4'd1, 16'd1);
+    write_reg(5'd1, 16'd1);
     wait_free(BOUND + 10, clocks);
     $display("mute training: %0d clocks, status %04h", clocks, status);
-    check(!status[1] && status[2] && status[4:3] == 2'd1, "mute training fails step 1");
+    check(!status[1] && status[2] && status[5:3] == 3'd1, "mute training fails step 1");
     check(dly_code == dly_before && vref_code == vref_before && dut.slip_code == slip_before,
           $sformatf("codes unchanged after a failed training: dly %0d vref %0d, before %0d %0d", dly_code, vref_code, dly_before, vref_before));
     check(clocks <= 192 * (32 + 4), "mute training ends by its time-outs");
@@ -456,10 +525,10 @@ module tb_ctrl;
 
     begin_case("bounded windows narrower than 8 codes fail step 1");
     slice.blur = 50.0;
-    write_reg(4'd1, 16'd1);
+    write_reg(5'd1, 16'd1);
     wait_free(BOUND + 10, clocks);
     $display("narrow windows: %0d clocks, status %04h", clocks, status);
-    check(!status[1] && status[2] && status[4:3] == 2'd1, "windows under 8 codes fail step 1");
+    check(!status[1] && status[2] && status[5:3] == 3'd1, "windows under 8 codes fail step 1");
     check(dut.train.widest >= 8'd4 && dut.train.widest <= 8'd7,
           $sformatf("widest bounded window %0d codes, 4 to 7 expected", dut.train.widest));
     check(dly_code == dly_before && vref_code == vref_before && dut.slip_code == slip_before,
@@ -470,12 +539,12 @@ module tb_ctrl;
     begin_case("the earliest window cut by code 0, with and without its room");
     slice.delay_zero = 40.5;
     train_on_windows("runs 0..32, 60..94, 123..157 and 185..191, ROOM 16", 8'd77, 8'd35);
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     check(value == 16'd0, "a window that leaves the room: STATUS2 clear");
-    write_reg(4'd15, 16'd15);
-    check(!status[5], "ROOM = 15 accepted");
+    write_reg(5'd15, 16'd15);
+    check(!status[6], "ROOM = 15 accepted");
     train_on_windows("runs 0..32, 60..94, 123..157 and 185..191, ROOM 15", 8'd15, 8'd35);
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     check(value == 16'd0, "ROOM = 15: STATUS2 clear");
 
     // a run reaching code 191 has no right edge, and the widest window is not the earliest: 35 - 36 / 2
@@ -506,22 +575,22 @@ module tb_ctrl;
     // The windows' R - W / 2 are 47, 110 and 172. ROOM = 80 allows 80 to 111, ROOM = 95 only 95
     // and 96, so then no window leaves the room: DLY by the earliest window, and STATUS2[1].
     begin_case("room from both ends of the line");
-    write_reg(4'd15, 16'd80);
+    write_reg(5'd15, 16'd80);
     train_on_windows("runs 0..2, 30..64, 93..127 and 155..189, ROOM 80", 8'd110, 8'd35);
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     check(value == 16'd0, "ROOM = 80: STATUS2 clear");
-    write_reg(4'd15, 16'd95);
-    check(!status[5], "ROOM = 95 accepted");
+    write_reg(5'd15, 16'd95);
+    check(!status[6], "ROOM = 95 accepted");
     train_on_windows("runs 0..2, 30..64, 93..127 and 155..189, ROOM 95", 8'd47, 8'd35);
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     check(value == 16'b10, $sformatf("no window leaves the room: STATUS2 %04h, blocked set", value));
-    write_reg(4'd15, 16'd96);
-    read_reg(4'd15, value);
-    check(status[5] && value == 16'd95, "ROOM = 96 refused, 95 kept");
-    write_reg(4'd3, 16'd47);
-    read_reg(4'd7, value);
+    write_reg(5'd15, 16'd96);
+    read_reg(5'd15, value);
+    check(status[6] && value == 16'd95, "ROOM = 96 refused, 95 kept");
+    write_reg(5'd3, 16'd47);
+    read_reg(5'd7, value);
     check(value == 16'd0, "a DLY write clears STATUS2");
-    write_reg(4'd15, 16'd16);
+    write_reg(5'd15, 16'd16);
 
     // DRIFT FROM A WINDOW CUT BY CODE 0
     // Runs 0..18, 46..80, 109..143 and 171..191: R = 18, W = 35. The strobe then slows by 4 codes
@@ -532,8 +601,8 @@ module tb_ctrl;
     begin_case("drift from a window cut by code 0, trained with ROOM 0");
     drift_from_reset(16'd0, 8'd1);
     slice.delay_zero = 100.5;
-    write_reg(4'd6, TRACK_ON & ~16'd1);
-    write_reg(4'd15, 16'd16);
+    write_reg(5'd6, TRACK_ON & ~16'd1);
+    write_reg(5'd15, 16'd16);
     train_on_windows("runs 0..2, 30..64, 93..127 and 155..189", 8'd47, 8'd35);
 
     begin_case("monitors");

@@ -7,9 +7,10 @@ module tb_regs;
   logic                clk = 1'b0;
   logic                rst_n = 1'b1;
   logic                reg_we = 1'b0;
-  logic [3:0]          reg_addr = '0;
+  logic [4:0]          reg_addr = '0;
   logic [15:0]         reg_wdata = '0;
   logic [15:0]         reg_rdata;
+  logic [15:0]         status = 16'ha5c3;
   logic                training = 1'b0;
   logic                asleep = 1'b0;
   logic                idle = 1'b0;
@@ -63,7 +64,7 @@ module tb_regs;
   // One write: the strobes are looked at before the edge, the registers after it.
   logic pulse_cmd, pulse_train, pulse_enter, pulse_leave, pulse_restart;
 
-  task automatic write_reg(input logic [3:0] addr, input logic [15:0] value);
+  task automatic write_reg(input logic [4:0] addr, input logic [15:0] value);
     @(negedge clk);
     reg_we    = 1'b1;
     reg_addr  = addr;
@@ -85,7 +86,7 @@ module tb_regs;
     apply = 1'b0;
   endtask
 
-  task automatic read_reg(input logic [3:0] addr, output logic [15:0] value);
+  task automatic read_reg(input logic [4:0] addr, output logic [15:0] value);
     reg_addr = addr;
     #1;
     value = reg_rdata;
@@ -114,95 +115,98 @@ module tb_regs;
     rst_n = 1'b1;
 
     // RANGES
-    write_reg(4'd3, 16'd191);
+    write_reg(5'd3, 16'd191);
     check(!refused, "DLY 191 accepted");
-    write_reg(4'd3, 16'd192);
+    write_reg(5'd3, 16'd192);
     check(refused, "DLY 192 refused");
     apply_once();
     check(dly_code == 8'd191, $sformatf("DLY keeps 191 after a refused 192, got %0d", dly_code));
-    write_reg(4'd3, 16'd255);
+    write_reg(5'd3, 16'd255);
     check(refused, "DLY 255 refused");
-    write_reg(4'd3, 16'h0150);
+    write_reg(5'd3, 16'h0150);
     check(refused, "DLY with a bit above its field refused");
-    write_reg(4'd4, 16'd63);
+    write_reg(5'd4, 16'd63);
     check(!refused, "VREF 63 accepted, the refusal flag cleared");
-    write_reg(4'd4, 16'd64);
+    write_reg(5'd4, 16'd64);
     check(refused, "VREF 64 refused");
-    write_reg(4'd5, 16'd0);
+    write_reg(5'd5, 16'd0);
     check(refused && timeout == 8'd32, "TIMEOUT 0 refused, 32 kept");
-    write_reg(4'd5, 16'd15);
+    write_reg(5'd5, 16'd15);
     check(refused && timeout == 8'd32, "TIMEOUT 15 refused");
-    write_reg(4'd5, 16'd16);
+    write_reg(5'd5, 16'd16);
     check(!refused && timeout == 8'd16, "TIMEOUT 16 accepted");
-    write_reg(4'd7, 16'd1);
+    write_reg(5'd7, 16'd1);
     check(refused, "address 7, STATUS2, refused");
-    write_reg(4'd12, 16'd1);
-    check(refused, "address 12 refused");
+    for (int a = 12; a < 32; a++)
+      if (a != 15) begin
+        write_reg(5'(a), 16'd1);
+        check(refused, $sformatf("address %0d refused", a));
+      end
 
     // ROOM
-    read_reg(4'd15, value);
+    read_reg(5'd15, value);
     check(value == 16'd16 && room == 7'd16, $sformatf("ROOM reset value %0d", value));
-    write_reg(4'd15, 16'd95);
+    write_reg(5'd15, 16'd95);
     check(!refused && room == 7'd95, "ROOM 95 accepted");
-    write_reg(4'd15, 16'd96);
+    write_reg(5'd15, 16'd96);
     check(refused && room == 7'd95, "ROOM 96 refused, 95 kept");
-    write_reg(4'd15, 16'h0080);
+    write_reg(5'd15, 16'h0080);
     check(refused && room == 7'd95, "ROOM with a bit above its field refused");
     training = 1'b1;
-    write_reg(4'd15, 16'd3);
+    write_reg(5'd15, 16'd3);
     check(refused && room == 7'd95, "ROOM during training refused");
     training = 1'b0;
     idle = 1'b1;
-    write_reg(4'd15, 16'd0);
+    write_reg(5'd15, 16'd0);
     check(!refused && room == 7'd0, "ROOM 0 accepted in idle");
     idle = 1'b0;
-    write_reg(4'd15, 16'd16);
+    write_reg(5'd15, 16'd16);
 
     // COMMANDS
-    write_reg(4'd0, 16'd0 << 1 | 16'd1);
+    write_reg(5'd0, 16'd0 << 1 | 16'd1);
     check(refused && !pulse_cmd, "CMD of length 0 refused");
-    write_reg(4'd0, 16'd255 << 1 | 16'd1);
+    write_reg(5'd0, 16'd255 << 1 | 16'd1);
     check(!refused && pulse_cmd && cmd_length == 8'd255 && cmd_dir, "read of 255 words accepted");
-    write_reg(4'd0, 16'd3 << 1);
+    write_reg(5'd0, 16'd3 << 1);
     check(!refused && pulse_cmd && cmd_length == 8'd3 && !cmd_dir, "write of 3 words accepted");
     training = 1'b1;
-    write_reg(4'd0, 16'd4 << 1);
+    write_reg(5'd0, 16'd4 << 1);
     check(refused && !pulse_cmd, "CMD during training refused");
-    write_reg(4'd3, 16'd10);
+    write_reg(5'd3, 16'd10);
     check(refused, "DLY during training refused");
-    write_reg(4'd1, 16'd1);
+    write_reg(5'd1, 16'd1);
     check(refused && !pulse_train, "TRAIN during training refused");
-    write_reg(4'd2, 16'd1);
+    write_reg(5'd2, 16'd1);
     check(refused && !pulse_enter, "IDLE during training refused");
     training = 1'b0;
     asleep = 1'b1;
     idle   = 1'b1;
-    write_reg(4'd0, 16'd4 << 1);
+    write_reg(5'd0, 16'd4 << 1);
     check(refused && !pulse_cmd, "CMD during idle refused");
-    write_reg(4'd4, 16'd5);
+    write_reg(5'd4, 16'd5);
     check(refused, "VREF during idle refused");
-    write_reg(4'd1, 16'd1);
+    write_reg(5'd1, 16'd1);
     check(refused && !pulse_train, "TRAIN during idle refused");
-    write_reg(4'd2, 16'd0);
+    write_reg(5'd2, 16'd0);
     check(!refused && pulse_leave, "IDLE = 0 accepted in idle");
     asleep = 1'b0;
-    write_reg(4'd0, 16'd4 << 1);
+    write_reg(5'd0, 16'd4 << 1);
     check(!refused && pulse_cmd, "CMD while waking accepted, to wait for the wake");
     idle = 1'b0;
     cmd_pending = 1'b1;
-    write_reg(4'd0, 16'd4 << 1);
+    write_reg(5'd0, 16'd4 << 1);
     check(refused && !pulse_cmd, "CMD with a command waiting refused");
     cmd_pending = 1'b0;
-    write_reg(4'd1, 16'd1);
+    write_reg(5'd1, 16'd1);
     check(!refused && pulse_train, "TRAIN accepted");
-    write_reg(4'd2, 16'd1);
+    write_reg(5'd2, 16'd1);
     check(!refused && pulse_enter, "IDLE = 1 accepted");
 
     // SHADOWS
     apply_once();
-    write_reg(4'd3, 16'd40);
-    write_reg(4'd4, 16'd20);
-    write_reg(4'd9, 16'h4321);
+    write_reg(5'd3, 16'd40);
+    write_reg(5'd4, 16'd20);
+    write_reg(5'd9, 16'h4321);
     repeat (3) @(negedge clk);
     check(dly_code == 8'd191 && vref_code == 6'd63 && slip_code[4] == 4'd0,
           "codes held until the rck domain is in reset");
@@ -228,65 +232,69 @@ module tb_regs;
     check(dly_code == 8'd17 && vref_code == 6'd9 && slip_code[15] == 4'd6, "trained codes kept");
 
     // TRACK
-    read_reg(4'd6, value);
+    read_reg(5'd6, value);
     check(value == 16'h0408 && !track_enable && track_guard == 5'd4 && track_interval == 10'd16,
           $sformatf("TRACK reset value %04h: off, guard 4, interval 16", value));
-    write_reg(4'd6, 16'h0041);
+    write_reg(5'd6, 16'h0041);
     check(refused && track_guard == 5'd4 && !pulse_restart, "TRACK with guard 0 refused");
-    write_reg(4'd6, 16'h0009);
+    write_reg(5'd6, 16'h0009);
     check(refused && track_interval == 10'd16, "TRACK with interval 0 refused");
     training = 1'b1;
-    write_reg(4'd6, 16'h0049);
+    write_reg(5'd6, 16'h0049);
     check(refused && !track_enable, "TRACK during training refused");
     training = 1'b0;
     idle = 1'b1;
-    write_reg(4'd6, 16'h0049);
+    write_reg(5'd6, 16'h0049);
     check(refused && !track_enable, "TRACK during idle or wake refused");
     idle = 1'b0;
-    write_reg(4'd6, 16'hffc7);
+    write_reg(5'd6, 16'hffc7);
     check(!refused && pulse_restart && track_enable && track_guard == 5'd3 && track_interval == 10'd1023,
           "TRACK enable, guard 3, interval 1023 accepted, tracking restarted");
-    read_reg(4'd6, value);
+    read_reg(5'd6, value);
     check(value == 16'hffc7, $sformatf("TRACK read back as %04h", value));
-    write_reg(4'd3, 16'd2);
+    write_reg(5'd3, 16'd2);
     check(!refused && pulse_restart, "a DLY write restarts tracking");
-    write_reg(4'd4, 16'd2);
+    write_reg(5'd4, 16'd2);
     check(!refused && !pulse_restart, "a VREF write leaves tracking alone");
-    write_reg(4'd1, 16'd1);
+    write_reg(5'd1, 16'd1);
     check(pulse_train && pulse_restart, "a training start restarts tracking");
 
     // READ PORT
-    write_reg(4'd5, 16'd77);
-    read_reg(4'd3, value);
+    write_reg(5'd5, 16'd77);
+    read_reg(5'd3, value);
     check(value == 16'd2, $sformatf("DLY's shadow read back as %0d", value));
-    read_reg(4'd4, value);
+    read_reg(5'd4, value);
     check(value == 16'd2, $sformatf("VREF's shadow read back as %0d", value));
-    read_reg(4'd5, value);
+    read_reg(5'd5, value);
     check(value == 16'd77, $sformatf("TIMEOUT read back as %0d", value));
-    read_reg(4'd8, value);
+    read_reg(5'd8, value);
     check(value == 16'h6666, $sformatf("SLIP0 read back as %04h, the trained slips", value));
-    read_reg(4'd11, value);
+    read_reg(5'd11, value);
     check(value == 16'h6666, $sformatf("SLIP3 read back as %04h", value));
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     check(value == 16'd0, "STATUS2 clear");
     track_lost = 1'b1;
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     check(value == 16'd1, "STATUS2[0] is tracking lost");
     track_lost    = 1'b0;
     track_blocked = 1'b1;
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     check(value == 16'd2, "STATUS2[1] is tracking blocked");
     track_blocked = 1'b0;
-    read_reg(4'd0, value);
-    read_reg(4'd12, other);
-    check(value == 16'd0 && other == 16'd0, "CMD and address 12 read 0");
+    read_reg(5'd16, value);
+    check(value == 16'ha5c3, $sformatf("STATUS read at address 16 as %04h", value));
+    for (int a = 0; a < 32; a++)
+      if (a <= 2 || (a >= 12 && a <= 14) || a >= 17) begin
+        read_reg(5'(a), other);
+        check(other == 16'd0, $sformatf("address %0d reads 0, got %04h", a, other));
+      end
 
     // TRACKING MOVES
     step_dly(1'b0, 3);
     check(dly_shadow == 8'd0, $sformatf("DLY steps down to 0 and stays, %0d", dly_shadow));
     step_dly(1'b1, 2);
     check(dly_shadow == 8'd2, $sformatf("DLY steps up one code a step, %0d", dly_shadow));
-    write_reg(4'd3, 16'd190);
+    write_reg(5'd3, 16'd190);
     step_dly(1'b1, 3);
     check(dly_shadow == 8'd191, $sformatf("DLY steps up to 191 and stays, %0d", dly_shadow));
     use_probe = 1'b1;

@@ -9,7 +9,7 @@ module tb_reset;
   logic                 clk = 1'b0;
   logic                 rst_n = 1'b1;
   logic                 reg_we = 1'b0;
-  logic [3:0]           reg_addr = 'x;
+  logic [4:0]           reg_addr = 'x;
   logic [15:0]          reg_wdata = 'x;
   logic [15:0]          reg_rdata;
   logic [15:0]          status;
@@ -73,8 +73,8 @@ module tb_reset;
     end
 
     // reg_rdata follows reg_addr, so it is looked at with each address driven in turn
-    for (int a = 0; a < 16; a++) begin
-      reg_addr = 4'(a);
+    for (int a = 0; a < 32; a++) begin
+      reg_addr = 5'(a);
       #1;
       if ($isunknown(reg_rdata)) read_unknown = 1'b1;
     end

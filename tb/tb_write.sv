@@ -8,7 +8,7 @@ module tb_write;
   logic                 clk = 1'b0;
   logic                 rst_n = 1'b1;
   logic                 reg_we = 1'b0;
-  logic [3:0]           reg_addr = '0;
+  logic [4:0]           reg_addr = '0;
   logic [15:0]          reg_wdata = '0;
   logic [15:0]          reg_rdata;
   logic [15:0]          status;
@@ -50,7 +50,7 @@ module tb_write;
     end
   endtask
 
-  task automatic write_reg(input logic [3:0] addr, input logic [15:0] value);
+  task automatic write_reg(input logic [4:0] addr, input logic [15:0] value);
     @(negedge clk);
     reg_we    = 1'b1;
     reg_addr  = addr;
@@ -89,7 +89,7 @@ module tb_write;
     offered = 0;
     ready_clocks = 0;
     strobe_cycles = '{0, 0, 0};
-    write_reg(4'd0, 16'(words << 1));
+    write_reg(5'd0, 16'(words << 1));
     // write_reg returns after the falling edge that follows the writing edge
     m = 1;
     if (wait_for_start) begin
@@ -138,22 +138,22 @@ module tb_write;
     write_burst(255, 1'b0, "255 words");
 
     // a write written while a read is in flight waits for it
-    write_reg(4'd0, 16'((8 << 1) | 1));
+    write_reg(5'd0, 16'((8 << 1) | 1));
     repeat (3) @(negedge clk);
     write_burst(2, 1'b1, "2 words after a read");
     check(overlaps == 0, $sformatf("%0d clocks with oe high during a read", overlaps));
 
     // a command in idle is refused and sends nothing
-    write_reg(4'd2, 16'd1);
+    write_reg(5'd2, 16'd1);
     repeat (4) @(negedge clk);
-    check(pd && status[6], "idle entered, pd high");
-    write_reg(4'd0, 16'(4 << 1));
-    check(status[5], "write command in idle refused");
+    check(pd && status[7], "idle entered, pd high");
+    write_reg(5'd0, 16'(4 << 1));
+    check(status[6], "write command in idle refused");
     repeat (10) @(negedge clk);
     check(!oe && !tx_ready, "nothing sent in idle");
-    write_reg(4'd2, 16'd0);
+    write_reg(5'd2, 16'd0);
     check(!pd, "pd low after IDLE = 0");
-    write_reg(4'd0, 16'(1 << 1));
+    write_reg(5'd0, 16'(1 << 1));
     clocks = 0;
     while (!oe && clocks < 20) begin
       @(negedge clk);

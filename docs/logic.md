@@ -17,13 +17,15 @@ one Vref code serve every DQ, and the bit slip is kept per DQ.
 
 ## Registers
 
-A write takes effect on the clk edge that samples `reg_we`. A refused write changes nothing and sets
-status[5], which the next accepted write clears. Writes to addresses 7 and 12 to 14, and values
-with bits set above a register's field, are refused.
+The register port has a 5-bit `reg_addr`. A write takes effect on the clk edge that samples
+`reg_we`. A refused write changes nothing and sets status[6], which the next accepted write clears.
+Writes to STATUS2, STATUS, the reserved addresses 12 to 14 and every address above 16 are refused,
+as are values with bits set above a register's field.
 
-`reg_rdata` shows the register at `reg_addr` without a clock. DLY, VREF and SLIP read their
-shadows, so a read shows a code that tracking moved before it reaches `dly_code`. CMD, TRAIN, IDLE
-and addresses 12 to 14 read 0. The status word stays on `status`.
+`reg_rdata` shows the register at `reg_addr` without a clock, STATUS among them. DLY, VREF and
+SLIP read their shadows, so a read shows a code that tracking moved before it reaches `dly_code`.
+CMD, TRAIN and IDLE read 0, as do the reserved addresses and those above 16. STATUS is also on the
+`status` port.
 
 | addr | register | bits | reset | refused when |
 |---|---|---|---|---|
@@ -36,7 +38,15 @@ and addresses 12 to 14 read 0. The status word stays on `status`.
 | 6 | TRACK | [0] tracking on, [5:1] guard g in codes, [15:6] interval in units of 64 clocks | 0x0408: off, g = 4, 1,024 clocks | g or interval 0, training, idle or wake |
 | 7 | STATUS2 | [0] tracking lost, [1] tracking blocked (read only) | 0 | always |
 | 8 to 11 | SLIP0 to SLIP3 | [4j+3:4j] bit slip of DQ 4n+j | 0 | training, idle or wake |
+| 12 | TRIM_SEL | reserved: index over the 64 slicer trims | 0 | always |
+| 13 | TRIM_DATA | reserved: the selected trim's 6-bit code | 0 | always |
+| 14 | ZQ | reserved: driver calibration start, codes read back | 0 | always |
 | 15 | ROOM | [6:0] codes that training keeps DLY from each end of the line | 16 | above 95, training |
+| 16 | STATUS | the status word (read only) | | always |
+
+TRIM_SEL, TRIM_DATA and ZQ belong to the per-slicer timing trims and the calibrated driver, which
+are not built yet. Until they are, a write to them is refused and they read 0. TRIM_DATA will be
+written into shadows as DLY is.
 
 DLY, VREF and SLIP are written into shadows. The shadows reach `dly_code`, `vref_code` and the
 deserialisers only on clocks with no burst in flight and the rck domain in reset, so a write during
@@ -50,13 +60,14 @@ restore exactly the codes it started from, and during idle and the wake, so idle
 | 0 | busy: a burst in flight, a command waiting, training, the clock after training, or the wake |
 | 1 | trained: the last training passed |
 | 2 | the last training failed |
-| 4:3 | step that failed: 1 delay, 2 slip, 3 Vref |
-| 5 | the last write was refused |
-| 6 | idle: requested, entered or waking (also the wake after reset) |
-| 7 | a read word was missing at its fixed latency, or the FIFO overflowed (sticky until reset) |
-| 15:8 | width in codes of the widest bounded delay window of the last passing training (W) |
+| 5:3 | step that failed: 1 delay, 2 slip, 3 Vref (4 is kept for the per-slicer step) |
+| 6 | the last write was refused |
+| 7 | idle: requested, entered or waking (also the wake after reset) |
+| 8 | a read word was missing at its fixed latency, or the FIFO overflowed (sticky until reset) |
+| 15:9 | width in codes of the widest bounded delay window of the last passing training (W), 127 when wider |
 
-STATUS2 (address 7) holds the flags that no longer fit in `status`.
+STATUS2 (address 7) holds the flags that do not fit in `status`. Its other bits read 0 and are
+kept for the per-slicer step's DQ and phase and the driver calibration's done and failed flags.
 
 | bit | meaning |
 |---|---|
@@ -68,7 +79,7 @@ Both bits are sticky and are cleared by an accepted write to DLY or TRACK, a tra
 ROOM is the drift that tracking must be able to follow, in codes at the corner, plus the guard.
 The strobe path drifts by 12.8, 14.7 and 12.8 ps at tt, ss and ff for 2 % of supply and 20 C
 (model bench at commit 5133fba), about 8, 6.3 and 10.3 codes of the delay line at 1.64, 2.33 and
-1.24 ps a code. The largest, with the guard of 4 codes, gives the reset value of 16.
+1.24 ps a code. The largest plus the guard of 4 codes is 14.3, which the reset value of 16 rounds up.
 
 ## Write burst
 
@@ -106,7 +117,7 @@ SEED = 7'h7F (TRAIN_SEED of hs_train) and 4 words.
 
 The read latency is therefore 12 clocks from the edge that samples rd_cmd to the edge that presents
 word 0. It holds for a strobe path delay (pads to rck0) below about 2 ns. A word still missing from
-the FIFO at its edge leaves rx_valid low and sets status[7]. The resets are asserted only after clk
+the FIFO at its edge leaves rx_valid low and sets status[8]. The resets are asserted only after clk
 has read the last word, and at least 9 + L clocks after edge n, when the postamble has reached rck
 for any strobe delay below 3 ns.
 
@@ -188,7 +199,7 @@ every delay burst times out and step 1 ends after 192 x (TIMEOUT + 2) + 3 clocks
 arrive, one takes about 17 clocks.
 
 A passing training writes DLY, VREF and every SLIP into both the shadows and the applied codes and
-sets status[15:8]. A failing one sets status[2] and status[4:3], leaves the shadows as they were,
+sets status[15:9]. A failing one sets status[2] and status[5:3], leaves the shadows as they were,
 and the applied codes return to them on the third edge after the result.
 
 A verdict needs only whether any compared bit failed and how many bits were compared, so
@@ -284,15 +295,17 @@ and counts every failure. The Icarus build of tb_ctrl runs without it.
 
 | test | run by | shows |
 |---|---|---|
-| tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes, TRACK's fields and refusals, the read port, tracking's steps clamped at 0 and 191, a probe's code applied alone |
+| tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes, TRACK's and ROOM's fields and refusals, the read port at every address with STATUS at 16, writes to 12 to 14 and 16 to 31 refused, tracking's steps clamped at 0 and 191, a probe's code applied alone |
 | tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges; 8-word reads at the fixed latency with strobe path delays of 0 and 1 ns at slips 1 and 15 |
 | tb_write | tests/test_rtl.sh, Icarus and Verilator | write framing for 1, 3 and 255 words, a write waiting for a read, commands refused in idle, the wake |
-| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1, the delay code chosen in five sweeps, two of them with one step-1 burst unanswered, and tracking (both below); again with per-DQ bit offsets, in Verilator with the assertions bound |
+| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | every register read back at reset and as written, with the reserved addresses and DLY = 192 refused, then training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1, the delay code chosen in five sweeps, two of them with one step-1 burst unanswered, and tracking (both below); again with per-DQ bit offsets, in Verilator with the assertions bound |
 | tb_reset | tests/test_rtl.sh and the logic bench, Icarus | no output of hs_ctrl is x or z during reset or for 40 clocks after it, with every data input unknown, and reg_rdata known at each address after it; a copy without tx_d's reset is caught |
 | lint, synthesis | tests/test_rtl.sh | `verilator --lint-only -Wall` of every module and of hs_ctrl, and `yosys` read_slang, hierarchy and synth of hs_ctrl |
 | logic bench | `signoff sim signoff/hue_strobe.toml logic` | the cases below, around the real-number model |
 
-tb_ctrl moves the stub's strobe delay at code 0 to place the windows of step 1.
+tb_ctrl opens each case with `begin_case`, which prints `case N: name`, and ends with the lines
+`checks = N`, `failures = N` and `cases = N`. It moves the stub's strobe delay at code 0 to place
+the windows of step 1.
 
 | passing delay codes | DLY | window | shows |
 |---|---|---|---|
