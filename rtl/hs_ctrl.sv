@@ -7,7 +7,7 @@ module hs_ctrl #(
 
   // REGISTER PORT
   input  logic                      reg_we,
-  input  logic [3:0]                reg_addr,
+  input  logic [4:0]                reg_addr,
   input  logic [15:0]               reg_wdata,
   output logic [15:0]               reg_rdata,
   output logic [15:0]               status,
@@ -78,6 +78,8 @@ module hs_ctrl #(
   logic [9:0]           track_interval;
   logic                 track_restart;
   logic                 track_lost;
+  logic                 track_blocked;
+  logic [6:0]           room;
   logic                 use_probe;
   logic [7:0]           probe_dly;
   logic                 dly_up;
@@ -85,9 +87,10 @@ module hs_ctrl #(
 
   hs_regs #(.NDQ(NDQ)) regs (
     .clk(clk), .rst_n(rst_n),
-    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .status(status),
     .track_enable(track_enable), .track_guard(track_guard), .track_interval(track_interval),
-    .track_restart(track_restart), .track_lost(track_lost), .dly_shadow(dly_shadow),
+    .track_restart(track_restart), .track_lost(track_lost), .track_blocked(track_blocked), .room(room),
+    .dly_shadow(dly_shadow),
     .use_probe(use_probe), .probe_dly(probe_dly), .dly_up(dly_up), .dly_down(dly_down),
     .training(training), .asleep(asleep), .idle(idle), .cmd_pending(cmd_pending),
     .cmd_write(cmd_write), .cmd_dir(cmd_dir), .cmd_length(cmd_length),
@@ -148,18 +151,19 @@ module hs_ctrl #(
   logic                  read_valid;
   logic                  read_train;
   logic [1:0]            read_index;
-  logic [1:0]            fail_step;
+  logic [2:0]            fail_step;
   logic [7:0]            window;
+  logic                  no_room;
 
   hs_train #(.NDQ(NDQ)) train (
-    .clk(clk), .rst_n(rst_n), .start(train_start),
+    .clk(clk), .rst_n(rst_n), .start(train_start), .room(room),
     .burst_req(train_req), .burst_start(burst_start), .burst_done(burst_done),
     .burst_complete(burst_complete),
     .word_valid(read_valid && read_train), .word_index(read_index), .words(rx_word),
     .vref_before(vref_shadow), .training(training),
     .trial_dly(trial_dly), .trial_vref(trial_vref), .trial_slip(trial_slip),
     .done(train_done), .passed(train_passed), .fail_step(fail_step), .window(window),
-    .probe_pass(probe_pass)
+    .no_room(no_room), .probe_pass(probe_pass)
   );
 
   // Training and tracking never request together: a training start restarts tracking.
@@ -332,25 +336,27 @@ module hs_ctrl #(
   logic       training_last;
   logic       trained;
   logic       train_failed;
-  logic [1:0] failed_step;
+  logic [2:0] failed_step;
+  logic [6:0] window_codes;       // W, saturating
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       trained      <= 1'b0;
       train_failed <= 1'b0;
-      failed_step  <= 2'd0;
+      failed_step  <= 3'd0;
     end else if (train_start) begin
       trained      <= 1'b0;
       train_failed <= 1'b0;
-      failed_step  <= 2'd0;
+      failed_step  <= 3'd0;
     end else if (train_done) begin
       trained      <= train_passed;
       train_failed <= !train_passed;
       failed_step  <= fail_step;
     end
 
-  assign status = {window, missing, idle, refused, failed_step, train_failed, trained,
-                   state != FREE || cmd_pending || training || training_last || hold};
+  assign window_codes = window > 8'd127 ? 7'd127 : window[6:0];
+  assign status       = {window_codes, missing, idle, refused, failed_step, train_failed, trained,
+                         state != FREE || cmd_pending || training || training_last || hold};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) training_last <= 1'b0;
@@ -362,11 +368,11 @@ module hs_ctrl #(
   hs_track track (
     .clk(clk), .rst_n(rst_n),
     .enable(track_enable), .guard(track_guard), .interval(track_interval), .restart(track_restart),
-    .trained(trained), .window(window), .dly(dly_shadow),
+    .trained(trained), .no_room(train_done && train_passed && no_room), .window(window), .dly(dly_shadow),
     .slice_free(free && !cmd_write && !training && !training_last), .idle(idle),
     .probe_req(probe_req), .probe_dly(probe_dly),
     .burst_start(burst_start), .burst_done(burst_done), .probe_pass(probe_pass),
-    .dly_up(dly_up), .dly_down(dly_down), .lost(track_lost)
+    .dly_up(dly_up), .dly_down(dly_down), .lost(track_lost), .blocked(track_blocked)
   );
 
 endmodule

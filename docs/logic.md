@@ -17,13 +17,15 @@ one Vref code serve every DQ, and the bit slip is kept per DQ.
 
 ## Registers
 
-A write takes effect on the clk edge that samples `reg_we`. A refused write changes nothing and sets
-status[5], which the next accepted write clears. Writes to addresses 7 and 12 to 15, and values
-with bits set above a register's field, are refused.
+The register port has a 5-bit `reg_addr`. A write takes effect on the clk edge that samples
+`reg_we`. A refused write changes nothing and sets status[6], which the next accepted write clears.
+Writes to STATUS2, STATUS, the reserved addresses 12 to 14 and every address above 16 are refused,
+as are values with bits set above a register's field.
 
-`reg_rdata` shows the register at `reg_addr` without a clock. DLY, VREF and SLIP read their
-shadows, so a read shows a code that tracking moved before it reaches `dly_code`. CMD, TRAIN, IDLE
-and addresses 12 to 15 read 0. The status word stays on `status`.
+`reg_rdata` shows the register at `reg_addr` without a clock, STATUS among them. DLY, VREF and
+SLIP read their shadows, so a read shows a code that tracking moved before it reaches `dly_code`.
+CMD, TRAIN and IDLE read 0, as do the reserved addresses and those above 16. STATUS is also on the
+`status` port.
 
 | addr | register | bits | reset | refused when |
 |---|---|---|---|---|
@@ -34,8 +36,17 @@ and addresses 12 to 15 read 0. The status word stays on `status`.
 | 4 | VREF | [5:0] Vref code | 32 | training, idle or wake |
 | 5 | TIMEOUT | [7:0] clocks a training burst may take from rd_cmd | 32 | below 16, training |
 | 6 | TRACK | [0] tracking on, [5:1] guard g in codes, [15:6] interval in units of 64 clocks | 0x0408: off, g = 4, 1,024 clocks | g or interval 0, training, idle or wake |
-| 7 | STATUS2 | [0] tracking lost (read only) | 0 | always |
+| 7 | STATUS2 | [0] tracking lost, [1] tracking blocked (read only) | 0 | always |
 | 8 to 11 | SLIP0 to SLIP3 | [4j+3:4j] bit slip of DQ 4n+j | 0 | training, idle or wake |
+| 12 | TRIM_SEL | reserved: index over the 64 slicer trims | 0 | always |
+| 13 | TRIM_DATA | reserved: the selected trim's 6-bit code | 0 | always |
+| 14 | ZQ | reserved: driver calibration start, codes read back | 0 | always |
+| 15 | ROOM | [6:0] codes that training keeps DLY from each end of the line | 16 | above 95, training |
+| 16 | STATUS | the status word (read only) | | always |
+
+TRIM_SEL, TRIM_DATA and ZQ belong to the per-slicer timing trims and the calibrated driver, which
+are not built yet. Until they are, a write to them is refused and they read 0. TRIM_DATA will be
+written into shadows as DLY is.
 
 DLY, VREF and SLIP are written into shadows. The shadows reach `dly_code`, `vref_code` and the
 deserialisers only on clocks with no burst in flight and the rck domain in reset, so a write during
@@ -49,17 +60,26 @@ restore exactly the codes it started from, and during idle and the wake, so idle
 | 0 | busy: a burst in flight, a command waiting, training, the clock after training, or the wake |
 | 1 | trained: the last training passed |
 | 2 | the last training failed |
-| 4:3 | step that failed: 1 delay, 2 slip, 3 Vref |
-| 5 | the last write was refused |
-| 6 | idle: requested, entered or waking (also the wake after reset) |
-| 7 | a read word was missing at its fixed latency, or the FIFO overflowed (sticky until reset) |
-| 15:8 | width in codes of the widest bounded delay window of the last passing training (W) |
+| 5:3 | step that failed: 1 delay, 2 slip, 3 Vref (4 is kept for the per-slicer step) |
+| 6 | the last write was refused |
+| 7 | idle: requested, entered or waking (also the wake after reset) |
+| 8 | a read word was missing at its fixed latency, or the FIFO overflowed (sticky until reset) |
+| 15:9 | width in codes of the widest bounded delay window of the last passing training (W), 127 when wider |
 
-STATUS2 (address 7) holds the flags that no longer fit in `status`.
+STATUS2 (address 7) holds the flags that do not fit in `status`. Its other bits read 0 and are
+kept for the per-slicer step's DQ and phase and the driver calibration's done and failed flags.
 
 | bit | meaning |
 |---|---|
-| 0 | tracking lost: both probes of a pair failed; cleared by a write to DLY or TRACK, a training start or reset |
+| 0 | tracking lost: both probes of a pair failed |
+| 1 | tracking blocked: a passing training found no window that leaves ROOM codes on both sides of DLY, or a pair asked for a move that tracking cannot make |
+
+Both bits are sticky and are cleared by an accepted write to DLY or TRACK, a training start or reset.
+
+ROOM is the drift that tracking must be able to follow, in codes at the corner, plus the guard.
+The strobe path drifts by 12.8, 14.7 and 12.8 ps at tt, ss and ff for 2 % of supply and 20 C
+(model bench at commit 5133fba), about 8, 6.3 and 10.3 codes of the delay line at 1.64, 2.33 and
+1.24 ps a code. The largest plus the guard of 4 codes is 14.3, which the reset value of 16 rounds up.
 
 ## Write burst
 
@@ -98,7 +118,7 @@ SEED = 7'h7F (TRAIN_SEED of hs_train) and 4 words.
 The read latency is therefore 11 clocks from the edge that samples rd_cmd to the edge that presents
 word 0. It holds for a strobe path delay (pads to rck0) below about 3 ns, beyond the 1.125 ns up to
 which the slips reach the first data bit (Receive path). A word still missing from
-the FIFO at its edge leaves rx_valid low and sets status[7]. The resets are asserted only after clk
+the FIFO at its edge leaves rx_valid low and sets status[8]. The resets are asserted only after clk
 has read the last word, and at least 9 + L clocks after edge n, when the postamble has reached rck
 for any strobe delay below 3 ns.
 
@@ -163,14 +183,24 @@ clock with the rck domain in reset, between bursts.
 1. Delay: codes 0 to 191, one burst each, every DQ at slip 15 with a self-locking checker. Words 0
    to 2 then hold data bits for every first-bit position, and word 3 may hold postamble bits, so
    the checker locks on word 0, compares words 1 and 2, and word 3 must only arrive. A code passes
-   when every DQ locks with no error. W is the width of the widest run of passing codes with a
-   failing code on each side (the lowest of equal runs), and if no such run is 8 codes or wider,
-   step 1 fails. The strobe path's delay grows with the code and moves with the supply, so DLY is
-   taken in the earliest window: R - floor(W / 2), where R is the last code of the first passing
-   run that a failing code ends. A run that reaches code 191 has no known right edge and is never
-   that window. R - floor(W / 2) rounds as the centre of a run does, start + floor((width - 1) / 2).
-   When it falls below that run's first code (below code 0, or in a run that a lone failing code cut
-   short), DLY is the centre of the widest bounded run.
+   when every DQ locks with no error. A code that fails right after a passing one is tried once
+   more before it ends the run, so a single lost or corrupted burst cannot split a window, while a
+   real right edge fails twice. Up to 8 such retries are made in one training, and after that a
+   failing code counts at once. W is the width of the widest run of passing codes with a failing
+   code on each side, and if no such run is 8 codes or wider, step 1 fails.
+   The strobe path's delay grows with the code and moves with the supply, so DLY is taken in the
+   earliest window, at R - floor(W / 2) with R the window's last passing code. A window is a run
+   with a failing code on each side that is at least W - 2 codes wide, or the run that starts at
+   code 0 and ends in a failing code, when R - floor(W / 2) is at least 0. A run that reaches
+   code 191 has no known right edge and is never a window. For a bounded window R - floor(W / 2)
+   always lies inside the run once W is 8 or more, so no other rule is needed. Tracking needs room
+   on both sides of DLY, so DLY is R - floor(W / 2) of the earliest window for which that code
+   lies at least ROOM codes above code 0 and at least ROOM codes below code 191. When no window
+   leaves that room, DLY is taken from the earliest window all the same, and STATUS2[1] is set.
+   W is known only at
+   the sweep's end, so hs_train keeps the run from code 0 and up to four bounded runs in sweep
+   order, drops a kept run as soon as a wider one rules it out, and chooses on the clock after
+   the last delay burst.
 2. Slip: at DLY, slips 0 to 15, one burst each with seeded checkers. Each DQ keeps the first slip
    whose word 0 equals its seeded word. The step ends as soon as every DQ has a slip. A DQ with none
    fails step 2.
@@ -181,12 +211,13 @@ A burst fails its code when its last word has not been read TIMEOUT clocks after
 raised rd_cmd. A burst takes at most TIMEOUT + 2 clocks from one rd_cmd to the next (the end of the
 burst, one clock in which hs_train takes the result and sets the next codes, then the next rd_cmd).
 We state the overhead as G = 4 clocks, which leaves room for the steps' changeovers, so training
-ends, passed or failed, within (192 + 16 + 64) x (TIMEOUT + G) clocks, 9,792 at the reset TIMEOUT.
-With the DRAM mute every delay burst times out and step 1 ends after 192 x (TIMEOUT + 2) + 2 clocks.
-When the bursts arrive, one takes about 16 clocks.
+ends, passed or failed, within (192 + 8 + 16 + 64) x (TIMEOUT + G) clocks, 10,080 at the reset
+TIMEOUT, where 8 is step 1's retries. With the DRAM mute no code passes, so nothing is retried,
+every delay burst times out and step 1 ends after 192 x (TIMEOUT + 2) + 3 clocks. When the bursts
+arrive, one takes about 16 clocks.
 
 A passing training writes DLY, VREF and every SLIP into both the shadows and the applied codes and
-sets status[15:8]. A failing one sets status[2] and status[4:3], leaves the shadows as they were,
+sets status[15:9]. A failing one sets status[2] and status[5:3], leaves the shadows as they were,
 and the applied codes return to them on the third edge after the result.
 
 A verdict needs only whether any compared bit failed and how many bits were compared, so
@@ -202,7 +233,7 @@ The strobe path is unmatched CMOS, so after training a drift of the supply or of
 temperature moves the sampling instant through the window. Tracking probes the window near both edges between bursts
 and moves DLY one code towards the side that still passes. Probing at DLY + 1 and DLY - 1 would see
 nothing until the drift had used up the margin, so each probe sits W / 2 - g codes from DLY, with
-W from status[15:8] (W / 2 rounded down) and g the guard in TRACK.
+W the trained window's width (W / 2 rounded down) and g the guard in TRACK.
 
 Tracking is off after reset. With TRACK[0] set it acts only while status[1] shows a passing
 training. hs_track counts interval x 64 clocks from the last pair's result, then asks for a pair
@@ -220,13 +251,19 @@ neither idle nor the wake.
 | passes | fails | DLY up one code |
 | fails | fails | STATUS2[0] set, DLY kept |
 
-A probe is judged as a code of step 1 is, by hs_train's 16 checkers with step 1's rules: every DQ
-locks on word 0 and words 1 and 2 are error-free. Only the delay code changes for a probe. VREF and
-the slips stay trained, so a probe matches step 1's verdict inside the window and across the failing
-band next to it. A drift wider than that band would put the late probe into the next window, where it
-passes again. The probe's code reaches `dly_code` on the edge that starts its burst, with the rck
-domain in reset, and `dly_code` returns to DLY's shadow on the first edge after the burst. A move goes into DLY's
-shadow and reaches `dly_code` under the shadow rules, and DLY stays within 0 to 191.
+A probe is judged as a code of step 3 is, by hs_train's 16 checkers seeded at the trained slips:
+all four words of every DQ must equal the training seed's words. Only the delay code changes for a
+probe, and VREF and the slips stay trained. A probe in the trained window therefore passes, and a
+probe in the next UI's window fails, because there every DQ's first bit sits one slip away. Step
+1's self-locking rule would pass it there and let tracking walk DLY one UI off. The probe's code
+reaches `dly_code` on the edge that starts its burst, with the rck domain in reset, and `dly_code`
+returns to DLY's shadow on the first edge after the burst. A move goes into DLY's shadow and
+reaches `dly_code` under the shadow rules, and DLY stays within 0 to 191.
+
+Some moves cannot be made. A pair sets STATUS2[1] when DLY is 0 and the late probe fails, when
+DLY is 191 and the early probe fails, or when either probe's code was clamped at an end of the
+line, so that it no longer sits at the window's edge less the guard. Training leaves ROOM codes on
+both sides of DLY to keep this rare (Training, step 1).
 
 Commands come first. A probe starts only on an edge with no command waiting or written, and a
 command written as a probe is due starts on that edge instead. A command written while a probe burst
@@ -238,7 +275,7 @@ after its fourth word, 14 clocks after it started on tb_ctrl's ideal slice, so a
 1,024 clocks the probes hold the slice about 3 % of the time.
 
 An accepted write to DLY or TRACK, or a training start, restarts the interval count, drops a pair
-in progress and clears STATUS2[0]. A probe burst already in flight then runs to its end and its
+in progress and clears STATUS2. A probe burst already in flight then runs to its end and its
 verdict is not used. Idle also drops a pair in progress, so idle never moves a code. TRACK is
 refused during training, idle and the wake, as the code registers are.
 
@@ -265,7 +302,7 @@ and counts every failure. The Icarus build of tb_ctrl runs without it.
 | property | checked |
 |---|---|
 | dly_code, vref_code and every slip change only when div_rst was asserted on this and the previous edge | every clock |
-| training ends within (192 + 16 + 64) x (TIMEOUT + G) clocks | every clock of training |
+| training ends within (192 + 8 + 16 + 64) x (TIMEOUT + G) clocks | every clock of training |
 | after a failed training, codes and shadows equal their values at TRAIN = 1 | the fourth edge after the result |
 | DLY, VREF and SLIP hold from the accepted IDLE = 1 to the first read after the wake, and that read starts with them applied | every clock of that span |
 | DLY's shadow moves only by a DLY write, a passing training's result, or one code on a probe pair's result clock | every clock |
@@ -276,21 +313,31 @@ and counts every failure. The Icarus build of tb_ctrl runs without it.
 
 | test | run by | shows |
 |---|---|---|
-| tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes, TRACK's fields and refusals, the read port, tracking's steps clamped at 0 and 191, a probe's code applied alone |
+| tb_regs | tests/test_rtl.sh, Icarus and Verilator | ranges, refusals by state, flag cleared by the next accepted write, shadows applied only on apply, training's trial and loaded codes, TRACK's and ROOM's fields and refusals, the read port at every address with STATUS at 16, writes to 12 to 14 and 16 to 31 refused, tracking's steps clamped at 0 and 191, a probe's code applied alone |
 | tb_fifo | tests/test_rtl.sh, Icarus and Verilator | hs_deser into hs_rx_fifo, 4-word bursts with 8 preamble and 32 postamble edges: all four words at every slip 0 to 15 (1 and 15 first), and the margin in postamble edges; reads at the fixed latency, 8 words at slips 0 and 15 with strobe path delays of 0, 1.12 and 3.12 ns and 4 words at every slip with 0 and 1.12 ns; five words held unread, and a sixth reported as overflow |
 | tb_write | tests/test_rtl.sh, Icarus and Verilator | write framing for 1, 3 and 255 words, a write waiting for a read, commands refused in idle, the wake |
-| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1, the delay code chosen exactly in three sweeps, and tracking (both below); again with per-DQ bit offsets, in Verilator with the assertions bound |
+| tb_ctrl | tests/test_rtl.sh, Icarus and Verilator | every register read back at reset and as written, with the reserved addresses and DLY = 192 refused, then training on an ideal slice (tb/slice_stub.sv) with known eye edges, reads at the fixed latency, a DLY write during a read, a training that cannot pass, bounded windows of 5 codes failing step 1, the delay code chosen in five sweeps, two of them with one step-1 burst unanswered, and tracking (both below); again with per-DQ bit offsets, in Verilator with the assertions bound |
 | tb_reset | tests/test_rtl.sh and the logic bench, Icarus | no output of hs_ctrl is x or z during reset or for 40 clocks after it, with every data input unknown, and reg_rdata known at each address after it; a copy without tx_d's reset is caught |
 | lint, synthesis | tests/test_rtl.sh | `verilator --lint-only -Wall` of every module and of hs_ctrl, and `yosys` read_slang, hierarchy and synth of hs_ctrl |
 | logic bench | `signoff sim signoff/hue_strobe.toml logic` | the cases below, around the real-number model |
 
-tb_ctrl moves the stub's strobe delay at code 0 to place the windows of step 1.
+tb_ctrl opens each case with `begin_case`, which prints `case N: name`, and ends with the lines
+`checks = N`, `failures = N` and `cases = N`. It moves the stub's strobe delay at code 0 to place
+the windows of step 1.
 
 | passing delay codes | DLY | window | shows |
 |---|---|---|---|
-| 0-2, 30-64, 93-127, 155-189 | 47 | 35 | an earliest run too short for R - floor(W / 2), so the widest bounded run's centre |
-| 0-32, 60-94, 123-157, 185-191 | 15 | 35 | the earliest window cut by code 0, R - floor(W / 2) = 32 - 17 |
+| 0-2, 30-64, 93-127, 155-189 | 47 | 35 | an earliest run too short for R - floor(W / 2), so the next window |
+| 0-32, 60-94, 123-157, 185-191, ROOM 16 | 77 | 35 | the earliest window, cut by code 0, gives 32 - 17 = 15, short of the room, so the next window |
+| the same, ROOM 15 | 15 | 35 | the earliest window cut by code 0 |
 | 1-35, 63-98, 126-160, 188-191 | 17 | 36 | a run reaching code 191 left out, and the earliest window narrower than the widest, 35 - 18 |
+| 1-35, 63-98, ..., the burst at code 20 unanswered once | 17 | 36 | the retry passes, so the run is not split |
+| 0-2, 30-64, 93-127, ..., the burst at code 30 unanswered once | 47 | 35 | no retry after a failing code, so the run is 31-64, still at least W - 2 wide, 64 - 17 |
+| 0-2, 30-64, 93-127, 155-189, ROOM 80 | 110 | 35 | 47 is too low, 110 within 80 to 111 |
+| the same, ROOM 95 | 47 | 35 | no window within 95 to 96, so the earliest, with STATUS2[1] set |
+
+The two cases with a lost burst are checked to within one code. Before the retry and the W - 2
+rule they trained at codes 1 and 110 (Icarus, tb_ctrl on this stub).
 
 tb_ctrl's tracking cases run on the first windows above (DLY 47, W 35) with g = 4 and 64 clocks
 between pairs, so the probes sit 13 codes either side of DLY. Raising the stub's delay at code 0 by
@@ -309,6 +356,21 @@ within g of the centre 47 - k. Each result below is checked exactly, in Icarus a
 | the stub mute: both probes fail | a write written behind the late probe, STATUS2, DLY | started 32 clocks after its write, STATUS2[0] set, DLY 43 kept, still set after the stub answers again |
 | DLY = 55 written while a probe runs | the probe's verdict dropped, STATUS2 cleared, 55 applied after the burst, DLY after six pairs | no pair result, 51 |
 | training with tracking on | the same result, then tracking resumes | DLY 47, W 35, DLY 47 after a pair |
+
+Two drift cases start from a window cut by code 0. With the stub's delay at code 0 at 68.5 ps the
+passing codes are 0-18, 46-80, 109-143 and 171-191 (R = 18, W = 35). hs_ctrl is reset, TRACK is
+set as above, ROOM written and training run. The stub's delay then grows by 8 ps (4 codes) a step
+up to 40 codes, with five pairs and an 8-word read after each step. Every read must be error-free
+or have STATUS2[1] set.
+
+| ROOM | trained DLY | DLY after 0, 4, 8, ..., 40 codes of drift | reads | STATUS2 |
+|---|---|---|---|---|
+| 16 (reset) | 63 | 63, 63, 59, 55, 51, 47, 43, 39, 35, 31, 27 | error-free | 0 throughout |
+| 0 | 1 | 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0 | error-free up to 16 codes, errors from 20 codes, where code 0 no longer passes | [1] from the first pair (early probe clamped), [0] from 20 codes |
+
+With ROOM 0, DLY stays at 0. Judged by step 1's self-locking rule, the probes walked DLY into the
+next UI's window (DLY 6 at 36 codes and 12 at 40, where every read had about 1,000 bit errors),
+and the case fails on that (Icarus, a copy of hs_train with step 1's rule for probes).
 
 The logic bench (benches/logic.py) builds tb/logic_bench.sv with the model in Verilator and runs it
 twice: with the DRAM answering, and mute (+dram_mute=1). It reads the model's parameters from
