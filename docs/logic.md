@@ -245,7 +245,10 @@ reaches `dly_code` under the shadow rules, and DLY stays within 0 to 191.
 Some moves cannot be made. A pair sets STATUS2[1] when DLY is 0 and the late probe fails, when
 DLY is 191 and the early probe fails, or when either probe's code was clamped at an end of the
 line, so that it no longer sits at the window's edge less the guard. Training leaves ROOM codes on
-both sides of DLY to keep this rare (Training, step 1).
+both sides of DLY (Training, step 1), which keeps DLY off the ends but not the probes: a probe sits
+W / 2 - g codes out, more than ROOM in a wide window, so the early probe clamps first. On the model
+at tt (W 60, probes 26 codes out, DLY 28) a drift of 13 ps takes DLY to 24 and sets STATUS2[1] while
+every read stays error-free.
 
 Commands come first. A probe starts only on an edge with no command waiting or written, and a
 command written as a probe is due starts on that edge instead. A command written while a probe burst
@@ -375,21 +378,21 @@ both runs), `cases` and `reset_unknowns` (from tb_reset in Icarus).
 
 ## Results
 
-From `signoff sim signoff/hue_strobe.toml logic` on the committed tt parameter file. Every figure
-comes from RTL simulation around the real-number model, except reset_unknowns, which comes from the
-RTL alone in Icarus.
+From `python3 benches/logic.py` (with SIGNOFF_DIR set, on two cores) at commit 48beedc, on the
+committed tt parameter file. Every figure comes from RTL simulation around the real-number model,
+except reset_unknowns, which comes from the RTL alone in Icarus.
 
 | figure | value |
 |---|---|
 | failures (checks and assertions, both runs) | 0 |
 | cases | 13 |
 | reset_unknowns | 0 |
-| training from reset | passed in 4,473 clocks (bound 9,792): delay code 28, Vref code 31, every slip 6, window 59 codes |
+| training from reset | passed in 4,508 clocks (bound 10,080): delay code 28, Vref code 31, every slip 6, window 59 codes, the same codes as before the retry and ROOM rules |
 | 64-word read at the trained codes | 0 errors in 16,384 bits, every word at the fixed latency |
 | idle return, both div2 park states | first of 64 error-free words 21 clocks after the edge that wrote IDLE = 0 |
-| training with the DRAM mute | failed in step 1 after 6,530 clocks, every code unchanged |
-| tracking, RDQS 13 ps later | DLY 28 to 24 within 12 pairs (W 60 from the retraining of the bit-offset case, so the probes sit 26 codes from DLY), held over 3 more; 64 words error-free at 24; the training at the moved point passes 0-50, 67-126 and 144-191 and gives DLY 20, so the late probe at 50 sits on the last passing code and DLY is g = 4 codes above the new R - W / 2 |
-| CPU | 193.6 s (Verilator build at -O0, two runs, Icarus reset test) |
+| training with the DRAM mute | failed in step 1 after 6,531 clocks, every code unchanged |
+| tracking, RDQS 13 ps later | DLY 28 to 24 within 12 pairs (W 60 from the retraining of the bit-offset case, so the probes sit 26 codes from DLY), held over 3 more; 64 words error-free at 24; the training at the moved point passes 0-50, 67-126 and 144-191 and gives DLY 20, so the late probe at 50 sits on the last passing code and DLY is g = 4 codes above the new R - W / 2; STATUS2[1] set, since below DLY 26 the early probe is clamped at code 0 |
+| CPU | 69.1 s user and system (Verilator build at -O0, two runs, Icarus reset test) |
 
 `make training-trace` reruns the logic bench with +trace and writes every training burst's verdict
 into results/training_trace_tt.txt: the delay sweep on the committed tt parameters passes codes 0 to
