@@ -54,12 +54,10 @@ module hs_track (
   assign early_code = dly > reach ? dly - reach : 8'd0;
 
   // MOVES THAT CANNOT BE MADE
-  // DLY at an end of the line with the probe beyond it failing, or a probe clamped at an end,
-  // so that it no longer sits at the window's edge less the guard.
-  logic clamped;
+  // DLY at an end of the line with the probe beyond it failing. A probe clamped at an end is not
+  // counted: it lies inside a window cut by that end, nearer DLY than the edge less the guard, and
+  // ROOM keeps DLY clear of the end.
   logic stuck;
-
-  assign clamped = late_sum > {1'b0, DLY_LAST} || dly < reach;
 
   // PAIR RESULT
   logic running;
@@ -72,7 +70,7 @@ module hs_track (
   assign decide    = running && state == EARLY_WAIT && burst_done;
   assign dly_down  = decide && !late_pass && probe_pass;
   assign dly_up    = decide && late_pass && !probe_pass;
-  assign stuck     = clamped || (dly == '0 && !late_pass) || (dly == DLY_LAST && !probe_pass);
+  assign stuck     = (dly == '0 && !late_pass) || (dly == DLY_LAST && !probe_pass);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)

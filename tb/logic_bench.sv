@@ -582,7 +582,7 @@ module logic_bench;
     $display("  RDQS %.1f ps later: DLY %0d after %0d pairs, %0d after 3 more", DRIFT_PS, tracked, TRACK_PAIRS, settled);
     check(tracked < start_dly && settled == tracked, "DLY moved down and settled");
     check(dut.track.lost == 1'b0, "tracking not lost");
-    $display("  STATUS2 %0d after the drift (bit 1: a move could not be made or a probe was clamped)",
+    $display("  STATUS2 %0d after the drift (bit 1: a move could not be made)",
              {dut.track.blocked, dut.track.lost});
 
     set_reg(5'd6, 16'(1 << 6 | 4 << 1));

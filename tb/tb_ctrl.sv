@@ -358,7 +358,9 @@ module tb_ctrl;
               $sformatf("drift %0d codes: DLY %0d, 13 codes below the right edge %0d", 4 * step, dut.dly_shadow, high));
         check(int'(dut.dly_shadow) - 13 >= low, $sformatf("drift %0d codes: early probe inside the window", 4 * step));
       end else begin
-        check(flags[1], $sformatf("drift %0d codes: STATUS2[1] set, the early probe clamped at code 0", 4 * step));
+        // from 8 codes on the late probe at DLY + 13 fails, DLY falls to 0 and can move no further
+        if (step >= 2)
+          check(flags[1], $sformatf("drift %0d codes: STATUS2[1] set, DLY at 0 with its late probe failing", 4 * step));
         check(dut.dly_shadow <= 8'd1, $sformatf("drift %0d codes: DLY %0d kept out of the next UI's window", 4 * step,
                                                 dut.dly_shadow));
       end

@@ -260,10 +260,12 @@ reaches `dly_code` on the edge that starts its burst, with the rck domain in res
 returns to DLY's shadow on the first edge after the burst. A move goes into DLY's shadow and
 reaches `dly_code` under the shadow rules, and DLY stays within 0 to 191.
 
-Some moves cannot be made. A pair sets STATUS2[1] when DLY is 0 and the late probe fails, when
-DLY is 191 and the early probe fails, or when either probe's code was clamped at an end of the
-line, so that it no longer sits at the window's edge less the guard. Training leaves ROOM codes on
-both sides of DLY to keep this rare (Training, step 1).
+Some moves cannot be made. A pair sets STATUS2[1] when DLY is 0 and the late probe fails, or when
+DLY is 191 and the early probe fails. A probe clamped at an end of the line does not set it: it then
+lies inside a window cut by that end, nearer DLY than the edge less the guard, and training leaves
+ROOM codes on both sides of DLY (Training, step 1). On the model at tt (W 60, probes 26 codes out,
+DLY 28) a drift of 13 ps takes DLY to 24 with the early probe clamped at code 0, STATUS2 clear and
+every read error-free.
 
 Commands come first. A probe starts only on an edge with no command waiting or written, and a
 command written as a probe is due starts on that edge instead. A command written while a probe burst
@@ -366,7 +368,7 @@ or have STATUS2[1] set.
 | ROOM | trained DLY | DLY after 0, 4, 8, ..., 40 codes of drift | reads | STATUS2 |
 |---|---|---|---|---|
 | 16 (reset) | 63 | 63, 63, 59, 55, 51, 47, 43, 39, 35, 31, 27 | error-free | 0 throughout |
-| 0 | 1 | 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0 | error-free up to 16 codes, errors from 20 codes, where code 0 no longer passes | [1] from the first pair (early probe clamped), [0] from 20 codes |
+| 0 | 1 | 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0 | error-free up to 16 codes, errors from 20 codes, where code 0 no longer passes | [1] from 8 codes (DLY at 0 with its late probe failing), [0] from 20 codes |
 
 With ROOM 0, DLY stays at 0. Judged by step 1's self-locking rule, the probes walked DLY into the
 next UI's window (DLY 6 at 36 codes and 12 at 40, where every read had about 1,000 bit errors),
@@ -393,22 +395,23 @@ both runs), `cases` and `reset_unknowns` (from tb_reset in Icarus).
 
 ## Results
 
-From `signoff sim signoff/hue_strobe.toml logic` on the committed tt parameter file, except that
-the rows up to training with the DRAM mute come from `benches/logic.py` run alone on the 11-clock
-read path, and the CPU row from the signoff run before it. Every figure comes from RTL simulation
-around the real-number model, except reset_unknowns, which comes from the RTL alone in Icarus.
+From `python3 benches/logic.py` (with SIGNOFF_DIR set) on the merged logic of this revision (the
+11-clock read path, the retry and ROOM rules and the 5-bit register port), on the committed tt
+parameter file. Every figure comes from RTL simulation around the real-number model, except
+reset_unknowns, which comes from the RTL alone in Icarus. The same run also builds tb_ctrl on the
+ideal slice and runs it twice (as is and with per-DQ bit offsets), 21 cases a run. It took 97.7
+CPU-seconds on a machine running the flow beside it.
 
 | figure | value |
 |---|---|
-| failures (checks and assertions, both runs) | 0 |
-| cases | 13 |
+| failures (checks and assertions, every run) | 0 (70 checks on the model, 756 on the ideal slice) |
+| cases | 55 (13 on the model, 21 in each of the two ideal-slice runs) |
 | reset_unknowns | 0 |
-| training from reset | passed in 4,210 clocks (bound 9,792): delay code 28, Vref code 31, every slip 6, window 59 codes |
+| training from reset | passed in 4,243 clocks (bound 10,080): delay code 28, Vref code 31, every slip 6, window 59 codes, the same codes as before the retry and ROOM rules |
 | 64-word read at the trained codes | 0 errors in 16,384 bits, every word at the fixed latency |
 | idle return, both div2 park states | first of 64 error-free words 20 clocks after the edge that wrote IDLE = 0 |
-| training with the DRAM mute | failed in step 1 after 6,530 clocks, every code unchanged |
+| training with the DRAM mute | failed in step 1 after 6,531 clocks, every code unchanged |
 | tracking, RDQS 13 ps later | DLY 28 to 24 within 12 pairs (W 60 from the retraining of the bit-offset case, so the probes sit 26 codes from DLY), held over 3 more; 64 words error-free at 24; the training at the moved point passes 0-50, 67-126 and 144-191 and gives DLY 20, so the late probe at 50 sits on the last passing code and DLY is g = 4 codes above the new R - W / 2 |
-| CPU | 193.6 s (Verilator build at -O0, two runs, Icarus reset test) |
 
 `make training-trace` reruns the logic bench with +trace and writes every training burst's verdict
 into results/training_trace_tt.txt: the delay sweep on the committed tt parameters passes codes 0 to
