@@ -377,3 +377,83 @@ docs/review.md.
      - A channel-only sweep with the DRAM end driving finds the worst read offset at the corner,
        and the read deck and the model's read waves run there.
      - lane at every corner (rd_aggressor_offset_ps, rd_eye_ui)
+
+The work after the built slice (the supply term, the earliest delay window and tracking) was read
+again, with a clean-clone CI run on an otherwise idle machine at hand and the training cases run in
+Icarus on the logic's own ideal slice (rows N). The plan for the per-slicer trims and a quiet strobe
+path was then read before any of it was built (rows T; that reading numbered them S1 to S5, which
+the burst-framing rows already use, so T5 is its S5). Rows T1 to T4 belong to the trims and the
+strobe path, which are later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - N1
+     - One failing burst inside a window moves DLY to the window's edge or one UI later and
+       training still passes: windows 1-35 and 63-98 give DLY 2 instead of 17 with the burst at
+       code 20 lost; windows 0-2, 30-64 and 93-127 give 110 instead of 47 with code 30 lost.
+     - high
+     - A failing code after a passing one is retried once; a run counts as a window only if it
+       is at least W - 2 codes wide; DLY comes from the earliest such window.
+     - logic bench, ideal-slice cases "one lost step-1 burst inside the earliest window" and "at a
+       window's first code"
+   * - N2
+     - With a window cut by code 0, training gives DLY 1; as the strobe slows tracking sits at 0
+       with STATUS2 clear, errors start at 20 codes and at 36-40 codes the probes walk DLY into the
+       next UI, where every read has about 1,000 bit errors while the probes pass.
+     - high
+     - Training keeps DLY ROOM codes (register 15) from each end of the line; probes are checked
+       by seeded checkers at the trained slips; STATUS2[1] flags a training without room and a move
+       that cannot be made.
+     - logic bench, ideal-slice cases "drift from a window cut by code 0" with ROOM 16 and ROOM 0;
+       model.margin_track_ui
+   * - N3
+     - The strobe path's quadrature with mismatch is reported from uncommitted data with a spread
+       that ten seeds barely allow, and mapped to the margin one for one.
+     - high
+     - Not in this revision: the record of the strobe path's mismatch, carried as q/2 a side.
+     - open
+   * - N4
+     - The strobe-path regulator's loop gain is too low to pay for the path it adds.
+     - medium
+     - Not in this revision: a shorter path first, then a quiet reference.
+     - open (supply_ps_per_mv)
+   * - N5
+     - The Vref fault reruns the whole model bench at three corners, 1,844 CPU-seconds, where tt
+       alone shows the catch.
+     - medium
+     - A project row, margin_tt, on model.margin_ui at tt alone names the fault; the locked margin
+       row still runs at every corner.
+     - the faults check; the fault's share in .ci/budget.py's print
+   * - N6
+     - The run budget was measured on loaded machines.
+     - medium
+     - The budget's reference is a clean-clone CI on an otherwise idle machine, with its
+       allotments in .ci/budget.py.
+     - README, Run budget
+   * - N7
+     - Each read word is held three times: 2,048 of 3,743 flops hold read data, for a latency that
+       serves a 4 ns strobe path where the slips serve 1.125 ns.
+     - medium
+     - A five-word FIFO written on rck0 straight from the deserialiser at an 11-clock latency;
+       hs_deser's word register removed.
+     - tb_fifo at slips 0 and 15 and strobe delays of 0, 1.12 and 3.12 ns; the flow's cell count
+       and CPU
+   * - N8
+     - The flow is the configuration's last bench and ends the run; each Verilator build leaves
+       two precompiled headers of about 78 MB in the build tree that signoff copies for each fault.
+     - low
+     - The flow is listed first; precompiled headers are deleted after each build.
+     - the CI run's wall time
+   * - T5
+     - The run budget does not close with the trims, and the work items were too large.
+     - medium
+     - Allotments summing to 14,000 CPU-seconds and 35 minutes on 8 cores; the work split into
+       the training and CI repairs, the strobe path's mismatch record, and the trims.
+     - README, Run budget; .ci/budget.py's print against the allotments

@@ -30,8 +30,9 @@ Logic side (hs_ctrl, NDQ = 16, all on the 500 MHz word clock `clk` unless stated
 | port | direction | width | description |
 |---|---|---|---|
 | clk, rst_n | in | 1 | word clock; asynchronous active-low reset with synchronous release |
-| reg_we, reg_addr, reg_wdata | in | 1, 4, 16 | register write port |
-| status | out | 16 | status register |
+| reg_we, reg_addr, reg_wdata | in | 1, 5, 16 | register write port |
+| reg_rdata | out | 16 | the register at reg_addr, read without a clock |
+| status | out | 16 | status register (also at address 16) |
 | tx_word, tx_ready | in, out | 16 x 16, 1 | write data, taken on the clocks where tx_ready is high |
 | rx_word, rx_valid | out | 16 x 16, 1 | read data at a fixed latency, rx_valid high for each word |
 | tx_d, ld_sync_n | out | 16 x 16, 1 | words and load phase to each DQ's serialiser |
@@ -44,9 +45,9 @@ Logic side (hs_ctrl, NDQ = 16, all on the 500 MHz word clock `clk` unless stated
 ## Registers
 
 A write takes effect on the clk edge that samples reg_we. A refused write changes nothing and sets
-status[5]. DLY, VREF and SLIP are written into shadows that reach the analog side only between
+status[6]. DLY, VREF and SLIP are written into shadows that reach the analog side only between
 bursts, with the receive clock domain in reset. reg_rdata shows the register at reg_addr without a
-clock (DLY, VREF and SLIP their shadows; CMD, TRAIN and IDLE read 0).
+clock (DLY, VREF and SLIP their shadows; CMD, TRAIN, IDLE and the reserved addresses read 0).
 
 | addr | name | bits | reset | refused when |
 |---|---|---|---|---|
@@ -57,19 +58,27 @@ clock (DLY, VREF and SLIP their shadows; CMD, TRAIN and IDLE read 0).
 | 4 | VREF | [5:0] Vref code | 32 | training, idle or wake |
 | 5 | TIMEOUT | [7:0] clocks a training burst may take | 32 | below 16, training |
 | 6 | TRACK | [0] tracking on, [5:1] guard g in codes, [15:6] interval in units of 64 clocks | 0x0408 (off, g 4, 1,024 clocks) | g or interval 0, training, idle or wake |
-| 7 | STATUS2 | [0] tracking lost (read only) | 0 | always |
+| 7 | STATUS2 | [0] tracking lost, [1] tracking blocked (read only) | 0 | always |
 | 8 to 11 | SLIP0 to SLIP3 | [4j+3:4j] bit slip of DQ 4n+j | 0 | training, idle or wake |
+| 12, 13 | TRIM_SEL, TRIM_DATA | reserved for the per-slicer trims, not built | 0 | always |
+| 14 | ZQ | reserved for the driver calibration, not built | 0 | always |
+| 15 | ROOM | [6:0] codes that training keeps DLY from each end of the line | 16 | above 95, training |
+| 16 | STATUS | the status word (read only) | | always |
 
 | status bit | meaning |
 |---|---|
 | 0 | busy |
 | 1 | the last training passed |
 | 2 | the last training failed |
-| 4:3 | the step that failed (1 delay, 2 slip, 3 Vref) |
-| 5 | the last write was refused |
-| 6 | idle or waking |
-| 7 | a read word missed its latency or the FIFO overflowed (sticky) |
-| 15:8 | width in codes of the trained delay window |
+| 5:3 | the step that failed (1 delay, 2 slip, 3 Vref) |
+| 6 | the last write was refused |
+| 7 | idle or waking |
+| 8 | a read word missed its latency or the FIFO overflowed (sticky) |
+| 15:9 | width in codes of the trained delay window, 127 when wider |
+
+STATUS2[1] is set when a passing training finds no window that leaves ROOM codes on both sides of
+DLY, or when tracking must move DLY past an end of the line. ROOM's reset value covers the largest
+drift of the strobe path in codes at the three corners (about 10.3 codes at ff) plus the guard.
 
 docs/logic.md gives every sequence edge by edge.
 
@@ -83,8 +92,8 @@ Timing is counted in word clocks (2 ns) at hs_ctrl's ports. Edge A accepts a com
 | read burst of L words | rd_cmd sampled on edge n; word k on rx_word at edge n + 11 + k (read latency 11 clocks, DRAM latency 4) |
 | write to read | the read's command is accepted at the earliest on the edge after oe falls, and the DRAM drives DQ five clocks after oe falls |
 | read to write | the write starts after the read's postamble has passed, edge n + 11 + L |
-| training | 192 delay bursts, up to 16 slip bursts and 64 Vref bursts of 4 words; DLY at the earliest window's right edge less half the widest bounded window's width (docs/logic.md); at most 9,792 word clocks at the reset TIMEOUT |
-| tracking | off after reset; with TRACK[0] set, every interval a pair of 4-word training reads at DLY +- (W/2 - g) between bursts moves DLY one code towards the side that passes; a command waits at most TIMEOUT clocks behind a probe |
+| training | 192 delay bursts, up to 16 slip bursts and 64 Vref bursts of 4 words; DLY at the earliest window's right edge less half the widest bounded window's width (docs/logic.md); each failing code after a passing one retried once, up to 8 retries; a window is a run of at least W - 2 codes, and DLY leaves ROOM codes to each end of the line; at most 10,080 word clocks at the reset TIMEOUT |
+| tracking | off after reset; with TRACK[0] set, every interval a pair of 4-word training reads at DLY +- (W/2 - g) between bursts moves DLY one code towards the side that passes; probes are checked against the trained slips, so a probe in the next UI fails; a command waits at most TIMEOUT clocks behind a probe |
 | idle | pd high, codes held, no training; 0.45 uA of transmitter supply current a DQ with pd high (mux bench, ss, schematic) |
 | return from idle | the wake takes 8 word clocks; the first of 64 error-free words arrives 22 word clocks after the edge that writes IDLE = 0, whichever state div2 held (model, every corner) |
 

@@ -226,3 +226,6 @@ Each entry: what failed, its cause, and the fix.
 
 ## Read path with each word held once
 - **The first cut put hs_deser's 16:1 slip selection straight in front of the FIFO slots** on rck0, so the slot replaced hs_deser's word register but the selection now fed five slots through their AND-OR write. OpenSTA on a Yosys mapping of hs_ctrl to the kit's slow-corner RVT cells (ideal clocks, no wires, no derate, no buffering; not the flow) had the history-to-slot path arrive at 479 ps in the 500 ps period (slack -11.3 ps), against 435 ps (+24.5 ps) for the old history-to-word path on the same mapping. The samples now enter the history shifted by slip[1:0], so the slot needs a 4:1 selection by slip[3:2]: 286 ps (+151.5 ps), and the path from early1 (rck90) through the new input selection keeps +131.3 ps. Words, rises and every test are unchanged by it (tb_deser at every slip).
+
+## Tracking that never walks off
+- **A clamped probe counted as a move that cannot be made.** The first cut of STATUS2[1] also set it when a probe's code was clamped at an end of the line. On the model at tt (W 59, guard 4) the probes sit 26 codes from DLY 28, so after 13 ps of drift DLY 24 puts the early probe at code 0 while every read stays error-free, and the logic bench's tracking case ended with STATUS2[1] set. A clamped probe lies inside a window cut by that end, nearer DLY than the edge less the guard, and ROOM keeps DLY itself clear of the end, so the clamp is no longer counted. With ROOM 0 on the ideal slice the flag now rises at 8 codes of drift, when DLY reaches 0 with its late probe failing, ahead of the first bit errors at 20 codes.
