@@ -48,32 +48,29 @@ def command(arguments, log, cwd):
     return done.returncode, Path(log).read_text(errors="replace")
 
 
+def verilate(folder, top, sources, optimise, what):
+    """Builds top in its own folder of the run and removes the precompiled headers after the build."""
+    log = folder / f"verilator_{top}.log"
+    objects = folder / f"obj_{top}"
+    code, _ = command(["verilator", "--binary", "--timing", "--assert", "--no-sched-zero-delay", "--build-jobs", "1",
+                       "-MAKEFLAGS", optimise, f"-I{ROOT / 'tb'}", "--top-module", top, "-Mdir", objects, "-o", top,
+                       *sources], log, ROOT)
+    binary = objects / top
+    if code != 0 or not binary.exists():
+        raise BenchError(f"Verilator build of the {what} failed: see {log}")
+    for header in objects.glob("*.gch"):
+        header.unlink()
+    return binary
+
+
 def build_bench(folder):
     # The model's C++ is large: without optimisation the build takes 41 s and the runs 19 s,
     # against 91 s and 4 s at Verilator's default -Os.
-    log = folder / "verilator.log"
-    code, _ = command(["verilator", "--binary", "--timing", "--assert", "--no-sched-zero-delay", "--build-jobs", "1",
-                       "-MAKEFLAGS", "OPT_FAST=-O0", f"-I{ROOT / 'tb'}", "--top-module", "logic_bench", "-Mdir", folder / "obj", "-o", "logic_bench", *BENCH_SOURCES],
-                      log, ROOT)
-    binary = folder / "obj" / "logic_bench"
-    if code != 0 or not binary.exists():
-        raise BenchError(f"Verilator build of the logic bench failed: see {log}")
-    for header in (folder / "obj").glob("*.gch"):
-        header.unlink()
-    return binary
+    return verilate(folder, "logic_bench", BENCH_SOURCES, "OPT_FAST=-O0", "logic bench")
 
 
 def build_stub_bench(folder):
-    log = folder / "verilator_stub.log"
-    code, _ = command(["verilator", "--binary", "--timing", "--assert", "--no-sched-zero-delay", "--build-jobs", "1",
-                       "-MAKEFLAGS", "OPT_FAST=-O0 OPT_GLOBAL=-O0", f"-I{ROOT / 'tb'}", "--top-module", "tb_ctrl",
-                       "-Mdir", folder / "obj_stub", "-o", "tb_ctrl", *STUB_SOURCES], log, ROOT)
-    binary = folder / "obj_stub" / "tb_ctrl"
-    if code != 0 or not binary.exists():
-        raise BenchError(f"Verilator build of the ideal-slice bench failed: see {log}")
-    for header in (folder / "obj_stub").glob("*.gch"):
-        header.unlink()
-    return binary
+    return verilate(folder, "tb_ctrl", STUB_SOURCES, "OPT_FAST=-O0 OPT_GLOBAL=-O0", "ideal-slice bench")
 
 
 def run_stub_bench(binary, folder):

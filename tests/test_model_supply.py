@@ -172,14 +172,23 @@ def test_supply_wave():
         model.supply_wave(VDD, {"quiet": 0.0, "ramp": 1e-9}, 3e-9)
 
 
-def test_budget_supply_term(tmp_path):
+BUDGET_PARAMS = {"channel_read_delay": 40e-12, "tx_rj": 0.6e-12, "strobe_rj": 0.8e-12, "other_rj": 0.0,
+                 "slicer_aperture_rise": 10e-12, "slicer_aperture_fall": 14e-12}
+
+
+def one_sample_margin(tmp_path):
+    """A margin file with one correct sample, 40 ps from the bit's left edge and 50 ps from its right."""
     path = tmp_path / "margin.txt"
     index = 3
     bit = budget.prbs7(0x5A, index + 1)[index]
     time_ps = 1000.0 + 40.0 + (index + 0.5) * 125.0
     path.write_text(f"burst 1000.000 5a 1\nsample 0 0 {time_ps:.3f} {bit} 40.00 50.00\n")
-    params = {"channel_read_delay": 40e-12, "tx_rj": 0.6e-12, "strobe_rj": 0.8e-12, "other_rj": 0.0,
-              "slicer_aperture_rise": 10e-12, "slicer_aperture_fall": 14e-12}
+    return path
+
+
+def test_budget_supply_term(tmp_path):
+    path = one_sample_margin(tmp_path)
+    params = dict(BUDGET_PARAMS)
     result = budget.budget(path, params, {"sensitivity": 0.5e-9, "noise": 10e-3, "drift": 3e-12})
     assert result["supply"]["psij"] == pytest.approx(5e-12)
     assert result["margin_left"] == pytest.approx((40 - 7.03 - 5) * 1e-12)
@@ -234,13 +243,8 @@ def test_code_step_between_measured_codes():
 @pytest.mark.parametrize("drift_ps, left_over_ps", [(3.0, 3.0), (14.0, 10.0)])
 def test_budget_with_tracking(tmp_path, drift_ps, left_over_ps):
     # guard 4 at 2 ps a code: tracking leaves at most (4 + 1) x 2 = 10 ps of the drift
-    path = tmp_path / "margin.txt"
-    index = 3
-    bit = budget.prbs7(0x5A, index + 1)[index]
-    time_ps = 1000.0 + 40.0 + (index + 0.5) * 125.0
-    path.write_text(f"burst 1000.000 5a 1\nsample 0 0 {time_ps:.3f} {bit} 40.00 50.00\n")
-    params = {"channel_read_delay": 40e-12, "tx_rj": 0.6e-12, "strobe_rj": 0.8e-12, "other_rj": 0.0,
-              "slicer_aperture_rise": 10e-12, "slicer_aperture_fall": 14e-12, **STROBE}
+    path = one_sample_margin(tmp_path)
+    params = {**BUDGET_PARAMS, **STROBE}
     result = budget.budget(path, params, {"sensitivity": 0.5e-9, "noise": 10e-3, "drift": drift_ps * 1e-12},
                            tracking={"guard": 4, "code": 20})
     assert result["tracking"]["left_over"] == pytest.approx(left_over_ps * 1e-12)
