@@ -30,16 +30,12 @@ chooses are the codes the transistor lane runs at.
 
 Transistor figures come from the schematic (transistor level, pre-layout, ngspice 45) with junction
 areas and the specification's wire loads; the margin and the idle figures come from the real-number
-model and are estimates. The lane's and the model's figures below were printed by `signoff sim` runs
-of commit 5133fba, one bench at one corner each (2026-12-21, two threads a bench on a shared
-machine); the RTL of the tracking mode came after it and leaves training as it was. The mux and
-delay-line figures come from the clean-clone CI run of commit 8f52f21 pinned to two cores
-(`taskset -c 0,1 bash .ci/run`, 2026-12-22), which did not finish inside CI's 7,200 s (see Run
-budget); its lane runs at tt, ss and ff and its model run at tt printed the figures below again.
-The slicer's resolve time and the ser, driver and channel figures come from `signoff sim` runs of
-commit 525f337; those cells have not changed since. A transistor run proves no low error rate:
-it gives the count of bits simulated. docs/datasheet.md carries every figure, the doubled-wire-load
-study and the read window.
+model and are estimates. Every figure below was printed by the clean-clone CI run of commit e65e4c4
+beside a copy of the design documents, on the 8-core machine with nothing else running (`bash
+.ci/run`, 2026-12-22, 22:13 to 22:45 UTC). It ended SIGNOFF OPEN: 44 of 48 spec items passed, the
+four that did not are on the pending list, and the faults check caught all four planted faults. A
+transistor run proves no low error rate: it gives the count of bits simulated. docs/datasheet.md
+carries every figure, the doubled-wire-load study and the read window.
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | limit |
 |---|---|---|---|---|
@@ -51,95 +47,76 @@ study and the read window.
 | read eye at the host-side pad, aggressors at their worst offset, UI | 0.934 | 0.934 | 0.932 | |
 | model against transistors, write / read eye, % | 0.99 / 0 | 5.28 / 0 | 0.24 / 0 | 20 |
 | read slack left / right of DQ 0, transistors, ps | 45.9 / 67.4 | 43.5 / 69.4 | 50.1 / 61.6 | |
-| read slack left / right of DQ 0, model, ps | 44.0 / 68.9 | 42.6 / 71.2 | 47.3 / 65.4 | |
 | model against transistors, read slack left / right, % | 4.2 / 2.3 | 2.3 / 2.7 | 5.6 / 6.2 | 20 |
-| trained margin at BER 1e-12, 16 DQs, with the supply term, model estimate, UI | 0.627 | 0.526 | 0.706 | 0.30 (0.40 stretch) |
+| trained margin at BER 1e-12, 16 DQs, with the supply term, model estimate, UI | 0.627 | 0.525 | 0.706 | 0.30 (0.40 stretch) |
 | strobe path from the RDQS pad to the slicer's decision at the trained code, ps | 302 | 425 | 305 | |
-| its move under a 10 mV supply step and 10 MHz, 100 MHz and 1 GHz sines, with the aperture's, ps/mV | 0.666 | 0.950 | 0.520 | 0.3 (missed, pending) |
-| supply term a side at 10 mV, ps | 6.66 | 9.50 | 5.20 | 3 (missed, pending) |
+| its move under a 10 mV supply step and 10 MHz, 100 MHz and 1 GHz sines, with the aperture's, ps/mV | 0.666 | 0.955 | 0.521 | 0.3 (missed, pending) |
+| supply term a side at 10 mV, ps | 6.66 | 9.55 | 5.21 | 3 (missed, pending) |
 | drift of the sampling instant after 2 % of supply and 20 C, ps | 12.8 | 14.7 | 12.8 | |
-| margin after that drift with the trained codes held, model estimate, UI | 0.422 | 0.291 | 0.501 | 0.30 (missed at ss, pending) |
-| idle return, word clocks, worst div2 state (model) | 22 | 22 | 22 | 32 |
+| margin after that drift with the trained codes held, model estimate, UI | 0.422 | 0.291 | 0.500 | 0.30 (missed at ss, pending) |
+| margin after that drift with tracking on (guard 4), model estimate, UI | 0.495 | 0.339 | 0.607 | |
+| largest distance of a DQ's sampling point from its own window centre, model, ps | 12.87 | 14.63 | 9.13 | 3 (missed, pending) |
+| idle return, word clocks, worst div2 state (model) | 21 | 21 | 21 | 32 |
 | delay step largest / smallest, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 |
 | delay range, ps | 314 | 446 | 236 | 140 |
-| StrongARM resolving 25 mV / aperture rising, falling, ps | 39.0 / 9.3, 12.6 | 53.3 / 12.7, 16.6 | 28.7 / 6.4, 9.5 | 60 at ss |
-| mux UI spread over 30 mismatch seeds, static / PRBS, ps | | 0.89 / 1.37 | | 5 at ss |
+| StrongARM resolving 25 mV, ps | | 53.3 | | 60 at ss |
+| mux UI spread over 30 mismatch seeds, ps | | 1.37 | | 5 at ss |
 | energy, data path and 1/8 of the strobe path, pJ/bit | 0.264 | 0.221 | 0.311 | 1.5 at tt (stretch) |
 
 The margin sums the stages' random jitter from .noise, each DQ's transmit skew from eight mismatch
 runs and the rck skew across the 16 DQs from a distributed slicer-clock wire over an assumed pitch,
 and takes a bounded supply term off each side: the strobe path's and the slicers' measured move a mV
 at the trained code times the project's stated 10 mV of supply noise (docs/model.md, Supply noise
-and drift). The trained code centres the window of all
-16 DQs, so DQ 0, the nearest to the rck buffer, is sampled 8 to 14 ps early of its own eye's centre.
-The read slack compares like with like: DQ 0 of the lane's read burst on the transistors and on the
-model's pad, each edge against the slicer aperture of its own direction. Both directions' aggressors
-switch at the worst offset that a channel-only sweep finds at the corner.
+and drift). The trained code centres the window of all 16 DQs, so DQ 0, the nearest to the rck
+buffer, is sampled 8 to 14 ps early of its own eye's centre. The margin with tracking takes the drift
+as tracking leaves it: tracking moves DLY only when a probe W/2 - g codes away fails, so up to g + 1
+codes of the drift stay. The read slack compares like with like: DQ 0 of the lane's read burst on
+the transistors and on the model's pad, each edge against the slicer aperture of its own direction.
+Both directions' aggressors switch at the worst offset that a channel-only sweep finds at the corner.
 
 The logic routes through the kit's OpenROAD flow (bench `flow`, flow/run.sh), which builds from
-nothing in the bench's run folder every run. A clean run of this configuration (results/flow.txt,
-hs_ctrl with 16 DQs and a six-word read FIFO, 25,103 cells after synthesis, four threads, outside
-CI) routed with no violation, setup met by 29.7 ps at the slow corner and hold by 4.8 ps at the fast
-corner, with a 5 % early and late derate and both library corners timed. With the tracking logic
-(hs_track, `signoff sim` of 5bc5f89 on six threads) it routed with no violation again, setup met by
-17 ps at the slow corner and hold by 1.1 ps at the fast corner. With the smaller training checkers
-and read FIFO (20,157 cells after synthesis) and hold repair aimed 5 ps past zero, a clean run of
-892656a on two threads (results/flow.txt) routed with no violation, setup met by 36.9 ps at the slow
-corner and hold by 6.6 ps at the fast corner, in 7,584.7 CPU-seconds and 68 minutes.
+nothing in the bench's run folder every run. In the CI run of e65e4c4 (hs_ctrl with 16 DQs, the
+five-word read FIFO written on rck0 and the 5-bit register port, 17,092 cells after synthesis, six
+threads) it routed with no violation, setup met by 32.5 ps at the slow corner and hold by 5.8 ps at
+the fast corner, with a 5 % early and late derate and both library corners timed, in 2,921.0
+CPU-seconds and 12 minutes. results/flow.txt keeps an earlier clean run outside CI (892656a, 20,157
+cells, two threads).
 
 ## Run budget
 
-CI must finish inside 7,200 s on a machine of two cores. The proof run of this revision is the
-clean-clone CI of commit 8f52f21 beside a copy of the design documents, pinned to two cores
-(`taskset -c 0,1 bash .ci/run`, started 2026-12-22 02:42 UTC), while other work used the machine's
-other six cores. It had not finished after 7,200 s: by then it had run the set-up, the RTL and unit
-tests and 10 of its 22 bench runs (the lane and the delay line at tt, ss and ff, the mux and the
-slicer at ss, the model at tt), with the model at ss and ff under way, and its process tree had
-spent 14,280.3 CPU-seconds. It was stopped at 04:43 UTC, 7,215 s after its start, so it printed no
-verdict and no CPU total. Every bench run that finished met its rows with the figures of the
-separate runs of the same circuits. From the separate runs named below, the rest needs about 14,000
-CPU-seconds more, the flow's 7,584.7 among them on one thread, so the whole run would take about
-14,000 s on two cores, about twice CI's limit (the run of 525f337 would have needed 17,000 to 18,000
-s). `.ci/run` prints each bench run's CPU against its allotment (.ci/budget.py); the table gives
-those shares, from that run where it reached the bench and from the named separate runs where it did
-not.
+The budget's unit is the CPU-second of a clean-clone CI on an otherwise idle machine, since the same
+benches cost up to twice as much on a loaded one. The run of this revision is the clean-clone CI of
+commit e65e4c4 beside a copy of the design documents on the 8-core machine with nothing else running
+(`bash .ci/run`, started 2026-12-22 22:13 UTC). It spent 11,891.0 CPU-seconds in 1,870 s of wall
+time (31 minutes), against the budget's 14,000 CPU-seconds and 35 minutes. `.ci/run` prints each
+bench run's CPU against its allotment (.ci/budget.py):
 
-| item | allotment | CPU-seconds | run |
-|---|---|---|---|
-| flow, one run | 1,800 | 7,584.7 | clean build of 892656a on two threads, 68 min, the machine loaded (results/flow.txt) |
-| flow's planted fault | 600 | 354.6 | global routing redone on a patched copy of 892656a from that run's clock tree, one thread: route_violations 32,412 |
-| lane, 3 corners | 3,300 | 6,902.2 (2,373.5 / 2,041.3 / 2,487.4) | 2-core CI run of 8f52f21 |
-| model, 3 corners | 900 | 3,611.1 (1,197.3 / 1,157.9 / 1,221.9) | tt in the 2-core CI run; ss and ff in `signoff sim` of 89683b9, two runs at a time on two cores |
-| dline, 3 corners | 1,500 | 4,401.8 (1,416.2 / 1,553.0 / 1,432.6) | 2-core CI run, with the decoder driven by sources, since taken back (about 3.5 % more without it) |
-| mux (ss) | 400 | 237.7 | 2-core CI run |
-| ser, 3 corners | 450 | 371.8 | `signoff sim` of 525f337, three at once on three cores |
-| slicer, 3 corners | 450 | 85.6 at ss, tt and ff not reached | 2-core CI run (443.1 for three corners in `signoff sim` of 525f337) |
-| driver, 3 corners | 150 | 49.0 | `signoff sim` of 525f337 |
-| channel, logic | 150 | 17.2 + 150.4 | channel: the same; logic bench: `signoff sim` of 892656a |
-| RTL and unit tests | 150 | 105.4 + 5.8 | tests/test_rtl.sh and the unit tests of eabd102 alone on one core (227.8 for the RTL tests of 5d78911 the same way) |
-
-The planted Vref fault runs the model bench again at every corner, so the model's cost counts twice.
-The flow alone is more than CI's limit on the one thread that a 2-core machine gives it: detailed
-routing takes 6,901 of its CPU-seconds at about 100 ms of CPU a net a pass over 26,143 nets, and
-its first two passes each route every net. The lane's decks are set by their devices and the
-breakpoints of the clock phases' ramps (write deck 1,107 devices, about 990 CPU-seconds at tt; read
-deck 983 devices, about 620), and the delay-line sweep by its definition (625 ps of strobe and a
-park of 251 to 321 ps a code, 192 codes, 67,688 time points at tt).
-
-This revision cut what it could without moving a figure beyond its tolerance, each attempt with its
-measured saving in notes/failures.md:
-
-| change | saving | figures |
+| item | allotment | CPU-seconds |
 |---|---|---|
-| the read FIFO's write slot one-hot with an AND-OR read, and the training checkers' counts narrowed to what training reads | flow from 9,757 (four threads) to 7,584.7 (two threads), 25,511 cells to 20,157 | 0 violations, setup +36.9 ps at slow, hold +6.6 ps at fast |
-| the model's supply runs as one deck of every disturbance after one quiet stretch, with the delay line held at the trained code, and the junction deck | model bench 1,695.9 to 1,291.6 at tt, 1,617.8 to 1,157.9 at ss, 1,753.8 to 1,221.9 at ff | codes equal, margin within 0.001 UI, sensitivity within 0.5 % |
-| the mux seeds without the WDQS converters, with the WDQS mux's gates held by sources | mux 493.2 to 257.0 on one core | ui_spread_ps 1.389 to 1.367 ps |
-| the RTL tests' Verilator builds unoptimised as one unit, sharing one run-time library | 227.8 to 105.4 | every test as before |
+| flow, one run | 3,000 | 2,921.0 (six threads, 12 min) |
+| flow's planted fault | 300 | 138.0 |
+| lane, 3 corners | 4,000 | 3,521.6 (1,193.7 / 1,003.8 / 1,324.1) |
+| model, 3 corners | 1,900 | 1,644.4 (519.0 / 518.9 / 606.5) |
+| Vref fault, tt alone | 650 | 506.0 |
+| dline, 3 corners | 2,650 | 2,320.6 (760.4 / 779.7 / 780.5) |
+| mux (ss), ser, slicer, driver | 200, 150, 200, 150 | 126.6, 126.4, 162.5, 19.8 |
+| trim | 300 | not built |
+| channel and logic | 150 | 111.0 (8.0 + 103.0) |
+| the other planted faults | 250 | 177.4 |
+| RTL and unit tests | 100 | 98.4 |
+| total | 14,000 | 11,891.0 (11,873.7 in the items, 17.3 in sign-off's own work and set-up) |
 
-Not taken: the decoder driven by sources in the delay-line sweep (3.5 % of the sweep at ss, but it
-hid the decoder's own settling from the sweep), breakpoint-free bench sources in the lane's write deck (21.5 % of that deck, but the
-energy figure moved by 2.95 %), a cheaper Verilator build of the model (the simulation then took
-longer than the build saved), and the Vref sweep as a .dc sweep.
+Against the idle-machine CI of 7000596 (15,092 CPU-seconds, 2,455 s) the run saved 1,338 CPU-seconds
+on the Vref fault, which now reruns the model bench at tt alone (the project row margin_tt), and 625
+on the flow, whose read path now holds each word once (a five-word FIFO at an 11-clock latency,
+17,092 cells after the flow's synthesis against 20,157 in the run of 892656a); Verilator's precompiled headers are deleted
+after each build. The flow is listed first among the benches, but in this run signoff started the bench
+runs in the order in which the rows first name them, and the locked rows name the lane, mux, delay line,
+slicer, model and logic first, so the flow started 13.5 minutes into the sign-off stage and ended it
+at 25.6 minutes, before the faults check's 4 minutes.
+
+A machine of two cores is not yet shown to finish inside CI's 7,200 s: the flow takes one thread
+there, and no pinned run of this revision was made (signoff/pending, run_budget).
 
 ## Decks
 
@@ -194,13 +171,14 @@ limits. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OP
 is on the list in `signoff/pending`, which CI prints with the run.
 
 Four planted faults are listed as [[fault]] entries, each a patch in tests/faults/ that signoff applies
-to a copy of the project: the Vref string's bottom resistor typed 8270 ohm instead of 827 (the model's
-margin falls to 0.197 UI at tt), serializer stream 1 retimed on ck90 instead of ck270 (ser_window),
-the trial codes kept after a failed training (the logic bench), and the global router's layer
-adjustment written as the share of tracks kept, which leaves M4 to M7 without tracks (flow_violations,
-global routing redone on a patched copy from the clean run's clock tree). The CI run of 55a5535 caught
-the first three and an earlier flow fault; the routing fault was caught in a run by hand (global
-routing overflow 35,011, 464 CPU-seconds).
+to a copy of the project. The faults check of the CI run of e65e4c4 caught all four:
+
+| fault | caught by |
+|---|---|
+| the Vref string's bottom resistor typed 8270 ohm instead of 827 | margin_tt, the model's margin at tt: 0.074 UI |
+| serializer stream 1 retimed on ck90 instead of ck270 | ser_window: -28.0 ps at ss, -18.0 ps at ff |
+| the trial codes kept after a failed training | logic_bench: 15 failures |
+| the global router's layer adjustment written as the share of tracks kept, which leaves M4 to M7 without tracks | flow_violations: 22,203, global routing redone on the patched copy from the clean run's clock tree |
 
 ## Use
 

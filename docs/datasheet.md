@@ -95,22 +95,15 @@ Timing is counted in word clocks (2 ns) at hs_ctrl's ports. Edge A accepts a com
 | training | 192 delay bursts, up to 16 slip bursts and 64 Vref bursts of 4 words; DLY at the earliest window's right edge less half the widest bounded window's width (docs/logic.md); each failing code after a passing one retried once, up to 8 retries; a window is a run of at least W - 2 codes, and DLY leaves ROOM codes to each end of the line; at most 10,080 word clocks at the reset TIMEOUT |
 | tracking | off after reset; with TRACK[0] set, every interval a pair of 4-word training reads at DLY +- (W/2 - g) between bursts moves DLY one code towards the side that passes; probes are checked against the trained slips, so a probe in the next UI fails; a command waits at most TIMEOUT clocks behind a probe |
 | idle | pd high, codes held, no training; 0.45 uA of transmitter supply current a DQ with pd high (mux bench, ss, schematic) |
-| return from idle | the wake takes 8 word clocks; the first of 64 error-free words arrives 22 word clocks after the edge that writes IDLE = 0, whichever state div2 held (model, every corner) |
+| return from idle | the wake takes 8 word clocks; the first of 64 error-free words arrives 21 word clocks after the edge that writes IDLE = 0, whichever state div2 held (model, every corner, CI run of e65e4c4) |
 
 ## Results
 
 Schematic figures are transistor-level ngspice 45 runs of the pre-layout netlists, with junction
 areas and the specification's wire loads; model figures come from the real-number model fed by block
-runs at the same corner. The lane's and the model's figures come from `signoff sim` runs of commit
-5133fba, one bench at one corner each (2026-12-21); the tracking mode's RTL came after it and leaves
-training as it was. The mux and delay-line figures ("CI") come from the clean-clone CI run of
-commit 8f52f21 pinned to two cores (`taskset -c 0,1 bash .ci/run`, 2026-12-22), which did not
-finish inside CI's 7,200 s and printed no verdict (README, Run budget); its delay-line sweep drove
-the decoder's outputs from sources, which moved no code's delay by more than 0.004 ps against the
-whole line at tt and ss; the bench now runs the whole line again, and its `signoff sim` run of
-082db36 at tt printed the same steps, range and quadrature. The slicer, ser, driver
-and channel figures ("sim") from `signoff sim` runs of commit 525f337; those cells have not changed
-since. The doubled-wire-load figures further down come from `make kwire2` on older cells
+runs at the same corner. Every figure in the two tables below was printed by the clean-clone CI run
+of commit e65e4c4 on the 8-core machine with nothing else running (`bash .ci/run`, 2026-12-22,
+README, Run budget); the "run" column of the block table says CI throughout. The doubled-wire-load figures further down come from `make kwire2` on older cells
 (results/kwire2.md, which names its runs and commits) and, for the receive benches at ss, from `make
 kwire2-ss` (results/kwire2_ss.md). A transistor run proves no low error rate, so each lane figure
 gives the bits it simulated.
@@ -132,9 +125,9 @@ gives the bits it simulated.
 | model's sampling instant against the transistors' window centre, ps | -12.7 | -13.9 | -8.5 | |
 | slicer aperture, rising / falling data edge, ps | 9.25 / 12.64 | 12.67 / 16.61 | 6.42 / 9.46 | |
 | extra WDQS delay tolerated early / late, UI | 0.41 / 0.39 | 0.36 / 0.34 | 0.42 / 0.41 | |
-| trained margin at BER 1e-12, 16 DQs, with the supply term, model estimate, UI | 0.627 | 0.526 | 0.706 | 0.30 (0.40 stretch) |
-| margin left / right, ps, at sigma_RJ, ps, less the supply term, ps | 39.2 / 41.2 at 0.17, 6.66 | 33.4 / 32.9 at 0.37, 9.50 | 44.9 / 44.1 at 0.10, 5.20 | |
-| return from idle, word clocks (model) | 22 | 22 | 22 | 32 |
+| trained margin at BER 1e-12, 16 DQs, with the supply term, model estimate, UI | 0.627 | 0.525 | 0.706 | 0.30 (0.40 stretch) |
+| margin left / right, ps, at sigma_RJ, ps, less the supply term, ps | 39.2 / 41.2 at 0.17, 6.66 | 33.3 / 32.8 at 0.37, 9.55 | 44.8 / 44.1 at 0.10, 5.21 | |
+| return from idle, word clocks (model) | 21 | 21 | 21 | 32 |
 | codes changed / trainings across idle (model) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 
 The margin is a model estimate. It sums, in quadrature, the random jitter of every stage from .noise
@@ -149,15 +142,15 @@ Block figures (schematic):
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | mux UI spread, mean + 3 sigma over 30 mismatch seeds, static / PRBS, ps | | 0.89 / 1.37 (nominal 0.04 / 0.73) | | 5 at ss | CI |
-| serializer stream distance from its mux window, ps | 145.2 | 151.6 | 140.4 | 90 at ss and ff | sim |
-| driver pull-up / pull-down, ohm | 32.7 / 33.5 | 49.9 / 47.8 | 22.5 / 24.3 | 32 to 48 at tt | sim |
-| driver 20-80 % edge at the DRAM-side pad / overshoot | 19.7 ps / 78 mV | 33.5 ps / 2 mV | 14.2 ps / 185 mV | 35 ps at ss | sim |
+| serializer stream distance from its mux window, ps | 145.2 | 151.6 | 140.4 | 90 at ss and ff | CI |
+| driver pull-up / pull-down, ohm | 32.7 / 33.5 | 49.9 / 47.8 | 22.5 / 24.3 | 32 to 48 at tt | CI |
+| driver 20-80 % edge at the DRAM-side pad / overshoot | 19.7 ps / 78 mV | 33.5 ps / 2 mV | 14.2 ps / 185 mV | 35 ps at ss | CI |
 | delay step largest / smallest over rck0 and rck90, ps | 2.13 / 0.98 | 2.90 / 1.28 | 1.57 / 0.63 | 4, 0 | CI |
 | delay range, ps | 314 | 446 | 236 | 140 | CI |
 | div2 quadrature error / rck90 against rck0 at worst over the codes, ps | 0.62 / -1.25 | 0.34 / -1.46 | 0.78 / -1.07 | | CI |
-| StrongARM and latch resolving 25 mV, ps | 39.0 | 53.3 | 28.7 | 60 at ss | sim |
-| Vref DAC step largest, mV / output resistance, ohm / settling, ns | 4.57 / 1,916 / 4.2 | 4.30 / 2,651 / 6.6 | 4.83 / 1,382 / 2.6 | 5, 3,000, 10 | sim |
-| interposer insertion loss at 4 GHz (bench model), dB | 2.00 | | | 2.0 | sim |
+| StrongARM and latch resolving 25 mV, ps | 39.0 | 53.3 | 28.7 | 60 at ss | CI |
+| Vref DAC step largest, mV / output resistance, ohm / settling, ns | 4.57 / 1,916 / 4.2 | 4.30 / 2,651 / 6.6 | 4.83 / 1,382 / 2.6 | 5, 3,000, 10 | CI |
+| interposer insertion loss at 4 GHz (bench model), dB | 2.00 | | | 2.0 | CI |
 
 "CI" is the 2-core CI run above; "sim" is `signoff sim` of the same commit, one bench at every
 corner (the delay line at ff alone).
@@ -169,20 +162,22 @@ CMOS on the slice's supply, while the data come from the DRAM on its own. The mo
 that path at the trained code, with the DRAM's drivers on a quiet supply, under a 10 mV step and
 10 mV sines at 10 MHz, 100 MHz and 1 GHz, and the slicers' apertures at VDD +- 10 mV and at the
 junction + 20 C (docs/model.md, Supply noise and drift). The margin takes the move times the stated
-10 mV off each side. Figures from `signoff sim` of the model bench at commit 5133fba, one run a
-corner, the decks on the schematic and the margin from the model:
+10 mV off each side. Figures from the model bench in the CI run of e65e4c4, the decks on the schematic and the margin
+from the model:
 
 | figure | tt | ss (0.665 V, 105 C) | ff (0.735 V, -10 C) | target |
 |---|---|---|---|---|
 | trained delay code | 28 | 24 | 99 | |
 | strobe path, RDQS pad to the slicer's decision, ps | 302 | 425 | 305 | |
-| largest path move, step / 1 GHz / 100 MHz / 10 MHz, ps | 5.52 / 4.93 / 6.11 / 5.53 | 8.38 / 6.75 / 8.81 / 8.33 | 4.66 / 3.87 / 4.80 / 4.76 | |
+| largest path move, step / 1 GHz / 100 MHz / 10 MHz, ps | 5.50 / 4.95 / 6.11 / 5.48 | 8.38 / 6.76 / 8.86 / 8.33 | 4.66 / 3.86 / 4.81 / 4.65 | |
 | aperture move at +- 10 mV, ps | 0.55 | 0.69 | 0.40 | |
-| sensitivity, ps/mV | 0.666 | 0.950 | 0.520 | 0.3 (missed) |
-| supply term a side at 10 mV, ps | 6.66 | 9.50 | 5.20 | 3 (missed) |
-| trained margin with the term, UI | 0.627 | 0.526 | 0.706 | 0.30 (0.40 stretch) |
+| sensitivity, ps/mV | 0.666 | 0.955 | 0.521 | 0.3 (missed) |
+| supply term a side at 10 mV, ps | 6.66 | 9.55 | 5.21 | 3 (missed) |
+| trained margin with the term, UI | 0.627 | 0.525 | 0.706 | 0.30 (0.40 stretch) |
 | drift after 2 % of supply and 20 C, ps | 12.8 | 14.7 | 12.8 | |
-| margin after the drift, codes held, UI | 0.422 | 0.291 | 0.501 | 0.30 (missed at ss) |
+| margin after the drift, codes held, UI | 0.422 | 0.291 | 0.500 | 0.30 (missed at ss) |
+| delay step at the trained code, ps | 1.65 | 2.33 | 1.23 | |
+| margin after the drift with tracking on (guard 4 codes), UI | 0.495 | 0.339 | 0.607 | |
 
 Taking the earliest delay window moved tt's code from 104 to 28 and its path from 415 to 302 ps,
 0.76 to 0.67 ps a mV. Two regulators for the strobe path alone (strobe_ldo, 0.58 V from a stated
@@ -190,8 +185,13 @@ quiet reference, `make supply-path`, results/supply_path.md and results/supply_p
 bring the path to 0.054 to 0.160 ps a mV at tt and ss, at 118 to 589 uA of standing current, but
 its delay then drifts 3.7 to 10.1 ps over a read burst as the regulator's load changes, so neither is
 wired into the slice. After training, the tracking mode (TRACK register) moves DLY one code at a time
-from probes near the window's edges; in the logic bench on the model, DLY followed 13 ps of extra
-RDQS delay at tt from 28 to 24 within 12 probe pairs and a 64-word read there had no errors.
+from probes near the window's edges, and training leaves ROOM codes (16 after reset) between DLY and
+each end of the line so that those moves stay possible. Tracking moves DLY only once a probe W/2 - g
+codes away fails, so up to g + 1 codes of a drift stay (6.1 to 11.7 ps at the guard of 4), and the
+model's margin after the drift with tracking on takes that much in place of the whole drift. In the
+logic bench on the model, DLY followed 13 ps of extra RDQS delay at tt from 28 to 24 within 12 probe
+pairs and a 64-word read there had no errors; on the ideal slice, trained with the window cut by code
+0, it followed 40 codes of drift from DLY 63 to 27 with every read error-free (docs/logic.md).
 
 ## Doubled wire loads
 

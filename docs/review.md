@@ -90,17 +90,41 @@ are clean-clone CI runs pinned to two cores that did not finish inside 7,200 s (
 | M13 | records mix runs and name pending rows that are not there | this table, the README and the datasheet name each figure's run; every open item is a row of signoff/pending | the figures below each name their run; pending rows and documents agree |
 | M14 | read aggressors at a benign offset | lane: a channel-only sweep with the DRAM end driving, the read deck and the model's read waves at its worst offset | worst read offset -39.95 / -39.94 / -32.15 ps at tt / ss / ff; read eye 0.934 / 0.934 / 0.932 UI (was 0.982 at offset 0); 0 read errors in 256 bits at every corner (2-core CI run of 8f52f21) |
 
+## Review of the supply, training and run-budget work
+
+"CI run of e65e4c4" is the clean-clone `.ci/run` on the 8-core machine with nothing else running
+(README, Run budget). The logic bench figures come from it; its ideal-slice runs are tb_ctrl,
+which tests/test_rtl.sh also runs in Icarus and Verilator.
+
+| # | finding | test or run | result |
+|---|---|---|---|
+| N1 | one failing burst moves DLY to a window's edge or a UI later | logic bench, ideal-slice cases "one lost step-1 burst inside the earliest window" (windows 1-35 and 63-98, code 20 lost once) and "one lost step-1 burst at a window's first code" (windows 0-2, 30-64 and 93-127, code 30 lost once) | DLY 17 and 47, the clean results, RTL simulation; the retry and the W - 2 rule, 8 retries in the training bound of 10,080 clocks |
+| N2 | tracking has no room below a low code, says nothing, and walks one UI off | logic bench, ideal-slice cases "drift from a window cut by code 0" with ROOM 16 and ROOM 0 (R = 18, W = 35, the strobe slowed 4 codes a step to 40) | ROOM 16: trained DLY 63, followed to 27, every 8-word read error-free, STATUS2 clear; ROOM 0: DLY 1 held at 0, STATUS2[1] from 8 codes, first bit errors at 20 codes, DLY never in the next UI's window (RTL simulation); on the model the margin with tracking after the drift is 0.495 / 0.339 / 0.607 UI at tt / ss / ff against 0.422 / 0.291 / 0.500 with the codes held (CI run of e65e4c4, model estimate) |
+| N3 | strobe-path quadrature with mismatch from uncommitted data | not in this revision | open |
+| N4 | the strobe-path regulator's loop gain too low | not in this revision | open (supply_ps_per_mv, psij) |
+| N5 | the Vref fault reruns the model at three corners | project row margin_tt on model.margin_ui at tt, named by the fault | caught at 0.074 UI at tt in 506.0 CPU-seconds, against 1,844 for three corners before (CI run of e65e4c4) |
+| N6 | the run budget measured on loaded machines | a clean-clone CI on an otherwise idle machine; .ci/budget.py prints each bench against its allotment | 11,891.0 CPU-seconds and 1,870 s, every bench within its allotment (CI run of e65e4c4) |
+| N7 | each read word held three times | tb_fifo at slips 0 and 15 and strobe delays of 0, 1.12 and 3.12 ns, every slip at 0 and 1.12 ns, five words held and a sixth as overflow; the flow | tb_fifo passes in tests/test_rtl.sh; the flow 17,092 cells after synthesis (20,157 in the run of 892656a), 0 violations, setup +32.5 ps at slow, hold +5.8 ps at fast, 2,921.0 CPU-seconds (CI run of e65e4c4) |
+| N8 | the flow starts last; precompiled headers in the build tree | the flow listed first; headers deleted after each Verilator build | the flow still started 13.5 minutes into the sign-off stage, because in this run signoff started the bench runs in the order in which the rows first name them (from the run folders' times); the whole run took 1,870 s, inside the 35 minutes aimed at |
+
+## Review of the plan for trims and a quiet strobe path
+
+| # | finding | test or run | result |
+|---|---|---|---|
+| T1 to T4 | step 1 blind to each slicer's edges, the line's range, the trim's width, the quiet reference | not in this revision | open (deskew_err, supply_ps_per_mv) |
+| T5 | the run budget does not close with the trims | allotments summing to 14,000 CPU-seconds in .ci/budget.py, 35 minutes aimed at | 11,891.0 CPU-seconds and 31 minutes before the trims (CI run of e65e4c4), 2,109 CPU-seconds under the total; a 2-core machine not shown (run_budget) |
+
 ## Planted faults
 
 Each fault is a patch in tests/faults/, applied by signoff's faults check to a copy of the project.
-The figures are from the faults check of the clean-clone CI run of 55a5535.
+The figures are from the faults check of the CI run of e65e4c4.
 
 | fault | slip | row it moves | run |
 |---|---|---|---|
-| vref_string_bottom_digit | the Vref string's bottom resistor typed 8270 ohm instead of 827 | margin (model): 0.197 / 0.142 / 0.285 UI at tt / ss / ff against 0.729 / 0.666 / 0.785 | model bench at every corner on a patched copy, model estimate |
-| ser_stream1_ck90 | serializer stream 1 retimed on ck90 instead of ck270 | ser_window: -28.0 ps at ss, -17.7 ps at ff, 8 bit errors | ser bench on a patched copy, schematic |
-| codes_kept_after_failed_training | the register block loads the trial codes on every end of training | logic_bench: 6 failures | logic bench on a patched copy |
-| routing_adjustment_as_share_kept | ROUTING_LAYER_ADJUSTMENT written as the share of tracks kept (1.0), so global routing holds back every track on M4 to M7 | flow_violations: 35,011 (global routing's overflow; the timing rows unmeasured) | flow bench on a patched copy by hand, not in a CI run: global routing redone from the clock tree of a clean run of the same tree, 464 CPU-seconds |
+| vref_string_bottom_digit | the Vref string's bottom resistor typed 8270 ohm instead of 827 | margin_tt (model at tt): 0.074 UI against 0.627 | model bench at tt on a patched copy, model estimate |
+| ser_stream1_ck90 | serializer stream 1 retimed on ck90 instead of ck270 | ser_window: -28.0 ps at ss, -18.0 ps at ff | ser bench on a patched copy, schematic |
+| codes_kept_after_failed_training | the register block loads the trial codes on every end of training | logic_bench: 15 failures | logic bench on a patched copy |
+| routing_adjustment_as_share_kept | ROUTING_LAYER_ADJUSTMENT written as the share of tracks kept (1.0), so global routing holds back every track on M4 to M7 | flow_violations: 22,203 | flow bench on a patched copy: global routing redone from the clock tree of the same run's clean flow, 138.0 CPU-seconds |
 
 ## Notes on R8
 

@@ -229,3 +229,6 @@ Each entry: what failed, its cause, and the fix.
 
 ## Tracking that never walks off
 - **A clamped probe counted as a move that cannot be made.** The first cut of STATUS2[1] also set it when a probe's code was clamped at an end of the line. On the model at tt (W 59, guard 4) the probes sit 26 codes from DLY 28, so after 13 ps of drift DLY 24 puts the early probe at code 0 while every read stays error-free, and the logic bench's tracking case ended with STATUS2[1] set. A clamped probe lies inside a window cut by that end, nearer DLY than the edge less the guard, and ROOM keeps DLY itself clear of the end, so the clamp is no longer counted. With ROOM 0 on the ideal slice the flag now rises at 8 codes of drift, when DLY reaches 0 with its late probe failing, ahead of the first bit errors at 20 codes.
+
+## The flow listed first still started late
+- **Listing the flow first among the benches did not start it first.** In the clean-clone CI of e65e4c4 (8 cores, nothing else running) the first eight bench runs started together with the sign-off stage: the lane at three corners, the delay line at three, the mux and the slicer at ss. The model at tt, ss and ff, the logic bench and then the flow followed as cores came free, so the flow started 13.5 minutes in and ended the stage at 25.6 minutes. The order matches the order in which the configuration's rows first name each bench and corner, and the locked rows name the lane, mux, delay line, slicer, model and logic before the flow. The run still took 1,870 s in all, inside the 35 minutes aimed at; no other order was tried, since that would need a second whole run.
