@@ -196,9 +196,16 @@ each bracket, with the rck timing of each round taken from the deck before it.
 | strobe_path_ps | the quiet stretch's mean delay over the phases, at the hot deck's places, plus the mean of the two apertures |
 | drift_ps | (settled step sensitivity + aperture sensitivity) x 2 % of VDD, plus the hot deck's shift and the aperture's shift at + 20 C |
 | margin_drift_ui | 2 x (min(left, right) - drift_ps) / UI, with psij and the random jitter already taken off |
+| margin_track_ui | 2 x (min(left, right) - min(drift_ps, (g + 1) x step)) / UI, with g the TRACK register's guard after reset (4 codes) and step rck0's delay a code at the trained code, from the strobe delays measured on either side of it |
 
 The junction's effect at - 20 C is taken as the mirror of + 20 C, and the drift is the sum of the
 supply's and the junction's magnitudes, so either sign of either is covered.
+
+With tracking on, DLY moves one code a probe pair once a probe W / 2 - g codes from it fails, and stops
+when both pass, so the sampling point rests up to g + 1 codes from where training put it. The margin
+with tracking takes that residue in place of the whole drift. It is a bound from the tracking rule,
+not a run of tracking on the model under drift; the logic bench runs that case at tt with 13 ps of
+extra RDQS delay (docs/logic.md).
 
 The terms at three corners, from the model bench of the clean-clone CI run of commit 55a5535 (block
 decks on the schematic, margin from the model):
