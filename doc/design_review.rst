@@ -104,7 +104,8 @@ docs/review.md.
        reaches the 4:16 stage, and a reset at park erases it.
      - high
      - Read postamble of 16 strobe cycles (two rck/4 words); rck resets asserted only after the
-       last word is out. hs_rx_fifo takes each word on the wclk edge that assembles it.
+       last word is out. hs_rx_fifo takes each word on the edge that assembles it (the wclk edge then, the rck0 rise
+       since N7).
      - lane read replay stops with an error when a burst delivers fewer words than it compares;
        tb_fifo; logic bench reads at slips 1 and 15
    * - S3
@@ -220,7 +221,7 @@ docs/review.md.
        a registered slip stage and FIFO write lose the last word and every training burst times
        out.
      - high
-     - The FIFO takes each word on the wclk edge that assembles it.
+     - The FIFO takes each word on the edge that assembles it (the rck0 rise since N7).
      - logic bench and tb_fifo: last word at slips 1 and 15
    * - P3
      - Each rck phase drives 16 StrongARM clocks in the slice, while the benches loaded it with

@@ -2,8 +2,7 @@ set corner $::env(TIMING_CORNER)
 set results $::env(RESULTS_DIR)
 
 # DESIGN AND PARASITICS
-# One corner a session, because with two corners loaded wclk would take the slow corner's latency
-# up to its divider at the fast corner too.
+# One corner a session, so that every clock's latency comes from that corner's libraries alone.
 define_corners $corner
 foreach library $::env([string toupper $corner]_LIB_FILES) {
   read_liberty -corner $corner $library

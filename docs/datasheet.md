@@ -299,8 +299,12 @@ with the phases running the serializers draw more, and the receiver's idle curre
 
 ## Logic
 
-The logic passes its bench around the model (0 failures in 12 cases, 0 unknown outputs after reset,
-logic bench on the committed tt parameters). The kit's OpenROAD flow takes hs_ctrl with 16 DQs and a
+The logic passes its bench (0 failures in 55 cases, 13 on the model with the committed tt parameters
+and 21 in each of two runs on the ideal slice, 0 unknown outputs after reset), and the kit's OpenROAD
+flow routes hs_ctrl with 16 DQs, the five-word read FIFO and the 5-bit register port (17,092 cells
+after synthesis) with no violation, setup met by 32.5 ps at the slow corner and hold by 5.8 ps at the
+fast corner, with a 5 % early and late derate, in 2,921.0 CPU-seconds on six threads (both from the
+clean-clone CI run of e65e4c4). Earlier runs of larger logic: the kit's OpenROAD flow took hs_ctrl with 16 DQs and a
 six-word read FIFO (25,103 cells after synthesis, 50 % utilisation) from a clean build to a routed
 layout (flow/run.sh, a run of commit f281abe on four threads outside CI): no route
 violation, and with RCX parasitics and a 5 % early and late derate setup is met by 29.7 ps at the
