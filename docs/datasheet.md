@@ -94,8 +94,8 @@ Timing is counted in word clocks (2 ns) at hs_ctrl's ports. Edge A accepts a com
 | read to write | the write starts after the read's postamble has passed, edge n + 11 + L |
 | training | 192 delay bursts, up to 16 slip bursts and 64 Vref bursts of 4 words; DLY at the earliest window's right edge less half the widest bounded window's width (docs/logic.md); each failing code after a passing one retried once, up to 8 retries; a window is a run of at least W - 2 codes, and DLY leaves ROOM codes to each end of the line; at most 10,080 word clocks at the reset TIMEOUT |
 | tracking | off after reset; with TRACK[0] set, every interval a pair of 4-word training reads at DLY +- (W/2 - g) between bursts moves DLY one code towards the side that passes; probes are checked against the trained slips, so a probe in the next UI fails; a command waits at most TIMEOUT clocks behind a probe |
-| idle | pd high, codes held, no training; 0.45 uA of transmitter supply current a DQ with pd high (mux bench, ss, schematic) |
-| return from idle | the wake takes 8 word clocks; the first of 64 error-free words arrives 21 word clocks after the edge that writes IDLE = 0, whichever state div2 held (model, every corner, CI run of e65e4c4) |
+| idle | pd high, codes held, no training; with pd high the bias, mux, cml2cmos and driver of a DQ draw 0.45 uA (mux bench, ss, schematic), and ser16to4 is not in that figure (Energy and power) |
+| return from idle | the wake takes 8 word clocks; the first of 64 error-free words arrives 21 word clocks after the edge that writes IDLE = 0, whichever state div2 held, with supply and junction near their values at training (model, every corner, CI run of e65e4c4) |
 
 ## Results
 
@@ -178,6 +178,11 @@ from the model:
 | margin after the drift, codes held, UI | 0.422 | 0.291 | 0.500 | 0.30 (missed at ss) |
 | delay step at the trained code, ps | 1.65 | 2.33 | 1.23 | |
 | margin after the drift with tracking on (guard 4 codes), UI | 0.495 | 0.339 | 0.607 | |
+
+With the codes held, reads are shown error-free only within 2 % of supply and 20 C of the training
+point. A move of the supply across its whole range after training makes reads fail (slow corner
+trained at 0.665 V and 105 C, read at 0.735 V and -10 C), so where the supply can move that far,
+TRACK must be set or the slice trained again.
 
 Taking the earliest delay window moved tt's code from 104 to 28 and its path from 415 to 302 ps,
 0.76 to 0.67 ps a mV. Two regulators for the strobe path alone (strobe_ldo, 0.58 V from a stated
@@ -293,9 +298,11 @@ charge it delivers a cycle at its own node, ahead of its 100 ohm resistor, times
 clock driver would draw it. The table's figures come from the lane decks of the 2-core CI run named
 above. The read energy counts the slicers, latches, Vref DAC
 and one eighth of the RDQS path. The slice's power in a mode is 16 DQs of the active direction, the
-other direction's standing power for 16 DQs, and both strobe paths once. In idle the transmitter of
-one DQ draws 0.45 uA with pd high and its phases static (mux bench, ss, schematic, the same CI run);
-with the phases running the serializers draw more, and the receiver's idle current is not measured.
+other direction's standing power for 16 DQs, and both strobe paths once. In idle, with pd high and
+the phases static, the bias, mux, cml2cmos and driver of one DQ draw 0.45 uA (mux bench, ss,
+schematic, the same CI run). ser16to4 is not in that figure. Its TSPC stages conduct whenever a phase
+is held high, so its idle current is small only with all four phases held low, and it is larger with
+the phases running. The receiver's idle current is not measured.
 
 ## Logic
 

@@ -41,7 +41,7 @@ are clean-clone CI runs pinned to two cores that did not finish inside 7,200 s (
 | L7 | slicer row taken with a fast clock | slicer bench clocked through div2 and rck_buf with the 16-DQ load | 55.9 ps at ss with a 43 ps rck edge (slicer, schematic, CI run) |
 | L8 | driver impedance held only at 25 C | driver bench at every corner, overshoot printed | pull-up / pull-down 32.7 / 33.5, 49.9 / 47.8, 22.5 / 24.3 ohm at tt / ss / ff; overshoot 73, 2, 185 mV (driver, schematic) |
 | L9 | CML swing under 0.30 V at ss with kres 0.8 | mux bench at ss with `--at kres=0.8` and at ff with `--at kres=1.2` | settled swing 307 mV at ss kres 0.8, 463 mV at ff kres 1.2 (mux, schematic) |
-| L10 | cml2cmos has no power-down | pd input; mux bench wake deck prints idle currents | one converter 0.025 uA at tt with pd high (was 143 uA); one DQ's transmitter 0.110 uA (mux, schematic) |
+| L10 | cml2cmos has no power-down | pd input; mux bench wake deck prints idle currents | one converter 0.025 uA at tt with pd high (was 143 uA); one DQ's bias, mux, cml2cmos and driver 0.110 uA (mux, schematic; ser16to4 not in it) |
 | L11 | mux bench lighter than the lane | lane phase loads (17.8-18.0 fF a phase at ss); PRBS streams beside static | PRBS crossing shift 3.89 ps, PRBS bit spread 1.40 ps at ss (mux, schematic) |
 | L12 | netlist and bench hygiene | vref_dac without bleed resistors; 0.3 fF a fanout on the strobe path's clock nets; no extra dl_buf in the dline bench; write deck holds rck180 and rck270 high | netlists read; benches run |
 | L13 | measurement code untested | tests/test_lane_measure.py, test_dline_measure.py, test_slicer_measure.py, test_tx_measure.py, test_model_*.py, test_ci_budget.py | pass in `make unit`; a missing preamble edge and an extra postamble edge count 2 |
