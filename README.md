@@ -70,10 +70,9 @@ at the trained code times the project's stated 10 mV of supply noise (docs/model
 and drift). The trained code centres the window of all 16 DQs, so DQ 0, the nearest to the rck
 buffer, is sampled 8 to 14 ps early of its own eye's centre. The margin with tracking takes the drift
 as tracking leaves it: tracking moves DLY only when a probe W/2 - g codes away fails, so up to g + 1
-codes of the drift stay. The drift rows cover 2 % of supply and 20 C from the training point only:
-with the codes held, a move of the supply across its whole range after training makes reads fail, so
-where the supply can move that far, TRACK must be set or the slice trained again (datasheet, Supply
-noise and drift). The read slack compares like with like: DQ 0 of the lane's read burst on
+codes of the drift stay. The drift rows cover 2 % of supply and 20 C from the training point only;
+a larger move of the supply after training needs TRACK or a new training (datasheet, Supply noise
+and drift). The read slack compares like with like: DQ 0 of the lane's read burst on
 the transistors and on the model's pad, each edge against the slicer aperture of its own direction.
 Both directions' aggressors switch at the worst offset that a channel-only sweep finds at the corner.
 
