@@ -87,32 +87,44 @@ cells, two threads).
 ## Run budget
 
 The budget's unit is the CPU-second of a clean-clone CI on an otherwise idle machine, since the same
-benches cost up to twice as much on a loaded one. The run of this revision is the clean-clone CI of
-commit e65e4c4 beside a copy of the design documents on the 8-core machine with nothing else running
-(`bash .ci/run`, started 2026-12-22 22:13 UTC). It spent 11,891.0 CPU-seconds in 1,870 s of wall
-time (31 minutes), against the budget's 14,000 CPU-seconds and 35 minutes. `.ci/run` prints each
-bench run's CPU against its allotment (.ci/budget.py):
+benches cost up to twice as much on a loaded one. Two such runs stand here, both beside a copy of the
+design documents on an 8-core machine with nothing else running (`bash .ci/run`):
 
-| item | allotment | CPU-seconds |
-|---|---|---|
-| flow, one run | 3,000 | 2,921.0 (six threads, 12 min) |
-| flow's planted fault | 300 | 138.0 |
-| lane, 3 corners | 4,000 | 3,521.6 (1,193.7 / 1,003.8 / 1,324.1) |
-| model, 3 corners | 1,900 | 1,644.4 (519.0 / 518.9 / 606.5) |
-| Vref fault, tt alone | 650 | 506.0 |
-| dline, 3 corners | 2,650 | 2,320.6 (760.4 / 779.7 / 780.5) |
-| mux (ss), ser, slicer, driver | 200, 150, 200, 150 | 126.6, 126.4, 162.5, 19.8 |
-| trim | 300 | not built |
-| channel and logic | 150 | 111.0 (8.0 + 103.0) |
-| the other planted faults | 250 | 177.4 |
-| RTL and unit tests | 100 | 98.4 |
-| total | 14,000 | 11,891.0 (11,873.7 in the items, 17.3 in sign-off's own work and set-up) |
+- commit e65e4c4, started 2026-12-22 22:13 UTC: 11,891.0 CPU-seconds in 1,870 s of wall time (31
+  minutes), against the budget's 14,000 CPU-seconds and 35 minutes;
+- commit 520d0bb, started 2026-12-23 09:20 UTC: 29,453.2 CPU-seconds in 4,656 s (78 minutes), over
+  both, though inside CI's 7,200 s. It ended SIGNOFF OPEN with the same four open rows, and the
+  sign-off figures that the figure table at the head of this README prints came out as the e65e4c4
+  run's. Between the two commits only documents changed, yet every item took 1.75 to 2.7 times its
+  CPU: the channel bench, numpy alone, took 16.8 CPU-seconds against 8.0, and on the same machine
+  afterwards, idle (load 0.00), `signoff sim` of the channel and driver benches at tt took 17.4 and
+  16.0. The machine of the second run thus did about half the work a CPU-second that the first run's
+  did, so the two runs' CPU-seconds are not one unit, and which of them the budget's 14,000 means is
+  not settled here (signoff/pending, run_budget).
 
-Against the idle-machine CI of 7000596 (15,092 CPU-seconds, 2,455 s) the run saved 1,338 CPU-seconds
+`.ci/run` prints each bench run's CPU against its allotment (.ci/budget.py):
+
+| item | allotment | e65e4c4, CPU-seconds | 520d0bb, CPU-seconds |
+|---|---|---|---|
+| flow, one run | 3,000 | 2,921.0 (six threads, 12 min) | 7,702.7 |
+| flow's planted fault | 300 | 138.0 | 366.4 |
+| lane, 3 corners | 4,000 | 3,521.6 (1,193.7 / 1,003.8 / 1,324.1) | 7,941.6 (2,688.4 / 2,282.9 / 2,970.3) |
+| model, 3 corners | 1,900 | 1,644.4 (519.0 / 518.9 / 606.5) | 4,099.7 (1,327.9 / 1,357.7 / 1,414.1) |
+| Vref fault, tt alone | 650 | 506.0 | 1,367.1 |
+| dline, 3 corners | 2,650 | 2,320.6 (760.4 / 779.7 / 780.5) | 6,059.1 (1,963.4 / 2,051.8 / 2,043.9) |
+| mux (ss), ser, slicer, driver | 200, 150, 200, 150 | 126.6, 126.4, 162.5, 19.8 | 277.3, 315.4, 379.0, 45.1 |
+| trim | 300 | not built | not built |
+| channel and logic | 150 | 111.0 (8.0 + 103.0) | 257.2 (16.8 + 240.4) |
+| the other planted faults | 250 | 177.4 | 419.6 |
+| RTL and unit tests | 100 | 98.4 | 172.4 |
+| total | 14,000 | 11,891.0 (11,873.7 in the items, 17.3 in sign-off's own work and set-up) | 29,453.2 (29,402.6 in the items, 50.6 in sign-off's own work and set-up) |
+
+(The lane, model and dline columns give tt / ss / ff.) Against the idle-machine CI of 7000596 (15,092
+CPU-seconds, 2,455 s) the run of e65e4c4 saved 1,338 CPU-seconds
 on the Vref fault, which now reruns the model bench at tt alone (the project row margin_tt), and 625
 on the flow, whose read path now holds each word once (a five-word FIFO at an 11-clock latency,
 17,092 cells after the flow's synthesis against 20,157 in the run of 892656a); Verilator's precompiled headers are deleted
-after each build. The flow is listed first among the benches, but in this run signoff started the bench
+after each build. The flow is listed first among the benches, but in the run of e65e4c4 signoff started the bench
 runs in the order in which the rows first name them, and the locked rows name the lane, mux, delay line,
 slicer, model and logic first, so the flow started 13.5 minutes into the sign-off stage and ended it
 at 25.6 minutes, before the faults check's 4 minutes.
